@@ -1,0 +1,45 @@
+* Design review R1: the operating point of one ADC slice in calibration and in mission.
+* rx_term + ctle + bias + ladder + one adc_slice, pads at the termination's own vtt (no signal),
+* the bench phase held high (the T&H tracks), trims at code 0.  Mission: cal = 0, the T&H takes
+* the CTLE output.  Calibration: cal = vdd, the T&H ties its hold sides to vcm_in and the ladder
+* collapses onto vcm_lad.  R1 asks that the buffer output (the comparators' input) common mode be
+* the same in both states within 10 mV, and that the ladder centre sit on it.
+Vdd vdd 0 {vdd}
+Ib vdd ibias 50u
+Vck ck 0 {vdd}
+Vcal cal 0 0
+Xterm padp padn vtt vdd 0 rx_term
+Xctle padp padn cop con nb_ctle vdd 0 ctle
+Xbias ibias nb_ctle nb_th nb_lad vcm_in vcm_lad vdd 0 bias
+Xlad rp3 rp2 rp1 r0 rm1 rm2 rm3 vcm_lad cal nb_lad vdd 0 ladder
+Xs cop con vcm_in cal ck rp3 rp2 rp1 r0 rm1 rm2 rm3
++ 0 0 0 0 0 0  0 0 0 0 0 0  0 0 0 0 0 0  0 0 0 0 0 0  0 0 0 0 0 0  0 0 0 0 0 0  0 0 0 0 0 0
++ q0 q1 q2 q3 q4 q5 q6 nb_th vdd 0 adc_slice
+.csparam vddv={vdd}
+.control
+op
+let mis_in = (v(cop)+v(con))/2
+let mis_buf = (v(xs.bp)+v(xs.bn))/2
+let mis_lad = v(r0)
+let mis_vcmin = v(vcm_in)
+alter vcal dc = $&vddv
+op
+let cal_buf = (v(xs.bp)+v(xs.bn))/2
+let mis_in = op1.mis_in
+let mis_buf = op1.mis_buf
+let mis_lad = op1.mis_lad
+let mis_vcmin = op1.mis_vcmin
+let cal_spread = (v(rp3)-v(rm3))*1000
+let d_buf = abs(cal_buf - mis_buf)*1000
+let d_lad = abs(mis_lad - mis_buf)*1000
+let d_vcmin = abs(mis_vcmin - mis_in)*1000
+echo "r1_ctle_out_cm = $&mis_in"
+echo "r1_vcm_in = $&mis_vcmin"
+echo "r1_buf_cm_mission = $&mis_buf"
+echo "r1_buf_cm_cal = $&cal_buf"
+echo "r1_buf_cm_diff_mv = $&d_buf"
+echo "r1_ladder_vs_buf_mv = $&d_lad"
+echo "r1_vcm_in_vs_ctle_mv = $&d_vcmin"
+echo "r1_cal_ladder_spread_mv = $&cal_spread"
+echo DONE
+.endc

@@ -1,0 +1,68 @@
+* th_bw: track bandwidth of th with the switch on (ck high, ckb low, cal low), .ac from an ideal
+* differential source through 400 ohm a side (the CTLE's output resistance) with 15 fF wire a side,
+* on a 0.50 V common mode.  Figures:
+*   th_bw_ghz       hold capacitors over the T&H input pins (the T&H's own track bandwidth)
+*   th_bw_src_ghz   hold capacitors over the ideal source (with the CTLE's 400 ohm and 15 fF)
+*   th_buf_bw_ghz   buffer outputs over the T&H input pins
+*   th_cin_ff       capacitance a side that the CTLE sees at the T&H input while tracking
+*   th_cin_hold_ff  the same while holding (switch off)
+*   th_buf_out_cm   buffer output common mode in track, zero differential input (.op)
+Vdd vdd 0 {vdd}
+Vck ck 0 {vdd}
+Vckb ckb 0 0
+Vckh ckh 0 0
+Vckbh ckbh 0 {vdd}
+Ib vdd nb 20u
+Nb nb nb 0 0 nmos_rvt nfin=2
+Vcm cm 0 0.5
+Vsp sp cm dc 0 ac 0.5
+Vsn sn cm dc 0 ac 0.5 180
+Rsp sp pp 400
+Rsn sn pn 400
+Cip pp 0 {15f*wire*cscale}
+Cin pn 0 {15f*wire*cscale}
+Vmp pp inp 0
+Vmn pn inn 0
+Xth inp inn cm 0 ck ckb outp outn nb vdd 0 th
+Cop outp 0 {(4f*wire+7f)*cscale}
+Con outn 0 {(4f*wire+7f)*cscale}
+* a second T&H held (switch off) on its own source, for the input capacitance in hold
+Vhp hp cm dc 0 ac 0.5
+Vmh hp hinp 0
+Vhn hinn cm 0
+Xthh hinp hinn cm 0 ckh ckbh houtp houtn nb vdd 0 th
+Choutp houtp 0 {(4f*wire+7f)*cscale}
+Choutn houtn 0 {(4f*wire+7f)*cscale}
+.control
+op
+let cmo = (v(outp)+v(outn))/2
+echo "th_buf_out_cm = $&cmo"
+let ifl = -i(Vdd)*1e6
+echo "th_supply_ua = $&ifl"
+ac dec 100 100Meg 1T
+let vin = v(inp)-v(inn)
+let vh = v(xth.hp)-v(xth.hn)
+let vs = v(sp)-v(sn)
+let vo = v(outp)-v(outn)
+let gh = db(vh/vin) - db(vh[0]/vin[0])
+let gs = db(vh/vs) - db(vh[0]/vs[0])
+let go = db(vo/vin) - db(vo[0]/vin[0])
+meas ac fh when gh=-3 fall=1
+meas ac fs when gs=-3 fall=1
+meas ac fo when go=-3 fall=1
+let yin = i(Vmp)/v(inp)
+let cinv = imag(yin)/(2*pi*frequency)
+let cin = cinv[0]*1e15
+let yh = i(Vmh)/v(hinp)
+let chv = imag(yh)/(2*pi*frequency)
+let ch = chv[0]*1e15
+let a = fh/1e9
+let b = fs/1e9
+let c = fo/1e9
+echo "th_bw_ghz = $&a"
+echo "th_bw_src_ghz = $&b"
+echo "th_buf_bw_ghz = $&c"
+echo "th_cin_ff = $&cin"
+echo "th_cin_hold_ff = $&ch"
+echo DONE
+.endc

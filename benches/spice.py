@@ -1,0 +1,140 @@
+"""Run a plain ngspice deck body at a corner, the way the sign-off run does.
+
+A deck body (benches/decks/*.sp) is plain ngspice: it instantiates cells by name, uses the
+corner parameters {vdd} {rterm} {rscale} {cscale} {wire}, and prints figures as
+"name = number" from its .control block.  This module puts the corner header (models,
+.temp, .param) and the cells in front of it, runs ngspice with one thread in its own folder,
+and fails loudly on any ngspice error, failed measure or unfinished analysis.
+
+Under `signoff`, the header and the cells come from $SIGNOFF_HEADER and $SIGNOFF_NETLIST;
+standalone (while designing) this module writes an equal header itself from the locked
+corners, and takes the cells from analog/*.sp.
+
+    python3 benches/spice.py benches/decks/ctle_ac.sp --corner tt [--wire 2] [--keep DIR]
+"""
+import argparse
+import glob
+import os
+import re
+import subprocess
+import sys
+import tempfile
+import tomllib
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
+OSDI = os.path.join(PDK, "asap7/models/osdi/bsimcmg.osdi")
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+BAD = re.compile(r"(error|failed|aborted|timestep too small|singular matrix|"
+                 r"no such vector|not available)", re.I)
+
+
+def corner_params(corner, wire=None):
+    """The locked corner: process, vdd, temp and the passive spread."""
+    with open(os.path.join(ROOT, "signoff/topvane.limits.toml"), "rb") as f:
+        limits = tomllib.load(f)
+    for c in limits["corner"]:
+        if c["name"] == corner:
+            p = dict(c["params"])
+            if wire is not None:
+                p["wire"] = wire
+            return c["process"], c["vdd"], c["temp"], p
+    raise SystemExit(f"no corner {corner} in the locked limits")
+
+
+def header_text(corner, wire=None):
+    process, vdd, temp, p = corner_params(corner, wire)
+    lines = [f"* {corner}",
+             f".include {PDK}/asap7/models/ngspice/7nm_{process.upper()}.pm",
+             ".option seed=1", f".temp {temp}", f".param vdd={vdd}"]
+    lines += [f".param {k}={v}" for k, v in p.items()]
+    return "\n".join(lines) + "\n"
+
+
+def cells_text():
+    out = []
+    for path in sorted(glob.glob(os.path.join(ROOT, "analog/*.sp"))):
+        with open(path) as f:
+            out.append(f.read())
+    return "\n".join(out)
+
+
+def context():
+    """(header path, cells path) of this run: signoff's, or written here for a standalone run."""
+    h, n = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if h and n:
+        return h, n
+    raise RuntimeError("no SIGNOFF_HEADER/SIGNOFF_NETLIST: call standalone_context first")
+
+
+def standalone_context(folder, corner="tt", wire=None):
+    os.makedirs(folder, exist_ok=True)
+    h, n = os.path.join(folder, "header.spice"), os.path.join(folder, "cells.spice")
+    with open(h, "w") as f:
+        f.write(header_text(corner, wire))
+    with open(n, "w") as f:
+        f.write(cells_text())
+    os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"] = h, n
+    return h, n
+
+
+def run(body, folder, name="run", extra_includes=(), params=None, timeout=None):
+    """Run one deck body in folder; return {figure: value}.  Raises on any failure.
+
+    body: the deck text (or a path ending in .sp).  params: {name: value} .param lines put
+    after the header (a bench's own knobs).  extra_includes: more files (levels, channel).
+    """
+    header, cells = context()
+    if body.endswith(".sp") and os.path.exists(os.path.join(ROOT, body)):
+        with open(os.path.join(ROOT, body)) as f:
+            body = f.read()
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, ".spiceinit"), "w") as f:
+        f.write(f"set num_threads=1\nosdi {OSDI}\n")
+    deck = [f"* {name}", f".include {header}", f".include {cells}"]
+    deck += [f".include {os.path.join(ROOT, x) if not os.path.isabs(x) else x}"
+             for x in extra_includes]
+    deck += [f".param {k}={v}" for k, v in (params or {}).items()]
+    deck.append(body)
+    if ".end" not in body.split():
+        deck.append(".end")
+    sp = os.path.join(folder, name + ".sp")
+    with open(sp, "w") as f:
+        f.write("\n".join(deck) + "\n")
+    log = os.path.join(folder, name + ".log")
+    with open(log, "w") as lf:
+        r = subprocess.run(["ngspice", "-b", sp], cwd=folder, stdout=lf,
+                           stderr=subprocess.STDOUT, timeout=timeout)
+    text = open(log, errors="replace").read()
+    bad = [l for l in text.splitlines() if BAD.search(l)
+           and "Warning" not in l and "warning" not in l]
+    if r.returncode != 0 or bad:
+        raise RuntimeError(f"ngspice failed in {sp}:\n" + "\n".join(bad[:20]))
+    figs = {}
+    for line in text.splitlines():
+        m = FIGURE.match(line)
+        if m:
+            figs[m.group(1)] = float(m.group(2))
+    if "DONE" not in text.split():
+        raise RuntimeError(f"{sp}: the deck did not reach its closing 'echo DONE'")
+    return figs
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("deck")
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--wire", type=float)
+    ap.add_argument("--keep", help="run folder (default: a fresh temporary one)")
+    ap.add_argument("--include", action="append", default=[])
+    a = ap.parse_args()
+    folder = a.keep or tempfile.mkdtemp(prefix="tv_")
+    standalone_context(folder, a.corner, a.wire)
+    figs = run(a.deck, folder, os.path.splitext(os.path.basename(a.deck))[0], a.include)
+    for k, v in figs.items():
+        print(f"{k} = {v:.6g}")
+    print(f"# run folder: {folder}", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    main()

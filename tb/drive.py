@@ -1,0 +1,63 @@
+"""cocotb drivers shared by the tests: the four 4 GHz phases with comparator outputs, and a
+plain clk_core for the block tests.
+
+Phase timing (architecture, "Signal, symbol and clock conventions"): time advances in slots of
+62.5 ps (1 UI). ck_ph[k] is high in slots i with (i - k) mod 4 in {0, 1}, so it falls at the
+start of slot i = k + 2 (mod 4), where slice k holds its symbol. Symbol s (slice s mod 4) falls
+at slot s + SYM_SLOT0 and its 7 comparator bits change 90 ps later (slot s + SYM_SLOT0 + 1, plus
+27.5 ps), inside the valid window of 90..300 ps after the hold edge. rst_n is released in slot
+RESET_SLOT, 27.5 ps after its start (away from every ck_ph[0] edge). With these two numbers the
+first word rx_deser delivers starts with symbol 0 (checked by test_rx_deser).
+"""
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import Timer
+from cocotb.types import LogicArray
+
+SLOT_FS = 62500
+Q_DELAY_FS = 27500
+X_DELAY_FS = 50000      # 300 ps after a hold edge 4 slots back
+RESET_SLOT = 9          # slot in which rst_n rises
+SYM_SLOT0 = 38          # slot whose start is the hold edge of symbol 0 (2 mod 4: slice 0)
+PHASE_PATTERN = [0b1001, 0b0011, 0b0110, 0b1100]   # ck_ph[3:0] in slot i mod 4
+
+
+def slots_needed(nsym, tail_words=6):
+    """Slots to run nsym symbols and flush the pipeline (tail_words words of padding)."""
+    return SYM_SLOT0 + nsym + 32 * tail_words
+
+
+async def drive_phases(dut, codes, nslots, pad_code=None, reset_slot=RESET_SLOT, xwin=False):
+    """Drive ck_ph, rst_n and q: codes[s] is the 7-bit comparator word of symbol s.
+
+    Symbols before 0 and after the last are pad_code (default: the last symbol's code, so that
+    the last symbol's pre-cursor neighbour is itself). With xwin, each slice's q is X outside
+    its valid window (from 300 ps after its hold edge until the next value at 90 ps).
+    """
+    if pad_code is None:
+        pad_code = int(codes[-1]) if len(codes) else 0
+    sl = ["0" * 7] * 4                   # slice k's bits, comparator 7 first (MSB first)
+    dut.rst_n.value = 0
+    dut.q.value = 0
+    for i in range(nslots):
+        dut.ck_ph.value = PHASE_PATTERN[i % 4]
+        await Timer(Q_DELAY_FS, unit="fs")
+        if i == reset_slot:
+            dut.rst_n.value = 1
+        s = i - 1 - SYM_SLOT0            # the symbol whose hold edge began the previous slot
+        k = (i - 1 - 2) % 4              # its slice
+        code = int(codes[s]) if 0 <= s < len(codes) else pad_code
+        sl[k] = format(code & 0x7F, "07b")
+        dut.q.value = LogicArray("".join(reversed(sl)))
+        if xwin:
+            await Timer(X_DELAY_FS - Q_DELAY_FS, unit="fs")
+            sl[(i - 2) % 4] = "X" * 7    # slice that fell 4 slots ago: 300 ps after its hold edge
+            dut.q.value = LogicArray("".join(reversed(sl)))
+            await Timer(SLOT_FS - X_DELAY_FS, unit="fs")
+        else:
+            await Timer(SLOT_FS - Q_DELAY_FS, unit="fs")
+
+
+def start_core_clock(sig, period_ps=2000):
+    """A 500 MHz clk_core for the block tests."""
+    return Clock(sig, period_ps, unit="ps").start(start_high=False)
