@@ -6,58 +6,68 @@
 *        outp outn buffer outputs, CM = vcm_lad (about 0.23 V tt), each loaded by
 *                 4 fF wire + 7 comparator inputs in adc_slice
 *        nbias    bias unit gate (nmos_rvt nfin=2 at 20 uA): each sink fin ~ 10 uA
-* Sampling: a CMOS transmission gate onto a 10 fF hold cap per side.  At 0.5 V input the
-* pmos (Vsg 0.5 V) carries the switch; the nmos (Vgs 0.2 V) adds conduction for the low
-* half of the swing.  The switch gates are driven by local gates that also apply cal, so
-* the hold edge is one gate after thck/thckb.
+* Sampling: a CMOS transmission gate onto a 10 fF hold cap per side (12.7 fF on the node with
+* parasitics: kT/C 0.57 mV a side, 0.81 mV differential at tt).  At 0.5 V input the pmos
+* (Vsg 0.5 V) carries the switch; the nmos (Vgs 0.2 V) adds conduction for the low half of the
+* swing.  The switch gates are driven by local gates that also apply cal, so the hold edge is
+* one gate after thck/thckb.  Each track phase starts with a short reset of the differential
+* hold voltage (see below).  Track bandwidth 49 GHz from the pins (th_bw, tt).
 * Buffer: nmos slvt source follower at ~5 uA a fin (Vgs ~0.27 V) gives an output CM of
 * ~0.23 V from a 0.50 V input, inside the 0.20..0.30 V window for vcm_lad.
 .subckt th inp inn vcm_in cal ck ckb outp outn nbias vdd vss
 * --- cal decode (static) ---
 Ncbp calb cal vdd vdd pmos_lvt nfin=1   $ static inverter, speed irrelevant
 Ncbn calb cal vss vss nmos_lvt nfin=1
-* --- track-start reset (design review R7): for the first ~2 gate delays of each track phase
+* --- track-start reset (design review R7): for the first ~4 gate delays of each track phase
 * the input switches stay open and a switch shorts hp to hn, so a track start loads the CTLE
 * with the present line value only, never with the value held one period before (that kick
 * would reach the tracking neighbour as ISI 3 UI back, which no FFE/DFE tap covers) ---
-Nx1p x1 ck vdd vdd pmos_slvt nfin=2     $ x1, x2: local delay of ck, ~3 ps a stage
+Nx1p x1 ck vdd vdd pmos_slvt nfin=2     $ x1..x4: local delay of ck, ~3-5 ps a stage
 Nx1n x1 ck vss vss nmos_slvt nfin=2
 Nx2p x2 x1 vdd vdd pmos_slvt nfin=2
 Nx2n x2 x1 vss vss nmos_slvt nfin=2
-* rstb = NAND(ck, x1): low from ck's rise until x1 falls; rst = INV(rstb)
+Nx3p x3 x2 vdd vdd pmos_slvt nfin=2
+Nx3n x3 x2 vss vss nmos_slvt nfin=2
+Nx4p x4 x3 vdd vdd pmos_slvt nfin=2
+Nx4n x4 x3 vss vss nmos_slvt nfin=2
+* rstb = NAND(ck, x3): low from ck's rise until x3 falls (~3 stages, long enough for a full
+* reset: a shorter, partial one left more memory than none); rst = INV(rstb)
 Nrbp1 rstb ck vdd vdd pmos_slvt nfin=4
-Nrbp2 rstb x1 vdd vdd pmos_slvt nfin=4  $ ends the pulse: drives the 16-fin reset pmos
+Nrbp2 rstb x3 vdd vdd pmos_slvt nfin=4  $ ends the pulse: drives the 16-fin reset pmos
 Nrbn1 rstb ck xr vss nmos_slvt nfin=6
-Nrbn2 xr x1 vss vss nmos_slvt nfin=6
+Nrbn2 xr x3 vss vss nmos_slvt nfin=6
 Nrip rst rstb vdd vdd pmos_slvt nfin=3
 Nrin rst rstb vss vss nmos_slvt nfin=3
 * --- switch gate drivers ---
-* gp = NAND3(ck, x2, calb): low (pmos on) while tracking after the reset; rises at the hold
-* edge through the 16-fin ck pull-up (pulls up 32 switch + 10 dummy fins a side in ~3 ps).
+* gp = NAND3(ck, x4, calb): low (pmos on) while tracking after the reset; rises at the hold
+* edge through the 16-fin ck pull-up (32 switch + 5 dummy fins a side, ~3 ps).
 Ngp1 gp ck vdd vdd pmos_slvt nfin=16
-Ngp3 gp x2 vdd vdd pmos_slvt nfin=4     $ ends the track at the reset's start (ck low first)
+Ngp3 gp x4 vdd vdd pmos_slvt nfin=4     $ NAND3 leg; the hold edge comes through Ngp1
 Ngp2 gp calb vdd vdd pmos_lvt nfin=2    $ only moves in cal, small
 Ngn1 gp ck xg vss nmos_slvt nfin=12     $ series triple: pulls gp low at track start
-Ngn3 xg x2 xh vss nmos_slvt nfin=12
+Ngn3 xg x4 xh vss nmos_slvt nfin=12
 Ngn2 xh calb vss vss nmos_slvt nfin=12
-* gn = NOR3(ckb, x1, cal): high (nmos on) while tracking after the reset; falls at the hold edge.
+* gn = NOR3(ckb, x3, cal): high (nmos on) while tracking after the reset; falls at the hold edge.
 Nnp1 yg cal vdd vdd pmos_slvt nfin=6     $ series triple pulls gn up at track start
-Nnp3 yh x1 yg vdd pmos_slvt nfin=6
+Nnp3 yh x3 yg vdd pmos_slvt nfin=6
 Nnp2 gn ckb yh vdd pmos_slvt nfin=6
 Nnn1 gn ckb vss vss nmos_slvt nfin=4     $ hold edge: drives 10 switch + 28 dummy fins (~1.5 fF)
-Nnn3 gn x1 vss vss nmos_slvt nfin=2
+Nnn3 gn x3 vss vss nmos_slvt nfin=2
 Nnn2 gn cal vss vss nmos_lvt nfin=1      $ only moves in cal, small
-* reset switch hp-hn: ~0.5 kohm into the 6.5 fF differential hold cap, ~3 ps
+* reset switch hp-hn: ~0.5 kohm into the ~6.5 fF differential hold cap, ~3.5 ps; the ~16 ps
+* pulse leaves < 1 % of the old held value
 Nrsp hp rstb hn vdd pmos_slvt nfin=16
 Nrsn hp rst hn vss nmos_slvt nfin=6
-* --- input switches: ~0.35 kohm on (pmos 24 fins ~9 kohm/fin), R x Chold ~4 ps ---
+* --- input switches: ~0.26 kohm on (pmos ~9 kohm a fin at Vsg 0.5 V), R x Chold ~3.3 ps;
+* 32 fins rather than 24 so a step-rich input is held within 1 mV (th_r4) ---
 Nspp inp gp hp vdd pmos_slvt nfin=32    $ main switch at Vsg 0.5 V
 Nsnp inp gn hp vss nmos_slvt nfin=10     $ helps below 0.5 V, balances clock feedthrough
 Nspn inn gp hn vdd pmos_slvt nfin=32
 Nsnn inn gn hn vss nmos_slvt nfin=10
-* --- half-size dummies, source and drain on the hold node, on the opposite gate: they take up
-* the channel charge the switch releases at the hold edge, so the held common mode stays near
-* the tracking one (a DC replica of the buffer then gives vcm_lad) ---
+* --- dummies, source and drain on the hold node, on the opposite gate: they take up the
+* channel charge the switch releases at the hold edge, so the held common mode stays within
+* ~5 mV of the tracking one (a DC replica of the buffer then gives vcm_lad).  The pmos dummy,
+* 14 of 32 fins, is tuned so the held gain equals the DC track gain within 0.25 % (th_r4) ---
 Ndpp hp gn hp vdd pmos_slvt nfin=14
 Ndnp hp gp hp vss nmos_slvt nfin=5
 Ndpn hn gn hn vdd pmos_slvt nfin=14
@@ -67,11 +77,13 @@ Ntpp vcm_in calb hp vdd pmos_lvt nfin=2
 Ntnp vcm_in cal hp vss nmos_lvt nfin=2
 Ntpn vcm_in calb hn vdd pmos_lvt nfin=2
 Ntnn vcm_in cal hn vss nmos_lvt nfin=2
-* --- hold caps: 10 fF + ~2 fF of switch, tie and follower parasitics per side ---
-* kT/C per side sqrt(kT/12f) = 0.59 mV at 25 C
+* --- hold caps: 10 fF + ~2.7 fF of switch, dummy, reset, tie and follower parasitics a side;
+* sized for kT/C <= 0.6 mV a side (sqrt(kT/12.7f) = 0.57 mV at 25 C); a larger cap would slow
+* the CTLE output (400 ohm x (15 fF + 2 tracking slices)) and enlarge the track-start kick ---
 Chp hp vss {10f*cscale}
 Chn hn vss {10f*cscale}
-* --- buffer: source followers, 40 fins at ~5 uA a fin: gm ~2.9 mS, ~4 ps into 15 fF ---
+* --- buffer: source followers, 40 fins at ~5 uA a fin: gm ~2.9 mS, ~4 ps into 11 fF + own;
+* within 1 mV 6 ps after the hold edge (th_ts, tt), 10 ps at ss ---
 Nfp vdd hp outp vss nmos_slvt nfin=40
 Nfn vdd hn outn vss nmos_slvt nfin=40
 * sinks on the bias unit: 22 fins x ~9 uA at Vds 0.23 V = ~200 uA a side
@@ -87,6 +99,8 @@ Cw6 xg vss {0.15f*wire*cscale}
 Cw7 yg vss {0.15f*wire*cscale}
 Cw8 x1 vss {0.15f*wire*cscale}
 Cw9 x2 vss {0.15f*wire*cscale}
+Cw10 x3 vss {0.15f*wire*cscale}
+Cw11 x4 vss {0.15f*wire*cscale}
 Cw12 rstb vss {0.15f*wire*cscale}
 Cw13 rst vss {0.15f*wire*cscale}
 Cw14 xr vss {0.15f*wire*cscale}

@@ -36,6 +36,7 @@ bit 1 drives p high.  A time segment of a lane run that starts at bit i0 keeps s
 
 Sampling phases (clock_lines): ck0 rises (50 %) at phase_ps, falls at phase_ps + 125 ps, period
 250 ps (4 GHz), 0..vdd, 10 ps 0-100 % edges; ck90, ck180, ck270 lag ck0 by 62.5, 125, 187.5 ps.
+Before its first falling edge a phase is high.
 """
 import numpy as np
 
@@ -161,16 +162,17 @@ def pulse_bits(n_before=8, n_after=200):
 def clock_lines(phase_ps=0.0, vdd="{vdd}", ref="0", names=PHASES, edge=CK_EDGE):
     """The four bench sampling phases (see the module text); phase_ps shifts all four.
 
-    A PULSE source cannot start mid-period, so each phase's delay is taken modulo the period:
-    before its first rising edge a phase sits at 0.
+    Each phase is written as its low pulse (PULSE from vdd to 0), so that before its first
+    falling edge it sits at vdd: at the operating point every T&H tracks and no hold capacitor
+    floats.  From its first falling edge on, the waveform is the one of the module text.
     """
     out = []
     for k, nm in enumerate(names):
-        rise = (phase_ps * 1e-12 + k * UI) % CK_PERIOD
-        td = rise - edge / 2
+        fall = (phase_ps * 1e-12 + k * UI + CK_PERIOD / 2) % CK_PERIOD
+        td = fall - edge / 2
         if td < 0:
             td += CK_PERIOD
-        out.append(f"V{nm} {nm} {ref} PULSE(0 {vdd} {td:.6g} {edge:.6g} {edge:.6g} "
+        out.append(f"V{nm} {nm} {ref} PULSE({vdd} 0 {td:.6g} {edge:.6g} {edge:.6g} "
                    f"{CK_PERIOD / 2 - edge:.6g} {CK_PERIOD:.6g})")
     return out
 

@@ -88,10 +88,13 @@ TAU0 = 200e-12          # segment-local time of the first transmitted bit
 SAMPLE_AFTER = 200e-12  # comparator outputs are read this long after their slice's hold edge
 WINDOW = (120e-12, 260e-12)   # and must agree at both ends of this part of the valid window
 SEED = {"victim": 0x7F, "agg1": 0x7FF, "agg2": 0x7FFF}   # fixed PRBS seeds (all ones)
+LEAD = 1024             # bits each transmitter sent before symbol 0: every segment, the first
+                        # too, starts from the mean of the 1024 bits before it (R11)
 
 
 def lane_bits():
-    n = N_TOTAL + 64
+    """The three transmitters' bits; symbol s of the lane is element LEAD + s."""
+    n = LEAD + N_TOTAL + 64
     return (stimulus.prbs(7, n, SEED["victim"]), stimulus.prbs(11, n, SEED["agg1"]),
             stimulus.prbs(15, n, SEED["agg2"]))
 
@@ -146,7 +149,7 @@ def segment_deck(seg, i0, s_hi, phase_ps, tstop, bits):
     lines += bench_common(phase_ps)
     for nm, b, p, n in (("tv", vic, "tvp", "tvn"), ("ta", a1, "ta1p", "ta1n"),
                         ("tb", a2, "ta2p", "ta2n")):
-        lines += stimulus.tx_lines(nm, b, p, n, vcm="vttref", t0=TAU0, i0=i0, tstop=tstop)
+        lines += stimulus.tx_lines(nm, b, p, n, vcm="vttref", t0=TAU0, i0=LEAD + i0, tstop=tstop)
     lines += ["Xch ta1p ta1n tvp tvn ta2p ta2n ra1p ra1n padp padn ra2p ra2n 0 channel_16db"]
     lines += far_end_loads("ra1p", "ra1n", "fa") + far_end_loads("ra2p", "ra2n", "fb")
     trims = " ".join(["0"] * 168)
@@ -156,7 +159,7 @@ def segment_deck(seg, i0, s_hi, phase_ps, tstop, bits):
     lines += [".csparam vddv={vdd}", ".control",
               f"save {vecs} v(xafe.cop) v(xafe.con) i(vdd) " + " ".join(
                   f"i(v{p}) v({p})" for p in stimulus.PHASES),
-              f"tran 1p {tstop:.6g}",
+              f"tran 3p {tstop:.6g}",   # the print step is also the step cap: 3 ps (docs/failures.md)
               "let vd = v(xafe.cop)-v(xafe.con)",
               "let pclk = " + " + ".join(f"(-v({p})*i(v{p}))" for p in stimulus.PHASES),
               "let pvdd = -vddv*i(vdd)",
@@ -182,7 +185,7 @@ def read_wrdata(path):
 def lane(folder, segments=8):
     failed = []
     bits = lane_bits()
-    vic = bits[0].astype(int)
+    vic = bits[0][LEAD:].astype(int)       # the victim's symbols, symbol 0 first
     # 1. this corner's own pulse (best instant) and t_s (R4), in parallel
     pdeck, pbits = pulse_deck()
     with ProcessPoolExecutor(workers()) as pool:

@@ -6,7 +6,6 @@
 *   hold_delay_ps_sK   thck falling 50 % less bench phase K's falling 50 %
 *   skew_hold_ps       max - min over the four, after removing the nominal 62.5 ps steps
 *   skew_cmp_ps        the same for cmpck's rising edge
-*   clkbuf_cin_ff      charge drawn from a bench phase over a rising edge, over vdd
 Vdd vdd 0 {vdd}
 Vcb vddcb 0 {vdd}
 Ib vdd nb 20u
@@ -54,7 +53,6 @@ Ce2 on2 0 {(4f*wire+7f)*cscale}
 Ce3 on3 0 {(4f*wire+7f)*cscale}
 .csparam vmid={vdd/2}
 .csparam vddc={vdd}
-.csparam cwire={15*wire*cscale}
 .control
 tran 0.2p 1000p
 let hd = vector(4)
@@ -87,15 +85,9 @@ echo "hold_delay_ps_s0 = $&a0"
 echo "hold_delay_ps_s1 = $&a1"
 echo "hold_delay_ps_s2 = $&a2"
 echo "hold_delay_ps_s3 = $&a3"
-let sh = max(hd) - min(hd)
-let sc = max(cd) - min(cd)
+let sh = maximum(hd) - minimum(hd)
+let sc = maximum(cd) - minimum(cd)
 echo "skew_hold_ps = $&sh"
 echo "skew_cmp_ps = $&sc"
-* input capacitance of one clkbuf: charge from bench phase 0 over its third rising edge
-let r1 = 520p
-let r2 = 545p
-meas tran q0 integ i(V0) from=$&r1 to=$&r2
-let cin = abs(q0)/vddc*1e15 - cwire
-echo "clkbuf_cin_ff = $&cin"
 echo DONE
 .endc

@@ -7,6 +7,11 @@
 *   th_cin_ff       capacitance a side that the CTLE sees at the T&H input while tracking
 *   th_cin_hold_ff  the same while holding (switch off)
 *   th_buf_out_cm   buffer output common mode in track, zero differential input (.op)
+*   th_cal_out_cm   the same in cal (cal high, ck high, 100 mV differential at the pins): R1
+*   th_cal_diff_mv  differential buffer output in cal (input open, both sides at vcm_in)
+*   th_chold_ff     total capacitance of one hold node (from the cal instance's vcm_in pin)
+*   th_ktc_se_mv    sqrt(kT/C) of one hold node at the corner's temperature
+*   th_ktc_mv       the differential value, sqrt(2kT/C)
 Vdd vdd 0 {vdd}
 Vck ck 0 {vdd}
 Vckb ckb 0 0
@@ -33,12 +38,23 @@ Vhn hinn cm 0
 Xthh hinp hinn cm 0 ckh ckbh houtp houtn nb vdd 0 th
 Choutp houtp 0 {(4f*wire+7f)*cscale}
 Choutn houtn 0 {(4f*wire+7f)*cscale}
+* a third T&H in cal with a differential input that it must ignore
+Vcp cinp cm 0.05
+Vcn cinn cm -0.05
+Vcal calh 0 {vdd}
+Vcvm cvm cm dc 0 ac 1
+Xthc cinp cinn cvm calh ck ckb coutp coutn nb vdd 0 th
+Ccoutp coutp 0 {(4f*wire+7f)*cscale}
+Ccoutn coutn 0 {(4f*wire+7f)*cscale}
+.csparam vddv={vdd}
 .control
 op
 let cmo = (v(outp)+v(outn))/2
 echo "th_buf_out_cm = $&cmo"
-let ifl = -i(Vdd)*1e6
-echo "th_supply_ua = $&ifl"
+let ccm = (v(coutp)+v(coutn))/2
+let cdf = (v(coutp)-v(coutn))*1e3
+echo "th_cal_out_cm = $&ccm"
+echo "th_cal_diff_mv = $&cdf"
 ac dec 100 100Meg 1T
 let vin = v(inp)-v(inn)
 let vh = v(xth.hp)-v(xth.hn)
@@ -64,5 +80,27 @@ echo "th_bw_src_ghz = $&b"
 echo "th_buf_bw_ghz = $&c"
 echo "th_cin_ff = $&cin"
 echo "th_cin_hold_ff = $&ch"
+* kT/C from the hold-node capacitance: in cal the hold nodes hang on vcm_in, so the capacitance
+* seen at the cal instance's vcm_in pin is both hold nodes (switch, tie, dummy, reset and follower
+* parasitics included).  .noise is not used: the kit's BSIM-CMG through OSDI gives a flat,
+* unfiltered noise floor on every node.
+let ycal = i(Vcvm)/v(cvm)
+let ccalv = -imag(ycal)/(2*pi*frequency)
+let chold = ccalv[0]/2
+let chff = chold*1e15
+if vddv lt 0.68
+  let tk = 378.15
+else
+  if vddv gt 0.72
+    let tk = 233.15
+  else
+    let tk = 298.15
+  end
+end
+let ktcse = sqrt(1.380649e-23*tk/chold)*1e3
+let ktcd = sqrt(2)*ktcse
+echo "th_chold_ff = $&chff"
+echo "th_ktc_se_mv = $&ktcse"
+echo "th_ktc_mv = $&ktcd"
 echo DONE
 .endc

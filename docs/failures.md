@@ -64,3 +64,14 @@ Each entry: what failed, its cause, its fix. Newest work last within each block.
   node `vdd`, also the name of a `.param`, for the parameter itself and made a node `{vdd}`
   (seen with `listing e`); short instance lines with the same node were not affected. Fix: the
   lane's supply node is `vsup`.
+- **The lane's operating point failed.** With the bench phases at 0 at t = 0, two slices start
+  in hold; their hold nodes (and the T&H's dummy devices on them) have no DC path, the matrix is
+  singular, gmin and source stepping fail and the transient aborts. A 1 Tohm shunt on every node
+  (`rshunt`) did not reach the devices' internal nodes and failed the same way. Fix: each bench
+  phase is written as its low pulse, high before its first falling edge, so every T&H tracks at
+  the operating point (benches/stimulus.py, clock_lines).
+- **The lane cost about 6 CPU s a UI.** ngspice caps its time step at the print step when no
+  maximum is given, so `tran 1p` forced steps of 1 ps or less (1200 points a ns) whatever the
+  error control allowed; looser tolerances did not change the count. Fix: `tran 3p` (2 ps on
+  average, 1.6 times faster at the same tolerances). Caps of 5 and 6 ps stopped with "timestep too
+  small" at the bias current's node within the first 200 ps and were not taken.
