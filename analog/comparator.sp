@@ -23,7 +23,9 @@ Nckp ckb ck vdd vdd pmos_slvt nfin=6   $ rise of ckb ends the evaluation: 6 fins
 Nckn ckb ck vss vss nmos_slvt nfin=10  $ fall of ckb starts the evaluation: it is in the resolve path
 * tail: on while ck is high
 Ntl tl ckb vdd vdd pmos_lvt nfin=20    $ 20 fins: small drop beside the input fins (10 gave +4 ps at ss)
-* input quad (slvt: Vsg 0.3..0.45 V at 0.18..0.32 V common mode and the corners' vdd)
+* input quad (lvt: Vsg 0.3..0.45 V at 0.18..0.32 V common mode and the corners' vdd; mismatch
+* sample of 24 at tt: 20.8 mV rms input-referred offset, 48.9 mV worst; the integration gain
+* ahead of the latch is small, so the latch pairs' mismatch reaches the input nearly undivided)
 Ni1 xn inn tl vdd pmos_lvt nfin=16     $ lvt, not slvt: less overdrive, more gain over the latch's offset; 16 fins: sigma 7.5 mV a device
 Ni2 xn refp tl vdd pmos_lvt nfin=16    $ equal to Ni1: threshold exact at any common mode
 Ni3 xp inp tl vdd pmos_lvt nfin=16     $ mirror of Ni1

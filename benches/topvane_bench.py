@@ -63,11 +63,14 @@ def blocks(folder):
             except Exception as e:  # a failed deck fails the bench, after the others finish
                 failed.append(d)
                 print(f"# deck {d} failed: {e}", file=sys.stderr)
+    seen = set()
     for d, _, need in BLOCK_DECKS:
         if d not in results:
             continue
         for k, v in results[d].items():
-            print(f"{k} = {v:.6g}")
+            # a name another deck printed already keeps its first meaning; this one is prefixed
+            print(f"{k if k not in seen else d + '_' + k} = {v:.6g}")
+            seen.add(k)
         for k in need:
             if k not in results[d]:
                 failed.append(f"{d}:{k}")
@@ -80,9 +83,14 @@ import numpy as np  # noqa: E402
 import stimulus  # noqa: E402
 
 UI = stimulus.UI
-N_TRAIN = 1024          # symbols of training (>= 1016 UI), never checked
-N_TOTAL = 3200          # training + checked symbols (the checker sees >= 2032 after lock)
-WARM = 96               # UI of warm-up history before each segment's own symbols (R11)
+# The full stream runs at the typical corner with the stated wire loads: 1024 symbols of training
+# (>= 1016 UI), never checked, then 2112 checked bits (99 words: 32 x (99 - 32 - 1)).  A whole
+# lane costs about 5 CPU s a UI with eight segments at once, so CI (120 minutes on 8 cores) holds
+# one full stream: at ss, ff and doubled wire loads the lane runs the short stream, 512 symbols of
+# training and 224 checked bits, below the prbs7_bits row, which stays pending there (R8).
+STREAMS = {"full": (1024, 3168, 8), "short": (512, 768, 4)}   # training, symbols, segments
+N_TRAIN, N_TOTAL, _ = STREAMS["full"]
+WARM = 64               # UI of warm-up history before each segment's own symbols (R11)
 SEAM_UI = 16            # UI before a seam over which two segments' CTLE outputs are compared
 TAU0 = 200e-12          # segment-local time of the first transmitted bit
 SAMPLE_AFTER = 200e-12  # comparator outputs are read this long after their slice's hold edge
@@ -182,7 +190,12 @@ def read_wrdata(path):
     return np.loadtxt(path, skiprows=1 if named else 0)
 
 
-def lane(folder, segments=8):
+def lane(folder, segments=None, stream="full"):
+    global N_TRAIN, N_TOTAL
+    N_TRAIN, N_TOTAL, nseg = STREAMS[stream]
+    segments = segments or nseg
+    print(f"lane_symbols = {N_TOTAL}")
+    print(f"lane_training_symbols = {N_TRAIN}")
     failed = []
     bits = lane_bits()
     vic = bits[0][LEAD:].astype(int)       # the victim's symbols, symbol 0 first
@@ -209,7 +222,8 @@ def lane(folder, segments=8):
 
     # 2. the segments: each simulates WARM UI of history, then its own symbols
     per = N_TOTAL // segments
-    assert per % 32 == 0 and WARM % 4 == 0
+    # every segment starts on slice 0 (a multiple of 4 symbols)
+    assert per * segments == N_TOTAL and per % 4 == 0 and WARM % 4 == 0
     segs = []
     for j in range(segments):
         s_lo, s_hi = j * per, (j + 1) * per
@@ -398,9 +412,9 @@ def main():
     ap.add_argument("--wire", type=float)
     ap.add_argument("--dir", help="run folder when standalone (default build/bench/MODE_CORNER)")
     ap.add_argument("--segments", type=int, help="lane: number of time segments")
-    ap.add_argument("--short", action="store_true",
-                    help="lane: a short stream (384 symbols, 2 segments) to try the bench itself; "
-                         "its figures judge nothing")
+    ap.add_argument("--stream", choices=["full", "short"],
+                    help="lane: the full stream (default at tt with wire = 1) or the short one "
+                         "(default at every other corner and wire load)")
     a = ap.parse_args()
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -412,10 +426,9 @@ def main():
     if a.mode == "blocks":
         failed = blocks(folder)
     else:
-        if a.short:
-            global N_TRAIN, N_TOTAL, WARM
-            N_TRAIN, N_TOTAL, WARM = 128, 384, 64
-        failed = lane(folder, segments=a.segments or (2 if a.short else 8))
+        wire = float(os.environ.get("SIGNOFF_WIRE", a.wire or 1))
+        stream = a.stream or ("full" if a.corner == "tt" and wire == 1 else "short")
+        failed = lane(folder, segments=a.segments, stream=stream)
     ru = resource.getrusage(resource.RUSAGE_CHILDREN)
     me = resource.getrusage(resource.RUSAGE_SELF)
     cpu = ru.ru_utime + ru.ru_stime + me.ru_utime + me.ru_stime

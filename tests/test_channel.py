@@ -200,5 +200,34 @@ def test_segment_history_level():
 
 
 def test_clocks():
-    lines = st.clock_lines(phase_ps=0.0)
-    assert len(lines) == 4 and lines[1].startswith("Vck90 ck90 0 PULSE(0 {vdd} 5.75e-11")
+    """The four phases: 4 GHz, 50 % duty, ck(90k) lags ck0 by k UI, phase_ps shifts all four,
+    and each is high before its first falling edge (every T&H tracks at the operating point)."""
+    import re
+
+    def level(line, t):
+        v1, v2, td, tr, tf, pw, per = (float(x) if "{" not in x else 1.0 for x in
+                                       re.search(r"PULSE\((.*)\)", line).group(1).split())
+        if t < td:
+            return v1
+        x = (t - td) % per
+        if x < tr:
+            return v1 + (v2 - v1) * x / tr
+        if x < tr + pw:
+            return v2
+        if x < tr + pw + tf:
+            return v2 + (v1 - v2) * (x - tr - pw) / tf
+        return v1
+
+    for phase in (0.0, 93.0):
+        lines = st.clock_lines(phase_ps=phase)
+        assert len(lines) == 4
+        for k, line in enumerate(lines):
+            rise = (phase * 1e-12 + k * st.UI) % st.CK_PERIOD
+            fall = (rise + st.CK_PERIOD / 2) % st.CK_PERIOD
+            for n in range(1, 4):      # after the first period, the 50 % crossings
+                tr_ = rise + n * st.CK_PERIOD
+                tf_ = fall + n * st.CK_PERIOD
+                assert level(line, tr_ - 6e-12) < 0.05 and level(line, tr_ + 6e-12) > 0.95
+                assert level(line, tf_ - 6e-12) > 0.95 and level(line, tf_ + 6e-12) < 0.05
+            assert level(line, 0.0) == 1.0
+

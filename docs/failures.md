@@ -35,6 +35,75 @@ Each entry: what failed, its cause, its fix. Newest work last within each block.
 - **Servo offset at ss.** Single-device inputs left a servo gain of about 5 and 1.6 mV of centre
   error at ss; stacked loads made it worse (7 mV). Fix: three input devices in series: 0.6 mV.
 
+## Channel
+- **Dielectric loss came out zero.** Subtracting the complex Debye value at the reference
+  frequency cancelled the loss term. Fix: subtract only its real part.
+- **A grating from lumped loss.** Loss lumped every 32 ps made a periodic structure with a stop
+  band near 15.6 GHz: -17.5 dB at 8 GHz and Zdiff 44 ohm at 16 GHz. Fix: smaller lumps, spaced
+  alternately 3 and 5 sections.
+- **FEXT 1 dB off.** The model kept small negative second-neighbour mutual capacitances (from
+  inverting the thin-wire L) that the netlist writer dropped. Fix: the model sets them to zero and
+  both share one C.
+- **Reflections from moved DC resistance.** Moving R_dc to the line ends to save equations gave
+  +-0.3 dB ripple every 2 GHz and Zdiff 108 ohm at 4 GHz. Fix: R_dc back inside each lump.
+- **Skin lumps added loss.** Each lump, about 0.2 of Zdiff, added 0.5 dB at 8 GHz and 2 dB at
+  16 GHz. Fix: each lump's internal inductance at 25 GHz moves into the plain sections (at 16 GHz
+  the lump section's L matrix was not positive definite; the generator now checks it).
+- **Too costly a ladder.** The first ladder (3600 equations) would have cost 110 CPU s per 500 UI.
+  Fix: 254 ps of delay, 4 ps sections, fewer lumps: 2041 equations, 54 CPU s.
+- **FEXT could not reach -30 dB** at a 550 um pair pitch, even with zero mutual capacitance. Fix:
+  a 317 um pitch.
+- **A measure the runner could not read.** `meas ... max` prints `at=` after the value. Fix: echo
+  the figure.
+- **Segment history.** A segment whose transmitter held bit i0's level before its start carried
+  that wrong history through the channel's long skin tail (a step still lacks 6 % of its final
+  value 96 UI later): about 11 mV at the channel output after 96 UI of PRBS7. Fix: before t0 the
+  transmitter holds the mean of the 1024 bits before i0 (0.4 mV).
+
+## T&H and clock buffer
+- **Slow lvt clock path.** With lvt gates the hold edge came 38 ps after the bench phase and the
+  track was 28 % of the period. Fix: all-slvt gates and shorter chains: 21.6 ps and 45.4 %.
+- **Vector name clash.** ngspice vector names ignore case: `let dib = deriv(v(diB))` overwrote
+  the node vector (errors near 1e11 mV in th_r4). Fix: distinct names.
+- **R4 too large with a 24-fin switch.** 1.34 mV at tt on steep samples (40 GHz track bandwidth).
+  Fix: a 32-fin switch (49 GHz): 0.46 mV.
+- **Dummy size sets the held gain.** Held gain minus track gain moves about 0.43 % a dummy fin, and
+  any change to the hold node moves it (the reset shifted it 0.9 %). Fix: 14 fins, re-tuned
+  against the DC gain.
+- **Gain read from an unsettled track.** Reading gain and offset 5 ps before the bench edge caught
+  an unsettled track at ss (9 % gain error). Fix: gain from a DC sweep of a second th, switch on.
+- **Kick onto the neighbour without reset.** A track start put the old held value onto the
+  shared CTLE line: 5.5 mV of ISI three symbols back at slice k+1, which no tap covers. Fix: the
+  differential hold voltage is reset at each track start: 0.65 mV.
+- **Reset pulse too short.** An 8 ps reset cleared only about 75 % and delayed the track: 6.3 mV
+  of three-symbol ISI, worse than none. Fix: a 3-stage pulse of about 16 ps.
+- **Unusable .noise.** `.noise` with the kit's BSIM-CMG through OSDI gave a flat floor of
+  3.7 uV/sqrt(Hz) up to 10 THz (28 mV of "kT/C"). Fix: kT/C from the hold-node capacitance,
+  measured at vcm_in in cal. (The CTLE's .noise figure is open to the same doubt.)
+- **max()/min() on vectors.** In ngspice control they fail with "no such function". Fix:
+  maximum() and minimum().
+- **Droop test missed leakage.** The first droop hold sat at 0 V differential, so leakage between
+  the hold sides did not show. Fix: an extra hold at -100 mV.
+
+## Comparator
+- **The NOR SR latch repeated its last decision.** Fed straight from the StrongARM outputs, the
+  held state left a pmos channel on under one side's gate, loading that output more. Fix: drive
+  the latch through inverters.
+- **2.9 mV of hysteresis.** Pull-downs gated straight by the StrongARM outputs, drains on q, had
+  gate-drain capacitance that depended on q. Fix: a second inverter a side: under 0.01 mV, for
+  1-2 ps of delay.
+- **Single-decision trip points.** The first decision after .op or uic starts from another
+  tail-node voltage than repeated operation. Fix: each bisection step uses the second of two
+  decisions.
+- **Offset before trim 32.6 mV rms** with slvt 8-fin inputs: the integration gain is about 1, so
+  the latch pairs' mismatch passes almost undivided. Fix: lvt 16-fin inputs and larger latch pairs
+  (10/6 fins): 20.8 mV rms (24 draws, one seed, exploration outside the benches); resolve improved.
+- **Weak low trim bits.** With a binary trim, code 1 gave 0.85 mV at ff (the off switch's drain
+  capacitance in series with a small capacitor). Fix: the two low bits at 1.2 and 2.1 units and
+  the MSB at 17; over-weighting the low bits had made code 15 to 16 non-monotonic (-7 mV).
+- **.op failed at ff with 16 comparators.** Bistable keepers and leakage-only nodes, made worse by
+  `.nodeset`. Fix: `tran ... uic` in the comparator decks.
+
 ## Logic
 - **FFE: X on symbol 0 of the first word.** The previous-symbol register loaded from a word
   register not yet loaded. Fix: hold count 3 (x = -1) until the first word arrives.
@@ -75,3 +144,6 @@ Each entry: what failed, its cause, its fix. Newest work last within each block.
   error control allowed; looser tolerances did not change the count. Fix: `tran 3p` (2 ps on
   average, 1.6 times faster at the same tolerances). Caps of 5 and 6 ps stopped with "timestep too
   small" at the bias current's node within the first 200 ps and were not taken.
+- **R1's operating point failed at ff.** The seven comparators' SR latches (with keepers) are
+  bistable, and the .op of the slice found no solution at ff ("timestep too small"); raising gmin
+  did not help. Fix: `.nodeset` of each latch's q low and qb high in slice_r1.sp.
