@@ -151,7 +151,7 @@ def pulse_deck():
     return "\n".join(lines), bits
 
 
-def segment_deck(seg, i0, s_hi, phase_ps, tstop, bits):
+def segment_deck(seg, i0, s_hi, phase_ps, tstop, bits, step="3p"):
     vic, a1, a2 = bits
     lines = [f"* lane segment {seg}: symbols {i0}..{s_hi - 1}, bit {i0} at {TAU0 * 1e12:g} ps"]
     lines += bench_common(phase_ps)
@@ -167,7 +167,7 @@ def segment_deck(seg, i0, s_hi, phase_ps, tstop, bits):
     lines += [".csparam vddv={vdd}", ".control",
               f"save {vecs} v(xafe.cop) v(xafe.con) i(vdd) " + " ".join(
                   f"i(v{p}) v({p})" for p in stimulus.PHASES),
-              f"tran 3p {tstop:.6g}",   # the print step is also the step cap: 3 ps (docs/failures.md)
+              f"tran {step} {tstop:.6g}",   # the print step is also the step cap (docs/failures.md)
               "let vd = v(xafe.cop)-v(xafe.con)",
               "let pclk = " + " + ".join(f"(-v({p})*i(v{p}))" for p in stimulus.PHASES),
               "let pvdd = -vddv*i(vdd)",
@@ -181,6 +181,29 @@ def run_body(args):
     body, folder, name, tstop = args
     figs = spice.run(body, folder, name, LEVELS + ["channel/channel_16db.sp"])
     return figs
+
+
+def run_segment(args):
+    """A segment at the 3 ps step cap; one that ngspice cannot carry there ("timestep too small",
+    a device evaluation gone bad at one instant) runs once more at 1 ps.  Returns 1 if rerun."""
+    deck_args, folder, name, tstop = args
+    try:
+        run_body((segment_deck(*deck_args), folder, name, tstop))
+        return 0
+    except RuntimeError as e:
+        if "timestep too small" not in str(e).lower():
+            raise
+    run_body((segment_deck(*deck_args, step="1p"), folder, name, tstop))
+    return 1
+
+
+def corner_vdd():
+    """The corner's supply, from the run's header (.param vdd=...)."""
+    header, _ = spice.context()
+    for line in open(header):
+        if line.lower().startswith(".param vdd="):
+            return float(line.split("=", 1)[1])
+    raise RuntimeError(f"no .param vdd in {header}")
 
 
 def read_wrdata(path):
@@ -230,12 +253,11 @@ def lane(folder, segments=None, stream="full"):
         i0 = max(0, s_lo - WARM)
         tstop = TAU0 + (s_hi - i0) * UI + t_best - t_s + 320e-12
         segs.append((j, i0, s_lo, s_hi, tstop))
-    jobs = [(segment_deck(j, i0, s_hi, phase_ps, tstop, bits), os.path.join(folder, f"seg{j}"),
-             f"seg{j}", tstop) for j, i0, s_lo, s_hi, tstop in segs]
+    jobs = [((j, i0, s_hi, phase_ps, tstop, bits), os.path.join(folder, f"seg{j}"), f"seg{j}",
+             tstop) for j, i0, s_lo, s_hi, tstop in segs]
     with ProcessPoolExecutor(workers()) as pool:
-        futs = [pool.submit(run_body, jb) for jb in jobs]
-        for f in futs:
-            f.result()
+        rerun = sum(pool.map(run_segment, jobs))
+    print(f"lane_segments_rerun_at_1ps = {rerun}")
 
     # 3. sample: comparator outputs after each hold edge; CTLE output; energy
     codes = np.zeros((N_TOTAL, 7), dtype=int)
@@ -248,7 +270,7 @@ def lane(folder, segments=None, stream="full"):
         q = d[:, 4:32]
         if tt_[-1] < tstop * 0.999:
             raise RuntimeError(f"segment {j} ended at {tt_[-1]:.4g} s before {tstop:.4g} s")
-        vdd = q.max()
+        vdd = corner_vdd()
         k = np.arange(s_lo, s_hi)
         hold = TAU0 + (k - i0) * UI + t_best - t_s
         for which, at in (("mid", SAMPLE_AFTER), ("lo", WINDOW[0]), ("hi", WINDOW[1])):

@@ -147,3 +147,8 @@ Each entry: what failed, its cause, its fix. Newest work last within each block.
 - **R1's operating point failed at ff.** The seven comparators' SR latches (with keepers) are
   bistable, and the .op of the slice found no solution at ff ("timestep too small"); raising gmin
   did not help. Fix: `.nodeset` of each latch's q low and qb high in slice_r1.sp.
+- **A lane segment stopped at ff.** One segment of the ff lane stopped at 3.77 ns with "timestep
+  too small" (ngspice names the first free node, ibias); the same deck with more Newton
+  iterations a step (itl4 = 100), with 1 pF on ibias, or with Gear integration stopped at the
+  same instant or sooner. Fix: a segment that ngspice cannot carry at the 3 ps step cap runs once
+  more at 1 ps; the lane prints how many did (lane_segments_rerun_at_1ps).
