@@ -30,6 +30,12 @@ calibration comes with the offset bench); its FFE and DFE taps are a least-squar
 training window's ADC codes, made by the bench (sign-sign LMS comes next); the corners ss and ff,
 the link model, the IBIS-AMI model and the logic's layout flow are not closed yet.
 
+The lane bench runs the full stream (1024 symbols of training, then 2112 checked bits) at the
+typical corner with the stated wire loads. A whole lane costs about 5 CPU seconds a UI, so CI
+(120 minutes on 8 cores) holds one full stream: at ss, ff and with doubled wire loads the lane
+runs a short stream (512 symbols of training, 224 checked bits), whose bit count is under the
+prbs7_bits row, which therefore stays pending at those corners.
+
 ## Results
 
 RESULTS_TABLE
