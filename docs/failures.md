@@ -152,3 +152,9 @@ Each entry: what failed, its cause, its fix. Newest work last within each block.
   iterations a step (itl4 = 100), with 1 pF on ibias, or with Gear integration stopped at the
   same instant or sooner. Fix: a segment that ngspice cannot carry at the 3 ps step cap runs once
   more at 1 ps; the lane prints how many did (lane_segments_rerun_at_1ps).
+- **The 3 ps step cap is not exact at ff.** In the ff lane one segment was rerun at 1 ps (see
+  above) and its seam with the next segment, run at 3 ps, came to 3.19 mV at the CTLE output and
+  did not decay with warm-up, while seams between segments both at 3 ps stayed under 0.25 mV; the
+  lane's seam rule (R11) failed the run. Open: the step cap (or the error control) that keeps the
+  CTLE output within 1 mV of a 1 ps run at every corner is chosen with the corners issue; until
+  then the ff lane stands in signoff/pending.

@@ -16,10 +16,10 @@ test of `make test`; figures quoted elsewhere name the run that made them.
 | R5 The PRBS checker locks on all zeros | tb/test_prbs_chk.py: 4,000 zeros leave prbs_chk unlocked with 0 bits checked; tb/test_rx_core.py and tb/test_lane_replay.py: q stuck low / a dead front end stays unlocked; tests/test_lane_rules.py: a decision stream stuck at 0 or out of step fails the lane's direct comparison; the lane fails its run when the checker is not locked throughout, relocks, or disagrees with the direct comparison | built; the planted patch forcing q low in a whole lane run is not (a lane rerun at every corner costs hours; listed in signoff/pending) |
 | R6 The vertical eye budget did not close | model bathtubs with and without the quantiser | not built: the link model comes with the next issue (signoff/pending) |
 | R7 Track start collides with a neighbour's hold edge | benches/decks/th_r7.sp: two slices through the CTLE's output resistance at 45, 50 and 53 % bench duty, held error per slice | built at tt |
-| R8 The benches did not fit CI | every bench prints its CPU seconds (blocks_cpu_s, lane_cpu_s); CI time is recorded in the closing note of each landing | built; the lane costs about 2.8 CPU s a UI, over the 1 CPU s a bit planned (docs/failures.md) |
+| R8 The benches did not fit CI | every bench prints its CPU seconds (blocks_cpu_s, lane_cpu_s); CI time is recorded in the closing note of each landing | built; the lane costs about 5 CPU s a UI with eight segments at once, over the 1 CPU s a bit planned, so CI holds one full stream (tt) and runs short streams at ss, ff and doubled wire loads (signoff/pending: lane_cost, prbs7_bits) |
 | R9 No comparator margin to 60 ps at ss | benches/decks/comp_resolve.sp (every threshold, both signs, trim 0; thresholds 1 and 7 at the largest trim code; q on its 4 fF wire plus the logic's input); benches/decks/comp_trim.sp (trim step and range) | built; the trim sweep at ss and ff is run by hand, not in a row |
 | R10 Sign-sign LMS has no scale | model.dsp with adaptation on for 1e6 UI on ss codes | not built: c0 is fixed at +16 in rtl/ffe.sv; sslms and the model come next (signoff/pending) |
-| R11 Segment seams of the split lane run | the lane prints seam_mv (overlapping segments' CTLE outputs over the 16 UI before each seam) and fails its run above 2 mV | built |
+| R11 Segment seams of the split lane run | the lane prints seam_mv (overlapping segments' CTLE outputs over the 16 UI before each seam, after 64 UI of warm-up from a transmitter that has sent 1024 bits before) and fails its run above 2 mV | built; at ff it failed the run (3.19 mV between a segment rerun at a 1 ps step cap and one at 3 ps: signoff/pending, docs/failures.md) |
 | R12 The eye-height agreement divided by a closed eye | the lane prints eye_height_mv (noise off, split by the previous sent bit, best instant), eye_mean_spread_mv and the fitted cursors lane_h_m1_mv, lane_h0_mv, lane_h1_mv, and fails its run when the eye is under 10 % of mean1 - mean0 | built for the transistor view; the model and AMI views come with them (signoff/pending) |
 | R13 The eye scan's phase axis moves the main decision | a model scan over +-0.5 UI with both counts | not built: eye_scan and the model come next (signoff/pending) |
 
