@@ -1,0 +1,279 @@
+"""The model's two entry points for benches/topvane_bench.py.
+
+blocks_figures(results, folder, corner): the link model on this run's block figures (the CTLE's
+.ac in folder/ctle_ac/ctle_ac.txt, t_s_ps, th_bw_ghz, the CTLE noise, the ADC trip points when
+present): eye width at 1e-9 at the worst aggressor phase (the eye_width row), the crosstalk's eye
+loss, the 20 dB channel, the FEXT sweep, the vertical budget; bathtub.png and eye.png in folder.
+
+lane_model(ctle_ac_path, t_s_ps, th_bw_ghz, thresholds_mv, corner, bits, lead): what the lane
+needs: its sampling instant (best_instant_ps, from a transmitter bit's start to the best instant at
+the ADC input; the lane's phase is that less t_s) and the ADC-input eye exactly as the lane
+measures it (R12).
+
+Missing inputs fail (an exception), never a silent default; stated defaults (nominal thresholds,
+the mismatch rule for the CTLE's offset) are printed as notes.
+"""
+import os
+import re
+import time
+
+import numpy as np
+
+from . import adc, budget, channel, ctle, dsp, link, stat, th
+
+ROOT = channel.ROOT
+T_S = link.T_S
+PHASES_UI = np.arange(8) / 8            # the aggressors' phase sweep over one UI
+FEXT_SWEEP_DB = (-30, -33, -36, -39)
+SIGMA_VT_MV_FIN = 30.0                  # stated mismatch: sigma_Vt = 30 mV / sqrt(nfin x nf)
+
+
+def _log(msg):
+    print(msg, flush=True)
+
+
+def _figure(results, name):
+    for deck in results.values():
+        if name in deck:
+            return float(deck[name])
+    return None
+
+
+def _need(results, deck, name):
+    v = (results.get(deck) or {}).get(name)
+    if v is None:
+        raise RuntimeError(f"model: figure {name} of deck {deck} is missing from this run")
+    return float(v)
+
+
+def input_pair_sigma_mv(path=os.path.join(ROOT, "analog/ctle.sp")):
+    """Input-referred offset sigma of the CTLE's input pair by the stated rule: the devices whose
+    gate is inp or inn in the ctle subcircuit, sigma = sqrt(2) 30 mV / sqrt(nfin nf)."""
+    fins = []
+    inside = False
+    for line in open(path):
+        tok = line.split("$")[0].split()
+        if not tok:
+            continue
+        if tok[0].lower() == ".subckt":
+            inside = tok[1].lower() == "ctle"
+        elif tok[0].lower() == ".ends":
+            inside = False
+        elif inside and tok[0][0] in "Nn" and len(tok) > 3 and tok[2].lower() in ("inp", "inn"):
+            kv = dict(re.findall(r"(\w+)=(\S+)", " ".join(tok[5:])))
+            fins.append(float(kv.get("nfin", 1)) * float(kv.get("nf", 1)))
+    if len(fins) != 2:
+        raise RuntimeError(f"model: expected one input pair in {path}, found {len(fins)} devices")
+    return float(np.sqrt(2) * SIGMA_VT_MV_FIN / np.sqrt(min(fins)))
+
+
+class FrontEnd:
+    """What the model takes from one run: the CTLE fit, the T&H, thresholds and impairments."""
+
+    def __init__(self, results, folder, corner, log=_log):
+        path = os.path.join(folder, "ctle_ac", "ctle_ac.txt")
+        if not os.path.exists(path):
+            raise RuntimeError(f"model: {path} is missing (ctle_ac.sp writes it)")
+        self.ctle = ctle.from_file(path)
+        log(f"# model: CTLE fit {self.ctle.describe()}")
+        self.th = th.TrackHold(_need(results, "th_ts", "t_s_ps"), _need(results, "th_bw", "th_bw_ghz"))
+        self.thr, self.thr_src = adc.thresholds_from(results, log)
+        n_sim = _figure(results, "ctle_noise_mv_rms")
+        n_hand = _figure(results, "ctle_noise_hand_mv_rms")
+        if n_sim is None and n_hand is None:
+            raise RuntimeError("model: neither ctle_noise_mv_rms nor ctle_noise_hand_mv_rms in this run")
+        cands = [(v, k) for v, k in ((n_sim, "ctle_noise_mv_rms"), (n_hand, "ctle_noise_hand_mv_rms"))
+                 if v is not None]
+        self.noise_mv, self.noise_src = max(cands)
+        log(f"# model: CTLE noise {self.noise_mv:.3f} mV rms from {self.noise_src} (the larger of "
+            + ", ".join(f"{k} = {v:.3f}" for v, k in cands) + ")")
+        sig = _figure(results, "ctle_offset_sigma_mv")
+        if sig is not None:
+            self.off_sigma_mv, self.off_src = sig, "ctle_offset_sigma_mv"
+        else:
+            s_in = input_pair_sigma_mv()
+            self.off_sigma_mv = s_in * abs(self.ctle.k)
+            self.off_src = (f"stated mismatch rule on the CTLE's input pair ({s_in:.2f} mV input-referred "
+                            f"x DC gain {abs(self.ctle.k):.3f}; tails and loads not counted)")
+        log(f"# model: CTLE offset sigma {self.off_sigma_mv:.2f} mV at the ADC input from {self.off_src}")
+        cin = _figure(results, "ctle_cin_ff")
+        self.term = channel.Termination.of(corner, channel.C_CTLE_IN_F if cin is None else cin * 1e-15)
+        self.imp = stat.Impairments(ctle_noise_mv=self.noise_mv,
+                                    ctle_offset_3sigma_mv=3 * self.off_sigma_mv, case2=True)
+
+    def pulses(self, variant="16db", held=True, fext_db=None):
+        f = link.grid()[0]
+        ch = channel.build(variant, self.term, f)
+        if fext_db is not None:
+            ch = ch.with_fext(fext_db)
+        return link.pulses(ch, self.ctle, self.th if held else None), ch
+
+
+def taus_around(pk, step_ui, lo_ui=-0.6, hi_ui=0.45):
+    return pk + np.arange(lo_ui, hi_ui + 1e-9, step_ui) * T_S
+
+
+def best_eye(pl, fe, phase, xtalk=True, k_enum=2, start=None, quick=True):
+    """Taps by least squares at the pulse peak then the integer search; returns a Bathtub."""
+    pk = pl.peak_s()
+    e = stat.Eye(pl, fe.thr, fe.imp, phase, xtalk, k_enum)
+    taps = start or e.ls_taps(pk)
+    grid = taus_around(pk, 1 / 16)
+    bt = e.search_taps(taps, grid, steps=(4, 2, 1) if start is None else (1,),
+                       max_evals=16 if quick else 30)
+    return bt
+
+
+def final_eye(pl, fe, phase, taps, xtalk=True, quantiser=True):
+    e = stat.Eye(pl, fe.thr, fe.imp, phase, xtalk, k_enum=3)
+    bt = e.bathtub(taps, taus_around(pl.peak_s(), 1 / 40), quantiser)
+    return e, bt
+
+
+def blocks_figures(results, folder, corner):
+    t0 = time.process_time()
+    fe = FrontEnd(results, folder, corner)
+    figs = {"model_noise_mv_rms": fe.noise_mv, "model_ctle_fit_err_pct": fe.ctle.err_max_pct,
+            "model_ctle_peaking_db": fe.ctle.peaking_db(),
+            "model_ctle_offset_3sigma_mv": fe.imp.ctle_offset_3sigma_mv,
+            "model_thresholds_measured": 1.0 if fe.thr_src == "measured" else 0.0}
+    pl, ch = fe.pulses("16db")
+    figs["model_channel_loss_db"] = ch.loss_db
+    figs["model_fext_db"] = float(ch.fext_db.max())
+    # 1. the aggressors' phase over one UI: taps chosen at each phase, the worst phase kept
+    sweep = []
+    for ph in PHASES_UI:
+        bt = best_eye(pl, fe, ph)
+        sweep.append(bt)
+        figs[f"model_eye_width_phase{int(round(ph * 8))}_ui"] = bt.width_ui
+    iw = int(np.argmin([b.width_ui for b in sweep]))
+    ph_w = float(PHASES_UI[iw])
+    figs["model_worst_phase_ui"] = ph_w
+    # 2. the row's eye at the worst phase, all crosstalk cursors that matter enumerated
+    bt_q = best_eye(pl, fe, ph_w, start=sweep[iw].taps)
+    taps = bt_q.taps
+    eye_w, bt = final_eye(pl, fe, ph_w, taps)
+    figs["eye_width_ui"] = bt.width_ui
+    figs["model_best_instant_ps"] = bt.best_s * 1e12
+    figs["model_phase_ps"] = fe.th.phase_ps(bt.best_s * 1e12)
+    for k in ("cm1", "cp1", "h1"):
+        figs[f"model_tap_{k}"] = getattr(taps, k)
+    _, bt_lin = final_eye(pl, fe, ph_w, taps, quantiser=False)
+    figs["eye_width_linear_ui"] = bt_lin.width_ui          # R6: the same eye without the quantiser
+    # 3. crosstalk off: the eye and the height it loses
+    bt_n = best_eye(pl, fe, 0.0, xtalk=False)
+    eye_n, bt_n = final_eye(pl, fe, 0.0, bt_n.taps, xtalk=False)
+    figs["eye_width_noxtalk_ui"] = bt_n.width_ui
+    h_on = budget.eye_height_1e9(eye_w, taps, bt.best_s)
+    h_off = budget.eye_height_1e9(eye_n, bt_n.taps, bt_n.best_s)
+    figs["model_eye_height_1e9_mv"] = h_on
+    figs["model_eye_height_1e9_noxtalk_mv"] = h_off
+    figs["xtalk_eye_loss_pct"] = 100 * (1 - h_on / h_off) if h_off > 0 else 100.0
+    # 4. cursors and the vertical budget
+    p = pl.cursors(pl.v, [bt.best_s], [-1, 0, 1])[0]
+    figs["model_h_m1_mv"], figs["model_h0_mv"], figs["model_h1_mv"] = p[0], p[1], p[2]
+    lines = budget.budget(eye_n, taps, bt.best_s, eye_w)
+    for k, v in lines.items():
+        figs[f"budget_{k}_mv"] = v
+    # 5. FEXT sweep and the 20 dB channel, at the worst phase
+    for lv in FEXT_SWEEP_DB:
+        plf, _ = fe.pulses("16db", fext_db=lv)
+        figs[f"eye_width_fext{-lv}_ui"] = best_eye(plf, fe, ph_w).width_ui
+    pl20, ch20 = fe.pulses("20db")
+    figs["model_channel_20db_loss_db"] = ch20.loss_db
+    figs["eye_width_20db_ui"] = min(best_eye(pl20, fe, ph).width_ui for ph in sorted({0.0, ph_w}))
+    # 6. plots
+    plot_bathtub(os.path.join(folder, "bathtub.png"), bt, bt_lin, bt_n, corner)
+    plot_eye(os.path.join(folder, "eye.png"), fe, ph_w, bt.best_s, corner)
+    figs["model_cpu_s"] = time.process_time() - t0
+    return figs
+
+
+# ---- the lane's view ---------------------------------------------------------------------------
+def lane_model(ctle_ac_path, t_s_ps, th_bw_ghz, thresholds_mv, corner, bits, lead, symbols=None):
+    """best_instant_ps and the R12 eye at the ADC input over the lane's checked symbols.
+
+    bits: (victim, aggressor 1, aggressor 2) uint8, symbol 0 of the lane at element lead;
+    symbols: (first, end) symbol range that the lane checks (default the full stream's 1024..3168).
+    """
+    c = ctle.from_file(ctle_ac_path)
+    fe = FrontEnd.__new__(FrontEnd)
+    fe.ctle, fe.th = c, th.TrackHold(t_s_ps, th_bw_ghz)
+    fe.thr = np.asarray(thresholds_mv, dtype=float)
+    fe.term = channel.Termination.of(corner)
+    fe.imp = stat.Impairments(case2=False)        # the lane's own comparators, no stated offsets
+    lo, hi = symbols or (1024, 3168)
+    # the post-equaliser best instant (aggressors synchronous: phase 0), DFE and crosstalk included
+    pl, _ = fe.pulses("16db", held=True)
+    bt = best_eye(pl, fe, 0.0)
+    _, bt = final_eye(pl, fe, 0.0, bt.taps)
+    # the ADC-input eye as the lane measures it: noise off, split by the previous sent bit
+    pa, _ = fe.pulses("16db", held=False)
+    k = np.arange(lo, hi)
+    taus = bt.best_s + np.arange(-31, 32, 1.0) * 1e-12
+    v = link.samples(pa, bits, taus, 0.0, True, lead + k)
+    vic = np.asarray(bits[0], dtype=int)
+    cur, prev = vic[lead + k], vic[lead + k - 1]
+    best = None
+    for i in range(len(taus)):
+        eyes = []
+        for pv in (0, 1):
+            m = prev == pv
+            v1, v0 = v[i][m & (cur == 1)], v[i][m & (cur == 0)]
+            eyes.append((v1.mean() - 3 * v1.std()) - (v0.mean() + 3 * v0.std()))
+        if best is None or min(eyes) > best[0]:
+            best = (min(eyes), i)
+    e, i = best
+    sym = 2.0 * vic - 1
+    A = np.stack([sym[lead + k + 1], sym[lead + k], sym[lead + k - 1], np.ones(len(k))], axis=1)
+    h = np.linalg.lstsq(A, v[i], rcond=None)[0]
+    return {"best_instant_ps": bt.best_s * 1e12, "eye_height_mv": e,
+            "eye_best_instant_ps": taus[i] * 1e12,
+            "mean_spread_mv": v[i][cur == 1].mean() - v[i][cur == 0].mean(),
+            "h_m1_mv": h[0], "h0_mv": h[1], "h1_mv": h[2],
+            "eye_width_ui": bt.width_ui, "taps": (bt.taps.cm1, bt.taps.cp1, bt.taps.h1)}
+
+
+# ---- plots --------------------------------------------------------------------------------------
+def plot_bathtub(path, bt, bt_lin, bt_n, corner):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(figsize=(5, 3.2), dpi=90)
+    for b, lab, st in ((bt, "aggressors on, 3-bit ADC", "-"), (bt_lin, "aggressors on, no quantiser", "--"),
+                       (bt_n, "aggressors off, 3-bit ADC", ":")):
+        ax.plot((b.tau_s - bt.best_s) / T_S, b.log10_ber, st, label=f"{lab}: {b.width_ui:.3f} UI")
+    ax.axhline(np.log10(stat.BER_TARGET), color="k", lw=0.5)
+    ax.set_ylim(-16, 0)
+    ax.set_xlabel("sampling instant from the best (UI)")
+    ax.set_ylabel("log10 BER")
+    ax.set_title(f"Bathtub at the worst aggressor phase, corner {corner.get('name', '')}", fontsize=8)
+    ax.legend(fontsize=6, loc="lower left")
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+
+
+def plot_eye(path, fe, phase, best_s, corner, n=800):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    pa, _ = fe.pulses("16db", held=False)
+    bits = link.lane_streams(n + 600)
+    tl = np.linspace(-1, 1, 65) * T_S
+    k = np.arange(600, 600 + n)
+    v = link.samples(pa, bits, best_s + tl, phase, True, k)     # (len(tl), n)
+    prev = bits[0][k - 1]
+    fig, ax = plt.subplots(figsize=(5, 3.2), dpi=90)
+    for j in range(0, n, 2):
+        ax.plot(tl * 1e12, v[:, j], color="C0" if prev[j] else "C1", lw=0.3, alpha=0.3)
+    for t in fe.thr:
+        ax.axhline(t, color="k", lw=0.3, ls=":")
+    ax.axvline(0, color="k", lw=0.5)
+    ax.set_xlabel("time from the best instant (ps)")
+    ax.set_ylabel("ADC input (mV, differential)")
+    ax.set_title(f"Model eye at the ADC input, aggressors at {phase:.3g} UI, corner "
+                 f"{corner.get('name', '')} (blue: previous bit 1)", fontsize=7)
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)

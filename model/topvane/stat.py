@@ -1,0 +1,235 @@
+"""Statistical eye through the quantiser: ISI, crosstalk, Gaussian noise and jitter; bathtub; width.
+
+For a sampling instant tau and each symbol k of one PRBS7 period (the victim's ISI exact: its pulse
+folded onto 127 UI, link.py), the three samples s = -1, 0, +1 that the FFE reads have means
+
+    mu_s = sum_m a_{k+s-m} P_127(tau + m T)  +  X_s  -  a_k o_ctle,
+
+X_s the crosstalk: the K largest cursors of each aggressor enumerated (2^2K equally likely sign
+patterns, their effect on all three samples exact), the rest a Gaussian of variance
+sum g_a(tau - phi T + (m + s) T)^2 (the aggressors' bits independent, phase phi); o_ctle the
+CTLE's 3-sigma offset (case 1) against the sent symbol.  Each sample's noise is Gaussian,
+
+    sigma_s^2 = sigma_n^2 + sigma_rest,s^2 + (mu_s' sigma_j)^2,
+    sigma_n^2 = sigma_ctle^2 + sigma_kTC^2 + sigma_cmp^2,   sigma_j^2 = sigma_RJ,tx^2 + sigma_RJ,ck^2,
+
+(jitter through the slope mu_s' of the victim's waveform), independent from sample to sample.
+The ADC turns each sample into code probabilities (adc.py),
+
+    F_s(n) = Phi((V_n + a_k d_s - mu_s) / sigma_s),   n = 1..7,  F(0) = 0, F(8) = 1,
+    P_s(c) = F_s(c + 1) - F_s(c),
+
+d_s the case-2 threshold shift in the direction that closes the eye (the main sample's thresholds
+towards the sent symbol, a neighbour's by the sign of its tap).  The DFE (previous decision
+correct) decides d_k = (16 x_0 + c_m1 x_+1 + c_p1 x_-1 - h1 a_{k-1} >= 0), so with
+R = h1 a_{k-1} - c_m1 x_+1 - c_p1 x_-1 and n(R) = #{c : 16 (2 c - 7) < R}
+
+    P(error | a_k = +1) = sum_{c+, c-} P_+1(c+) P_-1(c-) F_0(n(R)),
+    P(error | a_k = -1) = 1 - (the same sum),
+
+averaged over the symbols and the crosstalk patterns: BER(tau).  Without the quantiser (R6) the
+decision is linear, z = mu_0 + (c_m1 mu_+1 + c_p1 mu_-1) / 16 - h1 (15/16 mV) a_{k-1},
+BER = mean Phi(-a_k z / sigma_z).  The eye width is the span of tau with BER <= 1e-9 (Q = 6.0)
+around the best instant (the middle of that span), log10 BER interpolated linearly in tau.
+"""
+from dataclasses import dataclass, field
+
+import numpy as np
+from scipy.special import ndtr
+
+from . import adc, dsp, link
+
+T_S = link.T_S
+BER_TARGET = 1e-9
+Q_TARGET = 6.0
+
+
+@dataclass
+class Impairments:
+    """Stated noise, jitter and offsets (architecture, "Stated noise, jitter and mismatch")."""
+    ctle_noise_mv: float = 0.0        # CTLE noise at the ADC input (rms)
+    ktc_mv: float = 0.81              # kT/C, differential (rms)
+    cmp_noise_mv: float = 1.5         # comparator noise (rms)
+    rj_tx_ps: float = 0.3
+    rj_ck_ps: float = 0.5
+    ctle_offset_3sigma_mv: float = 0.0   # case 1
+    case2: bool = True                # thresholds moved by the offset row and the ladder tolerance
+
+    @property
+    def sigma_n_mv(self):
+        return float(np.sqrt(self.ctle_noise_mv ** 2 + self.ktc_mv ** 2 + self.cmp_noise_mv ** 2))
+
+    @property
+    def sigma_j_s(self):
+        return float(np.hypot(self.rj_tx_ps, self.rj_ck_ps)) * 1e-12
+
+
+@dataclass
+class Taps:
+    cm1: int
+    cp1: int
+    h1: int
+    level: int = 0
+
+    def key(self):
+        return (self.cm1, self.cp1, self.h1)
+
+
+@dataclass
+class Bathtub:
+    tau_s: np.ndarray
+    log10_ber: np.ndarray
+    width_ui: float
+    best_s: float
+    taps: Taps
+    extra: dict = field(default_factory=dict)
+
+
+def victim_bits():
+    return link.pattern("prbs7", link.P7, link.SEEDS["victim"])
+
+
+class Eye:
+    """The statistical eye of one front end, channel and aggressor phase."""
+
+    def __init__(self, pl, thr_mv, imp, phase_ui=0.0, xtalk=True, k_enum=3):
+        self.pl, self.thr, self.imp = pl, np.asarray(thr_mv, float), imp
+        self.phase, self.xtalk, self.k_enum = phase_ui, xtalk, k_enum
+        b = victim_bits()
+        self.a = 2.0 * b - 1.0                                        # one PRBS7 period
+        idx = (np.arange(link.P7)[:, None] - np.arange(link.P7)[None, :]) % link.P7
+        self.circ = self.a[idx]                                       # circ[k, m] = a_{k-m}
+
+    # ---- means ----------------------------------------------------------------------------------
+    def victim_means(self, tau_s):
+        """mu_k(tau) (len(tau), 127): the victim's own samples over one PRBS7 period."""
+        m = np.arange(link.P7)[None, :] + link.P7 * np.arange(link.N_W)[:, None]   # (N_W, 127)
+        fold = sum(self.pl.cursors(self.pl.v, tau_s, m[i]) for i in range(link.N_W))
+        return fold @ self.circ.T
+
+    def xtalk_cursors(self, tau_s, shift):
+        """Aggressor cursors g(tau - phi T + (m + shift) T), m = -M_PRE..L-1, both aggressors."""
+        m = np.arange(-link.M_PRE, link.L_CUR) + shift
+        t = np.asarray(tau_s) - self.phase * T_S
+        return [self.pl.cursors(p, t, m) for p in (self.pl.a1, self.pl.a2)]
+
+    def contexts(self, tau, taps):
+        """Per symbol and crosstalk pattern: means (3, 127, C), sigmas (3, 127, C) at one instant."""
+        tau_a = np.array([tau])
+        dt = 0.5e-12
+        mu = np.stack([np.roll(self.victim_means(tau_a)[0], -s) for s in (-1, 0, 1)])     # (3, 127)
+        slope = (self.victim_means(tau_a + dt)[0] - self.victim_means(tau_a - dt)[0]) / (2 * dt)
+        slope = np.stack([np.roll(slope, -s) for s in (-1, 0, 1)])
+        sig2 = self.imp.sigma_n_mv ** 2 + (slope * self.imp.sigma_j_s) ** 2             # (3, 127)
+        if not self.xtalk:
+            return mu[:, :, None], np.sqrt(sig2)[:, :, None], np.ones(1)
+        g = [np.stack([c[0] for c in self.xtalk_cursors(tau_a, s)]) for s in (-1, 0, 1)]
+        g = np.stack(g)                                                 # (3 samples, 2 aggr, M)
+        w = np.array([abs(taps.cp1), 16, abs(taps.cm1)]) / 16.0
+        score = np.einsum("s,sam->am", w, np.abs(g))
+        X = np.zeros((3, 1))
+        rest2 = np.zeros(3)
+        for a in range(2):
+            top = np.argsort(score[a])[::-1][:self.k_enum]
+            rest = np.setdiff1d(np.arange(g.shape[2]), top)
+            rest2 += (g[:, a, rest] ** 2).sum(axis=1)
+            signs = 1 - 2 * ((np.arange(2 ** self.k_enum)[:, None] >> np.arange(self.k_enum)) & 1)
+            xa = g[:, a, top] @ signs.T                                  # (3, 2^K)
+            X = (X[:, :, None] + xa[:, None, :]).reshape(3, -1)
+        mu = mu[:, :, None] + X[:, None, :]
+        sig = np.sqrt(sig2 + rest2[:, None])[:, :, None] * np.ones_like(mu)
+        return mu, sig, np.full(X.shape[1], 1.0 / X.shape[1])
+
+    # ---- error probability ---------------------------------------------------------------------
+    def ber_at(self, tau, taps, quantiser=True):
+        mu, sig, wgt = self.contexts(tau, taps)
+        a = self.a[:, None]                                              # a_k
+        aprev = np.roll(self.a, 1)[:, None]                              # a_{k-1}
+        mu = mu - a[None] * self.imp.ctle_offset_3sigma_mv
+        if not quantiser:
+            z = mu[1] + (taps.cm1 * mu[2] + taps.cp1 * mu[0]) / 16 - taps.h1 * dsp.Y_UNIT_MV * aprev
+            sz = np.sqrt(sig[1] ** 2 + (taps.cm1 / 16 * sig[2]) ** 2 + (taps.cp1 / 16 * sig[0]) ** 2)
+            return float((ndtr(-a * z / sz) * wgt).sum(axis=1).mean())
+        d = adc.case2_shift_mv() if self.imp.case2 else np.zeros(7)
+        dirs = np.array([np.sign(taps.cp1), 1.0, np.sign(taps.cm1)])    # s = -1, 0, +1
+        F = []
+        for s in range(3):
+            thr = self.thr[None, None, :] + (a * dirs[s])[:, :, None] * d[None, None, :]
+            f = ndtr((thr - mu[s][:, :, None]) / sig[s][:, :, None])   # (127, C, 7)
+            z0, z1 = np.zeros(f.shape[:2] + (1,)), np.ones(f.shape[:2] + (1,))
+            F.append(np.concatenate([z0, f, z1], axis=2))               # (127, C, 9)
+        P = [np.diff(F[s], axis=2) for s in (0, 2)]                      # P_-1, P_+1 (127, C, 8)
+        x = 2 * np.arange(8) - 7
+        lv = 16 * x
+        err = np.zeros(mu.shape[1:])
+        for ap in (-1, 1):
+            R = taps.h1 * ap - taps.cm1 * x[:, None] - taps.cp1 * x[None, :]   # [c+, c-]
+            n = (lv[None, None, :] < R[:, :, None]).sum(axis=2)                 # (8, 8)
+            sel = (aprev[:, 0] == ap)
+            F0 = F[1][sel][:, :, n]                                      # (ns, C, 8, 8)
+            s_ = np.einsum("kci,kcj,kcij->kc", P[1][sel], P[0][sel], F0)
+            err[sel] = np.where(a[sel] > 0, s_, 1 - s_)
+        return float((err * wgt).sum(axis=1).mean())
+
+    def bathtub(self, taps, taus, quantiser=True):
+        lb = np.array([np.log10(max(self.ber_at(t, taps, quantiser), 1e-30)) for t in taus])
+        w, best = width(taus, lb)
+        return Bathtub(np.asarray(taus), lb, w, best, taps)
+
+    # ---- taps ------------------------------------------------------------------------------------
+    def ls_taps(self, tau, n=2048):
+        """The lane's least-squares taps on codes at instant tau (noise off, lane's streams)."""
+        bits = link.lane_streams(n + 64)
+        v = link.samples(self.pl, bits, [tau], self.phase, self.xtalk, np.arange(64, n + 64))[0]
+        x = adc.levels(v, self.thr)
+        b = 2.0 * bits[0][64:n + 64] - 1
+        return Taps(*dsp.choose_taps(x, b))
+
+    def search_taps(self, taps, taus, steps=(8, 4, 2, 1), max_evals=40):
+        """Integer pattern search around taps for the widest eye at 1e-9 (then the lowest mean
+        log10 BER): moves of 8, 4, 2, then 1 on c_m1, c_p1 and h1 while one improves the eye."""
+        seen = {}
+
+        def score(t):
+            if t.key() not in seen:
+                bt = self.bathtub(t, taus)
+                seen[t.key()] = (bt.width_ui, -float(np.mean(bt.log10_ber)), bt)
+            return seen[t.key()]
+
+        lim = (dsp.CM1_RANGE, dsp.CP1_RANGE, dsp.H1_RANGE)
+        cur = taps
+        for step in steps:
+            improved = True
+            while improved and len(seen) < max_evals:
+                improved = False
+                for dim in range(3):
+                    for sgn in (1, -1):
+                        k = list(cur.key())
+                        k[dim] = int(np.clip(k[dim] + sgn * step, *lim[dim]))
+                        cand = Taps(*k, cur.level)
+                        if score(cand)[:2] > score(cur)[:2]:
+                            cur, improved = cand, True
+        return score(cur)[2]
+
+
+def width(taus, log10_ber, target=np.log10(BER_TARGET)):
+    """(width in UI, best instant): the widest span with log10 BER <= target, interpolated."""
+    taus, lb = np.asarray(taus), np.asarray(log10_ber)
+    ok = lb <= target
+    if not ok.any():
+        return 0.0, float(taus[np.argmin(lb)])
+    best = (0.0, float(taus[np.argmin(lb)]))
+    i = 0
+    while i < len(ok):
+        if not ok[i]:
+            i += 1
+            continue
+        j = i
+        while j + 1 < len(ok) and ok[j + 1]:
+            j += 1
+        lo = taus[i] if i == 0 else np.interp(target, [lb[i], lb[i - 1]], [taus[i], taus[i - 1]])
+        hi = taus[j] if j == len(ok) - 1 else np.interp(target, [lb[j], lb[j + 1]], [taus[j], taus[j + 1]])
+        if (hi - lo) / T_S > best[0]:
+            best = ((hi - lo) / T_S, float((lo + hi) / 2))
+        i = j + 1
+    return best
