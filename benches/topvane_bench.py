@@ -75,6 +75,23 @@ def blocks(folder):
             if k not in results[d]:
                 failed.append(f"{d}:{k}")
                 print(f"# deck {d} printed no {k}", file=sys.stderr)
+    # the link model on this run's block figures (model/topvane/bench.py); a failure fails the bench
+    try:
+        sys.path.insert(0, os.path.join(ROOT, "model"))
+        from topvane import bench as model_bench
+        # standalone runs have no SIGNOFF_CORNER / SIGNOFF_WIRE: spice.py's header names them
+        head = open(spice.context()[0]).read().splitlines()
+        name = os.environ.get("SIGNOFF_CORNER") or head[0].lstrip("* ").strip()
+        wire = os.environ.get("SIGNOFF_WIRE") or next(
+            (l.split("=", 1)[1] for l in head if l.lower().startswith(".param wire=")), None)
+        process, vdd, temp, params = spice.corner_params(name, None if wire is None else float(wire))
+        corner = {"name": name, "process": process, "vdd": vdd, "temp": temp,
+                  **{k: float(v) for k, v in params.items()}}
+        for k, v in model_bench.blocks_figures(results, folder, corner).items():
+            print(f"{k} = {v:.6g}")
+    except Exception as e:
+        failed.append("link model")
+        print(f"# link model failed: {e!r}", file=sys.stderr)
     return failed
 
 
