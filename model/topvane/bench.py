@@ -101,9 +101,15 @@ class FrontEnd:
         self.imp = stat.Impairments(ctle_noise_mv=self.noise_mv,
                                     ctle_offset_3sigma_mv=3 * self.off_sigma_mv, case2=True)
 
+    def channel(self, variant):
+        """The channel with this run's terminations (built once a variant)."""
+        cache = self.__dict__.setdefault("_channels", {})
+        if variant not in cache:
+            cache[variant] = channel.build(variant, self.term, link.grid()[0])
+        return cache[variant]
+
     def pulses(self, variant="16db", held=True, fext_db=None):
-        f = link.grid()[0]
-        ch = channel.build(variant, self.term, f)
+        ch = self.channel(variant)
         if fext_db is not None:
             ch = ch.with_fext(fext_db)
         return link.pulses(ch, self.ctle, self.th if held else None), ch
@@ -117,8 +123,8 @@ def best_eye(pl, fe, phase, xtalk=True, k_enum=2, start=None, quick=True):
     """Taps by least squares at the pulse peak then the integer search; returns a Bathtub."""
     pk = pl.peak_s()
     e = stat.Eye(pl, fe.thr, fe.imp, phase, xtalk, k_enum)
-    taps = start or e.ls_taps(pk)
     grid = taus_around(pk, 1 / 16)
+    taps = start or e.start_taps(pk, grid)
     bt = e.search_taps(taps, grid, steps=(4, 2, 1) if start is None else (1,),
                        max_evals=16 if quick else 30)
     return bt
@@ -254,7 +260,7 @@ def plot_bathtub(path, bt, bt_lin, bt_n, corner):
     plt.close(fig)
 
 
-def plot_eye(path, fe, phase, best_s, corner, n=800):
+def plot_eye(path, fe, phase, best_s, corner, n=400):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -264,7 +270,7 @@ def plot_eye(path, fe, phase, best_s, corner, n=800):
     k = np.arange(600, 600 + n)
     v = link.samples(pa, bits, best_s + tl, phase, True, k)     # (len(tl), n)
     prev = bits[0][k - 1]
-    fig, ax = plt.subplots(figsize=(5, 3.2), dpi=90)
+    fig, ax = plt.subplots(figsize=(5, 3.2), dpi=80)
     for j in range(0, n, 2):
         ax.plot(tl * 1e12, v[:, j], color="C0" if prev[j] else "C1", lw=0.3, alpha=0.3)
     for t in fe.thr:

@@ -77,7 +77,7 @@ def lines_at(eye, taps, tau, eye_x):
     off = adc.OFFSET_ROW_MV + abs(j - 4) * adc.LSB_MV * adc.LADDER_TOL
     ctle = eye.imp.ctle_offset_3sigma_mv * abs(16 + taps.cm1 + taps.cp1) / 16
     # noise (stated noise + jitter through the slope), rms over the symbols
-    _, sig, _ = eye.contexts(tau, taps)
+    _, sig, _ = eye.contexts(tau)
     s = sig[:, :, 0]
     su = np.sqrt(np.mean(s[1] ** 2 + (taps.cm1 * s[2] / 16) ** 2 + (taps.cp1 * s[0] / 16) ** 2))
     out = {"h0": h0, "isi": h0 - lin, "clipping": lin - cl, "quantisation": cl - q,
@@ -96,7 +96,7 @@ def eye_height_1e9(eye, taps, tau):
     """Post-equaliser vertical opening (mV at the ADC input) at 1e-9 without the quantiser:
     2 L with mean_k,c Phi((a_k u - L) / sigma_u) ... the level L below which a_k u_k falls
     with probability 1e-9 (crosstalk patterns, noise and jitter included)."""
-    mu, sig, wgt = eye.contexts(tau, taps)
+    mu, sig, wgt = eye.contexts(tau)
     a = eye.a[:, None]
     aprev = np.roll(eye.a, 1)[:, None]
     mu = mu - a[None] * eye.imp.ctle_offset_3sigma_mv

@@ -99,6 +99,7 @@ class Eye:
         self.a = 2.0 * b - 1.0                                        # one PRBS7 period
         idx = (np.arange(link.P7)[:, None] - np.arange(link.P7)[None, :]) % link.P7
         self.circ = self.a[idx]                                       # circ[k, m] = a_{k-m}
+        self._ctx = {}
 
     # ---- means ----------------------------------------------------------------------------------
     def victim_means(self, tau_s):
@@ -113,8 +114,13 @@ class Eye:
         t = np.asarray(tau_s) - self.phase * T_S
         return [self.pl.cursors(p, t, m) for p in (self.pl.a1, self.pl.a2)]
 
-    def contexts(self, tau, taps):
-        """Per symbol and crosstalk pattern: means (3, 127, C), sigmas (3, 127, C) at one instant."""
+    def contexts(self, tau):
+        """Per symbol and crosstalk pattern at one instant: means (3, 127, C), sigmas (3, 127, C)
+        and the patterns' weights (C,).  The enumerated cursors are each aggressor's K largest by
+        |g_0| + (|g_-1| + |g_+1|) / 4 (a side tap of about a quarter of c0); cached by instant."""
+        key = round(float(tau) * 1e15)
+        if key in self._ctx:
+            return self._ctx[key]
         tau_a = np.array([tau])
         dt = 0.5e-12
         mu = np.stack([np.roll(self.victim_means(tau_a)[0], -s) for s in (-1, 0, 1)])     # (3, 127)
@@ -122,27 +128,30 @@ class Eye:
         slope = np.stack([np.roll(slope, -s) for s in (-1, 0, 1)])
         sig2 = self.imp.sigma_n_mv ** 2 + (slope * self.imp.sigma_j_s) ** 2             # (3, 127)
         if not self.xtalk:
-            return mu[:, :, None], np.sqrt(sig2)[:, :, None], np.ones(1)
+            out = mu[:, :, None], np.sqrt(sig2)[:, :, None], np.ones(1)
+            self._ctx[key] = out
+            return out
         g = [np.stack([c[0] for c in self.xtalk_cursors(tau_a, s)]) for s in (-1, 0, 1)]
         g = np.stack(g)                                                 # (3 samples, 2 aggr, M)
-        w = np.array([abs(taps.cp1), 16, abs(taps.cm1)]) / 16.0
-        score = np.einsum("s,sam->am", w, np.abs(g))
+        score = np.einsum("s,sam->am", np.array([0.25, 1.0, 0.25]), np.abs(g))
         X = np.zeros((3, 1))
         rest2 = np.zeros(3)
+        signs = 1 - 2 * ((np.arange(2 ** self.k_enum)[:, None] >> np.arange(self.k_enum)) & 1)
         for a in range(2):
-            top = np.argsort(score[a])[::-1][:self.k_enum]
-            rest = np.setdiff1d(np.arange(g.shape[2]), top)
+            order = np.argsort(score[a])[::-1]
+            top, rest = order[:self.k_enum], order[self.k_enum:]
             rest2 += (g[:, a, rest] ** 2).sum(axis=1)
-            signs = 1 - 2 * ((np.arange(2 ** self.k_enum)[:, None] >> np.arange(self.k_enum)) & 1)
             xa = g[:, a, top] @ signs.T                                  # (3, 2^K)
             X = (X[:, :, None] + xa[:, None, :]).reshape(3, -1)
         mu = mu[:, :, None] + X[:, None, :]
         sig = np.sqrt(sig2 + rest2[:, None])[:, :, None] * np.ones_like(mu)
-        return mu, sig, np.full(X.shape[1], 1.0 / X.shape[1])
+        out = mu, sig, np.full(X.shape[1], 1.0 / X.shape[1])
+        self._ctx[key] = out
+        return out
 
     # ---- error probability ---------------------------------------------------------------------
     def ber_at(self, tau, taps, quantiser=True):
-        mu, sig, wgt = self.contexts(tau, taps)
+        mu, sig, wgt = self.contexts(tau)
         a = self.a[:, None]                                              # a_k
         aprev = np.roll(self.a, 1)[:, None]                              # a_{k-1}
         mu = mu - a[None] * self.imp.ctle_offset_3sigma_mv
@@ -165,9 +174,11 @@ class Eye:
         for ap in (-1, 1):
             R = taps.h1 * ap - taps.cm1 * x[:, None] - taps.cp1 * x[None, :]   # [c+, c-]
             n = (lv[None, None, :] < R[:, :, None]).sum(axis=2)                 # (8, 8)
+            onehot = (n.reshape(64, 1) == np.arange(9)[None, :]).astype(float)  # (64, 9)
             sel = (aprev[:, 0] == ap)
-            F0 = F[1][sel][:, :, n]                                      # (ns, C, 8, 8)
-            s_ = np.einsum("kci,kcj,kcij->kc", P[1][sel], P[0][sel], F0)
+            pp = (P[1][sel][:, :, :, None] * P[0][sel][:, :, None, :]).reshape(-1, 64)
+            wn = (pp @ onehot).reshape(F[1][sel].shape)                  # P(n(R) = n)
+            s_ = (wn * F[1][sel]).sum(axis=2)
             err[sel] = np.where(a[sel] > 0, s_, 1 - s_)
         return float((err * wgt).sum(axis=1).mean())
 
@@ -177,23 +188,39 @@ class Eye:
         return Bathtub(np.asarray(taus), lb, w, best, taps)
 
     # ---- taps ------------------------------------------------------------------------------------
-    def ls_taps(self, tau, n=2048):
-        """The lane's least-squares taps on codes at instant tau (noise off, lane's streams)."""
+    def ls_taps(self, tau, n=2048, quantised=True):
+        """The lane's least-squares taps at instant tau (noise off, the lane's streams), on the
+        codes' levels x (quantised) or on the samples themselves in the same units, v / 15 mV."""
         bits = link.lane_streams(n + 64)
         v = link.samples(self.pl, bits, [tau], self.phase, self.xtalk, np.arange(64, n + 64))[0]
-        x = adc.levels(v, self.thr)
+        x = adc.levels(v, self.thr) if quantised else v / (adc.LSB_MV / 2)
         b = 2.0 * bits[0][64:n + 64] - 1
         return Taps(*dsp.choose_taps(x, b))
 
+    def zf_taps(self, tau):
+        """Zero-forcing taps from the victim's cursors p_-1, p_0, p_1 at tau: c_m1 = -16 p_-1 / p_0,
+        c_p1 = 0, h1 = p_1 / (15/16 mV)."""
+        pm, p0, pp = self.pl.cursors(self.pl.v, [tau], [-1, 0, 1])[0]
+        return Taps(dsp.clamp(-16 * pm / p0, dsp.CM1_RANGE), 0,
+                    dsp.clamp(pp / dsp.Y_UNIT_MV, dsp.H1_RANGE))
+
+    def start_taps(self, tau, taus):
+        """The best start by the eye it gives: least squares on the codes (as the lane) or on the
+        samples, zero forcing, or no taps (c_p1 and h1 both cancel the first post-cursor, so the
+        least squares can trade one for the other and land far from the widest eye)."""
+        cands = {t.key(): t for t in (self.ls_taps(tau), self.ls_taps(tau, quantised=False),
+                                      self.zf_taps(tau), Taps(0, 0, 0))}
+        return max(cands.values(), key=lambda t: score_of(self.bathtub(t, taus)))
+
     def search_taps(self, taps, taus, steps=(8, 4, 2, 1), max_evals=40):
-        """Integer pattern search around taps for the widest eye at 1e-9 (then the lowest mean
-        log10 BER): moves of 8, 4, 2, then 1 on c_m1, c_p1 and h1 while one improves the eye."""
+        """Integer pattern search around taps for the widest eye at 1e-9 (then the lowest least
+        and mean log10 BER): moves of 8, 4, 2, then 1 on c_m1, c_p1 and h1 while one improves the eye."""
         seen = {}
 
         def score(t):
             if t.key() not in seen:
                 bt = self.bathtub(t, taus)
-                seen[t.key()] = (bt.width_ui, -float(np.mean(bt.log10_ber)), bt)
+                seen[t.key()] = score_of(bt) + (bt,)
             return seen[t.key()]
 
         lim = (dsp.CM1_RANGE, dsp.CP1_RANGE, dsp.H1_RANGE)
@@ -207,9 +234,14 @@ class Eye:
                         k = list(cur.key())
                         k[dim] = int(np.clip(k[dim] + sgn * step, *lim[dim]))
                         cand = Taps(*k, cur.level)
-                        if score(cand)[:2] > score(cur)[:2]:
+                        if score(cand)[:3] > score(cur)[:3]:
                             cur, improved = cand, True
-        return score(cur)[2]
+        return score(cur)[3]
+
+
+def score_of(bt):
+    """How good an eye is: its width at 1e-9, then its lowest and its mean log10 BER."""
+    return (bt.width_ui, -float(np.min(bt.log10_ber)), -float(np.mean(bt.log10_ber)))
 
 
 def width(taus, log10_ber, target=np.log10(BER_TARGET)):
