@@ -130,6 +130,13 @@ def best_eye(pl, fe, phase, xtalk=True, k_enum=2, start=None, quick=True):
     return bt
 
 
+def best_height(eye, taps, tau):
+    """Post-equaliser eye height at 1e-9 (no quantiser) at tau, with the best of the row's taps,
+    the least squares on the samples and zero forcing (each eye with its own equaliser)."""
+    cands = (taps, eye.ls_taps(tau, quantised=False), eye.zf_taps(tau))
+    return max(budget.eye_height_1e9(eye, t, tau) for t in cands)
+
+
 def final_eye(pl, fe, phase, taps, xtalk=True, quantiser=True):
     e = stat.Eye(pl, fe.thr, fe.imp, phase, xtalk, k_enum=3)
     bt = e.bathtub(taps, taus_around(pl.peak_s(), 1 / 40), quantiser)
@@ -170,8 +177,8 @@ def blocks_figures(results, folder, corner):
     bt_n = best_eye(pl, fe, 0.0, xtalk=False)
     eye_n, bt_n = final_eye(pl, fe, 0.0, bt_n.taps, xtalk=False)
     figs["eye_width_noxtalk_ui"] = bt_n.width_ui
-    h_on = budget.eye_height_1e9(eye_w, taps, bt.best_s)
-    h_off = budget.eye_height_1e9(eye_n, bt_n.taps, bt_n.best_s)
+    h_on = best_height(eye_w, taps, bt.best_s)
+    h_off = best_height(eye_n, bt_n.taps, bt_n.best_s)
     figs["model_eye_height_1e9_mv"] = h_on
     figs["model_eye_height_1e9_noxtalk_mv"] = h_off
     figs["xtalk_eye_loss_pct"] = 100 * (1 - h_on / h_off) if h_off > 0 else 100.0
