@@ -158,3 +158,20 @@ Each entry: what failed, its cause, its fix. Newest work last within each block.
   lane's seam rule (R11) failed the run. Open: the step cap (or the error control) that keeps the
   CTLE output within 1 mV of a 1 ps run at every corner is chosen with the corners issue; until
   then the ff lane stands in signoff/pending.
+
+## Link model
+- **The CTLE fit took 50-80 s a corner.** ctle.from_file on the tt, ss and ff ctle_ac.txt: four
+  orders, six starts and up to 4000 evaluations each, all run. Fix: orders tried from the lowest,
+  the first within 1 % over 1 MHz..32 GHz kept, three starts: 0.06 s, worst error 0.01-0.04 %.
+- **Least-squares taps left a BER floor of 1e-5.** At tt, phase 0, the lane's fit on 3-bit codes
+  gave h1 = 21 against a 2.5 mV post-cursor and no instant under 1e-9 (stat bathtub). Cause: c+1
+  x_{k-1} and h1 b_{k-1} both cancel the first post-cursor, so the fit trades one for the other, and
+  the 30 mV levels hide the rest. Fix: an integer pattern search (8, 4, 2, 1) for the widest eye.
+- **The tap search stuck at zero width.** ff, aggressor phase 0.5 UI: 0.012 UI against 0.32 at the
+  phases either side (blocks_figures sweep). Cause: the least squares started at h1 = -21 (the
+  wrong sign) where every neighbour also had width 0, and the mean log BER did not lead out. Fix:
+  starts from the codes' and the samples' least squares, zero forcing and no taps, the best kept;
+  the least log BER as the second criterion: 0.32 UI.
+- **blocks_figures took 55 CPU s of its 60.** The contexts (victim means, crosstalk cursors) were
+  recomputed for every tap candidate, and the code sums gathered an 8 x 8 table a context. Fix:
+  contexts cached by instant, the sums as one matrix product, channels built once a run: 32-44 s.
