@@ -185,9 +185,11 @@ def blocks_figures(results, folder, corner):
     # 4. cursors and the vertical budget
     p = pl.cursors(pl.v, [bt.best_s], [-1, 0, 1])[0]
     figs["model_h_m1_mv"], figs["model_h0_mv"], figs["model_h1_mv"] = p[0], p[1], p[2]
-    lines = budget.budget(eye_n, taps, bt.best_s, eye_w)
+    lines, btaps = budget.best_budget(eye_n, taps, bt.best_s, eye_w)
     for k, v in lines.items():
         figs[f"budget_{k}_mv"] = v
+    for k in ("cm1", "cp1", "h1"):
+        figs[f"budget_tap_{k}"] = getattr(btaps, k)
     # 5. FEXT sweep and the 20 dB channel, at the worst phase
     for lv in FEXT_SWEEP_DB:
         plf, _ = fe.pulses("16db", fext_db=lv)
@@ -195,11 +197,29 @@ def blocks_figures(results, folder, corner):
     pl20, ch20 = fe.pulses("20db")
     figs["model_channel_20db_loss_db"] = ch20.loss_db
     figs["eye_width_20db_ui"] = min(best_eye(pl20, fe, ph).width_ui for ph in sorted({0.0, ph_w}))
-    # 6. plots
+    # 6. bit by bit, noise off: the model's taps on other victim patterns (aggressors on)
+    pa, _ = fe.pulses("16db", held=True)
+    for name in ("prbs7", "prbs31", "nyquist", "64x64"):
+        figs[f"model_errors_{name}"], figs[f"model_levels_{name}_mv"] = pattern_check(
+            pa, fe, name, bt.best_s, ph_w, taps)
+    # 7. plots
     plot_bathtub(os.path.join(folder, "bathtub.png"), bt, bt_lin, bt_n, corner)
     plot_eye(os.path.join(folder, "eye.png"), fe, ph_w, bt.best_s, corner)
     figs["model_cpu_s"] = time.process_time() - t0
     return figs
+
+
+def pattern_check(pl, fe, name, tau, phase, taps, n=4096, skip=256):
+    """Decision errors of rx_core's data path (dsp.chain, bit-exact) on a victim pattern, noise
+    off, thresholds as measured (no stated offsets), aggressors PRBS11 and PRBS15 at phase; and
+    the largest held level |v| (mV) of the pattern at the ADC input (clipping above V_7 + 15)."""
+    vic, a1, a2 = link.lane_streams(n + skip)
+    vic = link.pattern(name, n + skip)
+    k = np.arange(skip, n + skip)
+    v = link.samples(pl, (vic, a1, a2), [tau], phase, True, k)[0]
+    d, _ = dsp.chain(adc.counts(v, fe.thr), taps.cm1, taps.cp1, taps.h1, 0)
+    sent = vic[k][:len(d)]
+    return int((d[16:] != sent[16:]).sum()), float(np.abs(v).max())
 
 
 # ---- the lane's view ---------------------------------------------------------------------------

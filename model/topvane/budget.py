@@ -30,10 +30,10 @@ T_S = link.T_S
 OFF_UI = 0.15
 
 
-def xtalk_quantile_mv(e_mv, p=stat.BER_TARGET, step=0.02):
+def xtalk_quantile_mv(e_mv, p=stat.BER_TARGET, step=0.05, floor=0.005):
     """Quantile at p of the upper tail of sum_m b_m e_m, b = +-1 independent (by convolution)."""
     e = np.abs(np.asarray(e_mv).ravel())
-    e = e[e > 1e-4]
+    e = e[e > floor]              # cursors under 5 uV each: their rms sum is far under the step
     span = e.sum()
     n = int(np.ceil(2 * span / step)) + 3
     pdf = np.zeros(n)
@@ -90,6 +90,22 @@ def budget(eye, taps, best_s, eye_x):
     """The budget at best +- 0.15 UI: the lines of the instant with the smaller margin."""
     cands = [lines_at(eye, taps, best_s + d * OFF_UI * T_S, eye_x) for d in (-1, 1)]
     return min(cands, key=lambda c: c["margin"])
+
+
+def best_budget(eye, taps, best_s, eye_x):
+    """The budget with the DSP's share chosen for it: of the eye-width taps, zero forcing and the
+    samples' least squares at the best instant, and steps of 2 on h1 and c_p1 around each, the
+    taps whose budget has the largest margin.  Returns (lines, taps)."""
+    starts = {t.key(): t for t in (taps, eye.zf_taps(best_s), eye.ls_taps(best_s, quantised=False))}
+    cands = dict(starts)
+    for t in starts.values():
+        for dh in (-4, -2, 2, 4):
+            for dp in (-2, 0, 2):
+                c = stat.Taps(t.cm1, t.cp1 + dp, t.h1 + dh)
+                cands[c.key()] = c
+    best = max(((budget(eye, t, best_s, eye_x), t) for t in cands.values()),
+               key=lambda lt: lt[0]["margin"])
+    return best
 
 
 def eye_height_1e9(eye, taps, tau):

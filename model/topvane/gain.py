@@ -22,9 +22,10 @@ import sys
 
 import numpy as np
 
-if __package__ in (None, ""):
-    sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-    __package__ = "topvane"
+if __package__ in (None, ""):       # run as a script: model/ on the path, not model/topvane/
+    here = os.path.dirname(os.path.abspath(__file__))
+    sys.path[:] = [p for p in sys.path if os.path.abspath(p or ".") != here]
+    sys.path.insert(0, os.path.dirname(here))
 
 from topvane import bench, budget  # noqa: E402
 
@@ -55,11 +56,11 @@ def evaluate(fe, g, phases=PHASES_UI):
     ph, bt = worst
     eye_w, bt = bench.final_eye(pl, f, ph, bt.taps)
     eye_n = bench.stat.Eye(pl, f.thr, f.imp, 0.0, False, 3)
-    lines = budget.budget(eye_n, bt.taps, bt.best_s, eye_w)
+    lines, btaps = budget.best_budget(eye_n, bt.taps, bt.best_s, eye_w)
     p = pl.cursors(pl.v, [bt.best_s], [-1, 0, 1])[0]
     return {"gain": g, "phase_ui": ph, "eye_width_ui": bt.width_ui, "h0_mv": p[1], "h1_mv": p[2],
             "long_run_mv": float(pl.v.sum() / len(pl.v) * bench.link.N_W * bench.link.P7),
-            "taps": bt.taps.key(), **{f"budget_{k}_mv": v for k, v in lines.items()}}
+            "taps": bt.taps.key(), "margin_taps": btaps.key(), **{f"budget_{k}_mv": v for k, v in lines.items()}}
 
 
 def read_run(folder):
@@ -91,7 +92,7 @@ def main(folders):
             ok = r["eye_width_ui"] >= EYE_MIN_UI and r["budget_margin_mv"] >= MARGIN_MIN_MV
             print(f"{name} G={g:.2f} phase={r['phase_ui']:.3f} eye={r['eye_width_ui']:.3f} "
                   f"h0={r['h0_mv']:.1f} h1={r['h1_mv']:.1f} long={r['long_run_mv']:.1f} "
-                  f"taps={r['taps']} margin={r['budget_margin_mv']:.1f} "
+                  f"taps={r['taps']} margin taps={r['margin_taps']} margin={r['budget_margin_mv']:.1f} "
                   + " ".join(f"{k[7:-3]}={v:.1f}" for k, v in r.items()
                              if k.startswith("budget_") and k != "budget_margin_mv")
                   + ("  <- meets both" if ok else ""), flush=True)
