@@ -260,11 +260,11 @@ def lane_model(ctle_ac_path, t_s_ps, th_bw_ghz, thresholds_mv, corner, bits, lea
     sym = 2.0 * vic - 1
     A = np.stack([sym[lead + k + 1], sym[lead + k], sym[lead + k - 1], np.ones(len(k))], axis=1)
     h = np.linalg.lstsq(A, v[i], rcond=None)[0]
-    return {"best_instant_ps": bt.best_s * 1e12, "eye_height_mv": e,
-            "eye_best_instant_ps": taus[i] * 1e12,
-            "mean_spread_mv": v[i][cur == 1].mean() - v[i][cur == 0].mean(),
-            "h_m1_mv": h[0], "h0_mv": h[1], "h1_mv": h[2],
-            "eye_width_ui": bt.width_ui, "taps": (bt.taps.cm1, bt.taps.cp1, bt.taps.h1)}
+    return {"best_instant_ps": float(bt.best_s * 1e12), "eye_height_mv": float(e),
+            "eye_best_instant_ps": float(taus[i] * 1e12),
+            "mean_spread_mv": float(v[i][cur == 1].mean() - v[i][cur == 0].mean()),
+            "h_m1_mv": float(h[0]), "h0_mv": float(h[1]), "h1_mv": float(h[2]),
+            "eye_width_ui": float(bt.width_ui), "taps": (bt.taps.cm1, bt.taps.cp1, bt.taps.h1)}
 
 
 # ---- plots --------------------------------------------------------------------------------------
