@@ -12,14 +12,24 @@ measures it (R12).
 
 Missing inputs fail (an exception), never a silent default; stated defaults (nominal thresholds,
 the mismatch rule for the CTLE's offset) are printed as notes.
+
+    python3 model/topvane/bench.py RUN_FOLDER ...   (blocks_figures on block figures already run)
 """
 import os
 import re
+import sys
 import time
 
 import numpy as np
 
-from . import adc, budget, channel, ctle, dsp, link, stat, th
+if __package__ in (None, ""):       # run as a script: model/ on the path, not model/topvane/
+    _here = os.path.dirname(os.path.abspath(__file__))
+    sys.path[:] = [p for p in sys.path if os.path.abspath(p or ".") != _here]
+    sys.path.insert(0, os.path.dirname(_here))
+    __package__ = "topvane"
+    import topvane  # noqa: F401,E402
+
+from . import adc, budget, channel, ctle, dsp, link, stat, th  # noqa: E402
 
 ROOT = channel.ROOT
 T_S = link.T_S
@@ -310,3 +320,24 @@ def plot_eye(path, fe, phase, best_s, corner, n=400):
     fig.tight_layout()
     fig.savefig(path)
     plt.close(fig)
+
+
+# ---- standalone: the model on block figures already run ------------------------------------------
+def main(folders):
+    """python3 model/topvane/bench.py RUN_FOLDER ...: blocks_figures on each folder, whose last
+    name part is the corner (e.g. build/blk_tt) and which holds ctle_ac/ctle_ac.txt and one
+    DECK.figs a deck (benches/spice.py's `name = number` output)."""
+    from topvane import gain
+    sys.path.insert(0, os.path.join(ROOT, "benches"))
+    import spice
+    for folder in folders:
+        folder = os.path.abspath(folder)
+        name = os.path.basename(folder).split("_")[-1]
+        process, vdd, temp, params = spice.corner_params(name)
+        corner = {"name": name, "process": process, "vdd": vdd, "temp": temp, **params}
+        for k, v in blocks_figures(gain.read_run(folder), folder, corner).items():
+            print(f"{k} = {v:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
