@@ -101,6 +101,47 @@ ss, ff and tt with doubled wire loads run the short stream (see README, State).
 
 The eye-width margin with doubled wire loads comes with the link model.
 
+## Link model (model/topvane/, present front end)
+
+Run: the decks ctle_ac (a copy that also writes ctle_ac.txt with wrdata; the committed deck gains
+that output with the CTLE gain issue), th_ts, th_bw and ctle_noise, one at a time with
+`benches/spice.py DECK --corner C --keep build/blk_C/DECK > build/blk_C/DECK.figs`, then
+`python3 model/topvane/bench.py build/blk_C` (blocks_figures) and
+`python3 model/topvane/gain.py build/blk_C` (gain scan); worktree wip-model at the commit that adds
+this section. Thresholds nominal ((j-4) x 30 mV: no deck prints adc_trip_j_mv yet); CTLE offset
+by the stated rule on its input pair (3 sigma 2.6-3.0 mV at the ADC input); wire x1.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| eye_width_ui (worst aggressor phase, case 1 and 2 offsets, 1e-9) | 0.250 | 0 | 0 |
+| worst aggressor phase (UI) | 0 | 0 | 0.125 |
+| eye width at phases 0, 1/8 .. 7/8 (UI, 2 cursors a side enumerated) | 0.23 0.24 0.38 0.38 0.37 0.36 0.34 0.29 | 0 0 0.27 0.26 0.33 0.34 0.27 0.18 | 0.10 0 0.26 0.32 0.32 0.32 0.29 0.17 |
+| eye width without aggressors (UI) | 0.636 | 0.634 | 0.606 |
+| eye width without the quantiser, same taps (UI, R6) | 0.315 | 0.188 | 0.376 |
+| xtalk_eye_loss_pct (eye height at 1e-9, each eye's best linear equaliser) | 64.8 | 58.6 | 76.7 |
+| eye_width_fext30 / 33 / 36 / 39_ui | 0.274 / 0.437 / 0.528 / 0.582 | 0.141 / 0.401 / 0.517 / 0.557 | 0.095 / 0.415 / 0.513 / 0.559 |
+| eye_width_20db_ui | 0 | 0 | 0 |
+| model_best_instant_ps (bit start to ADC input) / model_phase_ps (less t_s) | 290.3 / 267.9 | 291.3 / 262.0 | 287.7 / 269.8 |
+| cursors h-1 / h0 / h1 at the best instant (mV) | 3.0 / 71.4 / 2.5 | 3.0 / 77.4 / 9.6 | 2.3 / 61.0 / 2.5 |
+| taps of the eye c-1 / c+1 / h1 | 2 / 0 / 0 | 2 / 0 / 0 | 0 / 2 / 3 |
+| budget at best +-0.15 UI: h0 / ISI / clipping / quantisation / crosstalk / offset / CTLE 3 sigma / 6 sigma noise (mV) | 67.3 / 17.6 / 0 / 6.6 / 31.9 / 12.0 / 2.6 / 11.5 | 71.1 / 17.2 / 0 / 2.3 / 33.9 / 12.0 / 2.8 / 11.5 | 59.6 / 17.5 / 0 / -2.0 / 27.7 / 12.0 / 2.6 / 10.6 |
+| budget_margin_mv (target >= 10) | -14.8 | -8.6 | -8.8 |
+| CTLE noise at the ADC input (mV rms, ctle_noise_mv_rms) | 0.37 | 0.41 | 0.32 |
+| largest held level, PRBS7 / PRBS31 / Nyquist / 64x64 victim (mV) | 113 / 120 / 96 / 126 | 129 / 135 / 96 / 142 | 100 / 108 / 84 / 114 |
+| decision errors, noise off, those victims (4096 symbols each) | 0 | 0 | 0 |
+| CPU of blocks_figures (s) | 43 | 48 | 49 |
+
+The ADC-input eye as the lane measures it (lane_model, R12; nominal thresholds, symbols
+1024..3168): 54.9 / 62.4 / 46.6 mV at tt / ss / ff, against 56.4 / 54.9 / 43.8 mV of the lane in
+the CI run at 26fc0e6 (ss and ff there over the short stream): -2.7 / +13.6 / +6.5 %.
+
+Gain the model wants (gain.py: a flat gain G after the present CTLE, taps searched at the worst of
+phases 0, 1/8, 7/8): eye width >= 0.30 UI from G = 1.25 at tt (h0 89 mV, 0.339 UI), G = 1.5 at ss
+(h0 117 mV, 0.384 UI; long runs 179 mV, in the top code) and G = 1.5 at ff (h0 92 mV, 0.319 UI).
+No G up to 2.5 gives a budget margin of 10 mV (best +5.4 mV at ss G 1.25, +5.2 at ff G 1.5, +4.1
+at tt G 1.75): the crosstalk's 1e-9 quantile at the aligned phase is about 0.45 h0 and grows with
+G, and the budget stacks it with the peak ISI, the offsets and 6 sigma of noise.
+
 ## Not yet measured or met
 
 See signoff/pending (printed by CI) for every row and part not yet built or met, with its reason.
