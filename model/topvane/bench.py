@@ -42,6 +42,23 @@ def _log(msg):
     print(msg, flush=True)
 
 
+def one_blas_thread(log=_log):
+    """Hold numpy's OpenBLAS to one thread (the machine is shared; its small products gain
+    nothing from threads, and idle threads spinning on a loaded machine cost CPU seconds)."""
+    import ctypes
+    libs = {line.split()[-1] for line in open("/proc/self/maps")
+            if "openblas" in line.lower() and line.split()[-1].endswith(".so")}
+    for lib in sorted(libs):
+        dll = ctypes.CDLL(lib)
+        for sym in ("scipy_openblas_set_num_threads64_", "scipy_openblas_set_num_threads",
+                    "openblas_set_num_threads64_", "openblas_set_num_threads"):
+            if hasattr(dll, sym):
+                getattr(dll, sym)(1)
+                break
+        else:
+            log(f"# model: no thread setter in {lib}: BLAS keeps its threads")
+
+
 def _figure(results, name):
     for deck in results.values():
         if name in deck:
@@ -154,6 +171,7 @@ def final_eye(pl, fe, phase, taps, xtalk=True, quantiser=True):
 
 
 def blocks_figures(results, folder, corner):
+    one_blas_thread()
     t0 = time.process_time()
     fe = FrontEnd(results, folder, corner)
     figs = {"model_noise_mv_rms": fe.noise_mv, "model_ctle_fit_err_pct": fe.ctle.err_max_pct,
@@ -239,6 +257,7 @@ def lane_model(ctle_ac_path, t_s_ps, th_bw_ghz, thresholds_mv, corner, bits, lea
     bits: (victim, aggressor 1, aggressor 2) uint8, symbol 0 of the lane at element lead;
     symbols: (first, end) symbol range that the lane checks (default the full stream's 1024..3168).
     """
+    one_blas_thread()
     c = ctle.from_file(ctle_ac_path)
     fe = FrontEnd.__new__(FrontEnd)
     fe.ctle, fe.th = c, th.TrackHold(t_s_ps, th_bw_ghz)

@@ -77,6 +77,7 @@ def read_run(folder):
 
 
 def main(folders):
+    bench.one_blas_thread()
     sys.path.insert(0, os.path.join(bench.ROOT, "benches"))
     import spice
     for folder in folders:

@@ -100,6 +100,7 @@ class Eye:
         idx = (np.arange(link.P7)[:, None] - np.arange(link.P7)[None, :]) % link.P7
         self.circ = self.a[idx]                                       # circ[k, m] = a_{k-m}
         self._ctx = {}
+        self._codes = {}
 
     # ---- means ----------------------------------------------------------------------------------
     def victim_means(self, tau_s):
@@ -151,41 +152,69 @@ class Eye:
 
     # ---- error probability ---------------------------------------------------------------------
     def ber_at(self, tau, taps, quantiser=True):
-        mu, sig, wgt = self.contexts(tau)
+        return float(self.ber_many([tau], taps, quantiser)[0])
+
+    def ber_many(self, taus, taps, quantiser=True):
+        """BER at each instant of taus (the module's sums, all instants at once)."""
+        ctx = [self.contexts(t) for t in taus]
+        mu = np.stack([c[0] for c in ctx])                               # (T, 3, 127, C)
+        sig = np.stack([c[1] for c in ctx])
+        wgt = ctx[0][2]
         a = self.a[:, None]                                              # a_k
         aprev = np.roll(self.a, 1)[:, None]                              # a_{k-1}
-        mu = mu - a[None] * self.imp.ctle_offset_3sigma_mv
+        mu = mu - a[None, None] * self.imp.ctle_offset_3sigma_mv
         if not quantiser:
-            z = mu[1] + (taps.cm1 * mu[2] + taps.cp1 * mu[0]) / 16 - taps.h1 * dsp.Y_UNIT_MV * aprev
-            sz = np.sqrt(sig[1] ** 2 + (taps.cm1 / 16 * sig[2]) ** 2 + (taps.cp1 / 16 * sig[0]) ** 2)
-            return float((ndtr(-a * z / sz) * wgt).sum(axis=1).mean())
-        d = adc.case2_shift_mv() if self.imp.case2 else np.zeros(7)
-        dirs = np.array([np.sign(taps.cp1), 1.0, np.sign(taps.cm1)])    # s = -1, 0, +1
-        F = []
-        for s in range(3):
-            thr = self.thr[None, None, :] + (a * dirs[s])[:, :, None] * d[None, None, :]
-            f = ndtr((thr - mu[s][:, :, None]) / sig[s][:, :, None])   # (127, C, 7)
-            z0, z1 = np.zeros(f.shape[:2] + (1,)), np.ones(f.shape[:2] + (1,))
-            F.append(np.concatenate([z0, f, z1], axis=2))               # (127, C, 9)
-        P = [np.diff(F[s], axis=2) for s in (0, 2)]                      # P_-1, P_+1 (127, C, 8)
+            z = mu[:, 1] + (taps.cm1 * mu[:, 2] + taps.cp1 * mu[:, 0]) / 16 - taps.h1 * dsp.Y_UNIT_MV * aprev
+            sz = np.sqrt(sig[:, 1] ** 2 + (taps.cm1 / 16 * sig[:, 2]) ** 2 + (taps.cp1 / 16 * sig[:, 0]) ** 2)
+            return (ndtr(-a * z / sz) * wgt).sum(axis=-1).mean(axis=-1)
+        dirs = (np.sign(taps.cp1), 1.0, np.sign(taps.cm1))              # s = -1, 0, +1
+        key = (tuple(np.round(np.asarray(taus) * 1e15).astype(int)), dirs)
+        codes = self._codes.get(key)
+        if codes is None:
+            codes = self.code_probabilities(mu, sig, dirs)
+            if mu.size * 64 < 4e6:                  # kept for the next taps if small (search grid)
+                self._codes[key] = codes
+        F0, pp = codes
         x = 2 * np.arange(8) - 7
         lv = 16 * x
-        err = np.zeros(mu.shape[1:])
+        err = np.zeros(mu[:, 0].shape)                                   # (T, 127, C)
         for ap in (-1, 1):
             R = taps.h1 * ap - taps.cm1 * x[:, None] - taps.cp1 * x[None, :]   # [c+, c-]
             n = (lv[None, None, :] < R[:, :, None]).sum(axis=2)                 # (8, 8)
             onehot = (n.reshape(64, 1) == np.arange(9)[None, :]).astype(float)  # (64, 9)
-            sel = (aprev[:, 0] == ap)
-            pp = (P[1][sel][:, :, :, None] * P[0][sel][:, :, None, :]).reshape(-1, 64)
-            wn = (pp @ onehot).reshape(F[1][sel].shape)                  # P(n(R) = n)
-            s_ = (wn * F[1][sel]).sum(axis=2)
-            err[sel] = np.where(a[sel] > 0, s_, 1 - s_)
-        return float((err * wgt).sum(axis=1).mean())
+            sel = aprev[:, 0] == ap
+            wn = (pp[ap] @ onehot).reshape(F0[ap].shape)                 # P(n(R) = n)
+            s_ = (wn * F0[ap]).sum(axis=3)
+            err[:, sel] = np.where(a[sel] > 0, s_, 1 - s_)
+        return (err * wgt).sum(axis=-1).mean(axis=-1)
 
-    def bathtub(self, taps, taus, quantiser=True):
-        lb = np.array([np.log10(max(self.ber_at(t, taps, quantiser), 1e-30)) for t in taus])
+    def code_probabilities(self, mu, sig, dirs):
+        """F_0 and the neighbours' joint code probabilities P_+1(c+) P_-1(c-), split by a_{k-1}:
+        ({a_{k-1}: F_0 (T, n, C, 9)}, {a_{k-1}: P P (T n C, 64)}); dirs: the case-2 directions."""
+        a = self.a[:, None]
+        aprev = np.roll(self.a, 1)
+        d = adc.case2_shift_mv() if self.imp.case2 else np.zeros(7)
+        F = []
+        for s in range(3):
+            thr = self.thr[None, None, :] + (a * dirs[s])[:, :, None] * d[None, None, :]   # (127, 1, 7)
+            f = ndtr((thr[None] - mu[:, s][..., None]) / sig[:, s][..., None])             # (T, 127, C, 7)
+            F.append(np.concatenate([np.zeros(f.shape[:3] + (1,)), f, np.ones(f.shape[:3] + (1,))],
+                                    axis=3))                                           # (T, 127, C, 9)
+        P = [np.diff(F[s], axis=3) for s in (0, 2)]                      # P_-1, P_+1 (T, 127, C, 8)
+        F0, pp = {}, {}
+        for ap in (-1, 1):
+            sel = aprev == ap
+            F0[ap] = F[1][:, sel]
+            pp[ap] = (P[1][:, sel][..., :, None] * P[0][:, sel][..., None, :]).reshape(-1, 64)
+        return F0, pp
+
+    def bathtub(self, taps, taus, quantiser=True, chunk=8):
+        taus = np.asarray(taus)
+        ber = np.concatenate([self.ber_many(taus[i:i + chunk], taps, quantiser)
+                              for i in range(0, len(taus), chunk)])
+        lb = np.log10(np.maximum(ber, 1e-30))
         w, best = width(taus, lb)
-        return Bathtub(np.asarray(taus), lb, w, best, taps)
+        return Bathtub(taus, lb, w, best, taps)
 
     # ---- taps ------------------------------------------------------------------------------------
     def ls_taps(self, tau, n=2048, quantised=True):
