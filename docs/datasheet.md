@@ -129,11 +129,14 @@ by the stated rule on its input pair (3 sigma 2.6-3.0 mV at the ADC input); wire
 | CTLE noise at the ADC input (mV rms, ctle_noise_mv_rms) | 0.37 | 0.41 | 0.32 |
 | largest held level, PRBS7 / PRBS31 / Nyquist / 64x64 victim (mV) | 113 / 120 / 96 / 126 | 129 / 135 / 96 / 142 | 100 / 108 / 84 / 114 |
 | decision errors, noise off, those victims (4096 symbols each) | 0 | 0 | 0 |
-| CPU of blocks_figures (s) | 43 | 48 | 49 |
+| CPU of blocks_figures (s) | 21 | 19 | 19 |
 
-The ADC-input eye as the lane measures it (lane_model, R12; nominal thresholds, symbols
-1024..3168): 54.9 / 62.4 / 46.6 mV at tt / ss / ff, against 56.4 / 54.9 / 43.8 mV of the lane in
-the CI run at 26fc0e6 (ss and ff there over the short stream): -2.7 / +13.6 / +6.5 %.
+The ADC-input eye as the lane measures it (lane_model, R12; nominal thresholds; over the lane's
+checked symbols, 1024..3168 at tt and 512..768 at ss and ff): 54.9 / 52.9 / 42.7 mV at tt / ss / ff
+against 56.4 / 54.9 / 43.8 mV of the lane in the CI run at 26fc0e6: -2.7 / -3.6 / -2.6 %. Its own
+best instant 290.3 / 290.0 / 257.6 ps against the lane's 263.0 / 266.7 / 257.0 ps (the eye against
+the instant has two humps of nearly equal height at tt and ss, 51 and 55 mV at 265 and 290 ps at
+tt); fitted h-1 / h0 / h1 at ff 0.0 / 41.8 / 23.9 mV against the lane's -0.0 / 40.3 / 21.0 mV.
 
 Gain the model wants (gain.py: a flat gain G after the present CTLE, taps searched at the worst of
 phases 0, 1/8, 7/8): eye width >= 0.30 UI from G = 1.25 at tt (h0 89 mV, 0.339 UI), G = 1.5 at ss
