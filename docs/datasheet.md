@@ -145,6 +145,26 @@ No G up to 2.5 gives a budget margin of 10 mV (best +5.4 mV at ss G 1.25, +5.2 a
 at tt G 1.75): the crosstalk's 1e-9 quantile at the aligned phase is about 0.45 h0 and grows with
 G, and the budget stacks it with the peak ISI, the offsets and 6 sigma of noise.
 
+With the two-stage CTLE merged on main (a4cc319; its ctle_ac, th_ts, th_bw and ctle_noise decks
+run from a read-only copy of main under build/ with benches/spice.py, then
+`python3 model/topvane/bench.py build/new_C`): the fit is three poles and one zero within 0.05 %,
+the cursor h0 is 102.5 / 99.7 / 92.1 mV (tt / ss / ff), the model takes the CTLE noise from
+ctle_noise_hand_mv_rms (0.85 / 0.85 / 0.80 mV, larger than the .noise figure) and the CTLE offset
+from ctle_offset_sigma_mv (9.57 / 6.68 / 12.48 mV a sigma at the ADC input). Its 3 sigma, 29 / 20 /
+37 mV against the eye (case 1), closes the eye: eye_width_ui 0 / 0 / 0, budget_margin_mv -25.7 /
+-15.8 / -45.2. With that offset taken by calibration (the same runs with ctle_offset_sigma_mv set
+to 0: what G3's CTLE inside the calibrated path would give) the eye opens:
+
+| Figure (two-stage CTLE, CTLE offset calibrated) | tt | ss | ff |
+|---|---|---|---|
+| eye_width_ui (worst phase) | 0.419 | 0.365 | 0.473 |
+| eye width at phases 0 .. 7/8 (UI) | 0.39 0.46 0.46 0.45 0.45 0.46 0.48 0.45 | 0.33 0.35 0.42 0.42 0.41 0.44 0.38 0.38 | 0.46 0.55 0.50 0.48 0.48 0.51 0.55 0.49 |
+| eye width without aggressors / without the quantiser (UI) | 0.712 / 0.569 | 0.690 / 0.544 | 0.732 / 0.558 |
+| xtalk_eye_loss_pct | 57.0 | 53.7 | 57.4 |
+| eye_width_fext30 / 33 / 36 / 39_ui | 0.430 / 0.566 / 0.622 / 0.671 | 0.368 / 0.517 / 0.589 / 0.636 | 0.485 / 0.607 / 0.671 / 0.703 |
+| eye_width_20db_ui | 0 | 0 | 0 |
+| budget: ISI / crosstalk / 6 sigma noise (mV); budget_margin_mv | 22.2 / 46.5 / 12.9; 3.6 | 25.9 / 44.1 / 13.0; 5.0 | 17.8 / 46.6 / 12.3; 3.2 |
+
 ## Not yet measured or met
 
 See signoff/pending (printed by CI) for every row and part not yet built or met, with its reason.
