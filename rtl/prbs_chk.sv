@@ -16,6 +16,10 @@
 //            relock_count counts each loss of lock.
 //   Counts   bit_count adds 32 for every locked (checked) word; all counts saturate.
 //   en = 0   clears lock, window and all counts.
+//   sel      a change of sel while en is high clears lock and window in the cycle that sees it
+//            (sel differs from its value one cycle earlier); that cycle's word is neither
+//            checked nor used to lock, no error is counted and relock_count does not move
+//            (a chosen change, not a loss of lock). The next word locks on the new polynomial.
 module prbs_chk (
   input  logic        clk,
   input  logic        rst_n,
@@ -38,6 +42,7 @@ module prbs_chk (
   logic [31:0] hist;                     // the last 32 expected bits, hist[31] the latest
   logic        win_half;                 // 0: first word of the window, 1: second
   logic [2:0]  win_err;                  // errors so far in the window (0..7)
+  logic [2:0]  sel_q;                    // sel one cycle earlier: a difference is a change
 
   logic [191:0] pexp;                    // prediction of polynomial p at pexp[32p+31:32p]
   logic [5:0]   pnz;                     // din's n latest bits are not all zero
@@ -83,12 +88,18 @@ module prbs_chk (
   end
 
   always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) sel_q <= 3'd0;
+    else        sel_q <= sel;
+
+  always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       locked <= 1'b0; win_half <= 1'b0; win_err <= 3'd0; hist <= 32'd0;
       err_count <= 32'd0; bit_count <= 32'd0; relock_count <= 16'd0;
     end else if (!en) begin
       locked <= 1'b0; win_half <= 1'b0; win_err <= 3'd0;
       err_count <= 32'd0; bit_count <= 32'd0; relock_count <= 16'd0;
+    end else if (sel != sel_q) begin
+      locked <= 1'b0; win_half <= 1'b0; win_err <= 3'd0;
     end else if (in_valid) begin
       if (!locked) begin
         if (can_lock) begin

@@ -6,12 +6,18 @@
 // Clocks: ck_ph[3:0] at 4 GHz drive rx_deser only; everything else runs on clk_core =
 // ck_ph[0] / 8, brought out as rx_clk. rx_data, rx_valid and the checker's outputs are
 // synchronous to rx_clk; the taps, chk_en and chk_sel are sampled on it (quasi-static).
+// Resets (design review F8): por_n (power-on) alone clears the clock divider, so rx_clk runs
+// whenever por_n is high, through a soft reset. rst_n is the soft reset: it clears the data
+// path and the checker (asynchronous assert, released after two rx_clk edges) and never
+// stops rx_clk, so a register block on pclk = rx_clk stays reachable while it is low. por_n
+// low also holds the soft reset.
 // Latency on clk_core: deserialiser word register -> FFE input register (1) -> FFE output (2)
 // -> DFE decision (3): FFE input to decision is 3 cycles, 96 symbols.
 // rx_data bit i is symbol 32n+i, bit 0 the earliest.
 module rx_core (
   input  logic [3:0]          ck_ph,
-  input  logic                rst_n,
+  input  logic                por_n,        // power-on reset: clock divider and all
+  input  logic                rst_n,        // soft reset: everything but the clock divider
   input  logic [27:0]         q,            // slice k comparator j at q[7k+j-1]
   input  logic signed [5:0]   cm1,          // FFE pre-cursor tap c-1
   input  logic signed [5:0]   cp1,          // FFE post-cursor tap c+1
@@ -32,16 +38,19 @@ module rx_core (
   logic [223:0] sym;
   logic         sym_valid;
 
+  logic rst_any_n;                          // soft reset, also held by the power-on reset
+  assign rst_any_n = rst_n & por_n;
+
   rx_deser u_deser (
-    .ck_ph(ck_ph), .rst_n(rst_n), .q(q),
+    .ck_ph(ck_ph), .por_n(por_n), .rst_n(rst_any_n), .q(q),
     .clk_core(clk_core), .sym(sym), .sym_valid(sym_valid)
   );
   assign rx_clk = clk_core;
 
   // clk_core-domain reset: asserted with rst_n, released after two clk_core edges.
   logic rc1, rst_core_n;
-  always_ff @(posedge clk_core or negedge rst_n)
-    if (!rst_n) {rst_core_n, rc1} <= 2'b00;
+  always_ff @(posedge clk_core or negedge rst_any_n)
+    if (!rst_any_n) {rst_core_n, rc1} <= 2'b00;
     else        {rst_core_n, rc1} <= {rc1, 1'b1};
 
   logic [95:0] cnt;

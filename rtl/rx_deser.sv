@@ -1,78 +1,111 @@
 // rx_deser: the four 4 GHz comparator slices into one 32-symbol word per clk_core cycle.
 //
-// Timing (architecture, "Timing of one slice"): ck_ph[k] lags ck_ph[0] by k x 62.5 ps (1 UI).
-// Slice k holds symbol 4m+k at the falling edge of ck_ph[k]; its comparators' q is valid from
-// about 90 ps to 300 ps after that edge. Each slice is captured on the rising edge of
-// ck_ph[(k+1) mod 4], 187.5 ps after its hold edge (97.5 ps after the window opens, 112.5 ps
-// before it closes). Slices 0..2 are then moved into the ck_ph[0] domain (187.5, 125 and 62.5 ps
-// of flop-to-flop time); slice 3 is already captured on ck_ph[0].
+// Time below is counted in slots of 62.5 ps (1 UI). ck_ph[k] lags ck_ph[0] by k slots; a
+// 4 GHz period is 4 slots. Slice k holds symbol 4m+k at the falling edge of ck_ph[k] (its hold
+// edge); its comparators' q is valid from about 90 ps to 300 ps after that edge (architecture,
+// "Timing of one slice").
 //
-// Demux: each ck_ph[0] edge shifts one 4-symbol group into an 8-group shift register; every
-// 8th edge (cnt == 7) it is copied into a hold register that stays still for 2 ns. clk_core is
-// cnt[2] (ck_ph[0] divided by 8); its rising edge comes 4 ck_ph[0] edges (1 ns) after each hold
-// load, so the clk_core capture has 1 ns of setup and 1 ns of hold.
+// Structure (design review F7: no 4 GHz flop-to-flop hop under 125 ps):
+//   1. Capture. Slice k is captured in qa_k on the rising edge of its own capture clock
+//      c_k = ck_ph[(k+1) mod 4], 3 slots (187.5 ps) after its hold edge: 97.5 ps after the
+//      valid window opens, 112.5 ps before it closes.
+//   2. Per-slice 1:8 demux, on c_k alone. sh_k shifts qa_k in at every c_k edge (7 symbols);
+//      every 8th c_k edge (strobe ld_k) hold_k <= {qa_k, sh_k}: slice k's 8 symbols of one
+//      word, still for 2 ns. Every data hop of stages 1 and 2 is c_k to c_k: 250 ps.
+//   3. Hand-off. clk_core (ck_ph[0] / 8) captures the four hold_k in sym. hold_k is loaded
+//      15 - k slots before that clk_core edge and next changes 17 + k slots after it.
+//   Strobes. The divider cnt (ck_ph[0]) is the one time reference. Each ld_k is a flop of c_k
+//   fed from a flop of another phase that changed at least 125 ps earlier:
+//      s6 (ck_ph[0], "cnt is 6") -> a2 (ck_ph[2], 125 ps) -> ld_0 (ck_ph[1], 187.5 ps)
+//                                                          -> ld_1 (ck_ph[2], 250 ps)
+//      s6 -> s7 (ck_ph[0], 250 ps)                         -> ld_2 (ck_ph[3], 187.5 ps)
+//                                                          -> ld_3 (ck_ph[0], 250 ps)
 //
-// Word format: symbol i of the word (i = 0..31, 0 the earliest) is sym[7i+6:7i]; its bit j-1 is
-// comparator j. The word boundary is fixed by reset release: the first group shifted after
-// rst_n is synchronised is symbol 0 of a word (see tb/lane_replay for the exact drive timing).
+// Every flop-to-flop path and its hop (launch edge to the capture edge that uses the data),
+// for the flow's SDC (four 4 GHz clocks ck_ph[k] with k x 62.5 ps of latency; clk_core a
+// generated clock, -divide_by 8 from ck_ph[0], at cnt_reg[2]):
+//   q -> qa_k                  input, sampled 187.5 ps after slice k's hold edge
+//   qa_k -> sh_k, qa_k -> hold_k, sh_k -> sh_k, sh_k -> hold_k, hold_k -> hold_k (enabled)
+//                              c_k to c_k, 250 ps (single cycle)
+//   cnt -> cnt, cnt -> s6, s6 -> s7, s7 -> ld_3, pr1 -> pr2 -> cnt     ck_ph[0], 250 ps
+//   s6 -> a2                   ck_ph[0] -> ck_ph[2], 125 ps (single cycle)
+//   a2 -> ld_0                 ck_ph[2] -> ck_ph[1], 187.5 ps (single cycle)
+//   a2 -> ld_1                 ck_ph[2], 250 ps
+//   s7 -> ld_2                 ck_ph[0] -> ck_ph[3], 187.5 ps (single cycle)
+//   hold_k -> sym              MULTICYCLE: hold_k changes once every 8 c_k cycles. Setup hop
+//                              (15 - k) slots: 937.5 / 875 / 812.5 / 750 ps for k = 0..3; the next
+//                              change lands (17 + k) slots after the capture (>= 1062.5 ps).
+//                              SDC, from hold_k to sym: k = 0..2  -setup -start 4, -hold -start 3;
+//                              k = 3 (launch on ck_ph[0])  -setup -start 3, -hold -start 2.
+//   clk_core domain (sym, sym_valid, vs1, vs2)  2 ns.
+// No other path crosses between the 4 GHz phases. The shortest 4 GHz hop is 125 ps (s6 -> a2);
+// the review's RVT figures (-15 ps tt, -56 ps ss at 62.5 ps) put SLVT flops on that hop and the
+// four capture stages until the flow's own run says otherwise.
+//
+// Clock and resets (design review F8): the divider runs free of the soft reset rst_n. It is
+// cleared only by por_n (power-on, asynchronous assert, released through two ck_ph[0] flops),
+// so clk_core starts from a known value in simulation and keeps running while rst_n is low.
+// rst_n only clears sym_valid (asynchronous assert, released after two clk_core edges). The
+// capture, demux and hold flops have no reset: they carry comparator samples, which are never
+// wrong, only old; sym_valid covers the words before a reset release.
+//
+// Word format: symbol i of the word (i = 0..31, 0 the earliest) is sym[7i+6:7i]; its bit j-1
+// is comparator j. Symbol i = 4r + k sits in hold_k[7r+6:7r]. Word boundaries are fixed by
+// the divider, so by por_n release, never moved by rst_n (see tb/drive.py for the drive timing
+// that makes the first valid word symbols 0..31). Latency: the hold edge of a word's symbol 0
+// comes 50 slots (3.125 ns) before the clk_core edge that puts the word on sym.
 module rx_deser (
   input  logic [3:0]   ck_ph,      // four 4 GHz phases, 50 % duty
-  input  logic         rst_n,      // asynchronous assert, released in step with ck_ph[0]
+  input  logic         por_n,      // power-on reset: clears the divider (asynchronous assert)
+  input  logic         rst_n,      // soft reset: clears sym_valid only (asynchronous assert)
   input  logic [27:0]  q,          // slice k comparator j (1..7) at q[7k+j-1]
-  output logic         clk_core,   // ck_ph[0] / 8, 500 MHz
+  output logic         clk_core,   // ck_ph[0] / 8, 500 MHz, running whenever por_n is high
   output logic [223:0] sym,        // 32 symbols x 7 b, synchronous to clk_core
-  output logic         sym_valid   // sym holds a complete word taken after reset
+  output logic         sym_valid   // sym holds a word taken after rst_n was released
 );
-  // Reset release synchronised to ck_ph[0]: two flops against metastability.
-  logic rs1, rs2;
-  always_ff @(posedge ck_ph[0] or negedge rst_n)
-    if (!rst_n) {rs2, rs1} <= 2'b00;
-    else        {rs2, rs1} <= {rs1, 1'b1};
+  // Divider, free of rst_n: por_n release synchronised to ck_ph[0], then cnt counts.
+  logic       pr1, pr2;
+  logic [2:0] cnt;
+  always_ff @(posedge ck_ph[0] or negedge por_n)
+    if (!por_n) {pr2, pr1} <= 2'b00;
+    else        {pr2, pr1} <= {pr1, 1'b1};
+  always_ff @(posedge ck_ph[0] or negedge por_n)
+    if (!por_n)   cnt <= 3'd0;
+    else if (pr2) cnt <= cnt + 3'd1;
+  assign clk_core = cnt[2];        // rises as cnt goes 3 -> 4
 
-  // Stage A: each slice captured inside its own valid window.
-  logic [6:0] qa0, qa1, qa2, qa3;
-  always_ff @(posedge ck_ph[1]) qa0 <= q[6:0];
-  always_ff @(posedge ck_ph[2]) qa1 <= q[13:7];
-  always_ff @(posedge ck_ph[3]) qa2 <= q[20:14];
-  always_ff @(posedge ck_ph[0]) qa3 <= q[27:21];
-
-  // Stage B: slices 0..2 into the ck_ph[0] domain; after the same edge qa3 holds the same group.
-  logic [6:0] qb0, qb1, qb2;
+  // Strobes: ld_k is high for the one c_k edge that loads hold_k. With P the ck_ph[0] edge
+  // at which cnt becomes 4 (a clk_core rising edge), hold_k loads at slot P + 17 + k.
+  logic s6, s7, a2;                // s6 high in [P+8, P+12), s7 [P+12, P+16), a2 [P+10, P+14)
+  logic ld0, ld1, ld2, ld3;        // ld_k high in [P+13+k, P+17+k)
   always_ff @(posedge ck_ph[0]) begin
-    qb0 <= qa0;
-    qb1 <= qa1;
-    qb2 <= qa2;
+    s6  <= (cnt == 3'd5);
+    s7  <= s6;
+    ld3 <= s7;
   end
-  logic [27:0] grp;                // symbols 4m..4m+3, earliest in the low bits
-  assign grp = {qa3, qb2, qb1, qb0};
+  always_ff @(posedge ck_ph[2]) begin
+    a2  <= s6;
+    ld1 <= a2;
+  end
+  always_ff @(posedge ck_ph[1]) ld0 <= a2;
+  always_ff @(posedge ck_ph[3]) ld2 <= s7;
 
-  // 1:8 demux at 4 GHz: the newest group enters at the top, so the oldest ends at bit 0.
-  logic [223:0] sh, hold;
-  logic [2:0]   cnt;
-  logic         filled, hold_valid;
-  always_ff @(posedge ck_ph[0]) sh <= {grp, sh[223:28]};
+  // Stages 1 and 2, one slice at a time on its own capture clock.
+  logic [55:0] hold0, hold1, hold2, hold3;
+  rx_deser_slice u_s0 (.ck(ck_ph[1]), .ld(ld0), .q(q[6:0]),   .hold(hold0));
+  rx_deser_slice u_s1 (.ck(ck_ph[2]), .ld(ld1), .q(q[13:7]),  .hold(hold1));
+  rx_deser_slice u_s2 (.ck(ck_ph[3]), .ld(ld2), .q(q[20:14]), .hold(hold2));
+  rx_deser_slice u_s3 (.ck(ck_ph[0]), .ld(ld3), .q(q[27:21]), .hold(hold3));
 
-  always_ff @(posedge ck_ph[0] or negedge rst_n)
-    if (!rst_n) begin
-      cnt        <= 3'd0;
-      filled     <= 1'b0;
-      hold_valid <= 1'b0;
-    end else if (rs2) begin
-      cnt <= cnt + 3'd1;
-      if (cnt == 3'd7) begin
-        filled     <= 1'b1;
-        hold_valid <= filled;      // the first 8 groups after reset may be partial
-      end
-    end
+  // Stage 3: hand-off to clk_core (multicycle, see above).
+  logic [223:0] word;
+  always_comb
+    for (int r = 0; r < 8; r++)
+      word[28*r +: 28] = {hold3[7*r +: 7], hold2[7*r +: 7], hold1[7*r +: 7], hold0[7*r +: 7]};
 
-  always_ff @(posedge ck_ph[0])
-    if (rs2 && cnt == 3'd7) hold <= sh;
-
-  assign clk_core = cnt[2];
-
-  // Hand-off: hold has been still for 1 ns at each clk_core rising edge.
+  logic vs1, vs2;
   always_ff @(posedge clk_core or negedge rst_n)
-    if (!rst_n) sym_valid <= 1'b0;
-    else        sym_valid <= hold_valid;
-  always_ff @(posedge clk_core) sym <= hold;
+    if (!rst_n) {sym_valid, vs2, vs1} <= 3'b000;
+    else        {sym_valid, vs2, vs1} <= {vs2, vs1, 1'b1};
+  always_ff @(posedge clk_core) sym <= word;
 endmodule

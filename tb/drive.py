@@ -5,9 +5,12 @@ Phase timing (architecture, "Signal, symbol and clock conventions"): time advanc
 62.5 ps (1 UI). ck_ph[k] is high in slots i with (i - k) mod 4 in {0, 1}, so it falls at the
 start of slot i = k + 2 (mod 4), where slice k holds its symbol. Symbol s (slice s mod 4) falls
 at slot s + SYM_SLOT0 and its 7 comparator bits change 90 ps later (slot s + SYM_SLOT0 + 1, plus
-27.5 ps), inside the valid window of 90..300 ps after the hold edge. rst_n is released in slot
-RESET_SLOT, 27.5 ps after its start (away from every ck_ph[0] edge). With these two numbers the
-first word rx_deser delivers starts with symbol 0 (checked by test_rx_deser).
+27.5 ps), inside the valid window of 90..300 ps after the hold edge. The power-on reset por_n
+is released in slot POR_SLOT and the soft reset rst_n in slot RESET_SLOT, each 27.5 ps after the
+slot's start (away from every ck_ph[0] edge). por_n fixes the clock divider's phase and so the
+word boundaries: the first rising edge of clk_core comes at slot 24 (POR_SLOT in 0..3), and the
+word holding symbols 0..31 reaches sym at slot SYM_SLOT0 + 50 = 88, the third clk_core edge,
+which is the first with sym_valid after rst_n. test_rx_deser checks it.
 """
 import cocotb
 from cocotb.clock import Clock
@@ -17,6 +20,7 @@ from cocotb.types import LogicArray
 SLOT_FS = 62500
 Q_DELAY_FS = 27500
 X_DELAY_FS = 50000      # 300 ps after a hold edge 4 slots back
+POR_SLOT = 1            # slot in which por_n rises (0..3, or 32..35 with SYM_SLOT0 + 32)
 RESET_SLOT = 9          # slot in which rst_n rises
 SYM_SLOT0 = 38          # slot whose start is the hold edge of symbol 0 (2 mod 4: slice 0)
 PHASE_PATTERN = [0b1001, 0b0011, 0b0110, 0b1100]   # ck_ph[3:0] in slot i mod 4
@@ -27,8 +31,11 @@ def slots_needed(nsym, tail_words=6):
     return SYM_SLOT0 + nsym + 32 * tail_words
 
 
-async def drive_phases(dut, codes, nslots, pad_code=None, reset_slot=RESET_SLOT, xwin=False):
-    """Drive ck_ph, rst_n and q: codes[s] is the 7-bit comparator word of symbol s.
+async def drive_phases(dut, codes, nslots, pad_code=None, reset_slot=RESET_SLOT, xwin=False,
+                       reset_low=()):
+    """Drive ck_ph, por_n, rst_n and q: codes[s] is the 7-bit comparator word of symbol s.
+
+    reset_low: slots (after reset_slot) in which rst_n is pulled low again (a soft reset).
 
     Symbols before 0 and after the last are pad_code (default: the last symbol's code, so that
     the last symbol's pre-cursor neighbour is itself). With xwin, each slice's q is X outside
@@ -37,13 +44,17 @@ async def drive_phases(dut, codes, nslots, pad_code=None, reset_slot=RESET_SLOT,
     if pad_code is None:
         pad_code = int(codes[-1]) if len(codes) else 0
     sl = ["0" * 7] * 4                   # slice k's bits, comparator 7 first (MSB first)
+    dut.por_n.value = 0
     dut.rst_n.value = 0
     dut.q.value = 0
+    low = set(reset_low)
     for i in range(nslots):
         dut.ck_ph.value = PHASE_PATTERN[i % 4]
         await Timer(Q_DELAY_FS, unit="fs")
-        if i == reset_slot:
-            dut.rst_n.value = 1
+        if i == POR_SLOT:
+            dut.por_n.value = 1
+        if i >= reset_slot:
+            dut.rst_n.value = 0 if i in low else 1
         s = i - 1 - SYM_SLOT0            # the symbol whose hold edge began the previous slot
         k = (i - 1 - 2) % 4              # its slice
         code = int(codes[s]) if 0 <= s < len(codes) else pad_code

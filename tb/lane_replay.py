@@ -32,9 +32,14 @@ from pathlib import Path
 
 TB_DIR = Path(__file__).resolve().parent
 ROOT = TB_DIR.parent
-RTL = ["rx_deser", "thermo_decode", "ffe", "dfe", "prbs_chk", "rx_core"]
+RTL = ["rx_deser_slice", "rx_deser", "thermo_decode", "ffe", "dfe", "prbs_chk", "rx_core"]
 SOURCES = [ROOT / "rtl" / f"{m}.sv" for m in RTL] + [TB_DIR / "lane_replay" / "lane_replay_tb.sv"]
-BUILD = Path(os.environ.get("TOPVANE_BUILD", "/tmp/logic")) / "lane_replay"
+
+
+def default_build():
+    """$TOPVANE_BUILD/lane_replay (the lane bench points it at its own run folder), read at
+    each call; otherwise build/logic/lane_replay in the tree."""
+    return Path(os.environ.get("TOPVANE_BUILD", str(ROOT / "build" / "logic"))) / "lane_replay"
 FIELDS = ("errors", "bits_checked", "locked_throughout", "relocks", "latency_symbols", "decisions")
 
 
@@ -64,8 +69,9 @@ def as_codes(q):
     return out
 
 
-def build(build_dir=BUILD):
+def build(build_dir=None):
     """Compile once per source content; returns the vvp image."""
+    build_dir = Path(build_dir) if build_dir else default_build()
     h = hashlib.sha1()
     for s in SOURCES:
         h.update(s.read_bytes())
@@ -85,7 +91,7 @@ def build(build_dir=BUILD):
     return image
 
 
-def replay(q, cm1, cp1, h1, level, check_from, decisions=None, sel=0, build_dir=BUILD):
+def replay(q, cm1, cp1, h1, level, check_from, decisions=None, sel=0, build_dir=None):
     """Replay comparator outputs q through rx_core; returns a dict of the printed figures and
     'bits' (the decision list, index s = symbol s). Raises RuntimeError if the simulator fails."""
     codes = as_codes(q)
@@ -93,6 +99,7 @@ def replay(q, cm1, cp1, h1, level, check_from, decisions=None, sel=0, build_dir=
         raise ValueError("check_from must be a multiple of 32")
     if len(codes) < 64:
         raise ValueError("at least 64 symbols")
+    build_dir = Path(build_dir) if build_dir else default_build()
     image = build(build_dir)
     build_dir.mkdir(parents=True, exist_ok=True)
     run = Path(tempfile.mkdtemp(prefix="run_", dir=build_dir))

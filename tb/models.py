@@ -55,7 +55,20 @@ class PrbsChecker:
         self.bits = 0
         self.relocks = 0
 
-    def push(self, word):
+    def select(self, sel):
+        """A change of sel while enabled: lock and window clear, counts stay; returns True if
+        sel changed (the word of that cycle is then neither checked nor used to lock)."""
+        if sel == self.sel:
+            return False
+        self.sel = sel
+        self.locked = False
+        self.win_half = 0
+        self.win_err = 0
+        return True
+
+    def push(self, word, sel=None):
+        if sel is not None and self.select(sel):
+            return
         rx = [(word >> i) & 1 for i in range(32)]
         if self.sel not in POLYS:
             return

@@ -21,13 +21,13 @@ sys.path.insert(0, str(TB))
 
 # top module -> the RTL files it needs (one module a file)
 UNITS = {
-    "rx_deser": ["rx_deser"],
+    "rx_deser": ["rx_deser_slice", "rx_deser"],
     "thermo_decode": ["thermo_decode"],
     "ffe": ["ffe"],
     "dfe": ["dfe"],
     "prbs_gen": ["prbs_gen"],
     "prbs_chk": ["prbs_chk"],
-    "rx_core": ["rx_deser", "thermo_decode", "ffe", "dfe", "prbs_chk", "rx_core"],
+    "rx_core": ["rx_deser_slice", "rx_deser", "thermo_decode", "ffe", "dfe", "prbs_chk", "rx_core"],
 }
 
 

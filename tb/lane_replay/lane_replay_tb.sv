@@ -4,20 +4,22 @@
 // +nsym=N +cm1=N +cp1=N +h1=N +level=N +check_from=N (a multiple of 32) +sel=N +dfile=<out>.
 // Drive timing is that of tb/drive.py: 62.5 ps slots; ck_ph[k] high in slots i with
 // (i - k) mod 4 in {0, 1}; symbol s is held at the start of slot s + SYM_SLOT0 and its slice's
-// q changes 90 ps later; rst_n rises in slot RESET_SLOT. With these the first word of rx_core
-// is symbols 0..31. Symbols after the last repeat the last code.
+// q changes 90 ps later; por_n rises in slot POR_SLOT (it fixes the clock divider's phase and
+// so the word boundaries) and rst_n in slot RESET_SLOT. With these the first valid word of
+// rx_core is symbols 0..31. Symbols after the last repeat the last code.
 // The checker is enabled so that the first word it sees is the one holding symbol check_from;
 // the counts are read after it has taken the last complete word of the file.
 `timescale 1ps / 1fs
 module lane_replay_tb;
   localparam int  MAXSYM     = 1 << 20;
   localparam int  SYM_SLOT0  = 38;
+  localparam int  POR_SLOT   = 1;
   localparam int  RESET_SLOT = 9;
   localparam real SLOT       = 62.5;
   localparam real QDLY       = 27.5;
 
   logic [3:0]  ck_ph = 4'b0000;
-  logic        rst_n;
+  logic        por_n, rst_n;
   logic [27:0] q = 28'd0;
   logic signed [5:0] cm1, cp1;
   logic signed [7:0] h1;
@@ -29,7 +31,7 @@ module lane_replay_tb;
   logic [15:0] chk_relocks;
 
   rx_core dut (
-    .ck_ph(ck_ph), .rst_n(rst_n), .q(q), .cm1(cm1), .cp1(cp1), .h1(h1), .level(level),
+    .ck_ph(ck_ph), .por_n(por_n), .rst_n(rst_n), .q(q), .cm1(cm1), .cp1(cp1), .h1(h1), .level(level),
     .chk_en(chk_en), .chk_sel(chk_sel), .rx_clk(rx_clk), .rx_data(rx_data),
     .rx_valid(rx_valid), .rx_err(rx_err), .chk_locked(chk_locked), .chk_errors(chk_errors),
     .chk_bits(chk_bits), .chk_relocks(chk_relocks)
@@ -40,11 +42,12 @@ module lane_replay_tb;
   int i_cm1, i_cp1, i_h1, i_level, i_sel;
   string qfile, dfile;
 
-  // Reset asserts with an edge at 1 ps (an initialiser at time 0 gives no negedge event, and
-  // the clk_core domain has no clock edge while rst_n is low), and rises in slot RESET_SLOT.
+  // Both resets assert with an edge at 1 ps (an initialiser at time 0 gives no negedge event);
+  // por_n rises in slot POR_SLOT, rst_n in slot RESET_SLOT.
   initial begin
+    por_n = 1'bx;
     rst_n = 1'bx;
-    #1 rst_n = 1'b0;
+    #1 begin por_n = 1'b0; rst_n = 1'b0; end
   end
 
   // Drive: phases and comparator outputs.
@@ -78,6 +81,7 @@ module lane_replay_tb;
       int s, k;
       ck_ph = (i % 4 == 0) ? 4'b1001 : (i % 4 == 1) ? 4'b0011 : (i % 4 == 2) ? 4'b0110 : 4'b1100;
       #(QDLY);
+      if (i == POR_SLOT)   por_n = 1'b1;
       if (i == RESET_SLOT) rst_n = 1'b1;
       s = i - 1 - SYM_SLOT0;
       k = (i + 1) % 4;                    // (i - 3) mod 4
