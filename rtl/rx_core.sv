@@ -47,11 +47,17 @@ module rx_core (
   );
   assign rx_clk = clk_core;
 
-  // clk_core-domain reset: asserted with rst_n, released after two clk_core edges.
-  logic rc1, rst_core_n;
+  // clk_core-domain reset. rst_n is caught by rc0 (asynchronous clear: a pulse of any length
+  // counts) and synchronised by rst_core_n, so the soft reset asserts and releases on rx_clk
+  // edges and rx_data, rx_valid and the checker's outputs move only on rx_clk's rising edge.
+  // Only por_n clears them asynchronously (at power-on, when rx_clk is not yet running).
+  logic rc0, rst_core_n;
   always_ff @(posedge clk_core or negedge rst_any_n)
-    if (!rst_any_n) {rst_core_n, rc1} <= 2'b00;
-    else        {rst_core_n, rc1} <= {rc1, 1'b1};
+    if (!rst_any_n) rc0 <= 1'b0;
+    else            rc0 <= 1'b1;
+  always_ff @(posedge clk_core or negedge por_n)
+    if (!por_n) rst_core_n <= 1'b0;
+    else        rst_core_n <= rc0;
 
   logic [95:0] cnt;
   thermo_decode u_dec (.therm(sym), .cnt(cnt));

@@ -37,7 +37,7 @@
 //                              change lands (17 + k) slots after the capture (>= 1062.5 ps).
 //                              SDC, from hold_k to sym: k = 0..2  -setup -start 4, -hold -start 3;
 //                              k = 3 (launch on ck_ph[0])  -setup -start 3, -hold -start 2.
-//   clk_core domain (sym, sym_valid, vs1, vs2)  2 ns.
+//   clk_core domain (sym, sym_valid, vs0, vs1)  2 ns.
 // No other path crosses between the 4 GHz phases. The shortest 4 GHz hop is 125 ps (s6 -> a2);
 // the review's RVT figures (-15 ps tt, -56 ps ss at 62.5 ps) put SLVT flops on that hop and the
 // four capture stages until the flow's own run says otherwise.
@@ -45,8 +45,8 @@
 // Clock and resets (design review F8): the divider runs free of the soft reset rst_n. It is
 // cleared only by por_n (power-on, asynchronous assert, released through two ck_ph[0] flops),
 // so clk_core starts from a known value in simulation and keeps running while rst_n is low.
-// rst_n only clears sym_valid (asynchronous assert, released after two clk_core edges). The
-// capture, demux and hold flops have no reset: they carry comparator samples, which are never
+// rst_n only clears sym_valid, which falls and rises on clk_core edges (rst_n caught
+// asynchronously, then synchronised). The capture, demux and hold flops have no reset: they carry comparator samples, which are never
 // wrong, only old; sym_valid covers the words before a reset release.
 //
 // Word format: symbol i of the word (i = 0..31, 0 the earliest) is sym[7i+6:7i]; its bit j-1
@@ -103,9 +103,15 @@ module rx_deser (
     for (int r = 0; r < 8; r++)
       word[28*r +: 28] = {hold3[7*r +: 7], hold2[7*r +: 7], hold1[7*r +: 7], hold0[7*r +: 7]};
 
-  logic vs1, vs2;
+  // sym_valid: rst_n is caught by vs0 (asynchronous clear, so a pulse of any length counts)
+  // and passed through vs1, so sym_valid rises and falls only on clk_core edges. The first
+  // valid word is the one taken at the third clk_core edge after rst_n rises.
+  logic vs0, vs1;
   always_ff @(posedge clk_core or negedge rst_n)
-    if (!rst_n) {sym_valid, vs2, vs1} <= 3'b000;
-    else        {sym_valid, vs2, vs1} <= {vs2, vs1, 1'b1};
+    if (!rst_n) vs0 <= 1'b0;
+    else        vs0 <= 1'b1;
+  always_ff @(posedge clk_core or negedge por_n)
+    if (!por_n) {sym_valid, vs1} <= 2'b00;
+    else        {sym_valid, vs1} <= {vs1, vs0};
   always_ff @(posedge clk_core) sym <= word;
 endmodule

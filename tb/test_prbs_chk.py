@@ -164,3 +164,36 @@ async def test_enable_clears(dut):
     await FallingEdge(dut.clk)
     await FallingEdge(dut.clk)
     assert state(dut) == (0, 0, 0, 0)
+
+
+@cocotb.test()
+async def test_sel_change_clears_lock(dut):
+    """A change of sel while enabled clears the lock without counting an error or a relock; the
+    checker then locks on the new polynomial. Checked with a word in the change cycle and with
+    none, every cycle against the model."""
+    await reset(dut)
+    model, _ = await feed(dut, 0, stream_words(0, 12, 40))          # locked on PRBS7
+    assert model.locked and model.errors == 0
+    bits0 = model.bits
+    trace = []
+    for sel, words, idle in ((3, stream_words(3, 20, 500), False), (0, stream_words(0, 20, 9), True)):
+        if idle:                                  # the change lands in a cycle with no word
+            dut.sel.value = sel
+            dut.in_valid.value = 0
+            await FallingEdge(dut.clk)
+            model.select(sel)
+            assert state(dut) == (0, model.errors, model.bits, 0)
+        for n, w in enumerate(words):
+            dut.sel.value = sel
+            dut.din.value = w
+            dut.in_valid.value = 1
+            await FallingEdge(dut.clk)
+            model.push(w, sel=sel)
+            got = state(dut)
+            assert got == (int(model.locked), model.errors, model.bits, model.relocks), (sel, n, got)
+            trace.append(got)
+    dut.in_valid.value = 0
+    assert trace[0] == (0, 0, bits0, 0), f"the change cycle: {trace[0]}"
+    assert all(t[0] == 1 for t in trace[1:20]) and all(t[0] == 1 for t in trace[21:])
+    assert model.errors == 0 and model.relocks == 0
+    assert model.bits == bits0 + 32 * (18 + 19)      # change word, lock word, then checked

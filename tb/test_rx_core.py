@@ -2,13 +2,15 @@
 
 ADC codes are made in Python from PRBS7 through a small ISI channel (models.isi_channel and the
 3-bit transfer, models.adc_codes); decisions must equal models.chain bit for bit and the sent
-PRBS7, and the checker must lock with no error.
+PRBS7, and the checker must lock with no error. rx_clk must keep running through a soft reset
+(design review F8).
 """
 import random
 
 import cocotb
 import numpy as np
-from cocotb.triggers import FallingEdge, Timer
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from cocotb.utils import get_sim_time
 
 from drive import drive_phases, slots_needed
 from models import adc_codes, chain, fit_taps, isi_channel, prbs_stream
@@ -103,3 +105,59 @@ async def test_dead_receiver_unlocked(dut):
     words, locked, counts = await run_core(dut, [0] * (32 * 12))
     assert all(w == 0 for w in words) and not any(locked)
     assert counts == dict(errors=0, bits=0, relocks=0)
+
+
+async def record_times(trigger_of, out, t0):
+    while True:
+        await trigger_of()
+        out.append(get_sim_time("fs") - t0)
+
+
+@cocotb.test()
+async def test_rx_clk_runs_in_soft_reset(dut):
+    """F8: rx_clk toggles while rst_n is low (por_n high); rx_valid and rx_data move only on
+    rx_clk's rising edges; after the release the decisions equal models.chain again, on the
+    same word boundaries, and the checker locks again with no error."""
+    nsym = 32 * 40
+    bits = prbs_stream(7, 6, nsym + 200)[200:]
+    codes = list(adc_codes(isi_channel(bits, CHANNEL, AMP_MV)))
+    taps = fit_taps(codes[:512], bits[:512])
+    set_taps(dut, taps)
+    low = range(500, 800)                               # rst_n low for 300 slots (18.75 ns)
+    t0 = get_sim_time("fs")
+    cocotb.start_soon(drive_phases(dut, codes, slots_needed(nsym), reset_low=low))
+    rise, moves = [], []
+    cocotb.start_soon(record_times(lambda: RisingEdge(dut.rx_clk), rise, t0))
+    cocotb.start_soon(record_times(lambda: dut.rx_valid.value_change, moves, t0))
+    cocotb.start_soon(record_times(lambda: dut.rx_data.value_change, moves, t0))
+    slot = 62500
+    t_lo = (low.start * slot + 27500, low.stop * slot + 27500)
+    rows = []                                           # (time, rst_n, rx_valid, rx_data, locked)
+    for _ in range(nsym // 32 + 4):                     # bounded: the drive's own length
+        await FallingEdge(dut.rx_clk)
+        rows.append((get_sim_time("fs") - t0, int(dut.rst_n.value), int(dut.rx_valid.value),
+                     int(dut.rx_data.value), int(dut.chk_locked.value)))
+    n_low = sum(1 for t in rise if t_lo[0] < t < t_lo[1])
+    dut._log.info("rx_clk rising edges while rst_n was low: %d", n_low)
+    assert n_low >= 9, f"rx_clk stopped in reset: {n_low} rising edges in 18.75 ns"
+    assert any(r[1] == 0 for r in rows), "no rx_clk edge saw rst_n low"
+    assert all(r[2] == 0 for r in rows if t_lo[0] + 4000 * 1000 < r[0] < t_lo[1])   # 2 cycles in
+    off = [t for t in moves if t not in set(rise) and t > rise[0]]   # por_n clears at power-on
+    assert not off, f"rx_valid or rx_data moved away from an rx_clk rising edge at {off[:3]} fs"
+
+    ref_d, _ = chain(codes, **taps)
+    ref_w = [sum(int(b) << i for i, b in enumerate(ref_d[32 * n: 32 * n + 32]))
+             for n in range(len(ref_d) // 32)]
+    after = [r for r in rows if r[2] and r[0] > t_lo[1]]
+    assert len(after) >= 12, f"only {len(after)} valid words after the soft reset"
+    # the FFE and DFE restart from their reset state: skip the first word after the release
+    n0 = [n for n in range(len(ref_w)) if ref_w[n] == after[1][3]]
+    assert n0, "the second word after the release is not a word of models.chain"
+    n0 = n0[0]
+    got = [r[3] for r in after[1:]]
+    m = min(len(got), len(ref_w) - n0)
+    assert m >= 10 and got[:m] == ref_w[n0:n0 + m], "decisions after the soft reset differ"
+    counts = dict(errors=int(dut.chk_errors.value), relocks=int(dut.chk_relocks.value))
+    dut._log.info("after the soft reset: words %d.., checker %s", n0, counts)
+    assert all(r[4] for r in after[2:2 + m - 2]), "checker not locked after the soft reset"
+    assert counts == dict(errors=0, relocks=0)
