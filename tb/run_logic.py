@@ -1,23 +1,35 @@
 #!/usr/bin/env python3
 """Runs every logic test: the cocotb tests of each module (Icarus Verilog) and the lane replay
-tests. Prints one line a test, then `tests = N` and `failures = N` as its last lines; exits
-non-zero if any test failed or could not run (a module that does not build counts all its tests
-as failed). Builds go to $TOPVANE_BUILD/cocotb (default /tmp/logic/cocotb), outside the tree.
+tests (pytest). Prints one line a testcase, then `tests = N`, `failures = N` and, last and
+alone on its line, `N passed, N failed`; exits non-zero if any test failed or nothing ran.
 
-Usage: python3 tb/run_logic.py [module ...]     (default: all)
+Counting (design review F9). A unit's tests are the testcases of the results.xml its runner
+writes (cocotb's runner for a module, pytest's --junitxml for the lane replay), never names
+found in the test file. A testcase with a failure, an error or a skip is a failure. The unit's
+totals must equal the runner's own summary (cocotb's `TESTS= PASS= FAIL= SKIP=` line, pytest's
+closing line); a mismatch, a missing summary or a missing results.xml is a failure. A test
+function declared in the module (found with ast, any decorator arguments) that has no
+testcase is a failure too. A unit that does not build fails every declared test.
+
+Builds go to build/logic/<unit>/ in the tree, or under $TOPVANE_BUILD when it is set (the lane
+replay's own builds follow it too); never to a shared folder.
+
+Usage: tb/run_logic.py [--tests DIR] [--build DIR] [unit ...]      (default: every unit)
+  --tests DIR  take the test modules test_<unit>.py from DIR instead of tb/ (the helpers
+               drive.py, models.py and lane_replay.py still come from tb/)
 """
+import argparse
+import ast
 import os
 import re
+import subprocess
 import sys
-import traceback
 import xml.etree.ElementTree as ET
 from pathlib import Path
 
 TB = Path(__file__).resolve().parent
 ROOT = TB.parent
 RTL = ROOT / "rtl"
-BUILD = Path(os.environ.get("TOPVANE_BUILD", "/tmp/logic")) / "cocotb"
-sys.path.insert(0, str(TB))
 
 # top module -> the RTL files it needs (one module a file)
 UNITS = {
@@ -27,91 +39,216 @@ UNITS = {
     "dfe": ["dfe"],
     "prbs_gen": ["prbs_gen"],
     "prbs_chk": ["prbs_chk"],
-    "rx_core": ["rx_deser_slice", "rx_deser", "thermo_decode", "ffe", "dfe", "prbs_chk", "rx_core"],
+    "rx_core": ["rx_deser_slice", "rx_deser", "thermo_decode", "ffe", "dfe", "prbs_chk",
+                "rx_core"],
 }
+PYTEST_UNITS = ("lane_replay",)
+
+COCOTB_SUMMARY = re.compile(r"TESTS=(\d+) PASS=(\d+) FAIL=(\d+) SKIP=(\d+)")
+PYTEST_COUNT = re.compile(r"(\d+) (passed|failed|skipped|errors?|xfailed|xpassed)\b")
 
 
-def declared_tests(path, pattern):
-    return re.findall(pattern, path.read_text(), flags=re.M)
+def default_build():
+    return Path(os.environ.get("TOPVANE_BUILD", str(ROOT / "build" / "logic")))
 
 
-def cocotb_names(top):
-    src = (TB / f"test_{top}.py").read_text()
-    return re.findall(r"@cocotb\.test\(\)\s*\nasync def (\w+)", src)
+def _dotted(node):
+    if isinstance(node, ast.Call):
+        node = node.func
+    parts = []
+    while isinstance(node, ast.Attribute):
+        parts.append(node.attr)
+        node = node.value
+    if isinstance(node, ast.Name):
+        parts.append(node.id)
+    return ".".join(reversed(parts))
 
 
-def run_cocotb(top):
+def declared_tests(path, kind):
+    """Test functions declared in a module: for cocotb, functions decorated with cocotb.test
+    (with or without arguments); for pytest, top-level functions named test_*."""
+    tree = ast.parse(Path(path).read_text(), filename=str(path))
+    out = []
+    for node in tree.body:
+        if not isinstance(node, (ast.FunctionDef, ast.AsyncFunctionDef)):
+            continue
+        if kind == "cocotb":
+            if any(_dotted(d) in ("cocotb.test", "test") for d in node.decorator_list):
+                out.append(node.name)
+        elif node.name.startswith("test"):
+            out.append(node.name)
+    return out
+
+
+def xml_cases(results):
+    """[(name, status, message)] for every testcase of a JUnit XML file; status is one of
+    pass, failure, error, skipped."""
+    cases = []
+    for tc in ET.parse(results).getroot().iter("testcase"):
+        status, msg = "pass", ""
+        for tag in ("failure", "error", "skipped"):
+            el = tc.find(tag)
+            if el is not None:
+                status = tag
+                msg = (el.get("message") or el.text or "").strip().splitlines()
+                msg = msg[0][:160] if msg else ""
+                break
+        cases.append((tc.get("name"), status, msg))
+    return cases
+
+
+def judge(unit, cases, summary, declared, where):
+    """Rows [(name, ok, note)] of one unit from its testcases, the runner's own totals
+    (dict with tests, passed, failed, skipped, or None) and the declared test functions."""
+    rows = []
+    for name, status, msg in cases:
+        note = "" if status == "pass" else ("skipped (a skip is a failure)" if status == "skipped"
+                                            else f"{status}: {msg}")
+        rows.append((name, status == "pass", note))
+    ran = {n for n, _, _ in cases}
+    for name in declared:
+        if name not in ran and not any(r.startswith(name + "/") or r.startswith(name + "[")
+                                       for r in ran):
+            rows.append((name, False, "declared, but no testcase in results.xml"))
+    mine = dict(tests=len(cases), passed=sum(s == "pass" for _, s, _ in cases),
+                failed=sum(s in ("failure", "error") for _, s, _ in cases),
+                skipped=sum(s == "skipped" for _, s, _ in cases))
+    if summary is None:
+        rows.append(("(totals)", False, f"no summary from the runner ({where})"))
+    elif summary != mine:
+        rows.append(("(totals)", False, f"results.xml {mine} != the runner's summary {summary}"))
+    if not rows:
+        rows.append(("(no tests)", False, f"no testcase ran ({where})"))
+    return rows
+
+
+def cocotb_summary(log):
+    """cocotb's own totals from its log (the last summary line), or None."""
+    if not Path(log).exists():
+        return None
+    m = COCOTB_SUMMARY.findall(Path(log).read_text(errors="replace"))
+    if not m:
+        return None
+    t, p, f, s = (int(v) for v in m[-1])
+    return dict(tests=t, passed=p, failed=f, skipped=s)
+
+
+def pytest_summary(text):
+    """pytest's totals from its closing line (`N passed, N failed in ...`), or None."""
+    lines = [l for l in text.splitlines() if re.search(r"\b(passed|failed|error|skipped|no tests ran)\b", l)]
+    if not lines:
+        return None
+    got = dict(tests=0, passed=0, failed=0, skipped=0)
+    for n, kind in PYTEST_COUNT.findall(lines[-1]):
+        n = int(n)
+        key = {"passed": "passed", "xpassed": "passed", "xfailed": "passed", "skipped": "skipped"}.get(kind, "failed")
+        got[key] += n
+        got["tests"] += n
+    return got
+
+
+def run_cocotb(top, tests_dir, build_root):
     """Build and run one module's cocotb tests; returns [(name, ok, note)]."""
     from cocotb_tools.runner import get_runner
 
-    names = cocotb_names(top)
-    bdir = BUILD / top
+    module = tests_dir / f"test_{top}.py"
+    if not module.exists():
+        return [("(module)", False, f"no test module {module}")]
+    names = declared_tests(module, "cocotb")
+    bdir = build_root / top
     bdir.mkdir(parents=True, exist_ok=True)
     log = bdir / "run.log"
     results = bdir / "results.xml"
-    if results.exists():
-        results.unlink()
+    for f in (results, log):
+        if f.exists():
+            f.unlink()
+    path = os.pathsep.join([str(tests_dir), str(TB)] + ([os.environ["PYTHONPATH"]]
+                                                         if os.environ.get("PYTHONPATH") else []))
     try:
         r = get_runner("icarus")
         r.build(sources=[RTL / f"{m}.sv" for m in UNITS[top]], hdl_toplevel=top, build_dir=bdir,
                 timescale=("1ps", "1fs"), always=True, log_file=bdir / "build.log")
-        r.test(hdl_toplevel=top, test_module=f"test_{top}", test_dir=TB, build_dir=bdir,
+        r.test(hdl_toplevel=top, test_module=f"test_{top}", test_dir=tests_dir, build_dir=bdir,
                results_xml=str(results), seed=12345, log_file=log,
-               extra_env={"PYTHONPATH": str(TB) + os.pathsep + os.environ.get("PYTHONPATH", "")})
-    except Exception as e:  # build or simulator failure: every declared test is a failure
+               extra_env={"PYTHONPATH": path})
+    except (Exception, SystemExit) as e:  # cocotb's runner exits on a simulator failure
+        # a build or simulator failure: every declared test is a failure
         if not results.exists():
-            return [(n, False, f"could not run: {type(e).__name__}: {e}") for n in names]
+            why = f"could not run: {type(e).__name__}: {str(e).splitlines()[0][:200] if str(e) else ''}"
+            return [(n, False, why) for n in names] or [("(module)", False, why)]
     if not results.exists():
-        return [(n, False, "no results") for n in names]
-    seen = {}
-    for tc in ET.parse(results).getroot().iter("testcase"):
-        bad = tc.find("failure") is not None or tc.find("error") is not None
-        note = ""
-        if bad:
-            el = tc.find("failure") if tc.find("failure") is not None else tc.find("error")
-            note = (el.get("message") or "").splitlines()[0][:160] if el is not None else ""
-        seen[tc.get("name")] = (not bad, note)
-    out = [(n, *seen.get(n, (False, "did not run"))) for n in names]
-    for i, (n, ok, note) in enumerate(out):
+        return [(n, False, "no results.xml") for n in names] or [("(module)", False, "no results.xml")]
+    rows = judge(top, xml_cases(results), cocotb_summary(log), names, log)
+    for i, (n, ok, note) in enumerate(rows):
         if not ok:
-            out[i] = (n, ok, note + f" (log: {log})")
+            rows[i] = (n, ok, note + f" (log: {log})")
             break
-    return out
+    return rows
 
 
-def run_replay():
-    """The lane replay tests: plain functions in tb/test_lane_replay.py."""
-    names = declared_tests(TB / "test_lane_replay.py", r"^def (test_\w+)\(")
-    try:
-        import test_lane_replay as t
-    except Exception as e:
-        return [(n, False, f"could not import: {e}") for n in names]
-    out = []
-    for n in names:
-        try:
-            getattr(t, n)()
-            out.append((n, True, ""))
-        except Exception as e:
-            tb = traceback.format_exception_only(type(e), e)[-1].strip()
-            out.append((n, False, tb[:300]))
-    return out
+def run_pytest(unit, tests_dir, build_root):
+    """A plain pytest module (the lane replay tests), counted from its --junitxml file."""
+    module = tests_dir / f"test_{unit}.py"
+    if not module.exists():
+        return [("(module)", False, f"no test module {module}")]
+    names = declared_tests(module, "pytest")
+    bdir = build_root / f"{unit}_tests"
+    bdir.mkdir(parents=True, exist_ok=True)
+    results = bdir / "results.xml"
+    if results.exists():
+        results.unlink()
+    env = dict(os.environ)
+    env["PYTHONPATH"] = os.pathsep.join([str(tests_dir), str(TB)] + ([env["PYTHONPATH"]]
+                                                                    if env.get("PYTHONPATH") else []))
+    env["TOPVANE_BUILD"] = str(build_root)       # lane_replay builds under the same root
+    cmd = [sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "-o", "addopts=",
+           f"--rootdir={tests_dir}", f"--junitxml={results}", str(module)]
+    p = subprocess.run(cmd, capture_output=True, text=True, env=env, cwd=str(bdir))
+    (bdir / "run.log").write_text(p.stdout + p.stderr)
+    if not results.exists():
+        why = f"pytest wrote no results.xml (exit {p.returncode}; log: {bdir / 'run.log'})"
+        return [(n, False, why) for n in names] or [("(module)", False, why)]
+    rows = judge(unit, xml_cases(results), pytest_summary(p.stdout), names, bdir / "run.log")
+    if p.returncode != 0 and all(ok for _, ok, _ in rows):
+        rows.append(("(exit)", False, f"pytest exited {p.returncode} with every test passed"))
+    return rows
 
 
-def main(argv):
-    want = argv or list(UNITS) + ["lane_replay"]
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    ap.add_argument("units", nargs="*", help=f"any of {', '.join(list(UNITS) + list(PYTEST_UNITS))}")
+    ap.add_argument("--tests", type=Path, default=TB, help="folder of the test modules")
+    ap.add_argument("--build", type=Path, default=None, help="build root (default build/logic)")
+    a = ap.parse_args(argv)
+    tests_dir = a.tests.resolve()
+    build_root = (a.build or default_build()).resolve()
+    want = a.units or list(UNITS) + list(PYTEST_UNITS)
+    tmp = build_root / "tmp"                     # the simulators' scratch files stay here too
+    tmp.mkdir(parents=True, exist_ok=True)
+    os.environ["TMPDIR"] = str(tmp)
     results = []
+    # Under pytest (tests/test_run_logic.py) cocotb's runner would judge and exit by itself.
+    os.environ.pop("PYTEST_CURRENT_TEST", None)
     for unit in want:
-        rows = run_replay() if unit == "lane_replay" else run_cocotb(unit)
+        try:
+            if unit in UNITS:
+                rows = run_cocotb(unit, tests_dir, build_root)
+            elif unit in PYTEST_UNITS:
+                rows = run_pytest(unit, tests_dir, build_root)
+            else:
+                rows = [("(unit)", False, f"no such unit {unit!r}")]
+        except (Exception, SystemExit) as e:
+            rows = [("(runner)", False, f"{type(e).__name__}: {e}")]
         for name, ok, note in rows:
             print(f"{'PASS' if ok else 'FAIL'}  {unit}.{name}" + (f"  {note}" if note else ""),
                   flush=True)
         results += rows
     nfail = sum(1 for _, ok, _ in results if not ok)
-    print(f"{len(results) - nfail} passed, {nfail} failed")
     print(f"tests = {len(results)}")
     print(f"failures = {nfail}")
+    print(f"{len(results) - nfail} passed, {nfail} failed")
     return 1 if nfail or not results else 0
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    sys.exit(main())

@@ -1,5 +1,6 @@
-"""The lane replay harness (tb/lane_replay.py + tb/lane_replay/lane_replay_tb.sv), plain Python
-tests run by tb/run_logic.py."""
+"""The lane replay harness (tb/lane_replay.py + tb/lane_replay/lane_replay_tb.sv), pytest tests
+run by tb/run_logic.py. Builds and files go under $TOPVANE_BUILD/lane_replay (build/logic in the
+tree by default)."""
 import subprocess
 import sys
 import tempfile
@@ -8,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lane_replay import replay
+from lane_replay import default_build, replay
 from models import adc_codes, chain, fit_taps, isi_channel, prbs_stream
 
 TB = Path(__file__).resolve().parent
@@ -62,7 +63,8 @@ def test_replay_cli():
     """The CLI reads the file format, writes aligned decisions and prints the figures last."""
     bits, codes = lane_codes(nsym=1000)
     taps = fit_taps(codes[:512], bits[:512])
-    with tempfile.TemporaryDirectory(prefix="replay_", dir="/tmp") as d:
+    default_build().mkdir(parents=True, exist_ok=True)
+    with tempfile.TemporaryDirectory(prefix="cli_", dir=default_build()) as d:
         qf, df = Path(d) / "q.txt", Path(d) / "dec.txt"
         lines = ["# comparator outputs, comparator 1 first"]
         lines += ["".join("1" if (c >> j) & 1 else "0" for j in range(7)) for c in codes]

@@ -1,0 +1,138 @@
+"""tb/run_logic.py counts what cocotb ran (design review F9).
+
+The failing case of the review: a test with decorator arguments and `assert False`, and a
+skipped test, gave "3 passed, 0 failed" and exit 0. Here both are planted in a copy of a real
+test module (tb/test_prbs_chk.py) in a folder under build/, the runner runs that copy, and both
+must count as failures with a non-zero exit. The runner's cross-check of its totals against
+the runner's own summary is tested on made-up files.
+"""
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tb"))
+import run_logic  # noqa: E402
+
+PLANT_HEAD = '''# DELIBERATE TEST BUG: this file is a copy of tb/test_prbs_chk.py written by
+# tests/test_run_logic.py. Its last two tests fail and skip on purpose, to check that
+# tb/run_logic.py counts each of them as a failure. It is never part of the logic's tests.
+'''
+
+PLANT_TAIL = '''
+
+@cocotb.test(timeout_time=5, timeout_unit="us")
+async def test_planted_failure(dut):
+    """Deliberate test bug: fails, with decorator arguments."""
+    assert False, "planted failure"
+
+
+@cocotb.test(skip=True)
+async def test_planted_skip(dut):
+    """Deliberate test bug: skipped."""
+    assert False
+'''
+
+
+def scratch():
+    base = ROOT / "build" / "test_run_logic"
+    base.mkdir(parents=True, exist_ok=True)
+    return Path(tempfile.mkdtemp(prefix="plant_", dir=base))
+
+
+@pytest.fixture(scope="module")
+def planted():
+    d = scratch()
+    tests = d / "tests"
+    tests.mkdir()
+    src = (ROOT / "tb" / "test_prbs_chk.py").read_text()
+    (tests / "test_prbs_chk.py").write_text(PLANT_HEAD + src + PLANT_TAIL)
+    r = subprocess.run([sys.executable, str(ROOT / "tb" / "run_logic.py"), "--tests", str(tests),
+                        "--build", str(d / "build"), "prbs_chk"],
+                       capture_output=True, text=True, cwd=str(ROOT))
+    return r, len(run_logic.declared_tests(ROOT / "tb" / "test_prbs_chk.py", "cocotb")), tests
+
+
+def test_planted_file_says_it_is_a_deliberate_bug(planted):
+    head = (planted[2] / "test_prbs_chk.py").read_text().splitlines()[0]
+    assert head.startswith("# DELIBERATE TEST BUG")
+
+
+def test_failure_with_decorator_arguments_and_skip_both_fail(planted):
+    r, n_real, _ = planted
+    out = r.stdout
+    assert re.search(r"^FAIL  prbs_chk\.test_planted_failure\b", out, re.M), out + r.stderr
+    assert re.search(r"^FAIL  prbs_chk\.test_planted_skip\b.*skip", out, re.M), out
+    assert r.returncode != 0
+    lines = out.strip().splitlines()
+    assert lines[-1] == f"{n_real} passed, 2 failed", lines[-3:]
+    assert f"tests = {n_real + 2}" in lines and "failures = 2" in lines
+    assert len(re.findall(r"^PASS  ", out, re.M)) == n_real
+
+
+def test_clean_copy_passes_and_exits_zero():
+    """The same copy without the planted tests: every test passes, exit 0 (the runner is not
+    failing everything)."""
+    d = scratch()
+    (d / "tests").mkdir()
+    (d / "tests" / "test_prbs_chk.py").write_text((ROOT / "tb" / "test_prbs_chk.py").read_text())
+    r = subprocess.run([sys.executable, str(ROOT / "tb" / "run_logic.py"), "--tests",
+                        str(d / "tests"), "--build", str(d / "build"), "prbs_chk"],
+                       capture_output=True, text=True, cwd=str(ROOT))
+    n = len(run_logic.declared_tests(ROOT / "tb" / "test_prbs_chk.py", "cocotb"))
+    assert r.returncode == 0, r.stdout + r.stderr
+    assert r.stdout.strip().splitlines()[-1] == f"{n} passed, 0 failed"
+
+
+CASE = '<testcase classname="m" name="{}" time="0.1">{}</testcase>'
+
+
+def xml(tmp, cases):
+    body = "".join(CASE.format(n, extra) for n, extra in cases)
+    p = tmp / "results.xml"
+    p.write_text(f'<testsuites><testsuite name="m">{body}</testsuite></testsuites>')
+    return p
+
+
+def test_totals_must_equal_the_runners_summary():
+    d = scratch()
+    res = xml(d, [("test_a", ""), ("test_b", "")])
+    log = d / "run.log"
+    # cocotb says 3 tests ran and one failed; results.xml holds two passes
+    log.write_text("** TESTS=3 PASS=2 FAIL=1 SKIP=0 **\n")
+    rows = run_logic.judge("m", run_logic.xml_cases(res), run_logic.cocotb_summary(log),
+                           ["test_a", "test_b"], log)
+    assert [r for r in rows if not r[1]], rows
+    # agreeing totals pass
+    log.write_text("** TESTS=2 PASS=2 FAIL=0 SKIP=0 **\n")
+    rows = run_logic.judge("m", run_logic.xml_cases(res), run_logic.cocotb_summary(log),
+                           ["test_a", "test_b"], log)
+    assert all(ok for _, ok, _ in rows) and len(rows) == 2
+    # no summary at all fails
+    log.write_text("simulator crashed\n")
+    rows = run_logic.judge("m", run_logic.xml_cases(res), run_logic.cocotb_summary(log),
+                           ["test_a", "test_b"], log)
+    assert not all(ok for _, ok, _ in rows)
+
+
+def test_skip_error_and_missing_testcase_are_failures():
+    d = scratch()
+    res = xml(d, [("test_a", ""), ("test_b", '<skipped message="x"/>'),
+                  ("test_c", '<error message="boom"/>')])
+    summary = dict(tests=3, passed=1, failed=1, skipped=1)
+    rows = run_logic.judge("m", run_logic.xml_cases(res), summary,
+                           ["test_a", "test_b", "test_c", "test_d"], "log")
+    bad = sorted(n for n, ok, _ in rows if not ok)
+    assert bad == ["test_b", "test_c", "test_d"], rows
+
+
+def test_pytest_summary_parsing():
+    assert run_logic.pytest_summary("....\n4 passed in 3.2s\n") == dict(tests=4, passed=4,
+                                                                         failed=0, skipped=0)
+    assert run_logic.pytest_summary("F.s\n1 failed, 1 passed, 1 skipped in 1.0s\n") == \
+        dict(tests=3, passed=1, failed=1, skipped=1)
+    assert run_logic.pytest_summary("") is None
