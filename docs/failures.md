@@ -158,3 +158,30 @@ Each entry: what failed, its cause, its fix. Newest work last within each block.
   lane's seam rule (R11) failed the run. Open: the step cap (or the error control) that keeps the
   CTLE output within 1 mV of a 1 ps run at every corner is chosen with the corners issue; until
   then the ff lane stands in signoff/pending.
+
+## Logic repairs (design review F7, F8, F9)
+- **F7: a 62.5 ps hop in rx_deser.** Slice 2 moved from ck_ph[3] to ck_ph[0] one UI after its
+  capture: -15 ps (tt) and -56 ps (ss) of slack with RVT flops (the review's OpenSTA run). Cause:
+  every slice was retimed into ck_ph[0] at 4 GHz. Fix: each slice captures and demultiplexes 1:8
+  on its own phase; clk_core takes the 2 ns-still hold registers as a multicycle path (750..937.5
+  ps), strobes cross phases in hops of 125 ps or more (test_deser_hop_lengths measures them).
+- **F8: rx_clk stopped in reset.** rst_n cleared the divider, so clk_core had no edge while rst_n
+  was low. Fix: only por_n clears the divider; test_rx_clk_runs_in_soft_reset counts 10 rx_clk
+  rising edges in 18.75 ns of rst_n low (Icarus, `make logic`).
+- **Soft reset moved rx_valid between rx_clk edges.** The first F8 cut still cleared the clk_core
+  flops asynchronously from rst_n: rx_valid fell at 31.2775 ns of the test, off every rx_clk edge
+  (test_rx_clk_runs_in_soft_reset). Fix: rst_n caught by one asynchronously cleared flop and
+  synchronised to clk_core; only por_n clears asynchronously.
+- **prbs_chk counted errors after a sel change.** Locked on PRBS7 and switched to PRBS15 while
+  enabled, it predicted the new polynomial from the old register: 7 errors and one relock
+  (test_sel_change_clears_lock on the previous RTL). Cause: no change detection on sel. Fix: sel
+  one cycle late in sel_q; a difference clears lock and window, counts nothing, checks no word.
+- **F9: the logic runner passed failing tests.** A test with decorator arguments and `assert
+  False`, and a skipped test, gave "3 passed, 0 failed" and exit 0. Cause: test names came from a
+  regex that saw only a bare `@cocotb.test()`, and a skipped testcase (no failure element) read as
+  a pass. Fix: every testcase of results.xml counts, a skip fails, totals must equal cocotb's own
+  summary line; tests/test_run_logic.py plants both cases in a copy of a test module.
+- **The runner printed nothing under pytest.** Run from tests/test_run_logic.py, cocotb's runner saw
+  PYTEST_CURRENT_TEST, judged the results itself and called sys.exit ("ERROR: Failed 1 of 12
+  tests." on stderr, empty stdout); it does the same on any simulator failure. Fix: the runner
+  drops PYTEST_CURRENT_TEST and catches SystemExit, which then fails the unit's tests.

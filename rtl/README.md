@@ -1,31 +1,40 @@
 # Topvane logic, first cut
 
 Synthesisable SystemVerilog, one module a file (no initial blocks, delays or system calls;
-`yosys -m slang` reads it as is). Vectors are flat; symbol i of a word sits in slice i of its
+Yosys's built-in read_slang reads it as is). Vectors are flat; symbol i of a word sits in slice i of its
 vector, and symbol 0 is the earliest in time (word bit i = symbol 32n+i).
 
 | Module | Ports | Latency |
 |---|---|---|
-| rx_deser | ck_ph[3:0], rst_n, q[27:0] -> clk_core, sym[223:0] (32 x 7 b, comparator j at bit j-1), sym_valid | bit 0 of a word: 58 UI from its hold edge to sym |
+| rx_deser (+ rx_deser_slice x 4) | ck_ph[3:0], por_n, rst_n, q[27:0] -> clk_core, sym[223:0] (32 x 7 b, comparator j at bit j-1), sym_valid | bit 0 of a word: 50 UI from its hold edge to sym |
 | thermo_decode | therm[223:0] -> cnt[95:0] (32 x 3 b count of ones) | combinational |
 | ffe | clk, rst_n, in_valid, c_in[95:0], cm1[5:0] s, cp1[5:0] s -> y[351:0] (32 x 11 b signed), y_valid | 2 clk_core cycles (one waits for the next word) |
 | dfe | clk, rst_n, in_valid, y[351:0], h1[7:0] s, level[9:0] u -> d[31:0], err[31:0] (1 = negative), out_valid | 1 clk_core cycle |
 | prbs_gen | clk, rst_n, en, load, sel[2:0], inj_err -> word[31:0], word_valid | 1 cycle |
-| prbs_chk | clk, rst_n, en (0 clears), sel[2:0], in_valid, din[31:0] -> locked, err_count[31:0], bit_count[31:0], relock_count[15:0] | counts 1 cycle after the word |
-| rx_core | ck_ph[3:0], rst_n, q[27:0], cm1, cp1, h1, level, chk_en, chk_sel[2:0] -> rx_clk, rx_data[31:0], rx_valid, rx_err[31:0], chk_locked, chk_errors, chk_bits, chk_relocks | FFE input to decision 3 clk_core cycles (96 UI); q to rx_data 154 UI for word bit 0 |
+| prbs_chk | clk, rst_n, en (0 clears), sel[2:0] (a change while en clears the lock, no error counted), in_valid, din[31:0] -> locked, err_count[31:0], bit_count[31:0], relock_count[15:0] | counts 1 cycle after the word |
+| rx_core | ck_ph[3:0], por_n, rst_n, q[27:0], cm1, cp1, h1, level, chk_en, chk_sel[2:0] -> rx_clk, rx_data[31:0], rx_valid, rx_err[31:0], chk_locked, chk_errors, chk_bits, chk_relocks | FFE input to decision 3 clk_core cycles (96 UI); hold edge to rx_data 146 UI for word bit 0 |
 
 - sel / chk_sel: 0 PRBS7, 1 PRBS9, 2 PRBS11, 3 PRBS15, 4 PRBS23, 5 PRBS31, 6 Nyquist clock,
   7 64 ones + 64 zeros (the checker locks on 0..5 only).
 - Equations: x = 2c - 7; y_k = 16 x_k + cm1 x_{k+1} + cp1 x_{k-1} (|y| <= 560, 11 b);
   z_k = y_k - h1 (2 d_{k-1} - 1), d_k = (z_k >= 0); err_k = sign bit of z_k - level (2 d_k - 1).
-- Clocks: rx_deser captures slice k on the rising edge of ck_ph[(k+1) mod 4] (187.5 ps after
-  its hold edge, inside the 90..300 ps valid window), retimes slices 0..2 into ck_ph[0]
-  (187.5 / 125 / 62.5 ps flop to flop), and hands a 2 ns-still hold register to clk_core =
-  ck_ph[0] / 8 (a flop output, cnt[2]) with 1 ns of setup and hold. The flow's SDC needs the
-  four 4 GHz clocks with their 62.5 ps offsets and clk_core as a generated clock (divide by 8)
-  on rx_deser's cnt[2].
-- Word alignment: the first word after reset is fixed by when rst_n rises against ck_ph[0]
-  (see tb/drive.py for the drive timing that makes it symbols 0..31).
+- Clocks (design review F7): rx_deser captures slice k on the rising edge of its own clock
+  ck_ph[(k+1) mod 4] (187.5 ps after its hold edge, inside the 90..300 ps valid window) and
+  demultiplexes it 1:8 on that same clock into a hold register still for 2 ns; clk_core =
+  ck_ph[0] / 8 (a flop output, cnt[2]) takes the four hold registers 750..937.5 ps after they
+  load (a multicycle path), and they next change 1062.5 ps or more after it. The load strobes
+  pass between phases with hops of 125 ps or more; every other 4 GHz hop is 250 ps, inside one
+  phase. rx_deser's header lists every path with its hop and the SDC multicycle settings.
+- Resets (design review F8): por_n (power-on) alone clears the clock divider, so rx_clk runs
+  whenever por_n is high. rst_n is the soft reset: caught asynchronously, synchronised to
+  clk_core, it clears the data path and the checker within 2 rx_clk cycles and releases them
+  on rx_clk edges; rx_data and rx_valid change only on rx_clk's rising edge (por_n excepted).
+- Word alignment: word boundaries follow the divider, so por_n's release against ck_ph[0];
+  a soft reset never moves them (see tb/drive.py for the drive timing that makes the first
+  valid word symbols 0..31).
 
-Benches: `python3 tb/run_logic.py` (cocotb on Icarus, plus the lane replay tests);
-`python3 tb/lane_replay.py --help` replays comparator outputs through rx_core.
+Benches: `make logic` runs `tb/run_logic.py` (cocotb on Icarus, plus the lane replay tests
+through pytest), building under build/logic/<unit>/ (or $TOPVANE_BUILD). It counts the testcases
+of each results.xml, fails a skip, checks its totals against the runner's own summary and ends
+with the line `N passed, N failed` (design review F9). `python3 tb/lane_replay.py --help`
+replays comparator outputs through rx_core.
