@@ -177,7 +177,8 @@ Each entry: what failed, its cause, its fix. Newest work last within each block.
   (test_sel_change_clears_lock on the previous RTL). Cause: no change detection on sel. Fix: sel
   one cycle late in sel_q; a difference clears lock and window, counts nothing, checks no word.
 - **F9: the logic runner passed failing tests.** A test with decorator arguments and `assert
-  False`, and a skipped test, gave "3 passed, 0 failed" and exit 0. Cause: test names came from a
+  False`, and a skipped test, gave "3 passed, 0 failed" and exit 0 (review); the previous runner
+  on tests/test_run_logic.py's planted copy of test_prbs_chk.py: "10 passed, 0 failed", exit 0. Cause: test names came from a
   regex that saw only a bare `@cocotb.test()`, and a skipped testcase (no failure element) read as
   a pass. Fix: every testcase of results.xml counts, a skip fails, totals must equal cocotb's own
   summary line; tests/test_run_logic.py plants both cases in a copy of a test module.
