@@ -137,6 +137,7 @@ async def test_rx_clk_runs_in_soft_reset(dut):
         await FallingEdge(dut.rx_clk)
         rows.append((get_sim_time("fs") - t0, int(dut.rst_n.value), int(dut.rx_valid.value),
                      int(dut.rx_data.value), int(dut.chk_locked.value)))
+    rows = [r for r in rows if r[0] > rise[0]]          # from power-on (this test's por_n) on
     n_low = sum(1 for t in rise if t_lo[0] < t < t_lo[1])
     dut._log.info("rx_clk rising edges while rst_n was low: %d", n_low)
     assert n_low >= 9, f"rx_clk stopped in reset: {n_low} rising edges in 18.75 ns"

@@ -143,7 +143,9 @@ async def test_deser_soft_reset(dut):
     # at least one cycle after the release
     assert all(v == 0 for t, v, _ in words if t_lo[0] + 4000 * 1000 < t < t_lo[1] + 2000 * 1000)
     t_last = (SYM_SLOT0 + nsym - 32 + 50) * SLOT + 1000 * 1000      # the stream's last word
-    words = [x for x in words if x[0] <= t_last]
+    # from the first clk_core rising edge on: the power-on reset of this test stops clk_core
+    # with a falling edge at slot 0, where the previous test's last word still sits in sym
+    words = [x for x in words if core[0] < x[0] <= t_last]
     valid = [w for _, v, w in words if v]
     index = []
     for w in valid:
