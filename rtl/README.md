@@ -33,6 +33,23 @@ vector, and symbol 0 is the earliest in time (word bit i = symbol 32n+i).
   a soft reset never moves them (see tb/drive.py for the drive timing that makes the first
   valid word symbols 0..31).
 
+Timing estimate of rx_deser (design review F7), `.venv/bin/python tb/sta_rx_deser.py`: Yosys
+onto the ORFS asap7 cells, OpenROAD global and detailed placement, fanout buffering
+(repair_design, fanout 16) and repair_timing, placement-estimated parasitics, ideal clocks, no
+CTS or routing; worst slack in ps:
+
+| Run | shortest hop (s6 -> a2, 125 ps) | hand-off to clk_core (setup / hold) | worst setup | worst hold |
+|---|---|---|---|---|
+| RVT TT | +45.8 | +669.6 / +46.2 | +5.9 | +46.2 |
+| RVT SS | +6.1 | +629.6 / +67.9 | -15.5 (ck_ph[2] to ck_ph[2]: ld_1's 112 loads through a 3-buffer chain) | +67.9 |
+| SLVT TT | +78.9 | +703.4 / +27.3 | +65.8 | +18.8 |
+| SLVT SS | +54.7 | +679.0 / +39.6 | +3.5 (same path) | +34.3 |
+
+The same script on the first cut's rx_deser (`--rtl` pointed at it) gives its 62.5 ps hop
+(ck_ph[3] to ck_ph[0]) -12.4 ps (RVT TT), -50.8 ps (RVT SS), -3.6 ps (SLVT SS), near the review's
+figures. The remaining RVT SS failure is a same-phase 250 ps path (each strobe enables 56 hold
+flops): the 4 GHz stages take SLVT flops, and the flow's buffer tree on ld_k decides the margin.
+
 Benches: `make logic` runs `tb/run_logic.py` (cocotb on Icarus, plus the lane replay tests
 through pytest), building under build/logic/<unit>/ (or $TOPVANE_BUILD). It counts the testcases
 of each results.xml, fails a skip, checks its totals against the runner's own summary and ends
