@@ -186,3 +186,8 @@ Each entry: what failed, its cause, its fix. Newest work last within each block.
   PYTEST_CURRENT_TEST, judged the results itself and called sys.exit ("ERROR: Failed 1 of 12
   tests." on stderr, empty stdout); it does the same on any simulator failure. Fix: the runner
   drops PYTEST_CURRENT_TEST and catches SystemExit, which then fails the unit's tests.
+- **rx_deser's strobes in the first timing estimate.** Mapped without placement or buffering, the
+  same-phase paths failed by -252.7 ps (RVT TT): each ld_k flop drove 112 enable pins (QN 400 ps).
+  Eight copies of ld_k a slice in the RTL were merged back into one by Yosys (opt_merge, `keep`
+  on the register did not stop it) and were dropped. Fix: the estimate places the cells and
+  buffers high-fanout nets as the flow will (tb/sta_rx_deser.py): +3.5 ps worst at SLVT SS.
