@@ -23,7 +23,7 @@
 //
 // Every flop-to-flop path and its hop (launch edge to the capture edge that uses the data),
 // for the flow's SDC (four 4 GHz clocks ck_ph[k] with k x 62.5 ps of latency; clk_core a
-// generated clock, -divide_by 8 from ck_ph[0], at cnt_reg[2]):
+// generated clock, -divide_by 8 from ck_ph[0], at the driver of cnt[2]):
 //   q -> qa_k                  input, sampled 187.5 ps after slice k's hold edge
 //   qa_k -> sh_k, qa_k -> hold_k, sh_k -> sh_k, sh_k -> hold_k, hold_k -> hold_k (enabled)
 //                              c_k to c_k, 250 ps (single cycle)
@@ -38,16 +38,19 @@
 //                              SDC, from hold_k to sym: k = 0..2  -setup -start 4, -hold -start 3;
 //                              k = 3 (launch on ck_ph[0])  -setup -start 3, -hold -start 2.
 //   clk_core domain (sym, sym_valid, vs0, vs1)  2 ns.
-// No other path crosses between the 4 GHz phases. The shortest 4 GHz hop is 125 ps (s6 -> a2);
-// the review's RVT figures (-15 ps tt, -56 ps ss at 62.5 ps) put SLVT flops on that hop and the
-// four capture stages until the flow's own run says otherwise.
+// No other path crosses between the 4 GHz phases. The shortest 4 GHz hop is 125 ps (s6 -> a2).
+// Flops: SLVT in every 4 GHz stage (design review F7). tb/sta_rx_deser.py (placed, buffered,
+// ideal clocks, no routing) gives s6 -> a2 +45.8 ps (RVT TT), +6.1 (RVT SS), +54.7 (SLVT SS);
+// the least margin is on the same-phase enables (ld_k drives 56 hold flops): -15.5 ps RVT SS,
+// +3.5 ps SLVT SS, so ld_k's buffer tree is the flow's to watch.
 //
 // Clock and resets (design review F8): the divider runs free of the soft reset rst_n. It is
 // cleared only by por_n (power-on, asynchronous assert, released through two ck_ph[0] flops),
 // so clk_core starts from a known value in simulation and keeps running while rst_n is low.
 // rst_n only clears sym_valid, which falls and rises on clk_core edges (rst_n caught
-// asynchronously, then synchronised). The capture, demux and hold flops have no reset: they carry comparator samples, which are never
-// wrong, only old; sym_valid covers the words before a reset release.
+// asynchronously, then synchronised). The capture, demux and hold flops have no reset: they
+// carry comparator samples, which are never wrong, only old; sym_valid covers the words
+// before a reset release.
 //
 // Word format: symbol i of the word (i = 0..31, 0 the earliest) is sym[7i+6:7i]; its bit j-1
 // is comparator j. Symbol i = 4r + k sits in hold_k[7r+6:7r]. Word boundaries are fixed by
@@ -57,7 +60,7 @@
 module rx_deser (
   input  logic [3:0]   ck_ph,      // four 4 GHz phases, 50 % duty
   input  logic         por_n,      // power-on reset: clears the divider (asynchronous assert)
-  input  logic         rst_n,      // soft reset: clears sym_valid only (asynchronous assert)
+  input  logic         rst_n,      // soft reset: clears sym_valid only (on clk_core edges)
   input  logic [27:0]  q,          // slice k comparator j (1..7) at q[7k+j-1]
   output logic         clk_core,   // ck_ph[0] / 8, 500 MHz, running whenever por_n is high
   output logic [223:0] sym,        // 32 symbols x 7 b, synchronous to clk_core
