@@ -136,3 +136,20 @@ def test_pytest_summary_parsing():
     assert run_logic.pytest_summary("F.s\n1 failed, 1 passed, 1 skipped in 1.0s\n") == \
         dict(tests=3, passed=1, failed=1, skipped=1)
     assert run_logic.pytest_summary("") is None
+
+
+def test_module_that_cannot_run_fails_every_declared_test():
+    """A copy of tb/test_ffe.py that cannot import (deliberate test bug, first line): no
+    results.xml, so each declared test is a failure and the exit code is non-zero."""
+    d = scratch()
+    (d / "tests").mkdir()
+    src = (ROOT / "tb" / "test_ffe.py").read_text()
+    (d / "tests" / "test_ffe.py").write_text(
+        "import no_such_module_here  # DELIBERATE TEST BUG: planted by tests/test_run_logic.py\n"
+        + src)
+    r = subprocess.run([sys.executable, str(ROOT / "tb" / "run_logic.py"), "--tests",
+                        str(d / "tests"), "--build", str(d / "build"), "ffe"],
+                       capture_output=True, text=True, cwd=str(ROOT))
+    n = len(run_logic.declared_tests(ROOT / "tb" / "test_ffe.py", "cocotb"))
+    assert n >= 1 and r.returncode != 0
+    assert r.stdout.strip().splitlines()[-1] == f"0 passed, {n} failed", r.stdout
