@@ -1,8 +1,16 @@
 * ctle_ac: small-signal response of the CTLE with its load, at the corner.
 * Input common mode from rx_term's vtt (the pads sit on it); nbias from the bias unit (nfin=2, 20 uA).
 * Load on each output: 15 fF front-end wire (x wire x cscale) + 50 fF of two tracking T&Hs (x cscale).
+* The CTLE is the whole two-stage block (analog/ctle.sp), pad to ADC input.
 * Prints ctle_peaking_db (gain at 8 GHz over DC), ctle_dc_gain_db, ctle_gain_8g_db, ctle_peak_ghz,
-* ctle_out_cm (V), ctle_power_mw; writes ctle_ac_table.txt (f in Hz, gain in dB, phase in degrees).
+* ctle_out_cm (V), ctle_power_mw; writes ctle_ac_table.txt (f in Hz, gain in dB, phase in degrees)
+* and, for the link model, ctle_ac.txt: three columns, frequency (Hz), real and imaginary part of
+* the differential gain v(outp - outn)/v(inp - inn), 10 MHz to 100 GHz at 50 points a decade.
+* Offset (second review, case 1): ctle_offset_sigma_mv, the sigma of the differential output
+* offset at the ADC input under the stated mismatch (delvtrand per device, sigma = 30 mV /
+* sqrt(nfin x nf), every device of the CTLE): each device's delvtrand is set to +sigma in turn, the
+* .op's differential output is read (printed as ctle_offset_<device>_mv), and the changes are summed root-sum-square (linear in the
+* small offsets; the CM loop's devices move both outputs alike and add little).
 Vdd  vdd 0 {vdd}
 Vct  vdd vddc 0
 Ib   vdd nb 20u
@@ -41,5 +49,122 @@ echo "ctle_peak_ghz = $&fpk"
 set wr_singlescale
 set wr_vecnames
 wrdata ctle_ac_table.txt gdb phd
+* the link model's table: complex gain, 10 MHz to 100 GHz
+ac dec 50 1e7 1e11
+let hc = (v(outp)-v(outn))/(v(inp)-v(inn))
+unset wr_vecnames
+wrdata ctle_ac.txt hc
+* offset sensitivities: each device at delvtrand = +sigma in turn, sigma = 30 mV / sqrt(fins):
+* N1 N2 340 fins, N3 N4 132, N5 N6 320, N7 N8 300, N9 N10 N11 2, N12 N13 4 (analog/ctle.sp)
+op
+let off0 = v(outp)-v(outn)
+set off0v = "$&off0"
+set ssv = 0
+alter @n.x1.n1[delvtrand] = 1.626978e-03
+op
+let d = v(outp)-v(outn) - ($off0v)
+let ss = $ssv + d*d
+set ssv = "$&ss"
+let dmv = d*1000
+echo "ctle_offset_n1_mv = $&dmv"
+alter @n.x1.n1[delvtrand] = 0
+alter @n.x1.n2[delvtrand] = 1.626978e-03
+op
+let d = v(outp)-v(outn) - ($off0v)
+let ss = $ssv + d*d
+set ssv = "$&ss"
+let dmv = d*1000
+echo "ctle_offset_n2_mv = $&dmv"
+alter @n.x1.n2[delvtrand] = 0
+alter @n.x1.n3[delvtrand] = 2.611165e-03
+op
+let d = v(outp)-v(outn) - ($off0v)
+let ss = $ssv + d*d
+set ssv = "$&ss"
+let dmv = d*1000
+echo "ctle_offset_n3_mv = $&dmv"
+alter @n.x1.n3[delvtrand] = 0
+alter @n.x1.n4[delvtrand] = 2.611165e-03
+op
+let d = v(outp)-v(outn) - ($off0v)
+let ss = $ssv + d*d
+set ssv = "$&ss"
+let dmv = d*1000
+echo "ctle_offset_n4_mv = $&dmv"
+alter @n.x1.n4[delvtrand] = 0
+alter @n.x1.n5[delvtrand] = 1.677051e-03
+op
+let d = v(outp)-v(outn) - ($off0v)
+let ss = $ssv + d*d
+set ssv = "$&ss"
+let dmv = d*1000
+echo "ctle_offset_n5_mv = $&dmv"
+alter @n.x1.n5[delvtrand] = 0
+alter @n.x1.n6[delvtrand] = 1.677051e-03
+op
+let d = v(outp)-v(outn) - ($off0v)
+let ss = $ssv + d*d
+set ssv = "$&ss"
+let dmv = d*1000
+echo "ctle_offset_n6_mv = $&dmv"
+alter @n.x1.n6[delvtrand] = 0
+alter @n.x1.n7[delvtrand] = 1.732051e-03
+op
+let d = v(outp)-v(outn) - ($off0v)
+let ss = $ssv + d*d
+set ssv = "$&ss"
+let dmv = d*1000
+echo "ctle_offset_n7_mv = $&dmv"
+alter @n.x1.n7[delvtrand] = 0
+alter @n.x1.n8[delvtrand] = 1.732051e-03
+op
+let d = v(outp)-v(outn) - ($off0v)
+let ss = $ssv + d*d
+set ssv = "$&ss"
+let dmv = d*1000
+echo "ctle_offset_n8_mv = $&dmv"
+alter @n.x1.n8[delvtrand] = 0
+alter @n.x1.n9[delvtrand] = 2.121320e-02
+op
+let d = v(outp)-v(outn) - ($off0v)
+let ss = $ssv + d*d
+set ssv = "$&ss"
+let dmv = d*1000
+echo "ctle_offset_n9_mv = $&dmv"
+alter @n.x1.n9[delvtrand] = 0
+alter @n.x1.n10[delvtrand] = 2.121320e-02
+op
+let d = v(outp)-v(outn) - ($off0v)
+let ss = $ssv + d*d
+set ssv = "$&ss"
+let dmv = d*1000
+echo "ctle_offset_n10_mv = $&dmv"
+alter @n.x1.n10[delvtrand] = 0
+alter @n.x1.n11[delvtrand] = 2.121320e-02
+op
+let d = v(outp)-v(outn) - ($off0v)
+let ss = $ssv + d*d
+set ssv = "$&ss"
+let dmv = d*1000
+echo "ctle_offset_n11_mv = $&dmv"
+alter @n.x1.n11[delvtrand] = 0
+alter @n.x1.n12[delvtrand] = 1.500000e-02
+op
+let d = v(outp)-v(outn) - ($off0v)
+let ss = $ssv + d*d
+set ssv = "$&ss"
+let dmv = d*1000
+echo "ctle_offset_n12_mv = $&dmv"
+alter @n.x1.n12[delvtrand] = 0
+alter @n.x1.n13[delvtrand] = 1.500000e-02
+op
+let d = v(outp)-v(outn) - ($off0v)
+let ss = $ssv + d*d
+set ssv = "$&ss"
+let dmv = d*1000
+echo "ctle_offset_n13_mv = $&dmv"
+alter @n.x1.n13[delvtrand] = 0
+let osig = sqrt($ssv)*1000
+echo "ctle_offset_sigma_mv = $&osig"
 echo DONE
 .endc
