@@ -18,6 +18,9 @@
 *   fe_xtalk_a_mv, fe_xtalk_b_mv  each aggressor's largest |crosstalk| within +-0.5 UI of the
 *                  victim's best instant (its pulse, also as a +-1 symbol), fe_xtalk_peak_sum_mv
 *                  their sum
+* Writes fe_pulse.txt (wr_singlescale, no header): time (s), then the victim's, aggressor 1's and
+* aggressor 2's responses as +-1 symbols (mV, the 0 level removed); the pulse bit leaves the
+* transmitter at 700 ps.
 Vdd   vsup 0 {vdd}
 Vddr  vddr 0 {vdd}
 Xvttref vrp vrn vttref vddr 0 rx_term
@@ -113,6 +116,8 @@ echo "fe_t_best_ps = $&tb"
 echo "fe_xtalk_a_mv = $&xa"
 echo "fe_xtalk_b_mv = $&xb"
 echo "fe_xtalk_peak_sum_mv = $&xs"
+set wr_singlescale
+wrdata fe_pulse.txt rv ra rb
 let ocm = mean((v(vp)+v(vn))/2)
 echo "fe_out_cm = $&ocm"
 echo DONE
