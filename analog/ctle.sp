@@ -13,22 +13,28 @@
 *   resistor spread (rscale) cancels, and gm2/I2 (high when cold, low when hot) leans against
 *   stage 1, whose gain gm1 RL1 at high frequency follows rscale (high at ss, low at ff).
 *
-* Retuning (the link model sets the final split):
-*   DC gain and cursor:  Rs2 (stage 2 degeneration): the whole response scales with A2; a larger Rs2
-*                        lowers every cursor.  See the datasheet for the cursor against Rs2.
-*   Peaking:             Rs1 with Cs1 (stage 1 degeneration): Rs1 sets the DC level against the
-*                        high-frequency gain gm1 RL1; Cs1 = 1/(2 pi fz Rs1) keeps the zero.  Raise
-*                        Rs1 (and lower Cs1 by the same ratio) for more peaking at a lower DC level.
-* Figures at tt, ss, ff: benches/decks/ctle_ac.sp (peaking, DC gain, output CM, power) and
-* benches/decks/fe_pulse.sp (cursors at the ADC input); values in docs/datasheet.md.
+* Retuning (the link model sets the final split), one element each:
+*   Cursor (whole response):  Rs2 (stage 2 degeneration).  DC operating point untouched (Rs2 carries
+*                        no DC current).  fe_pulse.sp at tt: Rs2 = 20 ohm h0 101.5 mV; 34 ohm 90.1;
+*                        42 ohm 84.8; 9.5 ohm 112.6; 5 ohm 118.2 (so 40 ohm -15 %, 6 ohm +15 %).
+*   Peaking:             Cs1 (stage 1 degeneration capacitor, the zero fz = 1/(2 pi Rs1 Cs1)).
+*                        A larger Cs1 lowers fz: more gain at 8 GHz, the same DC level (Rs1 sets
+*                        it).  Rs1 760 ohm: Cs1 143 fF 10.6 dB at tt, 200 fF 12.3 dB (h0 89 ->
+*                        106 mV, long run unchanged).  Raising Rs1 alone lowers DC and 8 GHz alike.
+* Fit at tt (ctle_ac.sp, 65 fF a side): K = 0.676 (-3.40 dB), fz 1.37 GHz, fp 8.84, 25.8 (output),
+*   52.0 GHz (stage 1's output); peaking at 8 GHz over DC 12.3 dB tt, 10.9 ss, 12.1 ff.
+* Power 5.4 mW at tt (stage 1 1.7 mW, stage 2 3.7 mW, CM loop 14 uW); input 9.7 fF a side at 8 GHz.
+* Figures at tt, ss, ff: benches/decks/ctle_ac.sp (peaking, DC gain, output CM, power, offset),
+* ctle_noise.sp, return_loss.sp and fe_pulse.sp (cursors at the ADC input): docs/datasheet.md,
+* section "Front end gain".
 .subckt ctle inp inn outp outn nbias vdd vss
 * --- stage 1: peaking ---
 R1   vdd on1 {168*rscale}    $ load: 168 ohm x 1.2 mA puts its CM near 0.50 V; light load (stage 2's input) keeps its pole above 40 GHz
 R2   vdd op1 {168*rscale}    $ load, as R1
 N1   on1 inp sp vss nmos_slvt nfin=4 nf=85  $ 340 fins at 3.5 uA a fin: gm/Id about 15; half the one-stage CTLE's, so the pad sees half its input capacitance
 N2   op1 inn sn vss nmos_slvt nfin=4 nf=85  $ as N1; slvt keeps Vgs low so the tails keep 0.24 V of Vds
-Rs   sp sn {820*rscale}      $ degeneration: gm Rs/2 about 4; sets stage 1's DC level against its HF gain (peaking knob)
-Cs   sp sn {185f*cscale}     $ zero near 1.05 GHz with Rs (peaking knob, with Rs)
+Rs   sp sn {820*rscale}      $ degeneration: gm1 Rs/2 = 8.3 (gm1 20 mS at tt); sets stage 1's DC level against its HF gain gm1 RL1 (peaking knob)
+Cs   sp sn {185f*cscale}     $ zero at 1.05 GHz with Rs: the peaking knob (larger: more gain at 8 GHz, same DC)
 N3   sp nbias vss vss nmos_rvt nfin=4 nf=33   $ tail, 132 fins = 66 x the bias unit, about 1.2 mA
 N4   sn nbias vss vss nmos_rvt nfin=4 nf=33   $ tail, as N3 (two tails: Rs carries no DC current)
 Cnp  inp op1 {8f*cscale}     $ neutralisation: cancels the Miller part of N2's Cgd seen at inp
@@ -36,9 +42,9 @@ Cnn  inn on1 {8f*cscale}     $ neutralisation, as Cnp
 * --- stage 2: gain ---
 R3   vdd outn {75*rscale}    $ load: 75 ohm with ~90 fF (T&Hs, wire, drains) is a 24 GHz pole; I2 = 2/7 vdd / 75 ohm = 2.7 mA tt
 R4   vdd outp {75*rscale}    $ load, as R3
-N5   outn op1 s2p vss nmos_slvt nfin=4 nf=80  $ 320 fins at 11 uA a fin: small input capacitance for stage 1, gm2 RL2 about 2.4
+N5   outn op1 s2p vss nmos_slvt nfin=4 nf=80  $ 320 fins at 8 uA a fin: gm2 27 mS at tt, gm2 RL2 = 2.0; its gate load keeps stage 1's pole at 52 GHz
 N6   outp on1 s2n vss nmos_slvt nfin=4 nf=80  $ as N5
-Rs2  s2p s2n {20*rscale}     $ degeneration: A2 = gm2 RL2/(1 + gm2 Rs2/2) about 1.6 (gain knob)
+Rs2  s2p s2n {20*rscale}     $ degeneration: A2 = gm2 RL2/(1 + gm2 Rs2/2) = 1.6 at tt (gain knob: 40 ohm -15 %, 6 ohm +15 % on h0)
 N7   s2p cmg vss vss nmos_rvt nfin=4 nf=75    $ tail on the CMFB gate: 300 fins at ~9 uA a fin keeps cmg near the bias unit voltage
 N8   s2n cmg vss vss nmos_rvt nfin=4 nf=75    $ tail, as N7
 * --- stage 2 common-mode loop: outputs' mean against 5/7 vdd, drives the tails' gate cmg ---

@@ -12,7 +12,7 @@ checker) that delivers a 32-symbol word at 500 MHz with its clock, rx_clk.
  aggressor PRBS11 --+-- coupled channel, 16 dB @ 8 GHz --+             |
  aggressor PRBS15 --+                                    |         clkbuf x4 (track ~45 %)
                                           pad + ESD 150 fF/side        |
-                         rx_term 2 x 50 ohm --> ctle (1 stage) ----+--> th[0..3] --> 7 x comparator --> q[0..27]
+                         rx_term 2 x 50 ohm --> ctle (2 stages) ---+--> th[0..3] --> 7 x comparator --> q[0..27]
                                                                    |  (cal: in = vcm_in)   ^  ^ trim 6 b each
                                   bias (bench I) --> all           |  ladder on vcm_lad (cal: taps = vcm_lad)
    q[0..27] --> rx_deser (4 GHz -> 500 MHz) --> thermo_decode --> ffe (3 tap) --> dfe (1 tap) --> 32 sym @ 500 MHz

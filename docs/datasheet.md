@@ -104,3 +104,59 @@ The eye-width margin with doubled wire loads comes with the link model.
 ## Not yet measured or met
 
 See signoff/pending (printed by CI) for every row and part not yet built or met, with its reason.
+
+## Front end gain (two-stage CTLE; design runs on branch wip-gain, not a sign-off run)
+
+The CTLE is now two stages inside analog/ctle.sp (same ports): stage 1 peaks (source-degenerated,
+RC degeneration, half the one-stage CTLE's size), stage 2 gains, its tails set by a common-mode
+loop that holds its output at 5/7 vdd; bias.sp's vcm_in replicates both stages and the loop (R1).
+The tables above predate it. Every figure here was printed by
+`.venv/bin/python benches/spice.py benches/decks/DECK.sp --corner C [--wire 2]` (fe_pulse with
+`--include channel/channel_16db.sp`) at this branch's final state; "before" is the same deck with
+the one-stage analog/ctle.sp of commit 5b77f60.
+
+| fe_pulse.sp, at the ADC input (mV) | tt | ss | ff | tt wire 2 |
+|---|---|---|---|---|
+| h0 (fe_h0_mv), after / before | 101.5 / 70.9 | 95.3 / 74.8 | 95.2 / 61.0 | 100.7 / 70.2 |
+| h-1 (fe_hm1_mv) | 2.95 / 2.49 | 4.00 / 3.96 | 1.94 / 1.72 | 3.03 / 2.57 |
+| h1 (fe_h1_mv) | -2.19 / 3.25 | 4.90 / 7.16 | -3.06 / 3.15 | -1.49 / 3.86 |
+| h2 (fe_h2_mv) | -3.77 / 0.36 | -2.53 / 0.67 | -1.56 / 1.92 | -3.83 / 0.35 |
+| long run (fe_long_run_mv) | 126.0 / 104.8 | 130.2 / 117.5 | 123.5 / 95.3 | 126.0 / 104.8 |
+| crosstalk, both aggressors, +-0.5 UI (fe_xtalk_peak_sum_mv) | 20.7 / 14.8 | 17.8 / 14.5 | 21.1 / 13.9 | 20.5 / 14.6 |
+| output CM (V) | 0.502 | 0.483 | 0.524 | 0.502 |
+
+h0 spread over corners: 95.2..101.5 mV (+-3.2 %), against 61.0..74.8 (+-10 %) before. It is held
+by design: stage 2's I RL is fixed by its CM loop, so its gain (gm/I)(I RL) loses the resistor
+spread and follows gm/I (up when cold, down when hot), against stage 1's high-frequency gain
+gm RL, which follows rscale (up at ss, down at ff).
+
+| Block deck | tt | ss | ff | tt wire 2 |
+|---|---|---|---|---|
+| ctle_peaking_db (8 GHz over DC, pad to ADC input) | 12.35 | 10.89 | 12.11 | 12.22 |
+| ctle_dc_gain_db | -3.40 | -3.37 | -2.98 | -3.40 |
+| ctle_peak_ghz | 13.7 | 10.8 | 17.5 | 12.9 |
+| ctle_out_cm (V) | 0.502 | 0.484 | 0.524 | 0.502 |
+| ctle_power_mw (one-stage: 3.35 / 3.04 / 3.59) | 5.42 | 4.35 | 6.71 | 5.42 |
+| ctle_offset_sigma_mv (one-stage: 4.0 tt, 3.1 ss) | 9.57 | 6.68 | 12.48 | 9.57 |
+| ctle_noise_mv_rms (.noise) | 0.778 | 0.777 | 0.734 | 0.765 |
+| ctle_noise_hand_mv_rms (white sources, .op gm, .ac transfers) | 0.848 | 0.850 | 0.797 | 0.833 |
+| return_loss_db (10 MHz..8 GHz) | 13.38 | 12.13 | 14.27 | 12.69 |
+| ctle_cin_ff (8 GHz) | 9.7 | 8.9 | 10.9 | 9.7 |
+| r1_vcm_in_vs_ctle_mv (slice_r1) | 0.043 | 0.307 | 0.011 | 0.043 |
+| r1_buf_cm_diff_mv (slice_r1) | 0.040 | 0.269 | 0.011 | 0.040 |
+| cm_vcmin_overshoot_mv (cm_loop, +20 mV supply step) | 2.29 | 0.77 | 3.01 | |
+| bias_power_mw (bias_op) | 0.282 | | | |
+
+Noise: the link model should take ctle_noise_hand_mv_rms (the larger; it takes gamma = 1 and
+counts the source, termination, both pairs, Rs1 with the tails and both loads). The two agree
+within 9 % at every corner, so the OSDI .noise of these devices is not the flat floor the T&H met.
+Offset: mostly stage 1's tails (ctle_offset_n3_mv / n4: 6.2 mV each at tt), then stage 2's pair
+(2.5 mV each); the CM loop's devices move both outputs alike (under 1e-7 mV).
+Power: the CTLE is 5.4 mW at tt against the architecture's 4.0 mW line (+1.4 mW; +2.1 mW on the
+first lane's one-stage CTLE, +0.1 mW in bias): about 0.13 pJ/b more, inside the 0.9 pJ/b target.
+Retuning (analog/ctle.sp header): Rs2 moves the whole response (fe_pulse tt: 34 ohm 90.1 mV,
+42 ohm 84.8, 9.5 ohm 112.6, 5 ohm 118.2; so about 40 ohm for -15 % and 6 ohm for +15 %); Cs1 moves
+the peaking. The CTLE's table for the link model is ctle_ac.sp's ctle_ac.txt (frequency in Hz,
+real, imaginary of v(ADC input diff)/v(pad diff), 10 MHz..100 GHz, 50 points a decade).
+Plot: docs/plots/fe_gain.png (generator docs/plots/plot_fe.py): CTLE gain at tt, ss, ff and
+before; victim and aggressor pulses at tt, before and after.

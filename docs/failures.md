@@ -158,3 +158,19 @@ Each entry: what failed, its cause, its fix. Newest work last within each block.
   lane's seam rule (R11) failed the run. Open: the step cap (or the error control) that keeps the
   CTLE output within 1 mV of a 1 ps run at every corner is chosen with the corners issue; until
   then the ff lane stands in signoff/pending.
+
+## Front end gain (two-stage CTLE, design review F2, G4)
+- **The CM loop's OTA had no headroom.** First cut of the stage-2 common-mode loop: output CM
+  0.574 V at tt against its 0.500 V reference (ctle_ac.sp, tt). The pmos_rvt 2-fin mirror diode
+  needed 0.42 V of Vsg, which left the sense-side nmos 50 mV of Vds (triode), so the loop had no
+  gain. Fix: mirror of pmos_slvt, 4 fins (Vsg about 0.25 V): CM 0.502 / 0.484 / 0.524 V tt/ss/ff.
+- **More Rs1 did not add peaking.** Rs1 588 -> 760 ohm with Cs1 scaled to keep the zero moved
+  ctle_peaking_db only 10.46 -> 10.58 dB (tt): with 8 GHz below wp1 = (1 + gm Rs/2) wz, the 8 GHz
+  gain falls with the DC gain. Fix: the zero moved down instead (Cs1 143 -> 200 fF, then Rs1 820 /
+  Cs1 185 fF): 12.3 dB tt, 10.9 dB ss; Cs1 is the peaking knob (analog/ctle.sp header).
+- **Tail degeneration did not cut the offset (open).** ctle_offset_sigma_mv is 9.6 mV at tt (6.7
+  ss, 12.5 ff) against 4.0 mV for the one-stage CTLE (same deck and mismatch); the stage-1 tails
+  give 6.2 mV each (two tails with Rs between them turn tail mismatch into a differential offset,
+  and stage 2 multiplies it). Tried: 3 x tail fins with 31 then 54 ohm source resistors: 8.8 mV at
+  tt, but ss peaking fell to 9.35 dB (6.4 dB with 31 ohm) and stage 2's CM loop lost its range at
+  ss (0.492 V). Reverted; the offset stays in the calibrated path (architecture, "Calibration").
