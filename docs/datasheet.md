@@ -125,6 +125,8 @@ the one-stage analog/ctle.sp of commit 5b77f60.
 | crosstalk, both aggressors, +-0.5 UI (fe_xtalk_peak_sum_mv) | 20.7 / 14.8 | 17.8 / 14.5 | 21.1 / 13.9 | 20.5 / 14.6 |
 | output CM (V) | 0.502 | 0.483 | 0.524 | 0.502 |
 
+With doubled wire loads at ss and ff: h0 94.1 / 94.7 mV, h1 5.28 / -2.74, long run 130.2 / 123.5,
+crosstalk sum 17.5 / 20.8 mV, ctle_peaking_db 10.70 / 12.03.
 h0 spread over corners: 95.2..101.5 mV (+-3.2 %), against 61.0..74.8 (+-10 %) before. It is held
 by design: stage 2's I RL is fixed by its CM loop, so its gain (gm/I)(I RL) loses the resistor
 spread and follows gm/I (up when cold, down when hot), against stage 1's high-frequency gain
