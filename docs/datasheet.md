@@ -126,7 +126,8 @@ the one-stage analog/ctle.sp of commit 5b77f60.
 | output CM (V) | 0.502 | 0.483 | 0.524 | 0.502 |
 
 With doubled wire loads at ss and ff: h0 94.1 / 94.7 mV, h1 5.28 / -2.74, long run 130.2 / 123.5,
-crosstalk sum 17.5 / 20.8 mV, ctle_peaking_db 10.70 / 12.03.
+crosstalk sum 17.5 / 20.8 mV, ctle_peaking_db 10.70 / 12.03; return_loss_db at ss with doubled wire
+loads 11.47 dB (the first lane: 11.05).
 h0 spread over corners: 95.2..101.5 mV (+-3.2 %), against 61.0..74.8 (+-10 %) before. It is held
 by design: stage 2's I RL is fixed by its CM loop, so its gain (gm/I)(I RL) loses the resistor
 spread and follows gm/I (up when cold, down when hot), against stage 1's high-frequency gain
