@@ -101,7 +101,7 @@ ss, ff and tt with doubled wire loads run the short stream (see README, State).
 
 The eye-width margin with doubled wire loads comes with the link model.
 
-## Link model (model/topvane/, present front end)
+## Link model (model/topvane/, one-stage CTLE of 26fc0e6)
 
 Run: the decks ctle_ac (a copy that also writes ctle_ac.txt with wrdata; the committed deck gains
 that output with the CTLE gain issue), th_ts, th_bw and ctle_noise, one at a time with
@@ -109,7 +109,9 @@ that output with the CTLE gain issue), th_ts, th_bw and ctle_noise, one at a tim
 `python3 model/topvane/bench.py build/blk_C` (blocks_figures) and
 `python3 model/topvane/gain.py build/blk_C` (gain scan); worktree wip-model at the commit that adds
 this section. Thresholds nominal ((j-4) x 30 mV: no deck prints adc_trip_j_mv yet); CTLE offset
-by the stated rule on its input pair (3 sigma 2.6-3.0 mV at the ADC input); wire x1.
+by the stated rule on its input pair (3 sigma 2.6-3.0 mV at the ADC input; the whole-CTLE figure
+ctle_offset_sigma_mv, 4.0 mV a sigma at tt for this CTLE, came later, so the table is optimistic
+by about 9 mV in that line); wire x1.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
