@@ -167,6 +167,15 @@ to 0: what G3's CTLE inside the calibrated path would give) the eye opens:
 | eye_width_20db_ui | 0 | 0 | 0 |
 | budget: ISI / crosstalk / 6 sigma noise (mV); budget_margin_mv | 22.2 / 46.5 / 12.9; 3.6 | 25.9 / 44.1 / 13.0; 5.0 | 17.8 / 46.6 / 12.3; 3.2 |
 
+The whole blocks bench on this branch after the merge (benches/topvane_bench.py blocks at tt, ss
+and ff, its decks run one at a time by a wrapper that replaces its process pool with a sequential
+one; return_loss now also gives the CTLE's input capacitance, ctle_cin_ff 9.7 / 8.9 / 10.9 fF, in
+place of the model's 19 fF default): eye_width_ui 0 / 0 / 0; model_best_instant_ps 286.3 / 295.9 /
+296.0; model_phase_ps 263.9 / 266.6 / 278.1; model_h0_mv 102.2 / 99.9 / 92.1; budget_margin_mv
+-23.4 / -15.8 / -47.0 (CTLE offset line 25.1 / 18.8 / 32.8 mV); xtalk_eye_loss_pct 92.6 / 78.7 /
+110.3 (over 100: the eye with aggressors has no height left); eye_width_fext33_ui 0.206 / 0.267 /
+0; model_cpu_s 18.5 / 18.5 / 14.8; blocks_cpu_s 178 / 118 / 191. No deck or model failure.
+
 ## Not yet measured or met
 
 See signoff/pending (printed by CI) for every row and part not yet built or met, with its reason.
