@@ -19,6 +19,11 @@ module's docstring holds its equations; the names in the code are their symbols.
 | `bench.py` | the benches' entry points `blocks_figures` and `lane_model`; bathtub.png and eye.png |
 | `gain.py` | the cursor and gain split the model wants: a flat gain after the CTLE, scanned |
 
+Standalone: `python3 model/topvane/bench.py RUN_FOLDER` (blocks_figures on decks already run: the
+folder holds ctle_ac/ctle_ac.txt and a DECK.figs of `name = number` lines a deck, its last name
+part the corner) and `python3 model/topvane/gain.py RUN_FOLDER` (the gain scan). Cost: 15-21 CPU s
+a blocks_figures call, 6-14 s a lane_model call.
+
 Checks: `tests/test_model.py` (about 3 s): dsp bit-exact against tb/models.py, the CTLE fit on a
 known rational response, the vectorised ladder against rlgc.ladder_yparams (which
 tests/test_channel.py holds against ngspice), the statistical BER against a bit-by-bit Monte
@@ -31,8 +36,8 @@ Carlo (within 3 %), and a run without the CTLE's .ac failing.
   columns: Hz, real, imaginary of v(ADC input)/v(pad), differential; written by ctle_ac.sp);
   `th_ts.t_s_ps`, `th_bw.th_bw_ghz`; `ctle_noise_mv_rms` and/or `ctle_noise_hand_mv_rms` (the
   larger is used and named); optional `adc_trip_1_mv` .. `adc_trip_7_mv` (any deck, ADC input),
-  `ctle_offset_sigma_mv` (at the ADC input), `ctle_cin_ff` (the CTLE's input a side). A missing
-  required input raises, and the bench fails.
+  `ctle_offset_sigma_mv` (ctle_ac.sp, at the ADC input), `ctle_cin_ff` (return_loss.sp, the CTLE's
+  input a side; 19 fF when absent). A missing required input raises, and the bench fails.
 - figures: `eye_width_ui` (the row: worst aggressor phase, case 1 and 2 offsets, 1e-9),
   `xtalk_eye_loss_pct`, `eye_width_20db_ui`, `eye_width_fext30_ui` .. `eye_width_fext39_ui`,
   `model_best_instant_ps`, `model_phase_ps` (= best - t_s), `model_h_m1_mv`, `model_h0_mv`,
