@@ -11,7 +11,7 @@ phase among PHASES_UI and reports the eye width at 1e-9 and the vertical budget 
 least G with eye width >= 0.30 UI and margin >= 10 mV is what the front end needs; h0 there is
 the cursor to design for, and the taps are the DSP's share.
 
-    python3 model/topvane/gain.py RUN_FOLDER [RUN_FOLDER ...]
+    python3 model/topvane/gain.py RUN_FOLDER [RUN_FOLDER ...] [--gains 0.8,1.0,1.2]
 
 RUN_FOLDER holds the block decks' run folders (ctle_ac/ctle_ac.txt) and one file a deck,
 DECK.figs, of `name = number` lines (the figures that benches/spice.py prints).
@@ -76,7 +76,13 @@ def read_run(folder):
     return results
 
 
-def main(folders):
+def main(args):
+    gains = GAINS
+    if "--gains" in args:
+        i = args.index("--gains")
+        gains = tuple(float(g) for g in args[i + 1].split(","))
+        args = args[:i] + args[i + 2:]
+    folders = args
     bench.one_blas_thread()
     sys.path.insert(0, os.path.join(bench.ROOT, "benches"))
     import spice
@@ -88,7 +94,7 @@ def main(folders):
         print(f"# corner {name}: gain, worst phase (UI), eye width (UI), h0, h1, long run (mV), "
               f"taps (c_m1, c_p1, h1), budget margin (mV)")
         need = None
-        for g in GAINS:
+        for g in gains:
             r = evaluate(fe, g)
             ok = r["eye_width_ui"] >= EYE_MIN_UI and r["budget_margin_mv"] >= MARGIN_MIN_MV
             print(f"{name} G={g:.2f} phase={r['phase_ui']:.3f} eye={r['eye_width_ui']:.3f} "
@@ -100,7 +106,7 @@ def main(folders):
             if ok and need is None:
                 need = r
         if need is None:
-            print(f"{name}: no gain up to {GAINS[-1]} meets eye >= {EYE_MIN_UI} UI and margin >= "
+            print(f"{name}: no gain up to {gains[-1]} meets eye >= {EYE_MIN_UI} UI and margin >= "
                   f"{MARGIN_MIN_MV} mV")
         else:
             print(f"{name}: least gain {need['gain']:.2f}: h0 {need['h0_mv']:.1f} mV")

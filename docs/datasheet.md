@@ -167,6 +167,15 @@ to 0: what G3's CTLE inside the calibrated path would give) the eye opens:
 | eye_width_20db_ui | 0 | 0 | 0 |
 | budget: ISI / crosstalk / 6 sigma noise (mV); budget_margin_mv | 22.2 / 46.5 / 12.9; 3.6 | 25.9 / 44.1 / 13.0; 5.0 | 17.8 / 46.6 / 12.3; 3.2 |
 
+Gain scan on the two-stage CTLE, its offset calibrated out (`python3 model/topvane/gain.py
+build/cal0_tt build/cal0_ss build/cal0_ff --gains 0.8,0.9,1.0,1.1,1.2,1.4`, c_in 19 fF): eye width
+>= 0.30 UI at every gain from 0.8 (h0 80 / 82 / 77 mV at tt / ss / ff gives 0.36 / 0.30 / 0.41 UI).
+The budget margin swings with where h0 falls against the 30 mV steps (its quantisation line moves
+between -14 and +14 mV from one gain to the next): +8.6 / -7.0 / +8.1 mV at G 0.9, +3.6 / +3.3 /
++3.2 at G 1.0, >= 10 mV only at G 1.4 at tt and ff (h0 144 / 135 mV, long runs 177 / 176 mV) and
+at no gain up to 1.4 at ss (+5.0 there). Crosstalk at its 1e-9 quantile (37-65 mV, about 0.47 h0)
+is the largest line at every gain.
+
 The whole blocks bench on this branch after the merge (benches/topvane_bench.py blocks at tt, ss
 and ff, its decks run one at a time by a wrapper that replaces its process pool with a sequential
 one; return_loss now also gives the CTLE's input capacitance, ctle_cin_ff 9.7 / 8.9 / 10.9 fF, in
