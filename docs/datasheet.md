@@ -101,6 +101,90 @@ ss, ff and tt with doubled wire loads run the short stream (see README, State).
 
 The eye-width margin with doubled wire loads comes with the link model.
 
+## Link model (model/topvane/, one-stage CTLE of 26fc0e6)
+
+Run: the decks ctle_ac (a copy that also writes ctle_ac.txt with wrdata; the committed deck gains
+that output with the CTLE gain issue), th_ts, th_bw and ctle_noise, one at a time with
+`benches/spice.py DECK --corner C --keep build/blk_C/DECK > build/blk_C/DECK.figs`, then
+`python3 model/topvane/bench.py build/blk_C` (blocks_figures) and
+`python3 model/topvane/gain.py build/blk_C` (gain scan); worktree wip-model at the commit that adds
+this section. Thresholds nominal ((j-4) x 30 mV: no deck prints adc_trip_j_mv yet); CTLE offset
+by the stated rule on its input pair (3 sigma 2.6-3.0 mV at the ADC input; the whole-CTLE figure
+ctle_offset_sigma_mv, 4.0 mV a sigma at tt for this CTLE, came later, so the table is optimistic
+by about 9 mV in that line); wire x1.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| eye_width_ui (worst aggressor phase, case 1 and 2 offsets, 1e-9) | 0.250 | 0 | 0 |
+| worst aggressor phase (UI) | 0 | 0 | 0.125 |
+| eye width at phases 0, 1/8 .. 7/8 (UI, 2 cursors a side enumerated) | 0.23 0.24 0.38 0.38 0.37 0.36 0.34 0.29 | 0 0 0.27 0.26 0.33 0.34 0.27 0.18 | 0.10 0 0.26 0.32 0.32 0.32 0.29 0.17 |
+| eye width without aggressors (UI) | 0.636 | 0.634 | 0.606 |
+| eye width without the quantiser, same taps (UI, R6) | 0.315 | 0.188 | 0.376 |
+| xtalk_eye_loss_pct (eye height at 1e-9, each eye's best linear equaliser) | 64.8 | 58.6 | 76.7 |
+| eye_width_fext30 / 33 / 36 / 39_ui | 0.274 / 0.437 / 0.528 / 0.582 | 0.141 / 0.401 / 0.517 / 0.557 | 0.095 / 0.415 / 0.513 / 0.559 |
+| eye_width_20db_ui | 0 | 0 | 0 |
+| model_best_instant_ps (bit start to ADC input) / model_phase_ps (less t_s) | 290.3 / 267.9 | 291.3 / 262.0 | 287.7 / 269.8 |
+| cursors h-1 / h0 / h1 at the best instant (mV) | 3.0 / 71.4 / 2.5 | 3.0 / 77.4 / 9.6 | 2.3 / 61.0 / 2.5 |
+| taps of the eye c-1 / c+1 / h1 | 2 / 0 / 0 | 2 / 0 / 0 | 0 / 2 / 3 |
+| budget at best +-0.15 UI: h0 / ISI / clipping / quantisation / crosstalk / offset / CTLE 3 sigma / 6 sigma noise (mV) | 67.3 / 17.6 / 0 / 6.6 / 31.9 / 12.0 / 2.6 / 11.5 | 71.1 / 17.2 / 0 / 2.3 / 33.9 / 12.0 / 2.8 / 11.5 | 59.6 / 17.5 / 0 / -2.0 / 27.7 / 12.0 / 2.6 / 10.6 |
+| budget_margin_mv (target >= 10) | -14.8 | -8.6 | -8.8 |
+| CTLE noise at the ADC input (mV rms, ctle_noise_mv_rms) | 0.37 | 0.41 | 0.32 |
+| largest held level, PRBS7 / PRBS31 / Nyquist / 64x64 victim (mV) | 113 / 120 / 96 / 126 | 129 / 135 / 96 / 142 | 100 / 108 / 84 / 114 |
+| decision errors, noise off, those victims (4096 symbols each) | 0 | 0 | 0 |
+| CPU of blocks_figures (s) | 21 | 19 | 19 |
+
+The ADC-input eye as the lane measures it (lane_model, R12; nominal thresholds; over the lane's
+checked symbols, 1024..3168 at tt and 512..768 at ss and ff): 54.9 / 52.9 / 42.7 mV at tt / ss / ff
+against 56.4 / 54.9 / 43.8 mV of the lane in the CI run at 26fc0e6: -2.7 / -3.6 / -2.6 %. Its own
+best instant 290.3 / 290.0 / 257.6 ps against the lane's 263.0 / 266.7 / 257.0 ps (the eye against
+the instant has two humps of nearly equal height at tt and ss, 51 and 55 mV at 265 and 290 ps at
+tt); fitted h-1 / h0 / h1 at ff 0.0 / 41.8 / 23.9 mV against the lane's -0.0 / 40.3 / 21.0 mV.
+
+Gain the model wants (gain.py: a flat gain G after the present CTLE, taps searched at the worst of
+phases 0, 1/8, 7/8): eye width >= 0.30 UI from G = 1.25 at tt (h0 89 mV, 0.339 UI), G = 1.5 at ss
+(h0 117 mV, 0.384 UI; long runs 179 mV, in the top code) and G = 1.5 at ff (h0 92 mV, 0.319 UI).
+No G up to 2.5 gives a budget margin of 10 mV (best +5.4 mV at ss G 1.25, +5.2 at ff G 1.5, +4.1
+at tt G 1.75): the crosstalk's 1e-9 quantile at the aligned phase is about 0.45 h0 and grows with
+G, and the budget stacks it with the peak ISI, the offsets and 6 sigma of noise.
+
+With the two-stage CTLE merged on main (a4cc319; its ctle_ac, th_ts, th_bw and ctle_noise decks
+run from a read-only copy of main under build/ with benches/spice.py, then
+`python3 model/topvane/bench.py build/new_C`): the fit is three poles and one zero within 0.05 %,
+the cursor h0 is 102.5 / 99.7 / 92.1 mV (tt / ss / ff), the model takes the CTLE noise from
+ctle_noise_hand_mv_rms (0.85 / 0.85 / 0.80 mV, larger than the .noise figure) and the CTLE offset
+from ctle_offset_sigma_mv (9.57 / 6.68 / 12.48 mV a sigma at the ADC input). Its 3 sigma, 29 / 20 /
+37 mV against the eye (case 1), closes the eye: eye_width_ui 0 / 0 / 0, budget_margin_mv -25.7 /
+-15.8 / -45.2. With that offset taken by calibration (the same runs with ctle_offset_sigma_mv set
+to 0: what G3's CTLE inside the calibrated path would give) the eye opens:
+
+| Figure (two-stage CTLE, CTLE offset calibrated) | tt | ss | ff |
+|---|---|---|---|
+| eye_width_ui (worst phase) | 0.419 | 0.365 | 0.473 |
+| eye width at phases 0 .. 7/8 (UI) | 0.39 0.46 0.46 0.45 0.45 0.46 0.48 0.45 | 0.33 0.35 0.42 0.42 0.41 0.44 0.38 0.38 | 0.46 0.55 0.50 0.48 0.48 0.51 0.55 0.49 |
+| eye width without aggressors / without the quantiser (UI) | 0.712 / 0.569 | 0.690 / 0.544 | 0.732 / 0.558 |
+| xtalk_eye_loss_pct | 57.0 | 53.7 | 57.4 |
+| eye_width_fext30 / 33 / 36 / 39_ui | 0.430 / 0.566 / 0.622 / 0.671 | 0.368 / 0.517 / 0.589 / 0.636 | 0.485 / 0.607 / 0.671 / 0.703 |
+| eye_width_20db_ui | 0 | 0 | 0 |
+| budget: ISI / crosstalk / 6 sigma noise (mV); budget_margin_mv | 22.2 / 46.5 / 12.9; 3.6 | 25.9 / 44.1 / 13.0; 5.0 | 17.8 / 46.6 / 12.3; 3.2 |
+
+Gain scan on the two-stage CTLE, its offset calibrated out (`python3 model/topvane/gain.py
+build/cal0_tt build/cal0_ss build/cal0_ff --gains 0.8,0.9,1.0,1.1,1.2,1.4`, c_in 19 fF): eye width
+>= 0.30 UI at every gain from 0.8 (h0 80 / 82 / 77 mV at tt / ss / ff gives 0.36 / 0.30 / 0.41 UI).
+The budget margin swings with where h0 falls against the 30 mV steps (its quantisation line moves
+between -14 and +14 mV from one gain to the next): +8.6 / -7.0 / +8.1 mV at G 0.9, +3.6 / +3.3 /
++3.2 at G 1.0, >= 10 mV only at G 1.4 at tt and ff (h0 144 / 135 mV, long runs 177 / 176 mV) and
+at no gain up to 1.4 at ss (+5.0 there). Crosstalk at its 1e-9 quantile (37-65 mV, about 0.47 h0)
+is the largest line at every gain.
+
+The whole blocks bench on this branch after the merge (benches/topvane_bench.py blocks at tt, ss
+and ff, its decks run one at a time by a wrapper that replaces its process pool with a sequential
+one; return_loss now also gives the CTLE's input capacitance, ctle_cin_ff 9.7 / 8.9 / 10.9 fF, in
+place of the model's 19 fF default): eye_width_ui 0 / 0 / 0; model_best_instant_ps 286.3 / 295.9 /
+296.0; model_phase_ps 263.9 / 266.6 / 278.1; model_h0_mv 102.2 / 99.9 / 92.1; budget_margin_mv
+-23.4 / -15.8 / -47.0 (CTLE offset line 25.1 / 18.8 / 32.8 mV); xtalk_eye_loss_pct 92.6 / 78.7 /
+110.3 (over 100: the eye with aggressors has no height left); eye_width_fext33_ui 0.206 / 0.267 /
+0; model_cpu_s 18.5 / 18.5 / 14.8; blocks_cpu_s 178 / 118 / 191. No deck or model failure.
+
 ## Not yet measured or met
 
 See signoff/pending (printed by CI) for every row and part not yet built or met, with its reason.
