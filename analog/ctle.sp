@@ -17,16 +17,24 @@
 *   Cursor (whole response):  Rs2 (stage 2 degeneration).  DC operating point untouched (Rs2 carries
 *                        no DC current).  fe_pulse.sp at tt: Rs2 = 20 ohm h0 101.5 mV; 34 ohm 90.1;
 *                        42 ohm 84.8; 9.5 ohm 112.6; 5 ohm 118.2 (so 40 ohm -15 %, 6 ohm +15 %).
+*                        With the offset loop (this design), Rs2 = 20 ohm: h0 99.4 mV tt.
 *   Peaking:             Cs1 (stage 1 degeneration capacitor, the zero fz = 1/(2 pi Rs1 Cs1)).
 *                        A larger Cs1 lowers fz: more gain at 8 GHz, the same DC level (Rs1 sets
 *                        it).  Rs1 760 ohm: Cs1 143 fF 10.6 dB at tt, 200 fF 12.3 dB (h0 89 ->
-*                        106 mV, long run unchanged).  Raising Rs1 alone lowers DC and 8 GHz alike.
-* Fit at tt (ctle_ac.sp, 65 fF a side): K = 0.676 (-3.40 dB), fz 1.37 GHz, fp 8.84, 25.8 (output),
-*   52.0 GHz (stage 1's output); peaking at 8 GHz over DC 12.3 dB tt, 10.9 ss, 12.1 ff.
-* Power 5.4 mW at tt (stage 1 1.7 mW, stage 2 3.7 mW, CM loop 14 uW); input 9.7 fF a side at 8 GHz.
+*                        106 mV, long run unchanged).  Raising Rs1 alone lowers DC and 8 GHz alike
+*                        (with the loop: Rs1 850 ohm, Cs1 178 fF at ff: DC -0.12 dB, 8 GHz -0.17 dB).
+*   Offset:              Na1, Na2, Na4, Na5 fins (the OTA's own offset is what is left: sigma
+*                        0.75 mV a device at 1600 fins, 1.06 at 800: 2.3 mV in all at tt).
+* Fit at tt (ctle_ac.sp, 65 fF a side): K = 0.685 (-3.29 dB), fz 1.40 GHz, fp 8.84, 25.7 (output),
+*   52.0 GHz (stage 1's output); peaking at 8 GHz over DC 12.2 dB tt, 10.8 ss, 11.9 ff.
+* Offset loop (below): output offset sigma 1.8 mV tt, 2.2 ss, 1.8 ff under the stated mismatch
+*   (ctle_ac.sp: ctle_offset_sigma_mv; without the loop 9.6 / 6.7 / 12.5 mV), its shares now the
+*   loop OTA's four devices (0.5..0.7 mV each) and stage 1's tails (0.7..1.2 mV each, cut by 1 + T).
+* Power 5.41 mW at tt (stage 1 1.7 mW with the steering sinks, stage 2 3.7 mW, CM loop 14 uW,
+*   offset loop OTA 14 uW); input 9.7 fF a side at 8 GHz.
 * Figures at tt, ss, ff: benches/decks/ctle_ac.sp (peaking, DC gain, output CM, power, offset),
-* ctle_noise.sp, return_loss.sp and fe_pulse.sp (cursors at the ADC input): docs/datasheet.md,
-* section "Front end gain".
+* ctle_noise.sp, return_loss.sp, cm_loop.sp (both loops' steps) and fe_pulse.sp (cursors at the
+* ADC input): docs/datasheet.md, section "Front end gain".
 .subckt ctle inp inn outp outn nbias vdd vss
 * --- stage 1: peaking ---
 R1   vdd on1 {168*rscale}    $ load: 168 ohm x 1.2 mA puts its CM near 0.50 V; light load (stage 2's input) keeps its pole above 40 GHz
@@ -35,8 +43,8 @@ N1   on1 inp sp vss nmos_slvt nfin=4 nf=85  $ 340 fins at 3.5 uA a fin: gm/Id ab
 N2   op1 inn sn vss nmos_slvt nfin=4 nf=85  $ as N1; slvt keeps Vgs low so the tails keep 0.24 V of Vds
 Rs   sp sn {820*rscale}      $ degeneration: gm1 Rs/2 = 8.3 (gm1 20 mS at tt); sets stage 1's DC level against its HF gain gm1 RL1 (peaking knob)
 Cs   sp sn {185f*cscale}     $ zero at 1.05 GHz with Rs: the peaking knob (larger: more gain at 8 GHz, same DC)
-N3   sp nbias vss vss nmos_rvt nfin=4 nf=33   $ tail, 132 fins = 66 x the bias unit, about 1.2 mA
-N4   sn nbias vss vss nmos_rvt nfin=4 nf=33   $ tail, as N3 (two tails: Rs carries no DC current)
+N3   sp nbias vss vss nmos_rvt nfin=2 nf=51   $ tail, 102 fins = 51 x the bias unit, 0.94 mA at tt; with Nc2 beside it the source sinks 1.20 mA (was 1.21: the pair's gm and stage 1's CM as before)
+N4   sn nbias vss vss nmos_rvt nfin=2 nf=51   $ tail, as N3 (two tails: Rs carries no DC current; their mismatch is the offset loop's to remove)
 Cnp  inp op1 {8f*cscale}     $ neutralisation: cancels the Miller part of N2's Cgd seen at inp
 Cnn  inn on1 {8f*cscale}     $ neutralisation, as Cnp
 * --- stage 2: gain ---
@@ -59,6 +67,32 @@ N11  ct nbias vss vss nmos_rvt nfin=2         $ OTA tail: one bias unit, 20 uA
 N12  cd cd vdd vdd pmos_slvt nfin=4           $ mirror diode (slvt, 4 fins: Vsg about 0.28 V leaves the pair 0.15 V of Vds) on the sense side: cms up -> cmg up -> more I2 -> outputs down
 N13  cmg cd vdd vdd pmos_slvt nfin=4          $ mirror output
 Ccm  cmg vss {400f*cscale}   $ dominant pole of the CM loop (with the tails' gates), far below the sense node's
+* --- offset loop: the outputs' difference, low-passed, steers stage 1's two sources ---
+* Without it the offset at the output was 9.6 mV sigma at tt (12.5 ff), 6.2 mV of it from each
+* stage-1 tail: tail mismatch dI is a differential current through Rs, dI x RL1 x A2 at the
+* output, and neither more fins (gm/I rises as the density falls) nor tail degeneration (no
+* headroom under 0.24 V of source) cuts it.  The loop forces outp - outn to the OTA's own offset:
+* every device ahead of it is divided by 1 + T (T = A_ota x gm_c x the source-to-output DC
+* transfer: 6.6 tt, 2.0 ss, 10 ff), so the budget is the OTA's four big devices (sigma 0.75 mV each).
+* The sinks drain the sources, not the loads: above the zero Cs joins the sources and their noise
+* turns common mode, as the tails' does (on the loads they added 0.23 mV rms at the output).
+* Crossover about 23 kHz tt, 7 ss, 45 ff (cm_loop.sp: 1/(2 pi cm_ofs_tau_us)): the 1 MHz gain, the
+* pulse and runs of up to thousands of UI are untouched; a constant input held for tens of
+* microseconds is not (fe_pulse.sp's DC state: fe_long_run_mv; a run from the balanced state:
+* fe_run_38ui_mv).
+Rfp  outp fp {1Meg*rscale}   $ sense: 1 Mohm against 75 ohm loads costs nothing
+Rfn  outn fn {1Meg*rscale}   $ sense, as Rfp
+Cf   fp fn {0.5p*cscale}     $ 2 Mohm x 0.5 pF: 160 kHz, keeps the 16 GBd swing off the OTA (no rectified offset)
+Na1  cda fp cta vss nmos_rvt nfin=4 nf=400  $ OTA pair: 1600 fins, sigma 0.75 mV (its offset is the loop's output offset, the largest share); rvt puts cta near 0.3 V, room for the pair and its tail
+Na2  xo fn cta vss nmos_rvt nfin=4 nf=400   $ OTA pair, as Na1
+Na3  cta nbias vss vss nmos_rvt nfin=2      $ OTA tail: one bias unit, 20 uA
+Na4  cda cda vdd vdd pmos_rvt nfin=4 nf=400 $ mirror diode, 1600 fins (weak inversion: its mismatch counts as much as the pair's); rvt (not slvt) keeps 0.1 V over the mirror at ss
+Na5  xo cda vdd vdd pmos_rvt nfin=4 nf=400  $ mirror output; A_ota = gm/(gds n + gds p) about 19 tt, 11 ss, 20 ff (weak inversion, fixed L)
+Rxg  xo xg {2Meg*rscale}     $ output filter: the loop's dominant pole; it keeps the OTA's noise (0.37 mV rms a device unfiltered) off the sinks
+Rxr  cda xr {2Meg*rscale}    $ output filter, reference side
+Cx   xg xr {10p*cscale}      $ 4 Mohm x 10 pF: 4 kHz; with T = 2..10 the loop crosses at 7..45 kHz, far below 1 MHz (the DC gain's frequency) and Cf's pole
+Nc1  sn xg vss vss nmos_rvt nfin=2 nf=9   $ steering sink, 18 fins, 0.26 mA at tt (30 fins of tail moved here): outp - outn up -> xg up -> N2 draws more -> op1 down -> outp - outn down
+Nc2  sp xr vss vss nmos_rvt nfin=2 nf=9   $ steering sink, reference side on the mirror diode (xo = cda at balance); cda sits 65 mV over nbias at every corner, so the sinks' current tracks the tails'; rvt at ~15 uA a fin (gm/I about 6): sink plus tail carry the old tail's current with less gm (noise not above before); 20 fins gave 5 % more current at ff and more noise
 * --- local wire loads ---
 Cwsp sp vss {0.15f*wire*cscale}
 Cwsn sn vss {0.15f*wire*cscale}
@@ -68,4 +102,7 @@ Cws3 s2p vss {0.15f*wire*cscale}
 Cws4 s2n vss {0.15f*wire*cscale}
 Cwcg cmg vss {0.15f*wire*cscale}
 Cwcs cms vss {0.15f*wire*cscale}
+Cwxo xo vss {0.15f*wire*cscale}
+Cwca cda vss {0.15f*wire*cscale}
+Cwct cta vss {0.15f*wire*cscale}
 .ends

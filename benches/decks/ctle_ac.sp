@@ -55,7 +55,8 @@ let hc = (v(outp)-v(outn))/(v(inp)-v(inn))
 unset wr_vecnames
 wrdata ctle_ac.txt hc
 * offset sensitivities: each device at delvtrand = +sigma in turn, sigma = 30 mV / sqrt(fins):
-* N1 N2 340 fins, N3 N4 132, N5 N6 320, N7 N8 300, N9 N10 N11 2, N12 N13 4 (analog/ctle.sp)
+* N1 N2 340 fins, N3 N4 102, N5 N6 320, N7 N8 300, N9 N10 N11 2, N12 N13 4; offset loop:
+* Na1 Na2 Na4 Na5 1600, Na3 2, Nc1 Nc2 18 (analog/ctle.sp)
 op
 let off0 = v(outp)-v(outn)
 set off0v = "$&off0"
@@ -76,7 +77,7 @@ set ssv = "$&ss"
 let dmv = d*1000
 echo "ctle_offset_n2_mv = $&dmv"
 alter @n.x1.n2[delvtrand] = 0
-alter @n.x1.n3[delvtrand] = 2.611165e-03
+alter @n.x1.n3[delvtrand] = 2.970443e-03
 op
 let d = v(outp)-v(outn) - ($off0v)
 let ss = $ssv + d*d
@@ -84,7 +85,7 @@ set ssv = "$&ss"
 let dmv = d*1000
 echo "ctle_offset_n3_mv = $&dmv"
 alter @n.x1.n3[delvtrand] = 0
-alter @n.x1.n4[delvtrand] = 2.611165e-03
+alter @n.x1.n4[delvtrand] = 2.970443e-03
 op
 let d = v(outp)-v(outn) - ($off0v)
 let ss = $ssv + d*d
@@ -164,6 +165,62 @@ set ssv = "$&ss"
 let dmv = d*1000
 echo "ctle_offset_n13_mv = $&dmv"
 alter @n.x1.n13[delvtrand] = 0
+alter @n.x1.na1[delvtrand] = 7.500000e-04
+op
+let d = v(outp)-v(outn) - ($off0v)
+let ss = $ssv + d*d
+set ssv = "$&ss"
+let dmv = d*1000
+echo "ctle_offset_na1_mv = $&dmv"
+alter @n.x1.na1[delvtrand] = 0
+alter @n.x1.na2[delvtrand] = 7.500000e-04
+op
+let d = v(outp)-v(outn) - ($off0v)
+let ss = $ssv + d*d
+set ssv = "$&ss"
+let dmv = d*1000
+echo "ctle_offset_na2_mv = $&dmv"
+alter @n.x1.na2[delvtrand] = 0
+alter @n.x1.na3[delvtrand] = 2.121320e-02
+op
+let d = v(outp)-v(outn) - ($off0v)
+let ss = $ssv + d*d
+set ssv = "$&ss"
+let dmv = d*1000
+echo "ctle_offset_na3_mv = $&dmv"
+alter @n.x1.na3[delvtrand] = 0
+alter @n.x1.na4[delvtrand] = 7.500000e-04
+op
+let d = v(outp)-v(outn) - ($off0v)
+let ss = $ssv + d*d
+set ssv = "$&ss"
+let dmv = d*1000
+echo "ctle_offset_na4_mv = $&dmv"
+alter @n.x1.na4[delvtrand] = 0
+alter @n.x1.na5[delvtrand] = 7.500000e-04
+op
+let d = v(outp)-v(outn) - ($off0v)
+let ss = $ssv + d*d
+set ssv = "$&ss"
+let dmv = d*1000
+echo "ctle_offset_na5_mv = $&dmv"
+alter @n.x1.na5[delvtrand] = 0
+alter @n.x1.nc1[delvtrand] = 7.071068e-03
+op
+let d = v(outp)-v(outn) - ($off0v)
+let ss = $ssv + d*d
+set ssv = "$&ss"
+let dmv = d*1000
+echo "ctle_offset_nc1_mv = $&dmv"
+alter @n.x1.nc1[delvtrand] = 0
+alter @n.x1.nc2[delvtrand] = 7.071068e-03
+op
+let d = v(outp)-v(outn) - ($off0v)
+let ss = $ssv + d*d
+set ssv = "$&ss"
+let dmv = d*1000
+echo "ctle_offset_nc2_mv = $&dmv"
+alter @n.x1.nc2[delvtrand] = 0
 let osig = sqrt($ssv)*1000
 echo "ctle_offset_sigma_mv = $&osig"
 echo DONE

@@ -9,12 +9,14 @@
 *   source and termination  4kT x 2 x 50 (1 + 50/Rt) |Hs|^2   (Rt = the termination resistor)
 *   stage-1 pair            2 x 4kT gamma/gm1 |Hp|^2
 *   stage-1 Rs1 and tails   (4kT Rs1 + 2 x 4kT gamma gmt1 (Rs1/2)^2) |Hp|^2 / |1 + j w Rs1 Cs1|^2
-*                           (Cs1 shorts the sources at high frequency: tail noise turns common mode)
+*                           (Cs1 shorts the sources at high frequency: tail noise turns common mode;
+*                           gmt1 is a tail's gm plus the offset loop's steering sink on that source)
 *   stage-1 loads           2 x 4kT RL1 |H2|^2
 *   stage-2 pair, Rs2, tails (2 x 4kT gamma/gm2 + 4kT Rs2 + 2 x 4kT gamma gmt2 (Rs2/2)^2) |H2|^2
 *   stage-2 loads           2 x 4kT RL2 |H2(f)/H2(1 MHz)|^2 (the output pole shapes them)
 * gamma = 1 (short channel; long channel would be 2/3); the CM loop's sense resistors (2 x 8 kohm
-* across 2 x 75 ohm) add under 1 % and are left out.  Also prints the parts (ctle_noise_hand_*).
+* across 2 x 75 ohm) add under 1 % and are left out, as is the offset loop's OTA (its output is
+* filtered to 4 kHz before the steering sinks: under 0.1 % in .noise).  Also prints the parts (ctle_noise_hand_*).
 Vdd  vdd 0 {vdd}
 Ib   vdd nb 20u
 Nb   nb nb 0 0 nmos_rvt nfin=2
@@ -34,7 +36,7 @@ Cthn outn 0 {50f*cscale}
 .control
 op
 let gm1 = @n.x1.n1[gm]
-let gmt1 = @n.x1.n3[gm]
+let gmt1 = @n.x1.n3[gm] + @n.x1.nc1[gm]
 let gm2 = @n.x1.n5[gm]
 let gmt2 = @n.x1.n7[gm]
 let tk = @n.x1.n1[t_total_k]

@@ -1,6 +1,6 @@
 * fe_pulse: pulse responses of the front end at the ADC input (CTLE output = T&H input).
 * Run with the channel:  benches/spice.py benches/decks/fe_pulse.sp --include channel/channel_16db.sp
-* Three copies of one circuit, each its own channel_16db, far-end loads, rx_term, ctle and bias
+* Four copies of one circuit, each its own channel_16db, far-end loads, rx_term, ctle and bias
 * (as topvane_bench.py's pulse_deck): copy v drives the victim with one 1 among 0s (8 zeros, the 1,
 * then 0s), copies a and b drive aggressor 1 or 2 with the same pulse while the other pairs sit
 * quiet at the 0 level.  Bench transmitter (benches/stimulus.py): 400 mVppd into 100 ohm (EMF
@@ -15,6 +15,13 @@
 *   fe_hm1_mv, fe_h1_mv, fe_h2_mv   one UI before, one and two UI after
 *   fe_long_run_mv  the level of a long run: the 0 level before the pulse (a DC state), sign turned
 *   fe_long_run_over_h0  their ratio (clipping in the top code begins at +90 mV)
+*   fe_run_38ui_mv  the level a run of 38 ones reaches from the balanced state (a fourth copy, r,
+*                  whose EMF is 0 at the operating point and steps to +0.2 V at t = 0; read at
+*                  2.375 ns), fe_run_38ui_over_h0 its ratio to h0.  The CTLE's offset loop
+*                  (analog/ctle.sp) settles in microseconds: under mean-zero data it sits at its
+*                  balanced point, so a run (PRBS31's longest is 31 UI) reaches this level, while
+*                  the DC state above (fe_long_run_mv) is the loop's settled answer to a constant
+*                  input, which the link never holds for microseconds.
 *   fe_xtalk_a_mv, fe_xtalk_b_mv  each aggressor's largest |crosstalk| within +-0.5 UI of the
 *                  victim's best instant (its pulse, also as a +-1 symbol), fe_xtalk_peak_sum_mv
 *                  their sum
@@ -27,6 +34,7 @@ Xvttref vrp vrn vttref vddr 0 rx_term
 * --- the pulse EMF (a side, about vtt): bit 8 of the pattern, t0 = 200 ps, UI 62.5 ps ---
 Vpls  pls 0 PWL(0 -0.2 690.625p -0.2 709.375p 0.2 753.125p 0.2 771.875p -0.2 10n -0.2)
 Vqui  qui 0 -0.2
+Vrun  run 0 PWL(0 0 18.75p 0.2 10n 0.2)
 .subckt fe_tx emf vcm op on vss
 * one bench transmitter pair: EMF +-emf about vcm, 50 ohm and 150 fF (x cscale) a side
 E1 ep vss vcm vss 1
@@ -66,6 +74,7 @@ Cwpn padn 0 {15f*wire*cscale}
 Xv qui pls qui vttref vsup vp vn fe_copy
 Xa pls qui qui vttref vsup ap an fe_copy
 Xb qui qui pls vttref vsup bp bn fe_copy
+Xr qui run qui vttref vsup rp rn fe_copy
 .control
 set num_threads=1
 tran 0.5p 2.4n 0 1p
@@ -103,6 +112,11 @@ end
 let xs = xa + xb
 let lr = -m_basev
 let lrh = lr/m_h0
+let dr = (v(rp)-v(rn))*1000
+meas tran m_run0 find dr at=0
+meas tran m_run38 find dr at=2.375n
+let r38 = m_run38 - m_run0
+let r38h = r38/m_h0
 let tb = (m_tpk - 700p)*1e12
 let h1h0 = m_h1/m_h0
 echo "fe_h0_mv = $&m_h0"
@@ -112,6 +126,8 @@ echo "fe_h2_mv = $&m_h2"
 echo "fe_h1_over_h0 = $&h1h0"
 echo "fe_long_run_mv = $&lr"
 echo "fe_long_run_over_h0 = $&lrh"
+echo "fe_run_38ui_mv = $&r38"
+echo "fe_run_38ui_over_h0 = $&r38h"
 echo "fe_t_best_ps = $&tb"
 echo "fe_xtalk_a_mv = $&xa"
 echo "fe_xtalk_b_mv = $&xb"
