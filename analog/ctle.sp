@@ -91,7 +91,7 @@ Na5  xo cda vdd vdd pmos_rvt nfin=4 nf=400  $ mirror output; A_ota = gm/(gds n +
 Rxg  xo xg {2Meg*rscale}     $ output filter: the loop's dominant pole; it keeps the OTA's noise (0.37 mV rms a device unfiltered) off the sinks
 Rxr  cda xr {2Meg*rscale}    $ output filter, reference side
 Cx   xg xr {10p*cscale}      $ 4 Mohm x 10 pF: 4 kHz; with T = 2..10 the loop crosses at 7..45 kHz, far below 1 MHz (the DC gain's frequency) and Cf's pole
-Nc1  sn xg vss vss nmos_rvt nfin=2 nf=9   $ steering sink, 18 fins, 0.26 mA at tt (30 fins of tail moved here): outp - outn up -> xg up -> N2 draws more -> op1 down -> outp - outn down
+Nc1  sn xg vss vss nmos_rvt nfin=2 nf=9   $ steering sink, 18 fins, 0.26 mA tt, 0.23 ss, 0.31 ff (30 fins of tail moved here): outp - outn up -> xg up -> N2 draws more -> op1 down -> outp - outn down
 Nc2  sp xr vss vss nmos_rvt nfin=2 nf=9   $ steering sink, reference side on the mirror diode (xo = cda at balance); cda sits 65 mV over nbias at every corner, so the sinks' current tracks the tails'; rvt at ~15 uA a fin (gm/I about 6): sink plus tail carry the old tail's current with less gm (noise not above before); 20 fins gave 5 % more current at ff and more noise
 * --- local wire loads ---
 Cwsp sp vss {0.15f*wire*cscale}

@@ -10,7 +10,10 @@
 * offset at the ADC input under the stated mismatch (delvtrand per device, sigma = 30 mV /
 * sqrt(nfin x nf), every device of the CTLE): each device's delvtrand is set to +sigma in turn, the
 * .op's differential output is read (printed as ctle_offset_<device>_mv), and the changes are summed root-sum-square (linear in the
-* small offsets; the CM loop's devices move both outputs alike and add little).
+* small offsets; the CM loop's devices move both outputs alike and add little).  The .op is the
+* offset loop's settled state (analog/ctle.sp), so every device's share is what the loop leaves:
+* the loop's own OTA (Na*) and steering sinks (Nc*) are counted like the rest.  The DC gain is read
+* at 1 MHz, where the offset loop (crossover 7..45 kHz) has let go.
 Vdd  vdd 0 {vdd}
 Vct  vdd vddc 0
 Ib   vdd nb 20u

@@ -105,61 +105,91 @@ The eye-width margin with doubled wire loads comes with the link model.
 
 See signoff/pending (printed by CI) for every row and part not yet built or met, with its reason.
 
-## Front end gain (two-stage CTLE; design runs on branch wip-gain, not a sign-off run)
+## Front end gain (two-stage CTLE with its offset loop; design runs on branches wip-gain and wip-ctleoff, not a sign-off run)
 
-The CTLE is now two stages inside analog/ctle.sp (same ports): stage 1 peaks (source-degenerated,
+The CTLE is two stages inside analog/ctle.sp (same ports): stage 1 peaks (source-degenerated,
 RC degeneration, half the one-stage CTLE's size), stage 2 gains, its tails set by a common-mode
 loop that holds its output at 5/7 vdd; bias.sp's vcm_in replicates both stages and the loop (R1).
+Since branch wip-ctleoff (second review, case 1) an offset loop holds its output offset: the
+outputs' difference, low-passed (1 Mohm, 0.5 pF), drives an OTA of 1600-fin devices whose output,
+filtered to 4 kHz (2 x 2 Mohm, 10 pF), steers two sinks on stage 1's sources (30 of each tail's
+132 fins moved into them; stage 1's pair current within -3..+2 % of before over the corners and
+the same CM, so bias.sp is unchanged).
 The tables above predate it. Every figure here was printed by
 `.venv/bin/python benches/spice.py benches/decks/DECK.sp --corner C [--wire 2]` (fe_pulse with
 `--include channel/channel_16db.sp`) at this branch's final state; "before" is the same deck with
-the one-stage analog/ctle.sp of commit 5b77f60.
+the two-stage CTLE without the offset loop (commit a4cc319; fe_pulse's fe_run_38ui_mv and
+cm_loop's cm_ofs_* are new in this branch, run on a4cc319's cells with this branch's deck).
+The one-stage CTLE (commit 5b77f60) had h0 70.9 / 74.8 / 61.0 mV tt/ss/ff (its table: a4cc319's
+datasheet).
 
-| fe_pulse.sp, at the ADC input (mV) | tt | ss | ff | tt wire 2 |
+| fe_pulse.sp, at the ADC input (mV), now / before | tt | ss | ff | tt wire 2 |
 |---|---|---|---|---|
-| h0 (fe_h0_mv), after / before | 101.5 / 70.9 | 95.3 / 74.8 | 95.2 / 61.0 | 100.7 / 70.2 |
-| h-1 (fe_hm1_mv) | 2.95 / 2.49 | 4.00 / 3.96 | 1.94 / 1.72 | 3.03 / 2.57 |
-| h1 (fe_h1_mv) | -2.19 / 3.25 | 4.90 / 7.16 | -3.06 / 3.15 | -1.49 / 3.86 |
-| h2 (fe_h2_mv) | -3.77 / 0.36 | -2.53 / 0.67 | -1.56 / 1.92 | -3.83 / 0.35 |
-| long run (fe_long_run_mv) | 126.0 / 104.8 | 130.2 / 117.5 | 123.5 / 95.3 | 126.0 / 104.8 |
-| crosstalk, both aggressors, +-0.5 UI (fe_xtalk_peak_sum_mv) | 20.7 / 14.8 | 17.8 / 14.5 | 21.1 / 13.9 | 20.5 / 14.6 |
+| h0 (fe_h0_mv) | 101.4 / 101.5 | 95.1 / 95.3 | 95.9 / 95.2 | 100.6 / 100.7 |
+| h-1 (fe_hm1_mv) | 2.94 / 2.95 | 4.01 / 4.00 | 1.95 / 1.94 | 3.49 / 3.03 |
+| h1 (fe_h1_mv) | -1.64 / -2.19 | 4.85 / 4.90 | -2.56 / -3.06 | -1.55 / -1.49 |
+| h2 (fe_h2_mv) | -3.49 / -3.77 | -2.65 / -2.53 | -1.23 / -1.56 | -3.41 / -3.83 |
+| long run, DC state, offset loop held balanced (fe_long_run_mv) | 127.6 / 126.0 | 130.4 / 130.2 | 125.9 / 123.5 | 127.6 / 126.0 |
+| run of 38 UI from the balanced state (fe_run_38ui_mv) | 114.9 / 113.5 | 118.9 / 118.7 | 112.9 / 110.8 | 114.9 / 113.5 |
+| crosstalk, both aggressors, +-0.5 UI (fe_xtalk_peak_sum_mv) | 20.6 / 20.7 | 17.7 / 17.8 | 21.1 / 21.1 | 20.4 / 20.5 |
 | output CM (V) | 0.502 | 0.483 | 0.524 | 0.502 |
 
-With doubled wire loads at ss and ff: h0 94.1 / 94.7 mV, h1 5.28 / -2.74, long run 130.2 / 123.5,
-crosstalk sum 17.5 / 20.8 mV, ctle_peaking_db 10.70 / 12.03; return_loss_db at ss with doubled wire
-loads 11.47 dB (the first lane: 11.05).
-h0 spread over corners: 95.2..101.5 mV (+-3.2 %), against 61.0..74.8 (+-10 %) before. It is held
-by design: stage 2's I RL is fixed by its CM loop, so its gain (gm/I)(I RL) loses the resistor
-spread and follows gm/I (up when cold, down when hot), against stage 1's high-frequency gain
-gm RL, which follows rscale (up at ss, down at ff).
+With doubled wire loads at ss and ff: h0 94.0 / 95.4 mV (before 94.1 / 94.7), h1 5.22 / -2.24,
+long run 130.4 / 125.9, crosstalk sum 17.4 / 20.9 mV, ctle_peaking_db 10.60 / 11.86 (before
+10.70 / 12.03); return_loss_db at ss with doubled wire loads 11.48 dB (before 11.47).
+h0 spread over corners: 95.1..101.4 mV (+-3.2 %). It is held by design: stage 2's I RL is fixed by
+its CM loop, so its gain (gm/I)(I RL) loses the resistor spread and follows gm/I (up when cold,
+down when hot), against stage 1's high-frequency gain gm RL, which follows rscale (up at ss, down
+at ff).
+fe_pulse's pulses, DC state and run all start with each offset loop held balanced (.ic on its
+OTA's inputs), the state mean-zero data keeps it in. Left to settle on the DC state (a constant
+-1 for ever) the loop pulls it: fe_long_run_mv 69.9 mV, h0 99.4, crosstalk sum 22.2 at tt (the
+deck without the .ic lines), a state the link does not hold for the loop's microseconds.
 
-| Block deck | tt | ss | ff | tt wire 2 |
+| Block deck, now / before | tt | ss | ff | tt wire 2 |
 |---|---|---|---|---|
-| ctle_peaking_db (8 GHz over DC, pad to ADC input) | 12.35 | 10.89 | 12.11 | 12.22 |
-| ctle_dc_gain_db | -3.40 | -3.37 | -2.98 | -3.40 |
-| ctle_peak_ghz | 13.7 | 10.8 | 17.5 | 12.9 |
-| ctle_out_cm (V) | 0.502 | 0.484 | 0.524 | 0.502 |
-| ctle_power_mw (one-stage: 3.35 / 3.04 / 3.59) | 5.42 | 4.35 | 6.71 | 5.42 |
-| ctle_offset_sigma_mv (one-stage: 4.0 tt, 3.1 ss) | 9.57 | 6.68 | 12.48 | 9.57 |
-| ctle_noise_mv_rms (.noise) | 0.778 | 0.777 | 0.734 | 0.765 |
-| ctle_noise_hand_mv_rms (white sources, .op gm, .ac transfers) | 0.848 | 0.850 | 0.797 | 0.833 |
-| return_loss_db (10 MHz..8 GHz) | 13.38 | 12.13 | 14.27 | 12.69 |
-| ctle_cin_ff (8 GHz) | 9.7 | 8.9 | 10.9 | 9.7 |
-| r1_vcm_in_vs_ctle_mv (slice_r1) | 0.043 | 0.307 | 0.011 | 0.043 |
-| r1_buf_cm_diff_mv (slice_r1) | 0.040 | 0.269 | 0.011 | 0.040 |
-| cm_vcmin_overshoot_mv (cm_loop, +20 mV supply step) | 2.29 | 0.77 | 3.01 | |
-| bias_power_mw (bias_op) | 0.282 | | | |
+| ctle_offset_sigma_mv (one-stage: 4.0 tt, 3.1 ss) | 1.80 / 9.57 | 2.25 / 6.68 | 1.78 / 12.48 | 1.80 / 9.57 |
+| ctle_peaking_db (8 GHz over DC, pad to ADC input) | 12.18 / 12.35 | 10.79 / 10.89 | 11.94 / 12.11 | 12.05 / 12.22 |
+| ctle_dc_gain_db | -3.26 / -3.40 | -3.32 / -3.37 | -2.77 / -2.98 | -3.26 / -3.40 |
+| ctle_gain_8g_db | 8.92 / 8.95 | 7.48 / 7.52 | 9.16 / 9.13 | 8.79 |
+| ctle_peak_ghz | 13.7 / 13.7 | 10.8 / 10.8 | 17.6 / 17.5 | 12.9 / 12.9 |
+| ctle_out_cm (V) | 0.502 / 0.502 | 0.483 / 0.484 | 0.524 / 0.524 | 0.502 |
+| ctle_power_mw (one-stage: 3.35 / 3.04 / 3.59) | 5.41 / 5.42 | 4.33 / 4.35 | 6.76 / 6.71 | 5.41 |
+| ctle_noise_mv_rms (.noise) | 0.773 / 0.778 | 0.771 / 0.777 | 0.733 / 0.734 | 0.759 / 0.765 |
+| ctle_noise_hand_mv_rms (white sources, .op gm, .ac transfers) | 0.839 / 0.848 | 0.842 / 0.850 | 0.791 / 0.797 | 0.825 / 0.833 |
+| return_loss_db (10 MHz..8 GHz) | 13.38 / 13.38 | 12.13 / 12.13 | 14.27 / 14.27 | 12.69 / 12.69 |
+| ctle_cin_ff (8 GHz) | 9.7 / 9.7 | 8.9 / 8.9 | 10.9 / 10.9 | 9.7 |
+| r1_vcm_in_vs_ctle_mv (slice_r1) | 0.010 / 0.043 | 0.264 / 0.307 | 0.028 / 0.011 | 0.010 |
+| r1_buf_cm_diff_mv (slice_r1) | 0.009 / 0.040 | 0.230 / 0.269 | 0.027 / 0.011 | 0.009 |
+| cm_vcmin_overshoot_mv (cm_loop, +20 mV supply step) | 2.29 / 2.29 | 0.77 / 0.77 | 3.01 / 3.01 | 2.29 |
+| cm_ctle_pp_tail_mv, cm_vcmin_pp_tail_mv (cm_loop) | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| cm_ofs_jump_mv (cm_loop: +10 mV at the pads, offset loop) | 6.99 | 6.86 | 7.41 | 6.99 |
+| cm_ofs_final_mv (left after 300 us: loop gain T = jump/final - 1) | 0.93 (T 6.6) | 2.32 (T 2.0) | 0.67 (T 10) | 0.93 |
+| cm_ofs_tau_us (1/e settling; crossover 1/(2 pi tau)) | 6.8 (23 kHz) | 22.8 (7 kHz) | 3.5 (45 kHz) | 6.8 |
+| cm_ofs_overshoot_pct | 0.03 | 0 | 2.6 | 0.03 |
+| bias_power_mw (bias_op; bias.sp unchanged) | 0.282 | | | |
 
+Offset (ctle_ac.sp, each device at +sigma in turn, root-sum-square; the .op is the loop's settled
+state): now the loop OTA's four devices, ctle_offset_na1/na2/na4/na5_mv 0.65 mV each at tt (0.52
+ss, 0.68 ff), stage 1's tails n3/n4 0.73 tt (1.16 / 1.04 ss, 0.69 ff), the steering sinks nc1/nc2
+0.32 tt (0.44 ss), stage 2's pair n5/n6 0.34 tt (0.70 ss), stage 1's pair 0.15 tt (0.35 ss).
+Before: the tails 6.16 mV each at tt (4.02 ss, 8.24 ff), stage 2's pair 2.51 (2.20 ss, 2.81 ff),
+stage 1's pair 1.10. Three sigma at the ADC input: 5.4 / 6.7 / 5.3 mV tt/ss/ff, against 28.7 mV
+before at tt. The loop settles the offset, not the data: its crossover (7..45 kHz) is far below
+the 1 MHz point of ctle_dc_gain_db, and 38-UI runs and the pulses see the CTLE without it.
 Noise: the link model should take ctle_noise_hand_mv_rms (the larger; it takes gamma = 1 and
-counts the source, termination, both pairs, Rs1 with the tails and both loads). The two agree
-within 9 % at every corner, so the OSDI .noise of these devices is not the flat floor the T&H met.
-Offset: mostly stage 1's tails (ctle_offset_n3_mv / n4: 6.2 mV each at tt), then stage 2's pair
-(2.5 mV each); the CM loop's devices move both outputs alike (under 1e-7 mV).
-Power: the CTLE is 5.4 mW at tt against the architecture's 4.0 mW line (+1.4 mW; +2.1 mW on the
-first lane's one-stage CTLE, +0.1 mW in bias): about 0.13 pJ/b more, inside the 0.9 pJ/b target.
-Retuning (analog/ctle.sp header): Rs2 moves the whole response (fe_pulse tt: 34 ohm 90.1 mV,
-42 ohm 84.8, 9.5 ohm 112.6, 5 ohm 118.2; so about 40 ohm for -15 % and 6 ohm for +15 %); Cs1 moves
-the peaking. The CTLE's table for the link model is ctle_ac.sp's ctle_ac.txt (frequency in Hz,
-real, imaginary of v(ADC input diff)/v(pad diff), 10 MHz..100 GHz, 50 points a decade).
+counts the source, termination, both pairs, Rs1 with the tails and the steering sinks, and both
+loads; the loop's OTA is filtered to 4 kHz ahead of the sinks and is under 0.1 % in .noise). The
+two agree within 9 % at every corner.
+Power: the CTLE is 5.41 mW at tt (the offset loop moved 30 tail fins a side into its sinks and adds
+only its OTA's 20 uA, 14 uW; +0.05 mW at ff, where stage 1's pair runs 2 % above its old current), against the architecture's 4.0 mW line (+1.4 mW; +2.1 mW on the first lane's one-stage
+CTLE, +0.1 mW in bias): about 0.13 pJ/b more, inside the 0.9 pJ/b target. Its cost is area:
+10.5 pF of loop capacitors, 6 Mohm of resistors and 6400 OTA fins.
+Retuning (analog/ctle.sp header): Rs2 moves the whole response (fe_pulse tt, before the offset
+loop: 34 ohm 90.1 mV, 42 ohm 84.8, 9.5 ohm 112.6, 5 ohm 118.2; so about 40 ohm for -15 % and 6 ohm
+for +15 %); Cs1 moves the peaking; the OTA's fins set the offset that is left. The CTLE's table
+for the link model is ctle_ac.sp's ctle_ac.txt (frequency in Hz, real, imaginary of v(ADC input
+diff)/v(pad diff), 10 MHz..100 GHz, 50 points a decade; unchanged in format).
 Plot: docs/plots/fe_gain.png (generator docs/plots/plot_fe.py): CTLE gain at tt, ss, ff and
-before; victim and aggressor pulses at tt, before and after.
+before; victim and aggressor pulses at tt, before and after. It shows the CTLE before the offset
+loop (not regenerated on this branch; the gain moved by under 0.25 dB, the tt pulses by under 0.6 mV).
