@@ -93,6 +93,16 @@ Rxr  cda xr {2Meg*rscale}    $ output filter, reference side
 Cx   xg xr {10p*cscale}      $ 4 Mohm x 10 pF: 4 kHz; with T = 2..10 the loop crosses at 7..45 kHz, far below 1 MHz (the DC gain's frequency) and Cf's pole
 Nc1  sn xg vss vss nmos_rvt nfin=2 nf=9   $ steering sink, 18 fins, 0.26 mA tt, 0.23 ss, 0.31 ff (30 fins of tail moved here): outp - outn up -> xg up -> N2 draws more -> op1 down -> outp - outn down
 Nc2  sp xr vss vss nmos_rvt nfin=2 nf=9   $ steering sink, reference side on the mirror diode (xo = cda at balance); cda sits 65 mV over nbias at every corner, so the sinks' current tracks the tails'; rvt at ~15 uA a fin (gm/I about 6): sink plus tail carry the old tail's current with less gm (noise not above before); 20 fins gave 5 % more current at ff and more noise
+* --- simulation state: a transient starts with the offset loop balanced ---
+* The loop settles in microseconds and mean-zero data keeps it balanced, but a transient's
+* operating point is a DC state (the first bit held for ever), on which the loop would pull the
+* outputs by up to 60 mV and keep that offset for the whole run (fe_pulse at tt: long run 126 ->
+* 70 mV).  This holds the OTA's inputs equal in that operating point only (.op, .ac and .noise
+* ignore it; the transient releases it at t = 0 and the loop does not move in nanoseconds).
+* A transient with mismatch drawn on this block's devices must not start here (the loop's
+* correction of the mismatch is missing from it): it starts from the pads at 0 V differential and
+* no .ic, as ctle_ac.sp's offset .op does.
+.ic v(fp)={5/7*vdd} v(fn)={5/7*vdd}
 * --- local wire loads ---
 Cwsp sp vss {0.15f*wire*cscale}
 Cwsn sn vss {0.15f*wire*cscale}

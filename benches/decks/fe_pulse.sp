@@ -21,7 +21,7 @@
 *                  2.375 ns), fe_run_38ui_over_h0 its ratio to h0: below the DC state by the
 *                  channel's slow settling (PRBS31's longest run is 31 UI).
 * The DC state and every copy's operating point have the CTLE's offset loop held at its balanced
-* point (the .ic lines below), as mean-zero data keeps it.
+* point, as mean-zero data keeps it (analog/ctle.sp's own .ic on its OTA's inputs).
 *   fe_xtalk_a_mv, fe_xtalk_b_mv  each aggressor's largest |crosstalk| within +-0.5 UI of the
 *                  victim's best instant (its pulse, also as a +-1 symbol), fe_xtalk_peak_sum_mv
 *                  their sum
@@ -75,13 +75,6 @@ Xv qui pls qui vttref vsup vp vn fe_copy
 Xa pls qui qui vttref vsup ap an fe_copy
 Xb qui qui pls vttref vsup bp bn fe_copy
 Xr qui run qui vttref vsup rp rn fe_copy
-* Each CTLE's offset loop held at its balanced point in the operating point: its OTA's inputs (the
-* low-passed outputs) start equal, at the output CM the stage-2 loop holds (5/7 vdd).  Under
-* mean-zero data the loop sits there; it settles in microseconds (cm_loop.sp), so over these
-* 2.4 ns it does not move.  Without this the DC state (a constant -1 for ever) would have the
-* loop pull the outputs towards zero, a state the link never holds.
-.ic v(xv.xctle.fp)={5/7*vdd} v(xv.xctle.fn)={5/7*vdd} v(xa.xctle.fp)={5/7*vdd} v(xa.xctle.fn)={5/7*vdd}
-.ic v(xb.xctle.fp)={5/7*vdd} v(xb.xctle.fn)={5/7*vdd} v(xr.xctle.fp)={5/7*vdd} v(xr.xctle.fn)={5/7*vdd}
 .control
 set num_threads=1
 tran 0.5p 2.4n 0 1p

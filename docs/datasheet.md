@@ -141,10 +141,12 @@ h0 spread over corners: 95.1..101.4 mV (+-3.2 %). It is held by design: stage 2'
 its CM loop, so its gain (gm/I)(I RL) loses the resistor spread and follows gm/I (up when cold,
 down when hot), against stage 1's high-frequency gain gm RL, which follows rscale (up at ss, down
 at ff).
-fe_pulse's pulses, DC state and run all start with each offset loop held balanced (.ic on its
-OTA's inputs), the state mean-zero data keeps it in. Left to settle on the DC state (a constant
--1 for ever) the loop pulls it: fe_long_run_mv 69.9 mV, h0 99.4, crosstalk sum 22.2 at tt (the
-deck without the .ic lines), a state the link does not hold for the loop's microseconds.
+Every transient (fe_pulse, the lane's pulse and segments) starts with each offset loop held
+balanced by an .ic in analog/ctle.sp on its OTA's inputs, the state mean-zero data keeps it in
+(.op, .ac and .noise ignore it). Left to settle on a transient's DC state (the first bit held for
+ever) the loop pulls the outputs: fe_long_run_mv 69.9 mV, h0 99.4, crosstalk sum 22.2 at tt
+(without the .ic), an offset a lane segment would keep. A transient with mismatch drawn on the
+CTLE's devices (a future offset bench) must start without that .ic, from the pads at 0 V.
 
 | Block deck, now / before | tt | ss | ff | tt wire 2 |
 |---|---|---|---|---|

@@ -226,7 +226,8 @@ Each entry: what failed, its cause, its fix. Newest work last within each block.
 - **The pulse deck's DC state defeated the loop.** fe_pulse.sp's 0 level is a DC state, so the loop
   cancelled half of the long run there (fe_long_run_mv 126 -> 70 mV at tt) and shifted the
   operating point under the pulses (h0 101.5 -> 99.4, crosstalk sum 20.7 -> 22.2 mV). The link
-  never holds a constant for the loop's microseconds. Fix in the deck: .ic holds each loop's OTA
-  inputs equal in the operating point (mean-zero data's state): 101.4 mV, 20.6 mV, 127.6 mV.
+  never holds a constant for the loop's microseconds; the lane's decks start the same way. Fix:
+  an .ic in analog/ctle.sp holds the OTA's inputs equal in a transient's operating point (mean-zero
+  data's state): 101.4 mV, 20.6 mV, 127.6 mV.
 - **The open tail offset (above) is closed by the loop.** ctle_offset_sigma_mv 9.6 / 6.7 / 12.5 ->
   1.8 / 2.2 / 1.8 mV tt/ss/ff (ctle_ac.sp), the stage-1 tails 0.7..1.2 mV each, at no power.
