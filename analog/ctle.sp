@@ -24,7 +24,7 @@
 *                        106 mV, long run unchanged).  Raising Rs1 alone lowers DC and 8 GHz alike
 *                        (with the loop: Rs1 850 ohm, Cs1 178 fF at ff: DC -0.12 dB, 8 GHz -0.17 dB).
 *   Offset:              Na1, Na2, Na4, Na5 fins (the OTA's own offset is what is left: sigma
-*                        0.75 mV a device at 1600 fins, 1.06 at 800: 2.3 mV in all at tt).
+*                        0.75 mV a device at 1600 fins; 0.65 mV each of the 1.80 mV at tt).
 * Fit at tt (ctle_ac.sp, 65 fF a side): K = 0.685 (-3.29 dB), fz 1.40 GHz, fp 8.84, 25.7 (output),
 *   52.0 GHz (stage 1's output); peaking at 8 GHz over DC 12.2 dB tt, 10.8 ss, 11.9 ff.
 * Offset loop (below): output offset sigma 1.8 mV tt, 2.2 ss, 1.8 ff under the stated mismatch
@@ -73,7 +73,8 @@ Ccm  cmg vss {400f*cscale}   $ dominant pole of the CM loop (with the tails' gat
 * output, and neither more fins (gm/I rises as the density falls) nor tail degeneration (no
 * headroom under 0.24 V of source) cuts it.  The loop forces outp - outn to the OTA's own offset:
 * every device ahead of it is divided by 1 + T (T = A_ota x gm_c x the source-to-output DC
-* transfer: 6.6 tt, 2.0 ss, 10 ff), so the budget is the OTA's four big devices (sigma 0.75 mV each).
+* transfer: 7.4 tt, 2.7 ss, 11 ff from the tails' shares before and after), so the budget is the
+* OTA's four big devices (sigma 0.75 mV each).
 * The sinks drain the sources, not the loads: above the zero Cs joins the sources and their noise
 * turns common mode, as the tails' does (on the loads they added 0.23 mV rms at the output).
 * Crossover about 23 kHz tt, 7 ss, 45 ff (cm_loop.sp: 1/(2 pi cm_ofs_tau_us)): the 1 MHz gain, the

@@ -166,7 +166,7 @@ CTLE's devices (a future offset bench) must start without that .ic, from the pad
 | cm_vcmin_overshoot_mv (cm_loop, +20 mV supply step) | 2.29 / 2.29 | 0.77 / 0.77 | 3.01 / 3.01 | 2.29 |
 | cm_ctle_pp_tail_mv, cm_vcmin_pp_tail_mv (cm_loop) | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
 | cm_ofs_jump_mv (cm_loop: +10 mV at the pads, offset loop) | 6.99 | 6.86 | 7.41 | 6.99 |
-| cm_ofs_final_mv (left after 300 us: loop gain T = jump/final - 1) | 0.93 (T 6.6) | 2.32 (T 2.0) | 0.67 (T 10) | 0.93 |
+| cm_ofs_final_mv (left after 300 us; jump/final - 1 = loop gain T) | 0.93 (T 6.6) | 2.32 (T 2.0) | 0.67 (T 10) | 0.93 |
 | cm_ofs_tau_us (1/e settling; crossover 1/(2 pi tau)) | 6.8 (23 kHz) | 22.8 (7 kHz) | 3.5 (45 kHz) | 6.8 |
 | cm_ofs_overshoot_pct | 0.03 | 0 | 2.6 | 0.03 |
 | bias_power_mw (bias_op; bias.sp unchanged) | 0.282 | | | |

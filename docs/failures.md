@@ -206,28 +206,24 @@ Each entry: what failed, its cause, its fix. Newest work last within each block.
   and stage 2 multiplies it). Tried: 3 x tail fins with 31 then 54 ohm source resistors: 8.8 mV at
   tt, but ss peaking fell to 9.35 dB (6.4 dB with 31 ohm) and stage 2's CM loop lost its range at
   ss (0.492 V). Reverted; the offset stays in the calibrated path (architecture, "Calibration").
-- **The offset loop's OTA had no gain at ss.** First cut of the CTLE's offset loop (second review,
-  case 1): OTA of nmos_slvt and pmos_slvt, 800 fins each, 10 uA a side: ctle_offset_sigma_mv 2.9
-  tt but 5.4 ss (ctle_ac.sp). Deep in weak inversion the slvt mirror sat 24 mV under vdd at ss (its
-  output in triode, gds 283 uS): OTA gain about 1. Fix: nmos_rvt pair (its source at 0.30 V) and a
-  pmos_rvt mirror (0.1 V of headroom at ss): gain 11 ss, 19 tt.
-- **The OTA's noise reached the output.** With the loop's only filter ahead of the OTA (1 Mohm,
-  10 pF), ctle_noise_mv_rms rose 0.778 -> 1.074 mV at tt, each OTA device 0.37 mV rms (.noise per
-  device). The OTA's output node is high impedance with a wide noise band, and it drove the steering
-  pair directly. Fix: the loop's dominant pole after the OTA (2 x 2 Mohm with 10 pF to the steering
-  gates, 4 kHz), a light filter (160 kHz) ahead of it: 0.778 mV.
-- **Steering into stage 1's loads added noise.** The steering pair's drains on stage 1's loads gave
-  ctle_noise_mv_rms 0.820 mV at tt against 0.778 (Nc1, Nc2 0.165 mV rms each). Current into a load
-  reaches the output at the full high-frequency gain. Fix: tail-less sinks on stage 1's sources,
-  where Cs1 turns their noise common mode above the zero, as the tails' is: 0.777 mV.
-- **20-fin sinks ran 5 % hot at ff.** Sinks on the OTA's mirror voltage carried 344 uA each at ff
-  (283 uA of tail fins moved), so stage 1's pair ran 5 % above its old current: ctle_noise_mv_rms
-  0.7381 against 0.7336 mV at ff, DC gain +0.3 dB. Fix: 18 fins (0.31 mA ff, 0.26 tt): 0.7328 mV.
-- **The pulse deck's DC state defeated the loop.** fe_pulse.sp's 0 level is a DC state, so the loop
-  cancelled half of the long run there (fe_long_run_mv 126 -> 70 mV at tt) and shifted the
-  operating point under the pulses (h0 101.5 -> 99.4, crosstalk sum 20.7 -> 22.2 mV). The link
-  never holds a constant for the loop's microseconds; the lane's decks start the same way. Fix:
-  an .ic in analog/ctle.sp holds the OTA's inputs equal in a transient's operating point (mean-zero
-  data's state): 101.4 mV, 20.6 mV, 127.6 mV.
-- **The open tail offset (above) is closed by the loop.** ctle_offset_sigma_mv 9.6 / 6.7 / 12.5 ->
+- **The offset loop's OTA had no gain at ss.** First loop's OTA of slvt devices (800 fins, 10 uA a
+  side): ctle_offset_sigma_mv 2.9 tt but 5.4 ss (ctle_ac.sp). The slvt mirror sat 24 mV under vdd
+  at ss (triode, gds 283 uS): OTA gain about 1. Fix: nmos_rvt pair and pmos_rvt mirror (0.1 V of
+  headroom at ss): gain 11 ss, 19 tt.
+- **The OTA's noise reached the output.** With the loop's only filter ahead of the OTA,
+  ctle_noise_mv_rms rose 0.778 -> 1.074 mV at tt, 0.37 mV rms from each OTA device (.noise per
+  device): its wide-band output drove the steering gates. Fix: the dominant pole after the OTA
+  (2 x 2 Mohm, 10 pF: 4 kHz), a 160 kHz filter ahead of it: 0.778 mV.
+- **Steering into stage 1's loads added noise.** Steering drains on stage 1's loads: ctle_noise_mv_rms
+  0.820 mV at tt (Nc1, Nc2 0.165 mV each): a load current reaches the output at the full
+  high-frequency gain. Fix: sinks on stage 1's sources, where Cs1 makes their noise common mode
+  above the zero, as the tails' is: 0.777 mV.
+- **20-fin sinks ran hot at ff.** They carried 344 uA each at ff against the 283 uA of tail fins
+  they replaced: ctle_noise_mv_rms 0.7381 against 0.7336 mV at ff. The sinks' gate (the OTA's
+  mirror) tracks the bias unit only roughly. Fix: 18 fins (0.31 mA ff, 0.26 tt): 0.7328 mV.
+- **Transients started with the loop pulled.** A transient's operating point is a DC state, so the
+  loop cancelled half of fe_pulse's long run (126 -> 70 mV at tt) and kept that offset under the
+  pulses (h0 99.4, crosstalk sum 22.2 mV); lane segments start the same way. Fix: an .ic in
+  analog/ctle.sp holds the OTA's inputs equal in that state: 101.4 mV, 20.6 mV, 127.6 mV.
+- **The open tail offset (above) is closed by the loop:** ctle_offset_sigma_mv 9.6 / 6.7 / 12.5 ->
   1.8 / 2.2 / 1.8 mV tt/ss/ff (ctle_ac.sp), the stage-1 tails 0.7..1.2 mV each, at no power.
