@@ -91,9 +91,9 @@ Na4  cda cda vdd vdd pmos_rvt nfin=4 nf=400 $ mirror diode, 1600 fins (weak inve
 Na5  xo cda vdd vdd pmos_rvt nfin=4 nf=400  $ mirror output; A_ota = gm/(gds n + gds p) about 19 tt, 11 ss, 20 ff (weak inversion, fixed L)
 Rxg  xo xg {2Meg*rscale}     $ output filter: the loop's dominant pole; it keeps the OTA's noise (0.37 mV rms a device unfiltered) off the sinks
 Rxr  cda xr {2Meg*rscale}    $ output filter, reference side
-Cx   xg xr {10p*cscale}      $ 4 Mohm x 10 pF: 4 kHz; with T = 2..10 the loop crosses at 7..45 kHz, far below 1 MHz (the DC gain's frequency) and Cf's pole
+Cx   xg xr {10p*cscale}      $ 4 Mohm x 10 pF: 4 kHz; with T = 2..11 the loop crosses at 7..45 kHz, far below 1 MHz (the DC gain's frequency) and Cf's pole
 Nc1  sn xg vss vss nmos_rvt nfin=2 nf=9   $ steering sink, 18 fins, 0.26 mA tt, 0.23 ss, 0.31 ff (30 fins of tail moved here): outp - outn up -> xg up -> N2 draws more -> op1 down -> outp - outn down
-Nc2  sp xr vss vss nmos_rvt nfin=2 nf=9   $ steering sink, reference side on the mirror diode (xo = cda at balance); cda sits 65 mV over nbias at every corner, so the sinks' current tracks the tails'; rvt at ~15 uA a fin (gm/I about 6): sink plus tail carry the old tail's current with less gm (noise not above before); 20 fins gave 5 % more current at ff and more noise
+Nc2  sp xr vss vss nmos_rvt nfin=2 nf=9   $ steering sink, reference side on the mirror diode (xo = cda at balance); cda (a weak-inversion pmos diode under vdd) follows the bias unit only roughly: 0.23..0.31 mA over the corners against the 0.26..0.28 mA of the fins moved; rvt at ~15 uA a fin (gm/I about 6): sink plus tail carry the old tail's current with less gm (noise not above before); 20 fins gave 5 % more current at ff and more noise
 * --- simulation state: a transient starts with the offset loop balanced ---
 * The loop settles in microseconds and mean-zero data keeps it balanced, but a transient's
 * operating point is a DC state (the first bit held for ever), on which the loop would pull the
