@@ -78,16 +78,19 @@ def standalone_context(folder, corner="tt", wire=None):
     return h, n
 
 
-def run(body, folder, name="run", extra_includes=(), params=None, timeout=None):
+def run(body, folder, name="run", extra_includes=(), params=None, stats=None):
     """Run one deck body in folder; return {figure: value}.  Raises on any failure.
 
     body: the deck text (or a path ending in .sp).  params: {name: value} .param lines put
     after the header (a bench's own knobs).  extra_includes: more files (levels, channel).
+    stats: a dict that receives "cpu_s", the ngspice process's own CPU seconds (user + system),
+    and "points", the transient's accepted time points when ngspice's rusage prints them.
     """
     header, cells = context()
     if body.endswith(".sp") and os.path.exists(os.path.join(ROOT, body)):
         with open(os.path.join(ROOT, body)) as f:
             body = f.read()
+    folder = os.path.abspath(folder)
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, ".spiceinit"), "w") as f:
         f.write(f"set num_threads=1\nosdi {OSDI}\n")
@@ -103,9 +106,18 @@ def run(body, folder, name="run", extra_includes=(), params=None, timeout=None):
         f.write("\n".join(deck) + "\n")
     log = os.path.join(folder, name + ".log")
     with open(log, "w") as lf:
-        r = subprocess.run(["ngspice", "-b", sp], cwd=folder, stdout=lf,
-                           stderr=subprocess.STDOUT, timeout=timeout)
+        p = subprocess.Popen(["ngspice", "-b", sp], cwd=folder, stdout=lf,
+                             stderr=subprocess.STDOUT)
+        _, status, ru = os.wait4(p.pid, 0)      # the child's own CPU, whatever else runs
+        p.returncode = os.waitstatus_to_exitcode(status)
+    r = p
+    if stats is not None:
+        stats["cpu_s"] = ru.ru_utime + ru.ru_stime
     text = open(log, errors="replace").read()
+    if stats is not None:
+        m = re.search(r"^\s*Transient timepoints\s+(\d+)", text, re.M)
+        if m:
+            stats["points"] = int(m.group(1))
     bad = [l for l in text.splitlines() if BAD.search(l)
            and "Warning" not in l and "warning" not in l]
     if r.returncode != 0 or bad:

@@ -37,6 +37,19 @@ bit 1 drives p high.  A time segment of a lane run that starts at bit i0 keeps s
 Sampling phases (clock_lines): ck0 rises (50 %) at phase_ps, falls at phase_ps + 125 ps, period
 250 ps (4 GHz), 0..vdd, 10 ps 0-100 % edges; ck90, ck180, ck270 lag ck0 by 62.5, 125, 187.5 ps.
 Before its first falling edge a phase is high.
+
+Breakpoint-free forms (smooth=True in tx_lines and clock_lines), for the lane's long transients:
+ngspice cuts its step to a tenth and drops to first order at every corner of a PWL or PULSE source
+(68 time points a UI in the lane), but registers no breakpoint for a B source.
+  - transmitter: the same EMF points, as B sources V = pwl(time, t1, v1, ...): the waveform is
+    the PWL one exactly.
+  - phase: V = vdd / 2 x (1 + tanh(A sin(2 pi f (t - t_rise)))), the same 50 % crossings as the
+    PULSE form; near a crossing v = vdd / 2 x (1 + tanh(A w dt)), so the 10-90 % time is
+    2 atanh(0.8) / (A w): A = 10.93 gives 8 ps (SMOOTH_EDGE).  Until the middle of the high half
+    before its first falling edge the phase is held at vdd (the operating point sees every T&H
+    tracking, as with the PULSE form); there the two expressions differ by vdd x 1e-9.  A series
+    0 V source (V<name>, between the node <name> and the B source's node <name>_s) carries each
+    phase's current, so the clock drive stays measurable.
 """
 import numpy as np
 
@@ -44,6 +57,7 @@ UI = 62.5e-12               # 16 GBd
 TAPS = {7: 6, 9: 5, 11: 9, 15: 14, 23: 18, 31: 28}    # order n -> m of x^n + x^m + 1
 CK_PERIOD = 250e-12
 CK_EDGE = 10e-12
+SMOOTH_EDGE = 8e-12         # 10-90 % of a breakpoint-free phase
 PHASES = ("ck0", "ck90", "ck180", "ck270")
 
 
@@ -122,8 +136,17 @@ def nrz_points(bits, amp, t0=0.0, i0=0, tstop=None, ui=UI, tr=15e-12, history=10
     return pts
 
 
+def _bpwl(points, per_line=6):
+    """pwl(time, ...) text of a B source for [(t, v), ...], held flat after the last point."""
+    pts = list(points) + [(points[-1][0] + 1.0, points[-1][1])]   # flat for 1 s after the end
+    items = [f"{t:.10g}, {v:.6g}" for t, v in pts]
+    rows = [", ".join(items[i:i + per_line]) for i in range(0, len(items), per_line)]
+    return "pwl(time, " + ",\n+ ".join(rows) + ")"
+
+
 def tx_lines(name, bits, outp, outn, vcm="vtt", t0=0.0, i0=0, tstop=None, vppd=0.4,
-             tr=15e-12, ui=UI, rs=50.0, cpad="{150e-15*cscale}", ref="0", history=1024):
+             tr=15e-12, ui=UI, rs=50.0, cpad="{150e-15*cscale}", ref="0", history=1024,
+             smooth=False):
     """SPICE lines of one bench transmitter pair driving nodes outp / outn.
 
     vppd: differential peak-to-peak swing into a matched 100 ohm load (the EMF swings 2 x vppd).
@@ -131,7 +154,8 @@ def tx_lines(name, bits, outp, outn, vcm="vtt", t0=0.0, i0=0, tstop=None, vppd=0
     rs, cpad: source resistance and pad + ESD capacitance per side (numbers or SPICE expressions);
     the bench source is an ideal 50 ohm, its pad capacitance follows the corner's cscale.
     bits[i0] starts at t0; before t0 the level is the mean of the `history` bits before i0
-    (0: hold bit i0's level), see the module.  Returns a list of SPICE lines.
+    (0: hold bit i0's level), see the module.  smooth: the EMFs as breakpoint-free B sources
+    (the same waveform).  Returns a list of SPICE lines.
     """
     amp = vppd / 2          # each side's EMF swings +-vppd/2 about vcm: 2 x vppd differential
     pts = nrz_points(bits, amp, t0, i0, tstop, ui, tr, history)
@@ -143,8 +167,12 @@ def tx_lines(name, bits, outp, outn, vcm="vtt", t0=0.0, i0=0, tstop=None, vppd=0
         lines.append(f"E{name}cm {cm} {ref} {vcm} {ref} 1")
     else:
         lines.append(f"V{name}cm {cm} {ref} {vcm:.6g}")
-    lines.append(f"V{name}p {name}_ep {cm} " + _pwl(pts))
-    lines.append(f"V{name}n {name}_en {cm} " + _pwl([(t, -v) for t, v in pts]))
+    if smooth:
+        lines.append(f"B{name}p {name}_ep {cm} V = " + _bpwl(pts))
+        lines.append(f"B{name}n {name}_en {cm} V = " + _bpwl([(t, -v) for t, v in pts]))
+    else:
+        lines.append(f"V{name}p {name}_ep {cm} " + _pwl(pts))
+        lines.append(f"V{name}n {name}_en {cm} " + _pwl([(t, -v) for t, v in pts]))
     lines.append(f"R{name}p {name}_ep {outp} {fmt(rs)}")
     lines.append(f"R{name}n {name}_en {outn} {fmt(rs)}")
     lines.append(f"C{name}p {outp} {ref} {fmt(cpad)}")
@@ -159,13 +187,16 @@ def pulse_bits(n_before=8, n_after=200):
     return b
 
 
-def clock_lines(phase_ps=0.0, vdd="{vdd}", ref="0", names=PHASES, edge=CK_EDGE):
+def clock_lines(phase_ps=0.0, vdd="{vdd}", ref="0", names=PHASES, edge=CK_EDGE, smooth=False):
     """The four bench sampling phases (see the module text); phase_ps shifts all four.
+    smooth: breakpoint-free B sources with SMOOTH_EDGE 10-90 % (see the module text).
 
     Each phase is written as its low pulse (PULSE from vdd to 0), so that before its first
     falling edge it sits at vdd: at the operating point every T&H tracks and no hold capacitor
     floats.  From its first falling edge on, the waveform is the one of the module text.
     """
+    if smooth:
+        return _smooth_clock_lines(phase_ps, vdd, ref, names)
     out = []
     for k, nm in enumerate(names):
         fall = (phase_ps * 1e-12 + k * UI + CK_PERIOD / 2) % CK_PERIOD
@@ -174,6 +205,23 @@ def clock_lines(phase_ps=0.0, vdd="{vdd}", ref="0", names=PHASES, edge=CK_EDGE):
             td += CK_PERIOD
         out.append(f"V{nm} {nm} {ref} PULSE({vdd} 0 {td:.6g} {edge:.6g} {edge:.6g} "
                    f"{CK_PERIOD / 2 - edge:.6g} {CK_PERIOD:.6g})")
+    return out
+
+
+def _smooth_clock_lines(phase_ps, vdd, ref, names, edge=SMOOTH_EDGE):
+    w = 2 * np.pi / CK_PERIOD
+    a = 2 * np.arctanh(0.8) / (w * edge)      # 10-90 % = edge at the 50 % crossing
+    vd = vdd if isinstance(vdd, str) else f"{vdd:.6g}"
+    out = []
+    for k, nm in enumerate(names):
+        rise = (phase_ps * 1e-12 + k * UI) % CK_PERIOD
+        fall = (rise + CK_PERIOD / 2) % CK_PERIOD
+        if fall < CK_PERIOD / 4 + edge:            # no full half-plateau before it: the next one
+            fall += CK_PERIOD
+        hold = fall - CK_PERIOD / 4                 # middle of the high half before the first fall
+        out.append(f"B{nm} {nm}_s {ref} V = time < {hold:.6g} ? {vd} : "
+                   f"{vd} / 2 * (1 + tanh({a:.6g} * sin({w:.10g} * (time - {rise:.6g}))))")
+        out.append(f"V{nm} {nm} {nm}_s 0")
     return out
 
 

@@ -84,12 +84,12 @@ import stimulus  # noqa: E402
 
 UI = stimulus.UI
 # The full stream runs at the typical corner with the stated wire loads: 1024 symbols of training
-# (>= 1016 UI), never checked, then 2112 checked bits (99 words: 32 x (99 - 32 - 1)).  A whole
-# lane costs about 5 CPU s a UI with eight segments at once, so CI (120 minutes on 8 cores) holds
-# one full stream: at ss, ff and doubled wire loads the lane runs the short stream, 512 symbols of
-# training and 224 checked bits, below the prbs7_bits row, which stays pending there (R8).
-STREAMS = {"full": (1024, 3168, 8), "short": (512, 768, 4)}   # training, symbols, segments
-N_TRAIN, N_TOTAL, _ = STREAMS["full"]
+# (>= 1016 UI), never checked, then 2112 checked bits (99 words: 32 x (99 - 32 - 1)).  At ss, ff
+# and doubled wire loads the lane runs the short stream, 512 symbols of training and 224 checked
+# bits, below the prbs7_bits row, which stays pending there (R8).  The check stream (128 symbols of
+# training, 96 checked bits, two segments) is for trying the bench while designing; it keeps the
+# stream rules (stream_rules) and is never a sign-off run.
+STREAMS = {"full": (1024, 3168, 8), "short": (512, 768, 4), "check": (128, 256, 2)}
 WARM = 64               # UI of warm-up history before each segment's own symbols (R11)
 SEAM_UI = 16            # UI before a seam over which two segments' CTLE outputs are compared
 TAU0 = 200e-12          # segment-local time of the first transmitted bit
@@ -99,21 +99,56 @@ SEED = {"victim": 0x7F, "agg1": 0x7FF, "agg2": 0x7FFF}   # fixed PRBS seeds (all
 LEAD = 1024             # bits each transmitter sent before symbol 0: every segment, the first
                         # too, starts from the mean of the 1024 bits before it (R11)
 
+# The production transient (docs/failures.md, "The lane's step"): breakpoint-free sources, KLU,
+# the step cap below.  KLU only in the lane's decks: it breaks .noise.
+STEP = "2p"             # step cap (also the print step): 2.1 / 0.7 mV off 1 ps at tt, review
+TRAN_OPTIONS = ".options klu"
+# The reference window (design review G5): REF_UI symbols of one segment, after its warm-up,
+# simulated again at a 1 ps cap; the production segment's own waveform is the other side.
+REF_STEP = "1p"
+REF_UI = 64
+REF_CTLE_MV = 2.0       # CTLE output, production against reference (G5)
+REF_HELD_MV = 1.0       # held values at the comparators' decision, and the code guard band (G5)
+CPU_GATE = 3.0          # CPU s a simulated UI of the production segments, at tt (F3, G1)
+# Trip points of comparator j = 1..7 (mV, differential at the hold capacitor): nominal
+# (j - 4) x 30 mV until the blocks bench measures them in the assembled slice (F1); a dict
+# {j: mV} of measured ones replaces this one (trip_points_mv).
+TRIP_MV = {j: (j - 4) * 30.0 for j in range(1, 8)}
+# Taps of the crosstalk fit: symbol offsets d (sample k against symbol k - d) per transmitter
+VICTIM_TAPS = (-1, 0, 1, 2)
+AGGRESSOR_TAPS = (-2, -1, 0, 1, 2, 3)
 
-def lane_bits():
+
+def stream_rules(n_train, n_total, segments):
+    """The stream's rules; raises ValueError on a stream that breaks one."""
+    per = n_total // segments
+    if per * segments != n_total or per % 4 or WARM % 4:
+        raise ValueError("every segment holds a multiple of 4 symbols and starts on slice 0")
+    if n_train % 32 or n_train >= n_total - 64:
+        raise ValueError("training is a whole number of 32-bit words and leaves >= 64 symbols")
+    if per < REF_UI:
+        raise ValueError(f"a segment holds the {REF_UI}-UI reference window")
+    return per
+
+
+def lane_workers(jobs=None):
+    return max(1, min(jobs or workers(), 8))
+
+
+def lane_bits(n_total):
     """The three transmitters' bits; symbol s of the lane is element LEAD + s."""
-    n = LEAD + N_TOTAL + 64
+    n = LEAD + n_total + 64
     return (stimulus.prbs(7, n, SEED["victim"]), stimulus.prbs(11, n, SEED["agg1"]),
             stimulus.prbs(15, n, SEED["agg2"]))
 
 
-def bench_common(phase_ps):
+def bench_common(phase_ps, smooth=False):
     """Supply, bench bias current, the four phases, cal off, trims at code 0, vtt replica."""
     # the supply node is vsup, not vdd: on rx_afe's 206-node instance line ngspice took a node
     # named like the parameter vdd for the parameter itself (docs/failures.md)
     lines = ["Vdd vsup 0 {vdd}", "Vddr vddr 0 {vdd}", "Vcal cal 0 0"]
     lines += stimulus.bias_lines("ibias", "vsup")
-    lines += stimulus.clock_lines(phase_ps)
+    lines += stimulus.clock_lines(phase_ps, smooth=smooth)
     # a second termination, pads open, powered apart: its vtt is the corner's vtt, which the
     # bench transmitters take as their common mode without loading the receiver's own
     lines.append("Xvttref vrp vrn vttref vddr 0 rx_term")
@@ -151,50 +186,72 @@ def pulse_deck():
     return "\n".join(lines), bits
 
 
-def segment_deck(seg, i0, s_hi, phase_ps, tstop, bits, step="3p"):
+def segment_deck(seg, i0, s_hi, phase_ps, tstop, bits, step=STEP, options=TRAN_OPTIONS):
+    """One time segment of the lane: transmitters from symbol i0 (warm-up included), the channel
+    with both aggressors, rx_afe; writes seg.txt with named columns (see the save line)."""
     vic, a1, a2 = bits
     lines = [f"* lane segment {seg}: symbols {i0}..{s_hi - 1}, bit {i0} at {TAU0 * 1e12:g} ps"]
-    lines += bench_common(phase_ps)
+    lines += bench_common(phase_ps, smooth=True)
     for nm, b, p, n in (("tv", vic, "tvp", "tvn"), ("ta", a1, "ta1p", "ta1n"),
                         ("tb", a2, "ta2p", "ta2n")):
-        lines += stimulus.tx_lines(nm, b, p, n, vcm="vttref", t0=TAU0, i0=LEAD + i0, tstop=tstop)
+        lines += stimulus.tx_lines(nm, b, p, n, vcm="vttref", t0=TAU0, i0=LEAD + i0, tstop=tstop,
+                                   smooth=True)
     lines += ["Xch ta1p ta1n tvp tvn ta2p ta2n ra1p ra1n padp padn ra2p ra2n 0 channel_16db"]
     lines += far_end_loads("ra1p", "ra1n", "fa") + far_end_loads("ra2p", "ra2n", "fb")
     trims = " ".join(["0"] * 168)
     qs = " ".join(f"q{i}" for i in range(28))
     lines += [f"Xafe padp padn ck0 ck90 ck180 ck270 ibias cal {trims} {qs} vsup 0 rx_afe"]
+    if options:
+        lines.append(options)
     vecs = " ".join(f"v(q{i})" for i in range(28))
-    lines += [".csparam vddv={vdd}", ".control",
-              f"save {vecs} v(xafe.cop) v(xafe.con) i(vdd) " + " ".join(
-                  f"i(v{p}) v({p})" for p in stimulus.PHASES),
+    held = [(f"v(xafe.xs{k}.xth.hp)", f"v(xafe.xs{k}.xth.hn)") for k in range(4)]
+    cmp_ck = [f"v(xafe.xs{k}.cmpck)" for k in range(4)]
+    ph = stimulus.PHASES
+    lines += [".control",
+              f"save {vecs} v(xafe.cop) v(xafe.con) i(vdd) "
+              + " ".join(f"i(v{p}) v({p})" for p in ph) + " "
+              + " ".join(f"{a} {b}" for a, b in held) + " " + " ".join(cmp_ck),
               f"tran {step} {tstop:.6g}",   # the print step is also the step cap (docs/failures.md)
               "let vd = v(xafe.cop)-v(xafe.con)",
-              "let pclk = " + " + ".join(f"(-v({p})*i(v{p}))" for p in stimulus.PHASES),
-              "let pvdd = -vddv*i(vdd)",
-              "set wr_singlescale", "set wr_vecnames",
-              f"wrdata seg.txt vd pvdd pclk {vecs}",
+              "let idd = -i(vdd)"]
+    lines += [f"let i{p} = -i(v{p})" for p in ph] + [f"let u{p} = v({p})" for p in ph]
+    lines += [f"let h{k} = {a}-{b}" for k, (a, b) in enumerate(held)]
+    lines += [f"let c{k} = {c}" for k, c in enumerate(cmp_ck)]
+    cols = (["vd", "idd"] + [f"i{p}" for p in ph] + [f"u{p}" for p in ph]
+            + [f"h{k}" for k in range(4)] + [f"c{k}" for k in range(4)])
+    lines += ["set wr_singlescale", "set wr_vecnames",
+              f"wrdata seg.txt {' '.join(cols)} {vecs}",
               "echo DONE", ".endc"]
     return "\n".join(lines)
 
 
 def run_body(args):
-    body, folder, name, tstop = args
-    figs = spice.run(body, folder, name, LEVELS + ["channel/channel_16db.sp"])
-    return figs
+    body, folder, name = args
+    stats = {}
+    spice.run(body, folder, name, LEVELS + ["channel/channel_16db.sp"], stats=stats)
+    return stats
 
 
 def run_segment(args):
-    """A segment at the 3 ps step cap; one that ngspice cannot carry there ("timestep too small",
-    a device evaluation gone bad at one instant) runs once more at 1 ps.  Returns 1 if rerun."""
-    deck_args, folder, name, tstop = args
+    """One segment at its step cap; one that ngspice cannot carry there ("timestep too small")
+    runs once more at 1 ps (counted: lane_segments_rerun_at_1ps; with breakpoint-free sources no
+    segment has needed it so far).  Returns its stats: cpu_s, rerun (0 or 1)."""
+    deck_args, folder, name = args
     try:
-        run_body((segment_deck(*deck_args), folder, name, tstop))
-        return 0
+        stats = run_body((segment_deck(*deck_args), folder, name))
+        stats["rerun"] = 0
+        return stats
     except RuntimeError as e:
         if "timestep too small" not in str(e).lower():
             raise
-    run_body((segment_deck(*deck_args, step="1p"), folder, name, tstop))
-    return 1
+        first = str(e)
+    kw = dict(zip(("seg", "i0", "s_hi", "phase_ps", "tstop", "bits", "step", "options"),
+                  deck_args))
+    kw["step"] = REF_STEP
+    stats = run_body((segment_deck(**kw), folder, name))
+    stats["rerun"] = 1
+    stats["first_failure"] = first.splitlines()[-1] if first else ""
+    return stats
 
 
 def corner_vdd():
@@ -207,25 +264,26 @@ def corner_vdd():
 
 
 def read_wrdata(path):
-    """A wrdata table (wr_singlescale; a first line of vector names, if any, is skipped)."""
+    """A wrdata table (wr_singlescale, wr_vecnames) as {name: column}; time is "time"."""
     with open(path) as f:
-        named = f.readline().strip()[:1].isalpha()
-    return np.loadtxt(path, skiprows=1 if named else 0)
+        names = f.readline().split()
+    d = np.loadtxt(path, skiprows=1)
+    if d.shape[1] != len(names):
+        raise RuntimeError(f"{path}: {len(names)} names for {d.shape[1]} columns")
+    return {n: d[:, i] for i, n in enumerate(names)}
 
 
-def lane(folder, segments=None, stream="full"):
-    global N_TRAIN, N_TOTAL
-    N_TRAIN, N_TOTAL, nseg = STREAMS[stream]
-    segments = segments or nseg
-    print(f"lane_symbols = {N_TOTAL}")
-    print(f"lane_training_symbols = {N_TRAIN}")
-    failed = []
-    bits = lane_bits()
-    vic = bits[0][LEAD:].astype(int)       # the victim's symbols, symbol 0 first
-    # 1. this corner's own pulse (best instant) and t_s (R4), in parallel
-    pdeck, pbits = pulse_deck()
-    with ProcessPoolExecutor(workers()) as pool:
-        fp = pool.submit(run_body, (pdeck, os.path.join(folder, "pulse"), "pulse", 0))
+def q_columns(w):
+    return np.stack([w[f"v(q{i})"] for i in range(28)], axis=1)
+
+
+def pulse_phase(folder, jobs=None):
+    """Today's phase: this corner's own victim pulse through channel and CTLE (best instant:
+    its peak) and the T&H's t_s (R4).  Returns (t_best, t_s, figures): t_best from the start of
+    a bit at the transmitter to its best instant at the CTLE output, in seconds."""
+    pdeck, _ = pulse_deck()
+    with ProcessPoolExecutor(min(2, lane_workers(jobs))) as pool:
+        fp = pool.submit(run_body, (pdeck, os.path.join(folder, "pulse"), "pulse"))
         ft = pool.submit(run_deck, ("th_ts", False, folder))
         fp.result()
         ts_figs = ft.result()[1]
@@ -233,96 +291,255 @@ def lane(folder, segments=None, stream="full"):
     pw = np.loadtxt(os.path.join(folder, "pulse", "pulse.txt"))
     t, vd = pw[:, 0], pw[:, 1]
     base = np.median(vd[t < TAU0 + 4 * UI])
-    t_peak = t[np.argmax(vd - base)]
-    bit_start = TAU0 + 8 * UI                 # the pulse bit's start at the transmitter
-    t_best = t_peak - bit_start               # transmitter bit start -> best instant, CTLE output
+    t_best = t[np.argmax(vd - base)] - (TAU0 + 8 * UI)   # the pulse bit starts at TAU0 + 8 UI
+    return t_best, t_s, {"lane_pulse_peak_mv": (vd.max() - base) * 1e3}
+
+
+# The lane's phase comes from this one call (the link model's lane_model replaces it later).
+lane_phase = pulse_phase
+
+
+def hold_times(k, i0, t_best, t_s):
+    """Segment-local falling edge of the bench phase that holds symbol k (slice k % 4)."""
+    return TAU0 + (k - i0) * UI + t_best - t_s
+
+
+def decision_times(w, k, i0, t_best, t_s, vdd):
+    """The comparators' decision instants: cmpck's 50 % rising crossing after each hold edge."""
+    t = w["time"]
+    out = np.empty(len(k))
+    for n, kk in enumerate(k):
+        c = w[f"c{kk % 4}"]
+        th = hold_times(kk, i0, t_best, t_s)
+        a, b = np.searchsorted(t, [th, th + 100e-12])
+        idx = np.nonzero((c[a:b - 1] < vdd / 2) & (c[a + 1:b] >= vdd / 2))[0]
+        if not len(idx):
+            raise RuntimeError(f"no comparator clock edge after the hold edge of symbol {kk}")
+        j = a + idx[0]
+        out[n] = t[j] + (vdd / 2 - c[j]) * (t[j + 1] - t[j]) / (c[j + 1] - c[j])
+    return out
+
+
+def held_values(w, k, tdec):
+    """Each symbol's hold-capacitor differential (V) at its comparators' decision instant."""
+    return np.array([np.interp(td, w["time"], w[f"h{kk % 4}"]) for kk, td in zip(k, tdec)])
+
+
+def sample_codes(w, k, i0, t_best, t_s, vdd, after=SAMPLE_AFTER):
+    """Comparator outputs (symbols x 7, comparator 1 first) read `after` each hold edge."""
+    tq = hold_times(k, i0, t_best, t_s) + after
+    q = q_columns(w)
+    out = np.zeros((len(k), 7), dtype=int)
+    for n, (kk, t) in enumerate(zip(k, tq)):
+        s = kk % 4
+        out[n] = [np.interp(t, w["time"], q[:, 7 * s + c]) > vdd / 2 for c in range(7)]
+    return out
+
+
+def trip_points_mv(measured=None):
+    """Trip points of comparators 1..7 (mV): measured ones where given, else nominal."""
+    tp = dict(TRIP_MV)
+    tp.update(measured or {})
+    return np.array([tp[j] for j in range(1, 8)])
+
+
+def reference_check(prod, ref, i0, s_lo, t_best, t_s, vdd, trips_mv=None):
+    """Production against the 1 ps reference over symbols s_lo .. s_lo + REF_UI - 1.
+
+    Returns (figures, failures).  CTLE output: the largest difference over the window's time;
+    held values: at each run's own decision instants; codes: all seven compared on every symbol
+    whose reference held value lies more than REF_HELD_MV from every trip point (G5); the other
+    symbols' decisions are excluded and counted (ref_excluded_decisions, in symbols).
+    """
+    k = np.arange(s_lo, s_lo + REF_UI)
+    ta, tb = TAU0 + (s_lo - i0) * UI, TAU0 + (s_lo + REF_UI - i0) * UI
+    tr = ref["time"]
+    sel = (tr >= ta) & (tr <= tb)
+    ctle_err = np.abs(np.interp(tr[sel], prod["time"], prod["vd"]) - ref["vd"][sel]).max()
+    h_ref = held_values(ref, k, decision_times(ref, k, i0, t_best, t_s, vdd))
+    h_prod = held_values(prod, k, decision_times(prod, k, i0, t_best, t_s, vdd))
+    held_err = np.abs(h_prod - h_ref).max()
+    c_ref = sample_codes(ref, k, i0, t_best, t_s, vdd)
+    c_prod = sample_codes(prod, k, i0, t_best, t_s, vdd)
+    trips = trip_points_mv(trips_mv) * 1e-3
+    near = (np.abs(h_ref[:, None] - trips[None, :]) <= REF_HELD_MV * 1e-3).any(axis=1)
+    mism = int(((c_ref != c_prod) & ~near[:, None]).sum())
+    excluded = int(near.sum())
+    figs = {"ref_window_ui": REF_UI, "ref_ctle_max_mv": ctle_err * 1e3,
+            "ref_held_max_mv": held_err * 1e3, "ref_code_mismatches": mism,
+            "ref_excluded_decisions": excluded}
+    failed = []
+    if ctle_err * 1e3 > REF_CTLE_MV:
+        failed.append(f"reference window: CTLE output {ctle_err * 1e3:.2f} mV off 1 ps (G5)")
+    if held_err * 1e3 > REF_HELD_MV:
+        failed.append(f"reference window: held values {held_err * 1e3:.2f} mV off 1 ps (G5)")
+    if mism:
+        failed.append(f"reference window: {mism} comparator decisions differ from 1 ps (G5)")
+    return figs, failed
+
+
+def clock_drive_power(w, ta, tb, vdd):
+    """What a real driver spends on the four clock buffers' inputs: vdd times the charge each
+    bench phase delivers while it rises, per second (the net v i of an ideal source into a
+    capacitance is about zero over a cycle).  Returns (watts, seconds)."""
+    t = w["time"]
+    sel = (t >= ta) & (t <= tb)
+    q = 0.0
+    for p in stimulus.PHASES:
+        v, i = w[f"u{p}"][sel], w[f"i{p}"][sel]
+        rising = np.gradient(v, t[sel]) > 0
+        q += np.trapezoid(np.where(rising, i, 0.0), t[sel])
+    dt = t[sel][-1] - t[sel][0]
+    return vdd * q / dt, dt
+
+
+def eye_r12(v, vic, kk):
+    """R12: noise off, split by the previous sent bit, (mean - 3 sigma) of ones less
+    (mean + 3 sigma) of zeros, the smaller of the two."""
+    eyes = []
+    for prev in (0, 1):
+        m = vic[kk - 1] == prev
+        v1, v0 = v[m & (vic[kk] == 1)], v[m & (vic[kk] == 0)]
+        eyes.append((v1.mean() - 3 * v1.std()) - (v0.mean() + 3 * v0.std()))
+    return min(eyes)
+
+
+def crosstalk_split(v, kk, symbols):
+    """Least squares of the ADC-input samples v (at symbols kk) on the victim's and both
+    aggressors' symbols (+-1) at the offsets VICTIM_TAPS / AGGRESSOR_TAPS, and a constant:
+
+        v_k = c + sum_d hv_d b_{k-d} + sum_d ha1_d a1_{k-d} + sum_d ha2_d a2_{k-d} + r_k
+
+    Returns (v less the aggressors' fitted parts, aggressors' taps in V)."""
+    vic, a1, a2 = (2 * s.astype(float) - 1 for s in symbols)
+    cols = [vic[kk - d] for d in VICTIM_TAPS]
+    cols += [a[kk - d] for a in (a1, a2) for d in AGGRESSOR_TAPS]
+    A = np.stack(cols + [np.ones(len(kk))], axis=1)
+    h = np.linalg.lstsq(A, v, rcond=None)[0]
+    nv = len(VICTIM_TAPS)
+    agg = A[:, nv:-1] @ h[nv:-1]
+    return v - agg, h[nv:-1]
+
+
+def lane(folder, segments=None, stream="full", corner="tt", jobs=None, step=STEP,
+         options=TRAN_OPTIONS):
+    n_train, n_total, nseg = STREAMS[stream]
+    segments = segments or nseg
+    per = stream_rules(n_train, n_total, segments)
+    print(f"lane_symbols = {n_total}")
+    print(f"lane_training_symbols = {n_train}")
+    failed = []
+    bits = lane_bits(n_total)
+    vic = bits[0][LEAD:].astype(int)       # the victim's symbols, symbol 0 first
+    vdd = corner_vdd()
+
+    # 1. the phase: one call (today this corner's own pulse and t_s)
+    t_best, t_s, pfigs = lane_phase(folder, jobs)
     # slice 0 samples symbols 4m: its bench phase falls t_s before the best instant
     phase_ps = ((TAU0 + t_best - t_s - 125e-12) % 250e-12) * 1e12
     print(f"lane_t_best_ps = {t_best * 1e12:.2f}")
     print(f"lane_t_s_ps = {t_s * 1e12:.2f}")
     print(f"lane_phase_ps = {phase_ps:.2f}")
-    print(f"lane_pulse_peak_mv = {(vd.max() - base) * 1e3:.2f}")
+    for k, v in pfigs.items():
+        print(f"{k} = {v:.2f}")
 
-    # 2. the segments: each simulates WARM UI of history, then its own symbols
-    per = N_TOTAL // segments
-    # every segment starts on slice 0 (a multiple of 4 symbols)
-    assert per * segments == N_TOTAL and per % 4 == 0 and WARM % 4 == 0
+    # 2. the segments (each simulates WARM UI of history, then its own symbols) and the 1 ps
+    # reference window (the first REF_UI symbols of segment `rseg` after its warm-up)
     segs = []
     for j in range(segments):
         s_lo, s_hi = j * per, (j + 1) * per
         i0 = max(0, s_lo - WARM)
-        tstop = TAU0 + (s_hi - i0) * UI + t_best - t_s + 320e-12
+        tstop = hold_times(s_hi, i0, t_best, t_s) + 320e-12
         segs.append((j, i0, s_lo, s_hi, tstop))
-    jobs = [((j, i0, s_hi, phase_ps, tstop, bits), os.path.join(folder, f"seg{j}"), f"seg{j}",
-             tstop) for j, i0, s_lo, s_hi, tstop in segs]
-    with ProcessPoolExecutor(workers()) as pool:
-        rerun = sum(pool.map(run_segment, jobs))
+    rseg = min(1, segments - 1)
+    _, r_i0, r_lo, _, _ = segs[rseg]
+    r_stop = hold_times(r_lo + REF_UI, r_i0, t_best, t_s) + 320e-12
+    jobs_ = [((j, i0, s_hi, phase_ps, tstop, bits, step, options),
+              os.path.join(folder, f"seg{j}"), f"seg{j}") for j, i0, s_lo, s_hi, tstop in segs]
+    ref_job = ((rseg, r_i0, r_lo + REF_UI, phase_ps, r_stop, bits, REF_STEP, options),
+               os.path.join(folder, "ref"), "ref")
+    with ProcessPoolExecutor(lane_workers(jobs)) as pool:
+        fref = pool.submit(run_body, (segment_deck(*ref_job[0]), ref_job[1], ref_job[2]))
+        stats = list(pool.map(run_segment, jobs_))
+        ref_stats = fref.result()
+    rerun = sum(s["rerun"] for s in stats)
     print(f"lane_segments_rerun_at_1ps = {rerun}")
+    sim_ui = sum(tstop for *_, tstop in segs) / UI
+    cpu_ui = sum(s["cpu_s"] for s in stats) / sim_ui
+    print(f"lane_step_ps = {float(step.rstrip('p')):g}")
+    print(f"lane_simulated_ui = {sim_ui:.1f}")
+    print(f"lane_cpu_s_per_ui = {cpu_ui:.3f}")
+    print(f"ref_cpu_s_per_ui = {ref_stats['cpu_s'] / (r_stop / UI):.3f}")
+    if corner == "tt" and cpu_ui > CPU_GATE:
+        failed.append(f"lane_cpu_s_per_ui {cpu_ui:.2f} over {CPU_GATE:g} at tt (F3, G1)")
 
     # 3. sample: comparator outputs after each hold edge; CTLE output; energy
-    codes = np.zeros((N_TOTAL, 7), dtype=int)
+    codes = np.zeros((n_total, 7), dtype=int)
     window_bad = 0
-    e_total = t_total = 0.0
+    e_sup = t_total = e_clk = 0.0
     ctle = {}        # segment -> (global time axis of its waveform, vd)
+    waves = {}
+    points = 0
     for j, i0, s_lo, s_hi, tstop in segs:
-        d = read_wrdata(os.path.join(folder, f"seg{j}", "seg.txt"))
-        tt_, vdiff, pv, pc = d[:, 0], d[:, 1], d[:, 2], d[:, 3]
-        q = d[:, 4:32]
+        w = read_wrdata(os.path.join(folder, f"seg{j}", "seg.txt"))
+        tt_ = w["time"]
+        points += len(tt_)
         if tt_[-1] < tstop * 0.999:
             raise RuntimeError(f"segment {j} ended at {tt_[-1]:.4g} s before {tstop:.4g} s")
-        vdd = corner_vdd()
         k = np.arange(s_lo, s_hi)
-        hold = TAU0 + (k - i0) * UI + t_best - t_s
-        for which, at in (("mid", SAMPLE_AFTER), ("lo", WINDOW[0]), ("hi", WINDOW[1])):
-            tq = hold + at
-            vals = np.stack([np.interp(tq, tt_, q[:, 7 * (kk % 4) + c]) for kk in range(4)
-                             for c in range(7)]).reshape(4, 7, -1)
-            bitsq = np.zeros((len(k), 7), dtype=int)
-            for kk in range(4):
-                sel = (k % 4) == kk
-                bitsq[sel] = (vals[kk][:, sel].T > vdd / 2)
-            if which == "mid":
-                codes[s_lo:s_hi] = bitsq
-                ref = bitsq
-            else:
-                window_bad += int((bitsq != ref).any(axis=1).sum())
+        ref_codes = sample_codes(w, k, i0, t_best, t_s, vdd)
+        codes[s_lo:s_hi] = ref_codes
+        for at in WINDOW:
+            window_bad += int((sample_codes(w, k, i0, t_best, t_s, vdd, at) != ref_codes)
+                              .any(axis=1).sum())
         # energy over this segment's own symbols (the warm-up excluded)
         ta, tb = TAU0 + (s_lo - i0) * UI, TAU0 + (s_hi - i0) * UI
         sel = (tt_ >= ta) & (tt_ <= tb)
-        e_total += np.trapezoid(pv[sel] + pc[sel], tt_[sel])
-        t_total += tt_[sel][-1] - tt_[sel][0]
-        ctle[j] = (tt_ - TAU0 - (0 - i0) * UI, vdiff)    # time axis: symbol 0 starts at 0
+        e_sup += vdd * np.trapezoid(w["idd"][sel], tt_[sel])
+        p_clk, dt = clock_drive_power(w, ta, tb, vdd)
+        e_clk += p_clk * dt
+        t_total += dt
+        ctle[j] = (tt_ - TAU0 - (0 - i0) * UI, w["vd"])    # time axis: symbol 0 starts at 0
+        if j == rseg:
+            waves[j] = w
+    print(f"lane_points_per_ui = {points / sim_ui:.1f}")
     print(f"lane_q_window_disagreements = {window_bad}")
+
+    # the reference window (G5)
+    ref = read_wrdata(os.path.join(folder, "ref", "seg.txt"))
+    if ref["time"][-1] < r_stop * 0.999:
+        raise RuntimeError("the reference window ended early")
+    rfigs, rfailed = reference_check(waves[rseg], ref, r_i0, r_lo, t_best, t_s, vdd)
+    for k_, v in rfigs.items():
+        print(f"{k_} = {v:.3f}" if isinstance(v, float) else f"{k_} = {v}")
+    failed += rfailed
 
     # seams (R11): overlapping segments' CTLE outputs over the SEAM_UI before each seam
     seam = 0.0
     for j in range(1, segments):
         s = segs[j][2]
         tg = np.linspace((s - SEAM_UI) * UI, s * UI, SEAM_UI * 16)
-        a = np.interp(tg, *ctle[j - 1])
-        b = np.interp(tg, *ctle[j])
-        seam = max(seam, float(np.abs(a - b).max()))
+        seam = max(seam, float(np.abs(np.interp(tg, *ctle[j - 1]) - np.interp(tg, *ctle[j])).max()))
     print(f"seam_mv = {seam * 1e3:.3f}")
     if seam > 2e-3:
         failed.append("seam_mv over 2 mV (R11)")
 
     # eye at the ADC input (R12): noise off, split by the previous sent bit, best instant
-    kk = np.arange(N_TRAIN, N_TOTAL)
-    best = None
-    for dps in np.arange(-31, 32, 1.0):
-        tk = kk * UI + t_best + dps * 1e-12
+    kk = np.arange(n_train, n_total)
+
+    def samples(tk):
         v = np.empty(len(kk))
         for j, i0, s_lo, s_hi, _ in segs:
             sel = (kk >= s_lo) & (kk < s_hi)
             v[sel] = np.interp(tk[sel], *ctle[j])
-        eyes = []
-        for prev in (0, 1):
-            m = vic[kk - 1] == prev
-            v1, v0 = v[m & (vic[kk] == 1)], v[m & (vic[kk] == 0)]
-            eyes.append((v1.mean() - 3 * v1.std()) - (v0.mean() + 3 * v0.std()))
-        e = min(eyes)
+        return v
+
+    best = None
+    for dps in np.arange(-31, 32, 1.0):
+        v = samples(kk * UI + t_best + dps * 1e-12)
+        e = eye_r12(v, vic, kk)
         if best is None or e > best[0]:
-            best = (e, dps, v.copy())
+            best = (e, dps, v)
     eye, dbest, vbest = best
     sym = 2 * vic - 1
     A = np.stack([sym[kk + 1], sym[kk], sym[kk - 1], np.ones(len(kk))], axis=1)
@@ -336,18 +553,26 @@ def lane(folder, segments=None, stream="full"):
     print(f"lane_h1_mv = {h[2] * 1e3:.2f}")
     if eye < 0.1 * spread:
         failed.append("eye under 10 % of mean1 - mean0: unjudgeable (R12)")
+    # the eye's split: the same samples with the aggressors' fitted parts removed
+    v_alone, h_agg = crosstalk_split(vbest, kk, (bits[0][LEAD:], bits[1][LEAD:], bits[2][LEAD:]))
+    eye_alone = eye_r12(v_alone, vic, kk)
+    print(f"eye_victim_alone_mv = {eye_alone * 1e3:.2f}")
+    print(f"xtalk_eye_loss_mv = {(eye_alone - eye) * 1e3:.2f}")
+    print(f"xtalk_taps_abs_sum_mv = {np.abs(h_agg).sum() * 1e3:.2f}")
     try:
         plot_eye(folder, kk, ctle, segs, t_best + dbest * 1e-12, vic)
     except Exception as e:   # the plot is an aid, not a figure
         print(f"# eye plot not written: {e}", file=sys.stderr)
 
-    # 4. energy: vdd (bias current included) and the bench phases into the clock buffers
-    p_avg = e_total / t_total
-    print(f"front_end_power_mw = {p_avg * 1e3:.3f}")
-    print(f"energy_pj_per_bit = {p_avg * UI * 1e12:.4f}")
+    # 4. energy: the supply (bias current included) and what a driver spends on the clock inputs
+    p_sup, p_clk = e_sup / t_total, e_clk / t_total
+    print(f"supply_power_mw = {p_sup * 1e3:.3f}")
+    print(f"clock_drive_power_mw = {p_clk * 1e3:.4f}")
+    print(f"front_end_power_mw = {(p_sup + p_clk) * 1e3:.3f}")
+    print(f"energy_pj_per_bit = {(p_sup + p_clk) * UI * 1e12:.4f}")
 
     # 5. the logic on the comparator outputs
-    failed += logic_on_codes(folder, codes, vic)
+    failed += logic_on_codes(folder, codes, vic, n_train, n_total)
     return failed
 
 
@@ -362,14 +587,14 @@ def fit_taps(x, b):
     return clamp(cm1, -32, 31), clamp(cp1, -32, 31), clamp(h1, -128, 127), clamp(level, 0, 1023)
 
 
-def logic_on_codes(folder, codes, vic):
+def logic_on_codes(folder, codes, vic, n_train, n_total):
     sys.path.insert(0, os.path.join(ROOT, "tb"))
     os.environ["TOPVANE_BUILD"] = os.path.join(folder, "logic")   # this run's own build
     import lane_replay
     failed = []
     x = 2 * codes.sum(axis=1) - 7
-    b = 2 * vic[:N_TOTAL] - 1
-    cm1, cp1, h1, level = fit_taps(x[:N_TRAIN].astype(float), b[:N_TRAIN].astype(float))
+    b = 2 * vic[:n_total] - 1
+    cm1, cp1, h1, level = fit_taps(x[:n_train].astype(float), b[:n_train].astype(float))
     os.makedirs(os.path.join(folder, "logic"), exist_ok=True)
     qfile = os.path.join(folder, "logic", "codes.txt")
     with open(qfile, "w") as f:
@@ -380,14 +605,14 @@ def logic_on_codes(folder, codes, vic):
     print(f"lane_tap_cp1 = {cp1}")
     print(f"lane_tap_h1 = {h1}")
     print(f"lane_tap_level = {level}")
-    res = lane_replay.replay(qfile, cm1=cm1, cp1=cp1, h1=h1, level=level, check_from=N_TRAIN,
+    res = lane_replay.replay(qfile, cm1=cm1, cp1=cp1, h1=h1, level=level, check_from=n_train,
                              decisions=os.path.join(folder, "logic", "decisions.txt"))
     errors, nbits = res["errors"], res["bits_checked"]
     print(f"errors = {errors}")
     print(f"bits_checked = {nbits}")
     print(f"lane_locked_throughout = {res['locked_throughout']}")
     print(f"lane_relocks = {res['relocks']}")
-    direct = direct_errors(res["bits"], vic, 0, N_TRAIN)
+    direct = direct_errors(res["bits"], vic, 0, n_train)
     print(f"lane_errors_direct = {direct}")
     if not res["locked_throughout"] or res["relocks"]:
         failed.append("the PRBS checker was not locked throughout, or relocked (R5)")
@@ -434,9 +659,13 @@ def main():
     ap.add_argument("--wire", type=float)
     ap.add_argument("--dir", help="run folder when standalone (default build/bench/MODE_CORNER)")
     ap.add_argument("--segments", type=int, help="lane: number of time segments")
-    ap.add_argument("--stream", choices=["full", "short"],
-                    help="lane: the full stream (default at tt with wire = 1) or the short one "
-                         "(default at every other corner and wire load)")
+    ap.add_argument("--stream", choices=list(STREAMS),
+                    help="lane: the full stream (default at tt with wire = 1), the short one "
+                         "(default at every other corner and wire load), or the check stream "
+                         "(while designing only)")
+    ap.add_argument("--jobs", type=int, help="lane: parallel ngspice runs (default: the cores, <= 8)")
+    ap.add_argument("--step", default=STEP, help="lane: production step cap (ps), e.g. 2p")
+    ap.add_argument("--options", default=TRAN_OPTIONS, help="lane: the segments' .options line")
     a = ap.parse_args()
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -450,7 +679,8 @@ def main():
     else:
         wire = float(os.environ.get("SIGNOFF_WIRE", a.wire or 1))
         stream = a.stream or ("full" if a.corner == "tt" and wire == 1 else "short")
-        failed = lane(folder, segments=a.segments, stream=stream)
+        failed = lane(folder, segments=a.segments, stream=stream, corner=a.corner, jobs=a.jobs,
+                      step=a.step, options=a.options)
     ru = resource.getrusage(resource.RUSAGE_CHILDREN)
     me = resource.getrusage(resource.RUSAGE_SELF)
     cpu = ru.ru_utime + ru.ru_stime + me.ru_utime + me.ru_stime
