@@ -68,6 +68,7 @@ def context():
 
 
 def standalone_context(folder, corner="tt", wire=None):
+    folder = os.path.abspath(folder)     # the decks run in their own folders
     os.makedirs(folder, exist_ok=True)
     h, n = os.path.join(folder, "header.spice"), os.path.join(folder, "cells.spice")
     with open(h, "w") as f:

@@ -669,8 +669,8 @@ def main():
     a = ap.parse_args()
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
-        folder = a.dir or os.path.join(ROOT, "build/bench", f"{a.mode}_{a.corner}"
-                                       + (f"_wire{a.wire:g}" if a.wire else ""))
+        folder = os.path.abspath(a.dir or os.path.join(
+            ROOT, "build/bench", f"{a.mode}_{a.corner}" + (f"_wire{a.wire:g}" if a.wire else "")))
         spice.standalone_context(folder, a.corner, a.wire)
     os.makedirs(folder, exist_ok=True)
     t0 = time.time()
