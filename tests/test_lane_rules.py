@@ -45,3 +45,135 @@ def test_tap_fit_recovers_a_known_channel():
     # equalised with these taps, every decision is right
     y = 16 * x[1:-1] + cm1 * x[2:] + cp1 * x[:-2] - h1 * b[:-2]
     assert np.all(np.sign(y) == b[1:-1])
+
+
+# ---- the production transient and the reference window (design review F3, G1, G5) ----------
+def test_streams_keep_the_stream_rules():
+    for name, (n_train, n_total, segments) in tb.STREAMS.items():
+        per = tb.stream_rules(n_train, n_total, segments)
+        assert per % 4 == 0 and per >= tb.REF_UI, name
+
+
+def test_stream_rules_reject_a_segment_off_slice_zero():
+    import pytest
+    with pytest.raises(ValueError):
+        tb.stream_rules(128, 258, 2)        # 129 symbols a segment
+    with pytest.raises(ValueError):
+        tb.stream_rules(100, 256, 2)        # training not a whole number of words
+
+
+def test_breakpoint_free_transmitter_carries_the_pwl_points():
+    bits = stimulus.prbs(7, 200)
+    hard = stimulus.tx_lines("tv", bits, "p", "n", t0=200e-12, i0=40)
+    soft = stimulus.tx_lines("tv", bits, "p", "n", t0=200e-12, i0=40, smooth=True)
+    pts = stimulus.nrz_points(bits, 0.2, 200e-12, 40)
+
+    def numbers(line):
+        body = line.split("(", 1)[1].rsplit(")", 1)[0].replace("+", " ").replace(",", " ")
+        return [float(x) for x in body.replace("\n", " ").split()]
+    vp_hard = numbers([x for x in hard if x.startswith("Vtvp")][0])
+    vp_soft = numbers([x for x in soft if x.startswith("Btvp")][0].replace("pwl(time", "("))
+    assert vp_hard == vp_soft[:len(vp_hard)]
+    assert len(vp_hard) == 2 * len(pts)
+    assert vp_soft[-1] == vp_hard[-1]       # held flat after the last point
+    assert not any(x.startswith(("Vtvp", "Vtvn")) for x in soft)
+
+
+def smooth_phase(t, rise, vdd=0.7):
+    """The breakpoint-free phase's expression, as clock_lines writes it (after its hold)."""
+    w = 2 * np.pi / stimulus.CK_PERIOD
+    a = 2 * np.arctanh(0.8) / (w * stimulus.SMOOTH_EDGE)
+    return vdd / 2 * (1 + np.tanh(a * np.sin(w * (t - rise))))
+
+
+def test_breakpoint_free_phases_keep_the_crossings_and_the_edge():
+    lines = stimulus.clock_lines(37.0, vdd=0.7, smooth=True)
+    assert [x.split()[0] for x in lines] == ["Bck0", "Vck0", "Bck90", "Vck90", "Bck180",
+                                             "Vck180", "Bck270", "Vck270"]
+    assert lines[1] == "Vck0 ck0 ck0_s 0"       # the 0 V source that measures the current
+    t = np.arange(0, 1e-9, 0.01e-12)
+    for k in range(4):
+        rise = (37e-12 + k * stimulus.UI) % stimulus.CK_PERIOD
+        v = smooth_phase(t, rise)
+        up = t[1:][(v[:-1] < 0.35) & (v[1:] >= 0.35)]
+        assert np.allclose((up - rise) % stimulus.CK_PERIOD, 0, atol=0.02e-12)
+        t10 = t[1:][(v[:-1] < 0.07) & (v[1:] >= 0.07)][0]
+        t90 = t[1:][(v[:-1] < 0.63) & (v[1:] >= 0.63)][0]
+        assert abs((t90 - t10) - stimulus.SMOOTH_EDGE) < 0.05e-12
+        hold = float(lines[2 * k].split("time <")[1].split("?")[0])
+        fall = hold + stimulus.CK_PERIOD / 4
+        # held high until the middle of a high half, where the expression is at vdd
+        assert abs(smooth_phase(np.array([hold]), rise)[0] - 0.7) < 1e-6
+        assert abs(smooth_phase(np.array([fall]), rise)[0] - 0.35) < 1e-9
+
+
+def test_clock_drive_power_is_c_vdd_squared_f():
+    # an ideal phase into 20 fF: the driver spends C vdd^2 f, the net v i is about zero
+    vdd, c = 0.7, 20e-15
+    t = np.arange(0, 40e-9, 0.25e-12)
+    v = smooth_phase(t, 10e-12, vdd)
+    i = c * np.gradient(v, t)
+    w = {"time": t}
+    for p in stimulus.PHASES:
+        w[f"u{p}"], w[f"i{p}"] = v, i
+    p_clk, _ = tb.clock_drive_power(w, 1e-9, 39e-9, vdd)
+    assert abs(p_clk - 4 * c * vdd ** 2 / stimulus.CK_PERIOD) < 0.01 * p_clk
+
+
+def test_crosstalk_split_removes_the_aggressors_only():
+    rng = np.random.default_rng(3)
+    n = 3000
+    vic, a1, a2 = stimulus.prbs(7, n), stimulus.prbs(11, n), stimulus.prbs(15, n)
+    s = lambda b: 2 * b.astype(float) - 1     # noqa: E731
+    kk = np.arange(10, n - 10)
+    v_alone = 0.09 * s(vic)[kk] + 0.02 * s(vic)[kk - 1] + 0.01 * s(vic)[kk + 1]
+    v = v_alone + 0.008 * s(a1)[kk] - 0.004 * s(a1)[kk - 1] + 0.006 * s(a2)[kk + 1]
+    v = v + rng.normal(0, 1e-4, len(kk))
+    got, h = tb.crosstalk_split(v, kk, (vic, a1, a2))
+    assert np.abs(got - v_alone).max() < 1e-3
+    assert tb.eye_r12(got, vic.astype(int), kk) > tb.eye_r12(v, vic.astype(int), kk) + 0.02
+
+
+def fake_wave(held, codes, k, i0, t_best, t_s, vdd=0.7, ctle_offset=0.0):
+    """A segment's waveforms with given held values and codes at the lane's sampling instants."""
+    t = np.arange(0, tb.hold_times(k[-1] + 8, i0, t_best, t_s), 0.5e-12)
+    w = {"time": t, "vd": 0.05 * np.sin(2 * np.pi * 4e9 * t) + ctle_offset}
+    for s in range(4):
+        w[f"h{s}"] = np.zeros_like(t)
+        w[f"c{s}"] = np.zeros_like(t)
+    q = np.zeros((len(t), 28))
+    for kk, h, c in zip(k, held, codes):
+        th = tb.hold_times(kk, i0, t_best, t_s)
+        s = kk % 4
+        on = (t >= th) & (t < th + 150e-12)
+        w[f"h{s}"][on] = h
+        w[f"c{s}"][(t >= th + 20e-12) & (t < th + 140e-12)] = vdd
+        q[on | ((t >= th) & (t < th + 250e-12)), 7 * s:7 * s + 7] = c * vdd
+    for i in range(28):
+        w[f"v(q{i})"] = q[:, i]
+    return w
+
+
+def test_reference_check_excludes_decisions_near_a_trip_point():
+    i0, s_lo, t_best, t_s = 0, 64, 290e-12, 22e-12
+    k = np.arange(s_lo, s_lo + tb.REF_UI)
+    rng = np.random.default_rng(5)
+    held = rng.uniform(-0.1, 0.1, len(k))
+    held[3] = 0.0302        # within 1 mV of the 30 mV trip point: its flip is excused
+    held[10] = 0.015        # 15 mV from every trip point
+    trips = tb.trip_points_mv() * 1e-3
+    codes = (held[:, None] > trips[None, :]).astype(int)
+    flipped = codes.copy()
+    flipped[3, 4] ^= 1
+    ref = fake_wave(held, codes, k, i0, t_best, t_s)
+    prod = fake_wave(held + 0.0004, flipped, k, i0, t_best, t_s, ctle_offset=0.0015)
+    figs, failed = tb.reference_check(prod, ref, i0, s_lo, t_best, t_s, 0.7)
+    assert figs["ref_code_mismatches"] == 0 and figs["ref_excluded_decisions"] >= 1
+    assert abs(figs["ref_held_max_mv"] - 0.4) < 0.01
+    assert abs(figs["ref_ctle_max_mv"] - 1.5) < 0.01
+    assert not failed
+    # a flip away from every trip point fails the window; so do 2.5 mV at the CTLE output
+    flipped[10, 0] ^= 1
+    prod = fake_wave(held, flipped, k, i0, t_best, t_s, ctle_offset=0.0025)
+    figs, failed = tb.reference_check(prod, ref, i0, s_lo, t_best, t_s, 0.7)
+    assert figs["ref_code_mismatches"] == 1 and len(failed) == 2

@@ -7,7 +7,6 @@ R7: two slices on one CTLE output; a neighbour's track start moves the slice in 
 """
 import os
 import sys
-import tempfile
 from concurrent.futures import ProcessPoolExecutor
 
 import pytest
@@ -16,16 +15,18 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import spice  # noqa: E402
 
 
-def run(deck):
-    folder = tempfile.mkdtemp(prefix=f"tv_{deck}_")
+def run(args):
+    deck, folder = args
     spice.standalone_context(folder, "tt")
     return spice.run(f"benches/decks/{deck}.sp", folder, deck)
 
 
 @pytest.fixture(scope="module")
-def review():
+def review(tmp_path_factory):
+    # each run in its own folder under pytest's temporary tree (kept to pytest's own retention)
+    folders = [str(tmp_path_factory.mktemp(d)) for d in ("th_r4", "th_r7")]
     with ProcessPoolExecutor(2) as pool:
-        r4, r7 = pool.map(run, ["th_r4", "th_r7"])
+        r4, r7 = pool.map(run, zip(["th_r4", "th_r7"], folders))
     return {"r4": r4, "r7": r7}
 
 
