@@ -343,6 +343,21 @@ def trip_points_mv(measured=None):
     return np.array([tp[j] for j in range(1, 8)])
 
 
+def measured_trips(held, codes):
+    """Trip points seen in a run: for comparator j, the midpoint and width of the interval between
+    the largest held value it called 0 and the smallest it called 1 (mV; nan where one side has
+    no decision).  An estimate from the run's own decisions, all slices pooled."""
+    out = {}
+    for c in range(7):
+        z, o = held[codes[:, c] == 0], held[codes[:, c] == 1]
+        if len(z) and len(o):
+            a, b = z.max() * 1e3, o.min() * 1e3
+            out[c + 1] = ((a + b) / 2, abs(b - a))
+        else:
+            out[c + 1] = (float("nan"), float("nan"))
+    return out
+
+
 def reference_check(prod, ref, i0, s_lo, t_best, t_s, vdd, trips_mv=None):
     """Production against the 1 ps reference over symbols s_lo .. s_lo + REF_UI - 1.
 
@@ -422,7 +437,7 @@ def crosstalk_split(v, kk, symbols):
 
 
 def lane(folder, segments=None, stream="full", corner="tt", jobs=None, step=STEP,
-         options=TRAN_OPTIONS):
+         options=TRAN_OPTIONS, trips_mv=None):
     n_train, n_total, nseg = STREAMS[stream]
     segments = segments or nseg
     per = stream_rules(n_train, n_total, segments)
@@ -475,6 +490,7 @@ def lane(folder, segments=None, stream="full", corner="tt", jobs=None, step=STEP
 
     # 3. sample: comparator outputs after each hold edge; CTLE output; energy
     codes = np.zeros((n_total, 7), dtype=int)
+    held_all = np.zeros(n_total)
     window_bad = 0
     e_sup = t_total = e_clk = 0.0
     ctle = {}        # segment -> (global time axis of its waveform, vd)
@@ -489,6 +505,7 @@ def lane(folder, segments=None, stream="full", corner="tt", jobs=None, step=STEP
         k = np.arange(s_lo, s_hi)
         ref_codes = sample_codes(w, k, i0, t_best, t_s, vdd)
         codes[s_lo:s_hi] = ref_codes
+        held_all[s_lo:s_hi] = held_values(w, k, decision_times(w, k, i0, t_best, t_s, vdd))
         for at in WINDOW:
             window_bad += int((sample_codes(w, k, i0, t_best, t_s, vdd, at) != ref_codes)
                               .any(axis=1).sum())
@@ -509,7 +526,11 @@ def lane(folder, segments=None, stream="full", corner="tt", jobs=None, step=STEP
     ref = read_wrdata(os.path.join(folder, "ref", "seg.txt"))
     if ref["time"][-1] < r_stop * 0.999:
         raise RuntimeError("the reference window ended early")
-    rfigs, rfailed = reference_check(waves[rseg], ref, r_i0, r_lo, t_best, t_s, vdd)
+    rfigs, rfailed = reference_check(waves[rseg], ref, r_i0, r_lo, t_best, t_s, vdd, trips_mv)
+    print(f"ref_trip_points = {0 if trips_mv is None else 1}")    # 0 nominal, 1 measured (dict)
+    for j, (mid, width) in measured_trips(held_all, codes).items():
+        print(f"lane_trip_j{j}_mv = {mid:.2f}")
+        print(f"lane_trip_j{j}_bracket_mv = {width:.2f}")
     for k_, v in rfigs.items():
         print(f"{k_} = {v:.3f}" if isinstance(v, float) else f"{k_} = {v}")
     failed += rfailed
@@ -666,6 +687,8 @@ def main():
     ap.add_argument("--jobs", type=int, help="lane: parallel ngspice runs (default: the cores, <= 8)")
     ap.add_argument("--step", default=STEP, help="lane: production step cap (ps), e.g. 2p")
     ap.add_argument("--options", default=TRAN_OPTIONS, help="lane: the segments' .options line")
+    ap.add_argument("--trip-points", help="lane: JSON file {\"j\": mV} of measured trip points "
+                                          "of comparators j = 1..7 (default: nominal)")
     a = ap.parse_args()
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -679,8 +702,13 @@ def main():
     else:
         wire = float(os.environ.get("SIGNOFF_WIRE", a.wire or 1))
         stream = a.stream or ("full" if a.corner == "tt" and wire == 1 else "short")
+        trips = None
+        if a.trip_points:
+            import json
+            with open(a.trip_points) as f:
+                trips = {int(j): float(v) for j, v in json.load(f).items()}
         failed = lane(folder, segments=a.segments, stream=stream, corner=a.corner, jobs=a.jobs,
-                      step=a.step, options=a.options)
+                      step=a.step, options=a.options, trips_mv=trips)
     ru = resource.getrusage(resource.RUSAGE_CHILDREN)
     me = resource.getrusage(resource.RUSAGE_SELF)
     cpu = ru.ru_utime + ru.ru_stime + me.ru_utime + me.ru_stime
