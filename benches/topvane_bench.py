@@ -101,11 +101,13 @@ LEAD = 1024             # bits each transmitter sent before symbol 0: every segm
 
 # The production transient (docs/failures.md, "The lane's step"): breakpoint-free sources, KLU,
 # the step cap below.  KLU only in the lane's decks: it breaks .noise.
-STEP = "2p"             # step cap (also the print step): 2.1 / 0.7 mV off 1 ps at tt, review
-TRAN_OPTIONS = ".options klu"
+STEP = "1.5p"           # step cap (also the print step): 2 ps is 2.03 mV off 1 ps at tt
+TRAN_OPTIONS = ".options klu reltol=2e-3"   # reltol: the same waveforms to 0.001 mV, fewer
+                                            # Newton iterations (docs/failures.md table)
 # The reference window (design review G5): REF_UI symbols of one segment, after its warm-up,
 # simulated again at a 1 ps cap; the production segment's own waveform is the other side.
 REF_STEP = "1p"
+REF_OPTIONS = ".options klu"   # the reference keeps ngspice's default tolerances
 REF_UI = 64
 REF_CTLE_MV = 2.0       # CTLE output, production against reference (G5)
 REF_HELD_MV = 1.0       # held values at the comparators' decision, and the code guard band (G5)
@@ -471,7 +473,7 @@ def lane(folder, segments=None, stream="full", corner="tt", jobs=None, step=STEP
     r_stop = hold_times(r_lo + REF_UI, r_i0, t_best, t_s) + 320e-12
     jobs_ = [((j, i0, s_hi, phase_ps, tstop, bits, step, options),
               os.path.join(folder, f"seg{j}"), f"seg{j}") for j, i0, s_lo, s_hi, tstop in segs]
-    ref_job = ((rseg, r_i0, r_lo + REF_UI, phase_ps, r_stop, bits, REF_STEP, options),
+    ref_job = ((rseg, r_i0, r_lo + REF_UI, phase_ps, r_stop, bits, REF_STEP, REF_OPTIONS),
                os.path.join(folder, "ref"), "ref")
     with ProcessPoolExecutor(lane_workers(jobs)) as pool:
         fref = pool.submit(run_body, (segment_deck(*ref_job[0]), ref_job[1], ref_job[2]))
