@@ -10,7 +10,9 @@ exits non-zero when a simulation fails or a rule of the run is broken.
             7 at the largest trim code, q on its wire: R9), the T&H's sampling instant t_s (R4)
             and track bandwidth, the CTLE's noise, and the common modes of R1.
     lane    the whole transistor deck (channel with both aggressors, rx_afe, trims at code 0),
-            cut into parallel time segments, then the logic on the comparator outputs: see lane.py.
+            cut into parallel time segments, then the logic on the comparator outputs; a 1 ps
+            reference window, the cost gate, the energy with the clock drive, and the eye with
+            its crosstalk split (see lane()).
 
 Under `signoff` the corner comes from $SIGNOFF_HEADER / $SIGNOFF_NETLIST / $SIGNOFF_DIR; standalone,
 `--corner` and `--wire` write an equal header (benches/spice.py).
