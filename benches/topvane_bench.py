@@ -103,9 +103,9 @@ LEAD = 1024             # bits each transmitter sent before symbol 0: every segm
 
 # The production transient (docs/failures.md, "The lane's step"): breakpoint-free sources, KLU,
 # the step cap below.  KLU only in the lane's decks: it breaks .noise.
-STEP = "1.5p"           # step cap (also the print step): 2 ps is 2.03 mV off 1 ps at tt
-TRAN_OPTIONS = ".options klu reltol=2e-3"   # reltol: the same waveforms to 0.001 mV, fewer
-                                            # Newton iterations (docs/failures.md table)
+STEP = "1.75p"          # step cap (also the print step): 2 ps is 2.03 mV off 1 ps at tt, 1.5 ps
+                        # 3.01 CPU s a UI (README, "The lane's step")
+TRAN_OPTIONS = ".options klu"
 # The reference window (design review G5): REF_UI symbols of one segment, after its warm-up,
 # simulated again at a 1 ps cap; the production segment's own waveform is the other side.
 REF_STEP = "1p"
@@ -530,11 +530,17 @@ def lane(folder, segments=None, stream="full", corner="tt", jobs=None, step=STEP
     ref = read_wrdata(os.path.join(folder, "ref", "seg.txt"))
     if ref["time"][-1] < r_stop * 0.999:
         raise RuntimeError("the reference window ended early")
-    rfigs, rfailed = reference_check(waves[rseg], ref, r_i0, r_lo, t_best, t_s, vdd, trips_mv)
-    print(f"ref_trip_points = {0 if trips_mv is None else 1}")    # 0 nominal, 1 measured (dict)
-    for j, (mid, width) in measured_trips(held_all, codes).items():
+    seen = measured_trips(held_all, codes)
+    for j, (mid, width) in seen.items():
         print(f"lane_trip_j{j}_mv = {mid:.2f}")
         print(f"lane_trip_j{j}_bracket_mv = {width:.2f}")
+    if trips_mv == "run":     # this run's own, where its decisions bracket them within REF_HELD_MV
+        trips_mv = {j: mid for j, (mid, width) in seen.items() if width <= REF_HELD_MV}
+    print(f"ref_trip_points_measured = {len(trips_mv or {})}")   # how many are not nominal
+    rfigs, rfailed = reference_check(waves[rseg], ref, r_i0, r_lo, t_best, t_s, vdd, trips_mv)
+    if trips_mv:
+        nom, _ = reference_check(waves[rseg], ref, r_i0, r_lo, t_best, t_s, vdd, None)
+        print(f"ref_code_mismatches_nominal_trips = {nom['ref_code_mismatches']}")
     for k_, v in rfigs.items():
         print(f"{k_} = {v:.3f}" if isinstance(v, float) else f"{k_} = {v}")
     failed += rfailed
@@ -692,7 +698,8 @@ def main():
     ap.add_argument("--step", default=STEP, help="lane: production step cap (ps), e.g. 2p")
     ap.add_argument("--options", default=TRAN_OPTIONS, help="lane: the segments' .options line")
     ap.add_argument("--trip-points", help="lane: JSON file {\"j\": mV} of measured trip points "
-                                          "of comparators j = 1..7 (default: nominal)")
+                                          "of comparators j = 1..7, or 'run': those this run's "
+                                          "own decisions bracket within 1 mV (default: nominal)")
     a = ap.parse_args()
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -707,7 +714,9 @@ def main():
         wire = float(os.environ.get("SIGNOFF_WIRE", a.wire or 1))
         stream = a.stream or ("full" if a.corner == "tt" and wire == 1 else "short")
         trips = None
-        if a.trip_points:
+        if a.trip_points == "run":
+            trips = "run"
+        elif a.trip_points:
             import json
             with open(a.trip_points) as f:
                 trips = {int(j): float(v) for j, v in json.load(f).items()}
