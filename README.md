@@ -36,6 +36,62 @@ typical corner with the stated wire loads. A whole lane costs about 5 CPU second
 runs a short stream (512 symbols of training, 224 checked bits), whose bit count is under the
 prbs7_bits row, which therefore stays pending at those corners.
 
+### The lane bench after the cost work (design review F3, G1, G5; not yet in a sign-off run)
+
+The lane's segments now run breakpoint-free sources (the four phases as B sources, tanh of a
+sine with the same 50 % crossings and 8 ps 10-90 %, each behind a 0 V source that carries its
+current; the transmitters as B sources with pwl(time, ...), the same waveform), KLU
+(`.options klu`, in the lane's decks only), and a 1.75 ps step cap. Every lane run also simulates
+one reference window, the first 64 UI after the warm-up of segment 1, at a 1 ps cap with default
+tolerances, and fails if the production segment's CTLE output is more than 2 mV off, its held
+values (each slice's hold-capacitor differential at its comparators' decision, cmpck's 50 %
+crossing) more than 1 mV off, or a comparator code differs where the reference's held value lies
+more than 1 mV from every trip point (nominal (j-4) x 30 mV; `--trip-points FILE` takes measured
+ones, `--trip-points run` those the run's own decisions bracket within 1 mV). At tt it also fails
+when the production segments cost more than 3 CPU s a simulated UI (lane_cpu_s_per_ui; warm-up
+included, the reference apart). New figures: ref_window_ui, ref_ctle_max_mv, ref_held_max_mv,
+ref_code_mismatches, ref_excluded_decisions (symbols), lane_cpu_s_per_ui, lane_points_per_ui,
+supply_power_mw, clock_drive_power_mw (vdd times the charge each phase delivers while it rises,
+per second: what a driver spends on the clock buffers' inputs), front_end_power_mw (the two),
+energy_pj_per_bit, eye_victim_alone_mv and xtalk_eye_loss_mv (least squares of the ADC-input
+samples at the eye's best instant on the victim's symbols at offsets -1..2 and each aggressor's at
+-2..3; the eye with the aggressors' fitted parts removed), lane_trip_j*_mv (trip points the run's
+decisions show). `--stream check` (128 symbols of training, 96 checked bits, two segments) tries
+the bench while designing; `--jobs N` caps the parallel ngspice runs.
+
+#### The lane's step
+
+Every row: the same 64-UI window (check stream, segment 1, tt, the tree at this branch's base,
+before the comparator kickback fix and the second CTLE stage now under way), against one 1 ps run
+of it with KLU and default tolerances. CPU s a UI: the ngspice run's own CPU over the UI it
+simulates, operating point included; the machine was shared, and the same deck varied by about
+15 % between runs. Made by `topvane_bench.py lane --corner tt --stream check --jobs 3` (lane rows)
+and `benches/lane_step_scan.py` (scan rows) on that lane's reference window.
+
+| Step cap | Options | Run | CPU s a UI | Points a UI | CTLE max (mV) | Held max (mV) | Code flips (nominal trips) |
+|---|---|---|---|---|---|---|---|
+| 3 ps, PWL/PULSE sources, Sparse | | review (48-UI segment) | 3.83 | 68 | 4.0-5.1 | 1.4-2.0 | |
+| 2 ps | klu | lane | 2.41 | 31.3 | 2.03 | 0.90 | 2 |
+| 2 ps | klu trtol=2 | scan | 2.79 | 31.3 | 2.08 | 0.91 | 2 |
+| 2 ps | klu trtol=1 | scan | 3.06 | 32.6 | 1.99 | 0.77 | 1 |
+| 1.75 ps | klu | scan | 2.61 | 35.8 | 1.42 | 0.64 | 1 |
+| 1.5 ps | klu | scan | 3.39 | 41.7 | 0.85 | 0.43 | 0 |
+| 1.5 ps | klu reltol=2e-3 | scan | 2.85 | 41.7 | 0.85 | 0.43 | 0 |
+| 1.5 ps | klu vntol=1e-5 abstol=1e-10 | scan | 2.83 | 41.7 | 0.85 | 0.43 | 0 |
+| 1.5 ps | klu reltol=2e-3 | lane | 3.01 | 41.7 | 0.85 | 0.43 | 0 |
+| 1 ps (reference) | klu | lane | 4.32-4.46 | 62.6 | 0 | 0 | 0 |
+
+The error sits 45-60 ps after each phase edge, where a T&H's switches close onto the CTLE output
+(docs/plots/lane_step_error.png, made by benches/plot_step_error.py from the two lane rows).
+Loosened tolerances left the waveforms unchanged to 0.001 mV; their CPU gain did not survive a
+rerun under the same load (3.01 against 3.39 and 2.85), so they were not kept. Both flips at 2 ps
+lay within 0.5 mV of the trip points the run's own decisions show (-64.8 and +64.6 mV for
+comparators 3 and 5 at tt, not the nominal -60 and +60: design review F1). Not tried for want of
+time: fewer, longer segments (the 64-UI warm-up is 14 % of a full-stream segment and each
+segment's KLU operating point about 11 CPU s), and breakpoints placed only at the track starts.
+The "rerun at 1 ps" fallback has not been needed by any segment with these sources (tt and ff,
+check stream); it stays, counted in lane_segments_rerun_at_1ps.
+
 ## Results
 
 From `signoff run signoff/topvane.toml`, made by .ci/run on a clean clone at commit 26fc0e6; its verdict: **SIGNOFF OPEN**. The table is that run's spec/table.md (build/signoff/topvane/spec/table.md); a row that is open stands in signoff/pending with its reason.
