@@ -170,6 +170,6 @@ Each entry: what failed, its cause, its fix. Newest work last within each block.
   1.75 ps (1.42 / 0.64 mV); 1.5 ps (0.85 / 0.43 mV) cost 3.01 CPU s a UI, over the 3 of G1.
 - **The reference window flagged two legitimate code flips.** At 2 ps two decisions differed from
   the 1 ps run with held values of -65.3 and +64.4 mV, far from the nominal +-60 mV trip points;
-  the tt lane at 1.5 ps puts comparators 3 and 5 at -64.8 and +64.6 mV (lane_trip_j3_mv, j5). Cause: the slice's
-  trip points are not nominal (design review F1). Fix: the lane prints the trip points it sees and
+  the tt lane at 1.5 ps puts comparators 3 and 5 at -64.8 and +64.6 mV (lane_trip_j3_mv, j5).
+  Cause: the slice's trip points are not nominal (design review F1). Fix: the lane prints the trip points it sees and
   takes measured ones (--trip-points FILE, or run: its own); nominal stays the default until F1.
