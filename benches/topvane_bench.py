@@ -103,8 +103,9 @@ LEAD = 1024             # bits each transmitter sent before symbol 0: every segm
 
 # The production transient (docs/failures.md, "The lane's step"): breakpoint-free sources, KLU,
 # the step cap below.  KLU only in the lane's decks: it breaks .noise.
-STEP = "1.75p"          # step cap (also the print step): 2 ps is 2.03 mV off 1 ps at tt, 1.5 ps
-                        # 3.01 CPU s a UI (README, "The lane's step")
+STEP = "1.5p"           # step cap (also the print step): 2 ps is 2.03 mV (CTLE) off 1 ps at tt,
+                        # 1.75 ps 1.10 mV (held) at ff; 1.5 ps costs 3.01 CPU s a UI at tt
+                        # (README, "The lane's step")
 TRAN_OPTIONS = ".options klu"
 # The reference window (design review G5): REF_UI symbols of one segment, after its warm-up,
 # simulated again at a 1 ps cap; the production segment's own waveform is the other side.

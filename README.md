@@ -41,7 +41,7 @@ prbs7_bits row, which therefore stays pending at those corners.
 The lane's segments now run breakpoint-free sources (the four phases as B sources, tanh of a
 sine with the same 50 % crossings and 8 ps 10-90 %, each behind a 0 V source that carries its
 current; the transmitters as B sources with pwl(time, ...), the same waveform), KLU
-(`.options klu`, in the lane's decks only), and a 1.75 ps step cap. Every lane run also simulates
+(`.options klu`, in the lane's decks only), and a 1.5 ps step cap. Every lane run also simulates
 one reference window, the first 64 UI after the warm-up of segment 1, at a 1 ps cap with default
 tolerances, and fails if the production segment's CTLE output is more than 2 mV off, its held
 values (each slice's hold-capacitor differential at its comparators' decision, cmpck's 50 %
@@ -80,6 +80,7 @@ and `benches/lane_step_scan.py` (scan rows) on that lane's reference window.
 | 1.5 ps | klu vntol=1e-5 abstol=1e-10 | scan | 2.83 | 41.7 | 0.85 | 0.43 | 0 |
 | 1.5 ps | klu reltol=2e-3 | lane | 3.01 | 41.7 | 0.85 | 0.43 | 0 |
 | 1 ps (reference) | klu | lane | 4.32-4.46 | 62.6 | 0 | 0 | 0 |
+| 1.75 ps, ff | klu | lane (`--corner ff --trip-points run --step 1.75p`) | 2.42 | 35.8 | 1.39 | 1.10 | 1 (also with measured trips) |
 
 The error sits 45-60 ps after each phase edge, where a T&H's switches close onto the CTLE output
 (docs/plots/lane_step_error.png, made by benches/plot_step_error.py from the two lane rows).

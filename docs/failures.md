@@ -160,16 +160,20 @@ Each entry: what failed, its cause, its fix. Newest work last within each block.
   then the ff lane stands in signoff/pending.
 - **The lane cost 5.6 CPU s a UI (design review F3).** Cause: PWL and PULSE corners forced 68
   time points a UI, and the solver was Sparse. Fix: breakpoint-free phases and transmitters (B
-  sources, benches/stimulus.py), KLU in the lane's decks, a 1.75 ps cap: 2.61 CPU s a UI at tt;
-  the trials, each against the same 1 ps window, are the table "The lane's step" in the README.
+  sources, benches/stimulus.py), KLU in the lane's decks, a 1.5 ps cap: 3.01 CPU s a UI at tt,
+  still 0.01 over G1's 3 (table "The lane's step" in the README); open on today's tree.
 - **A 2 ps step cap missed the 1 ps reference window at tt.** The first lane with breakpoint-free
   sources at 2 ps (check stream, `topvane_bench.py lane --corner tt --stream check`) was 2.03 mV off
   at the CTLE output (limit 2) and 0.90 mV on held values. Cause: the error peaks 45-60 ps after
   each phase edge, when a T&H's switches close onto the CTLE output (a ~3 ps charge sharing) that
   a 2 ps trapezoidal step does not resolve; trtol 1 or 2 did not shorten the steps there. Fix:
-  1.75 ps (1.42 / 0.64 mV); 1.5 ps (0.85 / 0.43 mV) cost 3.01 CPU s a UI, over the 3 of G1.
+  1.5 ps (0.85 / 0.43 mV at tt); 1.75 ps (1.42 / 0.64 mV at tt) was 1.10 mV off on held values at ff.
 - **The reference window flagged two legitimate code flips.** At 2 ps two decisions differed from
   the 1 ps run with held values of -65.3 and +64.4 mV, far from the nominal +-60 mV trip points;
   the tt lane at 1.5 ps puts comparators 3 and 5 at -64.8 and +64.6 mV (lane_trip_j3_mv, j5).
   Cause: the slice's trip points are not nominal (design review F1). Fix: the lane prints the trip points it sees and
   takes measured ones (--trip-points FILE, or run: its own); nominal stays the default until F1.
+- **The trip points differ by slice.** In the ff lane at 1.75 ps (check stream) slice 2's
+  comparator 3 decided differently from the 1 ps run on a held value that differed by 0.02 mV
+  (-77.2 mV), 1.7 mV from the -75.5 mV that all slices' decisions pooled show. Cause: each slice's
+  comparators trip apart. Fix (open): measured trip points per slice and comparator (F1's dict).
