@@ -230,9 +230,9 @@ def segment_deck(seg, i0, s_hi, phase_ps, tstop, bits, step=STEP, options=TRAN_O
     return "\n".join(lines)
 
 
-def run_body(args):
+def run_body(args, stats=None):
     body, folder, name = args
-    stats = {}
+    stats = {} if stats is None else stats
     spice.run(body, folder, name, LEVELS + ["channel/channel_16db.sp"], stats=stats)
     return stats
 
@@ -242,8 +242,9 @@ def run_segment(args):
     runs once more at 1 ps (counted: lane_segments_rerun_at_1ps; with breakpoint-free sources no
     segment has needed it so far).  Returns its stats: cpu_s, rerun (0 or 1)."""
     deck_args, folder, name = args
+    first_try = {}
     try:
-        stats = run_body((segment_deck(*deck_args), folder, name))
+        stats = run_body((segment_deck(*deck_args), folder, name), first_try)
         stats["rerun"] = 0
         return stats
     except RuntimeError as e:
@@ -254,6 +255,7 @@ def run_segment(args):
                   deck_args))
     kw["step"] = REF_STEP
     stats = run_body((segment_deck(**kw), folder, name))
+    stats["cpu_s"] += first_try.get("cpu_s", 0.0)     # the failed try costs too
     stats["rerun"] = 1
     stats["first_failure"] = first.splitlines()[-1] if first else ""
     return stats
