@@ -59,6 +59,14 @@ samples at the eye's best instant on the victim's symbols at offsets -1..2 and e
 decisions show). `--stream check` (128 symbols of training, 96 checked bits, two segments) tries
 the bench while designing; `--jobs N` caps the parallel ngspice runs.
 
+Interfaces: the lane's phase comes from one call, `lane_phase(folder, jobs) -> (t_best, t_s,
+figures)` (seconds: a transmitted bit's start to its best instant at the CTLE output, and the T&H's
+t_s), today `pulse_phase` (the corner's own pulse and th_ts); the link model's lane_model takes its
+place later. A measured trip-point file is JSON, {"1": mV, ..., "7": mV}, differential at the hold
+capacitor. Each segment's seg.txt (wrdata, named columns): time, vd (CTLE output), idd (supply
+current), ick*/uck* (each phase's current and voltage), h0..h3 (hold-capacitor differential of
+slice k), c0..c3 (slice k's cmpck), v(q0)..v(q27).
+
 #### The lane's step
 
 Every row: the same 64-UI window (check stream, segment 1, tt, the tree at this branch's base,
