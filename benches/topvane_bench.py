@@ -365,7 +365,22 @@ def measured_trips(held, codes):
     return out
 
 
-def reference_check(prod, ref, i0, s_lo, t_best, t_s, vdd, trips_mv=None):
+def slice_brackets(held, codes, k):
+    """Per slice and comparator, the interval (mV) that holds its trip point in a run: from the
+    largest held value it called 0 to the smallest it called 1 ({(slice, j): (lo, hi)}; only where
+    both sides have decisions)."""
+    out = {}
+    for s_ in range(4):
+        m = (k % 4) == s_
+        for c in range(7):
+            z, o = held[m][codes[m][:, c] == 0], held[m][codes[m][:, c] == 1]
+            if len(z) and len(o):
+                a, b = z.max() * 1e3, o.min() * 1e3
+                out[(s_, c + 1)] = (min(a, b), max(a, b))
+    return out
+
+
+def reference_check(prod, ref, i0, s_lo, t_best, t_s, vdd, trips_mv=None, brackets=None):
     """Production against the 1 ps reference over symbols s_lo .. s_lo + REF_UI - 1.
 
     Returns (figures, failures).  CTLE output: the largest difference over the window's time;
@@ -385,6 +400,10 @@ def reference_check(prod, ref, i0, s_lo, t_best, t_s, vdd, trips_mv=None):
     c_prod = sample_codes(prod, k, i0, t_best, t_s, vdd)
     trips = trip_points_mv(trips_mv) * 1e-3
     near = (np.abs(h_ref[:, None] - trips[None, :]) <= REF_HELD_MV * 1e-3).any(axis=1)
+    for (s_, j), (lo, hi) in (brackets or {}).items():
+        # a trip point known only to lie in [lo, hi]: the guard band is around the whole interval
+        m = (k % 4 == s_) & (h_ref * 1e3 >= lo - REF_HELD_MV) & (h_ref * 1e3 <= hi + REF_HELD_MV)
+        near |= m
     mism = int(((c_ref != c_prod) & ~near[:, None]).sum())
     excluded = int(near.sum())
     figs = {"ref_window_ui": REF_UI, "ref_ctle_max_mv": ctle_err * 1e3,
@@ -537,11 +556,14 @@ def lane(folder, segments=None, stream="full", corner="tt", jobs=None, step=STEP
     for j, (mid, width) in seen.items():
         print(f"lane_trip_j{j}_mv = {mid:.2f}")
         print(f"lane_trip_j{j}_bracket_mv = {width:.2f}")
-    if trips_mv == "run":     # this run's own, where its decisions bracket them within REF_HELD_MV
-        trips_mv = {j: mid for j, (mid, width) in seen.items() if width <= REF_HELD_MV}
-    print(f"ref_trip_points_measured = {len(trips_mv or {})}")   # how many are not nominal
-    rfigs, rfailed = reference_check(waves[rseg], ref, r_i0, r_lo, t_best, t_s, vdd, trips_mv)
-    if trips_mv:
+    brackets = None
+    if trips_mv == "run":     # this run's own: per slice, the interval its decisions leave
+        brackets = slice_brackets(held_all, codes, np.arange(n_total))
+        trips_mv = None
+    print(f"ref_trip_points_measured = {len(trips_mv or brackets or {})}")   # not nominal
+    rfigs, rfailed = reference_check(waves[rseg], ref, r_i0, r_lo, t_best, t_s, vdd, trips_mv,
+                                     brackets)
+    if trips_mv or brackets:
         nom, _ = reference_check(waves[rseg], ref, r_i0, r_lo, t_best, t_s, vdd, None)
         print(f"ref_code_mismatches_nominal_trips = {nom['ref_code_mismatches']}")
     for k_, v in rfigs.items():
@@ -701,8 +723,9 @@ def main():
     ap.add_argument("--step", default=STEP, help="lane: production step cap (ps), e.g. 2p")
     ap.add_argument("--options", default=TRAN_OPTIONS, help="lane: the segments' .options line")
     ap.add_argument("--trip-points", help="lane: JSON file {\"j\": mV} of measured trip points "
-                                          "of comparators j = 1..7, or 'run': those this run's "
-                                          "own decisions bracket within 1 mV (default: nominal)")
+                                          "of comparators j = 1..7, or 'run': per slice, the "
+                                          "interval this run's own decisions leave for each "
+                                          "trip point, guarded by 1 mV (default: nominal)")
     a = ap.parse_args()
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:

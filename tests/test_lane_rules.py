@@ -177,3 +177,27 @@ def test_reference_check_excludes_decisions_near_a_trip_point():
     prod = fake_wave(held, flipped, k, i0, t_best, t_s, ctle_offset=0.0025)
     figs, failed = tb.reference_check(prod, ref, i0, s_lo, t_best, t_s, 0.7)
     assert figs["ref_code_mismatches"] == 1 and len(failed) == 2
+
+
+def test_slice_brackets_guard_a_slice_whose_trip_point_is_off_nominal():
+    i0, s_lo, t_best, t_s = 0, 64, 290e-12, 22e-12
+    k = np.arange(s_lo, s_lo + tb.REF_UI)
+    held = np.linspace(-0.1, 0.1, len(k))
+    held[2] = -0.0772       # slice 2: comparator 3 trips near -77.2 mV there, not at -30
+    trips = tb.trip_points_mv() * 1e-3
+    codes = (held[:, None] > trips[None, :]).astype(int)
+    flipped = codes.copy()
+    flipped[2, 2] ^= 1
+    ref = fake_wave(held, codes, k, i0, t_best, t_s)
+    prod = fake_wave(held, flipped, k, i0, t_best, t_s)
+    figs, failed = tb.reference_check(prod, ref, i0, s_lo, t_best, t_s, 0.7)
+    assert figs["ref_code_mismatches"] == 1 and failed
+    br = {(2, 3): (-77.6, -72.3)}
+    figs, failed = tb.reference_check(prod, ref, i0, s_lo, t_best, t_s, 0.7, brackets=br)
+    assert figs["ref_code_mismatches"] == 0 and not failed
+    # the bracket of another slice does not excuse it
+    figs, failed = tb.reference_check(prod, ref, i0, s_lo, t_best, t_s, 0.7,
+                                      brackets={(1, 3): (-77.6, -72.3)})
+    assert figs["ref_code_mismatches"] == 1
+    got = tb.slice_brackets(held, codes, k)
+    assert all(lo <= hi for lo, hi in got.values())

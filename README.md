@@ -47,7 +47,8 @@ tolerances, and fails if the production segment's CTLE output is more than 2 mV 
 values (each slice's hold-capacitor differential at its comparators' decision, cmpck's 50 %
 crossing) more than 1 mV off, or a comparator code differs where the reference's held value lies
 more than 1 mV from every trip point (nominal (j-4) x 30 mV; `--trip-points FILE` takes measured
-ones, `--trip-points run` those the run's own decisions bracket within 1 mV). At tt it also fails
+ones, `--trip-points run` per slice the interval the run's own decisions leave for each trip
+point, guarded by 1 mV). At tt it also fails
 when the production segments cost more than 3 CPU s a simulated UI (lane_cpu_s_per_ui; warm-up
 included, the reference apart). New figures: ref_window_ui, ref_ctle_max_mv, ref_held_max_mv,
 ref_code_mismatches, ref_excluded_decisions (symbols), lane_cpu_s_per_ui, lane_points_per_ui,
@@ -95,7 +96,8 @@ The error sits 45-60 ps after each phase edge, where a T&H's switches close onto
 Loosened tolerances left the waveforms unchanged to 0.001 mV; their CPU gain did not survive a
 rerun under the same load (3.01 against 3.39 and 2.85), so they were not kept. Both flips at 2 ps
 lay within 0.5 mV of the trip points the run's own decisions show (-64.8 and +64.6 mV for
-comparators 3 and 5 at tt, not the nominal -60 and +60: design review F1). Not tried for want of
+comparators 3 and 5 at tt, referred to the hold capacitor; nominal -30 and +30: design review F1),
+and each ff flip within 0.1 mV of its own slice's bracket (per-slice trip points differ by 2 mV). Not tried for want of
 time: fewer, longer segments (the 64-UI warm-up is 14 % of a full-stream segment and each
 segment's KLU operating point about 11 CPU s), and breakpoints placed only at the track starts.
 The "rerun at 1 ps" fallback has not been needed by any segment with these sources (tt and ff,

@@ -168,12 +168,13 @@ Each entry: what failed, its cause, its fix. Newest work last within each block.
   each phase edge, when a T&H's switches close onto the CTLE output (a ~3 ps charge sharing) that
   a 2 ps trapezoidal step does not resolve; trtol 1 or 2 did not shorten the steps there. Fix:
   1.5 ps (0.85 / 0.43 mV at tt); 1.75 ps (1.42 / 0.64 mV at tt) was 1.10 mV off on held values at ff.
-- **The reference window flagged two legitimate code flips.** At 2 ps two decisions differed from
-  the 1 ps run with held values of -65.3 and +64.4 mV, far from the nominal +-60 mV trip points;
-  the tt lane at 1.5 ps puts comparators 3 and 5 at -64.8 and +64.6 mV (lane_trip_j3_mv, j5).
-  Cause: the slice's trip points are not nominal (design review F1). Fix: the lane prints the trip points it sees and
-  takes measured ones (--trip-points FILE, or run: its own); nominal stays the default until F1.
-- **The trip points differ by slice.** In the ff lane at 1.75 ps (check stream) slice 2's
-  comparator 3 decided differently from the 1 ps run on a held value that differed by 0.02 mV
-  (-77.2 mV), 1.7 mV from the -75.5 mV that all slices' decisions pooled show. Cause: each slice's
-  comparators trip apart. Fix (open): measured trip points per slice and comparator (F1's dict).
+- **The reference window flagged two legitimate code flips.** At 2 ps comparators 3 and 5 decided
+  otherwise than at 1 ps on held values of -65.3 and +64.4 mV, 5 mV from the nearest nominal trip
+  point (+-60); the tt lane at 1.5 ps sees them trip at -64.8 and +64.6 mV (nominal -30, +30).
+  Cause: referred to the hold capacitor the trip points are about 2.2x nominal (design review F1).
+  Fix: the lane prints the trip points it sees and takes measured ones (--trip-points FILE or run).
+- **The trip points differ by slice.** In the ff lanes at 1.75 and 1.5 ps (check stream) slice 2's
+  comparator 3 decided otherwise than at 1 ps on a held value of -77.2 mV (0.02 and 0.15 mV apart),
+  1.5 mV from the -75.8 mV that all slices' decisions pooled show. Cause: each slice's comparators
+  trip apart (slice 2's bracket: -77.2 to -72.3 mV). Fix: `--trip-points run` guards each slice's
+  own bracket by 1 mV; F1's measured trip points should be per slice and comparator.
