@@ -89,11 +89,15 @@ and `benches/lane_step_scan.py` (scan rows) on that lane's reference window.
 | 1.5 ps | klu vntol=1e-5 abstol=1e-10 | scan | 2.83 | 41.7 | 0.85 | 0.43 | 0 |
 | 1.5 ps | klu reltol=2e-3 | lane | 3.01 | 41.7 | 0.85 | 0.43 | 0 |
 | 1 ps (reference) | klu | lane | 4.32-4.46 | 62.6 | 0 | 0 | 0 |
-| 1.75 ps, ff | klu | lane (`--corner ff --trip-points run --step 1.75p`) | 2.42 | 35.8 | 1.39 | 1.10 | 1 (also with measured trips) |
+| 1.75 ps, ff | klu | lane (`--corner ff --trip-points run --step 1.75p`) | 2.42 | 35.8 | 1.39 | 1.10 | 1 (0 with per-slice brackets) |
+| 1.5 ps, ff | klu | lane (`--corner ff --trip-points run --step 1.5p`) | 3.43 | 41.7 | 0.85 | 0.92 | 1 (0 with per-slice brackets) |
 
 The error sits 45-60 ps after each phase edge, where a T&H's switches close onto the CTLE output
 (docs/plots/lane_step_error.png, made by benches/plot_step_error.py from the two lane rows).
-Loosened tolerances left the waveforms unchanged to 0.001 mV; their CPU gain did not survive a
+"0 with per-slice brackets": the same run's saved waveforms checked again with the guard that
+`--trip-points run` now applies (each slice's own bracket), which came after those runs. The
+committed setting is 1.5 ps with KLU and default tolerances. Loosened tolerances left the
+waveforms unchanged to 0.001 mV; their CPU gain did not survive a
 rerun under the same load (3.01 against 3.39 and 2.85), so they were not kept. Both flips at 2 ps
 lay within 0.5 mV of the trip points the run's own decisions show (-64.8 and +64.6 mV for
 comparators 3 and 5 at tt, referred to the hold capacitor; nominal -30 and +30: design review F1),
