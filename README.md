@@ -48,8 +48,7 @@ values (each slice's hold-capacitor differential at its comparators' decision, c
 crossing) more than 1 mV off, or a comparator code differs where the reference's held value lies
 more than 1 mV from every trip point (nominal (j-4) x 30 mV; `--trip-points FILE` takes measured
 ones, `--trip-points run` per slice the interval the run's own decisions leave for each trip
-point, guarded by 1 mV). At tt it also fails
-when the production segments cost more than 3 CPU s a simulated UI (lane_cpu_s_per_ui; warm-up
+point, guarded by 1 mV). At tt it also fails when the production segments cost more than 3 CPU s a simulated UI (lane_cpu_s_per_ui; warm-up
 included, the reference apart). New figures: ref_window_ui, ref_ctle_max_mv, ref_held_max_mv,
 ref_code_mismatches, ref_excluded_decisions (symbols), lane_cpu_s_per_ui, lane_points_per_ui,
 supply_power_mw, clock_drive_power_mw (vdd times the charge each phase delivers while it rises,
@@ -70,7 +69,8 @@ slice k), c0..c3 (slice k's cmpck), v(q0)..v(q27).
 
 #### The lane's step
 
-Every row: the same 64-UI window (check stream, segment 1, tt, the tree at this branch's base,
+Every row but the design review's: the same 64-UI window (check stream, segment 1; tt unless the
+row says otherwise; the tree at this branch's base,
 before the comparator kickback fix and the second CTLE stage now under way), against one 1 ps run
 of it with KLU and default tolerances. CPU s a UI: the ngspice run's own CPU over the UI it
 simulates, operating point included; the machine was shared, and the same deck varied by about
@@ -79,7 +79,10 @@ and `benches/lane_step_scan.py` (scan rows) on that lane's reference window.
 
 | Step cap | Options | Run | CPU s a UI | Points a UI | CTLE max (mV) | Held max (mV) | Code flips (nominal trips) |
 |---|---|---|---|---|---|---|---|
-| 3 ps, PWL/PULSE sources, Sparse | | review (48-UI segment) | 3.83 | 68 | 4.0-5.1 | 1.4-2.0 | |
+| 3 ps, PWL/PULSE sources | klu | design review, one 48-UI segment | 3.83 | 68 | 4.0 | 1.4 | |
+| 3 ps | klu | design review, the same segment | 1.94 | 21 | 5.1 | 2.0 | |
+| 2 ps | klu | design review, the same segment | 2.86 | | 2.1 | 0.7 | |
+| 1.5 ps | klu | design review, the same segment | 3.40 | | 0.9 | 0.35 | |
 | 2 ps | klu | lane | 2.41 | 31.3 | 2.03 | 0.90 | 2 |
 | 2 ps | klu trtol=2 | scan | 2.79 | 31.3 | 2.08 | 0.91 | 2 |
 | 2 ps | klu trtol=1 | scan | 3.06 | 32.6 | 1.99 | 0.77 | 1 |
@@ -97,12 +100,12 @@ The error sits 45-60 ps after each phase edge, where a T&H's switches close onto
 "0 with per-slice brackets": the same run's saved waveforms checked again with the guard that
 `--trip-points run` now applies (each slice's own bracket), which came after those runs. The
 committed setting is 1.5 ps with KLU and default tolerances. Loosened tolerances left the
-waveforms unchanged to 0.001 mV; their CPU gain did not survive a
-rerun under the same load (3.01 against 3.39 and 2.85), so they were not kept. Both flips at 2 ps
+waveforms unchanged to 0.001 mV; their CPU gain did not survive a rerun under the same load
+(3.01 against 3.39 and 2.85), so they were not kept. Both flips at 2 ps
 lay within 0.5 mV of the trip points the run's own decisions show (-64.8 and +64.6 mV for
 comparators 3 and 5 at tt, referred to the hold capacitor; nominal -30 and +30: design review F1),
-and each ff flip within 0.1 mV of its own slice's bracket (per-slice trip points differ by 2 mV). Not tried for want of
-time: fewer, longer segments (the 64-UI warm-up is 14 % of a full-stream segment and each
+and each ff flip within 0.1 mV of its own slice's bracket (per-slice trip points differ by 2 mV).
+Not tried for want of time: fewer, longer segments (the 64-UI warm-up is 14 % of a full-stream segment and each
 segment's KLU operating point about 11 CPU s), and breakpoints placed only at the track starts.
 The "rerun at 1 ps" fallback has not been needed by any segment with these sources (tt and ff,
 check stream); it stays, counted in lane_segments_rerun_at_1ps.
