@@ -94,6 +94,7 @@ and `benches/lane_step_scan.py` (scan rows) on that lane's reference window.
 | 1 ps (reference) | klu | lane | 4.32-4.46 | 62.6 | 0 | 0 | 0 |
 | 1.75 ps, ff | klu | lane (`--corner ff --trip-points run --step 1.75p`) | 2.42 | 35.8 | 1.39 | 1.10 | 1 (0 with per-slice brackets) |
 | 1.5 ps, ff | klu | lane (`--corner ff --trip-points run --step 1.5p`) | 3.43 | 41.7 | 0.85 | 0.92 | 1 (0 with per-slice brackets) |
+| 1.5 ps, ss | klu | lane (`--corner ss --trip-points run`) | 2.92 | 41.7 | 0.74 | 0.29 | 1 (0 with per-slice brackets) |
 
 The error sits 45-60 ps after each phase edge, where a T&H's switches close onto the CTLE output
 (docs/plots/lane_step_error.png, made by benches/plot_step_error.py from the two lane rows).
@@ -107,8 +108,9 @@ comparators 3 and 5 at tt, referred to the hold capacitor; nominal -30 and +30: 
 and each ff flip within 0.1 mV of its own slice's bracket (per-slice trip points differ by 2 mV).
 Not tried for want of time: fewer, longer segments (the 64-UI warm-up is 14 % of a full-stream segment and each
 segment's KLU operating point about 11 CPU s), and breakpoints placed only at the track starts.
-The "rerun at 1 ps" fallback has not been needed by any segment with these sources (tt and ff,
-check stream); it stays, counted in lane_segments_rerun_at_1ps.
+The "rerun at 1 ps" fallback has not been needed by any segment with these sources (tt, ss and
+ff, check stream); it stays, counted in lane_segments_rerun_at_1ps. At 1.5 ps every corner passes
+the reference window (with per-slice brackets); the cost gate is 0.01 over at tt.
 
 ## Results
 
