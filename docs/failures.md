@@ -244,3 +244,23 @@ Each entry: what failed, its cause, its fix. Newest work last within each block.
 - **blocks_figures took 55 CPU s of its 60.** The contexts (victim means, crosstalk cursors) were
   recomputed for every tap candidate, and the code sums gathered an 8 x 8 table a context. Fix:
   contexts cached by instant, the sums as one matrix product, channels built once a run: 32-44 s.
+- **The lane cost 5.6 CPU s a UI (design review F3).** Cause: PWL and PULSE corners forced 68
+  time points a UI, and the solver was Sparse. Fix: breakpoint-free phases and transmitters (B
+  sources, benches/stimulus.py), KLU in the lane's decks, a 1.5 ps cap: 3.01 CPU s a UI at tt,
+  still 0.01 over G1's 3 (table "The lane's step" in the README); open on today's tree.
+- **A 2 ps step cap missed the 1 ps reference window at tt.** The first lane with breakpoint-free
+  sources at 2 ps (check stream, `topvane_bench.py lane --corner tt --stream check`) was 2.03 mV off
+  at the CTLE output (limit 2) and 0.90 mV on held values. Cause: the error peaks 45-60 ps after
+  each phase edge, when a T&H's switches close onto the CTLE output (a ~3 ps charge sharing) that
+  a 2 ps trapezoidal step does not resolve; trtol 1 or 2 did not shorten the steps there. Fix:
+  1.5 ps (0.85 / 0.43 mV at tt); 1.75 ps (1.42 / 0.64 mV at tt) was 1.10 mV off on held values at ff.
+- **The reference window flagged two legitimate code flips.** At 2 ps comparators 3 and 5 decided
+  otherwise than at 1 ps on held values of -65.3 and +64.4 mV, 5 mV from the nearest nominal trip
+  point (+-60); the tt lane at 1.5 ps sees them trip at -64.8 and +64.6 mV (nominal -30, +30).
+  Cause: referred to the hold capacitor the trip points are about 2.2x nominal (design review F1).
+  Fix: the lane prints the trip points it sees and takes measured ones (--trip-points FILE or run).
+- **The trip points differ by slice.** In the ff lanes at 1.75 and 1.5 ps (check stream) slice 2's
+  comparator 3 decided otherwise than at 1 ps on a held value of -77.2 mV (0.02 and 0.15 mV apart),
+  1.5 mV from the -75.8 mV that all slices' decisions pooled show. Cause: each slice's comparators
+  trip apart (slice 2's bracket: -77.2 to -72.3 mV). Fix: `--trip-points run` guards each slice's
+  own bracket by 1 mV; F1's measured trip points should be per slice and comparator.
