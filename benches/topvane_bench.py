@@ -54,6 +54,26 @@ def run_deck(args):
     return deck, figs, time.time() - t0
 
 
+def model_bench():
+    """The link model's bench entry points (model/topvane/bench.py)."""
+    sys.path.insert(0, os.path.join(ROOT, "model"))
+    from topvane import bench
+    return bench
+
+
+def corner_info():
+    """This run's corner as the link model takes it: name, process, vdd, temp and the passives'
+    parameters (rterm, rscale, cscale, wire).  Standalone runs have no SIGNOFF_CORNER /
+    SIGNOFF_WIRE: spice.py's header names them."""
+    head = open(spice.context()[0]).read().splitlines()
+    name = os.environ.get("SIGNOFF_CORNER") or head[0].lstrip("* ").strip()
+    wire = os.environ.get("SIGNOFF_WIRE") or next(
+        (l.split("=", 1)[1] for l in head if l.lower().startswith(".param wire=")), None)
+    process, vdd, temp, params = spice.corner_params(name, None if wire is None else float(wire))
+    return {"name": name, "process": process, "vdd": vdd, "temp": temp,
+            **{k: float(v) for k, v in params.items()}}
+
+
 def blocks(folder):
     jobs = [(d, lv, folder) for d, lv, _ in BLOCK_DECKS]
     failed = []
@@ -79,17 +99,7 @@ def blocks(folder):
                 print(f"# deck {d} printed no {k}", file=sys.stderr)
     # the link model on this run's block figures (model/topvane/bench.py); a failure fails the bench
     try:
-        sys.path.insert(0, os.path.join(ROOT, "model"))
-        from topvane import bench as model_bench
-        # standalone runs have no SIGNOFF_CORNER / SIGNOFF_WIRE: spice.py's header names them
-        head = open(spice.context()[0]).read().splitlines()
-        name = os.environ.get("SIGNOFF_CORNER") or head[0].lstrip("* ").strip()
-        wire = os.environ.get("SIGNOFF_WIRE") or next(
-            (l.split("=", 1)[1] for l in head if l.lower().startswith(".param wire=")), None)
-        process, vdd, temp, params = spice.corner_params(name, None if wire is None else float(wire))
-        corner = {"name": name, "process": process, "vdd": vdd, "temp": temp,
-                  **{k: float(v) for k, v in params.items()}}
-        for k, v in model_bench.blocks_figures(results, folder, corner).items():
+        for k, v in model_bench().blocks_figures(results, folder, corner_info()).items():
             print(f"{k} = {v:.6g}")
     except Exception as e:
         failed.append("link model")
@@ -181,31 +191,6 @@ def far_end_loads(p, n, name):
     """The neighbouring lanes' receivers: 50 ohm (x rterm) and 150 fF (x cscale) per side to vtt."""
     return [f"R{name}p {p} vttref {{50*rterm}}", f"R{name}n {n} vttref {{50*rterm}}",
             f"C{name}p {p} 0 {{150f*cscale}}", f"C{name}n {n} 0 {{150f*cscale}}"]
-
-
-def pulse_deck():
-    """Victim pulse through the channel into rx_term + CTLE with the T&H load (phase, R4)."""
-    bits = stimulus.pulse_bits(8, 200)
-    quiet = np.zeros_like(bits)
-    lines = ["* lane phase: victim single-UI pulse, channel, rx_term, ctle"]
-    lines += bench_common(0.0)
-    lines += stimulus.tx_lines("tv", bits, "tvp", "tvn", vcm="vttref", t0=TAU0)
-    lines += stimulus.tx_lines("ta", quiet, "ta1p", "ta1n", vcm="vttref", t0=TAU0)
-    lines += stimulus.tx_lines("tb", quiet, "ta2p", "ta2n", vcm="vttref", t0=TAU0)
-    lines += ["Xch ta1p ta1n tvp tvn ta2p ta2n ra1p ra1n padp padn ra2p ra2n 0 channel_16db"]
-    lines += far_end_loads("ra1p", "ra1n", "fa") + far_end_loads("ra2p", "ra2n", "fb")
-    lines += ["Xterm padp padn vtt vsup 0 rx_term",
-              "Xctle padp padn cop con nb_ctle vsup 0 ctle",
-              "Xbias ibias nb_ctle nb_th nb_lad vcm_in vcm_lad vsup 0 bias",
-              "* the four T&Hs' load when two track (hold caps and switches) and the front-end wire",
-              "Cthp cop 0 {50f*cscale}", "Cthn con 0 {50f*cscale}",
-              "Cwp cop 0 {15f*wire*cscale}", "Cwn con 0 {15f*wire*cscale}",
-              "Cwpp padp 0 {15f*wire*cscale}", "Cwpn padn 0 {15f*wire*cscale}"]
-    tstop = TAU0 + len(bits) * UI
-    lines += [".control", f"tran 0.5p {tstop:.6g} 0 1p", "let vd = v(cop)-v(con)",
-              "let vin = v(tvp)-v(tvn)", "set wr_singlescale", "wrdata pulse.txt vd vin",
-              "echo DONE", ".endc"]
-    return "\n".join(lines), bits
 
 
 def segment_deck(seg, i0, s_hi, phase_ps, tstop, bits, step=STEP, options=TRAN_OPTIONS):
@@ -301,26 +286,34 @@ def q_columns(w):
     return np.stack([w[f"v(q{i})"] for i in range(28)], axis=1)
 
 
-def pulse_phase(folder, jobs=None):
-    """Today's phase: this corner's own victim pulse through channel and CTLE (best instant:
-    its peak) and the T&H's t_s (R4).  Returns (t_best, t_s, figures): t_best from the start of
-    a bit at the transmitter to its best instant at the CTLE output, in seconds."""
-    pdeck, _ = pulse_deck()
-    with ProcessPoolExecutor(min(2, lane_workers(jobs))) as pool:
-        fp = pool.submit(run_body, (pdeck, os.path.join(folder, "pulse"), "pulse"))
-        ft = pool.submit(run_deck, ("th_ts", False, folder))
-        fp.result()
-        ts_figs = ft.result()[1]
-    t_s = ts_figs["t_s_ps"] * 1e-12
-    pw = np.loadtxt(os.path.join(folder, "pulse", "pulse.txt"))
-    t, vd = pw[:, 0], pw[:, 1]
-    base = np.median(vd[t < TAU0 + 4 * UI])
-    t_best = t[np.argmax(vd - base)] - (TAU0 + 8 * UI)   # the pulse bit starts at TAU0 + 8 UI
-    return t_best, t_s, {"lane_pulse_peak_mv": (vd.max() - base) * 1e3}
+# The decks whose figures the link model takes in the lane's own run (benches share no results)
+PHASE_DECKS = [("ctle_ac", False), ("th_ts", False), ("th_bw", False), ("adc_thresholds", True)]
 
 
-# The lane's phase comes from this one call (the link model's lane_model replaces it later).
-lane_phase = pulse_phase
+def model_phase(folder, jobs, bits, symbols):
+    """The lane's phase from the link model (F5, R4): this run's CTLE .ac (its pole-zero fit),
+    the T&H's t_s and bandwidth and the slice's measured trip points go into
+    model/topvane/bench.py's lane_model, whose best instant (from a transmitter bit's start to the
+    best post-equaliser instant at the ADC input, both aggressors synchronous, DFE included) less
+    t_s sets the bench phases.  Returns (t_best, t_s, figures) in seconds, and the model's view
+    of the same checked symbols' eye (R12), which the lane compares with its own."""
+    with ProcessPoolExecutor(min(len(PHASE_DECKS), lane_workers(jobs))) as pool:
+        res = dict((d, f) for d, f, _ in pool.map(run_deck, [(d, lv, folder)
+                                                               for d, lv in PHASE_DECKS]))
+    t_s_ps = res["th_ts"]["t_s_ps"]
+    trips = [res["adc_thresholds"][f"adc_trip_{j}_mv"] for j in range(1, 8)]
+    m = model_bench().lane_model(os.path.join(folder, "ctle_ac", "ctle_ac.txt"), t_s_ps,
+                                 res["th_bw"]["th_bw_ghz"], trips, corner_info(), bits, LEAD,
+                                 symbols)
+    figs = {"model_best_instant_ps": m["best_instant_ps"],
+            "model_eye_height_mv": m["eye_height_mv"],
+            "model_eye_best_instant_ps": m["eye_best_instant_ps"],
+            "model_eye_mean_spread_mv": m["mean_spread_mv"],
+            "model_h_m1_mv": m["h_m1_mv"], "model_h0_mv": m["h0_mv"], "model_h1_mv": m["h1_mv"]}
+    figs.update({f"lane_adc_trip_{j}_mv": v for j, v in enumerate(trips, 1)})
+    return m["best_instant_ps"] * 1e-12, t_s_ps * 1e-12, figs
+
+
 
 
 def hold_times(k, i0, t_best, t_s):
@@ -491,8 +484,8 @@ def lane(folder, segments=None, stream="full", corner="tt", jobs=None, step=STEP
     vic = bits[0][LEAD:].astype(int)       # the victim's symbols, symbol 0 first
     vdd = corner_vdd()
 
-    # 1. the phase: one call (today this corner's own pulse and t_s)
-    t_best, t_s, pfigs = lane_phase(folder, jobs)
+    # 1. the phase: one call (the link model's best instant, less this run's t_s)
+    t_best, t_s, pfigs = model_phase(folder, jobs, bits, (n_train, n_total))
     # slice 0 samples symbols 4m: its bench phase falls t_s before the best instant
     phase_ps = ((TAU0 + t_best - t_s - 125e-12) % 250e-12) * 1e12
     print(f"lane_t_best_ps = {t_best * 1e12:.2f}")
@@ -626,6 +619,9 @@ def lane(folder, segments=None, stream="full", corner="tt", jobs=None, step=STEP
     print(f"lane_h1_mv = {h[2] * 1e3:.2f}")
     if eye < 0.1 * spread:
         failed.append("eye under 10 % of mean1 - mean0: unjudgeable (R12)")
+    # the link model's eye over the same symbols, at its own best instant (R12)
+    model_err = 100 * abs(pfigs["model_eye_height_mv"] - eye * 1e3) / (eye * 1e3)
+    print(f"model_eye_error_pct = {model_err:.2f}")
     # the eye's split: the same samples with the aggressors' fitted parts removed
     v_alone, h_agg = crosstalk_split(vbest, kk, (bits[0][LEAD:], bits[1][LEAD:], bits[2][LEAD:]))
     eye_alone = eye_r12(v_alone, vic, kk)
@@ -739,10 +735,11 @@ def main():
     ap.add_argument("--jobs", type=int, help="lane: parallel ngspice runs (default: the cores, <= 8)")
     ap.add_argument("--step", default=STEP, help="lane: production step cap (ps), e.g. 2p")
     ap.add_argument("--options", default=TRAN_OPTIONS, help="lane: the segments' .options line")
-    ap.add_argument("--trip-points", help="lane: JSON file {\"j\": mV} of measured trip points "
-                                          "of comparators j = 1..7, or 'run': per slice, the "
-                                          "interval this run's own decisions leave for each "
-                                          "trip point, guarded by 1 mV (default: nominal)")
+    ap.add_argument("--trip-points", default="run",
+                    help="lane: the reference window's guard band (G5): 'run' (default), per "
+                         "slice, the interval this run's own decisions leave for each trip "
+                         "point, guarded by 1 mV; or a JSON file {\"j\": mV} of trip points "
+                         "of comparators j = 1..7 at the hold capacitor")
     a = ap.parse_args()
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
