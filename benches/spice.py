@@ -106,7 +106,8 @@ def run(body, folder, name="run", extra_includes=(), params=None, timeout=None):
         r = subprocess.run(["ngspice", "-b", sp], cwd=folder, stdout=lf,
                            stderr=subprocess.STDOUT, timeout=timeout)
     text = open(log, errors="replace").read()
-    bad = [l for l in text.splitlines() if BAD.search(l)
+    # a printed figure ("name = number") is never an error line, whatever its name says
+    bad = [l for l in text.splitlines() if BAD.search(l) and not FIGURE.match(l)
            and "Warning" not in l and "warning" not in l]
     if r.returncode != 0 or bad:
         raise RuntimeError(f"ngspice failed in {sp}:\n" + "\n".join(bad[:20]))

@@ -37,6 +37,8 @@ BLOCK_DECKS = [
     ("th_bw", False, []),
     ("ctle_noise", False, []),
     ("slice_r1", True, ["r1_buf_cm_diff_mv"]),
+    ("adc_thresholds", True, ["adc_threshold_error_mv"]),
+    ("slice_resolve", True, ["slice_resolve_ps"]),
 ]
 
 
@@ -63,6 +65,13 @@ def blocks(folder):
             except Exception as e:  # a failed deck fails the bench, after the others finish
                 failed.append(d)
                 print(f"# deck {d} failed: {e}", file=sys.stderr)
+    # resolve_ps (row comparator_resolve) is the worst of the comparators on ideal sources
+    # (comp_resolve) and inside the assembled slice behind its T&H (slice_resolve)
+    if "comp_resolve" in results and "slice_resolve" in results:
+        comp = results["comp_resolve"]
+        if "resolve_ps" in comp and "slice_resolve_ps" in results["slice_resolve"]:
+            comp["comp_resolve_ps"] = comp["resolve_ps"]
+            comp["resolve_ps"] = max(comp["resolve_ps"], results["slice_resolve"]["slice_resolve_ps"])
     seen = set()
     for d, _, need in BLOCK_DECKS:
         if d not in results:
