@@ -1,35 +1,61 @@
-* comparator: StrongARM latch with a PMOS four-input stage, an SR latch, switched-capacitor trim.
+* comparator: a static preamplifier (two PMOS pairs on current-source tails) ahead of a StrongARM
+* latch with a PMOS input pair, an SR latch, switched-capacitor trim.
 * q = 1 when inp - inn > refp - refn. ck high evaluates, ck low resets; the SR latch holds q and
 * qb through the reset, from the decision until the next one.
-* Trim: ts = sign, t4..t0 = binary magnitude (t4 the MSB). ts = 1 loads node xn (the inn/refp
-* side) and raises the trip point in inp - inn by about magnitude x step; ts = 0 loads node xp
-* and lowers it. Mean step 2.25 (ff) .. 2.8 (tt) .. 3.1 (ss) mV, range +-70 (ff) .. +-97 (ss) mV
-* at threshold 0 (comp_trim).
 *
-* Nodes: ckb (internal inverse clock); tl (tail); xp, xn (integrating nodes, reset to vss);
-* op, on (regeneration outputs, reset to vss, the winner rises to vdd); opb, onb, opbb, onbb
-* (two inverters a side into the SR latch); gp, gn (trim returns); cp*, cn* (trim capacitors).
-* The input devices are PMOS (lvt) because the inputs sit at 0.18..0.32 V (nmos Vgs at 10 uA a fin is
-* 0.34..0.47 V). Node xn collects the inn and refp devices: inn + refp < inp + refn, i.e.
-* inp - inn > refp - refn, gives xn the larger current; xn then turns on the pmos that charges
-* op, and op high sets q. Equal devices on both sides make the threshold exact at any common
-* mode: I(c - r/2) + I(c + r/2) is the same on both sides at inp - inn = refp - refn.
-* No bias current: the circuit draws supply current only while it switches.
+* Why a preamplifier (design review F1): with the latch's four-input quad on the pins, the seven
+* StrongARM tails of a slice lifted the T&H buffer outputs (the inp/inn nets) ~65 mV in common mode
+* at each cmpck rise while the 4 pF ladder taps (refp/refn) stayed put; the input pair then
+* integrated with about half the reference pair's gm and every threshold grew about 2x (trips
+* +-209 mV for +-90 mV, adc_thresholds, tt).  Now the pins see only static pairs: the signal pair
+* (inp, inn) and the reference pair (refp, refn) each have their own current-source tail, so
+* their currents, hence their gm, do not depend on their common modes, and the latch's kick lands
+* on its own two inputs pa/pb, which have equal loads: a common-mode kick moves both equally and
+* cannot move the threshold.  Kick left on the buffer outputs: ~5 mV (Cgd of the pairs).
+*   pa = RL x (I(inn dev) + I(refp dev)),  pb = RL x (I(inp dev) + I(refn dev));
+*   pa - pb = A (inp - inn) K - A (refp - refn),  A = gm RL ~ 2.5 (tt, at threshold 4)
+*   so the trip point is inp - inn = (refp - refn) / K.  K = 13/12: the signal pair and its tail
+*   are 13/12 of the reference pair's (equal current density, so gm in the same ratio at any
+*   inversion level), taking out most of the T&H buffer's DC gain below 1 (0.927 tt, 0.957 ff,
+*   0.827 ss), which the ladder's 30 mV step, set at the buffer output, does not see.
+* Trim: ts = sign, t4..t0 = binary magnitude (t4 the MSB). ts = 1 loads node xn (the pb side) and
+* raises the trip point in inp - inn; ts = 0 loads node xp and lowers it (comp_trim).
+*
+* Nodes: pbg (preamp bias gate); ts_, tr_ (signal and reference pair tails); pa, pb (preamp
+* outputs, the latch inputs, CM ~0.27 V tt); ckb (internal inverse clock); tl (latch tail);
+* xp, xn (integrating nodes, reset to vss); op, on (regeneration outputs, reset to vss, the winner
+* rises to vdd); opb, onb, opbb, onbb (two inverters a side into the SR latch); gp, gn (trim
+* returns); cp*, cn* (trim capacitors).
+* Latch: xn collects the pb devices, xp the pa devices; pb < pa gives xn the larger current; xn then
+* turns on the pmos that charges op, and op high sets q.
+* Power: the preamp draws 113 uA tt (97 ss, 137 ff; op at threshold 7): 79 uW a comparator, 2.2 mW
+* for the 28 at tt (20 fJ a decision at 4 GHz); the latch draws supply current only while it
+* switches (comp_resolve: 25 fJ a decision in all at ss, wire x2).
 * Wire loads: 0.15 fF on each local net (x wire x cscale).
 .subckt comparator inp inn refp refn ck ts t4 t3 t2 t1 t0 q qb vdd vss
 .param cu=0.1f
-* clock inverter: ckb drives the tail gate (20 fins) and four reset switches (8 fins)
+* clock inverter: ckb drives the tail gate (30 fins) and four reset switches (8 fins)
 Nckp ckb ck vdd vdd pmos_slvt nfin=6   $ rise of ckb ends the evaluation: 6 fins reset in < 15 ps
 Nckn ckb ck vss vss nmos_slvt nfin=10  $ fall of ckb starts the evaluation: it is in the resolve path
-* tail: on while ck is high
-Ntl tl ckb vdd vdd pmos_lvt nfin=20    $ 20 fins: small drop beside the input fins (10 gave +4 ps at ss)
-* input quad (lvt: Vsg 0.3..0.45 V at 0.18..0.32 V common mode and the corners' vdd; mismatch
-* sample of 24 at tt: 20.8 mV rms input-referred offset, 48.9 mV worst; the integration gain
-* ahead of the latch is small, so the latch pairs' mismatch reaches the input nearly undivided)
-Ni1 xn inn tl vdd pmos_lvt nfin=16     $ lvt, not slvt: less overdrive, more gain over the latch's offset; 16 fins: sigma 7.5 mV a device
-Ni2 xn refp tl vdd pmos_lvt nfin=16    $ equal to Ni1: threshold exact at any common mode
-Ni3 xp inp tl vdd pmos_lvt nfin=16     $ mirror of Ni1
-Ni4 xp refn tl vdd pmos_lvt nfin=16    $ mirror of Ni2
+* --- preamplifier: static, self-biased (no bias port): I_b = (vdd - Vsg) / Rb, mirrored 12x ---
+Nbd pbg pbg vdd vdd pmos_rvt nfin=2    $ bias diode, ~4.7 uA (2.3 uA a fin): Vsg ~0.37 V
+Rb pbg vss {70k*rscale}                $ sets I_b; RL / Rb is a ratio of like resistors, so the outputs' CM does not move with rscale
+Ntr tr_ pbg vdd vdd pmos_rvt nfin=24   $ reference pair tail: 12 x I_b ~ 54 uA; rvt at low density keeps it in saturation at Vsd ~0.2 V
+Nts ts_ pbg vdd vdd pmos_rvt nfin=26   $ signal pair tail: 13/12 of Ntr (K, see the header)
+Nra pa refp tr_ vdd pmos_slvt nfin=12  $ 12 fins: sigma 8.7 mV a device (offset ~17 mV rms over the four, trimmed); slvt: overdrive at 0.17..0.30 V inputs
+Nrb pb refn tr_ vdd pmos_slvt nfin=12  $ mirror of Nra
+Nsa pb inp ts_ vdd pmos_slvt nfin=13   $ 13/12 of Nra at equal current density: gm ratio K = 13/12
+Nsb pa inn ts_ vdd pmos_slvt nfin=13   $ mirror of Nsa
+Rla pa vss {5k*rscale}                 $ 5 kohm x ~54 uA: outputs at ~0.27 V (tt), the latch's input range; with ~2 fF a ~10 ps pole
+Rlb pb vss {5k*rscale}                 $ equal to Rla: equal kick on pa and pb
+* --- latch tail: on while ck is high ---
+Ntl tl ckb vdd vdd pmos_lvt nfin=30    $ 30 fins beside 48 slvt input fins: 20 left 63 ps at ss, wire x2, largest trim code
+* --- latch inputs: two devices a side on the preamp outputs; slvt, 12 fins: 8 lvt fins took
+* 70 ps at ss with doubled wires and the largest trim code (comp_resolve), over the 60 ps row ---
+Ni1 xn pb tl vdd pmos_slvt nfin=12
+Ni2 xn pb tl vdd pmos_slvt nfin=12     $ Ni1 and Ni2 in parallel (kept as two for the layout's symmetry)
+Ni3 xp pa tl vdd pmos_slvt nfin=12     $ mirror of Ni1
+Ni4 xp pa tl vdd pmos_slvt nfin=12     $ mirror of Ni2
 * regeneration: pmos cross pair fed from xn/xp, nmos cross pair to vss
 Nlp1 op on xn vdd pmos_slvt nfin=10    $ passes xn's charge to op once xn > |Vtp|; 10 fins: its offset (gain ~1 to the input) and speed
 Nlp2 on op xp vdd pmos_slvt nfin=10    $ mirror
@@ -104,4 +130,8 @@ Cw10 onbb vss {0.15f*wire*cscale}
 Cw11 gp vss {0.15f*wire*cscale}
 Cw12 gn vss {0.15f*wire*cscale}
 Cw13 tsb vss {0.15f*wire*cscale}
+Cw14 pa vss {0.15f*wire*cscale}
+Cw15 pb vss {0.15f*wire*cscale}
+Cw16 ts_ vss {0.15f*wire*cscale}
+Cw17 tr_ vss {0.15f*wire*cscale}
 .ends comparator
