@@ -3,7 +3,9 @@
 * trims at code 0, cal 0, no mismatch.  The T&H inputs carry a differential level d riding on a
 * buffered copy of vcm_in, the bias block's CTLE output CM replica (it follows the corner):
 *     inp = vcm_in + d/2,  inn = vcm_in - d/2.
-* The bench phase ck is a 4 GHz pulse (10 ps edges, 50 % fall at 155 ps + n x 250 ps).  Cycle n
+* The bench phase ck is a 4 GHz pulse (10 ps edges, 50 % fall at 155 ps + n x 250 ps), high from
+* t = 0 so the operating point has the T&H tracking (in hold its hold nodes float: at ff the
+* operating point then failed).  Cycle n
 * samples the level d(n) at its hold edge; d changes 100..120 ps after the previous fall of ck
 * (while the T&H holds), so the level is flat through the whole track phase.  Comparator j's
 * decision of cycle n is q(j-1) read 235 ps after that fall of ck (before the next decision).
@@ -29,7 +31,7 @@
 Vdd vdd 0 {vdd}
 Ib vdd ibias 50u
 Vcal cal 0 0
-Vck ck 0 pulse(0 {vdd} 25p 10p 10p 115p {tper})
+Vck ck 0 pulse({vdd} 0 150p 10p 10p 115p {tper})
 Xbias ibias nb_ctle nb_th nb_lad vcm_in vcm_lad vdd 0 bias
 Xlad rp3 rp2 rp1 r0 rm1 rm2 rm3 vcm_lad cal nb_lad vdd 0 ladder
 * the level: d (volts, differential) from a PWL the control block rewrites each step

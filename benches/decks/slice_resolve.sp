@@ -2,7 +2,8 @@
 * review F1, architecture R9).  bias + the real ladder + one adc_slice (clkbuf, T&H, the seven
 * comparators switching), cal 0, no mismatch; the T&H inputs carry a differential level d on a
 * buffered copy of vcm_in (inp = vcm_in + d/2, inn = vcm_in - d/2); the bench phase ck is a 4 GHz
-* pulse (10 ps edges, 50 % fall at 155 ps + n x 250 ps); d changes 100..120 ps after a fall of ck.
+* pulse (10 ps edges, 50 % fall at 155 ps + n x 250 ps, high from t = 0 so the operating point has
+* the T&H tracking); d changes 100..120 ps after a fall of ck.
 * Comparator 4 at trim 0; comparators 1 and 7 at the largest trim magnitude (t4..t0 = 1), in two
 * configurations: A (ts1 = 0, ts7 = 1: both trip points pushed outward) and B (ts1 = 1, ts7 = 0).
 * The others at trim 0.  For each configuration:
@@ -17,7 +18,7 @@
 Vdd vdd 0 {vdd}
 Ib vdd ibias 50u
 Vcal cal 0 0
-Vck ck 0 pulse(0 {vdd} 25p 10p 10p 115p 250p)
+Vck ck 0 pulse({vdd} 0 150p 10p 10p 115p 250p)
 Vhi hi 0 {vdd}
 Vts1 ts1 0 0
 Vts7 ts7 0 {vdd}
