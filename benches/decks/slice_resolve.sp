@@ -26,8 +26,15 @@ Xbias ibias nb_ctle nb_th nb_lad vcm_in vcm_lad vdd 0 bias
 Xlad rp3 rp2 rp1 r0 rm1 rm2 rm3 vcm_lad cal nb_lad vdd 0 ladder
 Vd d 0 pwl(0 -0.25 1n -0.25)
 Ecm cmb 0 vcm_in 0 1
-Ep inp cmb d 0 0.5
-En inn cmb d 0 -0.5
+* the CTLE's output as seen by the T&H: 400 ohm of source (as in the T&H decks) and 15 fF of
+* front-end wire (an ideal source straight on the switches stopped a run at the first hold edge
+* with "timestep too small")
+Ep inpx cmb d 0 0.5
+En innx cmb d 0 -0.5
+Rsp inpx inp 400
+Rsn innx inn 400
+Cwp inp 0 {15f*wire*cscale}
+Cwn inn 0 {15f*wire*cscale}
 Xs inp inn vcm_in cal ck rp3 rp2 rp1 r0 rm1 rm2 rm3
 + ts1 hi hi hi hi hi  0 0 0 0 0 0  0 0 0 0 0 0  0 0 0 0 0 0  0 0 0 0 0 0  0 0 0 0 0 0  ts7 hi hi hi hi hi
 + q0 q1 q2 q3 q4 q5 q6 nb_th vdd 0 adc_slice

@@ -158,3 +158,35 @@ Each entry: what failed, its cause, its fix. Newest work last within each block.
   lane's seam rule (R11) failed the run. Open: the step cap (or the error control) that keeps the
   CTLE output within 1 mV of a 1 ps run at every corner is chosen with the corners issue; until
   then the ff lane stands in signoff/pending.
+
+## ADC transfer (design review F1)
+- **Every threshold about twice its value.** In the assembled slice (adc_thresholds deck, tt, at
+  the first cut 5b77f60; design probe of thresholds 1 and 7 only) comparators 1 and 7 tripped at
+  -208.5 / +211 mV for -+90 mV. Cause: at each cmpck rise the seven StrongARM tails kicked the
+  buffer outputs (the inp/inn nets) 65-70 mV up in common mode (adc_kick_cm_mv 69.9) while the 4 pF
+  ladder taps stayed put; the input pair then integrated with about half the reference pair's gm.
+  Fix: a static preamplifier in the comparator (signal and reference pairs on separate
+  current-source tails, the latch on its two equal-load outputs): kick on the buffer outputs
+  10-12 mV, trips -86.5 / +87.5 mV (tt), -85.5 / +85.5 (ff), -92 / +97.5 (ss) in the same probe.
+  Tried first and dropped: slvt inputs (kick 83 mV), a ckb neutraliser (the kick is bipolar,
+  -47 then +45 mV), the latch's tail split per pair (still +-139..148 mV).
+- **The buffer's gain is 0.93, not 1.** With the kick gone, every trip was still 7-8 % wide
+  (+-97.5 mV, tt): the T&H source follower's DC gain is 0.927 tt, 0.957 ff, 0.827 ss (its sink,
+  nmos_rvt on nb_th, is in triode at the 0.17 V output CM of ss), and the ladder's 30 mV step is
+  set at the buffer output. Fix: the preamp's signal pair and tail are 13/12 of the reference
+  pair's (gm ratio at equal current density). Open at ss: there 0.827 x 13/12 = 0.90 leaves
+  about 8 mV at thresholds 1 and 7; the output CM is low because the CTLE output CM is 0.444 V at
+  ss (under its 0.45..0.55 V range), which moves only with the CTLE or the bias replica.
+- **Resolve 70 ps at ss, wire x2, largest trim code, behind the preamp** (comp_resolve): the
+  latch's inputs (8 lvt fins) carried half the old current, and at the trimmed trip points the
+  preamp is far from balance. Fix: slvt 12-fin latch inputs, a 30-fin latch tail and 54 uA
+  preamp tails: 57.2 ps (51.5 ps at trim 0).
+- **The operating point of the slice failed at ff** in adc_thresholds with the bench phase low at
+  t = 0 (the first design and the new one alike): in hold the T&H's hold nodes float. Fix: the
+  bench phase starts high, so the operating point has the T&H tracking.
+- **The deck's first run read no trips.** ngspice evaluated `if qr_{$s}_{$j} > ...` as false
+  whatever the measure held, and a vector named `hi` in slice_resolve was the node `hi` after
+  each transient. Fix: copy each measure into a plain vector before the test; no vector shares
+  a node's name.
+- **A figure named `*_error_*` failed the run**: benches/spice.py took any log line with "error"
+  for an ngspice error. Fix: a printed figure line is never an error line.
