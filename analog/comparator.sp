@@ -13,7 +13,7 @@
 * on its own two inputs pa/pb, which have equal loads: a common-mode kick moves both equally and
 * cannot move the threshold.  Kick left on the buffer outputs: ~5 mV (Cgd of the pairs).
 *   pa = RL x (I(inn dev) + I(refp dev)),  pb = RL x (I(inp dev) + I(refn dev));
-*   pa - pb = A (inp - inn) K - A (refp - refn),  A = gm RL ~ 2.5 (tt, at threshold 4)
+*   pa - pb = A (inp - inn) K - A (refp - refn),  A = RL gm / (1 + gm Rd / 2) ~ 1.3 (tt)
 *   so the trip point is inp - inn = (refp - refn) / K.  K = 13/12: the signal pair and its tail
 *   are 13/12 of the reference pair's (equal current density, so gm in the same ratio at any
 *   inversion level), taking out most of the T&H buffer's DC gain below 1 (0.927 tt, 0.957 ff,
@@ -21,7 +21,7 @@
 * Trim: ts = sign, t4..t0 = binary magnitude (t4 the MSB). ts = 1 loads node xn (the pb side) and
 * raises the trip point in inp - inn; ts = 0 loads node xp and lowers it (comp_trim).
 *
-* Nodes: pbg (preamp bias gate); ts_, tr_ (signal and reference pair tails); pa, pb (preamp
+* Nodes: pbg (preamp bias gate); ts_, ts2, tr_, tr2 (signal and reference pair tails); pa, pb (preamp
 * outputs, the latch inputs, CM ~0.27 V tt); ckb (internal inverse clock); tl (latch tail);
 * xp, xn (integrating nodes, reset to vss); op, on (regeneration outputs, reset to vss, the winner
 * rises to vdd); opb, onb, opbb, onbb (two inverters a side into the SR latch); gp, gn (trim
@@ -40,12 +40,19 @@ Nckn ckb ck vss vss nmos_slvt nfin=10  $ fall of ckb starts the evaluation: it i
 * --- preamplifier: static, self-biased (no bias port): I_b = (vdd - Vsg) / Rb, mirrored 12x ---
 Nbd pbg pbg vdd vdd pmos_rvt nfin=2    $ bias diode, ~4.7 uA (2.3 uA a fin): Vsg ~0.37 V
 Rb pbg vss {70k*rscale}                $ sets I_b; RL / Rb is a ratio of like resistors, so the outputs' CM does not move with rscale
-Ntr tr_ pbg vdd vdd pmos_rvt nfin=24   $ reference pair tail: 12 x I_b ~ 54 uA; rvt at low density keeps it in saturation at Vsd ~0.2 V
-Nts ts_ pbg vdd vdd pmos_rvt nfin=26   $ signal pair tail: 13/12 of Ntr (K, see the header)
+* each pair has a tail a side and a resistor between the two sources (degeneration without a DC
+* drop): the preamp's gain falls to ~1.3, so the trim, which acts behind it, keeps its step
+* (1.29 mV tt without it, under the 2..4 mV budget), and the pairs stay linear past +-90 mV
+Ntr tr_ pbg vdd vdd pmos_rvt nfin=12   $ reference pair tails: 2 x 6 x I_b ~ 2 x 27 uA; rvt at low density stays saturated at Vsd ~0.2 V
+Ntr2 tr2 pbg vdd vdd pmos_rvt nfin=12  $ mirror of Ntr
+Rdr tr_ tr2 {5k*rscale}                  $ degeneration: gm Rdr / 2 ~ 2 at tt (trim step, linearity)
+Nts ts_ pbg vdd vdd pmos_rvt nfin=13   $ signal pair tails: 13/12 of Ntr (K, see the header)
+Nts2 ts2 pbg vdd vdd pmos_rvt nfin=13  $ mirror of Nts
+Rds ts_ ts2 {4.615k*rscale}              $ 12/13 of Rdr: the pair scaled as a whole, so Gm_signal / Gm_ref = 13/12
 Nra pa refp tr_ vdd pmos_slvt nfin=12  $ 12 fins: sigma 8.7 mV a device (offset ~17 mV rms over the four, trimmed); slvt: overdrive at 0.17..0.30 V inputs
-Nrb pb refn tr_ vdd pmos_slvt nfin=12  $ mirror of Nra
+Nrb pb refn tr2 vdd pmos_slvt nfin=12  $ mirror of Nra
 Nsa pb inp ts_ vdd pmos_slvt nfin=13   $ 13/12 of Nra at equal current density: gm ratio K = 13/12
-Nsb pa inn ts_ vdd pmos_slvt nfin=13   $ mirror of Nsa
+Nsb pa inn ts2 vdd pmos_slvt nfin=13   $ mirror of Nsa
 Rla pa vss {5k*rscale}                 $ 5 kohm x ~54 uA: outputs at ~0.27 V (tt), the latch's input range; with ~2 fF a ~10 ps pole
 Rlb pb vss {5k*rscale}                 $ equal to Rla: equal kick on pa and pb
 * --- latch tail: on while ck is high ---
@@ -134,4 +141,6 @@ Cw14 pa vss {0.15f*wire*cscale}
 Cw15 pb vss {0.15f*wire*cscale}
 Cw16 ts_ vss {0.15f*wire*cscale}
 Cw17 tr_ vss {0.15f*wire*cscale}
+Cw18 tr2 vss {0.15f*wire*cscale}
+Cw19 ts2 vss {0.15f*wire*cscale}
 .ends comparator
