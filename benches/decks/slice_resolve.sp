@@ -46,7 +46,7 @@ Cq4 q4 0 {1f*cscale}
 Cq5 q5 0 {1f*cscale}
 Cq6 q6 0 {1f*cscale}
 .nodeset v(q0)=0 v(xs.qb0)={vdd} v(q1)=0 v(xs.qb1)={vdd} v(q2)=0 v(xs.qb2)={vdd} v(q3)=0 v(xs.qb3)={vdd} v(q4)=0 v(xs.qb4)={vdd} v(q5)=0 v(xs.qb5)={vdd} v(q6)=0 v(xs.qb6)={vdd}
-.options klu
+* the default sparse solver: KLU stopped the tt run at the first cmpck edge ("timestep too small")
 .csparam vsup={vdd}
 .csparam vmid={vdd/2}
 .control
