@@ -19,7 +19,9 @@
 *   inversion level), taking out most of the T&H buffer's DC gain below 1 (0.927 tt, 0.957 ff,
 *   0.827 ss), which the ladder's 30 mV step, set at the buffer output, does not see.
 * Trim: ts = sign, t4..t0 = binary magnitude (t4 the MSB). ts = 1 loads node xn (the pb side) and
-* raises the trip point in inp - inn; ts = 0 loads node xp and lowers it (comp_trim).
+* raises the trip point in inp - inn; ts = 0 loads node xp and lowers it. At tt (comp_trim, threshold
+* 0): mean step 2.33 mV (single steps 1.62..3.45), range +-72 mV; behind the preamp the step is
+* the latch's divided by the preamp's gain, which the degeneration holds near 1.3.
 *
 * Nodes: pbg (preamp bias gate); ts_, ts2, tr_, tr2 (signal and reference pair tails); pa, pb (preamp
 * outputs, the latch inputs, CM ~0.27 V tt); ckb (internal inverse clock); tl (latch tail);

@@ -8,8 +8,12 @@
 *   vos: an input-referred offset (mismatch stand-in), 0 by default;
 *   cin: capacitance of each input pin to vss, 0 by default (transistor level: see comp_cin).
 * Parameters: step (V a code), tdel (s), vos (V), cin (F). Defaults from the transistor level
-* at tt: step 2.8 mV (comp_trim), tdel 28 ps (comp_resolve, trim 0, 20 mV beyond a threshold).
-.subckt comparator inp inn refp refn ck ts t4 t3 t2 t1 t0 q qb vdd vss step=2.8m tdel=28p vos=0 cin=0
+* at tt: step 2.33 mV (comp_trim, mean over the range), tdel 28 ps (comp_resolve, trim 0, 20 mV
+* beyond a threshold; 29.8 ps for the first preamp cut).  The transistor comparator's static
+* preamp (design review F1) makes its threshold independent of the pins' common modes, as here;
+* its 13/12 signal-pair ratio, which takes out the T&H buffer's gain below 1, is not modelled
+* (this model sits behind an ideal T&H).
+.subckt comparator inp inn refp refn ck ts t4 t3 t2 t1 t0 q qb vdd vss step=2.33m tdel=28p vos=0 cin=0
 .param gt=1m ct=1f rd=10k cd={(tdel-4p)/0.6931/10k}
 * logic levels of the digital pins (1 above vdd/2)
 Bm m vss V = 16*(v(t4,vss)>v(vdd,vss)/2) + 8*(v(t3,vss)>v(vdd,vss)/2) + 4*(v(t2,vss)>v(vdd,vss)/2)

@@ -190,3 +190,7 @@ Each entry: what failed, its cause, its fix. Newest work last within each block.
   a node's name.
 - **A figure named `*_error_*` failed the run**: benches/spice.py took any log line with "error"
   for an ngspice error. Fix: a printed figure line is never an error line.
+- **KLU stopped the slice decks at a clock edge.** With `.options klu`, adc_thresholds and
+  slice_resolve stopped at tt ("timestep too small" at 150 or 184 ps, at the first hold or
+  comparator clock edge; ep/en/vck branches), while the same decks ran at tt with doubled wires.
+  A 1 ps step cap did not help. Fix: the default sparse solver (the same deck ran through).
