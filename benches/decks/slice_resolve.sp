@@ -12,7 +12,8 @@
 *   2. one transient of blocks of four cycles a comparator, d = trip - 20, + 20, - 20, + 20 mV,
 *      so the comparator's q toggles every cycle; resolve = cmpck 50 % rise to q crossing vdd/2,
 *      over the last three cycles of each block.  A wrong decision (q on the wrong side 235 ps
-*      after the fall of ck) makes the figure 1e6 ps.
+*      after the fall of ck, or q already on the wanted side at the cmpck rise, i.e. the cycle
+*      before decided wrong) makes the figure 1e6 ps.
 * Prints slice_resolve_ps (worst of all), slice_resolve_ps_c4 (trim 0), slice_resolve_ps_tmax
 * (comparators 1 and 7 at the largest code) and the trip points found (mV at the ADC input).
 Vdd vdd 0 {vdd}
@@ -177,6 +178,16 @@ foreach cf 1 2
       meas tran rq_{$cf}_{$nn} find v(q$&k) at=$&tchk
       let qv = rq_{$cf}_{$nn}
       let got = qv > vsup/2
+      let tc = rc_{$cf}_{$nn}
+      meas tran rp_{$cf}_{$nn} find v(q$&k) at=$&tc
+      let qp = rp_{$cf}_{$nn}
+      let prev = qp > vsup/2
+      if prev eq want
+* q did not toggle: the cycle before decided wrong; a wrong decision, not a resolve time
+        let bad = bad + 1
+        echo "no toggle: configuration $cf cycle $&n"
+        let got = 1 - want
+      end
       if got ne want
         let bad = bad + 1
         echo "wrong decision: configuration $cf cycle $&n"

@@ -101,6 +101,37 @@ ss, ff and tt with doubled wire loads run the short stream (see README, State).
 
 The eye-width margin with doubled wire loads comes with the link model.
 
+## ADC transfer and resolve in the slice (design review F1)
+
+Runs of the blocks bench at the revision that added the comparator's preamplifier (`signoff sim
+signoff/topvane.toml blocks --corner ss`, which runs ss and ss_wire_2, and `--corner tt`);
+ff is from the design probe only (comparators 1 and 7, benches/decks/adc_thresholds.sp cut to
+six cycles a step, `benches/spice.py --corner ff`), not from the bench. Deck adc_thresholds:
+trip points of one assembled slice (bias, ladder, clkbuf, T&H, seven comparators switching, trims
+0), referred to the T&H input; slice_resolve: resolve inside that slice, thresholds 1 and 7 at
+the largest trim code, 4 at code 0, 20 mV beyond (2.5 mV search).
+
+| Figure | tt | ss | ff (probe) | tt_wire_2 | ss_wire_2 |
+|---|---|---|---|---|---|
+| Trip points 1..7 (mV; (j-4) x 30) | TT1 | -93.75 -62.5 -31.25 -0.25 31.25 62.25 93.25 | -85.5 . . . . . 85.5 | TT2 | -98.5 -65.75 -33 -0.25 32.75 65.75 98.25 |
+| adc_threshold_error_mv (row <= 6) | TTE1 | 3.75 | 4.5 | TTE2 | 8.75 |
+| Hysteresis, worst (mV) | TTH1 | 0.5 | 0 | TTH2 | 0.5 |
+| Kick on the buffer outputs, CM (mV; 65-70 before) | TTK1 | 9.95 | 12.1 | TTK2 | 5.60 |
+| slice_resolve_ps (thresholds 1, 7 at the largest code) | TTS1 | deck failed (see below) | | TTS2 | 66.79 |
+| slice_resolve_ps_c4 (trim 0) | TTC1 | | | TTC2 | 52.87 |
+| comp_resolve resolve_ps (ideal sources) | TTR1 | 46.81 | | TTR2 | 57.81 |
+| Comparator energy a decision, trim 0 (fJ) | TTEN1 | 22.64 | | TTEN2 | 25.15 |
+| Blocks bench CPU (s) | TTCPU1 | 945.5 | | TTCPU2 | 900.1 |
+
+Preamp supply current 113 uA tt (97 ss, 137 ff) a comparator (op, threshold 7), 2.2 mW for the 28
+at tt. Trim at tt (comp_trim): mean step 2.33 mV (single steps 1.62..3.45), range +-72 mV.
+T&H buffer DC gain in the slice (op, d = +-100 mV): 0.927 tt, 0.827 ss, 0.957 ff; the preamp's
+13/12 signal pair takes out the tt/ff part, not the ss part.
+Open: at ss_wire_2 the error is 8.75 mV (the buffer's gain) and the slice's resolve at the
+largest trim code 66.8 ps (row 60); at ss (wire x1) slice_resolve stopped on a measure (q did not
+toggle in its first resolve cycle); the deck now counts that as a wrong decision (figure 1e6) and
+was rerun standalone at ss (see the report).
+
 ## Not yet measured or met
 
 See signoff/pending (printed by CI) for every row and part not yet built or met, with its reason.
