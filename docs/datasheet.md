@@ -113,15 +113,15 @@ the largest trim code, 4 at code 0, 20 mV beyond (2.5 mV search).
 
 | Figure | tt | ss | ff (probe) | tt_wire_2 | ss_wire_2 |
 |---|---|---|---|---|---|
-| Trip points 1..7 (mV; (j-4) x 30) | TT1 | -93.75 -62.5 -31.25 -0.25 31.25 62.25 93.25 | -85.5 . . . . . 85.5 | TT2 | -98.5 -65.75 -33 -0.25 32.75 65.75 98.25 |
-| adc_threshold_error_mv (row <= 6) | TTE1 | 3.75 | 4.5 | TTE2 | 8.75 |
-| Hysteresis, worst (mV) | TTH1 | 0.5 | 0 | TTH2 | 0.5 |
-| Kick on the buffer outputs, CM (mV; 65-70 before) | TTK1 | 9.95 | 12.1 | TTK2 | 5.60 |
-| slice_resolve_ps (thresholds 1, 7 at the largest code) | TTS1 | deck failed (see below) | | TTS2 | 66.79 |
-| slice_resolve_ps_c4 (trim 0) | TTC1 | | | TTC2 | 52.87 |
-| comp_resolve resolve_ps (ideal sources) | TTR1 | 46.81 | | TTR2 | 57.81 |
-| Comparator energy a decision, trim 0 (fJ) | TTEN1 | 22.64 | | TTEN2 | 25.15 |
-| Blocks bench CPU (s) | TTCPU1 | 945.5 | | TTCPU2 | 900.1 |
+| Trip points 1..7 (mV; (j-4) x 30) | -86.25 -57.75 -28.75 -0.25 28.75 57.25 86.25 | -93.75 -62.5 -31.25 -0.25 31.25 62.25 93.25 | -85.5 . . . . . 85.5 | -88.75 -59.25 -29.75 -0.25 29.75 59.25 88.75 | -98.5 -65.75 -33 -0.25 32.75 65.75 98.25 |
+| adc_threshold_error_mv (row <= 6) | 3.75 | 3.75 | 4.5 | 1.25 | 8.75 |
+| Hysteresis, worst (mV) | 0 | 0.5 | 0 | 0 | 0.5 |
+| Kick on the buffer outputs, CM (mV; 65-70 before) | 10.33 | 9.95 | 12.1 | 5.46 | 5.60 |
+| slice_resolve_ps (thresholds 1, 7 at the largest code) | 34.85 | deck failed (see below) | | 41.99 | 66.79 |
+| slice_resolve_ps_c4 (trim 0) | 29.93 | | | 36.93 | 52.87 |
+| comp_resolve resolve_ps (ideal sources) | 34.71 | 46.81 | | 41.93 | 57.81 |
+| Comparator energy a decision, trim 0 (fJ) | 26.89 | 22.64 | | 29.41 | 25.15 |
+| Blocks bench CPU (s) | 1064 | 945.5 | | 1018 | 900.1 |
 
 Preamp supply current 113 uA tt (97 ss, 137 ff) a comparator (op, threshold 7), 2.2 mW for the 28
 at tt. Trim at tt (comp_trim): mean step 2.33 mV (single steps 1.62..3.45), range +-72 mV.
@@ -129,8 +129,10 @@ T&H buffer DC gain in the slice (op, d = +-100 mV): 0.927 tt, 0.827 ss, 0.957 ff
 13/12 signal pair takes out the tt/ff part, not the ss part.
 Open: at ss_wire_2 the error is 8.75 mV (the buffer's gain) and the slice's resolve at the
 largest trim code 66.8 ps (row 60); at ss (wire x1) slice_resolve stopped on a measure (q did not
-toggle in its first resolve cycle); the deck now counts that as a wrong decision (figure 1e6) and
-was rerun standalone at ss (see the report).
+toggle: in the slice at ss the largest trim code moves thresholds 1 and 7 past the deck's
++-160 mV search window, to about -+250 mV, so the comparators never toggled); that rerun, standalone
+at ss, still stopped on a measure. The blocks bench costs about 1000 CPU s a corner with both
+slice decks (the architecture budgets 400).
 
 ## Not yet measured or met
 
