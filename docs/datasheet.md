@@ -123,6 +123,7 @@ the largest trim code, 4 at code 0, 20 mV beyond (2.5 mV search).
 | Comparator energy a decision, trim 0 (fJ) | 26.89 | 22.64 | | 29.41 | 25.15 |
 | Blocks bench CPU (s) | 1064 | 945.5 | | 1018 | 900.1 |
 
+Plot: docs/plots/adc_thresholds.png (made by docs/plots/adc_thresholds_plot.py from the figures above).
 Preamp supply current 113 uA tt (97 ss, 137 ff) a comparator (op, threshold 7), 2.2 mW for the 28
 at tt. Trim at tt (comp_trim): mean step 2.33 mV (single steps 1.62..3.45), range +-72 mV.
 T&H buffer DC gain in the slice (op, d = +-100 mV): 0.927 tt, 0.827 ss, 0.957 ff; the preamp's
