@@ -8,7 +8,8 @@
 * configurations: A (ts1 = 0, ts7 = 1: both trip points pushed outward) and B (ts1 = 1, ts7 = 0).
 * The others at trim 0.  For each configuration:
 *   1. a bisection finds the trip points in the slice (comparators 1, 7 and, in A, 4), one cycle a
-*      comparator a step: window nominal -+ 160 mV, 7 steps (2.5 mV);
+*      comparator a step: window nominal -+ 250 mV (at ss the largest code moves thresholds 1
+*      and 7 by about 160 mV), 8 steps (2 mV);
 *   2. one transient of blocks of four cycles a comparator, d = trip - 20, + 20, - 20, + 20 mV,
 *      so the comparator's q toggles every cycle; resolve = cmpck 50 % rise to q crossing vdd/2,
 *      over the last three cycles of each block.  A wrong decision (q on the wrong side 235 ps
@@ -72,10 +73,10 @@ foreach cf 1 2
     alter vts7 dc = 0
   end
 * comparator 1 and 7 outward in A, inward in B; 4 at trim 0
-  let blo = nom - 0.16
-  let bhi = nom + 0.16
+  let blo = nom - 0.25
+  let bhi = nom + 0.25
   let tstop = 155p + 3*250p + 250p
-  foreach s 1 2 3 4 5 6 7
+  foreach s 1 2 3 4 5 6 7 8
     let m = (blo + bhi)/2
     let pw[0] = 0
     let pw[1] = -0.25

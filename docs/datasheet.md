@@ -132,7 +132,10 @@ Open: at ss_wire_2 the error is 8.75 mV (the buffer's gain) and the slice's reso
 largest trim code 66.8 ps (row 60); at ss (wire x1) slice_resolve stopped on a measure (q did not
 toggle: in the slice at ss the largest trim code moves thresholds 1 and 7 past the deck's
 +-160 mV search window, to about -+250 mV, so the comparators never toggled); that rerun, standalone
-at ss, still stopped on a measure. The blocks bench costs about 1000 CPU s a corner with both
+at ss, still stopped on a measure. With the window widened to -+250 mV (8 steps) the deck runs at
+ss (`benches/spice.py benches/decks/slice_resolve.sp --corner ss`, standalone): trimmed trips
+-300 / +300 mV (configuration A), slice_resolve_ps 48.4 (42.1 at trim 0); not yet rerun in the
+bench, nor at ss_wire_2 with the wider window. The blocks bench costs about 1000 CPU s a corner with both
 slice decks (the architecture budgets 400).
 
 ## Not yet measured or met
