@@ -119,7 +119,8 @@ def run(body, folder, name="run", extra_includes=(), params=None, stats=None):
         m = re.search(r"^\s*Transient timepoints\s+(\d+)", text, re.M)
         if m:
             stats["points"] = int(m.group(1))
-    bad = [l for l in text.splitlines() if BAD.search(l)
+    # a printed figure ("name = number") is never an error line, whatever its name says
+    bad = [l for l in text.splitlines() if BAD.search(l) and not FIGURE.match(l)
            and "Warning" not in l and "warning" not in l]
     if r.returncode != 0 or bad:
         raise RuntimeError(f"ngspice failed in {sp}:\n" + "\n".join(bad[:20]))

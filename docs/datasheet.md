@@ -184,6 +184,42 @@ place of the model's 19 fF default): eye_width_ui 0 / 0 / 0; model_best_instant_
 -23.4 / -15.8 / -47.0 (CTLE offset line 25.1 / 18.8 / 32.8 mV); xtalk_eye_loss_pct 92.6 / 78.7 /
 110.3 (over 100: the eye with aggressors has no height left); eye_width_fext33_ui 0.206 / 0.267 /
 0; model_cpu_s 18.5 / 18.5 / 14.8; blocks_cpu_s 178 / 118 / 191. No deck or model failure.
+## ADC transfer and resolve in the slice (design review F1)
+
+Runs of the blocks bench at the revision that added the comparator's preamplifier (`signoff sim
+signoff/topvane.toml blocks --corner ss`, which runs ss and ss_wire_2, and `--corner tt`);
+ff is from the design probe only (comparators 1 and 7, benches/decks/adc_thresholds.sp cut to
+six cycles a step, `benches/spice.py --corner ff`), not from the bench. Deck adc_thresholds:
+trip points of one assembled slice (bias, ladder, clkbuf, T&H, seven comparators switching, trims
+0), referred to the T&H input; slice_resolve: resolve inside that slice, thresholds 1 and 7 at
+the largest trim code, 4 at code 0, 20 mV beyond (2.5 mV search).
+
+| Figure | tt | ss | ff (probe) | tt_wire_2 | ss_wire_2 |
+|---|---|---|---|---|---|
+| Trip points 1..7 (mV; (j-4) x 30) | -86.25 -57.75 -28.75 -0.25 28.75 57.25 86.25 | -93.75 -62.5 -31.25 -0.25 31.25 62.25 93.25 | -85.5 . . . . . 85.5 | -88.75 -59.25 -29.75 -0.25 29.75 59.25 88.75 | -98.5 -65.75 -33 -0.25 32.75 65.75 98.25 |
+| adc_threshold_error_mv (row <= 6) | 3.75 | 3.75 | 4.5 | 1.25 | 8.75 |
+| Hysteresis, worst (mV) | 0 | 0.5 | 0 | 0 | 0.5 |
+| Kick on the buffer outputs, CM (mV; 65-70 before) | 10.33 | 9.95 | 12.1 | 5.46 | 5.60 |
+| slice_resolve_ps (thresholds 1, 7 at the largest code) | 34.85 | deck failed (see below) | | 41.99 | 66.79 |
+| slice_resolve_ps_c4 (trim 0) | 29.93 | | | 36.93 | 52.87 |
+| comp_resolve resolve_ps (ideal sources) | 34.71 | 46.81 | | 41.93 | 57.81 |
+| Comparator energy a decision, trim 0 (fJ) | 26.89 | 22.64 | | 29.41 | 25.15 |
+| Blocks bench CPU (s) | 1064 | 945.5 | | 1018 | 900.1 |
+
+Plot: docs/plots/adc_thresholds.png (made by docs/plots/adc_thresholds_plot.py from the figures above).
+Preamp supply current 113 uA tt (97 ss, 137 ff) a comparator (op, threshold 7), 2.2 mW for the 28
+at tt. Trim at tt (comp_trim): mean step 2.33 mV (single steps 1.62..3.45), range +-72 mV.
+T&H buffer DC gain in the slice (op, d = +-100 mV): 0.927 tt, 0.827 ss, 0.957 ff; the preamp's
+13/12 signal pair takes out the tt/ff part, not the ss part.
+Open: at ss_wire_2 the error is 8.75 mV (the buffer's gain) and the slice's resolve at the
+largest trim code 66.8 ps (row 60); at ss (wire x1) slice_resolve stopped on a measure (q did not
+toggle: in the slice at ss the largest trim code moves thresholds 1 and 7 past the deck's
++-160 mV search window, to about -+250 mV, so the comparators never toggled); that rerun, standalone
+at ss, still stopped on a measure. With the window widened to -+250 mV (8 steps) the deck runs at
+ss (`benches/spice.py benches/decks/slice_resolve.sp --corner ss`, standalone): trimmed trips
+-300 / +300 mV (configuration A), slice_resolve_ps 48.4 (42.1 at trim 0); not yet rerun in the
+bench, nor at ss_wire_2 with the wider window. The blocks bench costs about 1000 CPU s a corner with both
+slice decks (the architecture budgets 400).
 
 ## Not yet measured or met
 
