@@ -299,3 +299,11 @@ Each entry: what failed, its cause, its fix. Newest work last within each block.
   slice_resolve stopped at tt ("timestep too small" at 150 or 184 ps, at the first hold or
   comparator clock edge; ep/en/vck branches), while the same decks ran at tt with doubled wires.
   A 1 ps step cap did not help. Fix: the default sparse solver (the same deck ran through).
+
+## Integration of the new front end
+- **slice_r1 lost its ff operating point.** With the comparators' preamps (analog/comparator.sp)
+  the blocks bench stopped at ff and ff with doubled wires: "singular matrix: check nodes
+  n.xs.xth.ndpp#di", dynamic gmin stepping failed, "Transient op failed" (signoff sim blocks
+  --corner ff). Fix: `.options klu` in slice_r1.sp, an operating-point deck only: r1_buf_cm 0.2574
+  V in mission and in cal at ff (benches/spice.py slice_r1.sp --corner ff); `.options rshunt=1e12`
+  found the same point.
