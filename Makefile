@@ -29,7 +29,10 @@ logic: setup
 signoff: setup
 	signoff run $(CONFIG)
 
-test: pytest logic signoff
+# The three run side by side (the sign-off run is the long one); each one's output is printed
+# whole when it ends.
+test: setup
+	$(MAKE) -j3 --output-sync=target pytest logic signoff
 
 clean:
 	rm -rf build

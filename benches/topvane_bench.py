@@ -123,11 +123,12 @@ import stimulus  # noqa: E402
 UI = stimulus.UI
 # The full stream runs at the typical corner with the stated wire loads: 1024 symbols of training
 # (>= 1016 UI), never checked, then 2112 checked bits (99 words: 32 x (99 - 32 - 1)).  At ss, ff
-# and doubled wire loads the lane runs the short stream, 512 symbols of training and 224 checked
-# bits, below the prbs7_bits row, which stays pending there (R8).  The check stream (128 symbols of
+# and doubled wire loads the lane runs the short stream, 256 symbols of training (two periods of
+# PRBS7 for the taps' fit) and 224 checked bits in two segments, below the prbs7_bits row, which
+# stays pending there: CI (<= 75 minutes on 8 cores) holds one full stream (R8, G1).  The check stream (128 symbols of
 # training, 96 checked bits, two segments) is for trying the bench while designing; it keeps the
 # stream rules (stream_rules) and is never a sign-off run.
-STREAMS = {"full": (1024, 3168, 8), "short": (512, 768, 4), "check": (128, 256, 2)}
+STREAMS = {"full": (1024, 3168, 8), "short": (256, 512, 2), "check": (128, 256, 2)}
 WARM = 64               # UI of warm-up history before each segment's own symbols (R11)
 SEAM_UI = 16            # UI before a seam over which two segments' CTLE outputs are compared
 TAU0 = 200e-12          # segment-local time of the first transmitted bit
@@ -150,7 +151,8 @@ REF_OPTIONS = ".options klu"   # the reference keeps ngspice's default tolerance
 REF_UI = 64
 REF_CTLE_MV = 2.0       # CTLE output, production against reference (G5)
 REF_HELD_MV = 1.0       # held values at the comparators' decision, and the code guard band (G5)
-CPU_GATE = 3.0          # CPU s a simulated UI of the production segments, at tt (F3, G1)
+# The cost gate, <= 3 CPU s a simulated UI at tt (F3, G1), is the row lane_cpu_per_ui of
+# signoff/topvane.toml, on lane_cpu_s_per_ui: a miss stands on the pending list with its figure.
 # Trip points of comparator j = 1..7 (mV, differential at the hold capacitor): nominal
 # (j - 4) x 30 mV until the blocks bench measures them in the assembled slice (F1); a dict
 # {j: mV} of measured ones replaces this one (trip_points_mv).
@@ -530,8 +532,6 @@ def lane(folder, segments=None, stream="full", corner="tt", jobs=None, step=STEP
     print(f"lane_simulated_ui = {sim_ui:.1f}")
     print(f"lane_cpu_s_per_ui = {cpu_ui:.3f}")
     print(f"ref_cpu_s_per_ui = {ref_stats['cpu_s'] / (r_stop / UI):.3f}")
-    if corner == "tt" and cpu_ui > CPU_GATE:
-        failed.append(f"lane_cpu_s_per_ui {cpu_ui:.2f} over {CPU_GATE:g} at tt (F3, G1)")
 
     # 3. sample: comparator outputs after each hold edge; CTLE output; energy
     codes = np.zeros((n_total, 7), dtype=int)
