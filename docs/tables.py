@@ -1,0 +1,124 @@
+#!/usr/bin/env python3
+"""Writes the datasheet's figure tables (markdown) from one sign-off run's bench logs.
+
+    python3 docs/tables.py build/signoff/topvane > build/tables.md
+
+Reads SPEC/BENCH/CORNER/command.log under the run's spec/ folder (the `name = number` lines each
+bench printed) and prints one table a bench, a row a figure, a column a corner.  A figure a run
+did not print shows as a dash.  The datasheet's tables are pasted from this output, which names
+the run folder it read.
+"""
+import glob
+import os
+import re
+import sys
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+ORDER = ["tt", "ss", "ff", "tt_wire_2", "ss_wire_2", "ff_wire_2"]
+
+ROWS = {
+    "blocks": [
+        ("ctle_peaking_db", "CTLE peaking, 8 GHz over the gain at 10 MHz (dB)"),
+        ("ctle_dc_gain_db", "CTLE gain at 10 MHz, pad to ADC input (dB)"),
+        ("ctle_out_cm", "CTLE output common mode (V)"),
+        ("ctle_power_mw", "CTLE power (mW)"),
+        ("ctle_offset_sigma_mv", "CTLE offset sigma at the ADC input, stated mismatch (mV)"),
+        ("ctle_noise_mv_rms", "CTLE noise at the ADC input, .noise (mV rms)"),
+        ("ctle_noise_hand_mv_rms", "CTLE noise at the ADC input, hand count (mV rms)"),
+        ("return_loss_db", "Return loss at the pad, least 10 MHz..8 GHz (dB)"),
+        ("resolve_ps", "Comparator resolve, 20 mV, worst of alone and in the slice (ps)"),
+        ("comp_resolve_ps", "  alone between ideal sources (ps)"),
+        ("slice_resolve_ps", "  inside adc_slice behind its T&H (ps)"),
+        ("adc_threshold_error_mv", "ADC trip points, worst distance from (j-4) x 30 mV (mV)"),
+        *[(f"adc_trip_{j}_mv", f"  trip point of comparator {j} (mV)") for j in range(1, 8)],
+        ("adc_hyst_max_mv", "  worst hysteresis, rising against falling (mV)"),
+        ("adc_kick_cm_mv", "  kick on the buffer outputs' common mode (mV)"),
+        ("t_s_ps", "T&H sampling instant t_s (ps)"),
+        ("th_bw_ghz", "T&H track bandwidth (GHz)"),
+        ("r1_buf_cm_diff_mv", "R1: buffer output CM, cal minus mission (mV)"),
+        ("eye_width_ui", "Link model: eye width at 1e-9, worst aggressor phase (UI)"),
+        ("model_worst_phase_ui", "  worst aggressor phase (UI)"),
+        ("eye_width_noxtalk_ui", "  without aggressors (UI)"),
+        ("eye_width_linear_ui", "  without the quantiser (R6) (UI)"),
+        ("eye_width_fext30_ui", "  FEXT -30 dB (UI)"),
+        ("eye_width_fext33_ui", "  FEXT -33 dB (UI)"),
+        ("eye_width_fext36_ui", "  FEXT -36 dB (UI)"),
+        ("eye_width_fext39_ui", "  FEXT -39 dB (UI)"),
+        ("eye_width_20db_ui", "  20 dB channel (UI)"),
+        ("xtalk_eye_loss_pct", "  eye height lost to the aggressors (%)"),
+        ("model_h0_mv", "  cursor h0 at the ADC input (mV)"),
+        ("budget_h0_mv", "Budget at +-0.15 UI: h0 (mV)"),
+        ("budget_isi_mv", "  residual ISI (mV)"),
+        ("budget_clipping_mv", "  clipping (mV)"),
+        ("budget_quantisation_mv", "  quantisation (mV)"),
+        ("budget_crosstalk_mv", "  crosstalk at 1e-9 (mV)"),
+        ("budget_offset_mv", "  comparator offset, the row's 12 mV (mV)"),
+        ("budget_ctle_offset_mv", "  CTLE offset, 3 sigma (mV)"),
+        ("budget_noise_mv", "  noise, 6 sigma (mV)"),
+        ("budget_margin_mv", "  margin (target >= 10) (mV)"),
+        ("blocks_cpu_s", "Blocks bench CPU (s)"),
+    ],
+    "lane": [
+        ("lane_symbols", "Symbols simulated (training + checked)"),
+        ("lane_training_symbols", "Training symbols (never checked)"),
+        ("errors", "Errors counted by prbs_chk"),
+        ("bits_checked", "Bits compared after lock"),
+        ("lane_errors_direct", "Errors by direct comparison with the sent PRBS7"),
+        ("lane_relocks", "Checker relocks"),
+        ("lane_t_s_ps", "T&H t_s in the run (ps)"),
+        ("model_best_instant_ps", "Model's best instant, bit start to ADC input (ps)"),
+        ("lane_phase_ps", "Bench phase_ps (model best instant less t_s)"),
+        ("eye_height_mv", "Eye height at the ADC input, R12 (mV)"),
+        ("eye_best_instant_ps", "  the lane's own best instant (ps)"),
+        ("model_eye_height_mv", "  the model's, same symbols (mV)"),
+        ("model_eye_error_pct", "  model against lane (%)"),
+        ("eye_victim_alone_mv", "  victim alone, aggressors' fitted parts removed (mV)"),
+        ("xtalk_eye_loss_mv", "  lost to crosstalk (mV)"),
+        ("lane_h0_mv", "Fitted cursor h0 (mV)"),
+        ("lane_h1_mv", "Fitted cursor h1 (mV)"),
+        ("ref_ctle_max_mv", "1 ps reference window: CTLE output, worst (mV)"),
+        ("ref_held_max_mv", "  held values, worst (mV)"),
+        ("ref_code_mismatches", "  code mismatches outside the guard"),
+        ("ref_excluded_decisions", "  decisions inside the guard (excluded)"),
+        ("seam_mv", "Seam between segments, worst (mV)"),
+        ("lane_segments_rerun_at_1ps", "Segments rerun at a 1 ps cap"),
+        ("lane_cpu_s_per_ui", "CPU s a simulated UI (production step)"),
+        ("lane_points_per_ui", "Time points a UI"),
+        ("supply_power_mw", "Supply power, bench bias current included (mW)"),
+        ("clock_drive_power_mw", "Clock drive, C V^2 f of the bench phases (mW)"),
+        ("energy_pj_per_bit", "Energy (pJ/bit)"),
+        ("lane_cpu_s", "Lane CPU (s)"),
+    ],
+}
+
+
+def figures(log):
+    out = {}
+    for line in open(log, errors="replace"):
+        m = FIGURE.match(line)
+        if m and m.group(1) not in out:
+            out[m.group(1)] = float(m.group(2))
+    return out
+
+
+def fmt(v):
+    return "-" if v is None else f"{v:.4g}"
+
+
+def main(run):
+    print(f"<!-- from {run}: python3 docs/tables.py {run} -->")
+    for bench, rows in ROWS.items():
+        logs = {os.path.basename(os.path.dirname(p)): figures(p)
+                for p in glob.glob(os.path.join(run, "spec", bench, "*", "command.log"))}
+        corners = [c for c in ORDER if c in logs] + sorted(set(logs) - set(ORDER))
+        if not corners:
+            print(f"\n(no {bench} logs in {run})")
+            continue
+        print(f"\n| Figure ({bench} bench) | " + " | ".join(corners) + " |")
+        print("|---|" + "---|" * len(corners))
+        for key, label in rows:
+            print(f"| {label} | " + " | ".join(fmt(logs[c].get(key)) for c in corners) + " |")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/topvane")

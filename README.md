@@ -21,57 +21,71 @@ checker) that delivers a 32-symbol word at 500 MHz with its clock, rx_clk.
 
 ## State
 
-This is the first whole lane, closed at the typical corner: every data-path block is a
-transistor circuit (analog/), PRBS7 runs through the coupled channel with both aggressors
-switching, and the logic's PRBS checker counts the errors on the comparators' outputs. What is
-not built or not met yet is listed, with its reason, in signoff/pending (CI prints it). In
-particular: this lane has no mismatch and runs every comparator trim at code 0 (offset
-calibration comes with the offset bench); its FFE and DFE taps are a least-squares fit to the
-training window's ADC codes, made by the bench (sign-sign LMS comes next); the corners ss and ff,
-the link model, the IBIS-AMI model and the logic's layout flow are not closed yet.
+The ADC issue's lane (design review F1-F9, G1-G5): every data-path block is a transistor circuit
+(analog/), PRBS7 runs through the coupled channel with both aggressors switching, and the logic's
+PRBS checker counts the errors on the comparators' outputs. Since the first lane:
 
-The lane bench runs the full stream (1024 symbols of training, then 2112 checked bits) at the
-typical corner with the stated wire loads. A whole lane costs about 5 CPU seconds a UI, so CI
-(120 minutes on 8 cores) holds one full stream: at ss, ff and with doubled wire loads the lane
-runs a short stream (512 symbols of training, 224 checked bits), whose bit count is under the
-prbs7_bits row, which therefore stays pending at those corners.
+- **ADC transfer (F1).** Each comparator has a static preamplifier ahead of its StrongARM, so
+  the latch's kick no longer moves the thresholds; the blocks bench measures every trip point in
+  the assembled slice (benches/decks/adc_thresholds.sp, row adc_thresholds) and the resolve time
+  inside the slice (slice_resolve.sp).
+- **Margin (F2, G4).** The CTLE has a second (gain) stage and a DC offset loop: cursor 95-102 mV
+  at the ADC input over corners (benches/decks/fe_pulse.sp), offset sigma 1.8-2.3 mV.
+- **The link model** (model/topvane/, model/README.md): channel, CTLE fit of the run's own .ac,
+  T&H, ADC with the measured trip points, FFE/DFE bit-exact with the RTL, bit-by-bit link and a
+  statistical eye through the quantiser. The blocks bench prints eye_width_ui, the vertical
+  budget, the crosstalk loss and its aggressor-phase sweep, the FEXT sweep and the 20 dB reach;
+  the lane takes its sampling phase from the model and prints model_eye_error_pct.
+- **Lane cost and accuracy (F3, G1, G5).** Breakpoint-free sources, KLU, a 1.5 ps step cap, and a
+  1 ps reference window of 64 UI in every lane run (below); the cost is the project row
+  lane_cpu_per_ui.
+- **Logic (F7, F8, F9).** rx_deser hops >= 125 ps; rx_clk runs through a soft reset (por_n);
+  prbs_chk clears its lock on a change of sel; tb/run_logic.py counts every testcase of
+  results.xml and a skip fails.
 
-### The lane bench after the cost work (design review F3, G1, G5; not yet in a sign-off run)
+Not built or not met yet, each with its figure and reason, in signoff/pending (CI prints it): no
+mismatch and every trim at code 0 (offset calibration, sslms and the other logic blocks come
+next); the lane's taps are still the first cut's least-squares fit to the training window's
+codes, made by the bench; the eye width misses 0.30 UI at ss; the IBIS-AMI model and the flow.
 
-The lane's segments now run breakpoint-free sources (the four phases as B sources, tanh of a
-sine with the same 50 % crossings and 8 ps 10-90 %, each behind a 0 V source that carries its
-current; the transmitters as B sources with pwl(time, ...), the same waveform), KLU
-(`.options klu`, in the lane's decks only), and a 1.5 ps step cap. Every lane run also simulates
-one reference window, the first 64 UI after the warm-up of segment 1, at a 1 ps cap with default
-tolerances, and fails if the production segment's CTLE output is more than 2 mV off, its held
-values (each slice's hold-capacitor differential at its comparators' decision, cmpck's 50 %
-crossing) more than 1 mV off, or a comparator code differs where the reference's held value lies
-more than 1 mV from every trip point (nominal (j-4) x 30 mV; `--trip-points FILE` takes measured
-ones, `--trip-points run` per slice the interval the run's own decisions leave for each trip
-point, guarded by 1 mV). At tt it also fails when the production segments cost more than 3 CPU s a simulated UI (lane_cpu_s_per_ui; warm-up
-included, the reference apart). New figures: ref_window_ui, ref_ctle_max_mv, ref_held_max_mv,
-ref_code_mismatches, ref_excluded_decisions (symbols), lane_cpu_s_per_ui, lane_points_per_ui,
-supply_power_mw, clock_drive_power_mw (vdd times the charge each phase delivers while it rises,
-per second: what a driver spends on the clock buffers' inputs), front_end_power_mw (the two),
-energy_pj_per_bit, eye_victim_alone_mv and xtalk_eye_loss_mv (least squares of the ADC-input
-samples at the eye's best instant on the victim's symbols at offsets -1..2 and each aggressor's at
--2..3; the eye with the aggressors' fitted parts removed), lane_trip_j*_mv (trip points the run's
-decisions show). `--stream check` (128 symbols of training, 96 checked bits, two segments) tries
-the bench while designing; `--jobs N` caps the parallel ngspice runs.
+The lane runs the full stream (1024 symbols of training, then 2112 checked bits) at tt with the
+stated wire loads, and a short stream (256 symbols of training, 224 checked bits, two segments)
+at ss, ff and tt with doubled wires, so that CI holds every corner in 75 minutes on 8 cores; the
+prbs7_bits row stays pending at ss and ff.
 
-Interfaces: the lane's phase comes from one call, `lane_phase(folder, jobs) -> (t_best, t_s,
-figures)` (seconds: a transmitted bit's start to its best instant at the CTLE output, and the T&H's
-t_s), today `pulse_phase` (the corner's own pulse and th_ts); the link model's lane_model takes its
-place later. A measured trip-point file is JSON, {"1": mV, ..., "7": mV}, differential at the hold
-capacitor. Each segment's seg.txt (wrdata, named columns): time, vd (CTLE output), idd (supply
-current), ick*/uck* (each phase's current and voltage), h0..h3 (hold-capacitor differential of
-slice k), c0..c3 (slice k's cmpck), v(q0)..v(q27).
+### The lane bench (design review F3, G1, G5)
+
+The lane's segments run breakpoint-free sources (the four phases as B sources, tanh of a sine
+with the same 50 % crossings and 8 ps 10-90 %, each behind a 0 V source that carries its current;
+the transmitters as B sources with pwl(time, ...), the same waveform), KLU (`.options klu`, in the
+lane's decks only), and a 1.5 ps step cap. Each run first runs ctle_ac, th_ts, th_bw and
+adc_thresholds at its corner and takes its sampling phase from the link model's lane_model: the
+model's best post-equaliser instant (both aggressors synchronous, DFE included) less the run's
+own t_s. Every lane run also simulates one reference window, the first 64 UI after the warm-up of
+segment 1, at a 1 ps cap with default tolerances, and fails if the production segment's CTLE
+output is more than 2 mV off, its held values (each slice's hold-capacitor differential at its
+comparators' decision, cmpck's 50 % crossing) more than 1 mV off, or a comparator code differs
+where the reference's held value lies more than 1 mV outside the interval in which the run's own
+decisions place that slice's trip point (`--trip-points run`, the default; a JSON file of trip
+points may be given instead). Figures: ref_window_ui, ref_ctle_max_mv, ref_held_max_mv,
+ref_code_mismatches, ref_excluded_decisions (symbols), lane_cpu_s_per_ui (the production
+segments' own ngspice CPU over the UI they simulate, warm-up included; the row lane_cpu_per_ui
+holds it to 3 at tt), lane_points_per_ui, supply_power_mw, clock_drive_power_mw (vdd times the
+charge each phase delivers while it rises, per second: what a driver spends on the clock buffers'
+inputs), front_end_power_mw (the two), energy_pj_per_bit, eye_victim_alone_mv and
+xtalk_eye_loss_mv (least squares of the ADC-input samples at the eye's best instant on the
+victim's symbols at offsets -1..2 and each aggressor's at -2..3; the eye with the aggressors'
+fitted parts removed), model_best_instant_ps, model_eye_height_mv and model_eye_error_pct.
+`--stream check` (128 symbols of training, 96 checked bits, two segments) tries the bench while
+designing; `--jobs N` caps the parallel ngspice runs. Each segment's seg.txt (wrdata, named
+columns): time, vd (CTLE output), idd (supply current), ick*/uck* (each phase's current and
+voltage), h0..h3 (hold-capacitor differential of slice k), c0..c3 (slice k's cmpck), v(q0)..v(q27).
 
 #### The lane's step
 
-Every row but the design review's: the same 64-UI window (check stream, segment 1; tt unless the
-row says otherwise; the tree at this branch's base,
-before the comparator kickback fix and the second CTLE stage now under way), against one 1 ps run
+How the step was chosen. Every row but the design review's: the same 64-UI window (check stream,
+segment 1; tt unless the row says otherwise; the tree before the comparator kickback fix and the
+second CTLE stage, whose preamps raise the cost: see signoff/pending, lane_cpu_per_ui), against one 1 ps run
 of it with KLU and default tolerances. CPU s a UI: the ngspice run's own CPU over the UI it
 simulates, operating point included; the machine was shared, and the same deck varied by about
 15 % between runs. Made by `topvane_bench.py lane --corner tt --stream check --jobs 3` (lane rows)
@@ -180,9 +194,12 @@ requirements.txt):
 
 - `make lane`: the lane at the typical corner (the whole transistor deck, the logic on its
   comparator outputs) in build/lane_tt/, with its eye plot at build/lane_tt/eye.png.
-- `make test`: every test (pytest: the channel against its analytic S-parameters, the lane
-  bench's own rules, the design-review runs R4 and R7 at tt; the logic's cocotb benches), then the
-  sign-off run `signoff run signoff/topvane.toml`.
+- `make test`: every test and the sign-off run, side by side (`make -j3`, each one's output
+  printed whole when it ends): `make pytest` (the channel against its analytic S-parameters, the
+  link model, the lane bench's own rules, the logic runner's planted failures, the design-review
+  runs R4 and R7 at tt), `make logic` (the logic's cocotb benches through tb/run_logic.py) and
+  `make signoff` (`signoff run signoff/topvane.toml`). Their run times in the CI run named under
+  Results: see there.
 
 .ci/run installs what the project uses, runs `make test`, prints signoff/pending and fails on a
 sign-off verdict of FAIL or ERROR.
@@ -205,6 +222,7 @@ sign-off verdict of FAIL or ERROR.
 | benches/ | topvane_bench.py (the one bench script: blocks, lane), decks/ (plain ngspice decks), spice.py (runs a deck at a corner), stimulus.py (PRBS, transmitters, phases, bias) |
 | rtl/ | the logic, one module a file |
 | tb/ | cocotb benches of the logic, and the lane's replay of comparator outputs into rx_core |
-| tests/ | pytest: channel, lane rules, review runs |
+| model/ | the link model (model/topvane/, model/README.md) |
+| tests/ | pytest: channel, model, lane rules, logic runner, review runs |
 | signoff/ | topvane.toml, the locked limits copy, pending |
-| docs/ | conventions.md, review.md (the review table), failures.md (design failures, cause and fix), plots/ |
+| docs/ | datasheet.md, conventions.md, review.md (the review table), failures.md (design failures, cause and fix), tables.py (the datasheet's tables from a sign-off run), plots/ |

@@ -12,21 +12,45 @@ test of `make test`; figures quoted elsewhere name the run that made them.
 | R1 Calibration at the wrong common mode | benches/decks/slice_r1.sp in the blocks bench: .op of rx_term + ctle + bias + ladder + one adc_slice in mission and in cal; prints r1_buf_cm_mission, r1_buf_cm_cal, r1_buf_cm_diff_mv (target <= 10 mV), r1_ladder_vs_buf_mv, r1_vcm_in_vs_ctle_mv | built; a row of its own in the configuration is still to come (listed in signoff/pending) |
 | R2 Offset measured in the state it was trimmed in | the offset bench (mission-mode bisection before and after trim; a run with vcm_lad moved 20 mV) | not built: the offset bench and offset_cal come with the next issue (signoff/pending) |
 | R3 The lane could not carry its bring-up | first cut: the lane trains on its first 1024 UI (a least-squares fit of the taps to the training window's codes, said so in the lane's output) and checks only the later symbols, never used in training; seq, offset_cal and sign-sign LMS, and the cocotb bring-up from reset, are not built | partly built (signoff/pending) |
-| R4 The sampling instant ignored the clock path | benches/decks/th_r4.sp (held value against the input at edge + t_s); th_ts.sp measures t_s in the blocks and lane runs; the lane sets its phase from its own pulse less its own t_s and prints lane_t_best_ps, lane_t_s_ps, lane_phase_ps and its own best instant eye_best_instant_ps (the model's, beside it, comes with the model) | built at tt |
+| R4 The sampling instant ignored the clock path | benches/decks/th_r4.sp (held value against the input at edge + t_s); th_ts.sp measures t_s in the blocks and lane runs; the lane sets its phase from the link model's best instant less its own t_s and prints model_best_instant_ps, lane_t_s_ps, lane_phase_ps and its own best instant eye_best_instant_ps beside the model's model_eye_best_instant_ps | built at every corner |
 | R5 The PRBS checker locks on all zeros | tb/test_prbs_chk.py: 4,000 zeros leave prbs_chk unlocked with 0 bits checked; tb/test_rx_core.py and tb/test_lane_replay.py: q stuck low / a dead front end stays unlocked; tests/test_lane_rules.py: a decision stream stuck at 0 or out of step fails the lane's direct comparison; the lane fails its run when the checker is not locked throughout, relocks, or disagrees with the direct comparison | built; the planted patch forcing q low in a whole lane run is not (a lane rerun at every corner costs hours; listed in signoff/pending) |
-| R6 The vertical eye budget did not close | the blocks bench's link model (model/topvane/bench.py blocks_figures): bathtub.png with and without the quantiser (eye_width_ui, eye_width_linear_ui), the budget lines budget_*_mv at best +- 0.15 UI, the FEXT sweep eye_width_fext30..39_ui; model/topvane/gain.py scans a flat gain after the CTLE | built; the budget does not close (budget_margin_mv -14.8 mV at tt with the one-stage CTLE, +3.6 mV with the two-stage CTLE and its offset calibrated out); a peaking sweep is not built (signoff/pending) |
+| R6 The vertical eye budget did not close | the blocks bench's link model (model/topvane/bench.py blocks_figures): bathtub.png with and without the quantiser (eye_width_ui, eye_width_linear_ui), the budget lines budget_*_mv at best +- 0.15 UI, the FEXT sweep eye_width_fext30..39_ui; model/topvane/gain.py scans a flat gain after the CTLE | built; the budget does not close (budget_margin_mv -14.8 mV at tt with the one-stage CTLE, +3.6 mV with the two-stage CTLE and its offset calibrated out; with the CTLE's offset loop, see README, Results); a peaking sweep is not built (signoff/pending) |
 | R7 Track start collides with a neighbour's hold edge | benches/decks/th_r7.sp: two slices through the CTLE's output resistance at 45, 50 and 53 % bench duty, held error per slice | built at tt |
 | R8 The benches did not fit CI | every bench prints its CPU seconds (blocks_cpu_s, lane_cpu_s); CI time is recorded in the closing note of each landing | built; the lane costs about 5 CPU s a UI with eight segments at once, over the 1 CPU s a bit planned, so CI holds one full stream (tt) and runs short streams at ss, ff and doubled wire loads (signoff/pending: lane_cost, prbs7_bits) |
 | R9 No comparator margin to 60 ps at ss | benches/decks/comp_resolve.sp (every threshold, both signs, trim 0; thresholds 1 and 7 at the largest trim code; q on its 4 fF wire plus the logic's input); benches/decks/comp_trim.sp (trim step and range) | built; the trim sweep at ss and ff is run by hand, not in a row |
 | R10 Sign-sign LMS has no scale | model.dsp with adaptation on for 1e6 UI on ss codes | not built: c0 is fixed at +16 in rtl/ffe.sv; sslms and the model come next (signoff/pending) |
 | R11 Segment seams of the split lane run | the lane prints seam_mv (overlapping segments' CTLE outputs over the 16 UI before each seam, after 64 UI of warm-up from a transmitter that has sent 1024 bits before) and fails its run above 2 mV | built; at ff it failed the run (3.19 mV between a segment rerun at a 1 ps step cap and one at 3 ps: signoff/pending, docs/failures.md) |
-| R12 The eye-height agreement divided by a closed eye | the lane prints eye_height_mv (noise off, split by the previous sent bit, best instant), eye_mean_spread_mv and the fitted cursors lane_h_m1_mv, lane_h0_mv, lane_h1_mv, and fails its run when the eye is under 10 % of mean1 - mean0 | built for the transistor view; the model and AMI views come with them (signoff/pending) |
+| R12 The eye-height agreement divided by a closed eye | the lane prints eye_height_mv (noise off, split by the previous sent bit, best instant), eye_mean_spread_mv and the fitted cursors lane_h_m1_mv, lane_h0_mv, lane_h1_mv, and fails its run when the eye is under 10 % of mean1 - mean0; the link model's view of the same symbols (model_eye_height_mv, its own best instant, its cursors) and model_eye_error_pct (row model_eye_agreement) | built for the transistor and model views; the AMI view comes with the AMI model (signoff/pending) |
 | R13 The eye scan's phase axis moves the main decision | a model scan over +-0.5 UI with both counts | not built: eye_scan and the model come next (signoff/pending) |
 
 ## Second review of the plan (cases 1-3)
 
 | Case | What this project does | State |
 |---|---|---|
-| 1 CTLE offset is neither calibrated, budgeted nor judged | held for the plan: calibration shorts the T&H inputs, so CTLE offset is invisible to it, and no row judges it. The rule for the parts still to build: sslms adapts an offset term at the slicer, the vertical budget gets a CTLE-offset line, and the lane and the eye-width model apply its 3-sigma value | model part built: the model applies the 3-sigma value (stated rule on the input pair until a deck prints ctle_offset_sigma_mv) and budgets it (budget_ctle_offset_mv); sslms, the lane's run and the offset bench are not built (signoff/pending) |
+| 1 CTLE offset is neither calibrated, budgeted nor judged | held for the plan: calibration shorts the T&H inputs, so CTLE offset is invisible to it, and no row judges it. The rule for the parts still to build: sslms adapts an offset term at the slicer, the vertical budget gets a CTLE-offset line, and the lane and the eye-width model apply its 3-sigma value | model part built: the model applies 3 x ctle_offset_sigma_mv (benches/decks/ctle_ac.sp: every CTLE device at its stated sigma, root-sum-square) and budgets it (budget_ctle_offset_mv); the CTLE gained an offset loop (analog/ctle.sp) that holds its sigma to 1.8-2.3 mV; sslms's offset term, the lane's run at +3 sigma and the offset bench are not built (signoff/pending) |
 | 2 The eye-width row has no source for the comparator offsets it must include | held for the plan: the blocks bench, which makes eye_width, measures no offsets. The rule for the model: eye_width uses the offset row's 12 mV limit on every threshold, in the direction that closes the eye, plus the ladder's step tolerance | built: model/topvane/stat.py moves every threshold of the three samples the FFE reads by 12 mV + |j-4| x 1.5 mV towards closing (adc.case2_shift_mv); eye_width_ui carries it |
 | 3 The received word and the APB have no clock that the user can reach | held for the plan. Fixed: rtl/rx_core.sv brings clk_core out as rx_clk; rx_data and rx_valid are synchronous to it, and the APB of the register block will take pclk = rx_clk (the flow's constraints will time those ports against it) | fixed in the logic; the flow constraint comes with the flow |
+
+## Review of the first lane (F1-F9)
+
+| Finding | Test or run that shows it | State |
+|---|---|---|
+| F1 The ADC's thresholds sit at twice their design values | the blocks bench's deck benches/decks/adc_thresholds.sp: one assembled adc_slice (T&H, clkbuf, the real ladder, seven comparators switching, trims 0), every trip point referred to the ADC input by bisection from below and above; prints adc_trip_1_mv .. adc_trip_7_mv, adc_hyst_max_mv, adc_kick_cm_mv and adc_threshold_error_mv (rows adc_thresholds and adc_thresholds_wire2, every corner); benches/decks/slice_resolve.sp runs the resolve measurement inside the slice (resolve_ps is the worse of it and comp_resolve) | fixed at the cause: a static preamplifier ahead of each StrongARM (analog/comparator.sp) takes the latch's kick off the buffer outputs (docs/failures.md) |
+| F2 The eye at the ADC input is half the vertical budget | benches/decks/fe_pulse.sp (cursor, long run and crosstalk at the ADC input, every corner); the link model's vertical budget in the blocks bench (budget_*_mv, budget_margin_mv at every corner); the lane's eye_height_mv and fitted cursors | the CTLE has a second (gain) stage: cursor 95-102 mV at the ADC input over corners; the budget's 10 mV margin is not met (crosstalk; signoff/pending: eye_width) |
+| F3 The lane costs 5.6 CPU s a UI | the lane prints lane_cpu_s_per_ui and lane_points_per_ui; the project row lane_cpu_per_ui (signoff/topvane.toml, at most 3 at tt) judges it | breakpoint-free sources, KLU, a 1.5 ps cap; the row's state is in signoff/pending or met (README, Results) |
+| F4 Crosstalk takes half the eye | the model's eye_width_ui at the worst aggressor phase with the phase sweep (model_eye_width_phase0_ui .. phase7_ui), xtalk_eye_loss_pct and the FEXT sweep eye_width_fext30_ui .. fext39_ui; the lane's eye split (eye_victim_alone_mv, xtalk_eye_loss_mv) | reported; the channel keeps -30 dB FEXT |
+| F5 The lane samples at the pulse peak | the lane takes phase_ps from the link model's best instant (post-equaliser, crosstalk and DFE included) less its own t_s, and prints model_best_instant_ps beside its own eye_best_instant_ps | fixed |
+| F6 Offset spread against trim range | the offset bench (mission-mode bisection with mismatch, trim range at thresholds 1 and 7 at every corner) | not built: the next issue (signoff/pending: offset_bench); the preamp changes the trim's step and range (docs/failures.md) |
+| F7 A 62.5 ps hop in rx_deser | tb/test_rx_deser.py test_deser_hop_lengths (every cross-phase hop >= 125 ps); tb/sta_rx_deser.py (a pre-route timing estimate on the asap7 cells, run by hand; figures in rtl/README.md) | fixed; the flow's SDC and routed timing come with the flow (signoff/pending: flow) |
+| F8 rx_clk stops in reset | tb/test_rx_core.py test_rx_clk_runs_in_soft_reset (rx_clk toggles with rst_n low; the divider is cleared by por_n only); tb/test_rx_deser.py test_deser_soft_reset | fixed |
+| F9 The logic runner passes failing tests | tests/test_run_logic.py plants a failing test with decorator arguments and a skipped test in a copy of a test module and asserts both fail and the exit code is non-zero; tb/run_logic.py counts every testcase of results.xml against cocotb's own totals | fixed |
+
+## Re-review of the revised plan (G1-G5)
+
+| Finding | Test or run that shows it | State |
+|---|---|---|
+| G1 CI cannot hold three full lanes and the offset bench at today's cost | each bench prints its CPU seconds (blocks_cpu_s, lane_cpu_s, lane_cpu_s_per_ui); the row lane_cpu_per_ui; CI's minutes in each closing note | the lane's cost per UI is judged by the row; three full lanes and the offset bench come with the corners issue |
+| G2 The ADC issue as first drafted held three sessions of work | the issue split: ADC, margin, cost and model; logic, mismatch and calibration; corners, flow and AMI | taken |
+| G3 Calibration runs where the outer thresholds' errors cannot be seen | the offset bench with calibration at each threshold | not built: the next issue (signoff/pending: offset_cal, offset_bench); the CTLE's offset is held by its own offset loop (ctle_offset_sigma_mv) |
+| G4 The vertical budget contradicts the ADC's range | the model's budget with clipping (budget_clipping_mv), largest held levels of PRBS7/31, Nyquist and 64/64 victims (model_levels_*), the gain scan (model/topvane/gain.py, run by hand) | the model sets the cursor; a gain code is not built |
+| G5 The 1 ps reference window fails at random | every lane run simulates a window of 64 UI at a 1 ps cap beside the production step: ref_ctle_max_mv (<= 2), ref_held_max_mv (<= 1), ref_code_mismatches (0 outside a 1 mV guard around the trip points this run's own decisions bracket), ref_excluded_decisions counted; the run fails on a miss | built at every corner |
