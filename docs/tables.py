@@ -18,8 +18,8 @@ ORDER = ["tt", "ss", "ff", "tt_wire_2", "ss_wire_2", "ff_wire_2"]
 
 ROWS = {
     "blocks": [
-        ("ctle_peaking_db", "CTLE peaking, 8 GHz over the gain at 10 MHz (dB)"),
-        ("ctle_dc_gain_db", "CTLE gain at 10 MHz, pad to ADC input (dB)"),
+        ("ctle_peaking_db", "CTLE peaking, 8 GHz over the gain at 1 MHz (dB)"),
+        ("ctle_dc_gain_db", "CTLE gain at 1 MHz, pad to ADC input (dB)"),
         ("ctle_out_cm", "CTLE output common mode (V)"),
         ("ctle_power_mw", "CTLE power (mW)"),
         ("ctle_offset_sigma_mv", "CTLE offset sigma at the ADC input, stated mismatch (mV)"),

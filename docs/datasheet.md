@@ -19,6 +19,8 @@ docs/plots/eye_tt.png.
 | cal | in | 1: the T&Hs tie their hold capacitors to vcm_in and the ladder collapses onto vcm_lad |
 | trim (168) | in | 6 b a comparator: sign and 5-bit magnitude (code 0 in this lane) |
 | q0..q27 | out | comparator decisions, slice k comparator j at q(7k+j-1), valid 90..300 ps after the slice's hold edge |
+| por_n | in | power-on reset: clears the clock divider and all the logic (the only asynchronous clear of the divider) |
+| rst_n | in | soft reset: everything but the clock divider, caught and synchronised to rx_clk; rx_clk keeps running (design review F8) |
 | rx_clk | out | clk_core = ck0 / 8, 500 MHz: rx_data, rx_valid and the checker's counts are synchronous to it |
 | rx_data[31:0], rx_valid | out | 32 decisions a word, bit 0 the earliest |
 
