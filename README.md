@@ -128,20 +128,27 @@ the reference window (with per-slice brackets); the cost gate is 0.01 over at tt
 
 ## Results
 
-From `signoff run signoff/topvane.toml`, made by .ci/run on a clean clone at commit 26fc0e6; its verdict: **SIGNOFF OPEN**. The table is that run's spec/table.md (build/signoff/topvane/spec/table.md); a row that is open stands in signoff/pending with its reason.
+From `signoff run signoff/topvane.toml`, made by .ci/run on a clean clone at commit 7065791 (88
+minutes on this 8-core machine, over the issue's 75: see signoff/pending, ci_time); its verdict:
+**SIGNOFF OPEN**. The table is that run's spec/table.md (build/signoff/topvane/spec/table.md); a row
+that is open stands in signoff/pending with its reason. Every bench's figures, the budget, the
+FEXT and aggressor-phase sweeps and the lane's own figures at each corner: docs/datasheet.md
+(Blocks, Lane), from the same run. In that run `make pytest` took 16 minutes (983 s) and `make logic` about 1 minute,
+side by side with the sign-off run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| PRBS7 at 16 GBd through the 16 dB channel, both aggressors switching (PRBS11, PRBS15); transistors, counted by the logic's PRBS checker | at most 0 |  | errors |  |  |  | not measured |
+| PRBS7 at 16 GBd through the 16 dB channel, both aggressors switching (PRBS11, PRBS15); transistors, counted by the logic's PRBS checker | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
 | the same run at the typical corner alone: the first lane closes here before the corners | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
-| bits that the PRBS checker compared after lock in the same run (16 periods of PRBS7) | at least 2032 |  | bits |  |  |  | not measured |
-| CTLE gain at 8 GHz over its gain at DC; transistors (the specification names the slow corner; held at every corner) | at least 6 | 9.3342 | dB | ss | 9.3342 | 10.38 | met on the schematic |
-| worst comparator of the 28: clock edge to a resolved latch output with 20 mV beyond its threshold, either sign; transistors | at most 60 | 45.898 | ps | ss | 24.533 | 45.898 | met on the schematic |
+| bits that the PRBS checker compared after lock in the same run (16 periods of PRBS7) | at least 2032 | 224 | bits | ss | 224 | 2112 | missed on the schematic |
+| CTLE gain at 8 GHz over its gain at DC; transistors (the specification names the slow corner; held at every corner) | at least 6 | 10.794 | dB | ss | 10.794 | 12.179 | met on the schematic |
+| worst comparator of the 28: clock edge to a resolved latch output with 20 mV beyond its threshold, either sign; transistors | at most 60 | 47.785 | ps | ss | 26.229 | 47.785 | met on the schematic |
+| worst distance of a comparator's trip point from (j-4) x 30 mV at the ADC input (the T&H input), in the assembled slice with its T&H, ladder, clocks and seven comparators switching; trims at code 0, no mismatch; transistors (the specification's 30 mV code steps) | at most 6 | 4.25 | mV | ff | 0.25 | 4.25 | met on the schematic |
 | worst input-referred comparator offset after trim, over every comparator and fixed mismatch seed; transistors | at most 12 |  | mV |  |  |  | not measured |
-| least differential return loss at the pad from 10 MHz to 8 GHz; transistors (the specification names the slow corner; held at every corner) | at least 10 | 11.697 | dB | ss | 11.697 | 13.768 | met on the schematic |
-| front-end supply energy per bit, clock buffers included, over the checked bits of the lane run; transistors | at most 1.3 | 0.3612 | pJ/b | tt | 0.3612 | 0.3612 | met on the schematic |
-| post-equaliser eye width at an estimated 1e-9 error rate, stated random jitter and noise, both aggressors on; the link model | at least 0.3 |  | UI |  |  |  | not measured |
-| the link model's eye height at the ADC input against the transistor lane's, as a share of the latter | at most 20 |  | % |  |  |  | not measured |
+| least differential return loss at the pad from 10 MHz to 8 GHz; transistors (the specification names the slow corner; held at every corner) | at least 10 | 12.129 | dB | ss | 12.129 | 14.274 | met on the schematic |
+| front-end supply energy per bit, clock buffers included, over the checked bits of the lane run; transistors | at most 1.3 | 0.6437 | pJ/b | tt | 0.6437 | 0.6437 | met on the schematic |
+| post-equaliser eye width at an estimated 1e-9 error rate, stated random jitter and noise, both aggressors on; the link model | at least 0.3 | 0.26314 | UI | ss | 0.26314 | 0.39635 | missed on the schematic |
+| the link model's eye height at the ADC input against the transistor lane's, as a share of the latter | at most 20 | 5.51 | % | tt | 3.38 | 5.51 | met on the schematic |
 | the IBIS-AMI model's eye height at the ADC input against the transistor lane's, as a share of the latter | at most 20 |  | % |  |  |  | not measured |
 | failed tests of the SystemVerilog bench: every block, training, calibration, PRBS, eye scan, registers, bring-up | at most 0 |  | tests |  |  |  | not measured |
 | tests that the logic bench ran: at least one for each of the seven logic blocks and one for the whole core | at least 8 |  | tests |  |  |  | not measured |
@@ -149,41 +156,18 @@ From `signoff run signoff/topvane.toml`, made by .ci/run on a clean clone at com
 | worst hold slack of the routed logic at the flow's fast corner | at least 0 |  | ns |  |  |  | not measured |
 | router and DRC violations of the routed logic | at most 0 |  | violations |  |  |  | not measured |
 | worst input-referred comparator offset before trim, over the same comparators and seeds | no limit |  | mV |  |  |  | not measured (stretch) |
-| post-equaliser eye height lost to the two aggressors; the link model | at most 25 |  | % |  |  |  | not measured (stretch) |
-| post-equaliser eye width at 1e-9 over the 20 dB variant of the channel; the link model | at least 0.3 |  | UI |  |  |  | not measured (stretch) |
+| post-equaliser eye height lost to the two aggressors; the link model | at most 25 | 63.621 | % | ss | 61.5 | 63.621 | missed on the schematic (stretch) |
+| post-equaliser eye width at 1e-9 over the 20 dB variant of the channel; the link model | at least 0.3 | 0 | UI | tt | 0 | 0 | missed on the schematic (stretch) |
 | estimated front-end area from device and passive counts (nothing analog is drawn on this kit) | no limit |  | um2 |  |  |  | not measured (stretch) |
 | core area of the routed logic | no limit |  | um2 |  |  |  | not measured (stretch) |
-| ctle_peaking_wire2 | at least 6 | 9.0728 | dB | ss wire=2 | 9.0728 | 10.191 | met on the schematic (stretch) |
-| comparator_resolve_wire2 | at most 60 | 57.709 | ps | ss wire=2 | 29.467 | 57.709 | met on the schematic (stretch) |
-| return_loss_wire2 | at least 10 | 11.047 | dB | ss wire=2 | 11.047 | 13.172 | met on the schematic (stretch) |
-| eye_width_wire2 | at least 0.3 |  | UI |  |  |  | not measured (stretch) |
+| ctle_peaking_wire2 | at least 6 | 10.602 | dB | ss wire=2 | 10.602 | 12.05 | met on the schematic (stretch) |
+| comparator_resolve_wire2 | at most 60 | 58.629 | ps | ss wire=2 | 30.892 | 58.629 | met on the schematic (stretch) |
+| adc_thresholds_wire2 | at most 6 | 4.75 | mV | ss wire=2 | 1.25 | 4.75 | met on the schematic (stretch) |
+| return_loss_wire2 | at least 10 | 11.476 | dB | ss wire=2 | 11.476 | 13.639 | met on the schematic (stretch) |
+| eye_width_wire2 | at least 0.3 | 0.24719 | UI | ss wire=2 | 0.24719 | 0.38901 | missed on the schematic (stretch) |
 | prbs7_errors_wire2 | at most 0 | 0 | errors | tt wire=2 | 0 | 0 | met on the schematic (stretch) |
-| energy_wire2 | at most 1.3 | 0.3748 | pJ/b | tt wire=2 | 0.3748 | 0.3748 | met on the schematic (stretch) |
-
-The lane bench's own figures in the same run (a dash: the run stopped before it, see signoff/pending):
-
-| Figure (lane bench) | tt | ss | ff | tt_wire_2 |
-|---|---|---|---|---|
-| Symbols simulated (training + checked) | 3168 | 768 | 768 | 768 |
-| Training symbols (never checked) | 1024 | 512 | 512 | 512 |
-| Errors counted by prbs_chk | 0 | 0 | 0 | 0 |
-| Bits compared after lock | 2112 | 224 | 224 | 224 |
-| Checker locked throughout (1) / relocks | 1 / 0 | 1 / 0 | 1 / 0 | 1 / 0 |
-| Errors by direct comparison with the sent PRBS7 | 0 | 0 | 0 | 0 |
-| Sampling: pulse peak after the bit start (ps) | 290.0 | 295.7 | 286.0 | 292.0 |
-| Sampling: t_s of the T&H (ps) | 22.4 | 29.3 | 17.9 | 28.7 |
-| Bench phase_ps | 92.6 | 91.4 | 93.2 | 88.3 |
-| Eye height at the ADC input, split by previous bit (mV) | 56.4 | 54.9 | 43.8 | 52.7 |
-| Eye's own best instant (ps) | 263.0 | 266.7 | 257.0 | 263.0 |
-| mean1 - mean0 (mV) | 108.3 | 116.9 | 80.3 | 103.8 |
-| Fitted cursors h-1 / h0 / h1 (mV) | 0.1 / 54.5 / 23.1 | 0.4 / 58.7 / 29.6 | -0.0 / 40.3 / 21.0 | 0.2 / 52.1 / 25.3 |
-| FFE/DFE taps cm1 / cp1 / h1 / level (LSB of the FFE output) | 0 / 3 / 7 / 38 | -1 / 2 / 8 / 44 | 0 / 2 / 4 / 22 | 0 / 2 / 4 / 44 |
-| Seam between segments, worst (mV) | 0.50 | 0.46 | 3.19 | 0.46 |
-| Segments rerun at a 1 ps step cap | 0 | 0 | 1 | 0 |
-| Comparator outputs changed inside 120..260 ps | 0 | 0 | 0 | 0 |
-| Front-end power, clock buffers and bench bias current included (mW) | 5.78 | 5.17 | 6.34 | 6.00 |
-| Energy (pJ/bit) | 0.361 | 0.323 | 0.397 | 0.375 |
-| Lane CPU (s) | 18952 | 5058 | 6394 | 5471 |
+| energy_wire2 | at most 1.3 | 0.6665 | pJ/b | tt wire=2 | 0.6665 | 0.6665 | met on the schematic (stretch) |
+| ngspice CPU seconds of the lane's production segments over the UI they simulate, warm-up included, at the step that passes the 1 ps reference window (project gate, design review G1) | at most 3 | 4.058 | CPU s/UI | tt | 4.058 | 4.058 | missed on the schematic |
 
 The eye at the ADC input of the tt lane in that run: docs/plots/eye_tt.png.
 

@@ -1,13 +1,16 @@
-# Topvane datasheet (first lane, typical corner)
+# Topvane datasheet
 
 Receive half of one 16 GBd NRZ lane, ASAP7 predictive 7 nm FinFET, 0.7 V. Pre-layout: every
 figure comes from SPICE (ngspice 45, BSIM-CMG through OSDI) on the schematics with their stated
-wire loads, or from the logic's RTL simulation. Every figure below comes from the sign-off run
-`signoff run signoff/topvane.toml` made by .ci/run on a clean clone at commit 26fc0e6 (its bench
-logs, build/signoff/topvane/spec/BENCH/CORNER/command.log); tt is 0.70 V 25 C, ss 0.665 V 105 C
-(termination x1.10, other resistors x1.15, capacitors x1.10), ff 0.735 V -40 C (x0.90, x0.85,
-x0.90); _wire_2 doubles every wire load. The eye at the ADC input of that run's tt lane:
-docs/plots/eye_tt.png.
+wire loads, from the link model (model/topvane/) on those simulations, or from the logic's RTL
+simulation. The tables of the sections Blocks, Lane and Doubled wire loads come from the sign-off
+run `signoff run signoff/topvane.toml` made by .ci/run on a clean clone at commit 7065791 (88
+minutes on 8 cores; its bench logs, build/signoff/topvane/spec/BENCH/CORNER/command.log, turned
+into tables by `python3 docs/tables.py build/signoff/topvane`); tt is 0.70 V 25 C, ss 0.665 V
+105 C (termination x1.10, other resistors x1.15, capacitors x1.10), ff 0.735 V -40 C (x0.90,
+x0.85, x0.90); _wire_2 doubles every wire load. No mismatch is drawn and every comparator trim is
+at code 0 (offset calibration comes with the next issue). The later sections give design runs,
+each naming its own. A dash: the run printed no such figure.
 
 ## Interface
 
@@ -28,80 +31,105 @@ docs/plots/eye_tt.png.
 
 | Figure (blocks bench) | tt | ss | ff | tt_wire_2 | ss_wire_2 | ff_wire_2 |
 |---|---|---|---|---|---|---|
-| CTLE peaking, 8 GHz over DC (dB) | 10.38 | 9.334 | 9.968 | 10.19 | 9.073 | 9.846 |
-| CTLE DC gain (dB) | -5.063 | -4.325 | -5.376 | -5.063 | -4.325 | -5.376 |
-| CTLE peak frequency (GHz) | 14.78 | 11.34 | 19.78 | 13.64 | 10.45 | 18.27 |
-| CTLE output common mode (V) | 0.4992 | 0.4444 | 0.5605 | 0.4992 | 0.4444 | 0.5605 |
-| CTLE power (mW) | 3.347 | 3.038 | 3.593 | 3.347 | 3.038 | 3.593 |
-| CTLE output noise to 16 GHz (mV rms; see note 1) | 0.369 | 0.4088 | 0.3152 | 0.3599 | 0.3962 | 0.3097 |
-| Return loss at the pad, least 10 MHz..8 GHz (dB) | 12.92 | 11.7 | 13.77 | 12.27 | 11.05 | 13.17 |
-| Comparator resolve, 20 mV, worst (ps) | 33.33 | 45.9 | 24.53 | 41.1 | 57.71 | 29.47 |
-|   at trim code 0 (ps) | 28.32 | 39.1 | 20.97 | 35.94 | 50.68 | 25.91 |
-|   thresholds 1 and 7 at the largest trim code (ps) | 33.33 | 45.9 | 24.53 | 41.1 | 57.71 | 29.47 |
-| Comparator energy a decision (fJ) | 7.536 | 6.992 | 8.57 | 10.05 | 9.502 | 11.06 |
+| CTLE peaking, 8 GHz over the gain at 1 MHz (dB) | 12.18 | 10.79 | 11.94 | 12.05 | 10.6 | 11.86 |
+| CTLE gain at 1 MHz, pad to ADC input (dB) | -3.261 | -3.319 | -2.774 | -3.261 | -3.319 | -2.774 |
+| CTLE output common mode (V) | 0.5018 | 0.4834 | 0.5242 | 0.5018 | 0.4834 | 0.5242 |
+| CTLE power (mW) | 5.411 | 4.328 | 6.761 | 5.411 | 4.328 | 6.761 |
+| CTLE offset sigma at the ADC input, stated mismatch (mV) | 1.802 | 2.249 | 1.782 | 1.802 | 2.249 | 1.782 |
+| CTLE noise at the ADC input, .noise (mV rms) | 0.7727 | 0.7709 | 0.7328 | 0.7594 | 0.753 | 0.7242 |
+| CTLE noise at the ADC input, hand count (mV rms) | 0.8391 | 0.8422 | 0.7912 | 0.8247 | 0.8224 | 0.7821 |
+| Return loss at the pad, least 10 MHz..8 GHz (dB) | 13.38 | 12.13 | 14.27 | 12.69 | 11.48 | 13.64 |
+| Comparator resolve, 20 mV, worst of alone and in the slice (ps) | 34.81 | 47.78 | 26.23 | 41.95 | 58.63 | 30.89 |
+|   alone between ideal sources (ps) | 34.71 | 46.81 | 26.23 | 41.93 | 57.81 | 30.89 |
+|   inside adc_slice behind its T&H (ps) | 34.81 | 47.78 | 25.77 | 41.95 | 58.63 | 30.38 |
+| ADC trip points, worst distance from (j-4) x 30 mV (mV) | 3.75 | 0.25 | 4.25 | 1.25 | 4.75 | 2.25 |
+|   trip point of comparator 1 (mV) | -86.25 | -90.25 | -85.75 | -88.75 | -94.5 | -87.75 |
+|   trip point of comparator 2 (mV) | -57.75 | -60.25 | -57.25 | -59.25 | -63.25 | -58.75 |
+|   trip point of comparator 3 (mV) | -28.75 | -30.25 | -28.75 | -29.75 | -31.75 | -29.25 |
+|   trip point of comparator 4 (mV) | -0.25 | -0.25 | -0.25 | -0.25 | -0.25 | -0.25 |
+|   trip point of comparator 5 (mV) | 28.75 | 30.25 | 28.75 | 29.75 | 31.75 | 29.25 |
+|   trip point of comparator 6 (mV) | 57.25 | 60.25 | 57.25 | 59.25 | 63.25 | 58.75 |
+|   trip point of comparator 7 (mV) | 86.25 | 90.25 | 85.75 | 88.75 | 94.25 | 87.75 |
+|   worst hysteresis, rising against falling (mV) | 0 | 0 | 0 | 0 | 0.5 | 0 |
+|   kick on the buffer outputs' common mode (mV) | 10.27 | 9.223 | 9.931 | 5.415 | 5.079 | 4.554 |
 | T&H sampling instant t_s (ps) | 22.42 | 29.27 | 17.85 | 28.71 | 38.6 | 21.96 |
-| T&H track share of the period (%) | 45.36 | 43.77 | 46.45 | 43.67 | 41.1 | 45.35 |
-| Hold edge to comparator clock (ps) | 21.85 | 31.76 | 15.41 | 27.43 | 40.83 | 18.86 |
-| Buffer settled within 1 mV after the hold edge (ps) | 6.127 | 9.941 | 3.691 | 8.424 | 13.24 | 5.129 |
-| Droop in the hold (mV) | 0.1307 | 0.4813 | 0.04636 | 0.4005 | 0.8424 | 0.1489 |
 | T&H track bandwidth (GHz) | 48.93 | 31.49 | 75.56 | 47.76 | 30.8 | 73.53 |
-| Buffer output common mode, held (V) | 0.2322 | 0.2233 | 0.2414 | 0.2301 | 0.2214 | 0.2391 |
-| T&H power a slice (mW) | 0.3035 | 0.2784 | 0.3271 | 0.307 | 0.2823 | 0.3303 |
-| Clock buffer power a slice (mW) | 0.07876 | 0.07342 | 0.08707 | 0.1063 | 0.1004 | 0.1144 |
-| R1: buffer output CM in mission (V) | 0.2263 | 0.1717 | 0.2921 | 0.2263 | 0.1717 | 0.2921 |
-| R1: buffer output CM, cal minus mission (mV) | 0.03557 | 0.08003 | 0.01546 | 0.03557 | 0.08003 | 0.01546 |
-| R1: ladder centre against buffer output CM (mV) | 0.2439 | 0.2329 | 0.5918 | 0.2439 | 0.2329 | 0.5918 |
-| R1: vcm_in against CTLE output CM (mV) | 0.03856 | 0.09672 | 0.01651 | 0.03856 | 0.09672 | 0.01651 |
-| Blocks bench CPU (s) | 146.5 | 138.7 | 148.6 | 144.2 | 140.3 | 185.2 |
+| R1: buffer output CM, cal minus mission (mV) | 0.009433 | 0.2302 | 0.02717 | 0.009433 | 0.2302 | 0.02717 |
+| Link model: eye width at 1e-9, worst aggressor phase (UI) | 0.3479 | 0.2631 | 0.3964 | 0.338 | 0.2472 | 0.389 |
+|   worst aggressor phase (UI) | 0 | 0 | 0 | 0 | 0 | 0 |
+|   without aggressors (UI) | 0.6779 | 0.6426 | 0.7025 | 0.6732 | 0.6365 | 0.6982 |
+|   without the quantiser (R6) (UI) | 0.5058 | 0.3437 | 0.5224 | 0.4768 | 0.4276 | 0.5482 |
+|   FEXT -30 dB (UI) | 0.3594 | 0.2695 | 0.4168 | 0.3507 | 0.2517 | 0.4076 |
+|   FEXT -33 dB (UI) | 0.5054 | 0.4371 | 0.5626 | 0.4989 | 0.4263 | 0.5548 |
+|   FEXT -36 dB (UI) | 0.589 | 0.5274 | 0.6179 | 0.5817 | 0.5207 | 0.6148 |
+|   FEXT -39 dB (UI) | 0.619 | 0.5807 | 0.6629 | 0.6171 | 0.5657 | 0.6558 |
+|   20 dB channel (UI) | 0 | 0 | 0 | 0 | 0 | 0 |
+|   eye height lost to the aggressors (%) | 61.5 | 63.62 | 62.09 | 60.99 | 62.04 | 61.94 |
+|   cursor h0 at the ADC input (mV) | 102.9 | 99.65 | 97.17 | 102.1 | 98.46 | 96.7 |
+| Budget at +-0.15 UI: h0 (mV) | 96.8 | 95.06 | 92.87 | 99.45 | 93.68 | 92.31 |
+|   residual ISI (mV) | 22.37 | 25.63 | 16.6 | 24.84 | 20.11 | 18.29 |
+|   clipping (mV) | 0 | 0 | 0 | 0 | 0.5977 | 0 |
+|   quantisation (mV) | -0.5627 | -3.695 | 2.205 | 0.5448 | 5.47 | -0.04165 |
+|   crosstalk at 1e-9 (mV) | 46.55 | 43.85 | 46.95 | 46.05 | 45.15 | 46.25 |
+|   comparator offset, the row's 12 mV (mV) | 12 | 12 | 12 | 12 | 12 | 12 |
+|   CTLE offset, 3 sigma (mV) | 5.406 | 6.748 | 5.011 | 5.406 | 6.326 | 5.345 |
+|   noise, 6 sigma (mV) | 12.89 | 13.09 | 12.22 | 12.47 | 13.12 | 12.21 |
+|   margin (target >= 10) (mV) | -1.845 | -2.563 | -2.117 | -1.863 | -9.096 | -1.738 |
+| Blocks bench CPU (s) | 1336 | 1279 | 1250 | 1339 | 1264 | 1229 |
 
-Notes. (1) The CTLE's .noise runs on BSIM-CMG through OSDI, whose noise gave a flat, unphysical
-floor in the T&H's own .noise (docs/failures.md); the figure is printed, not yet trusted. (2) At
-ss the buffer output common mode, and so vcm_lad, is 0.172 V, under the 0.20..0.30 V the
-architecture plans, because the CTLE output common mode is 0.444 V there (planned 0.45..0.55 V).
-(3) With doubled wire loads at ss, the track share (41.1 %) leaves the planned 45 +- 1.5 % and the
-comparator takes 57.7 ps, inside the row's 60 ps but past its 50 ps design target. (4) Ladder
-step, tap error and kickback recovery, the comparator's trim step and range, and the T&H's
-R4 and R7 figures come from their own decks (benches/decks/ladder_*, comp_trim, th_r4, th_r7),
-run while designing; R4 and R7 also run at tt in `make test`.
-
+Notes. (1) The CTLE's "DC" gain is read at 1 MHz, above its offset loop's 7-45 kHz crossover
+(analog/ctle.sp; the loop holds the offset, not the data). (2) The link model's eye width is at
+1e-9 with the stated noise and jitter, the offset row's 12 mV on every threshold in the closing
+direction plus the ladder's step tolerance (case 2), 3 sigma of the CTLE's offset (case 1), both
+aggressors synchronous at the worst of eight phases; its budget lines are at the best instant
++-0.15 UI (architecture, "Budgets"). (3) The T&H, ladder and trim decks that are not in the blocks
+bench (th_r4, th_r7, ladder_*, comp_trim, comp_cin, cm_loop, fe_pulse) are design decks, run
+while designing (th_r4 and th_r7 also in `make pytest`): their figures are in the sections below
+with their runs.
 
 ## Lane
 
 | Figure (lane bench) | tt | ss | ff | tt_wire_2 |
 |---|---|---|---|---|
-| Symbols simulated (training + checked) | 3168 | 768 | 768 | 768 |
-| Training symbols (never checked) | 1024 | 512 | 512 | 512 |
+| Symbols simulated (training + checked) | 3168 | 512 | 512 | 512 |
+| Training symbols (never checked) | 1024 | 256 | 256 | 256 |
 | Errors counted by prbs_chk | 0 | 0 | 0 | 0 |
 | Bits compared after lock | 2112 | 224 | 224 | 224 |
-| Checker locked throughout (1) / relocks | 1 / 0 | 1 / 0 | 1 / 0 | 1 / 0 |
 | Errors by direct comparison with the sent PRBS7 | 0 | 0 | 0 | 0 |
-| Sampling: pulse peak after the bit start (ps) | 290.0 | 295.7 | 286.0 | 292.0 |
-| Sampling: t_s of the T&H (ps) | 22.4 | 29.3 | 17.9 | 28.7 |
-| Bench phase_ps | 92.6 | 91.4 | 93.2 | 88.3 |
-| Eye height at the ADC input, split by previous bit (mV) | 56.4 | 54.9 | 43.8 | 52.7 |
-| Eye's own best instant (ps) | 263.0 | 266.7 | 257.0 | 263.0 |
-| mean1 - mean0 (mV) | 108.3 | 116.9 | 80.3 | 103.8 |
-| Fitted cursors h-1 / h0 / h1 (mV) | 0.1 / 54.5 / 23.1 | 0.4 / 58.7 / 29.6 | -0.0 / 40.3 / 21.0 | 0.2 / 52.1 / 25.3 |
-| FFE/DFE taps cm1 / cp1 / h1 / level (LSB of the FFE output) | 0 / 3 / 7 / 38 | -1 / 2 / 8 / 44 | 0 / 2 / 4 / 22 | 0 / 2 / 4 / 44 |
-| Seam between segments, worst (mV) | 0.50 | 0.46 | 3.19 | 0.46 |
-| Segments rerun at a 1 ps step cap | 0 | 0 | 1 | 0 |
-| Comparator outputs changed inside 120..260 ps | 0 | 0 | 0 | 0 |
-| Front-end power, clock buffers and bench bias current included (mW) | 5.78 | 5.17 | 6.34 | 6.00 |
-| Energy (pJ/bit) | 0.361 | 0.323 | 0.397 | 0.375 |
-| Lane CPU (s) | 18952 | 5058 | 6394 | 5471 |
+| Checker relocks | 0 | 0 | 0 | 0 |
+| T&H t_s in the run (ps) | 22.42 | 29.27 | 17.85 | 28.71 |
+| Model's best instant, bit start to ADC input (ps) | 288.2 | 294.8 | 281.9 | 289.6 |
+| Bench phase_ps (model best instant less t_s) | 90.83 | 90.58 | 89.07 | 85.89 |
+| Eye height at the ADC input, R12 (mV) | 77.82 | 78.88 | 77.19 | 78.7 |
+|   the lane's own best instant (ps) | 292.2 | 294.8 | 289.9 | 294.6 |
+|   the model's, same symbols (mV) | 73.54 | 76.22 | 74.55 | 75.11 |
+|   model against lane (%) | 5.51 | 3.38 | 3.42 | 4.57 |
+|   victim alone, aggressors' fitted parts removed (mV) | 160.4 | 144.7 | 152.1 | 153.6 |
+|   lost to crosstalk (mV) | 82.59 | 65.78 | 74.88 | 74.94 |
+| Fitted cursor h0 (mV) | 102.1 | 94.91 | 96.47 | 101.5 |
+| Fitted cursor h1 (mV) | -5.36 | 1.14 | -6.4 | -6.49 |
+| 1 ps reference window: CTLE output, worst (mV) | 1.211 | 0.869 | 1.236 | 1.1 |
+|   held values, worst (mV) | 0.537 | 0.352 | 0.806 | 0.452 |
+|   code mismatches outside the guard | 0 | 0 | 0 | 0 |
+|   decisions inside the guard (excluded) | 5 | 10 | 6 | 10 |
+| Seam between segments, worst (mV) | 0.611 | 0.392 | 0.389 | 0.369 |
+| Segments rerun at a 1 ps cap | 0 | 0 | 0 | 0 |
+| CPU s a simulated UI (production step) | 4.058 | 3.841 | 4.294 | 3.938 |
+| Time points a UI | 41.7 | 41.7 | 41.7 | 41.7 |
+| Supply power, bench bias current included (mW) | 10.18 | 8.427 | 12.43 | 10.43 |
+| Clock drive, C V^2 f of the bench phases (mW) | 0.1215 | 0.1199 | 0.1218 | 0.2391 |
+| Energy (pJ/bit) | 0.6437 | 0.5342 | 0.7846 | 0.6665 |
+| Lane CPU (s) | 1.656e+04 | 3603 | 4011 | 3790 |
 
-ss, ff and tt with doubled wire loads run the short stream (see README, State).
+tt runs the full stream (1024 training symbols, 2144 checked); ss, ff and tt_wire_2 the short
+stream (256 training symbols, 256 checked, two segments). Taps: the first cut's least-squares fit
+to the training window's codes, made by the bench. The eye at the ADC input of the tt lane:
+docs/plots/eye_tt.png.
 
 ## Doubled wire loads
 
-| Margin | tt | tt, wire x2 | ss | ss, wire x2 | ff | ff, wire x2 |
-|---|---|---|---|---|---|---|
-| CTLE peaking (dB, row >= 6) | 10.38 | 10.19 | 9.33 | 9.07 | 9.97 | 9.85 |
-| Return loss (dB, row >= 10) | 12.92 | 12.27 | 11.70 | 11.05 | 13.77 | 13.17 |
-| Comparator resolve (ps, row <= 60) | 33.33 | 41.10 | 45.90 | 57.71 | 24.53 | 29.47 |
-| Lane errors / energy (pJ/b) at tt | 0 / 0.361 | 0 / 0.375 (short stream) | | | | |
-
-The eye-width margin with doubled wire loads comes with the link model.
+How each margin moves when every wire load doubles: the columns _wire_2 of the tables above (the
+rows *_wire2 of the specification; the lane with doubled wires runs at tt only).
 
 ## Link model (model/topvane/, one-stage CTLE of 26fc0e6)
 
