@@ -50,7 +50,7 @@ codes, made by the bench; the eye width misses 0.30 UI at ss; the IBIS-AMI model
 
 The lane runs the full stream (1024 symbols of training, then 2112 checked bits) at tt with the
 stated wire loads, and a short stream (256 symbols of training, 224 checked bits, two segments)
-at ss, ff and tt with doubled wires, so that CI holds every corner in 75 minutes on 8 cores; the
+at ss, ff and tt with doubled wires, so that CI holds every corner (planned for 75 minutes on 8 cores; it took 88: signoff/pending, ci_time); the
 prbs7_bits row stays pending at ss and ff.
 
 ### The lane bench (design review F3, G1, G5)
