@@ -147,6 +147,27 @@ def pytest_summary(text):
     return got
 
 
+def fresh_build(module, kind, bdir, outputs):
+    """A unit's declared tests (kind "cocotb" or "pytest") and its build folder, with last run's
+    outputs removed so that a stale results.xml can never count."""
+    names = declared_tests(module, kind)
+    bdir.mkdir(parents=True, exist_ok=True)
+    for f in outputs:
+        if f.exists():
+            f.unlink()
+    return names
+
+
+def tests_pythonpath(tests_dir, inherited):
+    """PYTHONPATH for a unit's tests: its test folder, tb/, then what the caller had."""
+    return os.pathsep.join([str(tests_dir), str(TB)] + ([inherited] if inherited else []))
+
+
+def all_failed(names, why):
+    """A unit that could not run: every declared test is a failure."""
+    return [(n, False, why) for n in names] or [("(module)", False, why)]
+
+
 def run_cocotb(top, tests_dir, build_root):
     """Build and run one module's cocotb tests; returns [(name, ok, note)]."""
     from cocotb_tools.runner import get_runner
@@ -154,16 +175,11 @@ def run_cocotb(top, tests_dir, build_root):
     module = tests_dir / f"test_{top}.py"
     if not module.exists():
         return [("(module)", False, f"no test module {module}")]
-    names = declared_tests(module, "cocotb")
     bdir = build_root / top
-    bdir.mkdir(parents=True, exist_ok=True)
     log = bdir / "run.log"
     results = bdir / "results.xml"
-    for f in (results, log):
-        if f.exists():
-            f.unlink()
-    path = os.pathsep.join([str(tests_dir), str(TB)] + ([os.environ["PYTHONPATH"]]
-                                                         if os.environ.get("PYTHONPATH") else []))
+    names = fresh_build(module, "cocotb", bdir, (results, log))
+    path = tests_pythonpath(tests_dir, os.environ.get("PYTHONPATH"))
     try:
         r = get_runner("icarus")
         r.build(sources=[RTL / f"{m}.sv" for m in UNITS[top]], hdl_toplevel=top, build_dir=bdir,
@@ -175,9 +191,9 @@ def run_cocotb(top, tests_dir, build_root):
         # a build or simulator failure: every declared test is a failure
         if not results.exists():
             why = f"could not run: {type(e).__name__}: {str(e).splitlines()[0][:200] if str(e) else ''}"
-            return [(n, False, why) for n in names] or [("(module)", False, why)]
+            return all_failed(names, why)
     if not results.exists():
-        return [(n, False, "no results.xml") for n in names] or [("(module)", False, "no results.xml")]
+        return all_failed(names, "no results.xml")
     rows = judge(top, xml_cases(results), cocotb_summary(log), names, log)
     for i, (n, ok, note) in enumerate(rows):
         if not ok:
@@ -191,23 +207,19 @@ def run_pytest(unit, tests_dir, build_root):
     module = tests_dir / f"test_{unit}.py"
     if not module.exists():
         return [("(module)", False, f"no test module {module}")]
-    names = declared_tests(module, "pytest")
     bdir = build_root / f"{unit}_tests"
-    bdir.mkdir(parents=True, exist_ok=True)
     results = bdir / "results.xml"
-    if results.exists():
-        results.unlink()
+    names = fresh_build(module, "pytest", bdir, (results,))
     env = dict(os.environ)
-    env["PYTHONPATH"] = os.pathsep.join([str(tests_dir), str(TB)] + ([env["PYTHONPATH"]]
-                                                                    if env.get("PYTHONPATH") else []))
+    env["PYTHONPATH"] = tests_pythonpath(tests_dir, env.get("PYTHONPATH"))
     env["TOPVANE_BUILD"] = str(build_root)       # lane_replay builds under the same root
     cmd = [sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "-o", "addopts=",
            f"--rootdir={tests_dir}", f"--junitxml={results}", str(module)]
     p = subprocess.run(cmd, capture_output=True, text=True, env=env, cwd=str(bdir))
     (bdir / "run.log").write_text(p.stdout + p.stderr)
     if not results.exists():
-        why = f"pytest wrote no results.xml (exit {p.returncode}; log: {bdir / 'run.log'})"
-        return [(n, False, why) for n in names] or [("(module)", False, why)]
+        return all_failed(names, f"pytest wrote no results.xml (exit {p.returncode}; log: "
+                                 f"{bdir / 'run.log'})")
     rows = judge(unit, xml_cases(results), pytest_summary(p.stdout), names, bdir / "run.log")
     if p.returncode != 0 and all(ok for _, ok, _ in rows):
         rows.append(("(exit)", False, f"pytest exited {p.returncode} with every test passed"))
