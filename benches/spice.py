@@ -84,8 +84,7 @@ def run(body, folder, name="run", extra_includes=(), params=None, stats=None):
 
     body: the deck text (or a path ending in .sp).  params: {name: value} .param lines put
     after the header (a bench's own knobs).  extra_includes: more files (levels, channel).
-    stats: a dict that receives "cpu_s", the ngspice process's own CPU seconds (user + system),
-    and "points", the transient's accepted time points when ngspice's rusage prints them.
+    stats: a dict that receives "cpu_s", the ngspice process's own CPU seconds (user + system).
     """
     header, cells = context()
     if body.endswith(".sp") and os.path.exists(os.path.join(ROOT, body)):
@@ -115,10 +114,6 @@ def run(body, folder, name="run", extra_includes=(), params=None, stats=None):
     if stats is not None:
         stats["cpu_s"] = ru.ru_utime + ru.ru_stime
     text = open(log, errors="replace").read()
-    if stats is not None:
-        m = re.search(r"^\s*Transient timepoints\s+(\d+)", text, re.M)
-        if m:
-            stats["points"] = int(m.group(1))
     # a printed figure ("name = number") is never an error line, whatever its name says
     bad = [l for l in text.splitlines() if BAD.search(l) and not FIGURE.match(l)
            and "Warning" not in l and "warning" not in l]

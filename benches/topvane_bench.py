@@ -263,14 +263,12 @@ def run_segment(args):
     except RuntimeError as e:
         if "timestep too small" not in str(e).lower():
             raise
-        first = str(e)
     kw = dict(zip(("seg", "i0", "s_hi", "phase_ps", "tstop", "bits", "step", "options"),
                   deck_args))
     kw["step"] = REF_STEP
     stats = run_body((segment_deck(**kw), folder, name))
     stats["cpu_s"] += first_try.get("cpu_s", 0.0)     # the failed try costs too
     stats["rerun"] = 1
-    stats["first_failure"] = first.splitlines()[-1] if first else ""
     return stats
 
 
