@@ -59,12 +59,12 @@ Rla pa vss {5k*rscale}                 $ 5 kohm x ~54 uA: outputs at ~0.27 V (tt
 Rlb pb vss {5k*rscale}                 $ equal to Rla: equal kick on pa and pb
 * --- latch tail: on while ck is high ---
 Ntl tl ckb vdd vdd pmos_lvt nfin=30    $ 30 fins beside 48 slvt input fins: 20 left 63 ps at ss, wire x2, largest trim code
-* --- latch inputs: two devices a side on the preamp outputs; slvt, 12 fins: 8 lvt fins took
-* 70 ps at ss with doubled wires and the largest trim code (comp_resolve), over the 60 ps row ---
-Ni1 xn pb tl vdd pmos_slvt nfin=12
-Ni2 xn pb tl vdd pmos_slvt nfin=12     $ Ni1 and Ni2 in parallel (kept as two for the layout's symmetry)
-Ni3 xp pa tl vdd pmos_slvt nfin=12     $ mirror of Ni1
-Ni4 xp pa tl vdd pmos_slvt nfin=12     $ mirror of Ni2
+* --- latch inputs: one device a side on the preamp outputs, slvt, 24 fins (drawn as two fingers
+* of 12 for the layout's symmetry; one instance, so the lane evaluates one device, not two):
+* 16 lvt fins took 70 ps at ss with doubled wires and the largest trim code (comp_resolve), over
+* the 60 ps row ---
+Ni1 xn pb tl vdd pmos_slvt nfin=24     $ 24 fins: resolve (see above)
+Ni3 xp pa tl vdd pmos_slvt nfin=24     $ mirror of Ni1
 * regeneration: pmos cross pair fed from xn/xp, nmos cross pair to vss
 Nlp1 op on xn vdd pmos_slvt nfin=10    $ passes xn's charge to op once xn > |Vtp|; 10 fins: its offset (gain ~1 to the input) and speed
 Nlp2 on op xp vdd pmos_slvt nfin=10    $ mirror

@@ -16,6 +16,8 @@ import os
 import sys
 from concurrent.futures import ProcessPoolExecutor
 
+import numpy as np
+
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spice  # noqa: E402
 import topvane_bench as tb  # noqa: E402
@@ -23,7 +25,7 @@ import topvane_bench as tb  # noqa: E402
 
 def one(args):
     folder, name, deck_args = args
-    stats = tb.run_body((tb.segment_deck(*deck_args), os.path.join(folder, name), "seg"))
+    stats = tb.run_segment((deck_args, os.path.join(folder, name), "seg"))
     return name, stats
 
 
@@ -35,7 +37,10 @@ def main():
     ap.add_argument("--t-best-ps", type=float, required=True)
     ap.add_argument("--t-s-ps", type=float, required=True)
     ap.add_argument("--phase-ps", type=float, required=True)
-    ap.add_argument("--variant", action="append", required=True, help='"STEP|OPTIONS LINE"')
+    ap.add_argument("--variant", action="append", required=True,
+                    help='"STEP|OPTIONS LINE|CHANNEL STEP" (channel step: default the lane\'s)')
+    ap.add_argument("--reference", type=int,
+                    help="compare with this variant's run instead of the lane run's ref/seg.txt")
     ap.add_argument("--jobs", type=int, default=3)
     a = ap.parse_args()
     lane_dir = os.path.abspath(a.lane_dir)
@@ -49,22 +54,29 @@ def main():
     r_i0 = max(0, r_lo - tb.WARM)
     r_stop = tb.hold_times(r_lo + tb.REF_UI, r_i0, t_best, t_s) + 320e-12
     bits = tb.lane_bits(n_total)
-    ref = tb.read_wrdata(os.path.join(lane_dir, "ref", "seg.txt"))
+    t_r = max(0, r_lo - tb.RX_WARM - r_i0) * tb.UI     # the receiver's start, as in the lane
+    sim_ui = (r_stop - t_r) / tb.UI
     jobs = []
+    parse = lambda v: (v.split("|") + ["", ""])[:3]     # noqa: E731
     for n, v in enumerate(a.variant):
-        step, options = (v.split("|", 1) + [""])[:2]
+        step, options, ch = parse(v)
         jobs.append((os.path.join(lane_dir, "scan"), f"v{n}",
-                     (rseg, r_i0, r_lo + tb.REF_UI, a.phase_ps, r_stop, bits, step, options)))
+                     (rseg, r_i0, r_lo + tb.REF_UI, a.phase_ps, r_stop, bits, step, options,
+                      ch or tb.CHANNEL_STEP, t_r)))
     with ProcessPoolExecutor(a.jobs) as pool:
         results = dict(pool.map(one, jobs))
-    print("| step | options | CPU s a UI | points a UI | CTLE max (mV) | held max (mV) |"
-          " code mismatches | excluded |")
+    ref = tb.read_wrdata(os.path.join(lane_dir, "ref", "seg.txt") if a.reference is None else
+                         os.path.join(lane_dir, "scan", f"v{a.reference}", "seg.txt"))
+    print("| step | options | channel step | CPU s a UI | channel CPU s a UI | points a UI |"
+          " CTLE max (mV) | held max (mV) | code mismatches | excluded |")
     for n, v in enumerate(a.variant):
-        step, options = (v.split("|", 1) + [""])[:2]
+        step, options, ch = parse(v)
         w = tb.read_wrdata(os.path.join(lane_dir, "scan", f"v{n}", "seg.txt"))
         figs, _ = tb.reference_check(w, ref, r_i0, r_lo, t_best, t_s, vdd)
-        cpu = results[f"v{n}"]["cpu_s"] / (r_stop / tb.UI)
-        print(f"| {step} | {options} | {cpu:.3f} | {len(w['time']) / (r_stop / tb.UI):.1f} | "
+        cpu = results[f"v{n}"]["cpu_s"] / sim_ui
+        chc = results[f"v{n}"]["channel_cpu_s"] / sim_ui
+        print(f"| {step} | {options} | {ch or tb.CHANNEL_STEP} | {cpu:.3f} | {chc:.3f} | "
+              f"{np.sum(w['time'] >= t_r) / sim_ui:.1f} | "
               f"{figs['ref_ctle_max_mv']:.3f} | {figs['ref_held_max_mv']:.3f} | "
               f"{figs['ref_code_mismatches']} | {figs['ref_excluded_decisions']} |")
 

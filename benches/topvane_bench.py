@@ -49,11 +49,12 @@ def workers():
 
 
 def run_deck(args):
+    """One deck in its own folder: (deck, figures, the ngspice run's own CPU seconds)."""
     deck, levels, folder = args
-    t0 = time.time()
+    stats = {}
     figs = spice.run(f"benches/decks/{deck}.sp", os.path.join(folder, deck), deck,
-                     LEVELS if levels else ())
-    return deck, figs, time.time() - t0
+                     LEVELS if levels else (), stats=stats)
+    return deck, figs, stats["cpu_s"]
 
 
 def model_bench():
@@ -80,10 +81,10 @@ def blocks(folder):
     jobs = [(d, lv, folder) for d, lv, _ in BLOCK_DECKS]
     failed = []
     with ProcessPoolExecutor(workers()) as pool:
-        results = {}
+        results, cpu = {}, {}
         for (d, lv, _), fut in zip(jobs, [pool.submit(run_deck, j) for j in jobs]):
             try:
-                results[d] = fut.result()[1]
+                _, results[d], cpu[d] = fut.result()
             except Exception as e:  # a failed deck fails the bench, after the others finish
                 failed.append(d)
                 print(f"# deck {d} failed: {e}", file=sys.stderr)
@@ -106,6 +107,8 @@ def blocks(folder):
             if k not in results[d]:
                 failed.append(f"{d}:{k}")
                 print(f"# deck {d} printed no {k}", file=sys.stderr)
+    for d, c in cpu.items():      # each deck's ngspice CPU seconds (the bench's cost, by deck)
+        print(f"cpu_s_{d} = {c:.1f}")
     # the link model on this run's block figures (model/topvane/bench.py); a failure fails the bench
     try:
         for k, v in model_bench().blocks_figures(results, folder, corner_info()).items():
@@ -129,7 +132,10 @@ UI = stimulus.UI
 # training, 96 checked bits, two segments) is for trying the bench while designing; it keeps the
 # stream rules (stream_rules) and is never a sign-off run.
 STREAMS = {"full": (1024, 3168, 8), "short": (256, 512, 2), "check": (128, 256, 2)}
-WARM = 64               # UI of warm-up history before each segment's own symbols (R11)
+WARM = 64               # UI of warm-up history before each segment's own symbols (R11): the
+                        # channel's transient starts there
+RX_WARM = 32            # UI of the receiver's own warm-up: its transient starts this far before the
+                        # segment's symbols (the channel's history arrives in its pad drive)
 SEAM_UI = 16            # UI before a seam over which two segments' CTLE outputs are compared
 TAU0 = 200e-12          # segment-local time of the first transmitted bit
 SAMPLE_AFTER = 200e-12  # comparator outputs are read this long after their slice's hold edge
@@ -139,10 +145,16 @@ LEAD = 1024             # bits each transmitter sent before symbol 0: every segm
                         # too, starts from the mean of the 1024 bits before it (R11)
 
 # The production transient (docs/failures.md, "The lane's step"): breakpoint-free sources, KLU,
-# the step cap below.  KLU only in the lane's decks: it breaks .noise.
-STEP = "1.5p"           # step cap (also the print step): 2 ps is 2.03 mV (CTLE) off 1 ps at tt,
-                        # 1.75 ps 1.10 mV (held) at ff; 1.5 ps costs 3.01 CPU s a UI at tt
-                        # (README, "The lane's step")
+# the channel in its own transient (channel_deck), and the receiver's step cap below, a corner's
+# own: the cap that passes the corner's 1 ps reference window (G5) with margin.  Off the
+# reference (channel at 0.25 ps, receiver at 1 ps; CTLE output / held values, limits 2 / 1 mV):
+#   tt 2.5 ps: 1.56 / 0.65 mV (3 ps: 2.34 / 1.41)
+#   ss 2.5 ps: 0.81 / 0.49 mV (3 ps: 1.29 / 0.83)
+#   ff 1.5 ps: 1.11 / 0.68 mV (1.75 ps: 1.50 / 1.05; 2 ps: 1.78 / 1.31; 2.5 ps stops with
+#              "timestep too small")
+# (benches/lane_step_scan.py on the reference windows of the CI run at 7065791's lanes)
+# Doubled wire loads take their process corner's cap.  The cost gate (<= 3 CPU s a UI) is at tt.
+STEP = {"tt": "2.5p", "ss": "2.5p", "ff": "1.5p"}
 TRAN_OPTIONS = ".options klu"
 # The reference window (design review G5): REF_UI symbols of one segment, after its warm-up,
 # simulated again at a 1 ps cap; the production segment's own waveform is the other side.
@@ -186,15 +198,12 @@ def lane_bits(n_total):
 
 
 def bench_common(phase_ps, smooth=False):
-    """Supply, bench bias current, the four phases, cal off, trims at code 0, vtt replica."""
+    """Supply, bench bias current, the four phases, cal off (trims at code 0: the instance line)."""
     # the supply node is vsup, not vdd: on rx_afe's 206-node instance line ngspice took a node
     # named like the parameter vdd for the parameter itself (docs/failures.md)
-    lines = ["Vdd vsup 0 {vdd}", "Vddr vddr 0 {vdd}", "Vcal cal 0 0"]
+    lines = ["Vdd vsup 0 {vdd}", "Vcal cal 0 0"]
     lines += stimulus.bias_lines("ibias", "vsup")
     lines += stimulus.clock_lines(phase_ps, smooth=smooth)
-    # a second termination, pads open, powered apart: its vtt is the corner's vtt, which the
-    # bench transmitters take as their common mode without loading the receiver's own
-    lines.append("Xvttref vrp vrn vttref vddr 0 rx_term")
     return lines
 
 
@@ -204,18 +213,77 @@ def far_end_loads(p, n, name):
             f"C{name}p {p} 0 {{150f*cscale}}", f"C{name}n {n} 0 {{150f*cscale}}"]
 
 
-def segment_deck(seg, i0, s_hi, phase_ps, tstop, bits, step=STEP, options=TRAN_OPTIONS):
-    """One time segment of the lane: transmitters from symbol i0 (warm-up included), the channel
-    with both aggressors, rx_afe; writes seg.txt with named columns (see the save line)."""
+# The channel's own step (docs/failures.md, "The lane's step"): with every element in one
+# transient, the trapezoidal rule's frequency warping, w -> (2/h) tan(w h / 2), delays each
+# frequency of the channel's 254 ps by 254 ps x (w h)^2 / 12 (0.12 ps at 8 GHz and h = 1.5 ps):
+# at the step the receiver needs, the channel set the lane's step error.  So each segment runs
+# in two transients.  The first holds the transmitters, the channel, the aggressors' far-end
+# loads and, at the victim's far end, the receiver's linear input (rx_term, its pad wire and the
+# CTLE's input capacitance) at the channel's step; it records the pad voltages v and the currents
+# i that the channel delivers into them.  The second holds the whole receiver, each pad driven
+# from e = v + R i through R: where the receiver draws the current of its linear input the pad
+# voltage is v exactly; what its transistors draw beyond that (the CTLE pair's nonlinear gate
+# charge, the T&H's kick through the CTLE) meets R instead of the line's impedance, which lies
+# within about 10 % of R over the band.
+CHANNEL_STEP = "0.5p"      # 0.08 mV off a 0.25 ps run at the pad (the channel alone, tt)
+REF_CHANNEL_STEP = "0.25p"
+PAD_R = 50.0               # the line's impedance a side into the pad (the channel's design value)
+CTLE_CIN = "{10f*cscale}"  # the CTLE's input capacitance a side, 10.5 fF at 5 GHz (tt, .ac)
+
+
+def channel_deck(seg, i0, s_hi, tstop, bits, step=CHANNEL_STEP):
+    """The first transient of a segment: transmitters from symbol i0, the channel with both
+    aggressors and their far-end loads, the victim's far end on the receiver's linear input;
+    writes pad.txt: time, ep, en (the sources e = v + R i of the second transient)."""
     vic, a1, a2 = bits
-    lines = [f"* lane segment {seg}: symbols {i0}..{s_hi - 1}, bit {i0} at {TAU0 * 1e12:g} ps"]
-    lines += bench_common(phase_ps, smooth=True)
+    lines = [f"* lane segment {seg}, channel: symbols {i0}..{s_hi - 1}, bit {i0} at "
+             f"{TAU0 * 1e12:g} ps",
+             "Vdd vsup 0 {vdd}", "Vddr vddr 0 {vdd}",
+             # a second termination, pads open, powered apart: its vtt is the corner's vtt, which
+             # the bench transmitters and the neighbours' loads take without loading the receiver's
+             "Xvttref vrp vrn vttref vddr 0 rx_term"]
     for nm, b, p, n in (("tv", vic, "tvp", "tvn"), ("ta", a1, "ta1p", "ta1n"),
                         ("tb", a2, "ta2p", "ta2n")):
         lines += stimulus.tx_lines(nm, b, p, n, vcm="vttref", t0=TAU0, i0=LEAD + i0, tstop=tstop,
                                    smooth=True)
-    lines += ["Xch ta1p ta1n tvp tvn ta2p ta2n ra1p ra1n padp padn ra2p ra2n 0 channel_16db"]
+    lines += ["Xch ta1p ta1n tvp tvn ta2p ta2n ra1p ra1n chp chn ra2p ra2n 0 channel_16db"]
     lines += far_end_loads("ra1p", "ra1n", "fa") + far_end_loads("ra2p", "ra2n", "fb")
+    lines += ["Vmp chp padp 0", "Vmn chn padn 0",           # the currents into the pads
+              "Xterm padp padn vtt vsup 0 rx_term",
+              "Cwp padp 0 {15f*wire*cscale}", "Cwn padn 0 {15f*wire*cscale}",   # rx_afe's pad wire
+              f"Cinp padp 0 {CTLE_CIN}", f"Cinn padn 0 {CTLE_CIN}",
+              ".options klu",
+              ".control", "save v(padp) v(padn) i(vmp) i(vmn)",
+              f"tran {step} {tstop:.6g}",
+              f"let ep = v(padp) + {PAD_R:g} * i(vmp)", f"let en = v(padn) + {PAD_R:g} * i(vmn)",
+              "set wr_singlescale", "set wr_vecnames", "wrdata pad.txt ep en",
+              "echo DONE", ".endc"]
+    return "\n".join(lines)
+
+
+def pad_lines(pad, t_r=0.0):
+    """The second transient's pad drive: breakpoint-free pwl sources of the first one's e from
+    segment-local time t_r on (the receiver's time 0), each through PAD_R.  pad: {time, ep, en}
+    as read_wrdata returns it."""
+    t = pad["time"]
+    keep = t > t_r
+    out = []
+    for side in ("p", "n"):
+        e = pad["e" + side]
+        pts = [(0.0, float(np.interp(t_r, t, e)))] + list(zip(t[keep] - t_r, e[keep]))
+        out.append(f"Bch{side} pad{side}_e 0 V = " + stimulus._bpwl(pts, per_line=8))
+        out.append(f"Rch{side} pad{side}_e pad{side} {PAD_R:g}")
+    return out
+
+
+def segment_deck(seg, i0, s_hi, phase_ps, tstop, pad, step, options=TRAN_OPTIONS, t_r=0.0):
+    """The second transient of a segment: rx_afe with its pads driven from the first one (pad,
+    see channel_deck), from segment-local time t_r (its time 0) to tstop; writes seg.txt with
+    named columns (see the save line), time in the receiver's own frame (run_segment adds t_r)."""
+    lines = [f"* lane segment {seg}: symbols {i0}..{s_hi - 1}, bit {i0} at {TAU0 * 1e12:g} ps "
+             f"of the channel's transient, which is {t_r * 1e12:g} ps before this one's time 0"]
+    lines += bench_common((phase_ps - t_r * 1e12) % (stimulus.CK_PERIOD * 1e12), smooth=True)
+    lines += pad_lines(pad, t_r)
     trims = " ".join(["0"] * 168)
     qs = " ".join(f"q{i}" for i in range(28))
     lines += [f"Xafe padp padn ck0 ck90 ck180 ck270 ibias cal {trims} {qs} vsup 0 rx_afe"]
@@ -229,7 +297,7 @@ def segment_deck(seg, i0, s_hi, phase_ps, tstop, bits, step=STEP, options=TRAN_O
               f"save {vecs} v(xafe.cop) v(xafe.con) i(vdd) "
               + " ".join(f"i(v{p}) v({p})" for p in ph) + " "
               + " ".join(f"{a} {b}" for a, b in held) + " " + " ".join(cmp_ck),
-              f"tran {step} {tstop:.6g}",   # the print step is also the step cap (docs/failures.md)
+              f"tran {step} {tstop - t_r:.6g}",   # print step = step cap (docs/failures.md)
               "let vd = v(xafe.cop)-v(xafe.con)",
               "let idd = -i(vdd)"]
     lines += [f"let i{p} = -i(v{p})" for p in ph] + [f"let u{p} = v({p})" for p in ph]
@@ -251,24 +319,38 @@ def run_body(args, stats=None):
 
 
 def run_segment(args):
-    """One segment at its step cap; one that ngspice cannot carry there ("timestep too small")
-    runs once more at 1 ps (counted: lane_segments_rerun_at_1ps; with breakpoint-free sources no
-    segment has needed it so far).  Returns its stats: cpu_s, rerun (0 or 1)."""
-    deck_args, folder, name = args
+    """One segment: the channel's transient at its step, then the receiver's at the step cap
+    (channel_deck, segment_deck).  A receiver transient that ngspice cannot carry at the cap
+    ("timestep too small") runs once more at 1 ps (counted: lane_segments_rerun_at_1ps; with
+    breakpoint-free sources no segment has needed it so far).  args: ((seg, i0, s_hi, phase_ps,
+    tstop, bits, step, options, channel_step, t_r), folder, name): the channel's transient runs
+    from segment-local time 0, the receiver's from t_r; seg.txt is rewritten in segment-local
+    time.  Returns its stats: cpu_s (both transients), channel_cpu_s, rerun (0 or 1)."""
+    (seg, i0, s_hi, phase_ps, tstop, bits, step, options, ch_step, t_r), folder, name = args
+    ch = run_body((channel_deck(seg, i0, s_hi, tstop, bits, ch_step), os.path.join(folder, "ch"),
+                   "ch"))
+    pad = read_wrdata(os.path.join(folder, "ch", "pad.txt"))
+    deck = lambda st: segment_deck(seg, i0, s_hi, phase_ps, tstop, pad, st, options,  # noqa: E731
+                                   t_r)
     first_try = {}
     try:
-        stats = run_body((segment_deck(*deck_args), folder, name), first_try)
+        stats = run_body((deck(step), folder, name), first_try)
         stats["rerun"] = 0
-        return stats
     except RuntimeError as e:
         if "timestep too small" not in str(e).lower():
             raise
-    kw = dict(zip(("seg", "i0", "s_hi", "phase_ps", "tstop", "bits", "step", "options"),
-                  deck_args))
-    kw["step"] = REF_STEP
-    stats = run_body((segment_deck(**kw), folder, name))
-    stats["cpu_s"] += first_try.get("cpu_s", 0.0)     # the failed try costs too
-    stats["rerun"] = 1
+        stats = run_body((deck(REF_STEP), folder, name))
+        stats["cpu_s"] += first_try.get("cpu_s", 0.0)     # the failed try costs too
+        stats["rerun"] = 1
+    stats["channel_cpu_s"] = ch["cpu_s"]
+    stats["cpu_s"] += ch["cpu_s"]
+    if t_r:      # the receiver's own time back to segment-local time
+        path = os.path.join(folder, "seg.txt")
+        with open(path) as f:
+            head = f.readline()
+        d = np.loadtxt(path, skiprows=1)
+        d[:, 0] += t_r
+        np.savetxt(path, d, fmt="%.9e", header=head.rstrip("\n"), comments="")
     return stats
 
 
@@ -307,8 +389,10 @@ def model_phase(folder, jobs, bits, symbols):
     t_s sets the bench phases.  Returns (t_best, t_s, figures) in seconds, and the model's view
     of the same checked symbols' eye (R12), which the lane compares with its own."""
     with ProcessPoolExecutor(min(len(PHASE_DECKS), lane_workers(jobs))) as pool:
-        res = dict((d, f) for d, f, _ in pool.map(run_deck, [(d, lv, folder)
-                                                               for d, lv in PHASE_DECKS]))
+        out = list(pool.map(run_deck, [(d, lv, folder) for d, lv in PHASE_DECKS]))
+    res = {d: f for d, f, _ in out}
+    for d, _, c in out:
+        print(f"cpu_s_{d} = {c:.1f}")
     t_s_ps = res["th_ts"]["t_s_ps"]
     trips = [res["adc_thresholds"][f"adc_trip_{j}_mv"] for j in range(1, 8)]
     m = model_bench().lane_model(os.path.join(folder, "ctle_ac", "ctle_ac.txt"), t_s_ps,
@@ -481,11 +565,12 @@ def crosstalk_split(v, kk, symbols):
     return v - agg, h[nv:-1]
 
 
-def lane(folder, segments=None, stream="full", corner="tt", jobs=None, step=STEP,
+def lane(folder, segments=None, stream="full", corner="tt", jobs=None, step=None,
          options=TRAN_OPTIONS, trips_mv=None):
     n_train, n_total, nseg = STREAMS[stream]
     segments = segments or nseg
     per = stream_rules(n_train, n_total, segments)
+    step = step or STEP[corner_info()["process"].lower()]
     print(f"lane_symbols = {n_total}")
     print(f"lane_training_symbols = {n_train}")
     failed = []
@@ -511,25 +596,33 @@ def lane(folder, segments=None, stream="full", corner="tt", jobs=None, step=STEP
         i0 = max(0, s_lo - WARM)
         tstop = hold_times(s_hi, i0, t_best, t_s) + 320e-12
         segs.append((j, i0, s_lo, s_hi, tstop))
+    # the receiver's transient starts RX_WARM symbols before a segment's own (segment 0: at 0)
+    t_rx = lambda i0, s_lo: max(0, s_lo - RX_WARM - i0) * UI    # noqa: E731
     rseg = min(1, segments - 1)
     _, r_i0, r_lo, _, _ = segs[rseg]
     r_stop = hold_times(r_lo + REF_UI, r_i0, t_best, t_s) + 320e-12
-    jobs_ = [((j, i0, s_hi, phase_ps, tstop, bits, step, options),
-              os.path.join(folder, f"seg{j}"), f"seg{j}") for j, i0, s_lo, s_hi, tstop in segs]
-    ref_job = ((rseg, r_i0, r_lo + REF_UI, phase_ps, r_stop, bits, REF_STEP, REF_OPTIONS),
-               os.path.join(folder, "ref"), "ref")
-    with ProcessPoolExecutor(lane_workers(jobs)) as pool:
-        fref = pool.submit(run_body, (segment_deck(*ref_job[0]), ref_job[1], ref_job[2]))
+    jobs_ = [((j, i0, s_hi, phase_ps, tstop, bits, step, options, CHANNEL_STEP,
+               t_rx(i0, s_lo)), os.path.join(folder, f"seg{j}"), f"seg{j}")
+             for j, i0, s_lo, s_hi, tstop in segs]
+    ref_job = ((rseg, r_i0, r_lo + REF_UI, phase_ps, r_stop, bits, REF_STEP, REF_OPTIONS,
+                REF_CHANNEL_STEP, t_rx(r_i0, r_lo)), os.path.join(folder, "ref"), "ref")
+    # one worker a job unless --jobs says otherwise: the reference window, the shortest job,
+    # never holds a segment back (a segment that waits for a worker doubles the run's wall time)
+    with ProcessPoolExecutor(jobs or len(jobs_) + 1) as pool:
+        fref = pool.submit(run_segment, ref_job)
         stats = list(pool.map(run_segment, jobs_))
         ref_stats = fref.result()
     rerun = sum(s["rerun"] for s in stats)
     print(f"lane_segments_rerun_at_1ps = {rerun}")
-    sim_ui = sum(tstop for *_, tstop in segs) / UI
+    # the receiver's simulated UI (the channel's transient, cheap, runs longer: its CPU counts)
+    sim_ui = sum(tstop - t_rx(i0, s_lo) for _, i0, s_lo, _, tstop in segs) / UI
     cpu_ui = sum(s["cpu_s"] for s in stats) / sim_ui
     print(f"lane_step_ps = {float(step.rstrip('p')):g}")
+    print(f"lane_channel_step_ps = {float(CHANNEL_STEP.rstrip('p')):g}")
     print(f"lane_simulated_ui = {sim_ui:.1f}")
     print(f"lane_cpu_s_per_ui = {cpu_ui:.3f}")
-    print(f"ref_cpu_s_per_ui = {ref_stats['cpu_s'] / (r_stop / UI):.3f}")
+    print(f"lane_channel_cpu_s_per_ui = {sum(s['channel_cpu_s'] for s in stats) / sim_ui:.3f}")
+    print(f"ref_cpu_s_per_ui = {ref_stats['cpu_s'] / ((r_stop - t_rx(r_i0, r_lo)) / UI):.3f}")
 
     # 3. sample: comparator outputs after each hold edge; CTLE output; energy
     codes = np.zeros((n_total, 7), dtype=int)
@@ -740,7 +833,7 @@ def main():
                          "(default at every other corner and wire load), or the check stream "
                          "(while designing only)")
     ap.add_argument("--jobs", type=int, help="lane: parallel ngspice runs (default: the cores, <= 8)")
-    ap.add_argument("--step", default=STEP, help="lane: production step cap (ps), e.g. 2p")
+    ap.add_argument("--step", help="lane: the receiver's step cap, e.g. 2p (default: the corner's, STEP)")
     ap.add_argument("--options", default=TRAN_OPTIONS, help="lane: the segments' .options line")
     ap.add_argument("--trip-points", default="run",
                     help="lane: the reference window's guard band (G5): 'run' (default), per "

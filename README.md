@@ -36,8 +36,9 @@ PRBS checker counts the errors on the comparators' outputs. Since the first lane
   statistical eye through the quantiser. The blocks bench prints eye_width_ui, the vertical
   budget, the crosstalk loss and its aggressor-phase sweep, the FEXT sweep and the 20 dB reach;
   the lane takes its sampling phase from the model and prints model_eye_error_pct.
-- **Lane cost and accuracy (F3, G1, G5).** Breakpoint-free sources, KLU, a 1.5 ps step cap, and a
-  1 ps reference window of 64 UI in every lane run (below); the cost is the project row
+- **Lane cost and accuracy (F3, G1, G5).** Breakpoint-free sources, KLU, the channel in its own
+  transient at 0.5 ps ahead of the receiver's (whose cap is 2.5 ps at tt and ss, 1.5 ps at ff),
+  and a 1 ps reference window of 64 UI in every lane run (below); the cost is the project row
   lane_cpu_per_ui.
 - **Logic (F7, F8, F9).** rx_deser hops >= 125 ps; rx_clk runs through a soft reset (por_n);
   prbs_chk clears its lock on a change of sel; tb/run_logic.py counts every testcase of
@@ -58,19 +59,22 @@ prbs7_bits row stays pending at ss and ff.
 The lane's segments run breakpoint-free sources (the four phases as B sources, tanh of a sine
 with the same 50 % crossings and 8 ps 10-90 %, each behind a 0 V source that carries its current;
 the transmitters as B sources with pwl(time, ...), the same waveform), KLU (`.options klu`, in the
-lane's decks only), and a 1.5 ps step cap. Each run first runs ctle_ac, th_ts, th_bw and
+lane's decks only), the channel in a transient of its own ahead of the receiver's, and the
+corner's step cap ("The lane's step", below). Each run first runs ctle_ac, th_ts, th_bw and
 adc_thresholds at its corner and takes its sampling phase from the link model's lane_model: the
 model's best post-equaliser instant (both aggressors synchronous, DFE included) less the run's
 own t_s. Every lane run also simulates one reference window, the first 64 UI after the warm-up of
-segment 1, at a 1 ps cap with default tolerances, and fails if the production segment's CTLE
+segment 1, with the channel at 0.25 ps and the receiver at a 1 ps cap, default tolerances, and
+fails if the production segment's CTLE
 output is more than 2 mV off, its held values (each slice's hold-capacitor differential at its
 comparators' decision, cmpck's 50 % crossing) more than 1 mV off, or a comparator code differs
 where the reference's held value lies more than 1 mV outside the interval in which the run's own
 decisions place that slice's trip point (`--trip-points run`, the default; a JSON file of trip
 points may be given instead). Figures: ref_window_ui, ref_ctle_max_mv, ref_held_max_mv,
 ref_code_mismatches, ref_excluded_decisions (symbols), lane_cpu_s_per_ui (the production
-segments' own ngspice CPU over the UI they simulate, warm-up included; the row lane_cpu_per_ui
-holds it to 3 at tt), lane_points_per_ui, supply_power_mw, clock_drive_power_mw (vdd times the
+segments' own ngspice CPU, both transients, over the UI the receiver simulates, its warm-up
+included; the row lane_cpu_per_ui holds it to 3 at tt), lane_channel_cpu_s_per_ui (the
+channel's transients' part of it), lane_points_per_ui, cpu_s_<deck> (each phase deck's CPU), supply_power_mw, clock_drive_power_mw (vdd times the
 charge each phase delivers while it rises, per second: what a driver spends on the clock buffers'
 inputs), front_end_power_mw (the two), energy_pj_per_bit, eye_victim_alone_mv and
 xtalk_eye_loss_mv (least squares of the ADC-input samples at the eye's best instant on the
@@ -83,48 +87,50 @@ voltage), h0..h3 (hold-capacitor differential of slice k), c0..c3 (slice k's cmp
 
 #### The lane's step
 
-How the step was chosen. Every row but the design review's: the same 64-UI window (check stream,
-segment 1; tt unless the row says otherwise; the tree before the comparator kickback fix and the
-second CTLE stage, whose preamps raise the cost: see signoff/pending, lane_cpu_per_ui), against one 1 ps run
-of it with KLU and default tolerances. CPU s a UI: the ngspice run's own CPU over the UI it
-simulates, operating point included; the machine was shared, and the same deck varied by about
-15 % between runs. Made by `topvane_bench.py lane --corner tt --stream check --jobs 3` (lane rows)
-and `benches/lane_step_scan.py` (scan rows) on that lane's reference window.
+The step error was the channel's (docs/failures.md, "The lane's step error came from the
+channel"): the trapezoidal rule delays each frequency by T (w h)^2 / 12 over a line of delay T,
+and the channel's 254 ps made that the largest error at the CTLE output. Each segment now runs
+in two transients: the channel with its transmitters, aggressors and the receiver's linear input
+(rx_term, pad wire, 10 fF x cscale of CTLE input, measured by .ac) at 0.5 ps, which records the
+pad voltages v and the currents i it delivers; then the receiver, each pad driven from
+e = v + 50 ohm x i through 50 ohm, at its corner's cap (STEP in benches/topvane_bench.py). The
+receiver's transient starts 32 UI before a segment's symbols (RX_WARM; the channel's still 64
+UI, WARM). The reference window runs the channel at 0.25 ps and the receiver at 1 ps.
 
-| Step cap | Options | Run | CPU s a UI | Points a UI | CTLE max (mV) | Held max (mV) | Code flips (nominal trips) |
+Rows below: `benches/lane_step_scan.py` on the reference window (segment 1's first 64 UI after
+its warm-up) of the CI run at 7065791's lanes (tt full stream, ss and ff short), each variant
+against the window rerun at the reference steps ("new reference") or against that CI run's own
+1 ps single-transient window ("old reference"); CPU s a UI from runs side by side on this
+machine (2 to 8 at once; the same deck varied by about 15 % with the load). The receiver rows
+predate RX_WARM (64 UI of receiver warm-up).
+
+| Corner | Channel | Receiver cap | Against | CPU s a UI | Points a UI | CTLE max (mV) | Held max (mV) |
 |---|---|---|---|---|---|---|---|
-| 3 ps, PWL/PULSE sources | klu | design review, one 48-UI segment | 3.83 | 68 | 4.0 | 1.4 | |
-| 3 ps | klu | design review, the same segment | 1.94 | 21 | 5.1 | 2.0 | |
-| 2 ps | klu | design review, the same segment | 2.86 | | 2.1 | 0.7 | |
-| 1.5 ps | klu | design review, the same segment | 3.40 | | 0.9 | 0.35 | |
-| 2 ps | klu | lane | 2.41 | 31.3 | 2.03 | 0.90 | 2 |
-| 2 ps | klu trtol=2 | scan | 2.79 | 31.3 | 2.08 | 0.91 | 2 |
-| 2 ps | klu trtol=1 | scan | 3.06 | 32.6 | 1.99 | 0.77 | 1 |
-| 1.75 ps | klu | scan | 2.61 | 35.8 | 1.42 | 0.64 | 1 |
-| 1.5 ps | klu | scan | 3.39 | 41.7 | 0.85 | 0.43 | 0 |
-| 1.5 ps | klu reltol=2e-3 | scan | 2.85 | 41.7 | 0.85 | 0.43 | 0 |
-| 1.5 ps | klu vntol=1e-5 abstol=1e-10 | scan | 2.83 | 41.7 | 0.85 | 0.43 | 0 |
-| 1.5 ps | klu reltol=2e-3 | lane | 3.01 | 41.7 | 0.85 | 0.43 | 0 |
-| 1 ps (reference) | klu | lane | 4.32-4.46 | 62.6 | 0 | 0 | 0 |
-| 1.75 ps, ff | klu | lane (`--corner ff --trip-points run --step 1.75p`) | 2.42 | 35.8 | 1.39 | 1.10 | 1 (0 with per-slice brackets) |
-| 1.5 ps, ff | klu | lane (`--corner ff --trip-points run --step 1.5p`) | 3.43 | 41.7 | 0.85 | 0.92 | 1 (0 with per-slice brackets) |
-| 1.5 ps, ss | klu | lane (`--corner ss --trip-points run`) | 2.92 | 41.7 | 0.74 | 0.29 | 1 (0 with per-slice brackets) |
+| tt | in the transient | 1.5 ps | old reference | 3.78 | 41.7 | 1.21 | 0.53 |
+| tt | in the transient | 2.5 ps | old reference | 2.59 | 25.1 | 4.97 | 1.46 |
+| tt | in the transient, breakpoints 36 ps after each phase edge | 2.5 ps | old reference | 2.81 | 28.1 | 4.69 | 1.40 |
+| tt | in the transient, Gear order 2-4 | 2.5 ps | old reference | | 25.1 | 16.9 | 6.74 |
+| tt | 0.5 ps | 1.5 ps | new reference | 4.33 | 41.7 | 0.59 | 0.28 |
+| tt | 0.5 ps | 2 ps | new reference | 3.45 | 31.3 | 1.02 | 0.51 |
+| tt | 0.5 ps | 2.5 ps | new reference | 3.00 (2.66 with one other run) | 25.1 | 1.56 | 0.65 |
+| tt | 0.5 ps | 3 ps | new reference | 2.77 | 20.9 | 2.34 | 1.41 |
+| tt | 0.25 ps | 2.5 ps | new reference | 3.19 | 25.1 | 1.54 | 0.63 |
+| ss | 0.5 ps | 2.5 ps | new reference | 2.49 | 25.1 | 0.81 | 0.49 |
+| ss | 0.5 ps | 3 ps | new reference | 2.20 | 20.9 | 1.29 | 0.83 |
+| ff | 0.5 ps | 1.5 ps | new reference | 3.55 | 41.7 | 1.11 | 0.68 |
+| ff | 0.5 ps | 1.75 ps | new reference | 3.21 | 35.8 | 1.50 | 1.05 |
+| ff | 0.5 ps | 2 ps | new reference | 3.31 | 31.3 | 1.78 | 1.31 |
+| ff | 0.5 ps | 2.25 ps | new reference | 3.22 | 27.8 | 2.46 | 1.76 |
+| ff | 0.5 ps | 2.5 ps | | | | | "timestep too small": reran at 1 ps |
 
-The error sits 45-60 ps after each phase edge, where a T&H's switches close onto the CTLE output
-(docs/plots/lane_step_error.png, made by benches/plot_step_error.py from the two lane rows).
-"0 with per-slice brackets": the same run's saved waveforms checked again with the guard that
-`--trip-points run` now applies (each slice's own bracket), which came after those runs. The
-committed setting is 1.5 ps with KLU and default tolerances. Loosened tolerances left the
-waveforms unchanged to 0.001 mV; their CPU gain did not survive a rerun under the same load
-(3.01 against 3.39 and 2.85), so they were not kept. Both flips at 2 ps
-lay within 0.5 mV of the trip points the run's own decisions show (-64.8 and +64.6 mV for
-comparators 3 and 5 at tt, referred to the hold capacitor; nominal -30 and +30: design review F1),
-and each ff flip within 0.1 mV of its own slice's bracket (per-slice trip points differ by 2 mV).
-Not tried for want of time: fewer, longer segments (the 64-UI warm-up is 14 % of a full-stream segment and each
-segment's KLU operating point about 11 CPU s), and breakpoints placed only at the track starts.
-The "rerun at 1 ps" fallback has not been needed by any segment with these sources (tt, ss and
-ff, check stream); it stays, counted in lane_segments_rerun_at_1ps. At 1.5 ps every corner passes
-the reference window (with per-slice brackets); the cost gate is 0.01 over at tt.
+The channel alone (three pairs, 50 ohm and 150 fF at every far end, 200 UI): 0.30, 0.70 and
+1.96 mV off a 0.25 ps run at 1, 1.5 and 2.5 ps; it costs 0.15 CPU s a UI at 0.5 ps. Committed:
+2.5 ps at tt and ss, 1.5 ps at ff (each passes its window with margin; doubled wires take their
+process's cap), KLU, default tolerances. Earlier rows (the single transient on the tree before
+the preamps and the second CTLE stage: 1.94 CPU s a UI at 3 ps, 2.86 at 2 ps; tolerances
+loosened without a lasting gain; trtol 1 and 2) are in the README of 7065791. The "rerun at
+1 ps" fallback stays, counted in lane_segments_rerun_at_1ps. Not tried: a shared preamp bias
+per slice (24 devices fewer of 1832), a receiver cap that follows the corner's measured error.
 
 ## Results
 

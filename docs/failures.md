@@ -254,6 +254,26 @@ Each entry: what failed, its cause, its fix. Newest work last within each block.
   each phase edge, when a T&H's switches close onto the CTLE output (a ~3 ps charge sharing) that
   a 2 ps trapezoidal step does not resolve; trtol 1 or 2 did not shorten the steps there. Fix:
   1.5 ps (0.85 / 0.43 mV at tt); 1.75 ps (1.42 / 0.64 mV at tt) was 1.10 mV off on held values at ff.
+- **The lane's step error came from the channel, not the receiver.** The 1.5 ps cap left the lane
+  at 4.06 CPU s a UI in CI (row lane_cpu_per_ui, max 3), and the entry above blamed the T&H's charge
+  sharing. Breakpoints 33-36 ps after each phase edge (where the error rose, after the comparators'
+  clock edges) took the 2.5 ps run only from 4.97 to 4.69 mV off the 1 ps reference at the CTLE
+  output (tt, the reference window of the CI run at 7065791, benches/lane_step_scan.py); Gear of
+  order 2 to 4 was 16.9 mV off. The error scaled as h^2 and sat on the CTLE output's steepest
+  edges: a time shift of about 0.1 ps. Cause: the trapezoidal rule warps each frequency,
+  w -> (2/h) tan(w h / 2), so a line of delay T arrives late by T (w h)^2 / 12; with the channel's
+  254 ps in the same transient that is 0.12 ps at 8 GHz and h = 1.5 ps. The channel alone at 0.25,
+  1, 1.5 and 2.5 ps (50 ohm and 150 fF far ends): 0, 0.30, 0.70 and 1.96 mV apart at the far end.
+  Fix: each segment runs the channel first, on the receiver's linear input, at 0.5 ps (0.15 CPU s
+  a UI), and the receiver after it with each pad driven from e = v + 50 ohm x i through 50 ohm
+  (topvane_bench.py, channel_deck); the reference window runs the channel at 0.25 ps and the
+  receiver at 1 ps. Against it the receiver at 2.5 ps is 1.56 / 0.65 mV off (CTLE / held) at tt,
+  0.81 / 0.49 at ss; the old single transient at 2.5 ps was 4.97 / 1.46 at tt.
+- **ff needs a shorter step than tt and ss.** With the channel split, ff at 2 ps was 1.78 / 1.31
+  mV off (held values over 1 mV), at 2.25 ps 2.46 / 1.76, and at 2.5 ps ngspice stopped with
+  "timestep too small" (the segment reran at 1 ps). Cause: the fast corner's edges are the
+  sharpest, and the trapezoidal error grows with them. Fix: each corner has its own cap (STEP in
+  topvane_bench.py), the one that passes its reference window; the cost gate is at tt.
 - **The reference window flagged two legitimate code flips.** At 2 ps comparators 3 and 5 decided
   otherwise than at 1 ps on held values of -65.3 and +64.4 mV, 5 mV from the nearest nominal trip
   point (+-60); the tt lane at 1.5 ps sees them trip at -64.8 and +64.6 mV (nominal -30, +30).

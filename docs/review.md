@@ -19,7 +19,7 @@ test of `make test`; figures quoted elsewhere name the run that made them.
 | R8 The benches did not fit CI | every bench prints its CPU seconds (blocks_cpu_s, lane_cpu_s); CI time is recorded in the closing note of each landing | built; the lane costs about 5 CPU s a UI with eight segments at once, over the 1 CPU s a bit planned, so CI holds one full stream (tt) and runs short streams at ss, ff and doubled wire loads (signoff/pending: lane_cost, prbs7_bits) |
 | R9 No comparator margin to 60 ps at ss | benches/decks/comp_resolve.sp (every threshold, both signs, trim 0; thresholds 1 and 7 at the largest trim code; q on its 4 fF wire plus the logic's input); benches/decks/comp_trim.sp (trim step and range) | built; the trim sweep at ss and ff is run by hand, not in a row |
 | R10 Sign-sign LMS has no scale | model.dsp with adaptation on for 1e6 UI on ss codes | not built: c0 is fixed at +16 in rtl/ffe.sv; sslms and the model come next (signoff/pending) |
-| R11 Segment seams of the split lane run | the lane prints seam_mv (overlapping segments' CTLE outputs over the 16 UI before each seam, after 64 UI of warm-up from a transmitter that has sent 1024 bits before) and fails its run above 2 mV | built; at ff it failed the run (3.19 mV between a segment rerun at a 1 ps step cap and one at 3 ps: signoff/pending, docs/failures.md) |
+| R11 Segment seams of the split lane run | the lane prints seam_mv (overlapping segments' CTLE outputs over the 16 UI before each seam; the channel's transient starts 64 UI and the receiver's 32 UI before a segment's symbols, from a transmitter that has sent 1024 bits before) and fails its run above 2 mV | built; at ff it failed the run (3.19 mV between a segment rerun at a 1 ps step cap and one at 3 ps: signoff/pending, docs/failures.md) |
 | R12 The eye-height agreement divided by a closed eye | the lane prints eye_height_mv (noise off, split by the previous sent bit, best instant), eye_mean_spread_mv and the fitted cursors lane_h_m1_mv, lane_h0_mv, lane_h1_mv, and fails its run when the eye is under 10 % of mean1 - mean0; the link model's view of the same symbols (model_eye_height_mv, its own best instant, its cursors) and model_eye_error_pct (row model_eye_agreement) | built for the transistor and model views; the AMI view comes with the AMI model (signoff/pending) |
 | R13 The eye scan's phase axis moves the main decision | a model scan over +-0.5 UI with both counts | not built: eye_scan and the model come next (signoff/pending) |
 
@@ -37,7 +37,7 @@ test of `make test`; figures quoted elsewhere name the run that made them.
 |---|---|---|
 | F1 The ADC's thresholds sit at twice their design values | the blocks bench's deck benches/decks/adc_thresholds.sp: one assembled adc_slice (T&H, clkbuf, the real ladder, seven comparators switching, trims 0), every trip point referred to the ADC input by bisection from below and above; prints adc_trip_1_mv .. adc_trip_7_mv, adc_hyst_max_mv, adc_kick_cm_mv and adc_threshold_error_mv (rows adc_thresholds and adc_thresholds_wire2, every corner); benches/decks/slice_resolve.sp runs the resolve measurement inside the slice (resolve_ps is the worse of it and comp_resolve) | fixed at the cause: a static preamplifier ahead of each StrongARM (analog/comparator.sp) takes the latch's kick off the buffer outputs (docs/failures.md) |
 | F2 The eye at the ADC input is half the vertical budget | benches/decks/fe_pulse.sp (cursor, long run and crosstalk at the ADC input, every corner); the link model's vertical budget in the blocks bench (budget_*_mv, budget_margin_mv at every corner); the lane's eye_height_mv and fitted cursors | the CTLE has a second (gain) stage: cursor 95-102 mV at the ADC input over corners; the budget's 10 mV margin is not met (crosstalk; signoff/pending: eye_width) |
-| F3 The lane costs 5.6 CPU s a UI | the lane prints lane_cpu_s_per_ui and lane_points_per_ui; the project row lane_cpu_per_ui (signoff/topvane.toml, at most 3 at tt) judges it | breakpoint-free sources, KLU, a 1.5 ps cap; the row's state is in signoff/pending or met (README, Results) |
+| F3 The lane costs 5.6 CPU s a UI | the lane prints lane_cpu_s_per_ui and lane_points_per_ui; the project row lane_cpu_per_ui (signoff/topvane.toml, at most 3 at tt) judges it | breakpoint-free sources, KLU, the channel in its own transient at 0.5 ps ahead of the receiver's at 2.5 ps (tt, ss) or 1.5 ps (ff), one input device a side in each comparator; the row's state is in signoff/pending or met (README, Results) |
 | F4 Crosstalk takes half the eye | the model's eye_width_ui at the worst aggressor phase with the phase sweep (model_eye_width_phase0_ui .. phase7_ui), xtalk_eye_loss_pct and the FEXT sweep eye_width_fext30_ui .. fext39_ui; the lane's eye split (eye_victim_alone_mv, xtalk_eye_loss_mv) | reported; the channel keeps -30 dB FEXT |
 | F5 The lane samples at the pulse peak | the lane takes phase_ps from the link model's best instant (post-equaliser, crosstalk and DFE included) less its own t_s, and prints model_best_instant_ps beside its own eye_best_instant_ps | fixed |
 | F6 Offset spread against trim range | the offset bench (mission-mode bisection with mismatch, trim range at thresholds 1 and 7 at every corner) | not built: the next issue (signoff/pending: offset_bench); the preamp changes the trim's step and range (docs/failures.md) |
