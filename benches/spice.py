@@ -13,12 +13,15 @@ corners, and takes the cells from analog/*.sp.
     python3 benches/spice.py benches/decks/ctle_ac.sp --corner tt [--wire 2] [--keep DIR]
 """
 import argparse
+import fcntl
 import glob
 import os
+import random
 import re
 import subprocess
 import sys
 import tempfile
+import time
 import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -79,12 +82,42 @@ def standalone_context(folder, corner="tt", wire=None):
     return h, n
 
 
-def run(body, folder, name="run", extra_includes=(), params=None, stats=None):
+# ngspice slots.  Every run takes one of SLOTS slots (the cores this process may use, or
+# $TOPVANE_SLOTS) before it starts ngspice, and gives it back when ngspice exits: a lock on one of
+# SLOTS files in $TMPDIR/topvane-slots-UID, shared by every bench, test and run on the machine.
+# The sign-off run starts every bench at once and each bench starts its own runs: with no slots,
+# about 18 single-thread ngspice runs shared the 8 cores of CI, and each cost about 1.5 times the
+# CPU it costs with one core to itself (README, "The lane's step").  A run waiting for a slot
+# retries every `poll` seconds ($TOPVANE_SLOT_POLL, default 0.5 s): the lane asks every 0.05 s
+# for its segments, the longest runs of CI, so that they start first.
+def slot_count():
+    return int(os.environ.get("TOPVANE_SLOTS") or len(os.sched_getaffinity(0)))
+
+
+def take_slot(poll=None):
+    """An open, locked slot file (close it to give the slot back)."""
+    poll = float(poll if poll is not None else os.environ.get("TOPVANE_SLOT_POLL", "0.5"))
+    folder = os.path.join(tempfile.gettempdir(), f"topvane-slots-{os.getuid()}")
+    os.makedirs(folder, exist_ok=True)
+    n = slot_count()
+    while True:
+        for i in random.sample(range(n), n):
+            f = open(os.path.join(folder, f"slot{i}"), "a")
+            try:
+                fcntl.flock(f, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                return f
+            except BlockingIOError:
+                f.close()
+        time.sleep(poll * (0.5 + random.random()))
+
+
+def run(body, folder, name="run", extra_includes=(), params=None, stats=None, poll=None):
     """Run one deck body in folder; return {figure: value}.  Raises on any failure.
 
     body: the deck text (or a path ending in .sp).  params: {name: value} .param lines put
     after the header (a bench's own knobs).  extra_includes: more files (levels, channel).
-    stats: a dict that receives "cpu_s", the ngspice process's own CPU seconds (user + system).
+    stats: a dict that receives "cpu_s", the ngspice process's own CPU seconds (user + system),
+    and "wait_s", the seconds spent waiting for a slot.  poll: see take_slot.
     """
     header, cells = context()
     if body.endswith(".sp") and os.path.exists(os.path.join(ROOT, body)):
@@ -105,14 +138,21 @@ def run(body, folder, name="run", extra_includes=(), params=None, stats=None):
     with open(sp, "w") as f:
         f.write("\n".join(deck) + "\n")
     log = os.path.join(folder, name + ".log")
-    with open(log, "w") as lf:
-        p = subprocess.Popen(["ngspice", "-b", sp], cwd=folder, stdout=lf,
-                             stderr=subprocess.STDOUT)
-        _, status, ru = os.wait4(p.pid, 0)      # the child's own CPU, whatever else runs
-        p.returncode = os.waitstatus_to_exitcode(status)
+    t0 = time.time()
+    slot = take_slot(poll)
+    waited = time.time() - t0
+    try:
+        with open(log, "w") as lf:
+            p = subprocess.Popen(["ngspice", "-b", sp], cwd=folder, stdout=lf,
+                                 stderr=subprocess.STDOUT)
+            _, status, ru = os.wait4(p.pid, 0)      # the child's own CPU, whatever else runs
+            p.returncode = os.waitstatus_to_exitcode(status)
+    finally:
+        slot.close()
     r = p
     if stats is not None:
         stats["cpu_s"] = ru.ru_utime + ru.ru_stime
+        stats["wait_s"] = waited
     text = open(log, errors="replace").read()
     # a printed figure ("name = number") is never an error line, whatever its name says
     bad = [l for l in text.splitlines() if BAD.search(l) and not FIGURE.match(l)
