@@ -179,3 +179,124 @@ def fit_taps(codes, bits):
     cm1, cp1, h1, level = (int(round(v)) for v in sol)
     return dict(cm1=int(np.clip(cm1, -32, 31)), cp1=int(np.clip(cp1, -32, 31)),
                 h1=int(np.clip(h1, -128, 127)), level=int(np.clip(level, 0, 1023)))
+
+
+class RegsMap:
+    """rtl/regs.sv's register map and its APB behaviour, bit-exact.
+
+    MAP: address -> (name, access, fields); access is "RW" (read/write), "RO" (read-only, a
+    write is pslverr) or "WP" (write pulse: each field high one cycle after its write, reads 0).
+    fields: name -> (lsb, width, reset, port, port_lsb): the field sits at word bits
+    [lsb+width-1:lsb]; port is the DUT port it drives (RW, WP) or reads (RO), port_lsb the
+    field's first bit in that port (only the trim readback is a slice); port None is a constant
+    (the ID word). Signed fields are their two's-complement bits. An address not in MAP
+    (paddr[1:0] != 0 included) is unmapped: pslverr on a read or a write, and reads 0.
+    """
+    MAP = {
+        0x00: ("ID", "RO", {"id": (0, 32, 0x54560100, None, 0)}),
+        0x04: ("SCRATCH", "RW", {"scratch": (0, 32, 0, None, 0)}),
+        0x08: ("CMD", "WP", {"soft_rst": (0, 1, 0, "soft_rst", 0),
+                             "tap_load": (1, 1, 0, "tap_load", 0),
+                             "cal_start": (2, 1, 0, "cal_start", 0),
+                             "scan_start": (3, 1, 0, "scan_start", 0),
+                             "gen_inj_err": (4, 1, 0, "gen_inj_err", 0),
+                             "seq_start": (5, 1, 0, "seq_start", 0)}),
+        0x0C: ("SEQ_CTRL", "RW", {"seq_auto": (0, 1, 1, "seq_auto", 0)}),
+        0x10: ("TO_CAL", "RW", {"to_cal": (0, 24, 0x100000, "to_cal", 0)}),
+        0x14: ("TO_TRAIN", "RW", {"to_train": (0, 24, 0x010000, "to_train", 0)}),
+        0x18: ("TO_LOCK", "RW", {"to_lock": (0, 24, 0x001000, "to_lock", 0)}),
+        0x1C: ("TAP_INIT0", "RW", {"cm1_init": (0, 6, 0, "cm1_init", 0),
+                                   "cp1_init": (8, 6, 0, "cp1_init", 0),
+                                   "h1_init": (16, 8, 0, "h1_init", 0)}),
+        0x20: ("TAP_INIT1", "RW", {"level_init": (0, 10, 64, "level_init", 0),
+                                   "offset_init": (16, 8, 0, "offset_init", 0)}),
+        0x24: ("LMS_CTRL", "RW", {"lms_en": (0, 1, 1, "lms_en", 0),
+                                  "lms_freeze": (1, 1, 0, "lms_freeze", 0),
+                                  "lms_gear": (4, 2, 0, "lms_gear", 0),
+                                  "en_cm1": (8, 1, 1, "en_cm1", 0),
+                                  "en_cp1": (9, 1, 1, "en_cp1", 0),
+                                  "en_h1": (10, 1, 1, "en_h1", 0),
+                                  "en_level": (11, 1, 1, "en_level", 0),
+                                  "en_offset": (12, 1, 1, "en_offset", 0)}),
+        0x28: ("PRBS_CTRL", "RW", {"chk_en": (0, 1, 1, "chk_en", 0),
+                                   "chk_sel": (4, 3, 0, "chk_sel", 0),
+                                   "gen_en": (8, 1, 0, "gen_en", 0),
+                                   "gen_sel": (12, 3, 0, "gen_sel", 0),
+                                   "lpbk_en": (16, 1, 0, "lpbk_en", 0)}),
+        0x2C: ("SCAN_CTRL", "RW", {"scan_voff": (0, 12, 0, "scan_voff", 0),
+                                   "scan_side": (16, 1, 0, "scan_side", 0)}),
+        0x30: ("SCAN_NBITS", "RW", {"scan_n_bits": (0, 32, 0x100000, "scan_n_bits", 0)}),
+        0x40: ("TAPS0", "RO", {"cm1": (0, 6, 0, "cm1", 0), "cp1": (8, 6, 0, "cp1", 0),
+                               "h1": (16, 8, 0, "h1", 0)}),
+        0x44: ("TAPS1", "RO", {"level": (0, 10, 0, "level", 0),
+                               "offset": (16, 8, 0, "offset", 0)}),
+        0x48: ("CAL_STATUS", "RO", {"cal_busy": (0, 1, 0, "cal_busy", 0),
+                                    "cal_done": (1, 1, 0, "cal_done", 0)}),
+        0x4C: ("CAL_OOR", "RO", {"cal_oor": (0, 28, 0, "cal_oor", 0)}),
+        0x50: ("SCAN_STATUS", "RO", {"scan_busy": (0, 1, 0, "scan_busy", 0),
+                                     "scan_done": (1, 1, 0, "scan_done", 0)}),
+        0x54: ("SCAN_BITS", "RO", {"scan_bits": (0, 32, 0, "scan_bits", 0)}),
+        0x58: ("SCAN_MISM", "RO", {"scan_mismatches": (0, 32, 0, "scan_mismatches", 0)}),
+        0x5C: ("CHK_STATUS", "RO", {"chk_locked": (0, 1, 0, "chk_locked", 0)}),
+        0x60: ("CHK_ERRORS", "RO", {"chk_errors": (0, 32, 0, "chk_errors", 0)}),
+        0x64: ("CHK_BITS", "RO", {"chk_bits": (0, 32, 0, "chk_bits", 0)}),
+        0x68: ("CHK_RELOCKS", "RO", {"chk_relocks": (0, 16, 0, "chk_relocks", 0)}),
+        0x6C: ("SEQ_STATUS", "RO", {"seq_state": (0, 3, 0, "seq_state", 0),
+                                    "flag_to_cal": (8, 1, 0, "flag_to_cal", 0),
+                                    "flag_to_train": (9, 1, 0, "flag_to_train", 0),
+                                    "flag_to_lock": (10, 1, 0, "flag_to_lock", 0),
+                                    "flag_cal_oor": (11, 1, 0, "flag_cal_oor", 0),
+                                    "flag_done": (12, 1, 0, "flag_done", 0)}),
+        **{0x80 + 4 * w: (f"TRIM{w}", "RO",
+                          {f"trim{w}": (0, 8 if w == 5 else 32, 0, "trim", 32 * w)})
+           for w in range(6)},
+    }
+    ID = 0x54560100
+
+    def __init__(self):
+        """The state after presetn: every RW field at its reset value."""
+        self.fields = {f: spec[2] for _, acc, fs in self.MAP.values() if acc == "RW"
+                       for f, spec in fs.items()}
+
+    @classmethod
+    def mask(cls, addr):
+        """The word bits that hold a field at addr."""
+        return sum(((1 << w) - 1) << lsb for lsb, w, *_ in cls.MAP[addr][2].values())
+
+    def write(self, addr, data):
+        """A write access: (pslverr, pulses) with pulses {port: 1} of the fields set (WP).
+        Errored (unmapped or RO): nothing changes."""
+        if addr not in self.MAP or self.MAP[addr][1] == "RO":
+            return 1, {}
+        _, acc, fs = self.MAP[addr]
+        pulses = {}
+        for f, (lsb, w, *_r) in fs.items():
+            v = (data >> lsb) & ((1 << w) - 1)
+            if acc == "RW":
+                self.fields[f] = v
+            elif v:
+                pulses[f] = 1
+        return 0, pulses
+
+    def read(self, addr, status):
+        """A read access: (pslverr, prdata); status maps each RO port to its value (ints)."""
+        if addr not in self.MAP:
+            return 1, 0
+        _, acc, fs = self.MAP[addr]
+        word = 0
+        for f, (lsb, w, reset, port, plsb) in fs.items():
+            if acc == "RW":
+                v = self.fields[f]
+            elif acc == "WP":
+                v = 0
+            elif port is None:
+                v = reset
+            else:
+                v = status[port] >> plsb
+            word |= (v & ((1 << w) - 1)) << lsb
+        return 0, word
+
+    def controls(self):
+        """Each level control port's value (RW fields with a port)."""
+        return {spec[3]: self.fields[f] for _, acc, fs in self.MAP.values() if acc == "RW"
+                for f, spec in fs.items() if spec[3] is not None}
