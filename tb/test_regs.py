@@ -4,6 +4,8 @@ Every transfer is checked for pready = 1, pslverr and (reads) prdata against the
 control ports are compared with the model's after every write. Fixed seeds, counts only.
 """
 import random
+import re
+from pathlib import Path
 
 import cocotb
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge
@@ -341,3 +343,83 @@ async def test_regs_back_to_back(dut):
                 f"transfer {i}: read {a:#04x} ({err}, {data:#x}), model ({merr}, {mdata:#x})"
     await apb.idle()
     check_controls(dut, model, "after the run")
+
+
+def _fields_of(addr):
+    """{(field name as written in the tables, lsb, width)} of the model's register at addr."""
+    out = set()
+    for f, (lsb, w, _r, port, plsb) in RegsMap.MAP[addr][2].items():
+        out.add(("trim" if port == "trim" else f, lsb, w))
+    return out
+
+
+def _bits(text):
+    hi, lo = re.match(r"\[(\d+)(?::(\d+))?\]", text).groups()
+    lo = hi if lo is None else lo
+    return int(lo), int(hi) - int(lo) + 1
+
+
+@cocotb.test()
+async def test_regs_tables_match_model(dut):
+    """The register tables in rtl/regs.sv's header and in rtl/README.md list the model's map:
+    the same addresses, names, access types, reset words (RW, WP, ID) and field positions."""
+    root = Path(__file__).resolve().parent.parent
+    # module header: rows "// | 0xNN | NAME | A | [h:l] | field ... | reset |" and continuation
+    rows, cur = {}, None
+    for line in (root / "rtl" / "regs.sv").read_text().splitlines():
+        m = re.match(r"//\s*\|(.*)\|\s*$", line)
+        if not m:
+            continue
+        cells = [c.strip() for c in m.group(1).split("|")]
+        if len(cells) != 6 or cells[0] in ("Addr",) or cells[0].startswith("-"):
+            continue
+        if cells[0]:
+            cur = int(cells[0], 16)
+            rows[cur] = dict(name=cells[1], acc=cells[2], reset=cells[5], fields=set())
+        if cells[3]:
+            lsb, w = _bits(cells[3])
+            name = re.match(r"[A-Za-z0-9_]+", cells[4]).group(0)
+            if cur != 0x00:
+                rows[cur]["fields"].add((name, lsb, w))
+    assert set(rows) == set(RegsMap.MAP), f"header addresses {sorted(rows)}"
+    model = RegsMap()
+    for a, r in rows.items():
+        name, acc, _ = RegsMap.MAP[a]
+        assert (r["name"], r["acc"]) == (name, acc), f"header {a:#04x}: {r['name']} {r['acc']}"
+        if a != 0x00:
+            assert r["fields"] == _fields_of(a), f"header {name}: {r['fields']} != {_fields_of(a)}"
+        if acc != "RO" or a == 0x00:
+            want = model.read(a, {})[1] if acc != "WP" else 0
+            assert int(r["reset"].replace("_", ""), 16) == want, f"header {name} reset {r['reset']}"
+        else:
+            assert r["reset"] == "-", f"header {name}: an RO register has no reset word"
+    # README: one row a register (TRIM0..TRIM5 share one)
+    seen = set()
+    for line in (root / "rtl" / "README.md").read_text().splitlines():
+        m = re.match(r"\| (0x[0-9A-Fa-f]{2})(?:\.\.(0x[0-9A-Fa-f]{2}))? \| (\S+) \| (RW|RO|WP) \| (\S+) \| (.*) \|$", line)
+        if not m:
+            continue
+        a0, a1, name, acc, reset, text = m.groups()
+        a0 = int(a0, 16)
+        if a1:                                   # the trim readback's row
+            addrs = list(range(a0, int(a1, 16) + 1, 4))
+            assert [RegsMap.MAP[a][0] for a in addrs] == [f"TRIM{w}" for w in range(6)]
+            assert all(RegsMap.MAP[a][1] == acc for a in addrs)
+            seen.update(addrs)
+            continue
+        assert a0 in RegsMap.MAP, f"README lists {a0:#04x}, not in the model"
+        assert (name, acc) == RegsMap.MAP[a0][:2], f"README {a0:#04x}: {name} {acc}"
+        if acc == "RO" and a0 != 0x00:
+            assert reset == "inputs"
+        else:
+            want = model.read(a0, {})[1] if acc != "WP" else 0
+            assert int(reset, 16) == want, f"README {name} reset {reset}"
+        if a0 != 0x00:
+            got = set()
+            for fm in re.finditer(r"\[(\d+)(?::(\d+))?\] ([a-z0-9_]+)", text):
+                hi, lo, f = fm.groups()
+                lo = hi if lo is None else lo
+                got.add((f, int(lo), int(hi) - int(lo) + 1))
+            assert got == _fields_of(a0), f"README {name}: {got} != {_fields_of(a0)}"
+        seen.add(a0)
+    assert seen == set(RegsMap.MAP), f"README misses {sorted(set(RegsMap.MAP) - seen)}"

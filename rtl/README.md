@@ -12,6 +12,7 @@ vector, and symbol 0 is the earliest in time (word bit i = symbol 32n+i).
 | dfe | clk, rst_n, in_valid, y[351:0], h1[7:0] s, level[9:0] u -> d[31:0], err[31:0] (1 = negative), out_valid | 1 clk_core cycle |
 | prbs_gen | clk, rst_n, en, load, sel[2:0], inj_err -> word[31:0], word_valid | 1 cycle |
 | prbs_chk | clk, rst_n, en (0 clears), sel[2:0] (a change while en clears the lock, no error counted), in_valid, din[31:0] -> locked, err_count[31:0], bit_count[31:0], relock_count[15:0] | counts 1 cycle after the word |
+| regs | APB3 slave pclk (= rx_clk), presetn, psel, penable, pwrite, paddr[7:0], pwdata[31:0] -> prdata[31:0], pready (= 1), pslverr; controls out, status in (map below) | zero wait states; a write acts on its access edge (a pulse is high the next cycle); prdata sampled on the setup edge |
 | rx_core | ck_ph[3:0], por_n, rst_n, q[27:0], cm1, cp1, h1, level, chk_en, chk_sel[2:0] -> rx_clk, rx_data[31:0], rx_valid, rx_err[31:0], chk_locked, chk_errors, chk_bits, chk_relocks | FFE input to decision 3 clk_core cycles (96 UI); hold edge to rx_data 146 UI for word bit 0 |
 
 - sel / chk_sel: 0 PRBS7, 1 PRBS9, 2 PRBS11, 3 PRBS15, 4 PRBS23, 5 PRBS31, 6 Nyquist clock,
@@ -55,3 +56,54 @@ through pytest), building under build/logic/<unit>/ (or $TOPVANE_BUILD). It coun
 of each results.xml, fails a skip, checks its totals against the runner's own summary and ends
 with the line `N passed, N failed` (design review F9). `python3 tb/lane_replay.py --help`
 replays comparator outputs through rx_core.
+
+## Register block (rtl/regs.sv)
+
+APB3 on pclk = rx_clk, zero wait states (pready = 1), byte addresses, one register a word
+(paddr[1:0] = 0). pslverr = 1 in the access phase of a read or a write of an unmapped address
+(every address not listed below, paddr[1:0] != 0 included) and of a write to a read-only (RO)
+register; an errored write changes nothing (no field, no pulse). Unused bits read 0 and ignore
+writes; reads of CMD return 0. prdata is loaded on the edge that ends the setup phase (the
+status as sampled there) and returns to 0 after the access. presetn clears the block
+asynchronously to the reset values; the soft reset it requests does not clear it, so tie
+presetn to the power-on reset (settings survive a soft reset). s = signed (two's complement in
+the field, not sign-extended on a read). Access: RW read/write, RO read-only, WP write pulse
+(each bit written 1 makes its port high for exactly one pclk cycle, the one after the access edge).
+
+| Addr | Name | Access | Reset | Bits: field (meaning) |
+|---|---|---|---|---|
+| 0x00 | ID | RO | 0x54560100 | [31:0] "TV" (0x5456), map version 1.0 |
+| 0x04 | SCRATCH | RW | 0x00000000 | [31:0] scratch (no port) |
+| 0x08 | CMD | WP | 0x00000000 | [0] soft_rst (soft reset request), [1] tap_load (sslms load of the *_init values), [2] cal_start (offset_cal), [3] scan_start (eye_scan), [4] gen_inj_err (prbs_gen flips a bit), [5] seq_start (seq restarts from CAL) |
+| 0x0C | SEQ_CTRL | RW | 0x00000001 | [0] seq_auto (run the sequence after reset) |
+| 0x10 | TO_CAL | RW | 0x00100000 | [23:0] to_cal (cal time-out, clk_core cycles) |
+| 0x14 | TO_TRAIN | RW | 0x00010000 | [23:0] to_train (training length, clk_core cycles) |
+| 0x18 | TO_LOCK | RW | 0x00001000 | [23:0] to_lock (lock time-out, clk_core cycles) |
+| 0x1C | TAP_INIT0 | RW | 0x00000000 | [5:0] cm1_init s, [13:8] cp1_init s, [23:16] h1_init s |
+| 0x20 | TAP_INIT1 | RW | 0x00000040 | [9:0] level_init (unsigned, reset 64), [23:16] offset_init s |
+| 0x24 | LMS_CTRL | RW | 0x00001F01 | [0] lms_en (adaptation allowed), [1] lms_freeze (hold every tap), [5:4] lms_gear, [8] en_cm1, [9] en_cp1, [10] en_h1, [11] en_level, [12] en_offset |
+| 0x28 | PRBS_CTRL | RW | 0x00000001 | [0] chk_en, [6:4] chk_sel, [8] gen_en, [14:12] gen_sel, [16] lpbk_en (near-end loopback: prbs_gen into the decoder input) |
+| 0x2C | SCAN_CTRL | RW | 0x00000000 | [11:0] scan_voff s (threshold offset, z units), [16] scan_side (0 ones' rail, 1 zeros' rail) |
+| 0x30 | SCAN_NBITS | RW | 0x00100000 | [31:0] scan_n_bits (symbols to compare) |
+| 0x40 | TAPS0 | RO | inputs | [5:0] cm1 s, [13:8] cp1 s, [23:16] h1 s (current taps) |
+| 0x44 | TAPS1 | RO | inputs | [9:0] level, [23:16] offset s |
+| 0x48 | CAL_STATUS | RO | inputs | [0] cal_busy, [1] cal_done |
+| 0x4C | CAL_OOR | RO | inputs | [27:0] cal_oor (comparator i's trim saturated) |
+| 0x50 | SCAN_STATUS | RO | inputs | [0] scan_busy, [1] scan_done |
+| 0x54 | SCAN_BITS | RO | inputs | [31:0] scan_bits (symbols compared so far) |
+| 0x58 | SCAN_MISM | RO | inputs | [31:0] scan_mismatches |
+| 0x5C | CHK_STATUS | RO | inputs | [0] chk_locked |
+| 0x60 | CHK_ERRORS | RO | inputs | [31:0] chk_errors |
+| 0x64 | CHK_BITS | RO | inputs | [31:0] chk_bits |
+| 0x68 | CHK_RELOCKS | RO | inputs | [15:0] chk_relocks |
+| 0x6C | SEQ_STATUS | RO | inputs | [2:0] seq_state (encoding: seq.sv), [8] flag_to_cal, [9] flag_to_train, [10] flag_to_lock, [11] flag_cal_oor, [12] flag_done |
+| 0x80..0x94 | TRIM0..TRIM5 | RO | inputs | trim readback, TRIMw = trim[32w+31:32w]; TRIM5 [7:0] = trim[167:160] (comparator i = 7k+j-1 at trim[6i+5:6i] = {ts, t4..t0}) |
+
+Ports are named as the fields (controls out, status in); the pulses are soft_rst, tap_load,
+cal_start, scan_start, gen_inj_err, seq_start. Integration (rx_core, next step): soft_rst ORs
+into the soft reset (rst_n) path, which it reaches through rst_n's asynchronous catch, so a
+one-cycle pulse suffices; seq's own outputs (cal_start, adapt_en, gear, freeze, load_taps,
+chk_en) meet the register fields there: the reset values (lms_en, the per-tap enables and
+chk_en at 1, seq_auto at 1) are chosen so that ANDing the level fields with seq's outputs and
+ORing the pulses leaves seq in charge after reset. The map is models.RegsMap (tb/models.py, a
+dict of the fields); test_regs checks this table and the module header against it.
