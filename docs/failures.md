@@ -122,6 +122,10 @@ Each entry: what failed, its cause, its fix. Newest work last within each block.
   first word. Fix: symbol 0 held 4 slots earlier; test_rx_deser checks it.
 - **Lint false positive on the LFSR loop.** Verilator's ALWCOMBORDER on a module-level vector inside
   the unrolled loop. Fix: a local variable, and a lint pragma in prbs_chk.
+- **regs test wrote a status input in the ReadOnly phase.** test_regs_ro_follow_inputs failed
+  ("Attempting settings a value during the ReadOnly phase"): the APB master returns from a
+  transfer inside ReadOnly (it samples pslverr and prdata there) and the next round set the
+  inputs at once. Fix in the test: one idle cycle (a falling edge) before new status values.
 
 ## Benches
 - **A second operating point loses the first one's vectors.** In slice_r1 the mission values
