@@ -15,7 +15,8 @@
 //            including those with paddr[1:0] != 0),
 //          - a write to a read-only register (ID and every status register).
 //          An errored write changes nothing: no field, no pulse.
-//   Reset  presetn (asynchronous assert) loads the reset values below. The block is not cleared
+//   Reset  presetn (asynchronous assert; its release must be synchronous to pclk, e.g. through a
+//          two-flop synchroniser like rx_core's) loads the reset values below. The block is not cleared
 //          by the soft reset it requests (soft_rst): tie presetn to the power-on reset so that
 //          the settings survive a soft reset, and seq_auto reruns the sequence with them.
 // Signed fields (s) are two's complement in their bits, not sign-extended on a read.

@@ -65,7 +65,7 @@ APB3 on pclk = rx_clk, zero wait states (pready = 1), byte addresses, one regist
 register; an errored write changes nothing (no field, no pulse). Unused bits read 0 and ignore
 writes; reads of CMD return 0. prdata is loaded on the edge that ends the setup phase (the
 status as sampled there) and returns to 0 after the access. presetn clears the block
-asynchronously to the reset values; the soft reset it requests does not clear it, so tie
+asynchronously to the reset values (its release must be synchronous to pclk); the soft reset it requests does not clear it, so tie
 presetn to the power-on reset (settings survive a soft reset). s = signed (two's complement in
 the field, not sign-extended on a read). Access: RW read/write, RO read-only, WP write pulse
 (each bit written 1 makes its port high for exactly one pclk cycle, the one after the access edge).
