@@ -179,3 +179,97 @@ def fit_taps(codes, bits):
     cm1, cp1, h1, level = (int(round(v)) for v in sol)
     return dict(cm1=int(np.clip(cm1, -32, 31)), cp1=int(np.clip(cp1, -32, 31)),
                 h1=int(np.clip(h1, -128, 127)), level=int(np.clip(level, 0, 1023)))
+
+
+class Seq:
+    """rtl/seq.sv cycle by cycle: call step() once a clk_core edge with that cycle's inputs; it
+    returns the outputs of the next cycle (all of seq's outputs are registered).
+
+    States RESET 0, CAL 1, TRAIN 2, LOCK 3, MISSION 4, FAIL 5. n counts the cycles already spent
+    in a step (0 in its first); r the cycles of chk_locked in a row in LOCK before this one.
+      RESET    auto -> CAL
+      CAL      cal_done with n >= 1 -> TRAIN (cal_oor_any then sets flag_cal_oor);
+               else n + 1 >= to_cal -> FAIL, flag_to_cal
+      TRAIN    n + 1 >= to_train -> LOCK; gear FAST for n < to_train // 2, then SLOW
+      LOCK     chk_locked and r + 1 >= lock_hold -> MISSION; else n + 1 >= to_lock -> FAIL,
+               flag_to_lock
+      MISSION  not chk_locked -> LOCK, flag_lol
+      start    -> CAL from any state, flags and chk_en cleared
+    """
+    RESET, CAL, TRAIN, LOCK, MISSION, FAIL = range(6)
+    FLAGS = ("flag_to_cal", "flag_cal_oor", "flag_to_train", "flag_to_lock", "flag_lol",
+             "flag_done")
+
+    def __init__(self, gear_fast=0, gear_slow=2, gear_mission=3, lock_hold=8):
+        self.gear_fast, self.gear_slow, self.gear_mission = gear_fast, gear_slow, gear_mission
+        self.lock_hold = lock_hold
+        self.reset()
+
+    def reset(self):
+        self.state, self.n, self.r = self.RESET, 0, 0
+        self.out = dict(state=self.RESET, cal_start=0, load_taps=0, adapt_en=0, freeze=1,
+                        gear=self.gear_fast, mission=0, chk_en=0,
+                        **{f: 0 for f in self.FLAGS})
+        return dict(self.out)
+
+    def step(self, start=0, auto=0, to_cal=0, to_train=0, to_lock=0, cal_done=0, cal_oor_any=0,
+             chk_locked=0):
+        s, n, r = self.state, self.n, self.r
+        ns = s
+        if s == self.RESET:
+            ns = self.CAL if auto else s
+        elif s == self.CAL:
+            if cal_done and n >= 1:
+                ns = self.TRAIN
+            elif n + 1 >= to_cal:
+                ns = self.FAIL
+        elif s == self.TRAIN:
+            if n + 1 >= to_train:
+                ns = self.LOCK
+        elif s == self.LOCK:
+            if chk_locked and r + 1 >= self.lock_hold:
+                ns = self.MISSION
+            elif n + 1 >= to_lock:
+                ns = self.FAIL
+        elif s == self.MISSION:
+            if not chk_locked:
+                ns = self.LOCK
+        else:
+            ns = self.FAIL
+        if start:
+            ns = self.CAL
+        enter = bool(start) or ns != s
+        nn = 0 if enter or ns not in (self.CAL, self.TRAIN, self.LOCK) else n + 1
+        nr = r + 1 if (not enter and ns == self.LOCK and chk_locked) else 0
+        active = ns in (self.TRAIN, self.LOCK, self.MISSION)
+        o = self.out
+        o["state"] = ns
+        o["cal_start"] = int(enter and ns == self.CAL)
+        o["load_taps"] = int(enter and ns == self.TRAIN)
+        o["adapt_en"], o["freeze"] = int(active), int(not active)
+        if ns == self.TRAIN:
+            o["gear"] = self.gear_fast if nn < to_train // 2 else self.gear_slow
+        elif ns in (self.LOCK, self.MISSION):
+            o["gear"] = self.gear_mission
+        else:
+            o["gear"] = self.gear_fast
+        o["mission"] = int(ns == self.MISSION)
+        if enter and ns == self.CAL:
+            o["chk_en"] = 0
+            for f in self.FLAGS:
+                o[f] = 0
+        else:
+            if ns == self.LOCK:
+                o["chk_en"] = 1
+            if s == self.CAL and ns == self.FAIL:
+                o["flag_to_cal"] = 1
+            if s == self.CAL and ns == self.TRAIN and cal_oor_any:
+                o["flag_cal_oor"] = 1
+            if s == self.LOCK and ns == self.FAIL:
+                o["flag_to_lock"] = 1
+            if s == self.MISSION and ns == self.LOCK:
+                o["flag_lol"] = 1
+            if ns == self.MISSION:
+                o["flag_done"] = 1
+        self.state, self.n, self.r = ns, nn, nr
+        return dict(o)

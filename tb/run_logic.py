@@ -41,6 +41,7 @@ UNITS = {
     "prbs_chk": ["prbs_chk"],
     "rx_core": ["rx_deser_slice", "rx_deser", "thermo_decode", "ffe", "dfe", "prbs_chk",
                 "rx_core"],
+    "seq": ["seq"],
 }
 PYTEST_UNITS = ("lane_replay",)
 
