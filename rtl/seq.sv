@@ -63,7 +63,9 @@ module seq #(
   input  logic        clk,
   input  logic        rst_n,
   input  logic        start,          // pulse: (re)start the sequence from CAL
+  /* verilator lint_off SYMRSVDWORD */ // the port name auto is fixed; C++'s keyword, not SV's
   input  logic        auto,           // 1: leave RESET by itself
+  /* verilator lint_on SYMRSVDWORD */
   input  logic [23:0] to_cal,         // CAL time-out, cycles
   input  logic [23:0] to_train,       // TRAIN length, cycles
   input  logic [23:0] to_lock,        // LOCK time-out, cycles

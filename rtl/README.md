@@ -12,6 +12,7 @@ vector, and symbol 0 is the earliest in time (word bit i = symbol 32n+i).
 | dfe | clk, rst_n, in_valid, y[351:0], h1[7:0] s, level[9:0] u -> d[31:0], err[31:0] (1 = negative), out_valid | 1 clk_core cycle |
 | prbs_gen | clk, rst_n, en, load, sel[2:0], inj_err -> word[31:0], word_valid | 1 cycle |
 | prbs_chk | clk, rst_n, en (0 clears), sel[2:0] (a change while en clears the lock, no error counted), in_valid, din[31:0] -> locked, err_count[31:0], bit_count[31:0], relock_count[15:0] | counts 1 cycle after the word |
+| seq | clk, rst_n, start, auto, to_cal[23:0], to_train[23:0], to_lock[23:0], cal_done, cal_oor_any, chk_locked -> cal_start, adapt_en, gear[1:0], freeze, load_taps, chk_en, mission, state[2:0], flag_to_cal, flag_cal_oor, flag_to_train (always 0), flag_to_lock, flag_lol, flag_done | outputs registered: an input in cycle t acts at the edge ending t |
 | rx_core | ck_ph[3:0], por_n, rst_n, q[27:0], cm1, cp1, h1, level, chk_en, chk_sel[2:0] -> rx_clk, rx_data[31:0], rx_valid, rx_err[31:0], chk_locked, chk_errors, chk_bits, chk_relocks | FFE input to decision 3 clk_core cycles (96 UI); hold edge to rx_data 146 UI for word bit 0 |
 
 - sel / chk_sel: 0 PRBS7, 1 PRBS9, 2 PRBS11, 3 PRBS15, 4 PRBS23, 5 PRBS31, 6 Nyquist clock,
@@ -32,6 +33,40 @@ vector, and symbol 0 is the earliest in time (word bit i = symbol 32n+i).
 - Word alignment: word boundaries follow the divider, so por_n's release against ck_ph[0];
   a soft reset never moves them (see tb/drive.py for the drive timing that makes the first
   valid word symbols 0..31).
+
+## seq: the bring-up sequencer
+
+RESET (0) -> CAL (1) -> TRAIN (2) -> LOCK (3) -> MISSION (4); FAIL (5) after a time-out, held
+until the next start. Every length is a count of clk_core cycles (to_x = 0 acts as 1); rtl/seq.sv's
+header gives each rule, models.Seq follows it cycle by cycle.
+
+| Step | Leaves when | Length | On time-out |
+|---|---|---|---|
+| RESET | start, or auto = 1 (read in RESET only) | - | - |
+| CAL | cal_done in cycle n >= 1 (n = 0 is the cal_start cycle: a stale cal_done is ignored) | done at n -> n + 1 cycles; at most to_cal | FAIL, flag_to_cal |
+| TRAIN | after exactly to_train cycles | gear GEAR_FAST for floor(to_train / 2) cycles, then GEAR_SLOW | cannot time out: flag_to_train = 0 |
+| LOCK | LOCK_HOLD (8) cycles of chk_locked in a row | at most to_lock | FAIL, flag_to_lock |
+| MISSION | chk_locked = 0 in any cycle -> LOCK, flag_lol | - | - |
+
+- start (a one-cycle pulse) restarts from CAL in any state: cal_start, chk_en = 0, all flags
+  cleared. Flags are sticky until then (or rst_n); flag_done means MISSION was reached in this
+  run and stays set beside a later flag_lol or flag_to_lock.
+- cal_oor_any is read with the accepted cal_done: it sets flag_cal_oor and training goes on (the
+  checker's lock judges the lane; the host sees the flag). It does not send seq to FAIL.
+- sslms: adapt_en -> en, freeze -> freeze, gear -> gear, load_taps -> load. adapt_en = 1 and
+  freeze = 0 in TRAIN, LOCK and MISSION (adapt_en is already 1 in the load_taps cycle: sslms's
+  load must take priority over adaptation, as its load is defined); adaptation goes on in LOCK
+  and MISSION at GEAR_MISSION (3, the finest of sslms's 2^-(6+2g) gears, design review R3).
+  Parameters GEAR_FAST 0, GEAR_SLOW 2, GEAR_MISSION 3, LOCK_HOLD 8 (1..255).
+- prbs_chk: chk_en is 0 from CAL's first cycle and 1 from LOCK's first cycle until the next
+  start or rst_n (so the checker starts clean, relocks by itself after a loss of lock, and keeps
+  its counts readable in FAIL after a lock time-out). One locked cycle is not a lock: prbs_chk
+  locks on the first non-zero word it copies, so LOCK waits for LOCK_HOLD words without a relock.
+- Outputs a state: adapt_en 0/0/1/1/1/0, freeze 1/1/0/0/0/1, mission only in MISSION, gear
+  GEAR_FAST in RESET, CAL and FAIL (RESET, CAL, TRAIN, LOCK, MISSION, FAIL).
+- Not built: a gain code set from the adapted level (architecture, vertical budget, G4).
+- Lint: `verilator --lint-only -Wall rtl/seq.sv` clean (the port name auto, a C++ keyword, under a
+  lint pragma); `yosys -p "read_slang rtl/seq.sv; hierarchy -top seq; synth -top seq"` passes.
 
 Timing estimate of rx_deser (design review F7), `.venv/bin/python tb/sta_rx_deser.py`: Yosys
 onto the ORFS asap7 cells, OpenROAD global and detailed placement, fanout buffering
