@@ -8,7 +8,7 @@ import cocotb
 from cocotb.triggers import FallingEdge, Timer
 
 from drive import start_core_clock
-from models import Seq
+from models import POLYS, PrbsChecker, Seq, bits_to_words, prbs_stream
 
 RESET, CAL, TRAIN, LOCK, MISSION, FAIL = range(6)
 OUTS = ("state", "cal_start", "load_taps", "adapt_en", "freeze", "gear", "mission", "chk_en",
@@ -462,3 +462,52 @@ async def test_random_against_model(dut):
         if i == 15000:
             await b.reset(auto=int(rng.random() < 0.5))
     assert seen == set(TABLE), seen
+
+
+@cocotb.test()
+async def test_with_checker_model(dut):
+    """prbs_chk's word rules (models.PrbsChecker, en = chk_en, locked one cycle after the word)
+    in the loop. Random words (a receiver not yet equalised): the checker locks on a word and
+    drops it on the next, so LOCK never sees LOCK_HOLD in a row and times out. PRBS7 words:
+    MISSION LOCK_HOLD cycles after LOCK's first; a word with 8 errors in mission: the checker
+    relocks, seq flags flag_lol, goes to LOCK and back to MISSION."""
+    b = await begin(dut)
+    b.inp.update(to_cal=20, to_train=6, to_lock=64)
+    rng = random.Random(7)
+    prbs = bits_to_words(prbs_stream(*POLYS[0], 32 * 400))
+    for mode in ("random", "prbs7"):
+        cal, chk = CalModel(length=3), PrbsChecker(0)
+        locked, k, hits, nmission = 0, 0, [], 0
+        await b.cycle(start=1)
+        for i in range(200):
+            o = b.out
+            nxt = await b.cycle(chk_locked=locked, **cal.inputs())
+            cal.clock(o)
+            if o["chk_en"]:
+                if mode == "random":
+                    w = rng.getrandbits(32)
+                else:
+                    w = prbs[k % len(prbs)]
+                    nmission += o["state"] == MISSION
+                    if nmission == 6 and not hits:
+                        w ^= 0xFF                  # 8 errors in one word: a relock
+                        hits.append(i)
+                    k += 1
+                chk.push(w)
+                locked = int(chk.locked)
+            else:
+                chk.clear()
+                locked = 0
+            if nxt["state"] == FAIL or (hits and i > hits[0] + 20):
+                break
+        sp = spans(b.trace)
+        if mode == "random":
+            assert sp[-1][0] == FAIL and sp[-2][0] == LOCK and sp[-2][2] == 64, sp
+            assert b.out["flag_to_lock"] == 1 and chk.relocks > 20, (b.out, chk.relocks)
+        else:
+            runs = [s for s, _, _ in sp]
+            assert runs[-5:] == [TRAIN, LOCK, MISSION, LOCK, MISSION], sp
+            assert sp[-4][2] == 1 + LOCK_HOLD, sp     # locked from LOCK's second cycle
+            assert chk.relocks == 1 and chk.errors == 7, (chk.relocks, chk.errors)
+            assert b.out["flag_lol"] == 1 and b.out["flag_done"] == 1
+            assert b.out["flag_to_lock"] == 0
