@@ -42,6 +42,7 @@ UNITS = {
     "regs": ["regs"],
     "rx_core": ["rx_deser_slice", "rx_deser", "thermo_decode", "ffe", "dfe", "prbs_chk",
                 "rx_core"],
+    "seq": ["seq"],
 }
 PYTEST_UNITS = ("lane_replay",)
 
