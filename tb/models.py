@@ -179,3 +179,101 @@ def fit_taps(codes, bits):
     cm1, cp1, h1, level = (int(round(v)) for v in sol)
     return dict(cm1=int(np.clip(cm1, -32, 31)), cp1=int(np.clip(cp1, -32, 31)),
                 h1=int(np.clip(h1, -128, 127)), level=int(np.clip(level, 0, 1023)))
+
+
+class OffsetCal:
+    """rtl/offset_cal.sv, one clk_core edge a call (the search, not the comparators).
+
+    Comparator j (1..7) of slice k is index i = 7k + j - 1; trims are kept as signed values
+    v = (ts ? +mag : -mag) in self.v[i] (self.codes() gives the {ts, mag} codes). A trial at
+    threshold j, for each slice k: mid = floor((lo + hi) / 2); SETTLE valid words discarded;
+    ones = comparator j's ones over the next N_AVG valid words (8 a word a slice, NDEC in all);
+    ones > NDEC/2 -> lo = mid, ones_lo = ones, else hi = mid, ones_hi = ones. After TRIM_W trials
+    (hi = lo + 1): lo = -(M+1) -> -M, oor; hi = M+1 -> +M, oor; else ones_lo + ones_hi <= NDEC ->
+    lo, else hi.
+    """
+
+    def __init__(self, trim_w=6, settle=2, n_avg=4):
+        self.trim_w, self.settle, self.n_avg = trim_w, settle, n_avg
+        self.m = (1 << (trim_w - 1)) - 1
+        self.ndec = 8 * n_avg
+        self.reset()
+
+    def reset(self):
+        self.busy, self.j, self.wcnt, self.step = False, 0, 0, 0
+        self.v = [0] * 28
+        self.done = False
+        self.oor = [0] * 28
+        self._new_search()
+
+    def _new_search(self):
+        self.lo, self.hi = [-(self.m + 1)] * 4, [self.m + 1] * 4
+        self.acc, self.olo, self.ohi = [0] * 4, [0] * 4, [0] * 4
+
+    def code(self, v):
+        """Signed value -> sign-magnitude code {ts, mag} (v = 0 -> 0)."""
+        return ((1 if v > 0 else 0) << (self.trim_w - 1)) | abs(v)
+
+    def codes(self):
+        return [self.code(v) for v in self.v]
+
+    def trim_bus(self):
+        return sum(c << (self.trim_w * i) for i, c in enumerate(self.codes()))
+
+    def cal_thr(self):
+        return self.j
+
+    def oor_bus(self):
+        return sum(b << i for i, b in enumerate(self.oor))
+
+    def clock(self, start, sym, sym_valid):
+        """One rising edge with these inputs."""
+        if start:
+            self.busy, self.j, self.wcnt, self.step, self.done = True, 1, 0, 0, False
+            self.oor = [0] * 28
+            self._new_search()
+            for k in range(4):
+                self.v[7 * k] = 0
+            return
+        if not (self.busy and sym_valid):
+            return
+        j = self.j
+        ones = [self.acc[k] + sum((sym >> (7 * (4 * r + k) + j - 1)) & 1 for r in range(8))
+                for k in range(4)]
+        if self.wcnt < self.settle:
+            self.wcnt += 1
+            return
+        if self.wcnt < self.settle + self.n_avg - 1:
+            self.wcnt += 1
+            self.acc = ones
+            return
+        self.wcnt = 0
+        self.acc = [0] * 4
+        for k in range(4):
+            mid = (self.lo[k] + self.hi[k]) >> 1
+            if ones[k] > self.ndec // 2:
+                self.lo[k], self.olo[k] = mid, ones[k]
+            else:
+                self.hi[k], self.ohi[k] = mid, ones[k]
+        if self.step < self.trim_w - 1:
+            self.step += 1
+            for k in range(4):
+                self.v[7 * k + j - 1] = (self.lo[k] + self.hi[k]) >> 1
+            return
+        for k in range(4):
+            i = 7 * k + j - 1
+            if self.lo[k] == -(self.m + 1):
+                self.v[i], self.oor[i] = self.hi[k], 1
+            elif self.hi[k] == self.m + 1:
+                self.v[i], self.oor[i] = self.lo[k], 1
+            else:
+                self.v[i] = self.lo[k] if self.olo[k] + self.ohi[k] <= self.ndec else self.hi[k]
+                self.oor[i] = 0
+        self.step = 0
+        self._new_search()
+        if j == 7:
+            self.busy, self.j, self.done = False, 0, True
+        else:
+            self.j = j + 1
+            for k in range(4):
+                self.v[7 * k + j] = 0

@@ -1,0 +1,213 @@
+// offset_cal: per-comparator offset calibration at each comparator's own threshold (design
+// review G3, F6).
+//
+// In calibration (cal = 1) the front end ties every T&H input to a calibration level at
+// threshold j's voltage, chosen by cal_thr = j. Comparator j of each slice then decides 1 half
+// the time when its trim cancels its offset. For j = 1..7 in turn, the four comparators j of
+// slices 0..3 are searched at once, each by its own binary search on its signed trim.
+//
+// Trim codes. Comparator j (1..7) of slice k (0..3) is index i = 7k + j - 1; its trim is
+// trim[TRIM_W*i + TRIM_W-1 : TRIM_W*i] = {ts, magnitude} (TRIM_W = 6: {ts, t4, t3, t2, t1, t0},
+// the order of the front end's trim ports). ts = 1 raises the comparator's trip point in
+// inp - inn. The search works on the signed value v = (ts ? +mag : -mag), |v| <= M = 2^(TRIM_W-1)-1;
+// v is written back as ts = (v > 0), mag = |v|, so v = 0 is code 0 (the reset code).
+//
+// One trial (per slice k, all four at once):
+//   mid_k  = floor((lo_k + hi_k) / 2)                     (the trial value, applied as its code)
+//   discard the next SETTLE valid words (analog trim settling and rx_deser's latency), then
+//   ones_k = sum over the next N_AVG valid words of sym[7s + j - 1], s = k, k+4, .., k+28
+//            (slice k's 8 decisions of comparator j a word: NDEC = 8 N_AVG decisions)
+//   ones_k > NDEC/2 (more ones than zeros: the trip point is below the calibration level,
+//            raise it):  lo_k = mid_k, ones_lo_k = ones_k
+//   otherwise (tie included: a tie counts as "not more ones"):  hi_k = mid_k, ones_hi_k = ones_k
+// The search starts at lo = -(M+1), hi = M+1 (neither tested; the first trial is v = 0) and
+// stops after TRIM_W trials, when hi = lo + 1: lo is the largest value whose majority was ones,
+// hi the smallest whose majority was not. Final value (the closer of the two last candidates):
+//   lo = -(M+1) (no trial had ones: even v = -M trips too high):  v = -M, cal_oor[i] = 1
+//   hi =  M+1   (every trial had ones: even v = +M trips too low): v = +M, cal_oor[i] = 1
+//   otherwise  v = (ones_lo + ones_hi <= NDEC) ? lo : hi, cal_oor[i] = 0
+// (lo's fraction of ones is nearer one half than hi's is: ones_lo - NDEC/2 <= NDEC/2 - ones_hi;
+// a tie keeps lo, the last code whose majority was ones). cal_oor flags a comparator whose
+// search ended at the largest magnitude with the crossing still beyond it (the trim saturated).
+//
+// Sequence. start = 1 in any cycle (pulse; also while calibrating: a restart) sets j = 1, clears
+// cal_done and cal_oor, and applies v = 0 to comparators j = 1. Every valid word (sym_valid = 1)
+// counts: words 1..SETTLE of a trial are discarded, words SETTLE+1..SETTLE+N_AVG are summed, and
+// the edge that takes the last one decides, then applies the next trial's code (or, after trial
+// TRIM_W, writes the final codes and cal_oor bits of threshold j and starts j + 1 at v = 0). The
+// edge that ends j = 7 drops cal and cal_busy and raises cal_done (sticky until the next start or
+// rst_n). Comparators other than the four under search keep their codes; after cal_done every
+// trim holds its value (mission) until the next start or rst_n.
+// Timing: trim and cal_thr change on a clk_core edge; the first word used is the one sampled at
+// the (SETTLE+1)-th valid edge after it. rx_deser puts a word's symbol 0 on sym 50 UI after its
+// hold edge, so with SETTLE = 2 symbol 0 of the first word used was held 14 UI (875 ps) after the
+// trim changed; each extra settle word adds 32 UI (2 ns). SETTLE >= 2 is required.
+// Duration with sym_valid always 1: 7 TRIM_W (SETTLE + N_AVG) clk_core cycles from the start edge
+// to the cal_done edge (252 cycles, 504 ns, at the defaults).
+//
+// Ports: clk (clk_core), rst_n (asynchronous clear: trims to code 0, idle, cal_done and cal_oor
+// 0), start, sym[223:0] (rx_deser's word: symbol s at sym[7s+6:7s], comparator j at bit
+// 7s + j - 1, symbol s from slice s % 4), sym_valid -> cal (the front end's cal input), cal_thr
+// (1..7 while calibrating, 0 when idle), trim[28 TRIM_W - 1:0], cal_busy (= cal), cal_done,
+// cal_oor[27:0] (bit i = comparator index i). All outputs are flop outputs (cal_busy and cal are
+// the same flop).
+// Parameters: TRIM_W (sign + TRIM_W-1 magnitude bits, >= 2; 6 today), SETTLE (>= 2), N_AVG (>= 1).
+module offset_cal #(
+  parameter int TRIM_W = 6,
+  parameter int SETTLE = 2,
+  parameter int N_AVG  = 4
+) (
+  input  logic                   clk,
+  input  logic                   rst_n,
+  input  logic                   start,
+  input  logic [223:0]           sym,
+  input  logic                   sym_valid,
+  output logic                   cal,
+  output logic [2:0]             cal_thr,
+  output logic [28*TRIM_W-1:0]   trim,
+  output logic                   cal_busy,
+  output logic                   cal_done,
+  output logic [27:0]            cal_oor
+);
+  localparam int M    = (1 << (TRIM_W - 1)) - 1;       // largest magnitude
+  localparam int NDEC = 8 * N_AVG;                     // decisions a slice a trial
+  localparam int CW   = $clog2(NDEC + 1);              // width of a count of ones
+  localparam int WW   = $clog2(SETTLE + N_AVG + 1);    // word counter
+  localparam int SW   = $clog2(TRIM_W + 1);            // trial counter
+  localparam int VW   = TRIM_W + 1;                    // signed search value: -(M+1)..M+1
+
+  localparam logic signed [VW-1:0] LO0 = -(M + 1);
+  localparam logic signed [VW-1:0] HI0 = M + 1;
+
+  // signed value -> sign-magnitude code {ts, mag}; v = 0 gives code 0
+  function automatic logic [TRIM_W-1:0] to_code(input logic signed [VW-1:0] v);
+    logic signed [VW-1:0] a;
+    a = v[VW-1] ? -v : v;
+    return {~v[VW-1] && (v != 0), a[TRIM_W-2:0]};
+  endfunction
+
+  logic            busy;
+  logic [2:0]      j;                                  // threshold under search, 0 when idle
+  logic [WW-1:0]   wcnt;                               // valid words taken in this trial
+  logic [SW-1:0]   step;                               // trials decided for this threshold
+  logic [4*VW-1:0] lo, hi;                             // slice k at [VW*k +: VW]
+  logic [4*CW-1:0] acc, olo, ohi;                      // slice k at [CW*k +: CW]
+
+  // this word's ones of comparator j, the trial's decision and the next bracket, per slice
+  logic [4*CW-1:0] ones, nolo, nohi;
+  logic [4*VW-1:0] nlo, nhi, nmid, fin;
+  logic [3:0]      oor;
+  always_comb begin
+    logic [CW-1:0]        pc, a, o, ol, oh;
+    logic signed [VW-1:0] l, h, m, nl, nh;
+    logic signed [VW:0]   s;
+    logic [CW:0]          sum;
+    logic [2:0]           jb;                          // comparator j's bit in a symbol
+    jb = (j == 3'd0) ? 3'd0 : j - 3'd1;
+    for (int k = 0; k < 4; k++) begin
+      pc = '0;
+      for (int r = 0; r < 8; r++)
+        pc = pc + CW'(sym[7 * (4 * r + k) + 32'(jb)]);
+      a  = acc[CW*k +: CW];
+      o  = a + pc;
+      l  = lo[VW*k +: VW];
+      h  = hi[VW*k +: VW];
+      ol = olo[CW*k +: CW];
+      oh = ohi[CW*k +: CW];
+      s  = (VW+1)'(l) + (VW+1)'(h);
+      m  = VW'(s >>> 1);
+      if (32'(o) > NDEC / 2) begin
+        nl = m;  nh = h;  ol = o;
+      end else begin
+        nl = l;  nh = m;  oh = o;
+      end
+      s   = (VW+1)'(nl) + (VW+1)'(nh);
+      sum = (CW+1)'(ol) + (CW+1)'(oh);
+      ones[CW*k +: CW] = o;
+      nolo[CW*k +: CW] = ol;
+      nohi[CW*k +: CW] = oh;
+      nlo[VW*k +: VW]  = nl;
+      nhi[VW*k +: VW]  = nh;
+      nmid[VW*k +: VW] = VW'(s >>> 1);
+      if (nl == LO0) begin
+        fin[VW*k +: VW] = nh;  oor[k] = 1'b1;
+      end else if (nh == HI0) begin
+        fin[VW*k +: VW] = nl;  oor[k] = 1'b1;
+      end else begin
+        fin[VW*k +: VW] = (32'(sum) <= NDEC) ? nl : nh;  oor[k] = 1'b0;
+      end
+    end
+  end
+
+  assign cal      = busy;
+  assign cal_busy = busy;
+  assign cal_thr  = j;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      busy     <= 1'b0;
+      j        <= 3'd0;
+      wcnt     <= '0;
+      step     <= '0;
+      lo       <= {4{LO0}};
+      hi       <= {4{HI0}};
+      acc      <= '0;
+      olo      <= '0;
+      ohi      <= '0;
+      trim     <= '0;
+      cal_done <= 1'b0;
+      cal_oor  <= '0;
+    end else if (start) begin
+      busy     <= 1'b1;
+      j        <= 3'd1;
+      wcnt     <= '0;
+      step     <= '0;
+      lo       <= {4{LO0}};
+      hi       <= {4{HI0}};
+      acc      <= '0;
+      olo      <= '0;
+      ohi      <= '0;
+      cal_done <= 1'b0;
+      cal_oor  <= '0;
+      for (int k = 0; k < 4; k++)
+        trim[TRIM_W * (7 * k) +: TRIM_W] <= '0;       // comparator 1 of slice k: v = 0
+    end else if (busy && sym_valid) begin
+      if (32'(wcnt) < SETTLE) begin
+        wcnt <= wcnt + 1'b1;
+      end else if (32'(wcnt) < SETTLE + N_AVG - 1) begin
+        wcnt <= wcnt + 1'b1;
+        acc  <= ones;
+      end else begin                                   // the trial's last word: decide
+        wcnt <= '0;
+        acc  <= '0;
+        if (32'(step) == TRIM_W - 1) begin             // search over: final codes of j
+          for (int k = 0; k < 4; k++) begin
+            trim[TRIM_W * (7 * k + 32'(j) - 1) +: TRIM_W] <= to_code(fin[VW*k +: VW]);
+            cal_oor[7 * k + 32'(j) - 1] <= oor[k];
+          end
+          step <= '0;
+          lo   <= {4{LO0}};
+          hi   <= {4{HI0}};
+          olo  <= '0;
+          ohi  <= '0;
+          if (j == 3'd7) begin
+            busy     <= 1'b0;
+            j        <= 3'd0;
+            cal_done <= 1'b1;
+          end else begin
+            j <= j + 3'd1;
+            for (int k = 0; k < 4; k++)
+              trim[TRIM_W * (7 * k + 32'(j)) +: TRIM_W] <= '0;   // comparator j+1: v = 0
+          end
+        end else begin
+          step <= step + 1'b1;
+          lo   <= nlo;
+          hi   <= nhi;
+          olo  <= nolo;
+          ohi  <= nohi;
+          for (int k = 0; k < 4; k++)
+            trim[TRIM_W * (7 * k + 32'(j) - 1) +: TRIM_W] <= to_code(nmid[VW*k +: VW]);
+        end
+      end
+    end
+endmodule

@@ -1,0 +1,314 @@
+"""offset_cal: the search against a model of the 28 comparators, cycle by cycle, and bit-exact
+against models.OffsetCal at every clk_core edge.
+
+Comparator model (this test's own, not the transistors'): comparator j (1..7) of slice k is
+index i = 7k + j - 1, threshold thr_j = (j - 4) x 30 mV; its trip point is
+thr_j - off_i + v_i x STEP, with off_i a seeded offset (sigma 20 mV), v_i the signed trim
+(ts ? +mag : -mag) and STEP = 2.3 mV a code; each decision adds its own noise (sigma 1 mV).
+In calibration (cal = 1) every slice's input is the calibration level thr_(cal_thr); in
+mission it is a random level in +-120 mV a symbol. Residual of a comparator after calibration:
+off_i - v_i x STEP. The bar: |residual| <= 1 STEP (2.3 mV) for every comparator whose offset is
+in range (|off| <= (M - 0.5) STEP); a comparator beyond M + 0.5 steps must be flagged in cal_oor
+and end at +-M; one inside M - 0.5 steps must not.
+
+Latency (rx_deser, architecture "Timing of one slice"): the word the DUT samples at edge n
+was put on sym at edge n - 1; its symbol s was held 50 - s UI before edge n - 1. The trim, cal and
+cal_thr that a symbol sees are the ones the DUT held ANALOG_UI before its hold instant (analog
+settling), so a word taken too soon after a trim change mixes codes: every cycle checks that
+each word the search sums was taken wholly at the trial's code and threshold.
+"""
+import numpy as np
+
+import cocotb
+from cocotb.triggers import FallingEdge, Timer
+
+from drive import start_core_clock
+from models import OffsetCal
+
+TRIM_W, SETTLE, N_AVG = 6, 2, 4
+M = (1 << (TRIM_W - 1)) - 1
+STEP = 2.3            # mV a code
+SIGMA_OFF = 20.0      # mV
+SIGMA_NOISE = 1.0     # mV a decision
+ANALOG_UI = 8         # UI from a trim edge to its effect at the comparator (500 ps)
+LATENCY_UI = 50       # hold edge of symbol 0 to the clk_core edge that puts the word on sym
+CAL_CYCLES = 7 * TRIM_W * (SETTLE + N_AVG)
+THR = np.array([(j - 4) * 30.0 for j in range(1, 8)])     # thr_j, j = 1..7
+
+
+def decode(bus):
+    """trim bus -> 28 signed values."""
+    out = []
+    for i in range(28):
+        c = (bus >> (TRIM_W * i)) & ((1 << TRIM_W) - 1)
+        mag = c & M
+        out.append(mag if c >> (TRIM_W - 1) else -mag)
+    return out
+
+
+class Bench:
+    """The DUT, its comparator bank and the model, one clk_core cycle a call."""
+
+    def __init__(self, dut, offsets, seed):
+        self.dut = dut
+        self.off = np.asarray(offsets, dtype=float)          # index i = 7k + j - 1
+        self.rng = np.random.default_rng(seed)
+        self.model = OffsetCal(TRIM_W, SETTLE, N_AVG)
+        self.snap = []        # after edge n: (v[28], cal, cal_thr)
+        self.n = 0
+        self.log = []         # per edge: (cal, cal_thr, cal_done)
+
+    async def reset(self):
+        start_core_clock(self.dut.clk)
+        self.dut.rst_n.value = 0
+        self.dut.start.value = 0
+        self.dut.sym.value = 0
+        self.dut.sym_valid.value = 0
+        await Timer(1, unit="ps")
+        for _ in range(2):
+            await FallingEdge(self.dut.clk)
+        self.dut.rst_n.value = 1
+        self.model.reset()
+
+    def state(self):
+        d = self.dut
+        return dict(trim=int(d.trim.value), cal=int(d.cal.value), busy=int(d.cal_busy.value),
+                    thr=int(d.cal_thr.value), done=int(d.cal_done.value), oor=int(d.cal_oor.value))
+
+    def check_model(self):
+        s, m = self.state(), self.model
+        want = dict(trim=m.trim_bus(), cal=int(m.busy), busy=int(m.busy), thr=m.cal_thr(),
+                    done=int(m.done), oor=m.oor_bus())
+        assert s == want, f"edge {self.n}: DUT {s} != model {want}"
+        return s
+
+    def setting(self, e):
+        """(v, cal, cal_thr) held after edge e (reset state before the first edge)."""
+        if e < 0 or not self.snap:
+            return [0] * 28, 0, 0
+        return self.snap[min(e, len(self.snap) - 1)]
+
+    def word(self, n):
+        """The word that the DUT samples at edge n (snap[n] is the state after that edge): rx_deser
+        put it on sym at edge n - 1, and its symbol s was held LATENCY_UI - s UI before that;
+        returns it and the edges whose settings its symbols saw."""
+        w, seen = 0, set()
+        for s in range(32):
+            k = s % 4
+            e = (32 * (n - 1) - LATENCY_UI + s - ANALOG_UI) // 32
+            seen.add(e)
+            v, cal, thr = self.setting(e)
+            x = THR[thr - 1] if cal and thr else self.rng.uniform(-120.0, 120.0)
+            idx = 7 * k + np.arange(7)
+            trip = THR - self.off[idx] + np.asarray(v)[idx] * STEP
+            dec = (x + self.rng.normal(0.0, SIGMA_NOISE, 7)) > trip
+            w |= sum(int(b) << j for j, b in enumerate(dec)) << (7 * s)
+        return w, seen
+
+    def check_clean(self, seen):
+        """A word that the search sums (model: calibrating, past its SETTLE words) must have
+        been taken wholly at the trial's code and threshold (rx_deser latency, ANALOG_UI)."""
+        m = self.model
+        if not (m.busy and m.wcnt >= SETTLE):
+            return
+        for e in seen:
+            v, cal, thr = self.setting(e)
+            trial = [m.v[7 * k + m.j - 1] for k in range(4)]
+            assert cal and thr == m.j and [v[7 * k + m.j - 1] for k in range(4)] == trial, \
+                f"edge {self.n}: a summed word saw edge {e}'s setting {thr} {v}, trial {m.j} {trial}"
+
+    async def cycle(self, start=0, valid=1):
+        """Drive one word (and start), let one rising edge pass, check the DUT against the model."""
+        w, seen = self.word(self.n)
+        if valid and not start:
+            self.check_clean(seen)
+        self.dut.sym.value = w
+        self.dut.sym_valid.value = valid
+        self.dut.start.value = start
+        self.model.clock(start, w, valid)
+        await FallingEdge(self.dut.clk)
+        self.n += 1
+        s = self.check_model()
+        self.snap.append((decode(s["trim"]), s["cal"], s["thr"]))
+        self.log.append((s["cal"], s["thr"], s["done"]))
+        self.dut.start.value = 0
+        return s
+
+    async def calibrate(self, valid_p=1.0, limit=4 * CAL_CYCLES):
+        """A start pulse, then cycles until cal_done; returns the cycles from start to done."""
+        await self.cycle(start=1)
+        self.nvalid = 0
+        for c in range(1, limit):
+            valid = 1 if valid_p >= 1.0 else int(self.rng.random() < valid_p)
+            s = await self.cycle(valid=valid)
+            self.nvalid += valid
+            if s["done"]:
+                return c
+        raise AssertionError(f"no cal_done within {limit} cycles")
+
+    def residuals(self):
+        v = np.array(self.model.v, dtype=float)
+        return self.off - v * STEP
+
+
+def judge(bench, tag):
+    """The residual bar and the cal_oor rule; returns the in-range residuals (mV)."""
+    r = bench.residuals()
+    a = np.abs(bench.off) / STEP
+    v = np.array(bench.model.v)
+    oor = np.array(bench.model.oor)
+    inr = a <= M - 0.5
+    bad = [(i, round(bench.off[i], 2), int(v[i]), round(r[i], 2)) for i in np.where(inr)[0]
+           if abs(r[i]) > STEP]
+    assert not bad, f"{tag}: residual beyond 1 step (i, off, v, residual): {bad}"
+    assert not oor[inr].any(), f"{tag}: cal_oor on in-range comparators {np.where(inr & (oor == 1))[0]}"
+    far = a > M + 0.5
+    assert oor[far].all(), f"{tag}: out-of-range comparators not flagged {np.where(far & (oor == 0))[0]}"
+    assert all(v[i] == M * np.sign(bench.off[i]) for i in np.where(far)[0]), f"{tag}: saturated codes"
+    return r[inr]
+
+
+def report(dut, tag, r):
+    a = np.abs(r) / STEP
+    edges = [0, 0.25, 0.5, 0.75, 1.0, 1.5]
+    hist = np.histogram(a, bins=edges)[0]
+    dut._log.info(f"{tag}: {len(r)} comparators in range; residual mean {np.mean(r):+.3f} mV, "
+                  f"rms {np.sqrt(np.mean(r ** 2)):.3f} mV, max |r| {np.max(np.abs(r)):.3f} mV "
+                  f"({np.max(a):.3f} step); |r|/step in {edges}: {hist.tolist()}; "
+                  f"<= 0.5 step: {np.mean(a <= 0.5) * 100:.1f} %")
+
+
+def thr_runs(log):
+    """cal_thr while cal = 1, run-length encoded: [(thr, cycles)]."""
+    runs = []
+    for cal, thr, _ in log:
+        if not cal:
+            continue
+        if runs and runs[-1][0] == thr:
+            runs[-1][1] += 1
+        else:
+            runs.append([thr, 1])
+    return [tuple(x) for x in runs]
+
+
+@cocotb.test()
+async def test_random_offsets(dut):
+    """8 seeded banks of 28 comparators (sigma 20 mV): residual bar, cal_oor rule, thresholds
+    1..7 in order, TRIM_W (SETTLE + N_AVG) cycles each, cal low and cal_thr 0 after done."""
+    resid = []
+    for seed in range(8):
+        rng = np.random.default_rng(1000 + seed)
+        b = Bench(dut, rng.normal(0.0, SIGMA_OFF, 28), seed)
+        await b.reset()
+        cycles = await b.calibrate()
+        assert cycles == CAL_CYCLES, f"seed {seed}: {cycles} cycles to cal_done, not {CAL_CYCLES}"
+        runs = thr_runs(b.log)
+        want = [(j, TRIM_W * (SETTLE + N_AVG)) for j in range(1, 8)]
+        assert runs == want, f"seed {seed}: cal_thr runs {runs}"
+        s = b.state()
+        assert (s["cal"], s["busy"], s["thr"], s["done"]) == (0, 0, 0, 1)
+        r = judge(b, f"seed {seed}")
+        report(dut, f"seed {seed}", r)
+        resid.extend(r)
+    report(dut, "all 8 seeds", np.array(resid))
+
+
+@cocotb.test()
+async def test_out_of_range(dut):
+    """Planted offsets beyond +-M steps get cal_oor and +-M; ones just inside do not."""
+    rng = np.random.default_rng(77)
+    off = np.clip(rng.normal(0.0, SIGMA_OFF, 28), -60.0, 60.0)
+    planted = {0: 90.0, 6: -90.0, 7 * 2 + 3: 74.5, 7 * 3 + 1: -75.0,     # 39, 39, 32.4, 32.6 steps
+               7 * 1 + 2: 68.0, 7 * 1 + 4: -68.0}                        # 29.6 steps: in range
+    for i, o in planted.items():
+        off[i] = o
+    b = Bench(dut, off, 5)
+    await b.reset()
+    await b.calibrate()
+    judge(b, "planted")
+    oor = b.model.oor
+    assert [i for i in range(28) if oor[i]] == [0, 6, 17, 22], f"cal_oor {oor}"
+    v = b.model.v
+    assert (v[0], v[6], v[17], v[22]) == (M, -M, M, -M)
+    report(dut, "planted", judge(b, "planted"))
+
+
+@cocotb.test()
+async def test_mission_hold(dut):
+    """After cal_done: 400 cycles of mission data (sym_valid random) leave every trim, cal_oor
+    and cal_done as they were; cal and cal_thr stay 0."""
+    rng = np.random.default_rng(31)
+    b = Bench(dut, rng.normal(0.0, SIGMA_OFF, 28), 31)
+    await b.reset()
+    await b.calibrate()
+    s0 = b.state()
+    assert s0["trim"] != 0
+    for c in range(400):
+        s = await b.cycle(valid=int(rng.random() < 0.7))
+        assert s == s0, f"mission cycle {c}: {s} != {s0}"
+
+
+@cocotb.test()
+async def test_restart(dut):
+    """A start in the middle of threshold 4 restarts at threshold 1 with cal_oor cleared; the
+    run then takes the full count and meets the bar. A start after cal_done drops cal_done."""
+    rng = np.random.default_rng(41)
+    off = rng.normal(0.0, SIGMA_OFF, 28)
+    off[7 * 2 + 1] = 85.0                                 # so that cal_oor has a bit to clear
+    b = Bench(dut, off, 41)
+    await b.reset()
+    await b.cycle(start=1)
+    for _ in range(3 * TRIM_W * (SETTLE + N_AVG) + 10):
+        s = await b.cycle()
+    assert s["thr"] == 4 and s["oor"] == 1 << 15, s
+    cycles = await b.calibrate()
+    assert cycles == CAL_CYCLES
+    assert thr_runs(b.log)[-7:] == [(j, TRIM_W * (SETTLE + N_AVG)) for j in range(1, 8)]
+    i_restart = 3 * TRIM_W * (SETTLE + N_AVG) + 11       # log index of the restart edge
+    cal, thr, done = b.log[i_restart]
+    assert (cal, thr, done) == (1, 1, 0)
+    assert b.model.oor[15] == 1
+    report(dut, "after restart", judge(b, "after restart"))
+    s = await b.cycle(start=1)
+    assert (s["done"], s["cal"], s["thr"], s["oor"]) == (0, 1, 1, 0), s
+
+
+@cocotb.test()
+async def test_reset_mid_cal(dut):
+    """rst_n low in threshold 5 clears at once: trims to code 0, cal and cal_thr 0, cal_done and
+    cal_oor 0; released, the block stays idle until start, then calibrates in full."""
+    rng = np.random.default_rng(51)
+    b = Bench(dut, rng.normal(0.0, SIGMA_OFF, 28), 51)
+    await b.reset()
+    await b.cycle(start=1)
+    for _ in range(4 * TRIM_W * (SETTLE + N_AVG) + 3):
+        await b.cycle()
+    assert b.state()["thr"] == 5 and b.state()["trim"] != 0
+    await Timer(300, unit="ps")
+    dut.rst_n.value = 0
+    await Timer(10, unit="ps")
+    s = b.state()
+    assert s == dict(trim=0, cal=0, busy=0, thr=0, done=0, oor=0), s
+    b.model.reset()
+    await FallingEdge(dut.clk)
+    dut.rst_n.value = 1
+    b.snap.append((decode(0), 0, 0))
+    b.n += 1
+    for _ in range(20):
+        s = await b.cycle()
+        assert (s["cal"], s["trim"], s["done"]) == (0, 0, 0)
+    assert await b.calibrate() == CAL_CYCLES
+    judge(b, "after reset")
+
+
+@cocotb.test()
+async def test_valid_gaps(dut):
+    """sym_valid low in about 30 % of the cycles: only valid words count (7 TRIM_W (SETTLE +
+    N_AVG) of them), bit-exact with the model, the bar met."""
+    rng = np.random.default_rng(61)
+    b = Bench(dut, rng.normal(0.0, SIGMA_OFF, 28), 61)
+    await b.reset()
+    cycles = await b.calibrate(valid_p=0.7)
+    assert b.nvalid == CAL_CYCLES and cycles > CAL_CYCLES + 50, (b.nvalid, cycles)
+    dut._log.info(f"valid gaps: {cycles} cycles, {b.nvalid} valid words to cal_done")
+    report(dut, "valid gaps", judge(b, "valid gaps"))
