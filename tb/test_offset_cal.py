@@ -9,7 +9,7 @@ In calibration (cal = 1) every slice's input is the calibration level thr_(cal_t
 mission it is a random level in +-120 mV a symbol. Residual of a comparator after calibration:
 off_i - v_i x STEP. The bar: |residual| <= 1 STEP (2.3 mV) for every comparator whose offset is
 in range (|off| <= (M - 0.5) STEP); a comparator beyond M + 0.5 steps must be flagged in cal_oor
-and end at +-M; one inside M - 0.5 steps must not.
+and end at +-M; one inside M - 0.5 steps must not. test_step_spread draws every step apart.
 
 Latency (rx_deser, architecture "Timing of one slice"): the word the DUT samples at edge n
 was put on sym at edge n - 1; its symbol s was held 50 - s UI before edge n - 1. The trim, cal and
@@ -25,7 +25,7 @@ from cocotb.triggers import FallingEdge, Timer
 from drive import start_core_clock
 from models import OffsetCal
 
-TRIM_W, SETTLE, N_AVG = 6, 2, 4
+TRIM_W, SETTLE, N_AVG = 6, 2, 4        # the RTL's defaults; setup() reads the DUT's own
 M = (1 << (TRIM_W - 1)) - 1
 STEP = 2.3            # mV a code
 SIGMA_OFF = 20.0      # mV
@@ -34,6 +34,16 @@ ANALOG_UI = 8         # UI from a trim edge to its effect at the comparator (500
 LATENCY_UI = 50       # hold edge of symbol 0 to the clk_core edge that puts the word on sym
 CAL_CYCLES = 7 * TRIM_W * (SETTLE + N_AVG)
 THR = np.array([(j - 4) * 30.0 for j in range(1, 8)])     # thr_j, j = 1..7
+
+
+def setup(dut):
+    """The parameters of the DUT as built (so that the tests run at any TRIM_W, SETTLE, N_AVG)."""
+    global TRIM_W, SETTLE, N_AVG, M, CAL_CYCLES
+    TRIM_W, SETTLE, N_AVG = (int(getattr(dut, p).value) for p in ("TRIM_W", "SETTLE", "N_AVG"))
+    M = (1 << (TRIM_W - 1)) - 1
+    CAL_CYCLES = 7 * TRIM_W * (SETTLE + N_AVG)
+    dut._log.info(f"TRIM_W {TRIM_W}, SETTLE {SETTLE}, N_AVG {N_AVG}: range +-{M} codes "
+                  f"(+-{M * STEP:.1f} mV), {CAL_CYCLES} cycles a calibration")
 
 
 def decode(bus):
@@ -49,9 +59,14 @@ def decode(bus):
 class Bench:
     """The DUT, its comparator bank and the model, one clk_core cycle a call."""
 
-    def __init__(self, dut, offsets, seed):
+    def __init__(self, dut, offsets, seed, tmap=None):
+        setup(dut)
         self.dut = dut
         self.off = np.asarray(offsets, dtype=float)          # index i = 7k + j - 1
+        # tmap[i, v + M]: comparator i's trip-point shift (mV) at signed trim v; uniform steps
+        # unless given
+        self.tmap = (np.outer(np.ones(28), np.arange(-M, M + 1) * STEP) if tmap is None
+                     else np.asarray(tmap, dtype=float))
         self.rng = np.random.default_rng(seed)
         self.model = OffsetCal(TRIM_W, SETTLE, N_AVG)
         self.snap = []        # after edge n: (v[28], cal, cal_thr)
@@ -100,7 +115,7 @@ class Bench:
             v, cal, thr = self.setting(e)
             x = THR[thr - 1] if cal and thr else self.rng.uniform(-120.0, 120.0)
             idx = 7 * k + np.arange(7)
-            trip = THR - self.off[idx] + np.asarray(v)[idx] * STEP
+            trip = THR - self.off[idx] + self.tmap[idx, np.asarray(v)[idx] + M]
             dec = (x + self.rng.normal(0.0, SIGMA_NOISE, 7)) > trip
             w |= sum(int(b) << j for j, b in enumerate(dec)) << (7 * s)
         return w, seen
@@ -147,22 +162,31 @@ class Bench:
         raise AssertionError(f"no cal_done within {limit} cycles")
 
     def residuals(self):
-        v = np.array(self.model.v, dtype=float)
-        return self.off - v * STEP
+        v = np.array(self.model.v)
+        return self.off - self.tmap[np.arange(28), v + M]
 
 
 def judge(bench, tag):
-    """The residual bar and the cal_oor rule; returns the in-range residuals (mV)."""
+    """The residual bar and the cal_oor rule; returns the in-range residuals (mV).
+
+    With T(v) = tmap[i, v + M]: in range means T(-M) + s(-M)/2 <= off <= T(M) - s(M)/2 (s the end
+    steps); beyond means past T(+-M) by more than half the end step. Bar: |residual| <= the
+    comparator's own step from its final code toward the residual's side."""
     r = bench.residuals()
-    a = np.abs(bench.off) / STEP
+    t = bench.tmap
     v = np.array(bench.model.v)
     oor = np.array(bench.model.oor)
-    inr = a <= M - 0.5
-    bad = [(i, round(bench.off[i], 2), int(v[i]), round(r[i], 2)) for i in np.where(inr)[0]
-           if abs(r[i]) > STEP]
-    assert not bad, f"{tag}: residual beyond 1 step (i, off, v, residual): {bad}"
+    s_hi, s_lo = t[:, -1] - t[:, -2], t[:, 1] - t[:, 0]
+    inr = (bench.off <= t[:, -1] - s_hi / 2) & (bench.off >= t[:, 0] + s_lo / 2)
+    far = (bench.off > t[:, -1] + s_hi / 2) | (bench.off < t[:, 0] - s_lo / 2)
+    bad = []
+    for i in np.where(inr)[0]:
+        c = v[i] + M
+        local = (t[i, c + 1] - t[i, c]) if r[i] > 0 else (t[i, c] - t[i, c - 1])
+        if abs(r[i]) > local:
+            bad.append((int(i), round(bench.off[i], 2), int(v[i]), round(r[i], 2), round(local, 2)))
+    assert not bad, f"{tag}: residual beyond its step (i, off, v, residual, step): {bad}"
     assert not oor[inr].any(), f"{tag}: cal_oor on in-range comparators {np.where(inr & (oor == 1))[0]}"
-    far = a > M + 0.5
     assert oor[far].all(), f"{tag}: out-of-range comparators not flagged {np.where(far & (oor == 0))[0]}"
     assert all(v[i] == M * np.sign(bench.off[i]) for i in np.where(far)[0]), f"{tag}: saturated codes"
     return r[inr]
@@ -216,12 +240,13 @@ async def test_random_offsets(dut):
 @cocotb.test()
 async def test_out_of_range(dut):
     """Planted offsets beyond +-M steps get cal_oor and +-M; ones just inside do not."""
+    setup(dut)
     rng = np.random.default_rng(77)
-    off = np.clip(rng.normal(0.0, SIGMA_OFF, 28), -60.0, 60.0)
-    planted = {0: 90.0, 6: -90.0, 7 * 2 + 3: 74.5, 7 * 3 + 1: -75.0,     # 39, 39, 32.4, 32.6 steps
-               7 * 1 + 2: 68.0, 7 * 1 + 4: -68.0}                        # 29.6 steps: in range
-    for i, o in planted.items():
-        off[i] = o
+    off = np.clip(rng.normal(0.0, SIGMA_OFF, 28), -(M - 2) * STEP, (M - 2) * STEP)
+    planted = {0: M + 8.0, 6: -(M + 8.0), 7 * 2 + 3: M + 1.4, 7 * 3 + 1: -(M + 1.6),  # beyond
+               7 * 1 + 2: M - 1.4, 7 * 1 + 4: -(M - 1.4)}                         # in range
+    for i, o in planted.items():          # in steps (M = 31: 89.7, -89.7, 74.5, -75.0, 68.1, -68.1 mV)
+        off[i] = o * STEP
     b = Bench(dut, off, 5)
     await b.reset()
     await b.calibrate()
@@ -231,6 +256,26 @@ async def test_out_of_range(dut):
     v = b.model.v
     assert (v[0], v[6], v[17], v[22]) == (M, -M, M, -M)
     report(dut, "planted", judge(b, "planted"))
+
+
+@cocotb.test()
+async def test_step_spread(dut):
+    """Trim steps that differ code by code (each drawn in 1.6..3.5 mV, the spread comp_trim
+    measured at tt: single steps 1.62..3.45 mV), 4 seeded banks: the bar is then each
+    comparator's own step next to its final code; the cal_oor rule at its own range ends."""
+    setup(dut)
+    resid = []
+    for seed in range(4):
+        rng = np.random.default_rng(2000 + seed)
+        steps = rng.uniform(1.6, 3.5, (28, 2 * M))           # the step into each code from 0
+        tm = np.zeros((28, 2 * M + 1))
+        tm[:, M + 1:] = np.cumsum(steps[:, :M], axis=1)
+        tm[:, :M] = -np.cumsum(steps[:, M:], axis=1)[:, ::-1]
+        b = Bench(dut, rng.normal(0.0, SIGMA_OFF, 28), 20 + seed, tmap=tm)
+        await b.reset()
+        await b.calibrate()
+        resid.extend(judge(b, f"step spread {seed}"))
+    report(dut, "step spread, 4 seeds", np.array(resid))
 
 
 @cocotb.test()
@@ -252,15 +297,16 @@ async def test_mission_hold(dut):
 async def test_restart(dut):
     """A start in the middle of threshold 4 restarts at threshold 1 with cal_oor cleared; the
     run then takes the full count and meets the bar. A start after cal_done drops cal_done."""
+    setup(dut)
     rng = np.random.default_rng(41)
     off = rng.normal(0.0, SIGMA_OFF, 28)
-    off[7 * 2 + 1] = 85.0                                 # so that cal_oor has a bit to clear
+    off[7 * 2 + 1] = (M + 6) * STEP                       # so that cal_oor has a bit to clear
     b = Bench(dut, off, 41)
     await b.reset()
     await b.cycle(start=1)
     for _ in range(3 * TRIM_W * (SETTLE + N_AVG) + 10):
         s = await b.cycle()
-    assert s["thr"] == 4 and s["oor"] == 1 << 15, s
+    assert s["thr"] == 4 and (s["oor"] >> 15) & 1, s
     cycles = await b.calibrate()
     assert cycles == CAL_CYCLES
     assert thr_runs(b.log)[-7:] == [(j, TRIM_W * (SETTLE + N_AVG)) for j in range(1, 8)]
