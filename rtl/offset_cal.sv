@@ -76,66 +76,57 @@ module offset_cal #(
   localparam int SW   = $clog2(TRIM_W + 1);            // trial counter
   localparam int VW   = TRIM_W + 1;                    // signed search value: -(M+1)..M+1
 
-  localparam logic signed [VW-1:0] LO0 = -(M + 1);
-  localparam logic signed [VW-1:0] HI0 = M + 1;
+  localparam logic signed [VW-1:0] LO0 = VW'(-(M + 1));
+  localparam logic signed [VW-1:0] HI0 = VW'(M + 1);
 
   // signed value -> sign-magnitude code {ts, mag}; v = 0 gives code 0
   function automatic logic [TRIM_W-1:0] to_code(input logic signed [VW-1:0] v);
-    logic signed [VW-1:0] a;
-    a = v[VW-1] ? -v : v;
-    return {~v[VW-1] && (v != 0), a[TRIM_W-2:0]};
+    logic [TRIM_W-2:0] a;                               // |v| (|v| <= M here)
+    a = v[VW-1] ? (TRIM_W-1)'(-v) : (TRIM_W-1)'(v);
+    return {~v[VW-1] && (v != 0), a};
   endfunction
 
   logic            busy;
   logic [2:0]      j;                                  // threshold under search, 0 when idle
   logic [WW-1:0]   wcnt;                               // valid words taken in this trial
   logic [SW-1:0]   step;                               // trials decided for this threshold
-  logic [4*VW-1:0] lo, hi;                             // slice k at [VW*k +: VW]
+  logic [VW-1:0]   half;                               // 2^(TRIM_W-2-step): the next move of mid
+  logic [4*VW-1:0] lo, hi, mid;                        // slice k at [VW*k +: VW]; mid = (lo+hi)/2
   logic [4*CW-1:0] acc, olo, ohi;                      // slice k at [CW*k +: CW]
 
-  // this word's ones of comparator j, the trial's decision and the next bracket, per slice
-  logic [4*CW-1:0] ones, nolo, nohi;
-  logic [4*VW-1:0] nlo, nhi, nmid, fin;
-  logic [3:0]      oor;
+  // Per slice: this word's ones of comparator j, the trial's majority, and every candidate
+  // worked out from registers in parallel with the count, so that the count only selects:
+  // next trial mid +- half; final code mid, hi or lo (see the header's rules).
+  logic [4*CW-1:0]     ones;
+  logic [3:0]          maj, oor1, oor0, fsel1, fsel0;
+  logic [4*TRIM_W-1:0] c_up, c_dn, c_mid, c_lo, c_hi;
   always_comb begin
-    logic [CW-1:0]        pc, a, o, ol, oh;
-    logic signed [VW-1:0] l, h, m, nl, nh;
-    logic signed [VW:0]   s;
-    logic [CW:0]          sum;
+    logic [CW-1:0]        pc, o;
+    logic [CW:0]          lim1, lim0;
+    logic signed [VW-1:0] l, h, m;
     logic [2:0]           jb;                          // comparator j's bit in a symbol
     jb = (j == 3'd0) ? 3'd0 : j - 3'd1;
     for (int k = 0; k < 4; k++) begin
       pc = '0;
       for (int r = 0; r < 8; r++)
         pc = pc + CW'(sym[7 * (4 * r + k) + 32'(jb)]);
-      a  = acc[CW*k +: CW];
-      o  = a + pc;
+      o  = acc[CW*k +: CW] + pc;
       l  = lo[VW*k +: VW];
       h  = hi[VW*k +: VW];
-      ol = olo[CW*k +: CW];
-      oh = ohi[CW*k +: CW];
-      s  = (VW+1)'(l) + (VW+1)'(h);
-      m  = VW'(s >>> 1);
-      if (32'(o) > NDEC / 2) begin
-        nl = m;  nh = h;  ol = o;
-      end else begin
-        nl = l;  nh = m;  oh = o;
-      end
-      s   = (VW+1)'(nl) + (VW+1)'(nh);
-      sum = (CW+1)'(ol) + (CW+1)'(oh);
+      m  = mid[VW*k +: VW];
+      lim1 = (CW+1)'(NDEC) - (CW+1)'(ohi[CW*k +: CW]);   // ones + ones_hi <= NDEC
+      lim0 = (CW+1)'(NDEC) - (CW+1)'(olo[CW*k +: CW]);   // ones_lo + ones <= NDEC
       ones[CW*k +: CW] = o;
-      nolo[CW*k +: CW] = ol;
-      nohi[CW*k +: CW] = oh;
-      nlo[VW*k +: VW]  = nl;
-      nhi[VW*k +: VW]  = nh;
-      nmid[VW*k +: VW] = VW'(s >>> 1);
-      if (nl == LO0) begin
-        fin[VW*k +: VW] = nh;  oor[k] = 1'b1;
-      end else if (nh == HI0) begin
-        fin[VW*k +: VW] = nl;  oor[k] = 1'b1;
-      end else begin
-        fin[VW*k +: VW] = (32'(sum) <= NDEC) ? nl : nh;  oor[k] = 1'b0;
-      end
+      maj[k]   = 32'(o) > NDEC / 2;
+      oor1[k]  = (h == HI0);                           // ones at the last trial, none had zeros
+      oor0[k]  = (l == LO0);                           // zeros at the last trial, none had ones
+      fsel1[k] = oor1[k] || ((CW+1)'(o) <= lim1);      // ones: final mid (else hi)
+      fsel0[k] = !oor0[k] && ((CW+1)'(o) <= lim0);     // zeros: final lo (else mid)
+      c_up[TRIM_W*k +: TRIM_W]  = to_code(m + half);
+      c_dn[TRIM_W*k +: TRIM_W]  = to_code(m - half);
+      c_mid[TRIM_W*k +: TRIM_W] = to_code(m);
+      c_lo[TRIM_W*k +: TRIM_W]  = to_code(l);
+      c_hi[TRIM_W*k +: TRIM_W]  = to_code(h);
     end
   end
 
@@ -143,14 +134,18 @@ module offset_cal #(
   assign cal_busy = busy;
   assign cal_thr  = j;
 
+  localparam logic [VW-1:0] HALF0 = VW'(1) << (TRIM_W - 2);
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       busy     <= 1'b0;
       j        <= 3'd0;
       wcnt     <= '0;
       step     <= '0;
+      half     <= HALF0;
       lo       <= {4{LO0}};
       hi       <= {4{HI0}};
+      mid      <= '0;
       acc      <= '0;
       olo      <= '0;
       ohi      <= '0;
@@ -162,8 +157,10 @@ module offset_cal #(
       j        <= 3'd1;
       wcnt     <= '0;
       step     <= '0;
+      half     <= HALF0;
       lo       <= {4{LO0}};
       hi       <= {4{HI0}};
+      mid      <= '0;
       acc      <= '0;
       olo      <= '0;
       ohi      <= '0;
@@ -182,12 +179,16 @@ module offset_cal #(
         acc  <= '0;
         if (32'(step) == TRIM_W - 1) begin             // search over: final codes of j
           for (int k = 0; k < 4; k++) begin
-            trim[TRIM_W * (7 * k + 32'(j) - 1) +: TRIM_W] <= to_code(fin[VW*k +: VW]);
-            cal_oor[7 * k + 32'(j) - 1] <= oor[k];
+            trim[TRIM_W * (7 * k + 32'(j) - 1) +: TRIM_W] <=
+              maj[k] ? (fsel1[k] ? c_mid[TRIM_W*k +: TRIM_W] : c_hi[TRIM_W*k +: TRIM_W])
+                     : (fsel0[k] ? c_lo[TRIM_W*k +: TRIM_W]  : c_mid[TRIM_W*k +: TRIM_W]);
+            cal_oor[7 * k + 32'(j) - 1] <= maj[k] ? oor1[k] : oor0[k];
           end
           step <= '0;
+          half <= HALF0;
           lo   <= {4{LO0}};
           hi   <= {4{HI0}};
+          mid  <= '0;
           olo  <= '0;
           ohi  <= '0;
           if (j == 3'd7) begin
@@ -201,12 +202,20 @@ module offset_cal #(
           end
         end else begin
           step <= step + 1'b1;
-          lo   <= nlo;
-          hi   <= nhi;
-          olo  <= nolo;
-          ohi  <= nohi;
-          for (int k = 0; k < 4; k++)
-            trim[TRIM_W * (7 * k + 32'(j) - 1) +: TRIM_W] <= to_code(nmid[VW*k +: VW]);
+          half <= half >> 1;
+          for (int k = 0; k < 4; k++) begin
+            if (maj[k]) begin
+              lo[VW*k +: VW]  <= mid[VW*k +: VW];
+              olo[CW*k +: CW] <= ones[CW*k +: CW];
+              mid[VW*k +: VW] <= mid[VW*k +: VW] + half;
+              trim[TRIM_W * (7 * k + 32'(j) - 1) +: TRIM_W] <= c_up[TRIM_W*k +: TRIM_W];
+            end else begin
+              hi[VW*k +: VW]  <= mid[VW*k +: VW];
+              ohi[CW*k +: CW] <= ones[CW*k +: CW];
+              mid[VW*k +: VW] <= mid[VW*k +: VW] - half;
+              trim[TRIM_W * (7 * k + 32'(j) - 1) +: TRIM_W] <= c_dn[TRIM_W*k +: TRIM_W];
+            end
+          end
         end
       end
     end
