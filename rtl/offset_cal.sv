@@ -30,20 +30,28 @@
 // a tie keeps lo, the last code whose majority was ones). cal_oor flags a comparator whose
 // search ended at the largest magnitude with the crossing still beyond it (the trim saturated).
 //
+// Input stage: every edge registers, for each slice, comparator j's ones among its 8 symbols of
+// the word on sym (pc_q, 0..8) and sym_valid (v_q); the search takes them at the next edge.
 // Sequence. start = 1 in any cycle (pulse; also while calibrating: a restart) sets j = 1, clears
-// cal_done and cal_oor, and applies v = 0 to comparators j = 1. Every valid word (sym_valid = 1)
-// counts: words 1..SETTLE of a trial are discarded, words SETTLE+1..SETTLE+N_AVG are summed, and
-// the edge that takes the last one decides, then applies the next trial's code (or, after trial
-// TRIM_W, writes the final codes and cal_oor bits of threshold j and starts j + 1 at v = 0). The
+// cal_done and cal_oor, and applies v = 0 to comparators j = 1. Every valid word of the input
+// stage (v_q = 1) counts: words 1..SETTLE+1 of a trial are discarded (the first is the word that
+// was on sym when the trim changed, then SETTLE more), words SETTLE+2..SETTLE+N_AVG+1 are summed,
+// and the edge that takes the last one decides, then applies the next trial's code (or, after
+// trial TRIM_W, writes the final codes and cal_oor bits of threshold j and starts j + 1 at v = 0). The
 // edge that ends j = 7 drops cal and cal_busy and raises cal_done (sticky until the next start or
 // rst_n). Comparators other than the four under search keep their codes; after cal_done every
 // trim holds its value (mission) until the next start or rst_n.
-// Timing: trim and cal_thr change on a clk_core edge; the first word used is the one sampled at
-// the (SETTLE+1)-th valid edge after it. rx_deser puts a word's symbol 0 on sym 50 UI after its
-// hold edge, so with SETTLE = 2 symbol 0 of the first word used was held 14 UI (875 ps) after the
-// trim changed; each extra settle word adds 32 UI (2 ns). SETTLE >= 2 is required.
-// Duration with sym_valid always 1: 7 TRIM_W (SETTLE + N_AVG) clk_core cycles from the start edge
-// to the cal_done edge (252 cycles, 504 ns, at the defaults).
+// Latency: trim and cal_thr change on a clk_core edge t; the words summed are those rx_deser puts
+// on sym at the (SETTLE+1)-th valid edge after t and later (with sym_valid always 1: on sym from
+// t + SETTLE; the input stage registers it at t + SETTLE + 1, the search adds it at t + SETTLE
+// + 2). rx_deser puts a word's symbol 0 on sym 50 UI after its hold edge, so with SETTLE = 2
+// symbol 0 of the first word summed was held 14 UI (875 ps) after the trim changed; each extra
+// settle word adds 32 UI (2 ns). SETTLE >= 2 is required (test_offset_cal checks every summed
+// word against that latency; SETTLE = 1 fails it).
+// Duration with sym_valid always 1: 7 TRIM_W (SETTLE + 1 + N_AVG) clk_core cycles from the start
+// edge to the cal_done edge (294 cycles, 588 ns, at the defaults).
+// Timing estimate (tb/sta_offset_cal.py: asap7 RVT, placed and buffered, no routing, 2 ns clock):
+// worst setup slack +897.7 ps TT, +336.1 ps SS.
 //
 // Ports: clk (clk_core), rst_n (asynchronous clear: trims to code 0, idle, cal_done and cal_oor
 // 0), start, sym[223:0] (rx_deser's word: symbol s at sym[7s+6:7s], comparator j at bit
@@ -72,7 +80,8 @@ module offset_cal #(
   localparam int M    = (1 << (TRIM_W - 1)) - 1;       // largest magnitude
   localparam int NDEC = 8 * N_AVG;                     // decisions a slice a trial
   localparam int CW   = $clog2(NDEC + 1);              // width of a count of ones
-  localparam int WW   = $clog2(SETTLE + N_AVG + 1);    // word counter
+  localparam int PW   = 4;                             // width of one word's count (0..8)
+  localparam int WW   = $clog2(SETTLE + N_AVG + 2);    // word counter
   localparam int SW   = $clog2(TRIM_W + 1);            // trial counter
   localparam int VW   = TRIM_W + 1;                    // signed search value: -(M+1)..M+1
 
@@ -93,6 +102,32 @@ module offset_cal #(
   logic [VW-1:0]   half;                               // 2^(TRIM_W-2-step): the next move of mid
   logic [4*VW-1:0] lo, hi, mid;                        // slice k at [VW*k +: VW]; mid = (lo+hi)/2
   logic [4*CW-1:0] acc, olo, ohi;                      // slice k at [CW*k +: CW]
+  logic [4*PW-1:0] pc_q;                               // input stage: last word's counts
+  logic            v_q;                                //   and its sym_valid
+
+  // Input stage: comparator j's ones in slice k's 8 symbols of the word on sym, registered
+  // every cycle (the search below takes them one cycle later).
+  logic [4*PW-1:0] pc;
+  always_comb begin
+    logic [2:0]    jb;                                 // comparator j's bit in a symbol
+    logic [PW-1:0] n;
+    jb = (j == 3'd0) ? 3'd0 : j - 3'd1;
+    for (int k = 0; k < 4; k++) begin
+      n = '0;
+      for (int r = 0; r < 8; r++)
+        n = n + PW'(sym[7 * (4 * r + k) + 32'(jb)]);
+      pc[PW*k +: PW] = n;
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      pc_q <= '0;
+      v_q  <= 1'b0;
+    end else begin
+      pc_q <= pc;
+      v_q  <= sym_valid;
+    end
 
   // Per slice: this word's ones of comparator j, the trial's majority, and every candidate
   // worked out from registers in parallel with the count, so that the count only selects:
@@ -101,16 +136,11 @@ module offset_cal #(
   logic [3:0]          maj, oor1, oor0, fsel1, fsel0;
   logic [4*TRIM_W-1:0] c_up, c_dn, c_mid, c_lo, c_hi;
   always_comb begin
-    logic [CW-1:0]        pc, o;
+    logic [CW-1:0]        o;
     logic [CW:0]          lim1, lim0;
     logic signed [VW-1:0] l, h, m;
-    logic [2:0]           jb;                          // comparator j's bit in a symbol
-    jb = (j == 3'd0) ? 3'd0 : j - 3'd1;
     for (int k = 0; k < 4; k++) begin
-      pc = '0;
-      for (int r = 0; r < 8; r++)
-        pc = pc + CW'(sym[7 * (4 * r + k) + 32'(jb)]);
-      o  = acc[CW*k +: CW] + pc;
+      o  = acc[CW*k +: CW] + CW'(pc_q[PW*k +: PW]);
       l  = lo[VW*k +: VW];
       h  = hi[VW*k +: VW];
       m  = mid[VW*k +: VW];
@@ -168,10 +198,10 @@ module offset_cal #(
       cal_oor  <= '0;
       for (int k = 0; k < 4; k++)
         trim[TRIM_W * (7 * k) +: TRIM_W] <= '0;       // comparator 1 of slice k: v = 0
-    end else if (busy && sym_valid) begin
-      if (32'(wcnt) < SETTLE) begin
+    end else if (busy && v_q) begin
+      if (32'(wcnt) < SETTLE + 1) begin                // + 1: the input stage
         wcnt <= wcnt + 1'b1;
-      end else if (32'(wcnt) < SETTLE + N_AVG - 1) begin
+      end else if (32'(wcnt) < SETTLE + N_AVG) begin
         wcnt <= wcnt + 1'b1;
         acc  <= ones;
       end else begin                                   // the trial's last word: decide

@@ -185,9 +185,11 @@ class OffsetCal:
     """rtl/offset_cal.sv, one clk_core edge a call (the search, not the comparators).
 
     Comparator j (1..7) of slice k is index i = 7k + j - 1; trims are kept as signed values
-    v = (ts ? +mag : -mag) in self.v[i] (self.codes() gives the {ts, mag} codes). A trial at
-    threshold j, for each slice k: mid = floor((lo + hi) / 2); SETTLE valid words discarded;
-    ones = comparator j's ones over the next N_AVG valid words (8 a word a slice, NDEC in all);
+    v = (ts ? +mag : -mag) in self.v[i] (self.codes() gives the {ts, mag} codes). The input
+    stage registers each word's counts (comparator j's ones a slice) and sym_valid; the search
+    takes them one edge later. A trial at threshold j, for each slice k: mid = floor((lo + hi) /
+    2); SETTLE + 1 valid words of the input stage discarded (SETTLE words of sym after the one
+    on sym when the trim changed); ones = the sum of the next N_AVG (NDEC = 8 N_AVG decisions);
     ones > NDEC/2 -> lo = mid, ones_lo = ones, else hi = mid, ones_hi = ones. After TRIM_W trials
     (hi = lo + 1): lo = -(M+1) -> -M, oor; hi = M+1 -> +M, oor; else ones_lo + ones_hi <= NDEC ->
     lo, else hi.
@@ -200,6 +202,7 @@ class OffsetCal:
         self.reset()
 
     def reset(self):
+        self.pc_q, self.v_q = [0] * 4, 0
         self.busy, self.j, self.wcnt, self.step = False, 0, 0, 0
         self.v = [0] * 28
         self.done = False
@@ -228,6 +231,13 @@ class OffsetCal:
 
     def clock(self, start, sym, sym_valid):
         """One rising edge with these inputs."""
+        jb = max(self.j, 1) - 1
+        pc = [sum((sym >> (7 * (4 * r + k) + jb)) & 1 for r in range(8)) for k in range(4)]
+        pc_q, v_q = self.pc_q, self.v_q
+        self.pc_q, self.v_q = pc, int(bool(sym_valid))
+        self._search(start, pc_q, v_q)
+
+    def _search(self, start, pc_q, v_q):
         if start:
             self.busy, self.j, self.wcnt, self.step, self.done = True, 1, 0, 0, False
             self.oor = [0] * 28
@@ -235,15 +245,14 @@ class OffsetCal:
             for k in range(4):
                 self.v[7 * k] = 0
             return
-        if not (self.busy and sym_valid):
+        if not (self.busy and v_q):
             return
         j = self.j
-        ones = [self.acc[k] + sum((sym >> (7 * (4 * r + k) + j - 1)) & 1 for r in range(8))
-                for k in range(4)]
-        if self.wcnt < self.settle:
+        ones = [self.acc[k] + pc_q[k] for k in range(4)]
+        if self.wcnt < self.settle + 1:
             self.wcnt += 1
             return
-        if self.wcnt < self.settle + self.n_avg - 1:
+        if self.wcnt < self.settle + self.n_avg:
             self.wcnt += 1
             self.acc = ones
             return

@@ -32,16 +32,18 @@ SIGMA_OFF = 20.0      # mV
 SIGMA_NOISE = 1.0     # mV a decision
 ANALOG_UI = 8         # UI from a trim edge to its effect at the comparator (500 ps)
 LATENCY_UI = 50       # hold edge of symbol 0 to the clk_core edge that puts the word on sym
-CAL_CYCLES = 7 * TRIM_W * (SETTLE + N_AVG)
+PER_THR = TRIM_W * (SETTLE + 1 + N_AVG)      # cycles a threshold (+ 1: the input stage)
+CAL_CYCLES = 7 * PER_THR
 THR = np.array([(j - 4) * 30.0 for j in range(1, 8)])     # thr_j, j = 1..7
 
 
 def setup(dut):
     """The parameters of the DUT as built (so that the tests run at any TRIM_W, SETTLE, N_AVG)."""
-    global TRIM_W, SETTLE, N_AVG, M, CAL_CYCLES
+    global TRIM_W, SETTLE, N_AVG, M, PER_THR, CAL_CYCLES
     TRIM_W, SETTLE, N_AVG = (int(getattr(dut, p).value) for p in ("TRIM_W", "SETTLE", "N_AVG"))
     M = (1 << (TRIM_W - 1)) - 1
-    CAL_CYCLES = 7 * TRIM_W * (SETTLE + N_AVG)
+    PER_THR = TRIM_W * (SETTLE + 1 + N_AVG)
+    CAL_CYCLES = 7 * PER_THR
     dut._log.info(f"TRIM_W {TRIM_W}, SETTLE {SETTLE}, N_AVG {N_AVG}: range +-{M} codes "
                   f"(+-{M * STEP:.1f} mV), {CAL_CYCLES} cycles a calibration")
 
@@ -71,6 +73,7 @@ class Bench:
         self.model = OffsetCal(TRIM_W, SETTLE, N_AVG)
         self.snap = []        # after edge n: (v[28], cal, cal_thr)
         self.n = 0
+        self.pending = None   # (edges seen, valid) of the word in the DUT's input stage
         self.log = []         # per edge: (cal, cal_thr, cal_done)
 
     async def reset(self):
@@ -84,6 +87,7 @@ class Bench:
             await FallingEdge(self.dut.clk)
         self.dut.rst_n.value = 1
         self.model.reset()
+        self.pending = None
 
     def state(self):
         d = self.dut
@@ -120,11 +124,12 @@ class Bench:
             w |= sum(int(b) << j for j, b in enumerate(dec)) << (7 * s)
         return w, seen
 
-    def check_clean(self, seen):
-        """A word that the search sums (model: calibrating, past its SETTLE words) must have
-        been taken wholly at the trial's code and threshold (rx_deser latency, ANALOG_UI)."""
+    def check_clean(self, seen, valid):
+        """The word in the input stage, which the search takes at the coming edge: if it sums it
+        (model before that edge: calibrating, past its SETTLE + 1 words), it must have been taken
+        wholly at the trial's code and threshold (rx_deser latency, ANALOG_UI)."""
         m = self.model
-        if not (m.busy and m.wcnt >= SETTLE):
+        if not (valid and m.busy and m.wcnt >= SETTLE + 1):
             return
         for e in seen:
             v, cal, thr = self.setting(e)
@@ -134,9 +139,10 @@ class Bench:
 
     async def cycle(self, start=0, valid=1):
         """Drive one word (and start), let one rising edge pass, check the DUT against the model."""
+        if self.pending is not None and not start:
+            self.check_clean(*self.pending)
         w, seen = self.word(self.n)
-        if valid and not start:
-            self.check_clean(seen)
+        self.pending = (seen, valid)
         self.dut.sym.value = w
         self.dut.sym_valid.value = valid
         self.dut.start.value = start
@@ -152,13 +158,13 @@ class Bench:
     async def calibrate(self, valid_p=1.0, limit=4 * CAL_CYCLES):
         """A start pulse, then cycles until cal_done; returns the cycles from start to done."""
         await self.cycle(start=1)
-        self.nvalid = 0
+        self.nvalid = 1       # valid words on sym from the start edge to the one before cal_done
         for c in range(1, limit):
             valid = 1 if valid_p >= 1.0 else int(self.rng.random() < valid_p)
             s = await self.cycle(valid=valid)
-            self.nvalid += valid
             if s["done"]:
                 return c
+            self.nvalid += valid
         raise AssertionError(f"no cal_done within {limit} cycles")
 
     def residuals(self):
@@ -218,7 +224,7 @@ def thr_runs(log):
 @cocotb.test()
 async def test_random_offsets(dut):
     """8 seeded banks of 28 comparators (sigma 20 mV): residual bar, cal_oor rule, thresholds
-    1..7 in order, TRIM_W (SETTLE + N_AVG) cycles each, cal low and cal_thr 0 after done."""
+    1..7 in order, TRIM_W (SETTLE + 1 + N_AVG) cycles each, cal low and cal_thr 0 after done."""
     resid = []
     for seed in range(8):
         rng = np.random.default_rng(1000 + seed)
@@ -227,7 +233,7 @@ async def test_random_offsets(dut):
         cycles = await b.calibrate()
         assert cycles == CAL_CYCLES, f"seed {seed}: {cycles} cycles to cal_done, not {CAL_CYCLES}"
         runs = thr_runs(b.log)
-        want = [(j, TRIM_W * (SETTLE + N_AVG)) for j in range(1, 8)]
+        want = [(j, PER_THR) for j in range(1, 8)]
         assert runs == want, f"seed {seed}: cal_thr runs {runs}"
         s = b.state()
         assert (s["cal"], s["busy"], s["thr"], s["done"]) == (0, 0, 0, 1)
@@ -304,13 +310,13 @@ async def test_restart(dut):
     b = Bench(dut, off, 41)
     await b.reset()
     await b.cycle(start=1)
-    for _ in range(3 * TRIM_W * (SETTLE + N_AVG) + 10):
+    for _ in range(3 * PER_THR + 10):
         s = await b.cycle()
     assert s["thr"] == 4 and (s["oor"] >> 15) & 1, s
     cycles = await b.calibrate()
     assert cycles == CAL_CYCLES
-    assert thr_runs(b.log)[-7:] == [(j, TRIM_W * (SETTLE + N_AVG)) for j in range(1, 8)]
-    i_restart = 3 * TRIM_W * (SETTLE + N_AVG) + 11       # log index of the restart edge
+    assert thr_runs(b.log)[-7:] == [(j, PER_THR) for j in range(1, 8)]
+    i_restart = 3 * PER_THR + 11       # log index of the restart edge
     cal, thr, done = b.log[i_restart]
     assert (cal, thr, done) == (1, 1, 0)
     assert b.model.oor[15] == 1
@@ -327,7 +333,7 @@ async def test_reset_mid_cal(dut):
     b = Bench(dut, rng.normal(0.0, SIGMA_OFF, 28), 51)
     await b.reset()
     await b.cycle(start=1)
-    for _ in range(4 * TRIM_W * (SETTLE + N_AVG) + 3):
+    for _ in range(4 * PER_THR + 3):
         await b.cycle()
     assert b.state()["thr"] == 5 and b.state()["trim"] != 0
     await Timer(300, unit="ps")
@@ -336,6 +342,7 @@ async def test_reset_mid_cal(dut):
     s = b.state()
     assert s == dict(trim=0, cal=0, busy=0, thr=0, done=0, oor=0), s
     b.model.reset()
+    b.pending = None
     await FallingEdge(dut.clk)
     dut.rst_n.value = 1
     b.snap.append((decode(0), 0, 0))
@@ -349,7 +356,7 @@ async def test_reset_mid_cal(dut):
 
 @cocotb.test()
 async def test_valid_gaps(dut):
-    """sym_valid low in about 30 % of the cycles: only valid words count (7 TRIM_W (SETTLE +
+    """sym_valid low in about 30 % of the cycles: only valid words count (7 TRIM_W (SETTLE + 1 +
     N_AVG) of them), bit-exact with the model, the bar met."""
     rng = np.random.default_rng(61)
     b = Bench(dut, rng.normal(0.0, SIGMA_OFF, 28), 61)
