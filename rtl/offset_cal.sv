@@ -34,20 +34,20 @@
 // the word on sym (pc_q, 0..8) and sym_valid (v_q); the search takes them at the next edge.
 // Sequence. start = 1 in any cycle (pulse; also while calibrating: a restart) sets j = 1, clears
 // cal_done and cal_oor, and applies v = 0 to comparators j = 1. Every valid word of the input
-// stage (v_q = 1) counts: words 1..SETTLE+1 of a trial are discarded (the first is the word that
-// was on sym when the trim changed, then SETTLE more), words SETTLE+2..SETTLE+N_AVG+1 are summed,
-// and the edge that takes the last one decides, then applies the next trial's code (or, after
-// trial TRIM_W, writes the final codes and cal_oor bits of threshold j and starts j + 1 at v = 0). The
-// edge that ends j = 7 drops cal and cal_busy and raises cal_done (sticky until the next start or
-// rst_n). Comparators other than the four under search keep their codes; after cal_done every
-// trim holds its value (mission) until the next start or rst_n.
-// Latency: trim and cal_thr change on a clk_core edge t; the words summed are those rx_deser puts
-// on sym at the (SETTLE+1)-th valid edge after t and later (with sym_valid always 1: on sym from
-// t + SETTLE; the input stage registers it at t + SETTLE + 1, the search adds it at t + SETTLE
-// + 2). rx_deser puts a word's symbol 0 on sym 50 UI after its hold edge, so with SETTLE = 2
-// symbol 0 of the first word summed was held 14 UI (875 ps) after the trim changed; each extra
-// settle word adds 32 UI (2 ns). SETTLE >= 2 is required (test_offset_cal checks every summed
-// word against that latency; SETTLE = 1 fails it).
+// stage (v_q = 1) counts: words 1..SETTLE+1 of a trial are discarded (the one that the input
+// stage took at the edge that changed the trim, then SETTLE more), words SETTLE+2 ..
+// SETTLE+N_AVG+1 are summed, and the edge that takes the last one decides, then applies the
+// next trial's code (or, after trial TRIM_W, writes the final codes and cal_oor bits of
+// threshold j and starts j + 1 at v = 0). The edge that ends j = 7 drops cal and cal_busy and
+// raises cal_done (sticky until the next start or rst_n). Comparators other than the four under
+// search keep their codes; after cal_done every trim holds its value (mission) until the next
+// start or rst_n.
+// Latency: trim and cal_thr change on a clk_core edge t. With sym_valid always 1 the first word
+// summed is the one rx_deser puts on sym at edge t + SETTLE (the input stage takes it at
+// t + SETTLE + 1, the search adds it at t + SETTLE + 2). rx_deser puts a word's symbol 0 on sym
+// 50 UI after its hold edge, so with SETTLE = 2 symbol 0 of the first word summed was held 14 UI
+// (875 ps) after the trim changed; each extra settle word adds 32 UI (2 ns). SETTLE >= 2 is
+// required (test_offset_cal checks every summed word against that latency; SETTLE = 1 fails).
 // Duration with sym_valid always 1: 7 TRIM_W (SETTLE + 1 + N_AVG) clk_core cycles from the start
 // edge to the cal_done edge (294 cycles, 588 ns, at the defaults).
 // Timing estimate (tb/sta_offset_cal.py: asap7 RVT, placed and buffered, no routing, 2 ns clock):
