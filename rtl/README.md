@@ -12,6 +12,7 @@ vector, and symbol 0 is the earliest in time (word bit i = symbol 32n+i).
 | dfe | clk, rst_n, in_valid, y[351:0], h1[7:0] s, level[9:0] u -> d[31:0], err[31:0] (1 = negative), out_valid | 1 clk_core cycle |
 | prbs_gen | clk, rst_n, en, load, sel[2:0], inj_err -> word[31:0], word_valid | 1 cycle |
 | prbs_chk | clk, rst_n, en (0 clears), sel[2:0] (a change while en clears the lock, no error counted), in_valid, din[31:0] -> locked, err_count[31:0], bit_count[31:0], relock_count[15:0] | counts 1 cycle after the word |
+| offset_cal | clk, rst_n, start, sym[223:0], sym_valid -> cal, cal_thr[2:0], trim[167:0], cal_busy, cal_done, cal_oor[27:0] | 7 TRIM_W (SETTLE + 1 + N_AVG) = 294 cycles from start to cal_done (sym_valid always 1) |
 | rx_core | ck_ph[3:0], por_n, rst_n, q[27:0], cm1, cp1, h1, level, chk_en, chk_sel[2:0] -> rx_clk, rx_data[31:0], rx_valid, rx_err[31:0], chk_locked, chk_errors, chk_bits, chk_relocks | FFE input to decision 3 clk_core cycles (96 UI); hold edge to rx_data 146 UI for word bit 0 |
 
 - sel / chk_sel: 0 PRBS7, 1 PRBS9, 2 PRBS11, 3 PRBS15, 4 PRBS23, 5 PRBS31, 6 Nyquist clock,
@@ -32,6 +33,31 @@ vector, and symbol 0 is the earliest in time (word bit i = symbol 32n+i).
 - Word alignment: word boundaries follow the divider, so por_n's release against ck_ph[0];
   a soft reset never moves them (see tb/drive.py for the drive timing that makes the first
   valid word symbols 0..31).
+
+offset_cal (design review G3, F6; header of rtl/offset_cal.sv for the equations):
+- Calibrates comparator j of the four slices at once, j = 1..7 in order, at cal_thr = j: the front
+  end must put every T&H input at threshold j's level while cal = 1 (cal_busy is the same flop,
+  for seq and regs). Each comparator gets a binary search on its signed trim v (ts ? +mag : -mag),
+  TRIM_W trials of SETTLE + 1 discarded and N_AVG summed valid words; more ones than zeros
+  raises v, a tie lowers it. The final code is the closer of the last two candidates (by their
+  counts of ones); cal_oor[i] when the crossing lies beyond +-M (v ends at +-M).
+- Trim bus: comparator j of slice k is i = 7k + j - 1 at trim[6i+5:6i] = {ts, t4..t0}, as
+  analog/rx_afe.sp's ports. rst_n sets every code to 0 (ts = 0, magnitude 0); codes hold after
+  cal_done; a restart (start while calibrating) clears cal_done and cal_oor and starts again at
+  j = 1 (codes of thresholds not yet searched keep their old values until searched).
+- It reads sym straight from rx_deser (bit 7s + j - 1, symbol s from slice s % 4). While cal = 1
+  the words are calibration levels, so seq must keep the FFE/DFE adaptation and the checker off.
+- SETTLE covers the trim's analog settling, cal_thr's replica-ladder settling at each new
+  threshold and rx_deser's latency: SETTLE = 2 leaves 875 ps from a trim edge to the first summed
+  symbol. A slower replica ladder needs a larger SETTLE.
+- Tests (`.venv/bin/python tb/run_logic.py offset_cal`, 7 cases) drive a seeded model of the 28
+  comparators (offset sigma 20 mV, step 2.3 mV, noise sigma 1 mV) through rx_deser's latency, and
+  check the RTL against models.OffsetCal at every edge. Residual |off - v x 2.3 mV| over 224
+  comparators (8 seeds): mean -0.01 mV, rms 0.73 mV, largest 1.55 mV (0.67 step), 91.5 % within
+  half a step, none past 0.75 step; bar one step. With code-by-code steps of 1.6..3.5 mV (112
+  comparators, 4 seeds) rms 0.88 mV, largest 1.96 mV, within each comparator's own step. `tb/offset_cal_params.py` runs the same tests at TRIM_W 5 and 7, SETTLE 3, N_AVG 1
+  and 2; `tb/sta_offset_cal.py` gives +897.7 ps (TT) and +336.1 ps (SS) of setup slack at 2 ns
+  (RVT, placed and buffered, no routing).
 
 Timing estimate of rx_deser (design review F7), `.venv/bin/python tb/sta_rx_deser.py`: Yosys
 onto the ORFS asap7 cells, OpenROAD global and detailed placement, fanout buffering
