@@ -52,12 +52,13 @@ offset_cal (design review G3, F6; header of rtl/offset_cal.sv for the equations)
   symbol. A slower replica ladder needs a larger SETTLE.
 - Tests (`.venv/bin/python tb/run_logic.py offset_cal`, 7 cases) drive a seeded model of the 28
   comparators (offset sigma 20 mV, step 2.3 mV, noise sigma 1 mV) through rx_deser's latency, and
-  check the RTL against models.OffsetCal at every edge. Residual |off - v x 2.3 mV| over 224
+  check the RTL against models.OffsetCal at every edge. Residual off - v x 2.3 mV over 224
   comparators (8 seeds): mean -0.01 mV, rms 0.73 mV, largest 1.55 mV (0.67 step), 91.5 % within
   half a step, none past 0.75 step; bar one step. With code-by-code steps of 1.6..3.5 mV (112
-  comparators, 4 seeds) rms 0.88 mV, largest 1.96 mV, within each comparator's own step. `tb/offset_cal_params.py` runs the same tests at TRIM_W 5 and 7, SETTLE 3, N_AVG 1
-  and 2; `tb/sta_offset_cal.py` gives +897.7 ps (TT) and +336.1 ps (SS) of setup slack at 2 ns
-  (RVT, placed and buffered, no routing).
+  comparators, 4 seeds): rms 0.88 mV, largest 1.96 mV, each within its own step.
+  `tb/offset_cal_params.py` runs the same tests at TRIM_W 5 and 7, SETTLE 3, N_AVG 1 and 2;
+  `tb/sta_offset_cal.py` gives +897.7 ps (TT) and +336.1 ps (SS) of setup slack at 2 ns (RVT,
+  placed and buffered, no routing).
 
 Timing estimate of rx_deser (design review F7), `.venv/bin/python tb/sta_rx_deser.py`: Yosys
 onto the ORFS asap7 cells, OpenROAD global and detailed placement, fanout buffering
