@@ -365,3 +365,18 @@ async def test_valid_gaps(dut):
     assert b.nvalid == CAL_CYCLES and cycles > CAL_CYCLES + 50, (b.nvalid, cycles)
     dut._log.info(f"valid gaps: {cycles} cycles, {b.nvalid} valid words to cal_done")
     report(dut, "valid gaps", judge(b, "valid gaps"))
+
+
+@cocotb.test()
+async def test_dead_front_end(dut):
+    """A dead front end (every comparator stuck at 0, then at 1) cannot pass as calibrated
+    (design review R5's lesson): cal_done rises, but all 28 cal_oor bits are set and every code
+    sits at -M (stuck at 0: never trips low enough) or +M (stuck at 1)."""
+    for stuck, off in ((0, -1e3), (1, 1e3)):     # trip point thr - off: +-1 V away
+        b = Bench(dut, np.full(28, off), 70 + stuck)
+        await b.reset()
+        assert await b.calibrate() == CAL_CYCLES
+        s = b.state()
+        assert s["oor"] == (1 << 28) - 1, f"stuck at {stuck}: cal_oor {s['oor']:07x}"
+        want = -M if stuck == 0 else M
+        assert decode(s["trim"]) == [want] * 28, f"stuck at {stuck}: {decode(s['trim'])}"

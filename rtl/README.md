@@ -45,12 +45,14 @@ offset_cal (design review G3, F6; header of rtl/offset_cal.sv for the equations)
   analog/rx_afe.sp's ports. rst_n sets every code to 0 (ts = 0, magnitude 0); codes hold after
   cal_done; a restart (start while calibrating) clears cal_done and cal_oor and starts again at
   j = 1 (codes of thresholds not yet searched keep their old values until searched).
+- A dead front end (q stuck at 0 or 1) ends with cal_done and all 28 cal_oor bits set, codes at
+  -M or +M: seq and regs must read cal_oor, not cal_done alone, as the calibration's verdict.
 - It reads sym straight from rx_deser (bit 7s + j - 1, symbol s from slice s % 4). While cal = 1
   the words are calibration levels, so seq must keep the FFE/DFE adaptation and the checker off.
 - SETTLE covers the trim's analog settling, cal_thr's replica-ladder settling at each new
   threshold and rx_deser's latency: SETTLE = 2 leaves 875 ps from a trim edge to the first summed
   symbol. A slower replica ladder needs a larger SETTLE.
-- Tests (`.venv/bin/python tb/run_logic.py offset_cal`, 7 cases) drive a seeded model of the 28
+- Tests (`.venv/bin/python tb/run_logic.py offset_cal`, 8 cases) drive a seeded model of the 28
   comparators (offset sigma 20 mV, step 2.3 mV, noise sigma 1 mV) through rx_deser's latency, and
   check the RTL against models.OffsetCal at every edge. Residual off - v x 2.3 mV over 224
   comparators (8 seeds): mean -0.01 mV, rms 0.73 mV, largest 1.55 mV (0.67 step), 91.5 % within
