@@ -125,7 +125,7 @@ Each entry: what failed, its cause, its fix. Newest work last within each block.
 - **offset_cal: its test let a stale word through.** The test's comparator bank dated the word
   sampled at edge n as put on sym at edge n, one cycle late, so SETTLE = 1 (words mixing two
   trial codes) passed all 6 tests. Fix: the word sampled at n was put on sym at n - 1, and every
-  summed word is checked against rx_deser's 50 UI latency; SETTLE = 1 now fails all 7
+  summed word is checked against rx_deser's 50 UI latency; SETTLE = 1 now fails all 8
   (`tb/offset_cal_params.py 6,1,4`), SETTLE = 2 passes.
 - **offset_cal missed 500 MHz at SS.** First cut (ddec2b4), tb/sta_offset_cal.py (RVT, placed,
   buffered, no routing): setup slack +260.5 ps TT, -631.4 ps SS. Cause: count, adders, the next
