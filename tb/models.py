@@ -188,8 +188,8 @@ class OffsetCal:
     v = (ts ? +mag : -mag) in self.v[i] (self.codes() gives the {ts, mag} codes). The input
     stage registers each word's counts (comparator j's ones a slice) and sym_valid; the search
     takes them one edge later. A trial at threshold j, for each slice k: mid = floor((lo + hi) /
-    2); SETTLE + 1 valid words of the input stage discarded (SETTLE words of sym after the one
-    on sym when the trim changed); ones = the sum of the next N_AVG (NDEC = 8 N_AVG decisions);
+    2); SETTLE + 1 valid words of the input stage discarded (the one it takes at the edge that
+    changes the trim, then SETTLE more); ones = the sum of the next N_AVG (NDEC = 8 N_AVG);
     ones > NDEC/2 -> lo = mid, ones_lo = ones, else hi = mid, ones_hi = ones. After TRIM_W trials
     (hi = lo + 1): lo = -(M+1) -> -M, oor; hi = M+1 -> +M, oor; else ones_lo + ones_hi <= NDEC ->
     lo, else hi.
