@@ -392,3 +392,108 @@ class Seq:
                 o["flag_done"] = 1
         self.state, self.n, self.r = ns, nn, nr
         return dict(o)
+class OffsetCal:
+    """rtl/offset_cal.sv, one clk_core edge a call (the search, not the comparators).
+
+    Comparator j (1..7) of slice k is index i = 7k + j - 1; trims are kept as signed values
+    v = (ts ? +mag : -mag) in self.v[i] (self.codes() gives the {ts, mag} codes). The input
+    stage registers each word's counts (comparator j's ones a slice) and sym_valid; the search
+    takes them one edge later. A trial at threshold j, for each slice k: mid = floor((lo + hi) /
+    2); SETTLE + 1 valid words of the input stage discarded (the one it takes at the edge that
+    changes the trim, then SETTLE more); ones = the sum of the next N_AVG (NDEC = 8 N_AVG);
+    ones > NDEC/2 -> lo = mid, ones_lo = ones, else hi = mid, ones_hi = ones. After TRIM_W trials
+    (hi = lo + 1): lo = -(M+1) -> -M, oor; hi = M+1 -> +M, oor; else ones_lo + ones_hi <= NDEC ->
+    lo, else hi.
+    """
+
+    def __init__(self, trim_w=6, settle=2, n_avg=4):
+        self.trim_w, self.settle, self.n_avg = trim_w, settle, n_avg
+        self.m = (1 << (trim_w - 1)) - 1
+        self.ndec = 8 * n_avg
+        self.reset()
+
+    def reset(self):
+        self.pc_q, self.v_q = [0] * 4, 0
+        self.busy, self.j, self.wcnt, self.step = False, 0, 0, 0
+        self.v = [0] * 28
+        self.done = False
+        self.oor = [0] * 28
+        self._new_search()
+
+    def _new_search(self):
+        self.lo, self.hi = [-(self.m + 1)] * 4, [self.m + 1] * 4
+        self.acc, self.olo, self.ohi = [0] * 4, [0] * 4, [0] * 4
+
+    def code(self, v):
+        """Signed value -> sign-magnitude code {ts, mag} (v = 0 -> 0)."""
+        return ((1 if v > 0 else 0) << (self.trim_w - 1)) | abs(v)
+
+    def codes(self):
+        return [self.code(v) for v in self.v]
+
+    def trim_bus(self):
+        return sum(c << (self.trim_w * i) for i, c in enumerate(self.codes()))
+
+    def cal_thr(self):
+        return self.j
+
+    def oor_bus(self):
+        return sum(b << i for i, b in enumerate(self.oor))
+
+    def clock(self, start, sym, sym_valid):
+        """One rising edge with these inputs."""
+        jb = max(self.j, 1) - 1
+        pc = [sum((sym >> (7 * (4 * r + k) + jb)) & 1 for r in range(8)) for k in range(4)]
+        pc_q, v_q = self.pc_q, self.v_q
+        self.pc_q, self.v_q = pc, int(bool(sym_valid))
+        self._search(start, pc_q, v_q)
+
+    def _search(self, start, pc_q, v_q):
+        if start:
+            self.busy, self.j, self.wcnt, self.step, self.done = True, 1, 0, 0, False
+            self.oor = [0] * 28
+            self._new_search()
+            for k in range(4):
+                self.v[7 * k] = 0
+            return
+        if not (self.busy and v_q):
+            return
+        j = self.j
+        ones = [self.acc[k] + pc_q[k] for k in range(4)]
+        if self.wcnt < self.settle + 1:
+            self.wcnt += 1
+            return
+        if self.wcnt < self.settle + self.n_avg:
+            self.wcnt += 1
+            self.acc = ones
+            return
+        self.wcnt = 0
+        self.acc = [0] * 4
+        for k in range(4):
+            mid = (self.lo[k] + self.hi[k]) >> 1
+            if ones[k] > self.ndec // 2:
+                self.lo[k], self.olo[k] = mid, ones[k]
+            else:
+                self.hi[k], self.ohi[k] = mid, ones[k]
+        if self.step < self.trim_w - 1:
+            self.step += 1
+            for k in range(4):
+                self.v[7 * k + j - 1] = (self.lo[k] + self.hi[k]) >> 1
+            return
+        for k in range(4):
+            i = 7 * k + j - 1
+            if self.lo[k] == -(self.m + 1):
+                self.v[i], self.oor[i] = self.hi[k], 1
+            elif self.hi[k] == self.m + 1:
+                self.v[i], self.oor[i] = self.lo[k], 1
+            else:
+                self.v[i] = self.lo[k] if self.olo[k] + self.ohi[k] <= self.ndec else self.hi[k]
+                self.oor[i] = 0
+        self.step = 0
+        self._new_search()
+        if j == 7:
+            self.busy, self.j, self.done = False, 0, True
+        else:
+            self.j = j + 1
+            for k in range(4):
+                self.v[7 * k + j] = 0

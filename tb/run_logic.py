@@ -40,6 +40,7 @@ UNITS = {
     "prbs_gen": ["prbs_gen"],
     "prbs_chk": ["prbs_chk"],
     "regs": ["regs"],
+    "offset_cal": ["offset_cal"],
     "rx_core": ["rx_deser_slice", "rx_deser", "thermo_decode", "ffe", "dfe", "prbs_chk",
                 "rx_core"],
     "seq": ["seq"],
