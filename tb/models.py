@@ -114,17 +114,19 @@ def ffe(counts, cm1, cp1, prev_last=None):
     return y
 
 
-def dfe(y, h1, level, d_init=0):
-    """d_k = (y_k - h1 (2 d_{k-1} - 1) >= 0); err_k = 1 when z_k - level (2 d_k - 1) < 0."""
+def dfe(y, h1, level, d_init=0, offset=0, with_z=False):
+    """z_k = y_k - offset - h1 (2 d_{k-1} - 1); d_k = (z_k >= 0);
+    err_k = 1 when z_k - level (2 d_k - 1) < 0. Returns (d, err), or (d, err, z) with with_z."""
     d = np.zeros(len(y), dtype=np.uint8)
     e = np.zeros(len(y), dtype=np.uint8)
+    z = np.zeros(len(y), dtype=np.int64)
     p = d_init
     for k, yk in enumerate(y):
-        z = int(yk) - h1 * (2 * p - 1)
-        d[k] = 1 if z >= 0 else 0
-        e[k] = 1 if z - level * (2 * int(d[k]) - 1) < 0 else 0
+        z[k] = int(yk) - offset - h1 * (2 * p - 1)
+        d[k] = 1 if z[k] >= 0 else 0
+        e[k] = 1 if z[k] - level * (2 * int(d[k]) - 1) < 0 else 0
         p = int(d[k])
-    return d, e
+    return (d, e, z) if with_z else (d, e)
 
 
 def adc_codes(v, lsb=30.0):
@@ -179,3 +181,77 @@ def fit_taps(codes, bits):
     cm1, cp1, h1, level = (int(round(v)) for v in sol)
     return dict(cm1=int(np.clip(cm1, -32, 31)), cp1=int(np.clip(cp1, -32, 31)),
                 h1=int(np.clip(h1, -128, 127)), level=int(np.clip(level, 0, 1023)))
+
+
+class SsLms:
+    """rtl/sslms.sv, one clk_core edge a call to clock(): sign-sign LMS of cm1, cp1, h1, level
+    and offset from a word of decisions d and error signs err (1 = negative).
+
+    With a_k = 2 d_k - 1 and s_k = 1 - 2 err_k (the sign of e_k, 0 counted as +), a word sums
+        g_cm1 = sum s_k a_{k+1}   g_cp1 = sum s_k a_{k-2}   g_h1 = sum s_k a_{k-1}
+        g_level = sum s_k a_k     g_offset = sum s_k
+    over its 32 symbols; a term whose neighbour lies in a word not yet seen counts 0, and
+    symbol 31's g_cm1 term waits for the next word's d_0 (it is summed with that word). Each
+    tap is an accumulator acc with FRAC fractional bits, tap = floor(acc / 2^FRAC):
+        acc_cm1 -= g_cm1 << sh;  acc_cp1 -= g_cp1 << sh;  acc_h1 += g_h1 << sh;
+        acc_level += g_level << sh;  acc_offset += g_offset << sh;  sh = FRAC - 6 - 2 gear,
+    each saturated to [min << FRAC, (max << FRAC) + 2^FRAC - 1]. cp1_lag = 1 gives the
+    regressor a_{k-1} for cp1 (the design that failed: see rtl/sslms.sv's header).
+    """
+    FRAC = 12
+    NAMES = ("cm1", "cp1", "h1", "level", "offset")
+    RANGE = {"cm1": (-32, 31), "cp1": (-32, 31), "h1": (-128, 127), "level": (0, 1023),
+             "offset": (-128, 127)}
+    SIGN = {"cm1": -1, "cp1": -1, "h1": 1, "level": 1, "offset": 1}
+
+    def __init__(self, cp1_lag=2):
+        self.cp1_lag = cp1_lag
+        self.acc = {n: 0 for n in self.NAMES}
+        self.prev_valid = False
+        self.pd = 0           # d_30 (bit 0) and d_31 (bit 1) of the previous word
+        self.perr = 0         # err_31 of the previous word
+        self.count = 0        # upd_count
+        self.moved = 0        # moved[4:0], bit i = NAMES[i]
+
+    def taps(self):
+        return {n: self.acc[n] >> self.FRAC for n in self.NAMES}
+
+    def sums(self, d, err):
+        a = [2 * ((d >> k) & 1) - 1 for k in range(32)]
+        s = [1 - 2 * ((err >> k) & 1) for k in range(32)]
+        pv = self.prev_valid
+        ap = [2 * ((self.pd >> i) & 1) - 1 if pv else 0 for i in range(2)]   # a_{-2}, a_{-1}
+        ext = ap + a                                                          # a_{k} at ext[k+2]
+        g = {"level": sum(s[k] * a[k] for k in range(32)),
+             "offset": sum(s),
+             "h1": sum(s[k] * ext[k + 1] for k in range(32)),
+             "cp1": sum(s[k] * ext[k + 2 - self.cp1_lag] for k in range(32)),
+             "cm1": sum(s[k] * a[k + 1] for k in range(31))
+                    + ((1 - 2 * self.perr) * a[0] if pv else 0)}
+        return g
+
+    def clock(self, in_valid=0, d=0, err=0, gear=0, en=0, freeze=0, load=0, init=None,
+              en_taps=(1, 1, 1, 1, 1)):
+        """One rising edge; init: dict of the *_init inputs (used when load = 1)."""
+        self.moved = 0
+        if load:
+            for n in self.NAMES:
+                self.acc[n] = (init or {}).get(n, 0) << self.FRAC
+            self.count = 0
+        elif in_valid and en and not freeze:
+            g = self.sums(d, err)
+            sh = self.FRAC - 6 - 2 * gear
+            old = self.taps()
+            for i, n in enumerate(self.NAMES):
+                if not en_taps[i]:
+                    continue
+                lo, hi = self.RANGE[n]
+                v = self.acc[n] + self.SIGN[n] * (g[n] << sh)
+                self.acc[n] = min(max(v, lo << self.FRAC), (hi << self.FRAC) + (1 << self.FRAC) - 1)
+            new = self.taps()
+            self.moved = sum(1 << i for i, n in enumerate(self.NAMES) if new[n] != old[n])
+            self.count = min(self.count + 1, 0xFFFF)
+        if in_valid:
+            self.prev_valid = True
+            self.pd = (d >> 30) & 3
+            self.perr = (err >> 31) & 1
