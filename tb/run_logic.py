@@ -37,6 +37,7 @@ UNITS = {
     "thermo_decode": ["thermo_decode"],
     "ffe": ["ffe"],
     "dfe": ["dfe"],
+    "sslms": ["sslms"],
     "prbs_gen": ["prbs_gen"],
     "prbs_chk": ["prbs_chk"],
     "rx_core": ["rx_deser_slice", "rx_deser", "thermo_decode", "ffe", "dfe", "prbs_chk",
