@@ -2,14 +2,17 @@
 //
 //   z_k = y_k - offset - h1 (2 d_{k-1} - 1)            (12 b signed)
 //   d_k = (z_k >= 0)
-//   e_k = sign of ( z_k - level (2 d_k - 1) )          (13 b signed before the sign)
+//   e_k = sign of ( z_k - level (2 d_k - 1) )          (e_k < 0: y_k < offset + h1 (2 d_{k-1} - 1)
+//                                                       + level (2 d_k - 1), 13 b signed)
 //
 // Both hypotheses of d_{k-1} are worked out in parallel for every symbol (z, d and e for
-// d_{k-1} = 0 and 1); the loop is then a chain of 32 two-way selects seeded by the last
-// decision of the previous word, so the feedback costs one mux a symbol, not one add a symbol.
+// d_{k-1} = 0 and 1), each symbol comparing y_k with thresholds shared by the word; the loop
+// through the 32 decisions, seeded by the last decision of the previous word, is then a prefix
+// scan of two-way selects in 5 levels (see below), not one add or one select a symbol.
 // offset is the slicer-input offset that calibration leaves (second review, case 1), adapted by
 // sslms; it moves the decision threshold and the error slicer together. offset = 0 gives the
-// decisions and error signs of the dfe without it, bit for bit.
+// decisions and error signs of the dfe without it, bit for bit; left unconnected (rx_core before
+// the integration) offset is 0, its default value.
 // Error sign convention: err[k] = 1 when the error is negative (two's-complement sign bit),
 // 0 when it is zero or positive; the sign-sign LMS reads it as sgn = 1 - 2 err.
 // z[12k+11:12k] is z_k, the equalised sample decision d_k was taken on (for eye_scan), in the
@@ -25,7 +28,7 @@ module dfe (
   input  logic [351:0]        y,        // symbol k at y[11k+10:11k], 11 b signed
   input  logic signed [7:0]   h1,       // first post-cursor tap
   input  logic [9:0]          level,    // data level for the error slicer, >= 0
-  input  logic signed [7:0]   offset,   // slicer-input offset, subtracted from every y_k
+  input  logic signed [7:0]   offset = 8'sd0,  // slicer-input offset, subtracted from every y_k
   output logic [31:0]         d,        // decisions, bit k = symbol k, bit 0 the earliest
   output logic [31:0]         err,      // error signs, 1 = negative
   output logic [383:0]        z,        // symbol k at z[12k+11:12k], 12 b signed
@@ -35,42 +38,68 @@ module dfe (
   logic [31:0] d0, d1, e0, e1;          // decision and error sign if d_{k-1} = 0 / 1
   logic [383:0] zz0, zz1;               // z_k if d_{k-1} = 0 / 1
 
+  // Per-word thresholds, shared by the 32 symbols, so that each symbol only compares y_k:
+  // z_k = y_k - t_p with t_p = offset + h1 (2p - 1) for d_{k-1} = p; d_k = (y_k >= t_p);
+  // e_k < 0 when y_k < t_p + level (2 d_k - 1).
+  logic signed [12:0] t0, t1, t0m, t0p, t1m, t1p;
   always_comb begin
-    logic signed [11:0] yk, hk, ok, bk, z0, z1;
-    /* verilator lint_off UNUSEDSIGNAL */
-    logic signed [12:0] lv, r00, r01, r10, r11;   // only the sign bits are used
-    /* verilator lint_on UNUSEDSIGNAL */
-    hk = {{4{h1[7]}}, h1};
-    ok = {{4{offset[7]}}, offset};
-    lv = {3'b000, level};
+    logic signed [12:0] hk, ok, lv;
+    hk  = {{5{h1[7]}}, h1};
+    ok  = {{5{offset[7]}}, offset};
+    lv  = {3'b000, level};
+    t0  = ok - hk;                      // d_{k-1} = 0: feedback -h1 * (-1)
+    t1  = ok + hk;                      // d_{k-1} = 1: feedback -h1 * (+1)
+    t0m = t0 - lv;                      // d_k = 0: error = z + level
+    t0p = t0 + lv;                      // d_k = 1: error = z - level
+    t1m = t1 - lv;
+    t1p = t1 + lv;
+  end
+
+  always_comb begin
+    logic signed [12:0] yk;
+    logic signed [11:0] z0, z1;
     for (int k = 0; k < 32; k++) begin
-      yk = {y[11*k+10], y[11*k +: 11]};
-      bk = yk - ok;                     // y_k - offset
-      z0 = bk + hk;                     // d_{k-1} = 0: feedback -h1 * (-1)
-      z1 = bk - hk;                     // d_{k-1} = 1: feedback -h1 * (+1)
+      yk = {{2{y[11*k+10]}}, y[11*k +: 11]};
+      z0 = 12'(yk - t0);                // |z| <= 1279: 12 b holds it
+      z1 = 12'(yk - t1);
       zz0[12*k +: 12] = z0;
       zz1[12*k +: 12] = z1;
-      d0[k] = ~z0[11];
-      d1[k] = ~z1[11];
-      r00 = {z0[11], z0} + lv;          // d_k = 0: error = z + level
-      r01 = {z0[11], z0} - lv;          // d_k = 1: error = z - level
-      r10 = {z1[11], z1} + lv;
-      r11 = {z1[11], z1} - lv;
-      e0[k] = d0[k] ? r01[12] : r00[12];
-      e1[k] = d1[k] ? r11[12] : r10[12];
+      d0[k] = yk >= t0;
+      d1[k] = yk >= t1;
+      e0[k] = d0[k] ? (yk < t0p) : (yk < t0m);
+      e1[k] = d1[k] ? (yk < t1p) : (yk < t1m);
     end
   end
 
+  // The loop: d_k = f_k(d_{k-1}) with f_k(p) = p ? d1[k] : d0[k]. A map of {0,1} onto itself is
+  // the pair (f(0), f(1)), and maps compose associatively, so the prefix f_k o ... o f_0 of every
+  // symbol comes from a Kogge-Stone scan in 5 levels (not a chain of 32 selects); d_k is that
+  // prefix applied to d_last. e_k and z_k then take d_{k-1} as their select.
   logic [31:0]  d_next, e_next;
   logic [383:0] z_next;
   always_comb begin
+    logic [31:0] g0, g1, n0, n1;        // prefix maps: value for d_last = 0 / 1
+    g0 = d0;
+    g1 = d1;
+    for (int l = 1; l < 32; l = 2 * l) begin
+      n0 = g0;
+      n1 = g1;
+      for (int i = l; i < 32; i++) begin   // map i after map i-l
+        n0[i] = g0[i-l] ? g1[i] : g0[i];
+        n1[i] = g1[i-l] ? g1[i] : g0[i];
+      end
+      g0 = n0;
+      g1 = n1;
+    end
+    d_next = d_last ? g1 : g0;
+  end
+
+  always_comb begin
     logic p;
-    p = d_last;
     for (int k = 0; k < 32; k++) begin
-      d_next[k] = p ? d1[k] : d0[k];
+      p = (k == 0) ? d_last : d_next[(k + 31) % 32];   // d_{k-1}
       e_next[k] = p ? e1[k] : e0[k];
       z_next[12*k +: 12] = p ? zz1[12*k +: 12] : zz0[12*k +: 12];
-      p = d_next[k];
     end
   end
 

@@ -78,13 +78,24 @@ module sslms #(
   logic [1:0]  pd;                          // d_31, d_30 of the previous word ({d_31, d_30})
   logic        perr;                        // err_31 of the previous word
 
-  // sum over the valid terms of +1 where p is 1 and -1 where p is 0
+  // ones in a word, by an adder tree (five levels, not a chain of 32)
+  function automatic logic [5:0] pop32(input logic [31:0] b);
+    logic [31:0] s1;                        // 16 x 2 b
+    logic [23:0] s2;                        // 8 x 3 b
+    logic [15:0] s3;                        // 4 x 4 b
+    logic [9:0]  s4;                        // 2 x 5 b
+    for (int i = 0; i < 16; i++) s1[2*i +: 2] = {1'b0, b[2*i]} + {1'b0, b[2*i+1]};
+    for (int i = 0; i < 8; i++)  s2[3*i +: 3] = {1'b0, s1[4*i +: 2]} + {1'b0, s1[4*i+2 +: 2]};
+    for (int i = 0; i < 4; i++)  s3[4*i +: 4] = {1'b0, s2[6*i +: 3]} + {1'b0, s2[6*i+3 +: 3]};
+    for (int i = 0; i < 2; i++)  s4[5*i +: 5] = {1'b0, s3[8*i +: 4]} + {1'b0, s3[8*i+4 +: 4]};
+    return {1'b0, s4[4:0]} + {1'b0, s4[9:5]};
+  endfunction
+
+  // sum over the valid terms (v) of +1 where p is 1 and -1 where p is 0: 2 pop(p & v) - pop(v)
   function automatic logic signed [6:0] sgnsum(input logic [31:0] p, input logic [31:0] v);
-    logic signed [6:0] acc;
-    acc = '0;
-    for (int i = 0; i < 32; i++)
-      if (v[i]) acc = p[i] ? acc + 7'sd1 : acc - 7'sd1;
-    return acc;
+    logic signed [7:0] t;                   // -32..32 needs 7 b; one more for 2 pop = 64
+    t = $signed({1'b0, pop32(p & v), 1'b0}) - $signed({2'b00, pop32(v)});
+    return t[6:0];
   endfunction
 
   // s_k a_j is +1 when err_k != d_j (both signs negative or both positive), -1 when equal.
