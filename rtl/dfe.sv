@@ -20,7 +20,8 @@
 // Widths: y 11 b signed (ffe), offset 8 b signed (-128..127), h1 8 b signed (-128..127), level
 // 10 b unsigned (0..1023); z spans -1024 - 127 - 128 = -1279 .. 1023 + 128 + 128 = 1279, 12 b
 // signed, no overflow; |z -+ level| <= 2302 < 4096, 13 b signed.
-// Latency: y of word n in cycle t -> d, err, z of word n in cycle t+1 (one clk_core cycle).
+// Latency: y of word n in cycle t -> d, err, z of word n in cycle t+1 (one clk_core cycle); h1,
+// level and offset in cycle t apply to the word at y in cycle t+1 (registered thresholds).
 module dfe (
   input  logic                clk,
   input  logic                rst_n,
@@ -40,19 +41,21 @@ module dfe (
 
   // Per-word thresholds, shared by the 32 symbols, so that each symbol only compares y_k:
   // z_k = y_k - t_p with t_p = offset + h1 (2p - 1) for d_{k-1} = p; d_k = (y_k >= t_p);
-  // e_k < 0 when y_k < t_p + level (2 d_k - 1).
+  // e_k < 0 when y_k < t_p + level (2 d_k - 1). They are registered from the tap ports (the
+  // taps' adders stay out of the decision loop's cycle), so a tap change applies to the words
+  // one cycle later.
   logic signed [12:0] t0, t1, t0m, t0p, t1m, t1p;
-  always_comb begin
+  always_ff @(posedge clk) begin
     logic signed [12:0] hk, ok, lv;
     hk  = {{5{h1[7]}}, h1};
     ok  = {{5{offset[7]}}, offset};
     lv  = {3'b000, level};
-    t0  = ok - hk;                      // d_{k-1} = 0: feedback -h1 * (-1)
-    t1  = ok + hk;                      // d_{k-1} = 1: feedback -h1 * (+1)
-    t0m = t0 - lv;                      // d_k = 0: error = z + level
-    t0p = t0 + lv;                      // d_k = 1: error = z - level
-    t1m = t1 - lv;
-    t1p = t1 + lv;
+    t0  <= ok - hk;                     // d_{k-1} = 0: feedback -h1 * (-1)
+    t1  <= ok + hk;                     // d_{k-1} = 1: feedback -h1 * (+1)
+    t0m <= ok - hk - lv;                // d_k = 0: error = z + level
+    t0p <= ok - hk + lv;                // d_k = 1: error = z - level
+    t1m <= ok + hk - lv;
+    t1p <= ok + hk + lv;
   end
 
   always_comb begin

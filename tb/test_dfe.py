@@ -134,3 +134,25 @@ async def test_dfe_zero_is_one(dut):
     ys = [-38] * 64
     d, e, z = await run(dut, ys, 0, 0, -37)
     assert d == [0] * 64 and z == [-1] * 64
+
+
+@cocotb.test()
+async def test_dfe_tap_latency(dut):
+    """h1, level and offset reach the thresholds through a register: taps set with a word
+    apply from the next word on (y = 5 with offset 0 then 10: d = 1, then d = 0, z = -5)."""
+    await reset(dut)
+    dut.h1.value = 0
+    dut.level.value = 0
+    dut.offset.value = 0
+    await FallingEdge(dut.clk)
+    got = []
+    for n in range(4):
+        dut.y.value = pack11([5] * 32)
+        dut.in_valid.value = 1
+        if n == 0:
+            dut.offset.value = 10             # with the first word
+        await FallingEdge(dut.clk)
+        got.append((int(dut.d.value), unpack12(int(dut.z.value))[5]))
+    dut.in_valid.value = 0
+    assert got[0] == (0xFFFFFFFF, 5), f"first word took the new offset: {got[0]}"
+    assert all(g == (0, -5) for g in got[1:]), f"later words: {got[1:]}"

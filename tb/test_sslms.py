@@ -254,8 +254,9 @@ def zero_forcing(pulse):
 
 class Link:
     """rx_core's data path around the adaptation, one word a cycle: in cycle t the FFE makes
-    word t's y with the taps of cycle t, the DFE decides word t-1 with the taps of cycle t,
-    and word t-2's d, err reach sslms (its taps change at the edge ending cycle t)."""
+    word t's y with the taps of cycle t, the DFE decides word t-1 with the taps of cycle t-1
+    (its thresholds are registered), and word t-2's d, err reach sslms (its taps change at the
+    edge ending cycle t)."""
 
     def __init__(self, counts):
         self.counts = counts
@@ -264,6 +265,7 @@ class Link:
         self.d_last = 0
         self.out = None            # word t-2: (index, d, err, z)
         self.t = 0
+        self.taps_prev = None      # the taps of cycle t-1
 
     def step(self, taps):
         t = self.t
@@ -273,11 +275,13 @@ class Link:
         feed = self.out
         self.out = None
         if self.y is not None:
-            d, e, z = models.dfe(self.y, taps["h1"], taps["level"], d_init=self.d_last,
-                                 offset=taps["offset"], with_z=True)
+            tq = self.taps_prev
+            d, e, z = models.dfe(self.y, tq["h1"], tq["level"], d_init=self.d_last,
+                                 offset=tq["offset"], with_z=True)
             self.d_last = int(d[-1])
             self.out = (t - 1, models.bits_to_words(d)[0], models.bits_to_words(e)[0], z)
         self.y = y
+        self.taps_prev = dict(taps)
         self.t += 1
         return feed
 
