@@ -16,10 +16,11 @@
 // it stays +16 in ffe.sv and this block has no c0.
 // cp1's regressor is a_{k-2}, not a_{k-1}: with a_{k-1}, cp1 and h1 read the same correlation
 // with opposite signs (acc_cp1 + acc_h1 never changes, so from zero taps cp1 = -h1 and cp1 never
-// finds its own value; docs/failures.md, "Logic"). The DFE tap takes the first post-cursor; cp1
-// is then left the one tap that reaches the second, g_2 = 16 p_2 + cp1 p_1, whose slope in cp1
-// has the sign of p_1 (> 0: the residual first post-cursor after the CTLE), so cp1 -= mu s a_{k-2}
-// descends it.
+// finds its own value: "Design failures and their fixes", section "Logic"). The DFE tap takes
+// the first post-cursor; cp1 is then left the one tap that reaches the second,
+// g_2 = 16 p_2 + cp1 p_1, whose slope in cp1 has the sign of p_1 (> 0: the residual first
+// post-cursor after the CTLE), so cp1 -= mu s a_{k-2} descends it. This is the brief's gradient
+// for cp1 with a_{k-2} in place of a_{k-1}; the other four are the brief's.
 //
 // Word edges: the terms of symbols 0 and 1 that need d_{-1}, d_{-2} take d_31, d_30 of the
 // previous word; symbol 31's cm1 term needs d_0 of the next word, so the previous word's err_31

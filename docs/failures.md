@@ -122,6 +122,19 @@ Each entry: what failed, its cause, its fix. Newest work last within each block.
   first word. Fix: symbol 0 held 4 slots earlier; test_rx_deser checks it.
 - **Lint false positive on the LFSR loop.** Verilator's ALWCOMBORDER on a module-level vector inside
   the unrolled loop. Fix: a local variable, and a lint pragma in prbs_chk.
+- **sslms: cp1 never found its own value.** With the regressor a_{k-1} for cp1 (cp1 -= mu
+  s_k a_{k-1}) and h1 (h1 += mu s_k a_{k-1}) every word moves both by the same amount in
+  opposite directions, so cp1 + h1 stays where it was loaded: on h = (0.1, 1, 0.35, 0) x 2 LSB
+  the loop from zero taps ends at cp1 -5, h1 4 against zero forcing's 0 and 22.4
+  (test_sslms_closed_loop_no_h2, models.SsLms with cp1_lag=1). Fix: cp1 adapts on the second
+  post-cursor, regressor a_{k-2}: over words 1024..1535 the DUT holds cp1 within 0.0 and h1
+  within 2.4 of zero forcing.
+- **dfe: z and the offset slowed the decision loop.** Selecting z with the 32-select chain
+  (12 more loads on every chain node) and subtracting the offset ahead of every compare took
+  the worst setup arrival from 1888 to 2719 ps at RVT TT (4150 ps at RVT SS; tb/sta_logic.py dfe,
+  pre-route, 2000 ps clock). Fix: six per-word thresholds registered from the tap ports, one
+  compare a symbol, and a 5-level prefix scan for the loop: 1174 / 1792 ps (the dfe before
+  this branch: 1888 / 2866 ps, 900 ps short at RVT SS).
 
 ## Benches
 - **A second operating point loses the first one's vectors.** In slice_r1 the mission values
