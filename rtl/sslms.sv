@@ -11,9 +11,9 @@
 // Signs, checked against the data path (ffe.sv, dfe.sv): e_k = z_k - level a_k with
 // z_k = 16 x_k + cm1 x_{k+1} + cp1 x_{k-1} - offset - h1 a_{k-1}, so de/dcm1 = x_{k+1},
 // de/dcp1 = x_{k-1}, de/dh1 = -a_{k-1}, de/dlevel = -a_k, de/doffset = -1. Descending e^2 with the
-// signs of e and of the data (x_j ~ a_j) gives cm1 -= mu s a_{k+1}, h1 += mu s a_{k-1},
-// level += mu s a_k, offset += mu s: the signs of the brief. c0 never adapts (design review R10):
-// it stays +16 in ffe.sv and this block has no c0.
+// signs of e and of the data (x_j ~ a_j) gives cm1 -= mu s a_{k+1}, cp1 -= mu s a_{k-1},
+// h1 += mu s a_{k-1}, level += mu s a_k, offset += mu s: the brief's five gradients, each sign
+// checked. c0 never adapts (design review R10): it stays +16 in ffe.sv and this block has no c0.
 // cp1's regressor is a_{k-2}, not a_{k-1}: with a_{k-1}, cp1 and h1 read the same correlation
 // with opposite signs (acc_cp1 + acc_h1 never changes, so from zero taps cp1 = -h1 and cp1 never
 // finds its own value: "Design failures and their fixes", section "Logic"). The DFE tap takes
@@ -71,7 +71,6 @@ module sslms #(
   output logic [4:0]          moved,        // tap i changed this cycle (0 cm1 .. 4 offset)
   output logic [15:0]         upd_count     // words adapted on since load or rst_n
 );
-  localparam int IW = 7 + FRAC - GEAR0;     // |g << sh| <= 32 << (FRAC - GEAR0)
   localparam int AW = 11 + FRAC + 2;        // working width: the widest tap, a carry, a sign
 
   // ---- sums of sign products over a word ----

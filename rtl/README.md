@@ -77,6 +77,11 @@ ranges. Word edges: symbols 0 and 1 take d_31, d_30 of the previous word, symbol
 is summed with the next word (its d_0); the first word after rst_n drops the terms it cannot
 form.
 
+The offset is digital: its LSB is 1/32 of a code in z (z = 16 x, x steps 2 a code), and it moves
+the decisions only where the FFE's mix of neighbouring codes puts z within reach; it does not move
+a comparator's trip point, so the analog half of the second review's case 1 and of G3 (the
+CTLE's offset inside calibration, or an offset DAC) stays open.
+
 Control (priority): rst_n clears taps, fractions, history, moved, upd_count; load copies the
 *_init inputs with zero fractions and clears upd_count; freeze holds every tap; a tap adapts on
 a word with in_valid & en & en_<tap>. Sequencer view: moved[i] pulses for one cycle, with the new
