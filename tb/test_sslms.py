@@ -145,7 +145,7 @@ async def test_sslms_saturation(dut):
                 assert read_taps(dut) == ends, f"word {t}: {read_taps(dut)} != {ends}"
                 if t > 9:
                     assert int(dut.moved.value) == 0, "a saturated tap moved"
-    # and back out of the lower ends: the first move comes after half a word's step
+    # and back from the ends reached last (bit-exact with the model)
     for t in range(4):
         await cycle(dut, m, f"leave word {t}", in_valid=1, d=0xFFFFFFFF, err=0, gear=0, en=1)
 
