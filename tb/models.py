@@ -179,3 +179,19 @@ def fit_taps(codes, bits):
     cm1, cp1, h1, level = (int(round(v)) for v in sol)
     return dict(cm1=int(np.clip(cm1, -32, 31)), cp1=int(np.clip(cp1, -32, 31)),
                 h1=int(np.clip(h1, -128, 127)), level=int(np.clip(level, 0, 1023)))
+
+
+def eye_scan(z, d, voff, side, n_bits, mask=0xFFFFFFFF):
+    """rtl/eye_scan.sv over a symbol stream from its start: s_k = (z_k >= voff); symbol k is
+    taken when mask[k mod 32] = 1 and d_k != side (side 0 the ones' rail, 1 the zeros'),
+    in time order until n_bits are taken; a taken symbol with s_k != d_k is a mismatch.
+    Returns (bits, mismatches)."""
+    bits = mismatches = 0
+    for k, (zk, dk) in enumerate(zip(z, d)):
+        if bits == n_bits:
+            break
+        if (mask >> (k % 32)) & 1 and int(dk) != side:
+            s = 1 if int(zk) >= voff else 0
+            bits += 1
+            mismatches += int(s != int(dk))
+    return bits, mismatches

@@ -39,6 +39,7 @@ UNITS = {
     "dfe": ["dfe"],
     "prbs_gen": ["prbs_gen"],
     "prbs_chk": ["prbs_chk"],
+    "eye_scan": ["eye_scan"],
     "rx_core": ["rx_deser_slice", "rx_deser", "thermo_decode", "ffe", "dfe", "prbs_chk",
                 "rx_core"],
 }

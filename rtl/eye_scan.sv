@@ -1,0 +1,129 @@
+// eye_scan: vertical eye scan on the equalised samples. A second decision at an offset
+// threshold voff, counted against the main decision d on one rail of the eye (design review
+// R13: the scan never moves the main decision; the main decision's own errors against the
+// sent bits are prbs_chk's, reported apart).
+//
+//   s_k  = (z_k >= voff)                               (12 b signed compare)
+//   e_k  = mask[k mod 32] & (d_k != side)              symbol k is on the scanned rail:
+//                                                      side 0 the ones' (d_k = 1),
+//                                                      side 1 the zeros' (d_k = 0)
+//   m_k  = e_k & (s_k != d_k)                          a disagreement on that rail
+//   bits       = number of symbols with e_k = 1 taken so far        (stops at n_bits)
+//   mismatches = number of taken symbols with m_k = 1
+//
+// Symbols are taken in time order (word bit 0 the earliest, then the next word) until bits
+// reaches n_bits exactly: in the last word only the first n_bits - bits eligible symbols count.
+// The mismatch ratio mismatches / bits estimates P(z < voff | d = 1) on side 0 (voff above
+// zero samples the ones' lower tail) and P(z >= voff | d = 0) on side 1. With d_k = (z_k >= 0)
+// (the DFE's decision, no offset), voff = 0 gives 0 mismatches on either side.
+//
+// Control (clk = clk_core, one word a cycle):
+//   start     pulse: clears bits, mismatches and done, loads voff, side, n_bits and mask
+//             (they are held for the whole scan; a new point needs a new start), sets busy.
+//             The word in the start cycle is not counted, nor a word still in the pipeline.
+//             A start while busy restarts. start with n_bits = 0 sets done at once, busy 0.
+//   busy      1 from the cycle after start until the cycle in which bits reaches n_bits.
+//   done      set in the cycle bits reaches n_bits, sticky until the next start.
+//   in_valid  a word (z, d) is taken only while busy and in_valid.
+// Ports:
+//   z[383:0]   32 x 12 b signed, symbol s at z[12s+11:12s] (dfe's z, aligned with d)
+//   d[31:0]    main decisions, bit s = symbol s, bit 0 the earliest
+//   voff[11:0] signed threshold in z's units (-2048..2047)
+//   side       0 ones' rail, 1 zeros' rail
+//   n_bits     count of compared symbols to take (32 b, a count, never a time)
+//   mask[31:0] symbol positions counted (1 = counted); symbol s came from slice s mod 4, so
+//              32'h1111_1111 scans slice 0 alone; tie to '1 to count every symbol
+//   bits[31:0], mismatches[31:0]  counts (never exceed n_bits; no saturation needed)
+// Latency: a word presented in cycle t (busy, in_valid) is in bits and mismatches from cycle
+// t + 2 (stage 1 registers e and m, stage 2 counts); busy falls and done rises with the count
+// that reaches n_bits. Words presented in the cycle after start (t0 + 1) are the first counted.
+// Timing: stage 1 is 32 parallel 12 b compares; stage 2 a 32-step 6 b prefix count of e
+// (the rank of each eligible symbol in its word) compared with min(n_bits - bits, 32), a
+// 32-input count of the taken disagreements and the two 32 b count adders.
+module eye_scan (
+  input  logic                clk,
+  input  logic                rst_n,
+  input  logic                start,
+  input  logic signed [11:0]  voff,
+  input  logic                side,
+  input  logic [31:0]         n_bits,
+  input  logic [31:0]         mask,
+  input  logic                in_valid,
+  input  logic [383:0]        z,
+  input  logic [31:0]         d,
+  output logic [31:0]         bits,
+  output logic [31:0]         mismatches,
+  output logic                busy,
+  output logic                done
+);
+  logic signed [11:0] voff_q;           // scan parameters, loaded by start
+  logic               side_q;
+  logic [31:0]        n_q, mask_q;
+
+  // Stage 1: eligibility and disagreement of each symbol.
+  logic [31:0] e_c, m_c;
+  always_comb begin
+    logic signed [11:0] zk;
+    logic sk;
+    for (int k = 0; k < 32; k++) begin
+      zk     = z[12*k +: 12];
+      sk     = (zk >= voff_q);
+      e_c[k] = mask_q[k] & (d[k] != side_q);
+      m_c[k] = e_c[k] & (sk != d[k]);
+    end
+  end
+
+  logic [31:0] e1, m1;                  // stage 1 registers
+  logic        v1;
+
+  // Stage 2: take the eligible symbols whose rank in the word is within the remaining count.
+  logic [31:0] rem;
+  logic [5:0]  rem_c;
+  logic [5:0]  n_take, n_mis;
+  always_comb begin
+    logic [5:0] rank;
+    logic [31:0] take;
+    rem   = n_q - bits;
+    rem_c = (rem >= 32'd32) ? 6'd32 : rem[5:0];
+    rank  = 6'd0;
+    n_mis = 6'd0;
+    for (int k = 0; k < 32; k++) begin
+      rank    = rank + {5'd0, e1[k]};         // rank of symbol k among the word's eligible
+      take[k] = e1[k] & (rank <= rem_c);
+    end
+    for (int k = 0; k < 32; k++) begin
+      n_mis = n_mis + {5'd0, m1[k] & take[k]};
+    end
+    n_take = (rank < rem_c) ? rank : rem_c;   // rank is now the word's eligible count
+  end
+
+  logic [31:0] bits_next;
+  assign bits_next = bits + {26'd0, n_take};
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      voff_q <= '0; side_q <= 1'b0; n_q <= '0; mask_q <= '0;
+      e1 <= '0; m1 <= '0; v1 <= 1'b0;
+      bits <= '0; mismatches <= '0; busy <= 1'b0; done <= 1'b0;
+    end else if (start) begin
+      voff_q <= voff; side_q <= side; n_q <= n_bits; mask_q <= mask;
+      v1 <= 1'b0;
+      bits <= '0; mismatches <= '0;
+      busy <= (n_bits != 32'd0);
+      done <= (n_bits == 32'd0);
+    end else begin
+      v1 <= busy & in_valid;
+      if (busy & in_valid) begin
+        e1 <= e_c;
+        m1 <= m_c;
+      end
+      if (busy && v1) begin
+        bits       <= bits_next;
+        mismatches <= mismatches + {26'd0, n_mis};
+        if (bits_next == n_q) begin
+          busy <= 1'b0;
+          done <= 1'b1;
+        end
+      end
+    end
+endmodule
