@@ -77,14 +77,14 @@ module eye_scan (
   logic        v1;
 
   // Stage 2: take the eligible symbols whose rank in the word is within the remaining count.
-  logic [31:0] rem;
-  logic [5:0]  rem_c;
+  logic [31:0] rem;                     // symbols still to take
+  logic [5:0]  rem_c;                   // min(rem, 32)
+  assign rem   = n_q - bits;
+  assign rem_c = (rem >= 32'd32) ? 6'd32 : rem[5:0];
   logic [5:0]  n_take, n_mis;
   always_comb begin
     logic [5:0] rank;
     logic [31:0] take;
-    rem   = n_q - bits;
-    rem_c = (rem >= 32'd32) ? 6'd32 : rem[5:0];
     rank  = 6'd0;
     n_mis = 6'd0;
     for (int k = 0; k < 32; k++) begin

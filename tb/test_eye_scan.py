@@ -160,7 +160,7 @@ async def test_gaps_and_zero_count(dut):
     random.seed(42)
     z = rand_words(rng, 6, -300, 300)
     d = [rng.randint(0, 1) for _ in z]
-    await scan(dut, z, d, 40, 0, 120, gaps=[0, 2, 3, 7])
+    await scan(dut, z, d, 40, 0, 80, gaps=[0, 2, 3, 7])
     await start(dut, 0, 0, 0)
     assert state(dut) == (0, 0, 0, 1)
     for _ in range(3):

@@ -12,6 +12,7 @@ vector, and symbol 0 is the earliest in time (word bit i = symbol 32n+i).
 | dfe | clk, rst_n, in_valid, y[351:0], h1[7:0] s, level[9:0] u -> d[31:0], err[31:0] (1 = negative), out_valid | 1 clk_core cycle |
 | prbs_gen | clk, rst_n, en, load, sel[2:0], inj_err -> word[31:0], word_valid | 1 cycle |
 | prbs_chk | clk, rst_n, en (0 clears), sel[2:0] (a change while en clears the lock, no error counted), in_valid, din[31:0] -> locked, err_count[31:0], bit_count[31:0], relock_count[15:0] | counts 1 cycle after the word |
+| eye_scan | clk, rst_n, start, voff[11:0] s, side, n_bits[31:0], mask[31:0], in_valid, z[383:0] (32 x 12 b signed), d[31:0] -> bits[31:0], mismatches[31:0], busy, done | a word counts 2 cycles after it is presented |
 | rx_core | ck_ph[3:0], por_n, rst_n, q[27:0], cm1, cp1, h1, level, chk_en, chk_sel[2:0] -> rx_clk, rx_data[31:0], rx_valid, rx_err[31:0], chk_locked, chk_errors, chk_bits, chk_relocks | FFE input to decision 3 clk_core cycles (96 UI); hold edge to rx_data 146 UI for word bit 0 |
 
 - sel / chk_sel: 0 PRBS7, 1 PRBS9, 2 PRBS11, 3 PRBS15, 4 PRBS23, 5 PRBS31, 6 Nyquist clock,
@@ -49,6 +50,24 @@ The same script on the first cut's rx_deser (`--rtl` pointed at it) gives its 62
 (ck_ph[3] to ck_ph[0]) -12.4 ps (RVT TT), -50.8 ps (RVT SS), -3.6 ps (SLVT SS), near the review's
 figures. The remaining RVT SS failure is a same-phase 250 ps path (each strobe enables 56 hold
 flops): the 4 GHz stages take SLVT flops, and the flow's buffer tree on ld_k decides the margin.
+
+Eye scan (rtl/eye_scan.sv, not yet in rx_core): a vertical scan on the DFE's equalised samples z
+(dfe's z output, another branch, aligned with d). A second decision s_k = (z_k >= voff) is
+compared with the main decision d_k on one rail: side 0 takes the symbols with d_k = 1, side 1
+those with d_k = 0, and mask[k mod 32] must be 1 (symbol s came from slice s mod 4:
+32'h1111_1111 is slice 0; tie mask to all ones for every symbol). bits counts the taken symbols,
+mismatches those with s_k != d_k; the scan never moves d (design review R13), and the main
+decision's own errors stay prbs_chk's. start (one cycle) loads voff, side, n_bits and mask, clears
+the counts and done and sets busy; the word in the start cycle and any word in the pipeline are not
+counted. Symbols are taken in time order until bits = n_bits exactly (in the last word only the
+first eligible ones), then busy falls and done rises (sticky until the next start); n_bits = 0 is
+done at once. With d = (z >= 0), voff = 0 gives 0 mismatches on both rails. The mismatch ratio
+estimates P(z < voff | d = 1) (side 0, voff >= 0) or P(z >= voff | d = 0) (side 1, voff <= 0);
+a scan steps voff and restarts at each point. A register block reads bits and mismatches only
+when done (they move while busy). Model: models.eye_scan (z, d streams from the start).
+Tests: `.venv/bin/python tb/run_logic.py eye_scan` (7 testcases, one a seeded Gaussian eye,
+mu 120, sigma 40, 4096 bits a point, against its tail within 4 binomial sigmas + 0.002).
+Yosys (read_slang, synth -top eye_scan): 208 flops, 3394 generic cells; Verilator --lint-only -Wall is clean.
 
 Benches: `make logic` runs `tb/run_logic.py` (cocotb on Icarus, plus the lane replay tests
 through pytest), building under build/logic/<unit>/ (or $TOPVANE_BUILD). It counts the testcases
