@@ -37,9 +37,11 @@
 // Latency: a word presented in cycle t (busy, in_valid) is in bits and mismatches from cycle
 // t + 2 (stage 1 registers e and m, stage 2 counts); busy falls and done rises with the count
 // that reaches n_bits. Words presented in the cycle after start (t0 + 1) are the first counted.
-// Timing: stage 1 is 32 parallel 12 b compares; stage 2 a 32-step 6 b prefix count of e
-// (the rank of each eligible symbol in its word) compared with min(n_bits - bits, 32), a
-// 32-input count of the taken disagreements and the two 32 b count adders.
+// Timing: stage 1 is 32 parallel 12 b compares beside a 32-step 6 b prefix count of e (the
+// rank of each eligible symbol in its word, registered); stage 2 compares the ranks with
+// min(left, 32), left = n_bits - bits kept in its own register (no 32 b subtract on the
+// path), counts the taken disagreements (a byte-wise popcount) and adds to the counts.
+// Parameters: none.
 module eye_scan (
   input  logic                clk,
   input  logic                rst_n,
@@ -58,69 +60,77 @@ module eye_scan (
 );
   logic signed [11:0] voff_q;           // scan parameters, loaded by start
   logic               side_q;
-  logic [31:0]        n_q, mask_q;
+  logic [31:0]        mask_q;
 
-  // Stage 1: eligibility and disagreement of each symbol.
-  logic [31:0] e_c, m_c;
+  // Stage 1: eligibility, disagreement and the rank of each symbol among the word's eligible
+  // (rank_k = e_0 + ... + e_k; e needs only d, so the rank chain runs beside the compares).
+  logic [31:0]  e_c, m_c;
+  logic [191:0] rank_c;                 // rank of symbol k at rank_c[6k+5:6k]
   always_comb begin
     logic signed [11:0] zk;
     logic sk;
+    logic [5:0] r;
+    r = 6'd0;
     for (int k = 0; k < 32; k++) begin
       zk     = z[12*k +: 12];
       sk     = (zk >= voff_q);
       e_c[k] = mask_q[k] & (d[k] != side_q);
       m_c[k] = e_c[k] & (sk != d[k]);
+      r      = r + {5'd0, e_c[k]};
+      rank_c[6*k +: 6] = r;
     end
   end
 
-  logic [31:0] e1, m1;                  // stage 1 registers
-  logic        v1;
+  logic [31:0]  e1, m1;                 // stage 1 registers
+  logic [191:0] rank1;
+  logic         v1;
 
-  // Stage 2: take the eligible symbols whose rank in the word is within the remaining count.
-  logic [31:0] rem;                     // symbols still to take
-  logic [5:0]  rem_c;                   // min(rem, 32)
-  assign rem   = n_q - bits;
-  assign rem_c = (rem >= 32'd32) ? 6'd32 : rem[5:0];
+  // Stage 2: take the eligible symbols whose rank is within the count still to take.
+  logic [31:0] left;                    // n_bits - bits, kept as its own register
+  logic [5:0]  rem_c;                   // min(left, 32)
   logic [5:0]  n_take, n_mis;
+  logic [31:0] take;
+  assign rem_c = (left[31:5] != 27'd0) ? 6'd32 : {1'b0, left[4:0]};
   always_comb begin
-    logic [5:0] rank;
-    logic [31:0] take;
-    rank  = 6'd0;
-    n_mis = 6'd0;
-    for (int k = 0; k < 32; k++) begin
-      rank    = rank + {5'd0, e1[k]};         // rank of symbol k among the word's eligible
-      take[k] = e1[k] & (rank <= rem_c);
+    logic [3:0] nb;
+    for (int k = 0; k < 32; k++) take[k] = e1[k] & (rank1[6*k +: 6] <= rem_c);
+    n_mis = 6'd0;                       // popcount of m & take: four bytes, then their sum
+    for (int b = 0; b < 4; b++) begin
+      nb = 4'd0;
+      for (int i = 0; i < 8; i++) nb = nb + {3'd0, m1[8*b + i] & take[8*b + i]};
+      n_mis = n_mis + {2'd0, nb};
     end
-    for (int k = 0; k < 32; k++) begin
-      n_mis = n_mis + {5'd0, m1[k] & take[k]};
-    end
-    n_take = (rank < rem_c) ? rank : rem_c;   // rank is now the word's eligible count
+    n_take = (rank1[191:186] < rem_c) ? rank1[191:186] : rem_c;   // the word's count, capped
   end
 
-  logic [31:0] bits_next;
-  assign bits_next = bits + {26'd0, n_take};
+  logic last;                           // this word takes the last symbols: left = n_take
+  assign last = (left[31:6] == 26'd0) && (left[5:0] == n_take);
+
+  always_ff @(posedge clk) begin       // stage 1 registers: no enable, v1 says if they count
+    e1    <= e_c;
+    m1    <= m_c;
+    rank1 <= rank_c;
+  end
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      voff_q <= '0; side_q <= 1'b0; n_q <= '0; mask_q <= '0;
-      e1 <= '0; m1 <= '0; v1 <= 1'b0;
+      voff_q <= '0; side_q <= 1'b0; mask_q <= '0;
+      v1 <= 1'b0; left <= '0;
       bits <= '0; mismatches <= '0; busy <= 1'b0; done <= 1'b0;
     end else if (start) begin
-      voff_q <= voff; side_q <= side; n_q <= n_bits; mask_q <= mask;
+      voff_q <= voff; side_q <= side; mask_q <= mask;
       v1 <= 1'b0;
+      left <= n_bits;
       bits <= '0; mismatches <= '0;
       busy <= (n_bits != 32'd0);
       done <= (n_bits == 32'd0);
     end else begin
       v1 <= busy & in_valid;
-      if (busy & in_valid) begin
-        e1 <= e_c;
-        m1 <= m_c;
-      end
       if (busy && v1) begin
-        bits       <= bits_next;
+        left       <= left - {26'd0, n_take};
+        bits       <= bits + {26'd0, n_take};
         mismatches <= mismatches + {26'd0, n_mis};
-        if (bits_next == n_q) begin
+        if (last) begin
           busy <= 1'b0;
           done <= 1'b1;
         end
