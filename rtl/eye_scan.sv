@@ -37,8 +37,9 @@
 // Latency: a word presented in cycle t (busy, in_valid) is in bits and mismatches from cycle
 // t + 2 (stage 1 registers e and m, stage 2 counts); busy falls and done rises with the count
 // that reaches n_bits. Words presented in the cycle after start (t0 + 1) are the first counted.
-// Timing: stage 1 is 32 parallel 12 b compares beside a 32-step 6 b prefix count of e (the
-// rank of each eligible symbol in its word, registered); stage 2 compares the ranks with
+// Timing: stage 1 is 32 parallel 12 b compares beside a two-level prefix count of e (the
+// rank of each eligible symbol in its word: an 8-step chain inside each byte plus the counts
+// of the bytes before, registered); stage 2 compares the ranks with
 // min(left, 32), left = n_bits - bits kept in its own register (no 32 b subtract on the
 // path), counts the taken disagreements (a byte-wise popcount) and adds to the counts.
 // Parameters: none.
@@ -62,22 +63,38 @@ module eye_scan (
   logic               side_q;
   logic [31:0]        mask_q;
 
-  // Stage 1: eligibility, disagreement and the rank of each symbol among the word's eligible
-  // (rank_k = e_0 + ... + e_k; e needs only d, so the rank chain runs beside the compares).
+  // Stage 1: eligibility, disagreement and the rank of each symbol among the word's eligible,
+  // rank_k = e_0 + ... + e_k (e needs only d, so the ranks run beside the compares). Two
+  // levels: the rank inside its byte (an 8-step chain), plus the count of the bytes before it.
   logic [31:0]  e_c, m_c;
   logic [191:0] rank_c;                 // rank of symbol k at rank_c[6k+5:6k]
   always_comb begin
     logic signed [11:0] zk;
     logic sk;
-    logic [5:0] r;
-    r = 6'd0;
     for (int k = 0; k < 32; k++) begin
       zk     = z[12*k +: 12];
       sk     = (zk >= voff_q);
       e_c[k] = mask_q[k] & (d[k] != side_q);
       m_c[k] = e_c[k] & (sk != d[k]);
-      r      = r + {5'd0, e_c[k]};
-      rank_c[6*k +: 6] = r;
+    end
+  end
+  always_comb begin
+    logic [3:0]  loc;                   // rank inside the byte
+    logic [5:0]  off;                   // eligible symbols in the bytes before
+    logic [15:0] cnt;                   // count of byte b at cnt[4b+3:4b]
+    for (int b = 0; b < 4; b++) begin
+      loc = 4'd0;
+      for (int i = 0; i < 8; i++) begin
+        loc = loc + {3'd0, e_c[8*b + i]};
+        rank_c[6*(8*b + i) +: 6] = {2'd0, loc};
+      end
+      cnt[4*b +: 4] = loc;
+    end
+    off = 6'd0;
+    for (int b = 1; b < 4; b++) begin
+      off = off + {2'd0, cnt[4*(b-1) +: 4]};
+      for (int i = 0; i < 8; i++)
+        rank_c[6*(8*b + i) +: 6] = rank_c[6*(8*b + i) +: 6] + off;
     end
   end
 
