@@ -35,8 +35,9 @@
 //              32'h1111_1111 scans slice 0 alone; tie to '1 to count every symbol
 //   bits[31:0], mismatches[31:0]  counts (never exceed n_bits; no saturation needed)
 // Latency: a word presented in cycle t (busy, in_valid) is in bits and mismatches from cycle
-// t + 2 (stage 1 registers e and m, stage 2 counts); busy falls and done rises with the count
-// that reaches n_bits. Words presented in the cycle after start (t0 + 1) are the first counted.
+// t + 3 (stage 1 registers e, m and the ranks; stage 2 takes symbols against left = n_bits
+// minus those taken, the only loop; stage 3 adds to the counts); busy falls and done rises
+// with the count that reaches n_bits. Words presented in the cycle after start (t0 + 1) are the first counted.
 // Timing: stage 1 is 32 parallel 12 b compares beside a two-level prefix count of e (the
 // rank of each eligible symbol in its word: an 8-step chain inside each byte plus the counts
 // of the bytes before, registered); stage 2 compares the ranks with
@@ -120,8 +121,8 @@ module eye_scan (
     n_take = (rank1[191:186] < rem_c) ? rank1[191:186] : rem_c;   // the word's count, capped
   end
 
-  logic last;                           // this word takes the last symbols: left = n_take
-  assign last = (left[31:6] == 26'd0) && (left[5:0] == n_take);
+  logic last;                           // this word takes the last symbols: left = n_take > 0
+  assign last = (left[31:6] == 26'd0) && (left[5:0] == n_take) && (n_take != 6'd0);
 
   always_ff @(posedge clk) begin       // stage 1 registers: no enable, v1 says if they count
     e1    <= e_c;
@@ -129,25 +130,36 @@ module eye_scan (
     rank1 <= rank_c;
   end
 
+  // Stage 3: the counts (n_take, n_mis of a word registered in stage 2; only left loops).
+  logic       v2, last2;
+  logic [5:0] take2, mis2;
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       voff_q <= '0; side_q <= 1'b0; mask_q <= '0;
       v1 <= 1'b0; left <= '0;
+      v2 <= 1'b0; last2 <= 1'b0; take2 <= '0; mis2 <= '0;
       bits <= '0; mismatches <= '0; busy <= 1'b0; done <= 1'b0;
     end else if (start) begin
       voff_q <= voff; side_q <= side; mask_q <= mask;
-      v1 <= 1'b0;
+      v1 <= 1'b0; v2 <= 1'b0;
       left <= n_bits;
       bits <= '0; mismatches <= '0;
       busy <= (n_bits != 32'd0);
       done <= (n_bits == 32'd0);
     end else begin
       v1 <= busy & in_valid;
-      if (busy && v1) begin
-        left       <= left - {26'd0, n_take};
-        bits       <= bits + {26'd0, n_take};
-        mismatches <= mismatches + {26'd0, n_mis};
-        if (last) begin
+      v2 <= v1;                         // left = 0 takes nothing, so no other gate is needed
+      if (v1) begin
+        left  <= left - {26'd0, n_take};
+        take2 <= n_take;
+        mis2  <= n_mis;
+        last2 <= last;
+      end
+      if (v2) begin
+        bits       <= bits + {26'd0, take2};
+        mismatches <= mismatches + {26'd0, mis2};
+        if (last2) begin
           busy <= 1'b0;
           done <= 1'b1;
         end

@@ -11,6 +11,7 @@ from drive import start_core_clock
 from models import eye_scan as eye_scan_model
 
 ALL = 0xFFFFFFFF
+LATENCY = 3                           # a word counts LATENCY cycles after it is presented
 
 
 def pack12(zs):
@@ -61,14 +62,14 @@ async def start(dut, voff, side, n_bits, mask=ALL):
 async def scan(dut, z, d, voff, side, n_bits, mask=ALL, gaps=None, check_each=True):
     """Start a scan and feed the words of z, d (len a multiple of 32), with in_valid low in the
     cycles listed in gaps; after every cycle, compare bits, mismatches, busy and done with the
-    model on the words taken two cycles earlier. Returns the final state."""
+    model on the words presented LATENCY cycles earlier and before. Returns the final state."""
     await start(dut, voff, side, n_bits, mask)
     nw = len(z) // 32
     gaps = set(gaps or ())
     sched = []                        # word presented in each cycle (None: in_valid low)
     while len(sched) - sum(1 for w in sched if w is None) < nw:
         sched.append(None if len(sched) in gaps else len(sched) - sum(1 for w in sched if w is None))
-    sched += [None, None]             # two cycles to flush the pipeline
+    sched += [None] * LATENCY         # cycles to flush the pipeline
     for cyc, w in enumerate(sched, start=1):
         if w is not None:
             dut.z.value = pack12(z[32 * w: 32 * w + 32])
@@ -80,7 +81,7 @@ async def scan(dut, z, d, voff, side, n_bits, mask=ALL, gaps=None, check_each=Tr
             dut.in_valid.value = 0
         await FallingEdge(dut.clk)
         if check_each or cyc == len(sched):
-            taken = [x for x in sched[:max(0, cyc - 1)] if x is not None]
+            taken = [x for x in sched[:max(0, cyc - LATENCY + 1)] if x is not None]
             k = 32 * len(taken)
             mb, mm = eye_scan_model(z[:k], d[:k], voff, side, n_bits, mask)
             finished = mb == n_bits
