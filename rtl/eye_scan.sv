@@ -35,14 +35,17 @@
 //              32'h1111_1111 scans slice 0 alone; tie to '1 to count every symbol
 //   bits[31:0], mismatches[31:0]  counts (never exceed n_bits; no saturation needed)
 // Latency: a word presented in cycle t (busy, in_valid) is in bits and mismatches from cycle
-// t + 3 (stage 1 registers e, m and the ranks; stage 2 takes symbols against left = n_bits
-// minus those taken, the only loop; stage 3 adds to the counts); busy falls and done rises
-// with the count that reaches n_bits. Words presented in the cycle after start (t0 + 1) are the first counted.
-// Timing: stage 1 is 32 parallel 12 b compares beside a two-level prefix count of e (the
-// rank of each eligible symbol in its word: an 8-step chain inside each byte plus the counts
-// of the bytes before, registered); stage 2 compares the ranks with
-// min(left, 32), left = n_bits - bits kept in its own register (no 32 b subtract on the
-// path), counts the taken disagreements (a byte-wise popcount) and adds to the counts.
+// t + 3: stage 1 registers e, m and the ranks; stage 2 takes symbols against left (n_bits
+// less the symbols taken, its own register: the only loop); stage 3 adds to the counts. busy
+// falls and done rises with the count that reaches n_bits; words offered in the two cycles
+// before that enter the pipeline but take nothing (left is 0). The first word counted is the
+// one offered in the cycle after start.
+// Timing: stage 1 is 32 parallel 12 b compares beside a two-level prefix count of e (each
+// eligible symbol's rank: an 8-step chain inside its byte plus the counts of the bytes
+// before); stage 2 compares the ranks with min(left, 32), counts the taken disagreements
+// (byte-wise popcount) and subtracts at most 32 from left; stage 3 two 32 b adds. Estimate,
+// tb/sta_eye_scan.py (placed, no CTS or routing, ideal clock, 500 MHz): worst setup / hold
+// slack +883.8 / +57.5 ps at RVT TT, +302.3 / +83.7 ps at RVT SS.
 // Parameters: none.
 module eye_scan (
   input  logic                clk,

@@ -12,7 +12,7 @@ vector, and symbol 0 is the earliest in time (word bit i = symbol 32n+i).
 | dfe | clk, rst_n, in_valid, y[351:0], h1[7:0] s, level[9:0] u -> d[31:0], err[31:0] (1 = negative), out_valid | 1 clk_core cycle |
 | prbs_gen | clk, rst_n, en, load, sel[2:0], inj_err -> word[31:0], word_valid | 1 cycle |
 | prbs_chk | clk, rst_n, en (0 clears), sel[2:0] (a change while en clears the lock, no error counted), in_valid, din[31:0] -> locked, err_count[31:0], bit_count[31:0], relock_count[15:0] | counts 1 cycle after the word |
-| eye_scan | clk, rst_n, start, voff[11:0] s, side, n_bits[31:0], mask[31:0], in_valid, z[383:0] (32 x 12 b signed), d[31:0] -> bits[31:0], mismatches[31:0], busy, done | a word counts 2 cycles after it is presented |
+| eye_scan | clk, rst_n, start, voff[11:0] s, side, n_bits[31:0], mask[31:0], in_valid, z[383:0] (32 x 12 b signed), d[31:0] -> bits[31:0], mismatches[31:0], busy, done | a word is in the counts 3 clk_core cycles after it is presented |
 | rx_core | ck_ph[3:0], por_n, rst_n, q[27:0], cm1, cp1, h1, level, chk_en, chk_sel[2:0] -> rx_clk, rx_data[31:0], rx_valid, rx_err[31:0], chk_locked, chk_errors, chk_bits, chk_relocks | FFE input to decision 3 clk_core cycles (96 UI); hold edge to rx_data 146 UI for word bit 0 |
 
 - sel / chk_sel: 0 PRBS7, 1 PRBS9, 2 PRBS11, 3 PRBS15, 4 PRBS23, 5 PRBS31, 6 Nyquist clock,
@@ -67,7 +67,12 @@ a scan steps voff and restarts at each point. A register block reads bits and mi
 when done (they move while busy). Model: models.eye_scan (z, d streams from the start).
 Tests: `.venv/bin/python tb/run_logic.py eye_scan` (7 testcases, one a seeded Gaussian eye,
 mu 120, sigma 40, 4096 bits a point, against its tail within 4 binomial sigmas + 0.002).
-Yosys (read_slang, synth -top eye_scan): 208 flops, 3394 generic cells; Verilator --lint-only -Wall is clean.
+Yosys (read_slang, synth -top eye_scan): 356 flops, 3654 generic cells; Verilator --lint-only -Wall
+is clean. Latency 3 cycles (compares and ranks; the take against what is left, the only loop;
+the counts). Timing estimate, `.venv/bin/python tb/sta_eye_scan.py` (Yosys onto the ORFS asap7
+RVT cells, OpenROAD placement and repair_design, placement parasitics, ideal clock, 500 MHz,
+inputs 100 ps after the clock): worst setup / hold slack +883.8 / +57.5 ps (RVT TT), +302.3 /
++83.7 ps (RVT SS).
 
 Benches: `make logic` runs `tb/run_logic.py` (cocotb on Icarus, plus the lane replay tests
 through pytest), building under build/logic/<unit>/ (or $TOPVANE_BUILD). It counts the testcases
