@@ -327,3 +327,18 @@ Each entry: what failed, its cause, its fix. Newest work last within each block.
   --corner ff). Fix: `.options klu` in slice_r1.sp, an operating-point deck only: r1_buf_cm 0.2574
   V in mission and in cal at ff (benches/spice.py slice_r1.sp --corner ff); `.options rshunt=1e12`
   found the same point.
+
+## Logic: eye scan (rtl/eye_scan.sv)
+- **Synthesis of the first count stage did not finish.** The first eye_scan took its symbols with
+  an if inside the 32-symbol loop (rank, compare, then a conditional add of the count and of the
+  mismatches a symbol); `yosys ... synth -top eye_scan` kept yosys-abc busy for 10 minutes (killed).
+  Cause: 64 chained conditional 6 b adders, each behind a compare on the chain. Fix: a take mask
+  from the ranks, count = min(eligible, remaining), a popcount of mismatch & take: ABC in 1 s.
+- **Setup failed at RVT SS, 500 MHz** (tb/sta_eye_scan.py): -433.2 ps through the 32-step rank
+  chain, then -248.9 ps through left -> min(left, 32) -> popcount -> 32 b mismatch add (an
+  unplaced OpenSTA run had first shown -533.8 ps at RVT TT through n_bits - bits, a 32 b ripple).
+  Fix: left = n_bits - taken as its own register, ranks in two levels (byte chains plus byte
+  offsets) in stage 1, a third stage for the count adds (latency 3): +302.3 ps at RVT SS.
+- **A test could not see a missing stop.** test_gaps_and_zero_count asked for 120 bits from 6
+  words of about 16 eligible symbols each, so the stop never came; a mutant without the exact
+  stop passed it. Fix: 80 bits (the stop falls inside a word); the mutant then fails 5 of 7 tests.
