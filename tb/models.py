@@ -571,3 +571,17 @@ class SsLms:
             self.prev_valid = True
             self.pd = (d >> 30) & 3
             self.perr = (err >> 31) & 1
+def eye_scan(z, d, voff, side, n_bits, mask=0xFFFFFFFF):
+    """rtl/eye_scan.sv over a symbol stream from its start: s_k = (z_k >= voff); symbol k is
+    taken when mask[k mod 32] = 1 and d_k != side (side 0 the ones' rail, 1 the zeros'),
+    in time order until n_bits are taken; a taken symbol with s_k != d_k is a mismatch.
+    Returns (bits, mismatches)."""
+    bits = mismatches = 0
+    for k, (zk, dk) in enumerate(zip(z, d)):
+        if bits == n_bits:
+            break
+        if (mask >> (k % 32)) & 1 and int(dk) != side:
+            s = 1 if int(zk) >= voff else 0
+            bits += 1
+            mismatches += int(s != int(dk))
+    return bits, mismatches

@@ -42,6 +42,7 @@ UNITS = {
     "prbs_chk": ["prbs_chk"],
     "regs": ["regs"],
     "offset_cal": ["offset_cal"],
+    "eye_scan": ["eye_scan"],
     "rx_core": ["rx_deser_slice", "rx_deser", "thermo_decode", "ffe", "dfe", "prbs_chk",
                 "rx_core"],
     "seq": ["seq"],

@@ -16,6 +16,7 @@ vector, and symbol 0 is the earliest in time (word bit i = symbol 32n+i).
 | regs | APB3 slave pclk (= rx_clk), presetn, psel, penable, pwrite, paddr[7:0], pwdata[31:0] -> prdata[31:0], pready (= 1), pslverr; controls out, status in (map below) | zero wait states; a write acts on its access edge (a pulse is high the next cycle); prdata sampled on the setup edge |
 | seq | clk, rst_n, start, auto, to_cal[23:0], to_train[23:0], to_lock[23:0], cal_done, cal_oor_any, chk_locked -> cal_start, adapt_en, gear[1:0], freeze, load_taps, chk_en, mission, state[2:0], flag_to_cal, flag_cal_oor, flag_to_train (always 0), flag_to_lock, flag_lol, flag_done | outputs registered: an input in cycle t acts at the edge ending t |
 | offset_cal | clk, rst_n, start, sym[223:0], sym_valid -> cal, cal_thr[2:0], trim[167:0], cal_busy, cal_done, cal_oor[27:0] | 7 TRIM_W (SETTLE + 1 + N_AVG) = 294 cycles from start to cal_done (sym_valid always 1) |
+| eye_scan | clk, rst_n, start, voff[11:0] s, side, n_bits[31:0], mask[31:0], in_valid, z[383:0] (32 x 12 b signed), d[31:0] -> bits[31:0], mismatches[31:0], busy, done | a word is in the counts 3 clk_core cycles after it is presented |
 | rx_core | ck_ph[3:0], por_n, rst_n, q[27:0], cm1, cp1, h1, level, chk_en, chk_sel[2:0] -> rx_clk, rx_data[31:0], rx_valid, rx_err[31:0], chk_locked, chk_errors, chk_bits, chk_relocks | FFE input to decision 3 clk_core cycles (96 UI); hold edge to rx_data 146 UI for word bit 0 |
 
 - sel / chk_sel: 0 PRBS7, 1 PRBS9, 2 PRBS11, 3 PRBS15, 4 PRBS23, 5 PRBS31, 6 Nyquist clock,
@@ -115,6 +116,29 @@ The same script on the first cut's rx_deser (`--rtl` pointed at it) gives its 62
 (ck_ph[3] to ck_ph[0]) -12.4 ps (RVT TT), -50.8 ps (RVT SS), -3.6 ps (SLVT SS), near the review's
 figures. The remaining RVT SS failure is a same-phase 250 ps path (each strobe enables 56 hold
 flops): the 4 GHz stages take SLVT flops, and the flow's buffer tree on ld_k decides the margin.
+
+Eye scan (rtl/eye_scan.sv, not yet in rx_core): a vertical scan on the DFE's equalised samples z
+(dfe's z output, another branch, aligned with d). A second decision s_k = (z_k >= voff) is
+compared with the main decision d_k on one rail: side 0 takes the symbols with d_k = 1, side 1
+those with d_k = 0, and mask[k mod 32] must be 1 (symbol s came from slice s mod 4:
+32'h1111_1111 is slice 0; tie mask to all ones for every symbol). bits counts the taken symbols,
+mismatches those with s_k != d_k; the scan never moves d (design review R13), and the main
+decision's own errors stay prbs_chk's. start (one cycle) loads voff, side, n_bits and mask, clears
+the counts and done and sets busy; the word in the start cycle and any word in the pipeline are not
+counted. Symbols are taken in time order until bits = n_bits exactly (in the last word only the
+first eligible ones), then busy falls and done rises (sticky until the next start); n_bits = 0 is
+done at once. With d = (z >= 0), voff = 0 gives 0 mismatches on both rails. The mismatch ratio
+estimates P(z < voff | d = 1) (side 0, voff >= 0) or P(z >= voff | d = 0) (side 1, voff <= 0);
+a scan steps voff and restarts at each point. A register block reads bits and mismatches only
+when done (they move while busy). Model: models.eye_scan (z, d streams from the start).
+Tests: `.venv/bin/python tb/run_logic.py eye_scan` (7 testcases, one a seeded Gaussian eye,
+mu 120, sigma 40, 4096 bits a point, against its tail within 4 binomial sigmas + 0.002).
+Yosys (read_slang, synth -top eye_scan): 356 flops, 3654 generic cells; Verilator --lint-only -Wall
+is clean. Latency 3 cycles (compares and ranks; the take against what is left, the only loop;
+the counts). Timing estimate, `.venv/bin/python tb/sta_eye_scan.py` (Yosys onto the ORFS asap7
+RVT cells, OpenROAD placement and repair_design, placement parasitics, ideal clock, 500 MHz,
+inputs 100 ps after the clock): worst setup / hold slack +883.8 / +57.5 ps (RVT TT), +302.3 /
++83.7 ps (RVT SS).
 
 Benches: `make logic` runs `tb/run_logic.py` (cocotb on Icarus, plus the lane replay tests
 through pytest), building under build/logic/<unit>/ (or $TOPVANE_BUILD). It counts the testcases
