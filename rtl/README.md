@@ -1,4 +1,4 @@
-# Topvane logic, first cut
+# Topvane logic
 
 Synthesisable SystemVerilog, one module a file (no initial blocks, delays or system calls;
 Yosys's built-in read_slang reads it as is). Vectors are flat; symbol i of a word sits in slice i of its
@@ -72,7 +72,10 @@ header gives each rule, models.Seq follows it cycle by cycle.
 - Not built: a gain code set from the adapted level (architecture, vertical budget, G4).
 - Lint: `verilator --lint-only -Wall rtl/seq.sv` clean (the port name auto, a C++ keyword, under a
   lint pragma); `yosys -p "read_slang rtl/seq.sv; hierarchy -top seq; synth -top seq"` passes.
-offset_cal (design review G3, F6; header of rtl/offset_cal.sv for the equations):
+
+## offset_cal: per-comparator offset calibration
+
+Design review G3, F6; the header of rtl/offset_cal.sv gives the equations.
 - Calibrates comparator j of the four slices at once, j = 1..7 in order, at cal_thr = j: the front
   end must put every T&H input at threshold j's level while cal = 1 (cal_busy is the same flop,
   for seq and regs). Each comparator gets a binary search on its signed trim v (ts ? +mag : -mag),
@@ -100,6 +103,8 @@ offset_cal (design review G3, F6; header of rtl/offset_cal.sv for the equations)
   `tb/sta_offset_cal.py` gives +897.7 ps (TT) and +336.1 ps (SS) of setup slack at 2 ns (RVT,
   placed and buffered, no routing).
 
+## rx_deser's timing estimate
+
 Timing estimate of rx_deser (design review F7), `.venv/bin/python tb/sta_rx_deser.py`: Yosys
 onto the ORFS asap7 cells, OpenROAD global and detailed placement, fanout buffering
 (repair_design, fanout 16) and repair_timing, placement-estimated parasitics, ideal clocks, no
@@ -116,6 +121,8 @@ The same script on the first cut's rx_deser (`--rtl` pointed at it) gives its 62
 (ck_ph[3] to ck_ph[0]) -12.4 ps (RVT TT), -50.8 ps (RVT SS), -3.6 ps (SLVT SS), near the review's
 figures. The remaining RVT SS failure is a same-phase 250 ps path (each strobe enables 56 hold
 flops): the 4 GHz stages take SLVT flops, and the flow's buffer tree on ld_k decides the margin.
+
+## eye_scan: the vertical eye scan
 
 Eye scan (rtl/eye_scan.sv, not yet in rx_core): a vertical scan on the DFE's equalised samples z
 (dfe's z output, another branch, aligned with d). A second decision s_k = (z_k >= voff) is
@@ -140,7 +147,9 @@ RVT cells, OpenROAD placement and repair_design, placement parasitics, ideal clo
 inputs 100 ps after the clock): worst setup / hold slack +883.8 / +57.5 ps (RVT TT), +302.3 /
 +83.7 ps (RVT SS).
 
-Benches: `make logic` runs `tb/run_logic.py` (cocotb on Icarus, plus the lane replay tests
+## Benches
+
+`make logic` runs `tb/run_logic.py` (cocotb on Icarus, plus the lane replay tests
 through pytest), building under build/logic/<unit>/ (or $TOPVANE_BUILD). It counts the testcases
 of each results.xml, fails a skip, checks its totals against the runner's own summary and ends
 with the line `N passed, N failed` (design review F9). `python3 tb/lane_replay.py --help`
