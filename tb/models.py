@@ -114,17 +114,19 @@ def ffe(counts, cm1, cp1, prev_last=None):
     return y
 
 
-def dfe(y, h1, level, d_init=0):
-    """d_k = (y_k - h1 (2 d_{k-1} - 1) >= 0); err_k = 1 when z_k - level (2 d_k - 1) < 0."""
+def dfe(y, h1, level, d_init=0, offset=0, with_z=False):
+    """z_k = y_k - offset - h1 (2 d_{k-1} - 1); d_k = (z_k >= 0);
+    err_k = 1 when z_k - level (2 d_k - 1) < 0. Returns (d, err), or (d, err, z) with with_z."""
     d = np.zeros(len(y), dtype=np.uint8)
     e = np.zeros(len(y), dtype=np.uint8)
+    z = np.zeros(len(y), dtype=np.int64)
     p = d_init
     for k, yk in enumerate(y):
-        z = int(yk) - h1 * (2 * p - 1)
-        d[k] = 1 if z >= 0 else 0
-        e[k] = 1 if z - level * (2 * int(d[k]) - 1) < 0 else 0
+        z[k] = int(yk) - offset - h1 * (2 * p - 1)
+        d[k] = 1 if z[k] >= 0 else 0
+        e[k] = 1 if z[k] - level * (2 * int(d[k]) - 1) < 0 else 0
         p = int(d[k])
-    return d, e
+    return (d, e, z) if with_z else (d, e)
 
 
 def adc_codes(v, lsb=30.0):
@@ -179,3 +181,407 @@ def fit_taps(codes, bits):
     cm1, cp1, h1, level = (int(round(v)) for v in sol)
     return dict(cm1=int(np.clip(cm1, -32, 31)), cp1=int(np.clip(cp1, -32, 31)),
                 h1=int(np.clip(h1, -128, 127)), level=int(np.clip(level, 0, 1023)))
+
+
+class RegsMap:
+    """rtl/regs.sv's register map and its APB behaviour, bit-exact.
+
+    MAP: address -> (name, access, fields); access is "RW" (read/write), "RO" (read-only, a
+    write is pslverr) or "WP" (write pulse: each field high one cycle after its write, reads 0).
+    fields: name -> (lsb, width, reset, port, port_lsb): the field sits at word bits
+    [lsb+width-1:lsb]; port is the DUT port it drives (RW, WP) or reads (RO), port_lsb the
+    field's first bit in that port (only the trim readback is a slice); port None is a constant
+    (the ID word). Signed fields are their two's-complement bits. An address not in MAP
+    (paddr[1:0] != 0 included) is unmapped: pslverr on a read or a write, and reads 0.
+    """
+    MAP = {
+        0x00: ("ID", "RO", {"id": (0, 32, 0x54560100, None, 0)}),
+        0x04: ("SCRATCH", "RW", {"scratch": (0, 32, 0, None, 0)}),
+        0x08: ("CMD", "WP", {"soft_rst": (0, 1, 0, "soft_rst", 0),
+                             "tap_load": (1, 1, 0, "tap_load", 0),
+                             "cal_start": (2, 1, 0, "cal_start", 0),
+                             "scan_start": (3, 1, 0, "scan_start", 0),
+                             "gen_inj_err": (4, 1, 0, "gen_inj_err", 0),
+                             "seq_start": (5, 1, 0, "seq_start", 0)}),
+        0x0C: ("SEQ_CTRL", "RW", {"seq_auto": (0, 1, 1, "seq_auto", 0)}),
+        0x10: ("TO_CAL", "RW", {"to_cal": (0, 24, 0x100000, "to_cal", 0)}),
+        0x14: ("TO_TRAIN", "RW", {"to_train": (0, 24, 0x010000, "to_train", 0)}),
+        0x18: ("TO_LOCK", "RW", {"to_lock": (0, 24, 0x001000, "to_lock", 0)}),
+        0x1C: ("TAP_INIT0", "RW", {"cm1_init": (0, 6, 0, "cm1_init", 0),
+                                   "cp1_init": (8, 6, 0, "cp1_init", 0),
+                                   "h1_init": (16, 8, 0, "h1_init", 0)}),
+        0x20: ("TAP_INIT1", "RW", {"level_init": (0, 10, 64, "level_init", 0),
+                                   "offset_init": (16, 8, 0, "offset_init", 0)}),
+        0x24: ("LMS_CTRL", "RW", {"lms_en": (0, 1, 1, "lms_en", 0),
+                                  "lms_freeze": (1, 1, 0, "lms_freeze", 0),
+                                  "lms_gear": (4, 2, 0, "lms_gear", 0),
+                                  "en_cm1": (8, 1, 1, "en_cm1", 0),
+                                  "en_cp1": (9, 1, 1, "en_cp1", 0),
+                                  "en_h1": (10, 1, 1, "en_h1", 0),
+                                  "en_level": (11, 1, 1, "en_level", 0),
+                                  "en_offset": (12, 1, 1, "en_offset", 0)}),
+        0x28: ("PRBS_CTRL", "RW", {"chk_en": (0, 1, 1, "chk_en", 0),
+                                   "chk_sel": (4, 3, 0, "chk_sel", 0),
+                                   "gen_en": (8, 1, 0, "gen_en", 0),
+                                   "gen_sel": (12, 3, 0, "gen_sel", 0),
+                                   "lpbk_en": (16, 1, 0, "lpbk_en", 0)}),
+        0x2C: ("SCAN_CTRL", "RW", {"scan_voff": (0, 12, 0, "scan_voff", 0),
+                                   "scan_side": (16, 1, 0, "scan_side", 0)}),
+        0x30: ("SCAN_NBITS", "RW", {"scan_n_bits": (0, 32, 0x100000, "scan_n_bits", 0)}),
+        0x40: ("TAPS0", "RO", {"cm1": (0, 6, 0, "cm1", 0), "cp1": (8, 6, 0, "cp1", 0),
+                               "h1": (16, 8, 0, "h1", 0)}),
+        0x44: ("TAPS1", "RO", {"level": (0, 10, 0, "level", 0),
+                               "offset": (16, 8, 0, "offset", 0)}),
+        0x48: ("CAL_STATUS", "RO", {"cal_busy": (0, 1, 0, "cal_busy", 0),
+                                    "cal_done": (1, 1, 0, "cal_done", 0)}),
+        0x4C: ("CAL_OOR", "RO", {"cal_oor": (0, 28, 0, "cal_oor", 0)}),
+        0x50: ("SCAN_STATUS", "RO", {"scan_busy": (0, 1, 0, "scan_busy", 0),
+                                     "scan_done": (1, 1, 0, "scan_done", 0)}),
+        0x54: ("SCAN_BITS", "RO", {"scan_bits": (0, 32, 0, "scan_bits", 0)}),
+        0x58: ("SCAN_MISM", "RO", {"scan_mismatches": (0, 32, 0, "scan_mismatches", 0)}),
+        0x5C: ("CHK_STATUS", "RO", {"chk_locked": (0, 1, 0, "chk_locked", 0)}),
+        0x60: ("CHK_ERRORS", "RO", {"chk_errors": (0, 32, 0, "chk_errors", 0)}),
+        0x64: ("CHK_BITS", "RO", {"chk_bits": (0, 32, 0, "chk_bits", 0)}),
+        0x68: ("CHK_RELOCKS", "RO", {"chk_relocks": (0, 16, 0, "chk_relocks", 0)}),
+        0x6C: ("SEQ_STATUS", "RO", {"seq_state": (0, 3, 0, "seq_state", 0),
+                                    "flag_to_cal": (8, 1, 0, "flag_to_cal", 0),
+                                    "flag_to_train": (9, 1, 0, "flag_to_train", 0),
+                                    "flag_to_lock": (10, 1, 0, "flag_to_lock", 0),
+                                    "flag_cal_oor": (11, 1, 0, "flag_cal_oor", 0),
+                                    "flag_done": (12, 1, 0, "flag_done", 0)}),
+        **{0x80 + 4 * w: (f"TRIM{w}", "RO",
+                          {f"trim{w}": (0, 8 if w == 5 else 32, 0, "trim", 32 * w)})
+           for w in range(6)},
+    }
+    ID = 0x54560100
+
+    def __init__(self):
+        """The state after presetn: every RW field at its reset value."""
+        self.fields = {f: spec[2] for _, acc, fs in self.MAP.values() if acc == "RW"
+                       for f, spec in fs.items()}
+
+    @classmethod
+    def mask(cls, addr):
+        """The word bits that hold a field at addr."""
+        return sum(((1 << w) - 1) << lsb for lsb, w, *_ in cls.MAP[addr][2].values())
+
+    def write(self, addr, data):
+        """A write access: (pslverr, pulses) with pulses {port: 1} of the fields set (WP).
+        Errored (unmapped or RO): nothing changes."""
+        if addr not in self.MAP or self.MAP[addr][1] == "RO":
+            return 1, {}
+        _, acc, fs = self.MAP[addr]
+        pulses = {}
+        for f, (lsb, w, *_r) in fs.items():
+            v = (data >> lsb) & ((1 << w) - 1)
+            if acc == "RW":
+                self.fields[f] = v
+            elif v:
+                pulses[f] = 1
+        return 0, pulses
+
+    def read(self, addr, status):
+        """A read access: (pslverr, prdata); status maps each RO port to its value (ints)."""
+        if addr not in self.MAP:
+            return 1, 0
+        _, acc, fs = self.MAP[addr]
+        word = 0
+        for f, (lsb, w, reset, port, plsb) in fs.items():
+            if acc == "RW":
+                v = self.fields[f]
+            elif acc == "WP":
+                v = 0
+            elif port is None:
+                v = reset
+            else:
+                v = status[port] >> plsb
+            word |= (v & ((1 << w) - 1)) << lsb
+        return 0, word
+
+    def controls(self):
+        """Each level control port's value (RW fields with a port)."""
+        return {spec[3]: self.fields[f] for _, acc, fs in self.MAP.values() if acc == "RW"
+                for f, spec in fs.items() if spec[3] is not None}
+class Seq:
+    """rtl/seq.sv cycle by cycle: call step() once a clk_core edge with that cycle's inputs; it
+    returns the outputs of the next cycle (all of seq's outputs are registered).
+
+    States RESET 0, CAL 1, TRAIN 2, LOCK 3, MISSION 4, FAIL 5. n counts the cycles already spent
+    in a step (0 in its first); r the cycles of chk_locked in a row in LOCK before this one.
+      RESET    auto -> CAL
+      CAL      cal_done with n >= 1 -> TRAIN (cal_oor_any then sets flag_cal_oor);
+               else n + 1 >= to_cal -> FAIL, flag_to_cal
+      TRAIN    n + 1 >= to_train -> LOCK; gear FAST for n < to_train // 2, then SLOW
+      LOCK     chk_locked and r + 1 >= lock_hold -> MISSION; else n + 1 >= to_lock -> FAIL,
+               flag_to_lock
+      MISSION  not chk_locked -> LOCK, flag_lol
+      start    -> CAL from any state, flags and chk_en cleared
+    """
+    RESET, CAL, TRAIN, LOCK, MISSION, FAIL = range(6)
+    FLAGS = ("flag_to_cal", "flag_cal_oor", "flag_to_train", "flag_to_lock", "flag_lol",
+             "flag_done")
+
+    def __init__(self, gear_fast=0, gear_slow=2, gear_mission=3, lock_hold=8):
+        self.gear_fast, self.gear_slow, self.gear_mission = gear_fast, gear_slow, gear_mission
+        self.lock_hold = lock_hold
+        self.reset()
+
+    def reset(self):
+        self.state, self.n, self.r = self.RESET, 0, 0
+        self.out = dict(state=self.RESET, cal_start=0, load_taps=0, adapt_en=0, freeze=1,
+                        gear=self.gear_fast, mission=0, chk_en=0,
+                        **{f: 0 for f in self.FLAGS})
+        return dict(self.out)
+
+    def step(self, start=0, auto=0, to_cal=0, to_train=0, to_lock=0, cal_done=0, cal_oor_any=0,
+             chk_locked=0):
+        s, n, r = self.state, self.n, self.r
+        ns = s
+        if s == self.RESET:
+            ns = self.CAL if auto else s
+        elif s == self.CAL:
+            if cal_done and n >= 1:
+                ns = self.TRAIN
+            elif n + 1 >= to_cal:
+                ns = self.FAIL
+        elif s == self.TRAIN:
+            if n + 1 >= to_train:
+                ns = self.LOCK
+        elif s == self.LOCK:
+            if chk_locked and r + 1 >= self.lock_hold:
+                ns = self.MISSION
+            elif n + 1 >= to_lock:
+                ns = self.FAIL
+        elif s == self.MISSION:
+            if not chk_locked:
+                ns = self.LOCK
+        else:
+            ns = self.FAIL
+        if start:
+            ns = self.CAL
+        enter = bool(start) or ns != s
+        nn = 0 if enter or ns not in (self.CAL, self.TRAIN, self.LOCK) else n + 1
+        nr = r + 1 if (not enter and ns == self.LOCK and chk_locked) else 0
+        active = ns in (self.TRAIN, self.LOCK, self.MISSION)
+        o = self.out
+        o["state"] = ns
+        o["cal_start"] = int(enter and ns == self.CAL)
+        o["load_taps"] = int(enter and ns == self.TRAIN)
+        o["adapt_en"], o["freeze"] = int(active), int(not active)
+        if ns == self.TRAIN:
+            o["gear"] = self.gear_fast if nn < to_train // 2 else self.gear_slow
+        elif ns in (self.LOCK, self.MISSION):
+            o["gear"] = self.gear_mission
+        else:
+            o["gear"] = self.gear_fast
+        o["mission"] = int(ns == self.MISSION)
+        if enter and ns == self.CAL:
+            o["chk_en"] = 0
+            for f in self.FLAGS:
+                o[f] = 0
+        else:
+            if ns == self.LOCK:
+                o["chk_en"] = 1
+            if s == self.CAL and ns == self.FAIL:
+                o["flag_to_cal"] = 1
+            if s == self.CAL and ns == self.TRAIN and cal_oor_any:
+                o["flag_cal_oor"] = 1
+            if s == self.LOCK and ns == self.FAIL:
+                o["flag_to_lock"] = 1
+            if s == self.MISSION and ns == self.LOCK:
+                o["flag_lol"] = 1
+            if ns == self.MISSION:
+                o["flag_done"] = 1
+        self.state, self.n, self.r = ns, nn, nr
+        return dict(o)
+class OffsetCal:
+    """rtl/offset_cal.sv, one clk_core edge a call (the search, not the comparators).
+
+    Comparator j (1..7) of slice k is index i = 7k + j - 1; trims are kept as signed values
+    v = (ts ? +mag : -mag) in self.v[i] (self.codes() gives the {ts, mag} codes). The input
+    stage registers each word's counts (comparator j's ones a slice) and sym_valid; the search
+    takes them one edge later. A trial at threshold j, for each slice k: mid = floor((lo + hi) /
+    2); SETTLE + 1 valid words of the input stage discarded (the one it takes at the edge that
+    changes the trim, then SETTLE more); ones = the sum of the next N_AVG (NDEC = 8 N_AVG);
+    ones > NDEC/2 -> lo = mid, ones_lo = ones, else hi = mid, ones_hi = ones. After TRIM_W trials
+    (hi = lo + 1): lo = -(M+1) -> -M, oor; hi = M+1 -> +M, oor; else ones_lo + ones_hi <= NDEC ->
+    lo, else hi.
+    """
+
+    def __init__(self, trim_w=6, settle=2, n_avg=4):
+        self.trim_w, self.settle, self.n_avg = trim_w, settle, n_avg
+        self.m = (1 << (trim_w - 1)) - 1
+        self.ndec = 8 * n_avg
+        self.reset()
+
+    def reset(self):
+        self.pc_q, self.v_q = [0] * 4, 0
+        self.busy, self.j, self.wcnt, self.step = False, 0, 0, 0
+        self.v = [0] * 28
+        self.done = False
+        self.oor = [0] * 28
+        self._new_search()
+
+    def _new_search(self):
+        self.lo, self.hi = [-(self.m + 1)] * 4, [self.m + 1] * 4
+        self.acc, self.olo, self.ohi = [0] * 4, [0] * 4, [0] * 4
+
+    def code(self, v):
+        """Signed value -> sign-magnitude code {ts, mag} (v = 0 -> 0)."""
+        return ((1 if v > 0 else 0) << (self.trim_w - 1)) | abs(v)
+
+    def codes(self):
+        return [self.code(v) for v in self.v]
+
+    def trim_bus(self):
+        return sum(c << (self.trim_w * i) for i, c in enumerate(self.codes()))
+
+    def cal_thr(self):
+        return self.j
+
+    def oor_bus(self):
+        return sum(b << i for i, b in enumerate(self.oor))
+
+    def clock(self, start, sym, sym_valid):
+        """One rising edge with these inputs."""
+        jb = max(self.j, 1) - 1
+        pc = [sum((sym >> (7 * (4 * r + k) + jb)) & 1 for r in range(8)) for k in range(4)]
+        pc_q, v_q = self.pc_q, self.v_q
+        self.pc_q, self.v_q = pc, int(bool(sym_valid))
+        self._search(start, pc_q, v_q)
+
+    def _search(self, start, pc_q, v_q):
+        if start:
+            self.busy, self.j, self.wcnt, self.step, self.done = True, 1, 0, 0, False
+            self.oor = [0] * 28
+            self._new_search()
+            for k in range(4):
+                self.v[7 * k] = 0
+            return
+        if not (self.busy and v_q):
+            return
+        j = self.j
+        ones = [self.acc[k] + pc_q[k] for k in range(4)]
+        if self.wcnt < self.settle + 1:
+            self.wcnt += 1
+            return
+        if self.wcnt < self.settle + self.n_avg:
+            self.wcnt += 1
+            self.acc = ones
+            return
+        self.wcnt = 0
+        self.acc = [0] * 4
+        for k in range(4):
+            mid = (self.lo[k] + self.hi[k]) >> 1
+            if ones[k] > self.ndec // 2:
+                self.lo[k], self.olo[k] = mid, ones[k]
+            else:
+                self.hi[k], self.ohi[k] = mid, ones[k]
+        if self.step < self.trim_w - 1:
+            self.step += 1
+            for k in range(4):
+                self.v[7 * k + j - 1] = (self.lo[k] + self.hi[k]) >> 1
+            return
+        for k in range(4):
+            i = 7 * k + j - 1
+            if self.lo[k] == -(self.m + 1):
+                self.v[i], self.oor[i] = self.hi[k], 1
+            elif self.hi[k] == self.m + 1:
+                self.v[i], self.oor[i] = self.lo[k], 1
+            else:
+                self.v[i] = self.lo[k] if self.olo[k] + self.ohi[k] <= self.ndec else self.hi[k]
+                self.oor[i] = 0
+        self.step = 0
+        self._new_search()
+        if j == 7:
+            self.busy, self.j, self.done = False, 0, True
+        else:
+            self.j = j + 1
+            for k in range(4):
+                self.v[7 * k + j] = 0
+class SsLms:
+    """rtl/sslms.sv, one clk_core edge a call to clock(): sign-sign LMS of cm1, cp1, h1, level
+    and offset from a word of decisions d and error signs err (1 = negative).
+
+    With a_k = 2 d_k - 1 and s_k = 1 - 2 err_k (the sign of e_k, 0 counted as +), a word sums
+        g_cm1 = sum s_k a_{k+1}   g_cp1 = sum s_k a_{k-2}   g_h1 = sum s_k a_{k-1}
+        g_level = sum s_k a_k     g_offset = sum s_k
+    over its 32 symbols; a term whose neighbour lies in a word not yet seen counts 0, and
+    symbol 31's g_cm1 term waits for the next word's d_0 (it is summed with that word). Each
+    tap is an accumulator acc with FRAC fractional bits, tap = floor(acc / 2^FRAC):
+        acc_cm1 -= g_cm1 << sh;  acc_cp1 -= g_cp1 << sh;  acc_h1 += g_h1 << sh;
+        acc_level += g_level << sh;  acc_offset += g_offset << sh;  sh = FRAC - 6 - 2 gear,
+    each saturated to [min << FRAC, (max << FRAC) + 2^FRAC - 1]. cp1_lag = 1 gives the
+    regressor a_{k-1} for cp1 (the design that failed: see rtl/sslms.sv's header).
+    """
+    FRAC = 12
+    NAMES = ("cm1", "cp1", "h1", "level", "offset")
+    RANGE = {"cm1": (-32, 31), "cp1": (-32, 31), "h1": (-128, 127), "level": (0, 1023),
+             "offset": (-128, 127)}
+    SIGN = {"cm1": -1, "cp1": -1, "h1": 1, "level": 1, "offset": 1}
+
+    def __init__(self, cp1_lag=2):
+        self.cp1_lag = cp1_lag
+        self.acc = {n: 0 for n in self.NAMES}
+        self.prev_valid = False
+        self.pd = 0           # d_30 (bit 0) and d_31 (bit 1) of the previous word
+        self.perr = 0         # err_31 of the previous word
+        self.count = 0        # upd_count
+        self.moved = 0        # moved[4:0], bit i = NAMES[i]
+
+    def taps(self):
+        return {n: self.acc[n] >> self.FRAC for n in self.NAMES}
+
+    def sums(self, d, err):
+        a = [2 * ((d >> k) & 1) - 1 for k in range(32)]
+        s = [1 - 2 * ((err >> k) & 1) for k in range(32)]
+        pv = self.prev_valid
+        ap = [2 * ((self.pd >> i) & 1) - 1 if pv else 0 for i in range(2)]   # a_{-2}, a_{-1}
+        ext = ap + a                                                          # a_{k} at ext[k+2]
+        g = {"level": sum(s[k] * a[k] for k in range(32)),
+             "offset": sum(s),
+             "h1": sum(s[k] * ext[k + 1] for k in range(32)),
+             "cp1": sum(s[k] * ext[k + 2 - self.cp1_lag] for k in range(32)),
+             "cm1": sum(s[k] * a[k + 1] for k in range(31))
+                    + ((1 - 2 * self.perr) * a[0] if pv else 0)}
+        return g
+
+    def clock(self, in_valid=0, d=0, err=0, gear=0, en=0, freeze=0, load=0, init=None,
+              en_taps=(1, 1, 1, 1, 1)):
+        """One rising edge; init: dict of the *_init inputs (used when load = 1)."""
+        self.moved = 0
+        if load:
+            for n in self.NAMES:
+                self.acc[n] = (init or {}).get(n, 0) << self.FRAC
+            self.count = 0
+        elif in_valid and en and not freeze:
+            g = self.sums(d, err)
+            sh = self.FRAC - 6 - 2 * gear
+            old = self.taps()
+            for i, n in enumerate(self.NAMES):
+                if not en_taps[i]:
+                    continue
+                lo, hi = self.RANGE[n]
+                v = self.acc[n] + self.SIGN[n] * (g[n] << sh)
+                self.acc[n] = min(max(v, lo << self.FRAC), (hi << self.FRAC) + (1 << self.FRAC) - 1)
+            new = self.taps()
+            self.moved = sum(1 << i for i, n in enumerate(self.NAMES) if new[n] != old[n])
+            self.count = min(self.count + 1, 0xFFFF)
+        if in_valid:
+            self.prev_valid = True
+            self.pd = (d >> 30) & 3
+            self.perr = (err >> 31) & 1
+def eye_scan(z, d, voff, side, n_bits, mask=0xFFFFFFFF):
+    """rtl/eye_scan.sv over a symbol stream from its start: s_k = (z_k >= voff); symbol k is
+    taken when mask[k mod 32] = 1 and d_k != side (side 0 the ones' rail, 1 the zeros'),
+    in time order until n_bits are taken; a taken symbol with s_k != d_k is a mismatch.
+    Returns (bits, mismatches)."""
+    bits = mismatches = 0
+    for k, (zk, dk) in enumerate(zip(z, d)):
+        if bits == n_bits:
+            break
+        if (mask >> (k % 32)) & 1 and int(dk) != side:
+            s = 1 if int(zk) >= voff else 0
+            bits += 1
+            mismatches += int(s != int(dk))
+    return bits, mismatches

@@ -37,10 +37,15 @@ UNITS = {
     "thermo_decode": ["thermo_decode"],
     "ffe": ["ffe"],
     "dfe": ["dfe"],
+    "sslms": ["sslms"],
     "prbs_gen": ["prbs_gen"],
     "prbs_chk": ["prbs_chk"],
+    "regs": ["regs"],
+    "offset_cal": ["offset_cal"],
+    "eye_scan": ["eye_scan"],
     "rx_core": ["rx_deser_slice", "rx_deser", "thermo_decode", "ffe", "dfe", "prbs_chk",
                 "rx_core"],
+    "seq": ["seq"],
 }
 PYTEST_UNITS = ("lane_replay",)
 

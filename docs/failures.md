@@ -122,6 +122,32 @@ Each entry: what failed, its cause, its fix. Newest work last within each block.
   first word. Fix: symbol 0 held 4 slots earlier; test_rx_deser checks it.
 - **Lint false positive on the LFSR loop.** Verilator's ALWCOMBORDER on a module-level vector inside
   the unrolled loop. Fix: a local variable, and a lint pragma in prbs_chk.
+- **regs test wrote a status input in the ReadOnly phase.** test_regs_ro_follow_inputs failed
+  ("Attempting settings a value during the ReadOnly phase"): the APB master returns from a
+  transfer inside ReadOnly (it samples pslverr and prdata there) and the next round set the
+  inputs at once. Fix in the test: one idle cycle (a falling edge) before new status values.
+- **offset_cal: its test let a stale word through.** The test's comparator bank dated the word
+  sampled at edge n as put on sym at edge n, one cycle late, so SETTLE = 1 (words mixing two
+  trial codes) passed all 6 tests. Fix: the word sampled at n was put on sym at n - 1, and every
+  summed word is checked against rx_deser's 50 UI latency; SETTLE = 1 now fails all 8
+  (`tb/offset_cal_params.py 6,1,4`), SETTLE = 2 passes.
+- **offset_cal missed 500 MHz at SS.** First cut (ddec2b4), tb/sta_offset_cal.py (RVT, placed,
+  buffered, no routing): setup slack +260.5 ps TT, -631.4 ps SS. Cause: count, adders, the next
+  mid's adder and its sign-magnitude conversion in series in one cycle. Fix: every candidate
+  code from registers beside the count, an input stage for the count: +897.7 / +336.1 ps.
+- **sslms: cp1 never found its own value.** With the regressor a_{k-1} for cp1 (cp1 -= mu
+  s_k a_{k-1}) and h1 (h1 += mu s_k a_{k-1}) every word moves both by the same amount in
+  opposite directions, so cp1 + h1 stays where it was loaded: on h = (0.1, 1, 0.35, 0) x 2 LSB
+  the loop from zero taps ends at cp1 -5, h1 4 against zero forcing's 0 and 22.4
+  (test_sslms_closed_loop_no_h2, models.SsLms with cp1_lag=1). Fix: cp1 adapts on the second
+  post-cursor, regressor a_{k-2}: over words 1024..1535 the DUT holds cp1 within 0.0 and h1
+  within 2.4 of zero forcing.
+- **dfe: z and the offset slowed the decision loop.** Selecting z with the 32-select chain
+  (12 more loads on every chain node) and subtracting the offset ahead of every compare took
+  the worst setup arrival from 1888 to 2719 ps at RVT TT (4150 ps at RVT SS; tb/sta_logic.py dfe,
+  pre-route, 2000 ps clock). Fix: six per-word thresholds registered from the tap ports, one
+  compare a symbol, and a 5-level prefix scan for the loop: 1174 / 1792 ps (the dfe before
+  this branch: 1888 / 2866 ps, 900 ps short at RVT SS).
 
 ## Benches
 - **A second operating point loses the first one's vectors.** In slice_r1 the mission values
@@ -327,3 +353,18 @@ Each entry: what failed, its cause, its fix. Newest work last within each block.
   --corner ff). Fix: `.options klu` in slice_r1.sp, an operating-point deck only: r1_buf_cm 0.2574
   V in mission and in cal at ff (benches/spice.py slice_r1.sp --corner ff); `.options rshunt=1e12`
   found the same point.
+
+## Logic: eye scan (rtl/eye_scan.sv)
+- **Synthesis of the first count stage did not finish.** The first eye_scan took its symbols with
+  an if inside the 32-symbol loop (rank, compare, then a conditional add of the count and of the
+  mismatches a symbol); `yosys ... synth -top eye_scan` kept yosys-abc busy for 10 minutes (killed).
+  Cause: 64 chained conditional 6 b adders, each behind a compare on the chain. Fix: a take mask
+  from the ranks, count = min(eligible, remaining), a popcount of mismatch & take: ABC in 1 s.
+- **Setup failed at RVT SS, 500 MHz** (tb/sta_eye_scan.py): -433.2 ps through the 32-step rank
+  chain, then -248.9 ps through left -> min(left, 32) -> popcount -> 32 b mismatch add (an
+  unplaced OpenSTA run had first shown -533.8 ps at RVT TT through n_bits - bits, a 32 b ripple).
+  Fix: left = n_bits - taken as its own register, ranks in two levels (byte chains plus byte
+  offsets) in stage 1, a third stage for the count adds (latency 3): +302.3 ps at RVT SS.
+- **A test could not see a missing stop.** test_gaps_and_zero_count asked for 120 bits from 6
+  words of about 16 eligible symbols each, so the stop never came; a mutant without the exact
+  stop passed it. Fix: 80 bits (the stop falls inside a word); the mutant then fails 5 of 7 tests.

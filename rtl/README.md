@@ -1,4 +1,4 @@
-# Topvane logic, first cut
+# Topvane logic
 
 Synthesisable SystemVerilog, one module a file (no initial blocks, delays or system calls;
 Yosys's built-in read_slang reads it as is). Vectors are flat; symbol i of a word sits in slice i of its
@@ -9,15 +9,21 @@ vector, and symbol 0 is the earliest in time (word bit i = symbol 32n+i).
 | rx_deser (+ rx_deser_slice x 4) | ck_ph[3:0], por_n, rst_n, q[27:0] -> clk_core, sym[223:0] (32 x 7 b, comparator j at bit j-1), sym_valid | bit 0 of a word: 50 UI from its hold edge to sym |
 | thermo_decode | therm[223:0] -> cnt[95:0] (32 x 3 b count of ones) | combinational |
 | ffe | clk, rst_n, in_valid, c_in[95:0], cm1[5:0] s, cp1[5:0] s -> y[351:0] (32 x 11 b signed), y_valid | 2 clk_core cycles (one waits for the next word) |
-| dfe | clk, rst_n, in_valid, y[351:0], h1[7:0] s, level[9:0] u -> d[31:0], err[31:0] (1 = negative), out_valid | 1 clk_core cycle |
+| dfe | clk, rst_n, in_valid, y[351:0], h1[7:0] s, level[9:0] u, offset[7:0] s (0 if unconnected) -> d[31:0], err[31:0] (1 = negative), z[383:0] (32 x 12 b signed), out_valid | 1 clk_core cycle; h1, level, offset apply one cycle after they change |
+| sslms | clk, rst_n, load, cm1_init, cp1_init, h1_init, level_init, offset_init, en, freeze, en_cm1, en_cp1, en_h1, en_level, en_offset, gear[1:0], in_valid, d[31:0], err[31:0] -> cm1[5:0] s, cp1[5:0] s, h1[7:0] s, level[9:0] u, offset[7:0] s, moved[4:0], upd_count[15:0] | taps change at the edge that takes the word |
 | prbs_gen | clk, rst_n, en, load, sel[2:0], inj_err -> word[31:0], word_valid | 1 cycle |
 | prbs_chk | clk, rst_n, en (0 clears), sel[2:0] (a change while en clears the lock, no error counted), in_valid, din[31:0] -> locked, err_count[31:0], bit_count[31:0], relock_count[15:0] | counts 1 cycle after the word |
+| regs | APB3 slave pclk (= rx_clk), presetn, psel, penable, pwrite, paddr[7:0], pwdata[31:0] -> prdata[31:0], pready (= 1), pslverr; controls out, status in (map below) | zero wait states; a write acts on its access edge (a pulse is high the next cycle); prdata sampled on the setup edge |
+| seq | clk, rst_n, start, auto, to_cal[23:0], to_train[23:0], to_lock[23:0], cal_done, cal_oor_any, chk_locked -> cal_start, adapt_en, gear[1:0], freeze, load_taps, chk_en, mission, state[2:0], flag_to_cal, flag_cal_oor, flag_to_train (always 0), flag_to_lock, flag_lol, flag_done | outputs registered: an input in cycle t acts at the edge ending t |
+| offset_cal | clk, rst_n, start, sym[223:0], sym_valid -> cal, cal_thr[2:0], trim[167:0], cal_busy, cal_done, cal_oor[27:0] | 7 TRIM_W (SETTLE + 1 + N_AVG) = 294 cycles from start to cal_done (sym_valid always 1) |
+| eye_scan | clk, rst_n, start, voff[11:0] s, side, n_bits[31:0], mask[31:0], in_valid, z[383:0] (32 x 12 b signed), d[31:0] -> bits[31:0], mismatches[31:0], busy, done | a word is in the counts 3 clk_core cycles after it is presented |
 | rx_core | ck_ph[3:0], por_n, rst_n, q[27:0], cm1, cp1, h1, level, chk_en, chk_sel[2:0] -> rx_clk, rx_data[31:0], rx_valid, rx_err[31:0], chk_locked, chk_errors, chk_bits, chk_relocks | FFE input to decision 3 clk_core cycles (96 UI); hold edge to rx_data 146 UI for word bit 0 |
 
 - sel / chk_sel: 0 PRBS7, 1 PRBS9, 2 PRBS11, 3 PRBS15, 4 PRBS23, 5 PRBS31, 6 Nyquist clock,
   7 64 ones + 64 zeros (the checker locks on 0..5 only).
 - Equations: x = 2c - 7; y_k = 16 x_k + cm1 x_{k+1} + cp1 x_{k-1} (|y| <= 560, 11 b);
-  z_k = y_k - h1 (2 d_{k-1} - 1), d_k = (z_k >= 0); err_k = sign bit of z_k - level (2 d_k - 1).
+  z_k = y_k - offset - h1 (2 d_{k-1} - 1), d_k = (z_k >= 0); err_k = sign bit of
+  z_k - level (2 d_k - 1).
 - Clocks (design review F7): rx_deser captures slice k on the rising edge of its own clock
   ck_ph[(k+1) mod 4] (187.5 ps after its hold edge, inside the 90..300 ps valid window) and
   demultiplexes it 1:8 on that same clock into a hold register still for 2 ns; clk_core =
@@ -32,6 +38,72 @@ vector, and symbol 0 is the earliest in time (word bit i = symbol 32n+i).
 - Word alignment: word boundaries follow the divider, so por_n's release against ck_ph[0];
   a soft reset never moves them (see tb/drive.py for the drive timing that makes the first
   valid word symbols 0..31).
+
+## seq: the bring-up sequencer
+
+RESET (0) -> CAL (1) -> TRAIN (2) -> LOCK (3) -> MISSION (4); FAIL (5) after a time-out, held
+until the next start. Every length is a count of clk_core cycles (to_x = 0 acts as 1); rtl/seq.sv's
+header gives each rule, models.Seq follows it cycle by cycle.
+
+| Step | Leaves when | Length | On time-out |
+|---|---|---|---|
+| RESET | start, or auto = 1 (read in RESET only) | - | - |
+| CAL | cal_done in cycle n >= 1 (n = 0 is the cal_start cycle: a stale cal_done is ignored) | done at n -> n + 1 cycles; at most to_cal | FAIL, flag_to_cal |
+| TRAIN | after exactly to_train cycles | gear GEAR_FAST for floor(to_train / 2) cycles, then GEAR_SLOW | cannot time out: flag_to_train = 0 |
+| LOCK | LOCK_HOLD (8) cycles of chk_locked in a row | at most to_lock | FAIL, flag_to_lock |
+| MISSION | chk_locked = 0 in any cycle -> LOCK, flag_lol | - | - |
+
+- start (a one-cycle pulse) restarts from CAL in any state: cal_start, chk_en = 0, all flags
+  cleared. Flags are sticky until then (or rst_n); flag_done means MISSION was reached in this
+  run and stays set beside a later flag_lol or flag_to_lock.
+- cal_oor_any is read with the accepted cal_done: it sets flag_cal_oor and training goes on (the
+  checker's lock judges the lane; the host sees the flag). It does not send seq to FAIL.
+- sslms: adapt_en -> en, freeze -> freeze, gear -> gear, load_taps -> load. adapt_en = 1 and
+  freeze = 0 in TRAIN, LOCK and MISSION (adapt_en is already 1 in the load_taps cycle: sslms's
+  load must take priority over adaptation, as its load is defined); adaptation goes on in LOCK
+  and MISSION at GEAR_MISSION (3, the finest of sslms's 2^-(6+2g) gears, design review R3).
+  Parameters GEAR_FAST 0, GEAR_SLOW 2, GEAR_MISSION 3, LOCK_HOLD 8 (1..255).
+- prbs_chk: chk_en is 0 from CAL's first cycle and 1 from LOCK's first cycle until the next
+  start or rst_n (so the checker starts clean, relocks by itself after a loss of lock, and keeps
+  its counts readable in FAIL after a lock time-out). One locked cycle is not a lock: prbs_chk
+  locks on the first non-zero word it copies, so LOCK waits for LOCK_HOLD words without a relock.
+- Outputs a state: adapt_en 0/0/1/1/1/0, freeze 1/1/0/0/0/1, mission only in MISSION, gear
+  GEAR_FAST in RESET, CAL and FAIL (RESET, CAL, TRAIN, LOCK, MISSION, FAIL).
+- Not built: a gain code set from the adapted level (architecture, vertical budget, G4).
+- Lint: `verilator --lint-only -Wall rtl/seq.sv` clean (the port name auto, a C++ keyword, under a
+  lint pragma); `yosys -p "read_slang rtl/seq.sv; hierarchy -top seq; synth -top seq"` passes.
+
+## offset_cal: per-comparator offset calibration
+
+Design review G3, F6; the header of rtl/offset_cal.sv gives the equations.
+- Calibrates comparator j of the four slices at once, j = 1..7 in order, at cal_thr = j: the front
+  end must put every T&H input at threshold j's level while cal = 1 (cal_busy is the same flop,
+  for seq and regs). Each comparator gets a binary search on its signed trim v (ts ? +mag : -mag),
+  TRIM_W trials of SETTLE + 1 discarded and N_AVG summed valid words; more ones than zeros
+  raises v, a tie lowers it. The final code is the closer of the last two candidates (by their
+  counts of ones); cal_oor[i] when the crossing lies beyond +-M (v ends at +-M).
+- Trim bus: comparator j of slice k is i = 7k + j - 1 at trim[6i+5:6i] = {ts, t4..t0}, as
+  analog/rx_afe.sp's ports. rst_n sets every code to 0 (ts = 0, magnitude 0); codes hold after
+  cal_done; a restart (start while calibrating) clears cal_done and cal_oor and starts again at
+  j = 1 (codes of thresholds not yet searched keep their old values until searched).
+- A dead front end (q stuck at 0 or 1) ends with cal_done and all 28 cal_oor bits set, codes at
+  -M or +M: seq and regs must read cal_oor, not cal_done alone, as the calibration's verdict.
+- It reads sym straight from rx_deser (bit 7s + j - 1, symbol s from slice s % 4). While cal = 1
+  the words are calibration levels, so seq must keep the FFE/DFE adaptation and the checker off.
+- SETTLE covers the trim's analog settling, cal_thr's replica-ladder settling at each new
+  threshold and rx_deser's latency: SETTLE = 2 leaves 875 ps from a trim edge to the first summed
+  symbol. A slower replica ladder needs a larger SETTLE.
+- Tests (`.venv/bin/python tb/run_logic.py offset_cal`, 8 cases) drive a seeded model of the 28
+  comparators (offset sigma 20 mV, step 2.3 mV, noise sigma 1 mV) through rx_deser's latency, and
+  check the RTL against models.OffsetCal at every edge. Residual off - v x 2.3 mV over 224
+  comparators (8 seeds): mean -0.01 mV, rms 0.73 mV, largest 1.55 mV (0.67 step), 91.5 % within
+  half a step, none past 0.75 step; bar one step. With code-by-code steps of 1.6..3.5 mV (112
+  comparators, 4 seeds): rms 0.88 mV, largest 1.96 mV, each within its own step.
+  `tb/offset_cal_params.py` runs the same tests at TRIM_W 5 and 7, SETTLE 3, N_AVG 1 and 2;
+  `tb/sta_offset_cal.py` gives +897.7 ps (TT) and +336.1 ps (SS) of setup slack at 2 ns (RVT,
+  placed and buffered, no routing).
+
+## rx_deser's timing estimate
 
 Timing estimate of rx_deser (design review F7), `.venv/bin/python tb/sta_rx_deser.py`: Yosys
 onto the ORFS asap7 cells, OpenROAD global and detailed placement, fanout buffering
@@ -50,8 +122,151 @@ The same script on the first cut's rx_deser (`--rtl` pointed at it) gives its 62
 figures. The remaining RVT SS failure is a same-phase 250 ps path (each strobe enables 56 hold
 flops): the 4 GHz stages take SLVT flops, and the flow's buffer tree on ld_k decides the margin.
 
-Benches: `make logic` runs `tb/run_logic.py` (cocotb on Icarus, plus the lane replay tests
+## eye_scan: the vertical eye scan
+
+Eye scan (rtl/eye_scan.sv, not yet in rx_core): a vertical scan on the DFE's equalised samples z
+(dfe's z output, another branch, aligned with d). A second decision s_k = (z_k >= voff) is
+compared with the main decision d_k on one rail: side 0 takes the symbols with d_k = 1, side 1
+those with d_k = 0, and mask[k mod 32] must be 1 (symbol s came from slice s mod 4:
+32'h1111_1111 is slice 0; tie mask to all ones for every symbol). bits counts the taken symbols,
+mismatches those with s_k != d_k; the scan never moves d (design review R13), and the main
+decision's own errors stay prbs_chk's. start (one cycle) loads voff, side, n_bits and mask, clears
+the counts and done and sets busy; the word in the start cycle and any word in the pipeline are not
+counted. Symbols are taken in time order until bits = n_bits exactly (in the last word only the
+first eligible ones), then busy falls and done rises (sticky until the next start); n_bits = 0 is
+done at once. With d = (z >= 0), voff = 0 gives 0 mismatches on both rails. The mismatch ratio
+estimates P(z < voff | d = 1) (side 0, voff >= 0) or P(z >= voff | d = 0) (side 1, voff <= 0);
+a scan steps voff and restarts at each point. A register block reads bits and mismatches only
+when done (they move while busy). Model: models.eye_scan (z, d streams from the start).
+Tests: `.venv/bin/python tb/run_logic.py eye_scan` (7 testcases, one a seeded Gaussian eye,
+mu 120, sigma 40, 4096 bits a point, against its tail within 4 binomial sigmas + 0.002).
+Yosys (read_slang, synth -top eye_scan): 356 flops, 3654 generic cells; Verilator --lint-only -Wall
+is clean. Latency 3 cycles (compares and ranks; the take against what is left, the only loop;
+the counts). Timing estimate, `.venv/bin/python tb/sta_eye_scan.py` (Yosys onto the ORFS asap7
+RVT cells, OpenROAD placement and repair_design, placement parasitics, ideal clock, 500 MHz,
+inputs 100 ps after the clock): worst setup / hold slack +883.8 / +57.5 ps (RVT TT), +302.3 /
++83.7 ps (RVT SS).
+
+## Benches
+
+`make logic` runs `tb/run_logic.py` (cocotb on Icarus, plus the lane replay tests
 through pytest), building under build/logic/<unit>/ (or $TOPVANE_BUILD). It counts the testcases
 of each results.xml, fails a skip, checks its totals against the runner's own summary and ends
 with the line `N passed, N failed` (design review F9). `python3 tb/lane_replay.py --help`
 replays comparator outputs through rx_core.
+
+## Register block (rtl/regs.sv)
+
+APB3 on pclk = rx_clk, zero wait states (pready = 1), byte addresses, one register a word
+(paddr[1:0] = 0). pslverr = 1 in the access phase of a read or a write of an unmapped address
+(every address not listed below, paddr[1:0] != 0 included) and of a write to a read-only (RO)
+register; an errored write changes nothing (no field, no pulse). Unused bits read 0 and ignore
+writes; reads of CMD return 0. prdata is loaded on the edge that ends the setup phase (the
+status as sampled there) and returns to 0 after the access. presetn clears the block
+asynchronously to the reset values (its release must be synchronous to pclk); the soft reset it requests does not clear it, so tie
+presetn to the power-on reset (settings survive a soft reset). s = signed (two's complement in
+the field, not sign-extended on a read). Access: RW read/write, RO read-only, WP write pulse
+(each bit written 1 makes its port high for exactly one pclk cycle, the one after the access edge).
+
+| Addr | Name | Access | Reset | Bits: field (meaning) |
+|---|---|---|---|---|
+| 0x00 | ID | RO | 0x54560100 | [31:0] "TV" (0x5456), map version 1.0 |
+| 0x04 | SCRATCH | RW | 0x00000000 | [31:0] scratch (no port) |
+| 0x08 | CMD | WP | 0x00000000 | [0] soft_rst (soft reset request), [1] tap_load (sslms load of the *_init values), [2] cal_start (offset_cal), [3] scan_start (eye_scan), [4] gen_inj_err (prbs_gen flips a bit), [5] seq_start (seq restarts from CAL) |
+| 0x0C | SEQ_CTRL | RW | 0x00000001 | [0] seq_auto (run the sequence after reset) |
+| 0x10 | TO_CAL | RW | 0x00100000 | [23:0] to_cal (cal time-out, clk_core cycles) |
+| 0x14 | TO_TRAIN | RW | 0x00010000 | [23:0] to_train (training length, clk_core cycles) |
+| 0x18 | TO_LOCK | RW | 0x00001000 | [23:0] to_lock (lock time-out, clk_core cycles) |
+| 0x1C | TAP_INIT0 | RW | 0x00000000 | [5:0] cm1_init s, [13:8] cp1_init s, [23:16] h1_init s |
+| 0x20 | TAP_INIT1 | RW | 0x00000040 | [9:0] level_init (unsigned, reset 64), [23:16] offset_init s |
+| 0x24 | LMS_CTRL | RW | 0x00001F01 | [0] lms_en (adaptation allowed), [1] lms_freeze (hold every tap), [5:4] lms_gear, [8] en_cm1, [9] en_cp1, [10] en_h1, [11] en_level, [12] en_offset |
+| 0x28 | PRBS_CTRL | RW | 0x00000001 | [0] chk_en, [6:4] chk_sel, [8] gen_en, [14:12] gen_sel, [16] lpbk_en (near-end loopback: prbs_gen into the decoder input) |
+| 0x2C | SCAN_CTRL | RW | 0x00000000 | [11:0] scan_voff s (threshold offset, z units), [16] scan_side (0 ones' rail, 1 zeros' rail) |
+| 0x30 | SCAN_NBITS | RW | 0x00100000 | [31:0] scan_n_bits (symbols to compare) |
+| 0x40 | TAPS0 | RO | inputs | [5:0] cm1 s, [13:8] cp1 s, [23:16] h1 s (current taps) |
+| 0x44 | TAPS1 | RO | inputs | [9:0] level, [23:16] offset s |
+| 0x48 | CAL_STATUS | RO | inputs | [0] cal_busy, [1] cal_done |
+| 0x4C | CAL_OOR | RO | inputs | [27:0] cal_oor (comparator i's trim saturated) |
+| 0x50 | SCAN_STATUS | RO | inputs | [0] scan_busy, [1] scan_done |
+| 0x54 | SCAN_BITS | RO | inputs | [31:0] scan_bits (symbols compared so far) |
+| 0x58 | SCAN_MISM | RO | inputs | [31:0] scan_mismatches |
+| 0x5C | CHK_STATUS | RO | inputs | [0] chk_locked |
+| 0x60 | CHK_ERRORS | RO | inputs | [31:0] chk_errors |
+| 0x64 | CHK_BITS | RO | inputs | [31:0] chk_bits |
+| 0x68 | CHK_RELOCKS | RO | inputs | [15:0] chk_relocks |
+| 0x6C | SEQ_STATUS | RO | inputs | [2:0] seq_state (encoding: seq.sv), [8] flag_to_cal, [9] flag_to_train, [10] flag_to_lock, [11] flag_cal_oor, [12] flag_done |
+| 0x80..0x94 | TRIM0..TRIM5 | RO | inputs | trim readback, TRIMw = trim[32w+31:32w]; TRIM5 [7:0] = trim[167:160] (comparator i = 7k+j-1 at trim[6i+5:6i] = {ts, t4..t0}) |
+
+Ports are named as the fields (controls out, status in); the pulses are soft_rst, tap_load,
+cal_start, scan_start, gen_inj_err, seq_start. Integration (rx_core, next step): soft_rst ORs
+into the soft reset (rst_n) path, which it reaches through rst_n's asynchronous catch, so a
+one-cycle pulse suffices; seq's own outputs (cal_start, adapt_en, gear, freeze, load_taps,
+chk_en) meet the register fields there: the reset values (lms_en, the per-tap enables and
+chk_en at 1, seq_auto at 1) are chosen so that ANDing the level fields with seq's outputs and
+ORing the pulses leaves seq in charge after reset. The map is models.RegsMap (tb/models.py, a
+dict of the fields); test_regs checks this table and the module header against it.
+## sslms (sign-sign LMS) and the dfe's offset and z
+
+rtl/sslms.sv adapts cm1, cp1 (ffe), h1, level and offset (dfe) from the dfe's d and err, one
+word a cycle. With a_k = 2 d_k - 1 and s_k = 1 - 2 err_k (the sign of e_k = z_k - level a_k):
+
+    cm1 -= mu sum s_k a_{k+1}    cp1 -= mu sum s_k a_{k-2}    h1 += mu sum s_k a_{k-1}
+    level += mu sum s_k a_k      offset += mu sum s_k         (sums over a word's 32 symbols)
+
+c0 never adapts (design review R10): ffe.sv holds it at +16 and sslms has no c0. cp1 reads
+a_{k-2}, not a_{k-1}: with a_{k-1} its update is h1's with the opposite sign, so cp1 + h1 never
+moves ("Design failures and their fixes", section "Logic"); with the DFE taking the first
+post-cursor, cp1 is adapted on the second, 16 p_2 + cp1 p_1, which assumes p_1 > 0 (a residual
+first post-cursor of the usual sign after the CTLE; with p_1 < 0 cp1 would run to a rail).
+Each tap is an accumulator with FRAC = 12 bits below its LSB (tap = floor); gear g steps
+2^-(6+2g) LSB a sign (at most 1/2, 1/8, 1/32, 1/128 LSB a word); taps saturate at their port
+ranges. Word edges: symbols 0 and 1 take d_31, d_30 of the previous word, symbol 31's cm1 term
+is summed with the next word (its d_0); the first word after rst_n drops the terms it cannot
+form.
+
+The offset is digital: its LSB is 1/32 of a code in z (z = 16 x, x steps 2 a code), and it moves
+the decisions only where the FFE's mix of neighbouring codes puts z within reach; it does not move
+a comparator's trip point, so the analog half of the second review's case 1 and of G3 (the
+CTLE's offset inside calibration, or an offset DAC) stays open.
+
+Control (priority): rst_n clears taps, fractions, history, moved, upd_count; load copies the
+*_init inputs with zero fractions and clears upd_count; freeze holds every tap; a tap adapts on
+a word with in_valid & en & en_<tap>. Sequencer view: moved[i] pulses for one cycle, with the new
+value, when adaptation changed tap i (0 cm1, 1 cp1, 2 h1, 3 level, 4 offset; never on load);
+upd_count counts the words adapted on (in_valid & en & ~freeze & ~load) since load or rst_n,
+saturating at 65535. Parameters FRAC, GEAR0 (6), GEAR_STEP (2); GEAR0 + 3 GEAR_STEP <= FRAC.
+
+Integration (rx_core is not changed on this branch): sslms.d, .err, .in_valid from dfe.d, .err,
+.out_valid; sslms.cm1, .cp1 to ffe; .h1, .level, .offset to dfe; dfe.z (symbol k at
+z[12k+11:12k], 12 b signed, the sample d_k was decided on, registered with d and err) to eye_scan.
+Loop latency: a tap change at the edge that takes word n's d, err reaches the ffe's y register
+and the dfe's threshold register at the next edge, and the decisions at the edge after that
+(cm1, cp1 and h1, level, offset alike). The dfe's offset defaults to 0 when
+unconnected, so rx_core as it stands gives the same decisions as before. model/topvane/dsp.py's
+dfe has no offset yet (models.dfe does: offset=, with_z=). models.SsLms is the bit-exact model.
+
+dfe structure: each symbol compares y_k with six thresholds shared by the word (offset -+ h1,
+with -+ level for the error), registered from the tap ports, and the decision loop is a
+Kogge-Stone prefix scan of two-way selects (5 levels) instead of a chain of 32. Pre-route
+estimate `.venv/bin/python tb/sta_logic.py dfe` (and `sslms`): Yosys onto ORFS asap7 RVT,
+OpenROAD placement and repair_design, no repair_timing, ideal 2000 ps clock, inputs at the
+edge; worst setup arrival in ps:
+
+| Run | RVT TT | RVT SS |
+|---|---|---|
+| dfe before this branch (`--rtl` at its copy) | 1888 | 2866 (slack -900) |
+| dfe with z selected on the 32-select chain (first cut) | 2719 | 4150 |
+| dfe now | 1174 | 1792 |
+| sslms | 1214 | 1830 |
+
+Tests (`.venv/bin/python tb/run_logic.py sslms`, 7 testcases; `dfe`, 4): sslms bit-exact with
+models.SsLms every cycle (taps, moved, upd_count) on random streams in each gear, the word
+edges, saturation at both ends of every tap, freeze / en / per-tap enables / load (zero
+fraction, priority) / rst_n, no c0 port, and two closed loops with the DUT in rx_core's loop
+(models.ffe, models.dfe; PRBS7 through h = (0.1, 1, 0.35, h2) x 2 LSB with 0.3 LSB DC and
+0.25 LSB rms noise, h2 = 0.1 and 0; zero taps; gears 0..3 over 512/256/256/512 words): from word
+1024 every word's cm1, cp1, h1, offset within 1, 1.5, 3, 2 of zero forcing, the level within 3
+of the mean |z|, and no decision error in words 1024..1535. The noise dithers the 3-bit
+quantiser: without it the codes' linear first post-cursor is 1.13 instead of 1.4 (x units) and
+the loop settles at the codes' least mean |e| (cp1 about -2.5, h1 about 6), not at the stated
+channel's zero forcing (exploration with models.SsLms, not a committed run).
