@@ -87,16 +87,15 @@ def standalone_context(folder, corner="tt", wire=None):
 # SLOTS files in $TMPDIR/topvane-slots-UID, shared by every bench, test and run on the machine.
 # The sign-off run starts every bench at once and each bench starts its own runs: with no slots,
 # about 18 single-thread ngspice runs shared the 8 cores of CI, and each cost about 1.5 times the
-# CPU it costs with one core to itself (README, "The lane's step").  A run waiting for a slot
-# retries every `poll` seconds ($TOPVANE_SLOT_POLL, default 0.5 s): the lane asks every 0.05 s
-# for its segments, the longest runs of CI, so that they start first.
+# CPU it costs with one core to itself (docs/failures.md, "CI ran 18 ngspice runs on 8 cores").
+# A run waiting for a slot retries every 0.25 to 0.75 s, in a random order of the slots: no run
+# has precedence (a bench that waited for the others' runs would pass its own time-out).
 def slot_count():
     return int(os.environ.get("TOPVANE_SLOTS") or len(os.sched_getaffinity(0)))
 
 
-def take_slot(poll=None):
+def take_slot(poll=0.5):
     """An open, locked slot file (close it to give the slot back)."""
-    poll = float(poll if poll is not None else os.environ.get("TOPVANE_SLOT_POLL", "0.5"))
     folder = os.path.join(tempfile.gettempdir(), f"topvane-slots-{os.getuid()}")
     os.makedirs(folder, exist_ok=True)
     n = slot_count()
@@ -111,13 +110,13 @@ def take_slot(poll=None):
         time.sleep(poll * (0.5 + random.random()))
 
 
-def run(body, folder, name="run", extra_includes=(), params=None, stats=None, poll=None):
+def run(body, folder, name="run", extra_includes=(), params=None, stats=None):
     """Run one deck body in folder; return {figure: value}.  Raises on any failure.
 
     body: the deck text (or a path ending in .sp).  params: {name: value} .param lines put
     after the header (a bench's own knobs).  extra_includes: more files (levels, channel).
     stats: a dict that receives "cpu_s", the ngspice process's own CPU seconds (user + system),
-    and "wait_s", the seconds spent waiting for a slot.  poll: see take_slot.
+    and "wait_s", the seconds spent waiting for a slot (take_slot).
     """
     header, cells = context()
     if body.endswith(".sp") and os.path.exists(os.path.join(ROOT, body)):
@@ -139,7 +138,7 @@ def run(body, folder, name="run", extra_includes=(), params=None, stats=None, po
         f.write("\n".join(deck) + "\n")
     log = os.path.join(folder, name + ".log")
     t0 = time.time()
-    slot = take_slot(poll)
+    slot = take_slot()
     waited = time.time() - t0
     try:
         with open(log, "w") as lf:

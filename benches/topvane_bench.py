@@ -311,10 +311,10 @@ def segment_deck(seg, i0, s_hi, phase_ps, tstop, pad, step, options=TRAN_OPTIONS
     return "\n".join(lines)
 
 
-def run_body(args, stats=None, poll=None):
+def run_body(args, stats=None):
     body, folder, name = args
     stats = {} if stats is None else stats
-    spice.run(body, folder, name, LEVELS + ["channel/channel_16db.sp"], stats=stats, poll=poll)
+    spice.run(body, folder, name, LEVELS + ["channel/channel_16db.sp"], stats=stats)
     return stats
 
 
@@ -326,21 +326,20 @@ def run_segment(args):
     tstop, bits, step, options, channel_step, t_r), folder, name): the channel's transient runs
     from segment-local time 0, the receiver's from t_r; seg.txt is rewritten in segment-local
     time.  Returns its stats: cpu_s (both transients), channel_cpu_s, rerun (0 or 1)."""
-    (seg, i0, s_hi, phase_ps, tstop, bits, step, options, ch_step, t_r), folder, name, *rest = args
-    poll = rest[0] if rest else None           # slot polling (spice.take_slot); None: the default
+    (seg, i0, s_hi, phase_ps, tstop, bits, step, options, ch_step, t_r), folder, name = args
     ch = run_body((channel_deck(seg, i0, s_hi, tstop, bits, ch_step), os.path.join(folder, "ch"),
-                   "ch"), poll=poll)
+                   "ch"))
     pad = read_wrdata(os.path.join(folder, "ch", "pad.txt"))
     deck = lambda st: segment_deck(seg, i0, s_hi, phase_ps, tstop, pad, st, options,  # noqa: E731
                                    t_r)
     first_try = {}
     try:
-        stats = run_body((deck(step), folder, name), first_try, poll)
+        stats = run_body((deck(step), folder, name), first_try)
         stats["rerun"] = 0
     except RuntimeError as e:
         if "timestep too small" not in str(e).lower():
             raise
-        stats = run_body((deck(REF_STEP), folder, name), poll=poll)
+        stats = run_body((deck(REF_STEP), folder, name))
         stats["cpu_s"] += first_try.get("cpu_s", 0.0)     # the failed try costs too
         stats["rerun"] = 1
     stats["channel_cpu_s"] = ch["cpu_s"]
@@ -605,10 +604,8 @@ def lane(folder, segments=None, stream="full", corner="tt", jobs=None, step=None
     jobs_ = [((j, i0, s_hi, phase_ps, tstop, bits, step, options, CHANNEL_STEP,
                t_rx(i0, s_lo)), os.path.join(folder, f"seg{j}"), f"seg{j}")
              for j, i0, s_lo, s_hi, tstop in segs]
-    # the reference window, shorter than a segment, asks for its slots at the default pace
-    # (spice.take_slot): the segments, the longest runs, start first
     ref_job = ((rseg, r_i0, r_lo + REF_UI, phase_ps, r_stop, bits, REF_STEP, REF_OPTIONS,
-                REF_CHANNEL_STEP, t_rx(r_i0, r_lo)), os.path.join(folder, "ref"), "ref", 0.5)
+                REF_CHANNEL_STEP, t_rx(r_i0, r_lo)), os.path.join(folder, "ref"), "ref")
     # one worker a job unless --jobs says otherwise: the reference window, the shortest job,
     # never holds a segment back (a segment that waits for a worker doubles the run's wall time)
     with ProcessPoolExecutor(jobs or len(jobs_) + 1) as pool:
@@ -851,8 +848,6 @@ def main():
         spice.standalone_context(folder, a.corner, a.wire)
     os.makedirs(folder, exist_ok=True)
     t0 = time.time()
-    if a.mode == "lane":       # the lane's runs ask for an ngspice slot first (spice.take_slot)
-        os.environ.setdefault("TOPVANE_SLOT_POLL", "0.05")
     if a.mode == "blocks":
         failed = blocks(folder)
     else:
