@@ -1,45 +1,120 @@
-// rx_core: first cut of the logic top. Comparator outputs -> deserialiser -> thermometer
-// decode -> 3-tap FFE -> 1-tap DFE -> 32 decisions a clk_core cycle, with the PRBS checker on
-// the decisions. Taps are ports in this cut (the lane sets them from a least-squares fit to its
-// training window); the register block and sign-sign LMS come next.
+// rx_core: the logic top. Comparator outputs -> rx_deser -> thermo_decode -> ffe -> dfe -> 32
+// decisions a clk_core cycle, with every logic block wired around the data path:
+//   regs        APB3 slave on pclk = rx_clk; its controls and the status of every block
+//   seq         bring-up: RESET -> CAL -> TRAIN -> LOCK -> MISSION (time-outs, flags)
+//   offset_cal  per-comparator trims from rx_deser's sym while cal = 1 (trim, cal, cal_thr out)
+//   sslms       adapts ffe's cm1, cp1 and dfe's h1, level, offset from dfe's d and err
+//   prbs_chk    checks rx_data;  prbs_gen  self-test words (near-end loopback)
+//   eye_scan    second decision on dfe's z against d
 //
-// Clocks: ck_ph[3:0] at 4 GHz drive rx_deser only; everything else runs on clk_core =
-// ck_ph[0] / 8, brought out as rx_clk. rx_data, rx_valid and the checker's outputs are
-// synchronous to rx_clk; the taps, chk_en and chk_sel are sampled on it (quasi-static).
+// Ports:
+//   ck_ph[3:0]  four 4 GHz phases (rx_deser only);  por_n  power-on reset;  rst_n  soft reset
+//   q[27:0]     slice k comparator j (1..7) at q[7k+j-1]
+//   APB3 slave  psel, penable, pwrite, paddr[7:0], pwdata[31:0] -> prdata[31:0], pready (= 1),
+//               pslverr; pclk = rx_clk, presetn = por_n synchronised to rx_clk (regs.sv's map)
+//   rx_clk      clk_core = ck_ph[0] / 8;  rx_data[31:0], rx_valid, rx_err[31:0] (dfe's d, err)
+//   trim[167:0] comparator i = 7k + j - 1 at trim[6i+5:6i] = {ts, t4..t0};  cal, cal_thr[2:0]
+//               (offset_cal: the front end puts every T&H input at threshold cal_thr's level
+//               while cal = 1)
+//   status kept as ports for a bench that does not poll the APB every word (also in regs):
+//               chk_locked, chk_errors[31:0], chk_bits[31:0], chk_relocks[15:0] (prbs_chk)
+//
+// Control, seq against the registers (regs.sv's fields; seq.sv's outputs):
+//   manual      = ~seq_auto & (seq state == RESET): seq idle after a reset with seq_auto = 0
+//   sslms en    = lms_en & (manual | adapt_en)
+//   sslms freeze= lms_freeze | (~manual & freeze)
+//   sslms gear  = manual ? lms_gear : max(gear, lms_gear)   (lms_gear: the coarsest step allowed)
+//   sslms load  = load_taps | tap_load | the first cycle after the soft reset's release
+//   per-tap en  = en_cm1 .. en_offset (regs)
+//   cal start   = seq cal_start | regs cal_start
+//   prbs_chk en = chk_en & (manual | seq chk_en);  sel = chk_sel
+//   seq         start = seq_start, auto = seq_auto, to_* from regs, cal_done, cal_oor_any =
+//               |cal_oor, chk_locked
+// With the registers' reset values (seq_auto, lms_en, the per-tap enables, chk_en all 1) seq is
+// in charge after every reset: it calibrates, trains, locks and holds mission by itself. The
+// registers override it: lms_en = 0, lms_freeze, the per-tap enables and chk_en = 0 turn its
+// adaptation or checker off, lms_gear bounds its step. Bench mode (manual): write seq_auto = 0
+// (SEQ_CTRL) while rst_n is low, with TAP_INIT0/1 and LMS_CTRL; on the soft reset's release the
+// taps load their *_init values and seq stays in RESET, so sslms follows lms_en / lms_freeze /
+// lms_gear and the checker follows chk_en alone. A seq_start (CMD) hands control back to seq.
+//   Taps after any soft reset: sslms's reset clears them, then the load in the first cycle
+//   after the release puts the TAP_INIT values in (they reach the FFE before word 0 does).
+//
+// Near-end loopback (lpbk_en): prbs_gen's word replaces the decoder's input, symbol s as the
+// full-scale code (count 7 for a 1, 0 for a 0), and its word_valid replaces sym_valid; the rest
+// of the path (ffe, dfe, sslms, prbs_chk, eye_scan) runs unchanged, without the ADC. prbs_gen
+// runs with gen_en, gen_sel; gen_inj_err flips one bit. offset_cal always reads rx_deser's sym.
+// eye_scan: voff = scan_voff, side = scan_side, n_bits = scan_n_bits, mask all ones (no field).
+//
+// Clocks: ck_ph[3:0] at 4 GHz drive rx_deser only; everything else runs on clk_core, brought
+// out as rx_clk; rx_data, rx_valid, the checker's outputs, trim, cal, cal_thr and the APB are
+// synchronous to it.
 // Resets (design review F8): por_n (power-on) alone clears the clock divider, so rx_clk runs
-// whenever por_n is high, through a soft reset. rst_n is the soft reset: it clears the data
-// path and the checker (asynchronous assert, released after two rx_clk edges) and never
-// stops rx_clk, so a register block on pclk = rx_clk stays reachable while it is low. por_n
-// low also holds the soft reset.
+// whenever por_n is high, through a soft reset. presetn = por_n, asserted asynchronously and
+// released on the second rx_clk edge (regs and this block's reset flops only): the registers
+// survive a soft reset. The soft reset is rst_n low or regs's soft_rst pulse (one rx_clk cycle):
+// caught asynchronously by rc0 and released on the second rx_clk edge (rst_core_n), it clears
+// every clk_core block but regs (data path, checker, sslms, seq, offset_cal with its trims,
+// eye_scan, prbs_gen) and rx_deser's sym_valid, and never stops rx_clk, so the APB stays
+// reachable while rst_n is low. rx_data and rx_valid move only on rx_clk's rising edge (por_n
+// excepted).
 // Latency on clk_core: deserialiser word register -> FFE input register (1) -> FFE output (2)
-// -> DFE decision (3): FFE input to decision is 3 cycles, 96 symbols.
-// rx_data bit i is symbol 32n+i, bit 0 the earliest.
+// -> DFE decision (3): FFE input to decision is 3 cycles, 96 symbols; hold edge of a word's
+// symbol 0 to rx_data 146 UI. rx_data bit i is symbol 32n+i, bit 0 the earliest.
+// Parameters: none (the blocks' defaults).
 module rx_core (
   input  logic [3:0]          ck_ph,
   input  logic                por_n,        // power-on reset: clock divider and all
-  input  logic                rst_n,        // soft reset: everything but the clock divider
+  input  logic                rst_n,        // soft reset: everything but the divider and regs
   input  logic [27:0]         q,            // slice k comparator j at q[7k+j-1]
-  input  logic signed [5:0]   cm1,          // FFE pre-cursor tap c-1
-  input  logic signed [5:0]   cp1,          // FFE post-cursor tap c+1
-  input  logic signed [7:0]   h1,           // DFE tap
-  input  logic [9:0]          level,        // DFE data level (error slicer)
-  input  logic                chk_en,       // 0 holds the checker clear
-  input  logic [2:0]          chk_sel,      // checker polynomial (prbs_chk), 0 = PRBS7
+  // APB3 slave, pclk = rx_clk
+  input  logic                psel,
+  input  logic                penable,
+  input  logic                pwrite,
+  input  logic [7:0]          paddr,
+  input  logic [31:0]         pwdata,
+  output logic [31:0]         prdata,
+  output logic                pready,
+  output logic                pslverr,
+  // data
   output logic                rx_clk,       // clk_core
   output logic [31:0]         rx_data,
   output logic                rx_valid,
   output logic [31:0]         rx_err,       // DFE error signs of rx_data (1 = negative)
+  // front end
+  output logic [167:0]        trim,         // comparator i = 7k+j-1 at trim[6i+5:6i]
+  output logic                cal,
+  output logic [2:0]          cal_thr,
+  // status (also readable through regs)
   output logic                chk_locked,
   output logic [31:0]         chk_errors,
   output logic [31:0]         chk_bits,
   output logic [15:0]         chk_relocks
 );
+  localparam logic [2:0] S_RESET = 3'd0;
+
   logic         clk_core;
   logic [223:0] sym;
   logic         sym_valid;
 
-  logic rst_any_n;                          // soft reset, also held by the power-on reset
-  assign rst_any_n = rst_n & por_n;
+  // ---- register controls ----
+  logic         soft_rst, tap_load, cal_start_r, scan_start, gen_inj_err, seq_start;
+  logic         seq_auto;
+  logic [23:0]  to_cal, to_train, to_lock;
+  logic signed [5:0] cm1_init, cp1_init;
+  logic signed [7:0] h1_init, offset_init;
+  logic [9:0]   level_init;
+  logic         lms_en, lms_freeze, en_cm1, en_cp1, en_h1, en_level, en_offset;
+  logic [1:0]   lms_gear;
+  logic         chk_en, gen_en, lpbk_en;
+  logic [2:0]   chk_sel, gen_sel;
+  logic signed [11:0] scan_voff;
+  logic         scan_side;
+  logic [31:0]  scan_n_bits;
+
+  // ---- resets ----
+  logic rst_any_n;                          // soft reset: pin, register pulse, power-on
+  assign rst_any_n = rst_n & por_n & ~soft_rst;
 
   rx_deser u_deser (
     .ck_ph(ck_ph), .por_n(por_n), .rst_n(rst_any_n), .q(q),
@@ -47,10 +122,14 @@ module rx_core (
   );
   assign rx_clk = clk_core;
 
-  // clk_core-domain reset. rst_n is caught by rc0 (asynchronous clear: a pulse of any length
-  // counts) and synchronised by rst_core_n, so the soft reset asserts and releases on rx_clk
-  // edges and rx_data, rx_valid and the checker's outputs move only on rx_clk's rising edge.
-  // Only por_n clears them asynchronously (at power-on, when rx_clk is not yet running).
+  // presetn: por_n, released on the second clk_core edge (regs needs a synchronous release).
+  logic pr0, presetn;
+  always_ff @(posedge clk_core or negedge por_n)
+    if (!por_n) {presetn, pr0} <= 2'b00;
+    else        {presetn, pr0} <= {pr0, 1'b1};
+
+  // clk_core-domain soft reset. rc0 catches it asynchronously (a pulse of any length counts),
+  // rst_core_n releases it on a clk_core edge; only por_n clears rst_core_n asynchronously.
   logic rc0, rst_core_n;
   always_ff @(posedge clk_core or negedge rst_any_n)
     if (!rst_any_n) rc0 <= 1'b0;
@@ -59,25 +138,133 @@ module rx_core (
     if (!por_n) rst_core_n <= 1'b0;
     else        rst_core_n <= rc0;
 
-  logic [95:0] cnt;
-  thermo_decode u_dec (.therm(sym), .cnt(cnt));
+  // rst_load: high in the first cycle after the soft reset's release (loads the TAP_INIT taps).
+  logic rst_q, rst_load;
+  always_ff @(posedge clk_core or negedge por_n)
+    if (!por_n) rst_q <= 1'b0;
+    else        rst_q <= rst_core_n;
+  assign rst_load = rst_core_n & ~rst_q;
 
+  // ---- decoder input: the comparators' words, or prbs_gen's in near-end loopback ----
+  logic [31:0]  gen_word;
+  logic         gen_valid;
+  prbs_gen u_gen (
+    .clk(clk_core), .rst_n(rst_core_n), .en(gen_en), .load(1'b0), .sel(gen_sel),
+    .inj_err(gen_inj_err), .word(gen_word), .word_valid(gen_valid)
+  );
+
+  logic [223:0] therm;
+  logic         therm_valid;
+  always_comb
+    for (int s = 0; s < 32; s++)
+      therm[7*s +: 7] = lpbk_en ? {7{gen_word[s]}} : sym[7*s +: 7];
+  assign therm_valid = lpbk_en ? gen_valid : sym_valid;
+
+  logic [95:0] cnt;
+  thermo_decode u_dec (.therm(therm), .cnt(cnt));
+
+  // ---- equaliser and its adaptation ----
+  logic signed [5:0] cm1, cp1;
+  logic signed [7:0] h1, offset;
+  logic [9:0]   level;
   logic [351:0] y;
   logic         y_valid;
   ffe u_ffe (
-    .clk(clk_core), .rst_n(rst_core_n), .in_valid(sym_valid & rst_core_n), .c_in(cnt),
+    .clk(clk_core), .rst_n(rst_core_n), .in_valid(therm_valid & rst_core_n), .c_in(cnt),
     .cm1(cm1), .cp1(cp1), .y(y), .y_valid(y_valid)
   );
 
+  logic [383:0] z;
   dfe u_dfe (
     .clk(clk_core), .rst_n(rst_core_n), .in_valid(y_valid), .y(y), .h1(h1), .level(level),
-    .d(rx_data), .err(rx_err), .out_valid(rx_valid)
+    .offset(offset), .d(rx_data), .err(rx_err), .z(z), .out_valid(rx_valid)
   );
 
+  // seq's outputs
+  logic        seq_cal_start, seq_adapt_en, seq_freeze, seq_load, seq_chk_en, seq_mission;
+  logic [1:0]  seq_gear;
+  logic [2:0]  seq_state;
+  logic        flag_to_cal, flag_cal_oor, flag_to_train, flag_to_lock, flag_lol, flag_done;
+
+  logic        manual;                      // seq idle: the registers drive sslms and prbs_chk
+  assign manual = ~seq_auto & (seq_state == S_RESET);
+
+  logic        lms_en_c, lms_freeze_c, lms_load_c;
+  logic [1:0]  lms_gear_c;
+  assign lms_en_c     = lms_en & (manual | seq_adapt_en);
+  assign lms_freeze_c = lms_freeze | (~manual & seq_freeze);
+  assign lms_gear_c   = (manual || lms_gear > seq_gear) ? lms_gear : seq_gear;
+  assign lms_load_c   = seq_load | tap_load | rst_load;
+
+  logic [4:0]  lms_moved;
+  logic [15:0] lms_upd_count;
+  sslms u_lms (
+    .clk(clk_core), .rst_n(rst_core_n), .load(lms_load_c),
+    .cm1_init(cm1_init), .cp1_init(cp1_init), .h1_init(h1_init), .level_init(level_init),
+    .offset_init(offset_init), .en(lms_en_c), .freeze(lms_freeze_c),
+    .en_cm1(en_cm1), .en_cp1(en_cp1), .en_h1(en_h1), .en_level(en_level),
+    .en_offset(en_offset), .gear(lms_gear_c), .in_valid(rx_valid), .d(rx_data), .err(rx_err),
+    .cm1(cm1), .cp1(cp1), .h1(h1), .level(level), .offset(offset),
+    .moved(lms_moved), .upd_count(lms_upd_count)
+  );
+
+  // ---- calibration ----
+  logic        cal_busy, cal_done;
+  logic [27:0] cal_oor;
+  offset_cal u_cal (
+    .clk(clk_core), .rst_n(rst_core_n), .start(seq_cal_start | cal_start_r), .sym(sym),
+    .sym_valid(sym_valid), .cal(cal), .cal_thr(cal_thr), .trim(trim), .cal_busy(cal_busy),
+    .cal_done(cal_done), .cal_oor(cal_oor)
+  );
+
+  // ---- checker ----
   prbs_chk u_chk (
-    .clk(clk_core), .rst_n(rst_core_n), .en(chk_en), .sel(chk_sel),
+    .clk(clk_core), .rst_n(rst_core_n), .en(chk_en & (manual | seq_chk_en)), .sel(chk_sel),
     .in_valid(rx_valid), .din(rx_data),
     .locked(chk_locked), .err_count(chk_errors), .bit_count(chk_bits),
     .relock_count(chk_relocks)
+  );
+
+  // ---- sequencer ----
+  seq u_seq (
+    .clk(clk_core), .rst_n(rst_core_n), .start(seq_start), .auto(seq_auto),
+    .to_cal(to_cal), .to_train(to_train), .to_lock(to_lock), .cal_done(cal_done),
+    .cal_oor_any(|cal_oor), .chk_locked(chk_locked),
+    .cal_start(seq_cal_start), .adapt_en(seq_adapt_en), .gear(seq_gear), .freeze(seq_freeze),
+    .load_taps(seq_load), .chk_en(seq_chk_en), .mission(seq_mission), .state(seq_state),
+    .flag_to_cal(flag_to_cal), .flag_cal_oor(flag_cal_oor), .flag_to_train(flag_to_train),
+    .flag_to_lock(flag_to_lock), .flag_lol(flag_lol), .flag_done(flag_done)
+  );
+
+  // ---- eye scan ----
+  logic        scan_busy, scan_done;
+  logic [31:0] scan_bits, scan_mismatches;
+  eye_scan u_scan (
+    .clk(clk_core), .rst_n(rst_core_n), .start(scan_start), .voff(scan_voff),
+    .side(scan_side), .n_bits(scan_n_bits), .mask(32'hFFFF_FFFF), .in_valid(rx_valid),
+    .z(z), .d(rx_data), .bits(scan_bits), .mismatches(scan_mismatches), .busy(scan_busy),
+    .done(scan_done)
+  );
+
+  // ---- registers ----
+  regs u_regs (
+    .pclk(clk_core), .presetn(presetn), .psel(psel), .penable(penable), .pwrite(pwrite),
+    .paddr(paddr), .pwdata(pwdata), .prdata(prdata), .pready(pready), .pslverr(pslverr),
+    .soft_rst(soft_rst), .tap_load(tap_load), .cal_start(cal_start_r), .scan_start(scan_start),
+    .gen_inj_err(gen_inj_err), .seq_start(seq_start),
+    .seq_auto(seq_auto), .to_cal(to_cal), .to_train(to_train), .to_lock(to_lock),
+    .cm1_init(cm1_init), .cp1_init(cp1_init), .h1_init(h1_init), .level_init(level_init),
+    .offset_init(offset_init), .lms_en(lms_en), .lms_freeze(lms_freeze), .lms_gear(lms_gear),
+    .en_cm1(en_cm1), .en_cp1(en_cp1), .en_h1(en_h1), .en_level(en_level),
+    .en_offset(en_offset), .chk_en(chk_en), .chk_sel(chk_sel), .gen_en(gen_en),
+    .gen_sel(gen_sel), .lpbk_en(lpbk_en), .scan_voff(scan_voff), .scan_side(scan_side),
+    .scan_n_bits(scan_n_bits),
+    .cm1(cm1), .cp1(cp1), .h1(h1), .level(level), .offset(offset),
+    .cal_busy(cal_busy), .cal_done(cal_done), .cal_oor(cal_oor), .trim(trim),
+    .scan_busy(scan_busy), .scan_done(scan_done), .scan_bits(scan_bits),
+    .scan_mismatches(scan_mismatches), .chk_locked(chk_locked), .chk_errors(chk_errors),
+    .chk_bits(chk_bits), .chk_relocks(chk_relocks), .seq_state(seq_state),
+    .flag_to_cal(flag_to_cal), .flag_to_train(flag_to_train), .flag_to_lock(flag_to_lock),
+    .flag_cal_oor(flag_cal_oor), .flag_done(flag_done)
   );
 endmodule

@@ -43,8 +43,8 @@ UNITS = {
     "regs": ["regs"],
     "offset_cal": ["offset_cal"],
     "eye_scan": ["eye_scan"],
-    "rx_core": ["rx_deser_slice", "rx_deser", "thermo_decode", "ffe", "dfe", "prbs_chk",
-                "rx_core"],
+    "rx_core": ["rx_deser_slice", "rx_deser", "thermo_decode", "ffe", "dfe", "sslms",
+                "prbs_gen", "prbs_chk", "regs", "seq", "offset_cal", "eye_scan", "rx_core"],
     "seq": ["seq"],
 }
 PYTEST_UNITS = ("lane_replay",)

@@ -1,9 +1,17 @@
-"""rx_core end to end: comparator outputs at 4 GHz in, decisions and checker counts out.
+"""rx_core end to end: comparator outputs at 4 GHz and the APB in; decisions, checker counts,
+trims and registers out.
 
-ADC codes are made in Python from PRBS7 through a small ISI channel (models.isi_channel and the
-3-bit transfer, models.adc_codes); decisions must equal models.chain bit for bit and the sent
-PRBS7, and the checker must lock with no error. rx_clk must keep running through a soft reset
-(design review F8).
+Bench mode (the lane replay's): rst_n is held low for DW words while the APB writes seq_auto = 0,
+the taps' initial values, lms_en = 0 and the checker's enable; the soft reset's release loads
+the taps and seq stays in RESET, so the decisions must equal models.chain bit for bit.
+
+Bring-up: from power-on with seq in charge (the registers at their reset values but for the
+training length), through calibration against this file's model of the 28 comparators (seeded
+offsets of sigma 20 mV, trim steps of 2.3 mV, 1 mV of decision noise; the front end puts the
+calibration level that cal_thr selects on every T&H while cal = 1), training on codes that those
+comparators make from a stated channel (tb/test_sslms.py's closed-loop pulse, DC offset and
+noise), lock and mission with the checker error-free, every register read through the core,
+an eye scan; near-end loopback; APB errors; a soft reset from the APB; seq's time-outs.
 """
 import random
 
@@ -12,29 +20,80 @@ import numpy as np
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
-from drive import drive_phases, slots_needed
-from models import adc_codes, chain, fit_taps, isi_channel, prbs_stream
+from drive import Apb, drive_phases, slots_needed
+from models import (RegsMap, adc_codes, chain, fit_taps, isi_channel, pattern_stream,
+                    prbs_stream, words_to_bits)
 
 CHANNEL = (0.2, 1.0, 0.7, 0.2)          # pre, main, post 1, post 2 (relative): closed unequalised
 AMP_MV = 55.0                            # main cursor at the ADC input
+DW = 16                                  # bench mode: words of soft reset for the APB writes
+
+# register addresses (rtl/regs.sv)
+A = {name: addr for addr, (name, _, _) in RegsMap.MAP.items()}
+S_RESET, S_CAL, S_TRAIN, S_LOCK, S_MISSION, S_FAIL = range(6)
 
 
-def set_taps(dut, taps, chk_en=1, chk_sel=0):
-    dut.cm1.value = taps["cm1"] & 0x3F
-    dut.cp1.value = taps["cp1"] & 0x3F
-    dut.h1.value = taps["h1"] & 0xFF
-    dut.level.value = taps["level"]
-    dut.chk_en.value = chk_en
-    dut.chk_sel.value = chk_sel
+def tap_words(taps):
+    """TAP_INIT0 and TAP_INIT1 for a dict of cm1, cp1, h1, level (and offset)."""
+    t0 = (taps["cm1"] & 0x3F) | (taps["cp1"] & 0x3F) << 8 | (taps["h1"] & 0xFF) << 16
+    t1 = (taps["level"] & 0x3FF) | (taps.get("offset", 0) & 0xFF) << 16
+    return t0, t1
 
 
-async def run_core(dut, codes):
-    """Drive all symbols; return rx_data words (in order, from the first rx_valid) and counts."""
+class Host:
+    """The APB master with a copy of the register model (every write goes to both)."""
+
+    def __init__(self, dut):
+        self.dut = dut
+        self.apb = Apb(dut, dut.rx_clk)
+        self.model = RegsMap()
+
+    async def write(self, name, data, expect_err=0, idle=True):
+        """One write; then the bus idles one cycle (idle=False: the caller's next transfer
+        follows at once; a CMD write must idle, or its access phase repeats its pulses)."""
+        addr = A[name] if isinstance(name, str) else name
+        err = await self.apb.write(addr, data)
+        if idle:
+            await self.apb.idle()
+        want, _ = self.model.write(addr, data) if addr in RegsMap.MAP else (1, {})
+        assert err == want == expect_err, f"write {name}: pslverr {err}, model {want}"
+        return err
+
+    async def read(self, name):
+        addr = A[name] if isinstance(name, str) else name
+        err, data = await self.apb.read(addr)
+        assert err == 0, f"read {name}: pslverr"
+        return data
+
+
+async def power_on_writes(dut, host, writes):
+    """The APB writes while rst_n is still low (bench mode): after presetn's release (two rx_clk
+    edges), back to back; they must end before rst_n rises."""
+    await RisingEdge(dut.rx_clk)
+    await RisingEdge(dut.rx_clk)
+    for name, data in writes:
+        await host.write(name, data, idle=False)
+    await host.apb.idle()
+    assert int(dut.rst_n.value) == 0, "the bench-mode writes ran past the soft reset's release"
+
+
+def bench_writes(taps, chk_en=1, chk_sel=0, lms_en=0):
+    t0, t1 = tap_words(taps)
+    return [("SEQ_CTRL", 0), ("TAP_INIT0", t0), ("TAP_INIT1", t1),
+            ("LMS_CTRL", lms_en | 0x1F00), ("PRBS_CTRL", chk_en | chk_sel << 4)]
+
+
+async def run_core(dut, codes, taps, chk_en=1, reset_low=()):
+    """Bench mode: drive all symbols; return rx_data words (in order, from the first rx_valid),
+    the checker's locked flag at each, and the final counts."""
     nsym = len(codes)
-    cocotb.start_soon(drive_phases(dut, codes, slots_needed(nsym)))
+    host = Host(dut)
+    cocotb.start_soon(drive_phases(dut, codes, slots_needed(nsym, 12, delay_words=DW),
+                                   delay_words=DW, reset_low=reset_low))
     await Timer(1, unit="ns")
+    await power_on_writes(dut, host, bench_writes(taps, chk_en))
     words, locked = [], []
-    for _ in range(nsym // 32 + 12):                   # bounded: the pipeline needs ~6 words
+    for _ in range(nsym // 32 + DW + 12):              # bounded: the pipeline needs ~6 words
         if len(words) == nsym // 32:
             break
         await FallingEdge(dut.rx_clk)
@@ -53,14 +112,14 @@ def word_bits(words):
 
 @cocotb.test()
 async def test_prbs7_isi_channel(dut):
-    """PRBS7 through the ISI channel: bit-exact with the model, equal to the sent bits, 0 errors."""
+    """Bench mode, PRBS7 through the ISI channel: taps written through the APB, bit-exact with
+    the model, equal to the sent bits, checker locked with 0 errors; taps read back (TAPS0/1)."""
     nsym = 32 * 40
     bits = prbs_stream(7, 6, nsym + 200)[200:]          # start inside the sequence
     codes = adc_codes(isi_channel(bits, CHANNEL, AMP_MV))
     taps = fit_taps(codes[:512], bits[:512])
     dut._log.info("taps %s", taps)
-    set_taps(dut, taps)
-    words, locked, counts = await run_core(dut, list(codes))
+    words, locked, counts = await run_core(dut, list(codes), taps)
     d = word_bits(words)
     ref_d, _ = chain(codes, **taps)
     n = len(d) - 32                                     # the last word waits for padding
@@ -73,11 +132,16 @@ async def test_prbs7_isi_channel(dut):
     # without equalisation the same codes make errors: the taps are doing the work
     d0, _ = chain(codes, 0, 0, 0, 0)
     assert np.count_nonzero(np.array(d0[1:n]) != bits[1:n]) > 0
+    host = Host(dut)
+    t0, t1 = tap_words(taps)
+    assert await host.read("TAPS0") == t0 and await host.read("TAPS1") == t1
+    assert await host.read("SEQ_STATUS") == S_RESET, "seq left RESET in bench mode"
 
 
 @cocotb.test()
 async def test_random_codes_with_bubbles(dut):
-    """Random codes with bubbles and random taps: rx_data equals models.chain bit for bit."""
+    """Bench mode, random codes with bubbles and random taps: rx_data equals models.chain bit
+    for bit; checker off (chk_en = 0) counts nothing."""
     rng = random.Random(29)
     nsym = 32 * 24
     codes = []
@@ -89,8 +153,7 @@ async def test_random_codes_with_bubbles(dut):
         codes.append(w)
     taps = dict(cm1=rng.randint(-32, 31), cp1=rng.randint(-32, 31), h1=rng.randint(-128, 127),
                 level=rng.randint(0, 600))
-    set_taps(dut, taps, chk_en=0)
-    words, _, counts = await run_core(dut, codes)
+    words, _, counts = await run_core(dut, codes, taps, chk_en=0)
     d = word_bits(words)
     ref_d, _ = chain(codes, **taps)
     n = len(d) - 32
@@ -101,8 +164,8 @@ async def test_random_codes_with_bubbles(dut):
 @cocotb.test()
 async def test_dead_receiver_unlocked(dut):
     """R5 end to end: q stuck low gives all-zero decisions and an unlocked checker, 0 bits."""
-    set_taps(dut, dict(cm1=0, cp1=0, h1=0, level=100))
-    words, locked, counts = await run_core(dut, [0] * (32 * 12))
+    words, locked, counts = await run_core(dut, [0] * (32 * 12),
+                                           dict(cm1=0, cp1=0, h1=0, level=100))
     assert all(w == 0 for w in words) and not any(locked)
     assert counts == dict(errors=0, bits=0, relocks=0)
 
@@ -116,24 +179,29 @@ async def record_times(trigger_of, out, t0):
 @cocotb.test()
 async def test_rx_clk_runs_in_soft_reset(dut):
     """F8: rx_clk toggles while rst_n is low (por_n high); rx_valid and rx_data move only on
-    rx_clk's rising edges; after the release the decisions equal models.chain again, on the
-    same word boundaries, and the checker locks again with no error."""
+    rx_clk's rising edges; after the release the taps are the TAP_INIT values again, the
+    decisions equal models.chain on the same word boundaries, and the checker locks again with
+    no error."""
     nsym = 32 * 40
     bits = prbs_stream(7, 6, nsym + 200)[200:]
     codes = list(adc_codes(isi_channel(bits, CHANNEL, AMP_MV)))
     taps = fit_taps(codes[:512], bits[:512])
-    set_taps(dut, taps)
-    low = range(500, 800)                               # rst_n low for 300 slots (18.75 ns)
+    D = 32 * DW
+    low = range(500 + D, 800 + D)                       # rst_n low for 300 slots (18.75 ns)
     t0 = get_sim_time("fs")
-    cocotb.start_soon(drive_phases(dut, codes, slots_needed(nsym), reset_low=low))
+    host = Host(dut)
+    cocotb.start_soon(drive_phases(dut, codes, slots_needed(nsym, 12, delay_words=DW),
+                                   reset_low=low, delay_words=DW))
     rise, moves = [], []
     cocotb.start_soon(record_times(lambda: RisingEdge(dut.rx_clk), rise, t0))
     cocotb.start_soon(record_times(lambda: dut.rx_valid.value_change, moves, t0))
     cocotb.start_soon(record_times(lambda: dut.rx_data.value_change, moves, t0))
+    await Timer(1, unit="ns")
+    await power_on_writes(dut, host, bench_writes(taps))
     slot = 62500
     t_lo = (low.start * slot + 27500, low.stop * slot + 27500)
     rows = []                                           # (time, rst_n, rx_valid, rx_data, locked)
-    for _ in range(nsym // 32 + 4):                     # bounded: the drive's own length
+    for _ in range(nsym // 32 + 8):                     # bounded: the drive's own length
         await FallingEdge(dut.rx_clk)
         rows.append((get_sim_time("fs") - t0, int(dut.rst_n.value), int(dut.rx_valid.value),
                      int(dut.rx_data.value), int(dut.chk_locked.value)))
@@ -162,3 +230,316 @@ async def test_rx_clk_runs_in_soft_reset(dut):
     dut._log.info("after the soft reset: words %d.., checker %s", n0, counts)
     assert all(r[4] for r in after[2:2 + m - 2]), "checker not locked after the soft reset"
     assert counts == dict(errors=0, relocks=0)
+
+
+# ---- the front end: 28 comparators on a stated channel ------------------------------------
+LSB_MV = 30.0                  # ADC step: threshold j at (j - 4) x 30 mV (models.adc_codes)
+THR = np.array([(j - 4) * LSB_MV for j in range(1, 8)])
+STEP = 2.3                     # trim step, mV a code
+SIGMA_OFF = 20.0               # comparator offsets, mV (seeded)
+SIGMA_CMP = 1.0                # decision noise, mV a decision
+ANALOG_UI = 8                  # UI from a trim or cal_thr edge to its effect at the comparators
+M = 31                         # largest trim magnitude (6 b trims)
+AMP = 2.0                      # main cursor, LSB (tb/test_sslms.py's closed loop)
+PULSE = (0.1, 1.0, 0.35, 0.1)  # h-1, h0, h1, h2 relative to h0
+DC = 0.3                       # DC offset at the ADC input, LSB (outside the calibration)
+SIGMA = 0.25                   # Gaussian noise at the ADC input, LSB rms
+
+
+def zero_forcing(pulse):
+    """The taps' zero-forcing values in the FFE's units (tb/test_sslms.py's)."""
+    pm, p0, p1, p2 = (2 * AMP * h for h in pulse)
+    cm1 = -16 * pm / p0
+    cp1 = -16 * p2 / p1
+    return {"cm1": cm1, "cp1": cp1, "h1": cm1 * p2 + 16 * p1 + cp1 * p0,
+            "level": cm1 * p1 + 16 * p0 + cp1 * pm, "offset": 2 * DC * (16 + cm1 + cp1)}
+
+
+class FrontEnd:
+    """Comparator j (1..7) of slice k is index i = 7k + j - 1; it decides 1 when its input
+    plus its own noise exceeds thr_j - off_i + v_i STEP (v_i the signed trim, ts ? +mag : -mag:
+    ts = 1 raises the trip point). Its input is the channel's sample v_s of symbol s (slice
+    s % 4), or, while cal = 1, threshold cal_thr's level. The trim, cal and cal_thr a symbol
+    sees are the DUT's ANALOG_UI slots before its q is driven. dead: q stuck at 0."""
+
+    def __init__(self, dut, nsym, seed=11, dead=False):
+        rng = np.random.default_rng(seed)
+        self.dut, self.dead = dut, dead
+        self.off = rng.normal(0.0, SIGMA_OFF, 28)
+        self.noise = np.random.default_rng(seed + 1)
+        self.bits = prbs_stream(7, 6, nsym)
+        v = isi_channel(self.bits, PULSE, AMP * LSB_MV) + DC * LSB_MV
+        self.v = v + SIGMA * LSB_MV * np.random.default_rng(seed + 2).standard_normal(nsym)
+        self.hist = []
+        self._trim_raw, self._trim = None, np.zeros(28, dtype=int)
+
+    def trims(self, raw):
+        if raw != self._trim_raw:
+            c = [(raw >> (6 * i)) & 0x3F for i in range(28)]
+            self._trim = np.array([(x & M) if x >> 5 else -(x & M) for x in c])
+            self._trim_raw = raw
+        return self._trim
+
+    def code_of(self, s):
+        d = self.dut
+        self.hist.append((int(d.cal.value), int(d.cal_thr.value), int(d.trim.value)))
+        if len(self.hist) > ANALOG_UI + 1:
+            self.hist.pop(0)
+        if self.dead or s < 0:
+            return 0
+        cal, thr, raw = self.hist[0]
+        x = THR[thr - 1] if cal and 1 <= thr <= 7 else self.v[s]
+        idx = 7 * (s % 4) + np.arange(7)
+        trip = THR - self.off[idx] + self.trims(raw)[idx] * STEP
+        dec = (x + self.noise.normal(0.0, SIGMA_CMP, 7)) > trip
+        return int(sum(1 << j for j in range(7) if dec[j]))
+
+
+def status(dut):
+    """Every status input of regs, taken from the block that makes it (not from regs's ports),
+    as RegsMap.read wants it."""
+    L, C, S, Q = dut.u_lms, dut.u_cal, dut.u_scan, dut.u_seq
+    g = lambda h, n: int(getattr(h, n).value)            # noqa: E731
+    st = {n: g(L, n) for n in ("cm1", "cp1", "h1", "level", "offset")}
+    st.update({n: g(C, n) for n in ("cal_busy", "cal_done", "cal_oor")})
+    st.update(scan_busy=g(S, "busy"), scan_done=g(S, "done"), scan_bits=g(S, "bits"),
+              scan_mismatches=g(S, "mismatches"))
+    st.update({n: g(dut, n) for n in ("chk_locked", "chk_errors", "chk_bits", "chk_relocks",
+                                       "trim")})
+    st.update(seq_state=g(Q, "state"))
+    st.update({n: g(Q, n) for n in ("flag_to_cal", "flag_to_train", "flag_to_lock",
+                                     "flag_cal_oor", "flag_done")})
+    return st
+
+
+async def read_all(dut, host):
+    """Every mapped register through rx_core's APB: pslverr 0, prdata = the model's word from the
+    status sampled in the setup phase. Returns {name: word}."""
+    out = {}
+    for a in sorted(RegsMap.MAP):
+        err, data, snap = await host.apb.xfer(a, False, status_of=lambda: status(dut))
+        want_err, want = host.model.read(a, snap)
+        assert (err, data) == (want_err, want), \
+            f"{RegsMap.MAP[a][0]}: pslverr {err} prdata {data:#x}, model {want_err} {want:#x}"
+        out[RegsMap.MAP[a][0]] = data
+    await host.apb.idle()
+    return out
+
+
+def signed(v, w):
+    return v - (1 << w) if v >> (w - 1) else v
+
+
+async def wait_state(dut, want, limit, trace):
+    """Clock until seq's state is in want (a set), at most limit rx_clk cycles; trace records
+    (cycle, state) at each change."""
+    for n in range(limit):
+        await FallingEdge(dut.rx_clk)
+        s = int(dut.u_seq.state.value)
+        if not trace or trace[-1][1] != s:
+            trace.append((n, s))
+        if s in want:
+            return n
+    raise AssertionError(f"seq did not reach {want} in {limit} cycles: {trace}")
+
+
+@cocotb.test()
+async def test_bringup(dut):
+    """Power-on with seq in charge (TO_TRAIN 1024 words, the rest at reset values): calibration
+    of the 28 modelled comparators (residual within one step, no cal_oor), training from
+    TAP_INIT's zero taps (level 64), lock, then 256 mission words: the checker locked in each,
+    0 errors and relocks, the decisions equal to the sent PRBS7; the taps near zero forcing;
+    every register read through the core against models.RegsMap and the blocks' own outputs; an
+    eye scan at voff 0 (0 mismatches) and at the adapted level (about half)."""
+    to_train, mission_words = 1024, 256
+    nsym = 32 * (DW + 2400)
+    fe = FrontEnd(dut, nsym)
+    host = Host(dut)
+    cocotb.start_soon(drive_phases(dut, fe.code_of, slots_needed(nsym), delay_words=DW))
+    await Timer(1, unit="ns")
+    await power_on_writes(dut, host, [("TO_TRAIN", to_train)])
+    trace = []
+    await wait_state(dut, {S_TRAIN, S_FAIL}, 400 + DW, trace)
+    assert int(dut.u_cal.cal_done.value) == 1 and int(dut.cal.value) == 0
+    v = fe.trims(int(dut.trim.value))
+    resid = fe.off - v * STEP
+    dut._log.info(f"calibration: residual rms {np.sqrt(np.mean(resid ** 2)):.2f} mV, largest "
+                  f"{np.abs(resid).max():.2f} mV (offsets rms {np.sqrt(np.mean(fe.off ** 2)):.1f})")
+    assert int(dut.u_cal.cal_oor.value) == 0
+    assert np.abs(resid).max() <= STEP, f"a residual beyond one step: {np.abs(resid).max():.2f} mV"
+
+    await wait_state(dut, {S_MISSION, S_FAIL}, to_train + 200, trace)
+    assert trace[-1][1] == S_MISSION, f"seq: {trace}"
+    dut._log.info(f"seq states (cycle, state): {trace}")
+    # mission: word n of rx_data is symbols 32n .. 32n+31 (n counts rx_valid words)
+    nvalid = 0
+    for _ in range(20000):
+        if int(dut.rx_valid.value):
+            break
+        await FallingEdge(dut.rx_clk)
+    errs0 = int(dut.chk_errors.value)
+    err_direct, checked = 0, 0
+    first = None
+    for _ in range(mission_words):
+        await FallingEdge(dut.rx_clk)
+        assert int(dut.rx_valid.value) == 1
+        assert int(dut.chk_locked.value) == 1, "checker lost lock in mission"
+        assert int(dut.u_seq.state.value) == S_MISSION
+        w = int(dut.rx_data.value)
+        if first is None:
+            first = w
+        ok = [n for n in range(0, nsym // 32) if
+              sum(int(b) << i for i, b in enumerate(fe.bits[32 * n: 32 * n + 32])) == w]
+        if nvalid == 0:
+            assert ok, "the first mission word is not a word of the sent PRBS7"
+            n0 = ok[0]
+        sent = sum(int(b) << i for i, b in enumerate(fe.bits[32 * (n0 + nvalid): 32 * (n0 + nvalid) + 32]))
+        err_direct += bin(sent ^ w).count("1")
+        checked += 32
+        nvalid += 1
+    counts = dict(errors=int(dut.chk_errors.value), bits=int(dut.chk_bits.value),
+                  relocks=int(dut.chk_relocks.value))
+    dut._log.info(f"mission: {checked} bits compared with the sent PRBS7 from word {n0}: "
+                  f"{err_direct} errors; checker {counts}")
+    assert err_direct == 0 and counts["errors"] == 0 and counts["relocks"] == 0 and errs0 == 0
+    assert counts["bits"] >= 32 * mission_words
+    taps = {n: signed(int(getattr(dut.u_lms, n).value), w) for n, w in
+            (("cm1", 6), ("cp1", 6), ("h1", 8), ("offset", 8))}
+    taps["level"] = int(dut.u_lms.level.value)
+    zf = zero_forcing(PULSE)
+    dut._log.info("taps " + ", ".join(f"{k} {taps[k]} (zero forcing {zf[k]:.2f})" for k in taps))
+    for n, tol in {"cm1": 1.5, "cp1": 2.0, "h1": 4.0, "offset": 3.0}.items():
+        assert abs(taps[n] - zf[n]) <= tol, f"{n} {taps[n]} vs zero forcing {zf[n]:.2f}"
+
+    regs = await read_all(dut, host)
+    assert regs["ID"] == RegsMap.ID
+    assert regs["SEQ_STATUS"] == S_MISSION | 1 << 12, f"SEQ_STATUS {regs['SEQ_STATUS']:#x}"
+    assert regs["CAL_STATUS"] == 0b10 and regs["CAL_OOR"] == 0 and regs["CHK_STATUS"] == 1
+
+    # eye scan through the APB: voff 0 gives no mismatch; voff = level splits the ones' rail
+    for voff, lo, hi in ((0, 0.0, 0.0), (taps["level"], 0.2, 0.8)):
+        await host.write("SCAN_CTRL", voff & 0xFFF)
+        await host.write("SCAN_NBITS", 2048)
+        await host.write("CMD", 1 << 3)
+        await host.apb.idle(2)                                # start taken: done cleared
+        for _ in range(400):
+            if (await host.read("SCAN_STATUS")) == 0b10:
+                break
+        else:
+            raise AssertionError("the eye scan did not finish")
+        nb, mm = await host.read("SCAN_BITS"), await host.read("SCAN_MISM")
+        dut._log.info(f"eye scan side 0, voff {voff}: {mm} mismatches in {nb} bits")
+        assert nb == 2048 and lo <= mm / nb <= hi
+    assert await host.read("CHK_ERRORS") == 0 and await host.read("CHK_RELOCKS") == 0
+
+
+@cocotb.test()
+async def test_loopback(dut):
+    """Near-end loopback, the front end dead (q stuck at 0): prbs_gen's PRBS31 words through the
+    decoder, FFE, DFE and checker in bench mode: locked, 0 errors, rx_data the PRBS31 stream;
+    one gen_inj_err (CMD) gives exactly 1 error and no relock; with lpbk_en = 0 again the dead
+    ADC path unlocks the checker."""
+    nsym = 32 * 200
+    host = Host(dut)
+    cocotb.start_soon(drive_phases(dut, [0] * nsym, slots_needed(nsym, delay_words=DW),
+                                   delay_words=DW))
+    await Timer(1, unit="ns")
+    prbs = 1 | 5 << 4 | 1 << 8 | 5 << 12 | 1 << 16           # chk on, PRBS31, gen on, lpbk
+    await power_on_writes(dut, host, [("SEQ_CTRL", 0), ("LMS_CTRL", 0x1F00),
+                                      ("PRBS_CTRL", prbs)])
+    words = []
+    for _ in range(80):
+        await FallingEdge(dut.rx_clk)
+        if int(dut.rx_valid.value):
+            words.append(int(dut.rx_data.value))
+    assert len(words) >= 60
+    assert int(dut.chk_locked.value) == 1 and int(dut.chk_errors.value) == 0
+    ref = pattern_stream(5, 32 * 200)
+    got = words_to_bits(words[4:])
+    starts = [s for s in range(0, 32 * 100, 32) if np.array_equal(ref[s:s + len(got)], got)]
+    assert starts, "rx_data in loopback is not the PRBS31 stream"
+    bits0 = int(dut.chk_bits.value)
+    await host.write("CMD", 1 << 4)                           # gen_inj_err
+    await host.apb.idle(20)
+    assert int(dut.chk_errors.value) == 1 and int(dut.chk_relocks.value) == 0
+    assert int(dut.chk_locked.value) == 1 and int(dut.chk_bits.value) > bits0
+    dut._log.info(f"loopback: words from stream bit {starts[0]}, checker errors 1 after one "
+                  f"injected error, {int(dut.chk_bits.value)} bits")
+    await host.write("PRBS_CTRL", prbs & ~(1 << 16))          # back to the dead ADC path
+    await host.apb.idle(40)
+    assert int(dut.chk_locked.value) == 0
+
+
+@cocotb.test()
+async def test_apb_errors_and_soft_reset(dut):
+    """Unmapped addresses (read and write) and a write to a read-only register give pslverr and
+    change nothing; a soft reset from CMD drops rx_valid within 3 rx_clk cycles while rx_clk
+    runs, keeps the registers (SCRATCH) and restarts seq (seq_auto = 1: RESET, then CAL)."""
+    nsym = 32 * 120
+    host = Host(dut)
+    cocotb.start_soon(drive_phases(dut, [0x0F] * nsym, slots_needed(nsym)))
+    await Timer(1, unit="ns")
+    for _ in range(4):
+        await RisingEdge(dut.rx_clk)
+    await host.write("SCRATCH", 0xA5C3_0F96)
+    for addr in (0x34, 0x3C, 0x70, 0x98, 0xFC, 0x05, 0x42):
+        err, data = await host.apb.read(addr)
+        assert (err, data) == (1, 0), f"read {addr:#x}: pslverr {err}, prdata {data:#x}"
+        await host.write(addr, 0xFFFF_FFFF, expect_err=1)
+    for name in ("ID", "TAPS0", "CHK_BITS", "SEQ_STATUS", "TRIM5"):
+        await host.write(name, 0x1234_5678, expect_err=1)
+    err, data = await host.apb.read(A["SCRATCH"])
+    assert (err, data) == (0, 0xA5C3_0F96)
+    assert await host.read("ID") == RegsMap.ID
+    for _ in range(20):
+        await FallingEdge(dut.rx_clk)
+    assert int(dut.rx_valid.value) == 1 and int(dut.u_seq.state.value) == S_CAL
+    await host.write("CMD", 1)                                # soft_rst
+    seen = []
+    for _ in range(16):
+        await FallingEdge(dut.rx_clk)
+        seen.append((int(dut.rx_valid.value), int(dut.u_seq.state.value)))
+    dut._log.info(f"after CMD soft_rst (rx_valid, seq state) a cycle: {seen}")
+    assert 0 in [v for v, _ in seen[:3]], "rx_valid did not fall within 3 cycles"
+    assert any(s == S_RESET for _, s in seen), "seq did not restart"
+    assert seen[-1] == (1, S_CAL), "the lane did not restart its sequence"
+    err, data = await host.apb.read(A["SCRATCH"])
+    assert (err, data) == (0, 0xA5C3_0F96), "a register did not survive the soft reset"
+
+
+@cocotb.test()
+async def test_seq_timeouts(dut):
+    """The front end dead (q stuck at 0). TO_CAL 200 cycles, shorter than a calibration (294):
+    seq times out in CAL (FAIL, flag_to_cal). Restarted by CMD seq_start with the default TO_CAL,
+    the calibration ends with all 28 cal_oor bits (flag_cal_oor), training runs TO_TRAIN 64
+    cycles, and the checker never locks on the all-zero decisions (R5): lock time-out after
+    TO_LOCK 64 cycles (FAIL, flag_to_lock), 0 bits checked."""
+    nsym = 32 * (DW + 900)
+    host = Host(dut)
+    cocotb.start_soon(drive_phases(dut, [0] * nsym, slots_needed(nsym, delay_words=DW),
+                                   delay_words=DW))
+    await Timer(1, unit="ns")
+    await power_on_writes(dut, host, [("TO_CAL", 200), ("TO_TRAIN", 64), ("TO_LOCK", 64)])
+    trace = []
+    n = await wait_state(dut, {S_FAIL, S_TRAIN}, 400 + DW, trace)
+    dut._log.info(f"cal time-out: seq {trace}")
+    assert trace[-1][1] == S_FAIL
+    st = await host.read("SEQ_STATUS")
+    assert st == S_FAIL | 1 << 8, f"SEQ_STATUS {st:#x}"
+    cal_at_fail = await host.read("CAL_STATUS")
+    await host.write("TO_CAL", 0x100000)
+    await host.write("CMD", 1 << 5)                           # seq_start
+    await wait_state(dut, {S_CAL}, 4, [])
+    trace = [(0, S_CAL)]
+    await wait_state(dut, {S_FAIL}, 600, trace)
+    dut._log.info(f"lock time-out: seq {trace}")
+    assert [s for _, s in trace] == [S_CAL, S_TRAIN, S_LOCK, S_FAIL], trace
+    cycles = {s: c for c, s in trace}
+    assert cycles[S_LOCK] - cycles[S_TRAIN] == 64 and cycles[S_FAIL] - cycles[S_LOCK] == 64
+    regs = await read_all(dut, host)
+    assert regs["SEQ_STATUS"] == S_FAIL | 1 << 10 | 1 << 11, f"{regs['SEQ_STATUS']:#x}"
+    assert regs["CAL_OOR"] == (1 << 28) - 1 and regs["CAL_STATUS"] == 0b10
+    assert regs["CHK_STATUS"] == 0 and regs["CHK_BITS"] == 0 and regs["CHK_ERRORS"] == 0
+    dut._log.info(f"CAL_STATUS at the cal time-out {cal_at_fail:#x}; after the restart "
+                  f"SEQ_STATUS {regs['SEQ_STATUS']:#x}, CAL_OOR {regs['CAL_OOR']:#x}")
+    assert cal_at_fail == 0b01, "the calibration was not still busy at the time-out"
