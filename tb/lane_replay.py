@@ -6,9 +6,13 @@ slice that sampled that symbol as 0/1 characters, comparator 1 first: 1111000 ha
 1..4 high (count 4, level x = +1). Blank lines and lines starting with '#' are skipped. Symbol s
 of the file is taken by slice s mod 4.
 
-The taps are rx_core's ports (cm1, cp1: FFE c-1, c+1, 6 b signed; h1: DFE tap, 8 b signed;
-level: DFE data level, 10 b unsigned). The checker (PRBS7 unless --sel) is enabled from symbol
-check_from (a multiple of 32); the symbols before it are training and are not checked.
+The taps (cm1, cp1: FFE c-1, c+1, 6 b signed; h1: DFE tap, 8 b signed; level: DFE data level,
+10 b unsigned; the slicer offset is 0) are fixed: the testbench runs rx_core in its bench mode,
+writing them through the APB while rst_n is low (TAP_INIT0/1, SEQ_CTRL = 0 so that seq stays
+idle, LMS_CTRL lms_en = 0 so that sslms holds them; rx_core loads them on the soft reset's
+release). The checker (PRBS7 unless --sel) is enabled through the APB so that it first sees
+symbol check_from (a multiple of 32); the symbols before it are training and are not checked.
+No calibration runs (the trims stay at code 0).
 
 Prints errors, bits_checked, locked_throughout, relocks, latency_symbols and decisions as
 `name = value` lines. The decision file holds one decision a line, line s for symbol s of the
@@ -32,7 +36,8 @@ from pathlib import Path
 
 TB_DIR = Path(__file__).resolve().parent
 ROOT = TB_DIR.parent
-RTL = ["rx_deser_slice", "rx_deser", "thermo_decode", "ffe", "dfe", "prbs_chk", "rx_core"]
+RTL = ["rx_deser_slice", "rx_deser", "thermo_decode", "ffe", "dfe", "sslms", "prbs_gen",
+       "prbs_chk", "regs", "seq", "offset_cal", "eye_scan", "rx_core"]
 SOURCES = [ROOT / "rtl" / f"{m}.sv" for m in RTL] + [TB_DIR / "lane_replay" / "lane_replay_tb.sv"]
 
 

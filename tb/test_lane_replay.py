@@ -82,3 +82,15 @@ def test_replay_cli():
         qf.write_text("0101\n")
         r = subprocess.run(cmd, capture_output=True, text=True)
         assert r.returncode != 0
+
+
+def test_replay_check_from_edges():
+    """The checker's APB-timed enable at its edge cases: check_from 0 (enabled during the soft
+    reset) and 32 (enabled in the cycle before word 0): it first sees word check_from / 32,
+    locks on it and checks every later word."""
+    bits, codes = lane_codes(nsym=1024)
+    taps = fit_taps(codes[:512], bits[:512])
+    for cf in (0, 32, 64):
+        r = replay(codes, check_from=cf, **taps)
+        assert r["errors"] == 0 and r["locked_throughout"] == 1, (cf, r)
+        assert r["bits_checked"] == 32 * (1024 // 32 - cf // 32 - 1), (cf, r)
