@@ -330,17 +330,27 @@ def signed(v, w):
     return v - (1 << w) if v >> (w - 1) else v
 
 
+class Trace(list):
+    """seq's states as (cycle, state) at each change; cycle counts the rx_clk cycles watched
+    since the trace began, across calls of wait_state."""
+
+    def __init__(self, first=None):
+        super().__init__([first] if first else [])
+        self.cycle = 1 if first else 0
+
+
 async def wait_state(dut, want, limit, trace):
-    """Clock until seq's state is in want (a set), at most limit rx_clk cycles; trace records
-    (cycle, state) at each change."""
+    """Clock until seq's state is in want (a set), at most limit rx_clk cycles; returns the
+    cycles waited."""
     for n in range(limit):
         await FallingEdge(dut.rx_clk)
         s = int(dut.u_seq.state.value)
         if not trace or trace[-1][1] != s:
-            trace.append((n, s))
+            trace.append((trace.cycle, s))
+        trace.cycle += 1
         if s in want:
             return n
-    raise AssertionError(f"seq did not reach {want} in {limit} cycles: {trace}")
+    raise AssertionError(f"seq did not reach {want} in {limit} cycles: {list(trace)}")
 
 
 @cocotb.test()
@@ -358,7 +368,7 @@ async def test_bringup(dut):
     cocotb.start_soon(drive_phases(dut, fe.code_of, slots_needed(nsym), delay_words=DW))
     await Timer(1, unit="ns")
     await power_on_writes(dut, host, [("TO_TRAIN", to_train)])
-    trace = []
+    trace = Trace()
     await wait_state(dut, {S_TRAIN, S_FAIL}, 400 + DW, trace)
     assert int(dut.u_cal.cal_done.value) == 1 and int(dut.cal.value) == 0
     v = fe.trims(int(dut.trim.value))
@@ -369,8 +379,10 @@ async def test_bringup(dut):
     assert np.abs(resid).max() <= STEP, f"a residual beyond one step: {np.abs(resid).max():.2f} mV"
 
     await wait_state(dut, {S_MISSION, S_FAIL}, to_train + 200, trace)
-    assert trace[-1][1] == S_MISSION, f"seq: {trace}"
-    dut._log.info(f"seq states (cycle, state): {trace}")
+    dut._log.info(f"seq states (cycle, state): {list(trace)}")
+    assert [st for _, st in trace] == [S_RESET, S_CAL, S_TRAIN, S_LOCK, S_MISSION], list(trace)
+    at = {st: c for c, st in trace}
+    assert at[S_LOCK] - at[S_TRAIN] == to_train, "TRAIN did not last TO_TRAIN cycles"
     # mission: word n of rx_data is symbols 32n .. 32n+31 (n counts rx_valid words)
     nvalid = 0
     for _ in range(20000):
@@ -520,7 +532,7 @@ async def test_seq_timeouts(dut):
                                    delay_words=DW))
     await Timer(1, unit="ns")
     await power_on_writes(dut, host, [("TO_CAL", 200), ("TO_TRAIN", 64), ("TO_LOCK", 64)])
-    trace = []
+    trace = Trace()
     n = await wait_state(dut, {S_FAIL, S_TRAIN}, 400 + DW, trace)
     dut._log.info(f"cal time-out: seq {trace}")
     assert trace[-1][1] == S_FAIL
@@ -529,8 +541,8 @@ async def test_seq_timeouts(dut):
     cal_at_fail = await host.read("CAL_STATUS")
     await host.write("TO_CAL", 0x100000)
     await host.write("CMD", 1 << 5)                           # seq_start
-    await wait_state(dut, {S_CAL}, 4, [])
-    trace = [(0, S_CAL)]
+    await wait_state(dut, {S_CAL}, 4, Trace())
+    trace = Trace((0, S_CAL))
     await wait_state(dut, {S_FAIL}, 600, trace)
     dut._log.info(f"lock time-out: seq {trace}")
     assert [s for _, s in trace] == [S_CAL, S_TRAIN, S_LOCK, S_FAIL], trace
