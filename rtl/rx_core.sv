@@ -139,10 +139,14 @@ module rx_core (
     else        rst_core_n <= rc0;
 
   // rst_load: high in the first cycle after the soft reset's release (loads the TAP_INIT taps).
+  // rst_core_n is released on a clk_core edge, so sampling it as data is a plain same-clock
+  // path (verilator's SYNCASYNCNET warns on any async reset also used as data).
   logic rst_q, rst_load;
+  /* verilator lint_off SYNCASYNCNET */
   always_ff @(posedge clk_core or negedge por_n)
     if (!por_n) rst_q <= 1'b0;
     else        rst_q <= rst_core_n;
+  /* verilator lint_on SYNCASYNCNET */
   assign rst_load = rst_core_n & ~rst_q;
 
   // ---- decoder input: the comparators' words, or prbs_gen's in near-end loopback ----
@@ -180,11 +184,14 @@ module rx_core (
     .offset(offset), .d(rx_data), .err(rx_err), .z(z), .out_valid(rx_valid)
   );
 
-  // seq's outputs
-  logic        seq_cal_start, seq_adapt_en, seq_freeze, seq_load, seq_chk_en, seq_mission;
+  // seq's outputs (mission and flag_lol have no field in regs's map, version 1.0)
+  logic        seq_cal_start, seq_adapt_en, seq_freeze, seq_load, seq_chk_en;
   logic [1:0]  seq_gear;
   logic [2:0]  seq_state;
-  logic        flag_to_cal, flag_cal_oor, flag_to_train, flag_to_lock, flag_lol, flag_done;
+  logic        flag_to_cal, flag_cal_oor, flag_to_train, flag_to_lock, flag_done;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic        seq_mission, flag_lol;
+  /* verilator lint_on UNUSEDSIGNAL */
 
   logic        manual;                      // seq idle: the registers drive sslms and prbs_chk
   assign manual = ~seq_auto & (seq_state == S_RESET);
@@ -196,8 +203,10 @@ module rx_core (
   assign lms_gear_c   = (manual || lms_gear > seq_gear) ? lms_gear : seq_gear;
   assign lms_load_c   = seq_load | tap_load | rst_load;
 
-  logic [4:0]  lms_moved;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [4:0]  lms_moved;                   // no field in regs's map
   logic [15:0] lms_upd_count;
+  /* verilator lint_on UNUSEDSIGNAL */
   sslms u_lms (
     .clk(clk_core), .rst_n(rst_core_n), .load(lms_load_c),
     .cm1_init(cm1_init), .cp1_init(cp1_init), .h1_init(h1_init), .level_init(level_init),

@@ -17,7 +17,7 @@ vector, and symbol 0 is the earliest in time (word bit i = symbol 32n+i).
 | seq | clk, rst_n, start, auto, to_cal[23:0], to_train[23:0], to_lock[23:0], cal_done, cal_oor_any, chk_locked -> cal_start, adapt_en, gear[1:0], freeze, load_taps, chk_en, mission, state[2:0], flag_to_cal, flag_cal_oor, flag_to_train (always 0), flag_to_lock, flag_lol, flag_done | outputs registered: an input in cycle t acts at the edge ending t |
 | offset_cal | clk, rst_n, start, sym[223:0], sym_valid -> cal, cal_thr[2:0], trim[167:0], cal_busy, cal_done, cal_oor[27:0] | 7 TRIM_W (SETTLE + 1 + N_AVG) = 294 cycles from start to cal_done (sym_valid always 1) |
 | eye_scan | clk, rst_n, start, voff[11:0] s, side, n_bits[31:0], mask[31:0], in_valid, z[383:0] (32 x 12 b signed), d[31:0] -> bits[31:0], mismatches[31:0], busy, done | a word is in the counts 3 clk_core cycles after it is presented |
-| rx_core | ck_ph[3:0], por_n, rst_n, q[27:0], cm1, cp1, h1, level, chk_en, chk_sel[2:0] -> rx_clk, rx_data[31:0], rx_valid, rx_err[31:0], chk_locked, chk_errors, chk_bits, chk_relocks | FFE input to decision 3 clk_core cycles (96 UI); hold edge to rx_data 146 UI for word bit 0 |
+| rx_core | ck_ph[3:0], por_n, rst_n, q[27:0], APB3 slave (psel, penable, pwrite, paddr[7:0], pwdata[31:0] -> prdata[31:0], pready, pslverr) -> rx_clk, rx_data[31:0], rx_valid, rx_err[31:0], trim[167:0], cal, cal_thr[2:0], chk_locked, chk_errors, chk_bits, chk_relocks | FFE input to decision 3 clk_core cycles (96 UI); hold edge to rx_data 146 UI for word bit 0 |
 
 - sel / chk_sel: 0 PRBS7, 1 PRBS9, 2 PRBS11, 3 PRBS15, 4 PRBS23, 5 PRBS31, 6 Nyquist clock,
   7 64 ones + 64 zeros (the checker locks on 0..5 only).
@@ -270,3 +270,80 @@ of the mean |z|, and no decision error in words 1024..1535. The noise dithers th
 quantiser: without it the codes' linear first post-cursor is 1.13 instead of 1.4 (x units) and
 the loop settles at the codes' least mean |e| (cp1 about -2.5, h1 about 6), not at the stated
 channel's zero forcing (exploration with models.SsLms, not a committed run).
+
+## rx_core: every block wired (rtl/rx_core.sv)
+
+rx_deser -> (near-end loopback mux) -> thermo_decode -> ffe -> dfe -> rx_data, with regs (APB3),
+seq, offset_cal, sslms, eye_scan, prbs_gen and prbs_chk around it; its header gives every rule.
+
+- Ports: ck_ph[3:0], por_n, rst_n, q[27:0]; the APB3 slave psel, penable, pwrite, paddr[7:0],
+  pwdata[31:0] -> prdata[31:0], pready (= 1), pslverr (pclk = rx_clk; presetn = por_n, released
+  on the second rx_clk edge); rx_clk, rx_data[31:0], rx_valid, rx_err[31:0]; to the front end
+  trim[167:0] (comparator i = 7k + j - 1 at trim[6i+5:6i] = {ts, t4..t0}), cal, cal_thr[2:0].
+  Status ports kept for a bench that does not poll the APB every word: chk_locked,
+  chk_errors[31:0], chk_bits[31:0], chk_relocks[15:0] (the same values as CHK_STATUS ..
+  CHK_RELOCKS). The taps, chk_en and chk_sel are no longer ports: they are registers.
+- Who drives what (manual = seq_auto = 0 and seq in RESET):
+
+| Input | Driven by |
+|---|---|
+| sslms en | lms_en & (manual \| seq adapt_en) |
+| sslms freeze | lms_freeze \| (~manual & seq freeze) |
+| sslms gear | manual ? lms_gear : max(seq gear, lms_gear) |
+| sslms load | seq load_taps \| CMD tap_load \| the first cycle after a soft reset's release |
+| sslms en_cm1 .. en_offset, *_init | LMS_CTRL, TAP_INIT0/1 |
+| offset_cal start | seq cal_start \| CMD cal_start (it reads rx_deser's sym, never the loopback) |
+| prbs_chk en | chk_en & (manual \| seq chk_en); sel = chk_sel; din = rx_data |
+| seq | start = CMD seq_start, auto = seq_auto, to_* registers, cal_done, cal_oor_any = \|cal_oor, chk_locked |
+| eye_scan | start = CMD scan_start, voff, side, n_bits from SCAN_CTRL / SCAN_NBITS, mask all ones, z, d, in_valid = rx_valid |
+| prbs_gen | en = gen_en, sel = gen_sel, inj_err = CMD gen_inj_err, load 0 |
+| decoder input | lpbk_en ? symbol s = 7 x gen word bit s (count 7 or 0), valid = gen word_valid : sym, sym_valid |
+| soft reset | rst_n low or CMD soft_rst (caught asynchronously, released on the second rx_clk edge); clears every clk_core block but regs |
+
+  With the registers' reset values seq is in charge after every reset (it calibrates, trains for
+  TO_TRAIN cycles, locks, holds mission); the registers override it (lms_en = 0, lms_freeze, the
+  per-tap enables, chk_en = 0, a coarsest gear). A soft reset keeps the registers, so with
+  seq_auto = 1 it reruns the whole bring-up with them.
+- Bench mode (how the lane bench calls the logic now): hold rst_n low, write SEQ_CTRL = 0,
+  TAP_INIT0 / TAP_INIT1 (the taps), LMS_CTRL = 0x1F00 (lms_en = 0), PRBS_CTRL (chk_sel, chk_en);
+  release rst_n. The taps load on the release (before word 0 reaches the FFE), seq stays in
+  RESET, sslms holds the taps, the checker follows chk_en alone. tb/lane_replay.py does this
+  (its testbench holds rst_n 16 words longer and sends the symbols 16 words later, so the first
+  valid word is still symbols 0..31) and times the PRBS_CTRL write that sets chk_en so that the
+  checker's first word is the one holding symbol check_from. Its call, `replay(q, cm1, cp1, h1,
+  level, check_from, ...)`, and benches/topvane_bench.py's logic_on_codes are unchanged.
+- Host notes. An APB master must leave the access phase after one cycle: psel & penable held
+  high repeat the write, and a CMD write then repeats its pulse (a soft reset held for ever).
+  A SCAN_STATUS read whose setup phase is the cycle of scan_start's pulse still returns the
+  previous scan's done: idle two cycles after the CMD write before polling. SEQ_STATUS has no
+  flag_lol or mission bit (seq has both): a loss of lock in mission shows as seq_state LOCK and
+  CHK_RELOCKS; sslms's moved and upd_count are not readable either (map version 1.0).
+- Synthesis and lint: `yosys -p "read_slang rtl/{rx_deser_slice,rx_deser,thermo_decode,ffe,dfe,
+  sslms,prbs_gen,prbs_chk,regs,seq,offset_cal,eye_scan,rx_core}.sv; hierarchy -top rx_core;
+  synth -top rx_core; stat"` passes (63 s): 31,963 generic cells, 2,867 flops. `verilator
+  --lint-only -Wall -Wno-DECLFILENAME` over the same files: rx_core.sv clean (its unused seq
+  and sslms outputs and rst_q under lint pragmas); the 7 warnings left are sslms.sv's unused
+  bits. No timing estimate of the whole core was run.
+- Tests (`.venv/bin/python tb/run_logic.py rx_core lane_replay`: 8 + 5 testcases):
+  bench mode bit-exact with models.chain (PRBS7 through an ISI channel with taps written
+  through the APB and read back from TAPS0/1; random codes with bubbles and random taps; a dead
+  receiver never locks; rx_clk runs through a soft reset and the taps come back); test_bringup;
+  test_loopback; test_apb_errors_and_soft_reset; test_seq_timeouts; the lane replay's five.
+- test_bringup (fixed seeds 11..13): 28 comparators with offsets of sigma 20 mV (seeded), trim
+  steps of 2.3 mV and 1 mV of decision noise, in front of tb/drive.py's ck_ph drive, seeing
+  the DUT's trim, cal and cal_thr 8 UI late; while cal = 1 every T&H holds threshold cal_thr's
+  level, else the channel of tb/test_sslms.py's closed loop (PRBS7 through h = (0.1, 1, 0.35,
+  0.1) x 2 LSB, 0.3 LSB DC outside the calibration, 0.25 LSB rms noise). TO_TRAIN = 1024, all
+  else at reset values. Run (`run_logic.py rx_core`, test_bringup): calibration residual rms
+  0.75 mV, largest 1.49 mV (bar: one step), no cal_oor; seq CAL from cycle 14, TRAIN 310, LOCK
+  1334, MISSION 1343; 256 mission words (8192 bits) equal to the sent PRBS7 with the checker
+  locked in each, 0 errors, 0 relocks; taps cm1 -2, cp1 -5, h1 3, offset 5, level 60 against
+  zero forcing -1.60, -4.57, 3.47, 5.90, 59.93 (bars 1.5, 2, 4, 3); all 31 registers read
+  through the core equal to models.RegsMap with the blocks' own outputs as status; eye scan
+  through the APB, 2048 bits a point: 0 mismatches at voff 0, 1052 at voff = level (60).
+  test_loopback: PRBS31 from prbs_gen through the path with q stuck at 0, checker locked, 0
+  errors, rx_data the PRBS31 stream, one injected error counted once, unlocked again with
+  lpbk_en = 0. test_seq_timeouts (q stuck at 0): TO_CAL 200 < 294 -> FAIL 200 cycles after CAL
+  began, flag_to_cal, offset_cal still busy; restarted by CMD seq_start: cal_done with CAL_OOR
+  0xFFFFFFF, TRAIN 64 cycles, LOCK 64 cycles without a lock -> FAIL, SEQ_STATUS 0xC05
+  (flag_cal_oor, flag_to_lock), 0 bits checked.
