@@ -370,21 +370,12 @@ Each entry: what failed, its cause, its fix. Newest work last within each block.
   stop passed it. Fix: 80 bits (the stop falls inside a word); the mutant then fails 5 of 7 tests.
 
 ## Logic: rx_core wiring (rtl/rx_core.sv, tb/test_rx_core.py)
-- **A CMD write held the lane in soft reset.** test_apb_errors_and_soft_reset: after CMD
-  soft_rst, rx_valid and seq's state stayed 0 for 16 cycles; test_seq_timeouts: after CMD
-  seq_start, seq stayed in CAL (restarted every cycle). Cause: the test's APB master left psel
-  and penable high after the access phase, so regs took the write again every cycle and each
-  pulse repeated. Fix: the master idles the bus after every write that is not followed at once
-  by another (the back-to-back writes in the soft reset are plain fields); rtl/README.md warns a
-  host that a held access phase repeats its pulses.
+- **A CMD write held the lane in soft reset.** test_apb_errors_and_soft_reset: rx_valid and
+  seq's state stayed 0 for 16 cycles after CMD soft_rst (test_seq_timeouts: seq restarted CAL
+  every cycle after seq_start). Cause: the test's APB master held psel & penable after the access
+  phase, so regs took the write, and its pulse, every cycle. Fix: the master idles after a write;
+  rtl/README.md warns a host.
 - **The second eye-scan point read 7 mismatches in 0 bits.** test_bringup: SCAN_STATUS was read
   in the cycle of scan_start's pulse, so it returned the previous scan's done and the counts
   were read mid-scan. Cause: the poll's setup phase sampled the status before eye_scan took the
   start. Fix: two idle cycles after the CMD write before polling (said in rtl/README.md for a host).
-- **Taps could not reach the FFE before word 0 through the APB alone.** Worked out before the
-  first run, not seen in a run: with rst_n released in slot 9, regs leaves presetn on the second
-  rx_clk edge, so a TAP_INIT write, a tap_load and seq_auto = 0 cannot all land before seq leaves
-  RESET and word 0 reaches the FFE (sslms's reset clears the taps). Fix: rx_core loads the
-  TAP_INIT values in the first cycle after every soft reset's release, and the bench mode writes
-  the registers while rst_n is held 16 words longer (tb/drive.py delay_words, the lane replay's
-  testbench) with the symbols sent 16 words later, so the first valid word is still symbols 0..31.
