@@ -10,8 +10,8 @@ test of `make test`; figures quoted elsewhere name the run that made them.
 | Finding | Test or run that shows it | State |
 |---|---|---|
 | R1 Calibration at the wrong common mode | benches/decks/slice_r1.sp in the blocks bench: .op of rx_term + ctle + bias + ladder + one adc_slice in mission and in cal; prints r1_buf_cm_mission, r1_buf_cm_cal, r1_buf_cm_diff_mv (target <= 10 mV), r1_ladder_vs_buf_mv, r1_vcm_in_vs_ctle_mv | built; a row of its own in the configuration is still to come (listed in signoff/pending) |
-| R2 Offset measured in the state it was trimmed in | the offset bench (mission-mode bisection before and after trim; a run with vcm_lad moved 20 mV) | not built: the offset bench (signoff/pending); offset_cal is built and tested alone (tb/test_offset_cal.py), not wired in |
-| R3 The lane could not carry its bring-up | first cut: the lane trains on its first 1024 UI (a least-squares fit of the taps to the training window's codes, said so in the lane's output) and checks only the later symbols, never used in training; seq, offset_cal and sslms are built and tested alone (tb/test_seq.py, tb/test_offset_cal.py, tb/test_sslms.py); rx_core does not wire them yet, and the cocotb bring-up from reset is not built | partly built (signoff/pending) |
+| R2 Offset measured in the state it was trimmed in | the offset bench (mission-mode bisection before and after trim; a run with vcm_lad moved 20 mV) | not built: the offset bench (signoff/pending); offset_cal is built and tested alone (tb/test_offset_cal.py) and wired into rx_core (tb/test_rx_core.py test_bringup calibrates a comparator model through it) |
+| R3 The lane could not carry its bring-up | first cut: the lane trains on its first 1024 UI (a least-squares fit of the taps to the training window's codes, said so in the lane's output) and checks only the later symbols, never used in training; seq, offset_cal and sslms are built and tested alone (tb/test_seq.py, tb/test_offset_cal.py, tb/test_sslms.py) and wired into rtl/rx_core.sv; tb/test_rx_core.py test_bringup runs the bring-up from reset through rx_core on a seeded model of the 28 comparators and a stated channel (calibration, training, lock, mission error-free); the lane bench still runs rx_core in its bench mode (taps from the least-squares fit, written through the APB), not the bring-up on the transistor codes | partly built (signoff/pending) |
 | R4 The sampling instant ignored the clock path | benches/decks/th_r4.sp (held value against the input at edge + t_s); th_ts.sp measures t_s in the blocks and lane runs; the lane sets its phase from the link model's best instant less its own t_s and prints model_best_instant_ps, lane_t_s_ps, lane_phase_ps and its own best instant eye_best_instant_ps beside the model's model_eye_best_instant_ps | built at every corner |
 | R5 The PRBS checker locks on all zeros | tb/test_prbs_chk.py: 4,000 zeros leave prbs_chk unlocked with 0 bits checked; tb/test_rx_core.py and tb/test_lane_replay.py: q stuck low / a dead front end stays unlocked; tests/test_lane_rules.py: a decision stream stuck at 0 or out of step fails the lane's direct comparison; the lane fails its run when the checker is not locked throughout, relocks, or disagrees with the direct comparison | built; the planted patch forcing q low in a whole lane run is not (a lane rerun at every corner costs hours; listed in signoff/pending) |
 | R6 The vertical eye budget did not close | the blocks bench's link model (model/topvane/bench.py blocks_figures): bathtub.png with and without the quantiser (eye_width_ui, eye_width_linear_ui), the budget lines budget_*_mv at best +- 0.15 UI, the FEXT sweep eye_width_fext30..39_ui; model/topvane/gain.py scans a flat gain after the CTLE | built; the budget does not close (budget_margin_mv -14.8 mV at tt with the one-stage CTLE, +3.6 mV with the two-stage CTLE and its offset calibrated out; with the CTLE's offset loop, see README, Results); a peaking sweep is not built (signoff/pending) |
