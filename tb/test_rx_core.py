@@ -242,6 +242,7 @@ ANALOG_UI = 8                  # UI from a trim or cal_thr edge to its effect at
 M = 31                         # largest trim magnitude (6 b trims)
 AMP = 2.0                      # main cursor, LSB (tb/test_sslms.py's closed loop)
 PULSE = (0.1, 1.0, 0.35, 0.1)  # h-1, h0, h1, h2 relative to h0
+PULSE_NO_H2 = (0.1, 1.0, 0.35, 0.0)   # tb/test_sslms.py's second case (zero forcing cp1 = 0)
 DC = 0.3                       # DC offset at the ADC input, LSB (outside the calibration)
 SIGMA = 0.25                   # Gaussian noise at the ADC input, LSB rms
 
@@ -260,15 +261,18 @@ class FrontEnd:
     plus its own noise exceeds thr_j - off_i + v_i STEP (v_i the signed trim, ts ? +mag : -mag:
     ts = 1 raises the trip point). Its input is the channel's sample v_s of symbol s (slice
     s % 4), or, while cal = 1, threshold cal_thr's level. The trim, cal and cal_thr a symbol
-    sees are the DUT's ANALOG_UI slots before its q is driven. dead: q stuck at 0."""
+    sees are the DUT's ANALOG_UI slots before its q is driven. q is stuck at 0 for the symbols
+    in dead (a range)."""
 
-    def __init__(self, dut, nsym, seed=11, dead=False):
+    def __init__(self, dut, nsym, seed=11, pulse=PULSE):
         rng = np.random.default_rng(seed)
-        self.dut, self.dead = dut, dead
+        self.dut, self.dead, self.s = dut, range(0), 0
         self.off = rng.normal(0.0, SIGMA_OFF, 28)
         self.noise = np.random.default_rng(seed + 1)
         self.bits = prbs_stream(7, 6, nsym)
-        v = isi_channel(self.bits, PULSE, AMP * LSB_MV) + DC * LSB_MV
+        self.words = [int(w) for w in np.packbits(self.bits[:nsym // 32 * 32].reshape(-1, 32),
+                                                  axis=1, bitorder="little").view("<u4")[:, 0]]
+        v = isi_channel(self.bits, pulse, AMP * LSB_MV) + DC * LSB_MV
         self.v = v + SIGMA * LSB_MV * np.random.default_rng(seed + 2).standard_normal(nsym)
         self.hist = []
         self._trim_raw, self._trim = None, np.zeros(28, dtype=int)
@@ -285,7 +289,8 @@ class FrontEnd:
         self.hist.append((int(d.cal.value), int(d.cal_thr.value), int(d.trim.value)))
         if len(self.hist) > ANALOG_UI + 1:
             self.hist.pop(0)
-        if self.dead or s < 0:
+        self.s = s
+        if s in self.dead or s < 0:
             return 0
         cal, thr, raw = self.hist[0]
         x = THR[thr - 1] if cal and 1 <= thr <= 7 else self.v[s]
@@ -353,17 +358,14 @@ async def wait_state(dut, want, limit, trace):
     raise AssertionError(f"seq did not reach {want} in {limit} cycles: {list(trace)}")
 
 
-@cocotb.test()
-async def test_bringup(dut):
-    """Power-on with seq in charge (TO_TRAIN 1024 words, the rest at reset values): calibration
-    of the 28 modelled comparators (residual within one step, no cal_oor), training from
-    TAP_INIT's zero taps (level 64), lock, then 256 mission words: the checker locked in each,
-    0 errors and relocks, the decisions equal to the sent PRBS7; the taps near zero forcing;
-    every register read through the core against models.RegsMap and the blocks' own outputs; an
-    eye scan at voff 0 (0 mismatches) and at the adapted level (about half)."""
-    to_train, mission_words = 1024, 256
+async def bring_up(dut, seed, pulse, to_train, mission_words):
+    """Power-on with seq in charge (TO_TRAIN written in the soft reset, the rest at reset
+    values) on FrontEnd(seed, pulse): checks the calibration (residual within one step, no
+    cal_oor), the state order and TRAIN's length, then mission_words mission words with the
+    checker locked in each, 0 errors and relocks, and the decisions equal to the sent PRBS7.
+    Returns the front end, the host, the taps and the index of the next rx_data word."""
     nsym = 32 * (DW + 2400)
-    fe = FrontEnd(dut, nsym)
+    fe = FrontEnd(dut, nsym, seed, pulse)
     host = Host(dut)
     cocotb.start_soon(drive_phases(dut, fe.code_of, slots_needed(nsym), delay_words=DW))
     await Timer(1, unit="ns")
@@ -373,8 +375,9 @@ async def test_bringup(dut):
     assert int(dut.u_cal.cal_done.value) == 1 and int(dut.cal.value) == 0
     v = fe.trims(int(dut.trim.value))
     resid = fe.off - v * STEP
-    dut._log.info(f"calibration: residual rms {np.sqrt(np.mean(resid ** 2)):.2f} mV, largest "
-                  f"{np.abs(resid).max():.2f} mV (offsets rms {np.sqrt(np.mean(fe.off ** 2)):.1f})")
+    dut._log.info(f"seed {seed}: calibration residual rms {np.sqrt(np.mean(resid ** 2)):.2f} "
+                  f"mV, largest {np.abs(resid).max():.2f} mV (offsets rms "
+                  f"{np.sqrt(np.mean(fe.off ** 2)):.1f} mV)")
     assert int(dut.u_cal.cal_oor.value) == 0
     assert np.abs(resid).max() <= STEP, f"a residual beyond one step: {np.abs(resid).max():.2f} mV"
 
@@ -383,46 +386,43 @@ async def test_bringup(dut):
     assert [st for _, st in trace] == [S_RESET, S_CAL, S_TRAIN, S_LOCK, S_MISSION], list(trace)
     at = {st: c for c, st in trace}
     assert at[S_LOCK] - at[S_TRAIN] == to_train, "TRAIN did not last TO_TRAIN cycles"
-    # mission: word n of rx_data is symbols 32n .. 32n+31 (n counts rx_valid words)
-    nvalid = 0
-    for _ in range(20000):
-        if int(dut.rx_valid.value):
-            break
-        await FallingEdge(dut.rx_clk)
-    errs0 = int(dut.chk_errors.value)
-    err_direct, checked = 0, 0
-    first = None
-    for _ in range(mission_words):
+    # mission: word n of rx_data is symbols 32n .. 32n+31
+    n0, err_direct = None, 0
+    for t in range(mission_words):
         await FallingEdge(dut.rx_clk)
         assert int(dut.rx_valid.value) == 1
         assert int(dut.chk_locked.value) == 1, "checker lost lock in mission"
         assert int(dut.u_seq.state.value) == S_MISSION
         w = int(dut.rx_data.value)
-        if first is None:
-            first = w
-        ok = [n for n in range(0, nsym // 32) if
-              sum(int(b) << i for i, b in enumerate(fe.bits[32 * n: 32 * n + 32])) == w]
-        if nvalid == 0:
-            assert ok, "the first mission word is not a word of the sent PRBS7"
-            n0 = ok[0]
-        sent = sum(int(b) << i for i, b in enumerate(fe.bits[32 * (n0 + nvalid): 32 * (n0 + nvalid) + 32]))
-        err_direct += bin(sent ^ w).count("1")
-        checked += 32
-        nvalid += 1
+        if n0 is None:
+            assert w in fe.words, "the first mission word is not a word of the sent PRBS7"
+            n0 = fe.words.index(w)
+        err_direct += bin(fe.words[n0 + t] ^ w).count("1")
     counts = dict(errors=int(dut.chk_errors.value), bits=int(dut.chk_bits.value),
                   relocks=int(dut.chk_relocks.value))
-    dut._log.info(f"mission: {checked} bits compared with the sent PRBS7 from word {n0}: "
-                  f"{err_direct} errors; checker {counts}")
-    assert err_direct == 0 and counts["errors"] == 0 and counts["relocks"] == 0 and errs0 == 0
+    dut._log.info(f"mission: {32 * mission_words} bits compared with the sent PRBS7 from word "
+                  f"{n0}: {err_direct} errors; checker {counts}")
+    assert err_direct == 0 and counts["errors"] == 0 and counts["relocks"] == 0
     assert counts["bits"] >= 32 * mission_words
     taps = {n: signed(int(getattr(dut.u_lms, n).value), w) for n, w in
             (("cm1", 6), ("cp1", 6), ("h1", 8), ("offset", 8))}
     taps["level"] = int(dut.u_lms.level.value)
-    zf = zero_forcing(PULSE)
+    zf = zero_forcing(pulse)
     dut._log.info("taps " + ", ".join(f"{k} {taps[k]} (zero forcing {zf[k]:.2f})" for k in taps))
     for n, tol in {"cm1": 1.5, "cp1": 2.0, "h1": 4.0, "offset": 3.0}.items():
         assert abs(taps[n] - zf[n]) <= tol, f"{n} {taps[n]} vs zero forcing {zf[n]:.2f}"
+    return fe, host, taps, n0 + mission_words
 
+
+@cocotb.test()
+async def test_bringup(dut):
+    """Seed 11, h = (0.1, 1, 0.35, 0.1) x 2 LSB: calibration of the 28 modelled comparators,
+    training for 1024 words from TAP_INIT's zero taps (level 64), lock, 256 mission words
+    error-free (bring_up's checks); the taps within 1.5, 2, 4, 3 of zero forcing (cm1, cp1, h1,
+    offset); every register read through the core against models.RegsMap and the blocks' own
+    outputs; an eye scan through the APB at voff 0 (0 mismatches) and at the adapted level
+    (0.2..0.8 of the bits)."""
+    fe, host, taps, _ = await bring_up(dut, 11, PULSE, 1024, 256)
     regs = await read_all(dut, host)
     assert regs["ID"] == RegsMap.ID
     assert regs["SEQ_STATUS"] == S_MISSION | 1 << 12, f"SEQ_STATUS {regs['SEQ_STATUS']:#x}"
@@ -443,6 +443,39 @@ async def test_bringup(dut):
         dut._log.info(f"eye scan side 0, voff {voff}: {mm} mismatches in {nb} bits")
         assert nb == 2048 and lo <= mm / nb <= hi
     assert await host.read("CHK_ERRORS") == 0 and await host.read("CHK_RELOCKS") == 0
+
+
+
+
+@cocotb.test()
+async def test_loss_of_lock(dut):
+    """Seed 31, h = (0.1, 1, 0.35, 0) x 2 LSB: the same bring-up (128 mission words), then q
+    stuck at 0 for 16 words: the checker loses lock and cannot relock on zeros (R5), seq goes
+    back to LOCK with flag_lol (flag_done kept); with the front end back the checker relocks and
+    seq returns to MISSION; the decisions equal the sent PRBS7 again from there."""
+    fe, host, taps, n_next = await bring_up(dut, 31, PULSE_NO_H2, 1024, 128)
+    s0 = fe.s + 64
+    fe.dead = range(s0, s0 + 32 * 16)
+    trace = Trace((0, S_MISSION))
+    await wait_state(dut, {S_LOCK}, 200, trace)
+    assert int(dut.u_seq.flag_lol.value) == 1 and int(dut.u_seq.flag_done.value) == 1
+    await wait_state(dut, {S_MISSION}, 200, trace)
+    dut._log.info(f"front end dead for symbols {s0}..{s0 + 32 * 16 - 1}: seq {list(trace)}, "
+                  f"checker relocks {int(dut.chk_relocks.value)}, errors "
+                  f"{int(dut.chk_errors.value)}")
+    assert int(dut.chk_relocks.value) >= 1 and int(dut.chk_errors.value) > 0
+    err0 = int(dut.chk_errors.value)
+    n0, err_direct = None, 0
+    for t in range(64):
+        await FallingEdge(dut.rx_clk)
+        assert int(dut.chk_locked.value) == 1 and int(dut.u_seq.state.value) == S_MISSION
+        w = int(dut.rx_data.value)
+        if n0 is None:
+            assert w in fe.words, "the first word after the relock is not a word of the PRBS7"
+            n0 = fe.words.index(w)
+        err_direct += bin(fe.words[n0 + t] ^ w).count("1")
+    assert err_direct == 0 and int(dut.chk_errors.value) == err0
+    assert (await host.read("SEQ_STATUS")) == S_MISSION | 1 << 12
 
 
 @cocotb.test()

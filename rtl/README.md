@@ -324,12 +324,12 @@ seq, offset_cal, sslms, eye_scan, prbs_gen and prbs_chk around it; its header gi
   --lint-only -Wall -Wno-DECLFILENAME` over the same files: rx_core.sv clean (its unused seq
   and sslms outputs and rst_q under lint pragmas); the 7 warnings left are sslms.sv's unused
   bits. No timing estimate of the whole core was run.
-- Tests (`.venv/bin/python tb/run_logic.py rx_core lane_replay`: 8 + 5 testcases):
+- Tests (`.venv/bin/python tb/run_logic.py rx_core lane_replay`: 9 + 5 testcases):
   bench mode bit-exact with models.chain (PRBS7 through an ISI channel with taps written
   through the APB and read back from TAPS0/1; random codes with bubbles and random taps; a dead
   receiver never locks; rx_clk runs through a soft reset and the taps come back); test_bringup;
-  test_loopback; test_apb_errors_and_soft_reset; test_seq_timeouts; the lane replay's five.
-- test_bringup (fixed seeds 11..13): 28 comparators with offsets of sigma 20 mV (seeded), trim
+  test_loss_of_lock; test_loopback; test_apb_errors_and_soft_reset; test_seq_timeouts; the lane replay's five.
+- test_bringup (seed 11 draws the offsets, 12 the decision noise, 13 the channel noise): 28 comparators with offsets of sigma 20 mV (seeded), trim
   steps of 2.3 mV and 1 mV of decision noise, in front of tb/drive.py's ck_ph drive, seeing
   the DUT's trim, cal and cal_thr 8 UI late; while cal = 1 every T&H holds threshold cal_thr's
   level, else the channel of tb/test_sslms.py's closed loop (PRBS7 through h = (0.1, 1, 0.35,
@@ -341,6 +341,12 @@ seq, offset_cal, sslms, eye_scan, prbs_gen and prbs_chk around it; its header gi
   zero forcing -1.60, -4.57, 3.47, 5.90, 59.93 (bars 1.5, 2, 4, 3); all 31 registers read
   through the core equal to models.RegsMap with the blocks' own outputs as status; eye scan
   through the APB, 2048 bits a point: 0 mismatches at voff 0, 1052 at voff = level (60).
+  test_loss_of_lock (seeds 31..33, h = (0.1, 1, 0.35, 0) x 2 LSB): residual rms 0.72 mV, largest
+  1.55 mV; the same state cycles; 128 mission words error-free; taps cm1 -1, cp1 0, h1 21,
+  offset 8, level 63 (zero forcing -1.60, 0, 22.40, 8.64, 61.76); then q stuck at 0 for 16
+  words: seq MISSION -> LOCK 9 cycles later (flag_lol, flag_done kept), the checker 7 errors and
+  1 relock, MISSION again 23 cycles after that, then 64 words equal to the sent PRBS7 with no
+  new error.
   test_loopback: PRBS31 from prbs_gen through the path with q stuck at 0, checker locked, 0
   errors, rx_data the PRBS31 stream, one injected error counted once, unlocked again with
   lpbk_en = 0. test_seq_timeouts (q stuck at 0): TO_CAL 200 < 294 -> FAIL 200 cycles after CAL
