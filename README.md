@@ -45,9 +45,11 @@ PRBS checker counts the errors on the comparators' outputs. Since the first lane
   results.xml and a skip fails.
 
 Not built or not met yet, each with its figure and reason, in signoff/pending (CI prints it): no
-mismatch and every trim at code 0 (offset calibration, sslms and the other logic blocks come
-next); the lane's taps are still the first cut's least-squares fit to the training window's
-codes, made by the bench; the eye width misses 0.30 UI at ss; the IBIS-AMI model and the flow.
+mismatch and every trim at code 0 in the lane (rx_core now wires offset calibration, sslms, seq,
+the registers and the eye scan, and its cocotb bring-up calibrates, trains and locks on a model
+of the comparators, rtl/README.md; the lane does not run that bring-up yet); the lane's taps are
+still the first cut's least-squares fit to the training window's codes, made by the bench and
+written through rx_core's APB in its bench mode; the eye width misses 0.30 UI at ss; the IBIS-AMI model and the flow.
 
 The lane runs the full stream (1024 symbols of training, then 2112 checked bits) at tt with the
 stated wire loads, and a short stream (256 symbols of training, 224 checked bits, two segments)
