@@ -588,3 +588,66 @@ async def test_seq_timeouts(dut):
     dut._log.info(f"CAL_STATUS at the cal time-out {cal_at_fail:#x}; after the restart "
                   f"SEQ_STATUS {regs['SEQ_STATUS']:#x}, CAL_OOR {regs['CAL_OOR']:#x}")
     assert cal_at_fail == 0b01, "the calibration was not still busy at the time-out"
+
+
+def check_controls(dut, host, where):
+    """sslms's en, freeze, gear, per-tap enables and load, prbs_chk's en and sel, offset_cal's
+    and seq's start against rx_core's header, from the register model and seq's outputs."""
+    f, Q = host.model.fields, dut.u_seq
+    g = lambda h, n: int(getattr(h, n).value)            # noqa: E731
+    manual = int(not f["seq_auto"] and g(Q, "state") == S_RESET)
+    want = {"en": f["lms_en"] & (manual | g(Q, "adapt_en")),
+            "freeze": f["lms_freeze"] | (1 - manual) & g(Q, "freeze"),
+            "gear": f["lms_gear"] if manual else max(g(Q, "gear"), f["lms_gear"])}
+    want.update({n: f[n] for n in ("en_cm1", "en_cp1", "en_h1", "en_level", "en_offset")})
+    got = {n: g(dut.u_lms, n) for n in want}
+    got["chk_en"], want["chk_en"] = g(dut.u_chk, "en"), f["chk_en"] & (manual | g(Q, "chk_en"))
+    got["chk_sel"], want["chk_sel"] = g(dut.u_chk, "sel"), f["chk_sel"]
+    assert got == want, f"{where}: {got} != {want} (manual {manual})"
+    return manual
+
+
+@cocotb.test()
+async def test_control_combination(dut):
+    """The registers against seq (q stuck at 0): in bench mode (manual) sslms and prbs_chk follow
+    LMS_CTRL and PRBS_CTRL alone, and CMD tap_load puts TAP_INIT into the taps; with seq running
+    (SEQ_CTRL 1, CMD seq_start) in CAL and in TRAIN, each combination of lms_en, lms_freeze,
+    lms_gear, the per-tap enables and chk_en gives rx_core's header's AND / OR / max with seq's
+    outputs; checked every cycle for 3 cycles after each write."""
+    nsym = 32 * 700
+    host = Host(dut)
+    cocotb.start_soon(drive_phases(dut, [0] * nsym, slots_needed(nsym, delay_words=DW),
+                                   delay_words=DW))
+    await Timer(1, unit="ns")
+    await power_on_writes(dut, host, [("SEQ_CTRL", 0), ("TO_TRAIN", 4096)])
+    rng = random.Random(5)
+    settings = [(0x1F01, 0x01), (0x1F00, 0x01), (0x1F03, 0x00), (0x0531, 0x51), (0x1A21, 0x31),
+                (0x1F11, 0x01)]
+
+    async def sweep(where, want_manual):
+        for lms, prbs in settings:
+            await host.write("LMS_CTRL", lms)
+            await host.write("PRBS_CTRL", prbs)
+            for _ in range(3):
+                await FallingEdge(dut.rx_clk)
+                assert check_controls(dut, host, f"{where}, LMS_CTRL {lms:#x}") == want_manual
+    for _ in range(DW + 4):
+        await FallingEdge(dut.rx_clk)
+    await sweep("bench mode", 1)
+    taps = dict(cm1=rng.randint(-32, 31), cp1=rng.randint(-32, 31), h1=rng.randint(-128, 127),
+                level=rng.randint(0, 1023), offset=rng.randint(-128, 127))
+    t0, t1 = tap_words(taps)
+    await host.write("LMS_CTRL", 0x1F00)
+    await host.write("TAP_INIT0", t0)
+    await host.write("TAP_INIT1", t1)
+    await host.write("CMD", 1 << 1)                           # tap_load
+    await host.apb.idle(2)
+    assert await host.read("TAPS0") == t0 and await host.read("TAPS1") == t1
+    await host.write("SEQ_CTRL", 1)
+    await host.write("CMD", 1 << 5)                           # seq_start
+    await host.apb.idle(2)
+    assert int(dut.u_seq.state.value) == S_CAL
+    await sweep("seq in CAL", 0)
+    await wait_state(dut, {S_TRAIN}, 400, Trace())
+    await sweep("seq in TRAIN", 0)
+    assert int(dut.u_seq.state.value) == S_TRAIN

@@ -324,11 +324,13 @@ seq, offset_cal, sslms, eye_scan, prbs_gen and prbs_chk around it; its header gi
   --lint-only -Wall -Wno-DECLFILENAME` over the same files: rx_core.sv clean (its unused seq
   and sslms outputs and rst_q under lint pragmas); the 7 warnings left are sslms.sv's unused
   bits. No timing estimate of the whole core was run.
-- Tests (`.venv/bin/python tb/run_logic.py rx_core lane_replay`: 9 + 5 testcases):
+- Tests (`.venv/bin/python tb/run_logic.py rx_core lane_replay`: 10 + 5 testcases):
   bench mode bit-exact with models.chain (PRBS7 through an ISI channel with taps written
   through the APB and read back from TAPS0/1; random codes with bubbles and random taps; a dead
   receiver never locks; rx_clk runs through a soft reset and the taps come back); test_bringup;
-  test_loss_of_lock; test_loopback; test_apb_errors_and_soft_reset; test_seq_timeouts; the lane replay's five.
+  test_loss_of_lock; test_loopback; test_apb_errors_and_soft_reset; test_seq_timeouts;
+  test_control_combination (the table above, every cycle after each of 6 LMS_CTRL / PRBS_CTRL
+  settings in bench mode, with seq in CAL and in TRAIN; CMD tap_load); the lane replay's five.
 - test_bringup (seed 11 draws the offsets, 12 the decision noise, 13 the channel noise): 28 comparators with offsets of sigma 20 mV (seeded), trim
   steps of 2.3 mV and 1 mV of decision noise, in front of tb/drive.py's ck_ph drive, seeing
   the DUT's trim, cal and cal_thr 8 UI late; while cal = 1 every T&H holds threshold cal_thr's
