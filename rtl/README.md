@@ -331,9 +331,9 @@ seq, offset_cal, sslms, eye_scan, prbs_gen and prbs_chk around it; its header gi
   test_loss_of_lock; test_loopback; test_apb_errors_and_soft_reset; test_seq_timeouts;
   test_control_combination (the table above, every cycle after each of 6 LMS_CTRL / PRBS_CTRL
   settings in bench mode, with seq in CAL and in TRAIN; CMD tap_load); the lane replay's five.
-- test_bringup (seed 11 draws the offsets, 12 the decision noise, 13 the channel noise): 28 comparators with offsets of sigma 20 mV (seeded), trim
-  steps of 2.3 mV and 1 mV of decision noise, in front of tb/drive.py's ck_ph drive, seeing
-  the DUT's trim, cal and cal_thr 8 UI late; while cal = 1 every T&H holds threshold cal_thr's
+- test_bringup (seed 11 draws the offsets, 12 the decision noise, 13 the channel noise): 28
+  comparators with offsets of sigma 20 mV, trim steps of 2.3 mV and 1 mV of decision noise,
+  in front of tb/drive.py's ck_ph drive, seeing the DUT's trim, cal and cal_thr 8 UI late; while cal = 1 every T&H holds threshold cal_thr's
   level, else the channel of tb/test_sslms.py's closed loop (PRBS7 through h = (0.1, 1, 0.35,
   0.1) x 2 LSB, 0.3 LSB DC outside the calibration, 0.25 LSB rms noise). TO_TRAIN = 1024, all
   else at reset values. Run (`run_logic.py rx_core`, test_bringup): calibration residual rms
