@@ -368,3 +368,14 @@ Each entry: what failed, its cause, its fix. Newest work last within each block.
 - **A test could not see a missing stop.** test_gaps_and_zero_count asked for 120 bits from 6
   words of about 16 eligible symbols each, so the stop never came; a mutant without the exact
   stop passed it. Fix: 80 bits (the stop falls inside a word); the mutant then fails 5 of 7 tests.
+
+## Logic: rx_core wiring (rtl/rx_core.sv, tb/test_rx_core.py)
+- **A CMD write held the lane in soft reset.** test_apb_errors_and_soft_reset: rx_valid and
+  seq's state stayed 0 for 16 cycles after CMD soft_rst (test_seq_timeouts: seq restarted CAL
+  every cycle after seq_start). Cause: the test's APB master held psel & penable after the access
+  phase, so regs took the write, and its pulse, every cycle. Fix: the master idles after a write;
+  rtl/README.md warns a host.
+- **The second eye-scan point read 7 mismatches in 0 bits.** test_bringup: SCAN_STATUS was read
+  in the cycle of scan_start's pulse, so it returned the previous scan's done and the counts
+  were read mid-scan. Cause: the poll's setup phase sampled the status before eye_scan took the
+  start. Fix: two idle cycles after the CMD write before polling (said in rtl/README.md for a host).
