@@ -43,20 +43,17 @@ PRBS checker counts the errors on the comparators' outputs. Since the first lane
 - **Logic (F7, F8, F9).** rx_deser hops >= 125 ps; rx_clk runs through a soft reset (por_n);
   prbs_chk clears its lock on a change of sel; tb/run_logic.py counts every testcase of
   results.xml and a skip fails.
-- **The next issue's logic blocks, each built and tested alone** (rtl/README.md): sslms (sign-sign
+- **The next issue's logic blocks** (rtl/README.md): sslms (sign-sign
   LMS of c-1, c+1, h1, the level and an offset term, step gears, freeze; no c0), dfe's offset
   input and z output, offset_cal (a search at each comparator's own threshold, out-of-range
   flags), eye_scan (vertical, a second decision counted against the main one), regs (APB3, the
-  register map) and seq (reset, cal, train, lock, mission with count time-outs). rx_core does not
-  wire them yet.
+  register map) and seq (reset, cal, train, lock, mission with count time-outs), and rx_core
+  wires them with prbs_gen's near-end loopback (tb/test_rx_core.py: a bring-up from power-on
+  through calibration, training, lock and mission on a model of the comparators).
 - **ngspice slots.** Every ngspice run of the benches and tests takes one of the machine's slots
   (a file lock a core, benches/spice.py) before it starts, so CI runs one ngspice a core.
 
 Not built or not met yet, each with its figure and reason, in signoff/pending (CI prints it): no
-mismatch and every trim at code 0 (the front end's calibration path, rx_core's wiring of the new
-logic blocks and the offset bench come next); the lane's taps are still the first cut's
-least-squares fit to the training window's codes, made by the bench; the eye width misses
-0.30 UI at ss; the IBIS-AMI model and the flow.
 mismatch and every trim at code 0 in the lane (rx_core now wires offset calibration, sslms, seq,
 the registers and the eye scan, and its cocotb bring-up calibrates, trains and locks on a model
 of the comparators, rtl/README.md; the lane does not run that bring-up yet); the lane's taps are
