@@ -86,8 +86,9 @@ def standalone_context(folder, corner="tt", wire=None):
 # $TOPVANE_SLOTS) before it starts ngspice, and gives it back when ngspice exits: a lock on one of
 # SLOTS files in $TMPDIR/topvane-slots-UID, shared by every bench, test and run on the machine.
 # The sign-off run starts every bench at once and each bench starts its own runs: with no slots,
-# about 18 single-thread ngspice runs shared the 8 cores of CI, and each cost about 1.5 times the
-# CPU it costs with one core to itself (docs/failures.md, "CI ran 18 ngspice runs on 8 cores").
+# about 18 single-thread ngspice runs shared the 8 cores in the CI run at 766ca63 (each had about
+# 41 % of a core), and the lane cost 1.14-1.23 times its CPU in check runs with three or four runs
+# at once (docs/failures.md, "The CI run at 766ca63 failed on its own pending list").
 # A run waiting for a slot retries every 0.25 to 0.75 s, in a random order of the slots: no run
 # has precedence (a bench that waited for the others' runs would pass its own time-out).
 def slot_count():

@@ -62,7 +62,7 @@ written through rx_core's APB in its bench mode; the eye width misses 0.30 UI at
 
 The lane runs the full stream (1024 symbols of training, then 2112 checked bits) at tt with the
 stated wire loads, and a short stream (256 symbols of training, 224 checked bits, two segments)
-at ss, ff and tt with doubled wires, so that CI holds every corner (planned for 75 minutes on 8 cores; it took 88: signoff/pending, ci_time); the
+at ss, ff and tt with doubled wires, so that CI holds every corner (75 minutes on 8 cores at most; it took 61 at 674f715); the
 prbs7_bits row stays pending at ss and ff.
 
 ### The lane bench (design review F3, G1, G5)
@@ -143,14 +143,22 @@ loosened without a lasting gain; trtol 1 and 2) are in the README of 7065791. Th
 1 ps" fallback stays, counted in lane_segments_rerun_at_1ps. Not tried: a shared preamp bias
 per slice (24 devices fewer of 1832), a receiver cap that follows the corner's measured error.
 
+In CI (`signoff run` by .ci/run on a clean clone; CPU s a simulated UI, warm-up included, both
+transients; reference window CTLE / held values off in mV): at 766ca63, every ngspice run at once
+(about 18 on the 8 cores), tt 2.814, ss 2.503, ff 4.177, tt wire x2 2.801; at 674f715, one run a
+core (ngspice slots, benches/spice.py), tt 2.586 (1.56 / 0.65), ss 2.280 (0.82 / 0.49), ff 3.604
+at 1.5 ps (1.10 / 0.71), tt wire x2 2.297 (1.05 / 0.77); 0 errors at every corner, seams at most
+1.0 mV. The run at 766ca63 ended SIGNOFF FAIL only because lane_cpu_per_ui was met while still on
+the pending list (docs/failures.md).
+
 ## Results
 
-From `signoff run signoff/topvane.toml`, made by .ci/run on a clean clone at commit 7065791 (88
-minutes on this 8-core machine, over the issue's 75: see signoff/pending, ci_time); its verdict:
+From `signoff run signoff/topvane.toml`, made by .ci/run on a clean clone at commit 674f715 (61
+minutes on this 8-core machine, within the issue's 75); its verdict:
 **SIGNOFF OPEN**. The table is that run's spec/table.md (build/signoff/topvane/spec/table.md); a row
 that is open stands in signoff/pending with its reason. Every bench's figures, the budget, the
 FEXT and aggressor-phase sweeps and the lane's own figures at each corner: docs/datasheet.md
-(Blocks, Lane), from the same run. In that run `make pytest` took 16 minutes (983 s) and `make logic` about 1 minute,
+(Blocks, Lane), from the same run. In that run `make pytest` took 24 minutes (1412 s; its decks wait for ngspice slots like every bench's) and `make logic` about 4 minutes (87 tests),
 side by side with the sign-off run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -163,9 +171,9 @@ side by side with the sign-off run.
 | worst distance of a comparator's trip point from (j-4) x 30 mV at the ADC input (the T&H input), in the assembled slice with its T&H, ladder, clocks and seven comparators switching; trims at code 0, no mismatch; transistors (the specification's 30 mV code steps) | at most 6 | 4.25 | mV | ff | 0.25 | 4.25 | met on the schematic |
 | worst input-referred comparator offset after trim, over every comparator and fixed mismatch seed; transistors | at most 12 |  | mV |  |  |  | not measured |
 | least differential return loss at the pad from 10 MHz to 8 GHz; transistors (the specification names the slow corner; held at every corner) | at least 10 | 12.129 | dB | ss | 12.129 | 14.274 | met on the schematic |
-| front-end supply energy per bit, clock buffers included, over the checked bits of the lane run; transistors | at most 1.3 | 0.6437 | pJ/b | tt | 0.6437 | 0.6437 | met on the schematic |
+| front-end supply energy per bit, clock buffers included, over the checked bits of the lane run; transistors | at most 1.3 | 0.6438 | pJ/b | tt | 0.6438 | 0.6438 | met on the schematic |
 | post-equaliser eye width at an estimated 1e-9 error rate, stated random jitter and noise, both aggressors on; the link model | at least 0.3 | 0.26314 | UI | ss | 0.26314 | 0.39635 | missed on the schematic |
-| the link model's eye height at the ADC input against the transistor lane's, as a share of the latter | at most 20 | 5.51 | % | tt | 3.38 | 5.51 | met on the schematic |
+| the link model's eye height at the ADC input against the transistor lane's, as a share of the latter | at most 20 | 6.13 | % | tt | 3.79 | 6.13 | met on the schematic |
 | the IBIS-AMI model's eye height at the ADC input against the transistor lane's, as a share of the latter | at most 20 |  | % |  |  |  | not measured |
 | failed tests of the SystemVerilog bench: every block, training, calibration, PRBS, eye scan, registers, bring-up | at most 0 |  | tests |  |  |  | not measured |
 | tests that the logic bench ran: at least one for each of the seven logic blocks and one for the whole core | at least 8 |  | tests |  |  |  | not measured |
@@ -183,8 +191,8 @@ side by side with the sign-off run.
 | return_loss_wire2 | at least 10 | 11.476 | dB | ss wire=2 | 11.476 | 13.639 | met on the schematic (stretch) |
 | eye_width_wire2 | at least 0.3 | 0.24719 | UI | ss wire=2 | 0.24719 | 0.38901 | missed on the schematic (stretch) |
 | prbs7_errors_wire2 | at most 0 | 0 | errors | tt wire=2 | 0 | 0 | met on the schematic (stretch) |
-| energy_wire2 | at most 1.3 | 0.6665 | pJ/b | tt wire=2 | 0.6665 | 0.6665 | met on the schematic (stretch) |
-| ngspice CPU seconds of the lane's production segments over the UI they simulate, warm-up included, at the step that passes the 1 ps reference window (project gate, design review G1) | at most 3 | 4.058 | CPU s/UI | tt | 4.058 | 4.058 | missed on the schematic |
+| energy_wire2 | at most 1.3 | 0.6668 | pJ/b | tt wire=2 | 0.6668 | 0.6668 | met on the schematic (stretch) |
+| ngspice CPU seconds of the lane's production segments over the UI they simulate, warm-up included, at the step that passes the 1 ps reference window (project gate, design review G1) | at most 3 | 2.586 | CPU s/UI | tt | 2.586 | 2.586 | met on the schematic |
 
 The eye at the ADC input of the tt lane in that run: docs/plots/eye_tt.png.
 

@@ -4,7 +4,7 @@ Receive half of one 16 GBd NRZ lane, ASAP7 predictive 7 nm FinFET, 0.7 V. Pre-la
 figure comes from SPICE (ngspice 45, BSIM-CMG through OSDI) on the schematics with their stated
 wire loads, from the link model (model/topvane/) on those simulations, or from the logic's RTL
 simulation. The tables of the sections Blocks, Lane and Doubled wire loads come from the sign-off
-run `signoff run signoff/topvane.toml` made by .ci/run on a clean clone at commit 7065791 (88
+run `signoff run signoff/topvane.toml` made by .ci/run on a clean clone at commit 674f715 (61
 minutes on 8 cores; its bench logs, build/signoff/topvane/spec/BENCH/CORNER/command.log, turned
 into tables by `python3 docs/tables.py build/signoff/topvane`); tt is 0.70 V 25 C, ss 0.665 V
 105 C (termination x1.10, other resistors x1.15, capacitors x1.10), ff 0.735 V -40 C (x0.90,
@@ -54,7 +54,7 @@ each naming its own. A dash: the run printed no such figure.
 |   kick on the buffer outputs' common mode (mV) | 10.27 | 9.223 | 9.931 | 5.415 | 5.079 | 4.554 |
 | T&H sampling instant t_s (ps) | 22.42 | 29.27 | 17.85 | 28.71 | 38.6 | 21.96 |
 | T&H track bandwidth (GHz) | 48.93 | 31.49 | 75.56 | 47.76 | 30.8 | 73.53 |
-| R1: buffer output CM, cal minus mission (mV) | 0.009433 | 0.2302 | 0.02717 | 0.009433 | 0.2302 | 0.02717 |
+| R1: buffer output CM, cal minus mission (mV) | 0.009432 | 0.2302 | 0.02717 | 0.009432 | 0.2302 | 0.02717 |
 | Link model: eye width at 1e-9, worst aggressor phase (UI) | 0.3479 | 0.2631 | 0.3964 | 0.338 | 0.2472 | 0.389 |
 |   worst aggressor phase (UI) | 0 | 0 | 0 | 0 | 0 | 0 |
 |   without aggressors (UI) | 0.6779 | 0.6426 | 0.7025 | 0.6732 | 0.6365 | 0.6982 |
@@ -75,7 +75,7 @@ each naming its own. A dash: the run printed no such figure.
 |   CTLE offset, 3 sigma (mV) | 5.406 | 6.748 | 5.011 | 5.406 | 6.326 | 5.345 |
 |   noise, 6 sigma (mV) | 12.89 | 13.09 | 12.22 | 12.47 | 13.12 | 12.21 |
 |   margin (target >= 10) (mV) | -1.845 | -2.563 | -2.117 | -1.863 | -9.096 | -1.738 |
-| Blocks bench CPU (s) | 1336 | 1279 | 1250 | 1339 | 1264 | 1229 |
+| Blocks bench CPU (s) | 1038 | 967.9 | 1116 | 1058 | 918.9 | 1092 |
 
 Notes. (1) The CTLE's "DC" gain is read at 1 MHz, above its offset loop's 7-45 kHz crossover
 (analog/ctle.sp; the loop holds the offset, not the data). (2) The link model's eye width is at
@@ -100,26 +100,26 @@ with their runs.
 | T&H t_s in the run (ps) | 22.42 | 29.27 | 17.85 | 28.71 |
 | Model's best instant, bit start to ADC input (ps) | 288.2 | 294.8 | 281.9 | 289.6 |
 | Bench phase_ps (model best instant less t_s) | 90.83 | 90.58 | 89.07 | 85.89 |
-| Eye height at the ADC input, R12 (mV) | 77.82 | 78.88 | 77.19 | 78.7 |
-|   the lane's own best instant (ps) | 292.2 | 294.8 | 289.9 | 294.6 |
+| Eye height at the ADC input, R12 (mV) | 78.34 | 79.22 | 78.04 | 78.96 |
+|   the lane's own best instant (ps) | 292.2 | 293.8 | 289.9 | 293.6 |
 |   the model's, same symbols (mV) | 73.54 | 76.22 | 74.55 | 75.11 |
-|   model against lane (%) | 5.51 | 3.38 | 3.42 | 4.57 |
-|   victim alone, aggressors' fitted parts removed (mV) | 160.4 | 144.7 | 152.1 | 153.6 |
-|   lost to crosstalk (mV) | 82.59 | 65.78 | 74.88 | 74.94 |
-| Fitted cursor h0 (mV) | 102.1 | 94.91 | 96.47 | 101.5 |
-| Fitted cursor h1 (mV) | -5.36 | 1.14 | -6.4 | -6.49 |
-| 1 ps reference window: CTLE output, worst (mV) | 1.211 | 0.869 | 1.236 | 1.1 |
-|   held values, worst (mV) | 0.537 | 0.352 | 0.806 | 0.452 |
+|   model against lane (%) | 6.13 | 3.79 | 4.47 | 4.88 |
+|   victim alone, aggressors' fitted parts removed (mV) | 161 | 146.4 | 153.6 | 156.5 |
+|   lost to crosstalk (mV) | 82.65 | 67.22 | 75.53 | 77.57 |
+| Fitted cursor h0 (mV) | 102.1 | 94.72 | 96.71 | 101.2 |
+| Fitted cursor h1 (mV) | -5.3 | 1.79 | -6.38 | -5.9 |
+| 1 ps reference window: CTLE output, worst (mV) | 1.562 | 0.815 | 1.095 | 1.049 |
+|   held values, worst (mV) | 0.645 | 0.488 | 0.712 | 0.767 |
 |   code mismatches outside the guard | 0 | 0 | 0 | 0 |
-|   decisions inside the guard (excluded) | 5 | 10 | 6 | 10 |
-| Seam between segments, worst (mV) | 0.611 | 0.392 | 0.389 | 0.369 |
+|   decisions inside the guard (excluded) | 6 | 10 | 5 | 10 |
+| Seam between segments, worst (mV) | 0.623 | 0.517 | 0.998 | 0.734 |
 | Segments rerun at a 1 ps cap | 0 | 0 | 0 | 0 |
-| CPU s a simulated UI (production step) | 4.058 | 3.841 | 4.294 | 3.938 |
-| Time points a UI | 41.7 | 41.7 | 41.7 | 41.7 |
-| Supply power, bench bias current included (mW) | 10.18 | 8.427 | 12.43 | 10.43 |
-| Clock drive, C V^2 f of the bench phases (mW) | 0.1215 | 0.1199 | 0.1218 | 0.2391 |
-| Energy (pJ/bit) | 0.6437 | 0.5342 | 0.7846 | 0.6665 |
-| Lane CPU (s) | 1.656e+04 | 3603 | 4011 | 3790 |
+| CPU s a simulated UI (production step) | 2.586 | 2.28 | 3.604 | 2.297 |
+| Time points a UI | 25 | 25 | 41.7 | 25.1 |
+| Supply power, bench bias current included (mW) | 10.18 | 8.43 | 12.43 | 10.43 |
+| Clock drive, C V^2 f of the bench phases (mW) | 0.1208 | 0.1241 | 0.1218 | 0.2419 |
+| Energy (pJ/bit) | 0.6438 | 0.5346 | 0.7846 | 0.6668 |
+| Lane CPU (s) | 1.005e+04 | 2246 | 2976 | 2207 |
 
 tt runs the full stream (1024 training symbols, 2144 checked); ss, ff and tt_wire_2 the short
 stream (256 training symbols, 256 checked, two segments). Taps: the first cut's least-squares fit

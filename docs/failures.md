@@ -184,6 +184,14 @@ Each entry: what failed, its cause, its fix. Newest work last within each block.
   lane's seam rule (R11) failed the run. Open: the step cap (or the error control) that keeps the
   CTLE output within 1 mV of a 1 ps run at every corner is chosen with the corners issue; until
   then the ff lane stands in signoff/pending.
+- **The CI run at 766ca63 failed on its own pending list.** The sign-off verdict was SIGNOFF FAIL
+  with one failed item, "nothing fails under the pending row topvane:spec:lane_cpu_per_ui": the
+  lane cost 2.814 CPU s a UI at tt (row max 3), met, while the row still stood pending. Cause: the
+  estimate for CI scaled the check runs' 2.28-2.46 CPU s a UI (three or four runs at once) by the
+  1.35 that 7065791's CI showed against a quiet machine; in that CI about 18 ngspice runs shared
+  the 8 cores (each had about 41 % of one) and the lane still cost only 1.14-1.23 times the check
+  runs' figure. Fix: the row left the pending list, and every ngspice run now takes one of the
+  machine's slots first (benches/spice.py, one run a core).
 
 ## Logic repairs (design review F7, F8, F9)
 - **F7: a 62.5 ps hop in rx_deser.** Slice 2 moved from ck_ph[3] to ck_ph[0] one UI after its

@@ -16,7 +16,7 @@ test of `make test`; figures quoted elsewhere name the run that made them.
 | R5 The PRBS checker locks on all zeros | tb/test_prbs_chk.py: 4,000 zeros leave prbs_chk unlocked with 0 bits checked; tb/test_rx_core.py and tb/test_lane_replay.py: q stuck low / a dead front end stays unlocked; tests/test_lane_rules.py: a decision stream stuck at 0 or out of step fails the lane's direct comparison; the lane fails its run when the checker is not locked throughout, relocks, or disagrees with the direct comparison | built; the planted patch forcing q low in a whole lane run is not (a lane rerun at every corner costs hours; listed in signoff/pending) |
 | R6 The vertical eye budget did not close | the blocks bench's link model (model/topvane/bench.py blocks_figures): bathtub.png with and without the quantiser (eye_width_ui, eye_width_linear_ui), the budget lines budget_*_mv at best +- 0.15 UI, the FEXT sweep eye_width_fext30..39_ui; model/topvane/gain.py scans a flat gain after the CTLE | built; the budget does not close (budget_margin_mv -14.8 mV at tt with the one-stage CTLE, +3.6 mV with the two-stage CTLE and its offset calibrated out; with the CTLE's offset loop, see README, Results); a peaking sweep is not built (signoff/pending) |
 | R7 Track start collides with a neighbour's hold edge | benches/decks/th_r7.sp: two slices through the CTLE's output resistance at 45, 50 and 53 % bench duty, held error per slice | built at tt |
-| R8 The benches did not fit CI | every bench prints its CPU seconds (blocks_cpu_s, lane_cpu_s); CI time is recorded in the closing note of each landing | built; the lane costs about 5 CPU s a UI with eight segments at once, over the 1 CPU s a bit planned, so CI holds one full stream (tt) and runs short streams at ss, ff and doubled wire loads (signoff/pending: lane_cost, prbs7_bits) |
+| R8 The benches did not fit CI | every bench prints its CPU seconds (blocks_cpu_s, lane_cpu_s); CI time is recorded in the closing note of each landing | built; every bench prints its CPU seconds and each deck's (cpu_s_<deck>); every ngspice run takes one of the machine's slots (one a core); the lane costs 2.3-3.6 CPU s a UI (CI at 674f715: tt 2.59, ff 3.60 at its 1.5 ps cap), so CI (61 minutes) holds one full stream (tt) and short streams at ss, ff and doubled wire loads (signoff/pending: prbs7_bits) |
 | R9 No comparator margin to 60 ps at ss | benches/decks/comp_resolve.sp (every threshold, both signs, trim 0; thresholds 1 and 7 at the largest trim code; q on its 4 fF wire plus the logic's input); benches/decks/comp_trim.sp (trim step and range) | built; the trim sweep at ss and ff is run by hand, not in a row |
 | R10 Sign-sign LMS has no scale | model.dsp with adaptation on for 1e6 UI on ss codes; tb/test_sslms.py test_sslms_no_c0 (sslms has no c0 port; ffe keeps +16) | sslms built and tested alone (step gears 2^-(6+2g) of a tap LSB a sign); the model's 1e6-UI run on ss codes is not built (signoff/pending: review_R10) |
 | R11 Segment seams of the split lane run | the lane prints seam_mv (overlapping segments' CTLE outputs over the 16 UI before each seam; the channel's transient starts 64 UI and the receiver's 32 UI before a segment's symbols, from a transmitter that has sent 1024 bits before) and fails its run above 2 mV | built; at ff it failed the run (3.19 mV between a segment rerun at a 1 ps step cap and one at 3 ps: signoff/pending, docs/failures.md) |
@@ -49,7 +49,7 @@ test of `make test`; figures quoted elsewhere name the run that made them.
 
 | Finding | Test or run that shows it | State |
 |---|---|---|
-| G1 CI cannot hold three full lanes and the offset bench at today's cost | each bench prints its CPU seconds (blocks_cpu_s, lane_cpu_s, lane_cpu_s_per_ui); the row lane_cpu_per_ui; CI's minutes in each closing note | the lane's cost per UI is judged by the row; three full lanes and the offset bench come with the corners issue |
+| G1 CI cannot hold three full lanes and the offset bench at today's cost | each bench prints its CPU seconds (blocks_cpu_s, lane_cpu_s, lane_cpu_s_per_ui); the row lane_cpu_per_ui; CI's minutes in each closing note | the row lane_cpu_per_ui met: 2.59 CPU s a UI at tt in CI at 674f715 (2.81 at 766ca63 with every run at once); three full lanes and the offset bench come with the corners issue |
 | G2 The ADC issue as first drafted held three sessions of work | the issue split: ADC, margin, cost and model; logic, mismatch and calibration; corners, flow and AMI | taken |
 | G3 Calibration runs where the outer thresholds' errors cannot be seen | the offset bench with calibration at each threshold | offset_cal (a search at each comparator's own threshold, cal_thr = j) built and tested alone; the front end's calibration path and the offset bench are not built (signoff/pending: offset_cal, offset_bench); the CTLE's offset is held by its own offset loop (ctle_offset_sigma_mv) |
 | G4 The vertical budget contradicts the ADC's range | the model's budget with clipping (budget_clipping_mv), largest held levels of PRBS7/31, Nyquist and 64/64 victims (model_levels_*), the gain scan (model/topvane/gain.py, run by hand) | the model sets the cursor; a gain code is not built |
