@@ -54,7 +54,7 @@ def main():
     r_i0 = max(0, r_lo - tb.WARM)
     r_stop = tb.hold_times(r_lo + tb.REF_UI, r_i0, t_best, t_s) + 320e-12
     bits = tb.lane_bits(n_total)
-    t_r = max(0, r_lo - tb.RX_WARM - r_i0) * tb.UI     # the receiver's start, as in the lane
+    t_r = tb.receiver_start(r_i0, r_lo)
     sim_ui = (r_stop - t_r) / tb.UI
     jobs = []
     parse = lambda v: (v.split("|") + ["", ""])[:3]     # noqa: E731

@@ -116,8 +116,8 @@ def run(body, folder, name="run", extra_includes=(), params=None, stats=None):
 
     body: the deck text (or a path ending in .sp).  params: {name: value} .param lines put
     after the header (a bench's own knobs).  extra_includes: more files (levels, channel).
-    stats: a dict that receives "cpu_s", the ngspice process's own CPU seconds (user + system),
-    and "wait_s", the seconds spent waiting for a slot (take_slot).
+    stats: a dict that receives "cpu_s", the ngspice process's own CPU seconds (user + system).
+    The run waits for an ngspice slot first (take_slot).
     """
     header, cells = context()
     if body.endswith(".sp") and os.path.exists(os.path.join(ROOT, body)):
@@ -138,9 +138,7 @@ def run(body, folder, name="run", extra_includes=(), params=None, stats=None):
     with open(sp, "w") as f:
         f.write("\n".join(deck) + "\n")
     log = os.path.join(folder, name + ".log")
-    t0 = time.time()
     slot = take_slot()
-    waited = time.time() - t0
     try:
         with open(log, "w") as lf:
             p = subprocess.Popen(["ngspice", "-b", sp], cwd=folder, stdout=lf,
@@ -152,7 +150,6 @@ def run(body, folder, name="run", extra_includes=(), params=None, stats=None):
     r = p
     if stats is not None:
         stats["cpu_s"] = ru.ru_utime + ru.ru_stime
-        stats["wait_s"] = waited
     text = open(log, errors="replace").read()
     # a printed figure ("name = number") is never an error line, whatever its name says
     bad = [l for l in text.splitlines() if BAD.search(l) and not FIGURE.match(l)

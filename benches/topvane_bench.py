@@ -186,6 +186,13 @@ def stream_rules(n_train, n_total, segments):
     return per
 
 
+def receiver_start(i0, s_lo):
+    """Segment-local time at which the receiver's transient of a segment (or the reference window)
+    whose channel starts at symbol i0 and whose own symbols start at s_lo begins: RX_WARM symbols
+    before s_lo (0 for the first segment)."""
+    return max(0, s_lo - RX_WARM - i0) * UI
+
+
 def lane_workers(jobs=None):
     return max(1, min(jobs or workers(), 8))
 
@@ -596,16 +603,14 @@ def lane(folder, segments=None, stream="full", corner="tt", jobs=None, step=None
         i0 = max(0, s_lo - WARM)
         tstop = hold_times(s_hi, i0, t_best, t_s) + 320e-12
         segs.append((j, i0, s_lo, s_hi, tstop))
-    # the receiver's transient starts RX_WARM symbols before a segment's own (segment 0: at 0)
-    t_rx = lambda i0, s_lo: max(0, s_lo - RX_WARM - i0) * UI    # noqa: E731
     rseg = min(1, segments - 1)
     _, r_i0, r_lo, _, _ = segs[rseg]
     r_stop = hold_times(r_lo + REF_UI, r_i0, t_best, t_s) + 320e-12
     jobs_ = [((j, i0, s_hi, phase_ps, tstop, bits, step, options, CHANNEL_STEP,
-               t_rx(i0, s_lo)), os.path.join(folder, f"seg{j}"), f"seg{j}")
+               receiver_start(i0, s_lo)), os.path.join(folder, f"seg{j}"), f"seg{j}")
              for j, i0, s_lo, s_hi, tstop in segs]
     ref_job = ((rseg, r_i0, r_lo + REF_UI, phase_ps, r_stop, bits, REF_STEP, REF_OPTIONS,
-                REF_CHANNEL_STEP, t_rx(r_i0, r_lo)), os.path.join(folder, "ref"), "ref")
+                REF_CHANNEL_STEP, receiver_start(r_i0, r_lo)), os.path.join(folder, "ref"), "ref")
     # one worker a job unless --jobs says otherwise: the reference window, the shortest job,
     # never holds a segment back (a segment that waits for a worker doubles the run's wall time)
     with ProcessPoolExecutor(jobs or len(jobs_) + 1) as pool:
@@ -615,14 +620,15 @@ def lane(folder, segments=None, stream="full", corner="tt", jobs=None, step=None
     rerun = sum(s["rerun"] for s in stats)
     print(f"lane_segments_rerun_at_1ps = {rerun}")
     # the receiver's simulated UI (the channel's transient, cheap, runs longer: its CPU counts)
-    sim_ui = sum(tstop - t_rx(i0, s_lo) for _, i0, s_lo, _, tstop in segs) / UI
+    sim_ui = sum(tstop - receiver_start(i0, s_lo) for _, i0, s_lo, _, tstop in segs) / UI
     cpu_ui = sum(s["cpu_s"] for s in stats) / sim_ui
     print(f"lane_step_ps = {float(step.rstrip('p')):g}")
     print(f"lane_channel_step_ps = {float(CHANNEL_STEP.rstrip('p')):g}")
     print(f"lane_simulated_ui = {sim_ui:.1f}")
     print(f"lane_cpu_s_per_ui = {cpu_ui:.3f}")
     print(f"lane_channel_cpu_s_per_ui = {sum(s['channel_cpu_s'] for s in stats) / sim_ui:.3f}")
-    print(f"ref_cpu_s_per_ui = {ref_stats['cpu_s'] / ((r_stop - t_rx(r_i0, r_lo)) / UI):.3f}")
+    ref_ui = (r_stop - receiver_start(r_i0, r_lo)) / UI
+    print(f"ref_cpu_s_per_ui = {ref_stats['cpu_s'] / ref_ui:.3f}")
 
     # 3. sample: comparator outputs after each hold edge; CTLE output; energy
     codes = np.zeros((n_total, 7), dtype=int)
@@ -832,8 +838,11 @@ def main():
                     help="lane: the full stream (default at tt with wire = 1), the short one "
                          "(default at every other corner and wire load), or the check stream "
                          "(while designing only)")
-    ap.add_argument("--jobs", type=int, help="lane: parallel ngspice runs (default: the cores, <= 8)")
-    ap.add_argument("--step", help="lane: the receiver's step cap, e.g. 2p (default: the corner's, STEP)")
+    ap.add_argument("--jobs", type=int,
+                    help="lane: parallel workers (default: one a segment and one for the reference "
+                         "window; every ngspice run also waits for a slot, spice.py)")
+    ap.add_argument("--step",
+                    help="lane: the receiver's step cap, e.g. 2p (default: the corner's, STEP)")
     ap.add_argument("--options", default=TRAN_OPTIONS, help="lane: the segments' .options line")
     ap.add_argument("--trip-points", default="run",
                     help="lane: the reference window's guard band (G5): 'run' (default), per "
