@@ -8,10 +8,13 @@ law for a device of nfin fins and nf fingers:
     sigma_vt = A_vt / sqrt(nfin x nf),    A_vt = 30 mV (a one-fin device: 30 mV)
 
 (architecture, "Calibration"; the issue that brought mismatch: "sigma = 30 mV / sqrt(nfin x nf)").
-The draws are independent normal variates, one a device, in the order of the flattened netlist
-(deck instance order, then each subcircuit's own line order, depth first), from numpy's PCG64
-seeded with the integer that a seed's name maps to (the first 8 bytes of its SHA-256, so the same
-name gives the same draws on every machine and in every run; nothing depends on the commit).
+The draws are independent normal variates, one a device: a device's variate comes from numpy's
+PCG64 seeded with the first 8 bytes of the SHA-256 of "<seed name>/<device key>", so the same
+name gives the same draws on every machine and in every run (nothing depends on the commit), and a
+device keeps its draw in every deck that names it alike.  The key is the device's path below the
+front end: ngspice's flattened name without "n." and without a leading "xafe." (the lane's rx_afe
+instance), so xs0.xc1.ni1 is comparator 1 of slice 0 both in the lane (n.xafe.xs0.xc1.ni1) and in
+a deck that instantiates the slices itself as xs0..xs3 (n.xs0.xc1.ni1): one seed, one die.
 
 A device's path is ngspice's flattened name: instance Nab inside xs0 inside xafe is
 n.xafe.xs0.nab, so its parameter is @n.xafe.xs0.nab[delvtrand].
@@ -106,12 +109,19 @@ def sigma_v(nfin, nf):
     return A_VT / math.sqrt(nfin * nf)
 
 
+def device_key(path):
+    """The device's name below the front end (see the module's docstring)."""
+    key = path[2:] if path.startswith("n.") else path
+    return key[5:] if key.startswith("xafe.") else key
+
+
 def draw(seed_name, devices):
     """{path: delvtrand in volts} for the devices of flatten(), from the named seed."""
-    rng = np.random.Generator(np.random.PCG64(seed_int(seed_name)))
-    z = rng.standard_normal(len(devices))
-    return {path: float(zi * sigma_v(nfin, nf))
-            for zi, (path, _, nfin, nf) in zip(z, devices)}
+    out = {}
+    for path, _, nfin, nf in devices:
+        rng = np.random.Generator(np.random.PCG64(seed_int(f"{seed_name}/{device_key(path)}")))
+        out[path] = float(rng.standard_normal() * sigma_v(nfin, nf))
+    return out
 
 
 def alter_lines(values):

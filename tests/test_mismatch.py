@@ -38,3 +38,9 @@ def test_named_seed_is_fixed_and_sigma_follows_fins():
 def test_alter_line_names_the_flattened_device():
     lines = mismatch.alter_lines({"n.xafe.xs0.xc1.ni1": 1e-3})
     assert lines == ["alter @n.xafe.xs0.xc1.ni1[delvtrand] = 1.000000e-03"]
+
+
+def test_one_seed_one_die_across_decks():
+    lane = mismatch.draw("die-1", [("n.xafe.xs2.xc5.ni1", "nmos_rvt", 24, 1)])
+    offset = mismatch.draw("die-1", [("n.xs2.xc5.ni1", "nmos_rvt", 24, 1)])
+    assert list(lane.values()) == list(offset.values())
