@@ -62,7 +62,7 @@ def main():
         step, options, ch = parse(v)
         jobs.append((os.path.join(lane_dir, "scan"), f"v{n}",
                      (rseg, r_i0, r_lo + tb.REF_UI, a.phase_ps, r_stop, bits, step, options,
-                      ch or tb.CHANNEL_STEP, t_r)))
+                      ch or tb.CHANNEL_STEP, t_r, tb.ideal_front_end())))
     with ProcessPoolExecutor(a.jobs) as pool:
         results = dict(pool.map(one, jobs))
     ref = tb.read_wrdata(os.path.join(lane_dir, "ref", "seg.txt") if a.reference is None else

@@ -25,6 +25,7 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import mismatch  # noqa: E402
 import spice  # noqa: E402
 
 ROOT = spice.ROOT
@@ -220,6 +221,81 @@ def far_end_loads(p, n, name):
             f"C{name}p {p} 0 {{150f*cscale}}", f"C{name}n {n} 0 {{150f*cscale}}"]
 
 
+# The front end's state in a lane run: its die (mismatch on every device, the lane's own named
+# seed), its trims, and the operating point of the CTLE's offset loop.
+LANE_SEED = "lane"      # benches/mismatch.py: one seed, one die, the same at every corner
+NO_TRIMS = [0] * 168     # s<k>c<j> ts t4 t3 t2 t1 t0 in rx_afe's port order
+
+
+def afe_line(trims):
+    """rx_afe's instance line: pads, the bench phases, bias, cal off, the trims, q0..q27."""
+    if len(trims) != 168 or set(trims) - {0, 1}:
+        raise ValueError("168 trim bits of 0/1")
+    t = " ".join("vsup" if b else "0" for b in trims)
+    qs = " ".join(f"q{i}" for i in range(28))
+    return f"Xafe padp padn ck0 ck90 ck180 ck270 ibias cal {t} {qs} vsup 0 rx_afe"
+
+
+def front_end(folder, seed=LANE_SEED, trims=None, extra=None):
+    """The lane's front end: {"seed", "alters", "ic", "trims", "ctle_offset_mv"}.
+
+    alters: benches/mismatch.py's draw for every device of rx_afe from `seed` (extra:
+    {device path: volts} added on top, e.g. the CTLE pair at +3 sigma).  ic: the CTLE offset
+    loop's state with that mismatch.  The loop settles in microseconds (analog/ctle.sp), far longer
+    than a lane segment, and a transient's operating point holds the segment's first bit for ever,
+    so ctle.sp holds the loop's OTA inputs equal in a transient's operating point; with mismatch
+    that leaves the loop's correction out.  Here an operating point with the pads at rest (rx_term's
+    own vtt, no drive) settles the loop on this die, and every segment starts with the loop's
+    output filter (nodes xg, xr across Cx) at those voltages."""
+    devs = mismatch.flatten([("xafe", "rx_afe")])
+    vals = mismatch.draw(seed, devs)
+    for path, dv in (extra or {}).items():
+        if path not in vals:
+            raise KeyError(f"no device {path} in rx_afe")
+        vals[path] += dv
+    alters = mismatch.alter_lines(vals)
+    trims = list(trims or NO_TRIMS)
+    # the four phases high: every T&H tracks (in hold its hold nodes would float and the
+    # operating point fail, as adc_thresholds.sp notes)
+    lines = ["* the CTLE offset loop's state on this die: pads at rest, cal off",
+             "Vdd vsup 0 {vdd}", "Vcal cal 0 0"]
+    lines += [f"V{p} {p} 0 {{vdd}}" for p in ("ck0", "ck90", "ck180", "ck270")]
+    lines += stimulus.bias_lines("ibias", "vsup")
+    lines += [afe_line(trims), ".options klu", ".control"] + alters
+    lines += ["op",
+              "let xg = v(xafe.xctle.xg)", "let xr = v(xafe.xctle.xr)",
+              "let ofs = (v(xafe.cop) - v(xafe.con))*1000",
+              'echo "balance_xg = $&xg"', 'echo "balance_xr = $&xr"',
+              'echo "balance_ctle_offset_mv = $&ofs"', "echo DONE", ".endc"]
+    figs = spice.run("\n".join(lines), os.path.join(folder, "balance"), "balance", LEVELS)
+    ic = [f".ic v(xafe.xctle.xg)={figs['balance_xg']:.6f} v(xafe.xctle.xr)={figs['balance_xr']:.6f}"]
+    s = mismatch.summary(vals, devs)
+    return {"seed": seed, "alters": alters, "ic": ic, "trims": trims, "devices": s["devices"],
+            "ctle_offset_mv": figs["balance_ctle_offset_mv"]}
+
+
+def ctle_pairs_3sigma():
+    """Second review, case 1: the CTLE's input pair (N1, N2) and its offset loop's OTA pair (Na1,
+    Na2) each at 3 sigma of their pair's offset, dVt(a) - dVt(b) = 3 sqrt(2) sigma_device, split
+    half and half, in the sign that lowers outp - outn: the sign of the lane die's own CTLE offset
+    (tt: -2.20 mV on the die alone, -5.56 mV with the pairs; the loop divides the input pair's
+    share, the OTA pair's is the loop's own offset)."""
+    subs = mismatch.read_subckts()
+    fins = {inst: nfin * nf for kind, inst, _, nfin, nf in subs["ctle"] if kind == "n"}
+    out = {}
+    for a, b, sign in (("n1", "n2", -1.0), ("na1", "na2", 1.0)):
+        half = 1.5 * np.sqrt(2) * mismatch.sigma_v(fins[a], 1)
+        out[f"n.xafe.xctle.{a}"] = sign * half
+        out[f"n.xafe.xctle.{b}"] = -sign * half
+    return out
+
+
+def ideal_front_end():
+    """No mismatch, trims at code 0 (the state the lane ran in before mismatch)."""
+    return {"seed": None, "alters": [], "ic": [], "trims": list(NO_TRIMS), "devices": 0,
+            "ctle_offset_mv": 0.0}
+
+
 # The channel's own step (docs/failures.md, "The lane's step"): with every element in one
 # transient, the trapezoidal rule's frequency warping, w -> (2/h) tan(w h / 2), delays each
 # frequency of the channel's 254 ps by 254 ps x (w h)^2 / 12 (0.12 ps at 8 GHz and h = 1.5 ps):
@@ -283,7 +359,8 @@ def pad_lines(pad, t_r=0.0):
     return out
 
 
-def segment_deck(seg, i0, s_hi, phase_ps, tstop, pad, step, options=TRAN_OPTIONS, t_r=0.0):
+def segment_deck(seg, i0, s_hi, phase_ps, tstop, pad, step, options=TRAN_OPTIONS, t_r=0.0,
+                 fe=None):
     """The second transient of a segment: rx_afe with its pads driven from the first one (pad,
     see channel_deck), from segment-local time t_r (its time 0) to tstop; writes seg.txt with
     named columns (see the save line), time in the receiver's own frame (run_segment adds t_r)."""
@@ -291,16 +368,15 @@ def segment_deck(seg, i0, s_hi, phase_ps, tstop, pad, step, options=TRAN_OPTIONS
              f"of the channel's transient, which is {t_r * 1e12:g} ps before this one's time 0"]
     lines += bench_common((phase_ps - t_r * 1e12) % (stimulus.CK_PERIOD * 1e12), smooth=True)
     lines += pad_lines(pad, t_r)
-    trims = " ".join(["0"] * 168)
-    qs = " ".join(f"q{i}" for i in range(28))
-    lines += [f"Xafe padp padn ck0 ck90 ck180 ck270 ibias cal {trims} {qs} vsup 0 rx_afe"]
+    fe = fe or ideal_front_end()
+    lines += [afe_line(fe["trims"])] + fe["ic"]
     if options:
         lines.append(options)
     vecs = " ".join(f"v(q{i})" for i in range(28))
     held = [(f"v(xafe.xs{k}.xth.hp)", f"v(xafe.xs{k}.xth.hn)") for k in range(4)]
     cmp_ck = [f"v(xafe.xs{k}.cmpck)" for k in range(4)]
     ph = stimulus.PHASES
-    lines += [".control",
+    lines += [".control"] + fe["alters"] + [
               f"save {vecs} v(xafe.cop) v(xafe.con) i(vdd) "
               + " ".join(f"i(v{p}) v({p})" for p in ph) + " "
               + " ".join(f"{a} {b}" for a, b in held) + " " + " ".join(cmp_ck),
@@ -330,15 +406,15 @@ def run_segment(args):
     (channel_deck, segment_deck).  A receiver transient that ngspice cannot carry at the cap
     ("timestep too small") runs once more at 1 ps (counted: lane_segments_rerun_at_1ps; with
     breakpoint-free sources no segment has needed it so far).  args: ((seg, i0, s_hi, phase_ps,
-    tstop, bits, step, options, channel_step, t_r), folder, name): the channel's transient runs
+    tstop, bits, step, options, channel_step, t_r, fe), folder, name), fe: front_end(): the channel's transient runs
     from segment-local time 0, the receiver's from t_r; seg.txt is rewritten in segment-local
     time.  Returns its stats: cpu_s (both transients), channel_cpu_s, rerun (0 or 1)."""
-    (seg, i0, s_hi, phase_ps, tstop, bits, step, options, ch_step, t_r), folder, name = args
+    (seg, i0, s_hi, phase_ps, tstop, bits, step, options, ch_step, t_r, fe), folder, name = args
     ch = run_body((channel_deck(seg, i0, s_hi, tstop, bits, ch_step), os.path.join(folder, "ch"),
                    "ch"))
     pad = read_wrdata(os.path.join(folder, "ch", "pad.txt"))
     deck = lambda st: segment_deck(seg, i0, s_hi, phase_ps, tstop, pad, st, options,  # noqa: E731
-                                   t_r)
+                                   t_r, fe)
     first_try = {}
     try:
         stats = run_body((deck(step), folder, name), first_try)
@@ -573,7 +649,7 @@ def crosstalk_split(v, kk, symbols):
 
 
 def lane(folder, segments=None, stream="full", corner="tt", jobs=None, step=None,
-         options=TRAN_OPTIONS, trips_mv=None):
+         options=TRAN_OPTIONS, trips_mv=None, seed=LANE_SEED, ctle_extra=None):
     n_train, n_total, nseg = STREAMS[stream]
     segments = segments or nseg
     per = stream_rules(n_train, n_total, segments)
@@ -595,6 +671,11 @@ def lane(folder, segments=None, stream="full", corner="tt", jobs=None, step=None
     for k, v in pfigs.items():
         print(f"{k} = {v:.2f}")
 
+    # the die: mismatch on every device from the lane's seed, the CTLE loop settled on it
+    fe = front_end(folder, seed, extra=ctle_extra) if seed else ideal_front_end()
+    print(f"lane_mismatch_devices = {fe['devices']}")
+    print(f"lane_ctle_offset_mv = {fe['ctle_offset_mv']:.3f}")
+
     # 2. the segments (each simulates WARM UI of history, then its own symbols) and the 1 ps
     # reference window (the first REF_UI symbols of segment `rseg` after its warm-up)
     segs = []
@@ -607,10 +688,11 @@ def lane(folder, segments=None, stream="full", corner="tt", jobs=None, step=None
     _, r_i0, r_lo, _, _ = segs[rseg]
     r_stop = hold_times(r_lo + REF_UI, r_i0, t_best, t_s) + 320e-12
     jobs_ = [((j, i0, s_hi, phase_ps, tstop, bits, step, options, CHANNEL_STEP,
-               receiver_start(i0, s_lo)), os.path.join(folder, f"seg{j}"), f"seg{j}")
+               receiver_start(i0, s_lo), fe), os.path.join(folder, f"seg{j}"), f"seg{j}")
              for j, i0, s_lo, s_hi, tstop in segs]
     ref_job = ((rseg, r_i0, r_lo + REF_UI, phase_ps, r_stop, bits, REF_STEP, REF_OPTIONS,
-                REF_CHANNEL_STEP, receiver_start(r_i0, r_lo)), os.path.join(folder, "ref"), "ref")
+                REF_CHANNEL_STEP, receiver_start(r_i0, r_lo), fe), os.path.join(folder, "ref"),
+               "ref")
     # one worker a job unless --jobs says otherwise: the reference window, the shortest job,
     # never holds a segment back (a segment that waits for a worker doubles the run's wall time)
     with ProcessPoolExecutor(jobs or len(jobs_) + 1) as pool:
@@ -849,6 +931,12 @@ def main():
                          "slice, the interval this run's own decisions leave for each trip "
                          "point, guarded by 1 mV; or a JSON file {\"j\": mV} of trip points "
                          "of comparators j = 1..7 at the hold capacitor")
+    ap.add_argument("--seed", default=LANE_SEED,
+                    help=f"lane: the die's mismatch seed (default {LANE_SEED!r}; 'none': no "
+                         "mismatch, while designing only)")
+    ap.add_argument("--ctle-3sigma", action="store_true",
+                    help="lane: the CTLE's input pair and its offset loop's OTA pair each at "
+                         "+3 sigma of their pair offset, on top of the die (second review, case 1)")
     a = ap.parse_args()
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -869,8 +957,10 @@ def main():
             import json
             with open(a.trip_points) as f:
                 trips = {int(j): float(v) for j, v in json.load(f).items()}
+        seed = None if a.seed == "none" else a.seed
         failed = lane(folder, segments=a.segments, stream=stream, corner=a.corner, jobs=a.jobs,
-                      step=a.step, options=a.options, trips_mv=trips)
+                      step=a.step, options=a.options, trips_mv=trips, seed=seed,
+                      ctle_extra=ctle_pairs_3sigma() if a.ctle_3sigma else None)
     ru = resource.getrusage(resource.RUSAGE_CHILDREN)
     me = resource.getrusage(resource.RUSAGE_SELF)
     cpu = ru.ru_utime + ru.ru_stime + me.ru_utime + me.ru_stime
