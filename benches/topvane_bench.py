@@ -751,48 +751,65 @@ def lane(folder, segments=None, stream="full", corner="tt", jobs=None, step=None
     return failed
 
 
-def fit_taps(x, b):
-    """First-cut taps: least squares on the training window's ADC levels x (odd -7..7) and the
-    sent symbols b (+-1): 16 x_k + cm1 x_{k+1} + cp1 x_{k-1} - h1 b_{k-1} = level b_k."""
-    k = np.arange(1, len(x) - 1)
-    A = np.stack([x[k + 1], x[k - 1], -b[k - 1], -b[k]], axis=1)
-    sol = np.linalg.lstsq(A, -16.0 * x[k], rcond=None)[0]
-    cm1, cp1, h1, level = sol
-    clamp = lambda v, lo, hi: int(min(hi, max(lo, round(v))))   # noqa: E731
-    return clamp(cm1, -32, 31), clamp(cp1, -32, 31), clamp(h1, -128, 127), clamp(level, 0, 1023)
-
-
-def logic_on_codes(folder, codes, vic, n_train, n_total):
+def logic_on_codes(folder, codes, vic, n_train, n_total, cal_record_path=None):
+    """The lane's logic: rx_core brings itself up on this run's calibration record and comparator
+    outputs (tb/lane_replay.py's bringup, design review R3): calibration replayed into offset_cal,
+    training on symbols 0 .. n_train-1 replayed until seq leaves TRAIN, lock, then symbols
+    n_train .. n_total-1, never trained on, judged by prbs_chk and by a direct comparison with
+    the sent PRBS7 (R5). codes: (n_total, 7) comparator outputs, comparator 1 first; vic: the
+    sent bits, symbol 0 first; cal_record_path: the cal transient's record (lane_replay's format).
+    Prints the bring-up's figures; returns the list of failures (a bring-up that cannot run is
+    one)."""
     sys.path.insert(0, os.path.join(ROOT, "tb"))
     os.environ["TOPVANE_BUILD"] = os.path.join(folder, "logic")   # this run's own build
     import lane_replay
-    failed = []
-    x = 2 * codes.sum(axis=1) - 7
-    b = 2 * vic[:n_total] - 1
-    cm1, cp1, h1, level = fit_taps(x[:n_train].astype(float), b[:n_train].astype(float))
-    os.makedirs(os.path.join(folder, "logic"), exist_ok=True)
-    qfile = os.path.join(folder, "logic", "codes.txt")
+    logic = os.path.join(folder, "logic")
+    os.makedirs(logic, exist_ok=True)
+    if cal_record_path is None or not os.path.exists(cal_record_path):
+        print(f"# lane logic: no calibration record ({cal_record_path}): the bring-up cannot run",
+              file=sys.stderr)
+        return ["no calibration record: the lane's bring-up did not run (R3)"]
+    qfile = os.path.join(logic, "codes.txt")
     with open(qfile, "w") as f:
         f.write("# comparator outputs, one line per symbol, comparator 1 first\n")
-        for row in codes:
+        for row in np.asarray(codes)[:n_total]:
             f.write("".join(str(int(v)) for v in row) + "\n")
-    print(f"lane_tap_cm1 = {cm1}")
-    print(f"lane_tap_cp1 = {cp1}")
-    print(f"lane_tap_h1 = {h1}")
-    print(f"lane_tap_level = {level}")
-    res = lane_replay.replay(qfile, cm1=cm1, cp1=cp1, h1=h1, level=level, check_from=n_train,
-                             decisions=os.path.join(folder, "logic", "decisions.txt"))
-    errors, nbits = res["errors"], res["bits_checked"]
-    print(f"errors = {errors}")
-    print(f"bits_checked = {nbits}")
-    print(f"lane_locked_throughout = {res['locked_throughout']}")
-    print(f"lane_relocks = {res['relocks']}")
-    direct = direct_errors(res["bits"], vic, 0, n_train)
+    try:
+        r = lane_replay.bringup(qfile, cal_record_path, n_train,
+                                decisions=os.path.join(logic, "decisions.txt"))
+    except (RuntimeError, ValueError, OSError) as e:
+        print(f"# lane logic: the bring-up failed: {e}", file=sys.stderr)
+        return [f"the lane's bring-up failed: {str(e).splitlines()[0]}"]
+    sent = np.asarray(vic[:n_total], dtype=int)
+    failed = lane_replay.verdict(r, sent)
+    # the bench's own direct comparison over the checker's span (after its lock word)
+    d = np.full(n_total, -1)
+    d[n_train:] = r["bits"]
+    direct = direct_errors(d, sent, 0, n_train + 32)
+    if direct != r["errors_direct"]:
+        failed.append(f"two direct comparisons disagree: {direct} and {r['errors_direct']}")
+    print(f"# lane seq: {r['seq_trace']} (state:first-last clk_core cycle)", file=sys.stderr)
+    print(f"lane_cal_trims_match = {r['cal_trims_match']}")
+    print(f"lane_cal_trims_held = {r['cal_trims_held']}")
+    print(f"lane_cal_oor_count = {bin(r['cal_oor']).count('1')}")
+    for st in lane_replay.STATES:
+        if f"seq_{st}_end_cycle" in r:
+            print(f"lane_seq_{st}_end_cycle = {r[f'seq_{st}_end_cycle']}")
+    print(f"lane_seq_states = {len(r['trace'])}")
+    print(f"lane_training_passes = {r['training_passes']}")
+    for w in ("half", "train"):
+        for t in lane_replay.TAPS:
+            print(f"lane_tap_{t}_{w} = {r[f'tap_{t}_{w}']}")
+    for t in lane_replay.TAPS:
+        print(f"lane_tap_{t} = {r[f'tap_{t}_end']}")
+    print(f"errors = {r['errors']}")
+    print(f"bits_checked = {r['bits_checked']}")
+    print(f"lane_locked_throughout = {r['locked_throughout']}")
+    print(f"lane_relocks = {r['relocks']}")
+    print(f"lane_latency_symbols = {r['latency_symbols']}")
     print(f"lane_errors_direct = {direct}")
-    if not res["locked_throughout"] or res["relocks"]:
-        failed.append("the PRBS checker was not locked throughout, or relocked (R5)")
-    if direct != errors:
-        failed.append(f"the checker's {errors} errors disagree with the direct comparison's {direct} (R5)")
+    for f_ in failed:
+        print(f"# lane logic: {f_}", file=sys.stderr)
     return failed
 
 

@@ -585,3 +585,62 @@ def eye_scan(z, d, voff, side, n_bits, mask=0xFFFFFFFF):
             bits += 1
             mismatches += int(s != int(dk))
     return bits, mismatches
+
+
+def cal_search(decide, trim_w=6):
+    """offset_cal's search (rtl/offset_cal.sv, OffsetCal) on one comparator at one decision a
+    trial, noise-free: the record that the lane's bench-rate cal transient makes (N_AVG = 1).
+
+    decide(v) -> 0/1 is the comparator's decision at signed trim v (1 = more ones). Trials at
+    mid = floor((lo + hi) / 2) from lo = -(M+1), hi = M+1, trim_w of them; the final trim is lo
+    (with every decision equal, ones_lo + ones_hi = NDEC), or -M / +M when no trial had ones /
+    zeros. Returns ({v: decision} in trial order, final v).
+    """
+    m = (1 << (trim_w - 1)) - 1
+    lo, hi, tried = -(m + 1), m + 1, {}
+    for _ in range(trim_w):
+        mid = (lo + hi) >> 1
+        tried[mid] = int(decide(mid))
+        if tried[mid]:
+            lo = mid
+        else:
+            hi = mid
+    final = hi if lo == -(m + 1) else lo
+    return tried, final
+
+
+class Comparators:
+    """The 28 comparators of the flash ADC with offsets and trims (as test_rx_core's FrontEnd):
+    comparator j (1..7) of slice k, index i = 7k + j - 1, decides 1 when its input plus its own
+    noise exceeds thr_j - off_i + v_i step (v_i the signed trim; ts = 1 raises the trip point).
+    thr_mv: the seven nominal thresholds; off_mv: 28 offsets; step_mv: the trim step."""
+
+    def __init__(self, off_mv, step_mv=2.3, thr_mv=None, noise_mv=0.0, seed=0):
+        self.off = np.asarray(off_mv, dtype=float)
+        self.step = step_mv
+        self.thr = np.asarray(thr_mv if thr_mv is not None else (np.arange(1, 8) - 4) * 30.0)
+        self.noise_mv = noise_mv
+        self.rng = np.random.default_rng(seed)
+        self.v = np.zeros(28, dtype=int)
+
+    def cal_record(self, trim_w=6):
+        """Each comparator's search at its own threshold, noise-free: ([{v: d}] * 28, [v] * 28);
+        the trims are set to the finals."""
+        tried, final = [], []
+        for i in range(28):
+            t, f = cal_search(lambda v, i=i: self.off[i] - v * self.step > 0, trim_w)
+            tried.append(t)
+            final.append(f)
+        self.v = np.array(final)
+        return tried, final
+
+    def codes(self, v_mv):
+        """7-bit words (bit j-1 = comparator j) for samples v_mv, symbol s taken by slice s % 4."""
+        v = np.asarray(v_mv, dtype=float)
+        k = np.arange(len(v)) % 4
+        idx = 7 * k[:, None] + np.arange(7)[None, :]
+        trip = self.thr[None, :] - self.off[idx] + self.v[idx] * self.step
+        x = v[:, None] + (self.rng.normal(0.0, self.noise_mv, (len(v), 7)) if self.noise_mv > 0
+                          else 0.0)
+        fired = (x > trip).astype(np.int64)
+        return (fired << np.arange(7)[None, :]).sum(axis=1)

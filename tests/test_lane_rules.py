@@ -1,7 +1,8 @@
 """The lane bench's own rules, on made-up decision streams (no simulation).
 
 R5: a decision stream stuck at 0 (a dead front end) or out of step must disagree with the sent
-PRBS7 in the lane's direct comparison, whatever the checker says.
+PRBS7 in the lane's direct comparison, whatever the checker says. R3: the logic does not run
+without the lane's calibration record.
 """
 import os
 import sys
@@ -35,16 +36,15 @@ def test_direct_comparison_catches_a_stream_one_symbol_late():
     assert tb.direct_errors(late, s, 0, 1024) > 0.3 * (len(s) - 1024)
 
 
-def test_tap_fit_recovers_a_known_channel():
-    rng = np.random.default_rng(7)
-    b = 2 * stimulus.prbs(7, 1024).astype(float) - 1
-    # ADC input 2.0 b_k + 0.6 b_{k-1} + 0.3 b_{k+1} (in LSB), quantised to odd levels -7..7
-    v = 2.0 * b + 0.6 * np.roll(b, 1) + 0.3 * np.roll(b, -1) + rng.normal(0, 0.1, b.size)
-    x = np.clip(2 * np.floor(v / 2) + 1, -7, 7)
-    cm1, cp1, h1, level = tb.fit_taps(x, b)
-    # equalised with these taps, every decision is right
-    y = 16 * x[1:-1] + cm1 * x[2:] + cp1 * x[:-2] - h1 * b[:-2]
-    assert np.all(np.sign(y) == b[1:-1])
+def test_logic_without_a_calibration_record_fails(tmp_path):
+    """R3: the lane's logic brings itself up from a calibration record; without one the bench
+    reports a failure instead of running the logic on uncalibrated trims or fitted taps."""
+    s = sent(256)
+    codes = np.zeros((256, 7), dtype=int)
+    failed = tb.logic_on_codes(str(tmp_path), codes, s, 128, 256, None)
+    assert failed and "calibration record" in failed[0]
+    failed = tb.logic_on_codes(str(tmp_path), codes, s, 128, 256, str(tmp_path / "nofile.txt"))
+    assert failed and "calibration record" in failed[0]
 
 
 # ---- the production transient and the reference window (design review F3, G1, G5) ----------

@@ -1,29 +1,62 @@
-// lane_replay_tb: replays comparator outputs, one symbol a UI, into rx_core.
+// lane_replay_tb: the lane's bring-up replayed into rx_core from power-on, one symbol a UI.
 //
-// Plusargs (tb/lane_replay.py writes them): +qmem=<file of hex 7-bit codes, one a line>
-// +nsym=N +cm1=N +cp1=N +h1=N +level=N +check_from=N (a multiple of 32) +sel=N +dfile=<out>.
+// Plusargs (tb/lane_replay.py writes them):
+//   +qmem=<file>    the lane's comparator words, hex 7-bit codes, one a line, symbol 0 first
+//   +nsym=N         symbols in qmem (n_total);  +ntrain=N  the training window (a multiple of 32)
+//   +calmem=<file>  the calibration record as a table: entry 63 i + v + 31 (comparator i =
+//                   7k + j - 1, signed trim v = -31..31) is the decision there: 0, 1, or 2 (the
+//                   record cannot answer)
+//   +to_train=N +lms_ctrl=N +sel=N  TO_TRAIN, LMS_CTRL and chk_sel written through the APB
+//   +max_passes=N   training passes allowed before the run fails;  +dfile=<out>
+//
 // Drive timing is that of tb/drive.py with delay_words = DELAY_WORDS: 62.5 ps slots; ck_ph[k]
-// high in slots i with (i - k) mod 4 in {0, 1}; symbol s is held at the start of slot
-// s + SYM_SLOT0 + 32 DELAY_WORDS and its slice's q changes 90 ps later; por_n rises in slot
-// POR_SLOT (it fixes the clock divider's phase and so the word boundaries) and rst_n in slot
-// RESET_SLOT + 32 DELAY_WORDS. With these the first valid word of rx_core is symbols 0..31.
-// Symbols after the last repeat the last code.
-// Bench mode of rx_core (its header): while rst_n is low the APB writes SEQ_CTRL = 0 (seq stays
-// in RESET), TAP_INIT0/1 = the taps (offset 0), LMS_CTRL = 0x1F00 (lms_en = 0: no adaptation)
-// and PRBS_CTRL (chk_sel; chk_en = 1 at once when check_from = 0); the soft reset's release
-// loads the taps. The checker is enabled by a PRBS_CTRL write timed so that the first word it
-// sees is the one holding symbol check_from; the counts are read (from rx_core's status ports)
-// after it has taken the last complete word of the file.
+// high in slots i with (i - k) mod 4 in {0, 1}; stream symbol t (slice t mod 4) is held at the
+// start of slot t + SLOT0 and its slice's q changes 90 ps later; por_n rises in slot POR_SLOT and
+// rst_n in slot RESET_SLOT + 32 DELAY_WORDS, so rx_data word n is stream symbols 32n .. 32n+31.
+//
+// Bring-up as the product does it: while rst_n is low the APB writes TO_TRAIN, LMS_CTRL,
+// PRBS_CTRL (chk_sel, chk_en = 0) and SEQ_CTRL = 1 (seq_auto); on rst_n's release seq starts by
+// itself: CAL (offset_cal, production parameters), TRAIN (sslms from TAP_INIT's reset values),
+// LOCK, MISSION. What the comparators put out, stream symbol by symbol, in phases:
+//   PRE    before cal first rises: q = 0 (the front end not yet brought up).
+//   CAL    while cal = 1, as the front end saw it ANALOG_UI UI earlier (with its cal_thr and
+//          trim): comparator j of slice k (i = 7k + j - 1) puts out the record's decision at its
+//          present trim when j = cal_thr (its own threshold, where the T&H inputs sit), else the
+//          ideal comparator at that level: 1 for j < cal_thr, 0 for j > cal_thr. A trim the
+//          record cannot answer stops the run ($fatal).
+//   GAP    from cal's fall to the next word boundary (under 32 symbols): the training window's
+//          last symbols, so that every pass starts a word.
+//   TRAIN  the training window, symbols 0 .. ntrain-1, pass after pass; at the end of the pass
+//          during which seq left TRAIN the replay goes on with
+//   CHECK  symbols ntrain .. nsym-1 (continuous in time with the pass's end), then the last
+//          code repeated.
+// The checker: PRBS_CTRL chk_en is written 1 so that its first word is the one that starts with
+// symbol ntrain (the training symbols are never judged); seq's own chk_en (from LOCK) gates it too.
+// The run ends when the last word holding symbols of the lane has been delivered.
+//
+// Prints (`name = value`): seq_<state>_end_cycle for each state left (rx_clk edges since
+// power-on), a seq_trace line, cal_trims (28 signed values, i order, at cal_done), cal_oor,
+// cal_trims_held (1: the trims at the end are those), taps in TRAIN's cycle floor(to_train / 2)
+// (where seq's gear steps from fast to slow), at its end and at the end, training_passes,
+// errors, bits_checked, locked_throughout, relocks, latency_symbols, decisions, then DONE.
+// The decision file holds `s d` lines for symbols ntrain .. nsym-1.
 `timescale 1ps / 1fs
 module lane_replay_tb;
-  localparam int  MAXSYM     = 1 << 20;
-  localparam int  SYM_SLOT0  = 38;
-  localparam int  POR_SLOT   = 1;
-  localparam int  RESET_SLOT = 9;
-  localparam real SLOT       = 62.5;
-  localparam real QDLY       = 27.5;
+  localparam int  MAXSYM      = 1 << 20;
+  localparam int  SYM_SLOT0   = 38;
+  localparam int  POR_SLOT    = 1;
+  localparam int  RESET_SLOT  = 9;
+  localparam real SLOT        = 62.5;
+  localparam real QDLY        = 27.5;
   localparam int  DELAY_WORDS = 16;       // soft reset long enough for the APB writes
-  localparam int  SLOT0      = SYM_SLOT0 + 32 * DELAY_WORDS;
+  localparam int  SLOT0       = SYM_SLOT0 + 32 * DELAY_WORDS;
+  localparam int  ANALOG_UI   = 8;        // the front end follows trim, cal, cal_thr 8 UI late
+                                          // (500 ps; offset_cal's SETTLE = 2 leaves 875 ps)
+  localparam int  PRE_WORDS   = 64;       // cal must rise within these words of the stream
+  localparam int  CAL_WORDS   = 400;      // and fall within these (offset_cal: 294 cycles)
+  localparam int  TAIL_WORDS  = 12;       // pipeline flush after the last symbol
+  localparam int  S_TRAIN = 2, S_FAIL = 5;
+  localparam int  PH_PRE = 0, PH_CAL = 1, PH_GAP = 2, PH_TRAIN = 3, PH_CHECK = 4;
 
   logic [3:0]  ck_ph = 4'b0000;
   logic        por_n, rst_n;
@@ -48,15 +81,10 @@ module lane_replay_tb;
     .chk_relocks(chk_relocks)
   );
 
-  localparam logic [7:0] A_SEQ_CTRL = 8'h0C, A_TAP_INIT0 = 8'h1C, A_TAP_INIT1 = 8'h20,
-                         A_LMS_CTRL = 8'h24, A_PRBS_CTRL = 8'h28;
+  localparam logic [7:0] A_SEQ_CTRL = 8'h0C, A_TO_TRAIN = 8'h14, A_LMS_CTRL = 8'h24,
+                         A_PRBS_CTRL = 8'h28;
   int  nerr_apb = 0;
-  bit  apb_done = 1'b0;                   // the bench-mode writes are over
-  int  j = 0;                             // index of the word now on rx_data
-  int  sym_out = 0;
-  bit  lock_ok = 1'b1;
-  real t_word0 = 0.0;                    // rising edge of rx_clk that brought word 0
-  int  cur;                               // index of the word on rx_data (see below)
+  bit  apb_done = 1'b0;                   // the power-on writes are over
 
   // One APB3 write, driven on falling edges of rx_clk (setup phase, access phase); the bus is
   // left in its access phase: the caller idles it.
@@ -69,13 +97,32 @@ module lane_replay_tb;
   endtask
 
   logic [6:0] qmem [0:MAXSYM-1];
-  int nsym, check_from, nwords, nslots, fd;
-  int i_cm1, i_cp1, i_h1, i_level, i_sel;
+  logic [1:0] calmem [0:28*63-1];
+  int nsym, ntrain, to_train, lms_ctrl, i_sel, max_passes, fd;
   bit args_ok = 1'b0;
-  string qfile, dfile;
+  string qfile, cfile, dfile;
 
-  // Both resets assert with an edge at 1 ps (an initialiser at time 0 gives no negedge event);
-  // por_n rises in slot POR_SLOT, rst_n in slot RESET_SLOT.
+  // shared between the drive and the monitor
+  int  phase = PH_PRE;
+  int  passes = 0;
+  int  t_check = -1;                      // stream index of symbol ntrain (a multiple of 32)
+  int  w_check = -1000, w_end = -1000;    // its word; the first word past the lane's symbols
+  bit  left_train = 1'b0;                 // seq has left TRAIN
+  int  cal_symbols = 0;
+
+  // The record's answer for comparator i at trim code c ({ts, mag}); stops on a blank.
+  function automatic logic rec_decision(input int i, input logic [5:0] c);
+    int v;
+    v = c[5] ? int'(c[4:0]) : -int'(c[4:0]);
+    if (calmem[63 * i + v + 31] > 2'd1) begin
+      $display({"ERROR: calibration record: comparator %0d (slice %0d, comparator %0d) queried ",
+                "at trim %0d, which the record cannot answer"}, i, i / 7, i % 7 + 1, v);
+      $fatal(1);
+    end
+    return calmem[63 * i + v + 31][0];
+  endfunction
+
+  // Both resets assert with an edge at 1 ps (an initialiser at time 0 gives no negedge event).
   initial begin
     por_n = 1'bx;
     rst_n = 1'bx;
@@ -84,33 +131,44 @@ module lane_replay_tb;
 
   // Drive: phases and comparator outputs.
   initial begin
+    int nslots, m;
+    logic          hcal [0:ANALOG_UI];
+    logic [2:0]    hthr [0:ANALOG_UI];
+    logic [167:0]  htrim [0:ANALOG_UI];
     if (!$value$plusargs("qmem=%s", qfile) || !$value$plusargs("nsym=%d", nsym) ||
-        !$value$plusargs("dfile=%s", dfile)) begin
-      $display("ERROR: +qmem, +nsym and +dfile are required");
+        !$value$plusargs("ntrain=%d", ntrain) || !$value$plusargs("calmem=%s", cfile) ||
+        !$value$plusargs("dfile=%s", dfile) || !$value$plusargs("to_train=%d", to_train) ||
+        !$value$plusargs("lms_ctrl=%d", lms_ctrl) ||
+        !$value$plusargs("max_passes=%d", max_passes)) begin
+      $display({"ERROR: +qmem, +nsym, +ntrain, +calmem, +dfile, +to_train, +lms_ctrl and ",
+                "+max_passes are required"});
       $fatal(1);
     end
-    if (nsym < 64 || nsym > MAXSYM) begin
-      $display("ERROR: nsym = %0d out of 64..%0d", nsym, MAXSYM);
+    if (ntrain < 32 || ntrain % 32 != 0 || nsym > MAXSYM || (nsym - ntrain) < 64 ||
+        (nsym - ntrain) % 32 != 0) begin
+      $display({"ERROR: ntrain = %0d, nsym = %0d: ntrain a multiple of 32, nsym - ntrain a ",
+                "multiple of 32 and >= 64"}, ntrain, nsym);
       $fatal(1);
     end
-    i_cm1 = 0; i_cp1 = 0; i_h1 = 0; i_level = 0; i_sel = 0; check_from = 0;
-    void'($value$plusargs("cm1=%d", i_cm1));
-    void'($value$plusargs("cp1=%d", i_cp1));
-    void'($value$plusargs("h1=%d", i_h1));
-    void'($value$plusargs("level=%d", i_level));
+    i_sel = 0;
     void'($value$plusargs("sel=%d", i_sel));
-    void'($value$plusargs("check_from=%d", check_from));
-    args_ok = 1'b1;
     $readmemh(qfile, qmem, 0, nsym - 1);
-    nwords = nsym / 32;
-    nslots = SLOT0 + nsym + 32 * 8;
+    $readmemh(cfile, calmem, 0, 28 * 63 - 1);
     fd = $fopen(dfile, "w");
     if (fd == 0) begin
       $display("ERROR: cannot write %s", dfile);
       $fatal(1);
     end
+    args_ok = 1'b1;
+    nslots = SLOT0 + 32 * (PRE_WORDS + CAL_WORDS + 1) + max_passes * ntrain + (nsym - ntrain)
+             + 32 * TAIL_WORDS;
+    for (int h = 0; h <= ANALOG_UI; h++) begin
+      hcal[h] = 1'b0; hthr[h] = 3'd0; htrim[h] = '0;
+    end
+    m = 0;
     for (int i = 0; i < nslots; i++) begin
-      int s, k;
+      int t, k;
+      logic [6:0] code;
       ck_ph = (i % 4 == 0) ? 4'b1001 : (i % 4 == 1) ? 4'b0011 : (i % 4 == 2) ? 4'b0110 : 4'b1100;
       #(QDLY);
       if (i == POR_SLOT)   por_n = 1'b1;
@@ -121,42 +179,168 @@ module lane_replay_tb;
         end
         rst_n = 1'b1;
       end
-      s = i - 1 - SLOT0;
-      k = (i + 1) % 4;                    // (i - 3) mod 4
-      q[7*k +: 7] = (s >= 0 && s < nsym) ? qmem[s] : qmem[nsym-1];   // pad: the last code
+      // what the front end follows now: trim, cal and cal_thr ANALOG_UI UI ago
+      for (int h = ANALOG_UI; h > 0; h--) begin
+        hcal[h] = hcal[h-1]; hthr[h] = hthr[h-1]; htrim[h] = htrim[h-1];
+      end
+      hcal[0] = (cal === 1'b1); hthr[0] = cal_thr; htrim[0] = trim;
+      t = i - 1 - SLOT0;                  // the stream symbol whose hold edge began the last slot
+      k = (i + 1) % 4;                    // its slice, t mod 4
+      code = 7'd0;
+      if (t >= 0) begin
+        if (phase == PH_PRE) begin
+          if (hcal[ANALOG_UI]) phase = PH_CAL;
+          else if (t >= 32 * PRE_WORDS) begin
+            $display("ERROR: cal did not rise within %0d words of the soft reset's release",
+                     PRE_WORDS);
+            $fatal(1);
+          end
+        end
+        if (phase == PH_CAL) begin
+          if (!hcal[ANALOG_UI]) phase = PH_GAP;
+          else if (t >= 32 * (PRE_WORDS + CAL_WORDS)) begin
+            $display("ERROR: cal did not fall within %0d words", PRE_WORDS + CAL_WORDS);
+            $fatal(1);
+          end else begin
+            for (int j = 1; j <= 7; j++)
+              code[j-1] = (j == int'(hthr[ANALOG_UI])) ?
+                          rec_decision(7 * k + j - 1, htrim[ANALOG_UI][6 * (7 * k + j - 1) +: 6]) :
+                          (j < int'(hthr[ANALOG_UI]));
+            cal_symbols++;
+          end
+        end
+        if (phase == PH_GAP) begin
+          if (t % 32 == 0) begin
+            phase = PH_TRAIN;
+            passes = 1;
+            m = 0;
+          end else
+            code = qmem[ntrain - 32 + t % 32];
+        end
+        if (phase == PH_TRAIN) begin
+          code = qmem[m];
+          m++;
+          if (m == ntrain) begin          // the end of a pass
+            if (left_train) begin
+              phase = PH_CHECK;
+              t_check = t + 1;
+              w_check = t_check / 32;
+              w_end = (t_check + nsym - ntrain) / 32;
+            end else if (passes == max_passes) begin
+              $display("ERROR: seq still in TRAIN after %0d passes of the training window", passes);
+              $fatal(1);
+            end else begin
+              passes++;
+              m = 0;
+            end
+          end
+        end else if (phase == PH_CHECK) begin
+          code = qmem[(m < nsym) ? m : nsym - 1];
+          if (m < nsym) m++;
+        end
+      end
+      q[7*k +: 7] = code;
       #(SLOT - QDLY);
     end
-    $display("ERROR: rx_core did not deliver %0d words", nwords + 1);
+    $display("ERROR: rx_core did not deliver the lane's last word (phase %0d, %0d passes)",
+             phase, passes);
     $fatal(1);
   end
 
-  // Bench-mode writes while rst_n is low (regs leaves its reset on the second rx_clk edge).
+  // Power-on writes while rst_n is low (regs leaves its reset on the second rx_clk edge).
   initial begin
     wait (args_ok);
     @(posedge rx_clk);
     @(posedge rx_clk);
-    apb_write(A_SEQ_CTRL, 32'h0);
-    apb_write(A_TAP_INIT0, {8'h0, 8'(i_h1), 2'b00, 6'(i_cp1), 2'b00, 6'(i_cm1)});
-    apb_write(A_TAP_INIT1, {22'h0, 10'(i_level)});
-    apb_write(A_LMS_CTRL, 32'h0000_1F00);
-    apb_write(A_PRBS_CTRL, {25'h0, 3'(i_sel), 3'h0, (check_from == 0) ? 1'b1 : 1'b0});
+    apb_write(A_TO_TRAIN, 32'(to_train));
+    apb_write(A_LMS_CTRL, 32'(lms_ctrl));
+    apb_write(A_PRBS_CTRL, {25'h0, 3'(i_sel), 4'h0});
+    apb_write(A_SEQ_CTRL, 32'h1);
     @(negedge rx_clk);
     psel = 1'b0; penable = 1'b0;
     apb_done = 1'b1;
   end
 
-  // Monitor: words in order, checker enable and the final counts.
-  // The checker's enable: PRBS_CTRL written with its access phase in the cycle that has word
-  // check_from / 32 - 1 on rx_data (cur = the index of the word on rx_data; -1 in the cycle
-  // before word 0, when the DFE's input is first valid), so that chk_en is 1 from the edge
-  // after it and the checker's first word is word check_from / 32.
+  // rx_clk edges since power-on
+  int cycle = 0;
+  always @(posedge rx_clk) cycle++;
+
+  // Monitor: seq's states, the taps, the checker's enable, the words in order and the counts.
+  int  j = 0;                             // index of the word now on rx_data
+  int  cur;
+  bit  lock_ok = 1'b1;
+  real t_word0 = 0.0;                     // rising edge of rx_clk that brought word 0
+  int  st_prev = 0, st_from = 0;
+  string trace = "";
+  bit  ended [0:7];
+  int  tr_cm1, tr_cp1, tr_h1, tr_level, tr_offset;   // taps in the last cycle of TRAIN
+  int  hf_cm1, hf_cp1, hf_h1, hf_level, hf_offset;   // and in its cycle floor(to_train / 2)
+  bit  trims_done = 1'b0;
+  logic [167:0] trim_cal;                 // the trims at cal_done (the codes were made with them)
+  string names [0:7] = '{"reset", "cal", "train", "lock", "mission", "fail", "s6", "s7"};
+
+  task automatic print_taps(input string when, input int cm1, cp1, h1, level, offset);
+    $display("tap_cm1_%s = %0d", when, cm1);
+    $display("tap_cp1_%s = %0d", when, cp1);
+    $display("tap_h1_%s = %0d", when, h1);
+    $display("tap_level_%s = %0d", when, level);
+    $display("tap_offset_%s = %0d", when, offset);
+  endtask
+
+  initial for (int s = 0; s < 8; s++) ended[s] = 1'b0;
+
   always @(negedge rx_clk) begin
+    int st;
+    st = int'(dut.u_seq.state);
+    if (st != st_prev) begin
+      trace = {trace, $sformatf("%s%s:%0d-%0d", (trace.len() > 0) ? "," : "", names[st_prev],
+                                st_from, cycle - 1)};
+      if (!ended[st_prev]) $display("seq_%s_end_cycle = %0d", names[st_prev], cycle - 1);
+      ended[st_prev] = 1'b1;
+      if (st_prev == S_TRAIN) begin
+        left_train = 1'b1;
+        print_taps("half", hf_cm1, hf_cp1, hf_h1, hf_level, hf_offset);
+        print_taps("train", tr_cm1, tr_cp1, tr_h1, tr_level, tr_offset);
+      end
+      if (st == S_FAIL) begin
+        $display("seq_trace = %s,fail:%0d-", trace, cycle);
+        $display("ERROR: seq went to FAIL (SEQ_STATUS flags: to_cal %0b to_lock %0b)",
+                 dut.u_seq.flag_to_cal, dut.u_seq.flag_to_lock);
+        $fatal(1);
+      end
+      st_prev = st;
+      st_from = cycle;
+    end
+    if (st == S_TRAIN) begin
+      tr_cm1 = int'(dut.u_lms.cm1); tr_cp1 = int'(dut.u_lms.cp1); tr_h1 = int'(dut.u_lms.h1);
+      tr_level = int'(dut.u_lms.level); tr_offset = int'(dut.u_lms.offset);
+      if (cycle - st_from == to_train / 2) begin
+        hf_cm1 = tr_cm1; hf_cp1 = tr_cp1; hf_h1 = tr_h1; hf_level = tr_level; hf_offset = tr_offset;
+      end
+    end
+    if (!trims_done && dut.u_cal.cal_done) begin     // the calibration's result
+      string s = "";
+      for (int i = 0; i < 28; i++) begin
+        logic [5:0] c;
+        c = trim[6*i +: 6];
+        s = {s, $sformatf("%s%0d", (i > 0) ? "," : "", c[5] ? int'(c[4:0]) : -int'(c[4:0]))};
+      end
+      $display("cal_trims = %s", s);
+      $display("cal_oor = %0d", dut.u_cal.cal_oor);
+      $display("cal_symbols = %0d", cal_symbols);
+      trims_done = 1'b1;
+      trim_cal = trim;
+    end
+
+    // The checker's enable: PRBS_CTRL written with its access phase in the cycle that has word
+    // w_check - 1 on rx_data, so that chk_en is 1 from the edge after it and the checker's
+    // first word is w_check.
     cur = rx_valid ? j : (dut.y_valid ? -1 : -2);
-    if (check_from > 0 && apb_done) begin
-      if (cur == check_from / 32 - 2) begin
+    if (apb_done) begin
+      if (cur == w_check - 2) begin
         psel = 1'b1; penable = 1'b0; pwrite = 1'b1; paddr = A_PRBS_CTRL;
         pwdata = {25'h0, 3'(i_sel), 4'h1};
-      end else if (cur == check_from / 32 - 1 && psel) begin
+      end else if (cur == w_check - 1 && psel) begin
         penable = 1'b1;
       end else begin
         psel = 1'b0; penable = 1'b0;
@@ -164,26 +348,31 @@ module lane_replay_tb;
     end
     if (rx_valid) begin
       if (j == 0) t_word0 = $realtime - 1000.0;
-      for (int b = 0; b < 32; b++)
-        if (sym_out < nsym) begin
-          $fwrite(fd, "%0d\n", rx_data[b]);
-          sym_out++;
-        end
-      // after the lock word (check_from / 32) every word must find the checker locked
-      if (j >= check_from / 32 + 1 && j <= nwords && !chk_locked) lock_ok = 1'b0;
-      if (j == nwords) begin
+      if (t_check >= 0 && j >= w_check && j < w_end)
+        for (int b = 0; b < 32; b++)
+          $fwrite(fd, "%0d %0d\n", ntrain + 32 * j + b - t_check, rx_data[b]);
+      // after the lock word (w_check) every word must find the checker locked
+      if (t_check >= 0 && j >= w_check + 1 && j <= w_end && !chk_locked) lock_ok = 1'b0;
+      if (t_check >= 0 && j == w_end) begin
         $fclose(fd);
+        trace = {trace, $sformatf("%s%s:%0d-", (trace.len() > 0) ? "," : "", names[st_prev],
+                                  st_from)};
+        $display("seq_trace = %s", trace);
+        $display("seq_final_state = %0d", st_prev);
+        $display("cal_trims_held = %0d", (trims_done && trim === trim_cal) ? 1 : 0);
+        print_taps("end", int'(dut.u_lms.cm1), int'(dut.u_lms.cp1), int'(dut.u_lms.h1),
+                   int'(dut.u_lms.level), int'(dut.u_lms.offset));
+        $display("training_passes = %0d", passes);
         $display("errors = %0d", chk_errors);
         $display("bits_checked = %0d", chk_bits);
-        $display("locked_throughout = %0d", (lock_ok && chk_locked && chk_relocks == 0 &&
-                                              check_from / 32 + 1 < nwords) ? 1 : 0);
+        $display("locked_throughout = %0d", (lock_ok && chk_locked && chk_relocks == 0) ? 1 : 0);
         $display("relocks = %0d", chk_relocks);
         $display("latency_symbols = %0d", $rtoi((t_word0 - SLOT0 * SLOT) / SLOT + 0.5));
         if (nerr_apb != 0) begin
           $display("ERROR: %0d APB writes answered pslverr", nerr_apb);
           $fatal(1);
         end
-        $display("decisions = %0d", sym_out);
+        $display("decisions = %0d", 32 * (w_end - w_check));
         $display("DONE");
         $finish;
       end

@@ -387,3 +387,17 @@ Each entry: what failed, its cause, its fix. Newest work last within each block.
   in the cycle of scan_start's pulse, so it returned the previous scan's done and the counts
   were read mid-scan. Cause: the poll's setup phase sampled the status before eye_scan took the
   start. Fix: two idle cycles after the CMD write before polling (said in rtl/README.md for a host).
+
+## Lane bring-up (design review R3; tb/lane_replay.py)
+- **sslms on the lane's codes: cp1 and h1 ran to their rails.** On the link model's lane (16 dB
+  channel, both aggressors, the CTLE fitted to ctle_ac.sp at tt, the best post-equaliser instant)
+  with LMS_CTRL at its reset value (every tap adapting), TRAIN took cp1 to 28 by its gear step
+  and h1 to its rail 127; the held-out bits gave 113 checker errors, 4 relocks and seq MISSION ->
+  LOCK three times (`python3 tb/test_lane_replay.py --lms-ctrl 0x1F01`). Cause: cp1 adapts on
+  a_{k-2} through the first post-cursor (16 p_2 + cp1 p_1 = 0), and this CTLE leaves p_1 at
+  -2.0 mV against a 103 mV cursor (codes: x cursors 0.079, 6.36, -0.075, -0.19 from a_{k+1} to
+  a_{k-2}), so cp1's correction has the wrong sign and grows without bound. Fix for the lane
+  (registers only; rtl/ unchanged): LMS_CTRL = 0x1D01, cp1 held at 0: cm1 0, h1 0, level 112,
+  offset 0 at the end of TRAIN (the codes' zero forcing -0.10, -1.55, mean |z| 102.4), 0 errors
+  in 2112 held-out bits (test_bringup_link_model). The design's fix (cp1's step signed by p_1's
+  estimate, or en_cp1 = 0 at reset) is open.
