@@ -1,5 +1,6 @@
 # Topvane: `make lane` runs the lane at the typical corner and writes its eye plot;
-# `make test` runs every test and the sign-off run.  Both set up what they need first.
+# `make test` runs the pytest checks and the sign-off run (its bench `logic` runs the logic's
+# tests).  Both set up what they need first.
 PY      := .venv/bin/python
 CONFIG  := signoff/topvane.toml
 export TMPDIR ?= /tmp
@@ -23,16 +24,17 @@ lane: setup
 pytest: setup
 	$(PY) -m pytest -q tests
 
+# The logic's tests for developers (the sign-off run runs them too, as the bench `logic`).
 logic: setup
 	$(PY) tb/run_logic.py
 
 signoff: setup
 	signoff run $(CONFIG)
 
-# The three run side by side (the sign-off run is the long one); each one's output is printed
-# whole when it ends.
+# The two run side by side (the sign-off run is the long one, the logic's tests are its bench
+# `logic`); each one's output is printed whole when it ends.
 test: setup
-	$(MAKE) -j3 --output-sync=target pytest logic signoff
+	$(MAKE) -j2 --output-sync=target pytest signoff
 
 clean:
 	rm -rf build

@@ -14,9 +14,13 @@ testcase is a failure too. A unit that does not build fails every declared test.
 Builds go to build/logic/<unit>/ in the tree, or under $TOPVANE_BUILD when it is set (the lane
 replay's own builds follow it too); never to a shared folder.
 
-Usage: tb/run_logic.py [--tests DIR] [--build DIR] [unit ...]      (default: every unit)
+Usage: tb/run_logic.py [--tests DIR] [--build DIR] [--bench] [unit ...]  (default: every unit)
   --tests DIR  take the test modules test_<unit>.py from DIR instead of tb/ (the helpers
                drive.py, models.py and lane_replay.py still come from tb/)
+  --bench      the sign-off bench `logic` (signoff/topvane.toml): exit 0 once the figures are
+               printed, failed tests included (`failures = N` is the figure that the row
+               logic_failures judges, so a failed test fails the row, never the run); non-zero
+               only when the runner itself fails or nothing ran
 """
 import argparse
 import ast
@@ -31,7 +35,7 @@ TB = Path(__file__).resolve().parent
 ROOT = TB.parent
 RTL = ROOT / "rtl"
 
-# top module -> the RTL files it needs (one module a file)
+# unit -> the RTL files it needs (one module a file); a unit is its top module unless TOPS says
 UNITS = {
     "rx_deser": ["rx_deser_slice", "rx_deser"],
     "thermo_decode": ["thermo_decode"],
@@ -47,6 +51,9 @@ UNITS = {
                 "prbs_gen", "prbs_chk", "regs", "seq", "offset_cal", "eye_scan", "rx_core"],
     "seq": ["seq"],
 }
+UNITS["rx_core_train"] = UNITS["rx_core"]       # rx_core on the link model's stated cases
+# a unit whose top module is not its name (its tests are test_<unit>.py, its build <unit>/)
+TOPS = {"rx_core_train": "rx_core"}
 PYTEST_UNITS = ("lane_replay",)
 
 COCOTB_SUMMARY = re.compile(r"TESTS=(\d+) PASS=(\d+) FAIL=(\d+) SKIP=(\d+)")
@@ -173,25 +180,28 @@ def all_failed(names, why):
     return [(n, False, why) for n in names] or [("(module)", False, why)]
 
 
-def run_cocotb(top, tests_dir, build_root):
-    """Build and run one module's cocotb tests; returns [(name, ok, note)]."""
+def run_cocotb(unit, tests_dir, build_root):
+    """Build and run one unit's cocotb tests (test_<unit>.py on the top module TOPS[unit], or
+    the module of its name); returns [(name, ok, note)]. The tests find their build folder in
+    $TOPVANE_UNIT_BUILD (for files they write)."""
     from cocotb_tools.runner import get_runner
 
-    module = tests_dir / f"test_{top}.py"
+    top = TOPS.get(unit, unit)
+    module = tests_dir / f"test_{unit}.py"
     if not module.exists():
         return [("(module)", False, f"no test module {module}")]
-    bdir = build_root / top
+    bdir = build_root / unit
     log = bdir / "run.log"
     results = bdir / "results.xml"
     names = fresh_build(module, "cocotb", bdir, (results, log))
     path = tests_pythonpath(tests_dir, os.environ.get("PYTHONPATH"))
     try:
         r = get_runner("icarus")
-        r.build(sources=[RTL / f"{m}.sv" for m in UNITS[top]], hdl_toplevel=top, build_dir=bdir,
+        r.build(sources=[RTL / f"{m}.sv" for m in UNITS[unit]], hdl_toplevel=top, build_dir=bdir,
                 timescale=("1ps", "1fs"), always=True, log_file=bdir / "build.log")
-        r.test(hdl_toplevel=top, test_module=f"test_{top}", test_dir=tests_dir, build_dir=bdir,
+        r.test(hdl_toplevel=top, test_module=f"test_{unit}", test_dir=tests_dir, build_dir=bdir,
                results_xml=str(results), seed=12345, log_file=log,
-               extra_env={"PYTHONPATH": path})
+               extra_env={"PYTHONPATH": path, "TOPVANE_UNIT_BUILD": str(bdir)})
     except (Exception, SystemExit) as e:  # cocotb's runner exits on a simulator failure
         # a build or simulator failure: every declared test is a failure
         if not results.exists():
@@ -199,7 +209,7 @@ def run_cocotb(top, tests_dir, build_root):
             return all_failed(names, why)
     if not results.exists():
         return all_failed(names, "no results.xml")
-    rows = judge(top, xml_cases(results), cocotb_summary(log), names, log)
+    rows = judge(unit, xml_cases(results), cocotb_summary(log), names, log)
     for i, (n, ok, note) in enumerate(rows):
         if not ok:
             rows[i] = (n, ok, note + f" (log: {log})")
@@ -236,6 +246,8 @@ def main(argv=None):
     ap.add_argument("units", nargs="*", help=f"any of {', '.join(list(UNITS) + list(PYTEST_UNITS))}")
     ap.add_argument("--tests", type=Path, default=TB, help="folder of the test modules")
     ap.add_argument("--build", type=Path, default=None, help="build root (default build/logic)")
+    ap.add_argument("--bench", action="store_true",
+                    help="exit 0 with failed tests (their count is the sign-off figure)")
     a = ap.parse_args(argv)
     tests_dir = a.tests.resolve()
     build_root = (a.build or default_build()).resolve()
@@ -264,7 +276,9 @@ def main(argv=None):
     print(f"tests = {len(results)}")
     print(f"failures = {nfail}")
     print(f"{len(results) - nfail} passed, {nfail} failed")
-    return 1 if nfail or not results else 0
+    if not results:
+        return 1
+    return 0 if a.bench else (1 if nfail else 0)
 
 
 if __name__ == "__main__":

@@ -1,18 +1,29 @@
 #!/usr/bin/env python3
 """Pre-route timing estimate of a clk_core block (one module a file) on the ORFS asap7 libraries.
 
-Yosys maps rtl/<top>.sv onto the asap7sc7p5t RVT cells; OpenROAD places it (global and detailed
-placement, no routing) and buffers high-fanout nets (repair_design, fanout 16, ORFS's dont-use
-list), with no repair_timing, so the slack is the logic's and not the sizer's. One clock, clk,
-at 2000 ps (clk_core, 500 MHz), ideal; every input arrives at the clock edge (they all come from
-clk_core flops) and every output is due at the next one. Same method as tb/sta_rx_deser.py, for
-blocks with one clock; not the flow's sign-off (no CTS, no routing).
+Yosys maps rtl/<top>.sv onto the asap7sc7p5t RVT cells of each corner; OpenROAD places it (global
+and detailed placement, no routing) and buffers high-fanout nets (repair_design, fanout 16,
+ORFS's dont-use list), with no repair_timing, so the slack is the logic's and not the sizer's.
+One clock, clk, at 2000 ps (clk_core, 500 MHz), ideal, placement-estimated parasitics. By
+default every input arrives at the clock edge and every output is due at the next one; the
+options state a block's own boundary:
+  --in-delay PS       inputs other than clk (and rst_n with --rst-false-path) arrive PS after
+                      the edge (eye_scan and offset_cal: 100 ps, their inputs come from flops)
+  --rst-false-path    rst_n is synchronised upstream: a false path, no input delay
+  --no-output-delay   outputs unconstrained (offset_cal: trim, cal and cal_thr go to the analog
+                      front end, static during a trial)
+Same method as tb/sta_rx_deser.py, for blocks with one clock; not the flow's sign-off (no CTS,
+no routing).
 
-Prints, for each corner, `sta_<top>_rvt_<corner>_arrival_ps` and `sta_<top>_rvt_<corner>_setup_ps`
-(the worst setup path's arrival and slack) and that path's endpoint. Exits non-zero if a tool
-fails or a run reports no path; a negative slack is printed, not judged.
+Prints, for each corner, `sta_<top>_rvt_<corner>_arrival_ps`, `sta_<top>_rvt_<corner>_setup_ps`
+(the worst setup path's arrival and slack), `sta_<top>_rvt_<corner>_hold_ps` (the worst hold
+slack) and the setup path's endpoint. Exits non-zero if a tool fails or a run reports no path; a
+negative slack is printed, not judged (an estimate).
 
-Usage: tb/sta_logic.py TOP [--rtl DIR] [--build DIR] [--corners TT,SS]   (needs $FLOW_HOME)
+Usage: tb/sta_logic.py TOP [--rtl DIR] [--build DIR] [--corners TT,SS] [--in-delay PS]
+       [--rst-false-path] [--no-output-delay]                              (needs $FLOW_HOME)
+  e.g. tb/sta_logic.py dfe;  tb/sta_logic.py eye_scan --in-delay 100 --rst-false-path;
+       tb/sta_logic.py offset_cal --in-delay 100 --rst-false-path --no-output-delay
 """
 import argparse
 import os
@@ -43,8 +54,7 @@ foreach f {{SEQ_RVT_{c}_nldm_220123.lib SIMPLE_RVT_{c}_nldm_211120.lib.gz INVBUF
 read_verilog {netlist}
 link_design {top}
 create_clock -name clk -period 2000 [get_ports clk]
-set_input_delay 0 -clock clk [delete_from_list [all_inputs] [get_ports clk]]
-set_output_delay 0 -clock clk [all_outputs]
+{boundary}
 source $P/setRC.tcl
 initialize_floorplan -utilization 30 -aspect_ratio 1 -core_space 2 -site asap7sc7p5t
 source $P/openRoad/make_tracks.tcl
@@ -59,8 +69,24 @@ foreach p [find_timing_paths -path_group clk -path_delay max -group_path_count 1
   puts [format "WORST %.1f %.1f %s" [expr {{[$p data_arrival_time] * 1e12}}] \\
     [expr {{[$p slack] * 1e12}}] [get_full_name [$p pin]]]
 }}
+foreach p [find_timing_paths -path_group clk -path_delay min -group_path_count 1] {{
+  puts [format "HOLD %.1f" [expr {{[$p slack] * 1e12}}]]
+}}
+report_checks -path_delay max -fields {{fanout cap slew}}
 puts "FLOW DONE"
 """
+
+
+def boundary(in_delay_ps, rst_false_path, output_delay):
+    """The SDC lines of the block's boundary (clk is the only clock)."""
+    skip = "clk rst_n" if rst_false_path else "clk"
+    out = [f"set_input_delay {in_delay_ps:g} -clock clk "
+           f"[delete_from_list [all_inputs] [get_ports {{{skip}}}]]"]
+    if rst_false_path:
+        out.append("set_false_path -from [get_ports rst_n]")
+    if output_delay:
+        out.append("set_output_delay 0 -clock clk [all_outputs]")
+    return "\n".join(out)
 
 
 def run(cmd, log, cwd, env=None):
@@ -74,6 +100,9 @@ def main(argv=None):
     ap.add_argument("--rtl", type=Path, default=ROOT / "rtl", help="folder with <top>.sv")
     ap.add_argument("--build", type=Path, default=None, help="default build/logic/sta_<top>")
     ap.add_argument("--corners", default="TT,SS")
+    ap.add_argument("--in-delay", type=float, default=0.0, help="input delay, ps (default 0)")
+    ap.add_argument("--rst-false-path", action="store_true", help="rst_n a false path")
+    ap.add_argument("--no-output-delay", action="store_true", help="outputs unconstrained")
     a = ap.parse_args(argv)
     if not os.environ.get("FLOW_HOME"):
         print("sta_logic: $FLOW_HOME is not set (OpenROAD-flow-scripts)", file=sys.stderr)
@@ -99,17 +128,21 @@ def main(argv=None):
             continue
         tcl = b / f"flow_{tag}.tcl"
         tcl.write_text(FLOW.format(platform=platform, c=c, netlist=net, top=a.top,
-                                   dont_use=DONT_USE))
+                                   dont_use=DONT_USE,
+                                   boundary=boundary(a.in_delay, a.rst_false_path,
+                                                     not a.no_output_delay)))
         log = b / f"flow_{tag}.log"
         rc = run(["openroad", "-exit", "-no_init", str(tcl)], log, b, env)
         text = log.read_text(errors="replace")
         m = re.findall(r"^WORST (-?[\d.]+) (-?[\d.]+) (\S+)$", text, flags=re.M)
-        if rc != 0 or "FLOW DONE" not in text or not m:
+        h = re.findall(r"^HOLD (-?[\d.]+)$", text, flags=re.M)
+        if rc != 0 or "FLOW DONE" not in text or not m or not h:
             bad.append(f"{tag}: openroad failed or found no path (exit {rc}, log {log})")
             continue
         arr, slack, ep = m[0]
         print(f"sta_{tag}_arrival_ps = {float(arr)}")
         print(f"sta_{tag}_setup_ps = {float(slack)}")
+        print(f"sta_{tag}_hold_ps = {float(h[0])}")
         print(f"sta_{tag}_endpoint = {ep}")
     for msg in bad:
         print(f"sta_logic: {msg}", file=sys.stderr)

@@ -264,16 +264,24 @@ class FrontEnd:
     sees are the DUT's ANALOG_UI slots before its q is driven. q is stuck at 0 for the symbols
     in dead (a range)."""
 
-    def __init__(self, dut, nsym, seed=11, pulse=PULSE):
+    def __init__(self, dut, nsym, seed=11, pulse=PULSE, held=None, sigma_cmp=SIGMA_CMP):
+        """held: (bits, v_mv) of a stated case (its sent bits and the held samples, mV, at
+        least nsym of each) in place of the pulse's channel; sigma_cmp: decision noise (mV)."""
         rng = np.random.default_rng(seed)
         self.dut, self.dead, self.s = dut, range(0), 0
         self.off = rng.normal(0.0, SIGMA_OFF, 28)
         self.noise = np.random.default_rng(seed + 1)
-        self.bits = prbs_stream(7, 6, nsym)
+        self.sigma_cmp = sigma_cmp
+        if held is None:
+            self.bits = prbs_stream(7, 6, nsym)
+            v = isi_channel(self.bits, pulse, AMP * LSB_MV) + DC * LSB_MV
+            self.v = v + SIGMA * LSB_MV * np.random.default_rng(seed + 2).standard_normal(nsym)
+        else:
+            self.bits = np.asarray(held[0][:nsym], dtype=np.uint8)
+            self.v = np.asarray(held[1][:nsym], dtype=float)
+            assert len(self.bits) == len(self.v) == nsym, "the stated case is shorter than nsym"
         self.words = [int(w) for w in np.packbits(self.bits[:nsym // 32 * 32].reshape(-1, 32),
                                                   axis=1, bitorder="little").view("<u4")[:, 0]]
-        v = isi_channel(self.bits, pulse, AMP * LSB_MV) + DC * LSB_MV
-        self.v = v + SIGMA * LSB_MV * np.random.default_rng(seed + 2).standard_normal(nsym)
         self.hist = []
         self._trim_raw, self._trim = None, np.zeros(28, dtype=int)
 
@@ -296,7 +304,7 @@ class FrontEnd:
         x = THR[thr - 1] if cal and 1 <= thr <= 7 else self.v[s]
         idx = 7 * (s % 4) + np.arange(7)
         trip = THR - self.off[idx] + self.trims(raw)[idx] * STEP
-        dec = (x + self.noise.normal(0.0, SIGMA_CMP, 7)) > trip
+        dec = (x + self.noise.normal(0.0, self.sigma_cmp, 7)) > trip
         return int(sum(1 << j for j in range(7) if dec[j]))
 
 
@@ -358,20 +366,21 @@ async def wait_state(dut, want, limit, trace):
     raise AssertionError(f"seq did not reach {want} in {limit} cycles: {list(trace)}")
 
 
-async def bring_up(dut, seed, pulse, to_train, mission_words):
-    """Power-on with seq in charge (TO_TRAIN written in the soft reset, the rest at reset
-    values) on FrontEnd(seed, pulse): checks the calibration (residual within one step, no
-    cal_oor), the state order and TRAIN's length, then mission_words mission words with the
-    checker locked in each, 0 errors and relocks, and the decisions equal to the sent PRBS7.
-    Returns the front end, the host, the taps and the index of the next rx_data word."""
-    nsym = 32 * (DW + 2400)
-    fe = FrontEnd(dut, nsym, seed, pulse)
+async def power_on(dut, fe, nsym, writes):
+    """Power-on on the front end fe: the phases and fe's comparator outputs driven for nsym
+    symbols (rst_n released DW words late), the APB writes done in the soft reset; returns the
+    host."""
     host = Host(dut)
     cocotb.start_soon(drive_phases(dut, fe.code_of, slots_needed(nsym), delay_words=DW))
     await Timer(1, unit="ns")
-    await power_on_writes(dut, host, [("TO_TRAIN", to_train)])
-    trace = Trace()
-    await wait_state(dut, {S_TRAIN, S_FAIL}, 400 + DW, trace)
+    await power_on_writes(dut, host, writes)
+    return host
+
+
+def check_calibration(dut, fe, seed):
+    """At seq's step into TRAIN: offset_cal done, cal low, no cal_oor and every comparator's
+    residual (its offset less its trim times the step) within one step. Returns the residuals
+    (mV)."""
     assert int(dut.u_cal.cal_done.value) == 1 and int(dut.cal.value) == 0
     v = fe.trims(int(dut.trim.value))
     resid = fe.off - v * STEP
@@ -380,6 +389,21 @@ async def bring_up(dut, seed, pulse, to_train, mission_words):
                   f"{np.sqrt(np.mean(fe.off ** 2)):.1f} mV)")
     assert int(dut.u_cal.cal_oor.value) == 0
     assert np.abs(resid).max() <= STEP, f"a residual beyond one step: {np.abs(resid).max():.2f} mV"
+    return resid
+
+
+async def bring_up(dut, seed, pulse, to_train, mission_words):
+    """Power-on with seq in charge (TO_TRAIN written in the soft reset, the rest at reset
+    values) on FrontEnd(seed, pulse): checks the calibration (residual within one step, no
+    cal_oor), the state order and TRAIN's length, then mission_words mission words with the
+    checker locked in each, 0 errors and relocks, and the decisions equal to the sent PRBS7.
+    Returns the front end, the host, the taps and the index of the next rx_data word."""
+    nsym = 32 * (DW + 2400)
+    fe = FrontEnd(dut, nsym, seed, pulse)
+    host = await power_on(dut, fe, nsym, [("TO_TRAIN", to_train)])
+    trace = Trace()
+    await wait_state(dut, {S_TRAIN, S_FAIL}, 400 + DW, trace)
+    check_calibration(dut, fe, seed)
 
     await wait_state(dut, {S_MISSION, S_FAIL}, to_train + 200, trace)
     dut._log.info(f"seq states (cycle, state): {list(trace)}")

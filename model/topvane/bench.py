@@ -296,6 +296,86 @@ def lane_model(ctle_ac_path, t_s_ps, th_bw_ghz, thresholds_mv, corner, bits, lea
             "eye_width_ui": float(bt.width_ui), "taps": (bt.taps.cm1, bt.taps.cp1, bt.taps.h1)}
 
 
+# ---- stated cases: held samples for the logic bench ------------------------------------------------
+# The front end at tt as its decks measured it at commit cc5b887 (`benches/spice.py
+# benches/decks/DECK.sp --corner tt` for ctle_ac, th_ts, th_bw, ctle_noise and return_loss): the
+# CTLE's pole-zero fit (ctle.fit_rational of that run's ctle_ac.txt: error max 0.020 %, rms 0.003 %
+# over 1 MHz..32 GHz), t_s_ps, th_bw_ghz, ctle_noise_hand_mv_rms (the larger of the two noise
+# figures, 0.839 against 0.773), ctle_offset_sigma_mv and ctle_cin_ff.  Stated, so that the logic
+# bench runs no SPICE; a change of the front end restates them from a new run.
+STATED_CTLE = ctle.Ctle(k=0.6851, fz_ghz=np.array([1.397]), fp_ghz=np.array([8.953, 23.86, 62.77]),
+                        td_ps=0.213, err_max_pct=0.020, err_rms_pct=0.003,
+                        source="ctle_ac at tt, commit cc5b887 (stated)")
+STATED_T_S_PS = 22.42
+STATED_TH_BW_GHZ = 48.93
+STATED_CTLE_NOISE_MV = 0.839
+STATED_CTLE_OFFSET_SIGMA_MV = 1.802
+STATED_CTLE_CIN_FF = 9.66
+CASE_LEAD = 600                     # bits sent before symbol 0 (> M_PRE + L_CUR: a full history)
+
+
+def stated_front_end(gain=1.0, corner=None):
+    """The stated front end (above) with a flat gain after the CTLE (gain.py's H_G = G H: the
+    cursor, ISI, crosstalk and the CTLE's noise and offset scale; thresholds, kT/C and the
+    comparators' noise stay), nominal thresholds, no stated offsets (case2 off: the comparators'
+    own offsets belong to the caller's comparator model)."""
+    fe = FrontEnd.__new__(FrontEnd)
+    fe.ctle = ctle.Ctle(STATED_CTLE.k * gain, STATED_CTLE.fz_ghz, STATED_CTLE.fp_ghz,
+                        STATED_CTLE.td_ps, STATED_CTLE.err_max_pct, STATED_CTLE.err_rms_pct,
+                        f"{STATED_CTLE.source} x gain {gain:g}")
+    fe.th = th.TrackHold(STATED_T_S_PS, STATED_TH_BW_GHZ)
+    fe.thr, fe.thr_src = adc.nominal_mv(), "nominal"
+    fe.noise_mv, fe.off_sigma_mv = STATED_CTLE_NOISE_MV * gain, STATED_CTLE_OFFSET_SIGMA_MV * gain
+    fe.term = channel.Termination.of(corner or {}, STATED_CTLE_CIN_FF * 1e-15)
+    fe.imp = stat.Impairments(ctle_noise_mv=fe.noise_mv, case2=False)
+    return fe
+
+
+def case_samples(variant="16db", gain=1.0, n=4096, seed=1):
+    """Held samples of a stated case, bit by bit: what the 28 comparators of the four slices see.
+
+    PRBS7 victim (all-ones seed), PRBS11 and PRBS15 aggressors (link.lane_streams, synchronous:
+    the model's default phase 0) through the `variant` channel ("16db" or "20db") and the stated
+    front end at `gain`; each symbol k = 0..n-1 is held at the model's best post-equaliser instant
+    tau (lane_model's: taps searched on the statistical eye, DFE and crosstalk included), after
+    CASE_LEAD bits of history:
+
+        v_k = v_k(tau + j_k) + n_k + o,    j_k ~ N(0, sigma_j),  n_k ~ N(0, sigma),
+
+    sigma^2 = sigma_ctle^2 + sigma_kTC^2 (the comparators' own noise is the caller's), sigma_j the
+    stated transmitter and clock jitter (through the slope, as stat.py), o = +3 sigma of the
+    CTLE's offset at this gain (second review, case 1, as a fixed DC shift).  The seeds are
+    seed (noise) and seed + 1 (jitter).
+
+    Returns a dict: bits (n,) uint8 victim bits, v_mv (n,), codes (n,) the counts of v_mv on
+    the nominal thresholds (no offsets), best_instant_ps, cursors_mv (h-1, h0, h1, h2 at tau),
+    taps (the model's c-1, c+1, h1), eye_width_ui (statistical, 1e-9), sigma_mv, sigma_j_ps,
+    offset_mv, loss_db (the channel's SDD21 at 8 GHz).
+    """
+    one_blas_thread(log=lambda m: None)
+    fe = stated_front_end(gain)
+    pl, ch = fe.pulses(variant, held=True)
+    bt = best_eye(pl, fe, 0.0)
+    _, bt = final_eye(pl, fe, 0.0, bt.taps)
+    tau = bt.best_s
+    bits = link.lane_streams(n + CASE_LEAD)
+    k = CASE_LEAD + np.arange(n)
+    dt = 1e-12
+    v0, vm, vp = link.samples(pl, bits, [tau, tau - dt, tau + dt], 0.0, True, k)
+    slope = (vp - vm) / (2 * dt)                                  # mV/s
+    sigma = float(np.hypot(fe.imp.ctle_noise_mv, fe.imp.ktc_mv))
+    sigma_j = fe.imp.sigma_j_s
+    offset = 3 * fe.off_sigma_mv
+    v = (v0 + slope * sigma_j * np.random.default_rng(seed + 1).standard_normal(n)
+         + sigma * np.random.default_rng(seed).standard_normal(n) + offset)
+    cur = pl.cursors(pl.v, [tau], [-1, 0, 1, 2])[0]
+    return {"bits": np.asarray(bits[0][k], dtype=np.uint8), "v_mv": v,
+            "codes": adc.counts(v, fe.thr), "best_instant_ps": tau * 1e12,
+            "cursors_mv": tuple(float(c) for c in cur), "taps": bt.taps.key(),
+            "eye_width_ui": float(bt.width_ui), "sigma_mv": sigma, "sigma_j_ps": sigma_j * 1e12,
+            "offset_mv": offset, "loss_db": float(ch.loss_db)}
+
+
 # ---- plots --------------------------------------------------------------------------------------
 def plot_bathtub(path, bt, bt_lin, bt_n, corner):
     import matplotlib

@@ -100,8 +100,9 @@ Design review G3, F6; the header of rtl/offset_cal.sv gives the equations.
   half a step, none past 0.75 step; bar one step. With code-by-code steps of 1.6..3.5 mV (112
   comparators, 4 seeds): rms 0.88 mV, largest 1.96 mV, each within its own step.
   `tb/offset_cal_params.py` runs the same tests at TRIM_W 5 and 7, SETTLE 3, N_AVG 1 and 2;
-  `tb/sta_offset_cal.py` gives +897.7 ps (TT) and +336.1 ps (SS) of setup slack at 2 ns (RVT,
-  placed and buffered, no routing).
+  `tb/sta_logic.py offset_cal --in-delay 100 --rst-false-path --no-output-delay` gives +897.7 ps
+  (TT) and +336.1 ps (SS) of setup slack and +56.8 / +81.1 ps of hold slack at 2 ns (RVT, placed
+  and buffered, no routing; the merged script's run, equal to the former sta_offset_cal.py's).
 
 ## rx_deser's timing estimate
 
@@ -142,10 +143,11 @@ Tests: `.venv/bin/python tb/run_logic.py eye_scan` (7 testcases, one a seeded Ga
 mu 120, sigma 40, 4096 bits a point, against its tail within 4 binomial sigmas + 0.002).
 Yosys (read_slang, synth -top eye_scan): 356 flops, 3654 generic cells; Verilator --lint-only -Wall
 is clean. Latency 3 cycles (compares and ranks; the take against what is left, the only loop;
-the counts). Timing estimate, `.venv/bin/python tb/sta_eye_scan.py` (Yosys onto the ORFS asap7
-RVT cells, OpenROAD placement and repair_design, placement parasitics, ideal clock, 500 MHz,
-inputs 100 ps after the clock): worst setup / hold slack +883.8 / +57.5 ps (RVT TT), +302.3 /
-+83.7 ps (RVT SS).
+the counts). Timing estimate, `.venv/bin/python tb/sta_logic.py eye_scan --in-delay 100
+--rst-false-path` (Yosys onto the ORFS asap7 RVT cells, OpenROAD placement and repair_design,
+placement parasitics, ideal clock, 500 MHz, inputs 100 ps after the clock): worst setup / hold
+slack +883.8 / +57.5 ps (RVT TT), +302.3 / +83.7 ps (RVT SS) (the merged script's run, equal to
+the former sta_eye_scan.py's).
 
 ## Benches
 
@@ -256,7 +258,7 @@ edge; worst setup arrival in ps:
 |---|---|---|
 | dfe before this branch (`--rtl` at its copy) | 1888 | 2866 (slack -900) |
 | dfe with z selected on the 32-select chain (first cut) | 2719 | 4150 |
-| dfe now | 1174 | 1792 |
+| dfe now (rerun with the merged script: 1173.7 / 1791.9) | 1174 | 1792 |
 | sslms | 1214 | 1830 |
 
 Tests (`.venv/bin/python tb/run_logic.py sslms`, 7 testcases; `dfe`, 4): sslms bit-exact with
