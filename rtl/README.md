@@ -157,6 +157,30 @@ of each results.xml, fails a skip, checks its totals against the runner's own su
 with the line `N passed, N failed` (design review F9). `python3 tb/lane_replay.py --help`
 replays comparator outputs through rx_core.
 
+Figures of the sign-off bench `logic` (`signoff sim signoff/topvane.toml logic --corner tt` at
+c5edc39, 10.0 minutes, one core): tests 94, failures 4 (row logic_failures missed, logic_tests
+met). Its unit rx_core_train (tb/test_rx_core_train.py) brings rx_core up from power-on on the
+link model's stated cases (model/topvane/bench.py, case_samples; comparator offsets sigma 20 mV,
+trim step 2.3 mV, 1.5 mV decision noise) with TO_CAL 4096, TO_TRAIN 2048, TO_LOCK 256; every case
+calibrated (residual rms 0.58..0.78 mV, largest 1.93 mV, no cal_oor) and reached MISSION 9..11
+cycles after LOCK began; mission bits compared with the sent PRBS7 (32768 a case):
+
+| Case | model h-1 / h0 / h1 / h2 (mV) | taps at TRAIN's end cm1 cp1 h1 level offset | mission | verdict |
+|---|---|---|---|---|
+| 16 dB, gain 1.0 | 2.2 / 102.8 / -0.9 / -5.6 | 2 29 127 119 25 | 468 errors in 7200 bits; checker 2444 errors, 251 relocks | miss: h1 at its rail |
+| 16 dB, gain 1.2 | 2.7 / 123.4 / -1.2 / -6.7 | 1 28 127 108 11 | 679 errors in 30944 bits; checker 701, 8 relocks | miss: h1 at its rail |
+| 16 dB, gain 0.8 | 1.8 / 82.3 / -0.9 / -4.4 | 0 31 127 93 16 | 1159 errors in 18432 bits; checker 1876, 81 relocks | miss: cp1, h1 at their rails |
+| 20 dB, gain 1.0 | 4.9 / 77.4 / 7.9 / -1.3 | -1 4 24 83 7 (settled from TRAIN cycle 541) | 0 errors; checker 0 | pass |
+| 20 dB, gain 1.2 | 0.7 / 83.8 / 24.7 / -2.6 | 0 1 32 83 3 (from cycle 269) | 0 errors; checker 0 | pass |
+| 20 dB, gain 0.8 | 3.7 / 61.9 / 6.6 / -1.1 | 0 1 18 64 2 (from cycle 928) | 3 errors; checker 3, 0 relocks | miss: errors |
+
+The 16 dB misses are sslms's cp1 loop (section sslms: it adapts on a_{k-2} and assumes p_1 > 0): the
+stated front end's first post-cursor is slightly negative there (h1 -0.9 mV, h2 -5.6 mV), so cp1
+runs towards its rail and h1 follows to 127 (docs/training_trace.png, top). The long eye scan
+(bench mode, 16 dB case, taps 0 3 21 102): 426656 symbols of d and z equal model.dsp's, and all
+20 scans (4096 bits a point over both rails, one of 2^17 + 3 bits: 29080 mismatches at voff 102)
+equal models.eye_scan on the words the scan saw.
+
 ## Register block (rtl/regs.sv)
 
 APB3 on pclk = rx_clk, zero wait states (pready = 1), byte addresses, one register a word
