@@ -100,8 +100,9 @@ Design review G3, F6; the header of rtl/offset_cal.sv gives the equations.
   half a step, none past 0.75 step; bar one step. With code-by-code steps of 1.6..3.5 mV (112
   comparators, 4 seeds): rms 0.88 mV, largest 1.96 mV, each within its own step.
   `tb/offset_cal_params.py` runs the same tests at TRIM_W 5 and 7, SETTLE 3, N_AVG 1 and 2;
-  `tb/sta_offset_cal.py` gives +897.7 ps (TT) and +336.1 ps (SS) of setup slack at 2 ns (RVT,
-  placed and buffered, no routing).
+  `tb/sta_logic.py offset_cal --in-delay 100 --rst-false-path --no-output-delay` gives +897.7 ps
+  (TT) and +336.1 ps (SS) of setup slack and +56.8 / +81.1 ps of hold slack at 2 ns (RVT, placed
+  and buffered, no routing; the merged script's run, equal to the former sta_offset_cal.py's).
 
 ## rx_deser's timing estimate
 
@@ -142,10 +143,11 @@ Tests: `.venv/bin/python tb/run_logic.py eye_scan` (7 testcases, one a seeded Ga
 mu 120, sigma 40, 4096 bits a point, against its tail within 4 binomial sigmas + 0.002).
 Yosys (read_slang, synth -top eye_scan): 356 flops, 3654 generic cells; Verilator --lint-only -Wall
 is clean. Latency 3 cycles (compares and ranks; the take against what is left, the only loop;
-the counts). Timing estimate, `.venv/bin/python tb/sta_eye_scan.py` (Yosys onto the ORFS asap7
-RVT cells, OpenROAD placement and repair_design, placement parasitics, ideal clock, 500 MHz,
-inputs 100 ps after the clock): worst setup / hold slack +883.8 / +57.5 ps (RVT TT), +302.3 /
-+83.7 ps (RVT SS).
+the counts). Timing estimate, `.venv/bin/python tb/sta_logic.py eye_scan --in-delay 100
+--rst-false-path` (Yosys onto the ORFS asap7 RVT cells, OpenROAD placement and repair_design,
+placement parasitics, ideal clock, 500 MHz, inputs 100 ps after the clock): worst setup / hold
+slack +883.8 / +57.5 ps (RVT TT), +302.3 / +83.7 ps (RVT SS) (the merged script's run, equal to
+the former sta_eye_scan.py's).
 
 ## Benches
 
@@ -154,6 +156,30 @@ through pytest), building under build/logic/<unit>/ (or $TOPVANE_BUILD). It coun
 of each results.xml, fails a skip, checks its totals against the runner's own summary and ends
 with the line `N passed, N failed` (design review F9). `python3 tb/lane_replay.py --help`
 replays comparator outputs through rx_core.
+
+Figures of the sign-off bench `logic` (`signoff sim signoff/topvane.toml logic --corner tt` at
+c5edc39, 10.0 minutes, one core): tests 94, failures 4 (row logic_failures missed, logic_tests
+met). Its unit rx_core_train (tb/test_rx_core_train.py) brings rx_core up from power-on on the
+link model's stated cases (model/topvane/bench.py, case_samples; comparator offsets sigma 20 mV,
+trim step 2.3 mV, 1.5 mV decision noise) with TO_CAL 4096, TO_TRAIN 2048, TO_LOCK 256; every case
+calibrated (residual rms 0.58..0.78 mV, largest 1.93 mV, no cal_oor) and reached MISSION 9..11
+cycles after LOCK began; mission bits compared with the sent PRBS7 (32768 a case):
+
+| Case | model h-1 / h0 / h1 / h2 (mV) | taps at TRAIN's end cm1 cp1 h1 level offset | mission | verdict |
+|---|---|---|---|---|
+| 16 dB, gain 1.0 | 2.2 / 102.8 / -0.9 / -5.6 | 2 29 127 119 25 | 468 errors in 7200 bits; checker 2444 errors, 251 relocks | miss: h1 at its rail |
+| 16 dB, gain 1.2 | 2.7 / 123.4 / -1.2 / -6.7 | 1 28 127 108 11 | 679 errors in 30944 bits; checker 701, 8 relocks | miss: h1 at its rail |
+| 16 dB, gain 0.8 | 1.8 / 82.3 / -0.9 / -4.4 | 0 31 127 93 16 | 1159 errors in 18432 bits; checker 1876, 81 relocks | miss: cp1, h1 at their rails |
+| 20 dB, gain 1.0 | 4.9 / 77.4 / 7.9 / -1.3 | -1 4 24 83 7 (settled from TRAIN cycle 541) | 0 errors; checker 0 | pass |
+| 20 dB, gain 1.2 | 0.7 / 83.8 / 24.7 / -2.6 | 0 1 32 83 3 (from cycle 269) | 0 errors; checker 0 | pass |
+| 20 dB, gain 0.8 | 3.7 / 61.9 / 6.6 / -1.1 | 0 1 18 64 2 (from cycle 928) | 3 errors; checker 3, 0 relocks | miss: errors |
+
+The 16 dB misses are sslms's cp1 loop (section sslms: it adapts on a_{k-2} and assumes p_1 > 0): the
+stated front end's first post-cursor is slightly negative there (h1 -0.9 mV, h2 -5.6 mV), so cp1
+runs towards its rail and h1 follows to 127 (docs/training_trace.png, top). The long eye scan
+(bench mode, 16 dB case, taps 0 3 21 102): 426656 symbols of d and z equal model.dsp's, and all
+20 scans (4096 bits a point over both rails, one of 2^17 + 3 bits: 29080 mismatches at voff 102)
+equal models.eye_scan on the words the scan saw.
 
 ## Register block (rtl/regs.sv)
 
@@ -256,7 +282,7 @@ edge; worst setup arrival in ps:
 |---|---|---|
 | dfe before this branch (`--rtl` at its copy) | 1888 | 2866 (slack -900) |
 | dfe with z selected on the 32-select chain (first cut) | 2719 | 4150 |
-| dfe now | 1174 | 1792 |
+| dfe now (rerun with the merged script: 1173.7 / 1791.9) | 1174 | 1792 |
 | sslms | 1214 | 1830 |
 
 Tests (`.venv/bin/python tb/run_logic.py sslms`, 7 testcases; `dfe`, 4): sslms bit-exact with
