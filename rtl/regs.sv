@@ -38,19 +38,19 @@
 // |      |             |    | [4]     | gen_inj_err: prbs_gen flips one bit   |            |
 // |      |             |    | [5]     | seq_start: (re)start the sequence     |            |
 // | 0x0C | SEQ_CTRL    | RW | [0]     | seq_auto: run the sequence after reset| 0x00000001 |
-// | 0x10 | TO_CAL      | RW | [23:0]  | to_cal: cal time-out, clk_core cycles | 0x00100000 |
-// | 0x14 | TO_TRAIN    | RW | [23:0]  | to_train: training length, cycles     | 0x00010000 |
-// | 0x18 | TO_LOCK     | RW | [23:0]  | to_lock: lock time-out, cycles        | 0x00001000 |
+// | 0x10 | TO_CAL      | RW | [23:0]  | to_cal: cal time-out, clk_core cycles | 0x00001000 |
+// | 0x14 | TO_TRAIN    | RW | [23:0]  | to_train: training length, cycles     | 0x00000800 |
+// | 0x18 | TO_LOCK     | RW | [23:0]  | to_lock: lock time-out, cycles        | 0x00000100 |
 // | 0x1C | TAP_INIT0   | RW | [5:0]   | cm1_init s                            | 0x00000000 |
 // |      |             |    | [13:8]  | cp1_init s                            |            |
 // |      |             |    | [23:16] | h1_init s                             |            |
 // | 0x20 | TAP_INIT1   | RW | [9:0]   | level_init (unsigned), reset 64       | 0x00000040 |
 // |      |             |    | [23:16] | offset_init s                         |            |
-// | 0x24 | LMS_CTRL    | RW | [0]     | lms_en: adaptation allowed, reset 1   | 0x00001F01 |
+// | 0x24 | LMS_CTRL    | RW | [0]     | lms_en: adaptation allowed, reset 1   | 0x00001D01 |
 // |      |             |    | [1]     | lms_freeze: hold every tap            |            |
 // |      |             |    | [5:4]   | lms_gear: step gear                   |            |
 // |      |             |    | [8]     | en_cm1, reset 1                       |            |
-// |      |             |    | [9]     | en_cp1, reset 1                       |            |
+// |      |             |    | [9]     | en_cp1, reset 0 (see below)           |            |
 // |      |             |    | [10]    | en_h1, reset 1                        |            |
 // |      |             |    | [11]    | en_level, reset 1                     |            |
 // |      |             |    | [12]    | en_offset, reset 1                    |            |
@@ -94,10 +94,15 @@
 // Every other address (0x34..0x3C, 0x70..0x7C, 0x98..0xFF and paddr[1:0] != 0) is unmapped.
 // trim: comparator i = 7k + j - 1 (slice k, comparator j) at trim[6i+5:6i] = {ts, t4..t0}.
 // Reset values: seq_auto 1 (the lane calibrates and trains itself after reset), chk_en 1 with
-// chk_sel 0 (PRBS7), lms_en and the five per-tap enables 1 (seq gates the adaptation),
-// level_init 64 = 16 x 4 (c0 = 16 times the mean |x| = 4 of codes spread over 0..7), time-outs
-// 2^20 cycles (2.1 ms) for cal, 2^16 words (2.1 M UI) of training, 2^12 cycles to lock;
-// scan_n_bits 2^20.
+// chk_sel 0 (PRBS7), lms_en and the per-tap enables 1 but en_cp1 0 (seq gates the
+// adaptation), level_init 64 = 16 x 4 (c0 = 16 times the mean |x| = 4 of codes spread over 0..7),
+// time-outs as the architecture budgets them: 4096 cycles for cal (offset_cal takes 294), 2048
+// words (65,536 UI) of training, 256 cycles to lock; scan_n_bits 2^20.
+// en_cp1 resets to 0: with the DFE's h1 on the first post-cursor, the FFE's c+1 is redundant
+// (on d(k-1) the two take equal and opposite steps; on d(k-2), sslms's regressor, c+1 runs away
+// when the first post-cursor after the CTLE is negative: h1 and c+1 went to their rails on the
+// link model's 16 dB codes and on the lane's, docs/failures.md "Training runs away on c+1").
+// c+1 stays at cp1_init unless the host enables it.
 module regs (
   // APB3 slave
   input  logic                pclk,         // = rx_clk (clk_core)
@@ -245,9 +250,9 @@ module regs (
       gen_inj_err <= 1'b0;
       seq_start   <= 1'b0;
       seq_auto    <= 1'b1;
-      to_cal      <= 24'h10_0000;
-      to_train    <= 24'h01_0000;
-      to_lock     <= 24'h00_1000;
+      to_cal      <= 24'h00_1000;   // 4096: offset_cal takes 294
+      to_train    <= 24'h00_0800;   // 2048 (architecture's training budget)
+      to_lock     <= 24'h00_0100;   // 256
       cm1_init    <= 6'sd0;
       cp1_init    <= 6'sd0;
       h1_init     <= 8'sd0;
@@ -257,7 +262,7 @@ module regs (
       lms_freeze  <= 1'b0;
       lms_gear    <= 2'd0;
       en_cm1      <= 1'b1;
-      en_cp1      <= 1'b1;
+      en_cp1      <= 1'b0;          // c+1 held: h1 takes the first post-cursor
       en_h1       <= 1'b1;
       en_level    <= 1'b1;
       en_offset   <= 1'b1;

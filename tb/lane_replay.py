@@ -33,16 +33,13 @@ Comparator outputs (codes): one line per UI (symbol) in time order, the 7 thermo
 slice that sampled it as 0/1 characters, comparator 1 first (1111000: comparators 1..4 high);
 blank lines and lines starting with '#' are skipped; symbol s is taken by slice s mod 4.
 
-Settings written through the APB for the lane (the register map allows both; rtl/README.md):
-  TO_TRAIN = 1024 clk_core cycles (32,768 UI: 32 passes of a 1024-UI window, gear 0 for the
-    first 512, gear 2 for the rest) instead of the reset value 65,536 (2.1 million UI, 2049
-    passes: the same trims, taps within 1 and 0 errors in 2112 bits, but 8 min 43 s of Icarus
-    against 14 s; `python3 tb/test_lane_replay.py --to-train 65536`);
-  LMS_CTRL = 0x1D01: lms_en, cm1, h1, level and offset adapt; cp1 stays at TAP_INIT's 0. sslms
-    adapts cp1 on a_{k-2} (rtl/README.md, sslms), which assumes a first post-cursor p_1 > 0 after
-    the CTLE; the lane's CTLE leaves p_1 about 0 (link model, tt: -2.0 mV against a 103 mV
-    cursor), and with every tap adapting cp1 and h1 run to their rails (docs/failures.md,
-    "Lane bring-up").
+Settings written through the APB for the lane: TO_TRAIN and LMS_CTRL at their reset values
+(rtl/regs.sv), written so that the run states them: TO_TRAIN = 2048 clk_core cycles (65,536 UI:
+64 passes of a 1024-UI window, gear 0 for the first 1024 cycles, gear 2 for the rest) and
+LMS_CTRL = 0x1D01 (lms_en, cm1, h1, level and offset adapt; cp1 stays at TAP_INIT's 0: with h1
+on the first post-cursor, c+1 is redundant, and sslms's c+1, adapted on a_{k-2}, runs away when
+the first post-cursor after the CTLE is negative, as on the lane's codes: docs/failures.md,
+"Lane bring-up").
 
 Prints (`name = value`): cal_trims_match, cal_trims_held (the trims at the end are those of
 cal_done), cal_oor, seq_<state>_end_cycle (rx_clk edges since power-on), seq_trace,
@@ -76,8 +73,8 @@ SOURCES = [ROOT / "rtl" / f"{m}.sv" for m in RTL] + [TB_DIR / "lane_replay" / "l
 
 M = 31                       # largest trim magnitude (offset_cal TRIM_W = 6)
 NCMP = 28
-TO_TRAIN = 1024              # the lane's TRAIN length, clk_core cycles (see the docstring)
-LMS_CTRL = 0x1D01            # the lane's LMS_CTRL: cp1 held (see the docstring)
+TO_TRAIN = 2048              # TO_TRAIN's reset value, clk_core cycles (see the docstring)
+LMS_CTRL = 0x1D01            # LMS_CTRL's reset value: cp1 held (see the docstring)
 STATES = ["reset", "cal", "train", "lock", "mission"]
 INT_FIELDS = ("cal_oor", "cal_symbols", "cal_trims_held", "seq_final_state", "training_passes",
               "errors", "bits_checked", "locked_throughout", "relocks", "latency_symbols",

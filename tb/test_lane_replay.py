@@ -82,7 +82,7 @@ def zero_forcing(codes, sent):
 
 def test_bringup_link_model(lane):
     """From power-on on the link model's lane: rx_core's trims equal the record's, seq runs
-    RESET -> CAL -> TRAIN -> LOCK -> MISSION (TRAIN exactly TO_TRAIN = 1024 cycles), training on
+    RESET -> CAL -> TRAIN -> LOCK -> MISSION (TRAIN exactly TO_TRAIN = 2048 cycles), training on
     the 1024-UI window converges (taps off their rails, within 2 from TRAIN's gear step to its
     end, cm1 and h1 within 1.5 and 4 of the training codes' zero forcing, the level within 16,
     half a code in z, of their mean |z|: sign-sign LMS puts it at the median |z|, on a code),
@@ -98,7 +98,7 @@ def test_bringup_link_model(lane):
     assert fails == [], fails
     assert r["cal_trims_match"] == 1 and r["cal_oor"] == 0
     at = {s: (a, b) for s, a, b in r["trace"]}
-    assert at["train"][1] - at["train"][0] + 1 == 1024
+    assert at["train"][1] - at["train"][0] + 1 == 2048
     assert r["training_passes"] >= 32
     rails = {"cm1": (-32, 31), "cp1": (-32, 31), "h1": (-128, 127), "level": (0, 1023),
              "offset": (-128, 127)}

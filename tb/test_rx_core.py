@@ -392,15 +392,17 @@ def check_calibration(dut, fe, seed):
     return resid
 
 
-async def bring_up(dut, seed, pulse, to_train, mission_words):
-    """Power-on with seq in charge (TO_TRAIN written in the soft reset, the rest at reset
-    values) on FrontEnd(seed, pulse): checks the calibration (residual within one step, no
+async def bring_up(dut, seed, pulse, to_train, mission_words, lms_ctrl=0x1F01):
+    """Power-on with seq in charge (TO_TRAIN and LMS_CTRL written in the soft reset, the rest at
+    reset values; lms_ctrl 0x1F01 enables c+1, which resets held: these channels have a positive
+    first post-cursor, where sslms's c+1 on a(k-2) converges) on FrontEnd(seed, pulse): checks
+    the calibration (residual within one step, no
     cal_oor), the state order and TRAIN's length, then mission_words mission words with the
     checker locked in each, 0 errors and relocks, and the decisions equal to the sent PRBS7.
     Returns the front end, the host, the taps and the index of the next rx_data word."""
     nsym = 32 * (DW + 2400)
     fe = FrontEnd(dut, nsym, seed, pulse)
-    host = await power_on(dut, fe, nsym, [("TO_TRAIN", to_train)])
+    host = await power_on(dut, fe, nsym, [("TO_TRAIN", to_train), ("LMS_CTRL", lms_ctrl)])
     trace = Trace()
     await wait_state(dut, {S_TRAIN, S_FAIL}, 400 + DW, trace)
     check_calibration(dut, fe, seed)

@@ -399,5 +399,10 @@ Each entry: what failed, its cause, its fix. Newest work last within each block.
   a_{k-2}), so cp1's correction has the wrong sign and grows without bound. Fix for the lane
   (registers only; rtl/ unchanged): LMS_CTRL = 0x1D01, cp1 held at 0: cm1 0, h1 0, level 112,
   offset 0 at the end of TRAIN (the codes' zero forcing -0.10, -1.55, mean |z| 102.4), 0 errors
-  in 2112 held-out bits (test_bringup_link_model). The design's fix (cp1's step signed by p_1's
-  estimate, or en_cp1 = 0 at reset) is open.
+  in 2112 held-out bits (test_bringup_link_model). The same on the logic bench's model-made
+  codes (tb/test_rx_core_train.py): at 16 dB, gain 0.8 / 1.0 / 1.2, h1 ended on its +127 rail and
+  cp1 at 28-31, 468 to 1159 direct errors. Design fix (rtl/regs.sv): LMS_CTRL resets to 0x1D01,
+  en_cp1 = 0 (with h1 on the first post-cursor, c+1 is redundant; a host may enable it where the
+  first post-cursor is positive, as rx_core's test_bringup does); the time-outs reset to the
+  architecture's budgets (TO_CAL 4096, TO_TRAIN 2048, TO_LOCK 256; they were 2^20, 2^16, 2^12).
+  After it the three 16 dB cases pass; 20 dB at gain 0.8 keeps 3 errors in 33,056 bits.

@@ -200,12 +200,12 @@ the field, not sign-extended on a read). Access: RW read/write, RO read-only, WP
 | 0x04 | SCRATCH | RW | 0x00000000 | [31:0] scratch (no port) |
 | 0x08 | CMD | WP | 0x00000000 | [0] soft_rst (soft reset request), [1] tap_load (sslms load of the *_init values), [2] cal_start (offset_cal), [3] scan_start (eye_scan), [4] gen_inj_err (prbs_gen flips a bit), [5] seq_start (seq restarts from CAL) |
 | 0x0C | SEQ_CTRL | RW | 0x00000001 | [0] seq_auto (run the sequence after reset) |
-| 0x10 | TO_CAL | RW | 0x00100000 | [23:0] to_cal (cal time-out, clk_core cycles) |
-| 0x14 | TO_TRAIN | RW | 0x00010000 | [23:0] to_train (training length, clk_core cycles) |
-| 0x18 | TO_LOCK | RW | 0x00001000 | [23:0] to_lock (lock time-out, clk_core cycles) |
+| 0x10 | TO_CAL | RW | 0x00001000 | [23:0] to_cal (cal time-out, clk_core cycles) |
+| 0x14 | TO_TRAIN | RW | 0x00000800 | [23:0] to_train (training length, clk_core cycles) |
+| 0x18 | TO_LOCK | RW | 0x00000100 | [23:0] to_lock (lock time-out, clk_core cycles) |
 | 0x1C | TAP_INIT0 | RW | 0x00000000 | [5:0] cm1_init s, [13:8] cp1_init s, [23:16] h1_init s |
 | 0x20 | TAP_INIT1 | RW | 0x00000040 | [9:0] level_init (unsigned, reset 64), [23:16] offset_init s |
-| 0x24 | LMS_CTRL | RW | 0x00001F01 | [0] lms_en (adaptation allowed), [1] lms_freeze (hold every tap), [5:4] lms_gear, [8] en_cm1, [9] en_cp1, [10] en_h1, [11] en_level, [12] en_offset |
+| 0x24 | LMS_CTRL | RW | 0x00001D01 | [0] lms_en (adaptation allowed), [1] lms_freeze (hold every tap), [5:4] lms_gear, [8] en_cm1, [9] en_cp1, [10] en_h1, [11] en_level, [12] en_offset |
 | 0x28 | PRBS_CTRL | RW | 0x00000001 | [0] chk_en, [6:4] chk_sel, [8] gen_en, [14:12] gen_sel, [16] lpbk_en (near-end loopback: prbs_gen into the decoder input) |
 | 0x2C | SCAN_CTRL | RW | 0x00000000 | [11:0] scan_voff s (threshold offset, z units), [16] scan_side (0 ones' rail, 1 zeros' rail) |
 | 0x30 | SCAN_NBITS | RW | 0x00100000 | [31:0] scan_n_bits (symbols to compare) |
