@@ -153,3 +153,27 @@ def test_module_that_cannot_run_fails_every_declared_test():
     n = len(run_logic.declared_tests(ROOT / "tb" / "test_ffe.py", "cocotb"))
     assert n >= 1 and r.returncode != 0
     assert r.stdout.strip().splitlines()[-1] == f"0 passed, {n} failed", r.stdout
+
+
+def test_bench_mode_counts_the_planted_failures_and_exits_zero(planted):
+    """--bench (the sign-off bench `logic`): the same planted copy prints the same counts, and
+    the exit is 0 so that the sign-off run reads the figures (failures = 2 is then a missed
+    row, not a bench that did not run)."""
+    _, n_real, tests = planted
+    d = scratch()
+    r = subprocess.run([sys.executable, str(ROOT / "tb" / "run_logic.py"), "--bench", "--tests",
+                        str(tests), "--build", str(d / "build"), "prbs_chk"],
+                       capture_output=True, text=True, cwd=str(ROOT))
+    lines = r.stdout.strip().splitlines()
+    assert r.returncode == 0, r.stdout + r.stderr
+    assert f"tests = {n_real + 2}" in lines and "failures = 2" in lines
+
+
+def test_bench_mode_with_nothing_run_fails():
+    """--bench with no test run (a unit that does not exist counts one failure; an empty run
+    exits non-zero): a bench that ran nothing is never a pass."""
+    d = scratch()
+    r = subprocess.run([sys.executable, str(ROOT / "tb" / "run_logic.py"), "--bench", "--build",
+                        str(d / "build"), "nosuchunit"],
+                       capture_output=True, text=True, cwd=str(ROOT))
+    assert "failures = 1" in r.stdout.splitlines(), r.stdout

@@ -46,8 +46,9 @@ def one_blas_thread(log=_log):
     """Hold numpy's OpenBLAS to one thread (the machine is shared; its small products gain
     nothing from threads, and idle threads spinning on a loaded machine cost CPU seconds)."""
     import ctypes
-    libs = {line.split()[-1] for line in open("/proc/self/maps")
-            if "openblas" in line.lower() and line.split()[-1].endswith(".so")}
+    with open("/proc/self/maps") as maps:
+        libs = {line.split()[-1] for line in maps
+                if "openblas" in line.lower() and line.split()[-1].endswith(".so")}
     for lib in sorted(libs):
         dll = ctypes.CDLL(lib)
         for sym in ("scipy_openblas_set_num_threads64_", "scipy_openblas_set_num_threads",

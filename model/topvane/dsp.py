@@ -15,8 +15,8 @@ The DFE's recursion d_k = f_k(d_{k-1}) is a chain of maps of {0, 1} onto itself 
 z_k = y_k + h1, f_k(1) from z_k = y_k - h1); their running composition is a prefix scan that
 doubles its reach each step (log2 N steps of array operations).
 
-Taps for the model (choose_taps, as the lane's fit_taps): least squares on the training levels
-and the sent symbols b (+-1),
+Taps for the model (choose_taps, the model's own fit; the lane trains through sslms): least
+squares on the training levels and the sent symbols b (+-1),
 
     16 x_k + c_m1 x_{k+1} + c_p1 x_{k-1} - h1 b_{k-1} = level b_k,
 

@@ -203,11 +203,12 @@ requirements.txt):
 
 - `make lane`: the lane at the typical corner (the whole transistor deck, the logic on its
   comparator outputs) in build/lane_tt/, with its eye plot at build/lane_tt/eye.png.
-- `make test`: every test and the sign-off run, side by side (`make -j3`, each one's output
+- `make test`: every test and the sign-off run, side by side (`make -j2`, each one's output
   printed whole when it ends): `make pytest` (the channel against its analytic S-parameters, the
-  link model, the lane bench's own rules, the logic runner's planted failures, the design-review
-  runs R4 and R7 at tt), `make logic` (the logic's cocotb benches through tb/run_logic.py) and
-  `make signoff` (`signoff run signoff/topvane.toml`). Their run times in the CI run named under
+  link model, the lane bench's own rules, the logic runner's planted failures, the mismatch
+  draws, the design-review runs R4 and R7 at tt) and `make signoff` (`signoff run
+  signoff/topvane.toml`, whose command bench `logic` runs the logic's cocotb benches through
+  tb/run_logic.py; `make logic` runs them alone). Their run times in the CI run named under
   Results: see there.
 
 .ci/run installs what the project uses, runs `make test`, prints signoff/pending and fails on a

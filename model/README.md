@@ -12,11 +12,11 @@ module's docstring holds its equations; the names in the code are their symbols.
 | `ctle.py` | pole-zero fit of the front end's measured .ac (ctle_ac.txt: Hz, real, imaginary of v(ADC input)/v(pad)); prints its error |
 | `th.py` | the T&H: t_s (th_ts.sp) and one track pole (th_bw.sp), the pole's ramp delay taken out (t_s holds it) |
 | `adc.py` | the 3-bit transfer (measured trip points adc_trip_j_mv when a deck prints them, else (j-4) x 30 mV with a note), clipping in the end codes, case 2's threshold shifts |
-| `dsp.py` | FFE and DFE bit-exact with rtl/ffe.sv and rtl/dfe.sv, vectorised (the DFE as a prefix scan); least-squares taps as the lane's fit_taps |
+| `dsp.py` | FFE and DFE bit-exact with rtl/ffe.sv and rtl/dfe.sv, vectorised (the DFE as a prefix scan); least-squares taps (the model's own tap fit; the lane trains through sslms) |
 | `link.py` | pulse responses at the ADC input (or held) by FFT; samples of any streams at any instant; PRBS7/11/15/31, Nyquist, 64/64 |
 | `stat.py` | ISI (exact over a PRBS7 period) and crosstalk (largest cursors enumerated, the rest Gaussian) through the quantiser with Gaussian noise and jitter; FFE, DFE with the previous decision correct; bathtub; eye width at 1e-9; tap search |
 | `budget.py` | the vertical budget at best +- 0.15 UI; the post-equaliser eye height at 1e-9 |
-| `bench.py` | the benches' entry points `blocks_figures` and `lane_model`; bathtub.png and eye.png |
+| `bench.py` | the benches' entry points `blocks_figures` and `lane_model`; bathtub.png and eye.png; `case_samples`, held samples of a stated case (16 or 20 dB channel, a flat front-end gain) for the logic bench's training tests (tb/test_rx_core_train.py) |
 | `gain.py` | the cursor and gain split the model wants: a flat gain after the CTLE, scanned |
 
 Standalone: `python3 model/topvane/bench.py RUN_FOLDER` (blocks_figures on decks already run: the
