@@ -1,10 +1,12 @@
 * adc_slice: one slice of the 4-way interleaved 3-bit flash ADC (level; not a signoff cell).
-* Ports (architecture, "Blocks and ports"): inp inn vcm_in cal ck, the 7 ladder taps, 42 trim bits
+* Ports (architecture, "Blocks and ports"): inp inn calp caln cal ck, the 7 ladder taps, 42 trim bits
 * (comparator j = 1..7, each ts t4 t3 t2 t1 t0), q0..q6 (comparator 1..7), nbias vdd vss.
+* calp caln: cal_ref's level, tied to the hold nodes in cal (the T&H holds (j-4) x 30 mV while the
+* ladder stays in mission: each comparator is nulled at its own threshold, design review G3).
 * clkbuf -> th -> 7 comparators; comparator j gets refp = tap(j-4), refn = tap(4-j), so its
 * threshold sits at (j-4) x 30 mV.  Slice-spanning nets carry 4 fF of wire each (x wire x cscale):
 * the buffer outputs (to 7 comparators), the three slice clocks and each q (to rx_deser).
-.subckt adc_slice inp inn vcm_in cal ck rp3 rp2 rp1 r0 rm1 rm2 rm3
+.subckt adc_slice inp inn calp caln cal ck rp3 rp2 rp1 r0 rm1 rm2 rm3
 + c1ts c1t4 c1t3 c1t2 c1t1 c1t0
 + c2ts c2t4 c2t3 c2t2 c2t1 c2t0
 + c3ts c3t4 c3t3 c3t2 c3t1 c3t0
@@ -14,7 +16,7 @@
 + c7ts c7t4 c7t3 c7t2 c7t1 c7t0
 + q0 q1 q2 q3 q4 q5 q6 nbias vdd vss
 Xck ck thck thckb cmpck vdd vss clkbuf
-Xth inp inn vcm_in cal thck thckb bp bn nbias vdd vss th
+Xth inp inn calp caln cal thck thckb bp bn nbias vdd vss th
 Xc1 bp bn rm3 rp3 cmpck c1ts c1t4 c1t3 c1t2 c1t1 c1t0 q0 qb0 vdd vss comparator
 Xc2 bp bn rm2 rp2 cmpck c2ts c2t4 c2t3 c2t2 c2t1 c2t0 q1 qb1 vdd vss comparator
 Xc3 bp bn rm1 rp1 cmpck c3ts c3t4 c3t3 c3t2 c3t1 c3t0 q2 qb2 vdd vss comparator

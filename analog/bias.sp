@@ -2,7 +2,8 @@
 * Ports: ibias    the bench current, 50 uA DC from vdd into this pin
 *        nb_ctle nb_th nb_lad  the bias unit (docs/conventions.md): the gate voltage of a diode
 *                 nmos_rvt nfin=2 at 20 uA; a sink of nfin=N on it carries about N x 10 uA
-*        vcm_in   CTLE output common mode (replica), the T&H cal tie level (design review R1)
+*        vcm_in   CTLE output common mode (replica), the input of the vcm_lad replica (the T&H's cal
+*                 level now comes from cal_ref, on 5/7 vdd like the CTLE's CM loop: R1, G3)
 *        vcm_lad  T&H buffer output common mode (replica, fed from vcm_in), the ladder centre
 *
 * Bias unit: the bench current flows into one diode nmos_rvt of 5 fins, 10 uA a fin, the unit's
@@ -20,8 +21,8 @@
 * vcm_lad: a 1/2 replica of one T&H buffer side (analog/th.sp): follower nmos_slvt 40/2 = 20 fins
 *   with its gate on vcm_in, sink nmos_rvt 22/2 = 11 fins on the bias unit: equal current density,
 *   so vcm_lad = vcm_in - Vgs(follower) as in the T&H, output resistance 1/gm ~0.7 kohm.
-* Both are decoupled (2 pF) to hold under the T&H cal tie (8 hold sides x 12 fF) and the ladder's
-*   kickback; the ladder's centre draws no DC current from vcm_lad.
+* Both are decoupled (2 pF): vcm_lad against the ladder's kickback, vcm_in as the quiet gate of the
+*   vcm_lad replica; the ladder's centre draws no DC current from vcm_lad.
 * Power at tt: bench 50 uA + vtt replica 10 uA + CTLE replicas ~92 + ~134 + 20 uA (OTA)
 *   + T&H replica ~100 uA = ~406 uA from vdd, ~0.28 mW (rx_term's own vtt divider, 0.07 mW, is outside this block).
 .subckt bias ibias nb_ctle nb_th nb_lad vcm_in vcm_lad vdd vss
@@ -51,11 +52,11 @@ N11r ctr nb_ctle vss vss nmos_rvt nfin=2   $ OTA tail, one bias unit
 N12r cdr cdr vdd vdd pmos_slvt nfin=4      $ mirror diode
 N13r cmr cdr vdd vdd pmos_slvt nfin=4      $ mirror output
 Ccr cmr vss {2p*cscale}                    $ the loop's dominant pole: 2 pF (not the CTLE's 400 fF) puts it well under the 2 pF output's pole (about 50 MHz)
-Cvi vcm_in vss {2p*cscale}                 $ decoupling: the T&H cal tie (about 0.1 pF in all) moves it < 5 %
+Cvi vcm_in vss {2p*cscale}                 $ decoupling: a quiet gate for the vcm_lad replica
 * --- vcm_lad: 1/2 replica of a T&H buffer side ---
 Nfr vdd vcm_in vcm_lad vss nmos_slvt nfin=20  $ 40 / 2 fins: the follower at its own density
 Nkr vcm_lad nb_th vss vss nmos_rvt nfin=11    $ 22 / 2 fins of sink on the bias unit: ~100 uA
-Cvl vcm_lad vss {2p*cscale}                $ decoupling: the ladder ties its taps here on entering cal (upper and lower charges cancel)
+Cvl vcm_lad vss {2p*cscale}                $ decoupling: the ladder servo's reference against kickback
 * --- local wire loads ---
 Cw1 vtr vss {0.15f*wire*cscale}
 Cw2 srr vss {0.15f*wire*cscale}

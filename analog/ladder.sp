@@ -3,7 +3,6 @@
 *                                    comparator j takes refp = tap(j-4), refn = tap(4-j), so its
 *                                    threshold is (j-4) x 2 x 15 mV = (j-4) x 30 mV
 *        vcm_lad  ladder centre (bias.sp: replica of the T&H buffer output CM); a gate input, no DC
-*        cal      1 = ladder current off, every tap = vcm_lad
 *        nbias    the bias unit (gate of a diode nmos_rvt nfin=2 at 20 uA); two 10 uA legs hang on it
 *
 * Step: one current, I_lad = 4 x V_z / R_ref, flows from a cascoded pmos source into rp3, down all six
@@ -21,15 +20,14 @@
 *   sink works even in triode (rm3 is 0.125 V at ss, where vcm_lad is 0.17 V).
 * Kickback: each tap carries 4 pF (x cscale) to vss: 8 comparator inputs x 0.5 fF x 0.7 V = 2.8 fC
 *   moves a tap by 0.7 mV at tt (0.8 mV at ff), under the 1 mV allowance without waiting.
-* Cal: the source's cascode gate goes to vdd, the sink's gate to vss, and pass gates tie r0, rp3 and
-*   rm3 to vcm_lad: the taps collapse within 1 mV in 5-10 ns.  The reference and both loops keep
-*   running, so leaving cal takes under 50 ns to 1 mV at every corner (ladder_cal.sp).
+* Cal: the ladder has no cal state.  Calibration nulls each comparator at its own threshold in
+*   mission bias (design review G3): the T&Hs hold cal_ref's level (j-4) x 30 mV while the ladder
+*   keeps its taps, so a trim absorbs the comparator's reference-pair gain and common-mode errors
+*   at the outer thresholds, which a collapsed ladder (every comparator at 0 mV) could not see.
 * Power at tt: 10 (nbias leg) + 10 (V_z) + 10 (OTA) + 10 (cascode bias) + 10 (servo) + 25 (R_ref)
-*   + 100 (ladder) = 175 uA, 0.12 mW.
-.subckt ladder rp3 rp2 rp1 r0 rm1 rm2 rm3 vcm_lad cal nbias vdd vss
-* --- cal decode ---
-Ncip calb cal vdd vdd pmos_lvt nfin=1      $ static inverter, speed irrelevant
-Ncin calb cal vss vss nmos_lvt nfin=1
+*   + 100 (ladder) = 175 uA, 0.12 mW, in cal as in mission (the ladder no longer stops its
+*   current in cal).
+.subckt ladder rp3 rp2 rp1 r0 rm1 rm2 rm3 vcm_lad nbias vdd vss
 * --- 10 uA from the bias unit, turned into a pmos gate ---
 Nr1 pb nbias vss vss nmos_rvt nfin=1       $ 1 fin on the bias unit: 10 uA
 Npb pb pb vdd vdd pmos_slvt nfin=8         $ diode at 1.25 uA a fin: Vsg ~0.22 V, so Nr1 sees Vds ~0.48 V like the unit diode
@@ -49,7 +47,7 @@ Npoc g pc go vdd pmos_lvt nfin=8           $ cascode: holds Npo's Vsd at Npl's (
 Rref g vss {9.76k*rscale}                  $ R_ref: 25 uA = V_z / R_ref; the step is R_seg / R_ref x 8 V_z
 * --- ladder top source: sets the step ---
 Npl lo pg vdd vdd pmos_rvt nfin=32         $ I_p = 4 x 25 uA = 100 uA, a copy of Npo at equal Vsd
-Nplc rp3 pcl lo vdd pmos_lvt nfin=32       $ cascode: rp3 moves 0.22-0.34 V over corners (vcm_lad), the copy does not
+Nplc rp3 pc lo vdd pmos_lvt nfin=32        $ cascode: rp3 moves 0.22-0.34 V over corners (vcm_lad), the copy does not
 * --- cascode gate: one diode at 10 uA a fin, Vsg ~0.50 V: pc ~0.20 V, so Npl and Npo keep ~0.16 V ---
 Nr2 pc nbias vss vss nmos_rvt nfin=1       $ 10 uA from the bias unit
 Npcb pc pc vdd vdd pmos_rvt nfin=1         $ diode: Vsg(rvt, 10 uA/fin) - Vsg(lvt cascode, 3 uA/fin) = Npl's Vsd
@@ -65,24 +63,9 @@ Npc2b sb1 vcm_lad sb2 vdd pmos_slvt nfin=2
 Npc2c sb2 vcm_lad sb vdd pmos_slvt nfin=2
 Nnc1 c1 c1 vss vss nmos_slvt nfin=3        $ mirror load at 1.7 uA a fin: Vgs ~0.21 V, near the sink's gate (small systematic offset)
 Nnc2 nxl c1 vss vss nmos_slvt nfin=3       $ mirror load, output side: drives the sink gate
-Nnl rm3 nlg vss vss nmos_slvt nfin=64      $ sink, 100 uA at ~1.6 uA a fin; in triode at ss (rm3 ~0.13 V) the loop raises its gate
-Ccc nxl r0 {1p*cscale}                     $ Miller (to r0, which moves with rm3 below 100 MHz but not at a cal edge): unity gain
+Nnl rm3 nxl vss vss nmos_slvt nfin=64      $ sink, 100 uA at ~1.6 uA a fin; in triode at ss (rm3 ~0.13 V) the loop raises its gate
+Ccc nxl r0 {1p*cscale}                     $ Miller (to r0, which moves with rm3 below 100 MHz): unity gain
 *                                            gm_eff / Cc ~14 MHz; a 5 mV step of vcm_lad overshoots < 3 % at every corner
-* --- cal: the top source off, the sink off, the centre and both ends tied to vcm_lad ---
-*     The reference, both loops and every gate but the two switched ones stay at their mission
-*     points, so leaving cal is one ladder RC, not a loop start-up.
-Ntp1 pcl cal pc vdd pmos_lvt nfin=2        $ mission: pass gate pc -> pcl (no DC current: no drop)
-Ntn1 pcl calb pc vss nmos_lvt nfin=2
-Nsp pcl calb vdd vdd pmos_lvt nfin=2       $ cal: top cascode gate to vdd, the source off
-Ntp2 nlg cal nxl vdd pmos_lvt nfin=2       $ mission: pass gate servo output -> sink gate
-Ntn2 nlg calb nxl vss nmos_lvt nfin=2
-Nsn nlg cal vss vss nmos_lvt nfin=2        $ cal: sink gate to vss; the servo idles at balance (r0 = vcm_lad)
-Ntr0n r0 cal vcm_lad vss nmos_lvt nfin=12  $ cal: ties the centre and both ends to vcm_lad so the taps
-Ntr0p r0 calb vcm_lad vdd pmos_lvt nfin=12 $ collapse fast (off in mission: the servo holds r0)
-Ntp3n rp3 cal vcm_lad vss nmos_lvt nfin=12
-Ntp3p rp3 calb vcm_lad vdd pmos_lvt nfin=12
-Ntm3n rm3 cal vcm_lad vss nmos_lvt nfin=12
-Ntm3p rm3 calb vcm_lad vdd pmos_lvt nfin=12
 * --- the ladder: 15 mV a segment at 100 uA ---
 Rp3 rp3 rp2 {150*rscale}                   $ R_seg = 15 mV / 100 uA
 Rp2 rp2 rp1 {150*rscale}
@@ -99,7 +82,6 @@ Cdm1 rm1 vss {4p*cscale}
 Cdm2 rm2 vss {4p*cscale}
 Cdm3 rm3 vss {4p*cscale}
 * --- local wire loads ---
-Cw1 calb vss {0.15f*wire*cscale}
 Cw2 pb vss {0.15f*wire*cscale}
 Cw3 z vss {0.15f*wire*cscale}
 Cw4 ta vss {0.15f*wire*cscale}
@@ -109,10 +91,8 @@ Cw7 g vss {0.15f*wire*cscale}
 Cw8 sa vss {0.15f*wire*cscale}
 Cw11 sb vss {0.15f*wire*cscale}
 Cw12 c1 vss {0.15f*wire*cscale}
-Cw9 pcl vss {0.15f*wire*cscale}
 Cw10 nxl vss {0.15f*wire*cscale}
 Cw13 go vss {0.15f*wire*cscale}
-Cw16 nlg vss {0.15f*wire*cscale}
 Cw17 sa1 vss {0.15f*wire*cscale}
 Cw18 sa2 vss {0.15f*wire*cscale}
 Cw19 sb1 vss {0.15f*wire*cscale}

@@ -1,7 +1,8 @@
 * th: one slice's track-and-hold with buffer (Topvane, ASAP7, 0.7 V).
 * Ports: inp inn  T&H inputs = CTLE outputs (CM 0.45..0.55 V, designed at 0.50 V)
-*        vcm_in   CTLE output CM replica (bias.sp), the tie level in cal (R1)
-*        cal      1 = input switches open, both hold sides tied to vcm_in
+*        calp caln the calibration level from cal_ref (design review G3): in cal hp is tied to
+*                 calp and hn to caln, (j-4) x 30 mV differential on the mission CM (5/7 vdd, R1)
+*        cal      1 = input switches open, hold sides tied to calp / caln, track-start reset off
 *        ck ckb   thck/thckb from clkbuf: ck high tracks, ck low holds
 *        outp outn buffer outputs, CM = vcm_lad (about 0.23 V tt), each loaded by
 *                 4 fF wire + 7 comparator inputs in adc_slice
@@ -12,9 +13,13 @@
 * swing.  The switch gates are driven by local gates that also apply cal, so the hold edge is
 * one gate after thck/thckb.  Each track phase starts with a short reset of the differential
 * hold voltage (see below).  Track bandwidth 49 GHz from the pins (th_bw, tt).
+* Cal: the switch gates are static (gp high, gn low) and the first stage of the local delay is
+* NOR(ck, cal), so the track-start reset stays off: it would short hp to hn at every track start
+* and collapse the calibration level each cycle.  The hold nodes then sit on calp / caln through
+* the tie while the clocks run.
 * Buffer: nmos slvt source follower at ~5 uA a fin (Vgs ~0.27 V) gives an output CM of
 * ~0.23 V from a 0.50 V input, inside the 0.20..0.30 V window for vcm_lad.
-.subckt th inp inn vcm_in cal ck ckb outp outn nbias vdd vss
+.subckt th inp inn calp caln cal ck ckb outp outn nbias vdd vss
 * --- cal decode (static) ---
 Ncbp calb cal vdd vdd pmos_lvt nfin=1   $ static inverter, speed irrelevant
 Ncbn calb cal vss vss nmos_lvt nfin=1
@@ -22,8 +27,13 @@ Ncbn calb cal vss vss nmos_lvt nfin=1
 * the input switches stay open and a switch shorts hp to hn, so a track start loads the CTLE
 * with the present line value only, never with the value held one period before (that kick
 * would reach the tracking neighbour as ISI 3 UI back, which no FFE/DFE tap covers) ---
-Nx1p x1 ck vdd vdd pmos_slvt nfin=2     $ x1..x4: local delay of ck, ~3-5 ps a stage
+* x1 = NOR(ck, cal): low in cal, so x3 = 0 holds rstb high (reset off); in mission as the inverter
+* it was on its falling edge (ck rises: the reset's timing), its rise (after the hold edge) through
+* the series pair is slower and harmless (the next track start is > 100 ps away)
+Nx1c x1c cal vdd vdd pmos_slvt nfin=4   $ series pmos on cal: 4 fins so the pair is near the old 2-fin pull-up
+Nx1p x1 ck x1c vdd pmos_slvt nfin=2     $ x1..x4: local delay of ck, ~3-5 ps a stage (ck's load unchanged)
 Nx1n x1 ck vss vss nmos_slvt nfin=2
+Nx1k x1 cal vss vss nmos_lvt nfin=1     $ cal pull-down, static
 Nx2p x2 x1 vdd vdd pmos_slvt nfin=2
 Nx2n x2 x1 vss vss nmos_slvt nfin=2
 Nx3p x3 x2 vdd vdd pmos_slvt nfin=2
@@ -72,11 +82,18 @@ Ndpp hp gn hp vdd pmos_slvt nfin=14
 Ndnp hp gp hp vss nmos_slvt nfin=5
 Ndpn hn gn hn vdd pmos_slvt nfin=14
 Ndnn hn gp hn vss nmos_slvt nfin=5
-* --- cal tie to vcm_in: small transmission gates, settle over the long cal time ---
-Ntpp vcm_in calb hp vdd pmos_lvt nfin=2
-Ntnp vcm_in cal hp vss nmos_lvt nfin=2
-Ntpn vcm_in calb hn vdd pmos_lvt nfin=2
-Ntnn vcm_in cal hn vss nmos_lvt nfin=2
+* --- cal tie to calp / caln: transmission gates.  The pmos carries the 0.45..0.55 V level (lvt,
+*     10.6 kohm a fin at Vsg 0.5 V, tt); the nmos (Vgs 0.2 V, 210 kohm a fin) only balances.
+*     4 fins: 2.6 kohm into the 12.7 fF hold node, 34 ps, beside cal_ref's line (its mux's
+*     0.74 kohm into 4 hold sides, 15 fF of wire and the mux's junctions), so the hold node is
+*     within 0.25 mV of a new level well inside the 875 ps before offset_cal's first summed word
+*     (cal_levels; 2 fins left it 1.1 ns at ss).  Off in mission: their junctions are part of the
+*     hold node's 2.7 fF, and their leakage of its droop (0.4 nA at tt from the line parked at
+*     vdd: 4 uV over a hold) ---
+Ntpp calp calb hp vdd pmos_lvt nfin=4
+Ntnp calp cal hp vss nmos_lvt nfin=4
+Ntpn caln calb hn vdd pmos_lvt nfin=4
+Ntnn caln cal hn vss nmos_lvt nfin=4
 * --- hold caps: 10 fF + ~2.7 fF of switch, dummy, reset, tie and follower parasitics a side;
 * sized for kT/C <= 0.6 mV a side (sqrt(kT/12.7f) = 0.57 mV at 25 C); a larger cap would slow
 * the CTLE output (400 ohm x (15 fF + 2 tracking slices)) and enlarge the track-start kick ---
@@ -106,4 +123,5 @@ Cw13 rst vss {0.15f*wire*cscale}
 Cw14 xr vss {0.15f*wire*cscale}
 Cw15 xh vss {0.15f*wire*cscale}
 Cw16 yh vss {0.15f*wire*cscale}
+Cw17 x1c vss {0.15f*wire*cscale}
 .ends th

@@ -8,7 +8,8 @@ exits non-zero when a simulation fails or a rule of the run is broken.
     blocks  the block decks of benches/decks at the corner: CTLE peaking (.ac), return loss at
             the pad (.ac), comparator resolve time (every threshold, both signs; thresholds 1 and
             7 at the largest trim code, q on its wire: R9), the T&H's sampling instant t_s (R4)
-            and track bandwidth, the CTLE's noise, and the common modes of R1.
+            and track bandwidth, the CTLE's noise, the common modes of R1, and the calibration
+            level at the hold nodes at each threshold with its settling (G3).
     lane    the whole transistor deck (channel with both aggressors, rx_afe, trims at code 0),
             cut into parallel time segments, then the logic on the comparator outputs; a 1 ps
             reference window, the cost gate, the energy with the clock drive, and the eye with
@@ -41,6 +42,9 @@ BLOCK_DECKS = [
     ("slice_r1", True, ["r1_buf_cm_diff_mv"]),
     ("adc_thresholds", True, ["adc_threshold_error_mv"]),
     ("slice_resolve", True, ["slice_resolve_ps"]),
+    # the calibration level at each threshold, four slices, cal_ref and the ladder (G3, R1)
+    ("cal_levels", True, ["cal_level_error_mv", "cal_settle_ns", "cal_cm_vs_mission_mv"]
+     + [f"cal_level_{j}_mv" for j in range(1, 8)]),
 ]
 
 
@@ -205,7 +209,8 @@ def lane_bits(n_total):
 
 
 def bench_common(phase_ps, smooth=False):
-    """Supply, bench bias current, the four phases, cal off (trims at code 0: the instance line)."""
+    """Supply, bench bias current, the four phases, cal off (cal_thr and trims at code 0: the
+    instance line)."""
     # the supply node is vsup, not vdd: on rx_afe's 206-node instance line ngspice took a node
     # named like the parameter vdd for the parameter itself (docs/failures.md)
     lines = ["Vdd vsup 0 {vdd}", "Vcal cal 0 0"]
@@ -293,7 +298,8 @@ def segment_deck(seg, i0, s_hi, phase_ps, tstop, pad, step, options=TRAN_OPTIONS
     lines += pad_lines(pad, t_r)
     trims = " ".join(["0"] * 168)
     qs = " ".join(f"q{i}" for i in range(28))
-    lines += [f"Xafe padp padn ck0 ck90 ck180 ck270 ibias cal {trims} {qs} vsup 0 rx_afe"]
+    # cal and cal_thr (ct2 ct1 ct0) at 0: the lane runs in mission (its trims at code 0)
+    lines += [f"Xafe padp padn ck0 ck90 ck180 ck270 ibias cal 0 0 0 {trims} {qs} vsup 0 rx_afe"]
     if options:
         lines.append(options)
     vecs = " ".join(f"v(q{i})" for i in range(28))

@@ -1,16 +1,15 @@
 * ladder (behavioural): the ideal reference ladder, same ports and name as analog/ladder.sp.
-* Each tap is an ideal source at vcm_lad + k x 15 mV (k = +3 .. -3) in mission and at vcm_lad in
-* cal (cal above vdd/2), with the transistor ladder's 4 pF (x cscale) of decoupling behind 10 ohm
-* so a kick sees the same charge store.  nbias is unused (no current drawn).
-.subckt ladder rp3 rp2 rp1 r0 rm1 rm2 rm3 vcm_lad cal nbias vdd vss
-Bon on vss V = V(cal,vss) > V(vdd,vss)/2 ? 0 : 1
-Bp3 ip3 vss V = V(vcm_lad,vss) + 0.045*V(on,vss)
-Bp2 ip2 vss V = V(vcm_lad,vss) + 0.030*V(on,vss)
-Bp1 ip1 vss V = V(vcm_lad,vss) + 0.015*V(on,vss)
+* Each tap is an ideal source at vcm_lad + k x 15 mV (k = +3 .. -3), in cal as in mission (the
+* ladder has no cal state), with the transistor ladder's 4 pF (x cscale) of decoupling behind
+* 10 ohm so a kick sees the same charge store.  nbias is unused (no current drawn).
+.subckt ladder rp3 rp2 rp1 r0 rm1 rm2 rm3 vcm_lad nbias vdd vss
+Bp3 ip3 vss V = V(vcm_lad,vss) + 0.045
+Bp2 ip2 vss V = V(vcm_lad,vss) + 0.030
+Bp1 ip1 vss V = V(vcm_lad,vss) + 0.015
 B0  i0  vss V = V(vcm_lad,vss)
-Bm1 im1 vss V = V(vcm_lad,vss) - 0.015*V(on,vss)
-Bm2 im2 vss V = V(vcm_lad,vss) - 0.030*V(on,vss)
-Bm3 im3 vss V = V(vcm_lad,vss) - 0.045*V(on,vss)
+Bm1 im1 vss V = V(vcm_lad,vss) - 0.015
+Bm2 im2 vss V = V(vcm_lad,vss) - 0.030
+Bm3 im3 vss V = V(vcm_lad,vss) - 0.045
 Rp3 ip3 rp3 10
 Rp2 ip2 rp2 10
 Rp1 ip1 rp1 10

@@ -35,7 +35,11 @@ Ib vdd ibias 50u
 Vcal cal 0 0
 Vck ck 0 pulse({vdd} 0 150p 10p 10p 115p {tper})
 Xbias ibias nb_ctle nb_th nb_lad vcm_in vcm_lad vdd 0 bias
-Xlad rp3 rp2 rp1 r0 rm1 rm2 rm3 vcm_lad cal nb_lad vdd 0 ladder
+Xlad rp3 rp2 rp1 r0 rm1 rm2 rm3 vcm_lad nb_lad vdd 0 ladder
+* cal_ref as in rx_afe (cal 0, cal_thr 0: its lines parked, the T&H's tie open), 15 fF a line
+Xcref cal 0 0 0 calp caln vdd 0 cal_ref
+Cwcp calp 0 {15f*wire*cscale}
+Cwcn caln 0 {15f*wire*cscale}
 * the level: d (volts, differential) from a PWL the control block rewrites each step
 Vd d 0 pwl(0 -0.25 1n -0.25)
 Ecm cmb 0 vcm_in 0 1
@@ -48,7 +52,7 @@ Rsp inpx inp 400
 Rsn innx inn 400
 Cwp inp 0 {15f*wire*cscale}
 Cwn inn 0 {15f*wire*cscale}
-Xs inp inn vcm_in cal ck rp3 rp2 rp1 r0 rm1 rm2 rm3
+Xs inp inn calp caln cal ck rp3 rp2 rp1 r0 rm1 rm2 rm3
 + 0 0 0 0 0 0  0 0 0 0 0 0  0 0 0 0 0 0  0 0 0 0 0 0  0 0 0 0 0 0  0 0 0 0 0 0  0 0 0 0 0 0
 + q0 q1 q2 q3 q4 q5 q6 nb_th vdd 0 adc_slice
 * q loads: 1 fF of logic input each (the slice carries the 4 fF of wire)

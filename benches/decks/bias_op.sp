@@ -2,7 +2,7 @@
 * The bench current (50 uA) comes from its own supply so that it is counted; the bias unit's own
 * diode (nmos_rvt nfin=2, 20 uA ideal) is beside it for comparison.  The real blocks hang on the
 * outputs as in rx_afe: rx_term (pads at vtt, no signal) -> ctle on nb_ctle, one th tracking (ck
-* high, cal 0) on nb_th and vcm_in, the ladder on nb_lad and vcm_lad.  The replicas are then
+* high, cal 0) on nb_th with cal_ref's idle lines on its tie, the ladder on nb_lad and vcm_lad.  The replicas are then
 * compared with the CTLE output CM and the T&H buffer output CM they stand for (R1).
 Vdd vdd 0 {vdd}
 Vddb vddb 0 {vdd}
@@ -16,8 +16,9 @@ Vckb ckb 0 0
 Xbias ibias nb_ctle nb_th nb_lad vcm_in vcm_lad vddb 0 bias
 Xterm padp padn vtt vddt 0 rx_term
 Xctle padp padn cop con nb_ctle vdd 0 ctle
-Xth cop con vcm_in cal ck ckb bp bn nb_th vdd 0 th
-Xlad rp3 rp2 rp1 r0 rm1 rm2 rm3 vcm_lad cal nb_lad vdd 0 ladder
+Xth cop con calp caln cal ck ckb bp bn nb_th vdd 0 th
+Xlad rp3 rp2 rp1 r0 rm1 rm2 rm3 vcm_lad nb_lad vdd 0 ladder
+Xcref cal 0 0 0 calp caln vdd 0 cal_ref
 Cw1 vcm_in 0 {15f*wire*cscale}
 Cw2 vcm_lad 0 {15f*wire*cscale}
 Cw3 nb_ctle 0 {15f*wire*cscale}

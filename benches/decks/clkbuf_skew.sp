@@ -27,10 +27,10 @@ Xc0 ck0 t0 tb0 c0 vddcb 0 clkbuf
 Xc1 ck1 t1 tb1 c1 vddcb 0 clkbuf
 Xc2 ck2 t2 tb2 c2 vddcb 0 clkbuf
 Xc3 ck3 t3 tb3 c3 vddcb 0 clkbuf
-Xt0 lp ln cm 0 t0 tb0 op0 on0 nb vdd 0 th
-Xt1 lp ln cm 0 t1 tb1 op1 on1 nb vdd 0 th
-Xt2 lp ln cm 0 t2 tb2 op2 on2 nb vdd 0 th
-Xt3 lp ln cm 0 t3 tb3 op3 on3 nb vdd 0 th
+Xt0 lp ln cm cm 0 t0 tb0 op0 on0 nb vdd 0 th
+Xt1 lp ln cm cm 0 t1 tb1 op1 on1 nb vdd 0 th
+Xt2 lp ln cm cm 0 t2 tb2 op2 on2 nb vdd 0 th
+Xt3 lp ln cm cm 0 t3 tb3 op3 on3 nb vdd 0 th
 Ca0 t0 0 {4f*wire*cscale}
 Ca1 t1 0 {4f*wire*cscale}
 Ca2 t2 0 {4f*wire*cscale}

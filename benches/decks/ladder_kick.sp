@@ -11,8 +11,7 @@ Ibu vdd nb 20u
 Nbu nb nb 0 0 nmos_rvt nfin=2
 Ib vdd ibias 50u
 Xbias ibias nbc nbt nbl vcm_in vcm_lad vdd 0 bias
-Vcal cal 0 0
-Xlad rp3 rp2 rp1 r0 rm1 rm2 rm3 vcm_lad cal nb vdd 0 ladder
+Xlad rp3 rp2 rp1 r0 rm1 rm2 rm3 vcm_lad nb vdd 0 ladder
 Cw_rp3 rp3 0 {15f*wire*cscale}
 Cw_rp2 rp2 0 {15f*wire*cscale}
 Cw_rp1 rp1 0 {15f*wire*cscale}

@@ -1,4 +1,4 @@
-* ladder_op: the ladder's taps in mission and in cal, its step, tap error, power and centre.
+* ladder_op: the ladder's taps, its step, tap error, power and centre (the ladder has no cal state).
 * The block alone: nbias from the bias unit's own diode (nmos_rvt nfin=2, 20 uA ideal), vcm_lad
 * from bias.sp (the T&H buffer CM replica, on the bench current), and each tap carrying the
 * 15 fF wire load of the level above.  The ladder has its own supply so its power is its own.
@@ -12,8 +12,7 @@ Ibu vdd nb 20u
 Nbu nb nb 0 0 nmos_rvt nfin=2
 Ib vdd ibias 50u
 Xbias ibias nbc nbt nbl vcm_in vcm_lad vdd 0 bias
-Vcal cal 0 0
-Xlad rp3 rp2 rp1 r0 rm1 rm2 rm3 vcm_lad cal nb vddl 0 ladder
+Xlad rp3 rp2 rp1 r0 rm1 rm2 rm3 vcm_lad nb vddl 0 ladder
 Cw_rp3 rp3 0 {15f*wire*cscale}
 Cw_rp2 rp2 0 {15f*wire*cscale}
 Cw_rp1 rp1 0 {15f*wire*cscale}
@@ -96,21 +95,5 @@ echo "ladder_tap_abs_err_mv = $&tabs"
 echo "ladder_centre_mv = $&icen"
 echo "ladder_power_mw = $&pw"
 echo "vcm_lad = $&vc"
-alter vcal dc = $&vddv
-op
-let c = vector(7)
-let c[0] = v(rm3)
-let c[1] = v(rm2)
-let c[2] = v(rm1)
-let c[3] = v(r0)
-let c[4] = v(rp1)
-let c[5] = v(rp2)
-let c[6] = v(rp3)
-let spread = (vecmax(c) - vecmin(c))*1000
-let cdev = vecmax(abs(c - v(vcm_lad)))*1000
-let pwc = -i(vddl)*vddv*1000
-echo "ladder_cal_spread_mv = $&spread"
-echo "ladder_cal_dev_mv = $&cdev"
-echo "ladder_cal_power_mw = $&pwc"
 echo DONE
 .endc

@@ -1,9 +1,11 @@
 * Design review R1: the operating point of one ADC slice in calibration and in mission.
-* rx_term + ctle + bias + ladder + one adc_slice, pads at the termination's own vtt (no signal),
-* the bench phase held high (the T&H tracks), trims at code 0.  Mission: cal = 0, the T&H takes
-* the CTLE output.  Calibration: cal = vdd, the T&H ties its hold sides to vcm_in and the ladder
-* collapses onto vcm_lad.  R1 asks that the buffer output (the comparators' input) common mode be
-* the same in both states within 10 mV, and that the ladder centre sit on it.
+* rx_term + ctle + bias + ladder + cal_ref + one adc_slice, pads at the termination's own vtt (no
+* signal), the bench phase held high, trims at code 0.  Mission: cal = 0, the T&H takes the CTLE
+* output.  Calibration: cal = vdd, cal_thr = 0: the T&H ties its hold sides to cal_ref's calp and
+* caln (0 mV on 5/7 vdd) and the ladder stays in mission (design review G3).  R1 asks that the
+* buffer output (the comparators' input) common mode be the same in both states within 10 mV, and
+* that the ladder centre sit on it.  r1_cal_ladder_shift_mv: the worst tap's move from mission to
+* cal (the ladder has no cal state: only the buffers' common mode may move it).
 Vdd vdd 0 {vdd}
 Ib vdd ibias 50u
 Vck ck 0 {vdd}
@@ -11,8 +13,11 @@ Vcal cal 0 0
 Xterm padp padn vtt vdd 0 rx_term
 Xctle padp padn cop con nb_ctle vdd 0 ctle
 Xbias ibias nb_ctle nb_th nb_lad vcm_in vcm_lad vdd 0 bias
-Xlad rp3 rp2 rp1 r0 rm1 rm2 rm3 vcm_lad cal nb_lad vdd 0 ladder
-Xs cop con vcm_in cal ck rp3 rp2 rp1 r0 rm1 rm2 rm3
+Xlad rp3 rp2 rp1 r0 rm1 rm2 rm3 vcm_lad nb_lad vdd 0 ladder
+Xcref cal 0 0 0 calp caln vdd 0 cal_ref
+Cwcp calp 0 {15f*wire*cscale}
+Cwcn caln 0 {15f*wire*cscale}
+Xs cop con calp caln cal ck rp3 rp2 rp1 r0 rm1 rm2 rm3
 + 0 0 0 0 0 0  0 0 0 0 0 0  0 0 0 0 0 0  0 0 0 0 0 0  0 0 0 0 0 0  0 0 0 0 0 0  0 0 0 0 0 0
 + q0 q1 q2 q3 q4 q5 q6 nb_th vdd 0 adc_slice
 * the comparators' SR latches are bistable: their operating point is named, q low, or .op
@@ -28,14 +33,32 @@ let mis_in = (v(cop)+v(con))/2
 let mis_buf = (v(xs.bp)+v(xs.bn))/2
 let mis_lad = v(r0)
 let mis_vcmin = v(vcm_in)
+let mis_tap = vector(7)
+let mis_tap[0] = v(rm3)
+let mis_tap[1] = v(rm2)
+let mis_tap[2] = v(rm1)
+let mis_tap[3] = v(r0)
+let mis_tap[4] = v(rp1)
+let mis_tap[5] = v(rp2)
+let mis_tap[6] = v(rp3)
 alter vcal dc = $&vddv
 op
+let cal_tap = vector(7)
+let cal_tap[0] = v(rm3)
+let cal_tap[1] = v(rm2)
+let cal_tap[2] = v(rm1)
+let cal_tap[3] = v(r0)
+let cal_tap[4] = v(rp1)
+let cal_tap[5] = v(rp2)
+let cal_tap[6] = v(rp3)
+let lad_shift = vecmax(abs(cal_tap - op1.mis_tap))*1000
+let cal_lvl_cm = (v(calp)+v(caln))/2
+let cal_lvl_d = (v(calp)-v(caln))*1000
 let cal_buf = (v(xs.bp)+v(xs.bn))/2
 let mis_in = op1.mis_in
 let mis_buf = op1.mis_buf
 let mis_lad = op1.mis_lad
 let mis_vcmin = op1.mis_vcmin
-let cal_spread = (v(rp3)-v(rm3))*1000
 let d_buf = abs(cal_buf - mis_buf)*1000
 let d_lad = abs(mis_lad - mis_buf)*1000
 let d_vcmin = abs(mis_vcmin - mis_in)*1000
@@ -46,6 +69,8 @@ echo "r1_buf_cm_cal = $&cal_buf"
 echo "r1_buf_cm_diff_mv = $&d_buf"
 echo "r1_ladder_vs_buf_mv = $&d_lad"
 echo "r1_vcm_in_vs_ctle_mv = $&d_vcmin"
-echo "r1_cal_ladder_spread_mv = $&cal_spread"
+echo "r1_cal_ladder_shift_mv = $&lad_shift"
+echo "r1_cal_level_cm = $&cal_lvl_cm"
+echo "r1_cal_level_mv = $&cal_lvl_d"
 echo DONE
 .endc

@@ -25,7 +25,11 @@ Vhi hi 0 {vdd}
 Vts1 ts1 0 0
 Vts7 ts7 0 {vdd}
 Xbias ibias nb_ctle nb_th nb_lad vcm_in vcm_lad vdd 0 bias
-Xlad rp3 rp2 rp1 r0 rm1 rm2 rm3 vcm_lad cal nb_lad vdd 0 ladder
+Xlad rp3 rp2 rp1 r0 rm1 rm2 rm3 vcm_lad nb_lad vdd 0 ladder
+* cal_ref as in rx_afe (cal 0, cal_thr 0: its lines parked, the T&H's tie open), 15 fF a line
+Xcref cal 0 0 0 calp caln vdd 0 cal_ref
+Cwcp calp 0 {15f*wire*cscale}
+Cwcn caln 0 {15f*wire*cscale}
 Vd d 0 pwl(0 -0.25 1n -0.25)
 Ecm cmb 0 vcm_in 0 1
 * the CTLE's output as seen by the T&H: 400 ohm of source (as in the T&H decks) and 15 fF of
@@ -37,7 +41,7 @@ Rsp inpx inp 400
 Rsn innx inn 400
 Cwp inp 0 {15f*wire*cscale}
 Cwn inn 0 {15f*wire*cscale}
-Xs inp inn vcm_in cal ck rp3 rp2 rp1 r0 rm1 rm2 rm3
+Xs inp inn calp caln cal ck rp3 rp2 rp1 r0 rm1 rm2 rm3
 + ts1 hi hi hi hi hi  0 0 0 0 0 0  0 0 0 0 0 0  0 0 0 0 0 0  0 0 0 0 0 0  0 0 0 0 0 0  ts7 hi hi hi hi hi
 + q0 q1 q2 q3 q4 q5 q6 nb_th vdd 0 adc_slice
 Cq0 q0 0 {1f*cscale}

@@ -8,8 +8,8 @@
 *   th_cin_hold_ff  the same while holding (switch off)
 *   th_buf_out_cm   buffer output common mode in track, zero differential input (.op)
 *   th_cal_out_cm   the same in cal (cal high, ck high, 100 mV differential at the pins): R1
-*   th_cal_diff_mv  differential buffer output in cal (input open, both sides at vcm_in)
-*   th_chold_ff     total capacitance of one hold node (from the cal instance's vcm_in pin)
+*   th_cal_diff_mv  differential buffer output in cal (input open, calp and caln both on cvm)
+*   th_chold_ff     total capacitance of one hold node (from the cal instance's cvm node, both ties)
 *   th_ktc_se_mv    sqrt(kT/C) of one hold node at the corner's temperature
 *   th_ktc_mv       the differential value, sqrt(2kT/C)
 Vdd vdd 0 {vdd}
@@ -28,14 +28,14 @@ Cip pp 0 {15f*wire*cscale}
 Cin pn 0 {15f*wire*cscale}
 Vmp pp inp 0
 Vmn pn inn 0
-Xth inp inn cm 0 ck ckb outp outn nb vdd 0 th
+Xth inp inn cm cm 0 ck ckb outp outn nb vdd 0 th
 Cop outp 0 {(4f*wire+7f)*cscale}
 Con outn 0 {(4f*wire+7f)*cscale}
 * a second T&H held (switch off) on its own source, for the input capacitance in hold
 Vhp hp cm dc 0 ac 0.5
 Vmh hp hinp 0
 Vhn hinn cm 0
-Xthh hinp hinn cm 0 ckh ckbh houtp houtn nb vdd 0 th
+Xthh hinp hinn cm cm 0 ckh ckbh houtp houtn nb vdd 0 th
 Choutp houtp 0 {(4f*wire+7f)*cscale}
 Choutn houtn 0 {(4f*wire+7f)*cscale}
 * a third T&H in cal with a differential input that it must ignore
@@ -43,7 +43,7 @@ Vcp cinp cm 0.05
 Vcn cinn cm -0.05
 Vcal calh 0 {vdd}
 Vcvm cvm cm dc 0 ac 1
-Xthc cinp cinn cvm calh ck ckb coutp coutn nb vdd 0 th
+Xthc cinp cinn cvm cvm calh ck ckb coutp coutn nb vdd 0 th
 Ccoutp coutp 0 {(4f*wire+7f)*cscale}
 Ccoutn coutn 0 {(4f*wire+7f)*cscale}
 .csparam vddv={vdd}
@@ -80,8 +80,8 @@ echo "th_bw_src_ghz = $&b"
 echo "th_buf_bw_ghz = $&c"
 echo "th_cin_ff = $&cin"
 echo "th_cin_hold_ff = $&ch"
-* kT/C from the hold-node capacitance: in cal the hold nodes hang on vcm_in, so the capacitance
-* seen at the cal instance's vcm_in pin is both hold nodes (switch, tie, dummy, reset and follower
+* kT/C from the hold-node capacitance: in cal the hold nodes hang on calp and caln, both on cvm here,
+* so the capacitance seen at cvm is both hold nodes (switch, tie, dummy, reset and follower
 * parasitics included).  .noise is not used: the kit's BSIM-CMG through OSDI gives a flat,
 * unfiltered noise floor on every node.
 let ycal = i(Vcvm)/v(cvm)

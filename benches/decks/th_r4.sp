@@ -26,7 +26,7 @@ RspA spA inpA 400
 RsnA snA innA 400
 CipA inpA 0 {15f*wire*cscale}
 CinA innA 0 {15f*wire*cscale}
-XthA inpA innA cm 0 thckA thckbA outpA outnA nb vddth 0 th
+XthA inpA innA cm cm 0 thckA thckbA outpA outnA nb vddth 0 th
 CopA outpA 0 {(4f*wire+7f)*cscale}
 ConA outnA 0 {(4f*wire+7f)*cscale}
 EdiA diA 0 inpA innA 1
@@ -35,7 +35,7 @@ Vthdc vdddc 0 {vdd}
 Vdc dcd 0 0
 Edcp dcp cm dcd 0 0.5
 Edcn dcn cm dcd 0 -0.5
-Xthdc dcp dcn cm 0 vdddc 0 dcop dcon nb vdddc 0 th
+Xthdc dcp dcn cm cm 0 vdddc 0 dcop dcon nb vdddc 0 th
 Cdcp dcop 0 {(4f*wire+7f)*cscale}
 Cdcn dcon 0 {(4f*wire+7f)*cscale}
 EdoA doA 0 outpA outnA 1
@@ -50,7 +50,7 @@ RspB spB inpB 400
 RsnB snB innB 400
 CipB inpB 0 {15f*wire*cscale}
 CinB innB 0 {15f*wire*cscale}
-XthB inpB innB cm 0 thckB thckbB outpB outnB nb vddth 0 th
+XthB inpB innB cm cm 0 thckB thckbB outpB outnB nb vddth 0 th
 CopB outpB 0 {(4f*wire+7f)*cscale}
 ConB outnB 0 {(4f*wire+7f)*cscale}
 EdiB diB 0 inpB innB 1

@@ -39,27 +39,27 @@ RsnA sn lnA 400
 CipA lpA 0 {15f*wire*cscale}
 CinA lnA 0 {15f*wire*cscale}
 XcbA1 ck tA1 tbA1 cA1 vdd 0 clkbuf
-XthA1 lpA lnA cm 0 tA1 tbA1 opA1 onA1 nb vdd 0 th
+XthA1 lpA lnA cm cm 0 tA1 tbA1 opA1 onA1 nb vdd 0 th
 XcbA2 ck2 tA2 tbA2 cA2 vdd 0 clkbuf
-XthA2 lpA lnA cm 0 tA2 tbA2 opA2 onA2 nb vdd 0 th
+XthA2 lpA lnA cm cm 0 tA2 tbA2 opA2 onA2 nb vdd 0 th
 * copy B: slice k+2 never tracks
 RspB sp lpB 400
 RsnB sn lnB 400
 CipB lpB 0 {15f*wire*cscale}
 CinB lnB 0 {15f*wire*cscale}
 XcbB1 ck tB1 tbB1 cB1 vdd 0 clkbuf
-XthB1 lpB lnB cm 0 tB1 tbB1 opB1 onB1 nb vdd 0 th
+XthB1 lpB lnB cm cm 0 tB1 tbB1 opB1 onB1 nb vdd 0 th
 XcbB2 ck2d tB2 tbB2 cB2 vdd 0 clkbuf
-XthB2 lpB lnB cm 0 tB2 tbB2 opB2 onB2 nb vdd 0 th
+XthB2 lpB lnB cm cm 0 tB2 tbB2 opB2 onB2 nb vdd 0 th
 * copy C: both slices live, symbol k-2 flipped
 RspC spC lpC 400
 RsnC snC lnC 400
 CipC lpC 0 {15f*wire*cscale}
 CinC lnC 0 {15f*wire*cscale}
 XcbC1 ck tC1 tbC1 cC1 vdd 0 clkbuf
-XthC1 lpC lnC cm 0 tC1 tbC1 opC1 onC1 nb vdd 0 th
+XthC1 lpC lnC cm cm 0 tC1 tbC1 opC1 onC1 nb vdd 0 th
 XcbC2 ck2 tC2 tbC2 cC2 vdd 0 clkbuf
-XthC2 lpC lnC cm 0 tC2 tbC2 opC2 onC2 nb vdd 0 th
+XthC2 lpC lnC cm cm 0 tC2 tbC2 opC2 onC2 nb vdd 0 th
 Ct13 tC1 0 {4f*wire*cscale}
 Ct14 tbC1 0 {4f*wire*cscale}
 Ct15 cC1 0 {(4f*wire+7*1.5f)*cscale}

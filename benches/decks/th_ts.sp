@@ -27,7 +27,7 @@ Rsp sp inp 400
 Rsn sn inn 400
 Cip inp 0 {15f*wire*cscale}
 Cin inn 0 {15f*wire*cscale}
-Xth inp inn cm 0 thck thckb outp outn nb vddth 0 th
+Xth inp inn cm cm 0 thck thckb outp outn nb vddth 0 th
 * buffer loads: 4 fF slice wire + 7 comparator inputs of 1.0 fF a side (also on the DC copy)
 Cop outp 0 {(4f*wire+7f)*cscale}
 Con outn 0 {(4f*wire+7f)*cscale}
@@ -35,7 +35,7 @@ Con outn 0 {(4f*wire+7f)*cscale}
 Vdc dcd 0 0
 Edcp dcp cm dcd 0 0.5
 Edcn dcn cm dcd 0 -0.5
-Xthdc dcp dcn cm 0 vdddc 0 dcop dcon nb vdddc 0 th
+Xthdc dcp dcn cm cm 0 vdddc 0 dcop dcon nb vdddc 0 th
 Cdcp dcop 0 {(4f*wire+7f)*cscale}
 Cdcn dcon 0 {(4f*wire+7f)*cscale}
 Edi di 0 inp inn 1
