@@ -8,7 +8,8 @@ exits non-zero when a simulation fails or a rule of the run is broken.
     blocks  the block decks of benches/decks at the corner: CTLE peaking (.ac), return loss at
             the pad (.ac), comparator resolve time (every threshold, both signs; thresholds 1 and
             7 at the largest trim code, q on its wire: R9), the T&H's sampling instant t_s (R4)
-            and track bandwidth, the CTLE's noise, and the common modes of R1.
+            and track bandwidth, the CTLE's noise, the common modes of R1, and the calibration
+            level at the hold nodes at each threshold with its settling (G3).
     lane    the whole transistor deck (channel with both aggressors, rx_afe, trims at code 0),
             cut into parallel time segments, then the logic on the comparator outputs; a 1 ps
             reference window, the cost gate, the energy with the clock drive, and the eye with
@@ -42,6 +43,9 @@ BLOCK_DECKS = [
     ("slice_r1", True, ["r1_buf_cm_diff_mv"]),
     ("adc_thresholds", True, ["adc_threshold_error_mv"]),
     ("slice_resolve", True, ["slice_resolve_ps"]),
+    # the calibration level at each threshold, four slices, cal_ref and the ladder (G3, R1)
+    ("cal_levels", True, ["cal_level_error_mv", "cal_settle_ns", "cal_cm_vs_mission_mv"]
+     + [f"cal_level_{j}_mv" for j in range(1, 8)]),
 ]
 
 
@@ -206,7 +210,8 @@ def lane_bits(n_total):
 
 
 def bench_common(phase_ps, smooth=False):
-    """Supply, bench bias current, the four phases, cal off (trims at code 0: the instance line)."""
+    """Supply, bench bias current, the four phases, cal off (cal_thr and trims at code 0: the
+    instance line)."""
     # the supply node is vsup, not vdd: on rx_afe's 206-node instance line ngspice took a node
     # named like the parameter vdd for the parameter itself (docs/failures.md)
     lines = ["Vdd vsup 0 {vdd}", "Vcal cal 0 0"]
@@ -228,12 +233,13 @@ NO_TRIMS = [0] * 168     # s<k>c<j> ts t4 t3 t2 t1 t0 in rx_afe's port order
 
 
 def afe_line(trims):
-    """rx_afe's instance line: pads, the bench phases, bias, cal off, the trims, q0..q27."""
+    """rx_afe's instance line: pads, the bench phases, bias, cal and cal_thr, the trims, q0..q27."""
     if len(trims) != 168 or set(trims) - {0, 1}:
         raise ValueError("168 trim bits of 0/1")
     t = " ".join("vsup" if b else "0" for b in trims)
     qs = " ".join(f"q{i}" for i in range(28))
-    return f"Xafe padp padn ck0 ck90 ck180 ck270 ibias cal {t} {qs} vsup 0 rx_afe"
+    # cal and cal_thr (ct2 ct1 ct0) at 0: the lane's segments run in mission
+    return f"Xafe padp padn ck0 ck90 ck180 ck270 ibias cal 0 0 0 {t} {qs} vsup 0 rx_afe"
 
 
 def front_end(folder, seed=LANE_SEED, trims=None, extra=None):
