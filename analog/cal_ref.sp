@@ -1,5 +1,5 @@
 * cal_ref: the calibration level of the Topvane front end (ASAP7, 0.7 V; design review G3, R1).
-* Ports: cal        1 = calibration: the string carries its current and calp/caln carry the level
+* Ports: cal        not used inside (cal opens and closes the T&H's tie; see No footer)
 *        t2 t1 t0   cal_thr = j (binary, t2 the MSB), from offset_cal: 1..7 while it searches
 *                   comparator j's trim, 0 when idle
 *        calp caln  the level, to the T&Hs' cal ties (hp side on calp, hn side on caln): in cal
@@ -9,7 +9,7 @@
 *
 * Levels: one resistor string across the supply, in units R_u = 50 ohm ({R*rscale}, the spread of
 *   every resistor other than the termination), 7 kohm in all:
-*       vdd -31 R_u- cp3 -3- cp2 -3- cp1 -3- c0 -3- cm1 -3- cm2 -3- cm3 -91 R_u- footer - vss
+*       vdd -31 R_u- cp3 -3- cp2 -3- cp1 -3- c0 -3- cm1 -3- cm2 -3- cm3 -91 R_u- vss
 *   so tap k (k = -3..3) sits at vdd x (100 + 3k) / 140 = 5/7 vdd + k x 15 mV x vdd / 0.70.
 *   calp takes tap (j - 4), caln tap (4 - j); j = 0 and j = 4 both take c0 on both sides.
 *   Passives are ideal (no mismatch) and of one kind, so rscale cancels in every level: the levels
@@ -21,12 +21,14 @@
 *   vdd +-5 % the level at j = 1, 7 is +-90 x 0.05 = +-4.5 mV off the ladder's +-90 mV, and the
 *   trims null comparators 1 and 7 that far from their ladder thresholds (j = 2, 6: +-3.0 mV;
 *   j = 3, 5: +-1.5 mV; j = 4: 0).  The figure cal_level_error_mv is against the ratiometric level.
-* Footer: nmos_lvt, 512 fins at Vgs = vdd, about 10 ohm at tt (5.3 kohm a fin): it adds to the
-*   string's 7 kohm, so every level is 0.15 % small (0.13 mV at j = 1, 7, cal_ref_op) and the
-*   common mode 0.3 mV high.  Its gate hangs on cal through 10 kohm, so the cal net's driver does
-*   not see the 512 fins' gate (a 20 ps edge straight on it stopped the ff transient).  In mission
-*   (cal = 0) the string carries no current: every tap floats up to vdd through the string and
-*   the mux parks calp and caln there (cal_thr = 0 selects c0); the T&H's tie is open then.
+* No footer: the string carries its 100 uA in mission too, so its taps stand at their levels
+*   when cal rises and the calibration waits only for the mux and the T&H's tie (below).  A footer
+*   that cut the string in mission (an earlier cut of this block) let every tap float up to vdd;
+*   entering cal the level then came down through the string and its decoupling, to 0.25 mV of
+*   its value 38 / 49 / 62 ns (ff / tt / ss) after cal rose: about 200 comparator cycles of every
+*   calibration transient (offset bench, lane) for 70 uW saved in mission (0.004 pJ/b).
+*   cal is not used inside: cal_thr = 0 when idle parks calp and caln on c0, and cal opens and
+*   closes the T&H's tie; the port is kept so that the block names the control it serves.
 * Decoupling: a cal_thr change connects a line that holds the old level (C_L = 4 x 12.7 fF +
 *   15 fF of wire + the mux's junctions, about 80 fF) to the new tap: Q = C_L x 15 mV = 1.2 fC.
 *   calp's new tap gives Q and caln's new tap (its mirror) takes Q, so the disturbance is
@@ -37,11 +39,6 @@
 *   the pair's taps (287 ohm at k = 1 to 784 ohm at k = 3, the rest of the string in parallel)
 *   times C_f + C_g/2 = 6.1 pF, 1.8 to 4.8 ns.  3 pF a pair left 0.4 mV at 1 ns after a change
 *   (a tail of about 3.8 ns): the level was 0.25 mV off for 3 ns.
-* Entering cal: the taps come down from vdd through the string with the same time constants: the
-*   level reaches 0.25 mV of its value 38 / 49 / 62 ns (ff / tt / ss) after cal rises, and
-*   875 ps after it (offset_cal's first summed word of comparator 1, cal and cal_thr = 1 rising
-*   together) it is still 82 mV short at tt (cal_ref_op).  No passive string without mission
-*   current gets there in 875 ps; offset_cal must wait (a longer SETTLE on the first trial).
 * Mux: decode + one-hot: seven select lines, one for each tap pair; select k closes calp's
 *   transmission gate on tap k and caln's on tap -k.  A gate is pmos slvt 12 fins (8.9 kohm a fin
 *   at Vsg 0.5 V: 0.74 kohm, the side that conducts at the 0.45..0.55 V levels) with nmos slvt 4
@@ -50,8 +47,8 @@
 *   0.45 ns after a cal_thr change at tt, 0.70 ns at ss (cal_levels; 8 fins here and 2 in the tie:
 *   1.1 ns at ss).  The decoder is static CMOS on the 3-bit bus (it changes once a trial, every
 *   14 ns), single fins: speed and its power do not matter.
-* Power: in cal 100 uA through the string, 70 uW at tt (55 ss, 91 ff; the decoder is static);
-*   in mission the string is off: 0.05 uW at tt of leakage (0.43 ss).
+* Power: 100 uA through the string in cal and in mission, 70 uW at tt (55 ss, 91 ff; the decoder
+*   is static).
 .subckt cal_ref cal t2 t1 t0 calp caln vdd vss
 * --- the string: 140 R_u = 7 kohm, tap k at vdd (100 + 3k) / 140 ---
 Rtop vdd cp3 {1550*rscale}                 $ 31 R_u: vdd - cp3 = 0.155 V at 0.70 V; 100 uA through the string
@@ -61,9 +58,7 @@ Rsp1 cp1 c0 {150*rscale}
 Rsm1 c0 cm1 {150*rscale}
 Rsm2 cm1 cm2 {150*rscale}
 Rsm3 cm2 cm3 {150*rscale}
-Rbot cm3 ft {4550*rscale}                  $ 91 R_u: cm3 = 0.455 V at 0.70 V
-Rfg cal fg {10k*rscale}                    $ footer gate through 10 kohm: the 512 fins' gate stays off the cal net's driver
-Nft ft fg vss vss nmos_lvt nfin=512        $ footer: ~10 ohm, 0.15 % of the string (0.13 mV at j = 1, 7); off in mission
+Rbot cm3 vss {4550*rscale}                 $ 91 R_u: cm3 = 0.455 V at 0.70 V
 * --- tap decoupling (see the header): differential across each mirror pair, common mode to vss ---
 Cf1 cp1 cm1 {6p*cscale}                    $ a cal_thr change's 1.2 fC moves the level 0.2 mV differential
 Cf2 cp2 cm2 {6p*cscale}
@@ -204,8 +199,6 @@ Cw27 x2a vss {0.15f*wire*cscale}
 Cw28 x2b vss {0.15f*wire*cscale}
 Cw29 x3a vss {0.15f*wire*cscale}
 Cw30 x3b vss {0.15f*wire*cscale}
-Cw31 ft vss {0.15f*wire*cscale}
-Cw39 fg vss {0.15f*wire*cscale}
 Cw32 cp3 vss {0.15f*wire*cscale}
 Cw33 cp2 vss {0.15f*wire*cscale}
 Cw34 cp1 vss {0.15f*wire*cscale}
