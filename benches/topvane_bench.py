@@ -280,6 +280,57 @@ def front_end(folder, seed=LANE_SEED, trims=None, extra=None):
             "ctle_offset_mv": figs["balance_ctle_offset_mv"]}
 
 
+TRIM_W = 6                 # offset_cal's trim width: sign and 5 magnitude bits
+TRIM_M = (1 << (TRIM_W - 1)) - 1
+
+
+def trim_bits(v):
+    """rx_afe's 168 trim pins from 28 signed trims v (comparator i = 7k + j - 1): for each,
+    ts t4 t3 t2 t1 t0 with ts = (v > 0), magnitude |v| (offset_cal's code)."""
+    if len(v) != 28 or any(abs(x) > TRIM_M for x in v):
+        raise ValueError("28 signed trims within +-31")
+    bits = []
+    for x in v:
+        mag = abs(int(x))
+        bits += [1 if x > 0 else 0] + [(mag >> b) & 1 for b in range(TRIM_W - 2, -1, -1)]
+    return bits
+
+
+def cal_record(path, trims, oor):
+    """The lane's calibration record (tb/lane_replay.py's format) from the calibration
+    transient's result: comparator i's final signed trim trims[i] and its cal_oor flag oor[i].
+
+    The transient ran offset_cal's binary search (one noise-free decision a trial), so its
+    decisions follow from where the search ended: every trial that came out ones moved lo up to
+    its value and every one that came out zeros moved hi down to it, so the tried values with
+    ones are exactly those <= the final lo and the rest are >= the final hi = lo + 1.  With one
+    decision a trial the final value is lo (more ones at lo than zeros at hi), except when no
+    trial came out ones (cal_oor, value -M: lo stayed at -(M + 1)).  The trials are replayed here
+    from the same start (lo = -(M + 1), hi = M + 1, TRIM_W trials) to list each tried value with
+    its decision; rx_core's offset_cal asks for those same values in the same order."""
+    lines = ["# the lane's calibration record: i v d (tried trims and the decisions there), then",
+             "# final i v; from the calibration transient's final trims and cal_oor flags"]
+    for i, (v, f) in enumerate(zip(trims, oor)):
+        last_one = -(TRIM_M + 1) if (f and v == -TRIM_M) else v     # largest value with ones
+        lo, hi = -(TRIM_M + 1), TRIM_M + 1
+        for _ in range(TRIM_W):
+            mid = (lo + hi) // 2
+            d = 1 if mid <= last_one else 0
+            lines.append(f"{i} {mid} {d}")
+            if d:
+                lo = mid
+            else:
+                hi = mid
+        if (lo == -(TRIM_M + 1) and v != -TRIM_M) or (hi == TRIM_M + 1 and v != TRIM_M) or (
+                not f and v != lo):
+            raise ValueError(f"comparator {i}: trim {v}, cal_oor {f} is not where a binary "
+                             f"search ends (lo {lo}, hi {hi})")
+    lines += [f"final {i} {v}" for i, v in enumerate(trims)]
+    with open(path, "w") as fh:
+        fh.write("\n".join(lines) + "\n")
+    return path
+
+
 def ctle_pairs_3sigma():
     """Second review, case 1: the CTLE's input pair (N1, N2) and its offset loop's OTA pair (Na1,
     Na2) each at 3 sigma of their pair's offset, dVt(a) - dVt(b) = 3 sqrt(2) sigma_device, split
@@ -677,8 +728,24 @@ def lane(folder, segments=None, stream="full", corner="tt", jobs=None, step=None
     for k, v in pfigs.items():
         print(f"{k} = {v:.2f}")
 
-    # the die: mismatch on every device from the lane's seed, the CTLE loop settled on it
-    fe = front_end(folder, seed, extra=ctle_extra) if seed else ideal_front_end()
+    # the die: mismatch on every device from the lane's seed; its calibration transient (the
+    # front end in cal, offset_cal closed loop at the slices' rate: offset_bench.calibrate) gives
+    # the trims and the record that rx_core's own offset_cal replays (R3); the CTLE loop settled
+    # on the die with those trims
+    record = os.path.join(folder, "cal_record.txt")
+    if seed:
+        import offset_bench
+        cal = offset_bench.calibrate(os.path.join(folder, "cal"), seed)
+        for k, v in cal["figures"].items():
+            print(f"lane_cal_{k} = {v}")
+        cal_record(record, cal["trims"], cal["oor"])
+        fe = front_end(folder, seed, trims=trim_bits(cal["trims"]), extra=ctle_extra)
+    else:
+        # no mismatch (while designing, or a corner that CI runs without it): trims at code 0,
+        # and a record that pins every comparator's search there (no transistor calibration)
+        print("lane_calibration_transient = 0")
+        cal_record(record, [0] * 28, [0] * 28)
+        fe = ideal_front_end()
     print(f"lane_mismatch_devices = {fe['devices']}")
     print(f"lane_ctle_offset_mv = {fe['ctle_offset_mv']:.3f}")
 
@@ -835,7 +902,7 @@ def lane(folder, segments=None, stream="full", corner="tt", jobs=None, step=None
     print(f"energy_pj_per_bit = {(p_sup + p_clk) * UI * 1e12:.4f}")
 
     # 5. the logic on the comparator outputs
-    failed += logic_on_codes(folder, codes, vic, n_train, n_total)
+    failed += logic_on_codes(folder, codes, vic, n_train, n_total, record)
     return failed
 
 
@@ -954,9 +1021,11 @@ def main():
                          "slice, the interval this run's own decisions leave for each trip "
                          "point, guarded by 1 mV; or a JSON file {\"j\": mV} of trip points "
                          "of comparators j = 1..7 at the hold capacitor")
-    ap.add_argument("--seed", default=LANE_SEED,
-                    help=f"lane: the die's mismatch seed (default {LANE_SEED!r}; 'none': no "
-                         "mismatch, while designing only)")
+    ap.add_argument("--seed",
+                    help=f"lane: the die's mismatch seed, or 'none' (default: {LANE_SEED!r} with "
+                         "the full stream, at tt with the stated wire loads; 'none' with the "
+                         "short streams, whose corners CI runs without mismatch until the corners "
+                         "issue)")
     ap.add_argument("--ctle-3sigma", action="store_true",
                     help="lane: the CTLE's input pair and its offset loop's OTA pair each at "
                          "+3 sigma of their pair offset, on top of the die (second review, case 1)")
@@ -980,7 +1049,8 @@ def main():
             import json
             with open(a.trip_points) as f:
                 trips = {int(j): float(v) for j, v in json.load(f).items()}
-        seed = None if a.seed == "none" else a.seed
+        seed = a.seed or (LANE_SEED if stream == "full" else "none")
+        seed = None if seed == "none" else seed
         failed = lane(folder, segments=a.segments, stream=stream, corner=a.corner, jobs=a.jobs,
                       step=a.step, options=a.options, trips_mv=trips, seed=seed,
                       ctle_extra=ctle_pairs_3sigma() if a.ctle_3sigma else None)
