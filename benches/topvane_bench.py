@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Topvane's one bench script: the command benches `blocks` and `lane` (signoff/topvane.toml).
+"""Topvane's one bench script: the command benches `blocks`, `offset` and `lane`
+(signoff/topvane.toml).
 
 Each mode measures what it needs in its own run (benches share no results and keep no cache),
 prints every figure as `name = number`, prints the CPU seconds it used (design review R8), and
@@ -9,6 +10,8 @@ exits non-zero when a simulation fails or a rule of the run is broken.
             the pad (.ac), comparator resolve time (every threshold, both signs; thresholds 1 and
             7 at the largest trim code, q on its wire: R9), the T&H's sampling instant t_s (R4)
             and track bandwidth, the CTLE's noise, and the common modes of R1.
+    offset  comparator offsets before and after offset_cal's trims, over fixed mismatch seeds,
+            all 28 comparators in one transient a seed (benches/offset_bench.py).
     lane    the whole transistor deck (channel with both aggressors, rx_afe, trims at code 0),
             cut into parallel time segments, then the logic on the comparator outputs; a 1 ps
             reference window, the cost gate, the energy with the clock drive, and the eye with
@@ -829,10 +832,12 @@ def plot_eye(folder, kk, ctle, segs, t_best, vic):
 
 def main():
     ap = argparse.ArgumentParser(description="Topvane benches")
-    ap.add_argument("mode", choices=["blocks", "lane"])
+    ap.add_argument("mode", choices=["blocks", "offset", "lane"])
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     ap.add_argument("--wire", type=float)
     ap.add_argument("--dir", help="run folder when standalone (default build/bench/MODE_CORNER)")
+    ap.add_argument("--seeds", help="offset: comma-separated seed names (default: CI's two, "
+                                    "benches/offset_bench.py SEEDS; more run once outside CI)")
     ap.add_argument("--segments", type=int, help="lane: number of time segments")
     ap.add_argument("--stream", choices=list(STREAMS),
                     help="lane: the full stream (default at tt with wire = 1), the short one "
@@ -859,6 +864,9 @@ def main():
     t0 = time.time()
     if a.mode == "blocks":
         failed = blocks(folder)
+    elif a.mode == "offset":
+        import offset_bench
+        failed = offset_bench.offset(folder, a.seeds.split(",") if a.seeds else offset_bench.SEEDS)
     else:
         wire = float(os.environ.get("SIGNOFF_WIRE", a.wire or 1))
         stream = a.stream or ("full" if a.corner == "tt" and wire == 1 else "short")

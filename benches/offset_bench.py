@@ -1,0 +1,611 @@
+#!/usr/bin/env python3
+"""The offset bench (command bench `offset`): comparator offset before and after trim, over
+fixed named mismatch seeds, all 28 comparators of the front end in one transient a seed.
+
+What it measures (architecture, "Benches and the model", offset; design review R2, R8, F6, G3):
+
+    offset_j = trip_j - (j - 4) x 30 mV
+
+where trip_j is the differential level at the T&H inputs at which comparator j of a slice
+changes its decision, found in mission (cal = 0, ladder on) by bisection, before trim (trims
+at code 0) and after the trims that rtl/offset_cal.sv chooses from the same transistors'
+decisions in calibration.  The trip point is input-referred at the T&H input: the buffer's
+gain, the ladder's tap errors and the comparator's own offset are all in it.
+
+The deck (deck()): bias, ladder and the four adc_slices with their clkbufs, named as in
+analog/rx_afe.sp (xbias, xlad, xs0..xs3; xcal for cal_ref once the calibration path is in), so
+that benches/mismatch.py gives every device the same draw as in the lane for the same seed name;
+the four bench phases as in the lane (breakpoint-free, stimulus.clock_lines).  One difference
+from the front end: each slice's T&H inputs carry their own bench level, so that four
+comparators, one a slice, are bisected at once; each level rides on a buffered copy of vcm_in
+(the CTLE's output common mode) through 400 ohm and 15 fF of wire a side, the source that
+benches/decks/adc_thresholds.sp uses, where in rx_afe the four T&Hs share the CTLE's output.
+
+    inp_k = vcm_in + d_k / 2,  inn_k = vcm_in - d_k / 2,   d_k = lev_k x LSB
+
+The controller (benches/offset_ctrl.sv, in Icarus through ngspice's d_cosim) sets lev_k, reads
+the 28 comparator outputs through adc_bridges, and runs offset_cal; its trims, cal and cal_thr
+leave through dac_bridges.  Its phases and timing are in its header.  It prints "OFS ..." lines
+into the ngspice log, which parse() reads; a missing or unparsed line fails the bench.
+
+    python3 benches/offset_bench.py --corner tt [--seeds die-1,die-2] [--step 2.5p]
+"""
+import argparse
+import os
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import mismatch  # noqa: E402
+import spice  # noqa: E402
+import stimulus  # noqa: E402
+
+ROOT = spice.ROOT
+LEVELS = ["analog/adc_slice.sp"]
+CTRL_SV = ["benches/offset_ctrl.sv", "rtl/offset_cal.sv"]   # the controller first: its timescale
+SEEDS = ["die-1", "die-2"]          # CI's seeds; more with --seeds, run once outside CI
+PERIOD_PS = 250.0
+LSB_MV = 0.25                       # level step
+THR_MV = 30.0
+
+# The controller's parameters (benches/offset_ctrl.sv), in LSB of LSB_MV and in clock cycles
+# (250 ps).  A bisection step takes STEP_CYC = 2 cycles (offset_ctrl.sv, "Clock").
+CTRL = dict(
+    LW=13,              # +-1024 mV of level code (the RANGE windows reach about +-550 mV)
+    THR_LSB=int(THR_MV / LSB_MV),
+    N_INIT=8,           # 2 ns after the operating point before the first level
+    STEP_CYC=2,
+    B_HALF=512,         # before trim: nom +- 128 mV (6.4 sigma of 20 mV), 8 steps: 1 mV
+    B_STEPS=8,
+    R_HALF=128,         # after trim: nom +- 32 mV, 7 steps: 0.5 mV
+    R_STEPS=7,
+    CAL_ENTRY=40,       # set by cal_params()
+    CAL_SETTLE=0,
+    CAL_EXIT=8,
+    DO_RANGE=1,
+    F_SPAN=1536,        # trim range at +-M: 384 mV from 4 mV behind the code-0 trip point,
+    F_STEPS=7,          # 7 steps: 3 mV (against a +-5 sigma target of about 100 mV, F6)
+    F_BACK=16,
+    TRIM_W=6,           # offset_cal's parameters: the product's trim width, and
+    SETTLE=1,           # the least settle that its zero-latency input allows (offset_ctrl.sv)
+    N_AVG=1,            # one word a trial: the transient has no noise
+)
+
+
+def cal_params(calpath):
+    """The calibration path's waits (cycles), checked in every run (settle_checks):
+    today's cells: the ladder collapses in cal (ladder_cal: every tap within 0.1 mV of vcm_lad
+        12 ns after cal rises at tt) and leaves cal in 64-86 ns to 0.1 mV (tt, ss, ff);
+        cal_thr moves nothing.
+    calibration path (analog/cal_ref.sp): the ladder stays in mission; cal_ref's taps come down
+        from vdd on entering cal (tens of ns to 0.25 mV, its header) and settle 2-5.5 ns after a
+        cal_thr change; leaving cal opens the T&H's tie."""
+    if calpath:
+        return dict(CAL_ENTRY=160, CAL_SETTLE=24, CAL_EXIT=8)
+    return dict(CAL_ENTRY=48, CAL_SETTLE=0, CAL_EXIT=360)
+
+
+def params(calpath=None):
+    calpath = calpath_present() if calpath is None else calpath
+    p = dict(CTRL)
+    p.update(cal_params(calpath))
+    return p
+
+
+# The clock.  Bench phase ck0 rises at PHASE_PS and falls 125 ps later (FALL0_PS); slice k's
+# phase falls 62.5 k ps after it, its hold edge ~21 ps later (clkbuf), its comparators' clock
+# ~21 ps after that (tt), and q follows 25-40 ps later (tt, this bench).  The controller's
+# posedges sit T_REL_PS[process] after every fall of ck0 (from the third on): after slice 3's
+# latest decision and before slice 0's next, the window in which all four slices' latest
+# decisions are valid; every run prints the margins it saw (q_margin_before_ps, _after_ps).
+PHASE_PS = 0.0
+FALL0_PS = PHASE_PS + 125.0
+T_REL_PS = {"tt": 42, "ss": 78, "ff": 25}
+# The lane's step caps (topvane_bench.STEP), kept: the trip points are judged at the lane's step.
+STEP = {"tt": "2.5p", "ss": "2.5p", "ff": "1.5p"}
+# KLU, and 1 Tohm from every node to ground: without it KLU's operating point found the matrix
+# singular at BSIM-CMG internal nodes and failed (docs/failures.md); 1 pA a volt moves a 10 fF
+# hold capacitor by 0.01 uV in 100 ps.
+OPTIONS = ".options klu rshunt=1e12"
+# Settle checks on the saved waveforms (settle_checks): cycle means of the ladder's differential
+# taps in mission, and of the calibration level (or, before the calibration path, of the
+# collapsed ladder) while offset_cal counts words, against their value at the window's end.
+LADDER_DRIFT_MV = 0.2
+CAL_SETTLE_MV = 0.1
+
+
+def t0_ps(process):
+    """The controller's first posedge: T_REL_PS after ck0's second fall."""
+    return int(round(FALL0_PS + 2 * PERIOD_PS + T_REL_PS[process]))
+
+
+def calpath_present(root=ROOT):
+    """The calibration path (analog/cal_ref.sp, and th/adc_slice/ladder with its ports)."""
+    return os.path.exists(os.path.join(root, "analog", "cal_ref.sp"))
+
+
+def tops(calpath):
+    """The deck's instances below the front end, as in analog/rx_afe.sp."""
+    t = [("xbias", "bias"), ("xlad", "ladder")]
+    if calpath:
+        t.append(("xcal", "cal_ref"))
+    return t + [(f"xs{k}", "adc_slice") for k in range(4)]
+
+
+def cal_cycles(p):
+    """Cycles from the start of the cal phase to cal_done, at most (offset_ctrl.sv): the start
+    pulse, the entry hold, then per threshold TRIM_W trials of SETTLE + 1 + N_AVG valid words,
+    the settle hold after each later cal_thr change, and the hold logic's one-cycle lag."""
+    per_thr = p["TRIM_W"] * (p["SETTLE"] + 1 + p["N_AVG"])
+    return 4 + p["CAL_ENTRY"] + 6 * p["CAL_SETTLE"] + 7 * (per_thr + 2)
+
+
+def schedule(p):
+    """Cycles of each phase (the cal phase's an upper bound) and the total."""
+    s = {"init": p["N_INIT"],
+         "before": 7 * p["B_STEPS"] * p["STEP_CYC"],
+         "cal": cal_cycles(p),
+         "exit": p["CAL_EXIT"],
+         "after": 7 * p["R_STEPS"] * p["STEP_CYC"],
+         "range": 4 * p["F_STEPS"] * p["STEP_CYC"] if p["DO_RANGE"] else 0}
+    s["total"] = sum(s.values()) + 4
+    return s
+
+
+def tstop_s(p, t0):
+    return (t0 + schedule(p)["total"] * PERIOD_PS) * 1e-12
+
+
+def build_controller(folder, p, t0):
+    """Compile offset_ctrl.sv + offset_cal.sv with the bench's parameters; returns the .vvp."""
+    os.makedirs(folder, exist_ok=True)
+    vvp = os.path.join(folder, "offset_ctrl.vvp")
+    cmd = ["iverilog", "-g2012", "-o", vvp, "-s", "offset_ctrl", f"-Poffset_ctrl.T0_PS={t0}"]
+    cmd += [f"-Poffset_ctrl.{k}={v}" for k, v in p.items()]
+    cmd += [os.path.join(ROOT, f) for f in CTRL_SV]
+    r = subprocess.run(cmd, capture_output=True, text=True)
+    if r.returncode != 0 or not os.path.exists(vvp):
+        raise RuntimeError("iverilog failed on the offset controller:\n" + r.stdout + r.stderr)
+    return vvp
+
+
+def trim_nets():
+    """The 168 trim nets in offset_cal's bit order: bit 6i + b of comparator i = 7k + j - 1,
+    b = 5..0 -> ts t4 t3 t2 t1 t0 (rx_afe's port names s<k>c<j><bit>)."""
+    names = ["t0", "t1", "t2", "t3", "t4", "ts"]
+    return [f"s{k}c{j}{names[b]}" for k in range(4) for j in range(1, 8) for b in range(6)]
+
+
+def deck(seed, vvp, p, step, tstop, calpath=None, options=OPTIONS):
+    """One seed's transient (see the module text); seed None: no mismatch.  Writes settle.txt:
+    time and the waveforms of the settle checks (settle_checks)."""
+    calpath = calpath_present() if calpath is None else calpath
+    lw = p["LW"]
+    lines = [f"* offset bench, seed {seed}: bias, ladder{', cal_ref' if calpath else ''} and "
+             "four adc_slices; levels, trims and cal from offset_ctrl.sv through d_cosim",
+             "Vdd vsup 0 {vdd}"]
+    lines += stimulus.bias_lines("ibias", "vsup")
+    lines += stimulus.clock_lines(PHASE_PS, smooth=True)
+    taps = "rp3 rp2 rp1 r0 rm1 rm2 rm3"
+    lines.append("Xbias ibias nb_ctle nb_th nb_lad vcm_in vcm_lad vsup 0 bias")
+    if calpath:
+        lines.append(f"Xlad {taps} vcm_lad nb_lad vsup 0 ladder")
+        lines.append("Xcal cal ct2 ct1 ct0 calp caln vsup 0 cal_ref")
+    else:
+        lines.append(f"Xlad {taps} vcm_lad cal nb_lad vsup 0 ladder")
+    # the levels: d_k = LSB x (two's complement of lev_k's bits) rides on vcm_in, through 400 ohm
+    # and 15 fF of wire a side (benches/decks/adc_thresholds.sp); B sources, which draw nothing
+    # from vcm_in (a VCVS copy of vcm_in feeding VCVS levels stalled KLU at the first decisions)
+    for k in range(4):
+        terms = " + ".join(f"{1 << i}*v(l{k}_{i})" for i in range(lw - 1))
+        lines.append(f"Bd{k} d{k} 0 V = {LSB_MV * 1e-3:g}*({terms} - {1 << (lw - 1)}*v(l{k}_{lw - 1}))")
+        lines += [f"Bp{k} inpx{k} 0 V = v(vcm_in) + 0.5*v(d{k})",
+                  f"Bn{k} innx{k} 0 V = v(vcm_in) - 0.5*v(d{k})",
+                  f"Rsp{k} inpx{k} inp{k} 400", f"Rsn{k} innx{k} inn{k} 400",
+                  f"Cwp{k} inp{k} 0 {{15f*wire*cscale}}", f"Cwn{k} inn{k} 0 {{15f*wire*cscale}}"]
+    tn = trim_nets()
+    ph = stimulus.PHASES
+    for k in range(4):
+        trims = " ".join(f"s{k}c{j}{b}" for j in range(1, 8)
+                         for b in ("ts", "t4", "t3", "t2", "t1", "t0"))
+        qs = " ".join(f"q{7 * k + c}" for c in range(7))
+        cal_in = "calp caln cal" if calpath else "vcm_in cal"
+        lines.append(f"Xs{k} inp{k} inn{k} {cal_in} {ph[k]} {taps} {trims} {qs} nb_th vsup 0 "
+                     "adc_slice")
+    # rx_afe's front-end-spanning wire loads on the nets this deck has
+    wires = ["rp3", "rp2", "rp1", "r0", "rm1", "rm2", "rm3", *ph, "nb_ctle", "nb_th", "nb_lad",
+             "vcm_lad", "cal", "ibias"] + (["calp", "caln"] if calpath else ["vcm_in"])
+    lines += [f"Cw_{n} {n} 0 {{15f*wire*cscale}}" for n in wires]
+    # q: 1 fF of logic input each (the slice carries the q wire), into the controller
+    lines += [f"Cq{i} q{i} 0 {{1f*cscale}}" for i in range(28)]
+    lines.append("Aq [" + " ".join(f"q{i}" for i in range(27, -1, -1)) + "] ["
+                 + " ".join(f"dq{i}" for i in range(27, -1, -1)) + "] qbridge")
+    lines.append(".model qbridge adc_bridge in_low={vdd/2} in_high={vdd/2} "
+                 "rise_delay=1e-12 fall_delay=1e-12")
+    # the controller: input q[27:0]; outputs cal, cal_thr[2:0], trim0..trim5 (28 b each, bit 27
+    # first), lev0..lev3 (LW b each, MSB first): d_cosim maps the Verilog ports in order, each
+    # vector MSB first, and Icarus's shim carries at most 32 b a port
+    outs = ["dcal", "dct2", "dct1", "dct0"]
+    for w in range(6):
+        outs += [f"dt_{tn[28 * w + b]}" for b in range(27, -1, -1)]
+    for k in range(4):
+        outs += [f"dl{k}_{i}" for i in range(lw - 1, -1, -1)]
+    lines.append("Actl [" + " ".join(f"dq{i}" for i in range(27, -1, -1)) + "] ["
+                 + " ".join(outs) + "] ctl")
+    lines.append(f'.model ctl d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1e-12')
+    # digital -> analog: the front end's controls at 0 / vdd, the level bits at 0 / 1; XSPICE
+    # bridges default to 1 ns of delay and ramp: here 1 ps (d_cosim) and 2 ps ramps
+    ana = ["cal", "ct2", "ct1", "ct0"] + tn
+    dig = ["dcal", "dct2", "dct1", "dct0"] + [f"dt_{n}" for n in tn]
+    lines.append("Actlv [" + " ".join(dig) + "] [" + " ".join(ana) + "] ctlbridge")
+    lines.append(".model ctlbridge dac_bridge out_low=0 out_high={vdd} out_undef=0 "
+                 "t_rise=2e-12 t_fall=2e-12")
+    lb = [f"l{k}_{i}" for k in range(4) for i in range(lw)]
+    lines.append("Alev [" + " ".join("d" + n for n in lb) + "] [" + " ".join(lb) + "] levbridge")
+    lines.append(".model levbridge dac_bridge out_low=0 out_high=1 out_undef=0 "
+                 "t_rise=2e-12 t_fall=2e-12")
+    if not calpath:         # cal_thr goes nowhere before the calibration path
+        lines += [f"R{n} {n} 0 1meg" for n in ("ct2", "ct1", "ct0")]
+    if options:
+        lines.append(options)
+    ctl = [".control"]
+    if seed is not None:
+        ctl += mismatch.alter_lines(mismatch.draw(seed, mismatch.flatten(tops(calpath))))
+    vecs = ["v(rp3)", "v(rm3)", "v(rp1)", "v(rm1)"] + (["v(calp)", "v(caln)"] if calpath else [])
+    ctl += ["save " + " ".join(vecs),
+            f"tran {step} {tstop:.6g} 0 {step}", "rusage all",
+            "let lad3 = v(rp3)-v(rm3)", "let lad1 = v(rp1)-v(rm1)"]
+    cols = ["lad3", "lad1"]
+    if calpath:
+        ctl.append("let calv = v(calp)-v(caln)")
+        cols.append("calv")
+    ctl += ["set wr_singlescale", "set wr_vecnames", "wrdata settle.txt " + " ".join(cols),
+            "echo DONE", ".endc"]
+    return "\n".join(lines + ctl)
+
+
+def run_model(folder, p, t0, offsets_mv, step_mv=2.3, **model):
+    """benches/offset_ctrl.sv against the behavioural slices of benches/offset_ctrl_model_tb.sv
+    (Icarus, no SPICE): offsets_mv[i] of comparator i = 7k + j - 1; model: the TB's other
+    parameters (e.g. LEVEL_SETTLE_PS).  Returns the log text (the controller's lines)."""
+    os.makedirs(folder, exist_ok=True)
+    off = os.path.join(folder, "offsets.txt")
+    with open(off, "w") as f:
+        f.write("\n".join(f"{v:.6f}" for v in offsets_mv) + "\n")
+    vvp = os.path.join(folder, "model_tb.vvp")
+    top = "offset_ctrl_model_tb"
+    cmd = ["iverilog", "-g2012", "-o", vvp, "-s", top, f"-P{top}.T0_PS={t0}",
+           f"-P{top}.OFFSETS=\"{off}\"", f"-P{top}.STEP_MV={step_mv}",
+           f"-P{top}.FALL0_PS={FALL0_PS}", f"-P{top}.LSB_MV={LSB_MV}"]
+    cmd += [f"-P{top}.{k}={v}" for k, v in {**p, **model}.items()]
+    cmd += [os.path.join(ROOT, "benches/offset_ctrl_model_tb.sv")] + [os.path.join(ROOT, f)
+                                                                       for f in CTRL_SV]
+    r = subprocess.run(cmd, capture_output=True, text=True)
+    if r.returncode != 0 or not os.path.exists(vvp):
+        raise RuntimeError("iverilog failed on the model bench:\n" + r.stdout + r.stderr)
+    r = subprocess.run(["vvp", "-n", vvp], capture_output=True, text=True, cwd=folder)
+    if r.returncode != 0 or "MODEL done" not in r.stdout:
+        raise RuntimeError("the model bench did not finish:\n" + r.stdout[-2000:] + r.stderr)
+    return r.stdout
+
+
+# ---- the controller's lines -----------------------------------------------------------------
+LINE = re.compile(r"^OFS (\w+)(.*)$")
+KV = re.compile(r"(\w+)=(-?\d+)")
+TRIP_KINDS = ("before", "after", "plusm", "minusm")
+
+
+def parse(text, p):
+    """The controller's results from a run's log (its lines may follow ngspice's progress
+    output after a carriage return): {"trips": {(kind, k, j): (lo, hi, edge, lo0, hi0)},
+    "codes": {i: (code, oor)}, "phases": {name: t_ps}, "calwin": {j: [from_ps, to_ps]},
+    "qphase": {k: (min, max)}, "clips": [...], "end": t_ps, "start": {...}}.
+    Raises ValueError on an unparsed OFS line and on any line missing."""
+    out = {"trips": {}, "codes": {}, "phases": {}, "calwin": {}, "qphase": {}, "clips": [],
+           "end": None, "start": None}
+    for raw in text.splitlines():
+        pos = raw.find("OFS ")
+        if pos < 0:
+            continue
+        line = raw[pos:].strip()
+        m = LINE.match(line)
+        if not m:
+            raise ValueError(f"unparsed controller line: {raw!r}")
+        tag, rest = m.group(1), m.group(2)
+        kv = {k: int(v) for k, v in KV.findall(rest)}
+        words = rest.split()
+        need = {"trip": ("k", "j", "lo", "hi", "lo0", "hi0", "edge"), "trim": ("i", "code", "oor"),
+                "phase": ("t",), "calwin": ("j", "t"), "qphase": ("k", "min", "max"),
+                "clip": ("k", "j", "level"), "end": ("t",), "start": ("T0_PS",)}
+        if tag not in need or any(n not in kv for n in need[tag]) or (
+                tag in ("trip", "phase", "calwin", "clip") and not words):
+            raise ValueError(f"unparsed controller line: {raw!r}")
+        if tag == "trip":
+            if words[0] not in TRIP_KINDS:
+                raise ValueError(f"unparsed controller line: {raw!r}")
+            out["trips"][(words[0], kv["k"], kv["j"])] = tuple(
+                kv[n] for n in ("lo", "hi", "edge", "lo0", "hi0"))
+        elif tag == "trim":
+            out["codes"][kv["i"]] = (kv["code"], kv["oor"])
+        elif tag == "phase":
+            out["phases"][words[0]] = kv["t"]
+        elif tag == "calwin":
+            w = out["calwin"].setdefault(kv["j"], [None, None])
+            w[0 if words[0] == "from" else 1] = kv["t"]
+        elif tag == "qphase":
+            out["qphase"][kv["k"]] = (kv["min"], kv["max"])
+        elif tag == "clip":
+            out["clips"].append(line)
+        elif tag == "end":
+            out["end"] = kv["t"]
+        else:
+            out["start"] = kv
+    kinds = ["before", "after"] + (["plusm", "minusm"] if p["DO_RANGE"] else [])
+    missing = []
+    for kind in kinds:
+        js = range(1, 8) if kind in ("before", "after") else (1, 7)
+        missing += [f"trip {kind} k={k} j={j}" for k in range(4) for j in js
+                    if (kind, k, j) not in out["trips"]]
+    missing += [f"trim i={i}" for i in range(28) if i not in out["codes"]]
+    missing += [f"phase {n}" for n in ["before", "cal", "exit", "after"]
+                + (["range"] if p["DO_RANGE"] else []) + ["end"] if n not in out["phases"]]
+    missing += [f"calwin j={j}" for j in range(1, 8)
+                if j not in out["calwin"] or None in out["calwin"][j]]
+    missing += [f"qphase k={k}" for k in range(4) if k not in out["qphase"]]
+    if out["end"] is None or out["start"] is None:
+        missing.append("start or end")
+    if missing:
+        raise ValueError("the controller's log lacks: " + ", ".join(missing[:12])
+                         + (f" (and {len(missing) - 12} more)" if len(missing) > 12 else ""))
+    return out
+
+
+def signed_code(code, trim_w):
+    """offset_cal's {ts, magnitude} code as the signed trim v (ts = 1: +magnitude)."""
+    m = (1 << (trim_w - 1)) - 1
+    mag = code & m
+    return mag if code >> (trim_w - 1) else -mag
+
+
+def results(parsed, p):
+    """Offsets (mV, [slice k, j - 1]) before and after trim, the signed trims and cal_oor
+    flags [k, j - 1], the trim range at thresholds 1 and 7 {(k, j): (plus, minus)} (mV), and the
+    trips on a window's edge [(kind, k, j)]."""
+    nom = np.array([(j - 4) * THR_MV for j in range(1, 8)])
+
+    def trip(kind, k, j):
+        lo, hi = parsed["trips"][(kind, k, j)][:2]
+        return (lo + hi) / 2 * LSB_MV
+
+    res = {"before": np.array([[trip("before", k, j) for j in range(1, 8)] for k in range(4)])
+           - nom,
+           "after": np.array([[trip("after", k, j) for j in range(1, 8)] for k in range(4)])
+           - nom,
+           "edges": sorted(key for key, v in parsed["trips"].items() if v[2]),
+           "trim": np.array([signed_code(parsed["codes"][i][0], p["TRIM_W"])
+                             for i in range(28)]).reshape(4, 7),
+           "oor": np.array([parsed["codes"][i][1] for i in range(28)]).reshape(4, 7),
+           "range": {}}
+    if p["DO_RANGE"]:
+        for j in (1, 7):
+            for k in range(4):
+                t0 = trip("before", k, j)
+                res["range"][(k, j)] = (trip("plusm", k, j) - t0, t0 - trip("minusm", k, j))
+    return res
+
+
+# ---- settle checks on the saved waveforms ---------------------------------------------------
+def cycle_means(t, v, t_from, t_to, t0):
+    """Time means of v over the controller's clock cycles [t0 + n T, t0 + (n + 1) T) lying
+    inside [t_from, t_to] (seconds)."""
+    period = PERIOD_PS * 1e-12
+    n0 = int(np.ceil((t_from - t0) / period - 1e-9))
+    n1 = int(np.floor((t_to - t0) / period + 1e-9))
+    out = []
+    for n in range(n0, n1):
+        a, b = t0 + n * period, t0 + (n + 1) * period
+        tg = np.linspace(a, b, 101)
+        out.append(np.trapezoid(np.interp(tg, t, v), tg) / period)
+    return np.array(out)
+
+
+def settle_checks(wave, parsed, p, t0, calpath):
+    """(ladder_drift_mv, cal_settle_mv): the largest departure of a cycle mean from the mean
+    of the window's last cycle, of the ladder's differential taps (rp3 - rm3, rp1 - rm1) over
+    the mission phases that bisect (before; after and range), and of the calibration level
+    (calp - caln; before the calibration path, the collapsed ladder's rp3 - rm3 and rp1 - rm1)
+    over each threshold's counted words in cal."""
+    t = wave["time"]
+    ps = 1e-12
+    ph = parsed["phases"]
+    drift = 0.0
+    for a, b in ((ph["before"], ph["cal"]), (ph["after"], ph["end"])):
+        for name in ("lad3", "lad1"):
+            m = cycle_means(t, wave[name], a * ps, b * ps, t0 * ps)
+            if len(m) < 2:
+                raise ValueError(f"no cycles to check between {a} and {b} ps")
+            drift = max(drift, float(np.abs(m - m[-1]).max()) * 1e3)
+    cal = 0.0
+    for j, (a, b) in sorted(parsed["calwin"].items()):
+        a -= PERIOD_PS          # the first counted word holds decisions up to a cycle older
+        for name in (("calv",) if calpath else ("lad3", "lad1")):
+            m = cycle_means(t, wave[name], a * ps, b * ps, t0 * ps)
+            if len(m) < 1:
+                raise ValueError(f"no cycles to check in threshold {j}'s calibration window")
+            cal = max(cal, float(np.abs(m - m[-1]).max()) * 1e3)
+    return drift, cal
+
+
+def read_wrdata(path):
+    with open(path) as f:
+        names = f.readline().split()
+    d = np.loadtxt(path, skiprows=1)
+    if d.ndim != 2 or d.shape[1] != len(names):
+        raise RuntimeError(f"{path}: {len(names)} names for the columns read")
+    return {n: d[:, i] for i, n in enumerate(names)}
+
+
+# ---- one seed, the bench ---------------------------------------------------------------------
+def corner_process():
+    """The run's process corner (tt, ss, ff) from its header's model file."""
+    header, _ = spice.context()
+    text = open(header).read()
+    m = re.search(r"7nm_(TT|SS|FF)\.pm", text)
+    if not m:
+        raise RuntimeError(f"no ASAP7 model card named in {header}")
+    return m.group(1).lower()
+
+
+def run_seed(args):
+    """One seed's transient: returns a dict with parsed, results, checks, cpu_s."""
+    seed, folder, p, step, t0, calpath = args
+    os.makedirs(folder, exist_ok=True)
+    vvp = build_controller(folder, p, t0)
+    stats = {}
+    body = deck(seed, vvp, p, step, tstop_s(p, t0), calpath)
+    spice.run(body, folder, "offset", LEVELS + (["analog/cal_ref.sp"] if calpath else []),
+              stats=stats)
+    parsed = parse(open(os.path.join(folder, "offset.log"), errors="replace").read(), p)
+    wave = read_wrdata(os.path.join(folder, "settle.txt"))
+    if wave["time"][-1] * 1e12 < parsed["end"] - 1:
+        raise RuntimeError(f"{folder}: the transient ended before the controller's end")
+    drift, cal = settle_checks(wave, parsed, p, t0, calpath)
+    return {"seed": seed, "parsed": parsed, "res": results(parsed, p), "cpu_s": stats["cpu_s"],
+            "ladder_drift_mv": drift, "cal_settle_mv": cal}
+
+
+def fig_name(seed):
+    return re.sub(r"\W", "_", seed)
+
+
+def figures(runs, p, t0):
+    """The bench's figures (name -> number) and its failures, from the seeds' runs."""
+    figs, failed = {}, []
+    before = np.stack([r["res"]["before"] for r in runs])      # seed, slice, j - 1
+    after = np.stack([r["res"]["after"] for r in runs])
+    figs["comparators_judged"] = before[..., 0].size * 7
+    figs["before_mv"] = float(np.abs(before).max())
+    figs["residual_mv"] = float(np.abs(after).max())
+    figs["before_rms_mv"] = float(np.sqrt((before ** 2).mean()))
+    figs["before_mean_mv"] = float(before.mean())
+    figs["residual_rms_mv"] = float(np.sqrt((after ** 2).mean()))
+    for j in range(1, 8):
+        figs[f"before_j{j}_mv"] = float(np.abs(before[..., j - 1]).max())
+        figs[f"residual_j{j}_mv"] = float(np.abs(after[..., j - 1]).max())
+    for r in runs:
+        n = fig_name(r["seed"])
+        figs[f"before_mv_{n}"] = float(np.abs(r["res"]["before"]).max())
+        figs[f"residual_mv_{n}"] = float(np.abs(r["res"]["after"]).max())
+        figs[f"oor_count_{n}"] = int(r["res"]["oor"].sum())
+        figs[f"cpu_s_offset_{n}"] = r["cpu_s"]
+    trims = np.stack([r["res"]["trim"] for r in runs])
+    figs["oor_count"] = int(sum(r["res"]["oor"].sum() for r in runs))
+    figs["trim_code_min"] = int(trims.min())
+    figs["trim_code_max"] = int(trims.max())
+    figs["trim_code_abs_max"] = int(np.abs(trims).max())
+    if p["DO_RANGE"]:
+        plus = np.array([v[0] for r in runs for v in r["res"]["range"].values()])
+        minus = np.array([v[1] for r in runs for v in r["res"]["range"].values()])
+        figs["trim_range_plus_min_mv"] = float(plus.min())
+        figs["trim_range_minus_min_mv"] = float(minus.min())
+        rmin = float(min(plus.min(), minus.min()))
+        figs["trim_range_min_mv"] = rmin
+        figs["trim_range_over_5sigma"] = rmin / (5 * figs["before_rms_mv"])
+    figs["resolution_before_mv"] = 2 * p["B_HALF"] * LSB_MV / 2 ** p["B_STEPS"]
+    figs["resolution_after_mv"] = 2 * p["R_HALF"] * LSB_MV / 2 ** p["R_STEPS"]
+    # the clock against the decisions (offset_ctrl.sv, "Clock"): slice 3's latest change
+    # before a posedge, slice 0's earliest after one
+    figs["q_margin_before_ps"] = min(PERIOD_PS - r["parsed"]["qphase"][3][1] for r in runs)
+    figs["q_margin_after_ps"] = min(r["parsed"]["qphase"][0][0] for r in runs)
+    figs["ladder_drift_mv"] = max(r["ladder_drift_mv"] for r in runs)
+    figs["cal_settle_mv"] = max(r["cal_settle_mv"] for r in runs)
+    figs["cpu_s_offset_seeds"] = sum(r["cpu_s"] for r in runs)
+    figs["seeds"] = len(runs)
+    figs["t0_ps"] = t0
+    for r in runs:
+        for kind, k, j in r["res"]["edges"]:
+            failed.append(f"{r['seed']}: {kind} trip of slice {k} comparator {j} on its window's "
+                          "edge")
+        for line in r["parsed"]["clips"]:
+            failed.append(f"{r['seed']}: level code out of range ({line})")
+    if figs["ladder_drift_mv"] > LADDER_DRIFT_MV:
+        failed.append(f"the ladder moved {figs['ladder_drift_mv']:.3f} mV while bisecting "
+                      f"(limit {LADDER_DRIFT_MV} mV)")
+    if figs["cal_settle_mv"] > CAL_SETTLE_MV:
+        failed.append(f"the calibration level moved {figs['cal_settle_mv']:.3f} mV while "
+                      f"offset_cal counted words (limit {CAL_SETTLE_MV} mV)")
+    return figs, failed
+
+
+def write_table(folder, runs):
+    """offsets.csv in the run folder: one comparator a line (a bench output, not committed)."""
+    with open(os.path.join(folder, "offsets.csv"), "w") as f:
+        f.write("seed,slice,j,before_mv,trim,oor,after_mv\n")
+        for r in runs:
+            res = r["res"]
+            for k in range(4):
+                for j in range(1, 8):
+                    f.write(f"{r['seed']},{k},{j},{res['before'][k, j - 1]:.3f},"
+                            f"{res['trim'][k, j - 1]},{res['oor'][k, j - 1]},"
+                            f"{res['after'][k, j - 1]:.3f}\n")
+
+
+def offset(folder, seeds=SEEDS, step=None, jobs=2):
+    """The bench: every seed's transient (at most `jobs` at once), then the figures.  Prints
+    the figures; returns the list of failures."""
+    process = corner_process()
+    step = step or STEP[process]
+    calpath = calpath_present()
+    p = params(calpath)
+    t0 = t0_ps(process)
+    print(f"# offset: {len(seeds)} seeds, step {step}, calibration path "
+          f"{'in' if calpath else 'not in'} the cells, {schedule(p)['total']} cycles a seed",
+          file=sys.stderr)
+    args = [(s, os.path.join(folder, fig_name(s)), p, step, t0, calpath) for s in seeds]
+    runs, failed = [], []
+    with ProcessPoolExecutor(max(1, min(jobs, len(args)))) as pool:
+        futs = [pool.submit(run_seed, a) for a in args]
+        for a, fut in zip(args, futs):
+            try:
+                runs.append(fut.result())
+            except Exception as e:      # a seed that fails fails the bench
+                failed.append(f"seed {a[0]}: {e}")
+                print(f"# offset: seed {a[0]} failed: {e}", file=sys.stderr)
+    if failed:
+        return failed
+    figs, f2 = figures(runs, p, t0)
+    write_table(folder, runs)
+    for k, v in figs.items():
+        print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
+    print(f"step_ps = {float(step.rstrip('p')):g}")
+    return f2
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    ap.add_argument("--seeds", default=",".join(SEEDS),
+                    help="comma-separated seed names (CI: die-1,die-2; more run once outside CI)")
+    ap.add_argument("--step", help="step cap, e.g. 2.5p (default: the lane's at the corner)")
+    ap.add_argument("--jobs", type=int, default=2, help="seeds at once (default 2)")
+    ap.add_argument("--dir", help="run folder when standalone")
+    a = ap.parse_args()
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        folder = os.path.abspath(a.dir or os.path.join(ROOT, "build/bench", f"offset_{a.corner}"))
+        spice.standalone_context(folder, a.corner)
+    t = time.time()
+    failed = offset(folder, a.seeds.split(","), a.step, a.jobs)
+    print(f"offset_wall_s = {time.time() - t:.1f}")
+    if failed:
+        print("# offset: failed: " + "; ".join(failed), file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

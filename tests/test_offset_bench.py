@@ -1,0 +1,246 @@
+"""The offset bench's own parts without SPICE (benches/offset_bench.py, benches/offset_ctrl.sv):
+the deck's names and ports against the front end, the controller's lines and their parsing,
+and the controller with rtl/offset_cal.sv against a behavioural model of the four slices in
+Icarus (benches/offset_ctrl_model_tb.sv, under a second a run).
+"""
+import os
+import re
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import mismatch  # noqa: E402
+import offset_bench as ob  # noqa: E402
+import topvane_bench as tb  # noqa: E402
+
+STEP_MV = 2.3                # the model's trim step (mV a code)
+M = (1 << (ob.CTRL["TRIM_W"] - 1)) - 1
+
+
+def offsets(seed=5):
+    """28 model offsets (mV), sigma 20 mV, two beyond the trim range (+-M x STEP_MV)."""
+    v = np.random.default_rng(seed).normal(0.0, 20.0, 28)
+    v[5], v[12] = 80.0, -75.0
+    return v
+
+
+@pytest.fixture(scope="module")
+def model_run(tmp_path_factory):
+    p = ob.params(False)
+    off = offsets()
+    text = ob.run_model(str(tmp_path_factory.mktemp("offset_model")), p, ob.t0_ps("tt"), off,
+                        STEP_MV)
+    return p, off, text
+
+
+# ---- the controller against the model --------------------------------------------------------
+def test_bisection_finds_every_model_offset_within_half_its_resolution(model_run):
+    p, off, text = model_run
+    res = ob.results(ob.parse(text, p), p)
+    half = 0.5 * 2 * p["B_HALF"] * ob.LSB_MV / 2 ** p["B_STEPS"]
+    assert np.abs(res["before"] - off.reshape(4, 7)).max() <= half + 1e-9
+    assert not res["edges"]
+
+
+def test_offset_cal_trims_the_model_and_flags_the_two_out_of_range(model_run):
+    p, off, text = model_run
+    res = ob.results(ob.parse(text, p), p)
+    # after trim, the model's trip point moves by trim x STEP_MV: the bench sees exactly that
+    want = off.reshape(4, 7) + res["trim"] * STEP_MV
+    half = 0.5 * 2 * p["R_HALF"] * ob.LSB_MV / 2 ** p["R_STEPS"]
+    assert np.abs(res["after"] - want).max() <= half + 1e-9
+    flagged = {(k, j) for k in range(4) for j in range(7) if res["oor"][k, j]}
+    assert flagged == {(0, 5), (1, 5)}
+    inside = res["oor"] == 0
+    # noise-free decisions: offset_cal keeps the last code whose word was all ones, so every
+    # residual of an in-range comparator lies within one step below zero
+    assert (want[inside] <= 1e-9).all() and (want[inside] >= -STEP_MV - 1e-9).all()
+
+
+def test_trim_range_is_m_steps_each_way(model_run):
+    p, _, text = model_run
+    res = ob.results(ob.parse(text, p), p)
+    res_mv = p["F_SPAN"] * ob.LSB_MV / 2 ** p["F_STEPS"]
+    for plus, minus in res["range"].values():
+        assert abs(plus - M * STEP_MV) <= res_mv and abs(minus - M * STEP_MV) <= res_mv
+
+
+def test_transient_is_long_enough_for_the_controller(model_run):
+    p, _, text = model_run
+    parsed = ob.parse(text, p)
+    assert parsed["end"] * 1e-12 < ob.tstop_s(p, ob.t0_ps("tt"))
+    for j, (a, b) in parsed["calwin"].items():
+        assert b > a, j
+
+
+def test_a_read_one_cycle_after_the_change_is_caught(tmp_path):
+    """The model poisons decisions taken while the level or the trim had not settled; reading
+    one posedge after the change (STEP_CYC = 1, SETTLE = 0) must then go wrong somewhere."""
+    p = dict(ob.params(False), STEP_CYC=1, SETTLE=0)
+    off = offsets()
+    res = ob.results(ob.parse(ob.run_model(str(tmp_path), p, ob.t0_ps("tt"), off, STEP_MV), p), p)
+    half = 0.5 * 2 * p["B_HALF"] * ob.LSB_MV / 2 ** p["B_STEPS"]
+    assert np.abs(res["before"] - off.reshape(4, 7)).max() > half
+
+
+# ---- parsing ------------------------------------------------------------------------------------
+def test_parse_reads_lines_after_carriage_returns(model_run):
+    p, _, text = model_run
+    noisy = "\r Reference value :  1.0e-09\r" + text.replace("\n", "\n Reference value : 2e-9\r")
+    assert ob.parse(noisy, p)["trips"] == ob.parse(text, p)["trips"]
+
+
+def test_parse_fails_on_a_missing_trip(model_run):
+    p, _, text = model_run
+    cut = "\n".join(l for l in text.splitlines() if "trip after k=2 j=6 " not in l)
+    with pytest.raises(ValueError, match="trip after k=2 j=6"):
+        ob.parse(cut, p)
+
+
+def test_parse_fails_on_an_unparsed_line(model_run):
+    p, _, text = model_run
+    with pytest.raises(ValueError, match="unparsed"):
+        ob.parse(text + "\nOFS trip before k=0 j=1 lo=-3\n", p)
+    with pytest.raises(ValueError, match="unparsed"):
+        ob.parse(text + "\nOFS weird 1\n", p)
+
+
+def test_parse_fails_without_the_end(model_run):
+    p, _, text = model_run
+    cut = "\n".join(l for l in text.splitlines() if "OFS end" not in l)
+    with pytest.raises(ValueError, match="start or end"):
+        ob.parse(cut, p)
+
+
+def fake_run(parsed, p, seed="die-1"):
+    return {"seed": seed, "parsed": parsed, "res": ob.results(parsed, p), "cpu_s": 1.0,
+            "ladder_drift_mv": 0.0, "cal_settle_mv": 0.0}
+
+
+def test_a_trip_on_the_window_edge_fails_the_bench(model_run):
+    p, _, text = model_run
+    parsed = ob.parse(text, p)
+    figs, failed = ob.figures([fake_run(parsed, p)], p, ob.t0_ps("tt"))
+    assert not failed and figs["comparators_judged"] == 28
+    lo, hi, _, lo0, hi0 = parsed["trips"][("after", 3, 7)]
+    parsed["trips"][("after", 3, 7)] = (lo, hi, 1, lo0, hi0)
+    _, failed = ob.figures([fake_run(parsed, p)], p, ob.t0_ps("tt"))
+    assert any("window's edge" in f for f in failed)
+
+
+def test_figures_name_every_seed_and_the_worst(model_run):
+    p, off, text = model_run
+    parsed = ob.parse(text, p)
+    runs = [fake_run(parsed, p, "die-1"), fake_run(parsed, p, "die-2")]
+    figs, _ = ob.figures(runs, p, ob.t0_ps("tt"))
+    assert figs["comparators_judged"] == 56
+    for n in ("before_mv_die_1", "residual_mv_die_2", "cpu_s_offset_die_1", "oor_count",
+              "trim_range_min_mv", "before_rms_mv"):
+        assert n in figs
+    assert figs["before_mv"] == pytest.approx(np.abs(runs[0]["res"]["before"]).max())
+    assert figs["oor_count"] == 4
+
+
+# ---- settle checks ----------------------------------------------------------------------------
+def test_cycle_means_and_the_ladder_drift_check():
+    t0 = 1e-9
+    t = np.arange(0, 30e-9, 1e-12)
+    ripple = 0.7e-3 * np.sin(2 * np.pi * 4e9 * t)           # a kick a cycle averages out
+    m = ob.cycle_means(t, 0.09 + ripple, 2e-9, 10e-9, t0)
+    assert len(m) == 32 and np.abs(m - 0.09).max() < 1e-6
+    parsed = {"phases": {"before": 2000, "cal": 10000, "after": 12000, "end": 29000},
+              "calwin": {1: [10500, 11500]}}
+    steady = {"time": t, "lad3": 0.09 + ripple, "lad1": 0.03 + ripple}
+    drift, _ = ob.settle_checks(steady, parsed, ob.params(False), 1000, False)
+    assert drift < 1e-3
+    moving = dict(steady, lad3=0.09 + ripple + 0.6e-3 * np.exp(-t / 8e-9))
+    drift, _ = ob.settle_checks(moving, parsed, ob.params(False), 1000, False)
+    assert drift > ob.LADDER_DRIFT_MV
+
+
+# ---- the deck against the front end ----------------------------------------------------------
+def subckt_ports(name):
+    text = open(os.path.join(ob.ROOT, "analog", f"{name}.sp")).read()
+    lines = mismatch._logical_lines(text)
+    for l in lines:
+        tok = l.split()
+        if tok[0] == ".subckt" and tok[1] == name:
+            return tok[2:]
+    raise KeyError(name)
+
+
+def test_deck_instances_match_the_cells_ports():
+    text = ob.deck("die-1", "/nonexistent/ctrl.vvp", ob.params(False), "2.5p", 1e-9, False)
+    insts = {l.split()[0].lower(): l.split() for l in text.splitlines() if l[:1] in "Xx"}
+    assert set(insts) == {"xbias", "xlad", "xs0", "xs1", "xs2", "xs3"}
+    for name, sub in (("xbias", "bias"), ("xlad", "ladder"), ("xs0", "adc_slice")):
+        assert insts[name][-1] == sub
+        assert len(insts[name]) - 2 == len(subckt_ports(sub)), name
+
+
+def test_deck_devices_draw_as_in_the_lane():
+    """Every device of the deck has the key (and so the draw) of the same device in rx_afe."""
+    lane = {mismatch.device_key(d[0]) for d in mismatch.flatten([("xafe", "rx_afe")])}
+    deck = {mismatch.device_key(d[0]) for d in mismatch.flatten(ob.tops(False))}
+    assert deck <= lane
+    missing = {k.split(".")[0] for k in lane - deck}
+    assert missing <= {"xterm", "xctle"}          # only the blocks the deck leaves out
+    text = ob.deck("die-1", "/x.vvp", ob.params(False), "2.5p", 1e-9, False)
+    assert sum(1 for l in text.splitlines() if l.startswith("alter @n.")) == len(deck)
+
+
+def test_trim_nets_follow_offset_cal_bits_and_the_slice_ports():
+    tn = ob.trim_nets()
+    assert len(tn) == 168 == len(set(tn))
+    order = ["t0", "t1", "t2", "t3", "t4", "ts"]            # offset_cal: {ts, t4..t0}, ts the MSB
+    for k in range(4):
+        for j in range(1, 8):
+            i = 7 * k + j - 1
+            assert tn[6 * i: 6 * i + 6] == [f"s{k}c{j}{b}" for b in order]
+    ports = subckt_ports("adc_slice")
+    trims = [p_ for p_ in ports if re.fullmatch(r"c[1-7]t[s0-4]", p_)]
+    assert trims == [f"c{j}{b}" for j in range(1, 8) for b in ("ts", "t4", "t3", "t2", "t1", "t0")]
+
+
+def test_dcosim_ports_match_the_controller():
+    p = ob.params(False)
+    text = ob.deck(None, "/x.vvp", p, "2.5p", 1e-9, False)
+    line = next(l for l in text.splitlines() if l.startswith("Actl "))
+    ins, outs = [g.split() for g in re.findall(r"\[([^\]]*)\]", line)]
+    sv = open(os.path.join(ob.ROOT, "benches/offset_ctrl.sv")).read()
+    a = sv.index(") (\n")
+    head = sv[a:sv.index(");", a)]
+    widths = {"input": 0, "output": 0}
+    for m in re.finditer(r"(input|output)\s+logic\s*(\[([^\]]+)\])?\s*([\w, ]+)", head):
+        w = 1
+        if m.group(3):
+            hi = m.group(3).split(":")[0].replace("LW", str(p["LW"]))
+            w = eval(hi) + 1                                   # noqa: S307 (a width like LW-1)
+        assert w <= 32, "Icarus's d_cosim shim carries at most 32 bits a port"
+        widths[m.group(1)] += w * len([n for n in m.group(4).split(",") if n.strip()])
+    assert widths == {"input": len(ins), "output": len(outs)}
+
+
+def test_calibration_path_deck_takes_the_new_ports():
+    text = ob.deck(None, "/x.vvp", ob.params(True), "2.5p", 1e-9, True)
+    lines = {l.split()[0]: l.split() for l in text.splitlines() if l[:1] == "X"}
+    assert lines["Xcal"][1:] == ["cal", "ct2", "ct1", "ct0", "calp", "caln", "vsup", "0",
+                                 "cal_ref"]
+    assert lines["Xlad"][1:10] == ["rp3", "rp2", "rp1", "r0", "rm1", "rm2", "rm3", "vcm_lad",
+                                   "nb_lad"]
+    assert lines["Xs2"][1:7] == ["inp2", "inn2", "calp", "caln", "cal", "ck180"]
+    assert "v(calp)" in text and "R" + "ct2 ct2 0" not in text
+
+
+def test_step_caps_are_the_lanes():
+    assert ob.STEP == tb.STEP
+
+
+def test_schedule_adds_up():
+    for calpath in (False, True):
+        p = ob.params(calpath)
+        s = ob.schedule(p)
+        assert s["total"] == sum(v for k, v in s.items() if k != "total") + 4
+        assert s["before"] == 7 * p["B_STEPS"] * p["STEP_CYC"]
