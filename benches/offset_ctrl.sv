@@ -23,41 +23,48 @@
 // (hi = hi0) tripped on the window's edge: the line carries edge=1 and the bench fails.
 //
 // Clock. One posedge every 250 ps from T0_PS on, placed by the bench where all four slices'
-// latest decisions are valid. A level set at a posedge reaches every slice's hold edge after
-// it; the read two posedges later (STEP_CYC = 2) then sees, in every slice, a decision from a
-// hold edge at least ~130 ps after the change, whether or not that slice's newest decision has
-// resolved by then (a still-resolving comparator shows its previous decision, also taken at
-// the new level). One posedge is not enough: slice 0 holds ~20 ps before the posedge and slice
-// 1 about 45 ps after it.
+// latest decisions are valid: after slice 3's and before slice 0's next (at tt slice 0 holds
+// ~21 ps before the posedge and its comparators are clocked at about the posedge; slice 1 holds
+// ~42 ps after it). A level set at a posedge reaches every slice's hold edge after it; the read
+// two posedges later (STEP_CYC = 2) then sees, in every slice, a decision from a hold edge at
+// least ~130 ps after the change, whether or not that slice's newest decision has resolved by
+// then (a comparator still resolving shows its previous decision, also taken at the new
+// level). One posedge is not enough: slice 0's next hold edge comes ~230 ps after the change
+// and decides after the following posedge, and slice 1's comes ~40 ps after the change.
 //
 // offset_cal's inputs. sym = 8 copies of q: symbol s = 4r + k of rx_deser's word is slice k, so
 // sym[7s + j - 1] = q[7k + j - 1] (each slice's decision in all 8 of its symbol slots). The
 // input is not delayed (no rx_deser), so SETTLE = 1 suffices: a trial's summed word is the one
-// read two posedges after the trim changed, as in the bisection (SETTLE = 0 would sum the
-// word read one posedge after, in which slice 0 decided ~7 ps after its trim moved).
+// read two posedges after the trim changed, as in the bisection (SETTLE = 0 would sum the word
+// read one posedge after, in which slice 0's comparators were clocked as their trims moved).
 // sym_valid is low for CAL_ENTRY cycles after cal rises and for CAL_SETTLE cycles after each
 // later cal_thr change (the calibration level settles); offset_cal counts only valid words.
 //
+// Ports: q in; cal, cal_thr, the 168 trim bits as six 28-bit ports and the four levels out.
+// Every port is at most 32 bits wide: ngspice's Icarus shim keeps a port's value in 32 bits.
+//
 // Output: $display lines "OFS <tag> ..." that benches/offset_bench.py parses (one a trip, a
-// trim, a phase); "OFS end" last. qphase: per slice, the earliest and latest time (ps after the
-// posedge before it) at which one of its q changed, after INIT.
+// trim, a phase, a calibration window); "OFS end" last. calwin: the first posedge of each
+// threshold's valid words and the posedge that sees its cal_thr go. qphase: per slice, the
+// earliest and latest time (ps after the posedge before it) at which one of its q changed,
+// after INIT. Times are printed in ps as integers.
 `timescale 1ps/1ps
 module offset_ctrl #(
-  parameter int T0_PS      = 400,   // first posedge (ps)
-  parameter int LW         = 12,    // level code width (two's complement)
+  parameter int T0_PS      = 667,   // first posedge (ps)
+  parameter int LW         = 13,    // level code width (two's complement)
   parameter int THR_LSB    = 120,   // 30 mV in LSB
   parameter int N_INIT     = 8,
   parameter int STEP_CYC   = 2,
-  parameter int B_HALF     = 384,   // BEFORE window half width (LSB)
+  parameter int B_HALF     = 512,   // BEFORE window half width (LSB)
   parameter int B_STEPS    = 8,
   parameter int R_HALF     = 128,   // AFTER window half width (LSB)
   parameter int R_STEPS    = 7,
   parameter int CAL_ENTRY  = 40,
   parameter int CAL_SETTLE = 0,
-  parameter int CAL_EXIT   = 200,
+  parameter int CAL_EXIT   = 8,
   parameter int DO_RANGE   = 1,
-  parameter int F_SPAN     = 1024,  // RANGE window width (LSB)
-  parameter int F_STEPS    = 8,
+  parameter int F_SPAN     = 1536,  // RANGE window width (LSB)
+  parameter int F_STEPS    = 7,
   parameter int F_BACK     = 16,    // RANGE window start behind the BEFORE trip (LSB)
   parameter int TRIM_W     = 6,
   parameter int SETTLE     = 1,

@@ -24,9 +24,9 @@ module offset_ctrl_model_tb;
   parameter real   LEVEL_SETTLE_PS = 60.0;
   parameter real   TRIM_SETTLE_PS  = 5.0;
   // the controller's parameters (benches/offset_bench.py passes the bench's)
-  parameter int T0_PS = 400, LW = 12, THR_LSB = 120, N_INIT = 8, STEP_CYC = 2, B_HALF = 512,
+  parameter int T0_PS = 667, LW = 13, THR_LSB = 120, N_INIT = 8, STEP_CYC = 2, B_HALF = 512,
                 B_STEPS = 8, R_HALF = 128, R_STEPS = 7, CAL_ENTRY = 40, CAL_SETTLE = 0,
-                CAL_EXIT = 200, DO_RANGE = 1, F_SPAN = 1024, F_STEPS = 8, F_BACK = 16,
+                CAL_EXIT = 8, DO_RANGE = 1, F_SPAN = 1536, F_STEPS = 7, F_BACK = 16,
                 TRIM_W = 6, SETTLE = 1, N_AVG = 1;
 
   logic [27:0]   q = '0;
