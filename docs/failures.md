@@ -387,3 +387,21 @@ Each entry: what failed, its cause, its fix. Newest work last within each block.
   in the cycle of scan_start's pulse, so it returned the previous scan's done and the counts
   were read mid-scan. Cause: the poll's setup phase sampled the status before eye_scan took the
   start. Fix: two idle cycles after the CMD write before polling (said in rtl/README.md for a host).
+
+## Offset bench (benches/offset_bench.py, benches/offset_ctrl.sv)
+- **KLU crawled at the first decisions.** The first offset deck (tt, no mismatch, levels 0)
+  took steps of 1e-14 s from about 350 ps on and never got further; the same deck with the
+  default sparse solver ran. Cause: the levels were VCVSs fed from a VCVS copy of vcm_in; with
+  a fixed common mode instead, or B sources, KLU ran. Fix: B sources that read v(vcm_in) itself.
+- **KLU's operating point failed.** With the bridges of the controller in the deck, with or
+  without mismatch, the Newton iterations found the matrix singular at BSIM-CMG internal nodes
+  (#t, #di), and gmin stepping, source stepping and the transient operating point all failed;
+  the sparse solver reached it only by source stepping, in 85 CPU s. Fix: `.options rshunt=1e12`
+  (1 pA a volt on every node: 0.01 uV on a 10 fF hold capacitor in 100 ps): the operating point
+  in about 10 CPU s under KLU.
+- **The controller read the comparators 1 ns late.** In the first d_cosim test every input
+  change reached the Verilog 1 ns after the analog crossing: adc_bridge's default rise and fall
+  delays (notes on this machine). Fix: 1 ps on every bridge and on d_cosim.
+- **Times 1000 times too large in the model bench.** `%0t` prints in the simulation's
+  precision, which the behavioural model's `timescale 1ps/1fs` made femtoseconds. Fix: the
+  controller prints $time as an integer (its own unit, ps).
