@@ -50,6 +50,7 @@ LEVELS = ["analog/adc_slice.sp"]
 CTRL_SV = ["benches/offset_ctrl.sv", "rtl/offset_cal.sv"]   # the controller first: its timescale
 SEEDS = ["die-1", "die-2"]          # CI's seeds; more with --seeds, run once outside CI
 PERIOD_PS = 250.0
+UI_S = 62.5e-12
 LSB_MV = 0.25                       # level step
 THR_MV = 30.0
 
@@ -467,7 +468,8 @@ def run_seed(args):
     os.makedirs(folder, exist_ok=True)
     vvp = build_controller(folder, p, t0)
     stats = {}
-    body = deck(seed, vvp, p, step, tstop_s(p, t0), calpath)
+    tstop = tstop_s(p, t0)
+    body = deck(seed, vvp, p, step, tstop, calpath)
     spice.run(body, folder, "offset", LEVELS + (["analog/cal_ref.sp"] if calpath else []),
               stats=stats)
     parsed = parse(open(os.path.join(folder, "offset.log"), errors="replace").read(), p)
@@ -476,7 +478,7 @@ def run_seed(args):
         raise RuntimeError(f"{folder}: the transient ended before the controller's end")
     drift, cal = settle_checks(wave, parsed, p, t0, calpath)
     return {"seed": seed, "parsed": parsed, "res": results(parsed, p), "cpu_s": stats["cpu_s"],
-            "ladder_drift_mv": drift, "cal_settle_mv": cal}
+            "ladder_drift_mv": drift, "cal_settle_mv": cal, "sim_ui": tstop / UI_S}
 
 
 def fig_name(seed):
@@ -525,6 +527,8 @@ def figures(runs, p, t0):
     figs["ladder_drift_mv"] = max(r["ladder_drift_mv"] for r in runs)
     figs["cal_settle_mv"] = max(r["cal_settle_mv"] for r in runs)
     figs["cpu_s_offset_seeds"] = sum(r["cpu_s"] for r in runs)
+    figs["simulated_ui"] = sum(r["sim_ui"] for r in runs)
+    figs["cpu_s_per_ui"] = figs["cpu_s_offset_seeds"] / figs["simulated_ui"]
     figs["seeds"] = len(runs)
     figs["t0_ps"] = t0
     for r in runs:

@@ -116,7 +116,7 @@ def test_parse_fails_without_the_end(model_run):
 
 def fake_run(parsed, p, seed="die-1"):
     return {"seed": seed, "parsed": parsed, "res": ob.results(parsed, p), "cpu_s": 1.0,
-            "ladder_drift_mv": 0.0, "cal_settle_mv": 0.0}
+            "ladder_drift_mv": 0.0, "cal_settle_mv": 0.0, "sim_ui": 100.0}
 
 
 def test_a_trip_on_the_window_edge_fails_the_bench(model_run):
