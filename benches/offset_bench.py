@@ -12,9 +12,10 @@ at code 0) and after the trims that rtl/offset_cal.sv chooses from the same tran
 decisions in calibration.  The trip point is input-referred at the T&H input: the buffer's
 gain, the ladder's tap errors and the comparator's own offset are all in it.
 
-The deck (deck()): bias, ladder and the four adc_slices with their clkbufs, named as in
-analog/rx_afe.sp (xbias, xlad, xs0..xs3; xcal for cal_ref once the calibration path is in), so
-that benches/mismatch.py gives every device the same draw as in the lane for the same seed name;
+The deck (deck()): bias, ladder and the four adc_slices with their clkbufs (and cal_ref once the
+calibration path is in), each instance named as in analog/rx_afe.sp (tops(): xbias, xlad,
+xs0..xs3), so that benches/mismatch.py gives every device the same draw as in the lane for the
+same seed name;
 the four bench phases as in the lane (breakpoint-free, stimulus.clock_lines).  One difference
 from the front end: each slice's T&H inputs carry their own bench level, so that four
 comparators, one a slice, are bisected at once; each level rides on a buffered copy of vcm_in
@@ -130,12 +131,26 @@ def calpath_present(root=ROOT):
     return os.path.exists(os.path.join(root, "analog", "cal_ref.sp"))
 
 
-def tops(calpath):
-    """The deck's instances below the front end, as in analog/rx_afe.sp."""
-    t = [("xbias", "bias"), ("xlad", "ladder")]
-    if calpath:
-        t.append(("xcal", "cal_ref"))
-    return t + [(f"xs{k}", "adc_slice") for k in range(4)]
+DECK_CELLS = ("bias", "ladder", "cal_ref", "adc_slice")
+
+
+def tops(calpath=None):
+    """The deck's instances [(name, subckt)], named as in analog/rx_afe.sp (bias, ladder,
+    cal_ref with the calibration path, the four adc_slices in rx_afe's order), so that every
+    device draws as in the lane."""
+    calpath = calpath_present() if calpath is None else calpath
+    t = [(name, sub) for kind, name, sub, _, _ in mismatch.read_subckts()["rx_afe"]
+         if kind == "x" and sub in DECK_CELLS]
+    subs = [sub for _, sub in t]
+    want = ["bias", "ladder"] + (["cal_ref"] if calpath else []) + ["adc_slice"] * 4
+    if sorted(subs) != sorted(want):
+        raise RuntimeError(f"rx_afe's instances {t} are not the deck's cells {want}")
+    return t
+
+
+def inst(names, sub, k=0):
+    """The name of the instance of subckt sub (the k-th for adc_slice) in names (tops())."""
+    return [n for n, s in names if s == sub][k]
 
 
 def cal_cycles(p):
@@ -182,10 +197,12 @@ def trim_nets():
     return [f"s{k}c{j}{names[b]}" for k in range(4) for j in range(1, 8) for b in range(6)]
 
 
-def deck(seed, vvp, p, step, tstop, calpath=None, options=OPTIONS):
-    """One seed's transient (see the module text); seed None: no mismatch.  Writes settle.txt:
-    time and the waveforms of the settle checks (settle_checks)."""
+def deck(seed, vvp, p, step, tstop, calpath=None, options=OPTIONS, names=None):
+    """One seed's transient (see the module text); seed None: no mismatch; names: the
+    instances (default tops(), rx_afe's).  Writes settle.txt: time and the waveforms of the
+    settle checks (settle_checks)."""
     calpath = calpath_present() if calpath is None else calpath
+    names = names or tops(calpath)
     lw = p["LW"]
     lines = [f"* offset bench, seed {seed}: bias, ladder{', cal_ref' if calpath else ''} and "
              "four adc_slices; levels, trims and cal from offset_ctrl.sv through d_cosim",
@@ -193,12 +210,12 @@ def deck(seed, vvp, p, step, tstop, calpath=None, options=OPTIONS):
     lines += stimulus.bias_lines("ibias", "vsup")
     lines += stimulus.clock_lines(PHASE_PS, smooth=True)
     taps = "rp3 rp2 rp1 r0 rm1 rm2 rm3"
-    lines.append("Xbias ibias nb_ctle nb_th nb_lad vcm_in vcm_lad vsup 0 bias")
+    lines.append(f"{inst(names, 'bias')} ibias nb_ctle nb_th nb_lad vcm_in vcm_lad vsup 0 bias")
     if calpath:
-        lines.append(f"Xlad {taps} vcm_lad nb_lad vsup 0 ladder")
-        lines.append("Xcal cal ct2 ct1 ct0 calp caln vsup 0 cal_ref")
+        lines.append(f"{inst(names, 'ladder')} {taps} vcm_lad nb_lad vsup 0 ladder")
+        lines.append(f"{inst(names, 'cal_ref')} cal ct2 ct1 ct0 calp caln vsup 0 cal_ref")
     else:
-        lines.append(f"Xlad {taps} vcm_lad cal nb_lad vsup 0 ladder")
+        lines.append(f"{inst(names, 'ladder')} {taps} vcm_lad cal nb_lad vsup 0 ladder")
     # the levels: d_k = LSB x (two's complement of lev_k's bits) rides on vcm_in, through 400 ohm
     # and 15 fF of wire a side (benches/decks/adc_thresholds.sp); B sources, which draw nothing
     # from vcm_in (a VCVS copy of vcm_in feeding VCVS levels stalled KLU at the first decisions)
@@ -216,8 +233,8 @@ def deck(seed, vvp, p, step, tstop, calpath=None, options=OPTIONS):
                          for b in ("ts", "t4", "t3", "t2", "t1", "t0"))
         qs = " ".join(f"q{7 * k + c}" for c in range(7))
         cal_in = "calp caln cal" if calpath else "vcm_in cal"
-        lines.append(f"Xs{k} inp{k} inn{k} {cal_in} {ph[k]} {taps} {trims} {qs} nb_th vsup 0 "
-                     "adc_slice")
+        lines.append(f"{inst(names, 'adc_slice', k)} inp{k} inn{k} {cal_in} {ph[k]} {taps} "
+                     f"{trims} {qs} nb_th vsup 0 adc_slice")
     # rx_afe's front-end-spanning wire loads on the nets this deck has
     wires = ["rp3", "rp2", "rp1", "r0", "rm1", "rm2", "rm3", *ph, "nb_ctle", "nb_th", "nb_lad",
              "vcm_lad", "cal", "ibias"] + (["calp", "caln"] if calpath else ["vcm_in"])
@@ -256,7 +273,7 @@ def deck(seed, vvp, p, step, tstop, calpath=None, options=OPTIONS):
         lines.append(options)
     ctl = [".control"]
     if seed is not None:
-        ctl += mismatch.alter_lines(mismatch.draw(seed, mismatch.flatten(tops(calpath))))
+        ctl += mismatch.alter_lines(mismatch.draw(seed, mismatch.flatten(names)))
     vecs = ["v(rp3)", "v(rm3)", "v(rp1)", "v(rm1)"] + (["v(calp)", "v(caln)"] if calpath else [])
     ctl += ["save " + " ".join(vecs),
             f"tran {step} {tstop:.6g} 0 {step}", "rusage all",

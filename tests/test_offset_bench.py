@@ -172,22 +172,26 @@ def subckt_ports(name):
 
 
 def test_deck_instances_match_the_cells_ports():
-    text = ob.deck("die-1", "/nonexistent/ctrl.vvp", ob.params(False), "2.5p", 1e-9, False)
+    """The deck on the cells as they are (with or without the calibration path)."""
+    cp = ob.calpath_present()
+    text = ob.deck("die-1", "/nonexistent/ctrl.vvp", ob.params(cp), "2.5p", 1e-9, cp)
     insts = {l.split()[0].lower(): l.split() for l in text.splitlines() if l[:1] in "Xx"}
-    assert set(insts) == {"xbias", "xlad", "xs0", "xs1", "xs2", "xs3"}
-    for name, sub in (("xbias", "bias"), ("xlad", "ladder"), ("xs0", "adc_slice")):
+    assert {"xbias", "xlad", "xs0", "xs1", "xs2", "xs3"} <= set(insts)
+    assert len(insts) == 6 + cp
+    for name, sub in ob.tops(cp):
         assert insts[name][-1] == sub
         assert len(insts[name]) - 2 == len(subckt_ports(sub)), name
 
 
 def test_deck_devices_draw_as_in_the_lane():
     """Every device of the deck has the key (and so the draw) of the same device in rx_afe."""
+    cp = ob.calpath_present()
     lane = {mismatch.device_key(d[0]) for d in mismatch.flatten([("xafe", "rx_afe")])}
-    deck = {mismatch.device_key(d[0]) for d in mismatch.flatten(ob.tops(False))}
+    deck = {mismatch.device_key(d[0]) for d in mismatch.flatten(ob.tops(cp))}
     assert deck <= lane
     missing = {k.split(".")[0] for k in lane - deck}
     assert missing <= {"xterm", "xctle"}          # only the blocks the deck leaves out
-    text = ob.deck("die-1", "/x.vvp", ob.params(False), "2.5p", 1e-9, False)
+    text = ob.deck("die-1", "/x.vvp", ob.params(cp), "2.5p", 1e-9, cp)
     assert sum(1 for l in text.splitlines() if l.startswith("alter @n.")) == len(deck)
 
 
@@ -205,8 +209,9 @@ def test_trim_nets_follow_offset_cal_bits_and_the_slice_ports():
 
 
 def test_dcosim_ports_match_the_controller():
-    p = ob.params(False)
-    text = ob.deck(None, "/x.vvp", p, "2.5p", 1e-9, False)
+    cp = ob.calpath_present()
+    p = ob.params(cp)
+    text = ob.deck(None, "/x.vvp", p, "2.5p", 1e-9, cp)
     line = next(l for l in text.splitlines() if l.startswith("Actl "))
     ins, outs = [g.split() for g in re.findall(r"\[([^\]]*)\]", line)]
     sv = open(os.path.join(ob.ROOT, "benches/offset_ctrl.sv")).read()
@@ -224,14 +229,18 @@ def test_dcosim_ports_match_the_controller():
 
 
 def test_calibration_path_deck_takes_the_new_ports():
-    text = ob.deck(None, "/x.vvp", ob.params(True), "2.5p", 1e-9, True)
-    lines = {l.split()[0]: l.split() for l in text.splitlines() if l[:1] == "X"}
-    assert lines["Xcal"][1:] == ["cal", "ct2", "ct1", "ct0", "calp", "caln", "vsup", "0",
+    """The deck for the calibration path's ports (analog/cal_ref.sp; th, adc_slice and ladder
+    as the plan gives them), named as the brief names them until rx_afe has them."""
+    names = [("xbias", "bias"), ("xlad", "ladder"), ("xcal", "cal_ref")] + [
+        (f"xs{k}", "adc_slice") for k in range(4)]
+    text = ob.deck(None, "/x.vvp", ob.params(True), "2.5p", 1e-9, True, names=names)
+    lines = {l.split()[0]: l.split() for l in text.splitlines() if l[:1] == "x"}
+    assert lines["xcal"][1:] == ["cal", "ct2", "ct1", "ct0", "calp", "caln", "vsup", "0",
                                  "cal_ref"]
-    assert lines["Xlad"][1:10] == ["rp3", "rp2", "rp1", "r0", "rm1", "rm2", "rm3", "vcm_lad",
+    assert lines["xlad"][1:10] == ["rp3", "rp2", "rp1", "r0", "rm1", "rm2", "rm3", "vcm_lad",
                                    "nb_lad"]
-    assert lines["Xs2"][1:7] == ["inp2", "inn2", "calp", "caln", "cal", "ck180"]
-    assert "v(calp)" in text and "R" + "ct2 ct2 0" not in text
+    assert lines["xs2"][1:7] == ["inp2", "inn2", "calp", "caln", "cal", "ck180"]
+    assert "v(calp)" in text and "Rct2 ct2 0" not in text
 
 
 def test_step_caps_are_the_lanes():
