@@ -34,6 +34,7 @@ into the ngspice log, which parse() reads; a missing or unparsed line fails the 
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -487,8 +488,7 @@ def run_seed(args):
     stats = {}
     tstop = tstop_s(p, t0)
     body = deck(seed, vvp, p, step, tstop, calpath)
-    spice.run(body, folder, "offset", LEVELS + (["analog/cal_ref.sp"] if calpath else []),
-              stats=stats)
+    spice.run(body, folder, "offset", LEVELS, stats=stats)      # cal_ref is a leaf cell
     parsed = parse(open(os.path.join(folder, "offset.log"), errors="replace").read(), p)
     wave = read_wrdata(os.path.join(folder, "settle.txt"))
     if wave["time"][-1] * 1e12 < parsed["end"] - 1:
@@ -622,6 +622,8 @@ def main():
         spice.standalone_context(folder, a.corner)
     t = time.time()
     failed = offset(folder, a.seeds.split(","), a.step, a.jobs)
+    ru, me = resource.getrusage(resource.RUSAGE_CHILDREN), resource.getrusage(resource.RUSAGE_SELF)
+    print(f"offset_cpu_s = {ru.ru_utime + ru.ru_stime + me.ru_utime + me.ru_stime:.1f}")
     print(f"offset_wall_s = {time.time() - t:.1f}")
     if failed:
         print("# offset: failed: " + "; ".join(failed), file=sys.stderr)
