@@ -15,12 +15,12 @@ gain, the ladder's tap errors and the comparator's own offset are all in it.
 The deck (deck()): bias, ladder and the four adc_slices with their clkbufs (and cal_ref once the
 calibration path is in), each instance named as in analog/rx_afe.sp (tops(): xbias, xlad,
 xs0..xs3), so that benches/mismatch.py gives every device the same draw as in the lane for the
-same seed name;
-the four bench phases as in the lane (breakpoint-free, stimulus.clock_lines).  One difference
-from the front end: each slice's T&H inputs carry their own bench level, so that four
-comparators, one a slice, are bisected at once; each level rides on a buffered copy of vcm_in
-(the CTLE's output common mode) through 400 ohm and 15 fF of wire a side, the source that
-benches/decks/adc_thresholds.sp uses, where in rx_afe the four T&Hs share the CTLE's output.
+same seed name; the four bench phases as in the lane (breakpoint-free, stimulus.clock_lines).
+One difference from the front end: each slice's T&H inputs carry their own bench level, so that
+four comparators, one a slice, are bisected at once, where in rx_afe the four T&Hs share the
+CTLE's output node; each level rides on vcm_in (bias.sp's replica of the CTLE's output common
+mode, read by B sources that draw nothing from it) through 400 ohm and 15 fF of wire a side,
+the source that benches/decks/adc_thresholds.sp uses for the CTLE's output.
 
     inp_k = vcm_in + d_k / 2,  inn_k = vcm_in - d_k / 2,   d_k = lev_k x LSB
 
