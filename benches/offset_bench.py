@@ -513,6 +513,7 @@ def figures(runs, p, t0):
     figs["before_rms_mv"] = float(np.sqrt((before ** 2).mean()))
     figs["before_mean_mv"] = float(before.mean())
     figs["residual_rms_mv"] = float(np.sqrt((after ** 2).mean()))
+    figs["residual_mean_mv"] = float(after.mean())
     for j in range(1, 8):
         figs[f"before_j{j}_mv"] = float(np.abs(before[..., j - 1]).max())
         figs[f"residual_j{j}_mv"] = float(np.abs(after[..., j - 1]).max())
