@@ -32,13 +32,14 @@
 * Decoupling: a cal_thr change connects a line that holds the old level (C_L = 4 x 12.7 fF +
 *   15 fF of wire + the mux's junctions, about 80 fF) to the new tap: Q = C_L x 15 mV = 1.2 fC.
 *   calp's new tap gives Q and caln's new tap (its mirror) takes Q, so the disturbance is
-*   differential: a floating 6 pF across each mirror pair (cp1-cm1, cp2-cm2, cp3-cm3) counts
-*   twice against it, and 0.25 pF from each tap to vss holds the common mode (the centre tap takes
-*   +Q and -Q at j = 3 -> 4 and needs no more).  A tap moves Q / (C_g + 2 C_f) = 0.1 mV ("well
-*   under 0.5 mV"), the differential level 0.2 mV, and comes back through the string: R between
-*   the pair's taps (287 ohm at k = 1 to 784 ohm at k = 3, the rest of the string in parallel)
-*   times C_f + C_g/2 = 6.1 pF, 1.8 to 4.8 ns.  3 pF a pair left 0.4 mV at 1 ns after a change
-*   (a tail of about 3.8 ns): the level was 0.25 mV off for 3 ns.
+*   differential: a floating C_f = 0.5 pF across each mirror pair (cp1-cm1, cp2-cm2, cp3-cm3)
+*   and 0.25 pF from each tap to vss.  A pair moves Q / (C_g + 2 C_f) = 1 mV differential and
+*   comes back through the string: R between the pair's taps (287 ohm at k = 1 to 784 ohm at
+*   k = 3) times C_f + C_g/2 = 0.63 pF, 0.2 to 0.5 ns; the hold nodes are within 0.25 mV of the
+*   new level 1.1 ns (tt) and 1.2 ns (ss) after a change (cal_levels at this commit's parent's
+*   cells with C_f = 0.5 pF, standalone).  The first cut's 6 pF moved the pair only 0.2 mV but
+*   took 1.8 to 4.8 ns to return it: the calibration's hold after each cal_thr change (offset
+*   bench, lane) is set by the tail, so the smaller C_f is 2.5x faster.
 * Mux: decode + one-hot: seven select lines, one for each tap pair; select k closes calp's
 *   transmission gate on tap k and caln's on tap -k.  A gate is pmos slvt 12 fins (8.9 kohm a fin
 *   at Vsg 0.5 V: 0.74 kohm, the side that conducts at the 0.45..0.55 V levels) with nmos slvt 4
@@ -60,9 +61,9 @@ Rsm2 cm1 cm2 {150*rscale}
 Rsm3 cm2 cm3 {150*rscale}
 Rbot cm3 vss {4550*rscale}                 $ 91 R_u: cm3 = 0.455 V at 0.70 V
 * --- tap decoupling (see the header): differential across each mirror pair, common mode to vss ---
-Cf1 cp1 cm1 {6p*cscale}                    $ a cal_thr change's 1.2 fC moves the level 0.2 mV differential
-Cf2 cp2 cm2 {6p*cscale}
-Cf3 cp3 cm3 {6p*cscale}
+Cf1 cp1 cm1 {0.5p*cscale}                  $ a cal_thr change's 1.2 fC moves the level 1 mV differential, back in ~0.5 ns (see the header)
+Cf2 cp2 cm2 {0.5p*cscale}
+Cf3 cp3 cm3 {0.5p*cscale}
 Cgp3 cp3 vss {0.25p*cscale}                $ common mode: the line charges of calp and caln cancel, this holds the rest
 Cgp2 cp2 vss {0.25p*cscale}
 Cgp1 cp1 vss {0.25p*cscale}

@@ -38,7 +38,7 @@ import resource
 import subprocess
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 
 import numpy as np
 
@@ -63,20 +63,25 @@ CTRL = dict(
     THR_LSB=int(THR_MV / LSB_MV),
     N_INIT=8,           # 2 ns after the operating point before the first level
     STEP_CYC=2,
-    B_HALF=512,         # before trim: nom +- 128 mV (6.4 sigma of 20 mV), 8 steps: 1 mV
-    B_STEPS=8,
+    B_HALF=512,         # before trim: nom +- 128 mV (6.4 sigma of 20 mV), 7 steps: 2 mV
+    B_STEPS=7,          # (the stretch row offset_before_trim and F6's sigma, printed +-1 mV)
     R_HALF=128,         # after trim: nom +- 32 mV, 7 steps: 0.5 mV
     R_STEPS=7,
     CAL_ENTRY=40,       # set by cal_params()
     CAL_SETTLE=0,
     CAL_EXIT=8,
-    DO_RANGE=1,
+    DO_RANGE=0,         # F6's trim range at thresholds 1 and 7: once outside CI (--range)
     F_SPAN=1536,        # trim range at +-M: 384 mV from 4 mV behind the code-0 trip point,
     F_STEPS=7,          # 7 steps: 3 mV (against a +-5 sigma target of about 100 mV, F6)
     F_BACK=16,
     TRIM_W=6,           # offset_cal's parameters: the product's trim width, and
     SETTLE=1,           # the least settle that its zero-latency input allows (offset_ctrl.sv)
     N_AVG=1,            # one word a trial: the transient has no noise
+    DO_BEFORE=1,        # the phases of one transient (offset(): BEFORE, CAL, and AFTER a
+    DO_CAL=1,           # threshold at a time, in parallel transients; calibrate(): CAL alone)
+    DO_AFTER=1,
+    J_LO=1,
+    J_HI=7,
 )
 
 
@@ -85,11 +90,13 @@ def cal_params(calpath):
     today's cells: the ladder collapses in cal (ladder_cal: every tap within 0.1 mV of vcm_lad
         12 ns after cal rises at tt) and leaves cal in 64-86 ns to 0.1 mV (tt, ss, ff);
         cal_thr moves nothing.
-    calibration path (analog/cal_ref.sp): the ladder stays in mission; cal_ref's taps come down
-        from vdd on entering cal (tens of ns to 0.25 mV, its header) and settle 2-5.5 ns after a
-        cal_thr change; leaving cal opens the T&H's tie."""
+    calibration path (analog/cal_ref.sp): the ladder stays in mission and so does cal_ref's
+        string (its taps stand at their levels); entering cal closes the T&H's tie and a
+        cal_thr change moves the mux (the hold nodes within 0.25 mV 0.45-0.7 ns later,
+        cal_levels) and kicks the string's taps, back in about 0.5 ns (cal_ref's header): 2 ns
+        of hold each; leaving cal opens the T&H's tie."""
     if calpath:
-        return dict(CAL_ENTRY=160, CAL_SETTLE=24, CAL_EXIT=8)
+        return dict(CAL_ENTRY=8, CAL_SETTLE=8, CAL_EXIT=8)
     return dict(CAL_ENTRY=48, CAL_SETTLE=0, CAL_EXIT=360)
 
 
@@ -163,12 +170,13 @@ def cal_cycles(p):
 
 
 def schedule(p):
-    """Cycles of each phase (the cal phase's an upper bound) and the total."""
+    """Cycles of each phase this transient runs (the cal phase's an upper bound) and the total."""
+    nj = p["J_HI"] - p["J_LO"] + 1
     s = {"init": p["N_INIT"],
-         "before": 7 * p["B_STEPS"] * p["STEP_CYC"],
-         "cal": cal_cycles(p),
-         "exit": p["CAL_EXIT"],
-         "after": 7 * p["R_STEPS"] * p["STEP_CYC"],
+         "before": nj * p["B_STEPS"] * p["STEP_CYC"] if p["DO_BEFORE"] else 0,
+         "cal": cal_cycles(p) if p["DO_CAL"] else 0,
+         "exit": p["CAL_EXIT"] if p["DO_CAL"] else 0,
+         "after": nj * p["R_STEPS"] * p["STEP_CYC"] if p["DO_AFTER"] else 0,
          "range": 4 * p["F_STEPS"] * p["STEP_CYC"] if p["DO_RANGE"] else 0}
     s["total"] = sum(s.values()) + 4
     return s
@@ -183,7 +191,9 @@ def build_controller(folder, p, t0):
     os.makedirs(folder, exist_ok=True)
     vvp = os.path.join(folder, "offset_ctrl.vvp")
     cmd = ["iverilog", "-g2012", "-o", vvp, "-s", "offset_ctrl", f"-Poffset_ctrl.T0_PS={t0}"]
-    cmd += [f"-Poffset_ctrl.{k}={v}" for k, v in p.items()]
+    cmd += [f"-Poffset_ctrl.{k}={v}" for k, v in p.items() if k != "TRIM_FIX"]
+    if p.get("TRIM_FIX"):
+        cmd.append(f"-Poffset_ctrl.TRIM_FIX={28 * p['TRIM_W']}'h{p['TRIM_FIX']:x}")
     cmd += [os.path.join(ROOT, f) for f in CTRL_SV]
     r = subprocess.run(cmd, capture_output=True, text=True)
     if r.returncode != 0 or not os.path.exists(vvp):
@@ -301,7 +311,9 @@ def run_model(folder, p, t0, offsets_mv, step_mv=2.3, **model):
     cmd = ["iverilog", "-g2012", "-o", vvp, "-s", top, f"-P{top}.T0_PS={t0}",
            f"-P{top}.OFFSETS=\"{off}\"", f"-P{top}.STEP_MV={step_mv}",
            f"-P{top}.FALL0_PS={FALL0_PS}", f"-P{top}.LSB_MV={LSB_MV}"]
-    cmd += [f"-P{top}.{k}={v}" for k, v in {**p, **model}.items()]
+    cmd += [f"-P{top}.{k}={v}" for k, v in {**p, **model}.items() if k != "TRIM_FIX"]
+    if p.get("TRIM_FIX"):
+        cmd.append(f"-P{top}.TRIM_FIX={28 * p['TRIM_W']}'h{p['TRIM_FIX']:x}")
     cmd += [os.path.join(ROOT, "benches/offset_ctrl_model_tb.sv")] + [os.path.join(ROOT, f)
                                                                        for f in CTRL_SV]
     r = subprocess.run(cmd, capture_output=True, text=True)
@@ -364,17 +376,20 @@ def parse(text, p):
             out["end"] = kv["t"]
         else:
             out["start"] = kv
-    kinds = ["before", "after"] + (["plusm", "minusm"] if p["DO_RANGE"] else [])
+    kinds = ((["before"] if p["DO_BEFORE"] else []) + (["after"] if p["DO_AFTER"] else [])
+             + (["plusm", "minusm"] if p["DO_RANGE"] else []))
     missing = []
     for kind in kinds:
-        js = range(1, 8) if kind in ("before", "after") else (1, 7)
+        js = range(p["J_LO"], p["J_HI"] + 1) if kind in ("before", "after") else (1, 7)
         missing += [f"trip {kind} k={k} j={j}" for k in range(4) for j in js
                     if (kind, k, j) not in out["trips"]]
-    missing += [f"trim i={i}" for i in range(28) if i not in out["codes"]]
-    missing += [f"phase {n}" for n in ["before", "cal", "exit", "after"]
-                + (["range"] if p["DO_RANGE"] else []) + ["end"] if n not in out["phases"]]
-    missing += [f"calwin j={j}" for j in range(1, 8)
-                if j not in out["calwin"] or None in out["calwin"][j]]
+    phases = ((["before"] if p["DO_BEFORE"] else []) + (["cal", "exit"] if p["DO_CAL"] else [])
+              + (["after"] if p["DO_AFTER"] else []) + (["range"] if p["DO_RANGE"] else []))
+    missing += [f"phase {n}" for n in phases + ["end"] if n not in out["phases"]]
+    if p["DO_CAL"]:
+        missing += [f"trim i={i}" for i in range(28) if i not in out["codes"]]
+        missing += [f"calwin j={j}" for j in range(1, 8)
+                    if j not in out["calwin"] or None in out["calwin"][j]]
     missing += [f"qphase k={k}" for k in range(4) if k not in out["qphase"]]
     if out["end"] is None or out["start"] is None:
         missing.append("start or end")
@@ -443,7 +458,10 @@ def settle_checks(wave, parsed, p, t0, calpath):
     ps = 1e-12
     ph = parsed["phases"]
     drift = 0.0
-    for a, b in ((ph["before"], ph["cal"]), (ph["after"], ph["end"])):
+    times = sorted(ph.values())
+    spans = [(ph[n], min(x for x in times if x > ph[n])) for n in ("before", "after", "range")
+             if n in ph]
+    for a, b in spans:
         for name in ("lad3", "lad1"):
             m = cycle_means(t, wave[name], a * ps, b * ps, t0 * ps)
             if len(m) < 2:
@@ -480,8 +498,9 @@ def corner_process():
     return m.group(1).lower()
 
 
-def run_seed(args):
-    """One seed's transient: returns a dict with parsed, results, checks, cpu_s."""
+def run_part(args):
+    """One transient (a part of a seed: BEFORE, CAL or AFTER of one threshold, as p's flags
+    say): returns {"parsed", "cpu_s", "ladder_drift_mv", "cal_settle_mv", "sim_ui"}."""
     seed, folder, p, step, t0, calpath = args
     os.makedirs(folder, exist_ok=True)
     vvp = build_controller(folder, p, t0)
@@ -494,8 +513,75 @@ def run_seed(args):
     if wave["time"][-1] * 1e12 < parsed["end"] - 1:
         raise RuntimeError(f"{folder}: the transient ended before the controller's end")
     drift, cal = settle_checks(wave, parsed, p, t0, calpath)
-    return {"seed": seed, "parsed": parsed, "res": results(parsed, p), "cpu_s": stats["cpu_s"],
-            "ladder_drift_mv": drift, "cal_settle_mv": cal, "sim_ui": tstop / UI_S}
+    return {"parsed": parsed, "cpu_s": stats["cpu_s"], "ladder_drift_mv": drift,
+            "cal_settle_mv": cal, "sim_ui": tstop / UI_S}
+
+
+def part_params(p, **flags):
+    q = dict(p)
+    q.update(DO_BEFORE=0, DO_CAL=0, DO_AFTER=0, DO_RANGE=0, J_LO=1, J_HI=7)
+    q.update(flags)
+    return q
+
+
+def trim_fix(codes, trim_w):
+    """offset_cal's trim vector (comparator i at bits trim_w i ..) from {i: (code, oor)}."""
+    return sum(codes[i][0] << (trim_w * i) for i in range(28))
+
+
+def calibrate(folder, seed, step=None):
+    """The lane's calibration transient (design review R3): the front end's slices, ladder,
+    bias and cal_ref on the die `seed`, offset_cal closed loop through d_cosim (CAL alone).
+    Returns {"trims": [28 signed trims, comparator i = 7k + j - 1], "oor": [28 flags],
+    "figures": {name: number}}; raises on any failure."""
+    process = corner_process()
+    step = step or STEP[process]
+    calpath = calpath_present()
+    if not calpath:
+        raise RuntimeError("no calibration path (analog/cal_ref.sp) in the cells")
+    p = part_params(params(calpath), DO_CAL=1, CAL_EXIT=0)
+    t0 = t0_ps(process)
+    r = run_part((seed, folder, p, step, t0, calpath))
+    if r["cal_settle_mv"] > CAL_SETTLE_MV:
+        raise RuntimeError(f"the calibration level moved {r['cal_settle_mv']:.3f} mV while "
+                           f"offset_cal counted words (limit {CAL_SETTLE_MV} mV)")
+    codes = r["parsed"]["codes"]
+    trims = [signed_code(codes[i][0], p["TRIM_W"]) for i in range(28)]
+    oor = [codes[i][1] for i in range(28)]
+    figs = {"cpu_s": round(r["cpu_s"], 1), "simulated_ui": round(r["sim_ui"], 1),
+            "settle_mv": round(r["cal_settle_mv"], 4), "oor_count": sum(oor),
+            "trim_abs_max": max(abs(v) for v in trims), "cycles": schedule(p)["total"]}
+    return {"trims": trims, "oor": oor, "figures": figs}
+
+
+def run_seed(seed, folder, p, step, t0, calpath, pool):
+    """One seed in parallel transients: BEFORE (all thresholds) and CAL at once, then AFTER with
+    CAL's trims fixed, thresholds 1-4 and 5-7 in two transients (each bisection inside one
+    transient, R2).  Returns the seed's run as figures() reads it."""
+    fb = pool.submit(run_part, (seed, os.path.join(folder, "before"),
+                                part_params(p, DO_BEFORE=1), step, t0, calpath))
+    fc = pool.submit(run_part, (seed, os.path.join(folder, "cal"),
+                                part_params(p, DO_CAL=1, CAL_EXIT=0), step, t0, calpath))
+    rc = fc.result()
+    fix = trim_fix(rc["parsed"]["codes"], p["TRIM_W"])
+    fa = [pool.submit(run_part, (seed, os.path.join(folder, f"after_j{lo}_{hi}"),
+                                 part_params(p, DO_AFTER=1, J_LO=lo, J_HI=hi, TRIM_FIX=fix),
+                                 step, t0, calpath)) for lo, hi in ((1, 4), (5, 7))]
+    ra = [f.result() for f in fa]
+    rb = fb.result()
+    parts = [rb, rc] + ra
+    parsed = {"trips": {}, "codes": rc["parsed"]["codes"], "clips": [],
+              "qphase": {k: (min(r["parsed"]["qphase"][k][0] for r in parts),
+                             max(r["parsed"]["qphase"][k][1] for r in parts)) for k in range(4)}}
+    for r in parts:
+        parsed["trips"].update(r["parsed"]["trips"])
+        parsed["clips"] += r["parsed"]["clips"]
+    whole = part_params(p, DO_BEFORE=1, DO_CAL=1, DO_AFTER=1)
+    return {"seed": seed, "parsed": parsed, "res": results(parsed, whole),
+            "cpu_s": sum(r["cpu_s"] for r in parts),
+            "ladder_drift_mv": max(r["ladder_drift_mv"] for r in parts),
+            "cal_settle_mv": rc["cal_settle_mv"], "sim_ui": sum(r["sim_ui"] for r in parts),
+            "wall_ui": rc["sim_ui"] + max(r["sim_ui"] for r in ra)}
 
 
 def fig_name(seed):
@@ -577,27 +663,35 @@ def write_table(folder, runs):
                             f"{res['after'][k, j - 1]:.3f}\n")
 
 
-def offset(folder, seeds=SEEDS, step=None, jobs=2):
-    """The bench: every seed's transient (at most `jobs` at once), then the figures.  Prints
+# The corners at which the sign-off run (and so CI) runs the offset bench.  At ss and ff it is not
+# run there: two seeds cost about 10,000 CPU s a corner (tt, this bench's own figure
+# cpu_s_offset_seeds), which with the lanes would put .ci/run past its 90 minutes; offset_residual
+# at ss and ff stands on the pending list, and a standalone run (`--corner ss`) measures it.
+SIGNOFF_CORNERS = ("tt",)
+
+
+def offset(folder, seeds=SEEDS, step=None, jobs=None):
+    """The bench: every seed's transients (offset_bench.run_seed), then the figures.  Prints
     the figures; returns the list of failures."""
     process = corner_process()
     step = step or STEP[process]
     calpath = calpath_present()
     p = params(calpath)
     t0 = t0_ps(process)
+    n = len(seeds) * 4
     print(f"# offset: {len(seeds)} seeds, step {step}, calibration path "
-          f"{'in' if calpath else 'not in'} the cells, {schedule(p)['total']} cycles a seed",
-          file=sys.stderr)
-    args = [(s, os.path.join(folder, fig_name(s)), p, step, t0, calpath) for s in seeds]
+          f"{'in' if calpath else 'not in'} the cells, {n} transients", file=sys.stderr)
     runs, failed = [], []
-    with ProcessPoolExecutor(max(1, min(jobs, len(args)))) as pool:
-        futs = [pool.submit(run_seed, a) for a in args]
-        for a, fut in zip(args, futs):
+    with ThreadPoolExecutor(len(seeds)) as seeders, \
+            ProcessPoolExecutor(jobs or min(n, 8 * len(seeds))) as pool:
+        futs = [seeders.submit(run_seed, s, os.path.join(folder, fig_name(s)), p, step, t0,
+                               calpath, pool) for s in seeds]
+        for s, fut in zip(seeds, futs):
             try:
                 runs.append(fut.result())
             except Exception as e:      # a seed that fails fails the bench
-                failed.append(f"seed {a[0]}: {e}")
-                print(f"# offset: seed {a[0]} failed: {e}", file=sys.stderr)
+                failed.append(f"seed {s}: {e}")
+                print(f"# offset: seed {s} failed: {e}", file=sys.stderr)
     if failed:
         return failed
     figs, f2 = figures(runs, p, t0)
@@ -614,7 +708,7 @@ def main():
     ap.add_argument("--seeds", default=",".join(SEEDS),
                     help="comma-separated seed names (CI: die-1,die-2; more run once outside CI)")
     ap.add_argument("--step", help="step cap, e.g. 2.5p (default: the lane's at the corner)")
-    ap.add_argument("--jobs", type=int, default=2, help="seeds at once (default 2)")
+    ap.add_argument("--jobs", type=int, help="transients at once (default: up to 8 a seed; every ngspice run also waits for a slot)")
     ap.add_argument("--dir", help="run folder when standalone")
     a = ap.parse_args()
     folder = os.environ.get("SIGNOFF_DIR")

@@ -2,8 +2,12 @@
 // inside the offset deck's one transient through ngspice's d_cosim (benches/offset_bench.py).
 //
 // It steps the bench levels at the four T&H inputs, reads the 28 comparator outputs, and runs
-// the product's rtl/offset_cal.sv, unchanged, on those decisions. Phases, in one transient:
-//   INIT    N_INIT cycles: mission, trims 0, the deck leaves its operating point
+// the product's rtl/offset_cal.sv, unchanged, on those decisions. Phases, in one transient
+// (DO_BEFORE, DO_CAL, DO_AFTER and J_LO..J_HI choose which this transient runs: the bench runs
+// a seed as BEFORE, CAL, and AFTER of one threshold at a time with CAL's trims as TRIM_FIX;
+// the lane runs CAL alone):
+//   INIT    N_INIT cycles: mission, trims 0 (TRIM_FIX without BEFORE), the deck leaves its
+//           operating point
 //   BEFORE  mission (cal = 0, trims 0): for j = 1..7, comparator j of all four slices bisected
 //           at once over nom_j +- B_HALF (B_STEPS steps: resolution 2 B_HALF / 2^B_STEPS)
 //   CAL     offset_cal: cal and cal_thr from offset_cal drive the front end's cal inputs, its
@@ -68,7 +72,16 @@ module offset_ctrl #(
   parameter int F_BACK     = 16,    // RANGE window start behind the BEFORE trip (LSB)
   parameter int TRIM_W     = 6,
   parameter int SETTLE     = 1,
-  parameter int N_AVG      = 1
+  parameter int N_AVG      = 1,
+  // the phases this transient runs (the bench splits a seed into parallel transients: BEFORE,
+  // CAL, and AFTER one threshold at a time with CAL's trims fixed), and the thresholds bisected
+  parameter int DO_BEFORE  = 1,
+  parameter int DO_CAL     = 1,
+  parameter int DO_AFTER   = 1,
+  parameter int J_LO       = 1,
+  parameter int J_HI       = 7,
+  // the trims outside CAL when this transient does not calibrate (AFTER with CAL's trims)
+  parameter logic [28*TRIM_W-1:0] TRIM_FIX = '0
 ) (
   input  logic [27:0]   q,
   output logic          cal,
@@ -130,8 +143,9 @@ module offset_ctrl #(
 
   // ---- outputs ----
   logic [28*TRIM_W-1:0] trim;
-  assign trim = (state == ST_CAL || state == ST_EXIT || state == ST_AFTER) ? oc_trim :
-                (state == ST_RANGE) ? forced : '0;
+  assign trim = (state == ST_CAL) ? oc_trim :
+                (state == ST_EXIT || state == ST_AFTER) ? (DO_CAL ? oc_trim : TRIM_FIX) :
+                (state == ST_RANGE) ? forced : (DO_BEFORE ? '0 : TRIM_FIX);
   assign {trim5, trim4, trim3, trim2, trim1, trim0} = trim;
   assign cal     = oc_cal;
   assign cal_thr = oc_thr;
@@ -202,8 +216,8 @@ module offset_ctrl #(
     forced = '0;
     repeat (N_INIT) @(posedge clk);
 
-    phase(ST_BEFORE, "before");
-    for (int j = 1; j <= 7; j++) begin
+    if (DO_BEFORE) phase(ST_BEFORE, "before");
+    for (int j = J_LO; j <= J_HI && DO_BEFORE; j++) begin
       for (int k = 0; k < 4; k++) begin
         lo0[k] = (j - 4) * THR_LSB - B_HALF;
         hi0[k] = (j - 4) * THR_LSB + B_HALF;
@@ -215,19 +229,20 @@ module offset_ctrl #(
       end
     end
 
-    phase(ST_CAL, "cal");
-    rst_n = 1'b1;
-    @(negedge clk) start = 1'b1;
-    @(negedge clk) start = 1'b0;
-    while (!oc_done) @(posedge clk);
-    for (int i = 0; i < 28; i++)
-      $display("OFS trim i=%0d code=%0d oor=%0d", i, oc_trim[TRIM_W * i +: TRIM_W], oc_oor[i]);
+    if (DO_CAL) begin
+      phase(ST_CAL, "cal");
+      rst_n = 1'b1;
+      @(negedge clk) start = 1'b1;
+      @(negedge clk) start = 1'b0;
+      while (!oc_done) @(posedge clk);
+      for (int i = 0; i < 28; i++)
+        $display("OFS trim i=%0d code=%0d oor=%0d", i, oc_trim[TRIM_W * i +: TRIM_W], oc_oor[i]);
+      phase(ST_EXIT, "exit");
+      repeat (CAL_EXIT) @(posedge clk);
+    end
 
-    phase(ST_EXIT, "exit");
-    repeat (CAL_EXIT) @(posedge clk);
-
-    phase(ST_AFTER, "after");
-    for (int j = 1; j <= 7; j++) begin
+    if (DO_AFTER) phase(ST_AFTER, "after");
+    for (int j = J_LO; j <= J_HI && DO_AFTER; j++) begin
       for (int k = 0; k < 4; k++) begin
         lo0[k] = (j - 4) * THR_LSB - R_HALF;
         hi0[k] = (j - 4) * THR_LSB + R_HALF;

@@ -27,7 +27,9 @@ module offset_ctrl_model_tb;
   parameter int T0_PS = 667, LW = 13, THR_LSB = 120, N_INIT = 8, STEP_CYC = 2, B_HALF = 512,
                 B_STEPS = 8, R_HALF = 128, R_STEPS = 7, CAL_ENTRY = 40, CAL_SETTLE = 0,
                 CAL_EXIT = 8, DO_RANGE = 1, F_SPAN = 1536, F_STEPS = 7, F_BACK = 16,
-                TRIM_W = 6, SETTLE = 1, N_AVG = 1;
+                TRIM_W = 6, SETTLE = 1, N_AVG = 1, DO_BEFORE = 1, DO_CAL = 1, DO_AFTER = 1,
+                J_LO = 1, J_HI = 7;
+  parameter logic [28*TRIM_W-1:0] TRIM_FIX = '0;
 
   logic [27:0]   q = '0;
   wire           cal;
@@ -39,7 +41,8 @@ module offset_ctrl_model_tb;
     .STEP_CYC(STEP_CYC), .B_HALF(B_HALF), .B_STEPS(B_STEPS), .R_HALF(R_HALF),
     .R_STEPS(R_STEPS), .CAL_ENTRY(CAL_ENTRY), .CAL_SETTLE(CAL_SETTLE), .CAL_EXIT(CAL_EXIT),
     .DO_RANGE(DO_RANGE), .F_SPAN(F_SPAN), .F_STEPS(F_STEPS), .F_BACK(F_BACK),
-    .TRIM_W(TRIM_W), .SETTLE(SETTLE), .N_AVG(N_AVG)) dut (
+    .TRIM_W(TRIM_W), .SETTLE(SETTLE), .N_AVG(N_AVG), .DO_BEFORE(DO_BEFORE), .DO_CAL(DO_CAL),
+    .DO_AFTER(DO_AFTER), .J_LO(J_LO), .J_HI(J_HI), .TRIM_FIX(TRIM_FIX)) dut (
     .q(q), .cal(cal), .cal_thr(cal_thr), .trim0(t0), .trim1(t1), .trim2(t2), .trim3(t3),
     .trim4(t4), .trim5(t5), .lev0(l0), .lev1(l1), .lev2(l2), .lev3(l3));
 

@@ -1046,7 +1046,15 @@ def main():
         failed = blocks(folder)
     elif a.mode == "offset":
         import offset_bench
-        failed = offset_bench.offset(folder, a.seeds.split(",") if a.seeds else offset_bench.SEEDS)
+        if os.environ.get("SIGNOFF_DIR") and a.corner not in offset_bench.SIGNOFF_CORNERS:
+            # not a pass: the rows read no figure here, and signoff/pending says why
+            print(f"# offset: not run at {a.corner} in the sign-off run (cost: "
+                  "offset_bench.SIGNOFF_CORNERS); offset_residual at this corner is on "
+                  "signoff/pending; standalone, --corner runs it", file=sys.stderr)
+            failed = []
+        else:
+            failed = offset_bench.offset(folder, a.seeds.split(",") if a.seeds
+                                         else offset_bench.SEEDS)
     else:
         wire = float(os.environ.get("SIGNOFF_WIRE", a.wire or 1))
         stream = a.stream or ("full" if a.corner == "tt" and wire == 1 else "short")

@@ -28,7 +28,8 @@ def offsets(seed=5):
 
 @pytest.fixture(scope="module")
 def model_run(tmp_path_factory):
-    p = ob.params(False)
+    p = ob.params(True)
+    p["DO_RANGE"] = 1            # the range phase (F6, run outside CI) is tested here too
     off = offsets()
     text = ob.run_model(str(tmp_path_factory.mktemp("offset_model")), p, ob.t0_ps("tt"), off,
                         STEP_MV)
@@ -253,3 +254,19 @@ def test_schedule_adds_up():
         s = ob.schedule(p)
         assert s["total"] == sum(v for k, v in s.items() if k != "total") + 4
         assert s["before"] == 7 * p["B_STEPS"] * p["STEP_CYC"]
+
+
+def test_split_parts_give_the_whole_runs_trips(model_run, tmp_path):
+    """The bench runs a seed as parallel transients: AFTER of one threshold with CAL's trims
+    fixed (TRIM_FIX) finds the same trip points as the whole sequence does, and CAL alone the
+    same trims."""
+    p, off, text = model_run
+    whole = ob.parse(text, p)
+    fix = ob.trim_fix(whole["codes"], p["TRIM_W"])
+    q = ob.part_params(p, DO_AFTER=1, J_LO=3, J_HI=3, TRIM_FIX=fix)
+    part = ob.parse(ob.run_model(str(tmp_path / "after3"), q, ob.t0_ps("tt"), off, STEP_MV), q)
+    for k in range(4):
+        assert part["trips"][("after", k, 3)] == whole["trips"][("after", k, 3)]
+    c = ob.part_params(p, DO_CAL=1)
+    cal = ob.parse(ob.run_model(str(tmp_path / "cal"), c, ob.t0_ps("tt"), off, STEP_MV), c)
+    assert cal["codes"] == whole["codes"]
