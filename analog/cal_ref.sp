@@ -36,8 +36,8 @@
 *   and 0.25 pF from each tap to vss.  A pair moves Q / (C_g + 2 C_f) = 1 mV differential and
 *   comes back through the string: R between the pair's taps (287 ohm at k = 1 to 784 ohm at
 *   k = 3) times C_f + C_g/2 = 0.63 pF, 0.2 to 0.5 ns; the hold nodes are within 0.25 mV of the
-*   new level 1.1 ns (tt) and 1.2 ns (ss) after a change (cal_levels at this commit's parent's
-*   cells with C_f = 0.5 pF, standalone).  The first cut's 6 pF moved the pair only 0.2 mV but
+*   new level 1.1 ns (tt) and 1.2 ns (ss) after a change (cal_levels.sp run standalone on these
+*   cells, `python3 benches/spice.py benches/decks/cal_levels.sp --corner tt`).  The first cut's 6 pF moved the pair only 0.2 mV but
 *   took 1.8 to 4.8 ns to return it: the calibration's hold after each cal_thr change (offset
 *   bench, lane) is set by the tail, so the smaller C_f is 2.5x faster.
 * Mux: decode + one-hot: seven select lines, one for each tap pair; select k closes calp's
