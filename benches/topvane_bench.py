@@ -134,12 +134,15 @@ import stimulus  # noqa: E402
 UI = stimulus.UI
 # The full stream runs at the typical corner with the stated wire loads: 1024 symbols of training
 # (>= 1016 UI), never checked, then 2112 checked bits (99 words: 32 x (99 - 32 - 1)).  At ss, ff
-# and doubled wire loads the lane runs the short stream, 256 symbols of training (two periods of
-# PRBS7 for the taps' fit) and 224 checked bits in two segments, below the prbs7_bits row, which
-# stays pending there: CI (<= 75 minutes on 8 cores) holds one full stream (R8, G1).  The check stream (128 symbols of
-# training, 96 checked bits, two segments) is for trying the bench while designing; it keeps the
-# stream rules (stream_rules) and is never a sign-off run.
-STREAMS = {"full": (1024, 3168, 8), "short": (256, 512, 2), "check": (128, 256, 2)}
+# and doubled wire loads the lane runs the short stream, 128 symbols of training (one period of
+# PRBS7 and a symbol, replayed while seq trains) and 352 checked bits in two segments, below the
+# prbs7_bits row, which stays pending there: CI holds one full stream (R8, G1).  After training
+# a stream needs 12 words or more: the checker's lock word, then seq's LOCK_HOLD of 8 locked
+# words before MISSION, then mission words (with 8 words after training seq never left LOCK:
+# docs/failures.md, "Lane bring-up").  The check stream (64 symbols of training, 352 checked
+# bits, two segments) is for trying the bench while designing; it keeps the stream rules
+# (stream_rules) and is never a sign-off run.
+STREAMS = {"full": (1024, 3168, 8), "short": (128, 512, 2), "check": (64, 448, 2)}
 WARM = 64               # UI of warm-up history before each segment's own symbols (R11): the
                         # channel's transient starts there
 RX_WARM = 32            # UI of the receiver's own warm-up: its transient starts this far before the
@@ -187,8 +190,9 @@ def stream_rules(n_train, n_total, segments):
     per = n_total // segments
     if per * segments != n_total or per % 4 or WARM % 4:
         raise ValueError("every segment holds a multiple of 4 symbols and starts on slice 0")
-    if n_train % 32 or n_train >= n_total - 64:
-        raise ValueError("training is a whole number of 32-bit words and leaves >= 64 symbols")
+    if n_train % 32 or n_train > n_total - 12 * 32:
+        raise ValueError("training is a whole number of 32-bit words and leaves >= 12 words "
+                         "(the checker's lock word, seq's LOCK_HOLD, mission)")
     if per < REF_UI:
         raise ValueError(f"a segment holds the {REF_UI}-UI reference window")
     return per

@@ -423,3 +423,9 @@ Each entry: what failed, its cause, its fix. Newest work last within each block.
 - **Times 1000 times too large in the model bench.** `%0t` prints in the simulation's
   precision, which the behavioural model's `timescale 1ps/1fs` made femtoseconds. Fix: the
   controller prints $time as an integer (its own unit, ps).
+- **The check lane never reached MISSION.** A check-stream lane (tt, no mismatch, 128 symbols
+  of training and 128 after) trained, locked and counted 0 errors in 96 bits, but its verdict
+  failed: seq went reset -> cal -> train -> lock and stopped there. Cause: after training the
+  stream held 4 words; the checker takes one to lock and seq's LOCK needs LOCK_HOLD = 8 locked
+  words before MISSION (the short stream, 256 + 256 symbols, had 8). Fix: every stream leaves
+  >= 12 words after training (stream_rules): short 128 + 384, check 64 + 384.
