@@ -19,8 +19,9 @@ each naming its own. A dash: the run printed no such figure.
 | padp, padn | in | line input, 2 x 50 ohm to vtt (5/7 vdd), 150 fF pad + ESD a side; the far end's common mode is vtt |
 | ck0, ck90, ck180, ck270 | in | the four bench sampling phases, 4 GHz, 0..vdd, 50 %; ck(90k) lags ck0 by 1 UI |
 | ibias | in | 50 uA DC from vdd (bench) |
-| cal | in | 1: the T&Hs tie their hold capacitors to vcm_in and the ladder collapses onto vcm_lad |
-| trim (168) | in | 6 b a comparator: sign and 5-bit magnitude (code 0 in this lane) |
+| cal | in | 1: the T&Hs open their inputs and tie their hold capacitors to cal_ref's level at threshold cal_thr (calp - caln = (cal_thr - 4) x 30 mV x vdd/0.70 on 5/7 vdd); the ladder stays in mission |
+| ct2, ct1, ct0 | in | cal_thr from offset_cal (1..7 while it searches comparator j's trim, 0 when idle) |
+| trim (168) | in | 6 b a comparator: sign and 5-bit magnitude, from offset_cal |
 | q0..q27 | out | comparator decisions, slice k comparator j at q(7k+j-1), valid 90..300 ps after the slice's hold edge |
 | por_n | in | power-on reset: clears the clock divider and all the logic (the only asynchronous clear of the divider) |
 | rst_n | in | soft reset: everything but the clock divider, caught and synchronised to rx_clk; rx_clk keeps running (design review F8) |

@@ -10,15 +10,15 @@ test of `make test`; figures quoted elsewhere name the run that made them.
 | Finding | Test or run that shows it | State |
 |---|---|---|
 | R1 Calibration at the wrong common mode | benches/decks/slice_r1.sp in the blocks bench: .op of rx_term + ctle + bias + ladder + one adc_slice in mission and in cal; prints r1_buf_cm_mission, r1_buf_cm_cal, r1_buf_cm_diff_mv (target <= 10 mV), r1_ladder_vs_buf_mv, r1_vcm_in_vs_ctle_mv | built; a row of its own in the configuration is still to come (listed in signoff/pending) |
-| R2 Offset measured in the state it was trimmed in | the offset bench (mission-mode bisection before and after trim; a run with vcm_lad moved 20 mV) | not built: the offset bench (signoff/pending); offset_cal is built and tested alone (tb/test_offset_cal.py) and wired into rx_core (tb/test_rx_core.py test_bringup calibrates a comparator model through it) |
-| R3 The lane could not carry its bring-up | first cut: the lane trains on its first 1024 UI (a least-squares fit of the taps to the training window's codes, said so in the lane's output) and checks only the later symbols, never used in training; seq, offset_cal and sslms are built and tested alone (tb/test_seq.py, tb/test_offset_cal.py, tb/test_sslms.py) and wired into rtl/rx_core.sv; tb/test_rx_core.py test_bringup runs the bring-up from reset through rx_core on a seeded model of the 28 comparators and a stated channel (calibration, training, lock, mission error-free); the lane bench still runs rx_core in its bench mode (taps from the least-squares fit, written through the APB), not the bring-up on the transistor codes | partly built (signoff/pending) |
+| R2 Offset measured in the state it was trimmed in | the offset bench (benches/offset_bench.py, command bench `offset`): per named seed, all 28 comparators with delvtrand on every device; the offset before trim and after offset_cal's trims by bisection of a differential level at each slice's T&H inputs in mission (cal = 0, ladder on, on vcm_in), each bisection inside one transient; offset_cal chooses the trims closed loop through d_cosim in a calibration transient; prints before_mv, residual_mv and the per-seed figures (rows offset_residual, offset_before_trim) | built; run at tt in the sign-off run (two seeds), not at ss and ff (cost; signoff/pending); the run with vcm_lad moved 20 mV is a planted fault of the corners issue |
+| R3 The lane could not carry its bring-up | the lane bench: a calibration transient on the lane's own die (offset_bench.calibrate: the front end in cal, offset_cal closed loop), whose record tb/lane_replay.py replays into rx_core's own offset_cal (cal_trims_match); rx_core from power-on with seq in charge, training through sslms on the first 1024 UI replayed pass after pass until seq leaves TRAIN, lock, then the held-out symbols only (seq_<state>_end_cycle, training_passes, the taps at the gear step, at TRAIN's end and at the end); tb/test_lane_replay.py on the link model's codes; tb/test_rx_core_train.py in the logic bench (16 and 20 dB, gain 0.8, 1.0, 1.2) | built; the full stream with mismatch and its own calibration at tt; the short streams at ss, ff and doubled wires without mismatch (trims at code 0, the record pinned there: signoff/pending, corners) |
 | R4 The sampling instant ignored the clock path | benches/decks/th_r4.sp (held value against the input at edge + t_s); th_ts.sp measures t_s in the blocks and lane runs; the lane sets its phase from the link model's best instant less its own t_s and prints model_best_instant_ps, lane_t_s_ps, lane_phase_ps and its own best instant eye_best_instant_ps beside the model's model_eye_best_instant_ps | built at every corner |
 | R5 The PRBS checker locks on all zeros | tb/test_prbs_chk.py: 4,000 zeros leave prbs_chk unlocked with 0 bits checked; tb/test_rx_core.py and tb/test_lane_replay.py: q stuck low / a dead front end stays unlocked; tests/test_lane_rules.py: a decision stream stuck at 0 or out of step fails the lane's direct comparison; the lane fails its run when the checker is not locked throughout, relocks, or disagrees with the direct comparison | built; the planted patch forcing q low in a whole lane run is not (a lane rerun at every corner costs hours; listed in signoff/pending) |
 | R6 The vertical eye budget did not close | the blocks bench's link model (model/topvane/bench.py blocks_figures): bathtub.png with and without the quantiser (eye_width_ui, eye_width_linear_ui), the budget lines budget_*_mv at best +- 0.15 UI, the FEXT sweep eye_width_fext30..39_ui; model/topvane/gain.py scans a flat gain after the CTLE | built; the budget does not close (budget_margin_mv -14.8 mV at tt with the one-stage CTLE, +3.6 mV with the two-stage CTLE and its offset calibrated out; with the CTLE's offset loop, see README, Results); a peaking sweep is not built (signoff/pending) |
 | R7 Track start collides with a neighbour's hold edge | benches/decks/th_r7.sp: two slices through the CTLE's output resistance at 45, 50 and 53 % bench duty, held error per slice | built at tt |
 | R8 The benches did not fit CI | every bench prints its CPU seconds (blocks_cpu_s, lane_cpu_s); CI time is recorded in the closing note of each landing | built; every bench prints its CPU seconds and each deck's (cpu_s_<deck>); every ngspice run takes one of the machine's slots (one a core); the lane costs 2.3-3.6 CPU s a UI (CI at 674f715: tt 2.59, ff 3.60 at its 1.5 ps cap), so CI (61 minutes) holds one full stream (tt) and short streams at ss, ff and doubled wire loads (signoff/pending: prbs7_bits) |
 | R9 No comparator margin to 60 ps at ss | benches/decks/comp_resolve.sp (every threshold, both signs, trim 0; thresholds 1 and 7 at the largest trim code; q on its 4 fF wire plus the logic's input); benches/decks/comp_trim.sp (trim step and range) | built; the trim sweep at ss and ff is run by hand, not in a row |
-| R10 Sign-sign LMS has no scale | model.dsp with adaptation on for 1e6 UI on ss codes; tb/test_sslms.py test_sslms_no_c0 (sslms has no c0 port; ffe keeps +16) | sslms built and tested alone (step gears 2^-(6+2g) of a tap LSB a sign); the model's 1e6-UI run on ss codes is not built (signoff/pending: review_R10) |
+| R10 Sign-sign LMS has no scale | tb/test_sslms.py (gears 2^-(6+2g) of a tap LSB a sign; no c0 port: ffe keeps +16); the logic bench's training tests from reset on the model's codes (tb/test_rx_core_train.py); the lane trains through sslms; model.dsp with adaptation for 1e6 UI on ss codes | built in the logic and the lane; c+1 resets held (LMS_CTRL 0x1D01: with h1 on the first post-cursor it ran to its rail with h1, docs/failures.md); the model's 1e6-UI run on ss codes is not built (signoff/pending: review_R10) |
 | R11 Segment seams of the split lane run | the lane prints seam_mv (overlapping segments' CTLE outputs over the 16 UI before each seam; the channel's transient starts 64 UI and the receiver's 32 UI before a segment's symbols, from a transmitter that has sent 1024 bits before) and fails its run above 2 mV | built; at ff it failed the run (3.19 mV between a segment rerun at a 1 ps step cap and one at 3 ps: signoff/pending, docs/failures.md) |
 | R12 The eye-height agreement divided by a closed eye | the lane prints eye_height_mv (noise off, split by the previous sent bit, best instant), eye_mean_spread_mv and the fitted cursors lane_h_m1_mv, lane_h0_mv, lane_h1_mv, and fails its run when the eye is under 10 % of mean1 - mean0; the link model's view of the same symbols (model_eye_height_mv, its own best instant, its cursors) and model_eye_error_pct (row model_eye_agreement) | built for the transistor and model views; the AMI view comes with the AMI model (signoff/pending) |
 | R13 The eye scan's phase axis moves the main decision | a model scan over +-0.5 UI with both counts; tb/test_eye_scan.py (the scan's second decision never moves d: voff = 0 gives 0 mismatches with d = z >= 0) | eye_scan built and tested alone (vertical); the model's phase scan is not built (signoff/pending: review_R13) |
@@ -27,7 +27,7 @@ test of `make test`; figures quoted elsewhere name the run that made them.
 
 | Case | What this project does | State |
 |---|---|---|
-| 1 CTLE offset is neither calibrated, budgeted nor judged | held for the plan: calibration shorts the T&H inputs, so CTLE offset is invisible to it, and no row judges it. The rule for the parts still to build: sslms adapts an offset term at the slicer, the vertical budget gets a CTLE-offset line, and the lane and the eye-width model apply its 3-sigma value | model part built: the model applies 3 x ctle_offset_sigma_mv (benches/decks/ctle_ac.sp: every CTLE device at its stated sigma, root-sum-square) and budgets it (budget_ctle_offset_mv); the CTLE gained an offset loop (analog/ctle.sp) that holds its sigma to 1.8-2.3 mV; sslms's offset term, the lane's run at +3 sigma and the offset bench are not built (signoff/pending) |
+| 1 CTLE offset is neither calibrated, budgeted nor judged | held for the plan: calibration shorts the T&H inputs, so CTLE offset is invisible to it, and no row judges it. The rule for the parts still to build: sslms adapts an offset term at the slicer, the vertical budget gets a CTLE-offset line, and the lane and the eye-width model apply its 3-sigma value | the model applies and budgets 3 x ctle_offset_sigma_mv; the CTLE's offset loop holds its sigma to 1.8-2.3 mV; sslms adapts a slicer offset term (the lane prints lane_tap_offset); the lane carries the CTLE's mismatch on its die and settles the loop on it (lane_ctle_offset_mv); the lane's option --ctle-3sigma puts the input pair and the loop's OTA pair at 3 sigma but has not been run (signoff/pending: case1_ctle_offset) |
 | 2 The eye-width row has no source for the comparator offsets it must include | held for the plan: the blocks bench, which makes eye_width, measures no offsets. The rule for the model: eye_width uses the offset row's 12 mV limit on every threshold, in the direction that closes the eye, plus the ladder's step tolerance | built: model/topvane/stat.py moves every threshold of the three samples the FFE reads by 12 mV + |j-4| x 1.5 mV towards closing (adc.case2_shift_mv); eye_width_ui carries it |
 | 3 The received word and the APB have no clock that the user can reach | held for the plan. Fixed: rtl/rx_core.sv brings clk_core out as rx_clk; rx_data and rx_valid are synchronous to it, and the APB of the register block will take pclk = rx_clk (the flow's constraints will time those ports against it) | fixed in the logic; the flow constraint comes with the flow |
 
@@ -40,7 +40,7 @@ test of `make test`; figures quoted elsewhere name the run that made them.
 | F3 The lane costs 5.6 CPU s a UI | the lane prints lane_cpu_s_per_ui and lane_points_per_ui; the project row lane_cpu_per_ui (signoff/topvane.toml, at most 3 at tt) judges it | breakpoint-free sources, KLU, the channel in its own transient at 0.5 ps ahead of the receiver's at 2.5 ps (tt, ss) or 1.5 ps (ff), one input device a side in each comparator; the row's state is in signoff/pending or met (README, Results) |
 | F4 Crosstalk takes half the eye | the model's eye_width_ui at the worst aggressor phase with the phase sweep (model_eye_width_phase0_ui .. phase7_ui), xtalk_eye_loss_pct and the FEXT sweep eye_width_fext30_ui .. fext39_ui; the lane's eye split (eye_victim_alone_mv, xtalk_eye_loss_mv) | reported; the channel keeps -30 dB FEXT |
 | F5 The lane samples at the pulse peak | the lane takes phase_ps from the link model's best instant (post-equaliser, crosstalk and DFE included) less its own t_s, and prints model_best_instant_ps beside its own eye_best_instant_ps | fixed |
-| F6 Offset spread against trim range | the offset bench (mission-mode bisection with mismatch, trim range at thresholds 1 and 7 at every corner) | not built: the next issue (signoff/pending: offset_bench); the preamp changes the trim's step and range (docs/failures.md) |
+| F6 Offset spread against trim range | the offset bench: the offset before trim over two seeds (before_rms_mv, before_mv), offset_cal's cal_oor flags (oor_count) and trim codes (trim_code_abs_max); its RANGE phase (comparators 1 and 7 at +-M, bisected: trim_range_min_mv, trim_range_over_5sigma) | the bench is built; RANGE is not run in the sign-off run (cost) nor yet outside it (signoff/pending: offset_bench, comparator_trim) |
 | F7 A 62.5 ps hop in rx_deser | tb/test_rx_deser.py test_deser_hop_lengths (every cross-phase hop >= 125 ps); tb/sta_rx_deser.py (a pre-route timing estimate on the asap7 cells, run by hand; figures in rtl/README.md) | fixed; the flow's SDC and routed timing come with the flow (signoff/pending: flow) |
 | F8 rx_clk stops in reset | tb/test_rx_core.py test_rx_clk_runs_in_soft_reset (rx_clk toggles with rst_n low; the divider is cleared by por_n only); tb/test_rx_deser.py test_deser_soft_reset | fixed |
 | F9 The logic runner passes failing tests | tests/test_run_logic.py plants a failing test with decorator arguments and a skipped test in a copy of a test module and asserts both fail and the exit code is non-zero; tb/run_logic.py counts every testcase of results.xml against cocotb's own totals | fixed |
@@ -49,8 +49,8 @@ test of `make test`; figures quoted elsewhere name the run that made them.
 
 | Finding | Test or run that shows it | State |
 |---|---|---|
-| G1 CI cannot hold three full lanes and the offset bench at today's cost | each bench prints its CPU seconds (blocks_cpu_s, lane_cpu_s, lane_cpu_s_per_ui); the row lane_cpu_per_ui; CI's minutes in each closing note | the row lane_cpu_per_ui met: 2.59 CPU s a UI at tt in CI at 674f715 (2.81 at 766ca63 with every run at once); three full lanes and the offset bench come with the corners issue |
+| G1 CI cannot hold three full lanes and the offset bench at today's cost | each bench prints its CPU seconds (blocks_cpu_s, lane_cpu_s, lane_cpu_s_per_ui, offset_cpu_s, cpu_s_offset_seeds, lane_cal_cpu_s); the row lane_cpu_per_ui; CI's minutes in each closing note | lane_cpu_per_ui met at tt; the offset bench costs about 5,500 CPU s a seed (about 1,800 simulated UI in four transients), so the sign-off run holds two seeds at tt only; three full lanes come with the corners issue |
 | G2 The ADC issue as first drafted held three sessions of work | the issue split: ADC, margin, cost and model; logic, mismatch and calibration; corners, flow and AMI | taken |
-| G3 Calibration runs where the outer thresholds' errors cannot be seen | the offset bench with calibration at each threshold | offset_cal (a search at each comparator's own threshold, cal_thr = j) built and tested alone; the front end's calibration path and the offset bench are not built (signoff/pending: offset_cal, offset_bench); the CTLE's offset is held by its own offset loop (ctle_offset_sigma_mv) |
+| G3 Calibration runs where the outer thresholds' errors cannot be seen | the front end's calibration path: analog/cal_ref.sp (a ratiometric string, 5/7 vdd +- (j-4) x 15 mV, decode and one-hot mux) on the T&Hs' cal tie, the ladder in mission during cal; benches/decks/cal_levels.sp in the blocks bench (cal_level_j_mv, cal_level_error_mv, cal_settle_ns, cal_cm_vs_mission_mv); the offset bench's residual at every threshold (residual_j1_mv .. residual_j7_mv) | built for the comparators; the CTLE's offset is not inside the calibrated path (its own offset loop holds it; signoff/pending: calibration_ctle) |
 | G4 The vertical budget contradicts the ADC's range | the model's budget with clipping (budget_clipping_mv), largest held levels of PRBS7/31, Nyquist and 64/64 victims (model_levels_*), the gain scan (model/topvane/gain.py, run by hand) | the model sets the cursor; a gain code is not built |
 | G5 The 1 ps reference window fails at random | every lane run simulates a window of 64 UI at a 1 ps cap beside the production step: ref_ctle_max_mv (<= 2), ref_held_max_mv (<= 1), ref_code_mismatches (0 outside a 1 mV guard around the trip points this run's own decisions bracket), ref_excluded_decisions counted; the run fails on a miss | built at every corner |
