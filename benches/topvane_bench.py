@@ -744,7 +744,7 @@ def lane(folder, segments=None, stream="full", corner="tt", jobs=None, step=None
         import offset_bench
         cal = offset_bench.calibrate(os.path.join(folder, "cal"), seed)
         for k, v in cal["figures"].items():
-            print(f"lane_caltran_{k} = {v}")
+            print(f"lane_cal_{k} = {v}")
         cal_record(record, cal["trims"], cal["oor"])
         fe = front_end(folder, seed, trims=trim_bits(cal["trims"]), extra=ctle_extra)
     else:
