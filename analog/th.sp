@@ -7,8 +7,8 @@
 *        outp outn buffer outputs, CM = vcm_lad (about 0.23 V tt), each loaded by
 *                 4 fF wire + 7 comparator inputs in adc_slice
 *        nbias    bias unit gate (nmos_rvt nfin=2 at 20 uA): each sink fin ~ 10 uA
-* Sampling: a CMOS transmission gate onto a 10 fF hold cap per side (12.7 fF on the node with
-* parasitics: kT/C 0.57 mV a side, 0.81 mV differential at tt).  At 0.5 V input the pmos
+* Sampling: a CMOS transmission gate onto a 10 fF hold cap per side (12.9 fF on the node with
+* parasitics: kT/C 0.57 mV a side, 0.80 mV differential at tt).  At 0.5 V input the pmos
 * (Vsg 0.5 V) carries the switch; the nmos (Vgs 0.2 V) adds conduction for the low half of the
 * swing.  The switch gates are driven by local gates that also apply cal, so the hold edge is
 * one gate after thck/thckb.  Each track phase starts with a short reset of the differential
@@ -84,18 +84,19 @@ Ndpn hn gn hn vdd pmos_slvt nfin=14
 Ndnn hn gp hn vss nmos_slvt nfin=5
 * --- cal tie to calp / caln: transmission gates.  The pmos carries the 0.45..0.55 V level (lvt,
 *     10.6 kohm a fin at Vsg 0.5 V, tt); the nmos (Vgs 0.2 V, 210 kohm a fin) only balances.
-*     4 fins: 2.6 kohm into the 12.7 fF hold node, 34 ps, beside cal_ref's line (its mux's
+*     4 fins: 2.6 kohm into the 12.9 fF hold node, 34 ps, beside cal_ref's line (its mux's
 *     0.74 kohm into 4 hold sides, 15 fF of wire and the mux's junctions), so the hold node is
-*     within 0.25 mV of a new level well inside the 875 ps before offset_cal's first summed word
-*     (cal_levels; 2 fins left it 1.1 ns at ss).  Off in mission: their junctions are part of the
-*     hold node's 2.7 fF, and their leakage of its droop (0.4 nA at tt from the line parked at
-*     vdd: 4 uV over a hold) ---
+*     within 0.25 mV of a new level 0.45 ns after a cal_thr change at tt, 0.70 ns at ss
+*     (cal_levels), inside the 875 ps before offset_cal's first summed word (2 fins here and 8 in
+*     cal_ref's mux left it 1.1 ns at ss).  Off in mission: their junctions are part of the hold
+*     node's 2.9 fF of parasitics (the 2-fin tie's 0.2 fF less: th_bw), and their leakage of its
+*     droop (about 0.4 nA at tt from the line parked at vdd: 4 uV over a hold) ---
 Ntpp calp calb hp vdd pmos_lvt nfin=4
 Ntnp calp cal hp vss nmos_lvt nfin=4
 Ntpn caln calb hn vdd pmos_lvt nfin=4
 Ntnn caln cal hn vss nmos_lvt nfin=4
-* --- hold caps: 10 fF + ~2.7 fF of switch, dummy, reset, tie and follower parasitics a side;
-* sized for kT/C <= 0.6 mV a side (sqrt(kT/12.7f) = 0.57 mV at 25 C); a larger cap would slow
+* --- hold caps: 10 fF + ~2.9 fF of switch, dummy, reset, tie and follower parasitics a side;
+* sized for kT/C <= 0.6 mV a side (sqrt(kT/12.9f) = 0.57 mV at 25 C); a larger cap would slow
 * the CTLE output (400 ohm x (15 fF + 2 tracking slices)) and enlarge the track-start kick ---
 Chp hp vss {10f*cscale}
 Chn hn vss {10f*cscale}

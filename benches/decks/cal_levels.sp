@@ -9,9 +9,8 @@
 * The four bench phases run at 4 GHz throughout (phase k falls at 155 + 62.5 k ps), as
 * breakpoint-free tanh-of-sine sources with 8 ps 10-90 % edges (the lane's), with KLU.
 * Two transients:
-*   A  mission (cal = 0, cal_thr = 0), 2 ns at a 1.5 ps step cap: the buffer outputs' common mode
-*      (from 1 ns on; a 5 ps cap moved it 0.4 mV at tt, and at ff 2 ps stopped with "timestep too
-*      small" at ibias, as the lane's caps do).
+*   A  mission (cal = 0, cal_thr = 0), 2 ns at a 1.5 ps step cap (the lane's at ff): the buffer
+*      outputs' common mode (from 1 ns on; a 5 ps cap moved it 0.4 mV at tt).
 *   B  cal = 1 from the operating point at cal_thr = 1, then cal_thr = 2..7 and back to 1, a change
 *      every 3 ns from 2 ns (changes at 2, 5, .., 35 ns; t2..t0 switch together in 20 ps, as
 *      offset_cal's flops), to 38 ns, at a 3 ps step cap (at tt a 5 ps cap moved the levels by
@@ -32,7 +31,7 @@
 *   cal_ladder_span_mv    rp3 - rm3 in cal, mean of the last dwell (the ladder in mission: 90 mV)
 *   cal_ref_power_uw      cal_ref's supply in cal (last dwell) and cal_ref_mission_uw in mission
 * Entering cal from mission (the taps coming down from vdd) is cal_ref_op.sp's (a design deck).
-* Cost: about 10 CPU s a simulated ns at tt (four T&Hs, clkbufs, bias, ladder, cal_ref).
+* Cost: about 7 CPU s a simulated ns at tt (288 CPU s in the blocks bench at c28b26c).
 Vdd vdd 0 {vdd}
 Vddc vddc 0 {vdd}
 Ib vdd ibias 50u

@@ -19,7 +19,8 @@ each naming its own. A dash: the run printed no such figure.
 | padp, padn | in | line input, 2 x 50 ohm to vtt (5/7 vdd), 150 fF pad + ESD a side; the far end's common mode is vtt |
 | ck0, ck90, ck180, ck270 | in | the four bench sampling phases, 4 GHz, 0..vdd, 50 %; ck(90k) lags ck0 by 1 UI |
 | ibias | in | 50 uA DC from vdd (bench) |
-| cal | in | 1: the T&Hs tie their hold capacitors to vcm_in and the ladder collapses onto vcm_lad |
+| cal | in | 1: the T&Hs open their inputs and tie their hold capacitors to cal_ref's level (calp on the hp side, caln on the hn side); the ladder stays in mission |
+| ct2, ct1, ct0 | in | cal_thr = j (binary, from offset_cal): in cal the level is (j-4) x 30 mV x vdd/0.70 at the hold capacitors, j = 1..7 (0 mV at j = 0), on 5/7 vdd (0 in this lane) |
 | trim (168) | in | 6 b a comparator: sign and 5-bit magnitude (code 0 in this lane) |
 | q0..q27 | out | comparator decisions, slice k comparator j at q(7k+j-1), valid 90..300 ps after the slice's hold edge |
 | por_n | in | power-on reset: clears the clock divider and all the logic (the only asynchronous clear of the divider) |
@@ -250,6 +251,67 @@ ss (`benches/spice.py benches/decks/slice_resolve.sp --corner ss`, standalone): 
 -300 / +300 mV (configuration A), slice_resolve_ps 48.4 (42.1 at trim 0); not yet rerun in the
 bench, nor at ss_wire_2 with the wider window. The blocks bench costs about 1000 CPU s a corner with both
 slice decks (the architecture budgets 400).
+
+## Calibration level at each threshold (cal_ref; design review G3)
+
+cal_ref (analog/cal_ref.sp) makes the level that offset_cal nulls each comparator at. In cal the
+four T&Hs open their inputs, turn off their track-start reset and tie their hold sides to calp and
+caln, with calp - caln = (j - 4) x 30 mV x vdd/0.70 for cal_thr = j (1..7; 0 mV at j = 0) on 5/7
+vdd; the ladder stays in mission (it no longer has a cal state), so comparator j is trimmed at its
+own threshold in mission bias. The level comes from one 7 kohm resistor string across the supply
+(ratiometric: at vdd +-5 % the level at j = 1, 7 moves +-4.5 mV against the ladder's fixed +-90 mV,
+and the trims follow it), a 512-fin footer that cuts its current in mission, 6 pF across each
+mirror pair of taps, and a decode + one-hot mux of transmission gates a side. Power: 70 uW at tt
+in cal (55 ss, 91 ff), 0.05 uW of leakage in mission (0.47 at ss).
+
+Runs: tt and tt_wire_2 from `signoff sim signoff/topvane.toml blocks --corner tt` at c28b26c (deck
+cal_levels in the blocks bench); ss and ff from `benches/spice.py benches/decks/cal_levels.sp
+--corner ss|ff` on the same commit (the header that benches/spice.py writes, equal to signoff's).
+Levels: the held differential at the hold nodes, 45 ps after each hold edge, mean of the four
+slices over the last 1 ns of each 3 ns dwell, cal_thr stepped 1..7..1 with the phases running.
+
+| Figure (cal_levels) | tt | ss | ff | tt_wire_2 |
+|---|---|---|---|---|
+| Level at j = 1..7 (mV) | -89.77 -59.88 -29.95 0.00 29.95 59.86 89.72 | -85.17 -56.82 -28.43 0.00 28.42 56.80 85.13 | -94.27 -62.88 -31.45 0.00 31.44 62.85 94.22 | -89.76 -59.88 -29.96 0.00 29.95 59.86 89.70 |
+| (j-4) x 30 mV x vdd/0.70 at j = 7 (mV) | 90.00 | 85.50 | 94.50 | 90.00 |
+| Worst error against it, cal_level_error_mv (mV) | 0.29 | 0.39 | 0.29 | 0.32 |
+| Settling after a cal_thr change to 0.25 mV, cal_settle_ns (ns) | 0.45 | 0.70 | 0.33 | 0.51 |
+| Buffer output CM, cal against mission, cal_cm_vs_mission_mv (R1: <= 10) (mV) | 4.81 | **14.52** | 3.27 | 8.78 |
+|   in mission / in cal at j = 4 (V) | 0.2322 / 0.2274 | 0.2125 / 0.1980 | 0.2617 / 0.2584 | 0.2361 / 0.2273 |
+| Ladder span rp3 - rm3 in cal (mV) | 90.10 | 89.20 | 91.04 | 90.10 |
+| cal_ref supply in cal / in mission (uW) | 69.9 / 0.049 | 54.9 / 0.47 | 90.7 / 0.0065 | 69.9 / 0.049 |
+| Deck CPU (s) | 288 | | | 275 |
+
+cal_ref alone (design deck cal_ref_op, `benches/spice.py benches/decks/cal_ref_op.sp --corner C`,
+cal_ref of c28b26c, ideal stand-ins of the hold sides): levels within 0.13 / 0.17 / 0.12 mV of the
+ratiometric value at tt / ss / ff (the footer's 0.15 %), common mode within 0.30 / 0.34 / 0.28 mV
+of 5/7 vdd; lines parked at vdd in mission. Entering cal from mission the taps come down from vdd
+through the string: the level is within 0.25 mV after 49 / 62 / 38 ns, and 875 ps after cal rises
+it is still 82 / 79 / 84 mV short.
+
+Open (docs/failures.md): R1 at ss, 14.5 mV (the CTLE's CM 8.4 mV over 5/7 vdd and the hold edge's
+injection, 7.5 mV, which cal does not have); and entering cal, which offset_cal (cal and cal_thr
+together, first summed word 875 ps later) does not wait for.
+
+Mission before and after (blocks bench at tt: before, `benches/topvane_bench.py blocks --corner tt`
+on an export of cc5b887; after, the sign-off run above). Every row as before: ctle_peaking 12.18
+dB, comparator_resolve 34.81 ps, adc_thresholds 3.75 mV, return_loss 13.38 dB, eye_width 0.348 UI
+(tt_wire_2: 12.05, 41.95, 1.25, 12.69, 0.338). The T&H's tie grew from 2 to 4 fins: t_s 22.42 ->
+22.39 ps, track bandwidth 48.93 -> 48.76 GHz, hold node 12.69 -> 12.89 fF, kT/C 0.805 -> 0.799 mV,
+input capacitance 13.92 -> 13.96 fF, buffer settling 6.13 -> 6.12 ps, droop 0.131 -> 0.133 mV,
+held CM pedestal 4.68 -> 4.66 mV, power 0.3035 -> 0.3036 mW; the review runs of `pytest
+tests/test_review_runs.py` (14 passed with tests/test_lane_rules.py): R4's held error 0.455 ->
+0.444 mV, R7's worst 0.0084 -> 0.0083 mV. In adc_thresholds comparator 2's
+falling trip moved one bisection step (-57.75 -> -57.25 mV; hysteresis 0 -> 0.5 mV); in the link
+model the tap search chose c-1 = -1, h1 = -3 (was 0, 0): eye_width_ui 0.34792 -> 0.34787, without
+the quantiser 0.506 -> 0.484 UI. R1's operating-point check (slice_r1, tracking): 1.44 mV at tt
+(0.01 with the old tie to vcm_in), 6.99 mV at ss (`benches/spice.py benches/decks/slice_r1.sp --corner ss`). Ladder (ladder_op, tt): step 30.033 mV, centre
+0.21 mV and power 0.122 mW as before. Gone with the ladder's cal state: ladder_cal.sp and its
+ladder_cal_exit_ns, ladder_cal_entry_ns, ladder_span_mv; ladder_op's ladder_cal_spread_mv,
+ladder_cal_dev_mv, ladder_cal_power_mw; slice_r1's r1_cal_ladder_spread_mv (now
+r1_cal_ladder_shift_mv, 0.00 mV). None was in a table above.
+Blocks bench CPU at tt: 1577 s (958 before; cal_levels 288 s, and every other deck ran 1.2 to 1.4
+times its earlier CPU in this run, beside other helpers' benches).
 
 ## Not yet measured or met
 

@@ -387,3 +387,39 @@ Each entry: what failed, its cause, its fix. Newest work last within each block.
   in the cycle of scan_start's pulse, so it returned the previous scan's done and the counts
   were read mid-scan. Cause: the poll's setup phase sampled the status before eye_scan took the
   start. Fix: two idle cycles after the CMD write before polling (said in rtl/README.md for a host).
+
+## Calibration at each threshold (cal_ref, design review G3)
+- **The level took 40 ns to come down on entering cal.** The first cal_ref (R_u = 100 ohm, 1 pF
+  from each tap to vss) read -82.2 mV for -90 at j = 1 40 ns after cal rose (a design run of
+  cal_ref alone on ideal hold stand-ins): the taps' common mode comes down from vdd through the
+  string's 2.3 kohm onto all seven grounded capacitors (a 16 ns time constant). Fix: R_u = 50 ohm, 0.25 pF to vss
+  a tap, and the decoupling that a cal_thr change needs put across each mirror pair (floating),
+  where the line charges land.
+- **A cal_thr change left the level 0.25 mV off for 3 ns.** cal_levels (tt) with 3 pF across each
+  pair: 0.40 mV off the ideal 1 ns after the change 6 -> 7 and 0.24 mV at 2.9 ns, a tail of about 3.8 ns from
+  the outer pair's 784 ohm; the deck's first settling figure read 0.0625 ns all the same (see the
+  next entry). Fix: 6 pF a pair (0.2 mV differential dip), the mux's pmos 8 -> 12 fins and the
+  T&H's tie 2 -> 4 fins: 0.45 ns at tt, 0.70 ns at ss (1.1 ns at ss before).
+- **Two deck figures that read what they were not.** In cal_levels `if abs(x[n] - y[4*m + $k]) gt
+  0.25` was never true (ngspice's if took the expression wrongly, silently), so the settling read
+  one sample interval while the waveform was 8 mV off at 200 ps; and `vector(7)` is 0..6, not
+  zeros, so the running sums gave cal_level_2_mv = -53.1. Fix: the difference into a variable
+  first, then `if dv gt 0.25`; `vector(n)*0`. Both checked against the written waveform.
+- **The deck with four whole slices cost an hour.** cal_levels with four adc_slices (28
+  comparators) ran about 70 CPU s a simulated ns (53 ns). Fix: the four T&Hs with their clkbufs
+  and the comparators as loads (adc_thresholds keeps their kicks), breakpoint-free phases and KLU:
+  about 7 CPU s a ns, 38 ns in cal and 2 ns in mission.
+- **ff stopped with "timestep too small".** At ibias 0.6 ns into cal_levels' cal transient at a
+  5 ps cap (it passes at 3 ps, the cap now); at cal_ref's cp3 when a 20 ps edge of cal switched
+  the 512-fin footer's gate (cal_ref_op; a 200 ps edge or gear passed). Fix: the 3 ps cap; the
+  footer's gate through 10 kohm (the cal net's driver no longer sees it); cal_ref_op steps
+  cal_thr in one transient (a sweep of .op at each j failed gmin and source stepping at j = 4, 5).
+- **Open: R1 at ss.** cal_levels gives the buffer outputs' common mode in cal 14.5 mV under
+  mission at ss (4.8 tt, 3.3 ff; R1 asks 10): the CTLE's output CM sits 8.4 mV over 5/7 vdd at ss
+  (slice_r1: 6.99 mV at the buffer, tracking) and the hold edge's charge injection lifts the held
+  common mode a further 7.5 mV (3.3 mV at tt), which a tie in cal does not have. Not fixed: the
+  level's common mode is 5/7 vdd by design (cal_ref's ports carry no vcm_in).
+- **Open: entering cal.** The level is 0.25 mV from its value 38 / 49 / 62 ns (ff / tt / ss)
+  after cal rises (cal_ref_op); offset_cal raises cal and cal_thr = 1 together and sums its first
+  word 875 ps later, when the level is still 82 mV short at tt. A string that carries no mission
+  current cannot get there in 875 ps; the wait belongs in offset_cal (rtl/, not this branch).
