@@ -294,22 +294,22 @@ injection, 7.5 mV, which cal does not have); and entering cal, which offset_cal 
 together, first summed word 875 ps later) does not wait for.
 
 Mission before and after (blocks bench at tt: before, `benches/topvane_bench.py blocks --corner tt`
-on an export of cc5b887; after, the sign-off run above). Every row as before: ctle_peaking 12.18
-dB, comparator_resolve 34.81 ps, adc_thresholds 3.75 mV, return_loss 13.38 dB, eye_width 0.348 UI
+on an export of cc5b887; after, the sign-off run above). Every row as before: ctle_peaking 12.18 dB,
+comparator_resolve 34.81 ps, adc_thresholds 3.75 mV, return_loss 13.38 dB, eye_width 0.348 UI
 (tt_wire_2: 12.05, 41.95, 1.25, 12.69, 0.338). The T&H's tie grew from 2 to 4 fins: t_s 22.42 ->
 22.39 ps, track bandwidth 48.93 -> 48.76 GHz, hold node 12.69 -> 12.89 fF, kT/C 0.805 -> 0.799 mV,
-input capacitance 13.92 -> 13.96 fF, buffer settling 6.13 -> 6.12 ps, droop 0.131 -> 0.133 mV,
-held CM pedestal 4.68 -> 4.66 mV, power 0.3035 -> 0.3036 mW; the review runs of `pytest
-tests/test_review_runs.py` (14 passed with tests/test_lane_rules.py): R4's held error 0.455 ->
-0.444 mV, R7's worst 0.0084 -> 0.0083 mV. In adc_thresholds comparator 2's
-falling trip moved one bisection step (-57.75 -> -57.25 mV; hysteresis 0 -> 0.5 mV); in the link
-model the tap search chose c-1 = -1, h1 = -3 (was 0, 0): eye_width_ui 0.34792 -> 0.34787, without
-the quantiser 0.506 -> 0.484 UI. R1's operating-point check (slice_r1, tracking): 1.44 mV at tt
-(0.01 with the old tie to vcm_in), 6.99 mV at ss (`benches/spice.py benches/decks/slice_r1.sp --corner ss`). Ladder (ladder_op, tt): step 30.033 mV, centre
-0.21 mV and power 0.122 mW as before. Gone with the ladder's cal state: ladder_cal.sp and its
-ladder_cal_exit_ns, ladder_cal_entry_ns, ladder_span_mv; ladder_op's ladder_cal_spread_mv,
-ladder_cal_dev_mv, ladder_cal_power_mw; slice_r1's r1_cal_ladder_spread_mv (now
-r1_cal_ladder_shift_mv, 0.00 mV). None was in a table above.
+input capacitance 13.92 -> 13.96 fF, buffer settling 6.13 -> 6.12 ps, droop 0.131 -> 0.133 mV, held
+CM pedestal 4.68 -> 4.66 mV, power 0.3035 -> 0.3036 mW; the review runs of `pytest
+tests/test_review_runs.py` (14 passed with tests/test_lane_rules.py): R4's held error 0.455 -> 0.444
+mV, R7's worst 0.0084 -> 0.0083 mV. In adc_thresholds comparator 2's falling trip moved one
+bisection step (-57.75 -> -57.25 mV; hysteresis 0 -> 0.5 mV); in the link model the tap search chose
+c-1 = -1, h1 = -3 (was 0, 0): eye_width_ui 0.34792 -> 0.34787, without the quantiser 0.506 -> 0.484
+UI. R1's operating-point check (slice_r1, tracking): 1.44 mV at tt (0.01 with the old tie to
+vcm_in), 6.99 mV at ss (`benches/spice.py benches/decks/slice_r1.sp --corner ss`). Ladder
+(ladder_op, tt): step 30.033 mV, centre 0.21 mV and power 0.122 mW as before. Gone with the ladder's
+cal state: ladder_cal.sp and its ladder_cal_exit_ns, ladder_cal_entry_ns, ladder_span_mv;
+ladder_op's ladder_cal_spread_mv, ladder_cal_dev_mv, ladder_cal_power_mw; slice_r1's
+r1_cal_ladder_spread_mv (now r1_cal_ladder_shift_mv, 0.00 mV). None was in a table above.
 Blocks bench CPU at tt: 1577 s (958 before; cal_levels 288 s, and every other deck ran 1.2 to 1.4
 times its earlier CPU in this run, beside other helpers' benches).
 
