@@ -63,10 +63,11 @@ CTRL = dict(
     THR_LSB=int(THR_MV / LSB_MV),
     N_INIT=8,           # 2 ns after the operating point before the first level
     STEP_CYC=2,
-    B_HALF=512,         # before trim: nom +- 128 mV (6.4 sigma of 20 mV), 7 steps: 2 mV
-    B_STEPS=7,          # (the stretch row offset_before_trim and F6's sigma, printed +-1 mV)
-    R_HALF=128,         # after trim: nom +- 32 mV, 7 steps: 0.5 mV
-    R_STEPS=7,
+    B_HALF=1024,        # before trim: nom +- 256 mV (about 6 sigma of the 35-44 mV rms that
+    B_STEPS=9,          # the first transistor run gave), 9 steps: 1 mV
+    R_HALF=512,         # after trim: nom +- 128 mV (a comparator whose trim saturated keeps the
+    R_STEPS=10,         # rest of its offset: it is judged, not lost on a window's edge), 10
+                        # steps: 0.25 mV
     CAL_ENTRY=40,       # set by cal_params()
     CAL_SETTLE=0,
     CAL_EXIT=8,

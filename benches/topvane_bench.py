@@ -725,6 +725,12 @@ def lane(folder, segments=None, stream="full", corner="tt", jobs=None, step=None
     vic = bits[0][LEAD:].astype(int)       # the victim's symbols, symbol 0 first
     vdd = corner_vdd()
 
+    # the die's calibration transient (below) needs no phase: it runs beside the phase's decks
+    cal_pool = ProcessPoolExecutor(1)
+    if seed:
+        import offset_bench
+        cal_future = cal_pool.submit(offset_bench.calibrate, os.path.join(folder, "cal"), seed)
+
     # 1. the phase: one call (the link model's best instant, less this run's t_s)
     t_best, t_s, pfigs = model_phase(folder, jobs, bits, (n_train, n_total))
     # slice 0 samples symbols 4m: its bench phase falls t_s before the best instant
@@ -741,8 +747,8 @@ def lane(folder, segments=None, stream="full", corner="tt", jobs=None, step=None
     # on the die with those trims
     record = os.path.join(folder, "cal_record.txt")
     if seed:
-        import offset_bench
-        cal = offset_bench.calibrate(os.path.join(folder, "cal"), seed)
+        cal = cal_future.result()
+        cal_pool.shutdown()
         for k, v in cal["figures"].items():
             print(f"lane_cal_{k} = {v}")
         cal_record(record, cal["trims"], cal["oor"])
