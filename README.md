@@ -4,8 +4,9 @@ Topvane is the receive half of one 16 GBd NRZ lane for a network switch or retim
 ASAP7 predictive 7 nm FinFET kit at 0.7 V (+-5 %, -40 to 105 C). It is a quarter-rate,
 ADC-based receiver: a 50 ohm termination, a source-degenerated CTLE, four track-and-holds and a
 resistor ladder feeding 28 StrongARM comparators (a four-way interleaved 3-bit flash ADC), then
-SystemVerilog logic (deserialiser, thermometer decode, 3-tap FFE, 1-tap DFE, PRBS generator and
-checker) that delivers a 32-symbol word at 500 MHz with its clock, rx_clk.
+SystemVerilog logic (deserialiser, thermometer decode, 3-tap FFE, 1-tap DFE with sign-sign LMS,
+offset calibration at each threshold, PRBS generator and checker, eye scan, APB registers and a
+bring-up sequencer) that delivers a 32-symbol word at 500 MHz with its clock, rx_clk.
 
 ```
  bench TX (PRBS7) --+                                            4 x 4 GHz phases (bench)
@@ -13,10 +14,10 @@ checker) that delivers a 32-symbol word at 500 MHz with its clock, rx_clk.
  aggressor PRBS15 --+                                    |         clkbuf x4 (track ~45 %)
                                           pad + ESD 150 fF/side        |
                          rx_term 2 x 50 ohm --> ctle (2 stages) ---+--> th[0..3] --> 7 x comparator --> q[0..27]
-                                                                   |  (cal: in = vcm_in)   ^  ^ trim 6 b each
-                                  bias (bench I) --> all           |  ladder on vcm_lad (cal: taps = vcm_lad)
+                                                                   |  (cal: hold = cal_ref) ^  ^ trim 6 b each (offset_cal)
+                                  bias (bench I) --> all           |  ladder on vcm_lad; cal_ref: (cal_thr-4) x 30 mV
    q[0..27] --> rx_deser (4 GHz -> 500 MHz) --> thermo_decode --> ffe (3 tap) --> dfe (1 tap) --> 32 sym @ 500 MHz
-                                                                              prbs_chk (errors, bits)
+                 offset_cal (trims, cal_thr)   sslms (taps)   seq   regs (APB)   eye_scan   prbs_chk (errors, bits)
 ```
 
 ## State
@@ -43,22 +44,26 @@ PRBS checker counts the errors on the comparators' outputs. Since the first lane
 - **Logic (F7, F8, F9).** rx_deser hops >= 125 ps; rx_clk runs through a soft reset (por_n);
   prbs_chk clears its lock on a change of sel; tb/run_logic.py counts every testcase of
   results.xml and a skip fails.
-- **The next issue's logic blocks** (rtl/README.md): sslms (sign-sign
-  LMS of c-1, c+1, h1, the level and an offset term, step gears, freeze; no c0), dfe's offset
-  input and z output, offset_cal (a search at each comparator's own threshold, out-of-range
-  flags), eye_scan (vertical, a second decision counted against the main one), regs (APB3, the
-  register map) and seq (reset, cal, train, lock, mission with count time-outs), and rx_core
-  wires them with prbs_gen's near-end loopback (tb/test_rx_core.py: a bring-up from power-on
-  through calibration, training, lock and mission on a model of the comparators).
+- **The logic, complete** (rtl/README.md): sslms (sign-sign LMS of c-1, c+1, h1, the level and a
+  slicer offset, step gears, freeze; no c0; c+1 held at reset), offset_cal (a search at each
+  comparator's own threshold), eye_scan, regs (APB3), seq (reset, cal, train, lock, mission with
+  count time-outs) and rx_core with near-end loopback. The command bench `logic` runs every unit's
+  cocotb tests, among them training from reset on codes that the link model makes (16 and 20 dB,
+  gain +-20 %), and prints tests and failures (rows logic_tests, logic_failures).
+- **Mismatch and calibration (G3, R2, R3).** Every transistor carries a threshold offset from a
+  named seed (benches/mismatch.py: DELVTRAND, sigma = 30 mV / sqrt(nfin x nf)). In cal the T&Hs
+  hold cal_ref's level at each comparator's own threshold with the ladder in mission, and
+  offset_cal trims each comparator there. The offset bench (benches/offset_bench.py) measures the
+  offsets before and after trim in mission by bisection, offset_cal closed loop through d_cosim;
+  the lane calibrates its own die the same way, replays the record into rx_core's offset_cal,
+  and trains through sslms from reset on its training window (no tap from the sent bits).
 - **ngspice slots.** Every ngspice run of the benches and tests takes one of the machine's slots
   (a file lock a core, benches/spice.py) before it starts, so CI runs one ngspice a core.
 
-Not built or not met yet, each with its figure and reason, in signoff/pending (CI prints it): no
-mismatch and every trim at code 0 in the lane (rx_core now wires offset calibration, sslms, seq,
-the registers and the eye scan, and its cocotb bring-up calibrates, trains and locks on a model
-of the comparators, rtl/README.md; the lane does not run that bring-up yet); the lane's taps are
-still the first cut's least-squares fit to the training window's codes, made by the bench and
-written through rx_core's APB in its bench mode; the eye width misses 0.30 UI at ss; the IBIS-AMI model and the flow.
+Not built or not met yet, each with its figure and reason, in signoff/pending (CI prints it):
+the offset bench at ss and ff (cost) and F6's trim range; the CTLE's offset inside the
+calibration; mismatch and calibration in the short-stream lanes (ss, ff, doubled wires); the eye
+width at ss; the IBIS-AMI model and the flow.
 
 The lane runs the full stream (1024 symbols of training, then 2112 checked bits) at tt with the
 stated wire loads, and a short stream (256 symbols of training, 224 checked bits, two segments)

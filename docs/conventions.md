@@ -35,8 +35,10 @@ and ports" and "Budgets"); this page adds what that leaves to the designers.
   phase's falling edge; its rising edge is delayed so the slice tracks 45 +- 1.5 % of the period.
   cmpck high = comparator evaluates: it is the delayed inverse of ck, rising about 25 ps after the
   hold edge and falling about 150 ps after it.
-- th: ck high tracks, ck low holds; cal high opens the input switches and ties both hold
-  capacitors to vcm_in.
+- th: ck high tracks, ck low holds; cal high opens the input switches, stops the track-start
+  reset and ties the hold capacitors to cal_ref's calp (hp side) and caln (hn side).
+- cal_ref: cal_thr = t2 t1 t0 (binary); calp - caln = (cal_thr - 4) x 30 mV x vdd/0.70 on 5/7 vdd
+  (0 mV at cal_thr = 0).
 - comparator: ck high evaluates, ck low resets; its SR latch keeps q through the reset; q = 1 when
   inp - inn > refp - refn. ts is the trim's sign, t4..t0 its binary magnitude (t4 the MSB).
 - t_s, the effective sampling instant: the delay from a bench phase's falling 50 % crossing to the
@@ -49,4 +51,5 @@ and ports" and "Budgets"); this page adds what that leaves to the designers.
 - benches/spice.py runs a deck at a corner with the sign-off header and the cells
   (`python3 benches/spice.py benches/decks/X.sp --corner tt`), one ngspice thread, its own folder,
   and fails on any ngspice error, failed measure or a deck that did not reach DONE.
-- benches/topvane_bench.py is the one bench script (modes blocks, lane); it calls these decks.
+- benches/topvane_bench.py is the one bench script (modes blocks, offset, lane); it calls these decks
+  (the offset bench and the lane's calibration transient through benches/offset_bench.py).

@@ -9,7 +9,7 @@ test of `make test`; figures quoted elsewhere name the run that made them.
 
 | Finding | Test or run that shows it | State |
 |---|---|---|
-| R1 Calibration at the wrong common mode | benches/decks/slice_r1.sp in the blocks bench: .op of rx_term + ctle + bias + ladder + one adc_slice in mission and in cal; prints r1_buf_cm_mission, r1_buf_cm_cal, r1_buf_cm_diff_mv (target <= 10 mV), r1_ladder_vs_buf_mv, r1_vcm_in_vs_ctle_mv | built; a row of its own in the configuration is still to come (listed in signoff/pending) |
+| R1 Calibration at the wrong common mode | benches/decks/slice_r1.sp in the blocks bench: .op of rx_term + ctle + bias + ladder + cal_ref + one adc_slice in mission and in cal (the T&H tied to cal_ref's level, the ladder in mission); prints r1_buf_cm_mission, r1_buf_cm_cal, r1_buf_cm_diff_mv (target <= 10 mV), r1_ladder_vs_buf_mv, r1_vcm_in_vs_ctle_mv; benches/decks/cal_levels.sp (the four T&Hs clocked, cal_thr stepped): cal_cm_vs_mission_mv | built; cal_cm_vs_mission_mv misses 10 mV at ss (14.5-14.8 mV: the CTLE's common mode above 5/7 vdd and the hold edge's injection, which cal has not; signoff/pending: cal_cm_ss) |
 | R2 Offset measured in the state it was trimmed in | the offset bench (benches/offset_bench.py, command bench `offset`): per named seed, all 28 comparators with delvtrand on every device; the offset before trim and after offset_cal's trims by bisection of a differential level at each slice's T&H inputs in mission (cal = 0, ladder on, on vcm_in), each bisection inside one transient; offset_cal chooses the trims closed loop through d_cosim in a calibration transient; prints before_mv, residual_mv and the per-seed figures (rows offset_residual, offset_before_trim) | built; run at tt in the sign-off run (two seeds), not at ss and ff (cost; signoff/pending); the run with vcm_lad moved 20 mV is a planted fault of the corners issue |
 | R3 The lane could not carry its bring-up | the lane bench: a calibration transient on the lane's own die (offset_bench.calibrate: the front end in cal, offset_cal closed loop), whose record tb/lane_replay.py replays into rx_core's own offset_cal (cal_trims_match); rx_core from power-on with seq in charge, training through sslms on the first 1024 UI replayed pass after pass until seq leaves TRAIN, lock, then the held-out symbols only (seq_<state>_end_cycle, training_passes, the taps at the gear step, at TRAIN's end and at the end); tb/test_lane_replay.py on the link model's codes; tb/test_rx_core_train.py in the logic bench (16 and 20 dB, gain 0.8, 1.0, 1.2) | built; the full stream with mismatch and its own calibration at tt; the short streams at ss, ff and doubled wires without mismatch (trims at code 0, the record pinned there: signoff/pending, corners) |
 | R4 The sampling instant ignored the clock path | benches/decks/th_r4.sp (held value against the input at edge + t_s); th_ts.sp measures t_s in the blocks and lane runs; the lane sets its phase from the link model's best instant less its own t_s and prints model_best_instant_ps, lane_t_s_ps, lane_phase_ps and its own best instant eye_best_instant_ps beside the model's model_eye_best_instant_ps | built at every corner |
