@@ -330,14 +330,12 @@ seq, offset_cal, sslms, eye_scan, prbs_gen and prbs_chk around it; its header gi
   TO_TRAIN cycles, locks, holds mission); the registers override it (lms_en = 0, lms_freeze, the
   per-tap enables, chk_en = 0, a coarsest gear). A soft reset keeps the registers, so with
   seq_auto = 1 it reruns the whole bring-up with them.
-- Bench mode (how the lane bench calls the logic now): hold rst_n low, write SEQ_CTRL = 0,
-  TAP_INIT0 / TAP_INIT1 (the taps), LMS_CTRL = 0x1F00 (lms_en = 0), PRBS_CTRL (chk_sel, chk_en);
-  release rst_n. The taps load on the release (before word 0 reaches the FFE), seq stays in
-  RESET, sslms holds the taps, the checker follows chk_en alone. tb/lane_replay.py does this
-  (its testbench holds rst_n 16 words longer and sends the symbols 16 words later, so the first
-  valid word is still symbols 0..31) and times the PRBS_CTRL write that sets chk_en so that the
-  checker's first word is the one holding symbol check_from. Its call, `replay(q, cm1, cp1, h1,
-  level, check_from, ...)`, and benches/topvane_bench.py's logic_on_codes are unchanged.
+- Bench mode: hold rst_n low, write SEQ_CTRL = 0, TAP_INIT0 / TAP_INIT1 (the taps), LMS_CTRL =
+  0x1F00 (lms_en = 0), PRBS_CTRL (chk_sel, chk_en); release rst_n. The taps load on the release,
+  seq stays in RESET, sslms holds the taps, the checker follows chk_en alone (tb/test_rx_core.py
+  uses it). The lane no longer does: tb/lane_replay.py brings rx_core up from power-on with seq in
+  charge, offset_cal replaying the lane's calibration record and sslms training on the replayed
+  training window (its docstring and tb/lane_replay/lane_replay_tb.sv give every rule).
 - Host notes. An APB master must leave the access phase after one cycle: psel & penable held
   high repeat the write, and a CMD write then repeats its pulse (a soft reset held for ever).
   A SCAN_STATUS read whose setup phase is the cycle of scan_start's pulse still returns the
@@ -350,13 +348,14 @@ seq, offset_cal, sslms, eye_scan, prbs_gen and prbs_chk around it; its header gi
   --lint-only -Wall -Wno-DECLFILENAME` over the same files: rx_core.sv clean (its unused seq
   and sslms outputs and rst_q under lint pragmas); the 7 warnings left are sslms.sv's unused
   bits. No timing estimate of the whole core was run.
-- Tests (`.venv/bin/python tb/run_logic.py rx_core lane_replay`: 10 + 5 testcases):
+- Tests (`.venv/bin/python tb/run_logic.py rx_core lane_replay`: 10 + 8 testcases):
   bench mode bit-exact with models.chain (PRBS7 through an ISI channel with taps written
   through the APB and read back from TAPS0/1; random codes with bubbles and random taps; a dead
   receiver never locks; rx_clk runs through a soft reset and the taps come back); test_bringup;
   test_loss_of_lock; test_loopback; test_apb_errors_and_soft_reset; test_seq_timeouts;
   test_control_combination (the table above, every cycle after each of 6 LMS_CTRL / PRBS_CTRL
-  settings in bench mode, with seq in CAL and in TRAIN; CMD tap_load); the lane replay's five.
+  settings in bench mode, with seq in CAL and in TRAIN; CMD tap_load); the lane replay's eight
+  (tb/test_lane_replay.py: the bring-up on the link model's lane and its failure cases).
 - test_bringup (seed 11 draws the offsets, 12 the decision noise, 13 the channel noise): 28
   comparators with offsets of sigma 20 mV, trim steps of 2.3 mV and 1 mV of decision noise,
   in front of tb/drive.py's ck_ph drive, seeing the DUT's trim, cal and cal_thr 8 UI late; while cal = 1 every T&H holds threshold cal_thr's
