@@ -95,9 +95,12 @@ def cal_params(calpath):
         string (its taps stand at their levels); entering cal closes the T&H's tie and a
         cal_thr change moves the mux (the hold nodes within 0.25 mV 0.45-0.7 ns later,
         cal_levels) and kicks the string's taps, back in about 0.5 ns (cal_ref's header): 2 ns
-        of hold each; leaving cal opens the T&H's tie."""
+        of hold each.  Entering cal moves the hold nodes from mission to -90 mV and kicks the
+        string three times harder: with 2 ns the cycle before comparator 1's first counted word
+        was still 0.27 mV off (the lane's calibration transient in the CI run at 931707c), so
+        4 ns.  Leaving cal opens the T&H's tie."""
     if calpath:
-        return dict(CAL_ENTRY=8, CAL_SETTLE=8, CAL_EXIT=8)
+        return dict(CAL_ENTRY=16, CAL_SETTLE=8, CAL_EXIT=8)
     return dict(CAL_ENTRY=48, CAL_SETTLE=0, CAL_EXIT=360)
 
 
@@ -471,6 +474,8 @@ def settle_checks(wave, parsed, p, t0, calpath):
     cal = 0.0
     for j, (a, b) in sorted(parsed["calwin"].items()):
         a -= PERIOD_PS          # the first counted word holds decisions up to a cycle older
+        b -= PERIOD_PS          # b is the posedge that sees cal_thr move: the cycle before it
+        #                         already holds the next level, and no word of j counts it
         for name in (("calv",) if calpath else ("lad3", "lad1")):
             m = cycle_means(t, wave[name], a * ps, b * ps, t0 * ps)
             if len(m) < 1:

@@ -252,6 +252,28 @@ ss (`benches/spice.py benches/decks/slice_resolve.sp --corner ss`, standalone): 
 bench, nor at ss_wire_2 with the wider window. The blocks bench costs about 1000 CPU s a corner with both
 slice decks (the architecture budgets 400).
 
+## Mismatch, offset calibration and the offset bench
+
+Mismatch: every transistor of a deck carries its own threshold offset, BSIM-CMG's instance
+parameter DELVTRAND set by `alter` before the first analysis, normal with
+
+    sigma_vt = 30 mV / sqrt(nfin x nf)
+
+(1 fin: 30 mV; a comparator's 24-fin input device: 6.1 mV). The draws come from named seeds
+(benches/mismatch.py: a device's variate from PCG64 seeded by the SHA-256 of "seed/device path
+below the front end", so one seed is one die in every deck): the lane's die is "lane", the offset
+bench's dice "die-1" and "die-2". Passives carry their corner spread, no mismatch.
+
+Calibration: offset_cal raises cal and steps cal_thr through 1..7; for each j the four comparators
+j (one a slice) are searched at once, a binary search of six trials on their signed trims, each
+trial's decisions taken with the T&H holding cal_ref's level at threshold j (see the next
+section). The offset bench runs it closed loop: the product's rtl/offset_cal.sv in Icarus through
+ngspice's d_cosim, clocked once a slice period, one decision a trial (the transient has no noise).
+Offsets before and after trim are trip points found by bisection of a differential level at each
+slice's T&H inputs in mission (cal = 0, ladder on, on vcm_in), comparator j of the four slices at
+once, each bisection inside one transient: offset_j = trip point - (j-4) x 30 mV.
+
+OFFSET_TABLE
 ## Calibration level at each threshold (cal_ref; design review G3)
 
 cal_ref (analog/cal_ref.sp) makes the level that offset_cal nulls each comparator at. In cal the

@@ -464,3 +464,13 @@ Each entry: what failed, its cause, its fix. Newest work last within each block.
   after cal rises (cal_ref_op); offset_cal raises cal and cal_thr = 1 together and sums its first
   word 875 ps later, when the level is still 82 mV short at tt. A string that carries no mission
   current cannot get there in 875 ps; the wait belongs in offset_cal (rtl/, not this branch).
+- **The lane's calibration transient failed its own settle check (75 mV).** CI at 931707c: the
+  lane at tt stopped after its calibration transient ("the calibration level moved 75.114 mV
+  while offset_cal counted words"); the offset bench runs the same check. Cause: each
+  threshold's window ran to the posedge that sees cal_thr move, so its last cycle already held the
+  next level (the check had only run on the cells before the calibration path, whose level never
+  moved). Fix: the window ends a cycle earlier; on that run's own waveforms the check then gives
+  0.27 mV, in the cycle before comparator 1's first counted word (entering cal kicks the string
+  three times harder than a cal_thr step, tail about 1.2 ns): the entry hold grows from 2 to
+  4 ns (not yet rerun).
+
