@@ -474,3 +474,20 @@ Each entry: what failed, its cause, its fix. Newest work last within each block.
   three times harder than a cal_thr step, tail about 1.2 ns): the entry hold grows from 2 to
   4 ns (not yet rerun).
 
+## CI at 931707c (SIGNOFF FAIL, 82 minutes)
+- **The lane at tt never reached its segments**: its calibration transient failed the settle
+  check (above; fixed at 376e6ff, the 4 ns entry hold not yet rerun in CI).
+- **The blocks bench at ff ran past its 40 minutes** and printed nothing; at ff with doubled wires
+  slice_resolve's operating point failed ("Transient op failed, timestep too small"). Blocks now
+  costs 1,400-1,850 CPU s a corner (cal_levels 290 s, every deck slower beside the offset bench's
+  and the lanes' runs, which held every slot). Not diagnosed yet: slice_resolve at ff_wire_2 has
+  not been rerun alone on these cells (cal_ref's string now runs in mission; the design review's
+  ff decks needed a 3 ps cap and a quiet footer gate before).
+- **The offset bench at tt ran past its 80 minutes**: die-2's calibration transient waited about
+  20 minutes for a slot; a seed is about 5,800 CPU s in four transients, the longest (the
+  calibration, 220 cycles) about 45 minutes alone. Its parts that ended: die-1's calibration
+  flagged 2 of 28 comparators out of range (slice 2 and 3, comparator 7, both at +31).
+- **CI's load**: with the lane at tt stopped early the run still took 82 minutes; with its
+  segments (about 10,000 CPU s) it would not fit 90. Time-outs now 60 (blocks) and 110 (offset)
+  minutes; the cost itself must come down (next issue's budget, G1).
+
