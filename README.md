@@ -158,6 +158,18 @@ the pending list (docs/failures.md).
 
 ## Results
 
+**Latest CI run: commit 931707c, SIGNOFF FAIL** (.ci/run on a clean clone, 82 minutes, make
+pytest 77 passed): the lane at tt stopped after its calibration transient on the bench's own
+settle check (a window that took the next threshold's level, fixed at 376e6ff), the blocks bench
+at ff passed its 40-minute time-out, slice_resolve's operating point failed at ff with doubled
+wires, and the offset bench at tt passed its 80-minute time-out (docs/failures.md, "CI at
+931707c"). What it did measure: the logic bench 97 tests, 1 failed (the listed 20 dB, gain -20 %
+case); the lanes at ss, ff and tt with doubled wires trained themselves through sslms from reset
+(no mismatch, trims at code 0), 0 errors in 352 checked bits each, model_eye_error_pct 3.95 /
+4.67 / 5.00; the blocks at tt, ss, tt_wire_2 and ss_wire_2 as before, with cal_level_error_mv
+0.11 mV (tt) and cal_cm_vs_mission_mv 14.8 mV (ss); its tables are in docs/datasheet.md, "CI run
+at 931707c". The table below is the last passing run's.
+
 From `signoff run signoff/topvane.toml`, made by .ci/run on a clean clone at commit 674f715 (61
 minutes on this 8-core machine, within the issue's 75); its verdict:
 **SIGNOFF OPEN**. The table is that run's spec/table.md (build/signoff/topvane/spec/table.md); a row

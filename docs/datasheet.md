@@ -273,7 +273,10 @@ Offsets before and after trim are trip points found by bisection of a differenti
 slice's T&H inputs in mission (cal = 0, ladder on, on vcm_in), comparator j of the four slices at
 once, each bisection inside one transient: offset_j = trip point - (j-4) x 30 mV.
 
-OFFSET_TABLE
+No sign-off run has printed the offset bench's figures yet (the CI run at 931707c timed it out;
+see the section on that run). Its first transistor run (tt, two seeds, on the cells before the
+calibration path, stopped at 80 of 208 ns) gave offsets before trim of 43.5 and 35.4 mV rms (worst
+104.5 mV), against the trim's +-72 mV (signoff/pending: offset_bench).
 ## Calibration level at each threshold (cal_ref; design review G3)
 
 cal_ref (analog/cal_ref.sp) makes the level that offset_cal nulls each comparator at. In cal the
@@ -344,6 +347,147 @@ ladder_op's ladder_cal_spread_mv, ladder_cal_dev_mv, ladder_cal_power_mw; slice_
 r1_cal_ladder_spread_mv (now r1_cal_ladder_shift_mv, 0.00 mV). None was in a table above.
 Blocks bench CPU at tt: 1577 s (958 before; cal_levels 288 s, and every other deck ran 1.2 to 1.4
 times its earlier CPU in this run, beside other helpers' benches).
+
+## CI run at 931707c (SIGNOFF FAIL)
+
+The tables that `python3 docs/tables.py build/signoff/topvane` made from the sign-off run of
+.ci/run on a clean clone at 931707c (82 minutes, SIGNOFF FAIL: README, Results). A dash: the run
+printed no such figure (the blocks bench at ff timed out and at ff_wire_2 stopped at
+slice_resolve; the lane at tt stopped after its calibration transient; the offset bench at tt timed
+out before its figures; at ss and ff the sign-off run does not run the offset bench). The lanes at
+ss, ff and tt_wire_2 ran without mismatch, their trims at code 0, and brought rx_core up from
+power-on (calibration replayed at code 0, training through sslms, lock, mission).
+
+<!-- from /work/ci/main/build/signoff/topvane: python3 docs/tables.py /work/ci/main/build/signoff/topvane -->
+
+| Figure (blocks bench) | tt | ss | ff | tt_wire_2 | ss_wire_2 | ff_wire_2 |
+|---|---|---|---|---|---|---|
+| CTLE peaking, 8 GHz over the gain at 1 MHz (dB) | 12.18 | 10.79 | - | 12.05 | 10.6 | 11.86 |
+| CTLE gain at 1 MHz, pad to ADC input (dB) | -3.261 | -3.319 | - | -3.261 | -3.319 | -2.774 |
+| CTLE output common mode (V) | 0.5018 | 0.4834 | - | 0.5018 | 0.4834 | 0.5242 |
+| CTLE power (mW) | 5.411 | 4.328 | - | 5.411 | 4.328 | 6.761 |
+| CTLE offset sigma at the ADC input, stated mismatch (mV) | 1.802 | 2.249 | - | 1.802 | 2.249 | 1.782 |
+| CTLE noise at the ADC input, .noise (mV rms) | 0.7727 | 0.7709 | - | 0.7594 | 0.753 | 0.7242 |
+| CTLE noise at the ADC input, hand count (mV rms) | 0.8391 | 0.8422 | - | 0.8247 | 0.8224 | 0.7821 |
+| Return loss at the pad, least 10 MHz..8 GHz (dB) | 13.38 | 12.13 | - | 12.69 | 11.48 | 13.64 |
+| Comparator resolve, 20 mV, worst of alone and in the slice (ps) | 34.81 | 47.78 | - | 41.95 | 58.63 | 30.89 |
+|   alone between ideal sources (ps) | 34.71 | 46.81 | - | 41.93 | 57.81 | - |
+|   inside adc_slice behind its T&H (ps) | 34.81 | 47.78 | - | 41.95 | 58.63 | - |
+| ADC trip points, worst distance from (j-4) x 30 mV (mV) | 3.75 | 0.25 | - | 1.25 | 4.75 | 2.25 |
+|   trip point of comparator 1 (mV) | -86.25 | -90.25 | - | -88.75 | -94.5 | -87.75 |
+|   trip point of comparator 2 (mV) | -57.5 | -60.25 | - | -59.25 | -63.25 | -58.75 |
+|   trip point of comparator 3 (mV) | -28.75 | -30.25 | - | -29.75 | -31.75 | -29.25 |
+|   trip point of comparator 4 (mV) | -0.25 | -0.25 | - | -0.25 | -0.25 | -0.25 |
+|   trip point of comparator 5 (mV) | 28.75 | 30.25 | - | 29.75 | 31.5 | 29.25 |
+|   trip point of comparator 6 (mV) | 57.25 | 60.25 | - | 59.25 | 63.25 | 58.75 |
+|   trip point of comparator 7 (mV) | 86.25 | 90.25 | - | 88.75 | 94.25 | 87.75 |
+|   worst hysteresis, rising against falling (mV) | 0.5 | 0 | - | 0 | 0.5 | 0 |
+|   kick on the buffer outputs' common mode (mV) | 10.24 | 9.184 | - | 5.391 | 5.043 | 4.531 |
+| T&H sampling instant t_s (ps) | 22.39 | 29.21 | - | 28.69 | 38.54 | 21.98 |
+| T&H track bandwidth (GHz) | 48.76 | 31.39 | - | 47.6 | 30.71 | 73.26 |
+| R1: buffer output CM, cal minus mission (mV) | 1.715 | 7.275 | - | 1.715 | 7.275 | 0.771 |
+| Calibration level at the hold nodes, worst error (mV) | 0.1088 | 0.2408 | - | 0.1231 | 0.2344 | 0.1033 |
+|   at cal_thr = 1 (mV) | -89.93 | -85.32 | - | -89.93 | -85.35 | -94.42 |
+|   at cal_thr = 2 (mV) | -59.98 | -56.93 | - | -59.98 | -56.96 | -62.96 |
+|   at cal_thr = 3 (mV) | -29.99 | -28.47 | - | -29.99 | -28.49 | -31.48 |
+|   at cal_thr = 4 (mV) | -3.885e-07 | 2.729e-06 | - | -5.087e-08 | 3.764e-06 | -1.292e-08 |
+|   at cal_thr = 5 (mV) | 29.99 | 28.47 | - | 29.99 | 28.49 | 31.48 |
+|   at cal_thr = 6 (mV) | 59.97 | 56.93 | - | 59.98 | 56.96 | 62.96 |
+|   at cal_thr = 7 (mV) | 89.9 | 85.27 | - | 89.89 | 85.28 | 94.4 |
+|   settling to 0.25 mV after a cal_thr change (ns) | 1.075 | 1.2 | - | 1.262 | 1.387 | 1.075 |
+|   buffer output CM in cal against mission (mV) | 5.082 | 14.79 | - | 9.055 | 10.62 | 1.468 |
+|   cal_ref supply (uW) | 70 | 54.97 | - | 70 | 54.98 | 90.78 |
+| Link model: eye width at 1e-9, worst aggressor phase (UI) | 0.3479 | 0.263 | - | 0.338 | 0.2471 | 0.389 |
+|   worst aggressor phase (UI) | 0 | 0 | - | 0 | 0 | 0 |
+|   without aggressors (UI) | 0.6779 | 0.6425 | - | 0.6732 | 0.6356 | 0.6982 |
+|   without the quantiser (R6) (UI) | 0.4841 | 0.37 | - | 0.4057 | 0.4301 | 0.5123 |
+|   FEXT -30 dB (UI) | 0.3593 | 0.2694 | - | 0.3507 | 0.2516 | 0.4076 |
+|   FEXT -33 dB (UI) | 0.5053 | 0.437 | - | 0.4988 | 0.4264 | 0.5547 |
+|   FEXT -36 dB (UI) | 0.5897 | 0.5274 | - | 0.5817 | 0.5206 | 0.6156 |
+|   FEXT -39 dB (UI) | 0.6217 | 0.5755 | - | 0.6148 | 0.5662 | 0.6558 |
+|   20 dB channel (UI) | 0 | 0 | - | 0 | 0 | 0 |
+|   eye height lost to the aggressors (%) | 61.5 | 63.61 | - | 60.99 | 62.47 | 61.94 |
+|   cursor h0 at the ADC input (mV) | 102.9 | 99.64 | - | 102.1 | 98.46 | 96.7 |
+| Budget at +-0.15 UI: h0 (mV) | 96.8 | 94.16 | - | 99.44 | 93.6 | 92.31 |
+|   residual ISI (mV) | 22.37 | 25.7 | - | 24.84 | 26.53 | 18.29 |
+|   clipping (mV) | 0 | -0.3837 | - | 0 | 0 | 0 |
+|   quantisation (mV) | -0.5706 | -4.285 | - | 0.5406 | -7.933 | -0.04571 |
+|   crosstalk at 1e-9 (mV) | 46.55 | 45.35 | - | 46.05 | 43.05 | 46.25 |
+|   comparator offset, the row's 12 mV (mV) | 12 | 12 | - | 12 | 12 | 12 |
+|   CTLE offset, 3 sigma (mV) | 5.406 | 6.326 | - | 5.406 | 6.748 | 5.345 |
+|   noise, 6 sigma (mV) | 12.89 | 12.69 | - | 12.47 | 13.09 | 12.21 |
+|   margin (target >= 10) (mV) | -1.846 | -3.237 | - | -1.863 | 0.1077 | -1.738 |
+| Blocks bench CPU (s) | 1491 | 1853 | - | 1427 | 1741 | 1519 |
+
+| Figure (offset bench) | tt | ss | ff |
+|---|---|---|---|
+| Mismatch seeds (die-1, die-2) | - | - | - |
+| Comparators judged | - | - | - |
+| Offset before trim, worst (mV) | - | - | - |
+|   rms (mV) | - | - | - |
+| Offset after trim, worst (mV) | - | - | - |
+|   rms (mV) | - | - | - |
+|   mean (mV) | - | - | - |
+|   worst at threshold 1 (mV) | - | - | - |
+|   worst at threshold 2 (mV) | - | - | - |
+|   worst at threshold 3 (mV) | - | - | - |
+|   worst at threshold 4 (mV) | - | - | - |
+|   worst at threshold 5 (mV) | - | - | - |
+|   worst at threshold 6 (mV) | - | - | - |
+|   worst at threshold 7 (mV) | - | - | - |
+| Bisection resolution before trim (mV) | - | - | - |
+|   after trim (mV) | - | - | - |
+| cal_oor flags (trims saturated) | - | - | - |
+| Largest trim magnitude (codes) | - | - | - |
+| Calibration level movement while counted (mV) | - | - | - |
+| Ladder movement while bisecting (mV) | - | - | - |
+| Simulated UI, all transients | - | - | - |
+| CPU s a simulated UI | - | - | - |
+| ngspice CPU, all seeds (s) | - | - | - |
+| Offset bench CPU (s) | - | 0.3 | 0.3 |
+
+| Figure (lane bench) | tt | ss | ff | tt_wire_2 |
+|---|---|---|---|---|
+| Symbols simulated (training + checked) | 3168 | 512 | 512 | 512 |
+| Training symbols (never checked) | 1024 | 128 | 128 | 128 |
+| Errors counted by prbs_chk | - | 0 | 0 | 0 |
+| Bits compared after lock | - | 352 | 352 | 352 |
+| Errors by direct comparison with the sent PRBS7 | - | 0 | 0 | 0 |
+| Checker relocks | - | 0 | 0 | 0 |
+| Devices with mismatch (the lane's seed) | - | 0 | 0 | 0 |
+| Calibration transient CPU (s) | - | - | - | - |
+|   cal_oor flags (transient; rx_core prints the same name after) | - | 0 | 0 | 0 |
+|   largest trim magnitude (codes) | - | - | - | - |
+| rx_core's trims equal the calibration transient's | - | 1 | 1 | 1 |
+| CTLE offset on the die, loop settled (mV) | - | 0 | 0 | 0 |
+| Training passes of the replayed window | - | 513 | 513 | 513 |
+| Adapted c-1 at the end | - | -1 | 0 | 0 |
+| Adapted h1 at the end | - | 3 | 0 | 0 |
+| Adapted level at the end | - | 105 | 111 | 112 |
+| Adapted slicer offset at the end | - | 3 | 0 | 0 |
+| T&H t_s in the run (ps) | 22.39 | 29.21 | 17.83 | 28.69 |
+| Model's best instant, bit start to ADC input (ps) | 288.2 | 294.8 | 281.9 | 289.6 |
+| Bench phase_ps (model best instant less t_s) | 90.86 | 90.63 | 89.09 | 85.91 |
+| Eye height at the ADC input, R12 (mV) | - | 75.17 | 72.94 | 74.29 |
+|   the lane's own best instant (ps) | - | 293.8 | 289.9 | 293.6 |
+|   the model's, same symbols (mV) | 73.54 | 72.2 | 69.53 | 70.58 |
+|   model against lane (%) | - | 3.95 | 4.67 | 5 |
+|   victim alone, aggressors' fitted parts removed (mV) | - | 145.8 | 153.4 | 155.9 |
+|   lost to crosstalk (mV) | - | 70.6 | 80.43 | 81.64 |
+| Fitted cursor h0 (mV) | - | 94.93 | 96.91 | 101.4 |
+| Fitted cursor h1 (mV) | - | 1.08 | -7.11 | -6.67 |
+| 1 ps reference window: CTLE output, worst (mV) | - | 0.809 | 1.096 | 1.062 |
+|   held values, worst (mV) | - | 0.478 | 0.692 | 0.577 |
+|   code mismatches outside the guard | - | 0 | 0 | 0 |
+|   decisions inside the guard (excluded) | - | 10 | 5 | 10 |
+| Seam between segments, worst (mV) | - | 0.517 | 1 | 0.401 |
+| Segments rerun at a 1 ps cap | - | 0 | 0 | 0 |
+| CPU s a simulated UI (production step) | - | 2.445 | 4.002 | 2.869 |
+| Time points a UI | - | 25 | 41.7 | 25.1 |
+| Supply power, bench bias current included (mW) | - | 8.485 | 12.52 | 10.5 |
+| Clock drive, C V^2 f of the bench phases (mW) | - | 0.1239 | 0.1218 | 0.2418 |
+| Energy (pJ/bit) | - | 0.538 | 0.7903 | 0.6712 |
+| Lane CPU (s) | - | 2479 | 3520 | 2712 |
 
 ## Not yet measured or met
 
