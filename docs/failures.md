@@ -480,9 +480,12 @@ Each entry: what failed, its cause, its fix. Newest work last within each block.
 - **The blocks bench at ff ran past its 40 minutes** and printed nothing; at ff with doubled wires
   slice_resolve's operating point failed ("Transient op failed, timestep too small"). Blocks now
   costs 1,400-1,850 CPU s a corner (cal_levels 290 s, every deck slower beside the offset bench's
-  and the lanes' runs, which held every slot). Not diagnosed yet: slice_resolve at ff_wire_2 has
-  not been rerun alone on these cells (cal_ref's string now runs in mission; the design review's
-  ff decks needed a 3 ps cap and a quiet footer gate before).
+  and the lanes' runs, which held every slot). slice_resolve at ff_wire_2 fails alone too
+  (`python3 benches/spice.py benches/decks/slice_resolve.sp --corner ff --wire 2` at 3d25bcd's
+  cells): its first transients run, a later one stops at its initial time point ("timestep too
+  small; trouble with node ibias"), and the deck's measures of that step fail. It passed at
+  674f715, before the calibration path (the T&H's NOR(ck, cal) delay stage, the tie, cal_ref's
+  string in mission); not diagnosed further.
 - **The offset bench at tt ran past its 80 minutes**: die-2's calibration transient waited about
   20 minutes for a slot; a seed is about 5,800 CPU s in four transients, the longest (the
   calibration, 220 cycles) about 45 minutes alone. Its parts that ended: die-1's calibration
