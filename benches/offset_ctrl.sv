@@ -203,6 +203,15 @@ module offset_ctrl #(
                lo[k], hi[k], lo0[k], hi0[k], (lo[k] == lo0[k]) || (hi[k] == hi0[k]));
   endtask
 
+  // comparator j of all four slices over its nominal threshold +- half (LSB)
+  task automatic bisect_around(input int j, input int half, input int nsteps, input string tag);
+    for (int k = 0; k < 4; k++) begin
+      lo0[k] = (j - 4) * THR_LSB - half;
+      hi0[k] = (j - 4) * THR_LSB + half;
+    end
+    bisect(j, nsteps, tag);
+  endtask
+
   task automatic phase(input int s, input string name);
     state = s;
     $display("OFS phase %s t=%0d", name, $time);
@@ -218,11 +227,7 @@ module offset_ctrl #(
 
     if (DO_BEFORE) phase(ST_BEFORE, "before");
     for (int j = J_LO; j <= J_HI && DO_BEFORE; j++) begin
-      for (int k = 0; k < 4; k++) begin
-        lo0[k] = (j - 4) * THR_LSB - B_HALF;
-        hi0[k] = (j - 4) * THR_LSB + B_HALF;
-      end
-      bisect(j, B_STEPS, "before");
+      bisect_around(j, B_HALF, B_STEPS, "before");
       for (int k = 0; k < 4; k++) begin
         b_lo[k][j] = lo[k];
         b_hi[k][j] = hi[k];
@@ -243,11 +248,7 @@ module offset_ctrl #(
 
     if (DO_AFTER) phase(ST_AFTER, "after");
     for (int j = J_LO; j <= J_HI && DO_AFTER; j++) begin
-      for (int k = 0; k < 4; k++) begin
-        lo0[k] = (j - 4) * THR_LSB - R_HALF;
-        hi0[k] = (j - 4) * THR_LSB + R_HALF;
-      end
-      bisect(j, R_STEPS, "after");
+      bisect_around(j, R_HALF, R_STEPS, "after");
     end
 
     if (DO_RANGE) begin
