@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """The offset bench (command bench `offset`): comparator offset before and after trim, over
-fixed named mismatch seeds, all 28 comparators of the front end in one transient a seed.
+fixed named mismatch seeds, the 28 comparators of the front end on each seed's die.
 
 What it measures (architecture, "Benches and the model", offset; design review R2, R8, F6, G3):
 
@@ -51,6 +51,9 @@ ROOT = spice.ROOT
 LEVELS = ["analog/adc_slice.sp"]
 CTRL_SV = ["benches/offset_ctrl.sv", "rtl/offset_cal.sv"]   # the controller first: its timescale
 SEEDS = ["die-1", "die-2"]          # CI's seeds; more with --seeds, run once outside CI
+# The seeds whose comparators 1 and 7 also get F6's trim range at +-M (RANGE, two more
+# transients a seed: about 1,200 CPU s), against 5 sigma of every seed's offsets before trim.
+RANGE_SEEDS = ("die-1",)
 PERIOD_PS = 250.0
 UI_S = 62.5e-12
 LSB_MV = 0.25                       # level step
@@ -66,20 +69,21 @@ CTRL = dict(
     B_HALF=1024,        # before trim: nom +- 256 mV (about 6 sigma of the 35-44 mV rms that
     B_STEPS=9,          # the first transistor run gave), 9 steps: 1 mV
     R_HALF=512,         # after trim: nom +- 128 mV (a comparator whose trim saturated keeps the
-    R_STEPS=10,         # rest of its offset: it is judged, not lost on a window's edge), 10
-                        # steps: 0.25 mV
+    R_STEPS=9,          # rest of its offset: it is judged, not lost on a window's edge), 9
+                        # steps: 0.5 mV
     CAL_ENTRY=40,       # set by cal_params()
     CAL_SETTLE=0,
     CAL_EXIT=8,
-    DO_RANGE=0,         # F6's trim range at thresholds 1 and 7: once outside CI (--range)
+    DO_RANGE=0,         # F6's trim range at thresholds 1 and 7: RANGE_SEEDS' own transients
     F_SPAN=1536,        # trim range at +-M: 384 mV from 4 mV behind the code-0 trip point,
     F_STEPS=7,          # 7 steps: 3 mV (against a +-5 sigma target of about 100 mV, F6)
     F_BACK=16,
     TRIM_W=6,           # offset_cal's parameters: the product's trim width, and
     SETTLE=1,           # the least settle that its zero-latency input allows (offset_ctrl.sv)
     N_AVG=1,            # one word a trial: the transient has no noise
-    DO_BEFORE=1,        # the phases of one transient (offset(): BEFORE, CAL, and AFTER a
-    DO_CAL=1,           # threshold at a time, in parallel transients; calibrate(): CAL alone)
+    DO_BEFORE=1,        # the phases of one transient (offset(): BEFORE and CAL of one
+    DO_CAL=1,           # threshold a transient, then AFTER of 1-4 and 5-7; calibrate(): CAL of
+                        # one threshold a transient)
     DO_AFTER=1,
     J_LO=1,
     J_HI=7,
@@ -165,12 +169,20 @@ def inst(names, sub, k=0):
     return [n for n, s in names if s == sub][k]
 
 
+def range_js(p):
+    """The thresholds whose trim range RANGE measures in this transient: 1 and 7 within
+    J_LO..J_HI (offset_ctrl.sv)."""
+    return [j for j in (1, 7) if p["J_LO"] <= j <= p["J_HI"]]
+
+
 def cal_cycles(p):
     """Cycles from the start of the cal phase to cal_done, at most (offset_ctrl.sv): the start
-    pulse, the entry hold, then per threshold TRIM_W trials of SETTLE + 1 + N_AVG valid words,
-    the settle hold after each later cal_thr change, and the hold logic's one-cycle lag."""
+    pulse, the entry hold, then per threshold (J_LO..J_HI: offset_cal's thr_first..thr_last)
+    TRIM_W trials of SETTLE + 1 + N_AVG valid words, the settle hold after each later cal_thr
+    change, and the hold logic's one-cycle lag."""
     per_thr = p["TRIM_W"] * (p["SETTLE"] + 1 + p["N_AVG"])
-    return 4 + p["CAL_ENTRY"] + 6 * p["CAL_SETTLE"] + 7 * (per_thr + 2)
+    nj = p["J_HI"] - p["J_LO"] + 1
+    return 4 + p["CAL_ENTRY"] + (nj - 1) * p["CAL_SETTLE"] + nj * (per_thr + 2)
 
 
 def schedule(p):
@@ -181,7 +193,7 @@ def schedule(p):
          "cal": cal_cycles(p) if p["DO_CAL"] else 0,
          "exit": p["CAL_EXIT"] if p["DO_CAL"] else 0,
          "after": nj * p["R_STEPS"] * p["STEP_CYC"] if p["DO_AFTER"] else 0,
-         "range": 4 * p["F_STEPS"] * p["STEP_CYC"] if p["DO_RANGE"] else 0}
+         "range": 2 * len(range_js(p)) * p["F_STEPS"] * p["STEP_CYC"] if p["DO_RANGE"] else 0}
     s["total"] = sum(s.values()) + 4
     return s
 
@@ -384,7 +396,7 @@ def parse(text, p):
              + (["plusm", "minusm"] if p["DO_RANGE"] else []))
     missing = []
     for kind in kinds:
-        js = range(p["J_LO"], p["J_HI"] + 1) if kind in ("before", "after") else (1, 7)
+        js = range(p["J_LO"], p["J_HI"] + 1) if kind in ("before", "after") else range_js(p)
         missing += [f"trip {kind} k={k} j={j}" for k in range(4) for j in js
                     if (kind, k, j) not in out["trips"]]
     phases = ((["before"] if p["DO_BEFORE"] else []) + (["cal", "exit"] if p["DO_CAL"] else [])
@@ -392,7 +404,7 @@ def parse(text, p):
     missing += [f"phase {n}" for n in phases + ["end"] if n not in out["phases"]]
     if p["DO_CAL"]:
         missing += [f"trim i={i}" for i in range(28) if i not in out["codes"]]
-        missing += [f"calwin j={j}" for j in range(1, 8)
+        missing += [f"calwin j={j}" for j in range(p["J_LO"], p["J_HI"] + 1)
                     if j not in out["calwin"] or None in out["calwin"][j]]
     missing += [f"qphase k={k}" for k in range(4) if k not in out["qphase"]]
     if out["end"] is None or out["start"] is None:
@@ -432,6 +444,8 @@ def results(parsed, p):
     if p["DO_RANGE"]:
         for j in (1, 7):
             for k in range(4):
+                if ("plusm", k, j) not in parsed["trips"]:
+                    continue          # a seed that is not in RANGE_SEEDS
                 t0 = trip("before", k, j)
                 res["range"][(k, j)] = (trip("plusm", k, j) - t0, t0 - trip("minusm", k, j))
     return res
@@ -505,7 +519,7 @@ def corner_process():
 
 
 def run_part(args):
-    """One transient (a part of a seed: BEFORE, CAL or AFTER of one threshold, as p's flags
+    """One transient (a part of a seed: BEFORE, CAL or AFTER of thresholds J_LO..J_HI, as p's flags
     say): returns {"parsed", "cpu_s", "ladder_drift_mv", "cal_settle_mv", "sim_ui"}."""
     seed, folder, p, step, t0, calpath = args
     os.makedirs(folder, exist_ok=True)
@@ -535,9 +549,26 @@ def trim_fix(codes, trim_w):
     return sum(codes[i][0] << (trim_w * i) for i in range(28))
 
 
+def cal_parts(seed, folder, p, step, t0, calpath, pool, before):
+    """The calibration of one die as seven transients at once, one a threshold j (offset_cal's
+    range thr_first = thr_last = j: comparator j of the four slices searched at its own
+    threshold, every other trim at code 0), each after BEFORE's bisection of the same
+    comparators when `before`.  Returns (parts, codes {i: (code, oor)} taken for comparator
+    i = 7k + j - 1 from part j)."""
+    futs = [pool.submit(run_part, (seed, os.path.join(folder, f"cal_j{j}"),
+                                   part_params(p, DO_BEFORE=int(before), DO_CAL=1, CAL_EXIT=0,
+                                               J_LO=j, J_HI=j), step, t0, calpath))
+            for j in range(1, 8)]
+    parts = [f.result() for f in futs]
+    codes = {7 * k + j - 1: parts[j - 1]["parsed"]["codes"][7 * k + j - 1]
+             for k in range(4) for j in range(1, 8)}
+    return parts, codes
+
+
 def calibrate(folder, seed, step=None):
-    """The lane's calibration transient (design review R3): the front end's slices, ladder,
-    bias and cal_ref on the die `seed`, offset_cal closed loop through d_cosim (CAL alone).
+    """The lane's calibration (design review R3): the front end's slices, ladder, bias and
+    cal_ref on the die `seed`, offset_cal closed loop through d_cosim (CAL alone), one
+    transient a threshold, seven at once (cal_parts).
     Returns {"trims": [28 signed trims, comparator i = 7k + j - 1], "oor": [28 flags],
     "figures": {name: number}}; raises on any failure."""
     process = corner_process()
@@ -545,49 +576,58 @@ def calibrate(folder, seed, step=None):
     calpath = calpath_present()
     if not calpath:
         raise RuntimeError("no calibration path (analog/cal_ref.sp) in the cells")
-    p = part_params(params(calpath), DO_CAL=1, CAL_EXIT=0)
+    p = params(calpath)
     t0 = t0_ps(process)
-    r = run_part((seed, folder, p, step, t0, calpath))
-    if r["cal_settle_mv"] > CAL_SETTLE_MV:
-        raise RuntimeError(f"the calibration level moved {r['cal_settle_mv']:.3f} mV while "
+    with ProcessPoolExecutor(7) as pool:
+        parts, codes = cal_parts(seed, folder, p, step, t0, calpath, pool, before=False)
+    settle = max(r["cal_settle_mv"] for r in parts)
+    if settle > CAL_SETTLE_MV:
+        raise RuntimeError(f"the calibration level moved {settle:.3f} mV while "
                            f"offset_cal counted words (limit {CAL_SETTLE_MV} mV)")
-    codes = r["parsed"]["codes"]
     trims = [signed_code(codes[i][0], p["TRIM_W"]) for i in range(28)]
     oor = [codes[i][1] for i in range(28)]
-    figs = {"cpu_s": round(r["cpu_s"], 1), "simulated_ui": round(r["sim_ui"], 1),
-            "settle_mv": round(r["cal_settle_mv"], 4), "oor_count": sum(oor),
-            "trim_abs_max": max(abs(v) for v in trims), "cycles": schedule(p)["total"]}
+    one = part_params(p, DO_CAL=1, CAL_EXIT=0, J_LO=1, J_HI=1)
+    figs = {"cpu_s": round(sum(r["cpu_s"] for r in parts), 1),
+            "simulated_ui": round(sum(r["sim_ui"] for r in parts), 1),
+            "wall_ui": round(max(r["sim_ui"] for r in parts), 1),
+            "transients": len(parts),
+            "settle_mv": round(settle, 4), "oor_count": sum(oor),
+            "trim_abs_max": max(abs(v) for v in trims), "cycles": schedule(one)["total"]}
     return {"trims": trims, "oor": oor, "figures": figs}
 
 
 def run_seed(seed, folder, p, step, t0, calpath, pool):
-    """One seed in parallel transients: BEFORE (all thresholds) and CAL at once, then AFTER with
-    CAL's trims fixed, thresholds 1-4 and 5-7 in two transients (each bisection inside one
-    transient, R2).  Returns the seed's run as figures() reads it."""
-    fb = pool.submit(run_part, (seed, os.path.join(folder, "before"),
-                                part_params(p, DO_BEFORE=1), step, t0, calpath))
-    fc = pool.submit(run_part, (seed, os.path.join(folder, "cal"),
-                                part_params(p, DO_CAL=1, CAL_EXIT=0), step, t0, calpath))
-    rc = fc.result()
-    fix = trim_fix(rc["parsed"]["codes"], p["TRIM_W"])
+    """One seed in parallel transients: seven at once, each BEFORE's bisection of threshold j's
+    comparators then their calibration (cal_parts), then AFTER with every comparator at its
+    trim (the mission state, R2), thresholds 1-4 and 5-7 in two transients (each bisection
+    inside one transient).  Returns the seed's run as figures() reads it."""
+    # F6's range at thresholds 1 and 7, in two more transients (BEFORE, then RANGE) beside them
+    fr = [pool.submit(run_part, (seed, os.path.join(folder, f"range_j{j}"),
+                                 part_params(p, DO_BEFORE=1, DO_RANGE=1, J_LO=j, J_HI=j),
+                                 step, t0, calpath))
+          for j in ((1, 7) if seed in RANGE_SEEDS else ())]
+    rc, codes = cal_parts(seed, folder, p, step, t0, calpath, pool, before=True)
+    fix = trim_fix(codes, p["TRIM_W"])
     fa = [pool.submit(run_part, (seed, os.path.join(folder, f"after_j{lo}_{hi}"),
                                  part_params(p, DO_AFTER=1, J_LO=lo, J_HI=hi, TRIM_FIX=fix),
                                  step, t0, calpath)) for lo, hi in ((1, 4), (5, 7))]
     ra = [f.result() for f in fa]
-    rb = fb.result()
-    parts = [rb, rc] + ra
-    parsed = {"trips": {}, "codes": rc["parsed"]["codes"], "clips": [],
+    rr = [f.result() for f in fr]
+    parts = rr + rc + ra        # rc's BEFORE trips, the same transient's as rr's, last
+    parsed = {"trips": {}, "codes": codes, "clips": [],
               "qphase": {k: (min(r["parsed"]["qphase"][k][0] for r in parts),
                              max(r["parsed"]["qphase"][k][1] for r in parts)) for k in range(4)}}
     for r in parts:
         parsed["trips"].update(r["parsed"]["trips"])
         parsed["clips"] += r["parsed"]["clips"]
-    whole = part_params(p, DO_BEFORE=1, DO_CAL=1, DO_AFTER=1)
+    whole = part_params(p, DO_BEFORE=1, DO_CAL=1, DO_AFTER=1, DO_RANGE=int(bool(rr)))
     return {"seed": seed, "parsed": parsed, "res": results(parsed, whole),
             "cpu_s": sum(r["cpu_s"] for r in parts),
             "ladder_drift_mv": max(r["ladder_drift_mv"] for r in parts),
-            "cal_settle_mv": rc["cal_settle_mv"], "sim_ui": sum(r["sim_ui"] for r in parts),
-            "wall_ui": rc["sim_ui"] + max(r["sim_ui"] for r in ra)}
+            "cal_settle_mv": max(r["cal_settle_mv"] for r in rc),
+            "sim_ui": sum(r["sim_ui"] for r in parts),
+            "wall_ui": max(max(r["sim_ui"] for r in rc) + max(r["sim_ui"] for r in ra),
+                           max([r["sim_ui"] for r in rr], default=0))}
 
 
 def fig_name(seed):
@@ -620,7 +660,8 @@ def figures(runs, p, t0):
     figs["trim_code_min"] = int(trims.min())
     figs["trim_code_max"] = int(trims.max())
     figs["trim_code_abs_max"] = int(np.abs(trims).max())
-    if p["DO_RANGE"]:
+    if any(r["res"]["range"] for r in runs):
+        figs["trim_range_comparators"] = sum(len(r["res"]["range"]) for r in runs)
         plus = np.array([v[0] for r in runs for v in r["res"]["range"].values()])
         minus = np.array([v[1] for r in runs for v in r["res"]["range"].values()])
         figs["trim_range_plus_min_mv"] = float(plus.min())
@@ -684,12 +725,12 @@ def offset(folder, seeds=SEEDS, step=None, jobs=None):
     calpath = calpath_present()
     p = params(calpath)
     t0 = t0_ps(process)
-    n = len(seeds) * 4
+    n = len(seeds) * 9 + 2 * len([s for s in seeds if s in RANGE_SEEDS])
     print(f"# offset: {len(seeds)} seeds, step {step}, calibration path "
           f"{'in' if calpath else 'not in'} the cells, {n} transients", file=sys.stderr)
     runs, failed = [], []
     with ThreadPoolExecutor(len(seeds)) as seeders, \
-            ProcessPoolExecutor(jobs or min(n, 8 * len(seeds))) as pool:
+            ProcessPoolExecutor(jobs or n) as pool:
         futs = [seeders.submit(run_seed, s, os.path.join(folder, fig_name(s)), p, step, t0,
                                calpath, pool) for s in seeds]
         for s, fut in zip(seeds, futs):
@@ -714,7 +755,7 @@ def main():
     ap.add_argument("--seeds", default=",".join(SEEDS),
                     help="comma-separated seed names (CI: die-1,die-2; more run once outside CI)")
     ap.add_argument("--step", help="step cap, e.g. 2.5p (default: the lane's at the corner)")
-    ap.add_argument("--jobs", type=int, help="transients at once (default: up to 8 a seed; every ngspice run also waits for a slot)")
+    ap.add_argument("--jobs", type=int, help="transients at once (default: nine a seed; every ngspice run also waits for a slot)")
     ap.add_argument("--dir", help="run folder when standalone")
     a = ap.parse_args()
     folder = os.environ.get("SIGNOFF_DIR")

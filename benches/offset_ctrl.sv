@@ -4,19 +4,22 @@
 // It steps the bench levels at the four T&H inputs, reads the 28 comparator outputs, and runs
 // the product's rtl/offset_cal.sv, unchanged, on those decisions. Phases, in one transient
 // (DO_BEFORE, DO_CAL, DO_AFTER and J_LO..J_HI choose which this transient runs: the bench runs
-// a seed as BEFORE, CAL, and AFTER of one threshold at a time with CAL's trims as TRIM_FIX;
-// the lane runs CAL alone):
+// a seed as seven transients of BEFORE and CAL of one threshold j (J_LO = J_HI = j, which
+// offset_cal takes as its thr_first..thr_last), then AFTER of thresholds 1-4 and 5-7 with the
+// seven calibrations' trims as TRIM_FIX; the lane runs CAL alone, one threshold a transient):
 //   INIT    N_INIT cycles: mission, trims 0 (TRIM_FIX without BEFORE), the deck leaves its
 //           operating point
 //   BEFORE  mission (cal = 0, trims 0): for j = 1..7, comparator j of all four slices bisected
 //           at once over nom_j +- B_HALF (B_STEPS steps: resolution 2 B_HALF / 2^B_STEPS)
-//   CAL     offset_cal: cal and cal_thr from offset_cal drive the front end's cal inputs, its
-//           trims drive the comparators; sym_valid low while the calibration level settles
+//   CAL     offset_cal over thresholds J_LO..J_HI: cal and cal_thr from offset_cal drive the
+//           front end's cal inputs, its trims drive the comparators (the other thresholds' at
+//           code 0); sym_valid low while the calibration level settles
 //   EXIT    CAL_EXIT cycles in mission with the new trims (the front end leaves cal)
 //   AFTER   mission with offset_cal's trims: the same bisection over nom_j +- R_HALF
-//   RANGE   (DO_RANGE) comparators 1 and 7 of all four slices at trim +M, then -M (every other
-//           trim 0, as in BEFORE), bisected over F_SPAN from 4 mV behind their BEFORE trip
-//           point: the trim range at thresholds 1 and 7 (design review F6)
+//   RANGE   (DO_RANGE) comparators 1 and 7 (those within J_LO..J_HI) of all four slices at trim
+//           +M, then -M (every other trim 0, as in BEFORE), bisected over F_SPAN from 4 mV
+//           behind their BEFORE trip point: the trim range at thresholds 1 and 7 (design
+//           review F6)
 //
 // Levels. lev_k (LW bits, two's complement) is slice k's differential level in LSB steps
 // (the deck: d_k = lev_k x LSB); nominal threshold j sits at nom_j = (j - 4) x THR_LSB.
@@ -254,7 +257,7 @@ module offset_ctrl #(
     if (DO_RANGE) begin
       phase(ST_RANGE, "range");
       for (int j = 1; j <= 7; j += 6)
-        for (int sgn = 1; sgn >= -1; sgn -= 2) begin
+        for (int sgn = 1; sgn >= -1 && j >= J_LO && j <= J_HI; sgn -= 2) begin
           forced = '0;
           for (int k = 0; k < 4; k++) begin
             forced[TRIM_W * (7 * k + j - 1) +: TRIM_W] = (sgn > 0) ? CODE_PM : CODE_MM;

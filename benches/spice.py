@@ -89,26 +89,67 @@ def standalone_context(folder, corner="tt", wire=None):
 # about 18 single-thread ngspice runs shared the 8 cores in the CI run at 766ca63 (each had about
 # 41 % of a core), and the lane cost 1.14-1.23 times its CPU in check runs with three or four runs
 # at once (docs/failures.md, "The CI run at 766ca63 failed on its own pending list").
-# A run waiting for a slot retries every 0.25 to 0.75 s, in a random order of the slots: no run
-# has precedence (a bench that waited for the others' runs would pass its own time-out).
+# Priority: a run carries $TOPVANE_PRIORITY (an integer, 0 when unset; a bench sets it for all
+# its runs) and takes a free slot only while no run of a higher priority is waiting for one, so
+# that the benches with the longest chains of runs (the lane at the typical corner, then the
+# offset bench) are not held behind short decks that could run later: the sign-off run ends
+# when its longest chain ends.  A waiting run writes a file named PRIORITY.PID.TOKEN in the
+# folder's `waiting/`, removed when it gets its slot; a file whose process is gone is ignored
+# and removed.  Among runs of one priority a waiting run retries every 0.25 to 0.75 s, in a
+# random order of the slots: none has precedence.
 def slot_count():
     return int(os.environ.get("TOPVANE_SLOTS") or len(os.sched_getaffinity(0)))
+
+
+def run_priority():
+    return int(os.environ.get("TOPVANE_PRIORITY") or 0)
+
+
+def higher_waiting(wait_dir, prio):
+    """True while a live run of a priority above prio waits for a slot."""
+    for name in os.listdir(wait_dir):
+        try:
+            p, pid, _ = name.split(".")
+            p, pid = int(p), int(pid)
+        except ValueError:
+            continue
+        if p <= prio:
+            continue
+        try:
+            os.kill(pid, 0)
+            return True
+        except ProcessLookupError:
+            try:
+                os.remove(os.path.join(wait_dir, name))
+            except FileNotFoundError:
+                pass
+        except PermissionError:
+            return True
+    return False
 
 
 def take_slot(poll=0.5):
     """An open, locked slot file (close it to give the slot back)."""
     folder = os.path.join(tempfile.gettempdir(), f"topvane-slots-{os.getuid()}")
-    os.makedirs(folder, exist_ok=True)
+    wait_dir = os.path.join(folder, "waiting")
+    os.makedirs(wait_dir, exist_ok=True)
     n = slot_count()
-    while True:
-        for i in random.sample(range(n), n):
-            f = open(os.path.join(folder, f"slot{i}"), "a")
-            try:
-                fcntl.flock(f, fcntl.LOCK_EX | fcntl.LOCK_NB)
-                return f
-            except BlockingIOError:
-                f.close()
-        time.sleep(poll * (0.5 + random.random()))
+    prio = run_priority()
+    me = os.path.join(wait_dir, f"{prio}.{os.getpid()}.{random.getrandbits(32):08x}")
+    open(me, "w").close()
+    try:
+        while True:
+            if not higher_waiting(wait_dir, prio):
+                for i in random.sample(range(n), n):
+                    f = open(os.path.join(folder, f"slot{i}"), "a")
+                    try:
+                        fcntl.flock(f, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                        return f
+                    except BlockingIOError:
+                        f.close()
+            time.sleep(poll * (0.5 + random.random()))
+    finally:
+        os.remove(me)
 
 
 def run(body, folder, name="run", extra_includes=(), params=None, stats=None):

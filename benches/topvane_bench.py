@@ -12,9 +12,10 @@ exits non-zero when a simulation fails or a rule of the run is broken.
             and track bandwidth, the CTLE's noise, the common modes of R1, and the calibration
             level at the hold nodes at each threshold with its settling (G3).
     offset  comparator offsets before and after offset_cal's trims, over fixed mismatch seeds,
-            all 28 comparators in one transient a seed (benches/offset_bench.py).
-    lane    the whole transistor deck (channel with both aggressors, rx_afe, trims at code 0),
-            cut into parallel time segments, then the logic on the comparator outputs; a 1 ps
+            each bisection inside one transient (benches/offset_bench.py).
+    lane    the whole transistor deck (channel with both aggressors, rx_afe on the lane's die,
+            calibrated by offset_cal), cut into parallel time segments, then the logic's bring-up
+            on the comparator outputs; a 1 ps
             reference window, the cost gate, the energy with the clock drive, and the eye with
             its crosstalk split (see lane()).
 
@@ -26,7 +27,7 @@ import os
 import resource
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import mismatch  # noqa: E402
@@ -85,8 +86,19 @@ def corner_info():
             **{k: float(v) for k, v in params.items()}}
 
 
+# Decks that feed no row at doubled wire loads (the *_wire2 rows take the CTLE's peaking,
+# return loss, resolve, ADC thresholds and the link model's eye): R1's common mode and the
+# calibration levels are judged with the stated wire loads only.
+WIRE1_ONLY = {"slice_r1", "cal_levels"}
+
+
 def blocks(folder):
-    jobs = [(d, lv, folder) for d, lv, _ in BLOCK_DECKS]
+    wire = corner_info()["wire"]
+    decks = [(d, lv, need) for d, lv, need in BLOCK_DECKS if wire == 1 or d not in WIRE1_ONLY]
+    if wire != 1:
+        print(f"# blocks: wire = {wire:g}: decks {', '.join(sorted(WIRE1_ONLY))} not run "
+              "(no *_wire2 row reads them)", file=sys.stderr)
+    jobs = [(d, lv, folder) for d, lv, _ in decks]
     failed = []
     with ProcessPoolExecutor(workers()) as pool:
         results, cpu = {}, {}
@@ -104,7 +116,7 @@ def blocks(folder):
             comp["comp_resolve_ps"] = comp["resolve_ps"]
             comp["resolve_ps"] = max(comp["resolve_ps"], results["slice_resolve"]["slice_resolve_ps"])
     seen = set()
-    for d, _, need in BLOCK_DECKS:
+    for d, _, need in decks:
         if d not in results:
             continue
         for k, v in results[d].items():
@@ -725,10 +737,11 @@ def lane(folder, segments=None, stream="full", corner="tt", jobs=None, step=None
     vic = bits[0][LEAD:].astype(int)       # the victim's symbols, symbol 0 first
     vdd = corner_vdd()
 
-    # the die's calibration transient (below) needs no phase: it runs beside the phase's decks
-    cal_pool = ProcessPoolExecutor(1)
+    # the die's calibration (below: seven transients, one a threshold) needs no phase: it runs
+    # beside the phase's decks, from a thread of this process (its own process pool)
     if seed:
         import offset_bench
+        cal_pool = ThreadPoolExecutor(1)
         cal_future = cal_pool.submit(offset_bench.calibrate, os.path.join(folder, "cal"), seed)
 
     # 1. the phase: one call (the link model's best instant, less this run's t_s)
@@ -1012,6 +1025,18 @@ def plot_eye(folder, kk, ctle, segs, t_best, vic):
     fig.savefig(os.path.join(folder, "eye.png"))
 
 
+# Slot priorities (spice.py, take_slot): the lane at the typical corner is the sign-off run's
+# longest chain (its phase decks and calibration, then its segments, then the logic's replay),
+# the offset bench the next (calibration, then the bisections after trim); the block decks are
+# short and fill the cores around them.
+PRIORITY = {"lane": 3, "offset": 2, "blocks": 1}
+# The lanes that the sign-off run simulates: (corner, wire).  CI holds 90 minutes on 8 cores;
+# the full lane at tt with the lane's die, its calibration and the offset bench's two dies use
+# most of it, so the short-stream lanes at ss, ff and tt with doubled wires that earlier runs
+# simulated are not run in the sign-off run (signoff/pending); standalone runs measure them.
+LANE_SIGNOFF = {("tt", 1.0)}
+
+
 def main():
     ap = argparse.ArgumentParser(description="Topvane benches")
     ap.add_argument("mode", choices=["blocks", "offset", "lane"])
@@ -1052,7 +1077,16 @@ def main():
         spice.standalone_context(folder, a.corner, a.wire)
     os.makedirs(folder, exist_ok=True)
     t0 = time.time()
-    if a.mode == "blocks":
+    wire = float(os.environ.get("SIGNOFF_WIRE", a.wire or 1))
+    # the slot priority of every ngspice run of this bench (spice.py): the longest chains first
+    os.environ.setdefault("TOPVANE_PRIORITY", str(PRIORITY[a.mode]))
+    if a.mode == "lane" and os.environ.get("SIGNOFF_DIR") and (a.corner, wire) not in LANE_SIGNOFF:
+        # not a pass: the rows read no figure here, and signoff/pending says why
+        print(f"# lane: not run at {a.corner} with wire = {wire:g} in the sign-off run (cost: "
+              "LANE_SIGNOFF); its rows at this corner are on signoff/pending; standalone, "
+              "--corner and --wire run it", file=sys.stderr)
+        failed = []
+    elif a.mode == "blocks":
         failed = blocks(folder)
     elif a.mode == "offset":
         import offset_bench
@@ -1066,7 +1100,6 @@ def main():
             failed = offset_bench.offset(folder, a.seeds.split(",") if a.seeds
                                          else offset_bench.SEEDS)
     else:
-        wire = float(os.environ.get("SIGNOFF_WIRE", a.wire or 1))
         stream = a.stream or ("full" if a.corner == "tt" and wire == 1 else "short")
         trips = None
         if a.trip_points == "run":

@@ -270,3 +270,21 @@ def test_split_parts_give_the_whole_runs_trips(model_run, tmp_path):
     c = ob.part_params(p, DO_CAL=1)
     cal = ob.parse(ob.run_model(str(tmp_path / "cal"), c, ob.t0_ps("tt"), off, STEP_MV), c)
     assert cal["codes"] == whole["codes"]
+
+
+def test_one_threshold_calibration_gives_the_whole_runs_trims(model_run, tmp_path):
+    """The bench calibrates one threshold a transient (offset_cal's thr_first = thr_last = j,
+    after BEFORE's bisection of the same comparators): comparator j's codes and flags equal the
+    whole sequence's, and every other comparator stays at code 0."""
+    p, off, text = model_run
+    whole = ob.parse(text, p)
+    for j in (1, 4, 7):
+        c = ob.part_params(p, DO_BEFORE=1, DO_CAL=1, CAL_EXIT=0, J_LO=j, J_HI=j)
+        part = ob.parse(ob.run_model(str(tmp_path / f"cal{j}"), c, ob.t0_ps("tt"), off, STEP_MV),
+                        c)
+        for i in range(28):
+            if i % 7 == j - 1:
+                assert part["codes"][i] == whole["codes"][i]
+            else:
+                assert part["codes"][i] == (0, 0)
+        assert ob.schedule(c)["cal"] == ob.cal_cycles(c) < ob.cal_cycles(p)
