@@ -116,7 +116,8 @@ module offset_ctrl #(
   logic [27:0]   oc_oor;
 
   offset_cal #(.TRIM_W(TRIM_W), .SETTLE(SETTLE), .N_AVG(N_AVG)) u_cal (
-    .clk(clk), .rst_n(rst_n), .start(start), .sym({8{q}}), .sym_valid(sym_valid),
+    .clk(clk), .rst_n(rst_n), .start(start), .thr_first(3'(J_LO)), .thr_last(3'(J_HI)),
+    .sym({8{q}}), .sym_valid(sym_valid),
     .cal(oc_cal), .cal_thr(oc_thr), .trim(oc_trim), .cal_busy(oc_busy), .cal_done(oc_done),
     .cal_oor(oc_oor));
 

@@ -3,8 +3,9 @@
 //
 // In calibration (cal = 1) the front end ties every T&H input to a calibration level at
 // threshold j's voltage, chosen by cal_thr = j. Comparator j of each slice then decides 1 half
-// the time when its trim cancels its offset. For j = 1..7 in turn, the four comparators j of
-// slices 0..3 are searched at once, each by its own binary search on its signed trim.
+// the time when its trim cancels its offset. For j = j_first..j_last in turn (the range that
+// thr_first, thr_last give at start; 1..7 by default), the four comparators j of slices 0..3
+// are searched at once, each by its own binary search on its signed trim.
 //
 // Trim codes. Comparator j (1..7) of slice k (0..3) is index i = 7k + j - 1; its trim is
 // trim[TRIM_W*i + TRIM_W-1 : TRIM_W*i] = {ts, magnitude} (TRIM_W = 6: {ts, t4, t3, t2, t1, t0},
@@ -32,30 +33,41 @@
 //
 // Input stage: every edge registers, for each slice, comparator j's ones among its 8 symbols of
 // the word on sym (pc_q, 0..8) and sym_valid (v_q); the search takes them at the next edge.
-// Sequence. start = 1 in any cycle (pulse; also while calibrating: a restart) sets j = 1, clears
-// cal_done and cal_oor, and applies v = 0 to comparators j = 1. Every valid word of the input
+// Range. start samples thr_first and thr_last: (j_first, j_last) = (thr_first, thr_last) when
+// 1 <= thr_first <= thr_last <= 7, else (1, 7) (0/0 or a reversed range: the whole range). The
+// run calibrates thresholds j_first..j_last in turn; the comparators of every other threshold
+// keep their trims and cal_oor bits. A product register (regs CAL_CTRL) sets the range so that
+// firmware recalibrates some thresholds without touching the others.
+// Sequence. start = 1 in any cycle (pulse; also while calibrating: a restart) sets j = j_first,
+// clears cal_done and the cal_oor bits of the comparators of thresholds j_first..j_last (the
+// others keep theirs), and applies v = 0 to comparators j_first. Every valid word of the input
 // stage (v_q = 1) counts: words 1..SETTLE+1 of a trial are discarded (the one that the input
 // stage took at the edge that changed the trim, then SETTLE more), words SETTLE+2 ..
 // SETTLE+N_AVG+1 are summed, and the edge that takes the last one decides, then applies the
 // next trial's code (or, after trial TRIM_W, writes the final codes and cal_oor bits of
-// threshold j and starts j + 1 at v = 0). The edge that ends j = 7 drops cal and cal_busy and
-// raises cal_done (sticky until the next start or rst_n). Comparators other than the four under
-// search keep their codes; after cal_done every trim holds its value (mission) until the next
-// start or rst_n.
+// threshold j and starts j + 1 at v = 0). The edge that ends j = j_last drops cal and cal_busy
+// and raises cal_done (sticky until the next start or rst_n). Comparators other than the four
+// under search keep their codes (those of thresholds outside the range throughout: a restart
+// with a range that leaves out the threshold it interrupted leaves those four at their last
+// trial codes, until a run that includes it); after cal_done every trim holds its value
+// (mission) until the next start or rst_n.
 // Latency: trim and cal_thr change on a clk_core edge t. With sym_valid always 1 the first word
 // summed is the one rx_deser puts on sym at edge t + SETTLE (the input stage takes it at
 // t + SETTLE + 1, the search adds it at t + SETTLE + 2). rx_deser puts a word's symbol 0 on sym
 // 50 UI after its hold edge, so with SETTLE = 2 symbol 0 of the first word summed was held 14 UI
 // (875 ps) after the trim changed; each extra settle word adds 32 UI (2 ns). SETTLE >= 2 is
 // required (test_offset_cal checks every summed word against that latency; SETTLE = 1 fails).
-// Duration with sym_valid always 1: 7 TRIM_W (SETTLE + 1 + N_AVG) clk_core cycles from the start
-// edge to the cal_done edge (294 cycles, 588 ns, at the defaults).
-// Timing estimate (tb/sta_offset_cal.py: asap7 RVT, placed and buffered, no routing, 2 ns clock):
-// worst setup slack +897.7 ps TT, +336.1 ps SS.
+// Duration with sym_valid always 1: TRIM_W (SETTLE + 1 + N_AVG) clk_core cycles a threshold,
+// (j_last - j_first + 1) TRIM_W (SETTLE + 1 + N_AVG) from the start edge to the cal_done edge
+// (42 cycles a threshold at the defaults: 294 cycles, 588 ns, for the whole range 1..7).
+// Timing estimate (tb/sta_logic.py offset_cal --in-delay 100 --rst-false-path --no-output-delay:
+// asap7 RVT, placed and buffered, no routing, 2 ns clock), with the range ports: worst setup
+// slack +998.4 ps TT, +529.9 ps SS; hold +57.0 / +81.1 ps (without them: +897.7, +336.1).
 //
 // Ports: clk (clk_core), rst_n (asynchronous clear: trims to code 0, idle, cal_done and cal_oor
-// 0), start, sym[223:0] (rx_deser's word: symbol s at sym[7s+6:7s], comparator j at bit
-// 7s + j - 1, symbol s from slice s % 4), sym_valid -> cal (the front end's cal input), cal_thr
+// 0), start, thr_first[2:0], thr_last[2:0] (the range, sampled at start only), sym[223:0]
+// (rx_deser's word: symbol s at sym[7s+6:7s], comparator j at bit 7s + j - 1, symbol s from
+// slice s % 4), sym_valid -> cal (the front end's cal input), cal_thr
 // (1..7 while calibrating, 0 when idle), trim[28 TRIM_W - 1:0], cal_busy (= cal), cal_done,
 // cal_oor[27:0] (bit i = comparator index i). All outputs are flop outputs (cal_busy and cal are
 // the same flop).
@@ -68,6 +80,8 @@ module offset_cal #(
   input  logic                   clk,
   input  logic                   rst_n,
   input  logic                   start,
+  input  logic [2:0]             thr_first,          // range: sampled at start
+  input  logic [2:0]             thr_last,
   input  logic [223:0]           sym,
   input  logic                   sym_valid,
   output logic                   cal,
@@ -97,6 +111,7 @@ module offset_cal #(
 
   logic            busy;
   logic [2:0]      j;                                  // threshold under search, 0 when idle
+  logic [2:0]      jl;                                 // j_last of the run (held from start)
   logic [WW-1:0]   wcnt;                               // valid words taken in this trial
   logic [SW-1:0]   step;                               // trials decided for this threshold
   logic [VW-1:0]   half;                               // 2^(TRIM_W-2-step): the next move of mid
@@ -166,10 +181,24 @@ module offset_cal #(
 
   localparam logic [VW-1:0] HALF0 = VW'(1) << (TRIM_W - 2);
 
+  // The range a start takes: (thr_first, thr_last) if 1 <= thr_first <= thr_last <= 7, else
+  // (1, 7); oor_keep: the cal_oor bits that a start leaves alone (thresholds outside it).
+  logic [2:0]  jf_s, jl_s;
+  logic [27:0] oor_keep;
+  always_comb begin
+    logic ok;
+    ok   = (thr_first != 3'd0) && (thr_first <= thr_last);
+    jf_s = ok ? thr_first : 3'd1;
+    jl_s = ok ? thr_last  : 3'd7;
+    for (int i = 0; i < 28; i++)
+      oor_keep[i] = (3'(i % 7 + 1) < jf_s) || (3'(i % 7 + 1) > jl_s);
+  end
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       busy     <= 1'b0;
       j        <= 3'd0;
+      jl       <= 3'd7;
       wcnt     <= '0;
       step     <= '0;
       half     <= HALF0;
@@ -184,7 +213,8 @@ module offset_cal #(
       cal_oor  <= '0;
     end else if (start) begin
       busy     <= 1'b1;
-      j        <= 3'd1;
+      j        <= jf_s;
+      jl       <= jl_s;
       wcnt     <= '0;
       step     <= '0;
       half     <= HALF0;
@@ -195,9 +225,9 @@ module offset_cal #(
       olo      <= '0;
       ohi      <= '0;
       cal_done <= 1'b0;
-      cal_oor  <= '0;
+      cal_oor  <= cal_oor & oor_keep;                  // the range's bits cleared
       for (int k = 0; k < 4; k++)
-        trim[TRIM_W * (7 * k) +: TRIM_W] <= '0;       // comparator 1 of slice k: v = 0
+        trim[TRIM_W * (7 * k + 32'(jf_s) - 1) +: TRIM_W] <= '0;   // comparator j_first: v = 0
     end else if (busy && v_q) begin
       if (32'(wcnt) < SETTLE + 1) begin                // + 1: the input stage
         wcnt <= wcnt + 1'b1;
@@ -221,7 +251,7 @@ module offset_cal #(
           mid  <= '0;
           olo  <= '0;
           ohi  <= '0;
-          if (j == 3'd7) begin
+          if (j == jl) begin
             busy     <= 1'b0;
             j        <= 3'd0;
             cal_done <= 1'b1;

@@ -221,9 +221,10 @@ module rx_core (
   logic        cal_busy, cal_done;
   logic [27:0] cal_oor;
   offset_cal u_cal (
-    .clk(clk_core), .rst_n(rst_core_n), .start(seq_cal_start | cal_start_r), .sym(sym),
-    .sym_valid(sym_valid), .cal(cal), .cal_thr(cal_thr), .trim(trim), .cal_busy(cal_busy),
-    .cal_done(cal_done), .cal_oor(cal_oor)
+    .clk(clk_core), .rst_n(rst_core_n), .start(seq_cal_start | cal_start_r),
+    .thr_first(3'd1), .thr_last(3'd7), .sym(sym), .sym_valid(sym_valid),
+    .cal(cal), .cal_thr(cal_thr), .trim(trim), .cal_busy(cal_busy), .cal_done(cal_done),
+    .cal_oor(cal_oor)
   );
 
   // ---- checker ----

@@ -406,6 +406,9 @@ class OffsetCal:
     ones > NDEC/2 -> lo = mid, ones_lo = ones, else hi = mid, ones_hi = ones. After TRIM_W trials
     (hi = lo + 1): lo = -(M+1) -> -M, oor; hi = M+1 -> +M, oor; else ones_lo + ones_hi <= NDEC ->
     lo, else hi.
+    Range: start takes (j_first, j_last) = (thr_first, thr_last) if 1 <= thr_first <= thr_last
+    <= 7, else (1, 7); it clears the oor flags of thresholds j_first..j_last only, sets j =
+    j_first, and the search over j_last ends the run.
     """
 
     def __init__(self, trim_w=6, settle=2, n_avg=4):
@@ -417,6 +420,7 @@ class OffsetCal:
     def reset(self):
         self.pc_q, self.v_q = [0] * 4, 0
         self.busy, self.j, self.wcnt, self.step = False, 0, 0, 0
+        self.j_last = 7
         self.v = [0] * 28
         self.done = False
         self.oor = [0] * 28
@@ -442,21 +446,32 @@ class OffsetCal:
     def oor_bus(self):
         return sum(b << i for i, b in enumerate(self.oor))
 
-    def clock(self, start, sym, sym_valid):
+    @staticmethod
+    def thr_range(thr_first, thr_last):
+        """(j_first, j_last) that a start takes from thr_first, thr_last."""
+        if 1 <= thr_first <= thr_last <= 7:
+            return thr_first, thr_last
+        return 1, 7
+
+    def clock(self, start, sym, sym_valid, thr_first=1, thr_last=7):
         """One rising edge with these inputs."""
         jb = max(self.j, 1) - 1
         pc = [sum((sym >> (7 * (4 * r + k) + jb)) & 1 for r in range(8)) for k in range(4)]
         pc_q, v_q = self.pc_q, self.v_q
         self.pc_q, self.v_q = pc, int(bool(sym_valid))
-        self._search(start, pc_q, v_q)
+        self._search(start, pc_q, v_q, thr_first, thr_last)
 
-    def _search(self, start, pc_q, v_q):
+    def _search(self, start, pc_q, v_q, thr_first=1, thr_last=7):
         if start:
-            self.busy, self.j, self.wcnt, self.step, self.done = True, 1, 0, 0, False
-            self.oor = [0] * 28
+            jf, jl = self.thr_range(thr_first, thr_last)
+            self.busy, self.j, self.wcnt, self.step, self.done = True, jf, 0, 0, False
+            self.j_last = jl
+            for i in range(28):
+                if jf <= i % 7 + 1 <= jl:
+                    self.oor[i] = 0
             self._new_search()
             for k in range(4):
-                self.v[7 * k] = 0
+                self.v[7 * k + jf - 1] = 0
             return
         if not (self.busy and v_q):
             return
@@ -493,7 +508,7 @@ class OffsetCal:
                 self.oor[i] = 0
         self.step = 0
         self._new_search()
-        if j == 7:
+        if j == self.j_last:
             self.busy, self.j, self.done = False, 0, True
         else:
             self.j = j + 1

@@ -75,6 +75,7 @@ class Bench:
         self.n = 0
         self.pending = None   # (edges seen, valid) of the word in the DUT's input stage
         self.log = []         # per edge: (cal, cal_thr, cal_done)
+        self.thr = (1, 7)     # thr_first, thr_last driven every cycle (start samples them)
 
     async def reset(self):
         start_core_clock(self.dut.clk)
@@ -82,6 +83,7 @@ class Bench:
         self.dut.start.value = 0
         self.dut.sym.value = 0
         self.dut.sym_valid.value = 0
+        self.dut.thr_first.value, self.dut.thr_last.value = self.thr
         await Timer(1, unit="ps")
         for _ in range(2):
             await FallingEdge(self.dut.clk)
@@ -146,7 +148,8 @@ class Bench:
         self.dut.sym.value = w
         self.dut.sym_valid.value = valid
         self.dut.start.value = start
-        self.model.clock(start, w, valid)
+        self.dut.thr_first.value, self.dut.thr_last.value = self.thr
+        self.model.clock(start, w, valid, *self.thr)
         await FallingEdge(self.dut.clk)
         self.n += 1
         s = self.check_model()
@@ -155,12 +158,19 @@ class Bench:
         self.dut.start.value = 0
         return s
 
-    async def calibrate(self, valid_p=1.0, limit=4 * CAL_CYCLES):
-        """A start pulse, then cycles until cal_done; returns the cycles from start to done."""
-        await self.cycle(start=1)
+    async def calibrate(self, valid_p=1.0, limit=None, thr=None, scramble=False):
+        """A start pulse, then cycles until cal_done; returns the cycles from start to done.
+        thr: (thr_first, thr_last) at the start (kept otherwise); scramble: random values on
+        thr_first, thr_last in every cycle after the start (start alone samples them)."""
+        limit = limit or 4 * CAL_CYCLES
+        if thr is not None:
+            self.thr = thr
+        self.s_start = await self.cycle(start=1)
         self.nvalid = 1       # valid words on sym from the start edge to the one before cal_done
         for c in range(1, limit):
             valid = 1 if valid_p >= 1.0 else int(self.rng.random() < valid_p)
+            if scramble:
+                self.thr = tuple(int(x) for x in self.rng.integers(0, 8, 2))
             s = await self.cycle(valid=valid)
             if s["done"]:
                 return c
@@ -380,3 +390,155 @@ async def test_dead_front_end(dut):
         assert s["oor"] == (1 << 28) - 1, f"stuck at {stuck}: cal_oor {s['oor']:07x}"
         want = -M if stuck == 0 else M
         assert decode(s["trim"]) == [want] * 28, f"stuck at {stuck}: {decode(s['trim'])}"
+
+
+def thr_of(i):
+    """Threshold j (1..7) of comparator index i = 7k + j - 1."""
+    return i % 7 + 1
+
+
+async def recal_range(dut, b, thr, want, tag, off_new=None, scramble=False):
+    """From a calibrated bench: (optionally) new offsets, a start with thr = (thr_first,
+    thr_last), and the checks of a calibration of thresholds want = (j_first, j_last): cal_oor
+    of the range cleared at the start edge and the others kept, cal_thr j_first..j_last with
+    PER_THR cycles each, cal_done (with cal, cal_busy, cal_thr falling) at the edge that ends
+    j_last and not before, every trim and cal_oor bit of a threshold outside the range as it was,
+    the bar on all 28 comparators. Returns the set of comparators in the range."""
+    jf, jl = want
+    inr = {i for i in range(28) if jf <= thr_of(i) <= jl}
+    keep = sum(1 << i for i in range(28) if i not in inr)
+    s0 = b.state()
+    v0, oor0 = list(b.model.v), list(b.model.oor)
+    if off_new is not None:
+        b.off = np.asarray(off_new, dtype=float)
+    b.log = []
+    cycles = await b.calibrate(thr=thr, scramble=scramble)
+    st = b.s_start
+    assert (st["cal"], st["busy"], st["thr"], st["done"]) == (1, 1, jf, 0), \
+        f"{tag}: start edge {st}"
+    assert st["oor"] == s0["oor"] & keep, f"{tag}: cal_oor at the start edge {st['oor']:07x}, " \
+        f"before {s0['oor']:07x}, keep {keep:07x}"
+    n_thr = jl - jf + 1
+    assert cycles == n_thr * PER_THR, f"{tag}: {cycles} cycles to cal_done, not {n_thr} x {PER_THR}"
+    assert [d for _, _, d in b.log[:-1]] == [0] * (len(b.log) - 1), f"{tag}: cal_done early"
+    assert thr_runs(b.log) == [(j, PER_THR) for j in range(jf, jl + 1)], \
+        f"{tag}: cal_thr runs {thr_runs(b.log)}"
+    s = b.state()
+    assert (s["cal"], s["busy"], s["thr"], s["done"]) == (0, 0, 0, 1), f"{tag}: after done {s}"
+    v1 = decode(s["trim"])
+    out = [i for i in range(28) if i not in inr]
+    assert [v1[i] for i in out] == [v0[i] for i in out], f"{tag}: a trim outside the range moved"
+    assert s["oor"] & keep == s0["oor"] & keep, f"{tag}: a cal_oor bit outside the range moved"
+    assert [b.model.oor[i] for i in out] == [oor0[i] for i in out]
+    report(dut, tag, judge(b, tag))
+    return inr
+
+
+async def calibrated_bench(dut, seed, planted):
+    """A bank (offsets seeded, planted {i: offset in steps}) calibrated over the whole range."""
+    setup(dut)
+    rng = np.random.default_rng(seed)
+    off = np.clip(rng.normal(0.0, SIGMA_OFF, 28), -(M - 2) * STEP, (M - 2) * STEP)
+    for i, o in planted.items():
+        off[i] = o * STEP
+    b = Bench(dut, off, seed)
+    await b.reset()
+    assert await b.calibrate() == CAL_CYCLES
+    judge(b, f"seed {seed} full range")
+    return b, rng
+
+
+def redraw(b, rng, inr, planted=None):
+    """New offsets for the comparators in inr (the others as they were), planted ones set."""
+    off = b.off.copy()
+    for i in inr:
+        off[i] = np.clip(rng.normal(0.0, SIGMA_OFF), -(M - 2) * STEP, (M - 2) * STEP)
+    for i, o in (planted or {}).items():
+        off[i] = o * STEP
+    return off
+
+
+@cocotb.test()
+async def test_range_one_threshold(dut):
+    """Range 3..3 after a full calibration whose comparators then drift (threshold 3's redrawn):
+    only threshold 3's four trims and cal_oor bits change (comparator 2, beyond range before,
+    comes back in range and loses its flag; comparator 12 at threshold 6 keeps its flag and
+    +M); one threshold's PER_THR cycles to cal_done. Then 7..7 and 1..1, the range's ends."""
+    planted = {2: M + 6.0, 12: M + 8.0, 7 * 3 + 2: -(M + 7.0)}       # thresholds 3, 6, 3
+    b, rng = await calibrated_bench(dut, 81, planted)
+    assert [i for i in range(28) if b.model.oor[i]] == [2, 12, 23]
+    inr = {i for i in range(28) if thr_of(i) == 3}
+    off = redraw(b, rng, inr, {23: -(M + 7.0)})                    # 23 stays beyond -M
+    await recal_range(dut, b, (3, 3), (3, 3), "range 3..3", off)
+    assert [i for i in range(28) if b.model.oor[i]] == [12, 23]
+    assert b.model.v[12] == M and b.model.v[23] == -M
+    for thr in ((7, 7), (1, 1)):
+        inr = {i for i in range(28) if thr_of(i) == thr[0]}
+        await recal_range(dut, b, thr, thr, f"range {thr[0]}..{thr[1]}", redraw(b, rng, inr))
+
+
+@cocotb.test()
+async def test_range_middle(dut):
+    """Range 2..5 (thresholds 2..5 redrawn, a planted out-of-range comparator at 4; flags at 1
+    and 7 before): thresholds 2..5 in order, 4 PER_THR cycles, 1, 6, 7 untouched; thr_first and
+    thr_last scrambled after the start edge change nothing (start alone samples them); then the
+    same with sym_valid low in about 30 % of the cycles."""
+    planted = {0: -(M + 6.0), 7 * 2 + 6: M + 6.0}                  # thresholds 1, 7
+    b, rng = await calibrated_bench(dut, 82, planted)
+    inr = {i for i in range(28) if 2 <= thr_of(i) <= 5}
+    off = redraw(b, rng, inr, {7 * 1 + 3: M + 9.0})               # slice 1, threshold 4
+    await recal_range(dut, b, (2, 5), (2, 5), "range 2..5", off, scramble=True)
+    assert [i for i in range(28) if b.model.oor[i]] == [0, 10, 20]
+    b.thr = (2, 5)
+    off = redraw(b, rng, inr)
+    b.off = off
+    b.log = []
+    cycles = await b.calibrate(valid_p=0.7)
+    assert b.nvalid == 4 * PER_THR and cycles > 4 * PER_THR + 20, (b.nvalid, cycles)
+    assert thr_runs(b.log)[0][0] == 2 and thr_runs(b.log)[-1][0] == 5
+    assert [i for i in range(28) if b.model.oor[i]] == [0, 20]
+    report(dut, "range 2..5, valid gaps", judge(b, "range 2..5, valid gaps"))
+
+
+@cocotb.test()
+async def test_range_invalid_is_whole(dut):
+    """thr_first/thr_last of 0/0, 5/2 (reversed), 0/4 and 3/0 each calibrate the whole range
+    1..7 (7 PER_THR cycles, every cal_oor bit cleared at the start edge, every threshold
+    searched again), as 1/7 does."""
+    planted = {5: M + 6.0, 7 * 3 + 1: -(M + 6.0)}                   # thresholds 6, 2
+    b, rng = await calibrated_bench(dut, 83, planted)
+    for n, thr in enumerate(((0, 0), (5, 2), (0, 4), (3, 0))):
+        off = redraw(b, rng, set(range(28)), planted if n % 2 else None)
+        inr = await recal_range(dut, b, thr, (1, 7), f"thr {thr[0]}/{thr[1]}", off)
+        assert inr == set(range(28))
+        want = [5, 22] if n % 2 else []
+        assert [i for i in range(28) if b.model.oor[i]] == want, f"thr {thr}: {b.model.oor}"
+
+
+@cocotb.test()
+async def test_range_restart(dut):
+    """A start with range 6..7 in the middle of threshold 4 of a full run: the run goes on at 6
+    and ends after 7 (2 PER_THR cycles); thresholds 1..3 keep the codes and flags the first run
+    gave them, 5 its code from before, 4 the trial codes it had when interrupted (the header's
+    rule), the cal_oor bits of 6 and 7 cleared at the start edge; a full run afterwards
+    calibrates all 28 again."""
+    planted = {7 * 1 + 1: M + 6.0, 7 * 2 + 6: -(M + 6.0)}           # thresholds 2, 7
+    b, rng = await calibrated_bench(dut, 84, planted)
+    b.off = redraw(b, rng, set(range(28)), planted)
+    await b.cycle(start=1)
+    for _ in range(3 * PER_THR + 10):
+        s = await b.cycle()
+    assert s["thr"] == 4 and (s["oor"] >> 8) & 1 and (s["oor"] >> 20) & 1 == 0, s
+    v_mid, oor_mid = decode(s["trim"]), s["oor"]
+    b.thr = (6, 7)
+    b.log = []
+    cycles = await b.calibrate()
+    assert cycles == 2 * PER_THR and thr_runs(b.log) == [(6, PER_THR), (7, PER_THR)]
+    assert b.s_start["oor"] == oor_mid & ~(0x60 * 0x204081) & ((1 << 28) - 1)
+    v = b.model.v
+    out = [i for i in range(28) if thr_of(i) <= 5]
+    assert [v[i] for i in out] == [v_mid[i] for i in out]
+    assert [i for i in range(28) if b.model.oor[i]] == [8, 20]
+    b.thr = (1, 7)
+    assert await b.calibrate() == CAL_CYCLES
+    report(dut, "after a range restart", judge(b, "after a range restart"))

@@ -15,7 +15,7 @@ vector, and symbol 0 is the earliest in time (word bit i = symbol 32n+i).
 | prbs_chk | clk, rst_n, en (0 clears), sel[2:0] (a change while en clears the lock, no error counted), in_valid, din[31:0] -> locked, err_count[31:0], bit_count[31:0], relock_count[15:0] | counts 1 cycle after the word |
 | regs | APB3 slave pclk (= rx_clk), presetn, psel, penable, pwrite, paddr[7:0], pwdata[31:0] -> prdata[31:0], pready (= 1), pslverr; controls out, status in (map below) | zero wait states; a write acts on its access edge (a pulse is high the next cycle); prdata sampled on the setup edge |
 | seq | clk, rst_n, start, auto, to_cal[23:0], to_train[23:0], to_lock[23:0], cal_done, cal_oor_any, chk_locked -> cal_start, adapt_en, gear[1:0], freeze, load_taps, chk_en, mission, state[2:0], flag_to_cal, flag_cal_oor, flag_to_train (always 0), flag_to_lock, flag_lol, flag_done | outputs registered: an input in cycle t acts at the edge ending t |
-| offset_cal | clk, rst_n, start, sym[223:0], sym_valid -> cal, cal_thr[2:0], trim[167:0], cal_busy, cal_done, cal_oor[27:0] | 7 TRIM_W (SETTLE + 1 + N_AVG) = 294 cycles from start to cal_done (sym_valid always 1) |
+| offset_cal | clk, rst_n, start, thr_first[2:0], thr_last[2:0], sym[223:0], sym_valid -> cal, cal_thr[2:0], trim[167:0], cal_busy, cal_done, cal_oor[27:0] | TRIM_W (SETTLE + 1 + N_AVG) = 42 cycles a threshold from start to cal_done (sym_valid always 1): 294 for the whole range 1..7 |
 | eye_scan | clk, rst_n, start, voff[11:0] s, side, n_bits[31:0], mask[31:0], in_valid, z[383:0] (32 x 12 b signed), d[31:0] -> bits[31:0], mismatches[31:0], busy, done | a word is in the counts 3 clk_core cycles after it is presented |
 | rx_core | ck_ph[3:0], por_n, rst_n, q[27:0], APB3 slave (psel, penable, pwrite, paddr[7:0], pwdata[31:0] -> prdata[31:0], pready, pslverr) -> rx_clk, rx_data[31:0], rx_valid, rx_err[31:0], trim[167:0], cal, cal_thr[2:0], chk_locked, chk_errors, chk_bits, chk_relocks | FFE input to decision 3 clk_core cycles (96 UI); hold edge to rx_data 146 UI for word bit 0 |
 
@@ -76,16 +76,22 @@ header gives each rule, models.Seq follows it cycle by cycle.
 ## offset_cal: per-comparator offset calibration
 
 Design review G3, F6; the header of rtl/offset_cal.sv gives the equations.
-- Calibrates comparator j of the four slices at once, j = 1..7 in order, at cal_thr = j: the front
-  end must put every T&H input at threshold j's level while cal = 1 (cal_busy is the same flop,
-  for seq and regs). Each comparator gets a binary search on its signed trim v (ts ? +mag : -mag),
-  TRIM_W trials of SETTLE + 1 discarded and N_AVG summed valid words; more ones than zeros
-  raises v, a tie lowers it. The final code is the closer of the last two candidates (by their
-  counts of ones); cal_oor[i] when the crossing lies beyond +-M (v ends at +-M).
+- Calibrates comparator j of the four slices at once, j = j_first..j_last in order, at cal_thr =
+  j: the front end must put every T&H input at threshold j's level while cal = 1 (cal_busy is the
+  same flop, for seq and regs). start samples the range thr_first, thr_last: (j_first, j_last) =
+  (thr_first, thr_last) when 1 <= thr_first <= thr_last <= 7, else (1, 7) (0/0 or a reversed
+  range: the whole range); rx_core ties them to 1..7 (the whole range). The comparators of the
+  thresholds outside the range keep their codes and cal_oor bits. Each comparator gets a binary
+  search on its signed trim v (ts ? +mag : -mag), TRIM_W trials of SETTLE + 1 discarded and
+  N_AVG summed valid words; more ones than zeros raises v, a tie lowers it. The final code is
+  the closer of the last two candidates (by their counts of ones); cal_oor[i] when the crossing
+  lies beyond +-M (v ends at +-M).
 - Trim bus: comparator j of slice k is i = 7k + j - 1 at trim[6i+5:6i] = {ts, t4..t0}, as
   analog/rx_afe.sp's ports. rst_n sets every code to 0 (ts = 0, magnitude 0); codes hold after
-  cal_done; a restart (start while calibrating) clears cal_done and cal_oor and starts again at
-  j = 1 (codes of thresholds not yet searched keep their old values until searched).
+  cal_done; a start (also a restart while calibrating) clears cal_done and the cal_oor bits of
+  the range's thresholds and starts again at j = j_first (codes of thresholds not yet searched
+  keep their old values until searched; a restart whose range leaves out the threshold it
+  interrupted leaves those four comparators at their last trial code).
 - A dead front end (q stuck at 0 or 1) ends with cal_done and all 28 cal_oor bits set, codes at
   -M or +M: seq and regs must read cal_oor, not cal_done alone, as the calibration's verdict.
 - It reads sym straight from rx_deser (bit 7s + j - 1, symbol s from slice s % 4). While cal = 1
@@ -93,16 +99,24 @@ Design review G3, F6; the header of rtl/offset_cal.sv gives the equations.
 - SETTLE covers the trim's analog settling, cal_thr's replica-ladder settling at each new
   threshold and rx_deser's latency: SETTLE = 2 leaves 875 ps from a trim edge to the first summed
   symbol. A slower replica ladder needs a larger SETTLE.
-- Tests (`.venv/bin/python tb/run_logic.py offset_cal`, 8 cases) drive a seeded model of the 28
+- Tests (`.venv/bin/python tb/run_logic.py offset_cal`, 12 cases) drive a seeded model of the 28
   comparators (offset sigma 20 mV, step 2.3 mV, noise sigma 1 mV) through rx_deser's latency, and
   check the RTL against models.OffsetCal at every edge. Residual off - v x 2.3 mV over 224
   comparators (8 seeds): mean -0.01 mV, rms 0.73 mV, largest 1.55 mV (0.67 step), 91.5 % within
   half a step, none past 0.75 step; bar one step. With code-by-code steps of 1.6..3.5 mV (112
-  comparators, 4 seeds): rms 0.88 mV, largest 1.96 mV, each within its own step.
+  comparators, 4 seeds): rms 0.88 mV, largest 1.96 mV, each within its own step. Ranges
+  (test_range_*, from a bank calibrated over 1..7 whose range's offsets are then redrawn):
+  3..3, 7..7, 1..1 and 2..5 (also with thr_first/thr_last scrambled after the start edge, and
+  with sym_valid gaps) take 42 cycles a threshold to cal_done, cal_thr j_first..j_last in order,
+  clear the range's cal_oor bits at the start edge and leave every trim and cal_oor bit outside
+  the range as it was; 0/0, 5/2, 0/4 and 3/0 calibrate 1..7 (294 cycles, all 28 flags cleared);
+  a restart with range 6..7 in threshold 4 of a full run leaves threshold 4 at its trial codes.
+  Every comparator meets the one-step bar after each of them.
   `tb/offset_cal_params.py` runs the same tests at TRIM_W 5 and 7, SETTLE 3, N_AVG 1 and 2;
-  `tb/sta_logic.py offset_cal --in-delay 100 --rst-false-path --no-output-delay` gives +897.7 ps
-  (TT) and +336.1 ps (SS) of setup slack and +56.8 / +81.1 ps of hold slack at 2 ns (RVT, placed
-  and buffered, no routing; the merged script's run, equal to the former sta_offset_cal.py's).
+  `tb/sta_logic.py offset_cal --in-delay 100 --rst-false-path --no-output-delay` gives +998.4 ps
+  (TT) and +529.9 ps (SS) of setup slack and +57.0 / +81.1 ps of hold slack at 2 ns (RVT, placed
+  and buffered, no routing) with the range ports thr_first/thr_last; before them the same
+  script gave +897.7 / +336.1 ps setup, +56.8 / +81.1 ps hold (a different worst path).
 
 ## rx_deser's timing estimate
 
