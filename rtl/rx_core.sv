@@ -26,7 +26,9 @@
 //   sslms gear  = manual ? lms_gear : max(gear, lms_gear)   (lms_gear: the coarsest step allowed)
 //   sslms load  = load_taps | tap_load | the first cycle after the soft reset's release
 //   per-tap en  = en_cm1 .. en_offset (regs)
-//   cal start   = seq cal_start | regs cal_start
+//   cal start   = seq cal_start | regs cal_start;  cal range thr_first, thr_last = CAL_CTRL
+//               (seq's calibration too: reset 1..7, the whole range; a narrower range leaves
+//               the other comparators' trims and cal_oor bits, which cal_oor_any still sees)
 //   prbs_chk en = chk_en & (manual | seq chk_en);  sel = chk_sel
 //   seq         start = seq_start, auto = seq_auto, to_* from regs, cal_done, cal_oor_any =
 //               |cal_oor, chk_locked
@@ -111,6 +113,7 @@ module rx_core (
   logic signed [11:0] scan_voff;
   logic         scan_side;
   logic [31:0]  scan_n_bits;
+  logic [2:0]   thr_first, thr_last;        // offset_cal's range (CAL_CTRL)
 
   // ---- resets ----
   logic rst_any_n;                          // soft reset: pin, register pulse, power-on
@@ -184,7 +187,7 @@ module rx_core (
     .offset(offset), .d(rx_data), .err(rx_err), .z(z), .out_valid(rx_valid)
   );
 
-  // seq's outputs (mission and flag_lol have no field in regs's map, version 1.0)
+  // seq's outputs (mission and flag_lol have no field in regs's map, version 1.1)
   logic        seq_cal_start, seq_adapt_en, seq_freeze, seq_load, seq_chk_en;
   logic [1:0]  seq_gear;
   logic [2:0]  seq_state;
@@ -222,7 +225,7 @@ module rx_core (
   logic [27:0] cal_oor;
   offset_cal u_cal (
     .clk(clk_core), .rst_n(rst_core_n), .start(seq_cal_start | cal_start_r),
-    .thr_first(3'd1), .thr_last(3'd7), .sym(sym), .sym_valid(sym_valid),
+    .thr_first(thr_first), .thr_last(thr_last), .sym(sym), .sym_valid(sym_valid),
     .cal(cal), .cal_thr(cal_thr), .trim(trim), .cal_busy(cal_busy), .cal_done(cal_done),
     .cal_oor(cal_oor)
   );
@@ -268,7 +271,7 @@ module rx_core (
     .en_cm1(en_cm1), .en_cp1(en_cp1), .en_h1(en_h1), .en_level(en_level),
     .en_offset(en_offset), .chk_en(chk_en), .chk_sel(chk_sel), .gen_en(gen_en),
     .gen_sel(gen_sel), .lpbk_en(lpbk_en), .scan_voff(scan_voff), .scan_side(scan_side),
-    .scan_n_bits(scan_n_bits),
+    .scan_n_bits(scan_n_bits), .thr_first(thr_first), .thr_last(thr_last),
     .cm1(cm1), .cp1(cp1), .h1(h1), .level(level), .offset(offset),
     .cal_busy(cal_busy), .cal_done(cal_done), .cal_oor(cal_oor), .trim(trim),
     .scan_busy(scan_busy), .scan_done(scan_done), .scan_bits(scan_bits),

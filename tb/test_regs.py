@@ -280,7 +280,7 @@ async def test_regs_pslverr_map(dut):
         assert err == merr == want, f"write {a:#04x}: pslverr {err}, model {merr}, want {want}"
         n_unmapped += a not in RegsMap.MAP
     await apb.idle()
-    assert n_unmapped == 256 - len(RegsMap.MAP) == 225
+    assert n_unmapped == 256 - len(RegsMap.MAP) == 224
     check_controls(dut, model, "after the sweep")
     await read_all(apb, model, st, "after the sweep")
 
@@ -343,6 +343,36 @@ async def test_regs_back_to_back(dut):
                 f"transfer {i}: read {a:#04x} ({err}, {data:#x}), model ({merr}, {mdata:#x})"
     await apb.idle()
     check_controls(dut, model, "after the run")
+
+
+@cocotb.test()
+async def test_regs_cal_ctrl(dut):
+    """CAL_CTRL (0x34), offset_cal's range, by explicit values (not the model): reset word
+    0x701 (thr_first 1, thr_last 7 on the ports); each (thr_first, thr_last) of 0..7 x 0..7
+    written with random bits elsewhere reads back alone in [2:0] and [10:8] and drives the
+    ports (no range check here: offset_cal takes an invalid pair as 1..7); the addresses next
+    to it (0x38, 0x3C, 0x35..0x37) stay unmapped; presetn brings back 1/7."""
+    rng = random.Random(909)
+    apb, st = await reset(dut, rng)
+    assert (int(dut.thr_first.value), int(dut.thr_last.value)) == (1, 7)
+    assert await apb.read(0x34) == (0, 0x0000_0701)
+    for first in range(8):
+        for last in range(8):
+            junk = rng.getrandbits(32) & ~0x0000_0707
+            assert await apb.write(0x34, junk | last << 8 | first) == 0
+            await apb.idle()
+            assert (int(dut.thr_first.value), int(dut.thr_last.value)) == (first, last)
+            assert await apb.read(0x34) == (0, last << 8 | first)
+    for a in (0x35, 0x36, 0x37, 0x38, 0x3C):
+        assert await apb.read(a) == (1, 0), f"{a:#04x} must stay unmapped"
+        assert await apb.write(a, 0x0000_0101) == 1
+    await apb.idle()
+    assert (int(dut.thr_first.value), int(dut.thr_last.value)) == (7, 7)
+    dut.presetn.value = 0
+    await FallingEdge(dut.pclk)
+    dut.presetn.value = 1
+    assert (int(dut.thr_first.value), int(dut.thr_last.value)) == (1, 7)
+    assert await apb.read(0x34) == (0, 0x0000_0701)
 
 
 def _fields_of(addr):

@@ -553,7 +553,7 @@ async def test_apb_errors_and_soft_reset(dut):
     for _ in range(4):
         await RisingEdge(dut.rx_clk)
     await host.write("SCRATCH", 0xA5C3_0F96)
-    for addr in (0x34, 0x3C, 0x70, 0x98, 0xFC, 0x05, 0x42):
+    for addr in (0x38, 0x3C, 0x70, 0x98, 0xFC, 0x05, 0x42, 0x35):
         err, data = await host.apb.read(addr)
         assert (err, data) == (1, 0), f"read {addr:#x}: pslverr {err}, prdata {data:#x}"
         await host.write(addr, 0xFFFF_FFFF, expect_err=1)
@@ -614,6 +614,87 @@ async def test_seq_timeouts(dut):
     dut._log.info(f"CAL_STATUS at the cal time-out {cal_at_fail:#x}; after the restart "
                   f"SEQ_STATUS {regs['SEQ_STATUS']:#x}, CAL_OOR {regs['CAL_OOR']:#x}")
     assert cal_at_fail == 0b01, "the calibration was not still busy at the time-out"
+
+
+def thr_mask(jf, jl):
+    """cal_oor bits of the comparators of thresholds jf..jl (i = 7k + j - 1)."""
+    return sum(1 << (7 * k + j - 1) for k in range(4) for j in range(jf, jl + 1))
+
+
+async def watch_cal(dut, runs, stop):
+    """cal_thr while cal = 1, run-length encoded into runs ([thr, cycles]), every rx_clk cycle
+    until stop[0] is set."""
+    while not stop[0]:
+        await FallingEdge(dut.rx_clk)
+        if int(dut.cal.value):
+            thr = int(dut.cal_thr.value)
+            if runs and runs[-1][0] == thr:
+                runs[-1][1] += 1
+            else:
+                runs.append([thr, 1])
+
+
+@cocotb.test()
+async def test_cal_range(dut):
+    """CAL_CTRL reaches offset_cal (front end dead, q stuck at 0: every comparator searched ends
+    at -M with its cal_oor bit). CAL_CTRL = 3..5 written at power-on: seq's calibration runs
+    cal_thr 3, 4, 5 (42 cycles each) and goes on to TRAIN; CAL_OOR holds the bits of thresholds
+    3..5 alone and TRIM0..5 code -M for them, 0 (the reset code) for the others. Then CAL_CTRL
+    7/2 (reversed: the whole range) and CMD cal_start: cal_thr 1..7, all 28 bits. Then 1..1 after
+    a soft reset (trims and flags cleared, registers kept): seq calibrates threshold 1 alone."""
+    nsym = 32 * (DW + 900)
+    host = Host(dut)
+    cocotb.start_soon(drive_phases(dut, [0] * nsym, slots_needed(nsym, delay_words=DW),
+                                   delay_words=DW))
+    await Timer(1, unit="ns")
+    await power_on_writes(dut, host, [("CAL_CTRL", 0x0503), ("TO_TRAIN", 64), ("TO_LOCK", 64)])
+    M_ = 31                                                    # offset_cal's M at TRIM_W 6
+
+    def trims_want(jf, jl):
+        return sum(M_ << (6 * i) for i in range(28) if jf <= i % 7 + 1 <= jl)
+
+    async def one_cal(jf, jl, tag, writes=()):
+        runs, stop = [], [False]
+        cocotb.start_soon(watch_cal(dut, runs, stop))
+        for name, data in writes:
+            await host.write(name, data)
+        for _ in range(100 + 2 * DW):                         # seq starts the calibration
+            if int(dut.cal.value):
+                break
+            await FallingEdge(dut.rx_clk)
+        assert int(dut.cal.value), f"{tag}: no calibration"
+        while int(dut.cal.value):
+            await FallingEdge(dut.rx_clk)
+        await FallingEdge(dut.rx_clk)
+        stop[0] = True
+        assert int(dut.u_seq.state.value) == S_TRAIN, f"{tag}: seq did not go on to TRAIN"
+        dut._log.info(f"{tag}: cal_thr runs {runs}")
+        assert [tuple(r) for r in runs] == [(j, 42) for j in range(jf, jl + 1)], f"{tag}: {runs}"
+        regs = await read_all(dut, host)
+        assert regs["CAL_OOR"] == thr_mask(jf, jl), f"{tag}: CAL_OOR {regs['CAL_OOR']:#x}"
+        trim = sum(regs[f"TRIM{w}"] << (32 * w) for w in range(6))
+        return regs, trim
+
+    regs, trim = await one_cal(3, 5, "CAL_CTRL 3..5 from power-on")
+    assert regs["CAL_CTRL"] == 0x0503 and regs["CAL_STATUS"] == 0b10
+    assert trim == trims_want(3, 5), f"trims {trim:#x}"
+    assert int(dut.u_seq.state.value) != S_CAL
+    # the whole range from a reversed pair, started by CMD cal_start
+    runs, stop = [], [False]
+    cocotb.start_soon(watch_cal(dut, runs, stop))
+    await host.write("CAL_CTRL", 0x0207)
+    await host.write("CMD", 1 << 2)                           # cal_start
+    for _ in range(7 * 42 + 8):
+        await FallingEdge(dut.rx_clk)
+    stop[0] = True
+    dut._log.info(f"CAL_CTRL 7/2, CMD cal_start: cal_thr runs {runs}")
+    assert [tuple(r) for r in runs] == [(j, 42) for j in range(1, 8)], runs
+    regs = await read_all(dut, host)
+    assert regs["CAL_OOR"] == (1 << 28) - 1 and regs["CAL_STATUS"] & 0b11 == 0b10
+    # 1..1 after a soft reset: the registers stay, trims and flags start from 0
+    await host.write("CAL_CTRL", 0x0101)
+    regs, trim = await one_cal(1, 1, "CAL_CTRL 1..1 after CMD soft_rst", [("CMD", 1)])
+    assert trim == trims_want(1, 1), f"trims {trim:#x}"
 
 
 def check_controls(dut, host, where):

@@ -80,7 +80,7 @@ Design review G3, F6; the header of rtl/offset_cal.sv gives the equations.
   j: the front end must put every T&H input at threshold j's level while cal = 1 (cal_busy is the
   same flop, for seq and regs). start samples the range thr_first, thr_last: (j_first, j_last) =
   (thr_first, thr_last) when 1 <= thr_first <= thr_last <= 7, else (1, 7) (0/0 or a reversed
-  range: the whole range); rx_core ties them to 1..7 (the whole range). The comparators of the
+  range: the whole range); rx_core takes them from CAL_CTRL (reset 1/7). The comparators of the
   thresholds outside the range keep their codes and cal_oor bits. Each comparator gets a binary
   search on its signed trim v (ts ? +mag : -mag), TRIM_W trials of SETTLE + 1 discarded and
   N_AVG summed valid words; more ones than zeros raises v, a tie lowers it. The final code is
@@ -210,7 +210,7 @@ the field, not sign-extended on a read). Access: RW read/write, RO read-only, WP
 
 | Addr | Name | Access | Reset | Bits: field (meaning) |
 |---|---|---|---|---|
-| 0x00 | ID | RO | 0x54560100 | [31:0] "TV" (0x5456), map version 1.0 |
+| 0x00 | ID | RO | 0x54560101 | [31:0] "TV" (0x5456), map version 1.1 (1.0 had no CAL_CTRL) |
 | 0x04 | SCRATCH | RW | 0x00000000 | [31:0] scratch (no port) |
 | 0x08 | CMD | WP | 0x00000000 | [0] soft_rst (soft reset request), [1] tap_load (sslms load of the *_init values), [2] cal_start (offset_cal), [3] scan_start (eye_scan), [4] gen_inj_err (prbs_gen flips a bit), [5] seq_start (seq restarts from CAL) |
 | 0x0C | SEQ_CTRL | RW | 0x00000001 | [0] seq_auto (run the sequence after reset) |
@@ -223,6 +223,7 @@ the field, not sign-extended on a read). Access: RW read/write, RO read-only, WP
 | 0x28 | PRBS_CTRL | RW | 0x00000001 | [0] chk_en, [6:4] chk_sel, [8] gen_en, [14:12] gen_sel, [16] lpbk_en (near-end loopback: prbs_gen into the decoder input) |
 | 0x2C | SCAN_CTRL | RW | 0x00000000 | [11:0] scan_voff s (threshold offset, z units), [16] scan_side (0 ones' rail, 1 zeros' rail) |
 | 0x30 | SCAN_NBITS | RW | 0x00100000 | [31:0] scan_n_bits (symbols to compare) |
+| 0x34 | CAL_CTRL | RW | 0x00000701 | [2:0] thr_first, [10:8] thr_last (offset_cal's range, taken at each calibration's start: 1 <= thr_first <= thr_last <= 7 calibrates those thresholds alone, 42 cycles each; any other pair the whole range 1..7; reset 1, 7) |
 | 0x40 | TAPS0 | RO | inputs | [5:0] cm1 s, [13:8] cp1 s, [23:16] h1 s (current taps) |
 | 0x44 | TAPS1 | RO | inputs | [9:0] level, [23:16] offset s |
 | 0x48 | CAL_STATUS | RO | inputs | [0] cal_busy, [1] cal_done |
@@ -332,7 +333,7 @@ seq, offset_cal, sslms, eye_scan, prbs_gen and prbs_chk around it; its header gi
 | sslms gear | manual ? lms_gear : max(seq gear, lms_gear) |
 | sslms load | seq load_taps \| CMD tap_load \| the first cycle after a soft reset's release |
 | sslms en_cm1 .. en_offset, *_init | LMS_CTRL, TAP_INIT0/1 |
-| offset_cal start | seq cal_start \| CMD cal_start (it reads rx_deser's sym, never the loopback) |
+| offset_cal start | seq cal_start \| CMD cal_start (it reads rx_deser's sym, never the loopback); thr_first, thr_last = CAL_CTRL |
 | prbs_chk en | chk_en & (manual \| seq chk_en); sel = chk_sel; din = rx_data |
 | seq | start = CMD seq_start, auto = seq_auto, to_* registers, cal_done, cal_oor_any = \|cal_oor, chk_locked |
 | eye_scan | start = CMD scan_start, voff, side, n_bits from SCAN_CTRL / SCAN_NBITS, mask all ones, z, d, in_valid = rx_valid |
@@ -355,18 +356,22 @@ seq, offset_cal, sslms, eye_scan, prbs_gen and prbs_chk around it; its header gi
   A SCAN_STATUS read whose setup phase is the cycle of scan_start's pulse still returns the
   previous scan's done: idle two cycles after the CMD write before polling. SEQ_STATUS has no
   flag_lol or mission bit (seq has both): a loss of lock in mission shows as seq_state LOCK and
-  CHK_RELOCKS; sslms's moved and upd_count are not readable either (map version 1.0).
+  CHK_RELOCKS; sslms's moved and upd_count are not readable either (map version 1.1).
 - Synthesis and lint: `yosys -p "read_slang rtl/{rx_deser_slice,rx_deser,thermo_decode,ffe,dfe,
   sslms,prbs_gen,prbs_chk,regs,seq,offset_cal,eye_scan,rx_core}.sv; hierarchy -top rx_core;
-  synth -top rx_core; stat"` passes (63 s): 31,963 generic cells, 2,867 flops. `verilator
+  synth -top rx_core; stat"` passes (47 s): 32,584 generic cells, 2,876 flops (31,963 and
+  2,867 before offset_cal's range and CAL_CTRL, same command). `verilator
   --lint-only -Wall -Wno-DECLFILENAME` over the same files: rx_core.sv clean (its unused seq
   and sslms outputs and rst_q under lint pragmas); the 7 warnings left are sslms.sv's unused
   bits. No timing estimate of the whole core was run.
-- Tests (`.venv/bin/python tb/run_logic.py rx_core lane_replay`: 10 + 8 testcases):
+- Tests (`.venv/bin/python tb/run_logic.py rx_core lane_replay`: 11 + 8 testcases):
   bench mode bit-exact with models.chain (PRBS7 through an ISI channel with taps written
   through the APB and read back from TAPS0/1; random codes with bubbles and random taps; a dead
   receiver never locks; rx_clk runs through a soft reset and the taps come back); test_bringup;
   test_loss_of_lock; test_loopback; test_apb_errors_and_soft_reset; test_seq_timeouts;
+  test_cal_range (q stuck at 0, CAL_CTRL 3..5 written at power-on: seq's calibration runs
+  cal_thr 3, 4, 5, 42 cycles each, then TRAIN, CAL_OOR and the trims of thresholds 3..5 alone;
+  CAL_CTRL 7/2 and CMD cal_start: 1..7, all 28 bits; 1..1 after a CMD soft reset);
   test_control_combination (the table above, every cycle after each of 6 LMS_CTRL / PRBS_CTRL
   settings in bench mode, with seq in CAL and in TRAIN; CMD tap_load); the lane replay's eight
   (tb/test_lane_replay.py: the bring-up on the link model's lane and its failure cases).
@@ -379,7 +384,7 @@ seq, offset_cal, sslms, eye_scan, prbs_gen and prbs_chk around it; its header gi
   0.75 mV, largest 1.49 mV (bar: one step), no cal_oor; seq CAL from cycle 14, TRAIN 310, LOCK
   1334, MISSION 1343; 256 mission words (8192 bits) equal to the sent PRBS7 with the checker
   locked in each, 0 errors, 0 relocks; taps cm1 -2, cp1 -5, h1 3, offset 5, level 60 against
-  zero forcing -1.60, -4.57, 3.47, 5.90, 59.93 (bars 1.5, 2, 4, 3); all 31 registers read
+  zero forcing -1.60, -4.57, 3.47, 5.90, 59.93 (bars 1.5, 2, 4, 3); all 32 registers read
   through the core equal to models.RegsMap with the blocks' own outputs as status; eye scan
   through the APB, 2048 bits a point: 0 mismatches at voff 0, 1052 at voff = level (60).
   test_loss_of_lock (seeds 31..33, h = (0.1, 1, 0.35, 0) x 2 LSB): residual rms 0.72 mV, largest
