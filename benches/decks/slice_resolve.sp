@@ -52,6 +52,19 @@ Cq4 q4 0 {1f*cscale}
 Cq5 q5 0 {1f*cscale}
 Cq6 q6 0 {1f*cscale}
 .nodeset v(q0)=0 v(xs.qb0)={vdd} v(q1)=0 v(xs.qb1)={vdd} v(q2)=0 v(xs.qb2)={vdd} v(q3)=0 v(xs.qb3)={vdd} v(q4)=0 v(xs.qb4)={vdd} v(q5)=0 v(xs.qb5)={vdd} v(q6)=0 v(xs.qb6)={vdd}
+* Nodes defined by leakage only: the off side of a comparator's trim (its sign switch open, its bit
+* switches closed: the return and the bit capacitors' lower plates, e.g. comparator 1's gp and
+* cp0..cp4 with ts1 = 1) and the stacks of cal_ref's decoder between two off devices (x1a/x1b, x2a,
+* x3a, x1nb at cal_thr = 0) have no DC path but their off currents (6 to 33 mV at ff).  With both,
+* dynamic gmin stepping failed at ff for configuration B's operating point (a DC point: at wire x1
+* as at x2), true gmin and source stepping too, and ngspice's transient operating point then stopped
+* ("timestep too small; trouble with node ibias").  A path to ground on either set and it converges,
+* as before cal_ref.  rshunt puts 1 pS from every node to ground: in the operating point of
+* configuration A at ff (wire x2, with and without it) it moves those nodes and the other
+* leakage-only ones (the latch tails, off in reset; the T&H's xr) by 0.04 to 2.3 mV and no other
+* node by more than 0.1 uV, and its time constant on a few fF (ms) does nothing in a 3 ns transient
+* (docs/failures.md).
+.options rshunt=1e12
 * the default sparse solver: KLU stopped the tt run at the first cmpck edge ("timestep too small")
 .csparam vsup={vdd}
 .csparam vmid={vdd/2}
@@ -151,10 +164,11 @@ foreach cf 1 2
   while n < 14
     let t0 = 155p + (n - 1)*250p + 100p
     let pr[4*n] = t0
-    let pr[4*n+1] = lv[n - 1]
     let pr[4*n+2] = t0 + 20p
-    let pr[4*n+3] = lv[n]
-    if n >= ncy
+    if n < ncy
+      let pr[4*n+1] = lv[n - 1]
+      let pr[4*n+3] = lv[n]
+    else
       let pr[4*n+1] = lv[ncy - 1]
       let pr[4*n+3] = lv[ncy - 1]
     end
@@ -182,11 +196,13 @@ foreach cf 1 2
       meas tran rc_{$cf}_{$nn} when v(xs.cmpck)=$&vmid rise=1 td=$&tf
       meas tran rq_{$cf}_{$nn} find v(q$&k) at=$&tchk
       let qv = rq_{$cf}_{$nn}
-      let got = qv > vsup/2
+* gt, not >: on a let line ngspice reads > as output redirection, so got and prev were never set
+* and neither check below could fire
+      let got = qv gt vsup/2
       let tc = rc_{$cf}_{$nn}
       meas tran rp_{$cf}_{$nn} find v(q$&k) at=$&tc
       let qp = rp_{$cf}_{$nn}
-      let prev = qp > vsup/2
+      let prev = qp gt vsup/2
       if prev eq want
 * q did not toggle: the cycle before decided wrong; a wrong decision, not a resolve time
         let bad = bad + 1

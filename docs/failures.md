@@ -480,12 +480,45 @@ Each entry: what failed, its cause, its fix. Newest work last within each block.
 - **The blocks bench at ff ran past its 40 minutes** and printed nothing; at ff with doubled wires
   slice_resolve's operating point failed ("Transient op failed, timestep too small"). Blocks now
   costs 1,400-1,850 CPU s a corner (cal_levels 290 s, every deck slower beside the offset bench's
-  and the lanes' runs, which held every slot). slice_resolve at ff_wire_2 fails alone too
-  (`python3 benches/spice.py benches/decks/slice_resolve.sp --corner ff --wire 2` at 3d25bcd's
-  cells): its first transients run, a later one stops at its initial time point ("timestep too
-  small; trouble with node ibias"), and the deck's measures of that step fail. It passed at
-  674f715, before the calibration path (the T&H's NOR(ck, cal) delay stage, the tie, cal_ref's
-  string in mission); not diagnosed further.
+  and the lanes' runs, which held every slot). slice_resolve at ff_wire_2 fails alone too (next
+  entry).
+- **slice_resolve's operating point at ff and ff_wire_2** (`benches/spice.py
+  benches/decks/slice_resolve.sp --corner ff --wire 2` at 3d25bcd's cells and at a55dfae): the
+  deck's configuration A ran (its eight bisection transients and its resolve run); the first
+  transient of configuration B (ts1 = 1, ts7 = 0) stopped at its operating point: dynamic gmin, true
+  gmin and source stepping failed, every node NaN, then ngspice's transient operating point stopped
+  ("timestep too small; trouble with node ibias"), and so did every later transient of B. It fails
+  the same way at ff with wire x1 (the deck at a55dfae, `--corner ff`; the CI run's blocks at ff
+  timed out before it): an operating point has no wire load in it. B's point alone, from a fresh
+  start, fails too: not a state left by A. Cause: numerical, not a circuit fault. Two sets of nodes
+  have no DC path but off currents: comparator 1's trim return with ts1 = 1 at the largest code
+  (sign switch Ngp off, the five bit switches on: gp and cp0..cp4 one node, about 6 mV at ff) and,
+  since the calibration path, cal_ref's decoder stacks between two off devices at cal_thr = 0
+  (x1a/x1b, x2a, x3a, x1nb: 10-33 mV). Take either set away and B's point converges through dynamic
+  gmin stepping, as every operating point of this deck did at 674f715 too (it never converged by
+  Newton alone): a 1 Gohm probe from every comparator's gp and gn to ground, or from those five
+  cal_ref nodes, or ts1 = 0, or ideal sources for calp/caln in place of cal_ref (operating points of
+  B at ff_wire_2, also B's point on 674f715's cells). In A comparator 1's other return (gn,
+  cn0..cn4) and comparator 7's gp float and it converges; with ts1 = ts7 = 1 it fails: which set of
+  such nodes Newton's path survives is chance, not a property of the circuit. The circuit is right:
+  those nodes sit where their leakage puts them. Fix (deck): `.options rshunt=1e12`, 1 pS from every
+  node to ground. A's operating point at ff_wire_2 with and without it: the leakage-only nodes (also
+  the latch tails, off in reset, and the T&H's xr) move 0.04-2.3 mV, no other node more than 0.1 uV;
+  slice_resolve at tt prints every figure the same with and without it (the deck at a55dfae). A trim
+  whose off-side return had a DC path (analog/comparator.sp, not changed here) would take one set
+  away; adc_thresholds, slice_r1 and cal_levels carry both sets and ran (below). The same deck's
+  check for a wrong decision never ran: `let got = qv > vsup/2` is an output redirection on an
+  ngspice let line (to a file "vsup/2": "No such file or directory"), so got and prev were never set
+  and neither test could fire. Fix: `gt`; the figures did not move (no wrong decision in any run
+  below). comp_resolve.sp and comp_cm.sp carry the same line (not changed here). Runs,
+  `benches/spice.py benches/decks/DECK.sp --corner C` after the fix, against the Blocks tables' row
+  "inside adc_slice" (674f715 for ff and ff_wire_2, 931707c otherwise): slice_resolve_ps / _c4 /
+  _tmax (ps) at ff_wire_2 30.38 / 26.90 / 30.38 (30.38), ff 25.77 / 22.37 / 25.77 (25.77), tt 34.81
+  / 29.93 / 34.81 (34.81), ss 47.78 / 41.36 / 47.78 (47.78), ss_wire_2 58.63 / 52.05 / 58.63
+  (58.63), slice_wrong_decisions 0 in each (about 300 s a run); at ff_wire_2 / tt
+  adc_threshold_error_mv 2.25 / 3.75 (2.25 / 3.75, every trip point as in the table),
+  r1_buf_cm_diff_mv (slice_r1) 0.771 / 1.715 (0.771 / 1.715), cal_levels' cal_level_error_mv 0.103 /
+  0.109, cal_settle_ns 1.075 / 1.075, cal_cm_vs_mission_mv 1.468 / 5.082 (as the table).
 - **The offset bench at tt ran past its 80 minutes**: die-2's calibration transient waited about
   20 minutes for a slot; a seed is about 5,800 CPU s in four transients, the longest (the
   calibration, 220 cycles) about 45 minutes alone. Its parts that ended: die-1's calibration
