@@ -13,25 +13,35 @@
 * on its own two inputs pa/pb, which have equal loads: a common-mode kick moves both equally and
 * cannot move the threshold.  Kick left on the buffer outputs: ~5 mV (Cgd of the pairs).
 *   pa = RL x (I(inn dev) + I(refp dev)),  pb = RL x (I(inp dev) + I(refn dev));
-*   pa - pb = A (inp - inn) K - A (refp - refn),  A = RL gm / (1 + gm Rd / 2) ~ 1.3 (tt)
+*   pa - pb = A (inp - inn) K - A (refp - refn),  A = RL gm / (1 + gm Rs) ~ 1.0 (DC: 0.98 tt,
+*   0.83 ss, 1.10 ff)
 *   so the trip point is inp - inn = (refp - refn) / K.  K = 13/12: the signal pair and its tail
 *   are 13/12 of the reference pair's (equal current density, so gm in the same ratio at any
 *   inversion level), taking out most of the T&H buffer's DC gain below 1 (0.927 tt, 0.957 ff,
 *   0.827 ss), which the ladder's 30 mV step, set at the buffer output, does not see.
 * Trim: ts = sign, t4..t0 = binary magnitude (t4 the MSB). ts = 1 loads node xn (the pb side) and
 * raises the trip point in inp - inn; ts = 0 loads node xp and lowers it. At tt (comp_trim, threshold
-* 0): mean step 2.33 mV (single steps 1.62..3.45), range +-72 mV; behind the preamp the step is
-* the latch's divided by the preamp's gain, which the degeneration holds near 1.3.
+* 0): mean step 2.40 mV (single steps 1.68..3.54), range +-74.4 mV; behind the preamp the step is
+* the latch's divided by the preamp's gain, which the degeneration holds near 1.  At the largest
+* code (comp_resolve) thresholds 1 and 7 move 80..82 mV at tt, 111..117 mV at ss.
+* Offset before trim (DELVTRAND, 30 mV / sqrt(fins); benches/comp_mc.py, tt, threshold 0): 24.4 mV
+* rms over 32 comparators of seed comp_mc_a (worst 61.6 mV); +1 sigma a device, in quadrature:
+* the four pair devices 16.3 mV, the latch (Ni1/Ni3 7.4 mV each, Nlp 4.4, Nln 4.1) about 13 mV.
+* The first cut had a tail a side with the degeneration resistor between the sources: each
+* tail's current mismatch crossed that resistor (offset = dI x Rd / 2, 8.9 mV a tail), 33.4 mV rms
+* on the same draws.  One tail a pair with a resistor in each source leg makes the tail's mismatch
+* common mode (0.00 mV, comp_mc --sens) for the same degeneration.
 *
-* Nodes: pbg (preamp bias gate); ts_, ts2, tr_, tr2 (signal and reference pair tails); pa, pb (preamp
-* outputs, the latch inputs, CM ~0.27 V tt); ckb (internal inverse clock); tl (latch tail);
+* Nodes: pbg (preamp bias gate); ts_, tr_ (signal and reference pair tails); ssa, ssb, sra, srb
+* (the pairs' sources); pa, pb (preamp outputs, the latch inputs, CM ~0.25 V tt); ckb (internal inverse clock); tl (latch tail);
 * xp, xn (integrating nodes, reset to vss); op, on (regeneration outputs, reset to vss, the winner
 * rises to vdd); opb, onb, opbb, onbb (two inverters a side into the SR latch); gp, gn (trim
 * returns); cp*, cn* (trim capacitors).
 * Latch: xn collects the pb devices, xp the pa devices; pb < pa gives xn the larger current; xn then
 * turns on the pmos that charges op, and op high sets q.
-* Power: the preamp draws 113 uA tt (97 ss, 137 ff; op at threshold 7): 79 uW a comparator, 2.2 mW
-* for the 28 at tt (20 fJ a decision at 4 GHz); the latch draws supply current only while it
+* Power: the preamp draws 106 uA tt (90 ss, 130 ff; op, all inputs at 0.25 V; 113 uA tt before
+* the shared tails, whose Vsd is ~60 mV less): 74 uW a comparator, 2.1 mW for the 28 at tt (19 fJ a
+* decision at 4 GHz); the latch draws supply current only while it
 * switches (comp_resolve: 25 fJ a decision in all at ss, wire x2).
 * Wire loads: 0.15 fF on each local net (x wire x cscale).
 .subckt comparator inp inn refp refn ck ts t4 t3 t2 t1 t0 q qb vdd vss
@@ -42,20 +52,21 @@ Nckn ckb ck vss vss nmos_slvt nfin=10  $ fall of ckb starts the evaluation: it i
 * --- preamplifier: static, self-biased (no bias port): I_b = (vdd - Vsg) / Rb, mirrored 12x ---
 Nbd pbg pbg vdd vdd pmos_rvt nfin=2    $ bias diode, ~4.7 uA (2.3 uA a fin): Vsg ~0.37 V
 Rb pbg vss {70k*rscale}                $ sets I_b; RL / Rb is a ratio of like resistors, so the outputs' CM does not move with rscale
-* each pair has a tail a side and a resistor between the two sources (degeneration without a DC
-* drop): the preamp's gain falls to ~1.3, so the trim, which acts behind it, keeps its step
-* (1.29 mV tt without it, under the 2..4 mV budget), and the pairs stay linear past +-90 mV
-Ntr tr_ pbg vdd vdd pmos_rvt nfin=12   $ reference pair tails: 2 x 6 x I_b ~ 2 x 27 uA; rvt at low density stays saturated at Vsd ~0.2 V
-Ntr2 tr2 pbg vdd vdd pmos_rvt nfin=12  $ mirror of Ntr
-Rdr tr_ tr2 {5k*rscale}                  $ degeneration: gm Rdr / 2 ~ 2 at tt (trim step, linearity)
-Nts ts_ pbg vdd vdd pmos_rvt nfin=13   $ signal pair tails: 13/12 of Ntr (K, see the header)
-Nts2 ts2 pbg vdd vdd pmos_rvt nfin=13  $ mirror of Nts
-Rds ts_ ts2 {4.615k*rscale}              $ 12/13 of Rdr: the pair scaled as a whole, so Gm_signal / Gm_ref = 13/12
-Nra pa refp tr_ vdd pmos_slvt nfin=12  $ 12 fins: sigma 8.7 mV a device (offset ~17 mV rms over the four, trimmed); slvt: overdrive at 0.17..0.30 V inputs
-Nrb pb refn tr2 vdd pmos_slvt nfin=12  $ mirror of Nra
-Nsa pb inp ts_ vdd pmos_slvt nfin=13   $ 13/12 of Nra at equal current density: gm ratio K = 13/12
-Nsb pa inn ts2 vdd pmos_slvt nfin=13   $ mirror of Nsa
-Rla pa vss {5k*rscale}                 $ 5 kohm x ~54 uA: outputs at ~0.27 V (tt), the latch's input range; with ~2 fF a ~10 ps pole
+* each pair has one tail and a resistor in each source leg: the tail's current mismatch splits
+* equally to pa and pb (common mode), and the degeneration holds the preamp's gain near 1, so the
+* trim, which acts behind it, keeps its step (1.29 mV tt without it, under the 2..4 mV budget),
+* and the pairs stay linear past +-90 mV (and to the trim's reach at ss, ~+-210 mV)
+Ntr tr_ pbg vdd vdd pmos_rvt nfin=24   $ reference pair tail, 2 x 12 x I_b ~ 47 uA; its mismatch is common mode (a tail a side gave 8.9 mV each); rvt at low density: saturated at Vsd 0.15 V tt
+Rra tr_ sra {2.5k*rscale}              $ degeneration, gm Rs ~ 1.0 at tt (trim step, linearity); 59 mV of DC drop at 24 uA
+Rrb tr_ srb {2.5k*rscale}              $ equal to Rra
+Nts ts_ pbg vdd vdd pmos_rvt nfin=26   $ signal pair tail: 13/12 of Ntr (K, see the header)
+Rsa ts_ ssa {2.3077k*rscale}           $ 12/13 of Rra: the pair scaled as a whole, so Gm_signal / Gm_ref = 13/12
+Rsb ts_ ssb {2.3077k*rscale}           $ equal to Rsa
+Nra pa refp sra vdd pmos_slvt nfin=12  $ 12 fins: sigma 8.7 mV a device, 16.3 mV over the four (the largest part of the offset); 24/26 fins gave 11.5 mV but doubled the T&H load (0.35 -> 0.66 fF a pin) and took 2 mV from adc_thresholds (5.75 mV tt)
+Nrb pb refn srb vdd pmos_slvt nfin=12  $ mirror of Nra
+Nsa pb inp ssa vdd pmos_slvt nfin=13   $ 13/12 of Nra at equal current density: gm ratio K = 13/12
+Nsb pa inn ssb vdd pmos_slvt nfin=13   $ mirror of Nsa
+Rla pa vss {5k*rscale}                 $ 5 kohm x ~49 uA: outputs at ~0.25 V (tt), the latch's input range; with ~2 fF a ~10 ps pole
 Rlb pb vss {5k*rscale}                 $ equal to Rla: equal kick on pa and pb
 * --- latch tail: on while ck is high ---
 Ntl tl ckb vdd vdd pmos_lvt nfin=30    $ 30 fins beside 48 slvt input fins: 20 left 63 ps at ss, wire x2, largest trim code
@@ -63,7 +74,7 @@ Ntl tl ckb vdd vdd pmos_lvt nfin=30    $ 30 fins beside 48 slvt input fins: 20 l
 * of 12 for the layout's symmetry; one instance, so the lane evaluates one device, not two):
 * 16 lvt fins took 70 ps at ss with doubled wires and the largest trim code (comp_resolve), over
 * the 60 ps row ---
-Ni1 xn pb tl vdd pmos_slvt nfin=24     $ 24 fins: resolve (see above)
+Ni1 xn pb tl vdd pmos_slvt nfin=24     $ 24 fins: resolve (see above); 32 or 48 fins (12/8 or 16/12 in the cross pairs) gave 23.9/23.5 mV rms against 24.4 (comp_mc) and cut the trim range
 Ni3 xp pa tl vdd pmos_slvt nfin=24     $ mirror of Ni1
 * regeneration: pmos cross pair fed from xn/xp, nmos cross pair to vss
 Nlp1 op on xn vdd pmos_slvt nfin=10    $ passes xn's charge to op once xn > |Vtp|; 10 fins: its offset (gain ~1 to the input) and speed
@@ -143,6 +154,8 @@ Cw14 pa vss {0.15f*wire*cscale}
 Cw15 pb vss {0.15f*wire*cscale}
 Cw16 ts_ vss {0.15f*wire*cscale}
 Cw17 tr_ vss {0.15f*wire*cscale}
-Cw18 tr2 vss {0.15f*wire*cscale}
-Cw19 ts2 vss {0.15f*wire*cscale}
+Cw18 sra vss {0.15f*wire*cscale}
+Cw19 ssa vss {0.15f*wire*cscale}
+Cw20 srb vss {0.15f*wire*cscale}
+Cw21 ssb vss {0.15f*wire*cscale}
 .ends comparator
