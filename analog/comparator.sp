@@ -13,27 +13,32 @@
 * on its own two inputs pa/pb, which have equal loads: a common-mode kick moves both equally and
 * cannot move the threshold.  Kick left on the buffer outputs: ~5 mV (Cgd of the pairs).
 *   pa = RL x (I(inn dev) + I(refp dev)),  pb = RL x (I(inp dev) + I(refn dev));
-*   pa - pb = A (inp - inn) K - A (refp - refn),  A = RL gm / (1 + gm Rs) ~ 1.0 (DC: 0.98 tt,
-*   0.83 ss, 1.10 ff)
+*   pa - pb = A (inp - inn) K - A (refp - refn),  A = RL gm / (1 + gm Rs) ~ 1.0 (Rs a source
+*   leg's resistor; DC: 0.98 tt, 0.83 ss, 1.10 ff)
 *   so the trip point is inp - inn = (refp - refn) / K.  K = 13/12: the signal pair and its tail
 *   are 13/12 of the reference pair's (equal current density, so gm in the same ratio at any
 *   inversion level), taking out most of the T&H buffer's DC gain below 1 (0.927 tt, 0.957 ff,
 *   0.827 ss), which the ladder's 30 mV step, set at the buffer output, does not see.
 * Trim: ts = sign, t4..t0 = binary magnitude (t4 the MSB). ts = 1 loads node xn (the pb side) and
 * raises the trip point in inp - inn; ts = 0 loads node xp and lowers it. At tt (comp_trim, threshold
-* 0): mean step 2.40 mV (single steps 1.68..3.54), range +-74.4 mV; behind the preamp the step is
+* 0): mean step 2.40 mV (single steps 1.68..3.54), range +-74.4 mV (ss 3.40 mV, +-105.2 mV; ff
+* 1.73 mV, +-53.4 mV); behind the preamp the step is
 * the latch's divided by the preamp's gain, which the degeneration holds near 1.  At the largest
 * code (comp_resolve) thresholds 1 and 7 move 80..82 mV at tt, 111..117 mV at ss.
-* Offset before trim (DELVTRAND, 30 mV / sqrt(fins); benches/comp_mc.py, tt, threshold 0): 24.4 mV
-* rms over 32 comparators of seed comp_mc_a (worst 61.6 mV); +1 sigma a device, in quadrature:
-* the four pair devices 16.3 mV, the latch (Ni1/Ni3 7.4 mV each, Nlp 4.4, Nln 4.1) about 13 mV.
+* Offset before trim (DELVTRAND, 30 mV / sqrt(fins); benches/comp_mc.py, 32 comparators of seed
+* comp_mc_a, rms / worst): tt threshold 0 24.4 / 61.6 mV, threshold 7 24.7 / 64.0 mV; ss 29.1 / 72.3
+* mV; ff 22.8 / 57.0 mV (threshold 7: 23.0 / 59.0).  Trim reach: 3.0 sigma tt, 3.6 ss, 2.3 ff (not
+* design review F6's 5).  +1 sigma a device (comp_mc --sens, tt), in quadrature 21.4 mV: the four
+* pair devices 16.3 mV, the latch 13.9 mV (Ni1/Ni3 7.4 mV each, Nlp 4.8, Nln 4.3, the SR latch's
+* first inverters 0.8).
 * The first cut had a tail a side with the degeneration resistor between the sources: each
 * tail's current mismatch crossed that resistor (offset = dI x Rd / 2, 8.9 mV a tail), 33.4 mV rms
 * on the same draws.  One tail a pair with a resistor in each source leg makes the tail's mismatch
-* common mode (0.00 mV, comp_mc --sens) for the same degeneration.
+* common mode (under 0.02 mV, comp_mc --sens) for the same degeneration.
 *
 * Nodes: pbg (preamp bias gate); ts_, tr_ (signal and reference pair tails); ssa, ssb, sra, srb
-* (the pairs' sources); pa, pb (preamp outputs, the latch inputs, CM ~0.25 V tt); ckb (internal inverse clock); tl (latch tail);
+* (the pairs' sources); pa, pb (preamp outputs, the latch inputs, CM ~0.25 V tt); ckb (internal
+* inverse clock); tl (latch tail);
 * xp, xn (integrating nodes, reset to vss); op, on (regeneration outputs, reset to vss, the winner
 * rises to vdd); opb, onb, opbb, onbb (two inverters a side into the SR latch); gp, gn (trim
 * returns); cp*, cn* (trim capacitors).
@@ -42,9 +47,12 @@
 * Power: the preamp draws 106 uA tt (90 ss, 130 ff; op, all inputs at 0.25 V; 113 uA tt before
 * the shared tails, whose Vsd is ~60 mV less): 74 uW a comparator, 2.1 mW for the 28 at tt (19 fJ a
 * decision at 4 GHz); the latch draws supply current only while it
-* switches (comp_resolve: 25 fJ a decision in all at ss, wire x2).
+* switches (comp_resolve: 24 fJ a decision in all at ss, wire x2; 25 fJ before).
 * Wire loads: 0.15 fF on each local net (x wire x cscale).
 .subckt comparator inp inn refp refn ck ts t4 t3 t2 t1 t0 q qb vdd vss
+* trim unit cu: 0.13f (tried with 26-fin pairs) took threshold 1's largest code to -213 mV at ss,
+* and the decisions 20 mV beyond it went wrong (comp_resolve: 544 ps), likely the signal pair
+* steering its whole tail there (not checked); 0.1f keeps +-207 mV
 .param cu=0.1f
 * clock inverter: ckb drives the tail gate (30 fins) and four reset switches (8 fins)
 Nckp ckb ck vdd vdd pmos_slvt nfin=6   $ rise of ckb ends the evaluation: 6 fins reset in < 15 ps
@@ -55,8 +63,8 @@ Rb pbg vss {70k*rscale}                $ sets I_b; RL / Rb is a ratio of like re
 * each pair has one tail and a resistor in each source leg: the tail's current mismatch splits
 * equally to pa and pb (common mode), and the degeneration holds the preamp's gain near 1, so the
 * trim, which acts behind it, keeps its step (1.29 mV tt without it, under the 2..4 mV budget),
-* and the pairs stay linear past +-90 mV (and to the trim's reach at ss, ~+-210 mV)
-Ntr tr_ pbg vdd vdd pmos_rvt nfin=24   $ reference pair tail, 2 x 12 x I_b ~ 47 uA; its mismatch is common mode (a tail a side gave 8.9 mV each); rvt at low density: saturated at Vsd 0.15 V tt
+* and the pairs stay linear past +-90 mV and up to the largest trim code's reach (+-207 mV at ss)
+Ntr tr_ pbg vdd vdd pmos_rvt nfin=24   $ reference pair tail, 12 x Nbd's fins: 47 uA tt; its mismatch is common mode (a tail a side gave 8.9 mV each); rvt at low density: saturated at Vsd 0.15 V tt
 Rra tr_ sra {2.5k*rscale}              $ degeneration, gm Rs ~ 1.0 at tt (trim step, linearity); 59 mV of DC drop at 24 uA
 Rrb tr_ srb {2.5k*rscale}              $ equal to Rra
 Nts ts_ pbg vdd vdd pmos_rvt nfin=26   $ signal pair tail: 13/12 of Ntr (K, see the header)

@@ -107,10 +107,12 @@ Each entry: what failed, its cause, its fix. Newest work last within each block.
   resistor between the sources, each tail's current mismatch crossed that resistor (dI x Rd / 2,
   8.9 mV a tail at +1 sigma): 27.7 mV predicted (+1 sigma a device, in quadrature), 33.4 mV rms on
   32 draws (benches/comp_mc.py, tt), against +-72 mV of trim. Fix: one tail a pair and a resistor
-  in each source leg (the same degeneration, 59 mV of DC drop): the tail's mismatch is common mode.
-  24.4 mV rms on the same draws, range +-74.4 mV (3.0 sigma, not F6's 5). What is left: the four
-  pair devices (16.3 mV) and the latch (~13 mV). Larger pairs (24/26 fins) gave 19.1 mV but cost
-  2 mV of adc_thresholds (the T&H's load doubled); larger latch pairs did not lower it.
+  in each source leg (the same degeneration, 59 mV of DC drop): the tail's mismatch is common mode
+  (under 0.02 mV). 24.4 mV rms on the same draws, range +-74.4 mV: 3.0 sigma at tt, 2.3 at ff
+  (22.8 mV against +-53.4 mV), not F6's 5. Left (21.4 mV predicted): the four pair devices
+  (16.3 mV) and the latch (13.9 mV). Larger pairs (24/26 fins) gave 19.1 mV but doubled the
+  T&H's load and took 2 mV from adc_thresholds (5.75 mV tt); larger latch pairs did not lower it
+  (23.9, 23.5 mV).
 
 ## Logic
 - **FFE: X on symbol 0 of the first word.** The previous-symbol register loaded from a word
