@@ -24,7 +24,7 @@
 * 0): mean step 2.40 mV (single steps 1.68..3.54), range +-74.4 mV (ss 3.40 mV, +-105.2 mV; ff
 * 1.73 mV, +-53.4 mV); behind the preamp the step is
 * the latch's divided by the preamp's gain, which the degeneration holds near 1.  At the largest
-* code (comp_resolve) thresholds 1 and 7 move 80..82 mV at tt, 111..117 mV at ss.
+* code (comp_resolve) thresholds 1 and 7 move 80..82 mV at tt, 111..117 mV at ss, 53..62 mV at ff.
 * Offset before trim (DELVTRAND, 30 mV / sqrt(fins); benches/comp_mc.py, 32 comparators of seed
 * comp_mc_a, rms / worst): tt threshold 0 24.4 / 61.6 mV, threshold 7 24.7 / 64.0 mV; ss 29.1 / 72.3
 * mV; ff 22.8 / 57.0 mV (threshold 7: 23.0 / 59.0).  Trim reach: 3.0 sigma tt, 3.6 ss, 2.3 ff (not
