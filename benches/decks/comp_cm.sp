@@ -138,7 +138,7 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12
     let tchk = tc + 240p
     meas tran qs_{$k}_{$c} find v(q{$k}) at=$&tchk
     let want = 1 - ($c % 2)
-    let got = qs_{$k}_{$c} > vsup/2
+    let got = qs_{$k}_{$c} gt vsup/2
     if got ne want
       let bad = bad + 1
       echo "wrong decision: comparator $k cycle $c"
