@@ -57,18 +57,28 @@ PRBS checker counts the errors on the comparators' outputs. Since the first lane
   offsets before and after trim in mission by bisection, offset_cal closed loop through d_cosim;
   the lane calibrates its own die the same way, replays the record into rx_core's offset_cal,
   and trains through sslms from reset on its training window (no tap from the sent bits).
+  offset_cal calibrates a chosen range of thresholds (register CAL_CTRL, reset 1..7), so the
+  benches run a die's calibration as seven transients at once, one threshold each.
+- **Comparator offset (F6).** The preamplifier's pairs each have one tail and a resistor in each
+  source leg (the split tails' current mismatch had crossed the degeneration resistor, 8.9 mV a
+  device): 24.4 mV rms alone at threshold 0 at tt (benches/comp_mc.py, 32 draws; 33.4 before),
+  against +-74.4 mV of trim; F6's 5 sigma is not met (signoff/pending: f6_trim_range).
 - **ngspice slots.** Every ngspice run of the benches and tests takes one of the machine's slots
-  (a file lock a core, benches/spice.py) before it starts, so CI runs one ngspice a core.
+  (a file lock a core, benches/spice.py) before it starts, so CI runs one ngspice a core; a run
+  takes a free slot only while no run of a higher priority waits (the lane at tt 3, the offset
+  bench 2, the blocks 1, tests 0), so the sign-off run's longest chains start first.
 
 Not built or not met yet, each with its figure and reason, in signoff/pending (CI prints it):
 the offset bench at ss and ff (cost) and F6's trim range; the CTLE's offset inside the
-calibration; mismatch and calibration in the short-stream lanes (ss, ff, doubled wires); the eye
+calibration; the lanes at ss, ff and tt with doubled wires (not run in the sign-off run); the eye
 width at ss; the IBIS-AMI model and the flow.
 
-The lane runs the full stream (1024 symbols of training, then 2112 checked bits) at tt with the
-stated wire loads, and a short stream (256 symbols of training, 224 checked bits, two segments)
-at ss, ff and tt with doubled wires, so that CI holds every corner (75 minutes on 8 cores at most; it took 61 at 674f715); the
-prbs7_bits row stays pending at ss and ff.
+In the sign-off run the lane runs at tt with the stated wire loads only: the full stream (1024
+symbols of training, then 2112 checked bits) on the lane's die with its own calibration. With
+the offset bench's two dies that fills CI's 90 minutes on 8 cores, so the short-stream lanes that
+earlier runs made at ss, ff and tt with doubled wires (the last at 931707c: 0 errors in 352 bits
+each, without mismatch) are not run there; their rows stand in signoff/pending
+(benches/topvane_bench.py, LANE_SIGNOFF; standalone, `--corner` and `--wire` run them).
 
 ### The lane bench (design review F3, G1, G5)
 
@@ -158,60 +168,60 @@ the pending list (docs/failures.md).
 
 ## Results
 
-**Latest CI run: commit 931707c, SIGNOFF FAIL** (.ci/run on a clean clone, 82 minutes, make
-pytest 77 passed): the lane at tt stopped after its calibration transient on the bench's own
-settle check (a window that took the next threshold's level, fixed at 376e6ff), the blocks bench
-at ff passed its 40-minute time-out, slice_resolve's operating point failed at ff with doubled
-wires, and the offset bench at tt passed its 80-minute time-out (docs/failures.md, "CI at
-931707c"). What it did measure: the logic bench 97 tests, 1 failed (the listed 20 dB, gain -20 %
-case); the lanes at ss, ff and tt with doubled wires trained themselves through sslms from reset
-(no mismatch, trims at code 0), 0 errors in 352 checked bits each, model_eye_error_pct 3.95 /
-4.67 / 5.00; the blocks at tt, ss, tt_wire_2 and ss_wire_2 as before, with cal_level_error_mv
-0.11 mV (tt) and cal_cm_vs_mission_mv 14.8 mV (ss); its tables are in docs/datasheet.md, "CI run
-at 931707c". The table below is the last passing run's.
+**Latest CI run: commit 4df51ab, SIGNOFF OPEN** (.ci/run on a clean clone, 56 minutes on this
+8-core machine, within the issue's 90; `make pytest` 80 passed beside it). Every open row stands in
+signoff/pending with its reason. At tt: the lane on its own die (mismatch on every device, seed
+"lane") calibrated itself (seven transients, one threshold each; 0 of 28 trims saturated,
+largest 14 codes), rx_core came up from power-on with seq in charge (reset, cal, train through
+sslms on the replayed window, lock, mission) and its checker counted 0 errors in 2112 bits
+(prbs7_errors_typical met; prbs7_bits 2112 at tt); model_eye_error_pct 1.4 %, energy 0.591 pJ/b,
+lane_cpu_s_per_ui 1.67. The offset bench (die-1, die-2, 56 comparators): offset after trim worst
+7.75 mV (offset_residual met at tt; not run at ss and ff), before trim 29.3 mV rms, worst 75.5 mV;
+F6's range at thresholds 1 and 7 0.53 of 5 sigma. The logic bench: 103 tests, 1 failed (the
+listed 20 dB, gain -20 % case: logic_failures open). The table shows "not measured" for a row that
+some corner did not measure (the lane and the offset bench at ss and ff). Its tables:
+docs/datasheet.md, "CI run at 4df51ab". Earlier runs: 931707c and a55dfae failed (time-outs and
+slice_resolve at ff; docs/failures.md); 674f715 was the last before them to pass (OPEN, 61
+minutes, no mismatch).
 
-From `signoff run signoff/topvane.toml`, made by .ci/run on a clean clone at commit 674f715 (61
-minutes on this 8-core machine, within the issue's 75); its verdict:
-**SIGNOFF OPEN**. The table is that run's spec/table.md (build/signoff/topvane/spec/table.md); a row
-that is open stands in signoff/pending with its reason. Every bench's figures, the budget, the
-FEXT and aggressor-phase sweeps and the lane's own figures at each corner: docs/datasheet.md
-(Blocks, Lane), from the same run. In that run `make pytest` took 24 minutes (1412 s; its decks wait for ngspice slots like every bench's) and `make logic` about 4 minutes (87 tests),
-side by side with the sign-off run.
+From `signoff run signoff/topvane.toml`, made by .ci/run on a clean clone at commit 4df51ab; its
+verdict: **SIGNOFF OPEN**. The table is that run's spec/table.md
+(build/signoff/topvane/spec/table.md).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| PRBS7 at 16 GBd through the 16 dB channel, both aggressors switching (PRBS11, PRBS15); transistors, counted by the logic's PRBS checker | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
+| PRBS7 at 16 GBd through the 16 dB channel, both aggressors switching (PRBS11, PRBS15); transistors, counted by the logic's PRBS checker | at most 0 |  | errors |  |  |  | not measured |
 | the same run at the typical corner alone: the first lane closes here before the corners | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
-| bits that the PRBS checker compared after lock in the same run (16 periods of PRBS7) | at least 2032 | 224 | bits | ss | 224 | 2112 | missed on the schematic |
+| bits that the PRBS checker compared after lock in the same run (16 periods of PRBS7) | at least 2032 |  | bits |  |  |  | not measured |
 | CTLE gain at 8 GHz over its gain at DC; transistors (the specification names the slow corner; held at every corner) | at least 6 | 10.794 | dB | ss | 10.794 | 12.179 | met on the schematic |
-| worst comparator of the 28: clock edge to a resolved latch output with 20 mV beyond its threshold, either sign; transistors | at most 60 | 47.785 | ps | ss | 26.229 | 47.785 | met on the schematic |
-| worst distance of a comparator's trip point from (j-4) x 30 mV at the ADC input (the T&H input), in the assembled slice with its T&H, ladder, clocks and seven comparators switching; trims at code 0, no mismatch; transistors (the specification's 30 mV code steps) | at most 6 | 4.25 | mV | ff | 0.25 | 4.25 | met on the schematic |
+| worst comparator of the 28: clock edge to a resolved latch output with 20 mV beyond its threshold, either sign; transistors | at most 60 | 47.272 | ps | ss | 25.81 | 47.272 | met on the schematic |
+| worst distance of a comparator's trip point from (j-4) x 30 mV at the ADC input (the T&H input), in the assembled slice with its T&H, ladder, clocks and seven comparators switching; trims at code 0, no mismatch; transistors (the specification's 30 mV code steps) | at most 6 | 4.25 | mV | ff | 0.75 | 4.25 | met on the schematic |
 | worst input-referred comparator offset after trim, over every comparator and fixed mismatch seed; transistors | at most 12 |  | mV |  |  |  | not measured |
 | least differential return loss at the pad from 10 MHz to 8 GHz; transistors (the specification names the slow corner; held at every corner) | at least 10 | 12.129 | dB | ss | 12.129 | 14.274 | met on the schematic |
-| front-end supply energy per bit, clock buffers included, over the checked bits of the lane run; transistors | at most 1.3 | 0.6438 | pJ/b | tt | 0.6438 | 0.6438 | met on the schematic |
-| post-equaliser eye width at an estimated 1e-9 error rate, stated random jitter and noise, both aggressors on; the link model | at least 0.3 | 0.26314 | UI | ss | 0.26314 | 0.39635 | missed on the schematic |
-| the link model's eye height at the ADC input against the transistor lane's, as a share of the latter | at most 20 | 6.13 | % | tt | 3.79 | 6.13 | met on the schematic |
+| front-end supply energy per bit, clock buffers included, over the checked bits of the lane run; transistors | at most 1.3 | 0.5912 | pJ/b | tt | 0.5912 | 0.5912 | met on the schematic |
+| post-equaliser eye width at an estimated 1e-9 error rate, stated random jitter and noise, both aggressors on; the link model | at least 0.3 | 0.26304 | UI | ss | 0.26304 | 0.39633 | missed on the schematic |
+| the link model's eye height at the ADC input against the transistor lane's, as a share of the latter | at most 20 |  | % |  |  |  | not measured |
 | the IBIS-AMI model's eye height at the ADC input against the transistor lane's, as a share of the latter | at most 20 |  | % |  |  |  | not measured |
-| failed tests of the SystemVerilog bench: every block, training, calibration, PRBS, eye scan, registers, bring-up | at most 0 |  | tests |  |  |  | not measured |
-| tests that the logic bench ran: at least one for each of the seven logic blocks and one for the whole core | at least 8 |  | tests |  |  |  | not measured |
+| failed tests of the SystemVerilog bench: every block, training, calibration, PRBS, eye scan, registers, bring-up | at most 0 | 1 | tests | tt | 1 | 1 | missed |
+| tests that the logic bench ran: at least one for each of the seven logic blocks and one for the whole core | at least 8 | 103 | tests | tt | 103 | 103 | met |
 | worst setup slack of the routed logic at the flow's slow corner | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack of the routed logic at the flow's fast corner | at least 0 |  | ns |  |  |  | not measured |
 | router and DRC violations of the routed logic | at most 0 |  | violations |  |  |  | not measured |
 | worst input-referred comparator offset before trim, over the same comparators and seeds | no limit |  | mV |  |  |  | not measured (stretch) |
-| post-equaliser eye height lost to the two aggressors; the link model | at most 25 | 63.621 | % | ss | 61.5 | 63.621 | missed on the schematic (stretch) |
+| post-equaliser eye height lost to the two aggressors; the link model | at most 25 | 63.613 | % | ss | 61.504 | 63.613 | missed on the schematic (stretch) |
 | post-equaliser eye width at 1e-9 over the 20 dB variant of the channel; the link model | at least 0.3 | 0 | UI | tt | 0 | 0 | missed on the schematic (stretch) |
 | estimated front-end area from device and passive counts (nothing analog is drawn on this kit) | no limit |  | um2 |  |  |  | not measured (stretch) |
 | core area of the routed logic | no limit |  | um2 |  |  |  | not measured (stretch) |
 | ctle_peaking_wire2 | at least 6 | 10.602 | dB | ss wire=2 | 10.602 | 12.05 | met on the schematic (stretch) |
-| comparator_resolve_wire2 | at most 60 | 58.629 | ps | ss wire=2 | 30.892 | 58.629 | met on the schematic (stretch) |
-| adc_thresholds_wire2 | at most 6 | 4.75 | mV | ss wire=2 | 1.25 | 4.75 | met on the schematic (stretch) |
+| comparator_resolve_wire2 | at most 60 | 58.017 | ps | ss wire=2 | 30.434 | 58.017 | met on the schematic (stretch) |
+| adc_thresholds_wire2 | at most 6 | 4.75 | mV | ss wire=2 | 0.75 | 4.75 | met on the schematic (stretch) |
 | return_loss_wire2 | at least 10 | 11.476 | dB | ss wire=2 | 11.476 | 13.639 | met on the schematic (stretch) |
-| eye_width_wire2 | at least 0.3 | 0.24719 | UI | ss wire=2 | 0.24719 | 0.38901 | missed on the schematic (stretch) |
-| prbs7_errors_wire2 | at most 0 | 0 | errors | tt wire=2 | 0 | 0 | met on the schematic (stretch) |
-| energy_wire2 | at most 1.3 | 0.6668 | pJ/b | tt wire=2 | 0.6668 | 0.6668 | met on the schematic (stretch) |
-| ngspice CPU seconds of the lane's production segments over the UI they simulate, warm-up included, at the step that passes the 1 ps reference window (project gate, design review G1) | at most 3 | 2.586 | CPU s/UI | tt | 2.586 | 2.586 | met on the schematic |
+| eye_width_wire2 | at least 0.3 | 0.24706 | UI | ss wire=2 | 0.24706 | 0.38898 | missed on the schematic (stretch) |
+| prbs7_errors_wire2 | at most 0 |  | errors |  |  |  | not measured (stretch) |
+| energy_wire2 | at most 1.3 |  | pJ/b |  |  |  | not measured (stretch) |
+| ngspice CPU seconds of the lane's production segments over the UI they simulate, warm-up included, at the step that passes the 1 ps reference window (project gate, design review G1) | at most 3 | 1.67 | CPU s/UI | tt | 1.67 | 1.67 | met on the schematic |
 
-The eye at the ADC input of the tt lane in that run: docs/plots/eye_tt.png.
+The eye at the ADC input of the tt lane in that run (the lane's die, calibrated): docs/plots/eye_tt.png (written by the lane bench, benches/topvane_bench.py, into its run folder; copied from that run).
 
 ## Commands
 

@@ -10,7 +10,9 @@ into tables by `python3 docs/tables.py build/signoff/topvane`); tt is 0.70 V 25 
 105 C (termination x1.10, other resistors x1.15, capacitors x1.10), ff 0.735 V -40 C (x0.90,
 x0.85, x0.90); _wire_2 doubles every wire load. No mismatch is drawn and every comparator trim is
 at code 0 (offset calibration comes with the next issue). The later sections give design runs,
-each naming its own. A dash: the run printed no such figure.
+each naming its own; the latest sign-off run, at 4df51ab (the lane's die calibrated and trained,
+the offset bench's two dies), has its own section, "CI run at 4df51ab". A dash: the run printed
+no such figure.
 
 ## Interface
 
@@ -124,8 +126,9 @@ with their runs.
 
 tt runs the full stream (1024 training symbols, 2144 checked); ss, ff and tt_wire_2 the short
 stream (256 training symbols, 256 checked, two segments). Taps: the first cut's least-squares fit
-to the training window's codes, made by the bench. The eye at the ADC input of the tt lane:
-docs/plots/eye_tt.png.
+to the training window's codes, made by the bench (674f715: before the lane calibrated and
+trained itself). The eye at the ADC input of the tt lane on its calibrated die, from the CI run
+at 4df51ab: docs/plots/eye_tt.png.
 
 ## Doubled wire loads
 
@@ -252,6 +255,38 @@ ss (`benches/spice.py benches/decks/slice_resolve.sp --corner ss`, standalone): 
 bench, nor at ss_wire_2 with the wider window. The blocks bench costs about 1000 CPU s a corner with both
 slice decks (the architecture budgets 400).
 
+## Comparator offset: one tail a pair (design review F6)
+
+The preamplifier's signal and reference pairs each had two current-source tails with a
+degeneration resistor between the sources; a tail's current mismatch crossed that resistor and
+reached the input (8.9 mV a tail device at +1 sigma, the largest of 27.7 mV predicted). Since
+829d95a each pair has one tail (24 / 26 fins) and a resistor in each source leg (the same
+degeneration and K = 13/12): the tail's mismatch is common mode (under 0.02 mV). Standalone runs
+(`benches/spice.py benches/decks/DECK.sp --corner C [--wire 2]`; offsets `benches/comp_mc.py
+--seed comp_mc_a --n 32 --corner C [--thr 90]`, 32 comparators alone between ideal sources;
+"before": the same commands on a55dfae's cells):
+
+| Figure | tt | ss | ff | ss_wire_2 | before (tt) |
+|---|---|---|---|---|---|
+| Offset before trim, threshold 0, rms / worst (mV) | 24.4 / 61.6 | 29.1 / 72.3 | 22.8 / 57.0 | | 33.4 / 64.3 |
+| Offset before trim, threshold +90 mV, rms / worst (mV) | 24.7 / 64.0 | | 23.0 / 59.0 | | 35.0 / 69.8 |
+| Predicted sigma, each device at +1 sigma in quadrature (mV) | 21.4 | | | | 27.7 |
+| Trim mean step / range at threshold 0, comp_trim (mV) | 2.40 / +-74.4 | 3.40 / +-105.2 | 1.73 / +-53.4 | | 2.33 / +-72.1 |
+| Range over sigma at threshold 0 (F6 asks 5) | 3.0 | 3.6 | 2.3 | | 2.2 |
+| comp_resolve resolve_ps | 34.21 | 46.29 | 25.81 | 57.14 | 34.71 |
+| slice_resolve_ps | 34.42 | 47.27 | 25.37 | 58.02 | 34.85 |
+| adc_threshold_error_mv | 3.25 | 0.75 | 4.25 | | 3.75 |
+| Input capacitance a pin, comp_cin (fF) | 0.354 / 0.356 | | | | 0.354 / 0.354 |
+| Preamp current, all inputs at 0.25 V (uA) | 106 | 90 | 130 | | 113 |
+
+What is left (21.4 mV predicted at tt): the four pair devices (16.3 mV) and the latch (13.9 mV).
+Tried and not kept: pairs of 24 / 26 fins (19.1 mV rms, but 0.66 fF a pin and adc_thresholds
+5.75 mV at tt), larger latch devices (23.9, 23.5 mV), a larger trim unit (0.13 fF: comp_resolve
+at ss stopped). In situ (the offset bench's first parts, BEFORE and CAL of one threshold, tt,
+78f62f5's cells): die-1 and die-2 at thresholds 1 and 7, 34.6 mV rms over 16 comparators, worst
+-75.5 mV, every trim in range (the largest 23 codes): the T&H and the ladder add to the
+comparator's own offset. The sign-off run's offset bench gives the figures over both dies.
+
 ## Mismatch, offset calibration and the offset bench
 
 Mismatch: every transistor of a deck carries its own threshold offset, BSIM-CMG's instance
@@ -264,7 +299,8 @@ parameter DELVTRAND set by `alter` before the first analysis, normal with
 below the front end", so one seed is one die in every deck): the lane's die is "lane", the offset
 bench's dice "die-1" and "die-2". Passives carry their corner spread, no mismatch.
 
-Calibration: offset_cal raises cal and steps cal_thr through 1..7; for each j the four comparators
+Calibration: offset_cal raises cal and steps cal_thr through 1..7 (or the range CAL_CTRL names,
+thr_first..thr_last, reset 1..7); for each j the four comparators
 j (one a slice) are searched at once, a binary search of six trials on their signed trims, each
 trial's decisions taken with the T&H holding cal_ref's level at threshold j (see the next
 section). The offset bench runs it closed loop: the product's rtl/offset_cal.sv in Icarus through
@@ -273,10 +309,18 @@ Offsets before and after trim are trip points found by bisection of a differenti
 slice's T&H inputs in mission (cal = 0, ladder on, on vcm_in), comparator j of the four slices at
 once, each bisection inside one transient: offset_j = trip point - (j-4) x 30 mV.
 
-No sign-off run has printed the offset bench's figures yet (the CI run at 931707c timed it out;
-see the section on that run). Its first transistor run (tt, two seeds, on the cells before the
-calibration path, stopped at 80 of 208 ns) gave offsets before trim of 43.5 and 35.4 mV rms (worst
-104.5 mV), against the trim's +-72 mV (signoff/pending: offset_bench).
+The sign-off run at 4df51ab (section "CI run at 4df51ab") measured both dies at tt: offsets
+before trim 29.3 mV rms, worst 75.5 mV; after offset_cal's trims 3.1 mV rms, worst 7.75 mV (row
+offset_residual, 12 mV: met at tt; at thresholds 1 and 2 the worst, 7.75 mV; the architecture's
+target is 5 mV); no trim saturated (largest 23 codes); F6's trim range at thresholds 1 and 7
+(die-1, 8 comparators) at least 78 mV, 0.53 of 5 sigma (signoff/pending: f6_trim_range). The
+bench runs a die as seven transients of BEFORE and CAL of one threshold (offset_cal's range,
+CAL_CTRL), then AFTER of thresholds 1-4 and 5-7 with every trim set, and RANGE in two more on
+die-1: 10,782 CPU s for the two dies, 54 minutes of the run's wall time beside the lane and the
+blocks. Earlier: the first transistor run (tt, two seeds, on the cells before the calibration path
+and before the comparator's tail change, stopped at 80 of 208 ns) gave 43.5 and 35.4 mV rms (worst
+104.5 mV) against +-72 mV of trim.
+
 ## Calibration level at each threshold (cal_ref; design review G3)
 
 cal_ref (analog/cal_ref.sp) makes the level that offset_cal nulls each comparator at. In cal the
@@ -348,146 +392,157 @@ r1_cal_ladder_spread_mv (now r1_cal_ladder_shift_mv, 0.00 mV). None was in a tab
 Blocks bench CPU at tt: 1577 s (958 before; cal_levels 288 s, and every other deck ran 1.2 to 1.4
 times its earlier CPU in this run, beside other helpers' benches).
 
-## CI run at 931707c (SIGNOFF FAIL)
+## CI run at 4df51ab (SIGNOFF OPEN)
 
 The tables that `python3 docs/tables.py build/signoff/topvane` made from the sign-off run of
-.ci/run on a clean clone at 931707c (82 minutes, SIGNOFF FAIL: README, Results). A dash: the run
-printed no such figure (the blocks bench at ff timed out and at ff_wire_2 stopped at
-slice_resolve; the lane at tt stopped after its calibration transient; the offset bench at tt timed
-out before its figures; at ss and ff the sign-off run does not run the offset bench). The lanes at
-ss, ff and tt_wire_2 ran without mismatch, their trims at code 0, and brought rx_core up from
-power-on (calibration replayed at code 0, training through sslms, lock, mission).
+.ci/run on a clean clone at 4df51ab (56 minutes on 8 cores, 15:59-16:55 UTC on 2026-12-21;
+`make pytest` 80 passed beside it; SIGNOFF OPEN: README, Results). The comparator is 829d95a's
+(one tail a pair). A dash: the run printed no such figure: the lane runs at tt only in the
+sign-off run (ss, ff and tt_wire_2 print a not-run line; signoff/pending), the offset bench at tt
+only. The lane at tt is the full stream on the lane's die (mismatch on its 1858 devices), its
+calibration in seven transients (one threshold each), replayed into rx_core's offset_cal, then
+rx_core from power-on: calibration, training through sslms on the replayed window, lock and
+mission (0 errors in 2112 checked bits). The offset bench: dies die-1 and die-2, every threshold's
+BEFORE and CAL in its own transient, AFTER in two (every trim set); RANGE on die-1's comparators
+1 and 7 (F6: 78 mV least range against 5 x 29.3 mV, ratio 0.53).
 
-<!-- from /work/ci/main/build/signoff/topvane: python3 docs/tables.py /work/ci/main/build/signoff/topvane -->
+<!-- from build/signoff/topvane of the CI clone: python3 docs/tables.py build/signoff/topvane of the CI clone -->
 
 | Figure (blocks bench) | tt | ss | ff | tt_wire_2 | ss_wire_2 | ff_wire_2 |
 |---|---|---|---|---|---|---|
-| CTLE peaking, 8 GHz over the gain at 1 MHz (dB) | 12.18 | 10.79 | - | 12.05 | 10.6 | 11.86 |
-| CTLE gain at 1 MHz, pad to ADC input (dB) | -3.261 | -3.319 | - | -3.261 | -3.319 | -2.774 |
-| CTLE output common mode (V) | 0.5018 | 0.4834 | - | 0.5018 | 0.4834 | 0.5242 |
-| CTLE power (mW) | 5.411 | 4.328 | - | 5.411 | 4.328 | 6.761 |
-| CTLE offset sigma at the ADC input, stated mismatch (mV) | 1.802 | 2.249 | - | 1.802 | 2.249 | 1.782 |
-| CTLE noise at the ADC input, .noise (mV rms) | 0.7727 | 0.7709 | - | 0.7594 | 0.753 | 0.7242 |
-| CTLE noise at the ADC input, hand count (mV rms) | 0.8391 | 0.8422 | - | 0.8247 | 0.8224 | 0.7821 |
-| Return loss at the pad, least 10 MHz..8 GHz (dB) | 13.38 | 12.13 | - | 12.69 | 11.48 | 13.64 |
-| Comparator resolve, 20 mV, worst of alone and in the slice (ps) | 34.81 | 47.78 | - | 41.95 | 58.63 | 30.89 |
-|   alone between ideal sources (ps) | 34.71 | 46.81 | - | 41.93 | 57.81 | - |
-|   inside adc_slice behind its T&H (ps) | 34.81 | 47.78 | - | 41.95 | 58.63 | - |
-| ADC trip points, worst distance from (j-4) x 30 mV (mV) | 3.75 | 0.25 | - | 1.25 | 4.75 | 2.25 |
-|   trip point of comparator 1 (mV) | -86.25 | -90.25 | - | -88.75 | -94.5 | -87.75 |
-|   trip point of comparator 2 (mV) | -57.5 | -60.25 | - | -59.25 | -63.25 | -58.75 |
-|   trip point of comparator 3 (mV) | -28.75 | -30.25 | - | -29.75 | -31.75 | -29.25 |
-|   trip point of comparator 4 (mV) | -0.25 | -0.25 | - | -0.25 | -0.25 | -0.25 |
-|   trip point of comparator 5 (mV) | 28.75 | 30.25 | - | 29.75 | 31.5 | 29.25 |
-|   trip point of comparator 6 (mV) | 57.25 | 60.25 | - | 59.25 | 63.25 | 58.75 |
-|   trip point of comparator 7 (mV) | 86.25 | 90.25 | - | 88.75 | 94.25 | 87.75 |
-|   worst hysteresis, rising against falling (mV) | 0.5 | 0 | - | 0 | 0.5 | 0 |
-|   kick on the buffer outputs' common mode (mV) | 10.24 | 9.184 | - | 5.391 | 5.043 | 4.531 |
-| T&H sampling instant t_s (ps) | 22.39 | 29.21 | - | 28.69 | 38.54 | 21.98 |
-| T&H track bandwidth (GHz) | 48.76 | 31.39 | - | 47.6 | 30.71 | 73.26 |
-| R1: buffer output CM, cal minus mission (mV) | 1.715 | 7.275 | - | 1.715 | 7.275 | 0.771 |
-| Calibration level at the hold nodes, worst error (mV) | 0.1088 | 0.2408 | - | 0.1231 | 0.2344 | 0.1033 |
-|   at cal_thr = 1 (mV) | -89.93 | -85.32 | - | -89.93 | -85.35 | -94.42 |
-|   at cal_thr = 2 (mV) | -59.98 | -56.93 | - | -59.98 | -56.96 | -62.96 |
-|   at cal_thr = 3 (mV) | -29.99 | -28.47 | - | -29.99 | -28.49 | -31.48 |
-|   at cal_thr = 4 (mV) | -3.885e-07 | 2.729e-06 | - | -5.087e-08 | 3.764e-06 | -1.292e-08 |
-|   at cal_thr = 5 (mV) | 29.99 | 28.47 | - | 29.99 | 28.49 | 31.48 |
-|   at cal_thr = 6 (mV) | 59.97 | 56.93 | - | 59.98 | 56.96 | 62.96 |
-|   at cal_thr = 7 (mV) | 89.9 | 85.27 | - | 89.89 | 85.28 | 94.4 |
-|   settling to 0.25 mV after a cal_thr change (ns) | 1.075 | 1.2 | - | 1.262 | 1.387 | 1.075 |
-|   buffer output CM in cal against mission (mV) | 5.082 | 14.79 | - | 9.055 | 10.62 | 1.468 |
-|   cal_ref supply (uW) | 70 | 54.97 | - | 70 | 54.98 | 90.78 |
-| Link model: eye width at 1e-9, worst aggressor phase (UI) | 0.3479 | 0.263 | - | 0.338 | 0.2471 | 0.389 |
-|   worst aggressor phase (UI) | 0 | 0 | - | 0 | 0 | 0 |
-|   without aggressors (UI) | 0.6779 | 0.6425 | - | 0.6732 | 0.6356 | 0.6982 |
-|   without the quantiser (R6) (UI) | 0.4841 | 0.37 | - | 0.4057 | 0.4301 | 0.5123 |
-|   FEXT -30 dB (UI) | 0.3593 | 0.2694 | - | 0.3507 | 0.2516 | 0.4076 |
-|   FEXT -33 dB (UI) | 0.5053 | 0.437 | - | 0.4988 | 0.4264 | 0.5547 |
-|   FEXT -36 dB (UI) | 0.5897 | 0.5274 | - | 0.5817 | 0.5206 | 0.6156 |
-|   FEXT -39 dB (UI) | 0.6217 | 0.5755 | - | 0.6148 | 0.5662 | 0.6558 |
-|   20 dB channel (UI) | 0 | 0 | - | 0 | 0 | 0 |
-|   eye height lost to the aggressors (%) | 61.5 | 63.61 | - | 60.99 | 62.47 | 61.94 |
-|   cursor h0 at the ADC input (mV) | 102.9 | 99.64 | - | 102.1 | 98.46 | 96.7 |
-| Budget at +-0.15 UI: h0 (mV) | 96.8 | 94.16 | - | 99.44 | 93.6 | 92.31 |
-|   residual ISI (mV) | 22.37 | 25.7 | - | 24.84 | 26.53 | 18.29 |
-|   clipping (mV) | 0 | -0.3837 | - | 0 | 0 | 0 |
-|   quantisation (mV) | -0.5706 | -4.285 | - | 0.5406 | -7.933 | -0.04571 |
-|   crosstalk at 1e-9 (mV) | 46.55 | 45.35 | - | 46.05 | 43.05 | 46.25 |
-|   comparator offset, the row's 12 mV (mV) | 12 | 12 | - | 12 | 12 | 12 |
-|   CTLE offset, 3 sigma (mV) | 5.406 | 6.326 | - | 5.406 | 6.748 | 5.345 |
-|   noise, 6 sigma (mV) | 12.89 | 12.69 | - | 12.47 | 13.09 | 12.21 |
-|   margin (target >= 10) (mV) | -1.846 | -3.237 | - | -1.863 | 0.1077 | -1.738 |
-| Blocks bench CPU (s) | 1491 | 1853 | - | 1427 | 1741 | 1519 |
+| CTLE peaking, 8 GHz over the gain at 1 MHz (dB) | 12.18 | 10.79 | 11.94 | 12.05 | 10.6 | 11.86 |
+| CTLE gain at 1 MHz, pad to ADC input (dB) | -3.261 | -3.319 | -2.774 | -3.261 | -3.319 | -2.774 |
+| CTLE output common mode (V) | 0.5018 | 0.4834 | 0.5242 | 0.5018 | 0.4834 | 0.5242 |
+| CTLE power (mW) | 5.411 | 4.328 | 6.761 | 5.411 | 4.328 | 6.761 |
+| CTLE offset sigma at the ADC input, stated mismatch (mV) | 1.802 | 2.249 | 1.782 | 1.802 | 2.249 | 1.782 |
+| CTLE noise at the ADC input, .noise (mV rms) | 0.7727 | 0.7709 | 0.7328 | 0.7594 | 0.753 | 0.7242 |
+| CTLE noise at the ADC input, hand count (mV rms) | 0.8391 | 0.8422 | 0.7912 | 0.8247 | 0.8224 | 0.7821 |
+| Return loss at the pad, least 10 MHz..8 GHz (dB) | 13.38 | 12.13 | 14.27 | 12.69 | 11.48 | 13.64 |
+| Comparator resolve, 20 mV, worst of alone and in the slice (ps) | 34.42 | 47.27 | 25.81 | 41.38 | 58.02 | 30.43 |
+|   alone between ideal sources (ps) | 34.21 | 46.29 | 25.81 | 41.35 | 57.14 | 30.43 |
+|   inside adc_slice behind its T&H (ps) | 34.42 | 47.27 | 25.37 | 41.38 | 58.02 | 29.92 |
+| ADC trip points, worst distance from (j-4) x 30 mV (mV) | 3.25 | 0.75 | 4.25 | 0.75 | 4.75 | 1.75 |
+|   trip point of comparator 1 (mV) | -86.75 | -90.75 | -86 | -89.25 | -94.75 | -88.25 |
+|   trip point of comparator 2 (mV) | -57.75 | -60.5 | -57.25 | -59.25 | -63.25 | -58.75 |
+|   trip point of comparator 3 (mV) | -28.75 | -30.25 | -28.75 | -29.75 | -31.75 | -29.25 |
+|   trip point of comparator 4 (mV) | -0.25 | -0.25 | -0.25 | -0.25 | -0.25 | -0.25 |
+|   trip point of comparator 5 (mV) | 28.75 | 30.25 | 28.75 | 29.75 | 31.75 | 29.25 |
+|   trip point of comparator 6 (mV) | 57.75 | 60.25 | 57.25 | 59.25 | 63.25 | 58.75 |
+|   trip point of comparator 7 (mV) | 86.75 | 90.75 | 85.75 | 89.25 | 94.75 | 88.25 |
+|   worst hysteresis, rising against falling (mV) | 0 | 0.5 | 0.5 | 0 | 0 | 0 |
+|   kick on the buffer outputs' common mode (mV) | 10.51 | 9.328 | 10.42 | 5.472 | 5.074 | 4.789 |
+| T&H sampling instant t_s (ps) | 22.39 | 29.21 | 17.83 | 28.69 | 38.54 | 21.98 |
+| T&H track bandwidth (GHz) | 48.76 | 31.39 | 75.27 | 47.6 | 30.71 | 73.26 |
+| R1: buffer output CM, cal minus mission (mV) | 1.715 | 7.275 | 0.771 | - | - | - |
+| Calibration level at the hold nodes, worst error (mV) | 0.1088 | 0.2408 | 0.08951 | - | - | - |
+|   at cal_thr = 1 (mV) | -89.93 | -85.32 | -94.43 | - | - | - |
+|   at cal_thr = 2 (mV) | -59.98 | -56.93 | -62.96 | - | - | - |
+|   at cal_thr = 3 (mV) | -29.99 | -28.47 | -31.48 | - | - | - |
+|   at cal_thr = 4 (mV) | -3.885e-07 | 2.729e-06 | 7.617e-08 | - | - | - |
+|   at cal_thr = 5 (mV) | 29.99 | 28.47 | 31.48 | - | - | - |
+|   at cal_thr = 6 (mV) | 59.97 | 56.93 | 62.96 | - | - | - |
+|   at cal_thr = 7 (mV) | 89.9 | 85.27 | 94.41 | - | - | - |
+|   settling to 0.25 mV after a cal_thr change (ns) | 1.075 | 1.2 | 0.95 | - | - | - |
+|   buffer output CM in cal against mission (mV) | 5.082 | 14.79 | 3.523 | - | - | - |
+|   cal_ref supply (uW) | 70 | 54.97 | 90.78 | - | - | - |
+| Link model: eye width at 1e-9, worst aggressor phase (UI) | 0.3479 | 0.263 | 0.3963 | 0.338 | 0.2471 | 0.389 |
+|   worst aggressor phase (UI) | 0 | 0 | 0 | 0 | 0 | 0 |
+|   without aggressors (UI) | 0.6779 | 0.6393 | 0.7025 | 0.6732 | 0.6355 | 0.6982 |
+|   without the quantiser (R6) (UI) | 0.4841 | 0.4405 | 0.5525 | 0.478 | 0.3604 | 0.5123 |
+|   FEXT -30 dB (UI) | 0.3593 | 0.2694 | 0.4168 | 0.3507 | 0.2516 | 0.4076 |
+|   FEXT -33 dB (UI) | 0.5053 | 0.4368 | 0.5626 | 0.4988 | 0.4263 | 0.5547 |
+|   FEXT -36 dB (UI) | 0.5891 | 0.5274 | 0.6166 | 0.5816 | 0.5198 | 0.612 |
+|   FEXT -39 dB (UI) | 0.6185 | 0.5818 | 0.6629 | 0.6124 | 0.5727 | 0.6558 |
+|   20 dB channel (UI) | 0 | 0 | 0 | 0 | 0 | 0 |
+|   eye height lost to the aggressors (%) | 61.5 | 63.61 | 62.09 | 60.99 | 62.47 | 61.94 |
+|   cursor h0 at the ADC input (mV) | 102.9 | 99.64 | 97.17 | 102.1 | 98.46 | 96.7 |
+| Budget at +-0.15 UI: h0 (mV) | 96.8 | 94.16 | 92.88 | 99.44 | 93.53 | 92.31 |
+|   residual ISI (mV) | 22.37 | 25.7 | 16.76 | 24.84 | 34.87 | 18.29 |
+|   clipping (mV) | 0 | -0.3524 | 0 | 0 | -0.6098 | 0 |
+|   quantisation (mV) | -0.5706 | -4.316 | 1.124 | 0.5406 | -8.229 | -0.04571 |
+|   crosstalk at 1e-9 (mV) | 46.55 | 45.35 | 46.95 | 46.05 | 41.65 | 46.25 |
+|   comparator offset, the row's 12 mV (mV) | 12 | 12 | 12 | 12 | 12 | 12 |
+|   CTLE offset, 3 sigma (mV) | 5.406 | 6.326 | 5.345 | 5.406 | 7.17 | 5.345 |
+|   noise, 6 sigma (mV) | 12.89 | 12.69 | 12.19 | 12.47 | 13.12 | 12.21 |
+|   margin (target >= 10) (mV) | -1.846 | -3.237 | -1.49 | -1.863 | -6.44 | -1.738 |
+| Blocks bench CPU (s) | 874.6 | 847.8 | 989.5 | 640.7 | 692.9 | 730.7 |
 
 | Figure (offset bench) | tt | ss | ff |
 |---|---|---|---|
-| Mismatch seeds (die-1, die-2) | - | - | - |
-| Comparators judged | - | - | - |
-| Offset before trim, worst (mV) | - | - | - |
-|   rms (mV) | - | - | - |
-| Offset after trim, worst (mV) | - | - | - |
-|   rms (mV) | - | - | - |
-|   mean (mV) | - | - | - |
-|   worst at threshold 1 (mV) | - | - | - |
-|   worst at threshold 2 (mV) | - | - | - |
-|   worst at threshold 3 (mV) | - | - | - |
-|   worst at threshold 4 (mV) | - | - | - |
-|   worst at threshold 5 (mV) | - | - | - |
-|   worst at threshold 6 (mV) | - | - | - |
-|   worst at threshold 7 (mV) | - | - | - |
-| Bisection resolution before trim (mV) | - | - | - |
-|   after trim (mV) | - | - | - |
-| cal_oor flags (trims saturated) | - | - | - |
-| Largest trim magnitude (codes) | - | - | - |
-| Calibration level movement while counted (mV) | - | - | - |
-| Ladder movement while bisecting (mV) | - | - | - |
-| Simulated UI, all transients | - | - | - |
-| CPU s a simulated UI | - | - | - |
-| ngspice CPU, all seeds (s) | - | - | - |
-| Offset bench CPU (s) | - | 0.3 | 0.3 |
+| Mismatch seeds (die-1, die-2) | 2 | - | - |
+| Comparators judged | 56 | - | - |
+| Offset before trim, worst (mV) | 75.5 | - | - |
+|   rms (mV) | 29.34 | - | - |
+| Offset after trim, worst (mV) | 7.75 | - | - |
+|   rms (mV) | 3.1 | - | - |
+|   mean (mV) | -1.312 | - | - |
+|   worst at threshold 1 (mV) | 7.75 | - | - |
+|   worst at threshold 2 (mV) | 7.75 | - | - |
+|   worst at threshold 3 (mV) | 4.75 | - | - |
+|   worst at threshold 4 (mV) | 3.25 | - | - |
+|   worst at threshold 5 (mV) | 5.25 | - | - |
+|   worst at threshold 6 (mV) | 4.75 | - | - |
+|   worst at threshold 7 (mV) | 5.75 | - | - |
+| Bisection resolution before trim (mV) | 1 | - | - |
+|   after trim (mV) | 0.5 | - | - |
+| cal_oor flags (trims saturated) | 0 | - | - |
+| Largest trim magnitude (codes) | 23 | - | - |
+| F6: comparators whose trim range RANGE measured (1 and 7, die-1) | 8 | - | - |
+|   least trim range, either sign (mV) | 78 | - | - |
+|   least range over 5 sigma of the offset before trim | 0.5317 | - | - |
+| Calibration level movement while counted (mV) | 0.02145 | - | - |
+| Ladder movement while bisecting (mV) | 0.001626 | - | - |
+| Simulated UI, all transients | 5797 | - | - |
+| CPU s a simulated UI | 1.86 | - | - |
+| ngspice CPU, all seeds (s) | 1.078e+04 | - | - |
+| Offset bench CPU (s) | 1.08e+04 | 0.2 | 0.3 |
 
 | Figure (lane bench) | tt | ss | ff | tt_wire_2 |
 |---|---|---|---|---|
-| Symbols simulated (training + checked) | 3168 | 512 | 512 | 512 |
-| Training symbols (never checked) | 1024 | 128 | 128 | 128 |
-| Errors counted by prbs_chk | - | 0 | 0 | 0 |
-| Bits compared after lock | - | 352 | 352 | 352 |
-| Errors by direct comparison with the sent PRBS7 | - | 0 | 0 | 0 |
-| Checker relocks | - | 0 | 0 | 0 |
-| Devices with mismatch (the lane's seed) | - | 0 | 0 | 0 |
-| Calibration transient CPU (s) | - | - | - | - |
-|   cal_oor flags (transient; rx_core prints the same name after) | - | 0 | 0 | 0 |
-|   largest trim magnitude (codes) | - | - | - | - |
-| rx_core's trims equal the calibration transient's | - | 1 | 1 | 1 |
-| CTLE offset on the die, loop settled (mV) | - | 0 | 0 | 0 |
-| Training passes of the replayed window | - | 513 | 513 | 513 |
-| Adapted c-1 at the end | - | -1 | 0 | 0 |
-| Adapted h1 at the end | - | 3 | 0 | 0 |
-| Adapted level at the end | - | 105 | 111 | 112 |
-| Adapted slicer offset at the end | - | 3 | 0 | 0 |
-| T&H t_s in the run (ps) | 22.39 | 29.21 | 17.83 | 28.69 |
-| Model's best instant, bit start to ADC input (ps) | 288.2 | 294.8 | 281.9 | 289.6 |
-| Bench phase_ps (model best instant less t_s) | 90.86 | 90.63 | 89.09 | 85.91 |
-| Eye height at the ADC input, R12 (mV) | - | 75.17 | 72.94 | 74.29 |
-|   the lane's own best instant (ps) | - | 293.8 | 289.9 | 293.6 |
-|   the model's, same symbols (mV) | 73.54 | 72.2 | 69.53 | 70.58 |
-|   model against lane (%) | - | 3.95 | 4.67 | 5 |
-|   victim alone, aggressors' fitted parts removed (mV) | - | 145.8 | 153.4 | 155.9 |
-|   lost to crosstalk (mV) | - | 70.6 | 80.43 | 81.64 |
-| Fitted cursor h0 (mV) | - | 94.93 | 96.91 | 101.4 |
-| Fitted cursor h1 (mV) | - | 1.08 | -7.11 | -6.67 |
-| 1 ps reference window: CTLE output, worst (mV) | - | 0.809 | 1.096 | 1.062 |
-|   held values, worst (mV) | - | 0.478 | 0.692 | 0.577 |
-|   code mismatches outside the guard | - | 0 | 0 | 0 |
-|   decisions inside the guard (excluded) | - | 10 | 5 | 10 |
-| Seam between segments, worst (mV) | - | 0.517 | 1 | 0.401 |
-| Segments rerun at a 1 ps cap | - | 0 | 0 | 0 |
-| CPU s a simulated UI (production step) | - | 2.445 | 4.002 | 2.869 |
-| Time points a UI | - | 25 | 41.7 | 25.1 |
-| Supply power, bench bias current included (mW) | - | 8.485 | 12.52 | 10.5 |
-| Clock drive, C V^2 f of the bench phases (mW) | - | 0.1239 | 0.1218 | 0.2418 |
-| Energy (pJ/bit) | - | 0.538 | 0.7903 | 0.6712 |
-| Lane CPU (s) | - | 2479 | 3520 | 2712 |
+| Symbols simulated (training + checked) | 3168 | - | - | - |
+| Training symbols (never checked) | 1024 | - | - | - |
+| Errors counted by prbs_chk | 0 | - | - | - |
+| Bits compared after lock | 2112 | - | - | - |
+| Errors by direct comparison with the sent PRBS7 | 0 | - | - | - |
+| Checker relocks | 0 | - | - | - |
+| Devices with mismatch (the lane's seed) | 1858 | - | - | - |
+| Calibration transients' CPU, all seven (s) | 3110 | - | - | - |
+|   simulated UI of the longest of them | 218.7 | - | - | - |
+|   cal_oor flags (transient; rx_core prints the same name after) | 0 | - | - | - |
+|   largest trim magnitude (codes) | 14 | - | - | - |
+| rx_core's trims equal the calibration transient's | 1 | - | - | - |
+| CTLE offset on the die, loop settled (mV) | -2.203 | - | - | - |
+| Training passes of the replayed window | 65 | - | - | - |
+| Adapted c-1 at the end | 0 | - | - | - |
+| Adapted h1 at the end | 0 | - | - | - |
+| Adapted level at the end | 112 | - | - | - |
+| Adapted slicer offset at the end | 0 | - | - | - |
+| T&H t_s in the run (ps) | 22.39 | - | - | - |
+| Model's best instant, bit start to ADC input (ps) | 288.2 | - | - | - |
+| Bench phase_ps (model best instant less t_s) | 90.76 | - | - | - |
+| Eye height at the ADC input, R12 (mV) | 74.59 | - | - | - |
+|   the lane's own best instant (ps) | 293.2 | - | - | - |
+|   the model's, same symbols (mV) | 73.55 | - | - | - |
+|   model against lane (%) | 1.4 | - | - | - |
+|   victim alone, aggressors' fitted parts removed (mV) | 151.9 | - | - | - |
+|   lost to crosstalk (mV) | 77.29 | - | - | - |
+| Fitted cursor h0 (mV) | 98.1 | - | - | - |
+| Fitted cursor h1 (mV) | -5.84 | - | - | - |
+| 1 ps reference window: CTLE output, worst (mV) | 1.574 | - | - | - |
+|   held values, worst (mV) | 0.864 | - | - | - |
+|   code mismatches outside the guard | 0 | - | - | - |
+|   decisions inside the guard (excluded) | 5 | - | - | - |
+| Seam between segments, worst (mV) | 1.38 | - | - | - |
+| Segments rerun at a 1 ps cap | 0 | - | - | - |
+| CPU s a simulated UI (production step) | 1.67 | - | - | - |
+| Time points a UI | 25 | - | - | - |
+| Supply power, bench bias current included (mW) | 9.338 | - | - | - |
+| Clock drive, C V^2 f of the bench phases (mW) | 0.1211 | - | - | - |
+| Energy (pJ/bit) | 0.5912 | - | - | - |
+| Lane CPU (s) | 9693 | 0.3 | 0.2 | 0.2 |
+
+Blocks CPU here is with the blocks' runs last in the slot order (priority 1): 641-990 s a corner,
+the doubled-wire corners without slice_r1 and cal_levels.
 
 ## Not yet measured or met
 

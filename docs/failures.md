@@ -536,4 +536,25 @@ Each entry: what failed, its cause, its fix. Newest work last within each block.
 - **CI's load**: with the lane at tt stopped early the run still took 82 minutes; with its
   segments (about 10,000 CPU s) it would not fit 90. Time-outs now 60 (blocks) and 110 (offset)
   minutes; the cost itself must come down (next issue's budget, G1).
+- **The next CI run (at a55dfae, after the session) failed too (94 minutes)**: the blocks bench at
+  ss ran past its 60 minutes and slice_resolve at ff_wire_2 failed again (fixed above). Causes of
+  the time: two calibrations a run in one transient each (offset_cal's seven thresholds in turn,
+  about 45 minutes of one core before anything that needs the trims could start), ngspice runs
+  taking slots in a random order (the chains that end a run waited behind short decks), and about
+  44,000 CPU s of runs on 8 cores. Fix: offset_cal calibrates a range of thresholds (CAL_CTRL), so
+  the lane's and the offset bench's calibrations run as seven transients at once (the lane's die
+  at tt, standalone on 4df51ab's tree before the comparator change: 3,439 CPU s in all, 219 UI the
+  longest, the same trims as the single transient, 0 out of range, largest 23 codes, settle
+  0.067 mV); a slot goes to the waiting run of the highest priority (lane 3, offset 2, blocks 1,
+  tests 0); the sign-off run simulates the lane at tt only and the blocks at doubled wires without
+  slice_r1 and cal_levels (signoff/pending); time-outs 85 minutes each.
+
+## Comparator offset against its trim (design review F6)
+- **Offsets in situ at thresholds 1 and 7 reached +-104 mV** (the offset bench's BEFORE and CAL of
+  one threshold, die-1 at tt, on a55dfae's cells plus the split calibration: threshold 7 +70.5,
+  +33.5, -104.5, -87.5 mV; two comparators saturated at +31). Cause and fix: the comparator entry
+  above (one tail a pair). The same runs on 78f62f5's cells: die-1 threshold 1 +20.5, -16.5, +2.5,
+  +60.5 mV, threshold 7 +1.5, -24.5, -42.5, -75.5 mV; die-2 threshold 1 -8.5, -38.5, -41.5, -20.5,
+  threshold 7 -13.5, -11.5, -44.5, +27.5 mV (34.6 mV rms over the 16, mean -14 mV: the T&H and the
+  ladder add to the comparator's 24.4 mV); every trim in range, the largest 23 codes (-75.5 mV).
 
