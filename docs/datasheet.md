@@ -321,6 +321,28 @@ blocks. Earlier: the first transistor run (tt, two seeds, on the cells before th
 and before the comparator's tail change, stopped at 80 of 208 ns) gave 43.5 and 35.4 mV rms (worst
 104.5 mV) against +-72 mV of trim.
 
+Standalone on 4df51ab's cells (`python3 benches/topvane_bench.py offset --corner ss|ff`, the same
+two dies; not in the sign-off run):
+
+| Figure | ss | ff |
+|---|---|---|
+| Offset before trim, worst / rms (mV) | 89.5 / 38.7 | 69.5 / 26.5 |
+| Offset after trim, worst / rms (mV; row 12) | 17.75 / 6.78 | 8.25 / 3.57 |
+| cal_oor flags (trims saturated) | 0 | 3 |
+| F6: least trim range at thresholds 1 and 7 (die-1), over 5 sigma | 135 mV, 0.70 | 45 mV, 0.34 |
+| ngspice CPU, both dies (s) | 11,381 | 16,974 |
+
+At ss the residuals are systematic by threshold (about -10 mV at 6 and 7, +4 mV at 1): the
+calibration level rides on cal_ref's 5/7 vdd while mission rides on the CTLE's output common mode,
+14.8 mV apart at ss (cal_levels, R1), and the comparator's threshold moves about 8 mV a 10 mV of
+common mode (comp_cm); cal_ref's level is also ratiometric (5 % low at ss) against the ladder's
+fixed steps. offset_residual is missed at ss (signoff/pending). The CTLE's input pair and its
+offset loop's OTA pair at 3 sigma (second review, case 1): a short-stream lane at tt on the lane's
+die (`benches/topvane_bench.py lane --corner tt --stream short --seed lane --ctle-3sigma`,
+standalone on 4df51ab's cells): CTLE offset -5.56 mV on the die, calibration 0 of 28 saturated,
+rx_core from power-on through training to mission, 0 errors in 352 checked bits,
+model_eye_error_pct 3.96.
+
 ## Calibration level at each threshold (cal_ref; design review G3)
 
 cal_ref (analog/cal_ref.sp) makes the level that offset_cal nulls each comparator at. In cal the

@@ -27,7 +27,7 @@ test of `make test`; figures quoted elsewhere name the run that made them.
 
 | Case | What this project does | State |
 |---|---|---|
-| 1 CTLE offset is neither calibrated, budgeted nor judged | held for the plan: calibration shorts the T&H inputs, so CTLE offset is invisible to it, and no row judges it. The rule for the parts still to build: sslms adapts an offset term at the slicer, the vertical budget gets a CTLE-offset line, and the lane and the eye-width model apply its 3-sigma value | the model applies and budgets 3 x ctle_offset_sigma_mv; the CTLE's offset loop holds its sigma to 1.8-2.3 mV; sslms adapts a slicer offset term (the lane prints lane_tap_offset); the lane carries the CTLE's mismatch on its die and settles the loop on it (lane_ctle_offset_mv); the lane's option --ctle-3sigma puts the input pair and the loop's OTA pair at 3 sigma but has not been run (signoff/pending: case1_ctle_offset) |
+| 1 CTLE offset is neither calibrated, budgeted nor judged | held for the plan: calibration shorts the T&H inputs, so CTLE offset is invisible to it, and no row judges it. The rule for the parts still to build: sslms adapts an offset term at the slicer, the vertical budget gets a CTLE-offset line, and the lane and the eye-width model apply its 3-sigma value | the model applies and budgets 3 x ctle_offset_sigma_mv; the CTLE's offset loop holds its sigma to 1.8-2.3 mV; sslms adapts a slicer offset term (the lane prints lane_tap_offset); the lane carries the CTLE's mismatch on its die and settles the loop on it (lane_ctle_offset_mv); the lane's option --ctle-3sigma puts the input pair and the loop's OTA pair at 3 sigma: a short-stream lane at tt on the lane's die with them (standalone on 4df51ab's cells: CTLE offset -5.56 mV, calibrated, trained from power-on, 0 errors in 352 bits; not in the sign-off run: signoff/pending, case1_ctle_offset) |
 | 2 The eye-width row has no source for the comparator offsets it must include | held for the plan: the blocks bench, which makes eye_width, measures no offsets. The rule for the model: eye_width uses the offset row's 12 mV limit on every threshold, in the direction that closes the eye, plus the ladder's step tolerance | built: model/topvane/stat.py moves every threshold of the three samples the FFE reads by 12 mV + |j-4| x 1.5 mV towards closing (adc.case2_shift_mv); eye_width_ui carries it |
 | 3 The received word and the APB have no clock that the user can reach | held for the plan. Fixed: rtl/rx_core.sv brings clk_core out as rx_clk; rx_data and rx_valid are synchronous to it, and the APB of the register block will take pclk = rx_clk (the flow's constraints will time those ports against it) | fixed in the logic; the flow constraint comes with the flow |
 
