@@ -69,7 +69,9 @@ PRBS checker counts the errors on the comparators' outputs. Since the first lane
   bench 2, the blocks 1, tests 0), so the sign-off run's longest chains start first.
 
 Not built or not met yet, each with its figure and reason, in signoff/pending (CI prints it):
-the offset bench at ss and ff (cost) and F6's trim range; the CTLE's offset inside the
+the offset bench at ss and ff in the sign-off run (cost; standalone, offset_residual is missed
+at ss, 17.75 mV, by the calibration level's common mode, and met at ff, 8.25 mV) and F6's trim
+range; the 20 dB, gain -20 % training case (logic_failures); the CTLE's offset inside the
 calibration; the lanes at ss, ff and tt with doubled wires (not run in the sign-off run); the eye
 width at ss; the IBIS-AMI model and the flow.
 
