@@ -377,6 +377,18 @@ async def power_on(dut, fe, nsym, writes):
     return host
 
 
+async def power_on_dead(dut, nsym, writes):
+    """Power-on with the front end dead (every comparator output 0, the phases driven for nsym
+    symbols, rst_n released DW words late), the APB writes done in the soft reset; returns the
+    host."""
+    host = Host(dut)
+    cocotb.start_soon(drive_phases(dut, [0] * nsym, slots_needed(nsym, delay_words=DW),
+                                   delay_words=DW))
+    await Timer(1, unit="ns")
+    await power_on_writes(dut, host, writes)
+    return host
+
+
 def check_calibration(dut, fe, seed):
     """At seq's step into TRAIN: offset_cal done, cal low, no cal_oor and every comparator's
     residual (its offset less its trim times the step) within one step. Returns the residuals
@@ -511,13 +523,9 @@ async def test_loopback(dut):
     one gen_inj_err (CMD) gives exactly 1 error and no relock; with lpbk_en = 0 again the dead
     ADC path unlocks the checker."""
     nsym = 32 * 200
-    host = Host(dut)
-    cocotb.start_soon(drive_phases(dut, [0] * nsym, slots_needed(nsym, delay_words=DW),
-                                   delay_words=DW))
-    await Timer(1, unit="ns")
     prbs = 1 | 5 << 4 | 1 << 8 | 5 << 12 | 1 << 16           # chk on, PRBS31, gen on, lpbk
-    await power_on_writes(dut, host, [("SEQ_CTRL", 0), ("LMS_CTRL", 0x1F00),
-                                      ("PRBS_CTRL", prbs)])
+    host = await power_on_dead(dut, nsym, [("SEQ_CTRL", 0), ("LMS_CTRL", 0x1F00),
+                                           ("PRBS_CTRL", prbs)])
     words = []
     for _ in range(80):
         await FallingEdge(dut.rx_clk)
@@ -586,11 +594,7 @@ async def test_seq_timeouts(dut):
     cycles, and the checker never locks on the all-zero decisions (R5): lock time-out after
     TO_LOCK 64 cycles (FAIL, flag_to_lock), 0 bits checked."""
     nsym = 32 * (DW + 900)
-    host = Host(dut)
-    cocotb.start_soon(drive_phases(dut, [0] * nsym, slots_needed(nsym, delay_words=DW),
-                                   delay_words=DW))
-    await Timer(1, unit="ns")
-    await power_on_writes(dut, host, [("TO_CAL", 200), ("TO_TRAIN", 64), ("TO_LOCK", 64)])
+    host = await power_on_dead(dut, nsym, [("TO_CAL", 200), ("TO_TRAIN", 64), ("TO_LOCK", 64)])
     trace = Trace()
     n = await wait_state(dut, {S_FAIL, S_TRAIN}, 400 + DW, trace)
     dut._log.info(f"cal time-out: seq {trace}")
@@ -643,11 +647,8 @@ async def test_cal_range(dut):
     7/2 (reversed: the whole range) and CMD cal_start: cal_thr 1..7, all 28 bits. Then 1..1 after
     a soft reset (trims and flags cleared, registers kept): seq calibrates threshold 1 alone."""
     nsym = 32 * (DW + 900)
-    host = Host(dut)
-    cocotb.start_soon(drive_phases(dut, [0] * nsym, slots_needed(nsym, delay_words=DW),
-                                   delay_words=DW))
-    await Timer(1, unit="ns")
-    await power_on_writes(dut, host, [("CAL_CTRL", 0x0503), ("TO_TRAIN", 64), ("TO_LOCK", 64)])
+    host = await power_on_dead(dut, nsym, [("CAL_CTRL", 0x0503), ("TO_TRAIN", 64),
+                                           ("TO_LOCK", 64)])
     M_ = 31                                                    # offset_cal's M at TRIM_W 6
 
     def trims_want(jf, jl):
@@ -722,11 +723,7 @@ async def test_control_combination(dut):
     lms_gear, the per-tap enables and chk_en gives rx_core's header's AND / OR / max with seq's
     outputs; checked every cycle for 3 cycles after each write."""
     nsym = 32 * 700
-    host = Host(dut)
-    cocotb.start_soon(drive_phases(dut, [0] * nsym, slots_needed(nsym, delay_words=DW),
-                                   delay_words=DW))
-    await Timer(1, unit="ns")
-    await power_on_writes(dut, host, [("SEQ_CTRL", 0), ("TO_TRAIN", 4096)])
+    host = await power_on_dead(dut, nsym, [("SEQ_CTRL", 0), ("TO_TRAIN", 4096)])
     rng = random.Random(5)
     settings = [(0x1F01, 0x01), (0x1F00, 0x01), (0x1F03, 0x00), (0x0531, 0x51), (0x1A21, 0x31),
                 (0x1F11, 0x01)]
