@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Runs every logic test: the cocotb tests of each module (Icarus Verilog) and the lane replay
-tests (pytest). Prints one line a testcase, then `tests = N`, `failures = N` and, last and
-alone on its line, `N passed, N failed`; exits non-zero if any test failed or nothing ran.
+tests (pytest). Prints one line a testcase, then `logic_cpu_s = N` (its CPU seconds and its
+simulators'), `tests = N`, `failures = N` and, last and alone on its line, `N passed, N failed`;
+exits non-zero if any test failed or nothing ran.
 
 Counting (design review F9). A unit's tests are the testcases of the results.xml its runner
 writes (cocotb's runner for a module, pytest's --junitxml for the lane replay), never names
@@ -26,6 +27,7 @@ import argparse
 import ast
 import os
 import re
+import resource
 import subprocess
 import sys
 import xml.etree.ElementTree as ET
@@ -273,6 +275,11 @@ def main(argv=None):
                   flush=True)
         results += rows
     nfail = sum(1 for _, ok, _ in results if not ok)
+    # the bench's cost (every bench prints its CPU seconds, design review R8): this process and
+    # the simulators it waited for
+    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
+    me = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"logic_cpu_s = {ru.ru_utime + ru.ru_stime + me.ru_utime + me.ru_stime:.1f}")
     print(f"tests = {len(results)}")
     print(f"failures = {nfail}")
     print(f"{len(results) - nfail} passed, {nfail} failed")
