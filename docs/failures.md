@@ -557,4 +557,12 @@ Each entry: what failed, its cause, its fix. Newest work last within each block.
   +60.5 mV, threshold 7 +1.5, -24.5, -42.5, -75.5 mV; die-2 threshold 1 -8.5, -38.5, -41.5, -20.5,
   threshold 7 -13.5, -11.5, -44.5, +27.5 mV (34.6 mV rms over the 16, mean -14 mV: the T&H and the
   ladder add to the comparator's 24.4 mV); every trim in range, the largest 23 codes (-75.5 mV).
+- **Offset after trim at ss: 17.75 mV worst (row 12 mV)** (the offset bench standalone on
+  4df51ab's cells, `benches/topvane_bench.py offset --corner ss`; no trim saturated). The residuals
+  sit by threshold (about -10 mV at 6 and 7, +4 mV at 1). Cause: the calibration level rides on
+  cal_ref's 5/7 vdd, mission on the CTLE's output common mode, 14.8 mV apart at ss (cal_levels,
+  R1), and the comparator's threshold moves about 8 mV for 10 mV of common mode (comp_cm); the
+  level is also ratiometric (5 % low at ss) against the ladder's fixed steps. Fix: not made yet
+  (centre cal_ref's level on vcm_in; signoff/pending: offset_residual, cal_cm_ss). At ff: 8.25 mV,
+  three trims saturated (F6).
 
