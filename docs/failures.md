@@ -203,6 +203,15 @@ Each entry: what failed, its cause, its fix. Newest work last within each block.
   runs' figure. Fix: the row left the pending list, and every ngspice run now takes one of the
   machine's slots first (benches/spice.py, one run a core).
 
+## Training on the 20 dB channel at gain -20 % (tb/test_rx_core_train.py, listed miss)
+- **3 errors in 33,056 mission bits** (test_train_20db_gain_0_8; the CI run at 4df51ab, and the
+  one at 931707c): seq reaches MISSION and the taps converge, but sslms settles at h1 15, c-1 0
+  (c+1 held at reset) where the link model's widest eye has c-1 -1, c+1 2, h1 11 (statistical eye
+  0.207 UI at 1e-9). Attempt: c+1 enabled (LMS_CTRL 0x1F01, a test copy in a scratch tree):
+  h1 18, c+1 1, still 3 errors. Cause not established (sign-sign LMS's fixed point on the 3-bit
+  codes at this amplitude, against the model's criterion). Fix: not made; the case stays in
+  (signoff/pending: logic_failures).
+
 ## Logic repairs (design review F7, F8, F9)
 - **F7: a 62.5 ps hop in rx_deser.** Slice 2 moved from ck_ph[3] to ck_ph[0] one UI after its
   capture: -15 ps (tt) and -56 ps (ss) of slack with RVT flops (the review's OpenSTA run). Cause:
