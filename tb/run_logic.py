@@ -1,8 +1,13 @@
 #!/usr/bin/env python3
 """Runs every logic test: the cocotb tests of each module (Icarus Verilog) and the lane replay
 tests (pytest). Prints one line a testcase, then `logic_cpu_s = N` (its CPU seconds and its
-simulators'), `tests = N`, `failures = N` and, last and alone on its line, `N passed, N failed`;
-exits non-zero if any test failed or nothing ran.
+simulators'), `tests = N`, `listed_misses = N`, `failures = N` and, last and alone on its line,
+`N passed, N failed`; exits non-zero if any test failed or nothing ran.
+
+Listed misses. A test case that fails and stays in is named in tb/listed_misses (one `unit.test`
+a line, with its pending key). Its failure prints as MISS, apart from the others, and is not
+counted in `failures`; a listed case that passes, or that did not run in a unit that ran, is a
+failure, so that the list stays true.
 
 Counting (design review F9). A unit's tests are the testcases of the results.xml its runner
 writes (cocotb's runner for a module, pytest's --junitxml for the lane replay), never names
@@ -15,9 +20,11 @@ testcase is a failure too. A unit that does not build fails every declared test.
 Builds go to build/logic/<unit>/ in the tree, or under $TOPVANE_BUILD when it is set (the lane
 replay's own builds follow it too); never to a shared folder.
 
-Usage: tb/run_logic.py [--tests DIR] [--build DIR] [--bench] [unit ...]  (default: every unit)
+Usage: tb/run_logic.py [--tests DIR] [--build DIR] [--listed FILE] [--bench] [unit ...]
+       (default: every unit)
   --tests DIR  take the test modules test_<unit>.py from DIR instead of tb/ (the helpers
                drive.py, models.py and lane_replay.py still come from tb/)
+  --listed FILE  the listed misses (default tb/listed_misses)
   --bench      the sign-off bench `logic` (signoff/topvane.toml): exit 0 once the figures are
                printed, failed tests included (`failures = N` is the figure that the row
                logic_failures judges, so a failed test fails the row, never the run); non-zero
@@ -57,6 +64,7 @@ UNITS["rx_core_train"] = UNITS["rx_core"]       # rx_core on the link model's st
 # a unit whose top module is not its name (its tests are test_<unit>.py, its build <unit>/)
 TOPS = {"rx_core_train": "rx_core"}
 PYTEST_UNITS = ("lane_replay",)
+LISTED = TB / "listed_misses"
 
 COCOTB_SUMMARY = re.compile(r"TESTS=(\d+) PASS=(\d+) FAIL=(\d+) SKIP=(\d+)")
 PYTEST_COUNT = re.compile(r"(\d+) (passed|failed|skipped|errors?|xfailed|xpassed)\b")
@@ -243,17 +251,58 @@ def run_pytest(unit, tests_dir, build_root):
     return rows
 
 
+def read_listed(path):
+    """{"unit.test": pending key} from a listed-misses file; a line that does not read fails."""
+    listed = {}
+    for n, line in enumerate(Path(path).read_text().splitlines(), 1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        parts = line.split()
+        if len(parts) != 2 or parts[0].count(".") != 1:
+            raise ValueError(f"{path}:{n}: want `unit.test pending_key`, got {line!r}")
+        listed[parts[0]] = parts[1]
+    return listed
+
+
+def apply_listed(unit, rows, listed):
+    """Rows [(name, status, note)] with status PASS, FAIL or MISS: a listed failure is a MISS;
+    a listed case that passed, or that has no row, is a FAIL."""
+    out = []
+    for name, ok, note in rows:
+        key = f"{unit}.{name}"
+        if key in listed:
+            out.append((name, "FAIL", f"listed as a miss ({listed[key]}) but passed: take it "
+                                      "off tb/listed_misses") if ok
+                       else (name, "MISS", f"{note} [listed: {listed[key]}]"))
+        else:
+            out.append((name, "PASS" if ok else "FAIL", note))
+    names = {n for n, _, _ in rows}
+    for key, pending in listed.items():
+        u, name = key.split(".")
+        if u == unit and name not in names:
+            out.append((name, "FAIL", f"listed as a miss ({pending}) but did not run"))
+    return out
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     ap.add_argument("units", nargs="*", help=f"any of {', '.join(list(UNITS) + list(PYTEST_UNITS))}")
     ap.add_argument("--tests", type=Path, default=TB, help="folder of the test modules")
     ap.add_argument("--build", type=Path, default=None, help="build root (default build/logic)")
+    ap.add_argument("--listed", type=Path, default=LISTED, help="the listed misses")
     ap.add_argument("--bench", action="store_true",
                     help="exit 0 with failed tests (their count is the sign-off figure)")
     a = ap.parse_args(argv)
     tests_dir = a.tests.resolve()
     build_root = (a.build or default_build()).resolve()
     want = a.units or list(UNITS) + list(PYTEST_UNITS)
+    try:
+        listed = read_listed(a.listed)
+    except (OSError, ValueError) as e:
+        print(f"FAIL  (listed misses)  {e}")
+        print("failures = 1")
+        return 1
     tmp = build_root / "tmp"                     # the simulators' scratch files stay here too
     tmp.mkdir(parents=True, exist_ok=True)
     os.environ["TMPDIR"] = str(tmp)
@@ -270,19 +319,27 @@ def main(argv=None):
                 rows = [("(unit)", False, f"no such unit {unit!r}")]
         except (Exception, SystemExit) as e:
             rows = [("(runner)", False, f"{type(e).__name__}: {e}")]
-        for name, ok, note in rows:
-            print(f"{'PASS' if ok else 'FAIL'}  {unit}.{name}" + (f"  {note}" if note else ""),
-                  flush=True)
-        results += rows
-    nfail = sum(1 for _, ok, _ in results if not ok)
+        rows = apply_listed(unit, rows, listed)
+        for name, status, note in rows:
+            if status != "MISS":
+                print(f"{status}  {unit}.{name}" + (f"  {note}" if note else ""), flush=True)
+        results += [(unit, name, status, note) for name, status, note in rows]
+    misses = [r for r in results if r[2] == "MISS"]
+    if misses:
+        print("listed misses (failed, not counted in failures):")
+        for unit, name, _, note in misses:
+            print(f"MISS  {unit}.{name}  {note}")
+    nfail = sum(1 for r in results if r[2] == "FAIL")
+    npass = len(results) - nfail - len(misses)
     # the bench's cost (every bench prints its CPU seconds, design review R8): this process and
     # the simulators it waited for
     ru = resource.getrusage(resource.RUSAGE_CHILDREN)
     me = resource.getrusage(resource.RUSAGE_SELF)
     print(f"logic_cpu_s = {ru.ru_utime + ru.ru_stime + me.ru_utime + me.ru_stime:.1f}")
     print(f"tests = {len(results)}")
+    print(f"listed_misses = {len(misses)}")
     print(f"failures = {nfail}")
-    print(f"{len(results) - nfail} passed, {nfail} failed")
+    print(f"{npass} passed, {nfail} failed" + (f", {len(misses)} listed misses" if misses else ""))
     if not results:
         return 1
     return 0 if a.bench else (1 if nfail else 0)

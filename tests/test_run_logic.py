@@ -177,3 +177,81 @@ def test_bench_mode_with_nothing_run_fails():
                         str(d / "build"), "nosuchunit"],
                        capture_output=True, text=True, cwd=str(ROOT))
     assert "failures = 1" in r.stdout.splitlines(), r.stdout
+
+
+# ---- listed misses ----
+def listed_file(d, lines):
+    p = d / "listed"
+    p.write_text("".join(l + "\n" for l in lines))
+    return p
+
+
+def run_listed(tests, listed, *extra):
+    d = scratch()
+    return subprocess.run([sys.executable, str(ROOT / "tb" / "run_logic.py"), *extra, "--tests",
+                           str(tests), "--build", str(d / "build"), "--listed", str(listed),
+                           "prbs_chk"], capture_output=True, text=True, cwd=str(ROOT))
+
+
+def test_listed_failure_prints_apart_and_the_others_still_count(planted):
+    """The planted failure listed: it prints as MISS after the others and leaves failures; the
+    planted skip, not listed, still fails the run."""
+    _, n_real, tests = planted
+    listed = listed_file(scratch(), ["prbs_chk.test_planted_failure  some_key"])
+    r = run_listed(tests, listed)
+    lines = r.stdout.strip().splitlines()
+    assert re.search(r"^MISS  prbs_chk\.test_planted_failure\b.*some_key", r.stdout, re.M), r.stdout
+    assert not re.search(r"^FAIL  prbs_chk\.test_planted_failure\b", r.stdout, re.M)
+    assert lines.index("listed misses (failed, not counted in failures):") > max(
+        i for i, l in enumerate(lines) if l.startswith(("PASS  ", "FAIL  ")))
+    assert "listed_misses = 1" in lines and "failures = 1" in lines
+    assert f"tests = {n_real + 2}" in lines
+    assert lines[-1] == f"{n_real} passed, 1 failed, 1 listed misses"
+    assert r.returncode != 0
+
+
+def test_only_listed_failures_exit_zero(planted):
+    _, n_real, tests = planted
+    listed = listed_file(scratch(), ["prbs_chk.test_planted_failure  k1",
+                                     "prbs_chk.test_planted_skip  k2"])
+    r = run_listed(tests, listed)
+    lines = r.stdout.strip().splitlines()
+    assert r.returncode == 0, r.stdout + r.stderr
+    assert "failures = 0" in lines and "listed_misses = 2" in lines
+    assert lines[-1] == f"{n_real} passed, 0 failed, 2 listed misses"
+
+
+def test_listed_case_that_passes_or_does_not_run_is_a_failure(planted):
+    _, n_real, tests = planted
+    passing = run_logic.declared_tests(ROOT / "tb" / "test_prbs_chk.py", "cocotb")[0]
+    listed = listed_file(scratch(), [f"prbs_chk.{passing}  k1", "prbs_chk.test_gone  k2",
+                                     "other_unit.test_x  k3"])
+    r = run_listed(tests, listed, "--bench")
+    lines = r.stdout.strip().splitlines()
+    assert re.search(rf"^FAIL  prbs_chk\.{passing}\b.*but passed", r.stdout, re.M), r.stdout
+    assert re.search(r"^FAIL  prbs_chk\.test_gone\b.*did not run", r.stdout, re.M), r.stdout
+    assert "other_unit" not in r.stdout                  # a unit not run is not judged
+    # the planted failure and skip, the listed pass and the listed case that never ran
+    assert "failures = 4" in lines and "listed_misses = 0" in lines
+    assert r.returncode == 0
+
+
+def test_garbled_listed_file_fails():
+    d = scratch()
+    listed = listed_file(d, ["prbs_chk test_planted_failure"])
+    r = subprocess.run([sys.executable, str(ROOT / "tb" / "run_logic.py"), "--bench", "--build",
+                        str(d / "build"), "--listed", str(listed), "prbs_chk"],
+                       capture_output=True, text=True, cwd=str(ROOT))
+    assert r.returncode != 0 and "failures = 1" in r.stdout.splitlines(), r.stdout
+    missing = subprocess.run([sys.executable, str(ROOT / "tb" / "run_logic.py"), "--bench",
+                              "--build", str(d / "build"), "--listed", str(d / "nofile"),
+                              "prbs_chk"], capture_output=True, text=True, cwd=str(ROOT))
+    assert missing.returncode != 0
+
+
+def test_every_listed_miss_stands_on_the_pending_list():
+    pending = (ROOT / "signoff" / "pending").read_text().splitlines()
+    keys = {l.split()[0] for l in pending if l.strip() and not l.startswith("#")}
+    for case, key in run_logic.read_listed(run_logic.LISTED).items():
+        assert key in keys, f"{case}: no row {key} in signoff/pending"
+        assert ":" not in key
