@@ -7,7 +7,7 @@ law for a device of nfin fins and nf fingers:
 
     sigma_vt = A_vt / sqrt(nfin x nf),    A_vt = 30 mV (a one-fin device: 30 mV)
 
-(architecture, "Calibration"; the issue that brought mismatch: "sigma = 30 mV / sqrt(nfin x nf)").
+(architecture, "Stated noise, jitter and mismatch": "sigma = 30 mV / sqrt(nfin x nf)").
 The draws are independent normal variates, one a device: a device's variate comes from numpy's
 PCG64 seeded with the first 8 bytes of the SHA-256 of "<seed name>/<device key>", so the same
 name gives the same draws on every machine and in every run (nothing depends on the commit), and a

@@ -1064,8 +1064,7 @@ def main():
     ap.add_argument("--seed",
                     help=f"lane: the die's mismatch seed, or 'none' (default: {LANE_SEED!r} with "
                          "the full stream, at tt with the stated wire loads; 'none' with the "
-                         "short streams, whose corners CI runs without mismatch until the corners "
-                         "issue)")
+                         "short streams, whose corners CI runs without mismatch)")
     ap.add_argument("--ctle-3sigma", action="store_true",
                     help="lane: the CTLE's input pair and its offset loop's OTA pair each at "
                          "+3 sigma of their pair offset, on top of the die (second review, case 1)")

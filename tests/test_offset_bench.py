@@ -231,7 +231,7 @@ def test_dcosim_ports_match_the_controller():
 
 def test_calibration_path_deck_takes_the_new_ports():
     """The deck for the calibration path's ports (analog/cal_ref.sp; th, adc_slice and ladder
-    as the plan gives them), named as the brief names them until rx_afe has them."""
+    as the plan gives them), named as the architecture names them until rx_afe has them."""
     names = [("xbias", "bias"), ("xlad", "ladder"), ("xcal", "cal_ref")] + [
         (f"xs{k}", "adc_slice") for k in range(4)]
     text = ob.deck(None, "/x.vvp", ob.params(True), "2.5p", 1e-9, True, names=names)

@@ -9,7 +9,7 @@ minutes on 8 cores; its bench logs, build/signoff/topvane/spec/BENCH/CORNER/comm
 into tables by `python3 docs/tables.py build/signoff/topvane`); tt is 0.70 V 25 C, ss 0.665 V
 105 C (termination x1.10, other resistors x1.15, capacitors x1.10), ff 0.735 V -40 C (x0.90,
 x0.85, x0.90); _wire_2 doubles every wire load. No mismatch is drawn and every comparator trim is
-at code 0 (offset calibration comes with the next issue). The later sections give design runs,
+at code 0 (offset calibration came later). The later sections give design runs,
 each naming its own; the latest sign-off run, at 4df51ab (the lane's die calibrated and trained,
 the offset bench's two dies), has its own section, "CI run at 4df51ab". A dash: the run printed
 no such figure.
@@ -138,7 +138,7 @@ rows *_wire2 of the specification; the lane with doubled wires runs at tt only).
 ## Link model (model/topvane/, one-stage CTLE of 26fc0e6)
 
 Run: the decks ctle_ac (a copy that also writes ctle_ac.txt with wrdata; the committed deck gains
-that output with the CTLE gain issue), th_ts, th_bw and ctle_noise, one at a time with
+that output with the CTLE's second stage), th_ts, th_bw and ctle_noise, one at a time with
 `benches/spice.py DECK --corner C --keep build/blk_C/DECK > build/blk_C/DECK.figs`, then
 `python3 model/topvane/bench.py build/blk_C` (blocks_figures) and
 `python3 model/topvane/gain.py build/blk_C` (gain scan); worktree wip-model at the commit that adds

@@ -192,7 +192,7 @@ Each entry: what failed, its cause, its fix. Newest work last within each block.
   above) and its seam with the next segment, run at 3 ps, came to 3.19 mV at the CTLE output and
   did not decay with warm-up, while seams between segments both at 3 ps stayed under 0.25 mV; the
   lane's seam rule (R11) failed the run. Open: the step cap (or the error control) that keeps the
-  CTLE output within 1 mV of a 1 ps run at every corner is chosen with the corners issue; until
+  CTLE output within 1 mV of a 1 ps run at every corner is chosen with the corners work; until
   then the ff lane stands in signoff/pending.
 - **The CI run at 766ca63 failed on its own pending list.** The sign-off verdict was SIGNOFF FAIL
   with one failed item, "nothing fails under the pending row topvane:spec:lane_cpu_per_ui": the
@@ -544,7 +544,7 @@ Each entry: what failed, its cause, its fix. Newest work last within each block.
   flagged 2 of 28 comparators out of range (slice 2 and 3, comparator 7, both at +31).
 - **CI's load**: with the lane at tt stopped early the run still took 82 minutes; with its
   segments (about 10,000 CPU s) it would not fit 90. Time-outs now 60 (blocks) and 110 (offset)
-  minutes; the cost itself must come down (next issue's budget, G1).
+  minutes; the cost itself must come down (the budget of design review G1).
 - **The next CI run (at a55dfae, after the session) failed too (94 minutes)**: the blocks bench at
   ss ran past its 60 minutes and slice_resolve at ff_wire_2 failed again (fixed above). Causes of
   the time: two calibrations a run in one transient each (offset_cal's seven thresholds in turn,

@@ -10,7 +10,7 @@ test of `make test`; figures quoted elsewhere name the run that made them.
 | Finding | Test or run that shows it | State |
 |---|---|---|
 | R1 Calibration at the wrong common mode | benches/decks/slice_r1.sp in the blocks bench: .op of rx_term + ctle + bias + ladder + cal_ref + one adc_slice in mission and in cal (the T&H tied to cal_ref's level, the ladder in mission); prints r1_buf_cm_mission, r1_buf_cm_cal, r1_buf_cm_diff_mv (target <= 10 mV), r1_ladder_vs_buf_mv, r1_vcm_in_vs_ctle_mv; benches/decks/cal_levels.sp (the four T&Hs clocked, cal_thr stepped): cal_cm_vs_mission_mv | built; cal_cm_vs_mission_mv misses 10 mV at ss (14.5-14.8 mV: the CTLE's common mode above 5/7 vdd and the hold edge's injection, which cal has not; signoff/pending: cal_cm_ss) |
-| R2 Offset measured in the state it was trimmed in | the offset bench (benches/offset_bench.py, command bench `offset`): per named seed, all 28 comparators with delvtrand on every device; the offset before trim and after offset_cal's trims by bisection of a differential level at each slice's T&H inputs in mission (cal = 0, ladder on, on vcm_in), each bisection inside one transient; offset_cal chooses the trims closed loop through d_cosim (seven transients a die, one threshold each through offset_cal's range, after BEFORE's bisection of the same comparators; AFTER with every trim set, thresholds 1-4 and 5-7); prints before_mv, residual_mv and the per-seed figures (rows offset_residual, offset_before_trim) | built; run at tt in the sign-off run (two seeds), not at ss and ff (cost; signoff/pending); the run with vcm_lad moved 20 mV is a planted fault of the corners issue |
+| R2 Offset measured in the state it was trimmed in | the offset bench (benches/offset_bench.py, command bench `offset`): per named seed, all 28 comparators with delvtrand on every device; the offset before trim and after offset_cal's trims by bisection of a differential level at each slice's T&H inputs in mission (cal = 0, ladder on, on vcm_in), each bisection inside one transient; offset_cal chooses the trims closed loop through d_cosim (seven transients a die, one threshold each through offset_cal's range, after BEFORE's bisection of the same comparators; AFTER with every trim set, thresholds 1-4 and 5-7); prints before_mv, residual_mv and the per-seed figures (rows offset_residual, offset_before_trim) | built; run at tt in the sign-off run (two seeds), not at ss and ff (cost; signoff/pending); the run with vcm_lad moved 20 mV is a planted fault of the corners work, not built yet |
 | R3 The lane could not carry its bring-up | the lane bench: the calibration of the lane's own die (offset_bench.calibrate: the front end in cal, offset_cal closed loop, one threshold a transient, seven at once), whose record tb/lane_replay.py replays into rx_core's own offset_cal (cal_trims_match); rx_core from power-on with seq in charge, training through sslms on the first 1024 UI replayed pass after pass until seq leaves TRAIN, lock, then the held-out symbols only (seq_<state>_end_cycle, training_passes, the taps at the gear step, at TRAIN's end and at the end); tb/test_lane_replay.py on the link model's codes; tb/test_rx_core_train.py in the logic bench (16 and 20 dB, gain 0.8, 1.0, 1.2) | built; the full stream with mismatch and its own calibration at tt; the lanes at ss, ff and doubled wires are not run in the sign-off run (cost: signoff/pending, prbs7_errors, corners); a check-stream lane at tt with the lane's die (standalone, 4df51ab's tree before the comparator change: 0 errors in 352 bits, seq reset -> cal -> train -> lock -> mission) |
 | R4 The sampling instant ignored the clock path | benches/decks/th_r4.sp (held value against the input at edge + t_s); th_ts.sp measures t_s in the blocks and lane runs; the lane sets its phase from the link model's best instant less its own t_s and prints model_best_instant_ps, lane_t_s_ps, lane_phase_ps and its own best instant eye_best_instant_ps beside the model's model_eye_best_instant_ps | built at every corner |
 | R5 The PRBS checker locks on all zeros | tb/test_prbs_chk.py: 4,000 zeros leave prbs_chk unlocked with 0 bits checked; tb/test_rx_core.py and tb/test_lane_replay.py: q stuck low / a dead front end stays unlocked; tests/test_lane_rules.py: a decision stream stuck at 0 or out of step fails the lane's direct comparison; the lane fails its run when the checker is not locked throughout, relocks, or disagrees with the direct comparison | built; the planted patch forcing q low in a whole lane run is not (a lane rerun at every corner costs hours; listed in signoff/pending) |
@@ -49,8 +49,26 @@ test of `make test`; figures quoted elsewhere name the run that made them.
 
 | Finding | Test or run that shows it | State |
 |---|---|---|
-| G1 CI cannot hold three full lanes and the offset bench at today's cost | each bench prints its CPU seconds (blocks_cpu_s, lane_cpu_s, lane_cpu_s_per_ui, offset_cpu_s, cpu_s_offset_seeds, lane_cal_cpu_s); the row lane_cpu_per_ui; CI's minutes in each closing note | lane_cpu_per_ui met at tt; a die's calibration runs as seven transients at once (offset_cal's range), so neither the lane's nor the offset bench's calibration is one long transient; the sign-off run holds the full lane and two offset dies at tt only; three full lanes come with the corners issue |
-| G2 The ADC issue as first drafted held three sessions of work | the issue split: ADC, margin, cost and model; logic, mismatch and calibration; corners, flow and AMI | taken |
+| G1 CI cannot hold three full lanes and the offset bench at today's cost | each bench prints its CPU seconds (blocks_cpu_s, lane_cpu_s, lane_cpu_s_per_ui, offset_cpu_s, cpu_s_offset_seeds, lane_cal_cpu_s); the row lane_cpu_per_ui; CI's minutes in each closing note | lane_cpu_per_ui met at tt; a die's calibration runs as seven transients at once (offset_cal's range), so neither the lane's nor the offset bench's calibration is one long transient; the sign-off run holds the full lane and two offset dies at tt only; three full lanes come with the corners work |
+| G2 The ADC work as first drafted held three sessions of work | the work split in three: ADC, margin, cost and model; logic, mismatch and calibration; corners, flow and AMI | taken |
 | G3 Calibration runs where the outer thresholds' errors cannot be seen | the front end's calibration path: analog/cal_ref.sp (a ratiometric string, 5/7 vdd +- (j-4) x 15 mV, decode and one-hot mux) on the T&Hs' cal tie, the ladder in mission during cal; benches/decks/cal_levels.sp in the blocks bench (cal_level_j_mv, cal_level_error_mv, cal_settle_ns, cal_cm_vs_mission_mv); the offset bench's residual at every threshold (residual_j1_mv .. residual_j7_mv) | built for the comparators; the CTLE's offset is not inside the calibrated path (its own offset loop holds it; signoff/pending: calibration_ctle) |
 | G4 The vertical budget contradicts the ADC's range | the model's budget with clipping (budget_clipping_mv), largest held levels of PRBS7/31, Nyquist and 64/64 victims (model_levels_*), the gain scan (model/topvane/gain.py, run by hand) | the model sets the cursor; a gain code is not built |
 | G5 The 1 ps reference window fails at random | every lane run simulates a window of 64 UI at a 1 ps cap beside the production step: ref_ctle_max_mv (<= 2), ref_held_max_mv (<= 1), ref_code_mismatches (0 outside a 1 mV guard around the trip points this run's own decisions bracket), ref_excluded_decisions counted; the run fails on a miss | built at every corner |
+
+## Review of the self-calibrating lane (H1-H13)
+
+| Finding | Test or run that shows it | State |
+|---|---|---|
+| H1 A soft reset after a partial calibration leaves comparators untrimmed | tb/test_rx_core.py (today it asserts the faulty outcome: CAL_CTRL's range survives the soft reset and seq calibrates that range only) | open: seq's calibration over thresholds 1-7 is not built yet |
+| H2 A calibration started from the register in MISSION ends in FAIL | none yet (a cocotb case of cal_start in MISSION counting no error or relock) | open |
+| H3 Bring-up finishes before the CTLE's offset loop settles | none yet (a start-up transient of the loop from an empty Cx at each corner, and seq's timing) | open: every lane run starts with the loop settled |
+| H4 The ladder's own mismatch spends the trim range | the offset bench's offset before trim (it includes the ladder's tap errors); none yet for the ladder's step and centre under mismatch | open: servo and bias devices not resized |
+| H5 Calibration and mission sit at different common modes on a mismatched die | benches/decks/slice_r1.sp and cal_levels.sp without mismatch (signoff/pending: cal_cm_ss) | open: cal_ref rides on 5/7 vdd; the calibrating decks carry no CTLE |
+| H6 Two block decks drive a fixed common mode at every corner | th_ts.sp, th_bw.sp, comp_resolve.sp | open |
+| H7 The lane's two-transient split is never compared with one transient | none yet (64 UI a corner both ways, once) | open |
+| H8 Figures that cannot fail | the lane's cal_trims_match and lane_q_window_disagreements | open |
+| H9 Model constants where the run has figures | the blocks bench's link model (kT/C and the CTLE's input capacitance) | open |
+| H10 The datasheet's training trace shows a failing run | tb/plot_training_trace.py on the logic bench's traces | open: the plot is redrawn from the landing run |
+| H11 Every corner does not fit CI | each bench's CPU seconds; CI's minutes | open: the lane and the offset bench run at tt only |
+| H12 A failing test case counts against the logic bench's row | tb/run_logic.py with tb/listed_misses: a listed case prints apart as MISS and stays out of failures; a listed case that passes or does not run is a failure (tests/test_run_logic.py plants both on a copy of a test module, and checks every listed case against signoff/pending) | fixed: the 20 dB, gain -20 % case is listed (signoff/pending: logic_miss_20db_gain_0_8) |
+| H13 The full lane with its die does not start at ss or ff | `benches/topvane_bench.py lane --corner ss or ff --stream full --seed lane` | open |
