@@ -129,6 +129,12 @@ ROWS = {
         ("energy_pj_per_bit", "Energy (pJ/bit)"),
         ("lane_cpu_s", "Lane CPU (s)"),
     ],
+    "logic": [
+        ("tests", "Tests run"),
+        ("failures", "Failures, listed misses apart"),
+        ("listed_misses", "Listed misses (failed, on signoff/pending)"),
+        ("logic_cpu_s", "Logic bench CPU (s)"),
+    ],
 }
 
 
