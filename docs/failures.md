@@ -574,4 +574,21 @@ Each entry: what failed, its cause, its fix. Newest work last within each block.
   level is also ratiometric (5 % low at ss) against the ladder's fixed steps. Fix: not made yet
   (centre cal_ref's level on vcm_in; signoff/pending: offset_residual, cal_cm_ss). At ff: 8.25 mV,
   three trims saturated (F6).
-
+- **A seventh trim bit missed F6 at ff and broke resolve at ss** (a comparator-level study at
+  19b9383's cells, decks comp_trim, comp_resolve, comp_mc and comp_cin copied for 7 bits, seed
+  comp_mc_a, 32 draws; nothing committed). Candidate A: sign + 6 bits (MSB 34 cu, 8-fin switch),
+  24-fin sign switches, 4-fin xp/xn resets, 48-fin latch tail, a doubled output stage: range at
+  threshold 0 135 / 220 / 90 mV at tt / ss / ff, 1.10 / 1.49 / 0.79 of 5 sigma; at ss thresholds
+  1 and 7 never trip at code 63 pushing outward (trips bisected to -412 / +423 mV). Candidate B
+  (A with 4 kohm preamp loads): 1.29 / 1.29 / 1.04, but code 63 then fails at tt and ss too.
+  Cause: the trim's reach is about 2.4x larger at ss than at ff (preamp gain 0.83 against 1.10,
+  capacitors +-10 %, the latch's own spread), and the preamp's swing at threshold 1 (pa - pb
+  saturates near 0.17 V at ss) cannot carry a code sized for ff. Fix: not found; a trim whose
+  reach tracks the corner, or more preamp swing (signoff/pending: f6_trim_range).
+- **The held input moves the trip point through the reset phase** (found in the same study): at
+  ss the input held during the reset moves the trip point by +-1.6 mV at code 0 and spreads it
+  5.5 mV at code 31; comp_trim's DC input cannot show it. Fix: not made; the offset
+  bench measures its trip points in the assembled front end, where the effect is included.
+- **comp_resolve aborts instead of printing 1e6** when a comparator never toggles q: its later
+  meas statements fail and benches/spice.py stops the run. The figure is then missing, which fails
+  the bench (never a pass), but the deck's own wrong-decision figure is never printed. Fix: not made.
