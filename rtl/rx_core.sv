@@ -3,7 +3,9 @@
 //   regs        APB3 slave on pclk = rx_clk; its controls and the status of every block
 //   seq         bring-up: RESET -> CAL -> TRAIN -> LOCK -> MISSION (time-outs, flags)
 //   offset_cal  per-comparator trims from rx_deser's sym while cal = 1 (trim, cal, cal_thr out)
-//   sslms       adapts ffe's cm1, cp1 and dfe's h1, level, offset from dfe's d and err
+//   sslms       adapts ffe's cm1, cp1 and dfe's h1, level, offset from dfe's d and err; the dfe's
+//               error slicer takes sslms's err_level (the level with sslms's dither while it
+//               adapts, the level itself otherwise; TAPS1 reads the level)
 //   prbs_chk    checks rx_data;  prbs_gen  self-test words (near-end loopback)
 //   eye_scan    second decision on dfe's z against d
 //
@@ -12,7 +14,8 @@
 //   q[27:0]     slice k comparator j (1..7) at q[7k+j-1]
 //   APB3 slave  psel, penable, pwrite, paddr[7:0], pwdata[31:0] -> prdata[31:0], pready (= 1),
 //               pslverr; pclk = rx_clk, presetn = por_n synchronised to rx_clk (regs.sv's map)
-//   rx_clk      clk_core = ck_ph[0] / 8;  rx_data[31:0], rx_valid, rx_err[31:0] (dfe's d, err)
+//   rx_clk      clk_core = ck_ph[0] / 8;  rx_data[31:0], rx_valid, rx_err[31:0] (dfe's d, err;
+//               err against err_level, so dithered while sslms adapts)
 //   trim[167:0] comparator i = 7k + j - 1 at trim[6i+5:6i] = {ts, t4..t0};  cal, cal_thr[2:0]
 //               (offset_cal: the front end puts every T&H input at threshold cal_thr's level
 //               while cal = 1)
@@ -173,7 +176,7 @@ module rx_core (
   // ---- equaliser and its adaptation ----
   logic signed [5:0] cm1, cp1;
   logic signed [7:0] h1, offset;
-  logic [9:0]   level;
+  logic [9:0]   level, err_level;           // sslms's level (TAPS1) and the error slicer's
   logic [351:0] y;
   logic         y_valid;
   ffe u_ffe (
@@ -183,7 +186,7 @@ module rx_core (
 
   logic [383:0] z;
   dfe u_dfe (
-    .clk(clk_core), .rst_n(rst_core_n), .in_valid(y_valid), .y(y), .h1(h1), .level(level),
+    .clk(clk_core), .rst_n(rst_core_n), .in_valid(y_valid), .y(y), .h1(h1), .level(err_level),
     .offset(offset), .d(rx_data), .err(rx_err), .z(z), .out_valid(rx_valid)
   );
 
@@ -216,7 +219,7 @@ module rx_core (
     .offset_init(offset_init), .en(lms_en_c), .freeze(lms_freeze_c),
     .en_cm1(en_cm1), .en_cp1(en_cp1), .en_h1(en_h1), .en_level(en_level),
     .en_offset(en_offset), .gear(lms_gear_c), .in_valid(rx_valid), .d(rx_data), .err(rx_err),
-    .cm1(cm1), .cp1(cp1), .h1(h1), .level(level), .offset(offset),
+    .cm1(cm1), .cp1(cp1), .h1(h1), .level(level), .offset(offset), .err_level(err_level),
     .moved(lms_moved), .upd_count(lms_upd_count)
   );
 

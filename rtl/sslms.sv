@@ -37,12 +37,32 @@
 // ~load, whatever the per-tap enables) since load or rst_n, saturating at 65535. moved[i] is 1
 // for one cycle, with the new tap value, when an adaptation changed tap i (0 cm1, 1 cp1, 2 h1,
 // 3 level, 4 offset); never on load.
+// Dither of the error slicer (DITHER = 1). The dfe's error slicer takes err_level, not level:
+//   err_level = clamp(level + u, 0, 1023),  u = lfsr[4:0] - 16 (-16..15) while en & ~freeze,
+//   else u = 0, so err_level = level (bench mode, freeze, CAL: the error signs of the level);
+// lfsr is a PRBS15 (x^15 + x^14 + 1, all ones after rst_n) that steps 5 times on every in_valid
+// word (u of successive words are disjoint 5-bit runs of the sequence; period 32767 words;
+// mean u -0.5). Why: with small side taps z = 16 x + ... moves in steps of 32 (one ADC code),
+// so e_k = z_k - level a_k takes a few values and each sign-sign sum is a staircase in the taps,
+// flat between the points where a class of codes changes its error sign: the taps run until
+// such a point and stop on it, not at the cursors. On the link model's 20 dB channel at gain
+// 0.8 (h0 62 mV, h1 6.6 mV) the loop stopped at h1 14-15, offset 2-3, level 64-65 (zero forcing
+// h1 7, level 66), a point where mission adaptation (gear 3) moves the decisions of counts 3 and
+// 4 (x = -+1) between the comparator at 0 mV and those at -+30 mV: 3 errors in 33,056 bits, 2.0e-4 over
+// 873,088. A dither of one code (32 z units), uniform, under the error slicer makes
+// E[sign(e - u)] linear in e within a code, so the sums are smooth in the taps and the loop
+// settles at the linear taps (there h1 8, level 66, offset 5, cm1 -1: no error in 873,088 bits;
+// rtl/README.md, sslms).
+// d never sees the dither: the data slicer's thresholds do not use the level.
 // Widths: cm1, cp1 6 b signed (-32..31); h1, offset 8 b signed (-128..127); level 10 b unsigned
-// (0..1023). Latency: d, err of word n at the edge ending cycle t -> taps from cycle t+1 (one edge).
+// (0..1023). Latency: d, err of word n at the edge ending cycle t -> taps from cycle t+1 (one edge);
+// err_level follows the taps and en/freeze in the same cycle (combinational from registers and
+// those inputs).
 module sslms #(
   parameter int FRAC      = 12,  // fractional bits below each tap's LSB
   parameter int GEAR0     = 6,   // gear 0: 2^-GEAR0 of an LSB a sign
-  parameter int GEAR_STEP = 2    // each gear divides the step by 2^GEAR_STEP
+  parameter int GEAR_STEP = 2,   // each gear divides the step by 2^GEAR_STEP
+  parameter bit DITHER    = 1'b1 // 1: err_level carries the dither while adapting
 ) (
   input  logic                clk,
   input  logic                rst_n,
@@ -68,6 +88,7 @@ module sslms #(
   output logic signed [7:0]   h1,           // dfe.sv
   output logic [9:0]          level,        // dfe.sv
   output logic signed [7:0]   offset,       // dfe.sv
+  output logic [9:0]          err_level,    // dfe.sv's level: level plus the dither (above)
   output logic [4:0]          moved,        // tap i changed this cycle (0 cm1 .. 4 offset)
   output logic [15:0]         upd_count     // words adapted on since load or rst_n
 );
@@ -150,6 +171,22 @@ module sslms #(
     n_offset = sat(AW'(acc_offset) + step(g_offset, gear), LO8,  HI8);
   end
 
+  // ---- dither of the error slicer ----
+  logic [14:0] lfsr;                                // PRBS15, x^15 + x^14 + 1
+
+  function automatic logic [14:0] lfsr5(input logic [14:0] s);
+    logic [14:0] t;
+    t = s;
+    for (int i = 0; i < 5; i++) t = {t[13:0], t[14] ^ t[13]};
+    return t;
+  endfunction
+
+  logic signed [4:0]  dith;                         // u: lfsr[4:0] - 16 (MSB inverted)
+  logic signed [11:0] lvl_d;                        // level + u, -16..1038
+  assign dith  = (DITHER && en && !freeze) ? $signed({~lfsr[4], lfsr[3:0]}) : 5'sd0;
+  assign lvl_d = $signed({2'b00, acc_level[FRAC +: 10]}) + {{7{dith[4]}}, dith};
+  assign err_level = (lvl_d < 0) ? 10'd0 : (lvl_d > 12'sd1023) ? 10'd1023 : lvl_d[9:0];
+
   logic upd;                                        // adapt on this word
   assign upd = in_valid & en & ~freeze & ~load;
 
@@ -165,6 +202,7 @@ module sslms #(
       prev_valid <= 1'b0;
       pd         <= '0;
       perr       <= 1'b0;
+      lfsr       <= '1;
     end else begin
       moved <= '0;
       if (load) begin
@@ -201,6 +239,7 @@ module sslms #(
         prev_valid <= 1'b1;
         pd         <= d[31:30];
         perr       <= err[31];
+        lfsr       <= lfsr5(lfsr);
       end
     end
 

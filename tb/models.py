@@ -530,15 +530,25 @@ class SsLms:
         acc_level += g_level << sh;  acc_offset += g_offset << sh;  sh = FRAC - 6 - 2 gear,
     each saturated to [min << FRAC, (max << FRAC) + 2^FRAC - 1]. cp1_lag = 1 gives the
     regressor a_{k-1} for cp1 (the design that failed: see rtl/sslms.sv's header).
+
+    Dither of the error slicer (dither=True, the RTL's DITHER = 1): a PRBS15 (x^15 + x^14 + 1,
+    all ones after rst_n) steps 5 times on every in_valid word; while the block adapts (en and
+    not freeze) err_level = clamp(level + u, 0, 1023) with u = lfsr[4:0] - 16 (-16..15 in z
+    units, one ADC code), else err_level = level. err_level(en, freeze) is the port value in
+    the cycle before clock() (the dfe's error slicer takes it).
     """
     FRAC = 12
     NAMES = ("cm1", "cp1", "h1", "level", "offset")
     RANGE = {"cm1": (-32, 31), "cp1": (-32, 31), "h1": (-128, 127), "level": (0, 1023),
              "offset": (-128, 127)}
     SIGN = {"cm1": -1, "cp1": -1, "h1": 1, "level": 1, "offset": 1}
+    LFSR_SEED = 0x7FFF
+    DITHER_STEPS = 5          # LFSR steps a word: u of successive words are disjoint bit runs
 
-    def __init__(self, cp1_lag=2):
+    def __init__(self, cp1_lag=2, dither=True):
         self.cp1_lag = cp1_lag
+        self.dither_on = dither
+        self.lfsr = self.LFSR_SEED
         self.acc = {n: 0 for n in self.NAMES}
         self.prev_valid = False
         self.pd = 0           # d_30 (bit 0) and d_31 (bit 1) of the previous word
@@ -548,6 +558,16 @@ class SsLms:
 
     def taps(self):
         return {n: self.acc[n] >> self.FRAC for n in self.NAMES}
+
+    def dither(self, en=0, freeze=0):
+        """u in this cycle: lfsr[4:0] - 16 while adapting (en, not freeze), else 0."""
+        if not (self.dither_on and en and not freeze):
+            return 0
+        return (self.lfsr & 0x1F) - 16
+
+    def err_level(self, en=0, freeze=0):
+        """The error slicer's level in this cycle (the err_level port)."""
+        return min(max(self.taps()["level"] + self.dither(en, freeze), 0), 1023)
 
     def sums(self, d, err):
         a = [2 * ((d >> k) & 1) - 1 for k in range(32)]
@@ -588,6 +608,8 @@ class SsLms:
             self.prev_valid = True
             self.pd = (d >> 30) & 3
             self.perr = (err >> 31) & 1
+            for _ in range(self.DITHER_STEPS):
+                self.lfsr = ((self.lfsr << 1) | (((self.lfsr >> 14) ^ (self.lfsr >> 13)) & 1)) & 0x7FFF
 def eye_scan(z, d, voff, side, n_bits, mask=0xFFFFFFFF):
     """rtl/eye_scan.sv over a symbol stream from its start: s_k = (z_k >= voff); symbol k is
     taken when mask[k mod 32] = 1 and d_k != side (side 0 the ones' rail, 1 the zeros'),

@@ -1,6 +1,7 @@
-"""sslms: bit-exact against models.SsLms (taps, moved, upd_count every cycle) on random d/err
-streams in each gear, saturation at every tap's ends, freeze, load, the enables, no c0, and a
-closed loop with models.ffe / models.dfe around the DUT on a stated channel."""
+"""sslms: bit-exact against models.SsLms (taps, moved, upd_count and err_level every cycle) on
+random d/err streams in each gear, saturation at every tap's ends, freeze, load, the enables, the
+error slicer's dither, no c0, and a closed loop with models.ffe / models.dfe around the DUT on a
+stated channel (the dfe's level is the DUT's err_level, as in rx_core)."""
 import random
 
 import numpy as np
@@ -53,9 +54,12 @@ async def reset(dut, start_clock=True):
     return SsLms()
 
 
-def check(dut, m, what):
+def check(dut, m, what, en=0, freeze=0):
+    """Taps, moved, upd_count and err_level (with this cycle's en, freeze) against the model."""
     got = read_taps(dut)
     assert got == m.taps(), f"{what}: taps {got} != model {m.taps()}"
+    el = int(dut.err_level.value)
+    assert el == m.err_level(en, freeze), f"{what}: err_level {el} != model {m.err_level(en, freeze)}"
     assert int(dut.moved.value) == m.moved, f"{what}: moved {int(dut.moved.value):05b} != {m.moved:05b}"
     assert int(dut.upd_count.value) == m.count, f"{what}: upd_count {int(dut.upd_count.value)} != {m.count}"
 
@@ -65,7 +69,7 @@ async def cycle(dut, m, what, **inp):
     set_inputs(dut, **inp)
     m.clock(**inp)
     await FallingEdge(dut.clk)
-    check(dut, m, what)
+    check(dut, m, what, inp.get("en", 0), inp.get("freeze", 0))
 
 
 def biased_word(rng, bias):
@@ -205,12 +209,54 @@ async def test_sslms_freeze_load(dut):
 
 
 @cocotb.test()
+async def test_sslms_dither(dut):
+    """err_level, the dfe's error-slicer level: level + u while adapting (en, not freeze), u =
+    lfsr[4:0] - 16 of a PRBS15 (x^15 + x^14 + 1, all ones after rst_n) stepped 5 times a valid
+    word, so u of word j is the stream's bits 5j + 10 .. 5j + 14 (models.prbs_stream(15, 14),
+    its newest bit at u's bit 0); over the first 1024 words u takes all of -16..15 with a mean
+    within 1 of the period's -0.5 (-1.3: the seed's run of ones starts it low); it
+    holds on a word without in_valid; err_level = level with en = 0 or freeze (the taps held
+    by en_<tap> = 0 still take the dither); it saturates at 0 and 1023. Bit-exact with the
+    model every cycle (the other tests check err_level too)."""
+    m = await reset(dut)
+    hold = (0, 0, 0, 0, 0)                  # no tap moves: err_level - level is u alone
+    await cycle(dut, m, "load", load=1, init={"level": 500})
+    stream = models.prbs_stream(15, 14, 15 + 5 * 1100)
+    us = []
+    for j in range(1, 1025):
+        await cycle(dut, m, f"word {j}", in_valid=1, d=0, err=0, gear=0, en=1, en_taps=hold)
+        bits = stream[5 * j + 10: 5 * j + 15][::-1]                # u's bits 0..4, newest first
+        want = sum(int(b) << i for i, b in enumerate(bits)) - 16
+        u = int(dut.err_level.value) - 500
+        assert u == want, f"word {j}: u {u}, PRBS15 run {want}"
+        us.append(u)
+    assert sorted(set(us)) == list(range(-16, 16)), f"u takes {sorted(set(us))}"
+    assert abs(np.mean(us) + 0.5) <= 1.0, f"mean u {np.mean(us):.2f}"
+    u_last = us[-1]
+    for t in range(4):                      # no in_valid: the LFSR holds
+        await cycle(dut, m, f"idle {t}", in_valid=0, gear=0, en=1, en_taps=hold)
+        assert int(dut.err_level.value) - 500 == u_last
+    await cycle(dut, m, "en 0", in_valid=1, d=0, err=0, gear=0, en=0)
+    assert int(dut.err_level.value) == 500
+    await cycle(dut, m, "freeze", in_valid=1, d=0, err=0, gear=0, en=1, freeze=1)
+    assert int(dut.err_level.value) == 500
+    for lvl, rail in ((5, 0), (1020, 1023)):
+        await cycle(dut, m, f"load {lvl}", load=1, init={"level": lvl})
+        seen = set()
+        for t in range(64):
+            await cycle(dut, m, f"level {lvl} word {t}", in_valid=1, d=0, err=0, gear=0, en=1,
+                        en_taps=hold)
+            seen.add(int(dut.err_level.value))
+        assert rail in seen and min(seen) >= 0 and max(seen) <= 1023, f"level {lvl}: {sorted(seen)}"
+
+
+@cocotb.test()
 async def test_sslms_no_c0(dut):
     """c0 never adapts (design review R10): sslms has no c0 port, and its tap outputs are
     exactly cm1, cp1, h1, level, offset (ffe.sv holds c0 at +16)."""
     names = {h._name for h in dut}
     assert not any(n.lower().startswith("c0") for n in names), f"a c0 handle: {sorted(names)}"
-    for n in NAMES + ("moved", "upd_count"):
+    for n in NAMES + ("err_level", "moved", "upd_count"):
         assert n in names, f"no output {n}"
     src = open(__import__("pathlib").Path(__file__).resolve().parent.parent / "rtl" / "ffe.sv").read()
     assert "lvl16" in src and "c0 is fixed at +16" in src
@@ -293,7 +339,9 @@ def model_loop(counts, nwords, cp1_lag):
     sched = [g for g, n in GEARS for _ in range(n)]
     hist = []
     for t in range(nwords):
-        feed = link.step(m.taps())
+        taps = m.taps()
+        taps["level"] = m.err_level(en=1)
+        feed = link.step(taps)
         if feed:
             m.clock(in_valid=1, d=feed[1], err=feed[2], gear=sched[t], en=1)
         else:
@@ -316,6 +364,7 @@ async def closed_loop(dut, pulse):
     errors, nchecked, zabs, levels, worst = 0, 0, [], [], {n: 0.0 for n in TOL}
     for t in range(nwords):
         taps = read_taps(dut)
+        taps["level"] = int(dut.err_level.value)      # the dfe's error slicer takes err_level
         feed = link.step(taps)
         if feed:
             await cycle(dut, m, f"loop word {t}", in_valid=1, d=feed[1], err=feed[2],

@@ -10,7 +10,7 @@ vector, and symbol 0 is the earliest in time (word bit i = symbol 32n+i).
 | thermo_decode | therm[223:0] -> cnt[95:0] (32 x 3 b count of ones) | combinational |
 | ffe | clk, rst_n, in_valid, c_in[95:0], cm1[5:0] s, cp1[5:0] s -> y[351:0] (32 x 11 b signed), y_valid | 2 clk_core cycles (one waits for the next word) |
 | dfe | clk, rst_n, in_valid, y[351:0], h1[7:0] s, level[9:0] u, offset[7:0] s (0 if unconnected) -> d[31:0], err[31:0] (1 = negative), z[383:0] (32 x 12 b signed), out_valid | 1 clk_core cycle; h1, level, offset apply one cycle after they change |
-| sslms | clk, rst_n, load, cm1_init, cp1_init, h1_init, level_init, offset_init, en, freeze, en_cm1, en_cp1, en_h1, en_level, en_offset, gear[1:0], in_valid, d[31:0], err[31:0] -> cm1[5:0] s, cp1[5:0] s, h1[7:0] s, level[9:0] u, offset[7:0] s, moved[4:0], upd_count[15:0] | taps change at the edge that takes the word |
+| sslms | clk, rst_n, load, cm1_init, cp1_init, h1_init, level_init, offset_init, en, freeze, en_cm1, en_cp1, en_h1, en_level, en_offset, gear[1:0], in_valid, d[31:0], err[31:0] -> cm1[5:0] s, cp1[5:0] s, h1[7:0] s, level[9:0] u, offset[7:0] s, err_level[9:0] u (the dfe's level: level + dither while adapting), moved[4:0], upd_count[15:0] | taps change at the edge that takes the word; err_level combinational from them, en and freeze |
 | prbs_gen | clk, rst_n, en, load, sel[2:0], inj_err -> word[31:0], word_valid | 1 cycle |
 | prbs_chk | clk, rst_n, en (0 clears), sel[2:0] (a change while en clears the lock, no error counted), in_valid, din[31:0] -> locked, err_count[31:0], bit_count[31:0], relock_count[15:0] | counts 1 cycle after the word |
 | regs | APB3 slave pclk (= rx_clk), presetn, psel, penable, pwrite, paddr[7:0], pwdata[31:0] -> prdata[31:0], pready (= 1), pslverr; controls out, status in (map below) | zero wait states; a write acts on its access edge (a pulse is high the next cycle); prdata sampled on the setup edge |
@@ -195,6 +195,19 @@ runs towards its rail and h1 follows to 127 (docs/training_trace.png, top). The 
 20 scans (4096 bits a point over both rails, one of 2^17 + 3 bits: 29080 mismatches at voff 102)
 equal models.eye_scan on the words the scan saw.
 
+Since then LMS_CTRL resets with en_cp1 = 0 (the 16 dB misses above) and sslms dithers its error
+slicer (section sslms, "Dither"). `.venv/bin/python tb/run_logic.py rx_core_train` on branch
+wip-lms: 7 passed (the six cases and the long eye scan); the whole bench 104 passed, 0 failed.
+
+| Case | taps at TRAIN's end cm1 cp1 h1 level offset | within SPAN from TRAIN cycle | mission (32768 bits; checker 33056) |
+|---|---|---|---|
+| 16 dB, gain 1.0 | 0 0 0 105 3 | 133 | 0 errors; checker 0 |
+| 16 dB, gain 1.2 | 0 0 0 110 1 | 123 | 0 errors; checker 0 |
+| 16 dB, gain 0.8 | -1 0 0 88 5 | 101 | 0 errors; checker 0 |
+| 20 dB, gain 1.0 | -1 0 9 82 6 | 96 | 0 errors; checker 0 |
+| 20 dB, gain 1.2 | 0 0 22 86 5 | 106 | 0 errors; checker 0 |
+| 20 dB, gain 0.8 | -1 0 8 66 5 | 23 | 0 errors; checker 0 (without the dither: 0 0 15 64 2, 3 errors) |
+
 ## Register block (rtl/regs.sv)
 
 APB3 on pclk = rx_clk, zero wait states (pready = 1), byte addresses, one register a word
@@ -275,10 +288,54 @@ Control (priority): rst_n clears taps, fractions, history, moved, upd_count; loa
 a word with in_valid & en & en_<tap>. Sequencer view: moved[i] pulses for one cycle, with the new
 value, when adaptation changed tap i (0 cm1, 1 cp1, 2 h1, 3 level, 4 offset; never on load);
 upd_count counts the words adapted on (in_valid & en & ~freeze & ~load) since load or rst_n,
-saturating at 65535. Parameters FRAC, GEAR0 (6), GEAR_STEP (2); GEAR0 + 3 GEAR_STEP <= FRAC.
+saturating at 65535. Parameters FRAC, GEAR0 (6), GEAR_STEP (2); GEAR0 + 3 GEAR_STEP <= FRAC;
+DITHER (1).
 
-Integration (rx_core is not changed on this branch): sslms.d, .err, .in_valid from dfe.d, .err,
-.out_valid; sslms.cm1, .cp1 to ffe; .h1, .level, .offset to dfe; dfe.z (symbol k at
+Dither. The dfe's error slicer takes err_level = clamp(level + u, 0, 1023), u = lfsr[4:0] - 16
+(-16..15 in z units: one ADC code) while en & ~freeze, else err_level = level (bench mode, CAL
+and freeze give the error signs of the level itself; TAPS1 reads the level). lfsr is a PRBS15
+(x^15 + x^14 + 1, all ones after rst_n) stepped 5 times on every in_valid word, so successive
+u are disjoint 5-bit runs of the sequence (period 32767 words, mean -0.5; the first 1024 words
+from the seed average -1.3). The data slicer never sees it (its thresholds do not use the level).
+Why: with small side taps z moves in steps of one code (32), so e_k = z_k - level a_k takes a few
+values and every sign-sign sum is a staircase in the taps, flat between the points where a class
+of codes changes its error sign; the loop runs until such a point and stays on it. On the
+logic bench's 20 dB case at gain 0.8 (h0 62 mV, h1 6.6 mV, CTLE offset +4.3 mV) it stopped at
+h1 14-15, offset 2-3, level 64-65 with cm1 0 / -1 (zero forcing: h1 7, level 66, cm1 -1), a point
+where mission adaptation moves the decisions of counts 3 and 4 between the comparator at 0 mV
+and those at -+30 mV: 3 errors in 33,056 bits. A uniform dither of one code under the error
+slicer makes E[sign(e - u)] linear in e within a code, so the sums are smooth in the taps and
+the loop settles at the linear taps. Figures (exploration: rx_core's loop in Python with
+models.SsLms on the codes that the logic bench drove, bit-exact with the RTL's taps every cycle
+with and without the dither, and on longer streams of the same front end and comparators, new
+noise seeds; not a committed run):
+
+| 20 dB, gain 0.8: loop on | taps in mission cm1 cp1 h1 level offset | mission errors |
+|---|---|---|
+| the 3-bit codes (the product before the dither) | 0/-1 0 14/15 64/65 2/3 | 144 in 692,544 |
+| the same, taps frozen at TRAIN's end | 0 0 14 64 2 | 0 in 692,544 (on the edge: h1 15 gives 148 in 1,278,900) |
+| the samples, unquantised | -1/0 0 7 65/66 4/5 | 0 in 692,544 |
+| a 15 mV quantiser (unclipped) | -2/-1 0 7/8 64/65 5 | 0 in 692,544 |
+| a 30 mV quantiser, unclipped (clipping is not the cause) | 0/-1 0 14/15 64/65 2/3 | 168 in 692,544 (168 clipped too) |
+| the 3-bit codes, TO_TRAIN 8192 | 0/-1 0 14/15 64/65 2/3 | 91 in 495,936 |
+| the 3-bit codes, level held at 56 / 66 / 72 | h1 7-8 / 12-13 / 7-8 | 5 / 87 / 3 in 692,544 |
+| the 3-bit codes, offset held at 0 | 0/-1 0 15/16 64/65 0 | 547 in 692,544 |
+| the 3-bit codes with the dither | -1 0 8 66 5 at TRAIN's end | 0 in 873,088 (two seeds; without it 173) |
+
+With the dither the six cases of tb/test_rx_core_train.py end as in the table under "Benches",
+and over 436,544 mission bits a case and seed (two seeds) every case has 0 errors (without it,
+0 but the 20 dB gain 0.8 case: 82 and 91). Fixed taps on that case's 33,056 mission bits and
+on 1,278,900 bits, against the link model's statistical eye at the same instant (stat.py with
+the CTLE offset as a DC shift, the dfe's offset and the four slices' residual offsets): 0 0 15
+offset 2: 3 and 148 errors, the model 3.6 expected; -1 0 14 offset 2: 18 and 758, model 19;
+0 0 14 offset 2: 0 and 0, model 5e-5; the model's widest-eye taps -1 2 11: 0 and 0, model 5e-5;
+the dithered taps -1 0 8 offset 5: 0 and 1, model 0.011. The loop still stops short of the
+widest eye's taps (c+1 stays held; the linear taps are not the BER optimum), but far from the
+quantiser's edges.
+
+Integration: sslms.d, .err, .in_valid from dfe.d, .err,
+.out_valid; sslms.cm1, .cp1 to ffe; .h1, .offset and .err_level (to dfe.level) to dfe, .level to
+regs (TAPS1); dfe.z (symbol k at
 z[12k+11:12k], 12 b signed, the sample d_k was decided on, registered with d and err) to eye_scan.
 Loop latency: a tap change at the edge that takes word n's d, err reaches the ffe's y register
 and the dfe's threshold register at the next edge, and the decisions at the edge after that
@@ -300,17 +357,21 @@ edge; worst setup arrival in ps:
 | dfe now (rerun with the merged script: 1173.7 / 1791.9) | 1174 | 1792 |
 | sslms | 1214 | 1830 |
 
-Tests (`.venv/bin/python tb/run_logic.py sslms`, 7 testcases; `dfe`, 4): sslms bit-exact with
-models.SsLms every cycle (taps, moved, upd_count) on random streams in each gear, the word
-edges, saturation at both ends of every tap, freeze / en / per-tap enables / load (zero
-fraction, priority) / rst_n, no c0 port, and two closed loops with the DUT in rx_core's loop
-(models.ffe, models.dfe; PRBS7 through h = (0.1, 1, 0.35, h2) x 2 LSB with 0.3 LSB DC and
+Tests (`.venv/bin/python tb/run_logic.py sslms`, 8 testcases; `dfe`, 4): sslms bit-exact with
+models.SsLms every cycle (taps, moved, upd_count, err_level) on random streams in each gear, the
+word edges, saturation at both ends of every tap, freeze / en / per-tap enables / load (zero
+fraction, priority) / rst_n, the dither (u of each word against models.prbs_stream(15, 14),
+all of -16..15 in 1024 words, held without in_valid, off with en = 0 or freeze, saturation at 0
+and 1023), no c0 port, and two closed loops with the DUT in rx_core's loop, the dfe's level its
+err_level (models.ffe, models.dfe; PRBS7 through h = (0.1, 1, 0.35, h2) x 2 LSB with 0.3 LSB DC and
 0.25 LSB rms noise, h2 = 0.1 and 0; zero taps; gears 0..3 over 512/256/256/512 words): from word
 1024 every word's cm1, cp1, h1, offset within 1, 1.5, 3, 2 of zero forcing, the level within 3
 of the mean |z|, and no decision error in words 1024..1535. The noise dithers the 3-bit
 quantiser: without it the codes' linear first post-cursor is 1.13 instead of 1.4 (x units) and
 the loop settles at the codes' least mean |e| (cp1 about -2.5, h1 about 6), not at the stated
-channel's zero forcing (exploration with models.SsLms, not a committed run).
+channel's zero forcing (exploration with models.SsLms, not a committed run). sslms's dither does
+the same for the error slicer where the front end's noise is far below a code (largest distance
+from zero forcing with it, h = 0.1: h1 0.47, offset 0.10; before it 1.47 and 0.90).
 
 ## rx_core: every block wired (rtl/rx_core.sv)
 
@@ -331,6 +392,7 @@ seq, offset_cal, sslms, eye_scan, prbs_gen and prbs_chk around it; its header gi
 | sslms en | lms_en & (manual \| seq adapt_en) |
 | sslms freeze | lms_freeze \| (~manual & seq freeze) |
 | sslms gear | manual ? lms_gear : max(seq gear, lms_gear) |
+| dfe level | sslms err_level (the level, dithered while sslms adapts: rx_err is its error sign) |
 | sslms load | seq load_taps \| CMD tap_load \| the first cycle after a soft reset's release |
 | sslms en_cm1 .. en_offset, *_init | LMS_CTRL, TAP_INIT0/1 |
 | offset_cal start | seq cal_start \| CMD cal_start (it reads rx_deser's sym, never the loopback); thr_first, thr_last = CAL_CTRL |
@@ -359,8 +421,8 @@ seq, offset_cal, sslms, eye_scan, prbs_gen and prbs_chk around it; its header gi
   CHK_RELOCKS; sslms's moved and upd_count are not readable either (map version 1.1).
 - Synthesis and lint: `yosys -p "read_slang rtl/{rx_deser_slice,rx_deser,thermo_decode,ffe,dfe,
   sslms,prbs_gen,prbs_chk,regs,seq,offset_cal,eye_scan,rx_core}.sv; hierarchy -top rx_core;
-  synth -top rx_core; stat"` passes (47 s): 32,584 generic cells, 2,876 flops (31,963 and
-  2,867 before offset_cal's range and CAL_CTRL, same command). `verilator
+  synth -top rx_core; stat"` passes (71 s): 33,241 generic cells, 2,891 flops (32,584 and 2,876
+  before sslms's dither; 31,963 and 2,867 before offset_cal's range and CAL_CTRL, same command). `verilator
   --lint-only -Wall -Wno-DECLFILENAME` over the same files: rx_core.sv clean (its unused seq
   and sslms outputs and rst_q under lint pragmas); the 7 warnings left are sslms.sv's unused
   bits. No timing estimate of the whole core was run.
