@@ -12,15 +12,15 @@
 // z_k = 16 x_k + cm1 x_{k+1} + cp1 x_{k-1} - offset - h1 a_{k-1}, so de/dcm1 = x_{k+1},
 // de/dcp1 = x_{k-1}, de/dh1 = -a_{k-1}, de/dlevel = -a_k, de/doffset = -1. Descending e^2 with the
 // signs of e and of the data (x_j ~ a_j) gives cm1 -= mu s a_{k+1}, cp1 -= mu s a_{k-1},
-// h1 += mu s a_{k-1}, level += mu s a_k, offset += mu s: the brief's five gradients, each sign
+// h1 += mu s a_{k-1}, level += mu s a_k, offset += mu s, each sign
 // checked. c0 never adapts (design review R10): it stays +16 in ffe.sv and this block has no c0.
 // cp1's regressor is a_{k-2}, not a_{k-1}: with a_{k-1}, cp1 and h1 read the same correlation
 // with opposite signs (acc_cp1 + acc_h1 never changes, so from zero taps cp1 = -h1 and cp1 never
 // finds its own value: "Design failures and their fixes", section "Logic"). The DFE tap takes
 // the first post-cursor; cp1 is then left the one tap that reaches the second,
 // g_2 = 16 p_2 + cp1 p_1, whose slope in cp1 has the sign of p_1 (> 0: the residual first
-// post-cursor after the CTLE), so cp1 -= mu s a_{k-2} descends it. This is the brief's gradient
-// for cp1 with a_{k-2} in place of a_{k-1}; the other four are the brief's.
+// post-cursor after the CTLE), so cp1 -= mu s a_{k-2} descends it. This is the usual gradient
+// for cp1 with a_{k-2} in place of a_{k-1}.
 //
 // Word edges: the terms of symbols 0 and 1 that need d_{-1}, d_{-2} take d_31, d_30 of the
 // previous word; symbol 31's cm1 term needs d_0 of the next word, so the previous word's err_31
@@ -37,22 +37,12 @@
 // ~load, whatever the per-tap enables) since load or rst_n, saturating at 65535. moved[i] is 1
 // for one cycle, with the new tap value, when an adaptation changed tap i (0 cm1, 1 cp1, 2 h1,
 // 3 level, 4 offset); never on load.
-// Dither of the error slicer (DITHER = 1). The dfe's error slicer takes err_level, not level:
-//   err_level = clamp(level + u, 0, 1023),  u = lfsr[4:0] - 16 (-16..15) while en & ~freeze,
-//   else u = 0, so err_level = level (bench mode, freeze, CAL: the error signs of the level);
-// lfsr is a PRBS15 (x^15 + x^14 + 1, all ones after rst_n) that steps 5 times on every in_valid
-// word (u of successive words are disjoint 5-bit runs of the sequence; period 32767 words;
-// mean u -0.5). Why: with small side taps z = 16 x + ... moves in steps of 32 (one ADC code),
-// so e_k = z_k - level a_k takes a few values and each sign-sign sum is a staircase in the taps,
-// flat between the points where a class of codes changes its error sign: the taps run until
-// such a point and stop on it, not at the cursors. On the link model's 20 dB channel at gain
-// 0.8 (h0 62 mV, h1 6.6 mV) the loop stopped at h1 14-15, offset 2-3, level 64-65 (zero forcing
-// h1 7, level 66), a point where mission adaptation (gear 3) moves the decisions of counts 3 and
-// 4 (x = -+1) between the comparator at 0 mV and those at -+30 mV: 3 errors in 33,056 bits, 2.0e-4 over
-// 873,088. A dither of one code (32 z units), uniform, under the error slicer makes
-// E[sign(e - u)] linear in e within a code, so the sums are smooth in the taps and the loop
-// settles at the linear taps (there h1 8, level 66, offset 5, cm1 -1: no error in 873,088 bits;
-// rtl/README.md, sslms).
+// Dither of the error slicer (DITHER = 1): while en & ~freeze the dfe's error slicer takes
+//   err_level = clamp(level + u, 0, 1023),  u = lfsr[4:0] - 16 (-16..15, one ADC code),
+// lfsr a PRBS15 (x^15 + x^14 + 1, all ones after rst_n) stepped 5 times a valid word; otherwise
+// err_level = level. Without it the sign-sign sums on 3-bit codes are staircases in the taps and
+// the loop parks on a quantiser edge (20 dB channel, gain 0.8: h1 15 for zero forcing's 7, 3
+// errors in 33,056 bits); the dither makes E[sign(e - u)] linear within a code.
 // d never sees the dither: the data slicer's thresholds do not use the level.
 // Widths: cm1, cp1 6 b signed (-32..31); h1, offset 8 b signed (-128..127); level 10 b unsigned
 // (0..1023). Latency: d, err of word n at the edge ending cycle t -> taps from cycle t+1 (one edge);

@@ -265,7 +265,7 @@ async def test_sslms_no_c0(dut):
 # ---- closed loop ----
 LSB_MV = 30.0                  # ADC step (models.adc_codes)
 AMP = 2.0                      # main cursor h0, in ADC LSB
-PULSE = (0.1, 1.0, 0.35, 0.1)  # h-1, h0, h1, h2 relative to h0 (the brief's channel)
+PULSE = (0.1, 1.0, 0.35, 0.1)  # h-1, h0, h1, h2 relative to h0 (the stated test channel)
 PULSE_NO_H2 = (0.1, 1.0, 0.35, 0.0)   # no second post-cursor: zero forcing wants cp1 = 0
 DC = 0.3                       # DC offset at the ADC input, LSB
 SIGMA = 0.25                   # Gaussian noise at the ADC input, LSB rms (seed 7)

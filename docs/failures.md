@@ -203,14 +203,20 @@ Each entry: what failed, its cause, its fix. Newest work last within each block.
   runs' figure. Fix: the row left the pending list, and every ngspice run now takes one of the
   machine's slots first (benches/spice.py, one run a core).
 
-## Training on the 20 dB channel at gain -20 % (tb/test_rx_core_train.py, listed miss)
-- **3 errors in 33,056 mission bits** (test_train_20db_gain_0_8; the CI run at 4df51ab, and the
-  one at 931707c): seq reaches MISSION and the taps converge, but sslms settles at h1 15, c-1 0
-  (c+1 held at reset) where the link model's widest eye has c-1 -1, c+1 2, h1 11 (statistical eye
-  0.207 UI at 1e-9). Attempt: c+1 enabled (LMS_CTRL 0x1F01, a test copy in a scratch tree):
-  h1 18, c+1 1, still 3 errors. Cause not established (sign-sign LMS's fixed point on the 3-bit
-  codes at this amplitude, against the model's criterion). Fix: not made; the case stays in
-  (signoff/pending: logic_failures).
+## Training on the 20 dB channel at gain -20 % (tb/test_rx_core_train.py)
+- **3 errors in 33,056 mission bits** (test_train_20db_gain_0_8; the CI runs at 4df51ab and
+  931707c): seq reaches MISSION and the taps converge, but sslms settles at h1 15, c-1 0, level
+  64, offset 2 where zero forcing is h1 7, level 66, c-1 -1. Attempt 1, c+1 enabled (LMS_CTRL
+  0x1F01, a test copy): h1 18, c+1 1, still 3 errors. Cause: with small side taps z moves in steps
+  of one code (32), so every sign-sign sum is a staircase in the taps, flat between quantiser
+  edges, and the loop stops on an edge where gear-3 mission steps move counts 3 and 4 between the
+  0 mV and +-30 mV comparators. rx_core's loop in Python (models.SsLms, bit-exact with the RTL
+  trace) gave 144 errors in 692,544 bits on the 3-bit codes and none on unquantised samples;
+  clipping, TO_TRAIN 8192 and the gears did not move it; fixed taps 0 0 15 offset 2 gave 3 errors
+  where the link model predicts 3.6. Fix (attempt 2): sslms dithers its error slicer by one code
+  while it adapts (err_level = level + u, u uniform -16..15 from a PRBS15): the case ends TRAIN at
+  -1 0 8 66 5 with 0 errors, and the logic bench passes 104 of 104 (b073647). The loop settles at
+  the linear taps, not the widest eye's.
 
 ## Logic repairs (design review F7, F8, F9)
 - **F7: a 62.5 ps hop in rx_deser.** Slice 2 moved from ck_ph[3] to ck_ph[0] one UI after its

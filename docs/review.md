@@ -70,5 +70,5 @@ test of `make test`; figures quoted elsewhere name the run that made them.
 | H9 Model constants where the run has figures | the blocks bench's link model (kT/C and the CTLE's input capacitance) | open |
 | H10 The datasheet's training trace shows a failing run | tb/plot_training_trace.py on the logic bench's traces | open: the plot is redrawn from the landing run |
 | H11 Every corner does not fit CI | each bench's CPU seconds; CI's minutes | open: the lane and the offset bench run at tt only |
-| H12 A failing test case counts against the logic bench's row | tb/run_logic.py with tb/listed_misses: a listed case prints apart as MISS and stays out of failures; a listed case that passes or does not run is a failure (tests/test_run_logic.py plants both on a copy of a test module, and checks every listed case against signoff/pending) | fixed: the 20 dB, gain -20 % case is listed (signoff/pending: logic_miss_20db_gain_0_8) |
+| H12 A failing test case counts against the logic bench's row | tb/run_logic.py with tb/listed_misses: a listed case prints apart as MISS and stays out of failures; a listed case that passes or does not run is a failure (tests/test_run_logic.py plants both on a copy of a test module, and checks every listed case against signoff/pending) | fixed: the mechanism is built; no case is listed (the 20 dB, gain -20 % case, listed first, passes since sslms dithers its error slicer) |
 | H13 The full lane with its die does not start at ss or ff | `benches/topvane_bench.py lane --corner ss or ff --stream full --seed lane` | open |
