@@ -22,7 +22,7 @@ bring-up sequencer) that delivers a 32-symbol word at 500 MHz with its clock, rx
 
 ## State
 
-The ADC issue's lane (design review F1-F9, G1-G5): every data-path block is a transistor circuit
+The lane of the true 3-bit ADC (design review F1-F9, G1-G5): every data-path block is a transistor circuit
 (analog/), PRBS7 runs through the coupled channel with both aggressors switching, and the logic's
 PRBS checker counts the errors on the comparators' outputs. Since the first lane:
 
@@ -45,11 +45,16 @@ PRBS checker counts the errors on the comparators' outputs. Since the first lane
   prbs_chk clears its lock on a change of sel; tb/run_logic.py counts every testcase of
   results.xml and a skip fails.
 - **The logic, complete** (rtl/README.md): sslms (sign-sign LMS of c-1, c+1, h1, the level and a
-  slicer offset, step gears, freeze; no c0; c+1 held at reset), offset_cal (a search at each
+  slicer offset, step gears, freeze; no c0; c+1 held at reset; its error slicer dithered by one
+  ADC code while it adapts, because on 3-bit codes the sign-sign sums are staircases in the taps
+  and the loop parked on a quantiser edge: 3 errors in 33,056 bits on the 20 dB, gain -20 % case
+  before, none after), offset_cal (a search at each
   comparator's own threshold), eye_scan, regs (APB3), seq (reset, cal, train, lock, mission with
   count time-outs) and rx_core with near-end loopback. The command bench `logic` runs every unit's
   cocotb tests, among them training from reset on codes that the link model makes (16 and 20 dB,
-  gain +-20 %), and prints tests and failures (rows logic_tests, logic_failures).
+  gain +-20 %), and prints tests and failures (rows logic_tests, logic_failures). A failing case
+  that stays in is named in tb/listed_misses, printed apart and kept out of failures (H12); none
+  is listed today.
 - **Mismatch and calibration (G3, R2, R3).** Every transistor carries a threshold offset from a
   named seed (benches/mismatch.py: DELVTRAND, sigma = 30 mV / sqrt(nfin x nf)). In cal the T&Hs
   hold cal_ref's level at each comparator's own threshold with the ladder in mission, and
@@ -62,7 +67,10 @@ PRBS checker counts the errors on the comparators' outputs. Since the first lane
 - **Comparator offset (F6).** The preamplifier's pairs each have one tail and a resistor in each
   source leg (the split tails' current mismatch had crossed the degeneration resistor, 8.9 mV a
   device): 24.4 mV rms alone at threshold 0 at tt (benches/comp_mc.py, 32 draws; 33.4 before),
-  against +-74.4 mV of trim; F6's 5 sigma is not met (signoff/pending: f6_trim_range).
+  against +-74.4 mV of trim; F6's 5 sigma is not met after five recorded attempts, the last a
+  seventh trim bit with a faster latch (1.10 / 1.49 / 0.79 of 5 sigma at tt / ss / ff, and the
+  largest code fails at ss): the trim's reach is about 2.4x larger at ss than at ff
+  (signoff/pending: f6_trim_range).
 - **ngspice slots.** Every ngspice run of the benches and tests takes one of the machine's slots
   (a file lock a core, benches/spice.py) before it starts, so CI runs one ngspice a core; a run
   takes a free slot only while no run of a higher priority waits (the lane at tt 3, the offset
@@ -71,13 +79,14 @@ PRBS checker counts the errors on the comparators' outputs. Since the first lane
 Not built or not met yet, each with its figure and reason, in signoff/pending (CI prints it):
 the offset bench at ss and ff in the sign-off run (cost; standalone, offset_residual is missed
 at ss, 17.75 mV, by the calibration level's common mode, and met at ff, 8.25 mV) and F6's trim
-range; the 20 dB, gain -20 % training case (logic_failures); the CTLE's offset inside the
+range; the offset bench's cost (about 5,400 CPU s a die at tt); the CTLE's offset inside the
 calibration; the lanes at ss, ff and tt with doubled wires (not run in the sign-off run); the eye
 width at ss; the IBIS-AMI model and the flow.
 
 In the sign-off run the lane runs at tt with the stated wire loads only: the full stream (1024
 symbols of training, then 2112 checked bits) on the lane's die with its own calibration. With
-the offset bench's two dies that fills CI's 90 minutes on 8 cores, so the short-stream lanes that
+the offset bench's two dies that took 56 minutes of CI's 90 on the slower of the machines
+measured (23 minutes at c0d6418 on a faster one), so the short-stream lanes that
 earlier runs made at ss, ff and tt with doubled wires (the last at 931707c: 0 errors in 352 bits
 each, without mismatch) are not run there; their rows stand in signoff/pending
 (benches/topvane_bench.py, LANE_SIGNOFF; standalone, `--corner` and `--wire` run them).
@@ -170,23 +179,23 @@ the pending list (docs/failures.md).
 
 ## Results
 
-**Latest CI run: commit 4df51ab, SIGNOFF OPEN** (.ci/run on a clean clone, 56 minutes on this
-8-core machine, within the issue's 90; `make pytest` 80 passed beside it). Every open row stands in
-signoff/pending with its reason. At tt: the lane on its own die (mismatch on every device, seed
-"lane") calibrated itself (seven transients, one threshold each; 0 of 28 trims saturated,
-largest 14 codes), rx_core came up from power-on with seq in charge (reset, cal, train through
-sslms on the replayed window, lock, mission) and its checker counted 0 errors in 2112 bits
-(prbs7_errors_typical met; prbs7_bits 2112 at tt); model_eye_error_pct 1.4 %, energy 0.591 pJ/b,
-lane_cpu_s_per_ui 1.67. The offset bench (die-1, die-2, 56 comparators): offset after trim worst
-7.75 mV (offset_residual met at tt; not run at ss and ff), before trim 29.3 mV rms, worst 75.5 mV;
-F6's range at thresholds 1 and 7 0.53 of 5 sigma. The logic bench: 103 tests, 1 failed (the
-listed 20 dB, gain -20 % case: logic_failures open). The table shows "not measured" for a row that
-some corner did not measure (the lane and the offset bench at ss and ff). Its tables:
-docs/datasheet.md, "CI run at 4df51ab". Earlier runs: 931707c and a55dfae failed (time-outs and
-slice_resolve at ff; docs/failures.md); 674f715 was the last before them to pass (OPEN, 61
-minutes, no mismatch).
+**Latest CI run: commit c0d6418, SIGNOFF OPEN** (.ci/run on a clean clone, 23 minutes on this
+8-core machine; `make pytest` 85 passed beside it). Every open row stands in signoff/pending with
+its reason. At tt the lane on its own die (mismatch on every device, seed "lane") calibrated
+itself in seven transients, one threshold each (0 of 28 trims saturated, largest 14 codes).
+rx_core came up from power-on with seq in charge (reset, cal, train through sslms on the
+replayed window, lock, mission), and its checker counted 0 errors in 2112 bits
+(prbs7_errors_typical met, prbs7_bits 2112 at tt). model_eye_error_pct is 1.4 %, the energy
+0.591 pJ/b and lane_cpu_s_per_ui 0.634. The offset bench (die-1 and die-2, 56 comparators) gives
+a worst offset after trim of 7.75 mV (offset_residual met at tt, not run at ss and ff) and 29.3 mV
+rms before trim, worst 75.5 mV. F6's range at thresholds 1 and 7 is 0.53 of 5 sigma. The logic
+bench ran 104 tests with 0 failures and no listed miss (logic_failures and logic_tests met). The
+table shows "not measured" for a row that some corner did not measure (the lane and the offset
+bench at ss and ff). The run's tables are in docs/datasheet.md, "CI run at c0d6418". The run at
+4df51ab (56 minutes, same cells) had the same analog figures at 2.6 times the CPU seconds, and
+logic_failures missed on the 20 dB, gain -20 % case that sslms's dither fixed.
 
-From `signoff run signoff/topvane.toml`, made by .ci/run on a clean clone at commit 4df51ab; its
+From `signoff run signoff/topvane.toml`, made by .ci/run on a clean clone at commit c0d6418; its
 verdict: **SIGNOFF OPEN**. The table is that run's spec/table.md
 (build/signoff/topvane/spec/table.md).
 
@@ -204,13 +213,13 @@ verdict: **SIGNOFF OPEN**. The table is that run's spec/table.md
 | post-equaliser eye width at an estimated 1e-9 error rate, stated random jitter and noise, both aggressors on; the link model | at least 0.3 | 0.26304 | UI | ss | 0.26304 | 0.39633 | missed on the schematic |
 | the link model's eye height at the ADC input against the transistor lane's, as a share of the latter | at most 20 |  | % |  |  |  | not measured |
 | the IBIS-AMI model's eye height at the ADC input against the transistor lane's, as a share of the latter | at most 20 |  | % |  |  |  | not measured |
-| failed tests of the SystemVerilog bench: every block, training, calibration, PRBS, eye scan, registers, bring-up | at most 0 | 1 | tests | tt | 1 | 1 | missed |
-| tests that the logic bench ran: at least one for each of the seven logic blocks and one for the whole core | at least 8 | 103 | tests | tt | 103 | 103 | met |
+| failed tests of the SystemVerilog bench: every block, training, calibration, PRBS, eye scan, registers, bring-up | at most 0 | 0 | tests | tt | 0 | 0 | met |
+| tests that the logic bench ran: at least one for each of the seven logic blocks and one for the whole core | at least 8 | 104 | tests | tt | 104 | 104 | met |
 | worst setup slack of the routed logic at the flow's slow corner | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack of the routed logic at the flow's fast corner | at least 0 |  | ns |  |  |  | not measured |
 | router and DRC violations of the routed logic | at most 0 |  | violations |  |  |  | not measured |
 | worst input-referred comparator offset before trim, over the same comparators and seeds | no limit |  | mV |  |  |  | not measured (stretch) |
-| post-equaliser eye height lost to the two aggressors; the link model | at most 25 | 63.613 | % | ss | 61.504 | 63.613 | missed on the schematic (stretch) |
+| post-equaliser eye height lost to the two aggressors; the link model | at most 25 | 63.614 | % | ss | 61.504 | 63.614 | missed on the schematic (stretch) |
 | post-equaliser eye width at 1e-9 over the 20 dB variant of the channel; the link model | at least 0.3 | 0 | UI | tt | 0 | 0 | missed on the schematic (stretch) |
 | estimated front-end area from device and passive counts (nothing analog is drawn on this kit) | no limit |  | um2 |  |  |  | not measured (stretch) |
 | core area of the routed logic | no limit |  | um2 |  |  |  | not measured (stretch) |
@@ -221,7 +230,7 @@ verdict: **SIGNOFF OPEN**. The table is that run's spec/table.md
 | eye_width_wire2 | at least 0.3 | 0.24706 | UI | ss wire=2 | 0.24706 | 0.38898 | missed on the schematic (stretch) |
 | prbs7_errors_wire2 | at most 0 |  | errors |  |  |  | not measured (stretch) |
 | energy_wire2 | at most 1.3 |  | pJ/b |  |  |  | not measured (stretch) |
-| ngspice CPU seconds of the lane's production segments over the UI they simulate, warm-up included, at the step that passes the 1 ps reference window (project gate, design review G1) | at most 3 | 1.67 | CPU s/UI | tt | 1.67 | 1.67 | met on the schematic |
+| ngspice CPU seconds of the lane's production segments over the UI they simulate, warm-up included, at the step that passes the 1 ps reference window (project gate, design review G1) | at most 3 | 0.634 | CPU s/UI | tt | 0.634 | 0.634 | met on the schematic |
 
 The eye at the ADC input of the tt lane in that run (the lane's die, calibrated): docs/plots/eye_tt.png (written by the lane bench, benches/topvane_bench.py, into its run folder; copied from that run).
 

@@ -10,8 +10,8 @@ into tables by `python3 docs/tables.py build/signoff/topvane`); tt is 0.70 V 25 
 105 C (termination x1.10, other resistors x1.15, capacitors x1.10), ff 0.735 V -40 C (x0.90,
 x0.85, x0.90); _wire_2 doubles every wire load. No mismatch is drawn and every comparator trim is
 at code 0 (offset calibration came later). The later sections give design runs,
-each naming its own; the latest sign-off run, at 4df51ab (the lane's die calibrated and trained,
-the offset bench's two dies), has its own section, "CI run at 4df51ab". A dash: the run printed
+each naming its own; the latest sign-off run, at c0d6418 (the lane's die calibrated and trained,
+the offset bench's two dies), has its own section, "CI run at c0d6418". A dash: the run printed
 no such figure.
 
 ## Interface
@@ -128,7 +128,7 @@ tt runs the full stream (1024 training symbols, 2144 checked); ss, ff and tt_wir
 stream (256 training symbols, 256 checked, two segments). Taps: the first cut's least-squares fit
 to the training window's codes, made by the bench (674f715: before the lane calibrated and
 trained itself). The eye at the ADC input of the tt lane on its calibrated die, from the CI run
-at 4df51ab: docs/plots/eye_tt.png.
+at c0d6418: docs/plots/eye_tt.png.
 
 ## Doubled wire loads
 
@@ -309,15 +309,15 @@ Offsets before and after trim are trip points found by bisection of a differenti
 slice's T&H inputs in mission (cal = 0, ladder on, on vcm_in), comparator j of the four slices at
 once, each bisection inside one transient: offset_j = trip point - (j-4) x 30 mV.
 
-The sign-off run at 4df51ab (section "CI run at 4df51ab") measured both dies at tt: offsets
-before trim 29.3 mV rms, worst 75.5 mV; after offset_cal's trims 3.1 mV rms, worst 7.75 mV (row
-offset_residual, 12 mV: met at tt; at thresholds 1 and 2 the worst, 7.75 mV; the architecture's
-target is 5 mV); no trim saturated (largest 23 codes); F6's trim range at thresholds 1 and 7
-(die-1, 8 comparators) at least 78 mV, 0.53 of 5 sigma (signoff/pending: f6_trim_range). The
-bench runs a die as seven transients of BEFORE and CAL of one threshold (offset_cal's range,
-CAL_CTRL), then AFTER of thresholds 1-4 and 5-7 with every trim set, and RANGE in two more on
-die-1: 10,782 CPU s for the two dies, 54 minutes of the run's wall time beside the lane and the
-blocks. Earlier: the first transistor run (tt, two seeds, on the cells before the calibration path
+The sign-off runs at 4df51ab and c0d6418 (section "CI run at c0d6418"; the same cells and figures)
+measured both dies at tt: offsets before trim 29.3 mV rms, worst 75.5 mV; after offset_cal's trims
+3.1 mV rms, worst 7.75 mV (row offset_residual, 12 mV: met at tt; at thresholds 1 and 2 the worst,
+7.75 mV; the architecture's target is 5 mV); no trim saturated (largest 23 codes); F6's trim range
+at thresholds 1 and 7 (die-1, 8 comparators) at least 78 mV, 0.53 of 5 sigma (signoff/pending:
+f6_trim_range). The bench runs a die as seven transients of BEFORE and CAL of one threshold
+(offset_cal's range, CAL_CTRL), then AFTER of thresholds 1-4 and 5-7 with every trim set, and RANGE
+in two more on die-1: 10,782 ngspice CPU s for the two dies at 4df51ab, 4,114 at c0d6418 (the
+same transients on a faster machine). Earlier: the first transistor run (tt, two seeds, on the cells before the calibration path
 and before the comparator's tail change, stopped at 80 of 208 ns) gave 43.5 and 35.4 mV rms (worst
 104.5 mV) against +-72 mV of trim.
 
@@ -339,9 +339,9 @@ common mode (comp_cm); cal_ref's level is also ratiometric (5 % low at ss) again
 fixed steps. offset_residual is missed at ss (signoff/pending). The CTLE's input pair and its
 offset loop's OTA pair at 3 sigma (second review, case 1): a short-stream lane at tt on the lane's
 die (`benches/topvane_bench.py lane --corner tt --stream short --seed lane --ctle-3sigma`,
-standalone on 4df51ab's cells): CTLE offset -5.56 mV on the die, calibration 0 of 28 saturated,
-rx_core from power-on through training to mission, 0 errors in 352 checked bits,
-model_eye_error_pct 3.96.
+standalone at c0d6418, with sslms's dithered error slicer): CTLE offset -5.56 mV on the die,
+calibration 0 of 28 saturated, rx_core from power-on through training to mission, 0 errors in
+352 checked bits, no relock, model_eye_error_pct 3.96 (the same figures as on 4df51ab's logic).
 
 ## Calibration level at each threshold (cal_ref; design review G3)
 
@@ -414,21 +414,34 @@ r1_cal_ladder_spread_mv (now r1_cal_ladder_shift_mv, 0.00 mV). None was in a tab
 Blocks bench CPU at tt: 1577 s (958 before; cal_levels 288 s, and every other deck ran 1.2 to 1.4
 times its earlier CPU in this run, beside other helpers' benches).
 
-## CI run at 4df51ab (SIGNOFF OPEN)
+## CI run at c0d6418 (SIGNOFF OPEN)
 
-The tables that `python3 docs/tables.py build/signoff/topvane` made from the sign-off run of
-.ci/run on a clean clone at 4df51ab (56 minutes on 8 cores, 15:59-16:55 UTC on 2026-12-21;
-`make pytest` 80 passed beside it; SIGNOFF OPEN: README, Results). The comparator is 829d95a's
-(one tail a pair). A dash: the run printed no such figure: the lane runs at tt only in the
-sign-off run (ss, ff and tt_wire_2 print a not-run line; signoff/pending), the offset bench at tt
-only. The lane at tt is the full stream on the lane's die (mismatch on its 1858 devices), its
-calibration in seven transients (one threshold each), replayed into rx_core's offset_cal, then
-rx_core from power-on: calibration, training through sslms on the replayed window, lock and
-mission (0 errors in 2112 checked bits). The offset bench: dies die-1 and die-2, every threshold's
-BEFORE and CAL in its own transient, AFTER in two (every trim set); RANGE on die-1's comparators
-1 and 7 (F6: 78 mV least range against 5 x 29.3 mV, ratio 0.53).
+The tables below were made by `python3 docs/tables.py build/signoff/topvane` from the sign-off
+run of .ci/run on a clean clone at c0d6418 (23 minutes on 8 cores, 22:27-22:51 UTC on 2026-12-21;
+`make pytest` 85 passed beside it; SIGNOFF OPEN). The cells are those of 4df51ab; the logic has
+sslms's dithered error slicer. A dash means that the run printed no such figure: the lane and the
+offset bench run at tt only in the sign-off run (signoff/pending). The lane at tt is the full
+stream on the lane's die (mismatch on its 1858 devices), calibrated in seven transients (one
+threshold each, 0 of 28 trims saturated, largest 14 codes) and replayed into rx_core's
+offset_cal; rx_core then comes up from power-on through seq (RESET to cycle 18, CAL to 314, TRAIN
+to 2362, LOCK to 2407, then MISSION), trains through sslms on the replayed window and checks 2112
+bits with 0 errors. The offset bench runs dies die-1 and die-2, every threshold's BEFORE and CAL
+in its own transient and AFTER in two, and RANGE on die-1's comparators 1 and 7 (F6: least range
+78 mV against 5 x 29.3 mV, ratio 0.53). The logic bench ran 104 tests with no failure and no
+listed miss.
 
-<!-- from build/signoff/topvane of the CI clone: python3 docs/tables.py build/signoff/topvane of the CI clone -->
+The measured block figures equal those of the run at 4df51ab to every printed digit, and so do
+the lane's calibration, the offset bench's offsets and the energy. CPU seconds are about 2.6
+times lower than in that run (lane 0.634 against 1.67 CPU s a UI, offset bench 4,126 against
+10,797 s), on a machine of the same kind. Some of the link model's secondary figures differ from
+that run's table (at ss the eye without the quantiser is 0.237 UI against 0.441, and at ss_wire_2
+the budget's residual ISI is 20.1 mV against 34.9) while eye_width itself does not. Two
+standalone blocks runs at ss on this commit reproduce this run's figures exactly, so the model
+is repeatable on one installation. The cause of the difference is not established (the package
+versions of the earlier CI clone were not recorded; this one has numpy 2.4.6, scipy 1.17.1 and
+scikit-rf 2.3.0).
+
+<!-- generated: python3 docs/tables.py build/signoff/topvane in the CI clone at c0d6418 -->
 
 | Figure (blocks bench) | tt | ss | ff | tt_wire_2 | ss_wire_2 | ff_wire_2 |
 |---|---|---|---|---|---|---|
@@ -469,25 +482,25 @@ BEFORE and CAL in its own transient, AFTER in two (every trim set); RANGE on die
 |   cal_ref supply (uW) | 70 | 54.97 | 90.78 | - | - | - |
 | Link model: eye width at 1e-9, worst aggressor phase (UI) | 0.3479 | 0.263 | 0.3963 | 0.338 | 0.2471 | 0.389 |
 |   worst aggressor phase (UI) | 0 | 0 | 0 | 0 | 0 | 0 |
-|   without aggressors (UI) | 0.6779 | 0.6393 | 0.7025 | 0.6732 | 0.6355 | 0.6982 |
-|   without the quantiser (R6) (UI) | 0.4841 | 0.4405 | 0.5525 | 0.478 | 0.3604 | 0.5123 |
+|   without aggressors (UI) | 0.6779 | 0.6423 | 0.7025 | 0.6732 | 0.6355 | 0.6982 |
+|   without the quantiser (R6) (UI) | 0.5058 | 0.2369 | 0.5224 | 0.478 | 0.4276 | 0.5287 |
 |   FEXT -30 dB (UI) | 0.3593 | 0.2694 | 0.4168 | 0.3507 | 0.2516 | 0.4076 |
-|   FEXT -33 dB (UI) | 0.5053 | 0.4368 | 0.5626 | 0.4988 | 0.4263 | 0.5547 |
-|   FEXT -36 dB (UI) | 0.5891 | 0.5274 | 0.6166 | 0.5816 | 0.5198 | 0.612 |
-|   FEXT -39 dB (UI) | 0.6185 | 0.5818 | 0.6629 | 0.6124 | 0.5727 | 0.6558 |
+|   FEXT -33 dB (UI) | 0.5053 | 0.4369 | 0.5626 | 0.4988 | 0.4262 | 0.5547 |
+|   FEXT -36 dB (UI) | 0.5891 | 0.5274 | 0.6165 | 0.5816 | 0.5198 | 0.6119 |
+|   FEXT -39 dB (UI) | 0.6188 | 0.5819 | 0.6629 | 0.6172 | 0.5727 | 0.6558 |
 |   20 dB channel (UI) | 0 | 0 | 0 | 0 | 0 | 0 |
-|   eye height lost to the aggressors (%) | 61.5 | 63.61 | 62.09 | 60.99 | 62.47 | 61.94 |
+|   eye height lost to the aggressors (%) | 61.5 | 63.61 | 62.09 | 60.99 | 62.03 | 61.94 |
 |   cursor h0 at the ADC input (mV) | 102.9 | 99.64 | 97.17 | 102.1 | 98.46 | 96.7 |
-| Budget at +-0.15 UI: h0 (mV) | 96.8 | 94.16 | 92.88 | 99.44 | 93.53 | 92.31 |
-|   residual ISI (mV) | 22.37 | 25.7 | 16.76 | 24.84 | 34.87 | 18.29 |
-|   clipping (mV) | 0 | -0.3524 | 0 | 0 | -0.6098 | 0 |
-|   quantisation (mV) | -0.5706 | -4.316 | 1.124 | 0.5406 | -8.229 | -0.04571 |
-|   crosstalk at 1e-9 (mV) | 46.55 | 45.35 | 46.95 | 46.05 | 41.65 | 46.25 |
+| Budget at +-0.15 UI: h0 (mV) | 96.8 | 94.16 | 92.86 | 99.44 | 93.67 | 92.31 |
+|   residual ISI (mV) | 22.37 | 25.7 | 16.6 | 24.84 | 20.11 | 18.29 |
+|   clipping (mV) | 0 | -0.3524 | 0 | 0 | 0.5659 | 0 |
+|   quantisation (mV) | -0.5706 | -4.316 | 2.2 | 0.5406 | 5.489 | -0.04571 |
+|   crosstalk at 1e-9 (mV) | 46.55 | 45.35 | 46.95 | 46.05 | 45.15 | 46.25 |
 |   comparator offset, the row's 12 mV (mV) | 12 | 12 | 12 | 12 | 12 | 12 |
-|   CTLE offset, 3 sigma (mV) | 5.406 | 6.326 | 5.345 | 5.406 | 7.17 | 5.345 |
-|   noise, 6 sigma (mV) | 12.89 | 12.69 | 12.19 | 12.47 | 13.12 | 12.21 |
-|   margin (target >= 10) (mV) | -1.846 | -3.237 | -1.49 | -1.863 | -6.44 | -1.738 |
-| Blocks bench CPU (s) | 874.6 | 847.8 | 989.5 | 640.7 | 692.9 | 730.7 |
+|   CTLE offset, 3 sigma (mV) | 5.406 | 6.326 | 5.011 | 5.406 | 6.326 | 5.345 |
+|   noise, 6 sigma (mV) | 12.89 | 12.69 | 12.22 | 12.47 | 13.12 | 12.21 |
+|   margin (target >= 10) (mV) | -1.846 | -3.237 | -2.117 | -1.863 | -9.096 | -1.738 |
+| Blocks bench CPU (s) | 358.7 | 331.9 | 382.3 | 268.5 | 262.1 | 312.5 |
 
 | Figure (offset bench) | tt | ss | ff |
 |---|---|---|---|
@@ -515,9 +528,9 @@ BEFORE and CAL in its own transient, AFTER in two (every trim set); RANGE on die
 | Calibration level movement while counted (mV) | 0.02145 | - | - |
 | Ladder movement while bisecting (mV) | 0.001626 | - | - |
 | Simulated UI, all transients | 5797 | - | - |
-| CPU s a simulated UI | 1.86 | - | - |
-| ngspice CPU, all seeds (s) | 1.078e+04 | - | - |
-| Offset bench CPU (s) | 1.08e+04 | 0.2 | 0.3 |
+| CPU s a simulated UI | 0.7097 | - | - |
+| ngspice CPU, all seeds (s) | 4114 | - | - |
+| Offset bench CPU (s) | 4126 | 0.4 | 0.4 |
 
 | Figure (lane bench) | tt | ss | ff | tt_wire_2 |
 |---|---|---|---|---|
@@ -528,7 +541,7 @@ BEFORE and CAL in its own transient, AFTER in two (every trim set); RANGE on die
 | Errors by direct comparison with the sent PRBS7 | 0 | - | - | - |
 | Checker relocks | 0 | - | - | - |
 | Devices with mismatch (the lane's seed) | 1858 | - | - | - |
-| Calibration transients' CPU, all seven (s) | 3110 | - | - | - |
+| Calibration transients' CPU, all seven (s) | 1164 | - | - | - |
 |   simulated UI of the longest of them | 218.7 | - | - | - |
 |   cal_oor flags (transient; rx_core prints the same name after) | 0 | - | - | - |
 |   largest trim magnitude (codes) | 14 | - | - | - |
@@ -536,9 +549,9 @@ BEFORE and CAL in its own transient, AFTER in two (every trim set); RANGE on die
 | CTLE offset on the die, loop settled (mV) | -2.203 | - | - | - |
 | Training passes of the replayed window | 65 | - | - | - |
 | Adapted c-1 at the end | 0 | - | - | - |
-| Adapted h1 at the end | 0 | - | - | - |
-| Adapted level at the end | 112 | - | - | - |
-| Adapted slicer offset at the end | 0 | - | - | - |
+| Adapted h1 at the end | -2 | - | - | - |
+| Adapted level at the end | 104 | - | - | - |
+| Adapted slicer offset at the end | -1 | - | - | - |
 | T&H t_s in the run (ps) | 22.39 | - | - | - |
 | Model's best instant, bit start to ADC input (ps) | 288.2 | - | - | - |
 | Bench phase_ps (model best instant less t_s) | 90.76 | - | - | - |
@@ -556,15 +569,23 @@ BEFORE and CAL in its own transient, AFTER in two (every trim set); RANGE on die
 |   decisions inside the guard (excluded) | 5 | - | - | - |
 | Seam between segments, worst (mV) | 1.38 | - | - | - |
 | Segments rerun at a 1 ps cap | 0 | - | - | - |
-| CPU s a simulated UI (production step) | 1.67 | - | - | - |
+| CPU s a simulated UI (production step) | 0.634 | - | - | - |
 | Time points a UI | 25 | - | - | - |
 | Supply power, bench bias current included (mW) | 9.338 | - | - | - |
 | Clock drive, C V^2 f of the bench phases (mW) | 0.1211 | - | - | - |
 | Energy (pJ/bit) | 0.5912 | - | - | - |
-| Lane CPU (s) | 9693 | 0.3 | 0.2 | 0.2 |
+| Lane CPU (s) | 3702 | 0.4 | 0.3 | 0.4 |
 
-Blocks CPU here is with the blocks' runs last in the slot order (priority 1): 641-990 s a corner,
-the doubled-wire corners without slice_r1 and cal_levels.
+| Figure (logic bench) | tt |
+|---|---|
+| Tests run | 104 |
+| Failures, listed misses apart | 0 |
+| Listed misses (failed, on signoff/pending) | 0 |
+| Logic bench CPU (s) | 607.7 |
+
+The eye at the ADC input of the tt lane in this run (the lane's die, calibrated) is
+docs/plots/eye_tt.png, copied from the run's lane folder. docs/training_trace.png shows the logic
+bench's training traces from the same run (16 dB at gain 1.0 and 20 dB at gain 0.8).
 
 ## Not yet measured or met
 

@@ -343,6 +343,13 @@ Each entry: what failed, its cause, its fix. Newest work last within each block.
   1.5 mV from the -75.8 mV that all slices' decisions pooled show. Cause: each slice's comparators
   trip apart (slice 2's bracket: -77.2 to -72.3 mV). Fix: `--trip-points run` guards each slice's
   own bracket by 1 mV; F1's measured trip points should be per slice and comparator.
+- **Secondary model figures differed between two CI runs of the same code** (4df51ab and
+  c0d6418, the same cells and model): at ss the eye without the quantiser 0.441 against 0.237 UI,
+  at ss_wire_2 the budget's residual ISI 34.9 against 20.1 mV and its quantisation line -8.2
+  against +5.5 mV, while eye_width and every measured block figure agreed to the printed digit.
+  Two standalone blocks runs at ss on c0d6418 equal that run's figures exactly. Cause not
+  established (the earlier clone's package versions were not recorded); a fix is not made.
+
 ## ADC transfer (design review F1)
 - **Every threshold about twice its value.** In the assembled slice (adc_thresholds deck, tt, at
   the first cut 5b77f60; design probe of thresholds 1 and 7 only) comparators 1 and 7 tripped at

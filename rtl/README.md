@@ -190,14 +190,15 @@ cycles after LOCK began; mission bits compared with the sent PRBS7 (32768 a case
 
 The 16 dB misses are sslms's cp1 loop (section sslms: it adapts on a_{k-2} and assumes p_1 > 0): the
 stated front end's first post-cursor is slightly negative there (h1 -0.9 mV, h2 -5.6 mV), so cp1
-runs towards its rail and h1 follows to 127 (docs/training_trace.png, top). The long eye scan
+runs towards its rail and h1 follows to 127. The long eye scan
 (bench mode, 16 dB case, taps 0 3 21 102): 426656 symbols of d and z equal model.dsp's, and all
 20 scans (4096 bits a point over both rails, one of 2^17 + 3 bits: 29080 mismatches at voff 102)
 equal models.eye_scan on the words the scan saw.
 
 Since then LMS_CTRL resets with en_cp1 = 0 (the 16 dB misses above) and sslms dithers its error
-slicer (section sslms, "Dither"). `.venv/bin/python tb/run_logic.py rx_core_train` on branch
-wip-lms: 7 passed (the six cases and the long eye scan); the whole bench 104 passed, 0 failed.
+slicer (section sslms, "Dither"). The bench `logic` of the sign-off run at c0d6418: 104 tests,
+0 failures, no listed miss; the six cases as below (docs/training_trace.png: 16 dB at gain 1.0
+and 20 dB at gain 0.8 from that run's traces).
 
 | Case | taps at TRAIN's end cm1 cp1 h1 level offset | within SPAN from TRAIN cycle | mission (32768 bits; checker 33056) |
 |---|---|---|---|
