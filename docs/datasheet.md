@@ -321,6 +321,34 @@ same transients on a faster machine). Earlier: the first transistor run (tt, two
 and before the comparator's tail change, stopped at 80 of 208 ns) gave 43.5 and 35.4 mV rms (worst
 104.5 mV) against +-72 mV of trim.
 
+Eight dies at tt: die-1 and die-2 from the sign-off run at c0d6418, die-3 to die-8 from one
+standalone run on the same cells (`python3 benches/topvane_bench.py offset --corner tt --seeds
+die-3,die-4,die-5,die-6,die-7,die-8`, at a69bbe5, 12,109 CPU s). That run ended as failed on its
+calibration settle check (cal_settle_mv 0.105 against 0.1 in one of its 42 calibration
+transients); its figures were printed and are given here. vcm_in is the common mode that mission
+rides on in this bench (bias.sp's replica of the CTLE's output common mode, with the die's
+mismatch), and cal_ref's level sits at 5/7 vdd = 0.500 V.
+
+| Die | vcm_in (V) | vcm_lad (V) | Before trim, rms / worst (mV) | After trim, rms / worst (mV) | Largest trim (codes) | cal_oor |
+|---|---|---|---|---|---|---|
+| die-1 | 0.483 | 0.191 | 32.9 / 75.5 | 3.38 / 7.75 | 23 | 0 |
+| die-2 | 0.502 | 0.237 | 25.3 / 66.5 | 2.79 / 5.25 | 23 | 0 |
+| die-3 | 0.485 | 0.200 | 25.9 / 54.5 | 3.39 / 8.75 | 16 | 0 |
+| die-4 | 0.507 | 0.225 | 41.9 / 105.5 | 4.52 / 8.25 | 28 | 0 |
+| die-5 | 0.535 | 0.265 | 35.7 / 84.5 | 4.70 / 14.25 | 31 | 0 |
+| die-6 | 0.465 | 0.196 | 32.5 / 98.5 | 7.87 / 26.75 | 29 | 0 |
+| die-7 | 0.453 | 0.194 | 52.7 / 110.5 | 12.42 / 24.25 | 19 | 0 |
+| die-8 | 0.547 | 0.260 | 24.7 / 55.5 | 3.97 / 9.25 | 16 | 0 |
+
+The row offset_residual (12 mV) is met on five dies and missed on three (die-5, die-6, die-7).
+The misses sit at the outer thresholds with opposite signs on every slice of a die (die-7:
+-1 to -24 mV at threshold 1, +17 to +21 mV at threshold 7), which is a gain error between the
+calibration and mission. They come with the largest gaps between vcm_in and cal_ref's 5/7 vdd
+(-35 and -47 mV on die-6 and die-7, +35 mV on die-5; +47 mV on die-8 left 9.25 mV). This is
+design review H5 seen at tt: the review estimates about 0.4 mV of threshold a mV of common mode
+at +-90 mV (not measured here), and the calibration level does not follow the die's common mode (signoff/pending:
+offset_residual, cal_cm_ss).
+
 Standalone on 4df51ab's cells (`python3 benches/topvane_bench.py offset --corner ss|ff`, the same
 two dies; not in the sign-off run):
 

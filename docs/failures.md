@@ -605,3 +605,13 @@ Each entry: what failed, its cause, its fix. Newest work last within each block.
 - **comp_resolve aborts instead of printing 1e6** when a comparator never toggles q: its later
   meas statements fail and benches/spice.py stops the run. The figure is then missing, which fails
   the bench (never a pass), but the deck's own wrong-decision figure is never printed. Fix: not made.
+- **offset_residual missed on three of eight dies at tt** (die-5 14.25, die-6 26.75, die-7 24.25
+  mV worst; the offset bench standalone on die-3 to die-8 at a69bbe5, beside die-1 and die-2 of the
+  CI run at c0d6418, 7.75 and 5.25 mV). The misses are gain errors between calibration and
+  mission, opposite at thresholds 1 and 7 on every slice of a die, and they come with the largest
+  gaps between the die's vcm_in (the mission common mode of this bench, bias.sp's replica, 0.453
+  to 0.547 V over the eight dies) and cal_ref's 5/7 vdd (0.500 V). Cause: design review H5 (the
+  calibration level does not follow the die's common mode; the CM replica's devices are not sized
+  for mismatch). Fix: not made (cal_ref centred on the CTLE's own output common mode and the CM
+  loops resized, with every corner in CI). The CI seeds die-1 and die-2 sit 17 and 2 mV off.
+
