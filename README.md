@@ -188,7 +188,10 @@ replayed window, lock, mission), and its checker counted 0 errors in 2112 bits
 (prbs7_errors_typical met, prbs7_bits 2112 at tt). model_eye_error_pct is 1.4 %, the energy
 0.591 pJ/b and lane_cpu_s_per_ui 0.634. The offset bench (die-1 and die-2, 56 comparators) gives
 a worst offset after trim of 7.75 mV (offset_residual met at tt, not run at ss and ff) and 29.3 mV
-rms before trim, worst 75.5 mV. F6's range at thresholds 1 and 7 is 0.53 of 5 sigma. The logic
+rms before trim, worst 75.5 mV. F6's range at thresholds 1 and 7 is 0.53 of 5 sigma. Six more
+dies run once outside CI at tt miss offset_residual on three (die-6 26.75 mV worst): where the
+die's common mode sits 35-47 mV from cal_ref's 5/7 vdd, calibration and mission disagree in gain
+at the outer thresholds (design review H5; datasheet, offset section). The logic
 bench ran 104 tests with 0 failures and no listed miss (logic_failures and logic_tests met). The
 table shows "not measured" for a row that some corner did not measure (the lane and the offset
 bench at ss and ff). The run's tables are in docs/datasheet.md, "CI run at c0d6418". The run at

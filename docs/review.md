@@ -63,7 +63,7 @@ test of `make test`; figures quoted elsewhere name the run that made them.
 | H2 A calibration started from the register in MISSION ends in FAIL | none yet (a cocotb case of cal_start in MISSION counting no error or relock) | open |
 | H3 Bring-up finishes before the CTLE's offset loop settles | none yet (a start-up transient of the loop from an empty Cx at each corner, and seq's timing) | open: every lane run starts with the loop settled |
 | H4 The ladder's own mismatch spends the trim range | the offset bench's offset before trim (it includes the ladder's tap errors); none yet for the ladder's step and centre under mismatch | open: servo and bias devices not resized |
-| H5 Calibration and mission sit at different common modes on a mismatched die | benches/decks/slice_r1.sp and cal_levels.sp without mismatch (signoff/pending: cal_cm_ss) | open: cal_ref rides on 5/7 vdd; the calibrating decks carry no CTLE |
+| H5 Calibration and mission sit at different common modes on a mismatched die | benches/decks/slice_r1.sp and cal_levels.sp without mismatch (signoff/pending: cal_cm_ss); the offset bench over eight dies at tt, once outside CI (datasheet, offset section): offset_residual missed on the three dies whose vcm_in sits 35-47 mV from 5/7 vdd | open: cal_ref rides on 5/7 vdd; the calibrating decks carry no CTLE |
 | H6 Two block decks drive a fixed common mode at every corner | th_ts.sp, th_bw.sp, comp_resolve.sp | open |
 | H7 The lane's two-transient split is never compared with one transient | none yet (64 UI a corner both ways, once) | open |
 | H8 Figures that cannot fail | the lane's cal_trims_match and lane_q_window_disagreements | open |
