@@ -324,6 +324,11 @@ def main(argv=None):
             if status != "MISS":
                 print(f"{status}  {unit}.{name}" + (f"  {note}" if note else ""), flush=True)
         results += [(unit, name, status, note) for name, status, note in rows]
+    for key, pending in listed.items():              # a listed unit that no run knows
+        unit, name = key.split(".")
+        if unit not in UNITS and unit not in PYTEST_UNITS:
+            print(f"FAIL  {key}  listed as a miss ({pending}) in no unit")
+            results.append((unit, name, "FAIL", "no such unit"))
     misses = [r for r in results if r[2] == "MISS"]
     if misses:
         print("listed misses (failed, not counted in failures):")

@@ -225,14 +225,16 @@ def test_listed_case_that_passes_or_does_not_run_is_a_failure(planted):
     _, n_real, tests = planted
     passing = run_logic.declared_tests(ROOT / "tb" / "test_prbs_chk.py", "cocotb")[0]
     listed = listed_file(scratch(), [f"prbs_chk.{passing}  k1", "prbs_chk.test_gone  k2",
-                                     "other_unit.test_x  k3"])
+                                     "other_unit.test_x  k3", "ffe.test_not_run_here  k4"])
     r = run_listed(tests, listed, "--bench")
     lines = r.stdout.strip().splitlines()
     assert re.search(rf"^FAIL  prbs_chk\.{passing}\b.*but passed", r.stdout, re.M), r.stdout
     assert re.search(r"^FAIL  prbs_chk\.test_gone\b.*did not run", r.stdout, re.M), r.stdout
-    assert "other_unit" not in r.stdout                  # a unit not run is not judged
-    # the planted failure and skip, the listed pass and the listed case that never ran
-    assert "failures = 4" in lines and "listed_misses = 0" in lines
+    assert "test_not_run_here" not in r.stdout           # a known unit not run is not judged
+    assert re.search(r"^FAIL  other_unit\.test_x\b.*in no unit", r.stdout, re.M), r.stdout
+    # the planted failure and skip, the listed pass, the listed case that never ran and the
+    # listed unit that does not exist
+    assert "failures = 5" in lines and "listed_misses = 0" in lines
     assert r.returncode == 0
 
 
