@@ -1,6 +1,6 @@
 * bias: the Topvane bias generator (ASAP7, 0.7 V).
 * Ports: ibias    the bench current, 50 uA DC from vdd into this pin
-*        nb_ctle nb_th nb_lad  the bias unit (docs/conventions.md): the gate voltage of a diode
+*        nb_ctle nb_th nb_lad  the bias unit (doc/conventions.md): the gate voltage of a diode
 *                 nmos_rvt nfin=2 at 20 uA; a sink of nfin=N on it carries about N x 10 uA
 *        vcm_in   CTLE output common mode (replica), the input of the vcm_lad replica (the T&H's cal
 *                 level now comes from cal_ref, on 5/7 vdd like the CTLE's CM loop: R1, G3)

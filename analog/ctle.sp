@@ -1,6 +1,6 @@
 * ctle: two-stage CTLE with resistor loads (architecture: "one or two stages").
 * Ports: inp inn outp outn nbias vdd vss.  outp - outn is in phase with inp - inn.
-* nbias is the bias unit (docs/conventions.md): the gate of a diode nmos_rvt nfin=2 at 20 uA.
+* nbias is the bias unit (doc/conventions.md): the gate of a diode nmos_rvt nfin=2 at 20 uA.
 *
 * Stage 1 (peaking): source-degenerated pair, RC degeneration, resistor loads, tails on nbias.
 *   H1(s) = K1 (1 + s/wz)/((1 + s/wp1)(1 + s/wp2)),  K1 = 2 RL1/Rs1 x (gm1 Rs1/2)/(1 + gm1 Rs1/2),
@@ -34,7 +34,7 @@
 *   offset loop OTA 14 uW); input 9.7 fF a side at 8 GHz.
 * Figures at tt, ss, ff: benches/decks/ctle_ac.sp (peaking, DC gain, output CM, power, offset),
 * ctle_noise.sp, return_loss.sp, cm_loop.sp (both loops' steps) and fe_pulse.sp (cursors at the
-* ADC input): docs/datasheet.md, section "Front end gain".
+* ADC input): doc/datasheet.md, section "Front end gain".
 .subckt ctle inp inn outp outn nbias vdd vss
 * --- stage 1: peaking ---
 R1   vdd on1 {168*rscale}    $ load: 168 ohm x 1.2 mA puts its CM near 0.50 V; light load (stage 2's input) keeps its pole above 40 GHz

@@ -9,7 +9,7 @@ own deck, operating point included), time points a UI, and the reference checks 
     python3 benches/lane_step_scan.py build/lane_tt --corner tt --t-best-ps 290 --t-s-ps 22.42 \
         --phase-ps 92.58 --stream check --variant "2p|.options klu" --variant "1.5p|.options klu"
 
-Used while choosing the lane's STEP and TRAN_OPTIONS (docs/failures.md, "The lane's step").
+Used while choosing the lane's STEP and TRAN_OPTIONS (doc/failures.md, "The lane's step").
 """
 import argparse
 import os

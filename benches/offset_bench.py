@@ -127,7 +127,7 @@ T_REL_PS = {"tt": 42, "ss": 78, "ff": 25}
 # The lane's step caps (topvane_bench.STEP), kept: the trip points are judged at the lane's step.
 STEP = {"tt": "2.5p", "ss": "2.5p", "ff": "1.5p"}
 # KLU, and 1 Tohm from every node to ground: without it KLU's operating point found the matrix
-# singular at BSIM-CMG internal nodes and failed (docs/failures.md); 1 pA a volt moves a 10 fF
+# singular at BSIM-CMG internal nodes and failed (doc/failures.md); 1 pA a volt moves a 10 fF
 # hold capacitor by 0.01 uV in 100 ps.
 OPTIONS = ".options klu rshunt=1e12"
 # Settle checks on the saved waveforms (settle_checks): cycle means of the ladder's differential

@@ -4,7 +4,7 @@ folded on the 62.5 ps between phase edges, for finished lane runs (check stream,
 
     python3 benches/plot_step_error.py OUT.png --phase-ps 92.58 DIR:LABEL [DIR:LABEL ...]
 
-Each DIR is a lane run's folder (seg1/seg.txt and ref/seg.txt).  Made docs/plots/lane_step_error.png.
+Each DIR is a lane run's folder (seg1/seg.txt and ref/seg.txt).  Made doc/plots/lane_step_error.png.
 """
 import argparse
 import os

@@ -88,7 +88,7 @@ def standalone_context(folder, corner="tt", wire=None):
 # The sign-off run starts every bench at once and each bench starts its own runs: with no slots,
 # about 18 single-thread ngspice runs shared the 8 cores in the CI run at 766ca63 (each had about
 # 41 % of a core), and the lane cost 1.14-1.23 times its CPU in check runs with three or four runs
-# at once (docs/failures.md, "The CI run at 766ca63 failed on its own pending list").
+# at once (doc/failures.md, "The CI run at 766ca63 failed on its own pending list").
 # Priority: a run carries $TOPVANE_PRIORITY (an integer, 0 when unset; a bench sets it for all
 # its runs) and takes a free slot only while no run of a higher priority is waiting for one, so
 # that the benches with the longest chains of runs (the lane at the typical corner, then the

@@ -151,7 +151,7 @@ UI = stimulus.UI
 # prbs7_bits row, which stays pending there: CI holds one full stream (R8, G1).  After training
 # a stream needs 12 words or more: the checker's lock word, then seq's LOCK_HOLD of 8 locked
 # words before MISSION, then mission words (with 8 words after training seq never left LOCK:
-# docs/failures.md, "Lane bring-up").  The check stream (64 symbols of training, 352 checked
+# doc/failures.md, "Lane bring-up").  The check stream (64 symbols of training, 352 checked
 # bits, two segments) is for trying the bench while designing; it keeps the stream rules
 # (stream_rules) and is never a sign-off run.
 STREAMS = {"full": (1024, 3168, 8), "short": (128, 512, 2), "check": (64, 448, 2)}
@@ -167,7 +167,7 @@ SEED = {"victim": 0x7F, "agg1": 0x7FF, "agg2": 0x7FFF}   # fixed PRBS seeds (all
 LEAD = 1024             # bits each transmitter sent before symbol 0: every segment, the first
                         # too, starts from the mean of the 1024 bits before it (R11)
 
-# The production transient (docs/failures.md, "The lane's step"): breakpoint-free sources, KLU,
+# The production transient (doc/failures.md, "The lane's step"): breakpoint-free sources, KLU,
 # the channel in its own transient (channel_deck), and the receiver's step cap below, a corner's
 # own: the cap that passes the corner's 1 ps reference window (G5) with margin.  Off the
 # reference (channel at 0.25 ps, receiver at 1 ps; CTLE output / held values, limits 2 / 1 mV):
@@ -232,7 +232,7 @@ def bench_common(phase_ps, smooth=False):
     """Supply, bench bias current, the four phases, cal off (cal_thr and trims at code 0: the
     instance line)."""
     # the supply node is vsup, not vdd: on rx_afe's 206-node instance line ngspice took a node
-    # named like the parameter vdd for the parameter itself (docs/failures.md)
+    # named like the parameter vdd for the parameter itself (doc/failures.md)
     lines = ["Vdd vsup 0 {vdd}", "Vcal cal 0 0"]
     lines += stimulus.bias_lines("ibias", "vsup")
     lines += stimulus.clock_lines(phase_ps, smooth=smooth)
@@ -372,7 +372,7 @@ def ideal_front_end():
             "ctle_offset_mv": 0.0}
 
 
-# The channel's own step (docs/failures.md, "The lane's step"): with every element in one
+# The channel's own step (doc/failures.md, "The lane's step"): with every element in one
 # transient, the trapezoidal rule's frequency warping, w -> (2/h) tan(w h / 2), delays each
 # frequency of the channel's 254 ps by 254 ps x (w h)^2 / 12 (0.12 ps at 8 GHz and h = 1.5 ps):
 # at the step the receiver needs, the channel set the lane's step error.  So each segment runs
@@ -456,7 +456,7 @@ def segment_deck(seg, i0, s_hi, phase_ps, tstop, pad, step, options=TRAN_OPTIONS
               f"save {vecs} v(xafe.cop) v(xafe.con) i(vdd) "
               + " ".join(f"i(v{p}) v({p})" for p in ph) + " "
               + " ".join(f"{a} {b}" for a, b in held) + " " + " ".join(cmp_ck),
-              f"tran {step} {tstop - t_r:.6g}",   # print step = step cap (docs/failures.md)
+              f"tran {step} {tstop - t_r:.6g}",   # print step = step cap (doc/failures.md)
               "let vd = v(xafe.cop)-v(xafe.con)",
               "let idd = -i(vdd)"]
     lines += [f"let i{p} = -i(v{p})" for p in ph] + [f"let u{p} = v({p})" for p in ph]

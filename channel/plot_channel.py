@@ -1,4 +1,4 @@
-"""Plot the channel's loss and crosstalk, from the SPICE ladders, to docs/plots/channel_loss.png.
+"""Plot the channel's loss and crosstalk, from the SPICE ladders, to doc/plots/channel_loss.png.
 
     python3 channel/plot_channel.py
 
@@ -31,7 +31,7 @@ def run(variant, folder):
     return figs, curves
 
 
-def main(out=os.path.join(ROOT, "docs/plots/channel_loss.png")):
+def main(out=os.path.join(ROOT, "doc/plots/channel_loss.png")):
     folder = tempfile.mkdtemp(prefix="channel_plot_")
     spice.standalone_context(folder, "tt")
     fig, ax = plt.subplots(figsize=(6.4, 4.0), dpi=100)

@@ -108,7 +108,7 @@
 // en_cp1 resets to 0: with the DFE's h1 on the first post-cursor, the FFE's c+1 is redundant
 // (on d(k-1) the two take equal and opposite steps; on d(k-2), sslms's regressor, c+1 runs away
 // when the first post-cursor after the CTLE is negative: h1 and c+1 went to their rails on the
-// link model's 16 dB codes and on the lane's, docs/failures.md "Training runs away on c+1").
+// link model's 16 dB codes and on the lane's, doc/failures.md "Training runs away on c+1").
 // c+1 stays at cp1_init unless the host enables it.
 module regs (
   // APB3 slave

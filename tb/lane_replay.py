@@ -38,7 +38,7 @@ Settings written through the APB for the lane: TO_TRAIN and LMS_CTRL at their re
 64 passes of a 1024-UI window, gear 0 for the first 1024 cycles, gear 2 for the rest) and
 LMS_CTRL = 0x1D01 (lms_en, cm1, h1, level and offset adapt; cp1 stays at TAP_INIT's 0: with h1
 on the first post-cursor, c+1 is redundant, and sslms's c+1, adapted on a_{k-2}, runs away when
-the first post-cursor after the CTLE is negative, as on the lane's codes: docs/failures.md,
+the first post-cursor after the CTLE is negative, as on the lane's codes: doc/failures.md,
 "Lane bring-up").
 
 Prints (`name = value`): cal_trims_match, cal_trims_held (the trims at the end are those of

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""docs/training_trace.png: sslms's taps c-1 (cm1), c+1 (cp1), h1, level and offset against the
+"""doc/training_trace.png: sslms's taps c-1 (cm1), c+1 (cp1), h1, level and offset against the
 clk_core cycle in rx_core's bring-up on the link model's stated cases, from the tap traces that
 tb/test_rx_core_train.py writes (trace_<case>.csv in its build folder, one row a cycle).
 
@@ -41,7 +41,7 @@ def main():
     ap.add_argument("cases", nargs="*", default=["16db_gain_1_0", "20db_gain_1_0"])
     ap.add_argument("--build", type=Path, default=Path(os.environ.get(
         "TOPVANE_BUILD", ROOT / "build" / "logic")) / "rx_core_train")
-    ap.add_argument("--out", type=Path, default=ROOT / "docs" / "training_trace.png")
+    ap.add_argument("--out", type=Path, default=ROOT / "doc" / "training_trace.png")
     ap.add_argument("--run", default="", help="the run that wrote the traces (printed on the plot)")
     a = ap.parse_args()
     import matplotlib

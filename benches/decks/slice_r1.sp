@@ -21,10 +21,10 @@ Xs cop con calp caln cal ck rp3 rp2 rp1 r0 rm1 rm2 rm3
 + 0 0 0 0 0 0  0 0 0 0 0 0  0 0 0 0 0 0  0 0 0 0 0 0  0 0 0 0 0 0  0 0 0 0 0 0  0 0 0 0 0 0
 + q0 q1 q2 q3 q4 q5 q6 nb_th vdd 0 adc_slice
 * the comparators' SR latches are bistable: their operating point is named, q low, or .op
-* fails at ff (docs/failures.md)
+* fails at ff (doc/failures.md)
 .nodeset v(q0)=0 v(xs.qb0)={vdd} v(q1)=0 v(xs.qb1)={vdd} v(q2)=0 v(xs.qb2)={vdd} v(q3)=0 v(xs.qb3)={vdd} v(q4)=0 v(xs.qb4)={vdd} v(q5)=0 v(xs.qb5)={vdd} v(q6)=0 v(xs.qb6)={vdd}
 * KLU: with the comparators' preamps the default Sparse solver stops the ff operating point
-* ("singular matrix" at a T&H dummy, gmin stepping failed); KLU finds it (docs/failures.md)
+* ("singular matrix" at a T&H dummy, gmin stepping failed); KLU finds it (doc/failures.md)
 .options klu
 .csparam vddv={vdd}
 .control

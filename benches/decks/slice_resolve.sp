@@ -63,7 +63,7 @@ Cq6 q6 0 {1f*cscale}
 * configuration A at ff (wire x2, with and without it) it moves those nodes and the other
 * leakage-only ones (the latch tails, off in reset; the T&H's xr) by 0.04 to 2.3 mV and no other
 * node by more than 0.1 uV, and its time constant on a few fF (ms) does nothing in a 3 ns transient
-* (docs/failures.md).
+* (doc/failures.md).
 .options rshunt=1e12
 * the default sparse solver: KLU stopped the tt run at the first cmpck edge ("timestep too small")
 .csparam vsup={vdd}

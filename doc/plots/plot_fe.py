@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Generator of docs/plots/fe_gain.png: the front end's gain and pulse, before and after the
+"""Generator of doc/plots/fe_gain.png: the front end's gain and pulse, before and after the
 second CTLE stage.  Inputs are run folders of benches/spice.py (kept with --keep):
   ctle_ac.sp runs (their ctle_ac.txt) and fe_pulse.sp runs (their fe_pulse.txt).
     plot_fe.py OUT.png AC_tt AC_ss AC_ff AC_before_tt FE_tt FE_before_tt

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Writes the datasheet's figure tables (markdown) from one sign-off run's bench logs.
 
-    python3 docs/tables.py build/signoff/topvane > build/tables.md
+    python3 doc/tables.py build/signoff/topvane > build/tables.md
 
 Reads SPEC/BENCH/CORNER/command.log under the run's spec/ folder (the `name = number` lines each
 bench printed) and prints one table a bench, a row a figure, a column a corner.  A figure a run
@@ -152,7 +152,7 @@ def fmt(v):
 
 
 def main(run):
-    print(f"<!-- from {run}: python3 docs/tables.py {run} -->")
+    print(f"<!-- from {run}: python3 doc/tables.py {run} -->")
     for bench, rows in ROWS.items():
         logs = {os.path.basename(os.path.dirname(p)): figures(p)
                 for p in glob.glob(os.path.join(run, "spec", bench, "*", "command.log"))}

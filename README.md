@@ -124,7 +124,7 @@ voltage), h0..h3 (hold-capacitor differential of slice k), c0..c3 (slice k's cmp
 
 #### The lane's step
 
-The step error was the channel's (docs/failures.md, "The lane's step error came from the
+The step error was the channel's (doc/failures.md, "The lane's step error came from the
 channel"): the trapezoidal rule delays each frequency by T (w h)^2 / 12 over a line of delay T,
 and the channel's 254 ps made that the largest error at the CTLE output. Each segment now runs
 in two transients: the channel with its transmitters, aggressors and the receiver's linear input
@@ -175,7 +175,7 @@ transients; reference window CTLE / held values off in mV): at 766ca63, every ng
 core (ngspice slots, benches/spice.py), tt 2.586 (1.56 / 0.65), ss 2.280 (0.82 / 0.49), ff 3.604
 at 1.5 ps (1.10 / 0.71), tt wire x2 2.297 (1.05 / 0.77); 0 errors at every corner, seams at most
 1.0 mV. The run at 766ca63 ended SIGNOFF FAIL only because lane_cpu_per_ui was met while still on
-the pending list (docs/failures.md).
+the pending list (doc/failures.md).
 
 ## Results
 
@@ -194,7 +194,7 @@ die's common mode sits 35-47 mV from cal_ref's 5/7 vdd, calibration and mission 
 at the outer thresholds (design review H5; datasheet, offset section). The logic
 bench ran 104 tests with 0 failures and no listed miss (logic_failures and logic_tests met). The
 table shows "not measured" for a row that some corner did not measure (the lane and the offset
-bench at ss and ff). The run's tables are in docs/datasheet.md, "CI run at c0d6418". The run at
+bench at ss and ff). The run's tables are in doc/datasheet.md, "CI run at c0d6418". The run at
 4df51ab (56 minutes, same cells) had the same analog figures at 2.6 times the CPU seconds, and
 logic_failures missed on the 20 dB, gain -20 % case that sslms's dither fixed.
 
@@ -235,7 +235,7 @@ verdict: **SIGNOFF OPEN**. The table is that run's spec/table.md
 | energy_wire2 | at most 1.3 |  | pJ/b |  |  |  | not measured (stretch) |
 | ngspice CPU seconds of the lane's production segments over the UI they simulate, warm-up included, at the step that passes the 1 ps reference window (project gate, design review G1) | at most 3 | 0.634 | CPU s/UI | tt | 0.634 | 0.634 | met on the schematic |
 
-The eye at the ADC input of the tt lane in that run (the lane's die, calibrated): docs/plots/eye_tt.png (written by the lane bench, benches/topvane_bench.py, into its run folder; copied from that run).
+The eye at the ADC input of the tt lane in that run (the lane's die, calibrated): doc/plots/eye_tt.png (written by the lane bench, benches/topvane_bench.py, into its run folder; copied from that run).
 
 ## Commands
 
@@ -276,4 +276,4 @@ sign-off verdict of FAIL or ERROR.
 | model/ | the link model (model/topvane/, model/README.md) |
 | tests/ | pytest: channel, model, lane rules, logic runner, review runs |
 | signoff/ | topvane.toml, the locked limits copy, pending |
-| docs/ | datasheet.md, conventions.md, review.md (the review table), failures.md (design failures, cause and fix), tables.py (the datasheet's tables from a sign-off run), plots/ |
+| doc/ | datasheet.md, conventions.md, review.md (the review table), failures.md (design failures, cause and fix), tables.py (the datasheet's tables from a sign-off run), plots/ |

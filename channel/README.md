@@ -9,7 +9,7 @@ ladder for the transistor lane and kept as equations for the link model.
 | `rlgc.py` | the RLGC model (equations, parameters), the analytic 12-port line, the fits and the ladder layout |
 | `gen_ladder.py` | writes `channel_16db.sp` and `channel_20db.sp` (generated, committed; regenerate after any change) |
 | `channel_16db.sp`, `channel_20db.sp` | the ladders |
-| `plot_channel.py` | `docs/plots/channel_loss.png` from the ladders' ngspice `.ac` |
+| `plot_channel.py` | `doc/plots/channel_loss.png` from the ladders' ngspice `.ac` |
 | `tran_cost.py` | CPU seconds of a ladder transient with PRBS on all three pairs |
 
 Checks: `tests/test_channel.py` (ngspice; about 20 s). Decks: `benches/decks/channel_ac.sp`,

@@ -197,7 +197,7 @@ equal models.eye_scan on the words the scan saw.
 
 Since then LMS_CTRL resets with en_cp1 = 0 (the 16 dB misses above) and sslms dithers its error
 slicer (section sslms, "Dither"). The bench `logic` of the sign-off run at c0d6418: 104 tests,
-0 failures, no listed miss; the six cases as below (docs/training_trace.png: 16 dB at gain 1.0
+0 failures, no listed miss; the six cases as below (doc/training_trace.png: 16 dB at gain 1.0
 and 20 dB at gain 0.8 from that run's traces).
 
 | Case | taps at TRAIN's end cm1 cp1 h1 level offset | within SPAN from TRAIN cycle | mission (32768 bits; checker 33056) |

@@ -6,7 +6,7 @@ wire loads, from the link model (model/topvane/) on those simulations, or from t
 simulation. The tables of the sections Blocks, Lane and Doubled wire loads come from the sign-off
 run `signoff run signoff/topvane.toml` made by .ci/run on a clean clone at commit 674f715 (61
 minutes on 8 cores; its bench logs, build/signoff/topvane/spec/BENCH/CORNER/command.log, turned
-into tables by `python3 docs/tables.py build/signoff/topvane`); tt is 0.70 V 25 C, ss 0.665 V
+into tables by `python3 doc/tables.py build/signoff/topvane`); tt is 0.70 V 25 C, ss 0.665 V
 105 C (termination x1.10, other resistors x1.15, capacitors x1.10), ff 0.735 V -40 C (x0.90,
 x0.85, x0.90); _wire_2 doubles every wire load. No mismatch is drawn and every comparator trim is
 at code 0 (offset calibration came later). The later sections give design runs,
@@ -128,7 +128,7 @@ tt runs the full stream (1024 training symbols, 2144 checked); ss, ff and tt_wir
 stream (256 training symbols, 256 checked, two segments). Taps: the first cut's least-squares fit
 to the training window's codes, made by the bench (674f715: before the lane calibrated and
 trained itself). The eye at the ADC input of the tt lane on its calibrated die, from the CI run
-at c0d6418: docs/plots/eye_tt.png.
+at c0d6418: doc/plots/eye_tt.png.
 
 ## Doubled wire loads
 
@@ -240,7 +240,7 @@ the largest trim code, 4 at code 0, 20 mV beyond (2.5 mV search).
 | Comparator energy a decision, trim 0 (fJ) | 26.89 | 22.64 | | 29.41 | 25.15 |
 | Blocks bench CPU (s) | 1064 | 945.5 | | 1018 | 900.1 |
 
-Plot: docs/plots/adc_thresholds.png (made by docs/plots/adc_thresholds_plot.py from the figures above).
+Plot: doc/plots/adc_thresholds.png (made by doc/plots/adc_thresholds_plot.py from the figures above).
 Preamp supply current 113 uA tt (97 ss, 137 ff) a comparator (op, threshold 7), 2.2 mW for the 28
 at tt. Trim at tt (comp_trim): mean step 2.33 mV (single steps 1.62..3.45), range +-72 mV.
 T&H buffer DC gain in the slice (op, d = +-100 mV): 0.927 tt, 0.827 ss, 0.957 ff; the preamp's
@@ -417,7 +417,7 @@ of 5/7 vdd; lines parked at vdd in mission. Entering cal from mission the taps c
 through the string: the level is within 0.25 mV after 49 / 62 / 38 ns, and 875 ps after cal rises
 it is still 82 / 79 / 84 mV short.
 
-Open (docs/failures.md, signoff/pending cal_cm_ss): R1 at ss, 14.5 mV (the CTLE's CM 8.4 mV over
+Open (doc/failures.md, signoff/pending cal_cm_ss): R1 at ss, 14.5 mV (the CTLE's CM 8.4 mV over
 5/7 vdd and the hold edge's injection, 7.5 mV, which cal does not have). Entering cal, which
 offset_cal (cal and cal_thr together, first summed word 875 ps later) did not wait for, is closed by
 the string running in mission.
@@ -444,7 +444,7 @@ times its earlier CPU in this run, beside other helpers' benches).
 
 ## CI run at c0d6418 (SIGNOFF OPEN)
 
-The tables below were made by `python3 docs/tables.py build/signoff/topvane` from the sign-off
+The tables below were made by `python3 doc/tables.py build/signoff/topvane` from the sign-off
 run of .ci/run on a clean clone at c0d6418 (23 minutes on 8 cores, 22:27-22:51 UTC on 2026-12-21;
 `make pytest` 85 passed beside it; SIGNOFF OPEN). The cells are those of 4df51ab; the logic has
 sslms's dithered error slicer. A dash means that the run printed no such figure: the lane and the
@@ -469,7 +469,7 @@ is repeatable on one installation. The cause of the difference is not establishe
 versions of the earlier CI clone were not recorded; this one has numpy 2.4.6, scipy 1.17.1 and
 scikit-rf 2.3.0).
 
-<!-- generated: python3 docs/tables.py build/signoff/topvane in the CI clone at c0d6418 -->
+<!-- generated: python3 doc/tables.py build/signoff/topvane in the CI clone at c0d6418 -->
 
 | Figure (blocks bench) | tt | ss | ff | tt_wire_2 | ss_wire_2 | ff_wire_2 |
 |---|---|---|---|---|---|---|
@@ -612,7 +612,7 @@ scikit-rf 2.3.0).
 | Logic bench CPU (s) | 607.7 |
 
 The eye at the ADC input of the tt lane in this run (the lane's die, calibrated) is
-docs/plots/eye_tt.png, copied from the run's lane folder. docs/training_trace.png shows the logic
+doc/plots/eye_tt.png, copied from the run's lane folder. doc/training_trace.png shows the logic
 bench's training traces from the same run (16 dB at gain 1.0 and 20 dB at gain 0.8).
 
 ## Not yet measured or met
@@ -706,6 +706,6 @@ loop: 34 ohm 90.1 mV, 42 ohm 84.8, 9.5 ohm 112.6, 5 ohm 118.2; so about 40 ohm f
 for +15 %); Cs1 moves the peaking; the OTA's fins set the offset that is left. The CTLE's table
 for the link model is ctle_ac.sp's ctle_ac.txt (frequency in Hz, real, imaginary of v(ADC input
 diff)/v(pad diff), 10 MHz..100 GHz, 50 points a decade; unchanged in format).
-Plot: docs/plots/fe_gain.png (generator docs/plots/plot_fe.py): CTLE gain at tt, ss, ff and
+Plot: doc/plots/fe_gain.png (generator doc/plots/plot_fe.py): CTLE gain at tt, ss, ff and
 before; victim and aggressor pulses at tt, before and after. It shows the CTLE before the offset
 loop (not regenerated on this branch; the gain moved by under 0.25 dB, the tt pulses by under 0.6 mV).

@@ -18,8 +18,8 @@ test of `make test`; figures quoted elsewhere name the run that made them.
 | R7 Track start collides with a neighbour's hold edge | benches/decks/th_r7.sp: two slices through the CTLE's output resistance at 45, 50 and 53 % bench duty, held error per slice | built at tt |
 | R8 The benches did not fit CI | every bench prints its CPU seconds (blocks_cpu_s, lane_cpu_s); CI time is recorded in the closing note of each landing | built; every bench prints its CPU seconds and each deck's (cpu_s_<deck>); every ngspice run takes one of the machine's slots (one a core), the longest chains first (slot priority: lane, offset, blocks, tests); the lane costs 2.3-3.6 CPU s a UI (CI at 674f715: tt 2.59, ff 3.60 at its 1.5 ps cap), so CI holds one full stream (tt) beside the offset bench's two dies; the lanes at ss, ff and doubled wire loads are not run there (signoff/pending: prbs7_errors, prbs7_bits) |
 | R9 No comparator margin to 60 ps at ss | benches/decks/comp_resolve.sp (every threshold, both signs, trim 0; thresholds 1 and 7 at the largest trim code; q on its 4 fF wire plus the logic's input); benches/decks/comp_trim.sp (trim step and range) | built; the trim sweep at ss and ff is run by hand, not in a row |
-| R10 Sign-sign LMS has no scale | tb/test_sslms.py (gears 2^-(6+2g) of a tap LSB a sign; no c0 port: ffe keeps +16); the logic bench's training tests from reset on the model's codes (tb/test_rx_core_train.py); the lane trains through sslms; model.dsp with adaptation for 1e6 UI on ss codes | built in the logic and the lane; c+1 resets held (LMS_CTRL 0x1D01: with h1 on the first post-cursor it ran to its rail with h1, docs/failures.md); the error slicer is dithered by one code while sslms adapts, so the taps leave the quantiser's edges; the model's 1e6-UI run on ss codes is not built (signoff/pending: review_R10) |
-| R11 Segment seams of the split lane run | the lane prints seam_mv (overlapping segments' CTLE outputs over the 16 UI before each seam; the channel's transient starts 64 UI and the receiver's 32 UI before a segment's symbols, from a transmitter that has sent 1024 bits before) and fails its run above 2 mV | built; at ff it failed the run (3.19 mV between a segment rerun at a 1 ps step cap and one at 3 ps: signoff/pending, docs/failures.md) |
+| R10 Sign-sign LMS has no scale | tb/test_sslms.py (gears 2^-(6+2g) of a tap LSB a sign; no c0 port: ffe keeps +16); the logic bench's training tests from reset on the model's codes (tb/test_rx_core_train.py); the lane trains through sslms; model.dsp with adaptation for 1e6 UI on ss codes | built in the logic and the lane; c+1 resets held (LMS_CTRL 0x1D01: with h1 on the first post-cursor it ran to its rail with h1, doc/failures.md); the error slicer is dithered by one code while sslms adapts, so the taps leave the quantiser's edges; the model's 1e6-UI run on ss codes is not built (signoff/pending: review_R10) |
+| R11 Segment seams of the split lane run | the lane prints seam_mv (overlapping segments' CTLE outputs over the 16 UI before each seam; the channel's transient starts 64 UI and the receiver's 32 UI before a segment's symbols, from a transmitter that has sent 1024 bits before) and fails its run above 2 mV | built; at ff it failed the run (3.19 mV between a segment rerun at a 1 ps step cap and one at 3 ps: signoff/pending, doc/failures.md) |
 | R12 The eye-height agreement divided by a closed eye | the lane prints eye_height_mv (noise off, split by the previous sent bit, best instant), eye_mean_spread_mv and the fitted cursors lane_h_m1_mv, lane_h0_mv, lane_h1_mv, and fails its run when the eye is under 10 % of mean1 - mean0; the link model's view of the same symbols (model_eye_height_mv, its own best instant, its cursors) and model_eye_error_pct (row model_eye_agreement) | built for the transistor and model views; the AMI view comes with the AMI model (signoff/pending) |
 | R13 The eye scan's phase axis moves the main decision | a model scan over +-0.5 UI with both counts; tb/test_eye_scan.py (the scan's second decision never moves d: voff = 0 gives 0 mismatches with d = z >= 0) | eye_scan built and tested alone (vertical); the model's phase scan is not built (signoff/pending: review_R13) |
 
@@ -35,12 +35,12 @@ test of `make test`; figures quoted elsewhere name the run that made them.
 
 | Finding | Test or run that shows it | State |
 |---|---|---|
-| F1 The ADC's thresholds sit at twice their design values | the blocks bench's deck benches/decks/adc_thresholds.sp: one assembled adc_slice (T&H, clkbuf, the real ladder, seven comparators switching, trims 0), every trip point referred to the ADC input by bisection from below and above; prints adc_trip_1_mv .. adc_trip_7_mv, adc_hyst_max_mv, adc_kick_cm_mv and adc_threshold_error_mv (rows adc_thresholds and adc_thresholds_wire2, every corner); benches/decks/slice_resolve.sp runs the resolve measurement inside the slice (resolve_ps is the worse of it and comp_resolve) | fixed at the cause: a static preamplifier ahead of each StrongARM (analog/comparator.sp) takes the latch's kick off the buffer outputs (docs/failures.md) |
+| F1 The ADC's thresholds sit at twice their design values | the blocks bench's deck benches/decks/adc_thresholds.sp: one assembled adc_slice (T&H, clkbuf, the real ladder, seven comparators switching, trims 0), every trip point referred to the ADC input by bisection from below and above; prints adc_trip_1_mv .. adc_trip_7_mv, adc_hyst_max_mv, adc_kick_cm_mv and adc_threshold_error_mv (rows adc_thresholds and adc_thresholds_wire2, every corner); benches/decks/slice_resolve.sp runs the resolve measurement inside the slice (resolve_ps is the worse of it and comp_resolve) | fixed at the cause: a static preamplifier ahead of each StrongARM (analog/comparator.sp) takes the latch's kick off the buffer outputs (doc/failures.md) |
 | F2 The eye at the ADC input is half the vertical budget | benches/decks/fe_pulse.sp (cursor, long run and crosstalk at the ADC input, every corner); the link model's vertical budget in the blocks bench (budget_*_mv, budget_margin_mv at every corner); the lane's eye_height_mv and fitted cursors | the CTLE has a second (gain) stage: cursor 95-102 mV at the ADC input over corners; the budget's 10 mV margin is not met (crosstalk; signoff/pending: eye_width) |
 | F3 The lane costs 5.6 CPU s a UI | the lane prints lane_cpu_s_per_ui and lane_points_per_ui; the project row lane_cpu_per_ui (signoff/topvane.toml, at most 3 at tt) judges it | breakpoint-free sources, KLU, the channel in its own transient at 0.5 ps ahead of the receiver's at 2.5 ps (tt, ss) or 1.5 ps (ff), one input device a side in each comparator; the row's state is in signoff/pending or met (README, Results) |
 | F4 Crosstalk takes half the eye | the model's eye_width_ui at the worst aggressor phase with the phase sweep (model_eye_width_phase0_ui .. phase7_ui), xtalk_eye_loss_pct and the FEXT sweep eye_width_fext30_ui .. fext39_ui; the lane's eye split (eye_victim_alone_mv, xtalk_eye_loss_mv) | reported; the channel keeps -30 dB FEXT |
 | F5 The lane samples at the pulse peak | the lane takes phase_ps from the link model's best instant (post-equaliser, crosstalk and DFE included) less its own t_s, and prints model_best_instant_ps beside its own eye_best_instant_ps | fixed |
-| F6 Offset spread against trim range | the offset bench: the offset before trim over two seeds (before_rms_mv, before_mv), offset_cal's cal_oor flags (oor_count) and trim codes (trim_code_abs_max); its RANGE phase (comparators 1 and 7 at +-M, bisected: trim_range_min_mv, trim_range_over_5sigma), on die-1 in the sign-off run; benches/comp_mc.py (a comparator's offset over named draws, and each device's share at +1 sigma) | the preamp's split tails, the largest source (8.9 mV a device), replaced by one tail a pair (829d95a): 24.4 mV rms alone at tt against +-74.4 mV of trim (3.0 sigma; ss 3.6, ff 2.3); a seventh trim bit with a faster latch gave 1.10 / 1.49 / 0.79 of 5 sigma and its largest code failed at ss (a comparator-level study, docs/failures.md): F6 not met after five attempts (signoff/pending: f6_trim_range, comparator_trim) |
+| F6 Offset spread against trim range | the offset bench: the offset before trim over two seeds (before_rms_mv, before_mv), offset_cal's cal_oor flags (oor_count) and trim codes (trim_code_abs_max); its RANGE phase (comparators 1 and 7 at +-M, bisected: trim_range_min_mv, trim_range_over_5sigma), on die-1 in the sign-off run; benches/comp_mc.py (a comparator's offset over named draws, and each device's share at +1 sigma) | the preamp's split tails, the largest source (8.9 mV a device), replaced by one tail a pair (829d95a): 24.4 mV rms alone at tt against +-74.4 mV of trim (3.0 sigma; ss 3.6, ff 2.3); a seventh trim bit with a faster latch gave 1.10 / 1.49 / 0.79 of 5 sigma and its largest code failed at ss (a comparator-level study, doc/failures.md): F6 not met after five attempts (signoff/pending: f6_trim_range, comparator_trim) |
 | F7 A 62.5 ps hop in rx_deser | tb/test_rx_deser.py test_deser_hop_lengths (every cross-phase hop >= 125 ps); tb/sta_rx_deser.py (a pre-route timing estimate on the asap7 cells, run by hand; figures in rtl/README.md) | fixed; the flow's SDC and routed timing come with the flow (signoff/pending: flow) |
 | F8 rx_clk stops in reset | tb/test_rx_core.py test_rx_clk_runs_in_soft_reset (rx_clk toggles with rst_n low; the divider is cleared by por_n only); tb/test_rx_deser.py test_deser_soft_reset | fixed |
 | F9 The logic runner passes failing tests | tests/test_run_logic.py plants a failing test with decorator arguments and a skipped test in a copy of a test module and asserts both fail and the exit code is non-zero; tb/run_logic.py counts every testcase of results.xml against cocotb's own totals | fixed |
@@ -68,7 +68,7 @@ test of `make test`; figures quoted elsewhere name the run that made them.
 | H7 The lane's two-transient split is never compared with one transient | none yet (64 UI a corner both ways, once) | open |
 | H8 Figures that cannot fail | the lane's cal_trims_match and lane_q_window_disagreements | open |
 | H9 Model constants where the run has figures | the blocks bench's link model (kT/C and the CTLE's input capacitance) | open |
-| H10 The datasheet's training trace shows a failing run | tb/plot_training_trace.py on the logic bench's traces | fixed: docs/training_trace.png drawn from the traces of the sign-off run at c0d6418 (16 dB at gain 1.0, 20 dB at gain 0.8; no tap on a rail) |
+| H10 The datasheet's training trace shows a failing run | tb/plot_training_trace.py on the logic bench's traces | fixed: doc/training_trace.png drawn from the traces of the sign-off run at c0d6418 (16 dB at gain 1.0, 20 dB at gain 0.8; no tap on a rail) |
 | H11 Every corner does not fit CI | each bench's CPU seconds; CI's minutes | open: the lane and the offset bench run at tt only |
 | H12 A failing test case counts against the logic bench's row | tb/run_logic.py with tb/listed_misses: a listed case prints apart as MISS and stays out of failures; a listed case that passes or does not run is a failure (tests/test_run_logic.py plants both on a copy of a test module, and checks every listed case against signoff/pending) | fixed: the mechanism is built; no case is listed (the 20 dB, gain -20 % case, listed first, passes since sslms dithers its error slicer) |
 | H13 The full lane with its die does not start at ss or ff | `benches/topvane_bench.py lane --corner ss or ff --stream full --seed lane` | open |
