@@ -1,0 +1,91 @@
+"""speed.py: machine speed probe and CPU budgets in reference seconds."""
+import os
+import resource
+import subprocess
+import tempfile
+
+import spice
+
+# ---- Probe ---------------------------------------------------------------------------------
+# A fixed 51-stage ring oscillator of kit devices at tt, 3000 steps of 1 ps: the BSIM-CMG
+# evaluation that dominates every bench, independent of the design's own netlists.
+STAGES = 51
+PROBE_STOP = "3n"
+
+# The reference machine is the slower of the two measured, where the lane at tt cost 1.67 CPU s
+# a simulated UI.  The probe's cost there follows from one run on another machine that measured
+# both the probe and the same lane: probe x 1.67 / (that lane's CPU s a UI).
+REFERENCE_PROBE_S = 16.9
+
+
+def probe_deck():
+    lines = ["* speed probe",
+             f".include {spice.PDK}/asap7/models/ngspice/7nm_TT.pm",
+             ".temp 25",
+             "Vdd vdd 0 0.7"]
+    for i in range(STAGES):
+        a, b = f"n{i}", f"n{(i + 1) % STAGES}"
+        lines += [f"Nn{i} {b} {a} 0 0 nmos_rvt nfin=2",
+                  f"Np{i} {b} {a} vdd vdd pmos_rvt nfin=3",
+                  f"C{i} {b} 0 0.5f"]
+    lines += [".ic v(n0)=0", ".options klu", ".control", f"tran 1p {PROBE_STOP} uic",
+              "echo DONE", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+_probe_cpu = None
+
+
+def probe_cpu_s():
+    """CPU seconds of one probe run on this machine (run once a process, in an ngspice slot)."""
+    global _probe_cpu
+    if _probe_cpu is None:
+        folder = tempfile.mkdtemp(prefix="tv_speed_")
+        with open(os.path.join(folder, ".spiceinit"), "w") as f:
+            f.write(f"set num_threads=1\nosdi {spice.OSDI}\n")
+        with open(os.path.join(folder, "probe.sp"), "w") as f:
+            f.write(probe_deck())
+        slot = spice.take_slot()
+        try:
+            with open(os.path.join(folder, "probe.log"), "w") as log:
+                p = subprocess.Popen(["ngspice", "-b", "probe.sp"], cwd=folder, stdout=log,
+                                     stderr=subprocess.STDOUT)
+                _, status, ru = os.wait4(p.pid, 0)
+        finally:
+            slot.close()
+        text = open(os.path.join(folder, "probe.log"), errors="replace").read()
+        if os.waitstatus_to_exitcode(status) or "DONE" not in text.split():
+            raise RuntimeError(f"the speed probe failed in {folder}")
+        _probe_cpu = ru.ru_utime + ru.ru_stime
+    return _probe_cpu
+
+
+# ---- Budgets -------------------------------------------------------------------------------
+def reference_seconds(cpu_s):
+    """CPU seconds of this machine as seconds of the reference machine."""
+    return cpu_s * REFERENCE_PROBE_S / probe_cpu_s()
+
+
+def report(name, cpu_s, budget_s):
+    """Print a bench's CPU against its budget (reference seconds); True when within it."""
+    ref = reference_seconds(cpu_s)
+    print(f"{name}_cpu_s = {cpu_s:.1f}")
+    print(f"{name}_cpu_reference_s = {ref:.1f}")
+    print(f"{name}_cpu_budget_s = {budget_s:.0f}")
+    return ref <= budget_s
+
+
+def own_cpu_s():
+    """CPU seconds of this process and its finished children."""
+    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
+    me = resource.getrusage(resource.RUSAGE_SELF)
+    return ru.ru_utime + ru.ru_stime + me.ru_utime + me.ru_stime
+
+
+def main():
+    print(f"speed_probe_cpu_s = {probe_cpu_s():.2f}")
+    print(f"speed_reference_factor = {REFERENCE_PROBE_S / probe_cpu_s():.3f}")
+
+
+if __name__ == "__main__":
+    main()
