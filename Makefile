@@ -21,8 +21,12 @@ lane: setup
 	$(PY) benches/topvane_bench.py lane --corner tt --dir build/lane_tt
 	@echo "eye plot: build/lane_tt/eye.png"
 
+# pytest_cpu_s: its CPU seconds, children included, printed beside the benches' own
 pytest: setup
-	$(PY) -m pytest -q tests
+	@$(PY) -c 'import resource, subprocess, sys; \
+	rc = subprocess.call([sys.executable, "-m", "pytest", "-q", "tests"]); \
+	ru = resource.getrusage(resource.RUSAGE_CHILDREN); \
+	print(f"pytest_cpu_s = {ru.ru_utime + ru.ru_stime:.1f}"); sys.exit(rc)'
 
 # The logic's tests for developers (the sign-off run runs them too, as the bench `logic`).
 logic: setup
