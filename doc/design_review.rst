@@ -1,0 +1,436 @@
+======================
+Topvane design review
+======================
+
+The plan was reviewed before any circuit was drawn, and each lane built from it was reviewed
+before the next step of the work. Every finding was shown by a worked case at its worst corner,
+and its fix was taken into the architecture ("Topvane architecture") before work went on. No
+limit of the specification was eased.
+
+Severity is judged by the effect on a binding row of the specification. A finding is high when
+the row would be missed, or passed on a wrong figure. It is medium when a figure, or the run
+that makes it, would be wrong or too slow without touching a binding row, and low otherwise. An
+open finding names the key under which it stands in signoff/pending. Figures in the table name
+the run that made them.
+
+1 Review of the plan (R1 to R13)
+================================
+
+The thirteen findings on the plan are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 26 20 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - R1
+     - In cal the T&H input was tied to the buffer's output common mode (0.2-0.3 V), not the
+       0.45-0.55 V of mission, so every trim was found at another operating point.
+     - high
+     - Two references, vcm_in for the cal tie and vcm_lad for the ladder. Since G3 the T&Hs hold
+       cal_ref's level.
+     - blocks.r1_buf_cm_diff_mv (slice_r1.sp), blocks.cal_cm_vs_mission_mv (cal_levels.sp)
+     - open at ss, 14.79 mV against 10 mV in the CI run at c0d6418 (cal_cm_ss)
+   * - R2
+     - The offset bench measured with the T&H in cal, input open and ladder collapsed, so every
+       comparator was seen at threshold 0 and outer errors of 9-18 mV went unseen.
+     - high
+     - Offsets before and after trim found in mission by bisection at the T&H inputs, offset_j =
+       trip point - (j-4) x 30 mV at all seven thresholds.
+     - offset.residual_mv, offset.before_mv
+     - fixed at tt, ss and ff not in the sign-off run (offset_residual)
+   * - R3
+     - The lane simulated about 95 clk_core cycles while calibration, training and lock are
+       allowed 4096, 2048 and 256, so the checked bits ran on untrained taps.
+     - high
+     - Calibration transients replayed into offset_cal, training on the first 1024 UI replayed
+       until seq leaves TRAIN, checked bits kept out of training.
+     - lane.training_passes, tb/test_lane_replay.py::test_bringup_link_model,
+       tb/test_rx_core_train.py
+     - fixed at tt, open at ss and ff (prbs7_errors, corners)
+   * - R4
+     - phase_ps ignored the clock path's delay, 0.15-0.4 UI apart between ss and ff, so the lane
+       sampled off a 0.30 UI eye.
+     - high
+     - t_s measured at each corner and wire load and carried by the model, phase_ps = best
+       instant - t_s.
+     - tests/test_review_runs.py::test_r4_held_value_follows_the_input_at_the_sampling_instant,
+       blocks.t_s_ps
+     - fixed
+   * - R5
+     - A dead front end gives all zeros, the LFSR's stuck state, so the checker counted 0 errors
+       on a dead receiver.
+     - high
+     - No lock on an all-zero register. The lane also compares its decisions with the sent PRBS7
+       and fails on a relock.
+     - tb/test_prbs_chk.py::test_zeros_never_lock, tb/test_rx_core.py::test_dead_receiver_unlocked,
+       tests/test_lane_rules.py::test_direct_comparison_catches_a_stream_stuck_at_zero
+     - fixed, the planted lane fault that forces q low is not built (faults)
+   * - R6
+     - With 7.5 dB of peaking the cursor was 64-70 mV against 59-77 mV of unbudgeted
+       impairments, which leaves no 0.30 UI eye at 1e-9.
+     - high
+     - A vertical budget at the ADC input, CTLE peaking of 9 dB or more at ss, a ladder step
+       independent of rscale, and a statistical eye through the 3-bit transfer.
+     - blocks.budget_margin_mv, blocks.eye_width_ui, blocks.eye_width_linear_ui
+     - open, eye_width 0.263 UI at ss in the CI run at c0d6418 (eye_width, budget_margin,
+       review_R6)
+   * - R7
+     - At 50 % duty slice k+2 starts tracking as slice k samples, and its hold capacitor kicks
+       the CTLE output by tens of mV.
+     - medium
+     - Hold on the bench phase's falling edge, rise delayed, track 45 +- 1.5 % of the period.
+     - tests/test_review_runs.py::test_r7_neighbour_track_start_leaves_the_held_slice_alone
+     - fixed, run at tt only
+   * - R8
+     - Offset ramps over 24 decks cost 31,000-61,000 CPU s against 57,600 CPU s of CI.
+     - medium
+     - Bisection of all 28 comparators at once, calibration replayed into the RTL, a CPU budget
+       for each bench.
+     - blocks.blocks_cpu_s, lane.lane_cpu_s, offset.offset_cpu_s
+     - open, the offset bench is over its budget (offset_cpu)
+   * - R9
+     - The 60 ps target equalled the row and left out the full trim code, q's wire and the
+       outer thresholds, and a 4-bit trim allowed a step of only 4-6 mV.
+     - high
+     - 38 ps (tt) and 50 ps (ss) at thresholds 1 and 7, largest trim code, q on its wire. Trims
+       of a sign and 5 bits, 2-4 mV a step.
+     - blocks.resolve_ps (comp_resolve.sp, slice_resolve.sp), comp_trim.sp
+     - fixed, 47.27 ps at ss in the CI run at c0d6418. The trim step leaves 2-4 mV at ss and ff
+       (comparator_trim).
+   * - R10
+     - Adapting c0 with the level leaves every sign unchanged along their common scale, so both
+       drift down until the side taps round to 0.
+     - high
+     - c0 fixed at +16, the other taps and the level adapted, the FFE output kept at 11 bits.
+     - tb/test_sslms.py::test_sslms_no_c0, tb/test_sslms.py::test_sslms_closed_loop,
+       tb/test_rx_core_train.py
+     - fixed in the logic, the model's 1e6-UI run on ss codes is not built (review_R10)
+   * - R11
+     - 64 UI of overlap leaves part of a step in the skin-effect tail, so each segment starts on
+       another waveform than a continuous run.
+     - medium
+     - Overlapping segments compared at the CTLE output, the run failed above 2 mV.
+     - lane.seam_mv
+     - fixed, 1.38 mV worst at tt in the CI run at c0d6418
+   * - R12
+     - The raw CTLE eye is near zero where the DSP equalises, so a 1 mV difference reads as 20 %
+       and the agreement rows pass or fail on noise.
+     - high
+     - Noise off, eye split by the previous sent bit at each view's best instant, the run failed
+       below 10 % of mean1 - mean0, fitted cursors printed.
+     - lane.eye_height_mv, lane.model_eye_error_pct
+     - fixed for the model, 1.4 % at tt in the CI run at c0d6418. The AMI view is not built
+       (ami_eye_agreement).
+   * - R13
+     - Offsetting the bench phases moves the main decision with the scan, so far from the centre
+       the reference of the count errs itself.
+     - low
+     - The model prints where the main decision errs and counts disagreements only where it
+       does not.
+     - tb/test_eye_scan.py::test_dfe_decisions, a model phase scan over +-0.5 UI
+     - open, the model's phase scan is not built (review_R13)
+
+2 Second review of the plan (cases 1 to 3)
+==========================================
+
+The three cases of the second review are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 26 20 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - Case 1
+     - Calibration shorts the T&H inputs, so the CTLE's offset (about 15 mV at 3 sigma at its
+       output) is neither calibrated, budgeted nor judged.
+     - high
+     - An offset loop in the CTLE (output sigma 1.8-2.3 mV), its 3 sigma in the model's budget,
+       and a slicer offset term in sslms.
+     - blocks.ctle_offset_sigma_mv, blocks.budget_ctle_offset_mv, the lane with ``--ctle-3sigma``
+       (standalone at c0d6418, 0 errors in 352 bits)
+     - open, the 3-sigma lane is not in the sign-off run (case1_ctle_offset, calibration_ctle)
+   * - Case 2
+     - The blocks bench, which makes eye_width, measures no comparator offsets, and benches share
+       no results.
+     - high
+     - eye_width moves every threshold by the offset row's 12 mV plus the ladder's step
+       tolerance, in the direction that closes the eye.
+     - blocks.eye_width_ui (model/topvane/adc.py)
+     - fixed
+   * - Case 3
+     - The received word and the APB had no clock that the user can reach.
+     - medium
+     - rx_core brings clk_core out as rx_clk, and rx_data, rx_valid and the APB are synchronous
+       to it.
+     - tb/test_rx_core.py::test_rx_clk_runs_in_soft_reset
+     - fixed in the logic, the port constraints come with the flow (flow)
+
+3 Review of the first lane (F1 to F9)
+=====================================
+
+The first whole lane (tt, no mismatch, trims at code 0) gave the nine findings below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 26 20 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - F1
+     - In the assembled slice comparators 1 and 7 tripped at -190 and +190 mV for +-90 mV,
+       because the latch's kick lifted the buffer outputs by 67 mV.
+     - high
+     - A static preamplifier ahead of each StrongARM. The row adc_thresholds measures the trips
+       in the slice at every corner.
+     - blocks.adc_threshold_error_mv (adc_thresholds.sp)
+     - fixed, 4.25 mV worst at ff in the CI run at c0d6418
+   * - F2
+     - The lane's eye at the ADC input was 56.4 / 54.9 / 43.8 mV (tt / ss / ff), with h0 at
+       54.5 mV against 90 mV in the budget.
+     - high
+     - A second (gain) stage in the CTLE, and the budget closed in the model at every corner.
+     - blocks.budget_h0_mv, blocks.budget_margin_mv
+     - open, h0 97-103 mV but the margin is -3.2 mV at ss in the CI run at c0d6418
+       (eye_width, budget_margin)
+   * - F3
+     - The lane cost 5.6 CPU s a UI, so one full stream took 83 of CI's 120 minutes.
+     - medium
+     - Breakpoint-free sources, KLU, the channel in its own transient and a step cap for each
+       corner, for 3 CPU s a UI or less.
+     - lane.lane_cpu_s_per_ui (row lane_cpu_per_ui)
+     - fixed, 0.634 CPU s a UI at tt in the CI run at c0d6418
+   * - F4
+     - With both aggressors the lane's eye fell from 108 to 53 mV (FEXT -29.5 dB each,
+       synchronous).
+     - high
+     - The receiver's share (phase, FFE, offset, ISI). The model reports the eye width against
+       FEXT and aggressor phase, and the channel keeps -30 dB.
+     - blocks.eye_width_fext30_ui to blocks.eye_width_fext39_ui, blocks.xtalk_eye_loss_pct,
+       lane.xtalk_eye_loss_mv
+     - open, crosstalk is the largest line of the budget (eye_width, xtalk_eye_loss)
+   * - F5
+     - The lane took its phase from the lone pulse's peak (290 ps) while the eye's best instant
+       moves over 263-293 ps with the aggressors.
+     - medium
+     - phase_ps is the model's best post-equaliser instant less t_s, and the lane prints its
+       own best instant beside it.
+     - lane.model_best_instant_ps, lane.eye_best_instant_ps
+     - fixed
+   * - F6
+     - 20.8 mV rms of offset before trim against +-70 mV of trim at ff, measured at threshold 0
+       only, gives a 16-88 % chance that one of 224 comparators is out of range.
+     - high
+     - A trim range of 5 sigma or more at thresholds 1 and 7 at every corner, or less offset.
+     - offset.trim_range_over_5sigma, offset.oor_count, benches/comp_mc.py
+     - open after five attempts, 0.53 of 5 sigma at tt in the CI run at c0d6418 (f6_trim_range)
+   * - F7
+     - Slice 2 moved from ck_ph[3] to ck_ph[0] in one UI, with -15 ps (tt) and -56 ps (ss) of
+       slack on RVT flops.
+     - high
+     - Every 4 GHz hop at least 125 ps (a 1:8 demultiplexer a slice on its own phase), SLVT
+       flops, multicycle paths stated.
+     - tb/test_rx_deser.py::test_deser_hop_lengths, tb/sta_rx_deser.py
+     - fixed in the RTL, routed timing comes with the flow (flow_setup_slack, flow_hold_slack)
+   * - F8
+     - rst_n stopped clk_core, so the APB on rx_clk could not be reached in reset and a soft
+       reset stopped its own clock.
+     - medium
+     - Only por_n clears the clock divider.
+     - tb/test_rx_core.py::test_rx_clk_runs_in_soft_reset, tb/test_rx_deser.py::test_deser_soft_reset
+     - fixed
+   * - F9
+     - A test with decorator arguments and a failing assert, and a skipped test, gave "3 passed,
+       0 failed" and exit 0.
+     - high
+     - Every testcase of results.xml counts, a skip fails, and the totals must equal cocotb's.
+     - tests/test_run_logic.py::test_failure_with_decorator_arguments_and_skip_both_fail
+     - fixed
+
+4 Review of the revised plan (G1 to G5)
+=======================================
+
+The revised plan gave the five findings below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 26 20 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - G1
+     - Three lanes at 5.6 CPU s a UI need 55,000 CPU s against 43,200 in 90 minutes on 8 cores,
+       and the offset bench costs about 2,500 CPU s a seed.
+     - medium
+     - 3 CPU s a UI or less, the offset bisection inside one transient, two dies a corner in CI,
+       and every bench printing its CPU seconds.
+     - lane.lane_cpu_s_per_ui, offset.offset_cpu_s, the CI minutes of each run
+     - open, the lane and the offset bench run at tt only (offset_cpu, corners)
+   * - G2
+     - The ADC step as planned held the ADC fix, a gain stage, a 2.8x speed-up, six logic
+       blocks, the logic bench, the model and the self-training lane, which depended on all of
+       them.
+     - low
+     - The work split in three steps (ADC, margin, cost and model; logic, mismatch and
+       calibration; corners, flow, AMI and faults).
+     - "Topvane architecture", section "Order of work"
+     - fixed
+   * - G3
+     - With the ladder collapsed in cal each trim nulled at 0 mV, while in mission pair mismatch
+       moves the outer thresholds by 4.5-6.8 mV sigma (11-16 mV for the worst of 64).
+     - high
+     - Each comparator nulled at its own threshold in mission bias, the T&Hs holding cal_ref's
+       level (j-4) x 30 mV with the ladder in mission.
+     - blocks.cal_level_error_mv (cal_levels.sp), offset.residual_mv
+     - fixed for the comparators, the CTLE's offset stays outside the calibrated path
+       (calibration_ctle)
+   * - G4
+     - h0 of 90 mV or more with h1/h0 of 0.42-0.52 puts long runs in the top code, and clipping
+       biases the adapted level.
+     - medium
+     - The model sets h0 and the gain split with clipping included. A gain code set by seq may
+       hold it.
+     - blocks.budget_clipping_mv, model/topvane/gain.py
+     - open, the gain code is not built (budget_margin)
+   * - G5
+     - Identical codes over 64 UI with held values 0.5 mV apart give about one legitimate flip a
+       window, so the reference window fails at random.
+     - medium
+     - Codes compared only where the reference's held value lies more than 1 mV from every trip
+       point, the excluded decisions counted.
+     - lane.ref_code_mismatches,
+       tests/test_lane_rules.py::test_reference_check_excludes_decisions_near_a_trip_point
+     - fixed
+
+5 Review of the self-calibrating lane (H1 to H13)
+=================================================
+
+The lane that calibrates and trains itself at tt (commit 19b9383) gave the thirteen findings
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 26 20 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - H1
+     - CAL_CTRL = 0x0707 and then a soft reset: seq calibrates threshold 7 only and reaches
+       MISSION with flag_done while comparators 1-6 stay at code 0.
+     - high
+     - seq's calibration always covers thresholds 1-7. A register range applies only to a
+       calibration started from the register.
+     - tb/test_rx_core.py::test_cal_range
+     - open
+   * - H2
+     - CMD cal_start in MISSION holds cal for 294 cycles, the checker locks on calibration words
+       (about 441 errors and 63 relocks), and seq ends in FAIL.
+     - medium
+     - sslms, the lock count and prbs_chk held while offset_cal is busy, or cal_start taken only
+       outside MISSION.
+     - a cocotb case of cal_start in MISSION that counts no error or relock
+     - open
+   * - H3
+     - MISSION comes 4.7 us after reset while the CTLE's offset loop settles in 6.8 / 22.8 /
+       3.5 us (tt / ss / ff), which leaves 3 sigma of 11-18 mV against 5.4-6.7 mV budgeted.
+     - high
+     - A start-up wait of at least 3 time constants at ss in seq, or a fast-settle mode of the
+       loop.
+     - a start-up transient of the loop from an empty filter capacitor at each corner
+     - open
+   * - H4
+     - The ladder's servo and bias devices give 18 mV rms at threshold 7, which beside the
+       comparator's 24.7 mV saturates three trims at ff.
+     - high
+     - Servo and bias devices sized for mismatch, one servo tail.
+     - the ladder's step and centre under the stated mismatch in the blocks bench
+     - open (f6_trim_range)
+   * - H5
+     - On a mismatched die the CTLE's output common mode sits up to 27 mV from cal_ref's 5/7
+       vdd, about 12 mV at the outer thresholds, and no calibrating deck carries the die's CTLE.
+     - high
+     - cal_ref centred on the CTLE's own output common mode, the CM loops sized for mismatch,
+       the calibrating decks carrying the die's CTLE.
+     - offset.residual_mv at every corner, blocks.r1_buf_cm_diff_mv with mismatch
+     - open, offset_residual missed on three of eight dies at tt (offset_residual, cal_cm_ss)
+   * - H6
+     - th_ts and th_bw drive the T&H at 0.5 V and comp_resolve at 0.25 V at every corner,
+       while the T&H input sits at 0.475-0.525 V and vcm_lad at 0.17 V at ss.
+     - medium
+     - Each deck drives its block at the corner's own common mode.
+     - blocks.t_s_ps, blocks.th_bw_ghz, blocks.resolve_ps
+     - open
+   * - H7
+     - The lane's split into a channel transient and a receiver transient is never compared with
+       one transient of both.
+     - medium
+     - A 64-UI window at each corner run both ways once, held values within 1 mV.
+     - a run of that window at each corner, recorded in doc/datasheet.md
+     - open
+   * - H8
+     - cal_trims_match compares rx_core's trims with a record rebuilt from the same trims, and
+       lane_q_window_disagreements is printed but never judged.
+     - medium
+     - Independent quantities compared, or the figure dropped, and the disagreements judged.
+     - lane.cal_trims_match, lane.lane_q_window_disagreements
+     - open
+   * - H9
+     - The model fixes kT/C at 0.81 mV and the CTLE's input capacitance at 19 fF where the run
+       has figures.
+     - low
+     - Both taken from the run's block figures.
+     - blocks.eye_width_ui (the link model's inputs)
+     - open
+   * - H10
+     - The datasheet's training trace showed a failing run, with c+1 and h1 on their rails.
+     - low
+     - The plot made from the run of the landing commit.
+     - tb/plot_training_trace.py
+     - fixed, doc/training_trace.png from the CI run at c0d6418
+   * - H11
+     - At tt the offset bench costs 10,780 CPU s and the lane 8,400, and ss and ff add about
+       50,000, past CI's 120 minutes. Machines of this kind differ about 2.3x.
+     - high
+     - The transistor lane runs its die's calibration and the checked stream only, two offset
+       dies at tt and one at ss and ff, CPU budgets for each bench and corner, CI within 90
+       minutes on the slower machine.
+     - the CPU seconds that each bench prints, the CI minutes of each run
+     - open, the lane and the offset bench run at tt only (offset_cpu, corners, prbs7_errors)
+   * - H12
+     - The 20 dB, gain -20 % case left 3 errors in 33,056 bits, and counted in logic_failures it
+       would hold that row open and hide a new failure.
+     - medium
+     - A failing case stays in as a listed miss under its own pending key. A listed case that
+       passes or does not run is a failure.
+     - tests/test_run_logic.py::test_listed_case_that_passes_or_does_not_run_is_a_failure,
+       tests/test_run_logic.py::test_every_listed_miss_stands_on_the_pending_list
+     - fixed, no case is listed since sslms dithers its error slicer
+   * - H13
+     - At ss the lane's calibration stops on its settle check (0.109 mV against 0.1 mV), and at
+       ff the die's operating point fails on a singular matrix.
+     - high
+     - The settle window sized for ss, the balance point solved as slice_resolve's is.
+     - ``benches/topvane_bench.py lane --corner ss --stream full --seed lane``, and the same at ff
+     - open (prbs7_errors, corners)

@@ -276,4 +276,4 @@ sign-off verdict of FAIL or ERROR.
 | model/ | the link model (model/topvane/, model/README.md) |
 | tests/ | pytest: channel, model, lane rules, logic runner, review runs |
 | signoff/ | topvane.toml, the locked limits copy, pending |
-| doc/ | datasheet.md, conventions.md, review.md (the review table), failures.md (design failures, cause and fix), tables.py (the datasheet's tables from a sign-off run), plots/ |
+| doc/ | datasheet.md, conventions.md, design_review.rst (the review table), failures.md (design failures, cause and fix), tables.py (the datasheet's tables from a sign-off run), plots/ |
