@@ -4,6 +4,10 @@ Synthesisable SystemVerilog, one module a file (no initial blocks, delays or sys
 Yosys's built-in read_slang reads it as is). Vectors are flat; symbol i of a word sits in slice i of its
 vector, and symbol 0 is the earliest in time (word bit i = symbol 32n+i).
 
+## 1 Modules
+
+Every module below is built, wired into rx_core and tested.
+
 | Module | Ports | Latency |
 |---|---|---|
 | rx_deser (+ rx_deser_slice x 4) | ck_ph[3:0], por_n, rst_n, q[27:0] -> clk_core, sym[223:0] (32 x 7 b, comparator j at bit j-1), sym_valid | bit 0 of a word: 50 UI from its hold edge to sym |
@@ -18,6 +22,10 @@ vector, and symbol 0 is the earliest in time (word bit i = symbol 32n+i).
 | offset_cal | clk, rst_n, start, thr_first[2:0], thr_last[2:0], sym[223:0], sym_valid -> cal, cal_thr[2:0], trim[167:0], cal_busy, cal_done, cal_oor[27:0] | TRIM_W (SETTLE + 1 + N_AVG) = 42 cycles a threshold from start to cal_done (sym_valid always 1): 294 for the whole range 1..7 |
 | eye_scan | clk, rst_n, start, voff[11:0] s, side, n_bits[31:0], mask[31:0], in_valid, z[383:0] (32 x 12 b signed), d[31:0] -> bits[31:0], mismatches[31:0], busy, done | a word is in the counts 3 clk_core cycles after it is presented |
 | rx_core | ck_ph[3:0], por_n, rst_n, q[27:0], APB3 slave (psel, penable, pwrite, paddr[7:0], pwdata[31:0] -> prdata[31:0], pready, pslverr) -> rx_clk, rx_data[31:0], rx_valid, rx_err[31:0], trim[167:0], cal, cal_thr[2:0], chk_locked, chk_errors, chk_bits, chk_relocks | FFE input to decision 3 clk_core cycles (96 UI); hold edge to rx_data 146 UI for word bit 0 |
+
+## 2 Data, clocks and resets
+
+The modules share these conventions.
 
 - sel / chk_sel: 0 PRBS7, 1 PRBS9, 2 PRBS11, 3 PRBS15, 4 PRBS23, 5 PRBS31, 6 Nyquist clock,
   7 64 ones + 64 zeros (the checker locks on 0..5 only).
@@ -39,7 +47,7 @@ vector, and symbol 0 is the earliest in time (word bit i = symbol 32n+i).
   a soft reset never moves them (see tb/drive.py for the drive timing that makes the first
   valid word symbols 0..31).
 
-## seq: the bring-up sequencer
+## 3 seq: the bring-up sequencer
 
 RESET (0) -> CAL (1) -> TRAIN (2) -> LOCK (3) -> MISSION (4); FAIL (5) after a time-out, held
 until the next start. Every length is a count of clk_core cycles (to_x = 0 acts as 1); rtl/seq.sv's
@@ -69,11 +77,11 @@ header gives each rule, models.Seq follows it cycle by cycle.
   locks on the first non-zero word it copies, so LOCK waits for LOCK_HOLD words without a relock.
 - Outputs a state: adapt_en 0/0/1/1/1/0, freeze 1/1/0/0/0/1, mission only in MISSION, gear
   GEAR_FAST in RESET, CAL and FAIL (RESET, CAL, TRAIN, LOCK, MISSION, FAIL).
-- Not built: a gain code set from the adapted level (architecture, vertical budget, G4).
+- A gain code set from the adapted level (design review G4) is not built.
 - Lint: `verilator --lint-only -Wall rtl/seq.sv` clean (the port name auto, a C++ keyword, under a
   lint pragma); `yosys -p "read_slang rtl/seq.sv; hierarchy -top seq; synth -top seq"` passes.
 
-## offset_cal: per-comparator offset calibration
+## 4 offset_cal: per-comparator offset calibration
 
 Design review G3, F6; the header of rtl/offset_cal.sv gives the equations.
 - Calibrates comparator j of the four slices at once, j = j_first..j_last in order, at cal_thr =
@@ -118,149 +126,7 @@ Design review G3, F6; the header of rtl/offset_cal.sv gives the equations.
   and buffered, no routing) with the range ports thr_first/thr_last; before them the same
   script gave +897.7 / +336.1 ps setup, +56.8 / +81.1 ps hold (a different worst path).
 
-## rx_deser's timing estimate
-
-Timing estimate of rx_deser (design review F7), `.venv/bin/python tb/sta_rx_deser.py`: Yosys
-onto the ORFS asap7 cells, OpenROAD global and detailed placement, fanout buffering
-(repair_design, fanout 16) and repair_timing, placement-estimated parasitics, ideal clocks, no
-CTS or routing; worst slack in ps:
-
-| Run | shortest hop (s6 -> a2, 125 ps) | hand-off to clk_core (setup / hold) | worst setup | worst hold |
-|---|---|---|---|---|
-| RVT TT | +45.8 | +669.6 / +46.2 | +5.9 | +46.2 |
-| RVT SS | +6.1 | +629.6 / +67.9 | -15.5 (ck_ph[2] to ck_ph[2]: ld_1's 112 loads through a 3-buffer chain) | +67.9 |
-| SLVT TT | +78.9 | +703.4 / +27.3 | +65.8 | +18.8 |
-| SLVT SS | +54.7 | +679.0 / +39.6 | +3.5 (same path) | +34.3 |
-
-The same script on the first cut's rx_deser (`--rtl` pointed at it) gives its 62.5 ps hop
-(ck_ph[3] to ck_ph[0]) -12.4 ps (RVT TT), -50.8 ps (RVT SS), -3.6 ps (SLVT SS), near the review's
-figures. The remaining RVT SS failure is a same-phase 250 ps path (each strobe enables 56 hold
-flops): the 4 GHz stages take SLVT flops, and the flow's buffer tree on ld_k decides the margin.
-
-## eye_scan: the vertical eye scan
-
-Eye scan (rtl/eye_scan.sv, not yet in rx_core): a vertical scan on the DFE's equalised samples z
-(dfe's z output, another branch, aligned with d). A second decision s_k = (z_k >= voff) is
-compared with the main decision d_k on one rail: side 0 takes the symbols with d_k = 1, side 1
-those with d_k = 0, and mask[k mod 32] must be 1 (symbol s came from slice s mod 4:
-32'h1111_1111 is slice 0; tie mask to all ones for every symbol). bits counts the taken symbols,
-mismatches those with s_k != d_k; the scan never moves d (design review R13), and the main
-decision's own errors stay prbs_chk's. start (one cycle) loads voff, side, n_bits and mask, clears
-the counts and done and sets busy; the word in the start cycle and any word in the pipeline are not
-counted. Symbols are taken in time order until bits = n_bits exactly (in the last word only the
-first eligible ones), then busy falls and done rises (sticky until the next start); n_bits = 0 is
-done at once. With d = (z >= 0), voff = 0 gives 0 mismatches on both rails. The mismatch ratio
-estimates P(z < voff | d = 1) (side 0, voff >= 0) or P(z >= voff | d = 0) (side 1, voff <= 0);
-a scan steps voff and restarts at each point. A register block reads bits and mismatches only
-when done (they move while busy). Model: models.eye_scan (z, d streams from the start).
-Tests: `.venv/bin/python tb/run_logic.py eye_scan` (7 testcases, one a seeded Gaussian eye,
-mu 120, sigma 40, 4096 bits a point, against its tail within 4 binomial sigmas + 0.002).
-Yosys (read_slang, synth -top eye_scan): 356 flops, 3654 generic cells; Verilator --lint-only -Wall
-is clean. Latency 3 cycles (compares and ranks; the take against what is left, the only loop;
-the counts). Timing estimate, `.venv/bin/python tb/sta_logic.py eye_scan --in-delay 100
---rst-false-path` (Yosys onto the ORFS asap7 RVT cells, OpenROAD placement and repair_design,
-placement parasitics, ideal clock, 500 MHz, inputs 100 ps after the clock): worst setup / hold
-slack +883.8 / +57.5 ps (RVT TT), +302.3 / +83.7 ps (RVT SS) (the merged script's run, equal to
-the former sta_eye_scan.py's).
-
-## Benches
-
-`make logic` runs `tb/run_logic.py` (cocotb on Icarus, plus the lane replay tests
-through pytest), building under build/logic/<unit>/ (or $TOPVANE_BUILD). It counts the testcases
-of each results.xml, fails a skip, checks its totals against the runner's own summary and ends
-with the line `N passed, N failed` (design review F9). `python3 tb/lane_replay.py --help`
-replays comparator outputs through rx_core.
-
-Figures of the sign-off bench `logic` (`signoff sim signoff/topvane.toml logic --corner tt` at
-c5edc39, 10.0 minutes, one core): tests 94, failures 4 (row logic_failures missed, logic_tests
-met). Its unit rx_core_train (tb/test_rx_core_train.py) brings rx_core up from power-on on the
-link model's stated cases (model/topvane/bench.py, case_samples; comparator offsets sigma 20 mV,
-trim step 2.3 mV, 1.5 mV decision noise) with TO_CAL 4096, TO_TRAIN 2048, TO_LOCK 256; every case
-calibrated (residual rms 0.58..0.78 mV, largest 1.93 mV, no cal_oor) and reached MISSION 9..11
-cycles after LOCK began; mission bits compared with the sent PRBS7 (32768 a case):
-
-| Case | model h-1 / h0 / h1 / h2 (mV) | taps at TRAIN's end cm1 cp1 h1 level offset | mission | verdict |
-|---|---|---|---|---|
-| 16 dB, gain 1.0 | 2.2 / 102.8 / -0.9 / -5.6 | 2 29 127 119 25 | 468 errors in 7200 bits; checker 2444 errors, 251 relocks | miss: h1 at its rail |
-| 16 dB, gain 1.2 | 2.7 / 123.4 / -1.2 / -6.7 | 1 28 127 108 11 | 679 errors in 30944 bits; checker 701, 8 relocks | miss: h1 at its rail |
-| 16 dB, gain 0.8 | 1.8 / 82.3 / -0.9 / -4.4 | 0 31 127 93 16 | 1159 errors in 18432 bits; checker 1876, 81 relocks | miss: cp1, h1 at their rails |
-| 20 dB, gain 1.0 | 4.9 / 77.4 / 7.9 / -1.3 | -1 4 24 83 7 (settled from TRAIN cycle 541) | 0 errors; checker 0 | pass |
-| 20 dB, gain 1.2 | 0.7 / 83.8 / 24.7 / -2.6 | 0 1 32 83 3 (from cycle 269) | 0 errors; checker 0 | pass |
-| 20 dB, gain 0.8 | 3.7 / 61.9 / 6.6 / -1.1 | 0 1 18 64 2 (from cycle 928) | 3 errors; checker 3, 0 relocks | miss: errors |
-
-The 16 dB misses are sslms's cp1 loop (section sslms: it adapts on a_{k-2} and assumes p_1 > 0): the
-stated front end's first post-cursor is slightly negative there (h1 -0.9 mV, h2 -5.6 mV), so cp1
-runs towards its rail and h1 follows to 127. The long eye scan
-(bench mode, 16 dB case, taps 0 3 21 102): 426656 symbols of d and z equal model.dsp's, and all
-20 scans (4096 bits a point over both rails, one of 2^17 + 3 bits: 29080 mismatches at voff 102)
-equal models.eye_scan on the words the scan saw.
-
-Since then LMS_CTRL resets with en_cp1 = 0 (the 16 dB misses above) and sslms dithers its error
-slicer (section sslms, "Dither"). The bench `logic` of the sign-off run at c0d6418: 104 tests,
-0 failures, no listed miss; the six cases as below (doc/training_trace.png: 16 dB at gain 1.0
-and 20 dB at gain 0.8 from that run's traces).
-
-| Case | taps at TRAIN's end cm1 cp1 h1 level offset | within SPAN from TRAIN cycle | mission (32768 bits; checker 33056) |
-|---|---|---|---|
-| 16 dB, gain 1.0 | 0 0 0 105 3 | 133 | 0 errors; checker 0 |
-| 16 dB, gain 1.2 | 0 0 0 110 1 | 123 | 0 errors; checker 0 |
-| 16 dB, gain 0.8 | -1 0 0 88 5 | 101 | 0 errors; checker 0 |
-| 20 dB, gain 1.0 | -1 0 9 82 6 | 96 | 0 errors; checker 0 |
-| 20 dB, gain 1.2 | 0 0 22 86 5 | 106 | 0 errors; checker 0 |
-| 20 dB, gain 0.8 | -1 0 8 66 5 | 23 | 0 errors; checker 0 (without the dither: 0 0 15 64 2, 3 errors) |
-
-## Register block (rtl/regs.sv)
-
-APB3 on pclk = rx_clk, zero wait states (pready = 1), byte addresses, one register a word
-(paddr[1:0] = 0). pslverr = 1 in the access phase of a read or a write of an unmapped address
-(every address not listed below, paddr[1:0] != 0 included) and of a write to a read-only (RO)
-register; an errored write changes nothing (no field, no pulse). Unused bits read 0 and ignore
-writes; reads of CMD return 0. prdata is loaded on the edge that ends the setup phase (the
-status as sampled there) and returns to 0 after the access. presetn clears the block
-asynchronously to the reset values (its release must be synchronous to pclk); the soft reset it requests does not clear it, so tie
-presetn to the power-on reset (settings survive a soft reset). s = signed (two's complement in
-the field, not sign-extended on a read). Access: RW read/write, RO read-only, WP write pulse
-(each bit written 1 makes its port high for exactly one pclk cycle, the one after the access edge).
-
-| Addr | Name | Access | Reset | Bits: field (meaning) |
-|---|---|---|---|---|
-| 0x00 | ID | RO | 0x54560101 | [31:0] "TV" (0x5456), map version 1.1 (1.0 had no CAL_CTRL) |
-| 0x04 | SCRATCH | RW | 0x00000000 | [31:0] scratch (no port) |
-| 0x08 | CMD | WP | 0x00000000 | [0] soft_rst (soft reset request), [1] tap_load (sslms load of the *_init values), [2] cal_start (offset_cal), [3] scan_start (eye_scan), [4] gen_inj_err (prbs_gen flips a bit), [5] seq_start (seq restarts from CAL) |
-| 0x0C | SEQ_CTRL | RW | 0x00000001 | [0] seq_auto (run the sequence after reset) |
-| 0x10 | TO_CAL | RW | 0x00001000 | [23:0] to_cal (cal time-out, clk_core cycles) |
-| 0x14 | TO_TRAIN | RW | 0x00000800 | [23:0] to_train (training length, clk_core cycles) |
-| 0x18 | TO_LOCK | RW | 0x00000100 | [23:0] to_lock (lock time-out, clk_core cycles) |
-| 0x1C | TAP_INIT0 | RW | 0x00000000 | [5:0] cm1_init s, [13:8] cp1_init s, [23:16] h1_init s |
-| 0x20 | TAP_INIT1 | RW | 0x00000040 | [9:0] level_init (unsigned, reset 64), [23:16] offset_init s |
-| 0x24 | LMS_CTRL | RW | 0x00001D01 | [0] lms_en (adaptation allowed), [1] lms_freeze (hold every tap), [5:4] lms_gear, [8] en_cm1, [9] en_cp1, [10] en_h1, [11] en_level, [12] en_offset |
-| 0x28 | PRBS_CTRL | RW | 0x00000001 | [0] chk_en, [6:4] chk_sel, [8] gen_en, [14:12] gen_sel, [16] lpbk_en (near-end loopback: prbs_gen into the decoder input) |
-| 0x2C | SCAN_CTRL | RW | 0x00000000 | [11:0] scan_voff s (threshold offset, z units), [16] scan_side (0 ones' rail, 1 zeros' rail) |
-| 0x30 | SCAN_NBITS | RW | 0x00100000 | [31:0] scan_n_bits (symbols to compare) |
-| 0x34 | CAL_CTRL | RW | 0x00000701 | [2:0] thr_first, [10:8] thr_last (offset_cal's range, taken at each calibration's start: 1 <= thr_first <= thr_last <= 7 calibrates those thresholds alone, 42 cycles each; any other pair the whole range 1..7; reset 1, 7) |
-| 0x40 | TAPS0 | RO | inputs | [5:0] cm1 s, [13:8] cp1 s, [23:16] h1 s (current taps) |
-| 0x44 | TAPS1 | RO | inputs | [9:0] level, [23:16] offset s |
-| 0x48 | CAL_STATUS | RO | inputs | [0] cal_busy, [1] cal_done |
-| 0x4C | CAL_OOR | RO | inputs | [27:0] cal_oor (comparator i's trim saturated) |
-| 0x50 | SCAN_STATUS | RO | inputs | [0] scan_busy, [1] scan_done |
-| 0x54 | SCAN_BITS | RO | inputs | [31:0] scan_bits (symbols compared so far) |
-| 0x58 | SCAN_MISM | RO | inputs | [31:0] scan_mismatches |
-| 0x5C | CHK_STATUS | RO | inputs | [0] chk_locked |
-| 0x60 | CHK_ERRORS | RO | inputs | [31:0] chk_errors |
-| 0x64 | CHK_BITS | RO | inputs | [31:0] chk_bits |
-| 0x68 | CHK_RELOCKS | RO | inputs | [15:0] chk_relocks |
-| 0x6C | SEQ_STATUS | RO | inputs | [2:0] seq_state (encoding: seq.sv), [8] flag_to_cal, [9] flag_to_train, [10] flag_to_lock, [11] flag_cal_oor, [12] flag_done |
-| 0x80..0x94 | TRIM0..TRIM5 | RO | inputs | trim readback, TRIMw = trim[32w+31:32w]; TRIM5 [7:0] = trim[167:160] (comparator i = 7k+j-1 at trim[6i+5:6i] = {ts, t4..t0}) |
-
-Ports are named as the fields (controls out, status in); the pulses are soft_rst, tap_load,
-cal_start, scan_start, gen_inj_err, seq_start. Integration (rx_core, next step): soft_rst ORs
-into the soft reset (rst_n) path, which it reaches through rst_n's asynchronous catch, so a
-one-cycle pulse suffices; seq's own outputs (cal_start, adapt_en, gear, freeze, load_taps,
-chk_en) meet the register fields there: the reset values (lms_en, the per-tap enables and
-chk_en at 1, seq_auto at 1) are chosen so that ANDing the level fields with seq's outputs and
-ORing the pulses leaves seq in charge after reset. The map is models.RegsMap (tb/models.py, a
-dict of the fields); test_regs checks this table and the module header against it.
-## sslms (sign-sign LMS) and the dfe's offset and z
+## 5 sslms (sign-sign LMS) and the dfe's offset and z
 
 rtl/sslms.sv adapts cm1, cp1 (ffe), h1, level and offset (dfe) from the dfe's d and err, one
 word a cycle. With a_k = 2 d_k - 1 and s_k = 1 - 2 err_k (the sign of e_k = z_k - level a_k):
@@ -306,33 +172,7 @@ h1 14-15, offset 2-3, level 64-65 with cm1 0 / -1 (zero forcing: h1 7, level 66,
 where mission adaptation moves the decisions of counts 3 and 4 between the comparator at 0 mV
 and those at -+30 mV: 3 errors in 33,056 bits. A uniform dither of one code under the error
 slicer makes E[sign(e - u)] linear in e within a code, so the sums are smooth in the taps and
-the loop settles at the linear taps. Figures (exploration: rx_core's loop in Python with
-models.SsLms on the codes that the logic bench drove, bit-exact with the RTL's taps every cycle
-with and without the dither, and on longer streams of the same front end and comparators, new
-noise seeds; not a committed run):
-
-| 20 dB, gain 0.8: loop on | taps in mission cm1 cp1 h1 level offset | mission errors |
-|---|---|---|
-| the 3-bit codes (the product before the dither) | 0/-1 0 14/15 64/65 2/3 | 144 in 692,544 |
-| the same, taps frozen at TRAIN's end | 0 0 14 64 2 | 0 in 692,544 (on the edge: h1 15 gives 148 in 1,278,900) |
-| the samples, unquantised | -1/0 0 7 65/66 4/5 | 0 in 692,544 |
-| a 15 mV quantiser (unclipped) | -2/-1 0 7/8 64/65 5 | 0 in 692,544 |
-| a 30 mV quantiser, unclipped (clipping is not the cause) | 0/-1 0 14/15 64/65 2/3 | 168 in 692,544 (168 clipped too) |
-| the 3-bit codes, TO_TRAIN 8192 | 0/-1 0 14/15 64/65 2/3 | 91 in 495,936 |
-| the 3-bit codes, level held at 56 / 66 / 72 | h1 7-8 / 12-13 / 7-8 | 5 / 87 / 3 in 692,544 |
-| the 3-bit codes, offset held at 0 | 0/-1 0 15/16 64/65 0 | 547 in 692,544 |
-| the 3-bit codes with the dither | -1 0 8 66 5 at TRAIN's end | 0 in 873,088 (two seeds; without it 173) |
-
-With the dither the six cases of tb/test_rx_core_train.py end as in the table under "Benches",
-and over 436,544 mission bits a case and seed (two seeds) every case has 0 errors (without it,
-0 but the 20 dB gain 0.8 case: 82 and 91). Fixed taps on that case's 33,056 mission bits and
-on 1,278,900 bits, against the link model's statistical eye at the same instant (stat.py with
-the CTLE offset as a DC shift, the dfe's offset and the four slices' residual offsets): 0 0 15
-offset 2: 3 and 148 errors, the model 3.6 expected; -1 0 14 offset 2: 18 and 758, model 19;
-0 0 14 offset 2: 0 and 0, model 5e-5; the model's widest-eye taps -1 2 11: 0 and 0, model 5e-5;
-the dithered taps -1 0 8 offset 5: 0 and 1, model 0.011. The loop still stops short of the
-widest eye's taps (c+1 stays held; the linear taps are not the BER optimum), but far from the
-quantiser's edges.
+the loop settles at the linear taps (doc/failures.md, "Training on the 20 dB channel at gain -20 %").
 
 Integration: sslms.d, .err, .in_valid from dfe.d, .err,
 .out_valid; sslms.cm1, .cp1 to ffe; .h1, .offset and .err_level (to dfe.level) to dfe, .level to
@@ -341,8 +181,8 @@ z[12k+11:12k], 12 b signed, the sample d_k was decided on, registered with d and
 Loop latency: a tap change at the edge that takes word n's d, err reaches the ffe's y register
 and the dfe's threshold register at the next edge, and the decisions at the edge after that
 (cm1, cp1 and h1, level, offset alike). The dfe's offset defaults to 0 when
-unconnected, so rx_core as it stands gives the same decisions as before. model/topvane/dsp.py's
-dfe has no offset yet (models.dfe does: offset=, with_z=). models.SsLms is the bit-exact model.
+unconnected. model/topvane/dsp.py's dfe has no offset term, while models.dfe in tb/models.py has
+one (offset=, with_z=). models.SsLms is the bit-exact model of sslms.
 
 dfe structure: each symbol compares y_k with six thresholds shared by the word (offset -+ h1,
 with -+ level for the error), registered from the tap ports, and the decision loop is a
@@ -351,11 +191,9 @@ estimate `.venv/bin/python tb/sta_logic.py dfe` (and `sslms`): Yosys onto ORFS a
 OpenROAD placement and repair_design, no repair_timing, ideal 2000 ps clock, inputs at the
 edge; worst setup arrival in ps:
 
-| Run | RVT TT | RVT SS |
+| Module | RVT TT | RVT SS |
 |---|---|---|
-| dfe before this branch (`--rtl` at its copy) | 1888 | 2866 (slack -900) |
-| dfe with z selected on the 32-select chain (first cut) | 2719 | 4150 |
-| dfe now (rerun with the merged script: 1173.7 / 1791.9) | 1174 | 1792 |
+| dfe | 1174 | 1792 |
 | sslms | 1214 | 1830 |
 
 Tests (`.venv/bin/python tb/run_logic.py sslms`, 8 testcases; `dfe`, 4): sslms bit-exact with
@@ -367,14 +205,86 @@ and 1023), no c0 port, and two closed loops with the DUT in rx_core's loop, the 
 err_level (models.ffe, models.dfe; PRBS7 through h = (0.1, 1, 0.35, h2) x 2 LSB with 0.3 LSB DC and
 0.25 LSB rms noise, h2 = 0.1 and 0; zero taps; gears 0..3 over 512/256/256/512 words): from word
 1024 every word's cm1, cp1, h1, offset within 1, 1.5, 3, 2 of zero forcing, the level within 3
-of the mean |z|, and no decision error in words 1024..1535. The noise dithers the 3-bit
-quantiser: without it the codes' linear first post-cursor is 1.13 instead of 1.4 (x units) and
-the loop settles at the codes' least mean |e| (cp1 about -2.5, h1 about 6), not at the stated
-channel's zero forcing (exploration with models.SsLms, not a committed run). sslms's dither does
-the same for the error slicer where the front end's noise is far below a code (largest distance
-from zero forcing with it, h = 0.1: h1 0.47, offset 0.10; before it 1.47 and 0.90).
+of the mean |z|, and no decision error in words 1024..1535.
 
-## rx_core: every block wired (rtl/rx_core.sv)
+## 6 eye_scan: the vertical eye scan
+
+rtl/eye_scan.sv is a vertical scan on the DFE's equalised samples z (the dfe's z output, aligned
+with d), wired into rx_core behind the registers SCAN_CTRL, SCAN_NBITS and SCAN_STATUS. A second decision s_k = (z_k >= voff) is
+compared with the main decision d_k on one rail: side 0 takes the symbols with d_k = 1, side 1
+those with d_k = 0, and mask[k mod 32] must be 1 (symbol s came from slice s mod 4:
+32'h1111_1111 is slice 0; tie mask to all ones for every symbol). bits counts the taken symbols,
+mismatches those with s_k != d_k; the scan never moves d (design review R13), and the main
+decision's own errors stay prbs_chk's. start (one cycle) loads voff, side, n_bits and mask, clears
+the counts and done and sets busy; the word in the start cycle and any word in the pipeline are not
+counted. Symbols are taken in time order until bits = n_bits exactly (in the last word only the
+first eligible ones), then busy falls and done rises (sticky until the next start); n_bits = 0 is
+done at once. With d = (z >= 0), voff = 0 gives 0 mismatches on both rails. The mismatch ratio
+estimates P(z < voff | d = 1) (side 0, voff >= 0) or P(z >= voff | d = 0) (side 1, voff <= 0);
+a scan steps voff and restarts at each point. A register block reads bits and mismatches only
+when done (they move while busy). Model: models.eye_scan (z, d streams from the start).
+Tests: `.venv/bin/python tb/run_logic.py eye_scan` (7 testcases, one a seeded Gaussian eye,
+mu 120, sigma 40, 4096 bits a point, against its tail within 4 binomial sigmas + 0.002).
+Yosys (read_slang, synth -top eye_scan): 356 flops, 3654 generic cells; Verilator --lint-only -Wall
+is clean. Latency 3 cycles (compares and ranks; the take against what is left, the only loop;
+the counts). Timing estimate, `.venv/bin/python tb/sta_logic.py eye_scan --in-delay 100
+--rst-false-path` (Yosys onto the ORFS asap7 RVT cells, OpenROAD placement and repair_design,
+placement parasitics, ideal clock, 500 MHz, inputs 100 ps after the clock): worst setup / hold
+slack +883.8 / +57.5 ps (RVT TT), +302.3 / +83.7 ps (RVT SS).
+
+## 7 Register block (rtl/regs.sv)
+
+APB3 on pclk = rx_clk, zero wait states (pready = 1), byte addresses, one register a word
+(paddr[1:0] = 0). pslverr = 1 in the access phase of a read or a write of an unmapped address
+(every address not listed below, paddr[1:0] != 0 included) and of a write to a read-only (RO)
+register; an errored write changes nothing (no field, no pulse). Unused bits read 0 and ignore
+writes; reads of CMD return 0. prdata is loaded on the edge that ends the setup phase (the
+status as sampled there) and returns to 0 after the access. presetn clears the block
+asynchronously to the reset values (its release must be synchronous to pclk); the soft reset it requests does not clear it, so tie
+presetn to the power-on reset (settings survive a soft reset). s = signed (two's complement in
+the field, not sign-extended on a read). Access: RW read/write, RO read-only, WP write pulse
+(each bit written 1 makes its port high for exactly one pclk cycle, the one after the access edge).
+
+| Addr | Name | Access | Reset | Bits: field (meaning) |
+|---|---|---|---|---|
+| 0x00 | ID | RO | 0x54560101 | [31:0] "TV" (0x5456), map version 1.1 (1.0 had no CAL_CTRL) |
+| 0x04 | SCRATCH | RW | 0x00000000 | [31:0] scratch (no port) |
+| 0x08 | CMD | WP | 0x00000000 | [0] soft_rst (soft reset request), [1] tap_load (sslms load of the *_init values), [2] cal_start (offset_cal), [3] scan_start (eye_scan), [4] gen_inj_err (prbs_gen flips a bit), [5] seq_start (seq restarts from CAL) |
+| 0x0C | SEQ_CTRL | RW | 0x00000001 | [0] seq_auto (run the sequence after reset) |
+| 0x10 | TO_CAL | RW | 0x00001000 | [23:0] to_cal (cal time-out, clk_core cycles) |
+| 0x14 | TO_TRAIN | RW | 0x00000800 | [23:0] to_train (training length, clk_core cycles) |
+| 0x18 | TO_LOCK | RW | 0x00000100 | [23:0] to_lock (lock time-out, clk_core cycles) |
+| 0x1C | TAP_INIT0 | RW | 0x00000000 | [5:0] cm1_init s, [13:8] cp1_init s, [23:16] h1_init s |
+| 0x20 | TAP_INIT1 | RW | 0x00000040 | [9:0] level_init (unsigned, reset 64), [23:16] offset_init s |
+| 0x24 | LMS_CTRL | RW | 0x00001D01 | [0] lms_en (adaptation allowed), [1] lms_freeze (hold every tap), [5:4] lms_gear, [8] en_cm1, [9] en_cp1, [10] en_h1, [11] en_level, [12] en_offset |
+| 0x28 | PRBS_CTRL | RW | 0x00000001 | [0] chk_en, [6:4] chk_sel, [8] gen_en, [14:12] gen_sel, [16] lpbk_en (near-end loopback: prbs_gen into the decoder input) |
+| 0x2C | SCAN_CTRL | RW | 0x00000000 | [11:0] scan_voff s (threshold offset, z units), [16] scan_side (0 ones' rail, 1 zeros' rail) |
+| 0x30 | SCAN_NBITS | RW | 0x00100000 | [31:0] scan_n_bits (symbols to compare) |
+| 0x34 | CAL_CTRL | RW | 0x00000701 | [2:0] thr_first, [10:8] thr_last (offset_cal's range, taken at each calibration's start: 1 <= thr_first <= thr_last <= 7 calibrates those thresholds alone, 42 cycles each; any other pair the whole range 1..7; reset 1, 7) |
+| 0x40 | TAPS0 | RO | inputs | [5:0] cm1 s, [13:8] cp1 s, [23:16] h1 s (current taps) |
+| 0x44 | TAPS1 | RO | inputs | [9:0] level, [23:16] offset s |
+| 0x48 | CAL_STATUS | RO | inputs | [0] cal_busy, [1] cal_done |
+| 0x4C | CAL_OOR | RO | inputs | [27:0] cal_oor (comparator i's trim saturated) |
+| 0x50 | SCAN_STATUS | RO | inputs | [0] scan_busy, [1] scan_done |
+| 0x54 | SCAN_BITS | RO | inputs | [31:0] scan_bits (symbols compared so far) |
+| 0x58 | SCAN_MISM | RO | inputs | [31:0] scan_mismatches |
+| 0x5C | CHK_STATUS | RO | inputs | [0] chk_locked |
+| 0x60 | CHK_ERRORS | RO | inputs | [31:0] chk_errors |
+| 0x64 | CHK_BITS | RO | inputs | [31:0] chk_bits |
+| 0x68 | CHK_RELOCKS | RO | inputs | [15:0] chk_relocks |
+| 0x6C | SEQ_STATUS | RO | inputs | [2:0] seq_state (encoding: seq.sv), [8] flag_to_cal, [9] flag_to_train, [10] flag_to_lock, [11] flag_cal_oor, [12] flag_done |
+| 0x80..0x94 | TRIM0..TRIM5 | RO | inputs | trim readback, TRIMw = trim[32w+31:32w]; TRIM5 [7:0] = trim[167:160] (comparator i = 7k+j-1 at trim[6i+5:6i] = {ts, t4..t0}) |
+
+Ports are named as the fields (controls out, status in); the pulses are soft_rst, tap_load,
+cal_start, scan_start, gen_inj_err, seq_start. In rx_core soft_rst ORs
+into the soft reset (rst_n) path, which it reaches through rst_n's asynchronous catch, so a
+one-cycle pulse suffices; seq's own outputs (cal_start, adapt_en, gear, freeze, load_taps,
+chk_en) meet the register fields there: the reset values (lms_en, the per-tap enables and
+chk_en at 1, seq_auto at 1) are chosen so that ANDing the level fields with seq's outputs and
+ORing the pulses leaves seq in charge after reset. The map is models.RegsMap (tb/models.py, a
+dict of the fields); test_regs checks this table and the module header against it.
+
+## 8 rx_core: every block wired (rtl/rx_core.sv)
 
 rx_deser -> (near-end loopback mux) -> thermo_decode -> ffe -> dfe -> rx_data, with regs (APB3),
 seq, offset_cal, sslms, eye_scan, prbs_gen and prbs_chk around it; its header gives every rule.
@@ -462,3 +372,45 @@ seq, offset_cal, sslms, eye_scan, prbs_gen and prbs_chk around it; its header gi
   began, flag_to_cal, offset_cal still busy; restarted by CMD seq_start: cal_done with CAL_OOR
   0xFFFFFFF, TRAIN 64 cycles, LOCK 64 cycles without a lock -> FAIL, SEQ_STATUS 0xC05
   (flag_cal_oor, flag_to_lock), 0 bits checked.
+
+## 9 Benches
+
+`make logic` runs `tb/run_logic.py` (cocotb on Icarus, plus the lane replay tests
+through pytest), building under build/logic/<unit>/ (or $TOPVANE_BUILD). It counts the testcases
+of each results.xml, fails a skip, checks its totals against the runner's own summary and ends
+with the line `N passed, N failed` (design review F9). `python3 tb/lane_replay.py --help`
+replays comparator outputs through rx_core.
+
+The bench `logic` of the sign-off run at c0d6418 ran 104 tests with 0 failures and no listed
+miss. Its unit rx_core_train (tb/test_rx_core_train.py) brings rx_core up from power-on on the
+link model's stated cases (model/topvane/bench.py, case_samples, with comparator offsets of
+sigma 20 mV, a trim step of 2.3 mV and 1.5 mV of decision noise) with TO_CAL 4096, TO_TRAIN
+2048 and TO_LOCK 256. Every case calibrated and reached MISSION, and its mission bits were
+compared with the sent PRBS7. doc/training_trace.png shows the taps of the 16 dB, gain 1.0 and
+20 dB, gain 0.8 cases from that run's traces. The six cases ended as follows.
+
+| Case | taps at TRAIN's end cm1 cp1 h1 level offset | within SPAN from TRAIN cycle | mission (32768 bits; checker 33056) |
+|---|---|---|---|
+| 16 dB, gain 1.0 | 0 0 0 105 3 | 133 | 0 errors; checker 0 |
+| 16 dB, gain 1.2 | 0 0 0 110 1 | 123 | 0 errors; checker 0 |
+| 16 dB, gain 0.8 | -1 0 0 88 5 | 101 | 0 errors; checker 0 |
+| 20 dB, gain 1.0 | -1 0 9 82 6 | 96 | 0 errors; checker 0 |
+| 20 dB, gain 1.2 | 0 0 22 86 5 | 106 | 0 errors; checker 0 |
+| 20 dB, gain 0.8 | -1 0 8 66 5 | 23 | 0 errors; checker 0 |
+
+## 10 rx_deser's timing estimate
+
+Timing estimate of rx_deser (design review F7), `.venv/bin/python tb/sta_rx_deser.py`: Yosys
+onto the ORFS asap7 cells, OpenROAD global and detailed placement, fanout buffering
+(repair_design, fanout 16) and repair_timing, placement-estimated parasitics, ideal clocks, no
+CTS or routing; worst slack in ps:
+
+| Run | shortest hop (s6 -> a2, 125 ps) | hand-off to clk_core (setup / hold) | worst setup | worst hold |
+|---|---|---|---|---|
+| RVT TT | +45.8 | +669.6 / +46.2 | +5.9 | +46.2 |
+| RVT SS | +6.1 | +629.6 / +67.9 | -15.5 (ck_ph[2] to ck_ph[2]: ld_1's 112 loads through a 3-buffer chain) | +67.9 |
+| SLVT TT | +78.9 | +703.4 / +27.3 | +65.8 | +18.8 |
+| SLVT SS | +54.7 | +679.0 / +39.6 | +3.5 (same path) | +34.3 |
+
+The remaining RVT SS failure is a same-phase 250 ps path (each strobe enables 56 hold
+flops): the 4 GHz stages take SLVT flops, and the flow's buffer tree on ld_k decides the margin.
