@@ -1,75 +1,99 @@
 # Topvane link model (model/topvane/)
 
-The statistical and bit-by-bit model of one Topvane lane: it judges the eye_width row (and the
-stretch rows xtalk_eye_loss and reach_20db), sets the front end's vertical budget (design review
-R6, F2, G4) and gives the lane its sampling instant (F5). numpy, scipy and scikit-rf only. Each
-module's docstring holds its equations; the names in the code are their symbols.
+The link model is the statistical and bit-by-bit model of one Topvane lane. It judges the
+eye_width row and the stretch rows xtalk_eye_loss and reach_20db, sets the front end's vertical
+budget (design review R6, F2, G4), gives the lane its sampling instant (F5) and makes the held
+samples on which the logic bench trains rx_core. It uses numpy, scipy and scikit-rf only. Each
+module's docstring holds its equations, and the names in the code are their symbols.
+
+## 1 Modules
+
+Every module below is built and is used by the blocks and lane benches.
 
 | Module | Block |
 |---|---|
-| `channel.py` | the coupled RLGC channel of channel/rlgc.py (the SPICE ladder's view, vectorised over frequency), closed by the bench transmitters (50 ohm, 150 fF x cscale) and the receivers (50 ohm x rterm; pad, ESD and wire x cscale, the CTLE's input); victim through and FEXT from each aggressor; FEXT scaled to a level at 8 GHz for the sweep |
-| `tx.py` | the bench transmitter: 400 mVppd, 15 ps 10-90 % linear edges, benches/stimulus.py's time convention |
-| `ctle.py` | pole-zero fit of the front end's measured .ac (ctle_ac.txt: Hz, real, imaginary of v(ADC input)/v(pad)); prints its error |
-| `th.py` | the T&H: t_s (th_ts.sp) and one track pole (th_bw.sp), the pole's ramp delay taken out (t_s holds it) |
-| `adc.py` | the 3-bit transfer (measured trip points adc_trip_j_mv when a deck prints them, else (j-4) x 30 mV with a note), clipping in the end codes, case 2's threshold shifts |
-| `dsp.py` | FFE and DFE bit-exact with rtl/ffe.sv and rtl/dfe.sv, vectorised (the DFE as a prefix scan); least-squares taps (the model's own tap fit; the lane trains through sslms) |
-| `link.py` | pulse responses at the ADC input (or held) by FFT; samples of any streams at any instant; PRBS7/11/15/31, Nyquist, 64/64 |
-| `stat.py` | ISI (exact over a PRBS7 period) and crosstalk (largest cursors enumerated, the rest Gaussian) through the quantiser with Gaussian noise and jitter; FFE, DFE with the previous decision correct; bathtub; eye width at 1e-9; tap search |
-| `budget.py` | the vertical budget at best +- 0.15 UI; the post-equaliser eye height at 1e-9 |
-| `bench.py` | the benches' entry points `blocks_figures` and `lane_model`; bathtub.png and eye.png; `case_samples`, held samples of a stated case (16 or 20 dB channel, a flat front-end gain) for the logic bench's training tests (tb/test_rx_core_train.py) |
-| `gain.py` | the cursor and gain split the model wants: a flat gain after the CTLE, scanned |
+| `channel.py` | the coupled RLGC channel of channel/rlgc.py (the SPICE ladder's view, vectorised over frequency), closed by the bench transmitters (50 ohm, 150 fF x cscale) and the receivers (50 ohm x rterm, pad, ESD and wire x cscale, the CTLE's input), with the victim's through path and the FEXT of each aggressor, scaled to a level at 8 GHz for the sweep |
+| `tx.py` | the bench transmitter, 400 mVppd with 15 ps 10-90 % linear edges, in benches/stimulus.py's time convention |
+| `ctle.py` | pole-zero fit of the front end's measured .ac (ctle_ac.txt), printing its error |
+| `th.py` | the T&H, t_s (th_ts.sp) and one track pole (th_bw.sp), with the pole's ramp delay taken out because t_s holds it |
+| `adc.py` | the 3-bit transfer on the trip points measured in the assembled slice, clipping in the end codes, and case 2's threshold shifts |
+| `dsp.py` | FFE and DFE bit-exact with rtl/ffe.sv and rtl/dfe.sv, vectorised (the DFE as a prefix scan), and the model's own least-squares taps |
+| `link.py` | pulse responses at the ADC input (or held) by FFT, samples of any streams at any instant, PRBS7/11/15/31, Nyquist and 64/64 patterns |
+| `stat.py` | ISI (exact over a PRBS7 period) and crosstalk (largest cursors enumerated, the rest Gaussian) through the quantiser with Gaussian noise and jitter, FFE and DFE with the previous decision correct, bathtub, eye width at 1e-9 and the tap search |
+| `budget.py` | the vertical budget at the best instant +-0.15 UI and the post-equaliser eye height at 1e-9 |
+| `bench.py` | the benches' entry points `blocks_figures` and `lane_model`, bathtub.png and eye.png, and `case_samples` (held samples of a stated 16 or 20 dB case at a flat front-end gain) for tb/test_rx_core_train.py |
+| `gain.py` | a flat gain after the CTLE, scanned, for the cursor and gain split |
 
-Standalone: `python3 model/topvane/bench.py RUN_FOLDER` (blocks_figures on decks already run: the
-folder holds ctle_ac/ctle_ac.txt and a DECK.figs of `name = number` lines a deck, its last name
-part the corner) and `python3 model/topvane/gain.py RUN_FOLDER` (the gain scan). Cost: 15-21 CPU s
-a blocks_figures call, 6-14 s a lane_model call.
+Standalone, `python3 model/topvane/bench.py RUN_FOLDER` runs blocks_figures on decks already run
+(the folder holds ctle_ac/ctle_ac.txt and a DECK.figs of `name = number` lines a deck, the last
+part of its name the corner), and `python3 model/topvane/gain.py RUN_FOLDER` runs the gain scan.
+A blocks_figures call costs 15-21 CPU s and a lane_model call 6-14 s.
 
-Checks: `tests/test_model.py` (about 3 s): dsp bit-exact against tb/models.py, the CTLE fit on a
+tests/test_model.py (about 3 s) holds dsp bit-exact against tb/models.py, the CTLE fit against a
 known rational response, the vectorised ladder against rlgc.ladder_yparams (which
-tests/test_channel.py holds against ngspice), the statistical BER against a bit-by-bit Monte
-Carlo (within 3 %), and a run without the CTLE's .ac failing.
+tests/test_channel.py holds against ngspice) and the statistical BER against a bit-by-bit Monte
+Carlo within 3 %, and checks that a run without the CTLE's .ac fails.
 
-## Interfaces
+## 2 Interfaces
 
-`blocks_figures(results, folder, corner)` (benches/topvane_bench.py, end of `blocks()`):
-- inputs: `results[deck][figure]` of this run's block decks; `folder/ctle_ac/ctle_ac.txt` (three
-  columns: Hz, real, imaginary of v(ADC input)/v(pad), differential; written by ctle_ac.sp);
-  `th_ts.t_s_ps`, `th_bw.th_bw_ghz`; `ctle_noise_mv_rms` and/or `ctle_noise_hand_mv_rms` (the
-  larger is used and named); optional `adc_trip_1_mv` .. `adc_trip_7_mv` (any deck, ADC input),
-  `ctle_offset_sigma_mv` (ctle_ac.sp, at the ADC input), `ctle_cin_ff` (return_loss.sp, the CTLE's
-  input a side; 19 fF when absent). A missing required input raises, and the bench fails.
-- figures: `eye_width_ui` (the row: worst aggressor phase, case 1 and 2 offsets, 1e-9),
-  `xtalk_eye_loss_pct`, `eye_width_20db_ui`, `eye_width_fext30_ui` .. `eye_width_fext39_ui`,
-  `model_best_instant_ps`, `model_phase_ps` (= best - t_s), `model_h_m1_mv`, `model_h0_mv`,
-  `model_h1_mv`, `budget_{h0,isi,clipping,quantisation,crosstalk,offset,ctle_offset,noise,margin}_mv`,
-  `eye_width_linear_ui` (R6: no quantiser), `eye_width_noxtalk_ui`, `model_eye_width_phase0_ui` ..
-  `phase7_ui` (the sweep, eighths of a UI), `model_worst_phase_ui`, `model_tap_cm1/cp1/h1`,
-  `model_noise_mv_rms`, `model_ctle_offset_3sigma_mv`, `model_ctle_fit_err_pct`, `model_cpu_s`.
-- files: `folder/bathtub.png` (with and without the quantiser, and without aggressors),
+`blocks_figures(results, folder, corner)` is called at the end of the blocks bench
+(benches/topvane_bench.py).
+- Inputs are `results[deck][figure]` of this run's block decks and `folder/ctle_ac/ctle_ac.txt`
+  (Hz, real and imaginary of the differential v(ADC input)/v(pad), written by ctle_ac.sp). It
+  requires `th_ts.t_s_ps`, `th_bw.th_bw_ghz` and at least one of `ctle_noise_mv_rms` and
+  `ctle_noise_hand_mv_rms`, and takes the larger noise figure, naming it. It takes
+  `adc_trip_1_mv` to `adc_trip_7_mv` (adc_thresholds.sp), `ctle_offset_sigma_mv` (ctle_ac.sp)
+  and `ctle_cin_ff` (return_loss.sp), all of which the blocks bench prints. A missing required
+  input raises, and the bench fails.
+- Figures are `eye_width_ui` (the row: worst aggressor phase, case 1 and 2 offsets, 1e-9),
+  `xtalk_eye_loss_pct`, `eye_width_20db_ui`, `eye_width_fext30_ui` to `eye_width_fext39_ui`,
+  `model_best_instant_ps`, `model_phase_ps` (best instant less t_s), `model_h_m1_mv`,
+  `model_h0_mv`, `model_h1_mv`,
+  `budget_{h0,isi,clipping,quantisation,crosstalk,offset,ctle_offset,noise,margin}_mv`,
+  `eye_width_linear_ui` (R6, no quantiser), `eye_width_noxtalk_ui`, `model_eye_width_phase0_ui`
+  to `phase7_ui` (the aggressor phase in eighths of a UI), `model_worst_phase_ui`,
+  `model_tap_cm1/cp1/h1`, `model_noise_mv_rms`, `model_ctle_offset_3sigma_mv`,
+  `model_ctle_fit_err_pct` and `model_cpu_s`.
+- Files are `folder/bathtub.png` (with and without the quantiser, and without aggressors) and
   `folder/eye.png` (ADC input, noise off, aggressors at the worst phase).
 
-`lane_model(ctle_ac_path, t_s_ps, th_bw_ghz, thresholds_mv, corner, bits, lead, symbols=None)`:
-bits = (victim, aggressor 1, aggressor 2) uint8 as `lane_bits()` makes them, symbol 0 at element
-`lead`; `symbols` = (first, end) of the checked symbols (default 1024, 3168: the full stream).
-Returns `best_instant_ps` (a transmitter bit's start to the best post-equaliser instant at the ADC
-input, aggressors synchronous, DFE included; the lane's phase is this less t_s), and the R12 eye
-at the ADC input over those symbols: `eye_height_mv`, `eye_best_instant_ps`, `mean_spread_mv`,
-`h_m1_mv`, `h0_mv`, `h1_mv`; also `eye_width_ui` and `taps`.
+`lane_model(ctle_ac_path, t_s_ps, th_bw_ghz, thresholds_mv, corner, bits, lead, symbols=None)`
+is called by the lane bench. bits holds the victim's and the two aggressors' bits (uint8, as
+`lane_bits()` makes them) with symbol 0 at element `lead`, and `symbols` is the (first, end)
+range of the checked symbols (default 1024, 3168, the full stream). It returns
+`best_instant_ps` (a transmitter bit's start to the best post-equaliser instant at the ADC input,
+aggressors synchronous, DFE included), and the R12 eye at the ADC input over those symbols:
+`eye_height_mv`, `eye_best_instant_ps`, `mean_spread_mv`, `h_m1_mv`, `h0_mv`, `h1_mv`, with
+`eye_width_ui` and `taps`.
 
-## What the model assumes (and what it does not do)
+## 3 Assumptions
 
-- The aggressors' bits are independent (PRBS11 and PRBS15 are long); their four largest-effect
-  cursors of the three samples the FFE reads are enumerated, the rest is a Gaussian (an upper bound
-  in the tail). The victim's ISI is exact over its PRBS7 period.
-- Noise is Gaussian and independent from sample to sample; both random jitters act through the
-  waveform's slope at the sampling instant (the transmitter's jitter is not filtered by the channel:
-  pessimistic).
-- Case 2: every threshold of each of the three samples moves by 12 mV + |j - 4| x 1.5 mV in the
-  direction that closes the eye (the main sample towards the sent symbol, a neighbour by its tap's
-  sign; the slices' comparators are independent). Case 1: the CTLE's 3-sigma offset moves all three
-  samples towards the threshold. Both are worst cases, not draws.
+The model takes the stated noise and jitter below (stat.Impairments) beside the run's own CTLE
+noise and offset.
+
+| Item | Value |
+|---|---|
+| Transmitter random jitter | 0.3 ps rms |
+| Sampling clock random jitter | 0.5 ps rms |
+| kT/C | 0.81 mV rms, a fixed value (design review H9) |
+| Comparator noise | 1.5 mV rms |
+| Error rate | 1e-9, Q = 6.0 |
+| Comparator offset (case 2) | 12 mV + abs(j - 4) x 1.5 mV on every threshold, towards closing the eye |
+| CTLE offset (case 1) | 3 x ctle_offset_sigma_mv, moving all three samples towards the threshold |
+| CTLE input capacitance | ctle_cin_ff of the run in blocks_figures, a fixed 19 fF in lane_model (design review H9) |
+
+The model rests on these assumptions.
+- The aggressors' bits are independent (PRBS11 and PRBS15 are long). Their four largest-effect
+  cursors of the three samples that the FFE reads are enumerated, and the rest is a Gaussian, an
+  upper bound in the tail. The victim's ISI is exact over its PRBS7 period.
+- Noise is Gaussian and independent from sample to sample. Both random jitters act through the
+  waveform's slope at the sampling instant, and the transmitter's jitter is not filtered by the
+  channel, which is pessimistic.
+- The offsets of cases 1 and 2 are worst cases, not draws, and the slices' comparators are taken
+  as independent.
 - The DFE's previous decision is correct (no error propagation) in the statistical eye.
-- The CTLE's offset, until a deck prints ctle_offset_sigma_mv, is the stated mismatch rule on its
-  input pair through its DC gain; the tails' and loads' mismatch is not counted.
-- The taps are the model's own (least squares, then an integer search for the widest eye), not the
-  sign-sign LMS's (sslms is not built).
+- The statistical eye uses the model's own taps (least squares, then an integer search for the
+  widest eye), not those that sslms adapts. The lane and the logic bench train through sslms.
+- When a run lacks ctle_offset_sigma_mv, the CTLE's offset falls back to the stated mismatch rule
+  on its input pair through its DC gain, printed as a note. Without adc_trip_j_mv the thresholds
+  fall back to (j-4) x 30 mV, also with a note.
