@@ -1,9 +1,8 @@
 # Design failures and their fixes
 
 Each entry gives what failed, the figure that showed it, its cause and its fix, in a few lines.
-An entry whose fix is not made says so. Entries are grouped
-by block, front end first, then the channel, the logic, the model and the benches, with the
-newest entry last in each group.
+An entry whose fix is not made says so. Entries are grouped by block, front end first, then the
+channel, the logic, the model and the benches, with the newest entry last in each group.
 
 ## 1 CTLE and termination
 
