@@ -2,7 +2,8 @@
 
 The lane's channel: three differential pairs side by side over a ground plane (aggressor 1, the
 victim, aggressor 2), a coupled RLGC line with skin and dielectric loss, written out as a SPICE
-ladder for the transistor lane and kept as equations for the link model.
+ladder for the transistor lane and kept as equations for the link model. The folder holds the
+files below.
 
 | File | What |
 |---|---|
@@ -15,7 +16,7 @@ ladder for the transistor lane and kept as equations for the link model.
 Checks: `tests/test_channel.py` (ngspice; about 20 s). Decks: `benches/decks/channel_ac.sp`,
 `benches/decks/channel_pulse.sp` (run with `--include channel/channel_16db.sp`).
 
-## Ports
+## 1 Ports
 
 ```
 .subckt channel_16db ta1p ta1n tvp tvn ta2p ta2n ra1p ra1n rvp rvn ra2p ra2n ref
@@ -28,14 +29,14 @@ conductor). Each end presents about 50 ohm a side (Zdiff 100 ohm); the ladder ha
 capacitance of its own (the transmitter's 150 fF is in `benches/stimulus.py`, the receiver's in
 `analog/rx_term.sp`).
 
-## Model
+## 2 Model
 
 Per metre, six conductors: Z(w) = R(w) + jwL, Y(w) = jwC(w) (`rlgc.py` states the equations).
 L by image theory of wires over a plane; C from the air capacitance mu0 eps0 L^-1, its plane part
 in er_g = 4.0 and its mutual part in er_m = 1.6 (fringe field mostly in air), so inductive
 coupling exceeds capacitive coupling and FEXT does not cancel, as in microstrip.
 Skin: R(w) = R_dc + (1 + j) R_s sqrt(f / 1 GHz). Dielectric: a causal wideband-Debye plane
-capacitance with a flat loss tangent (G ~ f).
+capacitance with a flat loss tangent (G ~ f). The line's parameters are these.
 
 | Parameter | Value | Sets |
 |---|---|---|
@@ -52,7 +53,7 @@ the target loss at that length, so tan_d and R_s are effective figures, not a la
 consequence: at low frequency R is comparable with wL, so |Zdiff| rises below 3 GHz (122 ohm at
 1 GHz).
 
-## Ladder
+## 3 Ladder
 
 64 sections of 4 ps (80 for 20 dB), LC cut-off 80 GHz; full 6 x 6 coupling (K elements and mutual
 capacitors). Skin loss in 16 series lumps (5 R-L poles, fit within 1.6 % over 30 MHz..25 GHz),
@@ -60,7 +61,9 @@ each carrying 4 sections and spaced 3 and 5 sections apart in turn. Each lump's 
 inductance at 25 GHz moves into the plain sections, so the lumps are mostly resistive. Dielectric
 loss in 8 shunt lumps (4 R-C poles, within 3 % of G). 2041 circuit equations (16 dB).
 
-## Figures (ladder, ngspice, corner tt; the ladder has no corner parameters)
+## 4 Figures
+
+The ladder gave the figures below in ngspice at tt (the ladder has no corner parameters).
 
 | Figure | 16 dB | 20 dB | Target | Deck |
 |---|---|---|---|---|
@@ -88,7 +91,7 @@ the distributed line. The ladder's SDD21 follows the analytic line's within 0.31
 0.55 dB to 25 GHz (rlgc.ladder_yparams, which equals ngspice's .ac, against rlgc.sdd); the
 committed line was tuned on the ladder, so the analytic line itself reads -15.69 dB at 8 GHz.
 
-## For the link model
+## 5 For the link model
 
 `rlgc.Line()` (16 dB) and `gen_ladder.variant("channel_20db")[0]` are the lines. Each has two views:
 

@@ -1,10 +1,10 @@
 # Topvane design conventions
 
-What every block, bench and level of Topvane keeps to, so that blocks designed apart fit together.
-Blocks, ports and budgets are those of the architecture ("Topvane architecture", sections "Blocks
-and ports" and "Budgets"); this page adds what that leaves to the designers.
+Every block, bench and level of Topvane keeps to the rules below, so that blocks designed apart
+fit together. Blocks, ports and budgets are those of "Topvane architecture" (sections "Blocks and
+ports" and "Budgets"), and this page adds what that leaves to the designers.
 
-## Supplies, levels and parameters
+## 1 Supplies, levels and parameters
 - vdd is the corner's supply ({vdd}: 0.70 tt, 0.665 ss, 0.735 ff); vss is 0 V. Logic inputs of the
   analog blocks (cal, trims, clocks) swing 0..vdd.
 - Every resistor other than the termination is `{R*rscale}`; the two termination resistors are
@@ -19,7 +19,7 @@ and ports" and "Budgets"); this page adds what that leaves to the designers.
   (`Nm1 d g s b nmos_rvt nfin=4`). Flavours lvt, rvt, slvt. The reason for each size sits in a
   comment beside the device.
 
-## Bias
+## 2 Bias
 - The bench supplies one DC current, 50 uA, from vdd into bias.sp's ibias pin.
 - The bias unit: every nb_* net (nb_ctle, nb_th, nb_lad) is the gate voltage of a diode-connected
   nmos_rvt of nfin=2 carrying 20 uA (10 uA a fin) at the corner. A block's tail or sink of nfin=N
@@ -28,7 +28,10 @@ and ports" and "Budgets"); this page adds what that leaves to the designers.
 - vcm_in replicates the CTLE output common mode; vcm_lad replicates the T&H buffer output common
   mode (design review R1). Both come from bias.sp.
 
-## Clocks (architecture, "Signal, symbol and clock conventions")
+## 3 Clocks
+
+The clock rules follow "Topvane architecture", section "Signal, symbol and clock conventions".
+
 - A bench phase is 0..vdd, 4 GHz, 50 % duty, 10 ps edges; ck90 lags ck0 by 62.5 ps (1 UI). Slice k
   (0..3) takes symbol 4m+k from phase ck(k x 90).
 - clkbuf (ck -> thck thckb cmpck): thck high = T&H tracks; its falling (hold) edge follows the bench
@@ -44,7 +47,7 @@ and ports" and "Budgets"); this page adds what that leaves to the designers.
 - t_s, the effective sampling instant: the delay from a bench phase's falling 50 % crossing to the
   instant whose input value the T&H holds.
 
-## Benches
+## 4 Benches
 - A deck body in benches/decks/ is plain ngspice: it instantiates cells by name, uses {vdd}
   {rterm} {rscale} {cscale} {wire}, takes corner parameters into .control through .csparam, prints
   each figure as `name = number` with echo, and ends its .control with `echo DONE`.
