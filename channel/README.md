@@ -1,9 +1,9 @@
 # Topvane channel
 
-The lane's channel: three differential pairs side by side over a ground plane (aggressor 1, the
-victim, aggressor 2), a coupled RLGC line with skin and dielectric loss, written out as a SPICE
-ladder for the transistor lane and kept as equations for the link model. The folder holds the
-files below.
+The lane's channel is three differential pairs side by side over a ground plane (aggressor 1,
+the victim, aggressor 2), modelled as a coupled RLGC line with skin and dielectric loss. It is
+written out as a SPICE ladder for the transistor lane and kept as equations for the link model.
+The folder holds the files below.
 
 | File | What |
 |---|---|
