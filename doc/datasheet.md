@@ -5,9 +5,9 @@
 ### 1.1 Receiver
 
 Topvane is the receive half of one 16 GBd NRZ lane for a network switch or retimer port, on the
-ASAP7 predictive 7 nm FinFET PDK. It runs from 0.7 V +-5 % over -40 to 105 C and is pre-layout:
-the front end is SPICE on the PDK's BSIM-CMG models, the logic is synthesisable SystemVerilog
-and the link model is Python.
+ASAP7 predictive 7 nm FinFET PDK. It runs from 0.7 V +-5 % over -40 to 105 C and is a
+pre-layout design. The front end is SPICE on the PDK's BSIM-CMG models, the logic is
+synthesisable SystemVerilog and the link model is Python.
 
 The receiver works at quarter rate. Four track-and-holds (T&H), each clocked by one of four
 4 GHz bench phases a UI apart, sample the CTLE output in turn, so slice k holds symbol 4m+k.
@@ -115,7 +115,8 @@ The link model and the benches use the values below, or a measured value where i
 | Wire loads | 0.15 fF a local net, 4 fF a net across a slice, 15 fF a net across the front end | schematic |
 
 Noise is taken as Gaussian and independent from sample to sample, the aggressors' bits as
-independent, and the DFE's previous decision as correct. An error rate from the model is an
+independent, and the DFE's previous decision as correct. The budget's noise line in section 3.2
+gives 6 sigma of noise and jitter together at each corner. An error rate from the model is an
 estimate under these assumptions. The transistor runs are noiseless transients, so they show a
 count of bits, not a rate.
 
@@ -132,8 +133,8 @@ The front end (analog/rx_afe.sp) has the pins below.
 
 | Pin | Dir | Function |
 |---|---|---|
-| padp, padn | in | line input, 2 x 50 ohm to vtt (5/7 vdd) with 150 fF of pad and ESD a side; the far end's common mode is vtt |
-| ck0, ck90, ck180, ck270 | in | the four sampling phases from the bench, 4 GHz, 0..vdd, 50 % duty; ck(90k) lags ck0 by k UI |
+| padp, padn | in | line input, 2 x 50 ohm to vtt (5/7 vdd) with 150 fF of pad and ESD a side. The far end's common mode is vtt |
+| ck0, ck90, ck180, ck270 | in | the four sampling phases from the bench, 4 GHz, 0..vdd, 50 % duty, ck(90k) lagging ck0 by k UI |
 | ibias | in | 50 uA DC from vdd, from the bench |
 | cal | in | 1 opens the T&H inputs and ties their hold capacitors to cal_ref's level at threshold cal_thr, with the ladder in mission |
 | ct2, ct1, ct0 | in | cal_thr from offset_cal (1..7 while comparator j is searched, 0 when idle) |
@@ -437,9 +438,9 @@ margin being a miss.
 | return_loss | 2.13 dB (ss) | 1.48 dB (ss) | -0.65 dB |
 | eye_width | -0.037 UI (ss) | -0.053 UI (ss) | -0.016 UI |
 
-The comparator's resolve time carries most of the change. The lane with doubled wire loads was not run in
-this sign-off run. Its last run, a short stream at tt without mismatch in the CI run at
-931707c, counted 0 errors in 352 bits at 0.671 pJ/b.
+The comparator's resolve time carries most of the change. The lane with doubled wire loads was
+not run in this sign-off run. Its last run, a short stream at tt without mismatch in the CI run
+at 931707c, counted 0 errors in 352 bits at 0.671 pJ/b.
 
 ### 3.7 Area
 

@@ -172,7 +172,8 @@ h1 14-15, offset 2-3, level 64-65 with cm1 0 / -1 (zero forcing: h1 7, level 66,
 where mission adaptation moves the decisions of counts 3 and 4 between the comparator at 0 mV
 and those at -+30 mV: 3 errors in 33,056 bits. A uniform dither of one code under the error
 slicer makes E[sign(e - u)] linear in e within a code, so the sums are smooth in the taps and
-the loop settles at the linear taps (doc/failures.md, "Training on the 20 dB channel at gain -20 %").
+the loop settles at the linear taps (doc/failures.md, "Training on the 20 dB channel at gain
+-20 %").
 
 Integration: sslms.d, .err, .in_valid from dfe.d, .err,
 .out_valid; sslms.cm1, .cp1 to ffe; .h1, .offset and .err_level (to dfe.level) to dfe, .level to
@@ -210,7 +211,8 @@ of the mean |z|, and no decision error in words 1024..1535.
 ## 6 eye_scan: the vertical eye scan
 
 rtl/eye_scan.sv is a vertical scan on the DFE's equalised samples z (the dfe's z output, aligned
-with d), wired into rx_core behind the registers SCAN_CTRL, SCAN_NBITS and SCAN_STATUS. A second decision s_k = (z_k >= voff) is
+with d), wired into rx_core behind the registers SCAN_CTRL, SCAN_NBITS and SCAN_STATUS.
+A second decision s_k = (z_k >= voff) is
 compared with the main decision d_k on one rail: side 0 takes the symbols with d_k = 1, side 1
 those with d_k = 0, and mask[k mod 32] must be 1 (symbol s came from slice s mod 4:
 32'h1111_1111 is slice 0; tie mask to all ones for every symbol). bits counts the taken symbols,
