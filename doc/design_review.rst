@@ -2,15 +2,15 @@
 Topvane design review
 ======================
 
-The plan was reviewed before any circuit was drawn, and each lane built from it was reviewed
-before the next step of the work. Every finding was shown by a worked case at its worst corner,
-and its fix was taken into the architecture ("Topvane architecture") before work went on. No
-limit of the specification was eased.
+The plan was reviewed before design work began and again after it was revised, and the first
+lane and the self-calibrating lane were reviewed as built. Every finding was shown by a worked
+failing case, and its fix is written into the architecture ("Topvane architecture"). No limit of
+the specification was eased.
 
 Severity is judged by the effect on a binding row of the specification. A finding is high when
 the row would be missed, or passed on a wrong figure. It is medium when a figure, or the run
 that makes it, would be wrong or too slow without touching a binding row, and low otherwise. An
-open finding names the key under which it stands in signoff/pending. Figures in the table name
+open finding names the key under which it stands in signoff/pending, where it has one. Figures in the table name
 the run that made them.
 
 1 Review of the plan (R1 to R13)
