@@ -10,8 +10,8 @@ the specification was eased.
 Severity is judged by the effect on a binding row of the specification. A finding is high when
 the row would be missed, or passed on a wrong figure. It is medium when a figure, or the run
 that makes it, would be wrong or too slow without touching a binding row, and low otherwise. An
-open finding names the key under which it stands in signoff/pending, where it has one. Figures in the table name
-the run that made them.
+open finding names the key under which it stands in signoff/pending, where it has one. Figures
+in the table name the run that made them.
 
 1 Review of the plan (R1 to R13)
 ================================
