@@ -117,7 +117,8 @@ The thirteen findings on the plan are listed below.
      - medium
      - Overlapping segments compared at the CTLE output, the run failed above 2 mV.
      - lane.seam_mv
-     - fixed, 1.38 mV worst at tt in the CI run at c0d6418
+     - fixed, 1.38 mV worst at tt in the CI run at c0d6418 (0.998 mV at ff in the CI run at
+       674f715)
    * - R12
      - The raw CTLE eye is near zero where the DSP equalises, so a 1 mV difference reads as 20 %
        and the agreement rows pass or fail on noise.

@@ -1,11 +1,11 @@
 # Topvane
 
-Topvane is the receive half of one 16 GBd NRZ lane for a network switch or retimer port, on the
-ASAP7 predictive 7 nm FinFET PDK at 0.7 V +-5 % over -40 to 105 C. It is a quarter-rate receiver:
-a 50 ohm termination and a two-stage CTLE drive a four-way interleaved 3-bit flash ADC, whose 28
-comparators the on-chip logic calibrates at their own thresholds, and a 3-tap FFE and 1-tap DFE
-trained by sign-sign LMS deliver a 32-symbol word at 500 MHz. The design is pre-layout, with the
-front end in SPICE, the logic in SystemVerilog and a link model in Python.
+Topvane is the quarter-rate receive half of one 16 GBd NRZ lane for a network switch or retimer
+port, on the ASAP7 predictive 7 nm FinFET PDK at 0.7 V +-5 % over -40 to 105 C. A two-stage
+CTLE drives a four-way interleaved 3-bit flash ADC whose 28 comparators the on-chip logic
+calibrates at their own thresholds, and a 3-tap FFE and 1-tap DFE trained by sign-sign LMS
+deliver a 32-symbol word at 500 MHz. It is a pre-layout design, with the front end in SPICE, the
+logic in SystemVerilog and a link model in Python.
 
 ```
  bench TX PRBS7 ----+                                              4 x 4 GHz phases (bench)
