@@ -537,12 +537,13 @@ The corners are these.
 
 A corner named _wire_2 doubles every wire load of its base corner.
 
-The benches, what they run in CI and their CPU budgets (from the architecture's budgets, in
-CPU seconds of the slower of the machines measured) are these.
+The benches, what they run in CI and their CPU budgets are these. The budgets are those of
+"Topvane architecture", section "Benches and the model", in CPU seconds of the slower of the
+machines measured.
 
 | Bench | What it runs | Corners in CI | CPU budget |
 |---|---|---|---|
-| blocks | CTLE .ac and .noise, return loss, T&H t_s and bandwidth, comparator resolve alone and in the slice, trip points in the assembled slice, the R1 operating points, cal_ref's levels, then the link model | tt, ss, ff and the three with doubled wires | 1000 s a corner |
+| blocks | CTLE .ac and .noise, return loss, T&H t_s and bandwidth, comparator resolve alone and in the slice, trip points in the assembled slice, the R1 operating points, cal_ref's levels, then the link model | tt, ss, ff, and the three with doubled wires without the R1 and cal_ref decks | 1000 s a corner |
 | offset | offsets before and after trim of every comparator on named dies in mission, offset_cal closed loop through d_cosim, F6's trim range | tt (die-1, die-2) | 3000 s a die, 4500 at ff |
 | lane | the die's calibration, rx_core's bring-up on the model's samples of that corner, then the whole transistor deck with channel and aggressors for at least 2032 checked bits | tt | 6000 s at tt and ss, 9000 at ff, calibration 2000 at tt, 3 s a simulated UI |
 | logic | every unit's cocotb tests on Icarus, among them training from reset on codes the model makes | no corner | a time-out of 30 minutes |
