@@ -451,7 +451,7 @@ channel, the logic, the model and the benches, with the newest entry last in eac
   the 30 mV levels hide the rest. Fix: an integer pattern search (8, 4, 2, 1) for the widest eye.
 - **The tap search stuck at zero width.** ff, aggressor phase 0.5 UI: 0.012 UI against 0.32 at the
   phases either side (blocks_figures sweep). Cause: the least squares started at h1 = -21 (the
-  wrong sign) where every neighbour also had width 0, and the mean log BER did not lead out. Fix:
+  wrong sign) where every neighbour also had width 0, and the mean log BER gave no way out. Fix:
   starts from the codes' and the samples' least squares, zero forcing and no taps, the best kept;
   the least log BER as the second criterion: 0.32 UI.
 - **blocks_figures took 55 CPU s of its 60.** The contexts (victim means, crosstalk cursors) were
