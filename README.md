@@ -72,7 +72,7 @@ Every make target sets up a Python venv (.venv, from requirements.txt) on first 
 |---|---|
 | `make lane` | the lane at tt, transistor front end and logic, in build/lane_tt/ with its eye plot |
 | `make test` | `make pytest` and `make signoff` side by side, each one's output printed when it ends |
-| `make pytest` | the checks of tests/ (channel, model, lane rules, logic runner, mismatch, review runs R4 and R7) |
+| `make pytest` | the checks of tests/ (channel, model, lane rules, logic runner, mismatch, offset bench, ngspice slots, review runs R4 and R7) |
 | `make signoff` | `signoff run signoff/topvane.toml`, whose bench `logic` runs the cocotb benches |
 | `make logic` | the cocotb benches alone, through tb/run_logic.py |
 
