@@ -374,7 +374,7 @@ Six more dies were run once outside CI at tt, on the same cells (`python3
 benches/topvane_bench.py offset --corner tt --seeds die-3,die-4,die-5,die-6,die-7,die-8` at
 a69bbe5, 12,109 CPU s). That run ended as failed on its calibration settle check (0.105 mV
 against 0.1 mV in one of its 42 transients), and the figures it printed are given here beside
-the two CI dies. vcm_in is the common mode that mission rides on in this bench, and cal_ref's
+the two CI dies. All are schematic figures. vcm_in is the common mode that mission rides on in this bench, and cal_ref's
 level sits at 5/7 vdd = 0.500 V.
 
 | Die | vcm_in (V) | vcm_lad (V) | Before trim, rms / worst (mV) | After trim, rms / worst (mV) | Largest trim (codes) | cal_oor |
@@ -396,7 +396,8 @@ as design review H5 predicts, because the calibration level does not follow the 
 mode.
 
 The same two CI dies were run standalone at ss and ff on the cells of 4df51ab (`python3
-benches/topvane_bench.py offset --corner ss` and `--corner ff`), with the results below.
+benches/topvane_bench.py offset --corner ss` and `--corner ff`), with the schematic figures
+below.
 
 | Figure | ss | ff |
 |---|---|---|
@@ -428,7 +429,7 @@ section "Benches", and doc/training_trace.png shows the taps of two of them (16 
 
 The margin of each row at its worst corner moves as follows when every wire load doubles. Each
 margin is the distance of the worst figure of section 3.2 from the row's limit, a negative
-margin being a miss.
+margin being a miss. eye_width is a model figure and the others are schematic figures.
 
 | Row | Margin, stated wire loads | Margin, doubled wire loads | Change |
 |---|---|---|---|
@@ -495,8 +496,8 @@ moved the gain by under 0.25 dB and the tt pulses by under 0.6 mV.
 ### 3.9 Comparator offset alone (design runs)
 
 A comparator alone between ideal sources (`benches/comp_mc.py --seed comp_mc_a --n 32 --corner
-C`, 32 draws, and the deck comp_trim, standalone runs on 829d95a's cells) gave the offsets and
-trim below. They are the source of the rows f6_trim_range and comparator_trim in signoff/pending.
+C`, 32 draws, and the deck comp_trim, standalone runs on 829d95a's cells) gave the schematic
+figures below. They are the source of the rows f6_trim_range and comparator_trim in signoff/pending.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -577,11 +578,12 @@ Every lane run checks itself against the limits below and fails when one is miss
 | seam between overlapping segments at the CTLE output | 2 mV |
 | transistor eye height against mean1 - mean0 | 10 % or more |
 
-The step caps were chosen from the scan below (`benches/lane_step_scan.py` on segment 1's
-reference window of the CI run at 7065791, CPU seconds from runs 2 to 8 at a time, before the
-receiver's warm-up was cut to 32 UI). doc/plots/lane_step_error.png (benches/plot_step_error.py)
-shows the CTLE output's error against the 1 ps reference, folded on the phase period, for
-check-stream lanes at commit c386da1.
+The step caps were chosen from the scan below, made by `benches/lane_step_scan.py` on segment
+1's reference window of the lanes of the CI run at 7065791. Each row is a schematic run against
+the same window rerun at the reference steps. The CPU seconds come from runs made 2 to 8 at a
+time, before the receiver's warm-up was cut to 32 UI. doc/plots/lane_step_error.png
+(benches/plot_step_error.py) shows the CTLE output's error against the 1 ps reference, folded on
+the phase period, for check-stream lanes at commit c386da1.
 
 | Corner | Receiver cap | CPU s a UI | Points a UI | CTLE output, worst (mV) | Held values, worst (mV) |
 |---|---|---|---|---|---|
