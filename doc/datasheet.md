@@ -374,8 +374,8 @@ Six more dies were run once outside CI at tt, on the same cells (`python3
 benches/topvane_bench.py offset --corner tt --seeds die-3,die-4,die-5,die-6,die-7,die-8` at
 a69bbe5, 12,109 CPU s). That run ended as failed on its calibration settle check (0.105 mV
 against 0.1 mV in one of its 42 transients), and the figures it printed are given here beside
-the two CI dies. All are schematic figures. vcm_in is the common mode that mission rides on in this bench, and cal_ref's
-level sits at 5/7 vdd = 0.500 V.
+the two CI dies. All are schematic figures. vcm_in is the common mode that mission rides on in
+this bench, and cal_ref's level sits at 5/7 vdd = 0.500 V.
 
 | Die | vcm_in (V) | vcm_lad (V) | Before trim, rms / worst (mV) | After trim, rms / worst (mV) | Largest trim (codes) | cal_oor |
 |---|---|---|---|---|---|---|
