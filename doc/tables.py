@@ -24,7 +24,7 @@ ROWS = {
         ("ctle_power_mw", "CTLE power (mW)"),
         ("ctle_offset_sigma_mv", "CTLE offset sigma at the ADC input, stated mismatch (mV)"),
         ("ctle_noise_mv_rms", "CTLE noise at the ADC input, .noise (mV rms)"),
-        ("ctle_noise_hand_mv_rms", "CTLE noise at the ADC input, hand count (mV rms)"),
+        ("ctle_noise_hand_mv_rms", "CTLE noise at the ADC input, summed from .op gm and .ac transfers (mV rms)"),
         ("return_loss_db", "Return loss at the pad, least 10 MHz..8 GHz (dB)"),
         ("resolve_ps", "Comparator resolve, 20 mV, worst of alone and in the slice (ps)"),
         ("comp_resolve_ps", "  alone between ideal sources (ps)"),

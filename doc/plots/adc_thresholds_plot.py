@@ -1,6 +1,6 @@
 """Generates doc/plots/adc_thresholds.png: trip-point error of the slice's seven comparators
-against (j-4) x 30 mV, from the blocks bench runs quoted in doc/datasheet.md ("ADC transfer and
-resolve in the slice"): `signoff sim signoff/topvane.toml blocks --corner tt` and `--corner ss`
+against (j-4) x 30 mV, from the blocks bench runs quoted in doc/datasheet.md (section "ADC transfer
+in the slice (design runs)"): `signoff sim signoff/topvane.toml blocks --corner tt` and `--corner ss`
 (each also runs its wire x2 corner), deck benches/decks/adc_thresholds.sp."""
 import os
 import matplotlib
