@@ -13,7 +13,7 @@ STAGES = 51
 PROBE_STOP = "3n"
 
 # The reference machine is the slower of two measured earlier, where the lane at tt cost 1.67
-# CPU s a simulated UI.  A run at a95e427 on another machine measured both: the lane's check
+# CPU s a simulated UI.  One run on a95e427's cells measured both on one machine: the lane's check
 # stream at tt cost 2.314 CPU s a UI, and this probe 7.85 and 6.34 CPU s before and after it
 # (mean 7.1), so the probe takes 7.1 x 1.67 / 2.314 = 5.1 CPU s on the reference machine.
 REFERENCE_PROBE_S = 5.1
