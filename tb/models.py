@@ -308,18 +308,22 @@ class Seq:
     """rtl/seq.sv cycle by cycle: call step() once a clk_core edge with that cycle's inputs; it
     returns the outputs of the next cycle (all of seq's outputs are registered).
 
-    States RESET 0, CAL 1, TRAIN 2, LOCK 3, MISSION 4, FAIL 5. n counts the cycles already spent
-    in a step (0 in its first); r the cycles of chk_locked in a row in LOCK before this one.
-      RESET    auto -> CAL
+    States RESET 0, CAL 1, TRAIN 2, LOCK 3, MISSION 4, FAIL 5, WAIT 6. n counts the cycles
+    already spent in a step (0 in its first); r the cycles of chk_locked in a row in LOCK before
+    this one.
+      RESET    auto -> WAIT (to_wait = 0: CAL)
+      WAIT     n + 1 >= to_wait -> CAL
       CAL      cal_done with n >= 1 -> TRAIN (cal_oor_any then sets flag_cal_oor);
                else n + 1 >= to_cal -> FAIL, flag_to_cal
       TRAIN    n + 1 >= to_train -> LOCK; gear FAST for n < to_train // 2, then SLOW
       LOCK     chk_locked and r + 1 >= lock_hold -> MISSION; else n + 1 >= to_lock -> FAIL,
                flag_to_lock
       MISSION  not chk_locked -> LOCK, flag_lol
-      start    -> CAL from any state, flags and chk_en cleared
+      hold     in TRAIN, LOCK, MISSION: state, n, r and the outputs stay
+      start    from RESET or WAIT -> WAIT (to_wait = 0: CAL), from any other state -> CAL;
+               flags and chk_en cleared
     """
-    RESET, CAL, TRAIN, LOCK, MISSION, FAIL = range(6)
+    RESET, CAL, TRAIN, LOCK, MISSION, FAIL, WAIT = range(7)
     FLAGS = ("flag_to_cal", "flag_cal_oor", "flag_to_train", "flag_to_lock", "flag_lol",
              "flag_done")
 
@@ -336,11 +340,16 @@ class Seq:
         return dict(self.out)
 
     def step(self, start=0, auto=0, to_cal=0, to_train=0, to_lock=0, cal_done=0, cal_oor_any=0,
-             chk_locked=0):
+             chk_locked=0, to_wait=0, hold=0):
         s, n, r = self.state, self.n, self.r
+        held = bool(hold) and s in (self.TRAIN, self.LOCK, self.MISSION)
         ns = s
         if s == self.RESET:
-            ns = self.CAL if auto else s
+            if auto:
+                ns = self.WAIT if to_wait else self.CAL
+        elif s == self.WAIT:
+            if n + 1 >= to_wait:
+                ns = self.CAL
         elif s == self.CAL:
             if cal_done and n >= 1:
                 ns = self.TRAIN
@@ -359,11 +368,16 @@ class Seq:
                 ns = self.LOCK
         else:
             ns = self.FAIL
+        if held:
+            ns = s
         if start:
-            ns = self.CAL
+            ns = self.WAIT if s in (self.RESET, self.WAIT) and to_wait else self.CAL
         enter = bool(start) or ns != s
-        nn = 0 if enter or ns not in (self.CAL, self.TRAIN, self.LOCK) else n + 1
-        nr = r + 1 if (not enter and ns == self.LOCK and chk_locked) else 0
+        if held and not start:
+            nn, nr = n, r
+        else:
+            nn = 0 if enter or ns not in (self.WAIT, self.CAL, self.TRAIN, self.LOCK) else n + 1
+            nr = r + 1 if (not enter and ns == self.LOCK and chk_locked) else 0
         active = ns in (self.TRAIN, self.LOCK, self.MISSION)
         o = self.out
         o["state"] = ns
@@ -377,7 +391,7 @@ class Seq:
         else:
             o["gear"] = self.gear_fast
         o["mission"] = int(ns == self.MISSION)
-        if enter and ns == self.CAL:
+        if enter and ns in (self.WAIT, self.CAL):
             o["chk_en"] = 0
             for f in self.FLAGS:
                 o[f] = 0
@@ -396,6 +410,8 @@ class Seq:
                 o["flag_done"] = 1
         self.state, self.n, self.r = ns, nn, nr
         return dict(o)
+
+
 class OffsetCal:
     """rtl/offset_cal.sv, one clk_core edge a call (the search, not the comparators).
 

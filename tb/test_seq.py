@@ -1,24 +1,27 @@
 """seq: the bring-up sequencer, every cycle against models.Seq and against its header's table of
 outputs a state, with small models of offset_cal (cal_done some cycles after cal_start, sticky
 until the next cal_start) and of prbs_chk (locked some cycles after chk_en rises, 0 while chk_en
-is 0). Exact time-out counts, restarts from every state, auto start, a reset mid-way."""
+is 0). Exact time-out counts, restarts from every state, auto start, a reset mid-way; the
+start-up wait (WAIT, to_wait) at regs's reset value and its rules; hold in each state."""
 import random
 
 import cocotb
 from cocotb.triggers import FallingEdge, Timer
 
 from drive import start_core_clock
-from models import POLYS, PrbsChecker, Seq, bits_to_words, prbs_stream
+from models import POLYS, PrbsChecker, RegsMap, Seq, bits_to_words, prbs_stream
 
-RESET, CAL, TRAIN, LOCK, MISSION, FAIL = range(6)
+RESET, CAL, TRAIN, LOCK, MISSION, FAIL, WAIT = range(7)
 OUTS = ("state", "cal_start", "load_taps", "adapt_en", "freeze", "gear", "mission", "chk_en",
         "flag_to_cal", "flag_cal_oor", "flag_to_train", "flag_to_lock", "flag_lol", "flag_done")
-INS = ("start", "auto", "to_cal", "to_train", "to_lock", "cal_done", "cal_oor_any", "chk_locked")
+INS = ("start", "auto", "to_cal", "to_train", "to_lock", "cal_done", "cal_oor_any", "chk_locked",
+       "to_wait", "hold")
+LEVELS = ("auto", "to_cal", "to_train", "to_lock", "to_wait")    # held through a reset
 GEAR_FAST, GEAR_SLOW, GEAR_MISSION, LOCK_HOLD = 0, 2, 3, 8
 
 # the header's table: state -> (adapt_en, freeze, mission)
 TABLE = {RESET: (0, 1, 0), CAL: (0, 1, 0), TRAIN: (1, 0, 0), LOCK: (1, 0, 0),
-         MISSION: (1, 0, 1), FAIL: (0, 1, 0)}
+         MISSION: (1, 0, 1), FAIL: (0, 1, 0), WAIT: (0, 1, 0)}
 
 
 def read(dut):
@@ -30,11 +33,11 @@ def check_table(o):
     s = o["state"]
     assert s in TABLE, f"state {s} is not a state"
     assert (o["adapt_en"], o["freeze"], o["mission"]) == TABLE[s], f"state {s}: {o}"
-    if s in (RESET, CAL, TRAIN):
+    if s in (RESET, WAIT, CAL, TRAIN):
         assert o["chk_en"] == 0, f"chk_en high in state {s}"
     if s in (LOCK, MISSION):
         assert o["chk_en"] == 1 and o["gear"] == GEAR_MISSION, f"state {s}: {o}"
-    if s in (RESET, CAL, FAIL):
+    if s in (RESET, WAIT, CAL, FAIL):
         assert o["gear"] == GEAR_FAST
     if o["cal_start"]:
         assert s == CAL
@@ -51,8 +54,9 @@ class Bench:
     def __init__(self, dut):
         self.dut = dut
         self.model = Seq(GEAR_FAST, GEAR_SLOW, GEAR_MISSION, LOCK_HOLD)
+        # to_wait 0: no WAIT (the tests of the other steps start at CAL as before)
         self.inp = dict(start=0, auto=0, to_cal=100, to_train=20, to_lock=50, cal_done=0,
-                        cal_oor_any=0, chk_locked=0)
+                        cal_oor_any=0, chk_locked=0, to_wait=0, hold=0)
         self.trace = []                  # outputs of every cycle since the last reset
         self.out = None
 
@@ -61,8 +65,7 @@ class Bench:
         self.inp["auto"] = auto
         dut.rst_n.value = 0
         for k in INS:
-            getattr(dut, k).value = self.inp[k] if k in ("auto", "to_cal", "to_train",
-                                                         "to_lock") else 0
+            getattr(dut, k).value = self.inp[k] if k in LEVELS else 0
         for _ in range(cycles):
             await FallingEdge(dut.clk)
         self.out = read(dut)
@@ -445,7 +448,8 @@ async def test_long_counts(dut):
 @cocotb.test()
 async def test_random_against_model(dut):
     """30000 cycles of random inputs (random start pulses, auto, cal_done, cal_oor_any,
-    chk_locked in runs, time-outs 0..40 changing now and then), every cycle against the model."""
+    chk_locked and hold in runs, time-outs and to_wait 0..40 changing now and then), every cycle
+    against the model."""
     b = await begin(dut)
     rng = random.Random(2026)
     locked = 0
@@ -453,7 +457,10 @@ async def test_random_against_model(dut):
     for i in range(30000):
         if rng.random() < 0.01:
             b.inp.update(to_cal=rng.randint(0, 40), to_train=rng.randint(0, 40),
-                         to_lock=rng.randint(0, 40), auto=int(rng.random() < 0.2))
+                         to_lock=rng.randint(0, 40), auto=int(rng.random() < 0.2),
+                         to_wait=rng.choice((0, rng.randint(1, 40))))
+        if rng.random() < (0.1 if b.inp["hold"] else 0.01):
+            b.inp["hold"] ^= 1
         if rng.random() < (0.25 if locked else 0.08):
             locked ^= 1
         o = await b.cycle(start=int(rng.random() < 0.004), cal_done=int(rng.random() < 0.15),
@@ -511,3 +518,137 @@ async def test_with_checker_model(dut):
             assert chk.relocks == 1 and chk.errors == 7, (chk.relocks, chk.errors)
             assert b.out["flag_lol"] == 1 and b.out["flag_done"] == 1
             assert b.out["flag_to_lock"] == 0
+
+
+# ---- the start-up wait (design review H3) and hold (H2) ----------------------------------
+@cocotb.test()
+async def test_wait_reset_value(dut):
+    """regs's reset TO_WAIT (100,000 cycles: 200 us at 500 MHz) with auto = 1 from rst_n: the
+    first edge after rst_n's release takes RESET to WAIT; WAIT lasts exactly to_wait cycles with
+    RESET's outputs (no cal_start, adaptation off and frozen, checker off); then CAL with
+    cal_start, to_wait + 1 cycles after the release. The state and cal_start every cycle
+    against the model; every output in WAIT's first and last cycles and in CAL's first."""
+    to_wait = RegsMap.MAP[0x38][2]["to_wait"][2]
+    assert to_wait == 100_000, to_wait
+    start_core_clock(dut.clk)
+    await Timer(1, unit="ns")
+    b = Bench(dut)
+    b.inp.update(to_wait=to_wait, to_cal=30)
+    await b.reset(auto=1)
+    o = await b.cycle()                          # cycle 1 after the release
+    assert o["state"] == WAIT and o["cal_start"] == 0
+    full = dict(b.inp)
+    for c in range(2, to_wait + 1):              # inputs held: no Python writes
+        await FallingEdge(dut.clk)
+        exp = b.model.step(**full)
+        got = (int(dut.state.value), int(dut.cal_start.value))
+        assert got == (exp["state"], exp["cal_start"]) == (WAIT, 0), f"cycle {c}: {got}"
+    assert read(dut) == exp and exp["state"] == WAIT
+    check_table(exp)
+    o = await b.cycle()                          # cycle to_wait + 1
+    assert o["state"] == CAL and o["cal_start"] == 1
+    dut._log.info(f"to_wait {to_wait}: RESET -> WAIT at the first edge after rst_n, CAL from "
+                  f"cycle {to_wait + 1} ({(to_wait + 1) * 2e-3:.3f} us at 500 MHz)")
+
+
+@cocotb.test()
+async def test_wait_rules(dut):
+    """WAIT's rules: start from RESET goes through WAIT (to_wait cycles, flags cleared), a start
+    in WAIT restarts it, a write that lowers to_wait below n ends it next cycle, to_wait = 0
+    skips it (RESET -> CAL), hold is ignored in WAIT and CAL, and a start from FAIL (the front
+    end up since the first WAIT) goes straight to CAL."""
+    b = await begin(dut)
+    b.inp.update(to_wait=5, to_cal=9, to_train=4, to_lock=6)
+    o = await b.cycle(start=1)
+    assert o["state"] == WAIT and o["cal_start"] == 0
+    for _ in range(4):
+        o = await b.cycle()
+    o = await b.cycle()
+    assert o["state"] == CAL and o["cal_start"] == 1
+    assert [(s, l) for s, _, l in spans(b.trace)][1:3] == [(WAIT, 5), (CAL, 1)]
+    # a start in WAIT restarts it
+    await b.reset()
+    b.inp["to_wait"] = 10
+    await b.cycle(start=1)
+    for _ in range(3):
+        await b.cycle()
+    o = await b.cycle(start=1)
+    assert o["state"] == WAIT
+    n0 = len(b.trace) - 1
+    for _ in range(20):
+        o = await b.cycle()
+        if o["state"] != WAIT:
+            break
+    assert o["state"] == CAL and len(b.trace) - 1 - n0 == 10, spans(b.trace)
+    # a lower to_wait ends the wait next cycle
+    await b.reset()
+    b.inp["to_wait"] = 50
+    await b.cycle(start=1)
+    for _ in range(20):
+        await b.cycle()
+    b.inp["to_wait"] = 8
+    o = await b.cycle()
+    assert o["state"] == CAL and o["cal_start"] == 1
+    # to_wait = 0: auto goes from RESET straight to CAL
+    b.inp["to_wait"] = 0
+    await b.reset(auto=1)
+    o = await b.cycle()
+    assert o["state"] == CAL and o["cal_start"] == 1
+    # hold is ignored in WAIT and CAL: WAIT 7 cycles, CAL times out after to_cal = 9
+    b.inp.update(to_wait=7, auto=0, hold=1)
+    await b.reset()
+    await run(b, CalModel(never=True), ChkModel(), 40, start_at=[0],
+              until=lambda o: o["state"] == FAIL)
+    assert [(s, l) for s, _, l in spans(b.trace)][1:] == [(WAIT, 7), (CAL, 9), (FAIL, 1)]
+    assert b.out["flag_to_cal"] == 1
+    # a start from FAIL goes to CAL, not WAIT, and clears the flag
+    b.inp["hold"] = 0
+    o = await b.cycle(start=1)
+    assert o["state"] == CAL and o["cal_start"] == 1 and o["flag_to_cal"] == 0
+
+
+@cocotb.test()
+async def test_hold(dut):
+    """hold in TRAIN, LOCK and MISSION: the cycle does not count. TRAIN lasts to_train + the
+    held cycles (its gear steps after floor(to_train / 2) counted cycles); LOCK without a lock
+    times out after to_lock counted cycles; in MISSION chk_locked = 0 under hold is no loss of
+    lock (no flag_lol, MISSION kept), and a loss of lock after the hold is one; a start
+    overrides hold."""
+    b = await begin(dut)
+    b.inp.update(to_cal=20, to_train=12, to_lock=30)
+    cal = CalModel(length=3)
+    await run(b, cal, ChkModel(never=True), 40, start_at=[0],
+              until=lambda o: o["state"] == TRAIN)
+    t0 = len(b.trace) - 1
+    for i in range(40):                          # hold in TRAIN's cycles 3..9 (7 cycles)
+        b.inp["hold"] = int(3 <= i < 10)
+        o = await b.cycle()
+        if o["state"] != TRAIN:
+            break
+    b.inp["hold"] = 0
+    tr = b.trace[t0:]
+    ltrain = sum(1 for x in tr if x["state"] == TRAIN)
+    assert ltrain == 12 + 7, spans(b.trace)
+    gears = [x["gear"] for x in tr if x["state"] == TRAIN]
+    assert gears == [GEAR_FAST] * (6 + 7) + [GEAR_SLOW] * 6, gears   # held in fast: 6 + 7
+    assert o["state"] == LOCK
+    l0 = len(b.trace) - 1
+    for i in range(60):                          # hold 9 cycles in LOCK, never locked
+        b.inp["hold"] = int(5 <= i < 14)
+        o = await b.cycle()
+        if o["state"] != LOCK:
+            break
+    b.inp["hold"] = 0
+    assert o["state"] == FAIL and o["flag_to_lock"] == 1
+    assert sum(1 for x in b.trace[l0:] if x["state"] == LOCK) == 30 + 9
+    # MISSION: a drop of chk_locked under hold is not a loss of lock
+    chk = ChkModel(delay=2)
+    await run(b, CalModel(length=3), chk, 100, start_at=[0],
+              until=lambda o: o["state"] == MISSION)
+    for _ in range(5):
+        o = await b.cycle(chk_locked=0, hold=1)
+        assert o["state"] == MISSION and o["flag_lol"] == 0
+    o = await b.cycle(chk_locked=0)
+    assert o["state"] == LOCK and o["flag_lol"] == 1 and o["flag_done"] == 1
+    o = await b.cycle(start=1, hold=1, chk_locked=1)
+    assert o["state"] == CAL and o["cal_start"] == 1 and o["flag_lol"] == 0
