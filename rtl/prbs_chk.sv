@@ -20,12 +20,18 @@
 //            (sel differs from its value one cycle earlier); that cycle's word is neither
 //            checked nor used to lock, no error is counted and relock_count does not move
 //            (a chosen change, not a loss of lock). The next word locks on the new polynomial.
+//   hold     a valid word with hold = 1 (en high, sel unchanged) is neither checked nor used to
+//            lock: a locked checker steps its register over it (32 bits, as for a checked word),
+//            so that it stays in phase with a stream that goes on under it; lock, window and
+//            counts stay. rx_core holds it while offset_cal runs (the words are calibration
+//            levels, not data) and for the pipeline's latency after.
 module prbs_chk (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        en,
   input  logic [2:0]  sel,
   input  logic        in_valid,
+  input  logic        hold,              // skip this word (locked: step over it)
   input  logic [31:0] din,
   output logic        locked,
   output logic [31:0] err_count,
@@ -100,6 +106,8 @@ module prbs_chk (
       err_count <= 32'd0; bit_count <= 32'd0; relock_count <= 16'd0;
     end else if (sel != sel_q) begin
       locked <= 1'b0; win_half <= 1'b0; win_err <= 3'd0;
+    end else if (in_valid && hold) begin
+      if (locked) hist <= expect_w;
     end else if (in_valid) begin
       if (!locked) begin
         if (can_lock) begin

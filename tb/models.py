@@ -66,13 +66,22 @@ class PrbsChecker:
         self.win_err = 0
         return True
 
-    def push(self, word, sel=None):
+    def push(self, word, sel=None, hold=False):
+        """One valid word. hold: the word is skipped (neither checked nor used to lock); a
+        locked checker steps its prediction over it, counts and window unchanged."""
         if sel is not None and self.select(sel):
             return
         rx = [(word >> i) & 1 for i in range(32)]
         if self.sel not in POLYS:
             return
         n, m = POLYS[self.sel]
+        if hold:
+            if self.locked:
+                s = list(self.hist)
+                for j in range(32, 64):
+                    s.append(s[j - n] ^ s[j - m])
+                self.hist = s[32:]
+            return
         if not self.locked:
             if any(rx[32 - n:]):
                 self.hist = rx

@@ -1,5 +1,6 @@
 """prbs_chk: lock on each polynomial, exact error counts, relock on the 8th error in a window,
-never a lock on all zeros (R5); every cycle against the word rules of models.PrbsChecker."""
+never a lock on all zeros (R5), hold (words skipped, the prediction stepped over them); every
+cycle against the word rules of models.PrbsChecker."""
 import random
 
 import cocotb
@@ -14,6 +15,7 @@ async def reset(dut):
     dut.rst_n.value = 0
     dut.en.value = 0
     dut.in_valid.value = 0
+    dut.hold.value = 0
     dut.din.value = 0
     dut.sel.value = 0
     await FallingEdge(dut.clk)
@@ -26,8 +28,9 @@ def state(dut):
             int(dut.relock_count.value))
 
 
-async def feed(dut, sel, words, model=None):
-    """Clear, enable and feed words; compare with the model after every word. Returns the model."""
+async def feed(dut, sel, words, model=None, holds=()):
+    """Clear, enable and feed words (hold = 1 with the words whose index is in holds); compare
+    with the model after every word. Returns the model."""
     dut.sel.value = sel
     dut.en.value = 0
     await FallingEdge(dut.clk)
@@ -37,13 +40,15 @@ async def feed(dut, sel, words, model=None):
     for n, w in enumerate(words):
         dut.din.value = w
         dut.in_valid.value = 1
+        dut.hold.value = int(n in holds)
         await FallingEdge(dut.clk)
-        model.push(w)
+        model.push(w, hold=n in holds)
         got = state(dut)
         exp = (int(model.locked), model.errors, model.bits, model.relocks)
         assert got == exp, f"word {n}: rtl {got} != model {exp}"
         trace.append(got)
     dut.in_valid.value = 0
+    dut.hold.value = 0
     return model, trace
 
 
@@ -197,3 +202,29 @@ async def test_sel_change_clears_lock(dut):
     assert all(t[0] == 1 for t in trace[1:20]) and all(t[0] == 1 for t in trace[21:])
     assert model.errors == 0 and model.relocks == 0
     assert model.bits == bits0 + 32 * (18 + 19)      # change word, lock word, then checked
+
+
+@cocotb.test()
+async def test_hold(dut):
+    """hold (rx_core's calibration in mission, design review H2): on each polynomial, locked on a
+    stream, 40 held words in place of the stream's (all ones, a valid PRBS7 state; all zeros;
+    random): no error, no relock, lock kept, bits only of the checked words, and the word after
+    the hold is checked in phase (0 errors to the end). Held from the first word: no lock on held words, the first word after locks.
+    A flipped bit after a hold is counted once."""
+    await reset(dut)
+    rng = random.Random(41)
+    for sel in POLYS:
+        for fill in ("ones", "zeros", "random"):
+            words = stream_words(sel, 120, rng.randint(0, 3000))
+            held = range(30, 70)
+            for n in held:
+                words[n] = {"ones": 0xFFFF_FFFF, "zeros": 0}.get(fill, rng.getrandbits(32))
+            model, trace = await feed(dut, sel, words, holds=set(held))
+            assert all(t[0] == 1 for t in trace), (sel, fill)
+            assert model.errors == 0 and model.relocks == 0, (sel, fill)
+            assert model.bits == 32 * (119 - len(held)), (sel, fill, model.bits)
+    words = stream_words(0, 60, 77)
+    words[45] ^= 1 << 7
+    model, trace = await feed(dut, 0, words, holds=set(range(0, 20)))
+    assert [t[0] for t in trace[:20]] == [0] * 20 and trace[20][0] == 1
+    assert model.errors == 1 and model.relocks == 0 and model.bits == 32 * 39
