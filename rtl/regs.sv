@@ -29,11 +29,12 @@
 //
 // | Addr | Name        | A  | Bits    | Field (port)                          | Reset      |
 // |------|-------------|----|---------|---------------------------------------|------------|
-// | 0x00 | ID          | RO | [31:0]  | 0x5456_0101: "TV", map version 1.1     | 0x54560101 |
+// | 0x00 | ID          | RO | [31:0]  | 0x5456_0102: "TV", map version 1.2     | 0x54560102 |
 // | 0x04 | SCRATCH     | RW | [31:0]  | scratch (no port)                     | 0x00000000 |
 // | 0x08 | CMD         | WP | [0]     | soft_rst: soft reset request          | 0x00000000 |
 // |      |             |    | [1]     | tap_load: copy *_init into the taps   |            |
-// |      |             |    | [2]     | cal_start: start offset_cal           |            |
+// |      |             |    | [2]     | cal_start: start offset_cal (CAL_CTRL |            |
+// |      |             |    |         | range; ignored in seq's WAIT, CAL)    |            |
 // |      |             |    | [3]     | scan_start: start eye_scan            |            |
 // |      |             |    | [4]     | gen_inj_err: prbs_gen flips one bit   |            |
 // |      |             |    | [5]     | seq_start: (re)start the sequence     |            |
@@ -63,8 +64,9 @@
 // | 0x2C | SCAN_CTRL   | RW | [11:0]  | scan_voff s: threshold offset, z units| 0x00000000 |
 // |      |             |    | [16]    | scan_side: 0 ones' rail, 1 zeros'     |            |
 // | 0x30 | SCAN_NBITS  | RW | [31:0]  | scan_n_bits: symbols to compare       | 0x00100000 |
-// | 0x34 | CAL_CTRL    | RW | [2:0]   | thr_first: first threshold to cal     | 0x00000701 |
-// |      |             |    | [10:8]  | thr_last: last threshold to cal       |            |
+// | 0x34 | CAL_CTRL    | RW | [2:0]   | thr_first: cal_start's first threshold| 0x00000701 |
+// |      |             |    | [10:8]  | thr_last: cal_start's last threshold  |            |
+// | 0x38 | TO_WAIT     | RW | [23:0]  | to_wait: start-up wait, cycles        | 0x000186A0 |
 // | 0x40 | TAPS0       | RO | [5:0]   | cm1 s (current taps, from sslms)      | -          |
 // |      |             |    | [13:8]  | cp1 s                                 |            |
 // |      |             |    | [23:16] | h1 s                                  |            |
@@ -93,18 +95,31 @@
 // | 0x8C | TRIM3       | RO | [31:0]  | trim[127:96]                          | -          |
 // | 0x90 | TRIM4       | RO | [31:0]  | trim[159:128]                         | -          |
 // | 0x94 | TRIM5       | RO | [7:0]   | trim[167:160]                         | -          |
-// Every other address (0x38..0x3C, 0x70..0x7C, 0x98..0xFF and paddr[1:0] != 0) is unmapped.
+// Every other address (0x3C, 0x70..0x7C, 0x98..0xFF and paddr[1:0] != 0) is unmapped.
 // trim: comparator i = 7k + j - 1 (slice k, comparator j) at trim[6i+5:6i] = {ts, t4..t0}.
 // Reset values: seq_auto 1 (the lane calibrates and trains itself after reset), chk_en 1 with
 // chk_sel 0 (PRBS7), lms_en and the per-tap enables 1 but en_cp1 0 (seq gates the
 // adaptation), level_init 64 = 16 x 4 (c0 = 16 times the mean |x| = 4 of codes spread over 0..7),
 // time-outs as the architecture budgets them: 4096 cycles for cal (offset_cal takes 294 over the
 // whole range), 2048 words (65,536 UI) of training, 256 cycles to lock; scan_n_bits 2^20.
-// CAL_CTRL: the thresholds that a calibration (seq's or cal_start's) searches, offset_cal's
+// CAL_CTRL: the thresholds that a calibration started by CMD cal_start searches, offset_cal's
 // thr_first..thr_last, taken at its start: 1 <= thr_first <= thr_last <= 7 calibrates those
 // (42 cycles each), leaving every other comparator's trim and cal_oor bit as it is; any other
 // pair (0/0, a reversed range) calibrates the whole range 1..7. Reset 1/7: the whole range.
-// Map version 1.1 (ID) adds CAL_CTRL to version 1.0.
+// seq's own calibration (bring-up, seq_start) always covers 1..7, whatever CAL_CTRL holds: a
+// soft reset clears every trim, so a narrower range there would leave comparators untrimmed
+// (design review H1).
+// CMD cal_start (rx_core): taken in any seq state but WAIT and CAL (seq's calibration owns
+// offset_cal there; the pulse is dropped). While that calibration runs, and for 16 cycles after
+// (the words still in the pipeline), sslms is frozen, prbs_chk skips the words (a locked checker
+// steps over them and stays in phase), and seq's counts hold (TRAIN, LOCK, MISSION): a
+// recalibration in MISSION counts no error and no relock, and seq stays in MISSION (H2). The
+// data words of that time are lost to the host: calibration levels, not data.
+// TO_WAIT: seq's start-up wait after reset, before calibration (rtl/seq.sv WAIT): the CTLE's
+// offset loop starts from an empty filter cap at power-up. Reset 100,000 cycles (200 us): at ss
+// a die with 3 sigma of open-loop offset is within 1 % of its settled offset at 157 us, 10 % at
+// 81 us (benches/decks/ctle_startup.sp), so 200 us leaves 0.03 mV. 0 skips the wait.
+// Map version 1.2 (ID) adds TO_WAIT to version 1.1 (1.1 added CAL_CTRL to 1.0).
 // en_cp1 resets to 0: with the DFE's h1 on the first post-cursor, the FFE's c+1 is redundant
 // (on d(k-1) the two take equal and opposite steps; on d(k-2), sslms's regressor, c+1 runs away
 // when the first post-cursor after the CTLE is negative: h1 and c+1 went to their rails on the
@@ -157,6 +172,7 @@ module regs (
   output logic [31:0]         scan_n_bits,
   output logic [2:0]          thr_first,    // offset_cal range (CAL_CTRL)
   output logic [2:0]          thr_last,
+  output logic [23:0]         to_wait,      // seq's start-up wait (TO_WAIT)
   // status
   input  logic signed [5:0]   cm1,
   input  logic signed [5:0]   cp1,
@@ -182,12 +198,12 @@ module regs (
   input  logic                flag_cal_oor,
   input  logic                flag_done
 );
-  localparam logic [31:0] ID_WORD = 32'h5456_0101;
+  localparam logic [31:0] ID_WORD = 32'h5456_0102;
 
   localparam logic [7:0] A_ID = 8'h00, A_SCRATCH = 8'h04, A_CMD = 8'h08, A_SEQ_CTRL = 8'h0C,
     A_TO_CAL = 8'h10, A_TO_TRAIN = 8'h14, A_TO_LOCK = 8'h18, A_TAP_INIT0 = 8'h1C,
     A_TAP_INIT1 = 8'h20, A_LMS_CTRL = 8'h24, A_PRBS_CTRL = 8'h28, A_SCAN_CTRL = 8'h2C,
-    A_SCAN_NBITS = 8'h30, A_CAL_CTRL = 8'h34, A_TAPS0 = 8'h40, A_TAPS1 = 8'h44,
+    A_SCAN_NBITS = 8'h30, A_CAL_CTRL = 8'h34, A_TO_WAIT = 8'h38, A_TAPS0 = 8'h40, A_TAPS1 = 8'h44,
     A_CAL_STATUS = 8'h48, A_CAL_OOR = 8'h4C, A_SCAN_STATUS = 8'h50, A_SCAN_BITS = 8'h54,
     A_SCAN_MISM = 8'h58, A_CHK_STATUS = 8'h5C, A_CHK_ERRORS = 8'h60, A_CHK_BITS = 8'h64,
     A_CHK_RELOCKS = 8'h68, A_SEQ_STATUS = 8'h6C, A_TRIM0 = 8'h80, A_TRIM1 = 8'h84, A_TRIM2 = 8'h88,
@@ -219,6 +235,7 @@ module regs (
       A_SCAN_CTRL:   rdata = {15'h0, scan_side, 4'h0, scan_voff};
       A_SCAN_NBITS:  rdata = scan_n_bits;
       A_CAL_CTRL:    rdata = {21'h0, thr_last, 5'h0, thr_first};
+      A_TO_WAIT:     rdata = {8'h0, to_wait};
       A_TAPS0:       begin ro = 1'b1; rdata = {8'h0, h1, 2'b00, cp1, 2'b00, cm1}; end
       A_TAPS1:       begin ro = 1'b1; rdata = {8'h0, offset, 6'h0, level}; end
       A_CAL_STATUS:  begin ro = 1'b1; rdata = {30'h0, cal_done, cal_busy}; end
@@ -286,6 +303,7 @@ module regs (
       scan_n_bits <= 32'h0010_0000;
       thr_first   <= 3'd1;          // 1..7: the whole range
       thr_last    <= 3'd7;
+      to_wait     <= 24'd100_000;   // 200 us: the CTLE's offset loop settled at ss
     end else begin
       // read data: loaded in the setup phase, cleared after the access phase
       if (psel & ~penable)  prdata <= (pwrite | err) ? 32'h0 : rdata;
@@ -349,6 +367,7 @@ module regs (
             thr_first <= pwdata[2:0];
             thr_last  <= pwdata[10:8];
           end
+          A_TO_WAIT:    to_wait <= pwdata[23:0];
           default: ;
         endcase
     end

@@ -204,7 +204,7 @@ class RegsMap:
     (paddr[1:0] != 0 included) is unmapped: pslverr on a read or a write, and reads 0.
     """
     MAP = {
-        0x00: ("ID", "RO", {"id": (0, 32, 0x54560101, None, 0)}),
+        0x00: ("ID", "RO", {"id": (0, 32, 0x54560102, None, 0)}),
         0x04: ("SCRATCH", "RW", {"scratch": (0, 32, 0, None, 0)}),
         0x08: ("CMD", "WP", {"soft_rst": (0, 1, 0, "soft_rst", 0),
                              "tap_load": (1, 1, 0, "tap_load", 0),
@@ -239,6 +239,7 @@ class RegsMap:
         0x30: ("SCAN_NBITS", "RW", {"scan_n_bits": (0, 32, 0x100000, "scan_n_bits", 0)}),
         0x34: ("CAL_CTRL", "RW", {"thr_first": (0, 3, 1, "thr_first", 0),
                                   "thr_last": (8, 3, 7, "thr_last", 0)}),
+        0x38: ("TO_WAIT", "RW", {"to_wait": (0, 24, 100000, "to_wait", 0)}),
         0x40: ("TAPS0", "RO", {"cm1": (0, 6, 0, "cm1", 0), "cp1": (8, 6, 0, "cp1", 0),
                                "h1": (16, 8, 0, "h1", 0)}),
         0x44: ("TAPS1", "RO", {"level": (0, 10, 0, "level", 0),
@@ -264,7 +265,7 @@ class RegsMap:
                           {f"trim{w}": (0, 8 if w == 5 else 32, 0, "trim", 32 * w)})
            for w in range(6)},
     }
-    ID = 0x54560101
+    ID = 0x54560102
 
     def __init__(self):
         """The state after presetn: every RW field at its reset value."""

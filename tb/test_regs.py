@@ -280,7 +280,7 @@ async def test_regs_pslverr_map(dut):
         assert err == merr == want, f"write {a:#04x}: pslverr {err}, model {merr}, want {want}"
         n_unmapped += a not in RegsMap.MAP
     await apb.idle()
-    assert n_unmapped == 256 - len(RegsMap.MAP) == 224
+    assert n_unmapped == 256 - len(RegsMap.MAP) == 223
     check_controls(dut, model, "after the sweep")
     await read_all(apb, model, st, "after the sweep")
 
@@ -351,7 +351,7 @@ async def test_regs_cal_ctrl(dut):
     0x701 (thr_first 1, thr_last 7 on the ports); each (thr_first, thr_last) of 0..7 x 0..7
     written with random bits elsewhere reads back alone in [2:0] and [10:8] and drives the
     ports (no range check here: offset_cal takes an invalid pair as 1..7); the addresses next
-    to it (0x38, 0x3C, 0x35..0x37) stay unmapped; presetn brings back 1/7."""
+    to it (0x35..0x37, 0x39, 0x3C) stay unmapped; presetn brings back 1/7."""
     rng = random.Random(909)
     apb, st = await reset(dut, rng)
     assert (int(dut.thr_first.value), int(dut.thr_last.value)) == (1, 7)
@@ -363,7 +363,7 @@ async def test_regs_cal_ctrl(dut):
             await apb.idle()
             assert (int(dut.thr_first.value), int(dut.thr_last.value)) == (first, last)
             assert await apb.read(0x34) == (0, last << 8 | first)
-    for a in (0x35, 0x36, 0x37, 0x38, 0x3C):
+    for a in (0x35, 0x36, 0x37, 0x39, 0x3C):
         assert await apb.read(a) == (1, 0), f"{a:#04x} must stay unmapped"
         assert await apb.write(a, 0x0000_0101) == 1
     await apb.idle()
