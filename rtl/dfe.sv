@@ -22,6 +22,7 @@
 // signed, no overflow; |z -+ level| <= 2302 < 4096, 13 b signed.
 // Latency: y of word n in cycle t -> d, err, z of word n in cycle t+1 (one clk_core cycle); h1,
 // level and offset in cycle t apply to the word at y in cycle t+1 (registered thresholds).
+// d, err and z load on in_valid only (they hold the last valid word); rst_n clears d and err.
 module dfe (
   input  logic                clk,
   input  logic                rst_n,
@@ -106,18 +107,24 @@ module dfe (
     end
   end
 
-  always_ff @(posedge clk) begin
-    d   <= d_next;
-    err <= e_next;
-    z   <= z_next;
-  end
+  always_ff @(posedge clk)
+    if (in_valid) z <= z_next;
 
+  // d and err are rx_core's rx_data and rx_err: cleared by rst_n and loaded on valid words
+  // only, so they are never unknown (the data path ahead has no reset: y is unknown until the
+  // first word has passed the ffe) and hold the last word while in_valid is low.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       d_last    <= 1'b0;
       out_valid <= 1'b0;
+      d         <= '0;
+      err       <= '0;
     end else begin
-      if (in_valid) d_last <= d_next[31];
+      if (in_valid) begin
+        d_last <= d_next[31];
+        d      <= d_next;
+        err    <= e_next;
+      end
       out_valid <= in_valid;
     end
 endmodule
