@@ -1,7 +1,7 @@
 // rx_core: the logic top. Comparator outputs -> rx_deser -> thermo_decode -> ffe -> dfe -> 32
 // decisions a clk_core cycle, with every logic block wired around the data path:
 //   regs        APB3 slave on pclk = rx_clk; its controls and the status of every block
-//   seq         bring-up: RESET -> CAL -> TRAIN -> LOCK -> MISSION (time-outs, flags)
+//   seq         bring-up: RESET -> WAIT -> CAL -> TRAIN -> LOCK -> MISSION (time-outs, flags)
 //   offset_cal  per-comparator trims from rx_deser's sym while cal = 1 (trim, cal, cal_thr out)
 //   sslms       adapts ffe's cm1, cp1 and dfe's h1, level, offset from dfe's d and err; the dfe's
 //               error slicer takes sslms's err_level (the level with sslms's dither while it
@@ -25,16 +25,26 @@
 // Control, seq against the registers (regs.sv's fields; seq.sv's outputs):
 //   manual      = ~seq_auto & (seq state == RESET): seq idle after a reset with seq_auto = 0
 //   sslms en    = lms_en & (manual | adapt_en)
-//   sslms freeze= lms_freeze | (~manual & freeze)
+//   sslms freeze= lms_freeze | (~manual & freeze) | cal hold
 //   sslms gear  = manual ? lms_gear : max(gear, lms_gear)   (lms_gear: the coarsest step allowed)
 //   sslms load  = load_taps | tap_load | the first cycle after the soft reset's release
 //   per-tap en  = en_cm1 .. en_offset (regs)
-//   cal start   = seq cal_start | regs cal_start;  cal range thr_first, thr_last = CAL_CTRL
-//               (seq's calibration too: reset 1..7, the whole range; a narrower range leaves
-//               the other comparators' trims and cal_oor bits, which cal_oor_any still sees)
-//   prbs_chk en = chk_en & (manual | seq chk_en);  sel = chk_sel
-//   seq         start = seq_start, auto = seq_auto, to_* from regs, cal_done, cal_oor_any =
-//               |cal_oor, chk_locked
+//   cal start   = seq cal_start | (regs cal_start & seq state not WAIT or CAL). Range: seq's
+//               calibration 1..7 always (design review H1: a soft reset clears every trim, so
+//               a CAL_CTRL range there would leave comparators untrimmed); CMD cal_start's is
+//               CAL_CTRL (a narrower range leaves the other comparators' trims and cal_oor
+//               bits). In WAIT and CAL the register's pulse is dropped: seq's calibration owns
+//               offset_cal there.
+//   cal hold    = offset_cal busy, and CAL_HOLD_TAIL cycles after it (the words still in the
+//               pipeline: analog delay, rx_deser, ffe, dfe, its history): sslms frozen,
+//               prbs_chk's hold (locked, it steps over the words and stays in phase); for a
+//               calibration that CMD cal_start began, seq's hold too (its counts stop in
+//               TRAIN, LOCK, MISSION). So a recalibration in MISSION counts no error or relock
+//               and seq stays in MISSION (H2). seq's own calibration ends in CAL, so its tail
+//               freezes sslms for TRAIN's first cycles without stopping TRAIN's count.
+//   prbs_chk en = chk_en & (manual | seq chk_en);  sel = chk_sel;  hold = cal hold
+//   seq         start = seq_start, auto = seq_auto, to_* (to_wait included) from regs,
+//               cal_done, cal_oor_any = |cal_oor, chk_locked, hold (above)
 // With the registers' reset values (seq_auto, lms_en, the per-tap enables, chk_en all 1) seq is
 // in charge after every reset: it calibrates, trains, locks and holds mission by itself. The
 // registers override it: lms_en = 0, lms_freeze, the per-tap enables and chk_en = 0 turn its
@@ -96,7 +106,8 @@ module rx_core (
   output logic [31:0]         chk_bits,
   output logic [15:0]         chk_relocks
 );
-  localparam logic [2:0] S_RESET = 3'd0;
+  localparam logic [2:0] S_RESET = 3'd0, S_CAL = 3'd1, S_WAIT = 3'd6;
+  localparam int CAL_HOLD_TAIL = 16;        // cycles of hold after offset_cal's busy falls
 
   logic         clk_core;
   logic [223:0] sym;
@@ -105,7 +116,7 @@ module rx_core (
   // ---- register controls ----
   logic         soft_rst, tap_load, cal_start_r, scan_start, gen_inj_err, seq_start;
   logic         seq_auto;
-  logic [23:0]  to_cal, to_train, to_lock;
+  logic [23:0]  to_cal, to_train, to_lock, to_wait;
   logic signed [5:0] cm1_init, cp1_init;
   logic signed [7:0] h1_init, offset_init;
   logic [9:0]   level_init;
@@ -190,7 +201,7 @@ module rx_core (
     .offset(offset), .d(rx_data), .err(rx_err), .z(z), .out_valid(rx_valid)
   );
 
-  // seq's outputs (mission and flag_lol have no field in regs's map, version 1.1)
+  // seq's outputs (mission and flag_lol have no field in regs's map, version 1.2)
   logic        seq_cal_start, seq_adapt_en, seq_freeze, seq_load, seq_chk_en;
   logic [1:0]  seq_gear;
   logic [2:0]  seq_state;
@@ -205,7 +216,8 @@ module rx_core (
   logic        lms_en_c, lms_freeze_c, lms_load_c;
   logic [1:0]  lms_gear_c;
   assign lms_en_c     = lms_en & (manual | seq_adapt_en);
-  assign lms_freeze_c = lms_freeze | (~manual & seq_freeze);
+  logic        cal_hold;                    // calibration words in the pipeline
+  assign lms_freeze_c = lms_freeze | (~manual & seq_freeze) | cal_hold;
   assign lms_gear_c   = (manual || lms_gear > seq_gear) ? lms_gear : seq_gear;
   assign lms_load_c   = seq_load | tap_load | rst_load;
 
@@ -226,9 +238,29 @@ module rx_core (
   // ---- calibration ----
   logic        cal_busy, cal_done;
   logic [27:0] cal_oor;
+  logic        reg_cal;                     // CMD cal_start taken this cycle
+  logic        cal_by_reg;                  // the last calibration was the register's
+  logic [4:0]  hold_n;                      // hold cycles left after busy fell
+  logic [2:0]  cal_first, cal_last;         // the range offset_cal takes at its start
+  assign reg_cal   = cal_start_r & ~seq_cal_start & (seq_state != S_WAIT) &
+                     (seq_state != S_CAL);
+  assign cal_first = reg_cal ? thr_first : 3'd1;
+  assign cal_last  = reg_cal ? thr_last  : 3'd7;
+  always_ff @(posedge clk_core or negedge rst_core_n)
+    if (!rst_core_n) begin
+      cal_by_reg <= 1'b0;
+      hold_n     <= 5'd0;
+    end else begin
+      if (seq_cal_start)  cal_by_reg <= 1'b0;
+      else if (reg_cal)   cal_by_reg <= 1'b1;
+      if (cal_busy)            hold_n <= 5'(CAL_HOLD_TAIL);
+      else if (hold_n != 5'd0) hold_n <= hold_n - 5'd1;
+    end
+  assign cal_hold = cal_busy | (hold_n != 5'd0);
+
   offset_cal u_cal (
-    .clk(clk_core), .rst_n(rst_core_n), .start(seq_cal_start | cal_start_r),
-    .thr_first(thr_first), .thr_last(thr_last), .sym(sym), .sym_valid(sym_valid),
+    .clk(clk_core), .rst_n(rst_core_n), .start(seq_cal_start | reg_cal),
+    .thr_first(cal_first), .thr_last(cal_last), .sym(sym), .sym_valid(sym_valid),
     .cal(cal), .cal_thr(cal_thr), .trim(trim), .cal_busy(cal_busy), .cal_done(cal_done),
     .cal_oor(cal_oor)
   );
@@ -236,7 +268,7 @@ module rx_core (
   // ---- checker ----
   prbs_chk u_chk (
     .clk(clk_core), .rst_n(rst_core_n), .en(chk_en & (manual | seq_chk_en)), .sel(chk_sel),
-    .in_valid(rx_valid), .din(rx_data),
+    .in_valid(rx_valid), .hold(cal_hold), .din(rx_data),
     .locked(chk_locked), .err_count(chk_errors), .bit_count(chk_bits),
     .relock_count(chk_relocks)
   );
@@ -244,8 +276,9 @@ module rx_core (
   // ---- sequencer ----
   seq u_seq (
     .clk(clk_core), .rst_n(rst_core_n), .start(seq_start), .auto(seq_auto),
-    .to_cal(to_cal), .to_train(to_train), .to_lock(to_lock), .cal_done(cal_done),
-    .cal_oor_any(|cal_oor), .chk_locked(chk_locked),
+    .to_wait(to_wait), .to_cal(to_cal), .to_train(to_train), .to_lock(to_lock),
+    .cal_done(cal_done), .cal_oor_any(|cal_oor), .chk_locked(chk_locked),
+    .hold(cal_hold & cal_by_reg),
     .cal_start(seq_cal_start), .adapt_en(seq_adapt_en), .gear(seq_gear), .freeze(seq_freeze),
     .load_taps(seq_load), .chk_en(seq_chk_en), .mission(seq_mission), .state(seq_state),
     .flag_to_cal(flag_to_cal), .flag_cal_oor(flag_cal_oor), .flag_to_train(flag_to_train),
@@ -274,7 +307,7 @@ module rx_core (
     .en_cm1(en_cm1), .en_cp1(en_cp1), .en_h1(en_h1), .en_level(en_level),
     .en_offset(en_offset), .chk_en(chk_en), .chk_sel(chk_sel), .gen_en(gen_en),
     .gen_sel(gen_sel), .lpbk_en(lpbk_en), .scan_voff(scan_voff), .scan_side(scan_side),
-    .scan_n_bits(scan_n_bits), .thr_first(thr_first), .thr_last(thr_last),
+    .scan_n_bits(scan_n_bits), .thr_first(thr_first), .thr_last(thr_last), .to_wait(to_wait),
     .cm1(cm1), .cp1(cp1), .h1(h1), .level(level), .offset(offset),
     .cal_busy(cal_busy), .cal_done(cal_done), .cal_oor(cal_oor), .trim(trim),
     .scan_busy(scan_busy), .scan_done(scan_done), .scan_bits(scan_bits),

@@ -30,7 +30,12 @@ DW = 16                                  # bench mode: words of soft reset for t
 
 # register addresses (rtl/regs.sv)
 A = {name: addr for addr, (name, _, _) in RegsMap.MAP.items()}
-S_RESET, S_CAL, S_TRAIN, S_LOCK, S_MISSION, S_FAIL = range(6)
+S_RESET, S_CAL, S_TRAIN, S_LOCK, S_MISSION, S_FAIL, S_WAIT = range(7)
+# seq's start-up wait (TO_WAIT, reset 100,000 cycles = 200 us, the CTLE offset loop's start-up at
+# ss) is shortened through the register in these tests' soft reset: the front-end models here
+# have no offset loop to settle. test_reset_outputs_resolvable runs rx_core at the reset value
+# into WAIT; tb/test_seq.py's test_wait_reset_value times the whole reset value.
+TO_WAIT_TEST = 32
 
 
 def tap_words(taps):
@@ -108,6 +113,47 @@ async def run_core(dut, codes, taps, chk_en=1, reset_low=()):
 
 def word_bits(words):
     return [(w >> i) & 1 for w in words for i in range(32)]
+
+
+OUTPUTS = ("prdata", "pready", "pslverr", "rx_clk", "rx_data", "rx_valid", "rx_err", "trim",
+           "cal", "cal_thr", "chk_locked", "chk_errors", "chk_bits", "chk_relocks")
+
+
+@cocotb.test()
+async def test_reset_outputs_resolvable(dut):
+    """First in this module, so the simulator starts here with every variable unknown: por_n and
+    rst_n asserted at time 0 with the phases running (tb/drive.py with xwin: q is X outside each
+    slice's valid window), the APB idle, the registers at their reset values. Every output port
+    is 0 or 1 in every bit (no X, no Z) at every half cycle of clk_core (1 ns) from 0.5 ns on:
+    through the power-on reset, the soft reset, RESET and 200 cycles of WAIT at TO_WAIT's reset
+    value (seq's to_wait port 100,000), then TO_WAIT written 1 (the wait ends next cycle) and
+    200 cycles into CAL."""
+    nsym = 32 * 460
+    host = Host(dut)                                      # psel, penable, ... at 0
+    cocotb.start_soon(drive_phases(dut, [0x0F] * nsym, slots_needed(nsym), xwin=True))
+    bad, n_samples = [], [0]
+
+    async def sample(ns):
+        await Timer(500, unit="ps")
+        for _ in range(ns):
+            for name in OUTPUTS:
+                v = str(getattr(dut, name).value)
+                if set(v) - {"0", "1"} and len(bad) < 20:
+                    bad.append((get_sim_time("ns"), name, v))
+            n_samples[0] += 1
+            await Timer(1, unit="ns")
+    watcher = cocotb.start_soon(sample(2 * 440))
+    for _ in range(200):
+        await RisingEdge(dut.rx_clk)
+    assert int(dut.u_seq.state.value) == S_WAIT and int(dut.u_seq.to_wait.value) == 100_000
+    await host.write("TO_WAIT", 1)
+    await wait_state(dut, {S_CAL}, 4, Trace())
+    for _ in range(200):
+        await RisingEdge(dut.rx_clk)
+    assert int(dut.u_seq.state.value) == S_CAL
+    await watcher
+    dut._log.info(f"{n_samples[0]} samples of {len(OUTPUTS)} output ports, unresolved: {bad}")
+    assert not bad, f"unresolved output bits: {bad}"
 
 
 @cocotb.test()
@@ -414,15 +460,18 @@ async def bring_up(dut, seed, pulse, to_train, mission_words, lms_ctrl=0x1F01):
     Returns the front end, the host, the taps and the index of the next rx_data word."""
     nsym = 32 * (DW + 2400)
     fe = FrontEnd(dut, nsym, seed, pulse)
-    host = await power_on(dut, fe, nsym, [("TO_TRAIN", to_train), ("LMS_CTRL", lms_ctrl)])
+    host = await power_on(dut, fe, nsym, [("TO_TRAIN", to_train), ("LMS_CTRL", lms_ctrl),
+                                          ("TO_WAIT", TO_WAIT_TEST)])
     trace = Trace()
-    await wait_state(dut, {S_TRAIN, S_FAIL}, 400 + DW, trace)
+    await wait_state(dut, {S_TRAIN, S_FAIL}, 400 + DW + TO_WAIT_TEST, trace)
     check_calibration(dut, fe, seed)
 
     await wait_state(dut, {S_MISSION, S_FAIL}, to_train + 200, trace)
     dut._log.info(f"seq states (cycle, state): {list(trace)}")
-    assert [st for _, st in trace] == [S_RESET, S_CAL, S_TRAIN, S_LOCK, S_MISSION], list(trace)
+    assert [st for _, st in trace] == [S_RESET, S_WAIT, S_CAL, S_TRAIN, S_LOCK, S_MISSION], \
+        list(trace)
     at = {st: c for c, st in trace}
+    assert at[S_CAL] - at[S_WAIT] == TO_WAIT_TEST, "WAIT did not last TO_WAIT cycles"
     assert at[S_LOCK] - at[S_TRAIN] == to_train, "TRAIN did not last TO_TRAIN cycles"
     # mission: word n of rx_data is symbols 32n .. 32n+31
     n0, err_direct = None, 0
@@ -553,15 +602,17 @@ async def test_loopback(dut):
 async def test_apb_errors_and_soft_reset(dut):
     """Unmapped addresses (read and write) and a write to a read-only register give pslverr and
     change nothing; a soft reset from CMD drops rx_valid within 3 rx_clk cycles while rx_clk
-    runs, keeps the registers (SCRATCH) and restarts seq (seq_auto = 1: RESET, then CAL)."""
+    runs, keeps the registers (SCRATCH, TO_WAIT) and restarts seq (seq_auto = 1: RESET, WAIT
+    8 cycles, then CAL)."""
     nsym = 32 * 120
     host = Host(dut)
     cocotb.start_soon(drive_phases(dut, [0x0F] * nsym, slots_needed(nsym)))
     await Timer(1, unit="ns")
     for _ in range(4):
         await RisingEdge(dut.rx_clk)
+    await host.write("TO_WAIT", 8)                            # seq is in WAIT: ends it
     await host.write("SCRATCH", 0xA5C3_0F96)
-    for addr in (0x38, 0x3C, 0x70, 0x98, 0xFC, 0x05, 0x42, 0x35):
+    for addr in (0x3C, 0x74, 0x70, 0x98, 0xFC, 0x05, 0x42, 0x35):
         err, data = await host.apb.read(addr)
         assert (err, data) == (1, 0), f"read {addr:#x}: pslverr {err}, prdata {data:#x}"
         await host.write(addr, 0xFFFF_FFFF, expect_err=1)
@@ -581,6 +632,7 @@ async def test_apb_errors_and_soft_reset(dut):
     dut._log.info(f"after CMD soft_rst (rx_valid, seq state) a cycle: {seen}")
     assert 0 in [v for v, _ in seen[:3]], "rx_valid did not fall within 3 cycles"
     assert any(s == S_RESET for _, s in seen), "seq did not restart"
+    assert [s for _, s in seen].count(S_WAIT) == 8, "WAIT did not last TO_WAIT (kept) cycles"
     assert seen[-1] == (1, S_CAL), "the lane did not restart its sequence"
     err, data = await host.apb.read(A["SCRATCH"])
     assert (err, data) == (0, 0xA5C3_0F96), "a register did not survive the soft reset"
@@ -594,9 +646,10 @@ async def test_seq_timeouts(dut):
     cycles, and the checker never locks on the all-zero decisions (R5): lock time-out after
     TO_LOCK 64 cycles (FAIL, flag_to_lock), 0 bits checked."""
     nsym = 32 * (DW + 900)
-    host = await power_on_dead(dut, nsym, [("TO_CAL", 200), ("TO_TRAIN", 64), ("TO_LOCK", 64)])
+    host = await power_on_dead(dut, nsym, [("TO_CAL", 200), ("TO_TRAIN", 64), ("TO_LOCK", 64),
+                                           ("TO_WAIT", TO_WAIT_TEST)])
     trace = Trace()
-    n = await wait_state(dut, {S_FAIL, S_TRAIN}, 400 + DW, trace)
+    n = await wait_state(dut, {S_FAIL, S_TRAIN}, 400 + DW + TO_WAIT_TEST, trace)
     dut._log.info(f"cal time-out: seq {trace}")
     assert trace[-1][1] == S_FAIL
     st = await host.read("SEQ_STATUS")
@@ -638,79 +691,109 @@ async def watch_cal(dut, runs, stop):
                 runs.append([thr, 1])
 
 
+async def one_cal(dut, host, jf, jl, tag, state_after, writes=(), limit=100 + 2 * DW):
+    """The next calibration (cal_thr runs while cal = 1, every cycle), after writes: it must
+    search thresholds jf..jl, 42 cycles each, and leave seq in state_after; returns the
+    registers read through the core and the trim bus from TRIM0..5."""
+    runs, stop = [], [False]
+    cocotb.start_soon(watch_cal(dut, runs, stop))
+    for name, data in writes:
+        await host.write(name, data)
+    for _ in range(limit):                                    # the calibration starts
+        if int(dut.cal.value):
+            break
+        await FallingEdge(dut.rx_clk)
+    assert int(dut.cal.value), f"{tag}: no calibration"
+    while int(dut.cal.value):
+        await FallingEdge(dut.rx_clk)
+    await FallingEdge(dut.rx_clk)
+    stop[0] = True
+    assert int(dut.u_seq.state.value) == state_after, \
+        f"{tag}: seq in {int(dut.u_seq.state.value)}, not {state_after}"
+    dut._log.info(f"{tag}: cal_thr runs {runs}")
+    assert [tuple(r) for r in runs] == [(j, 42) for j in range(jf, jl + 1)], f"{tag}: {runs}"
+    regs = await read_all(dut, host)
+    trim = sum(regs[f"TRIM{w}"] << (32 * w) for w in range(6))
+    return regs, trim
+
+
 @cocotb.test()
 async def test_cal_range(dut):
-    """CAL_CTRL reaches offset_cal (front end dead, q stuck at 0: every comparator searched ends
-    at -M with its cal_oor bit). CAL_CTRL = 3..5 written at power-on: seq's calibration runs
-    cal_thr 3, 4, 5 (42 cycles each) and goes on to TRAIN; CAL_OOR holds the bits of thresholds
-    3..5 alone and TRIM0..5 code -M for them, 0 (the reset code) for the others. Then CAL_CTRL
-    7/2 (reversed: the whole range) and CMD cal_start: cal_thr 1..7, all 28 bits. Then 1..1 after
-    a soft reset (trims and flags cleared, registers kept): seq calibrates threshold 1 alone."""
-    nsym = 32 * (DW + 900)
+    """CAL_CTRL applies to CMD cal_start only (design review H1); front end dead (q stuck at 0:
+    every comparator searched ends at -M with its cal_oor bit). CAL_CTRL = 3..5 written at
+    power-on: seq's calibration still runs cal_thr 1..7 (42 cycles each), all 28 cal_oor bits,
+    CAL_CTRL kept. In bench mode (SEQ_CTRL 0, soft reset: trims 0) CMD cal_start runs 3, 4, 5:
+    CAL_OOR holds the bits of thresholds 3..5 alone and TRIM0..5 code -M for them, 0 (the reset
+    code) for the others; CAL_CTRL 7/2 (reversed) and CMD cal_start: 1..7, all 28 bits. Then
+    CAL_CTRL 1..1, SEQ_CTRL 1 and a soft reset (trims and flags cleared, registers kept): seq
+    calibrates 1..7, and a CMD cal_start in its WAIT and in its CAL is dropped (seq's
+    calibration owns offset_cal there)."""
+    nsym = 32 * (DW + 1900)
     host = await power_on_dead(dut, nsym, [("CAL_CTRL", 0x0503), ("TO_TRAIN", 64),
-                                           ("TO_LOCK", 64)])
+                                           ("TO_LOCK", 64), ("TO_WAIT", TO_WAIT_TEST)])
     M_ = 31                                                    # offset_cal's M at TRIM_W 6
 
     def trims_want(jf, jl):
         return sum(M_ << (6 * i) for i in range(28) if jf <= i % 7 + 1 <= jl)
 
-    async def one_cal(jf, jl, tag, writes=()):
-        runs, stop = [], [False]
-        cocotb.start_soon(watch_cal(dut, runs, stop))
-        for name, data in writes:
-            await host.write(name, data)
-        for _ in range(100 + 2 * DW):                         # seq starts the calibration
-            if int(dut.cal.value):
-                break
-            await FallingEdge(dut.rx_clk)
-        assert int(dut.cal.value), f"{tag}: no calibration"
-        while int(dut.cal.value):
-            await FallingEdge(dut.rx_clk)
-        await FallingEdge(dut.rx_clk)
-        stop[0] = True
-        assert int(dut.u_seq.state.value) == S_TRAIN, f"{tag}: seq did not go on to TRAIN"
-        dut._log.info(f"{tag}: cal_thr runs {runs}")
-        assert [tuple(r) for r in runs] == [(j, 42) for j in range(jf, jl + 1)], f"{tag}: {runs}"
-        regs = await read_all(dut, host)
-        assert regs["CAL_OOR"] == thr_mask(jf, jl), f"{tag}: CAL_OOR {regs['CAL_OOR']:#x}"
-        trim = sum(regs[f"TRIM{w}"] << (32 * w) for w in range(6))
-        return regs, trim
-
-    regs, trim = await one_cal(3, 5, "CAL_CTRL 3..5 from power-on")
+    regs, trim = await one_cal(dut, host, 1, 7, "CAL_CTRL 3..5, seq from power-on", S_TRAIN,
+                               limit=100 + 2 * DW + TO_WAIT_TEST)
     assert regs["CAL_CTRL"] == 0x0503 and regs["CAL_STATUS"] == 0b10
+    assert regs["CAL_OOR"] == thr_mask(1, 7) and trim == trims_want(1, 7), f"trims {trim:#x}"
+    # bench mode: CMD cal_start takes CAL_CTRL's range
+    await host.write("SEQ_CTRL", 0)
+    await host.write("CMD", 1)                                # soft_rst: trims 0, seq RESET
+    await host.apb.idle(4)
+    assert int(dut.trim.value) == 0 and int(dut.u_seq.state.value) == S_RESET
+    regs, trim = await one_cal(dut, host, 3, 5, "CAL_CTRL 3..5, CMD cal_start", S_RESET,
+                               [("CMD", 1 << 2)])
+    assert regs["CAL_OOR"] == thr_mask(3, 5), f"CAL_OOR {regs['CAL_OOR']:#x}"
     assert trim == trims_want(3, 5), f"trims {trim:#x}"
-    assert int(dut.u_seq.state.value) != S_CAL
-    # the whole range from a reversed pair, started by CMD cal_start
+    regs, trim = await one_cal(dut, host, 1, 7, "CAL_CTRL 7/2, CMD cal_start", S_RESET,
+                               [("CAL_CTRL", 0x0207), ("CMD", 1 << 2)])
+    assert regs["CAL_OOR"] == (1 << 28) - 1 and regs["CAL_STATUS"] & 0b11 == 0b10
+    # the review's case: a narrow range, then a soft reset with seq in charge
     runs, stop = [], [False]
     cocotb.start_soon(watch_cal(dut, runs, stop))
-    await host.write("CAL_CTRL", 0x0207)
-    await host.write("CMD", 1 << 2)                           # cal_start
-    for _ in range(7 * 42 + 8):
+    await host.write("CAL_CTRL", 0x0101)
+    await host.write("TO_WAIT", 64)
+    await host.write("SEQ_CTRL", 1)
+    await host.write("CMD", 1)                                # soft_rst
+    await wait_state(dut, {S_WAIT}, 8, Trace())
+    assert int(dut.trim.value) == 0 and int(dut.u_cal.cal_oor.value) == 0
+    await host.write("CMD", 1 << 2)                           # cal_start in WAIT: dropped
+    await host.apb.idle(2)
+    assert int(dut.cal.value) == 0 and int(dut.u_seq.state.value) == S_WAIT
+    await wait_state(dut, {S_CAL}, 64, Trace())
+    for _ in range(50):
         await FallingEdge(dut.rx_clk)
+    await host.write("CMD", 1 << 2)                           # cal_start in CAL: dropped
+    await wait_state(dut, {S_TRAIN}, 7 * 42, Trace())
+    await FallingEdge(dut.rx_clk)
     stop[0] = True
-    dut._log.info(f"CAL_CTRL 7/2, CMD cal_start: cal_thr runs {runs}")
+    dut._log.info(f"CAL_CTRL 1..1 after CMD soft_rst, seq's calibration: cal_thr runs {runs}")
     assert [tuple(r) for r in runs] == [(j, 42) for j in range(1, 8)], runs
     regs = await read_all(dut, host)
-    assert regs["CAL_OOR"] == (1 << 28) - 1 and regs["CAL_STATUS"] & 0b11 == 0b10
-    # 1..1 after a soft reset: the registers stay, trims and flags start from 0
-    await host.write("CAL_CTRL", 0x0101)
-    regs, trim = await one_cal(1, 1, "CAL_CTRL 1..1 after CMD soft_rst", [("CMD", 1)])
-    assert trim == trims_want(1, 1), f"trims {trim:#x}"
+    trim = sum(regs[f"TRIM{w}"] << (32 * w) for w in range(6))
+    assert regs["CAL_OOR"] == (1 << 28) - 1 and trim == trims_want(1, 7), f"trims {trim:#x}"
+    assert regs["SEQ_STATUS"] >> 11 & 1 == 1, "flag_cal_oor"
 
 
 def check_controls(dut, host, where):
-    """sslms's en, freeze, gear, per-tap enables and load, prbs_chk's en and sel, offset_cal's
-    and seq's start against rx_core's header, from the register model and seq's outputs."""
+    """sslms's en, freeze, gear, per-tap enables and load, prbs_chk's en, sel and hold,
+    offset_cal's and seq's start against rx_core's header, from the register model, seq's
+    outputs and the calibration hold."""
     f, Q = host.model.fields, dut.u_seq
     g = lambda h, n: int(getattr(h, n).value)            # noqa: E731
     manual = int(not f["seq_auto"] and g(Q, "state") == S_RESET)
     want = {"en": f["lms_en"] & (manual | g(Q, "adapt_en")),
-            "freeze": f["lms_freeze"] | (1 - manual) & g(Q, "freeze"),
+            "freeze": f["lms_freeze"] | (1 - manual) & g(Q, "freeze") | g(dut, "cal_hold"),
             "gear": f["lms_gear"] if manual else max(g(Q, "gear"), f["lms_gear"])}
     want.update({n: f[n] for n in ("en_cm1", "en_cp1", "en_h1", "en_level", "en_offset")})
     got = {n: g(dut.u_lms, n) for n in want}
     got["chk_en"], want["chk_en"] = g(dut.u_chk, "en"), f["chk_en"] & (manual | g(Q, "chk_en"))
     got["chk_sel"], want["chk_sel"] = g(dut.u_chk, "sel"), f["chk_sel"]
+    got["chk_hold"], want["chk_hold"] = g(dut.u_chk, "hold"), g(dut, "cal_hold")
     assert got == want, f"{where}: {got} != {want} (manual {manual})"
     return manual
 
@@ -719,11 +802,12 @@ def check_controls(dut, host, where):
 async def test_control_combination(dut):
     """The registers against seq (q stuck at 0): in bench mode (manual) sslms and prbs_chk follow
     LMS_CTRL and PRBS_CTRL alone, and CMD tap_load puts TAP_INIT into the taps; with seq running
-    (SEQ_CTRL 1, CMD seq_start) in CAL and in TRAIN, each combination of lms_en, lms_freeze,
+    (SEQ_CTRL 1, CMD seq_start) in WAIT (TO_WAIT 100 cycles), CAL and TRAIN, each combination of lms_en, lms_freeze,
     lms_gear, the per-tap enables and chk_en gives rx_core's header's AND / OR / max with seq's
     outputs; checked every cycle for 3 cycles after each write."""
     nsym = 32 * 700
-    host = await power_on_dead(dut, nsym, [("SEQ_CTRL", 0), ("TO_TRAIN", 4096)])
+    host = await power_on_dead(dut, nsym, [("SEQ_CTRL", 0), ("TO_TRAIN", 4096),
+                                           ("TO_WAIT", 100)])
     rng = random.Random(5)
     settings = [(0x1F01, 0x01), (0x1F00, 0x01), (0x1F03, 0x00), (0x0531, 0x51), (0x1A21, 0x31),
                 (0x1F11, 0x01)]
@@ -748,10 +832,113 @@ async def test_control_combination(dut):
     await host.apb.idle(2)
     assert await host.read("TAPS0") == t0 and await host.read("TAPS1") == t1
     await host.write("SEQ_CTRL", 1)
-    await host.write("CMD", 1 << 5)                           # seq_start
+    await host.write("CMD", 1 << 5)                           # seq_start: RESET -> WAIT
     await host.apb.idle(2)
-    assert int(dut.u_seq.state.value) == S_CAL
+    assert int(dut.u_seq.state.value) == S_WAIT
+    await sweep("seq in WAIT", 0)
+    assert int(dut.u_seq.state.value) == S_WAIT
+    await wait_state(dut, {S_CAL}, 100, Trace())
     await sweep("seq in CAL", 0)
+    assert int(dut.u_seq.state.value) == S_CAL
     await wait_state(dut, {S_TRAIN}, 400, Trace())
     await sweep("seq in TRAIN", 0)
     assert int(dut.u_seq.state.value) == S_TRAIN
+
+
+@cocotb.test()
+async def test_soft_reset_after_partial_cal(dut):
+    """Design review H1 on FrontEnd(seed 11)'s 28 comparators (offsets of sigma 20 mV):
+    CAL_CTRL = 0x0707 (recalibrate threshold 7) written at power-on; seq's bring-up calibrates
+    every comparator anyway (residuals within one step, no cal_oor); in TRAIN a CMD cal_start
+    recalibrates threshold 7 alone (cal_thr 7 for 42 cycles); CMD soft_rst clears trims and
+    cal_oor and keeps CAL_CTRL; the bring-up after it calibrates thresholds 1..7 (42 cycles
+    each), every residual within one step, no cal_oor, and seq reaches MISSION with flag_done
+    and 64 mission words error-free, the checker locked with no relock."""
+    nsym = 32 * (DW + 2700)
+    fe = FrontEnd(dut, nsym, 11, PULSE)
+    host = await power_on(dut, fe, nsym, [("CAL_CTRL", 0x0707), ("TO_TRAIN", 512),
+                                          ("LMS_CTRL", 0x1F01), ("TO_WAIT", TO_WAIT_TEST)])
+    await wait_state(dut, {S_TRAIN, S_FAIL}, 400 + DW + TO_WAIT_TEST, Trace())
+    check_calibration(dut, fe, 11)
+    await one_cal(dut, host, 7, 7, "CMD cal_start, CAL_CTRL 7..7, in TRAIN", S_TRAIN,
+                  [("CMD", 1 << 2)])
+    check_calibration(dut, fe, 11)
+    runs, stop = [], [False]
+    cocotb.start_soon(watch_cal(dut, runs, stop))
+    await host.write("CMD", 1)                                # soft_rst
+    await wait_state(dut, {S_WAIT}, 8, Trace())
+    assert int(dut.trim.value) == 0 and int(dut.u_cal.cal_oor.value) == 0
+    assert await host.read("CAL_CTRL") == 0x0707
+    trace = Trace()
+    await wait_state(dut, {S_TRAIN, S_FAIL}, 400 + TO_WAIT_TEST, trace)
+    stop[0] = True
+    dut._log.info(f"bring-up after the soft reset: cal_thr runs {runs}")
+    assert [tuple(r) for r in runs] == [(j, 42) for j in range(1, 8)], runs
+    check_calibration(dut, fe, 11)
+    await wait_state(dut, {S_MISSION, S_FAIL}, 512 + 300, trace)
+    assert [st for _, st in trace][-4:] == [S_CAL, S_TRAIN, S_LOCK, S_MISSION], list(trace)
+    for _ in range(64):
+        await FallingEdge(dut.rx_clk)
+        assert int(dut.chk_locked.value) == 1 and int(dut.u_seq.state.value) == S_MISSION
+    st = await host.read("SEQ_STATUS")
+    assert st == S_MISSION | 1 << 12, f"SEQ_STATUS {st:#x}"       # flag_done, no flag_cal_oor
+    assert await host.read("CAL_OOR") == 0
+    assert int(dut.chk_errors.value) == 0 and int(dut.chk_relocks.value) == 0
+    assert int(dut.chk_bits.value) >= 32 * 64
+
+
+TAPS_LMS = ("cm1", "cp1", "h1", "level", "offset")
+
+
+@cocotb.test()
+async def test_cal_in_mission(dut):
+    """Design review H2: bring_up (seed 11) to MISSION (128 words checked), then CMD cal_start
+    with the reset range 1..7. Every cycle until 128 words after the hold: seq in MISSION, the
+    checker locked, no error and no relock counted; sslms holds every tap through the hold
+    (offset_cal busy and CAL_HOLD_TAIL cycles after); the calibration runs 1..7 (42 cycles
+    each) with every residual within one step. Every rx_data word that differs from the sent
+    PRBS7 lies inside the hold (the margins at both ends are logged); after the hold the words
+    equal the sent PRBS7 and the checker counts their bits."""
+    fe, host, taps, n_next = await bring_up(dut, 11, PULSE, 1024, 128)
+    errors0, relocks0 = int(dut.chk_errors.value), int(dut.chk_relocks.value)
+    runs, stop = [], [False]
+    cocotb.start_soon(watch_cal(dut, runs, stop))
+    await host.write("CMD", 1 << 2)                           # cal_start
+    # rx_data word n is symbols 32n .. 32n+31: bring_up's last word was n_next - 1, and the
+    # write took three cycles (setup, access, idle)
+    rows, after, n = [], 0, n_next + 3
+    for _ in range(7 * 42 + 16 + 128 + 64):                  # bounded: hold, then 128 words
+        if after == 128:
+            break
+        await FallingEdge(dut.rx_clk)
+        hold = int(dut.cal_hold.value)
+        rows.append(dict(n=n, hold=hold, valid=int(dut.rx_valid.value), w=int(dut.rx_data.value),
+                         state=int(dut.u_seq.state.value), locked=int(dut.chk_locked.value),
+                         taps=tuple(int(getattr(dut.u_lms, t).value) for t in TAPS_LMS)))
+        n += 1
+        if not hold and any(r["hold"] for r in rows):
+            after += 1
+    stop[0] = True
+    assert rows[0]["w"] == fe.words[rows[0]["n"]], "word count off"
+    assert all(r["valid"] for r in rows)
+    counts = (int(dut.chk_errors.value) - errors0, int(dut.chk_relocks.value) - relocks0)
+    left = [r["n"] for r in rows if r["state"] != S_MISSION]
+    assert not left and all(r["locked"] for r in rows) and counts == (0, 0), \
+        (f"seq out of MISSION in {len(left)} cycles, the checker unlocked in "
+         f"{sum(1 - r['locked'] for r in rows)}; {counts[0]} errors and {counts[1]} relocks "
+         f"counted")
+    assert [tuple(r) for r in runs] == [(j, 42) for j in range(1, 8)], runs
+    check_calibration(dut, fe, 11)
+    held = [r for r in rows if r["hold"]]
+    assert len(held) == 7 * 42 + 16 and held[-1]["n"] - held[0]["n"] == len(held) - 1
+    assert len({r["taps"] for r in held}) == 1, "sslms moved a tap during the hold"
+    dirty = [r["n"] for r in rows if r["w"] != fe.words[r["n"]]]
+    dut._log.info(f"calibration in MISSION: held words {held[0]['n']}..{held[-1]['n']}, words "
+                  f"unlike the sent PRBS7 {dirty[0]}..{dirty[-1]} ({len(dirty)}): margins "
+                  f"{dirty[0] - held[0]['n']} words before, {held[-1]['n'] - dirty[-1]} after; "
+                  f"checker errors {errors0}, relocks {relocks0} throughout")
+    assert held[0]["n"] <= dirty[0] and dirty[-1] <= held[-1]["n"], "a dirty word outside the hold"
+    bits = int(dut.chk_bits.value)
+    for _ in range(4):
+        await FallingEdge(dut.rx_clk)
+    assert int(dut.chk_bits.value) == bits + 4 * 32 and int(dut.chk_errors.value) == errors0

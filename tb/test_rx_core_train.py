@@ -11,11 +11,13 @@ noise: the stated comparator noise), which the DUT trims in calibration.
 
 Training (one test a case): the registers at their reset values (seq in charge, TAP_INIT's zero
 taps and level 64, every tap enabled) but for the architecture's time-outs (TO_CAL 4096,
-TO_TRAIN 2048, TO_LOCK 256 clk_core cycles), written in the soft reset. A case passes when
+TO_TRAIN 2048, TO_LOCK 256 clk_core cycles) and seq's start-up wait shortened to TO_WAIT_TEST
+(the model's CTLE offset is a DC shift with no loop to settle), written in the soft reset. A
+case passes when
   - the calibration ends inside TO_CAL with no cal_oor and every residual within one step;
   - training converges inside TO_TRAIN: over TRAIN's last SETTLE cycles (gear GEAR_SLOW) no
     tap touches a rail of its range and each tap's span is within SPAN;
-  - seq reaches MISSION inside TO_LOCK (states RESET, CAL, TRAIN, LOCK, MISSION);
+  - seq reaches MISSION inside TO_LOCK (states RESET, WAIT, CAL, TRAIN, LOCK, MISSION);
   - MISSION_WORDS mission words (32768 bits) equal the sent PRBS7 with the checker locked in
     each, and the checker counts no error and no relock.
 The calibration is asserted at once (training on untrimmed comparators would judge nothing);
@@ -40,7 +42,8 @@ from cocotb.triggers import FallingEdge, Timer
 from drive import drive_phases, slots_needed
 from models import eye_scan as eye_scan_model
 from models import fit_taps
-from test_rx_core import (DW, S_CAL, S_FAIL, S_LOCK, S_MISSION, S_RESET, S_TRAIN, FrontEnd,
+from test_rx_core import (DW, S_CAL, S_FAIL, S_LOCK, S_MISSION, S_RESET, S_TRAIN, S_WAIT,
+                          TO_WAIT_TEST, FrontEnd,
                           Host, Trace, bench_writes, check_calibration, power_on,
                           power_on_writes, signed, wait_state)
 
@@ -67,7 +70,7 @@ CASES = {
     "20db_gain_0_8": ("20db", 0.8, 46, 146),
 }
 STATE_NAMES = {S_RESET: "RESET", S_CAL: "CAL", S_TRAIN: "TRAIN", S_LOCK: "LOCK",
-               S_MISSION: "MISSION", S_FAIL: "FAIL"}
+               S_MISSION: "MISSION", S_FAIL: "FAIL", S_WAIT: "WAIT"}
 
 
 def unit_build():
@@ -149,11 +152,11 @@ async def train_case(dut, name):
                   f" {case['taps']}")
     fe = FrontEnd(dut, nsym, fseed, held=(case["bits"], case["v_mv"]), sigma_cmp=SIGMA_CMP_STATED)
     host = await power_on(dut, fe, nsym, [("TO_CAL", TO_CAL), ("TO_TRAIN", TO_TRAIN),
-                                          ("TO_LOCK", TO_LOCK)])
+                                          ("TO_LOCK", TO_LOCK), ("TO_WAIT", TO_WAIT_TEST)])
     rec = Recorder(dut)
     cocotb.start_soon(rec.run())
     trace = Trace()
-    await wait_state(dut, {S_TRAIN, S_FAIL}, TO_CAL + DW + 16, trace)
+    await wait_state(dut, {S_TRAIN, S_FAIL}, TO_CAL + DW + 16 + TO_WAIT_TEST, trace)
     check_calibration(dut, fe, fseed)
     await wait_state(dut, {S_MISSION, S_FAIL}, TO_TRAIN + TO_LOCK + 16, trace)
     if int(dut.u_seq.state.value) == S_MISSION:
@@ -168,7 +171,7 @@ async def train_case(dut, name):
     fails = []
     states = [STATE_NAMES[s] for _, s in trace]
     dut._log.info(f"seq states (cycle, state): {[(c, STATE_NAMES[s]) for c, s in trace]}")
-    if states != ["RESET", "CAL", "TRAIN", "LOCK", "MISSION"]:
+    if states != ["RESET", "WAIT", "CAL", "TRAIN", "LOCK", "MISSION"]:
         fails.append(f"seq states {states}")
     at = {s: c for c, s in trace}
     if S_LOCK in at and at[S_LOCK] - at[S_TRAIN] != TO_TRAIN:

@@ -12,9 +12,9 @@ vector, and symbol 0 is the earliest in time (word bit i = symbol 32n+i).
 | dfe | clk, rst_n, in_valid, y[351:0], h1[7:0] s, level[9:0] u, offset[7:0] s (0 if unconnected) -> d[31:0], err[31:0] (1 = negative), z[383:0] (32 x 12 b signed), out_valid | 1 clk_core cycle; h1, level, offset apply one cycle after they change |
 | sslms | clk, rst_n, load, cm1_init, cp1_init, h1_init, level_init, offset_init, en, freeze, en_cm1, en_cp1, en_h1, en_level, en_offset, gear[1:0], in_valid, d[31:0], err[31:0] -> cm1[5:0] s, cp1[5:0] s, h1[7:0] s, level[9:0] u, offset[7:0] s, err_level[9:0] u (the dfe's level: level + dither while adapting), moved[4:0], upd_count[15:0] | taps change at the edge that takes the word; err_level combinational from them, en and freeze |
 | prbs_gen | clk, rst_n, en, load, sel[2:0], inj_err -> word[31:0], word_valid | 1 cycle |
-| prbs_chk | clk, rst_n, en (0 clears), sel[2:0] (a change while en clears the lock, no error counted), in_valid, din[31:0] -> locked, err_count[31:0], bit_count[31:0], relock_count[15:0] | counts 1 cycle after the word |
+| prbs_chk | clk, rst_n, en (0 clears), sel[2:0] (a change while en clears the lock, no error counted), in_valid, hold (the word is skipped; locked, the register steps over it), din[31:0] -> locked, err_count[31:0], bit_count[31:0], relock_count[15:0] | counts 1 cycle after the word |
 | regs | APB3 slave pclk (= rx_clk), presetn, psel, penable, pwrite, paddr[7:0], pwdata[31:0] -> prdata[31:0], pready (= 1), pslverr; controls out, status in (map below) | zero wait states; a write acts on its access edge (a pulse is high the next cycle); prdata sampled on the setup edge |
-| seq | clk, rst_n, start, auto, to_cal[23:0], to_train[23:0], to_lock[23:0], cal_done, cal_oor_any, chk_locked -> cal_start, adapt_en, gear[1:0], freeze, load_taps, chk_en, mission, state[2:0], flag_to_cal, flag_cal_oor, flag_to_train (always 0), flag_to_lock, flag_lol, flag_done | outputs registered: an input in cycle t acts at the edge ending t |
+| seq | clk, rst_n, start, auto, to_wait[23:0], to_cal[23:0], to_train[23:0], to_lock[23:0], cal_done, cal_oor_any, chk_locked, hold -> cal_start, adapt_en, gear[1:0], freeze, load_taps, chk_en, mission, state[2:0], flag_to_cal, flag_cal_oor, flag_to_train (always 0), flag_to_lock, flag_lol, flag_done | outputs registered: an input in cycle t acts at the edge ending t |
 | offset_cal | clk, rst_n, start, thr_first[2:0], thr_last[2:0], sym[223:0], sym_valid -> cal, cal_thr[2:0], trim[167:0], cal_busy, cal_done, cal_oor[27:0] | TRIM_W (SETTLE + 1 + N_AVG) = 42 cycles a threshold from start to cal_done (sym_valid always 1): 294 for the whole range 1..7 |
 | eye_scan | clk, rst_n, start, voff[11:0] s, side, n_bits[31:0], mask[31:0], in_valid, z[383:0] (32 x 12 b signed), d[31:0] -> bits[31:0], mismatches[31:0], busy, done | a word is in the counts 3 clk_core cycles after it is presented |
 | rx_core | ck_ph[3:0], por_n, rst_n, q[27:0], APB3 slave (psel, penable, pwrite, paddr[7:0], pwdata[31:0] -> prdata[31:0], pready, pslverr) -> rx_clk, rx_data[31:0], rx_valid, rx_err[31:0], trim[167:0], cal, cal_thr[2:0], chk_locked, chk_errors, chk_bits, chk_relocks | FFE input to decision 3 clk_core cycles (96 UI); hold edge to rx_data 146 UI for word bit 0 |
@@ -41,20 +41,26 @@ vector, and symbol 0 is the earliest in time (word bit i = symbol 32n+i).
 
 ## seq: the bring-up sequencer
 
-RESET (0) -> CAL (1) -> TRAIN (2) -> LOCK (3) -> MISSION (4); FAIL (5) after a time-out, held
-until the next start. Every length is a count of clk_core cycles (to_x = 0 acts as 1); rtl/seq.sv's
-header gives each rule, models.Seq follows it cycle by cycle.
+RESET (0) -> WAIT (6) -> CAL (1) -> TRAIN (2) -> LOCK (3) -> MISSION (4); FAIL (5) after a
+time-out, held until the next start. Every length is a count of clk_core cycles (to_x = 0 acts
+as 1, but to_wait = 0 skips WAIT); rtl/seq.sv's header gives each rule, models.Seq follows it
+cycle by cycle.
 
 | Step | Leaves when | Length | On time-out |
 |---|---|---|---|
 | RESET | start, or auto = 1 (read in RESET only) | - | - |
+| WAIT | after exactly to_wait cycles (the CTLE's offset loop settles; design review H3) | to_wait (TO_WAIT, reset 100,000 = 200 us) | - |
 | CAL | cal_done in cycle n >= 1 (n = 0 is the cal_start cycle: a stale cal_done is ignored) | done at n -> n + 1 cycles; at most to_cal | FAIL, flag_to_cal |
 | TRAIN | after exactly to_train cycles | gear GEAR_FAST for floor(to_train / 2) cycles, then GEAR_SLOW | cannot time out: flag_to_train = 0 |
 | LOCK | LOCK_HOLD (8) cycles of chk_locked in a row | at most to_lock | FAIL, flag_to_lock |
 | MISSION | chk_locked = 0 in any cycle -> LOCK, flag_lol | - | - |
 
-- start (a one-cycle pulse) restarts from CAL in any state: cal_start, chk_en = 0, all flags
-  cleared. Flags are sticky until then (or rst_n); flag_done means MISSION was reached in this
+- start (a one-cycle pulse) restarts the sequence: from RESET or WAIT through WAIT (n = 0),
+  from any other state at CAL (WAIT came first since rst_n), with chk_en = 0 and all flags
+  cleared.
+- hold (rx_core: a calibration that CMD cal_start began, and 16 cycles after it): in TRAIN,
+  LOCK and MISSION the cycle does not count (state, n, r, outputs kept: no time-out, no step,
+  no loss of lock); ignored in RESET, WAIT, CAL and FAIL (design review H2). Flags are sticky until then (or rst_n); flag_done means MISSION was reached in this
   run and stays set beside a later flag_lol or flag_to_lock.
 - cal_oor_any is read with the accepted cal_done: it sets flag_cal_oor and training goes on (the
   checker's lock judges the lane; the host sees the flag). It does not send seq to FAIL.
@@ -67,8 +73,11 @@ header gives each rule, models.Seq follows it cycle by cycle.
   start or rst_n (so the checker starts clean, relocks by itself after a loss of lock, and keeps
   its counts readable in FAIL after a lock time-out). One locked cycle is not a lock: prbs_chk
   locks on the first non-zero word it copies, so LOCK waits for LOCK_HOLD words without a relock.
-- Outputs a state: adapt_en 0/0/1/1/1/0, freeze 1/1/0/0/0/1, mission only in MISSION, gear
-  GEAR_FAST in RESET, CAL and FAIL (RESET, CAL, TRAIN, LOCK, MISSION, FAIL).
+- Outputs a state: adapt_en 0/0/0/1/1/1/0, freeze 1/1/1/0/0/0/1, mission only in MISSION, gear
+  GEAR_FAST in RESET, WAIT, CAL and FAIL (RESET, WAIT, CAL, TRAIN, LOCK, MISSION, FAIL).
+- WAIT's length: benches/decks/ctle_startup.sp (the loop's start-up from an empty Cx, the
+  lane's CTLE draw and one with stage 1's tails 3 sigma apart): at ss the 3-sigma die is within
+  10 % of its settled offset at 81 us and 1 % at 157 us (tau 37 us); 200 us leaves 0.03 mV.
 - Not built: a gain code set from the adapted level (architecture, vertical budget, G4).
 - Lint: `verilator --lint-only -Wall rtl/seq.sv` clean (the port name auto, a C++ keyword, under a
   lint pragma); `yosys -p "read_slang rtl/seq.sv; hierarchy -top seq; synth -top seq"` passes.
@@ -80,7 +89,8 @@ Design review G3, F6; the header of rtl/offset_cal.sv gives the equations.
   j: the front end must put every T&H input at threshold j's level while cal = 1 (cal_busy is the
   same flop, for seq and regs). start samples the range thr_first, thr_last: (j_first, j_last) =
   (thr_first, thr_last) when 1 <= thr_first <= thr_last <= 7, else (1, 7) (0/0 or a reversed
-  range: the whole range); rx_core takes them from CAL_CTRL (reset 1/7). The comparators of the
+  range: the whole range); rx_core gives seq's calibration 1..7 and CMD cal_start's CAL_CTRL
+  (reset 1/7). The comparators of the
   thresholds outside the range keep their codes and cal_oor bits. Each comparator gets a binary
   search on its signed trim v (ts ? +mag : -mag), TRIM_W trials of SETTLE + 1 discarded and
   N_AVG summed valid words; more ones than zeros raises v, a tie lowers it. The final code is
@@ -95,7 +105,8 @@ Design review G3, F6; the header of rtl/offset_cal.sv gives the equations.
 - A dead front end (q stuck at 0 or 1) ends with cal_done and all 28 cal_oor bits set, codes at
   -M or +M: seq and regs must read cal_oor, not cal_done alone, as the calibration's verdict.
 - It reads sym straight from rx_deser (bit 7s + j - 1, symbol s from slice s % 4). While cal = 1
-  the words are calibration levels, so seq must keep the FFE/DFE adaptation and the checker off.
+  the words are calibration levels, so seq must keep the FFE/DFE adaptation and the checker off
+  (rx_core's cal hold does it for a calibration started from the register).
 - SETTLE covers the trim's analog settling, cal_thr's replica-ladder settling at each new
   threshold and rx_deser's latency: SETTLE = 2 leaves 875 ps from a trim edge to the first summed
   symbol. A slower replica ladder needs a larger SETTLE.
@@ -224,9 +235,9 @@ the field, not sign-extended on a read). Access: RW read/write, RO read-only, WP
 
 | Addr | Name | Access | Reset | Bits: field (meaning) |
 |---|---|---|---|---|
-| 0x00 | ID | RO | 0x54560101 | [31:0] "TV" (0x5456), map version 1.1 (1.0 had no CAL_CTRL) |
+| 0x00 | ID | RO | 0x54560102 | [31:0] "TV" (0x5456), map version 1.2 (1.1 had no TO_WAIT, 1.0 no CAL_CTRL) |
 | 0x04 | SCRATCH | RW | 0x00000000 | [31:0] scratch (no port) |
-| 0x08 | CMD | WP | 0x00000000 | [0] soft_rst (soft reset request), [1] tap_load (sslms load of the *_init values), [2] cal_start (offset_cal), [3] scan_start (eye_scan), [4] gen_inj_err (prbs_gen flips a bit), [5] seq_start (seq restarts from CAL) |
+| 0x08 | CMD | WP | 0x00000000 | [0] soft_rst (soft reset request), [1] tap_load (sslms load of the *_init values), [2] cal_start (offset_cal on CAL_CTRL's range; dropped in seq's WAIT and CAL), [3] scan_start (eye_scan), [4] gen_inj_err (prbs_gen flips a bit), [5] seq_start (seq restarts: from RESET or WAIT through WAIT, else from CAL) |
 | 0x0C | SEQ_CTRL | RW | 0x00000001 | [0] seq_auto (run the sequence after reset) |
 | 0x10 | TO_CAL | RW | 0x00001000 | [23:0] to_cal (cal time-out, clk_core cycles) |
 | 0x14 | TO_TRAIN | RW | 0x00000800 | [23:0] to_train (training length, clk_core cycles) |
@@ -237,7 +248,8 @@ the field, not sign-extended on a read). Access: RW read/write, RO read-only, WP
 | 0x28 | PRBS_CTRL | RW | 0x00000001 | [0] chk_en, [6:4] chk_sel, [8] gen_en, [14:12] gen_sel, [16] lpbk_en (near-end loopback: prbs_gen into the decoder input) |
 | 0x2C | SCAN_CTRL | RW | 0x00000000 | [11:0] scan_voff s (threshold offset, z units), [16] scan_side (0 ones' rail, 1 zeros' rail) |
 | 0x30 | SCAN_NBITS | RW | 0x00100000 | [31:0] scan_n_bits (symbols to compare) |
-| 0x34 | CAL_CTRL | RW | 0x00000701 | [2:0] thr_first, [10:8] thr_last (offset_cal's range, taken at each calibration's start: 1 <= thr_first <= thr_last <= 7 calibrates those thresholds alone, 42 cycles each; any other pair the whole range 1..7; reset 1, 7) |
+| 0x34 | CAL_CTRL | RW | 0x00000701 | [2:0] thr_first, [10:8] thr_last (the range of a calibration that CMD cal_start begins, taken at its start: 1 <= thr_first <= thr_last <= 7 calibrates those thresholds alone, 42 cycles each; any other pair the whole range 1..7; reset 1, 7; seq's own calibration is always 1..7) |
+| 0x38 | TO_WAIT | RW | 0x000186A0 | [23:0] to_wait (seq's start-up wait before calibration, clk_core cycles; reset 100,000 = 200 us, the CTLE offset loop's start-up at ss; 0 skips it) |
 | 0x40 | TAPS0 | RO | inputs | [5:0] cm1 s, [13:8] cp1 s, [23:16] h1 s (current taps) |
 | 0x44 | TAPS1 | RO | inputs | [9:0] level, [23:16] offset s |
 | 0x48 | CAL_STATUS | RO | inputs | [0] cal_busy, [1] cal_done |
@@ -391,14 +403,14 @@ seq, offset_cal, sslms, eye_scan, prbs_gen and prbs_chk around it; its header gi
 | Input | Driven by |
 |---|---|
 | sslms en | lms_en & (manual \| seq adapt_en) |
-| sslms freeze | lms_freeze \| (~manual & seq freeze) |
+| sslms freeze | lms_freeze \| (~manual & seq freeze) \| cal hold (offset_cal busy and 16 cycles after) |
 | sslms gear | manual ? lms_gear : max(seq gear, lms_gear) |
 | dfe level | sslms err_level (the level, dithered while sslms adapts: rx_err is its error sign) |
 | sslms load | seq load_taps \| CMD tap_load \| the first cycle after a soft reset's release |
 | sslms en_cm1 .. en_offset, *_init | LMS_CTRL, TAP_INIT0/1 |
-| offset_cal start | seq cal_start \| CMD cal_start (it reads rx_deser's sym, never the loopback); thr_first, thr_last = CAL_CTRL |
-| prbs_chk en | chk_en & (manual \| seq chk_en); sel = chk_sel; din = rx_data |
-| seq | start = CMD seq_start, auto = seq_auto, to_* registers, cal_done, cal_oor_any = \|cal_oor, chk_locked |
+| offset_cal start | seq cal_start \| (CMD cal_start outside seq's WAIT and CAL) (it reads rx_deser's sym, never the loopback); range 1..7 for seq's, CAL_CTRL for CMD cal_start's |
+| prbs_chk en | chk_en & (manual \| seq chk_en); sel = chk_sel; din = rx_data; hold = cal hold |
+| seq | start = CMD seq_start, auto = seq_auto, to_* registers (TO_WAIT included), cal_done, cal_oor_any = \|cal_oor, chk_locked, hold = cal hold of a CMD cal_start calibration |
 | eye_scan | start = CMD scan_start, voff, side, n_bits from SCAN_CTRL / SCAN_NBITS, mask all ones, z, d, in_valid = rx_valid |
 | prbs_gen | en = gen_en, sel = gen_sel, inj_err = CMD gen_inj_err, load 0 |
 | decoder input | lpbk_en ? symbol s = 7 x gen word bit s (count 7 or 0), valid = gen word_valid : sym, sym_valid |
@@ -427,32 +439,49 @@ seq, offset_cal, sslms, eye_scan, prbs_gen and prbs_chk around it; its header gi
   --lint-only -Wall -Wno-DECLFILENAME` over the same files: rx_core.sv clean (its unused seq
   and sslms outputs and rst_q under lint pragmas); the 7 warnings left are sslms.sv's unused
   bits. No timing estimate of the whole core was run.
-- Tests (`.venv/bin/python tb/run_logic.py rx_core lane_replay`: 11 + 8 testcases):
-  bench mode bit-exact with models.chain (PRBS7 through an ISI channel with taps written
-  through the APB and read back from TAPS0/1; random codes with bubbles and random taps; a dead
-  receiver never locks; rx_clk runs through a soft reset and the taps come back); test_bringup;
-  test_loss_of_lock; test_loopback; test_apb_errors_and_soft_reset; test_seq_timeouts;
-  test_cal_range (q stuck at 0, CAL_CTRL 3..5 written at power-on: seq's calibration runs
-  cal_thr 3, 4, 5, 42 cycles each, then TRAIN, CAL_OOR and the trims of thresholds 3..5 alone;
-  CAL_CTRL 7/2 and CMD cal_start: 1..7, all 28 bits; 1..1 after a CMD soft reset);
-  test_control_combination (the table above, every cycle after each of 6 LMS_CTRL / PRBS_CTRL
-  settings in bench mode, with seq in CAL and in TRAIN; CMD tap_load); the lane replay's eight
-  (tb/test_lane_replay.py: the bring-up on the link model's lane and its failure cases).
+- Tests (`.venv/bin/python tb/run_logic.py rx_core lane_replay`: 14 + 8 testcases):
+  test_reset_outputs_resolvable (first in the module, so from an all-unknown simulator: por_n and
+  rst_n low at time 0, phases running, q X outside its valid windows; every output port 0 or 1
+  in every bit at every half cycle for 440 cycles, through RESET, 200 cycles of WAIT at TO_WAIT's
+  reset value and 200 of CAL; it found rx_data and rx_err unknown for the first cycles after
+  power-on, fixed in dfe.sv); bench mode bit-exact with models.chain (PRBS7 through an ISI
+  channel with taps written through the APB and read back from TAPS0/1; random codes with
+  bubbles and random taps; a dead receiver never locks; rx_clk runs through a soft reset and the
+  taps come back); test_bringup; test_loss_of_lock; test_loopback;
+  test_apb_errors_and_soft_reset; test_seq_timeouts; test_cal_range (q stuck at 0: CAL_CTRL
+  3..5 written at power-on, seq's calibration still runs cal_thr 1..7, 42 cycles each; in bench
+  mode CMD cal_start runs 3, 4, 5, CAL_OOR and the trims of thresholds 3..5 alone; CAL_CTRL 7/2
+  and CMD cal_start: 1..7, all 28 bits; CAL_CTRL 1..1 and a CMD soft reset: seq calibrates 1..7,
+  and CMD cal_start in its WAIT and CAL is dropped); test_control_combination (the table
+  above, every cycle after each of 6 LMS_CTRL / PRBS_CTRL settings in bench mode, with seq in
+  WAIT, CAL and TRAIN; CMD tap_load); test_soft_reset_after_partial_cal (design review H1:
+  CAL_CTRL 0x0707 at power-on, a CMD cal_start of threshold 7 in TRAIN, a CMD soft reset, then
+  the bring-up calibrates 1..7 with every residual within a step, no cal_oor, and reaches
+  MISSION); test_cal_in_mission (H2: CMD cal_start 1..7 in MISSION: seq in MISSION and the
+  checker locked every cycle, no error or relock counted, sslms's taps held through the hold;
+  the words unlike the sent PRBS7 lie inside the 310 held words, 4 words after the hold's start
+  and 11 before its end; with the hold tied off the same case counted 595 errors and 85 relocks
+  and left MISSION); the lane replay's eight (tb/test_lane_replay.py: the bring-up on the link
+  model's lane and its failure cases).
+  The tests but test_reset_outputs_resolvable write TO_WAIT = 32 in the soft reset (their
+  front-end models have no offset loop); tb/test_seq.py's test_wait_reset_value times the reset
+  value (CAL from the 100,001st cycle after rst_n) and the lane replay runs it.
 - test_bringup (seed 11 draws the offsets, 12 the decision noise, 13 the channel noise): 28
   comparators with offsets of sigma 20 mV, trim steps of 2.3 mV and 1 mV of decision noise,
   in front of tb/drive.py's ck_ph drive, seeing the DUT's trim, cal and cal_thr 8 UI late; while cal = 1 every T&H holds threshold cal_thr's
   level, else the channel of tb/test_sslms.py's closed loop (PRBS7 through h = (0.1, 1, 0.35,
   0.1) x 2 LSB, 0.3 LSB DC outside the calibration, 0.25 LSB rms noise). TO_TRAIN = 1024, all
-  else at reset values. Run (`run_logic.py rx_core`, test_bringup): calibration residual rms
-  0.75 mV, largest 1.49 mV (bar: one step), no cal_oor; seq CAL from cycle 14, TRAIN 310, LOCK
-  1334, MISSION 1343; 256 mission words (8192 bits) equal to the sent PRBS7 with the checker
-  locked in each, 0 errors, 0 relocks; taps cm1 -2, cp1 -5, h1 3, offset 5, level 60 against
-  zero forcing -1.60, -4.57, 3.47, 5.90, 59.93 (bars 1.5, 2, 4, 3); all 32 registers read
-  through the core equal to models.RegsMap with the blocks' own outputs as status; eye scan
-  through the APB, 2048 bits a point: 0 mismatches at voff 0, 1052 at voff = level (60).
-  test_loss_of_lock (seeds 31..33, h = (0.1, 1, 0.35, 0) x 2 LSB): residual rms 0.72 mV, largest
-  1.55 mV; the same state cycles; 128 mission words error-free; taps cm1 -1, cp1 0, h1 21,
-  offset 8, level 63 (zero forcing -1.60, 0, 22.40, 8.64, 61.76); then q stuck at 0 for 16
+  else at reset values but TO_WAIT (32). Run (`run_logic.py rx_core`, test_bringup): calibration
+  residual rms 0.70 mV, largest 1.31 mV (bar: one step), no cal_oor; seq WAIT from cycle 10,
+  CAL 42, TRAIN 338, LOCK 1362, MISSION 1371; 256 mission words (8192 bits) equal to the sent
+  PRBS7 with the checker locked in each, 0 errors, 0 relocks; taps cm1 -1, cp1 -5, h1 3, offset
+  6, level 61 against zero forcing -1.60, -4.57, 3.47, 5.90, 59.93 (bars 1.5, 2, 4, 3); all 33
+  registers read through the core equal to models.RegsMap with the blocks' own outputs as
+  status; eye scan through the APB, 2048 bits a point: 0 mismatches at voff 0, 1102 at voff =
+  level (61).
+  test_loss_of_lock (seeds 31..33, h = (0.1, 1, 0.35, 0) x 2 LSB): residual rms 0.69 mV, largest
+  1.29 mV; the same state cycles; 128 mission words error-free; taps cm1 -1, cp1 0, h1 23,
+  offset 8, level 62 (zero forcing -1.60, 0, 22.40, 8.64, 61.76); then q stuck at 0 for 16
   words: seq MISSION -> LOCK 9 cycles later (flag_lol, flag_done kept), the checker 7 errors and
   1 relock, MISSION again 23 cycles after that, then 64 words equal to the sent PRBS7 with no
   new error.
