@@ -18,7 +18,8 @@
 // PRBS_CTRL (chk_sel, chk_en = 0) and SEQ_CTRL = 1 (seq_auto); on rst_n's release seq starts by
 // itself: CAL (offset_cal, production parameters), TRAIN (sslms from TAP_INIT's reset values),
 // LOCK, MISSION. What the comparators put out, stream symbol by symbol, in phases:
-//   PRE    before cal first rises: q = 0 (the front end not yet brought up).
+//   PRE    before cal first rises: q = 0 (the front end not yet brought up); this spans seq's
+//          start-up wait (WAIT, TO_WAIT's reset value: 100,000 clk_core cycles, not written here).
 //   CAL    while cal = 1, as the front end saw it ANALOG_UI UI earlier (with its cal_thr and
 //          trim): comparator j of slice k (i = 7k + j - 1) puts out the record's decision at its
 //          present trim when j = cal_thr (its own threshold, where the T&H inputs sit), else the
@@ -35,7 +36,8 @@
 // The run ends when the last word holding symbols of the lane has been delivered.
 //
 // Prints (`name = value`): seq_<state>_end_cycle for each state left (rx_clk edges since
-// power-on), a seq_trace line, cal_trims (28 signed values, i order, at cal_done), cal_oor,
+// power-on; WAIT counts as reset there and in seq_trace, and seq_wait_first_cycle,
+// seq_wait_end_cycle give its own span), a seq_trace line, cal_trims (28 signed values, i order, at cal_done), cal_oor,
 // cal_trims_held (1: the trims at the end are those), taps in TRAIN's cycle floor(to_train / 2)
 // (where seq's gear steps from fast to slow), at its end and at the end, training_passes,
 // errors, bits_checked, locked_throughout, relocks, latency_symbols, decisions, then DONE.
@@ -52,10 +54,11 @@ module lane_replay_tb;
   localparam int  SLOT0       = SYM_SLOT0 + 32 * DELAY_WORDS;
   localparam int  ANALOG_UI   = 8;        // the front end follows trim, cal, cal_thr 8 UI late
                                           // (500 ps; offset_cal's SETTLE = 2 leaves 875 ps)
-  localparam int  PRE_WORDS   = 64;       // cal must rise within these words of the stream
+  localparam int  WAIT_WORDS  = 100_000;  // seq's start-up wait at TO_WAIT's reset (200 us)
+  localparam int  PRE_WORDS   = WAIT_WORDS + 64;   // cal must rise within these words
   localparam int  CAL_WORDS   = 400;      // and fall within these (offset_cal: 294 cycles)
   localparam int  TAIL_WORDS  = 12;       // pipeline flush after the last symbol
-  localparam int  S_TRAIN = 2, S_FAIL = 5;
+  localparam int  S_TRAIN = 2, S_FAIL = 5, S_WAIT = 6;
   localparam int  PH_PRE = 0, PH_CAL = 1, PH_GAP = 2, PH_TRAIN = 3, PH_CHECK = 4;
 
   logic [3:0]  ck_ph = 4'b0000;
@@ -289,13 +292,25 @@ module lane_replay_tb;
 
   initial for (int s = 0; s < 8; s++) ended[s] = 1'b0;
 
+  int  wait_from = -1, wait_to = -1;      // seq's WAIT: first and last cycle
   always @(negedge rx_clk) begin
     int st;
     st = int'(dut.u_seq.state);
+    // WAIT (seq's start-up wait) counts as reset in seq_trace and seq_reset_end_cycle
+    // (tb/lane_replay.py's verdict knows five states); seq_wait_*_cycle give its own span.
+    if (st == S_WAIT) begin
+      if (wait_from < 0) wait_from = cycle;
+      wait_to = cycle;
+      st = 0;
+    end
     if (st != st_prev) begin
       trace = {trace, $sformatf("%s%s:%0d-%0d", (trace.len() > 0) ? "," : "", names[st_prev],
                                 st_from, cycle - 1)};
       if (!ended[st_prev]) $display("seq_%s_end_cycle = %0d", names[st_prev], cycle - 1);
+      if (st_prev == 0 && !ended[0] && wait_from >= 0) begin
+        $display("seq_wait_first_cycle = %0d", wait_from);
+        $display("seq_wait_end_cycle = %0d", wait_to);
+      end
       ended[st_prev] = 1'b1;
       if (st_prev == S_TRAIN) begin
         left_train = 1'b1;
