@@ -138,6 +138,8 @@ module lane_replay_tb;
     logic          hcal [0:ANALOG_UI];
     logic [2:0]    hthr [0:ANALOG_UI];
     logic [167:0]  htrim [0:ANALOG_UI];
+    int            hn;                     // ring index of the newest entry
+    int            ho;                     // of the oldest: ANALOG_UI slots back
     if (!$value$plusargs("qmem=%s", qfile) || !$value$plusargs("nsym=%d", nsym) ||
         !$value$plusargs("ntrain=%d", ntrain) || !$value$plusargs("calmem=%s", cfile) ||
         !$value$plusargs("dfile=%s", dfile) || !$value$plusargs("to_train=%d", to_train) ||
@@ -167,6 +169,7 @@ module lane_replay_tb;
              + 32 * TAIL_WORDS;
     for (int h = 0; h <= ANALOG_UI; h++) begin
       hcal[h] = 1'b0; hthr[h] = 3'd0; htrim[h] = '0;
+    hn = 0;
     end
     m = 0;
     for (int i = 0; i < nslots; i++) begin
@@ -182,17 +185,20 @@ module lane_replay_tb;
         end
         rst_n = 1'b1;
       end
-      // what the front end follows now: trim, cal and cal_thr ANALOG_UI UI ago
-      for (int h = ANALOG_UI; h > 0; h--) begin
-        hcal[h] = hcal[h-1]; hthr[h] = hthr[h-1]; htrim[h] = htrim[h-1];
+      // what the front end follows now: trim, cal and cal_thr ANALOG_UI UI ago (a ring of
+      // ANALOG_UI + 1 entries: the oldest is the one after the newest)
+      hn = (hn + 1) % (ANALOG_UI + 1);
+      ho = (hn + 1) % (ANALOG_UI + 1);
+      hcal[hn] = (cal === 1'b1);
+      if (hcal[hn]) begin                 // read only where hcal is 1 (PH_CAL)
+        hthr[hn] = cal_thr; htrim[hn] = trim;
       end
-      hcal[0] = (cal === 1'b1); hthr[0] = cal_thr; htrim[0] = trim;
       t = i - 1 - SLOT0;                  // the stream symbol whose hold edge began the last slot
       k = (i + 1) % 4;                    // its slice, t mod 4
       code = 7'd0;
       if (t >= 0) begin
         if (phase == PH_PRE) begin
-          if (hcal[ANALOG_UI]) phase = PH_CAL;
+          if (hcal[ho]) phase = PH_CAL;
           else if (t >= 32 * PRE_WORDS) begin
             $display("ERROR: cal did not rise within %0d words of the soft reset's release",
                      PRE_WORDS);
@@ -200,15 +206,15 @@ module lane_replay_tb;
           end
         end
         if (phase == PH_CAL) begin
-          if (!hcal[ANALOG_UI]) phase = PH_GAP;
+          if (!hcal[ho]) phase = PH_GAP;
           else if (t >= 32 * (PRE_WORDS + CAL_WORDS)) begin
             $display("ERROR: cal did not fall within %0d words", PRE_WORDS + CAL_WORDS);
             $fatal(1);
           end else begin
             for (int j = 1; j <= 7; j++)
-              code[j-1] = (j == int'(hthr[ANALOG_UI])) ?
-                          rec_decision(7 * k + j - 1, htrim[ANALOG_UI][6 * (7 * k + j - 1) +: 6]) :
-                          (j < int'(hthr[ANALOG_UI]));
+              code[j-1] = (j == int'(hthr[ho])) ?
+                          rec_decision(7 * k + j - 1, htrim[ho][6 * (7 * k + j - 1) +: 6]) :
+                          (j < int'(hthr[ho]));
             cal_symbols++;
           end
         end
