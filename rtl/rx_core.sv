@@ -42,11 +42,14 @@
 //               TRAIN, LOCK, MISSION). So a recalibration in MISSION counts no error or relock
 //               and seq stays in MISSION (H2). seq's own calibration ends in CAL, so its tail
 //               freezes sslms for TRAIN's first cycles without stopping TRAIN's count.
+//               eye_scan is not held: a scan across a calibration counts its words.
 //   prbs_chk en = chk_en & (manual | seq chk_en);  sel = chk_sel;  hold = cal hold
 //   seq         start = seq_start, auto = seq_auto, to_* (to_wait included) from regs,
-//               cal_done, cal_oor_any = |cal_oor, chk_locked, hold (above)
+//               cal_done, cal_oor_any = |cal_oor, chk_locked, hold = cal hold of a
+//               calibration that CMD cal_start began
 // With the registers' reset values (seq_auto, lms_en, the per-tap enables, chk_en all 1) seq is
-// in charge after every reset: it calibrates, trains, locks and holds mission by itself. The
+// in charge after every reset: it waits TO_WAIT cycles (the CTLE's offset loop settles, H3),
+// calibrates, trains, locks and holds mission by itself. The
 // registers override it: lms_en = 0, lms_freeze, the per-tap enables and chk_en = 0 turn its
 // adaptation or checker off, lms_gear bounds its step. Bench mode (manual): write seq_auto = 0
 // (SEQ_CTRL) while rst_n is low, with TAP_INIT0/1 and LMS_CTRL; on the soft reset's release the
@@ -72,7 +75,8 @@
 // every clk_core block but regs (data path, checker, sslms, seq, offset_cal with its trims,
 // eye_scan, prbs_gen) and rx_deser's sym_valid, and never stops rx_clk, so the APB stays
 // reachable while rst_n is low. rx_data and rx_valid move only on rx_clk's rising edge (por_n
-// excepted).
+// excepted). Every output is 0 or 1 from the first instant of por_n low on (rx_data and
+// rx_err: 0 after a reset, then the last valid word while rx_valid is 0).
 // Latency on clk_core: deserialiser word register -> FFE input register (1) -> FFE output (2)
 // -> DFE decision (3): FFE input to decision is 3 cycles, 96 symbols; hold edge of a word's
 // symbol 0 to rx_data 146 UI. rx_data bit i is symbol 32n+i, bit 0 the earliest.

@@ -434,7 +434,8 @@ seq, offset_cal, sslms, eye_scan, prbs_gen and prbs_chk around it; its header gi
   CHK_RELOCKS; sslms's moved and upd_count are not readable either (map version 1.1).
 - Synthesis and lint: `yosys -p "read_slang rtl/{rx_deser_slice,rx_deser,thermo_decode,ffe,dfe,
   sslms,prbs_gen,prbs_chk,regs,seq,offset_cal,eye_scan,rx_core}.sv; hierarchy -top rx_core;
-  synth -top rx_core; stat"` passes (71 s): 33,241 generic cells, 2,891 flops (32,584 and 2,876
+  synth -top rx_core; stat"` passes: 33,492 generic cells, 2,925 flops (33,241 and 2,891 before
+  seq's WAIT and hold, TO_WAIT, the cal hold and the dfe's output reset; 32,584 and 2,876
   before sslms's dither; 31,963 and 2,867 before offset_cal's range and CAL_CTRL, same command). `verilator
   --lint-only -Wall -Wno-DECLFILENAME` over the same files: rx_core.sv clean (its unused seq
   and sslms outputs and rst_q under lint pragmas); the 7 warnings left are sslms.sv's unused
