@@ -66,13 +66,22 @@ class PrbsChecker:
         self.win_err = 0
         return True
 
-    def push(self, word, sel=None):
+    def push(self, word, sel=None, hold=False):
+        """One valid word. hold: the word is skipped (neither checked nor used to lock); a
+        locked checker steps its prediction over it, counts and window unchanged."""
         if sel is not None and self.select(sel):
             return
         rx = [(word >> i) & 1 for i in range(32)]
         if self.sel not in POLYS:
             return
         n, m = POLYS[self.sel]
+        if hold:
+            if self.locked:
+                s = list(self.hist)
+                for j in range(32, 64):
+                    s.append(s[j - n] ^ s[j - m])
+                self.hist = s[32:]
+            return
         if not self.locked:
             if any(rx[32 - n:]):
                 self.hist = rx
@@ -195,7 +204,7 @@ class RegsMap:
     (paddr[1:0] != 0 included) is unmapped: pslverr on a read or a write, and reads 0.
     """
     MAP = {
-        0x00: ("ID", "RO", {"id": (0, 32, 0x54560101, None, 0)}),
+        0x00: ("ID", "RO", {"id": (0, 32, 0x54560102, None, 0)}),
         0x04: ("SCRATCH", "RW", {"scratch": (0, 32, 0, None, 0)}),
         0x08: ("CMD", "WP", {"soft_rst": (0, 1, 0, "soft_rst", 0),
                              "tap_load": (1, 1, 0, "tap_load", 0),
@@ -230,6 +239,7 @@ class RegsMap:
         0x30: ("SCAN_NBITS", "RW", {"scan_n_bits": (0, 32, 0x100000, "scan_n_bits", 0)}),
         0x34: ("CAL_CTRL", "RW", {"thr_first": (0, 3, 1, "thr_first", 0),
                                   "thr_last": (8, 3, 7, "thr_last", 0)}),
+        0x38: ("TO_WAIT", "RW", {"to_wait": (0, 24, 100000, "to_wait", 0)}),
         0x40: ("TAPS0", "RO", {"cm1": (0, 6, 0, "cm1", 0), "cp1": (8, 6, 0, "cp1", 0),
                                "h1": (16, 8, 0, "h1", 0)}),
         0x44: ("TAPS1", "RO", {"level": (0, 10, 0, "level", 0),
@@ -255,7 +265,7 @@ class RegsMap:
                           {f"trim{w}": (0, 8 if w == 5 else 32, 0, "trim", 32 * w)})
            for w in range(6)},
     }
-    ID = 0x54560101
+    ID = 0x54560102
 
     def __init__(self):
         """The state after presetn: every RW field at its reset value."""
@@ -308,18 +318,22 @@ class Seq:
     """rtl/seq.sv cycle by cycle: call step() once a clk_core edge with that cycle's inputs; it
     returns the outputs of the next cycle (all of seq's outputs are registered).
 
-    States RESET 0, CAL 1, TRAIN 2, LOCK 3, MISSION 4, FAIL 5. n counts the cycles already spent
-    in a step (0 in its first); r the cycles of chk_locked in a row in LOCK before this one.
-      RESET    auto -> CAL
+    States RESET 0, CAL 1, TRAIN 2, LOCK 3, MISSION 4, FAIL 5, WAIT 6. n counts the cycles
+    already spent in a step (0 in its first); r the cycles of chk_locked in a row in LOCK before
+    this one.
+      RESET    auto -> WAIT (to_wait = 0: CAL)
+      WAIT     n + 1 >= to_wait -> CAL
       CAL      cal_done with n >= 1 -> TRAIN (cal_oor_any then sets flag_cal_oor);
                else n + 1 >= to_cal -> FAIL, flag_to_cal
       TRAIN    n + 1 >= to_train -> LOCK; gear FAST for n < to_train // 2, then SLOW
       LOCK     chk_locked and r + 1 >= lock_hold -> MISSION; else n + 1 >= to_lock -> FAIL,
                flag_to_lock
       MISSION  not chk_locked -> LOCK, flag_lol
-      start    -> CAL from any state, flags and chk_en cleared
+      hold     in TRAIN, LOCK, MISSION: state, n, r and the outputs stay
+      start    from RESET or WAIT -> WAIT (to_wait = 0: CAL), from any other state -> CAL;
+               flags and chk_en cleared
     """
-    RESET, CAL, TRAIN, LOCK, MISSION, FAIL = range(6)
+    RESET, CAL, TRAIN, LOCK, MISSION, FAIL, WAIT = range(7)
     FLAGS = ("flag_to_cal", "flag_cal_oor", "flag_to_train", "flag_to_lock", "flag_lol",
              "flag_done")
 
@@ -336,11 +350,16 @@ class Seq:
         return dict(self.out)
 
     def step(self, start=0, auto=0, to_cal=0, to_train=0, to_lock=0, cal_done=0, cal_oor_any=0,
-             chk_locked=0):
+             chk_locked=0, to_wait=0, hold=0):
         s, n, r = self.state, self.n, self.r
+        held = bool(hold) and s in (self.TRAIN, self.LOCK, self.MISSION)
         ns = s
         if s == self.RESET:
-            ns = self.CAL if auto else s
+            if auto:
+                ns = self.WAIT if to_wait else self.CAL
+        elif s == self.WAIT:
+            if n + 1 >= to_wait:
+                ns = self.CAL
         elif s == self.CAL:
             if cal_done and n >= 1:
                 ns = self.TRAIN
@@ -359,11 +378,16 @@ class Seq:
                 ns = self.LOCK
         else:
             ns = self.FAIL
+        if held:
+            ns = s
         if start:
-            ns = self.CAL
+            ns = self.WAIT if s in (self.RESET, self.WAIT) and to_wait else self.CAL
         enter = bool(start) or ns != s
-        nn = 0 if enter or ns not in (self.CAL, self.TRAIN, self.LOCK) else n + 1
-        nr = r + 1 if (not enter and ns == self.LOCK and chk_locked) else 0
+        if held and not start:
+            nn, nr = n, r
+        else:
+            nn = 0 if enter or ns not in (self.WAIT, self.CAL, self.TRAIN, self.LOCK) else n + 1
+            nr = r + 1 if (not enter and ns == self.LOCK and chk_locked) else 0
         active = ns in (self.TRAIN, self.LOCK, self.MISSION)
         o = self.out
         o["state"] = ns
@@ -377,7 +401,7 @@ class Seq:
         else:
             o["gear"] = self.gear_fast
         o["mission"] = int(ns == self.MISSION)
-        if enter and ns == self.CAL:
+        if enter and ns in (self.WAIT, self.CAL):
             o["chk_en"] = 0
             for f in self.FLAGS:
                 o[f] = 0
@@ -396,6 +420,8 @@ class Seq:
                 o["flag_done"] = 1
         self.state, self.n, self.r = ns, nn, nr
         return dict(o)
+
+
 class OffsetCal:
     """rtl/offset_cal.sv, one clk_core edge a call (the search, not the comparators).
 
