@@ -343,24 +343,27 @@ below.
      - high
      - seq's calibration always covers thresholds 1-7. A register range applies only to a
        calibration started from the register.
-     - tb/test_rx_core.py::test_cal_range
-     - open
+     - tb/test_rx_core.py::test_soft_reset_after_partial_cal, test_cal_range (reversed to the
+       rule)
+     - fixed
    * - H2
      - CMD cal_start in MISSION holds cal for 294 cycles, the checker locks on calibration words
        (about 441 errors and 63 relocks), and seq ends in FAIL.
      - medium
      - sslms, the lock count and prbs_chk held while offset_cal is busy, or cal_start taken only
        outside MISSION.
-     - a cocotb case of cal_start in MISSION that counts no error or relock
-     - open
+     - tb/test_rx_core.py::test_cal_in_mission (0 errors, 0 relocks; 595 errors and 85 relocks
+       with the hold tied off), tb/test_prbs_chk.py::test_hold, tb/test_seq.py::test_hold
+     - fixed
    * - H3
      - MISSION comes 4.7 us after reset while the CTLE's offset loop settles in 6.8 / 22.8 /
        3.5 us (tt / ss / ff), which leaves 3 sigma of 11-18 mV against 5.4-6.7 mV budgeted.
      - high
      - A start-up wait of at least 3 time constants at ss in seq, or a fast-settle mode of the
        loop.
-     - a start-up transient of the loop from an empty filter capacitor at each corner
-     - open
+     - benches/decks/ctle_startup.sp at tt, ss, ff (3-sigma die at ss: 1 % at 157 us, 0.03 mV
+       left at 200 us), tb/test_seq.py::test_wait_reset_value (CAL from cycle 100,001)
+     - fixed (seq's WAIT, TO_WAIT reset 200 us)
    * - H4
      - The ladder's servo and bias devices give 18 mV rms at threshold 7, which beside the
        comparator's 24.7 mV saturates three trims at ff.
