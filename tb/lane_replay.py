@@ -1,58 +1,23 @@
 #!/usr/bin/env python3
-"""Lane replay: the lane's bring-up through rx_core (Icarus Verilog), from power-on, on the
-transistor lane's calibration record and comparator outputs (design review R3, R5).
+# ----------------------------------------------------------------------------
+# lane_replay.py  rx_core's bring-up on the lane's codes
+# ----------------------------------------------------------------------------
+"""rx_core comes up from power-on in Icarus (tb/lane_replay/lane_replay_tb.sv): CAL on the
+calibration record, TRAIN on the link model's codes, then LOCK and MISSION on the transistors'
+codes, the PRBS7 stream continuous across the hand-over.
 
-rx_core starts as the product does (tb/lane_replay/lane_replay_tb.sv's header gives every rule):
-por_n, then the soft reset rst_n, during which the APB writes TO_TRAIN, LMS_CTRL, PRBS_CTRL
-(chk_sel, chk_en = 0) and SEQ_CTRL = 1; seq then runs by itself: CAL (offset_cal at its
-production parameters, SETTLE = 2, N_AVG = 4), TRAIN (sslms from TAP_INIT's reset values), LOCK,
-MISSION. The comparators' outputs are modelled:
-  - in CAL from the calibration record: comparator i = 7k + j - 1 (slice k, comparator j) puts
-    out the record's decision at rx_core's present trim of i when cal_thr = j, else the ideal
-    comparator at threshold cal_thr's level (1 for j < cal_thr, 0 for j > cal_thr); a trim that
-    the record cannot answer stops the run (RuntimeError);
-  - then the lane's codes: the training window, symbols 0 .. n_train-1, replayed pass after pass
-    until seq leaves TRAIN; at the end of the pass during which it left, symbols n_train ..
-    n_total-1 follow. The PRBS checker is enabled (PRBS_CTRL, timed) so that its first word is
-    the one starting with symbol n_train: it judges only the held-out symbols; the first of its
-    words is its lock word, so bits_checked = n_total - n_train - 32.
-rx_core's calibrated trims must equal the record's final trims (cal_trims_match).
+The calibration record (one line a tried trim, then the results):
+    i v d          comparator i (0..27), signed trim v (-31..31), its decision there (0 or 1)
+    final i v      comparator i's final trim
+A trim is answered by monotonicity (a tried v' <= v with decision 0, or v' >= v with 1); a
+record that is not monotone, repeats a trim both ways or lacks a final line is refused.
 
-The calibration record (the transistor lane's cal transient: a bench-rate copy of offset_cal,
-N_AVG = 1, one decision a trial, searching every comparator's trim closed loop) is a text file:
-    # comment lines and blank lines are skipped
-    i v d          one tried trim: comparator i (0..27), signed trim v = (ts ? +mag : -mag),
-                   -31..31, and the comparator's decision there (1 = more ones)
-    final i v      comparator i's final trim (one line for each of the 28)
-The decision is monotone in v (1 for v <= lo_i, 0 for v >= lo_i + 1), so a trim v is answered
-by a tried v' <= v with decision 0 (0), or a tried v' >= v with decision 1 (1); any other trim
-cannot be answered. A record that is not monotone, repeats a trim with two decisions or lacks a
-final line is refused (ValueError).
+Codes: one symbol a line, the 7 thermometer bits of its slice, comparator 1 first (1111000:
+comparators 1..4 high); symbol s is taken by slice s mod 4.
 
-Comparator outputs (codes): one line per UI (symbol) in time order, the 7 thermometer bits of the
-slice that sampled it as 0/1 characters, comparator 1 first (1111000: comparators 1..4 high);
-blank lines and lines starting with '#' are skipped; symbol s is taken by slice s mod 4.
-
-Settings written through the APB for the lane: TO_TRAIN and LMS_CTRL at their reset values
-(rtl/regs.sv), written so that the run states them: TO_TRAIN = 2048 clk_core cycles (65,536 UI:
-64 passes of a 1024-UI window, gear 0 for the first 1024 cycles, gear 2 for the rest) and
-LMS_CTRL = 0x1D01 (lms_en, cm1, h1, level and offset adapt; cp1 stays at TAP_INIT's 0: with h1
-on the first post-cursor, c+1 is redundant, and sslms's c+1, adapted on a_{k-2}, runs away when
-the first post-cursor after the CTLE is negative, as on the lane's codes: doc/failures.md,
-"Lane bring-up").
-
-Prints (`name = value`): cal_trims_match, cal_trims_held (the trims at the end are those of
-cal_done), cal_oor, seq_<state>_end_cycle (rx_clk edges since power-on), seq_trace,
-tap_<tap>_half (TRAIN's cycle floor(to_train / 2), where seq's gear steps from fast to slow),
-tap_<tap>_train (its last cycle) and tap_<tap>_end, training_passes, errors, bits_checked,
-locked_throughout, relocks, latency_symbols (hold edge of a word's first symbol to the rx_clk
-edge that brings its decision onto rx_data), decisions and, given the sent bits, errors_direct
-(the decisions against them over the checker's span) and the verdict.
-
-Usage:  python3 tb/lane_replay.py QFILE CAL_RECORD --n-train 1024 [--sent BITS] \
-            [--to-train 1024] [--lms-ctrl 0x1D01] [--sel 0] [--decisions OUT] [--require-clean]
-Exit status: 0 when the simulation ran to its end, 1 when it failed (or, with --require-clean,
-when the verdict lists any failure; without --sent the direct comparison cannot run, which is one).
+The stream's first PRE symbols fill the gap between cal's fall and the next word start.  TRAIN
+lasts TO_TRAIN clk_core cycles, so the hand-over is found by a first run on the model's codes
+alone (handover) and the second run checks that it falls on the same symbol.
 """
 import argparse
 import hashlib
@@ -73,10 +38,16 @@ SOURCES = [ROOT / "rtl" / f"{m}.sv" for m in RTL] + [TB_DIR / "lane_replay" / "l
 
 M = 31                       # largest trim magnitude (offset_cal TRIM_W = 6)
 NCMP = 28
-TO_TRAIN = 2048              # TO_TRAIN's reset value, clk_core cycles (see the docstring)
-LMS_CTRL = 0x1D01            # LMS_CTRL's reset value: cp1 held (see the docstring)
+TO_TRAIN = 2048              # TO_TRAIN's reset value, clk_core cycles
+# LMS_CTRL's reset value: lms_en, cm1, h1, level and offset adapt.  cp1 stays at 0 because
+# sslms's c+1, adapted on a(k-2), runs away where the first post-cursor after the CTLE is
+# negative, and h1 covers that cursor.
+LMS_CTRL = 0x1D01
+PRE = 32                     # stream symbols before symbol 0 (the gap after cal falls)
+LOCK_WORD = 32               # the checker's lock word, never counted
+PRE_WORDS = 1 << 17          # words from the soft reset's release to cal (seq's start-up wait)
 STATES = ["reset", "cal", "train", "lock", "mission"]
-INT_FIELDS = ("cal_oor", "cal_symbols", "cal_trims_held", "seq_final_state", "training_passes",
+INT_FIELDS = ("cal_oor", "cal_symbols", "cal_trims_held", "seq_final_state", "train_symbols",
               "errors", "bits_checked", "locked_throughout", "relocks", "latency_symbols",
               "decisions")
 TAPS = ("cm1", "cp1", "h1", "level", "offset")
@@ -223,50 +194,83 @@ def build(build_dir=None):
     return image
 
 
-def bringup(q, record, n_train, sel=0, to_train=TO_TRAIN, lms_ctrl=LMS_CTRL, decisions=None,
-            build_dir=None):
-    """The bring-up replay of comparator outputs q (n_total symbols) with a calibration record
-    (a path or a Record). Returns a dict of the printed figures, plus 'bits' (decision of symbol
-    s at index s - n_train, s = n_train .. n_total-1), 'cal_trims' and 'final_trims' (lists of
-    28), 'trace' [(state, first cycle, last cycle or None)]. Raises RuntimeError if the
-    simulation fails, ValueError on inputs that break the rules."""
-    codes = as_codes(q)
-    rec = as_record(record)
-    n_total = len(codes)
-    if n_train < 32 or n_train % 32 or (n_total - n_train) % 32 or n_total - n_train < 64:
-        raise ValueError("n_train a multiple of 32, n_total - n_train a multiple of 32 and >= 64")
-    if not 1 <= to_train < 1 << 24:
-        raise ValueError("to_train out of 1 .. 2^24 - 1")
-    build_dir = Path(build_dir) if build_dir else default_build()
-    image = build(build_dir)
-    run = Path(tempfile.mkdtemp(prefix="run_", dir=build_dir))
-    try:
-        return _run(image, run, codes, rec, n_train, sel, to_train, lms_ctrl, decisions)
-    finally:
-        shutil.rmtree(run, ignore_errors=True)
-
-
-def _run(image, run, codes, rec, n_train, sel, to_train, lms_ctrl, decisions):
-    n_total = len(codes)
+def _stream_args(image, run, stream, rec, handover, sel, to_train, lms_ctrl):
     qmem, cmem, dfile = run / "q.hex", run / "cal.hex", run / "decisions.txt"
-    qmem.write_text("".join(f"{c:02x}\n" for c in codes))
+    qmem.write_text("".join(f"{c:02x}\n" for c in stream))
     cmem.write_text("".join(f"{a:x}\n" for a in rec.table()))
-    max_passes = to_train * 32 // n_train + 3
-    args = ["vvp", "-n", str(image), f"+qmem={qmem}", f"+nsym={n_total}", f"+ntrain={n_train}",
-            f"+calmem={cmem}", f"+dfile={dfile}", f"+to_train={to_train}",
-            f"+lms_ctrl={lms_ctrl}", f"+sel={sel}", f"+max_passes={max_passes}"]
+    args = ["vvp", "-n", str(image), f"+qmem={qmem}", f"+nsym={len(stream) - PRE}",
+            f"+handover={handover}", f"+calmem={cmem}", f"+dfile={dfile}",
+            f"+to_train={to_train}", f"+lms_ctrl={lms_ctrl}", f"+sel={sel}",
+            f"+pre_words={PRE_WORDS}"]
+    return args, dfile
+
+
+def _simulate(args, need):
     r = subprocess.run(args, capture_output=True, text=True)
     out = {}
     for line in r.stdout.splitlines():
         if " = " in line and not line.startswith("ERROR"):
             k, v = line.split(" = ", 1)
             out[k.strip()] = v.strip()
-    need = set(INT_FIELDS) | {"cal_trims", "seq_trace"} | {f"tap_{t}_{w}" for t in TAPS
-                                                            for w in ("half", "train", "end")}
-    if r.returncode != 0 or "DONE" not in r.stdout.split() or need - set(out):
+    if r.returncode != 0 or "DONE" not in r.stdout.split() or set(need) - set(out):
         err = [l for l in r.stdout.splitlines() if l.startswith("ERROR")]
         raise RuntimeError(f"simulation failed (exit {r.returncode}): "
                            + ("; ".join(err) or "no ERROR line") + f"\n{r.stdout}\n{r.stderr}")
+    return out
+
+
+def _check_train(to_train):
+    if not 1 <= to_train < 1 << 24:
+        raise ValueError("to_train out of 1 .. 2^24 - 1")
+
+
+def handover(model, record, to_train=TO_TRAIN, lms_ctrl=LMS_CTRL, build_dir=None):
+    """The stream symbol at which the transistors' codes take over: the first word start after
+    seq leaves TRAIN, with the model's codes alone (model: codes of stream symbols -PRE ..)."""
+    model = as_codes(model)
+    rec = as_record(record)
+    _check_train(to_train)
+    build_dir = Path(build_dir) if build_dir else default_build()
+    image = build(build_dir)
+    run = Path(tempfile.mkdtemp(prefix="find_", dir=build_dir))
+    try:
+        args, _ = _stream_args(image, run, model, rec, -1, 0, to_train, lms_ctrl)
+        return int(_simulate(args, ["handover_symbol"])["handover_symbol"])
+    finally:
+        shutil.rmtree(run, ignore_errors=True)
+
+
+def bringup(model, record, handover_symbol, codes, sel=0, to_train=TO_TRAIN, lms_ctrl=LMS_CTRL,
+            decisions=None, build_dir=None):
+    """The whole bring-up: the model's codes (stream symbols -PRE .. handover_symbol - 1, more
+    are ignored), then the transistors' codes from handover_symbol on.  Returns the printed
+    figures plus 'bits' (the decision on codes[i] at index i), 'cal_trims' and 'final_trims'
+    (28 each) and 'trace' [(state, first cycle, last cycle or None)].  Raises RuntimeError when
+    the simulation fails, ValueError on inputs that break the rules."""
+    model, codes = as_codes(model), as_codes(codes)
+    rec = as_record(record)
+    h = int(handover_symbol)
+    if h < 0 or h % 32 or len(model) < PRE + h:
+        raise ValueError(f"hand-over {h}: a word start inside the model's codes")
+    if len(codes) % 32 or len(codes) < 64:
+        raise ValueError("the transistors' codes: a whole number of words, at least 2")
+    _check_train(to_train)
+    build_dir = Path(build_dir) if build_dir else default_build()
+    image = build(build_dir)
+    run = Path(tempfile.mkdtemp(prefix="run_", dir=build_dir))
+    try:
+        return _run(image, run, model[:PRE + h] + codes, rec, h, sel, to_train, lms_ctrl,
+                    decisions)
+    finally:
+        shutil.rmtree(run, ignore_errors=True)
+
+
+def _run(image, run, stream, rec, h, sel, to_train, lms_ctrl, decisions):
+    n = len(stream) - PRE - h
+    args, dfile = _stream_args(image, run, stream, rec, h, sel, to_train, lms_ctrl)
+    need = set(INT_FIELDS) | {"cal_trims", "seq_trace"} | {f"tap_{t}_{w}" for t in TAPS
+                                                            for w in ("half", "train", "end")}
+    out = _simulate(args, need)
     for k in list(out):
         if k in INT_FIELDS or k.startswith("tap_") or k.endswith("_cycle"):
             out[k] = int(out[k])
@@ -280,27 +284,26 @@ def _run(image, run, codes, rec, n_train, sel, to_train, lms_ctrl, decisions):
             raise RuntimeError(f"unparsed seq_trace item {item!r}")
         trace.append((m.group(1), int(m.group(2)), int(m.group(3)) if m.group(3) else None))
     out["trace"] = trace
-    bits = [-1] * (n_total - n_train)
+    bits = [-1] * n
     for line in dfile.read_text().splitlines():
         s, d = (int(x) for x in line.split())
-        if not n_train <= s < n_total or bits[s - n_train] != -1:
+        if not 0 <= s < n or bits[s] != -1:
             raise RuntimeError(f"decision file: symbol {s} out of place")
-        bits[s - n_train] = d
+        bits[s] = d
     if -1 in bits:
-        raise RuntimeError(f"{bits.count(-1)} held-out symbols got no decision")
+        raise RuntimeError(f"{bits.count(-1)} transistor symbols got no decision")
     if decisions:
         shutil.copyfile(dfile, decisions)
     out["bits"] = bits
-    out["n_train"], out["n_total"] = n_train, n_total
+    out["handover"], out["n_checked_codes"] = h, n
     return out
 
 
 # ---- the verdict --------------------------------------------------------------------------------
 def direct_errors(r, sent):
-    """Errors of the decisions against the sent bits (sent[s] = symbol s) over the checker's
-    span: the held-out symbols after its lock word, n_train + 32 .. n_total - 1."""
-    lo = r["n_train"] + 32
-    return sum(int(d != int(sent[s])) for s, d in enumerate(r["bits"], r["n_train"]) if s >= lo)
+    """Errors of the decisions against the sent bits (sent[i] the bit of the transistors'
+    codes[i]) after the checker's lock word."""
+    return sum(int(d != int(sent[i])) for i, d in enumerate(r["bits"]) if i >= LOCK_WORD)
 
 
 def verdict(r, sent=None):
@@ -319,9 +322,9 @@ def verdict(r, sent=None):
     if not r["locked_throughout"] or r["relocks"]:
         fails.append(f"the PRBS checker was not locked throughout ({r['locked_throughout']}) or "
                      f"relocked ({r['relocks']}) (R5)")
-    span = r["n_total"] - r["n_train"] - 32
+    span = r["n_checked_codes"] - LOCK_WORD
     if r["bits_checked"] != span:
-        fails.append(f"the checker counted {r['bits_checked']} bits, the held-out span is {span}")
+        fails.append(f"the checker counted {r['bits_checked']} bits, the span is {span}")
     if sent is None:
         fails.append("no sent bits: the direct comparison (R5) did not run")
     else:
@@ -339,7 +342,7 @@ def figures(r):
            ("cal_oor", r["cal_oor"])]
     out += [(f"seq_{s}_end_cycle", r[f"seq_{s}_end_cycle"]) for s in STATES
             if f"seq_{s}_end_cycle" in r]
-    out += [("seq_trace", r["seq_trace"]), ("training_passes", r["training_passes"])]
+    out += [("seq_trace", r["seq_trace"]), ("train_symbols", r["train_symbols"])]
     out += [(f"tap_{t}_{w}", r[f"tap_{t}_{w}"]) for w in ("half", "train", "end") for t in TAPS]
     out += [(k, r[k]) for k in ("errors", "bits_checked", "locked_throughout", "relocks",
                                 "latency_symbols", "decisions")]
@@ -358,25 +361,31 @@ def read_bits(path):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
-    ap.add_argument("qfile", help="comparator outputs, one line of 7 bits a UI, comparator 1 first")
+    ap = argparse.ArgumentParser(description="rx_core's bring-up on the lane's codes")
+    ap.add_argument("model", help="the model's codes, stream symbols -32 .. (7 bits a line)")
     ap.add_argument("record", help="calibration record (`i v decision` and `final i v` lines)")
-    ap.add_argument("--n-train", type=int, required=True, help="training window, symbols (x32)")
-    ap.add_argument("--sent", help="sent bits, symbol 0 first (0/1 characters)")
+    ap.add_argument("codes", help="the transistors' codes, from the hand-over on")
+    ap.add_argument("--handover", type=int,
+                    help="hand-over symbol (default: found by a first run on the model's codes)")
+    ap.add_argument("--sent", help="sent bits of the transistors' codes (0/1 characters)")
     ap.add_argument("--to-train", type=int, default=TO_TRAIN, help="TO_TRAIN, clk_core cycles")
     ap.add_argument("--lms-ctrl", type=lambda s: int(s, 0), default=LMS_CTRL, help="LMS_CTRL")
     ap.add_argument("--sel", type=int, default=0, help="checker polynomial, 0 = PRBS7")
-    ap.add_argument("--decisions", help="decision file to write (`s d` lines, held-out symbols)")
+    ap.add_argument("--decisions", help="decision file to write (`i d` lines)")
     ap.add_argument("--require-clean", action="store_true",
                     help="exit 1 unless the verdict lists no failure")
     a = ap.parse_args(argv)
     try:
         sent = read_bits(a.sent) if a.sent else None
-        r = bringup(a.qfile, a.record, a.n_train, a.sel, a.to_train, a.lms_ctrl, a.decisions)
+        h = a.handover
+        if h is None:
+            h = handover(a.model, a.record, a.to_train, a.lms_ctrl)
+        r = bringup(a.model, a.record, h, a.codes, a.sel, a.to_train, a.lms_ctrl, a.decisions)
     except (RuntimeError, ValueError, OSError) as e:
         print(f"lane_replay: {e}", file=sys.stderr)
         return 1
     fails = verdict(r, sent)
+    print(f"handover_symbol = {h}")
     for k, v in figures(r):
         print(f"{k} = {v}")
     for f in fails:

@@ -1,45 +1,33 @@
-// lane_replay_tb: the lane's bring-up replayed into rx_core from power-on, one symbol a UI.
-//
+// ----------------------------------------------------------------------------
+// lane_replay_tb.sv  rx_core's bring-up on the lane's codes
+// ----------------------------------------------------------------------------
 // Plusargs (tb/lane_replay.py writes them):
-//   +qmem=<file>    the lane's comparator words, hex 7-bit codes, one a line, symbol 0 first
-//   +nsym=N         symbols in qmem (n_total);  +ntrain=N  the training window (a multiple of 32)
-//   +calmem=<file>  the calibration record as a table: entry 63 i + v + 31 (comparator i =
-//                   7k + j - 1, signed trim v = -31..31) is the decision there: 0, 1, or 2 (the
-//                   record cannot answer)
+//   +qmem=<file>     hex 7-bit codes, one a line: PRE symbols before the stream's symbol 0,
+//                    then symbols 0 .. nsym-1
+//   +nsym=N          stream symbols in qmem after the PRE lines
+//   +handover=H      the stream symbol (a word start) from which the transistors' codes run;
+//                    -1: run until seq leaves TRAIN, print handover_symbol and stop
+//   +calmem=<file>   the calibration record as a table: entry 63 i + v + 31 (comparator i =
+//                    7k + j - 1, signed trim v = -31..31) is the decision there: 0, 1, or 2
+//                    (the record cannot answer)
 //   +to_train=N +lms_ctrl=N +sel=N  TO_TRAIN, LMS_CTRL and chk_sel written through the APB
-//   +max_passes=N   training passes allowed before the run fails;  +dfile=<out>
+//   +pre_words=N     words after the soft reset within which cal must rise;  +dfile=<out>
 //
 // Drive timing is that of tb/drive.py with delay_words = DELAY_WORDS: 62.5 ps slots; ck_ph[k]
-// high in slots i with (i - k) mod 4 in {0, 1}; stream symbol t (slice t mod 4) is held at the
-// start of slot t + SLOT0 and its slice's q changes 90 ps later; por_n rises in slot POR_SLOT and
-// rst_n in slot RESET_SLOT + 32 DELAY_WORDS, so rx_data word n is stream symbols 32n .. 32n+31.
+// high in slots i with (i - k) mod 4 in {0, 1}; drive symbol t (slice t mod 4) is held at the
+// start of slot t + SLOT0 and its slice's q changes 90 ps later, so rx_data word n is drive
+// symbols 32n .. 32n+31.
 //
-// Bring-up as the product does it: while rst_n is low the APB writes TO_TRAIN, LMS_CTRL,
-// PRBS_CTRL (chk_sel, chk_en = 0) and SEQ_CTRL = 1 (seq_auto); on rst_n's release seq starts by
-// itself: CAL (offset_cal, production parameters), TRAIN (sslms from TAP_INIT's reset values),
-// LOCK, MISSION. What the comparators put out, stream symbol by symbol, in phases:
-//   PRE    before cal first rises: q = 0 (the front end not yet brought up).
-//   CAL    while cal = 1, as the front end saw it ANALOG_UI UI earlier (with its cal_thr and
-//          trim): comparator j of slice k (i = 7k + j - 1) puts out the record's decision at its
-//          present trim when j = cal_thr (its own threshold, where the T&H inputs sit), else the
-//          ideal comparator at that level: 1 for j < cal_thr, 0 for j > cal_thr. A trim the
-//          record cannot answer stops the run ($fatal).
-//   GAP    from cal's fall to the next word boundary (under 32 symbols): the training window's
-//          last symbols, so that every pass starts a word.
-//   TRAIN  the training window, symbols 0 .. ntrain-1, pass after pass; at the end of the pass
-//          during which seq left TRAIN the replay goes on with
-//   CHECK  symbols ntrain .. nsym-1 (continuous in time with the pass's end), then the last
-//          code repeated.
-// The checker: PRBS_CTRL chk_en is written 1 so that its first word is the one that starts with
-// symbol ntrain (the training symbols are never judged); seq's own chk_en (from LOCK) gates it too.
-// The run ends when the last word holding symbols of the lane has been delivered.
-//
-// Prints (`name = value`): seq_<state>_end_cycle for each state left (rx_clk edges since
-// power-on), a seq_trace line, cal_trims (28 signed values, i order, at cal_done), cal_oor,
-// cal_trims_held (1: the trims at the end are those), taps in TRAIN's cycle floor(to_train / 2)
-// (where seq's gear steps from fast to slow), at its end and at the end, training_passes,
-// errors, bits_checked, locked_throughout, relocks, latency_symbols, decisions, then DONE.
-// The decision file holds `s d` lines for symbols ntrain .. nsym-1.
+// Phases of the comparator outputs:
+//   PRE     before cal first rises: q = 0.
+//   CAL     while cal = 1, as the front end saw it ANALOG_UI UI earlier: comparator j of slice k
+//           puts out the record's decision at its present trim when j = cal_thr, else the ideal
+//           comparator at that level (1 for j < cal_thr, 0 for j > cal_thr).
+//   GAP     from cal's fall to the next word start: the PRE symbols.
+//   STREAM  stream symbols 0, 1, ... in time; the first word start after seq leaves TRAIN is
+//           the hand-over, which must be symbol H; the last code repeats after nsym.
+// PRBS_CTRL chk_en is written so that the checker's first word is the hand-over's (its lock
+// word); seq's own chk_en (from LOCK) gates it too.
 `timescale 1ps / 1fs
 module lane_replay_tb;
   localparam int  MAXSYM      = 1 << 20;
@@ -52,11 +40,11 @@ module lane_replay_tb;
   localparam int  SLOT0       = SYM_SLOT0 + 32 * DELAY_WORDS;
   localparam int  ANALOG_UI   = 8;        // the front end follows trim, cal, cal_thr 8 UI late
                                           // (500 ps; offset_cal's SETTLE = 2 leaves 875 ps)
-  localparam int  PRE_WORDS   = 64;       // cal must rise within these words of the stream
-  localparam int  CAL_WORDS   = 400;      // and fall within these (offset_cal: 294 cycles)
+  localparam int  PRE         = 32;       // qmem lines before stream symbol 0
+  localparam int  CAL_WORDS   = 4096;     // cal must fall within these words of its rise
   localparam int  TAIL_WORDS  = 12;       // pipeline flush after the last symbol
   localparam int  S_TRAIN = 2, S_FAIL = 5;
-  localparam int  PH_PRE = 0, PH_CAL = 1, PH_GAP = 2, PH_TRAIN = 3, PH_CHECK = 4;
+  localparam int  PH_PRE = 0, PH_CAL = 1, PH_GAP = 2, PH_STREAM = 3;
 
   logic [3:0]  ck_ph = 4'b0000;
   logic        por_n, rst_n;
@@ -98,16 +86,17 @@ module lane_replay_tb;
 
   logic [6:0] qmem [0:MAXSYM-1];
   logic [1:0] calmem [0:28*63-1];
-  int nsym, ntrain, to_train, lms_ctrl, i_sel, max_passes, fd;
+  int nsym, handover, to_train, lms_ctrl, i_sel, pre_words, fd;
   bit args_ok = 1'b0;
   string qfile, cfile, dfile;
 
   // shared between the drive and the monitor
   int  phase = PH_PRE;
-  int  passes = 0;
-  int  t_check = -1;                      // stream index of symbol ntrain (a multiple of 32)
-  int  w_check = -1000, w_end = -1000;    // its word; the first word past the lane's symbols
+  int  m = 0;                             // next stream symbol
+  int  t_check = -1;                      // drive symbol of the hand-over (a word start)
+  int  w_check = -1000, w_end = -1000;    // its word; the first word past the stream
   bit  left_train = 1'b0;                 // seq has left TRAIN
+  bit  handed = 1'b0;
   int  cal_symbols = 0;
 
   // The record's answer for comparator i at trim code c ({ts, mag}); stops on a blank.
@@ -136,23 +125,23 @@ module lane_replay_tb;
     logic [2:0]    hthr [0:ANALOG_UI];
     logic [167:0]  htrim [0:ANALOG_UI];
     if (!$value$plusargs("qmem=%s", qfile) || !$value$plusargs("nsym=%d", nsym) ||
-        !$value$plusargs("ntrain=%d", ntrain) || !$value$plusargs("calmem=%s", cfile) ||
+        !$value$plusargs("handover=%d", handover) || !$value$plusargs("calmem=%s", cfile) ||
         !$value$plusargs("dfile=%s", dfile) || !$value$plusargs("to_train=%d", to_train) ||
         !$value$plusargs("lms_ctrl=%d", lms_ctrl) ||
-        !$value$plusargs("max_passes=%d", max_passes)) begin
-      $display({"ERROR: +qmem, +nsym, +ntrain, +calmem, +dfile, +to_train, +lms_ctrl and ",
-                "+max_passes are required"});
+        !$value$plusargs("pre_words=%d", pre_words)) begin
+      $display({"ERROR: +qmem, +nsym, +handover, +calmem, +dfile, +to_train, +lms_ctrl and ",
+                "+pre_words are required"});
       $fatal(1);
     end
-    if (ntrain < 32 || ntrain % 32 != 0 || nsym > MAXSYM || (nsym - ntrain) < 64 ||
-        (nsym - ntrain) % 32 != 0) begin
-      $display({"ERROR: ntrain = %0d, nsym = %0d: ntrain a multiple of 32, nsym - ntrain a ",
-                "multiple of 32 and >= 64"}, ntrain, nsym);
+    if (nsym < 1 || PRE + nsym > MAXSYM || (handover >= 0 &&
+        (handover % 32 != 0 || (nsym - handover) < 64 || (nsym - handover) % 32 != 0))) begin
+      $display({"ERROR: handover = %0d, nsym = %0d: the hand-over a word start, followed by ",
+                "a whole number of words, at least 2"}, handover, nsym);
       $fatal(1);
     end
     i_sel = 0;
     void'($value$plusargs("sel=%d", i_sel));
-    $readmemh(qfile, qmem, 0, nsym - 1);
+    $readmemh(qfile, qmem, 0, PRE + nsym - 1);
     $readmemh(cfile, calmem, 0, 28 * 63 - 1);
     fd = $fopen(dfile, "w");
     if (fd == 0) begin
@@ -160,12 +149,10 @@ module lane_replay_tb;
       $fatal(1);
     end
     args_ok = 1'b1;
-    nslots = SLOT0 + 32 * (PRE_WORDS + CAL_WORDS + 1) + max_passes * ntrain + (nsym - ntrain)
-             + 32 * TAIL_WORDS;
+    nslots = SLOT0 + 32 * (pre_words + CAL_WORDS + 1) + nsym + 32 * TAIL_WORDS;
     for (int h = 0; h <= ANALOG_UI; h++) begin
       hcal[h] = 1'b0; hthr[h] = 3'd0; htrim[h] = '0;
     end
-    m = 0;
     for (int i = 0; i < nslots; i++) begin
       int t, k;
       logic [6:0] code;
@@ -190,16 +177,16 @@ module lane_replay_tb;
       if (t >= 0) begin
         if (phase == PH_PRE) begin
           if (hcal[ANALOG_UI]) phase = PH_CAL;
-          else if (t >= 32 * PRE_WORDS) begin
+          else if (t >= 32 * pre_words) begin
             $display("ERROR: cal did not rise within %0d words of the soft reset's release",
-                     PRE_WORDS);
+                     pre_words);
             $fatal(1);
           end
         end
         if (phase == PH_CAL) begin
           if (!hcal[ANALOG_UI]) phase = PH_GAP;
-          else if (t >= 32 * (PRE_WORDS + CAL_WORDS)) begin
-            $display("ERROR: cal did not fall within %0d words", PRE_WORDS + CAL_WORDS);
+          else if (cal_symbols >= 32 * CAL_WORDS) begin
+            $display("ERROR: cal did not fall within %0d words of its rise", CAL_WORDS);
             $fatal(1);
           end else begin
             for (int j = 1; j <= 7; j++)
@@ -210,40 +197,39 @@ module lane_replay_tb;
           end
         end
         if (phase == PH_GAP) begin
-          if (t % 32 == 0) begin
-            phase = PH_TRAIN;
-            passes = 1;
-            m = 0;
-          end else
-            code = qmem[ntrain - 32 + t % 32];
+          if (t % 32 == 0) phase = PH_STREAM;
+          else code = qmem[t % 32];
         end
-        if (phase == PH_TRAIN) begin
-          code = qmem[m];
-          m++;
-          if (m == ntrain) begin          // the end of a pass
-            if (left_train) begin
-              phase = PH_CHECK;
-              t_check = t + 1;
-              w_check = t_check / 32;
-              w_end = (t_check + nsym - ntrain) / 32;
-            end else if (passes == max_passes) begin
-              $display("ERROR: seq still in TRAIN after %0d passes of the training window", passes);
-              $fatal(1);
-            end else begin
-              passes++;
-              m = 0;
+        if (phase == PH_STREAM) begin
+          if (m % 32 == 0 && !handed && left_train) begin
+            handed = 1'b1;
+            if (handover < 0) begin
+              $display("handover_symbol = %0d", m);
+              $display("DONE");
+              $finish;
             end
+            if (m != handover) begin
+              $display("ERROR: seq left TRAIN before stream symbol %0d, the hand-over is %0d",
+                       m, handover);
+              $fatal(1);
+            end
+            t_check = t;
+            w_check = t / 32;
+            w_end = w_check + (nsym - handover) / 32;
           end
-        end else if (phase == PH_CHECK) begin
-          code = qmem[(m < nsym) ? m : nsym - 1];
-          if (m < nsym) m++;
+          if (!handed && (m >= nsym || (handover >= 0 && m >= handover))) begin
+            $display("ERROR: seq still in TRAIN at stream symbol %0d", m);
+            $fatal(1);
+          end
+          code = qmem[PRE + ((m < nsym) ? m : nsym - 1)];
+          m++;
         end
       end
       q[7*k +: 7] = code;
       #(SLOT - QDLY);
     end
-    $display("ERROR: rx_core did not deliver the lane's last word (phase %0d, %0d passes)",
-             phase, passes);
+    $display("ERROR: rx_core did not deliver the stream's last word (phase %0d, symbol %0d)",
+             phase, m);
     $fatal(1);
   end
 
@@ -350,7 +336,7 @@ module lane_replay_tb;
       if (j == 0) t_word0 = $realtime - 1000.0;
       if (t_check >= 0 && j >= w_check && j < w_end)
         for (int b = 0; b < 32; b++)
-          $fwrite(fd, "%0d %0d\n", ntrain + 32 * j + b - t_check, rx_data[b]);
+          $fwrite(fd, "%0d %0d\n", 32 * (j - w_check) + b, rx_data[b]);
       // after the lock word (w_check) every word must find the checker locked
       if (t_check >= 0 && j >= w_check + 1 && j <= w_end && !chk_locked) lock_ok = 1'b0;
       if (t_check >= 0 && j == w_end) begin
@@ -362,7 +348,7 @@ module lane_replay_tb;
         $display("cal_trims_held = %0d", (trims_done && trim === trim_cal) ? 1 : 0);
         print_taps("end", int'(dut.u_lms.cm1), int'(dut.u_lms.cp1), int'(dut.u_lms.h1),
                    int'(dut.u_lms.level), int'(dut.u_lms.offset));
-        $display("training_passes = %0d", passes);
+        $display("train_symbols = %0d", handover);
         $display("errors = %0d", chk_errors);
         $display("bits_checked = %0d", chk_bits);
         $display("locked_throughout = %0d", (lock_ok && chk_locked && chk_relocks == 0) ? 1 : 0);
