@@ -104,3 +104,71 @@ def test_missing_ctle_ac_fails(tmp_path):
     with pytest.raises(RuntimeError):
         bench.FrontEnd({"th_ts": {"t_s_ps": 20.0}, "th_bw": {"th_bw_ghz": 40.0},
                         "ctle_noise": {"ctle_noise_mv_rms": 0.4}}, str(tmp_path), {"name": "tt"})
+
+
+# ---- the lane's model codes ----------------------------------------------------------------
+def lane_model_on_a_square_pulse(noise=False):
+    """A LaneModel whose held pulse is 100 mV over exactly one UI (no ISI, no aggressors)."""
+    f, dt, n = link.grid()
+    t = np.arange(n) * dt
+    v = np.where(t < link.T_S, 100.0, 0.0)
+    m = bench.LaneModel.__new__(bench.LaneModel)
+    m.pl_held = link.Pulses(dt, v, np.zeros(n), np.zeros(n))
+    m.best_s = 0.5 * link.T_S
+    m.fe = type("Fe", (), {})()
+    m.fe.imp = stat.Impairments(ctle_noise_mv=0.0, ktc_mv=0.5 if noise else 0.0,
+                                cmp_noise_mv=0.0, rj_tx_ps=0.0, rj_ck_ps=0.0, case2=False)
+    return m
+
+
+def test_lane_codes_follow_each_slices_trip_points():
+    m = lane_model_on_a_square_pulse()
+    bits = tuple(np.array([0, 0, 1, 0, 0, 1, 1, 0, 0, 0], dtype=np.uint8) for _ in range(3))
+    trips = np.tile((np.arange(1, 8) - 4) * 30.0, (4, 1))
+    trips[2, 3] = -10.0                    # slice 2's comparator 4 trips below -5 mV
+    c = m.codes(bits, 1, 8, trips, 95.0, seed=1)
+    # symbol s is bit s + 1: held value -100 or +100 mV, plus 95 mV of offset
+    assert c[0].tolist() == [1, 1, 1, 0, 0, 0, 0]            # -5 mV on slice 0
+    assert c[1].tolist() == [1] * 7                          # +195 mV
+    assert c[2].tolist() == [1, 1, 1, 1, 0, 0, 0]            # -5 mV on slice 2
+    assert c[6].tolist() == [1, 1, 1, 1, 0, 0, 0]            # -5 mV on slice 2 again
+    assert c[3].tolist() == [1, 1, 1, 0, 0, 0, 0]
+
+
+def test_lane_codes_carry_the_models_noise():
+    m = lane_model_on_a_square_pulse(noise=True)
+    bits = tuple(np.zeros(4001, dtype=np.uint8) for _ in range(3))
+    trips = np.tile((np.arange(1, 8) - 4) * 30.0, (4, 1))
+    c = m.codes(bits, 1, 4000, trips, 100.0, seed=3)         # held value 0 mV, on comparator 4
+    share = c[:, 3].mean()
+    assert 0.45 < share < 0.55 and c[:, 2].all() and not c[:, 4].any()
+
+
+def test_lane_codes_refuse_missing_trip_points():
+    m = lane_model_on_a_square_pulse()
+    bits = tuple(np.zeros(20, dtype=np.uint8) for _ in range(3))
+    trips = np.tile((np.arange(1, 8) - 4) * 30.0, (4, 1))
+    with pytest.raises(ValueError):
+        m.codes(bits, 1, 8, trips[:, :6], 0.0, seed=1)
+    trips[1, 1] = np.nan
+    with pytest.raises(ValueError):
+        m.codes(bits, 1, 8, trips, 0.0, seed=1)
+
+
+def test_front_end_needs_the_runs_ktc_and_input_capacitance(tmp_path):
+    """kT/C (th_bw) and the CTLE's input capacitance (return_loss) come from the run: a run
+    without either fails."""
+    os.makedirs(tmp_path / "ctle_ac")
+    f = np.logspace(6, np.log10(32e9), 200)
+    s = 1j * f / 1e9
+    h = 0.685 * (1 + s / 1.4) / ((1 + s / 9.0) * (1 + s / 24.0) * (1 + s / 63.0))
+    np.savetxt(tmp_path / "ctle_ac" / "ctle_ac.txt", np.stack([f, h.real, h.imag], axis=1))
+    full = {"th_ts": {"t_s_ps": 22.4}, "th_bw": {"th_bw_ghz": 48.8, "th_ktc_mv": 0.80},
+            "ctle_noise": {"ctle_noise_mv_rms": 0.77}, "return_loss": {"ctle_cin_ff": 9.66}}
+    fe = bench.FrontEnd(full, str(tmp_path), {"name": "tt"}, log=lambda m: None)
+    assert fe.imp.ktc_mv == 0.80 and fe.term.c_in_f == pytest.approx(9.66e-15)
+    for deck, name in (("th_bw", "th_ktc_mv"), ("return_loss", "ctle_cin_ff")):
+        part = {d: dict(f) for d, f in full.items()}
+        del part[deck][name]
+        with pytest.raises(RuntimeError, match=name):
+            bench.FrontEnd(part, str(tmp_path), {"name": "tt"}, log=lambda m: None)

@@ -1,14 +1,10 @@
-"""The model's two entry points for benches/topvane_bench.py.
-
-blocks_figures(results, folder, corner): the link model on this run's block figures (the CTLE's
-.ac in folder/ctle_ac/ctle_ac.txt, t_s_ps, th_bw_ghz, the CTLE noise, the ADC trip points when
-present): eye width at 1e-9 at the worst aggressor phase (the eye_width row), the crosstalk's eye
-loss, the 20 dB channel, the FEXT sweep, the vertical budget; bathtub.png and eye.png in folder.
-
-lane_model(ctle_ac_path, t_s_ps, th_bw_ghz, thresholds_mv, corner, bits, lead): what the lane
-needs: its sampling instant (best_instant_ps, from a transmitter bit's start to the best instant at
-the ADC input; the lane's phase is that less t_s) and the ADC-input eye exactly as the lane
-measures it (R12).
+# ----------------------------------------------------------------------------
+# bench.py  the link model's entry points for the benches
+# ----------------------------------------------------------------------------
+"""blocks_figures runs the link model on the blocks bench's figures (the eye-width row, the
+crosstalk loss, the 20 dB channel, the FEXT sweep, the vertical budget).  LaneModel is the
+lane's model: the sampling instant, the ADC-input eye over the lane's checked symbols (R12) and
+the comparator outputs that rx_core trains on.
 
 Missing inputs fail (an exception), never a silent default; stated defaults (nominal thresholds,
 the mismatch rule for the CTLE's offset) are printed as notes.
@@ -124,9 +120,12 @@ class FrontEnd:
             self.off_src = (f"stated mismatch rule on the CTLE's input pair ({s_in:.2f} mV input-referred "
                             f"x DC gain {abs(self.ctle.k):.3f}; tails and loads not counted)")
         log(f"# model: CTLE offset sigma {self.off_sigma_mv:.2f} mV at the ADC input from {self.off_src}")
-        cin = _figure(results, "ctle_cin_ff")
-        self.term = channel.Termination.of(corner, channel.C_CTLE_IN_F if cin is None else cin * 1e-15)
-        self.imp = stat.Impairments(ctle_noise_mv=self.noise_mv,
+        self.cin_ff = _need(results, "return_loss", "ctle_cin_ff")
+        self.ktc_mv = _need(results, "th_bw", "th_ktc_mv")
+        log(f"# model: CTLE input {self.cin_ff:.2f} fF a side (return_loss), kT/C "
+            f"{self.ktc_mv:.3f} mV rms (th_bw, hold node {_figure(results, 'th_chold_ff')} fF)")
+        self.term = channel.Termination.of(corner, self.cin_ff * 1e-15)
+        self.imp = stat.Impairments(ctle_noise_mv=self.noise_mv, ktc_mv=self.ktc_mv,
                                     ctle_offset_3sigma_mv=3 * self.off_sigma_mv, case2=True)
 
     def channel(self, variant):
@@ -175,7 +174,8 @@ def blocks_figures(results, folder, corner):
     one_blas_thread()
     t0 = time.process_time()
     fe = FrontEnd(results, folder, corner)
-    figs = {"model_noise_mv_rms": fe.noise_mv, "model_ctle_fit_err_pct": fe.ctle.err_max_pct,
+    figs = {"model_noise_mv_rms": fe.noise_mv, "model_ktc_mv": fe.ktc_mv,
+            "model_ctle_cin_ff": fe.cin_ff, "model_ctle_fit_err_pct": fe.ctle.err_max_pct,
             "model_ctle_peaking_db": fe.ctle.peaking_db(),
             "model_ctle_offset_3sigma_mv": fe.imp.ctle_offset_3sigma_mv,
             "model_thresholds_measured": 1.0 if fe.thr_src == "measured" else 0.0}
@@ -252,49 +252,79 @@ def pattern_check(pl, fe, name, tau, phase, taps, n=4096, skip=256):
 
 
 # ---- the lane's view ---------------------------------------------------------------------------
-def lane_model(ctle_ac_path, t_s_ps, th_bw_ghz, thresholds_mv, corner, bits, lead, symbols=None):
-    """best_instant_ps and the R12 eye at the ADC input over the lane's checked symbols.
+class LaneModel:
+    """The link model of one lane run, built from that run's block figures (results: {deck:
+    figures}, folder/ctle_ac/ctle_ac.txt).  The lane's own comparators stand in for the
+    stated offsets (case 2 off) and its die's CTLE offset for the 3-sigma one."""
 
-    bits: (victim, aggressor 1, aggressor 2) uint8, symbol 0 of the lane at element lead;
-    symbols: (first, end) symbol range that the lane checks (default the full stream's 1024..3168).
-    """
-    one_blas_thread()
-    c = ctle.from_file(ctle_ac_path)
-    fe = FrontEnd.__new__(FrontEnd)
-    fe.ctle, fe.th = c, th.TrackHold(t_s_ps, th_bw_ghz)
-    fe.thr = np.asarray(thresholds_mv, dtype=float)
-    fe.term = channel.Termination.of(corner)
-    fe.imp = stat.Impairments(case2=False)        # the lane's own comparators, no stated offsets
-    lo, hi = symbols or (1024, 3168)
-    # the post-equaliser best instant (aggressors synchronous: phase 0), DFE and crosstalk included
-    pl, _ = fe.pulses("16db", held=True)
-    bt = best_eye(pl, fe, 0.0)
-    _, bt = final_eye(pl, fe, 0.0, bt.taps)
-    # the ADC-input eye as the lane measures it: noise off, split by the previous sent bit
-    pa, _ = fe.pulses("16db", held=False)
-    k = np.arange(lo, hi)
-    taus = bt.best_s + np.arange(-31, 32, 1.0) * 1e-12
-    v = link.samples(pa, bits, taus, 0.0, True, lead + k)
-    vic = np.asarray(bits[0], dtype=int)
-    cur, prev = vic[lead + k], vic[lead + k - 1]
-    best = None
-    for i in range(len(taus)):
-        eyes = []
-        for pv in (0, 1):
-            m = prev == pv
-            v1, v0 = v[i][m & (cur == 1)], v[i][m & (cur == 0)]
-            eyes.append((v1.mean() - 3 * v1.std()) - (v0.mean() + 3 * v0.std()))
-        if best is None or min(eyes) > best[0]:
-            best = (min(eyes), i)
-    e, i = best
-    sym = 2.0 * vic - 1
-    A = np.stack([sym[lead + k + 1], sym[lead + k], sym[lead + k - 1], np.ones(len(k))], axis=1)
-    h = np.linalg.lstsq(A, v[i], rcond=None)[0]
-    return {"best_instant_ps": float(bt.best_s * 1e12), "eye_height_mv": float(e),
-            "eye_best_instant_ps": float(taus[i] * 1e12),
-            "mean_spread_mv": float(v[i][cur == 1].mean() - v[i][cur == 0].mean()),
-            "h_m1_mv": float(h[0]), "h0_mv": float(h[1]), "h1_mv": float(h[2]),
-            "eye_width_ui": float(bt.width_ui), "taps": (bt.taps.cm1, bt.taps.cp1, bt.taps.h1)}
+    def __init__(self, results, folder, corner, log=_log):
+        one_blas_thread(log)
+        fe = FrontEnd(results, folder, corner, log)
+        fe.imp = stat.Impairments(ctle_noise_mv=fe.noise_mv, ktc_mv=fe.ktc_mv, case2=False)
+        self.fe = fe
+        self.pl_held, _ = fe.pulses("16db", held=True)
+        self.pl_input, _ = fe.pulses("16db", held=False)
+        bt = best_eye(self.pl_held, fe, 0.0)
+        _, bt = final_eye(self.pl_held, fe, 0.0, bt.taps)
+        self.best_s, self.eye_width_ui, self.taps = bt.best_s, bt.width_ui, bt.taps.key()
+
+    def figures(self):
+        imp = self.fe.imp
+        return {"model_best_instant_ps": self.best_s * 1e12,
+                "model_ctle_noise_mv": imp.ctle_noise_mv, "model_ktc_mv": imp.ktc_mv,
+                "model_cmp_noise_mv": imp.cmp_noise_mv, "model_ctle_cin_ff": self.fe.cin_ff,
+                "model_jitter_ps": imp.sigma_j_s * 1e12,
+                "model_thresholds_measured": 1.0 if self.fe.thr_src == "measured" else 0.0}
+
+    def eye(self, bits, lead, symbols):
+        """The ADC-input eye as the lane measures it (R12): noise off, split by the previous
+        sent bit, at the best of 63 instants 1 ps apart; symbols (first, end)."""
+        k = np.arange(*symbols)
+        taus = self.best_s + np.arange(-31, 32, 1.0) * 1e-12
+        v = link.samples(self.pl_input, bits, taus, 0.0, True, lead + k)
+        vic = np.asarray(bits[0], dtype=int)
+        cur, prev = vic[lead + k], vic[lead + k - 1]
+        best = None
+        for i in range(len(taus)):
+            eyes = []
+            for pv in (0, 1):
+                m = prev == pv
+                v1, v0 = v[i][m & (cur == 1)], v[i][m & (cur == 0)]
+                eyes.append((v1.mean() - 3 * v1.std()) - (v0.mean() + 3 * v0.std()))
+            if best is None or min(eyes) > best[0]:
+                best = (min(eyes), i)
+        e, i = best
+        sym = 2.0 * vic - 1
+        A = np.stack([sym[lead + k + 1], sym[lead + k], sym[lead + k - 1], np.ones(len(k))],
+                     axis=1)
+        h = np.linalg.lstsq(A, v[i], rcond=None)[0]
+        return {"eye_height_mv": float(e), "eye_best_instant_ps": float(taus[i] * 1e12),
+                "mean_spread_mv": float(v[i][cur == 1].mean() - v[i][cur == 0].mean()),
+                "h_m1_mv": float(h[0]), "h0_mv": float(h[1]), "h1_mv": float(h[2])}
+
+    def codes(self, bits, lead, n, trips_mv, offset_mv, seed):
+        """Comparator outputs (n, 7), comparator 1 first, of symbols 0..n-1 (bits[.][lead] is
+        symbol 0) held at the best instant, symbol s on slice s mod 4:
+
+            c_sj = [v_s(tau + j_s) + n_s + o + e_sj > V_{s mod 4, j}],
+
+        j_s the transmitter and clock jitter (through the slope), n_s the CTLE noise and kT/C,
+        o the die's CTLE offset, e_sj each comparator's own noise, V (4, 7) the trip points
+        in mV.  Seeds: seed (n_s), seed + 1 (j_s), seed + 2 (e_sj)."""
+        imp = self.fe.imp
+        trips = np.asarray(trips_mv, dtype=float)
+        if trips.shape != (4, 7) or not np.isfinite(trips).all():
+            raise ValueError("trip points: 4 slices x 7 comparators, every one measured")
+        k = lead + np.arange(n)
+        dt = 1e-12
+        v0, vm, vp = link.samples(self.pl_held, bits, [self.best_s, self.best_s - dt,
+                                                       self.best_s + dt], 0.0, True, k)
+        slope = (vp - vm) / (2 * dt)
+        sigma = float(np.hypot(imp.ctle_noise_mv, imp.ktc_mv))
+        v = (v0 + slope * imp.sigma_j_s * np.random.default_rng(seed + 1).standard_normal(n)
+             + sigma * np.random.default_rng(seed).standard_normal(n) + offset_mv)
+        e = imp.cmp_noise_mv * np.random.default_rng(seed + 2).standard_normal((n, 7))
+        return (v[:, None] + e > trips[np.arange(n) % 4]).astype(int)
 
 
 # ---- stated cases: held samples for the logic bench ------------------------------------------------
