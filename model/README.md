@@ -16,13 +16,13 @@ module's docstring holds its equations; the names in the code are their symbols.
 | `link.py` | pulse responses at the ADC input (or held) by FFT; samples of any streams at any instant; PRBS7/11/15/31, Nyquist, 64/64 |
 | `stat.py` | ISI (exact over a PRBS7 period) and crosstalk (largest cursors enumerated, the rest Gaussian) through the quantiser with Gaussian noise and jitter; FFE, DFE with the previous decision correct; bathtub; eye width at 1e-9; tap search |
 | `budget.py` | the vertical budget at best +- 0.15 UI; the post-equaliser eye height at 1e-9 |
-| `bench.py` | the benches' entry points `blocks_figures` and `lane_model`; bathtub.png and eye.png; `case_samples`, held samples of a stated case (16 or 20 dB channel, a flat front-end gain) for the logic bench's training tests (tb/test_rx_core_train.py) |
+| `bench.py` | the benches' entry points `blocks_figures` and `LaneModel`; bathtub.png and eye.png; `case_samples`, held samples of a stated case (16 or 20 dB channel, a flat front-end gain) for the logic bench's training tests (tb/test_rx_core_train.py) |
 | `gain.py` | the cursor and gain split the model wants: a flat gain after the CTLE, scanned |
 
 Standalone: `python3 model/topvane/bench.py RUN_FOLDER` (blocks_figures on decks already run: the
 folder holds ctle_ac/ctle_ac.txt and a DECK.figs of `name = number` lines a deck, its last name
 part the corner) and `python3 model/topvane/gain.py RUN_FOLDER` (the gain scan). Cost: 15-21 CPU s
-a blocks_figures call, 6-14 s a lane_model call.
+a blocks_figures call, 6-14 s to build a LaneModel.
 
 Checks: `tests/test_model.py` (about 3 s): dsp bit-exact against tb/models.py, the CTLE fit on a
 known rational response, the vectorised ladder against rlgc.ladder_yparams (which
@@ -34,27 +34,31 @@ Carlo (within 3 %), and a run without the CTLE's .ac failing.
 `blocks_figures(results, folder, corner)` (benches/topvane_bench.py, end of `blocks()`):
 - inputs: `results[deck][figure]` of this run's block decks; `folder/ctle_ac/ctle_ac.txt` (three
   columns: Hz, real, imaginary of v(ADC input)/v(pad), differential; written by ctle_ac.sp);
-  `th_ts.t_s_ps`, `th_bw.th_bw_ghz`; `ctle_noise_mv_rms` and/or `ctle_noise_hand_mv_rms` (the
-  larger is used and named); optional `adc_trip_1_mv` .. `adc_trip_7_mv` (any deck, ADC input),
-  `ctle_offset_sigma_mv` (ctle_ac.sp, at the ADC input), `ctle_cin_ff` (return_loss.sp, the CTLE's
-  input a side; 19 fF when absent). A missing required input raises, and the bench fails.
+  `th_ts.t_s_ps`, `th_bw.th_bw_ghz`, `th_bw.th_ktc_mv` (kT/C of the hold nodes, differential),
+  `return_loss.ctle_cin_ff` (the CTLE's input a side at 8 GHz); `ctle_noise_mv_rms` and/or
+  `ctle_noise_hand_mv_rms` (the larger is used and named); optional `adc_trip_1_mv` ..
+  `adc_trip_7_mv` (any deck, ADC input) and `ctle_offset_sigma_mv` (ctle_ac.sp, at the ADC
+  input). A missing required input raises, and the bench fails.
 - figures: `eye_width_ui` (the row: worst aggressor phase, case 1 and 2 offsets, 1e-9),
   `xtalk_eye_loss_pct`, `eye_width_20db_ui`, `eye_width_fext30_ui` .. `eye_width_fext39_ui`,
   `model_best_instant_ps`, `model_phase_ps` (= best - t_s), `model_h_m1_mv`, `model_h0_mv`,
   `model_h1_mv`, `budget_{h0,isi,clipping,quantisation,crosstalk,offset,ctle_offset,noise,margin}_mv`,
   `eye_width_linear_ui` (R6: no quantiser), `eye_width_noxtalk_ui`, `model_eye_width_phase0_ui` ..
   `phase7_ui` (the sweep, eighths of a UI), `model_worst_phase_ui`, `model_tap_cm1/cp1/h1`,
-  `model_noise_mv_rms`, `model_ctle_offset_3sigma_mv`, `model_ctle_fit_err_pct`, `model_cpu_s`.
+  `model_noise_mv_rms`, `model_ktc_mv`, `model_ctle_cin_ff`, `model_ctle_offset_3sigma_mv`,
+  `model_ctle_fit_err_pct`, `model_cpu_s`.
 - files: `folder/bathtub.png` (with and without the quantiser, and without aggressors),
   `folder/eye.png` (ADC input, noise off, aggressors at the worst phase).
 
-`lane_model(ctle_ac_path, t_s_ps, th_bw_ghz, thresholds_mv, corner, bits, lead, symbols=None)`:
-bits = (victim, aggressor 1, aggressor 2) uint8 as `lane_bits()` makes them, symbol 0 at element
-`lead`; `symbols` = (first, end) of the checked symbols (default 1024, 3168: the full stream).
-Returns `best_instant_ps` (a transmitter bit's start to the best post-equaliser instant at the ADC
-input, aggressors synchronous, DFE included; the lane's phase is this less t_s), and the R12 eye
-at the ADC input over those symbols: `eye_height_mv`, `eye_best_instant_ps`, `mean_spread_mv`,
-`h_m1_mv`, `h0_mv`, `h1_mv`; also `eye_width_ui` and `taps`.
+`LaneModel(results, folder, corner)` (benches/topvane_bench.py, `lane_model`): the same inputs
+as blocks_figures without the stated offsets (case 2 off, no 3-sigma CTLE offset: the lane's die
+has its own). `best_s` is the best post-equaliser instant from a transmitter bit's start
+(aggressors synchronous, DFE included; the lane's phase is this less t_s). `eye(bits, lead,
+(first, end))` gives the R12 eye at the ADC input over those symbols (`eye_height_mv`,
+`eye_best_instant_ps`, `mean_spread_mv`, `h_m1_mv`, `h0_mv`, `h1_mv`). `codes(bits, lead, n,
+trips_mv, offset_mv, seed)` gives the comparator outputs that rx_core trains on: held samples at
+`best_s` with the transmitter and clock jitter, the CTLE noise and kT/C, the die's CTLE offset and
+1.5 mV of noise a comparator, through each slice's trip points (4 x 7, mV).
 
 ## What the model assumes (and what it does not do)
 
