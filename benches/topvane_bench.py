@@ -13,11 +13,11 @@ exits non-zero when a simulation fails or a rule of the run is broken.
             level at the hold nodes at each threshold with its settling (G3).
     offset  comparator offsets before and after offset_cal's trims, over fixed mismatch seeds,
             each bisection inside one transient (benches/offset_bench.py).
-    lane    the whole transistor deck (channel with both aggressors, rx_afe on the lane's die,
-            calibrated by offset_cal), cut into parallel time segments, then the logic's bring-up
-            on the comparator outputs; a 1 ps
-            reference window, the cost gate, the energy with the clock drive, and the eye with
-            its crosstalk split (see lane()).
+    lane    the die's calibration through offset_cal on the transistors, the whole transistor
+            deck (channel with both aggressors, rx_afe on the die with its trims) cut into
+            parallel time segments, and rx_core trained on the link model's codes, then locking
+            and checking on the transistors'; a 1 ps reference window, the energy with the
+            clock drive, the eye with its crosstalk split, and the CPU in reference seconds.
 
 Under `signoff` the corner comes from $SIGNOFF_HEADER / $SIGNOFF_NETLIST / $SIGNOFF_DIR; standalone,
 `--corner` and `--wire` write an equal header (benches/spice.py).
@@ -31,6 +31,7 @@ from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import mismatch  # noqa: E402
+import speed  # noqa: E402
 import spice  # noqa: E402
 
 ROOT = spice.ROOT
@@ -144,17 +145,13 @@ import numpy as np  # noqa: E402
 import stimulus  # noqa: E402
 
 UI = stimulus.UI
-# The full stream runs at the typical corner with the stated wire loads: 1024 symbols of training
-# (>= 1016 UI), never checked, then 2112 checked bits (99 words: 32 x (99 - 32 - 1)).  At ss, ff
-# and doubled wire loads the lane runs the short stream, 128 symbols of training (one period of
-# PRBS7 and a symbol, replayed while seq trains) and 352 checked bits in two segments, below the
-# prbs7_bits row, which stays pending there: CI holds one full stream (R8, G1).  After training
-# a stream needs 12 words or more: the checker's lock word, then seq's LOCK_HOLD of 8 locked
-# words before MISSION, then mission words (with 8 words after training seq never left LOCK:
-# doc/failures.md, "Lane bring-up").  The check stream (64 symbols of training, 352 checked
-# bits, two segments) is for trying the bench while designing; it keeps the stream rules
-# (stream_rules) and is never a sign-off run.
-STREAMS = {"full": (1024, 3168, 8), "short": (128, 512, 2), "check": (64, 448, 2)}
+# The transistors' stream: the checker's lock word and 2048 checked bits (16 periods of PRBS7
+# and more), split into time segments; the lock word and seq's LOCK_HOLD of 8 locked words are
+# among them.  The check stream (12 words, two segments) is for trying the bench while
+# designing and is never a sign-off run.
+STREAMS = {"full": (2080, 4), "check": (384, 2)}
+LOCK_WORD = 32
+MODEL_MARGIN_WORDS = 64  # model words beyond TO_TRAIN for the search of the hand-over
 WARM = 64               # UI of warm-up history before each segment's own symbols (R11): the
                         # channel's transient starts there
 RX_WARM = 32            # UI of the receiver's own warm-up: its transient starts this far before the
@@ -178,11 +175,14 @@ LEAD = 1024             # bits each transmitter sent before symbol 0: every segm
 # (benches/lane_step_scan.py on the reference windows of the CI run at 7065791's lanes)
 # Doubled wire loads take their process corner's cap.  The cost gate (<= 3 CPU s a UI) is at tt.
 STEP = {"tt": "2.5p", "ss": "2.5p", "ff": "1.5p"}
-TRAN_OPTIONS = ".options klu"
+RSHUNT = "1e12"
+# At ff the operating point of the die leaves nodes that only leakage defines (see front_end):
+# the segments there carry rshunt as the balance does.
+OPTIONS = {"tt": ".options klu", "ss": ".options klu", "ff": f".options klu rshunt={RSHUNT}"}
 # The reference window (design review G5): REF_UI symbols of one segment, after its warm-up,
 # simulated again at a 1 ps cap; the production segment's own waveform is the other side.
 REF_STEP = "1p"
-REF_OPTIONS = ".options klu"   # the reference keeps ngspice's default tolerances
+# the reference keeps ngspice's default tolerances and the production's options
 REF_UI = 64
 REF_CTLE_MV = 2.0       # CTLE output, production against reference (G5)
 REF_HELD_MV = 1.0       # held values at the comparators' decision, and the code guard band (G5)
@@ -197,14 +197,14 @@ VICTIM_TAPS = (-1, 0, 1, 2)
 AGGRESSOR_TAPS = (-2, -1, 0, 1, 2, 3)
 
 
-def stream_rules(n_train, n_total, segments):
+def stream_rules(n_total, segments):
     """The stream's rules; raises ValueError on a stream that breaks one."""
     per = n_total // segments
     if per * segments != n_total or per % 4 or WARM % 4:
         raise ValueError("every segment holds a multiple of 4 symbols and starts on slice 0")
-    if n_train % 32 or n_train > n_total - 12 * 32:
-        raise ValueError("training is a whole number of 32-bit words and leaves >= 12 words "
-                         "(the checker's lock word, seq's LOCK_HOLD, mission)")
+    if n_total % 32 or n_total < 12 * 32:
+        raise ValueError("the stream is a whole number of 32-bit words, at least 12 (the "
+                         "checker's lock word, seq's LOCK_HOLD, mission)")
     if per < REF_UI:
         raise ValueError(f"a segment holds the {REF_UI}-UI reference window")
     return per
@@ -286,17 +286,22 @@ def front_end(folder, seed=LANE_SEED, trims=None, extra=None):
              "Vdd vsup 0 {vdd}", "Vcal cal 0 0"]
     lines += [f"V{p} {p} 0 {{vdd}}" for p in ("ck0", "ck90", "ck180", "ck270")]
     lines += stimulus.bias_lines("ibias", "vsup")
-    lines += [afe_line(trims), ".options klu", ".control"] + alters
+    # Nodes that only leakage defines (a trim's open side, cal_ref's decoder stacks, the
+    # T&H's xr) leave the matrix singular at ff; 1 pS a node to ground defines them, as in
+    # slice_resolve.sp, and moves no other node by more than 0.1 uV.
+    lines += [afe_line(trims), f".options klu rshunt={RSHUNT}", ".control"] + alters
     lines += ["op",
               "let xg = v(xafe.xctle.xg)", "let xr = v(xafe.xctle.xr)",
               "let ofs = (v(xafe.cop) - v(xafe.con))*1000",
               'echo "balance_xg = $&xg"', 'echo "balance_xr = $&xr"',
               'echo "balance_ctle_offset_mv = $&ofs"', "echo DONE", ".endc"]
-    figs = spice.run("\n".join(lines), os.path.join(folder, "balance"), "balance", LEVELS)
+    stats = {}
+    figs = spice.run("\n".join(lines), os.path.join(folder, "balance"), "balance", LEVELS,
+                     stats=stats)
     ic = [f".ic v(xafe.xctle.xg)={figs['balance_xg']:.6f} v(xafe.xctle.xr)={figs['balance_xr']:.6f}"]
     s = mismatch.summary(vals, devs)
     return {"seed": seed, "alters": alters, "ic": ic, "trims": trims, "devices": s["devices"],
-            "ctle_offset_mv": figs["balance_ctle_offset_mv"]}
+            "ctle_offset_mv": figs["balance_ctle_offset_mv"], "cpu_s": stats["cpu_s"]}
 
 
 TRIM_W = 6                 # offset_cal's trim width: sign and 5 magnitude bits
@@ -387,10 +392,9 @@ def ideal_front_end():
 CHANNEL_STEP = "0.5p"      # 0.08 mV off a 0.25 ps run at the pad (the channel alone, tt)
 REF_CHANNEL_STEP = "0.25p"
 PAD_R = 50.0               # the line's impedance a side into the pad (the channel's design value)
-CTLE_CIN = "{10f*cscale}"  # the CTLE's input capacitance a side, 10.5 fF at 5 GHz (tt, .ac)
 
 
-def channel_deck(seg, i0, s_hi, tstop, bits, step=CHANNEL_STEP):
+def channel_deck(seg, i0, s_hi, tstop, bits, step=CHANNEL_STEP, cin="10f"):
     """The first transient of a segment: transmitters from symbol i0, the channel with both
     aggressors and their far-end loads, the victim's far end on the receiver's linear input;
     writes pad.txt: time, ep, en (the sources e = v + R i of the second transient)."""
@@ -410,7 +414,7 @@ def channel_deck(seg, i0, s_hi, tstop, bits, step=CHANNEL_STEP):
     lines += ["Vmp chp padp 0", "Vmn chn padn 0",           # the currents into the pads
               "Xterm padp padn vtt vsup 0 rx_term",
               "Cwp padp 0 {15f*wire*cscale}", "Cwn padn 0 {15f*wire*cscale}",   # rx_afe's pad wire
-              f"Cinp padp 0 {CTLE_CIN}", f"Cinn padn 0 {CTLE_CIN}",
+              f"Cinp padp 0 {cin}", f"Cinn padn 0 {cin}",       # the CTLE input (return_loss)
               ".options klu",
               ".control", "save v(padp) v(padn) i(vmp) i(vmn)",
               f"tran {step} {tstop:.6g}",
@@ -435,7 +439,7 @@ def pad_lines(pad, t_r=0.0):
     return out
 
 
-def segment_deck(seg, i0, s_hi, phase_ps, tstop, pad, step, options=TRAN_OPTIONS, t_r=0.0,
+def segment_deck(seg, i0, s_hi, phase_ps, tstop, pad, step, options=OPTIONS["tt"], t_r=0.0,
                  fe=None):
     """The second transient of a segment: rx_afe with its pads driven from the first one (pad,
     see channel_deck), from segment-local time t_r (its time 0) to tstop; writes seg.txt with
@@ -482,12 +486,13 @@ def run_segment(args):
     (channel_deck, segment_deck).  A receiver transient that ngspice cannot carry at the cap
     ("timestep too small") runs once more at 1 ps (counted: lane_segments_rerun_at_1ps; with
     breakpoint-free sources no segment has needed it so far).  args: ((seg, i0, s_hi, phase_ps,
-    tstop, bits, step, options, channel_step, t_r, fe), folder, name), fe: front_end(): the channel's transient runs
-    from segment-local time 0, the receiver's from t_r; seg.txt is rewritten in segment-local
-    time.  Returns its stats: cpu_s (both transients), channel_cpu_s, rerun (0 or 1)."""
-    (seg, i0, s_hi, phase_ps, tstop, bits, step, options, ch_step, t_r, fe), folder, name = args
-    ch = run_body((channel_deck(seg, i0, s_hi, tstop, bits, ch_step), os.path.join(folder, "ch"),
-                   "ch"))
+    tstop, bits, step, options, channel_step, t_r, fe, cin), folder, name), fe: front_end(),
+    cin: the CTLE's input capacitance a side in the channel's transient.  The channel's
+    transient runs from segment-local time 0, the receiver's from t_r; seg.txt is rewritten in
+    segment-local time.  Returns its stats: cpu_s (both transients), channel_cpu_s, rerun (0 or 1)."""
+    (seg, i0, s_hi, phase_ps, tstop, bits, step, options, ch_step, t_r, fe, cin), folder, name = args
+    ch = run_body((channel_deck(seg, i0, s_hi, tstop, bits, ch_step, cin),
+                   os.path.join(folder, "ch"), "ch"))
     pad = read_wrdata(os.path.join(folder, "ch", "pad.txt"))
     deck = lambda st: segment_deck(seg, i0, s_hi, phase_ps, tstop, pad, st, options,  # noqa: E731
                                    t_r, fe)
@@ -536,36 +541,21 @@ def q_columns(w):
     return np.stack([w[f"v(q{i})"] for i in range(28)], axis=1)
 
 
-# The decks whose figures the link model takes in the lane's own run (benches share no results)
-PHASE_DECKS = [("ctle_ac", False), ("th_ts", False), ("th_bw", False), ("adc_thresholds", True)]
+# The decks whose figures the lane's link model takes (benches share no results): the CTLE's
+# .ac fit, its noise and input capacitance, the T&H's t_s, bandwidth and kT/C.  The trip
+# points come from this run's own transistor decisions, so adc_thresholds is not run here.
+PHASE_DECKS = [("ctle_ac", False), ("ctle_noise", False), ("return_loss", False),
+               ("th_ts", False), ("th_bw", False)]
 
 
-def model_phase(folder, jobs, bits, symbols):
-    """The lane's phase from the link model (F5, R4): this run's CTLE .ac (its pole-zero fit),
-    the T&H's t_s and bandwidth and the slice's measured trip points go into
-    model/topvane/bench.py's lane_model, whose best instant (from a transmitter bit's start to the
-    best post-equaliser instant at the ADC input, both aggressors synchronous, DFE included) less
-    t_s sets the bench phases.  Returns (t_best, t_s, figures) in seconds, and the model's view
-    of the same checked symbols' eye (R12), which the lane compares with its own."""
+def lane_model(folder, jobs):
+    """The phase decks, then the link model on their figures.  Returns (model, t_s, CPU
+    seconds of the decks); model.best_s less t_s sets the bench phases (F5, R4)."""
     with ProcessPoolExecutor(min(len(PHASE_DECKS), lane_workers(jobs))) as pool:
         out = list(pool.map(run_deck, [(d, lv, folder) for d, lv in PHASE_DECKS]))
     res = {d: f for d, f, _ in out}
-    for d, _, c in out:
-        print(f"cpu_s_{d} = {c:.1f}")
-    t_s_ps = res["th_ts"]["t_s_ps"]
-    trips = [res["adc_thresholds"][f"adc_trip_{j}_mv"] for j in range(1, 8)]
-    m = model_bench().lane_model(os.path.join(folder, "ctle_ac", "ctle_ac.txt"), t_s_ps,
-                                 res["th_bw"]["th_bw_ghz"], trips, corner_info(), bits, LEAD,
-                                 symbols)
-    figs = {"model_best_instant_ps": m["best_instant_ps"],
-            "model_eye_height_mv": m["eye_height_mv"],
-            "model_eye_best_instant_ps": m["eye_best_instant_ps"],
-            "model_eye_mean_spread_mv": m["mean_spread_mv"],
-            "model_h_m1_mv": m["h_m1_mv"], "model_h0_mv": m["h0_mv"], "model_h1_mv": m["h1_mv"]}
-    figs.update({f"lane_adc_trip_{j}_mv": v for j, v in enumerate(trips, 1)})
-    return m["best_instant_ps"] * 1e-12, t_s_ps * 1e-12, figs
-
-
+    model = model_bench().LaneModel(res, folder, corner_info())
+    return model, res["th_ts"]["t_s_ps"] * 1e-12, res, sum(c for _, _, c in out)
 
 
 def hold_times(k, i0, t_best, t_s):
@@ -725,98 +715,101 @@ def crosstalk_split(v, kk, symbols):
 
 
 def lane(folder, segments=None, stream="full", corner="tt", jobs=None, step=None,
-         options=TRAN_OPTIONS, trips_mv=None, seed=LANE_SEED, ctle_extra=None):
-    n_train, n_total, nseg = STREAMS[stream]
+         options=None, trips_mv=None, seed=LANE_SEED, ctle_extra=None):
+    n_total, nseg = STREAMS[stream]
     segments = segments or nseg
-    per = stream_rules(n_train, n_total, segments)
-    step = step or STEP[corner_info()["process"].lower()]
+    per = stream_rules(n_total, segments)
+    step = step or STEP[corner_process()]
+    ref_options = OPTIONS[corner_process()]
+    options = options or ref_options
     print(f"lane_symbols = {n_total}")
-    print(f"lane_training_symbols = {n_train}")
     failed = []
     bits = lane_bits(n_total)
-    vic = bits[0][LEAD:].astype(int)       # the victim's symbols, symbol 0 first
+    vic = bits[0][LEAD:].astype(int)
     vdd = corner_vdd()
+    cpu = {}
 
-    # the die's calibration (below: seven transients, one a threshold) needs no phase: it runs
-    # beside the phase's decks, from a thread of this process (its own process pool)
+    # the die's calibration runs beside the phase decks
     if seed:
         import offset_bench
         cal_pool = ThreadPoolExecutor(1)
         cal_future = cal_pool.submit(offset_bench.calibrate, os.path.join(folder, "cal"), seed)
 
-    # 1. the phase: one call (the link model's best instant, less this run's t_s)
-    t_best, t_s, pfigs = model_phase(folder, jobs, bits, (n_train, n_total))
-    # slice 0 samples symbols 4m: its bench phase falls t_s before the best instant
+    # ---- phase ----
+    t0 = time.process_time()
+    model, t_s, block_figs, cpu["phase_decks"] = lane_model(folder, jobs)
+    t_best = model.best_s
     phase_ps = ((TAU0 + t_best - t_s - 125e-12) % 250e-12) * 1e12
     print(f"lane_t_best_ps = {t_best * 1e12:.2f}")
     print(f"lane_t_s_ps = {t_s * 1e12:.2f}")
     print(f"lane_phase_ps = {phase_ps:.2f}")
-    for k, v in pfigs.items():
-        print(f"{k} = {v:.2f}")
+    for k, v in model.figures().items():
+        print(f"{k} = {v:.3f}")
+    model_cpu = time.process_time() - t0
 
-    # the die: mismatch on every device from the lane's seed; its calibration transient (the
-    # front end in cal, offset_cal closed loop at the slices' rate: offset_bench.calibrate) gives
-    # the trims and the record that rx_core's own offset_cal replays (R3); the CTLE loop settled
-    # on the die with those trims
+    # ---- die: calibration, record, CTLE loop ----
     record = os.path.join(folder, "cal_record.txt")
     if seed:
         cal = cal_future.result()
         cal_pool.shutdown()
         for k, v in cal["figures"].items():
             print(f"lane_cal_{k} = {v}")
+        cpu["calibration"] = float(cal["figures"]["cpu_s"])
         cal_record(record, cal["trims"], cal["oor"])
         fe = front_end(folder, seed, trims=trim_bits(cal["trims"]), extra=ctle_extra)
+        cpu["balance"] = fe["cpu_s"]
     else:
-        # no mismatch (while designing, or a corner that CI runs without it): trims at code 0,
-        # and a record that pins every comparator's search there (no transistor calibration)
+        # no mismatch (while designing): trims at code 0, a record that pins them there
         print("lane_calibration_transient = 0")
         cal_record(record, [0] * 28, [0] * 28)
         fe = ideal_front_end()
     print(f"lane_mismatch_devices = {fe['devices']}")
     print(f"lane_ctle_offset_mv = {fe['ctle_offset_mv']:.3f}")
+    cin = f"{block_figs['return_loss']['ctle_cin_ff']:.4g}f"
+    print(f"lane_channel_ctle_cin_ff = {block_figs['return_loss']['ctle_cin_ff']:.3f}")
 
-    # 2. the segments (each simulates WARM UI of history, then its own symbols) and the 1 ps
-    # reference window (the first REF_UI symbols of segment `rseg` after its warm-up)
+    # ---- segments and the 1 ps reference window ----
+    # Every segment, the first too, simulates WARM UI of the channel's history and RX_WARM of
+    # the receiver's before its own symbols.
     segs = []
     for j in range(segments):
         s_lo, s_hi = j * per, (j + 1) * per
-        i0 = max(0, s_lo - WARM)
+        i0 = s_lo - WARM
         tstop = hold_times(s_hi, i0, t_best, t_s) + 320e-12
         segs.append((j, i0, s_lo, s_hi, tstop))
     rseg = min(1, segments - 1)
     _, r_i0, r_lo, _, _ = segs[rseg]
     r_stop = hold_times(r_lo + REF_UI, r_i0, t_best, t_s) + 320e-12
     jobs_ = [((j, i0, s_hi, phase_ps, tstop, bits, step, options, CHANNEL_STEP,
-               receiver_start(i0, s_lo), fe), os.path.join(folder, f"seg{j}"), f"seg{j}")
+               receiver_start(i0, s_lo), fe, cin), os.path.join(folder, f"seg{j}"), f"seg{j}")
              for j, i0, s_lo, s_hi, tstop in segs]
-    ref_job = ((rseg, r_i0, r_lo + REF_UI, phase_ps, r_stop, bits, REF_STEP, REF_OPTIONS,
-                REF_CHANNEL_STEP, receiver_start(r_i0, r_lo), fe), os.path.join(folder, "ref"),
-               "ref")
-    # one worker a job unless --jobs says otherwise: the reference window, the shortest job,
-    # never holds a segment back (a segment that waits for a worker doubles the run's wall time)
+    ref_job = ((rseg, r_i0, r_lo + REF_UI, phase_ps, r_stop, bits, REF_STEP, ref_options,
+                REF_CHANNEL_STEP, receiver_start(r_i0, r_lo), fe, cin),
+               os.path.join(folder, "ref"), "ref")
     with ProcessPoolExecutor(jobs or len(jobs_) + 1) as pool:
         fref = pool.submit(run_segment, ref_job)
         stats = list(pool.map(run_segment, jobs_))
         ref_stats = fref.result()
-    rerun = sum(s["rerun"] for s in stats)
+    cpu["segments"] = sum(s_["cpu_s"] for s_ in stats)
+    cpu["reference_window"] = ref_stats["cpu_s"]
+    rerun = sum(s_["rerun"] for s_ in stats)
+    print(f"lane_segments = {segments}")
     print(f"lane_segments_rerun_at_1ps = {rerun}")
-    # the receiver's simulated UI (the channel's transient, cheap, runs longer: its CPU counts)
     sim_ui = sum(tstop - receiver_start(i0, s_lo) for _, i0, s_lo, _, tstop in segs) / UI
-    cpu_ui = sum(s["cpu_s"] for s in stats) / sim_ui
     print(f"lane_step_ps = {float(step.rstrip('p')):g}")
     print(f"lane_channel_step_ps = {float(CHANNEL_STEP.rstrip('p')):g}")
     print(f"lane_simulated_ui = {sim_ui:.1f}")
-    print(f"lane_cpu_s_per_ui = {cpu_ui:.3f}")
-    print(f"lane_channel_cpu_s_per_ui = {sum(s['channel_cpu_s'] for s in stats) / sim_ui:.3f}")
+    print(f"lane_cpu_s_per_ui = {cpu['segments'] / sim_ui:.3f}")
+    print(f"lane_channel_cpu_s_per_ui = {sum(s_['channel_cpu_s'] for s_ in stats) / sim_ui:.3f}")
     ref_ui = (r_stop - receiver_start(r_i0, r_lo)) / UI
     print(f"ref_cpu_s_per_ui = {ref_stats['cpu_s'] / ref_ui:.3f}")
 
-    # 3. sample: comparator outputs after each hold edge; CTLE output; energy
+    # ---- sample: codes, held values, CTLE output, energy ----
     codes = np.zeros((n_total, 7), dtype=int)
     held_all = np.zeros(n_total)
     window_bad = 0
     e_sup = t_total = e_clk = 0.0
-    ctle = {}        # segment -> (global time axis of its waveform, vd)
+    ctle = {}
     waves = {}
     points = 0
     for j, i0, s_lo, s_hi, tstop in segs:
@@ -826,13 +819,12 @@ def lane(folder, segments=None, stream="full", corner="tt", jobs=None, step=None
         if tt_[-1] < tstop * 0.999:
             raise RuntimeError(f"segment {j} ended at {tt_[-1]:.4g} s before {tstop:.4g} s")
         k = np.arange(s_lo, s_hi)
-        ref_codes = sample_codes(w, k, i0, t_best, t_s, vdd)
-        codes[s_lo:s_hi] = ref_codes
+        seg_codes = sample_codes(w, k, i0, t_best, t_s, vdd)
+        codes[s_lo:s_hi] = seg_codes
         held_all[s_lo:s_hi] = held_values(w, k, decision_times(w, k, i0, t_best, t_s, vdd))
         for at in WINDOW:
-            window_bad += int((sample_codes(w, k, i0, t_best, t_s, vdd, at) != ref_codes)
+            window_bad += int((sample_codes(w, k, i0, t_best, t_s, vdd, at) != seg_codes)
                               .any(axis=1).sum())
-        # energy over this segment's own symbols (the warm-up excluded)
         ta, tb = TAU0 + (s_lo - i0) * UI, TAU0 + (s_hi - i0) * UI
         sel = (tt_ >= ta) & (tt_ <= tb)
         e_sup += vdd * np.trapezoid(w["idd"][sel], tt_[sel])
@@ -843,9 +835,14 @@ def lane(folder, segments=None, stream="full", corner="tt", jobs=None, step=None
         if j == rseg:
             waves[j] = w
     print(f"lane_points_per_ui = {points / sim_ui:.1f}")
+    # rx_deser captures anywhere in the latch's valid window over the corners, and the replay
+    # reads q at SAMPLE_AFTER: a symbol whose outputs move inside WINDOW would make the
+    # replayed codes depend on that instant
     print(f"lane_q_window_disagreements = {window_bad}")
+    if window_bad:
+        failed.append(f"{window_bad} symbols' comparator outputs moved inside the valid window")
 
-    # the reference window (G5)
+    # ---- reference window (G5) ----
     ref = read_wrdata(os.path.join(folder, "ref", "seg.txt"))
     if ref["time"][-1] < r_stop * 0.999:
         raise RuntimeError("the reference window ended early")
@@ -853,11 +850,13 @@ def lane(folder, segments=None, stream="full", corner="tt", jobs=None, step=None
     for j, (mid, width) in seen.items():
         print(f"lane_trip_j{j}_mv = {mid:.2f}")
         print(f"lane_trip_j{j}_bracket_mv = {width:.2f}")
+    k_all = np.arange(n_total)
+    run_brackets = slice_brackets(held_all, codes, k_all)
     brackets = None
-    if trips_mv == "run":     # this run's own: per slice, the interval its decisions leave
-        brackets = slice_brackets(held_all, codes, np.arange(n_total))
+    if trips_mv == "run":
+        brackets = run_brackets
         trips_mv = None
-    print(f"ref_trip_points_measured = {len(trips_mv or brackets or {})}")   # not nominal
+    print(f"ref_trip_points_measured = {len(trips_mv or brackets or {})}")
     rfigs, rfailed = reference_check(waves[rseg], ref, r_i0, r_lo, t_best, t_s, vdd, trips_mv,
                                      brackets)
     if trips_mv or brackets:
@@ -867,18 +866,18 @@ def lane(folder, segments=None, stream="full", corner="tt", jobs=None, step=None
         print(f"{k_} = {v:.3f}" if isinstance(v, float) else f"{k_} = {v}")
     failed += rfailed
 
-    # seams (R11): overlapping segments' CTLE outputs over the SEAM_UI before each seam
+    # ---- seams (R11) ----
     seam = 0.0
     for j in range(1, segments):
-        s = segs[j][2]
-        tg = np.linspace((s - SEAM_UI) * UI, s * UI, SEAM_UI * 16)
+        s_ = segs[j][2]
+        tg = np.linspace((s_ - SEAM_UI) * UI, s_ * UI, SEAM_UI * 16)
         seam = max(seam, float(np.abs(np.interp(tg, *ctle[j - 1]) - np.interp(tg, *ctle[j])).max()))
     print(f"seam_mv = {seam * 1e3:.3f}")
     if seam > 2e-3:
         failed.append("seam_mv over 2 mV (R11)")
 
-    # eye at the ADC input (R12): noise off, split by the previous sent bit, best instant
-    kk = np.arange(n_train, n_total)
+    # ---- eye at the ADC input (R12) over the checked symbols ----
+    kk = np.arange(LOCK_WORD, n_total)
 
     def samples(tk):
         v = np.empty(len(kk))
@@ -906,10 +905,16 @@ def lane(folder, segments=None, stream="full", corner="tt", jobs=None, step=None
     print(f"lane_h1_mv = {h[2] * 1e3:.2f}")
     if eye < 0.1 * spread:
         failed.append("eye under 10 % of mean1 - mean0: unjudgeable (R12)")
-    # the link model's eye over the same symbols, at its own best instant (R12)
-    model_err = 100 * abs(pfigs["model_eye_height_mv"] - eye * 1e3) / (eye * 1e3)
+    t0 = time.process_time()
+    meye = model.eye(bits, LEAD, (LOCK_WORD, n_total))
+    model_cpu += time.process_time() - t0
+    for k_, name in (("eye_height_mv", "model_eye_height_mv"),
+                     ("eye_best_instant_ps", "model_eye_best_instant_ps"),
+                     ("mean_spread_mv", "model_eye_mean_spread_mv"), ("h_m1_mv", "model_h_m1_mv"),
+                     ("h0_mv", "model_h0_mv"), ("h1_mv", "model_h1_mv")):
+        print(f"{name} = {meye[k_]:.2f}")
+    model_err = 100 * abs(meye["eye_height_mv"] - eye * 1e3) / (eye * 1e3)
     print(f"model_eye_error_pct = {model_err:.2f}")
-    # the eye's split: the same samples with the aggressors' fitted parts removed
     v_alone, h_agg = crosstalk_split(vbest, kk, (bits[0][LEAD:], bits[1][LEAD:], bits[2][LEAD:]))
     eye_alone = eye_r12(v_alone, vic, kk)
     print(f"eye_victim_alone_mv = {eye_alone * 1e3:.2f}")
@@ -920,27 +925,86 @@ def lane(folder, segments=None, stream="full", corner="tt", jobs=None, step=None
     except Exception as e:   # the plot is an aid, not a figure
         print(f"# eye plot not written: {e}", file=sys.stderr)
 
-    # 4. energy: the supply (bias current included) and what a driver spends on the clock inputs
+    # ---- energy: the supply, bias current included, and the clock inputs' drive ----
     p_sup, p_clk = e_sup / t_total, e_clk / t_total
     print(f"supply_power_mw = {p_sup * 1e3:.3f}")
     print(f"clock_drive_power_mw = {p_clk * 1e3:.4f}")
     print(f"front_end_power_mw = {(p_sup + p_clk) * 1e3:.3f}")
     print(f"energy_pj_per_bit = {(p_sup + p_clk) * UI * 1e12:.4f}")
 
-    # 5. the logic on the comparator outputs
-    failed += logic_on_codes(folder, codes, vic, n_train, n_total, record)
+    # ---- the logic: trained on the model's codes, then the transistors' ----
+    try:
+        trips = model_trip_points(held_all, codes, k_all)
+    except ValueError as e:
+        return failed + [str(e)]
+    for k_ in range(4):
+        for j in range(7):
+            print(f"lane_model_trip_s{k_}_j{j + 1}_mv = {trips[k_][j]:.2f}")
+    logic_cpu = speed.own_cpu_s()
+    failed += logic_on_codes(folder, model, codes, vic, record, trips, fe["ctle_offset_mv"])
+    cpu["logic"] = speed.own_cpu_s() - logic_cpu
+    cpu["model"] = model_cpu
+
+    for k_, v in cpu.items():
+        print(f"lane_cpu_{k_}_s = {v:.1f}")
+    if "calibration" in cpu:
+        budget = LANE_CAL_BUDGET_S.get(corner_process())
+        if budget is None:
+            print(f"lane_calibration_cpu_reference_s = "
+                  f"{speed.reference_seconds(cpu['calibration']):.1f}")
+        elif not speed.report("lane_calibration", cpu["calibration"], budget):
+            print("# lane: the calibration is over its budget", file=sys.stderr)
     return failed
 
 
-def logic_on_codes(folder, codes, vic, n_train, n_total, cal_record_path=None):
-    """The lane's logic: rx_core brings itself up on this run's calibration record and comparator
-    outputs (tb/lane_replay.py's bringup, design review R3): calibration replayed into offset_cal,
-    training on symbols 0 .. n_train-1 replayed until seq leaves TRAIN, lock, then symbols
-    n_train .. n_total-1, never trained on, judged by prbs_chk and by a direct comparison with
-    the sent PRBS7 (R5). codes: (n_total, 7) comparator outputs, comparator 1 first; vic: the
-    sent bits, symbol 0 first; cal_record_path: the cal transient's record (lane_replay's format).
-    Prints the bring-up's figures; returns the list of failures (a bring-up that cannot run is
-    one)."""
+def corner_process():
+    return corner_info()["process"].lower()
+
+
+def model_trip_points(held, codes, k):
+    """Trip points (4 slices x 7, mV at the hold capacitor) for the model's codes.  A run's
+    decisions only bound a trip point, between the largest held value that its comparator
+    called 0 and the smallest that it called 1 (an open side where it saw one answer only).
+    The open eye leaves the inner comparators' bounds tens of mV apart, so each trip point is
+    taken as the point of its bounds nearest (j - 4) x 30 mV, the level that calibration nulled
+    the comparator to."""
+    out = np.zeros((4, 7))
+    for s_ in range(4):
+        m = (k % 4) == s_
+        h = held[m] * 1e3
+        for c in range(7):
+            z, o = h[codes[m][:, c] == 0], h[codes[m][:, c] == 1]
+            if not len(z) and not len(o):
+                raise ValueError(f"slice {s_} made no decision: no trip points for the model")
+            lo = z.max() if len(z) else -np.inf
+            hi = o.min() if len(o) else np.inf
+            out[s_, c] = float(np.clip(TRIP_MV[c + 1], min(lo, hi), max(lo, hi)))
+    return out
+
+
+MODEL_SEED = 41          # the model's noise in the codes that rx_core trains on
+MODEL_HISTORY = 600      # bits before the model stream (> the pulse's post-cursors)
+
+
+def model_stream(model, handover_symbol, n, trips, offset_mv):
+    """The model's codes of stream symbols -PRE .. n - PRE - 1, the victim's PRBS7 phased so that
+    stream symbol handover_symbol is the lane's symbol 0 (its period is 127); the aggressors
+    run from their own seeds."""
+    import lane_replay
+    pre = lane_replay.PRE
+    total = MODEL_HISTORY + n + 64
+    p7 = stimulus.prbs(7, 127, SEED["victim"])
+    e = (LEAD + np.arange(total) - MODEL_HISTORY - pre - handover_symbol) % 127
+    bits = (p7[e], stimulus.prbs(11, total, SEED["agg1"]), stimulus.prbs(15, total, SEED["agg2"]))
+    return model.codes(bits, MODEL_HISTORY, n, trips, offset_mv, MODEL_SEED)
+
+
+def logic_on_codes(folder, model, codes, vic, cal_record_path, trips, offset_mv, to_train=None):
+    """rx_core from power-on (tb/lane_replay.py): the calibration record replayed into
+    offset_cal, TRAIN on the model's codes, then the transistors' codes from the hand-over on,
+    judged by prbs_chk and by a direct comparison with the sent PRBS7 (R5).  codes: (n, 7)
+    the transistors' comparator outputs of the lane's symbols 0..n-1; vic: the sent bits.
+    Prints the bring-up's figures; returns the list of failures."""
     sys.path.insert(0, os.path.join(ROOT, "tb"))
     os.environ["TOPVANE_BUILD"] = os.path.join(folder, "logic")   # this run's own build
     import lane_replay
@@ -950,34 +1014,36 @@ def logic_on_codes(folder, codes, vic, n_train, n_total, cal_record_path=None):
         print(f"# lane logic: no calibration record ({cal_record_path}): the bring-up cannot run",
               file=sys.stderr)
         return ["no calibration record: the lane's bring-up did not run (R3)"]
-    qfile = os.path.join(logic, "codes.txt")
-    with open(qfile, "w") as f:
+    to_train = to_train or lane_replay.TO_TRAIN
+    n = len(codes)
+    n_model = lane_replay.PRE + 32 * (to_train + MODEL_MARGIN_WORDS)
+    with open(os.path.join(logic, "codes.txt"), "w") as f:
         f.write("# comparator outputs, one line per symbol, comparator 1 first\n")
-        for row in np.asarray(codes)[:n_total]:
+        for row in np.asarray(codes):
             f.write("".join(str(int(v)) for v in row) + "\n")
     try:
-        r = lane_replay.bringup(qfile, cal_record_path, n_train,
+        h = lane_replay.handover(model_stream(model, 0, n_model, trips, offset_mv),
+                                 cal_record_path, to_train=to_train)
+        stream = model_stream(model, h, lane_replay.PRE + h, trips, offset_mv)
+        r = lane_replay.bringup(stream, cal_record_path, h, codes, to_train=to_train,
                                 decisions=os.path.join(logic, "decisions.txt"))
     except (RuntimeError, ValueError, OSError) as e:
         print(f"# lane logic: the bring-up failed: {e}", file=sys.stderr)
         return [f"the lane's bring-up failed: {str(e).splitlines()[0]}"]
-    sent = np.asarray(vic[:n_total], dtype=int)
+    sent = np.asarray(vic[:n], dtype=int)
     failed = lane_replay.verdict(r, sent)
-    # the bench's own direct comparison over the checker's span (after its lock word)
-    d = np.full(n_total, -1)
-    d[n_train:] = r["bits"]
-    direct = direct_errors(d, sent, 0, n_train + 32)
+    direct = direct_errors(r["bits"], sent, 0, lane_replay.LOCK_WORD)
     if direct != r["errors_direct"]:
         failed.append(f"two direct comparisons disagree: {direct} and {r['errors_direct']}")
     print(f"# lane seq: {r['seq_trace']} (state:first-last clk_core cycle)", file=sys.stderr)
-    print(f"lane_cal_trims_match = {r['cal_trims_match']}")
+    print(f"lane_handover_symbol = {h}")
+    print(f"lane_model_symbols = {h + lane_replay.PRE}")
     print(f"lane_cal_trims_held = {r['cal_trims_held']}")
     print(f"lane_cal_oor_count = {bin(r['cal_oor']).count('1')}")
     for st in lane_replay.STATES:
         if f"seq_{st}_end_cycle" in r:
             print(f"lane_seq_{st}_end_cycle = {r[f'seq_{st}_end_cycle']}")
     print(f"lane_seq_states = {len(r['trace'])}")
-    print(f"lane_training_passes = {r['training_passes']}")
     for w in ("half", "train"):
         for t in lane_replay.TAPS:
             print(f"lane_tap_{t}_{w} = {r[f'tap_{t}_{w}']}")
@@ -1030,11 +1096,12 @@ def plot_eye(folder, kk, ctle, segs, t_best, vic):
 # the offset bench the next (calibration, then the bisections after trim); the block decks are
 # short and fill the cores around them.
 PRIORITY = {"lane": 3, "offset": 2, "blocks": 1}
-# The lanes that the sign-off run simulates: (corner, wire).  CI holds 90 minutes on 8 cores;
-# the full lane at tt with the lane's die, its calibration and the offset bench's two dies use
-# most of it, so the short-stream lanes at ss, ff and tt with doubled wires that earlier runs
-# simulated are not run in the sign-off run (signoff/pending); standalone runs measure them.
-LANE_SIGNOFF = {("tt", 1.0)}
+# The lanes that the sign-off run simulates, (corner, wire): every corner with the stated wire
+# loads.  The lane with doubled wire loads runs once outside it (make lane-wire2).
+LANE_SIGNOFF = {("tt", 1.0), ("ss", 1.0), ("ff", 1.0)}
+# CPU budgets in the reference machine's seconds (benches/speed.py), calibration included
+LANE_BUDGET_S = {"tt": 6000, "ss": 6000, "ff": 9000}
+LANE_CAL_BUDGET_S = {"tt": 2000}
 
 
 def main():
@@ -1046,25 +1113,23 @@ def main():
     ap.add_argument("--seeds", help="offset: comma-separated seed names (default: CI's two, "
                                     "benches/offset_bench.py SEEDS; more run once outside CI)")
     ap.add_argument("--segments", type=int, help="lane: number of time segments")
-    ap.add_argument("--stream", choices=list(STREAMS),
-                    help="lane: the full stream (default at tt with wire = 1), the short one "
-                         "(default at every other corner and wire load), or the check stream "
-                         "(while designing only)")
+    ap.add_argument("--stream", choices=list(STREAMS), default="full",
+                    help="lane: the full stream (default) or the check stream (while designing "
+                         "only)")
     ap.add_argument("--jobs", type=int,
                     help="lane: parallel workers (default: one a segment and one for the reference "
                          "window; every ngspice run also waits for a slot, spice.py)")
     ap.add_argument("--step",
                     help="lane: the receiver's step cap, e.g. 2p (default: the corner's, STEP)")
-    ap.add_argument("--options", default=TRAN_OPTIONS, help="lane: the segments' .options line")
+    ap.add_argument("--options", help="lane: the segments' .options line (default: the corner's, "
+                                      "OPTIONS)")
     ap.add_argument("--trip-points", default="run",
                     help="lane: the reference window's guard band (G5): 'run' (default), per "
                          "slice, the interval this run's own decisions leave for each trip "
                          "point, guarded by 1 mV; or a JSON file {\"j\": mV} of trip points "
                          "of comparators j = 1..7 at the hold capacitor")
-    ap.add_argument("--seed",
-                    help=f"lane: the die's mismatch seed, or 'none' (default: {LANE_SEED!r} with "
-                         "the full stream, at tt with the stated wire loads; 'none' with the "
-                         "short streams, whose corners CI runs without mismatch)")
+    ap.add_argument("--seed", default=LANE_SEED,
+                    help=f"lane: the die's mismatch seed, or 'none' (default: {LANE_SEED!r})")
     ap.add_argument("--ctle-3sigma", action="store_true",
                     help="lane: the CTLE's input pair and its offset loop's OTA pair each at "
                          "+3 sigma of their pair offset, on top of the die (second review, case 1)")
@@ -1077,6 +1142,7 @@ def main():
     os.makedirs(folder, exist_ok=True)
     t0 = time.time()
     wire = float(os.environ.get("SIGNOFF_WIRE", a.wire or 1))
+    lane_ran = False
     # the slot priority of every ngspice run of this bench (spice.py): the longest chains first
     os.environ.setdefault("TOPVANE_PRIORITY", str(PRIORITY[a.mode]))
     if a.mode == "lane" and os.environ.get("SIGNOFF_DIR") and (a.corner, wire) not in LANE_SIGNOFF:
@@ -1099,7 +1165,7 @@ def main():
             failed = offset_bench.offset(folder, a.seeds.split(",") if a.seeds
                                          else offset_bench.SEEDS)
     else:
-        stream = a.stream or ("full" if a.corner == "tt" and wire == 1 else "short")
+        stream = a.stream
         trips = None
         if a.trip_points == "run":
             trips = "run"
@@ -1107,15 +1173,19 @@ def main():
             import json
             with open(a.trip_points) as f:
                 trips = {int(j): float(v) for j, v in json.load(f).items()}
-        seed = a.seed or (LANE_SEED if stream == "full" else "none")
-        seed = None if seed == "none" else seed
+        seed = None if a.seed == "none" else a.seed
+        lane_ran = True
         failed = lane(folder, segments=a.segments, stream=stream, corner=a.corner, jobs=a.jobs,
                       step=a.step, options=a.options, trips_mv=trips, seed=seed,
                       ctle_extra=ctle_pairs_3sigma() if a.ctle_3sigma else None)
     ru = resource.getrusage(resource.RUSAGE_CHILDREN)
     me = resource.getrusage(resource.RUSAGE_SELF)
     cpu = ru.ru_utime + ru.ru_stime + me.ru_utime + me.ru_stime
-    print(f"{a.mode}_cpu_s = {cpu:.1f}")
+    if a.mode == "lane" and lane_ran:
+        if not speed.report("lane", cpu, LANE_BUDGET_S[corner_process()]):
+            print("# lane: over its CPU budget", file=sys.stderr)
+    else:
+        print(f"{a.mode}_cpu_s = {cpu:.1f}")
     print(f"{a.mode}_wall_s = {time.time() - t0:.1f}")
     if failed:
         print(f"# {a.mode}: failed: {', '.join(failed)}", file=sys.stderr)

@@ -39,27 +39,51 @@ def test_direct_comparison_catches_a_stream_one_symbol_late():
 def test_logic_without_a_calibration_record_fails(tmp_path):
     """R3: the lane's logic brings itself up from a calibration record; without one the bench
     reports a failure instead of running the logic on uncalibrated trims or fitted taps."""
-    s = sent(256)
-    codes = np.zeros((256, 7), dtype=int)
-    failed = tb.logic_on_codes(str(tmp_path), codes, s, 128, 256, None)
-    assert failed and "calibration record" in failed[0]
-    failed = tb.logic_on_codes(str(tmp_path), codes, s, 128, 256, str(tmp_path / "nofile.txt"))
-    assert failed and "calibration record" in failed[0]
+    s = sent(384)
+    codes = np.zeros((384, 7), dtype=int)
+    trips = [[(j - 4) * 30.0 for j in range(1, 8)]] * 4
+    for record in (None, str(tmp_path / "nofile.txt")):
+        failed = tb.logic_on_codes(str(tmp_path), None, codes, s, record, trips, 0.0)
+        assert failed and "calibration record" in failed[0]
 
 
 # ---- the production transient and the reference window (design review F3, G1, G5) ----------
 def test_streams_keep_the_stream_rules():
-    for name, (n_train, n_total, segments) in tb.STREAMS.items():
-        per = tb.stream_rules(n_train, n_total, segments)
+    for name, (n_total, segments) in tb.STREAMS.items():
+        per = tb.stream_rules(n_total, segments)
         assert per % 4 == 0 and per >= tb.REF_UI, name
+    n_total, _ = tb.STREAMS["full"]
+    assert n_total - tb.LOCK_WORD >= 2032          # the prbs7_bits row
 
 
 def test_stream_rules_reject_a_segment_off_slice_zero():
     import pytest
     with pytest.raises(ValueError):
-        tb.stream_rules(128, 258, 2)        # 129 symbols a segment
+        tb.stream_rules(770, 2)             # 385 symbols a segment
     with pytest.raises(ValueError):
-        tb.stream_rules(100, 256, 2)        # training not a whole number of words
+        tb.stream_rules(400, 2)             # not a whole number of words
+    with pytest.raises(ValueError):
+        tb.stream_rules(352, 2)             # 11 words: LOCK cannot finish
+
+
+def test_model_trip_points_sit_in_the_runs_bounds_nearest_the_calibration_level():
+    """Comparator 1 of slice 0 bounded in [-88, -87] mV: -88 (its bound nearest -90); an inner
+    comparator with wide bounds: its calibration level; one that always answered 1: no upper
+    bound, its level clipped to the least held value; a slice with no decision fails."""
+    import pytest
+    held = np.array([-100, -88, -87, -40, 40, 87, 100, -95], dtype=float) * 1e-3
+    k = np.arange(8) * 4                                     # all on slice 0
+    k = np.concatenate([k, k + 1, k + 2, k + 3])
+    held = np.tile(held, 4)
+    trips = (np.arange(1, 8) - 4) * 30.0
+    codes = (held[:, None] * 1e3 > trips[None, :] + np.array([2.5, 0, 0, 0, 0, 0, 0])).astype(int)
+    codes[k % 4 == 1, 0] = 1
+    got = tb.model_trip_points(held, codes, k)
+    assert got[0][0] == pytest.approx(-88.0)
+    assert got[0][1] == pytest.approx(-60.0) and got[0][3] == pytest.approx(0.0)
+    assert got[1][0] == pytest.approx(-100.0)
+    with pytest.raises(ValueError, match="slice 3"):
+        tb.model_trip_points(held[k % 4 != 3], codes[k % 4 != 3], k[k % 4 != 3])
 
 
 def test_breakpoint_free_transmitter_carries_the_pwl_points():
