@@ -5,7 +5,7 @@ PY      := .venv/bin/python
 CONFIG  := signoff/topvane.toml
 export TMPDIR ?= /tmp
 
-.PHONY: setup lane test pytest logic signoff channel clean
+.PHONY: setup lane lane-wire2 lane-split test pytest logic signoff channel clean
 
 setup: .venv/.stamp
 .venv/.stamp: requirements.txt
@@ -20,6 +20,14 @@ channel: setup
 lane: setup
 	$(PY) benches/topvane_bench.py lane --corner tt --dir build/lane_tt
 	@echo "eye plot: build/lane_tt/eye.png"
+
+# Outside the sign-off run: the lane with doubled wire loads at tt, and the lane's
+# two-transient split against one transient (64 UI at each corner).
+lane-wire2: setup
+	$(PY) benches/topvane_bench.py lane --corner tt --wire 2 --dir build/lane_tt_wire2
+
+lane-split: setup
+	for c in tt ss ff; do $(PY) benches/lane_split_check.py --corner $$c --dir build/lane_split_$$c || exit 1; done
 
 pytest: setup
 	$(PY) -m pytest -q tests
