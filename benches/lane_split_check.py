@@ -13,6 +13,7 @@ operating point.  The front end has no mismatch and its trims sit at code 0.
 import argparse
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -95,10 +96,14 @@ def main():
     tstop = tb.hold_times(s_hi, i0, t_best, t_s) + 320e-12
     fe = tb.ideal_front_end()
     options = tb.OPTIONS[tb.corner_process()]
-    split_stats = tb.run_segment(((0, i0, s_hi, phase_ps, tstop, bits, STEP, options,
-                                   STEP, 0.0, fe, cin), os.path.join(folder, "split"), "split"))
-    one_stats = tb.run_body((one_transient_deck(i0, s_hi, phase_ps, tstop, bits, fe, options),
-                             os.path.join(folder, "one"), "one"))
+    with ThreadPoolExecutor(2) as pool:
+        split_job = pool.submit(tb.run_segment, ((0, i0, s_hi, phase_ps, tstop, bits, STEP,
+                                                  options, STEP, 0.0, fe, cin),
+                                                 os.path.join(folder, "split"), "split"))
+        one_job = pool.submit(tb.run_body, (one_transient_deck(i0, s_hi, phase_ps, tstop, bits,
+                                                               fe, options),
+                                            os.path.join(folder, "one"), "one"))
+        split_stats, one_stats = split_job.result(), one_job.result()
     split = tb.read_wrdata(os.path.join(folder, "split", "seg.txt"))
     one = tb.read_wrdata(os.path.join(folder, "one", "seg.txt"))
 

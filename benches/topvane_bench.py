@@ -990,6 +990,7 @@ def model_stream(model, handover_symbol, n, trips, offset_mv):
     """The model's codes of stream symbols -PRE .. n - PRE - 1, the victim's PRBS7 phased so that
     stream symbol handover_symbol is the lane's symbol 0 (its period is 127); the aggressors
     run from their own seeds."""
+    sys.path.insert(0, os.path.join(ROOT, "tb"))
     import lane_replay
     pre = lane_replay.PRE
     total = MODEL_HISTORY + n + 64

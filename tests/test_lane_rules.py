@@ -225,3 +225,18 @@ def test_slice_brackets_guard_a_slice_whose_trip_point_is_off_nominal():
     assert figs["ref_code_mismatches"] == 1
     got = tb.slice_brackets(held, codes, k)
     assert all(lo <= hi for lo, hi in got.values())
+
+
+def test_model_stream_runs_into_the_lanes_symbol_zero_at_the_handover():
+    """The model's victim, phased for a hand-over at stream symbol h, runs on into the lane's
+    own symbols 0, 1, ... as one PRBS7 sequence."""
+    class Echo:
+        def codes(self, bits, lead, n, trips, offset_mv, seed):
+            return np.repeat(bits[0][lead:lead + n, None], 7, axis=1)
+
+    lane = tb.lane_bits(256)[0]
+    for h in (0, 32 * 2049, 32 * 2111):
+        got = tb.model_stream(Echo(), h, 32 + h, None, 0.0)[-32:, 0]
+        joined = np.concatenate([got, lane[tb.LEAD:tb.LEAD + 40]])
+        want = stimulus.prbs(7, tb.LEAD + 40)[tb.LEAD - 32:]
+        assert np.array_equal(joined, want), h
