@@ -1040,7 +1040,7 @@ def logic_on_codes(folder, model, codes, vic, cal_record_path, trips, offset_mv,
     print(f"lane_handover_symbol = {h}")
     print(f"lane_model_symbols = {h + lane_replay.PRE}")
     print(f"lane_cal_trims_held = {r['cal_trims_held']}")
-    print(f"lane_cal_oor_count = {bin(r['cal_oor']).count('1')}")
+    print(f"lane_rx_core_cal_oor_count = {bin(r['cal_oor']).count('1')}")
     for st in lane_replay.STATES:
         if f"seq_{st}_end_cycle" in r:
             print(f"lane_seq_{st}_end_cycle = {r[f'seq_{st}_end_cycle']}")
