@@ -286,10 +286,12 @@ def front_end(folder, seed=LANE_SEED, trims=None, extra=None):
              "Vdd vsup 0 {vdd}", "Vcal cal 0 0"]
     lines += [f"V{p} {p} 0 {{vdd}}" for p in ("ck0", "ck90", "ck180", "ck270")]
     lines += stimulus.bias_lines("ibias", "vsup")
-    # Nodes that only leakage defines (a trim's open side, cal_ref's decoder stacks, the
-    # T&H's xr) leave the matrix singular at ff; 1 pS a node to ground defines them, as in
-    # slice_resolve.sp, and moves no other node by more than 0.1 uV.
-    lines += [afe_line(trims), f".options klu rshunt={RSHUNT}", ".control"] + alters
+    # Nodes that only leakage defines (cal_ref's decoder stacks, the T&H's xr) leave the
+    # matrix singular at ff; 1 pS a node to ground defines them, as in slice_resolve.sp, and
+    # moves no other node by more than 0.1 uV.  The trims stay at code 0 here: they switch
+    # only capacitors, which carry no DC, and a calibrated trim's open side left the ff point
+    # unsolved even with rshunt.
+    lines += [afe_line(NO_TRIMS), f".options klu rshunt={RSHUNT}", ".control"] + alters
     lines += ["op",
               "let xg = v(xafe.xctle.xg)", "let xr = v(xafe.xctle.xr)",
               "let ofs = (v(xafe.cop) - v(xafe.con))*1000",
