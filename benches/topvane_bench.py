@@ -179,6 +179,7 @@ RSHUNT = "1e12"
 # At ff the operating point of the die leaves nodes that only leakage defines (see front_end):
 # the segments there carry rshunt as the balance does.
 OPTIONS = {"tt": ".options klu", "ss": ".options klu", "ff": f".options klu rshunt={RSHUNT}"}
+RAMP_TRIMS = {"ff"}     # corners whose segments raise the trims after the operating point
 # The reference window (design review G5): REF_UI symbols of one segment, after its warm-up,
 # simulated again at a 1 ps cap; the production segment's own waveform is the other side.
 REF_STEP = "1p"
@@ -251,11 +252,12 @@ LANE_SEED = "lane"      # benches/mismatch.py: one seed, one die, the same at ev
 NO_TRIMS = [0] * 168     # s<k>c<j> ts t4 t3 t2 t1 t0 in rx_afe's port order
 
 
-def afe_line(trims):
-    """rx_afe's instance line: pads, the bench phases, bias, cal and cal_thr, the trims, q0..q27."""
+def afe_line(trims, high="vsup"):
+    """rx_afe's instance line: pads, the bench phases, bias, cal and cal_thr, the trims (a set
+    bit on net `high`), q0..q27."""
     if len(trims) != 168 or set(trims) - {0, 1}:
         raise ValueError("168 trim bits of 0/1")
-    t = " ".join("vsup" if b else "0" for b in trims)
+    t = " ".join(high if b else "0" for b in trims)
     qs = " ".join(f"q{i}" for i in range(28))
     # cal and cal_thr (ct2 ct1 ct0) at 0: the lane's segments run in mission
     return f"Xafe padp padn ck0 ck90 ck180 ck270 ibias cal 0 0 0 {t} {qs} vsup 0 rx_afe"
@@ -442,7 +444,7 @@ def pad_lines(pad, t_r=0.0):
 
 
 def segment_deck(seg, i0, s_hi, phase_ps, tstop, pad, step, options=OPTIONS["tt"], t_r=0.0,
-                 fe=None):
+                 fe=None, ramp_trims=False):
     """The second transient of a segment: rx_afe with its pads driven from the first one (pad,
     see channel_deck), from segment-local time t_r (its time 0) to tstop; writes seg.txt with
     named columns (see the save line), time in the receiver's own frame (run_segment adds t_r)."""
@@ -451,7 +453,13 @@ def segment_deck(seg, i0, s_hi, phase_ps, tstop, pad, step, options=OPTIONS["tt"
     lines += bench_common((phase_ps - t_r * 1e12) % (stimulus.CK_PERIOD * 1e12), smooth=True)
     lines += pad_lines(pad, t_r)
     fe = fe or ideal_front_end()
-    lines += [afe_line(fe["trims"])] + fe["ic"]
+    if ramp_trims:
+        # the operating point with the die's trims stays unsolved at ff (rshunt or not), so
+        # the set trim bits rise in the first 20 ps, inside the receiver's warm-up
+        lines += ["Vtrim trim_on 0 PWL(0 0 20p {vdd})", afe_line(fe["trims"], "trim_on")]
+    else:
+        lines.append(afe_line(fe["trims"]))
+    lines += fe["ic"]
     if options:
         lines.append(options)
     vecs = " ".join(f"v(q{i})" for i in range(28))
@@ -497,7 +505,7 @@ def run_segment(args):
                    os.path.join(folder, "ch"), "ch"))
     pad = read_wrdata(os.path.join(folder, "ch", "pad.txt"))
     deck = lambda st: segment_deck(seg, i0, s_hi, phase_ps, tstop, pad, st, options,  # noqa: E731
-                                   t_r, fe)
+                                   t_r, fe, corner_process() in RAMP_TRIMS)
     first_try = {}
     try:
         stats = run_body((deck(step), folder, name), first_try)
