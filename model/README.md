@@ -21,13 +21,13 @@ Every module below is built and is used by the blocks and lane benches.
 | `link.py` | pulse responses at the ADC input (or held) by FFT, samples of any streams at any instant, PRBS7/11/15/31, Nyquist and 64/64 patterns |
 | `stat.py` | ISI (exact over a PRBS7 period) and crosstalk (largest cursors enumerated, the rest Gaussian) through the quantiser with Gaussian noise and jitter, FFE and DFE with the previous decision correct, bathtub, eye width at 1e-9 and the tap search |
 | `budget.py` | the vertical budget at the best instant +-0.15 UI and the post-equaliser eye height at 1e-9 |
-| `bench.py` | the benches' entry points `blocks_figures` and `lane_model`, bathtub.png and eye.png, and `case_samples` (held samples of a stated 16 or 20 dB case at a flat front-end gain) for tb/test_rx_core_train.py |
+| `bench.py` | the benches' entry points `blocks_figures` and `LaneModel`, bathtub.png and eye.png, and `case_samples` (held samples of a stated 16 or 20 dB case at a flat front-end gain) for tb/test_rx_core_train.py |
 | `gain.py` | a flat gain after the CTLE, scanned, for the cursor and gain split |
 
 Standalone, `python3 model/topvane/bench.py RUN_FOLDER` runs blocks_figures on decks already run
 (the folder holds ctle_ac/ctle_ac.txt and a DECK.figs of `name = number` lines a deck, the last
 part of its name the corner), and `python3 model/topvane/gain.py RUN_FOLDER` runs the gain scan.
-A blocks_figures call costs 15-21 CPU s and a lane_model call 6-14 s.
+A blocks_figures call costs 15-21 CPU s and building a LaneModel 6-14 s.
 
 tests/test_model.py (about 3 s) holds dsp bit-exact against tb/models.py, the CTLE fit against a
 known rational response, the vectorised ladder against rlgc.ladder_yparams (which
@@ -36,35 +36,34 @@ Carlo within 3 %, and checks that a run without the CTLE's .ac fails.
 
 ## 2 Interfaces
 
-`blocks_figures(results, folder, corner)` is called at the end of the blocks bench
-(benches/topvane_bench.py).
-- Inputs are `results[deck][figure]` of this run's block decks and `folder/ctle_ac/ctle_ac.txt`
-  (Hz, real and imaginary of the differential v(ADC input)/v(pad), written by ctle_ac.sp). It
-  requires `th_ts.t_s_ps`, `th_bw.th_bw_ghz` and at least one of `ctle_noise_mv_rms` and
-  `ctle_noise_hand_mv_rms`, and takes the larger noise figure, naming it. It takes
-  `adc_trip_1_mv` to `adc_trip_7_mv` (adc_thresholds.sp), `ctle_offset_sigma_mv` (ctle_ac.sp)
-  and `ctle_cin_ff` (return_loss.sp), all of which the blocks bench prints. A missing required
-  input raises, and the bench fails.
-- Figures are `eye_width_ui` (the row: worst aggressor phase, case 1 and 2 offsets, 1e-9),
-  `xtalk_eye_loss_pct`, `eye_width_20db_ui`, `eye_width_fext30_ui` to `eye_width_fext39_ui`,
-  `model_best_instant_ps`, `model_phase_ps` (best instant less t_s), `model_h_m1_mv`,
-  `model_h0_mv`, `model_h1_mv`,
-  `budget_{h0,isi,clipping,quantisation,crosstalk,offset,ctle_offset,noise,margin}_mv`,
-  `eye_width_linear_ui` (R6, no quantiser), `eye_width_noxtalk_ui`, `model_eye_width_phase0_ui`
-  to `phase7_ui` (the aggressor phase in eighths of a UI), `model_worst_phase_ui`,
-  `model_tap_cm1/cp1/h1`, `model_noise_mv_rms`, `model_ctle_offset_3sigma_mv`,
-  `model_ctle_fit_err_pct` and `model_cpu_s`.
-- Files are `folder/bathtub.png` (with and without the quantiser, and without aggressors) and
+`blocks_figures(results, folder, corner)` (benches/topvane_bench.py, end of `blocks()`):
+- inputs: `results[deck][figure]` of this run's block decks; `folder/ctle_ac/ctle_ac.txt` (three
+  columns: Hz, real, imaginary of v(ADC input)/v(pad), differential; written by ctle_ac.sp);
+  `th_ts.t_s_ps`, `th_bw.th_bw_ghz`, `th_bw.th_ktc_mv` (kT/C of the hold nodes, differential),
+  `return_loss.ctle_cin_ff` (the CTLE's input a side at 8 GHz); `ctle_noise_mv_rms` and/or
+  `ctle_noise_hand_mv_rms` (the larger is used and named); optional `adc_trip_1_mv` ..
+  `adc_trip_7_mv` (any deck, ADC input) and `ctle_offset_sigma_mv` (ctle_ac.sp, at the ADC
+  input). A missing required input raises, and the bench fails.
+- figures: `eye_width_ui` (the row: worst aggressor phase, case 1 and 2 offsets, 1e-9),
+  `xtalk_eye_loss_pct`, `eye_width_20db_ui`, `eye_width_fext30_ui` .. `eye_width_fext39_ui`,
+  `model_best_instant_ps`, `model_phase_ps` (= best - t_s), `model_h_m1_mv`, `model_h0_mv`,
+  `model_h1_mv`, `budget_{h0,isi,clipping,quantisation,crosstalk,offset,ctle_offset,noise,margin}_mv`,
+  `eye_width_linear_ui` (R6: no quantiser), `eye_width_noxtalk_ui`, `model_eye_width_phase0_ui` ..
+  `phase7_ui` (the sweep, eighths of a UI), `model_worst_phase_ui`, `model_tap_cm1/cp1/h1`,
+  `model_noise_mv_rms`, `model_ktc_mv`, `model_ctle_cin_ff`, `model_ctle_offset_3sigma_mv`,
+  `model_ctle_fit_err_pct`, `model_cpu_s`.
+- files: `folder/bathtub.png` (with and without the quantiser, and without aggressors),
   `folder/eye.png` (ADC input, noise off, aggressors at the worst phase).
 
-`lane_model(ctle_ac_path, t_s_ps, th_bw_ghz, thresholds_mv, corner, bits, lead, symbols=None)`
-is called by the lane bench. bits holds the victim's and the two aggressors' bits (uint8, as
-`lane_bits()` makes them) with symbol 0 at element `lead`, and `symbols` is the (first, end)
-range of the checked symbols (default 1024, 3168, the full stream). It returns
-`best_instant_ps` (a transmitter bit's start to the best post-equaliser instant at the ADC input,
-aggressors synchronous, DFE included), and the R12 eye at the ADC input over those symbols:
-`eye_height_mv`, `eye_best_instant_ps`, `mean_spread_mv`, `h_m1_mv`, `h0_mv`, `h1_mv`, with
-`eye_width_ui` and `taps`.
+`LaneModel(results, folder, corner)` (benches/topvane_bench.py, `lane_model`): the same inputs
+as blocks_figures without the stated offsets (case 2 off, no 3-sigma CTLE offset: the lane's die
+has its own). `best_s` is the best post-equaliser instant from a transmitter bit's start
+(aggressors synchronous, DFE included; the lane's phase is this less t_s). `eye(bits, lead,
+(first, end))` gives the R12 eye at the ADC input over those symbols (`eye_height_mv`,
+`eye_best_instant_ps`, `mean_spread_mv`, `h_m1_mv`, `h0_mv`, `h1_mv`). `codes(bits, lead, n,
+trips_mv, offset_mv, seed)` gives the comparator outputs that rx_core trains on: held samples at
+`best_s` with the transmitter and clock jitter, the CTLE noise and kT/C, the die's CTLE offset and
+1.5 mV of noise a comparator, through each slice's trip points (4 x 7, mV).
 
 ## 3 Assumptions
 
@@ -75,12 +74,12 @@ noise and offset.
 |---|---|
 | Transmitter random jitter | 0.3 ps rms |
 | Sampling clock random jitter | 0.5 ps rms |
-| kT/C | 0.81 mV rms, a fixed value (design review H9) |
+| kT/C | th_bw's th_ktc_mv of the run (hold nodes, differential), printed as model_ktc_mv |
 | Comparator noise | 1.5 mV rms |
 | Error rate | 1e-9, Q = 6.0 |
 | Comparator offset (case 2) | 12 mV + abs(j - 4) x 1.5 mV on every threshold, towards closing the eye |
 | CTLE offset (case 1) | 3 x ctle_offset_sigma_mv, moving all three samples towards the threshold |
-| CTLE input capacitance | ctle_cin_ff of the run in blocks_figures, a fixed 19 fF in lane_model (design review H9) |
+| CTLE input capacitance | return_loss's ctle_cin_ff of the run, printed as model_ctle_cin_ff |
 
 The model rests on these assumptions.
 - The aggressors' bits are independent (PRBS11 and PRBS15 are long). Their four largest-effect
