@@ -34,31 +34,40 @@ def probe_deck():
     return "\n".join(lines) + "\n"
 
 
-_probe_cpu = None
+_samples = []
+
+
+def run_probe():
+    """CPU seconds of one probe run on this machine, in an ngspice slot."""
+    folder = tempfile.mkdtemp(prefix="tv_speed_")
+    with open(os.path.join(folder, ".spiceinit"), "w") as f:
+        f.write(f"set num_threads=1\nosdi {spice.OSDI}\n")
+    with open(os.path.join(folder, "probe.sp"), "w") as f:
+        f.write(probe_deck())
+    slot = spice.take_slot()
+    try:
+        with open(os.path.join(folder, "probe.log"), "w") as log:
+            p = subprocess.Popen(["ngspice", "-b", "probe.sp"], cwd=folder, stdout=log,
+                                 stderr=subprocess.STDOUT)
+            _, status, ru = os.wait4(p.pid, 0)
+    finally:
+        slot.close()
+    text = open(os.path.join(folder, "probe.log"), errors="replace").read()
+    if os.waitstatus_to_exitcode(status) or "DONE" not in text.split():
+        raise RuntimeError(f"the speed probe failed in {folder}")
+    return ru.ru_utime + ru.ru_stime
+
+
+def sample():
+    """One more probe run; a bench takes one as it starts and one as it reports."""
+    _samples.append(run_probe())
 
 
 def probe_cpu_s():
-    """CPU seconds of one probe run on this machine (run once a process, in an ngspice slot)."""
-    global _probe_cpu
-    if _probe_cpu is None:
-        folder = tempfile.mkdtemp(prefix="tv_speed_")
-        with open(os.path.join(folder, ".spiceinit"), "w") as f:
-            f.write(f"set num_threads=1\nosdi {spice.OSDI}\n")
-        with open(os.path.join(folder, "probe.sp"), "w") as f:
-            f.write(probe_deck())
-        slot = spice.take_slot()
-        try:
-            with open(os.path.join(folder, "probe.log"), "w") as log:
-                p = subprocess.Popen(["ngspice", "-b", "probe.sp"], cwd=folder, stdout=log,
-                                     stderr=subprocess.STDOUT)
-                _, status, ru = os.wait4(p.pid, 0)
-        finally:
-            slot.close()
-        text = open(os.path.join(folder, "probe.log"), errors="replace").read()
-        if os.waitstatus_to_exitcode(status) or "DONE" not in text.split():
-            raise RuntimeError(f"the speed probe failed in {folder}")
-        _probe_cpu = ru.ru_utime + ru.ru_stime
-    return _probe_cpu
+    """Mean CPU seconds of this process's probe runs (one is run if there is none yet)."""
+    if not _samples:
+        sample()
+    return sum(_samples) / len(_samples)
 
 
 # ---- Budgets -------------------------------------------------------------------------------
@@ -68,7 +77,11 @@ def reference_seconds(cpu_s):
 
 
 def report(name, cpu_s, budget_s):
-    """Print a bench's CPU against its budget (reference seconds); True when within it."""
+    """Print a bench's CPU against its budget (reference seconds); True when within it.  The
+    machine's load changes the probe's cost by up to 1.7x, so the probe is run again here and
+    averaged with the run at the bench's start."""
+    if len(_samples) < 2:
+        sample()
     ref = reference_seconds(cpu_s)
     print(f"{name}_cpu_s = {cpu_s:.1f}")
     print(f"{name}_cpu_reference_s = {ref:.1f}")

@@ -51,6 +51,8 @@ BLOCK_DECKS = [
     # the calibration level at each threshold, four slices, cal_ref and the ladder (G3, R1)
     ("cal_levels", True, ["cal_level_error_mv", "cal_settle_ns", "cal_cm_vs_mission_mv"]
      + [f"cal_level_{j}_mv" for j in range(1, 8)]),
+    # the CTLE offset loop's start-up from an empty Cx against seq's start-up wait (H3)
+    ("ctle_startup", False, ["ofs_t1_big_us", "ofs_left_wait_big_mv"]),
 ]
 
 
@@ -1107,9 +1109,11 @@ def plot_eye(folder, kk, ctle, segs, t_best, vic):
 # the offset bench the next (calibration, then the bisections after trim); the block decks are
 # short and fill the cores around them.
 PRIORITY = {"lane": 3, "offset": 2, "blocks": 1}
-# The lanes that the sign-off run simulates, (corner, wire): every corner with the stated wire
-# loads.  The lane with doubled wire loads runs once outside it (make lane-wire2).
-LANE_SIGNOFF = {("tt", 1.0), ("ss", 1.0), ("ff", 1.0)}
+# The lanes that the sign-off run simulates, (corner, wire).  The full lane with its die costs
+# about 9,600 CPU s at tt on a machine 1.4x slower than the reference one, so the sign-off run
+# holds tt alone; ss and ff run standalone (--corner) and their rows stay pending.  The lane with
+# doubled wire loads runs once outside it (make lane-wire2).
+LANE_SIGNOFF = {("tt", 1.0)}
 # CPU budgets in the reference machine's seconds (benches/speed.py), calibration included
 LANE_BUDGET_S = {"tt": 6000, "ss": 6000, "ff": 9000}
 LANE_CAL_BUDGET_S = {"tt": 2000}
@@ -1186,6 +1190,7 @@ def main():
                 trips = {int(j): float(v) for j, v in json.load(f).items()}
         seed = None if a.seed == "none" else a.seed
         lane_ran = True
+        speed.sample()
         failed = lane(folder, segments=a.segments, stream=stream, corner=a.corner, jobs=a.jobs,
                       step=a.step, options=a.options, trips_mv=trips, seed=seed,
                       ctle_extra=ctle_pairs_3sigma() if a.ctle_3sigma else None)
