@@ -370,7 +370,7 @@ below.
      - high
      - Servo and bias devices sized for mismatch, one servo tail.
      - the ladder's step and centre under the stated mismatch in the blocks bench
-     - open (f6_trim_range)
+     - open (review_H4, f6_trim_range)
    * - H5
      - On a mismatched die the CTLE's output common mode sits up to 27 mV from cal_ref's 5/7
        vdd, about 12 mV at the outer thresholds, and no calibrating deck carries the die's CTLE.
@@ -378,35 +378,38 @@ below.
      - cal_ref centred on the CTLE's own output common mode, the CM loops sized for mismatch,
        the calibrating decks carrying the die's CTLE.
      - offset.residual_mv at every corner, blocks.r1_buf_cm_diff_mv with mismatch
-     - open, offset_residual missed on three of eight dies at tt (offset_residual, cal_cm_ss)
+     - open, offset_residual missed on three of eight dies at tt (review_H5, offset_residual,
+       cal_cm_ss)
    * - H6
      - th_ts and th_bw drive the T&H at 0.5 V and comp_resolve at 0.25 V at every corner,
        while the T&H input sits at 0.475-0.525 V and vcm_lad at 0.17 V at ss.
      - medium
      - Each deck drives its block at the corner's own common mode.
      - blocks.t_s_ps, blocks.th_bw_ghz, blocks.resolve_ps
-     - open
+     - open (netlist_parasitics)
    * - H7
      - The lane's split into a channel transient and a receiver transient is never compared with
        one transient of both.
      - medium
      - A 64-UI window at each corner run both ways once, held values within 1 mV.
-     - a run of that window at each corner, recorded in doc/datasheet.md
-     - open
+     - ``make lane-split`` (benches/lane_split_check.py), every transient at 1 ps: held values
+       0.024 / 0.028 / 0.113 mV apart at tt / ss / ff, no code differs
+     - fixed
    * - H8
      - cal_trims_match compares rx_core's trims with a record rebuilt from the same trims, and
        lane_q_window_disagreements is printed but never judged.
      - medium
      - Independent quantities compared, or the figure dropped, and the disagreements judged.
-     - lane.cal_trims_match, lane.lane_q_window_disagreements
-     - open
+     - lane.lane_q_window_disagreements must be 0; lane_cal_trims_match is dropped
+     - fixed
    * - H9
      - The model fixes kT/C at 0.81 mV and the CTLE's input capacitance at 19 fF where the run
        has figures.
      - low
      - Both taken from the run's block figures.
-     - blocks.eye_width_ui (the link model's inputs)
-     - open
+     - th_bw's th_ktc_mv and return_loss's ctle_cin_ff, printed by the model as model_ktc_mv
+       and model_ctle_cin_ff
+     - fixed
    * - H10
      - The datasheet's training trace showed a failing run, with c+1 and h1 on their rails.
      - low
@@ -421,7 +424,8 @@ below.
        dies at tt and one at ss and ff, CPU budgets for each bench and corner, CI within 90
        minutes on the slower machine.
      - the CPU seconds that each bench prints, the CI minutes of each run
-     - open, the lane and the offset bench run at tt only (offset_cpu, corners, prbs7_errors)
+     - open: the lane trains on the model's codes and simulates only its checked stream, but the
+       lane and the offset bench run at tt only (review_H11, cpu_budgets, offset_cpu)
    * - H12
      - The 20 dB, gain -20 % case left 3 errors in 33,056 bits, and counted in logic_failures it
        would hold that row open and hide a new failure.
@@ -437,4 +441,4 @@ below.
      - high
      - The settle window sized for ss, the balance point solved as slice_resolve's is.
      - ``benches/topvane_bench.py lane --corner ss --stream full --seed lane``, and the same at ff
-     - open (prbs7_errors, corners)
+     - open: the ff balance point repaired, no full ss or ff lane run since (review_H13)
