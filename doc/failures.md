@@ -76,6 +76,17 @@ channel, the logic, the model and the benches, with the newest entry last in eac
   equal Vsd: the step spans 29.84-30.26 mV over the corners.
 - **Servo offset at ss.** Single-device inputs left a servo gain of about 5 and 1.6 mV of centre
   error at ss; stacked loads made it worse (7 mV). Fix: three input devices in series: 0.6 mV.
+- **Ladder centre servo at ss, a resize for mismatch (not in the tree).** Large slvt and lvt input
+  stacks ran in deep subthreshold at 105 C with 50-85 mV across them, so the servo's gain
+  collapsed and the centre error at ss was 4.6-7.5 mV. Fix: rvt inputs and lvt loads with 100 mV
+  of degeneration (-0.45 / 0.07 / -0.63 mV at tt / ss / ff). The resized servo then overshoots
+  36-48 % on a 5 mV step of vcm_lad (under 3 % before), and its mismatched operating point fails
+  at ff on two dies: not fixed, so the resize waits (signoff/pending, review_H4).
+- **Ladder OTA offset at ss, the same resize.** A 256-fin slvt pair left about 35 mV across itself
+  at ss, 16.8 mV of offset (step +7 %). Fix: rvt pair, 200 mV of degeneration on the copy mirrors
+  and 100 mV on the loads (about 2 mV at ss).
+- **CTLE CM OTA, the same resize.** An 800-fin slvt pair at 20 uA sat at Vgs 72 mV and left N10 in
+  triode, moving the nominal CM by -8 mV. Fix: rvt pair and lvt mirror (-0.6 to -0.8 mV).
 
 ## 4 T&H and clock buffer
 
@@ -102,6 +113,11 @@ channel, the logic, the model and the benches, with the newest entry last in eac
   maximum() and minimum().
 - **Droop test missed leakage.** The first droop hold sat at 0 V differential, so leakage between
   the hold sides did not show. Fix: an extra hold at -100 mV.
+- **th_ts's operating point with its seven comparators (not in the tree).** With the real
+  comparators on the T&H, the bench phase started low, so cmpck was high and seven latches were
+  evaluating in the operating point: gmin and source stepping failed. Fix: the phase starts high
+  with the same edges from its first fall. th_bw at ff needed KLU and rshunt = 1e12, and
+  cal_levels at ff rshunt, once the phases came through 50 ohm drivers.
 
 ## 5 Comparator
 
@@ -132,6 +148,13 @@ channel, the logic, the model and the benches, with the newest entry last in eac
   (16.3 mV) and the latch (13.9 mV). Larger pairs (24/26 fins) gave 19.1 mV but doubled the
   T&H's load and took 2 mV from adc_thresholds (5.75 mV tt); larger latch pairs did not lower it
   (23.9, 23.5 mV).
+- **Resolve time with diffusion capacitance and real loads (not in the tree).** With 0.0153 fF a
+  fin on every drain and source (fitted from the kit's extracted inverters), the stated wire load
+  on every net and comp_resolve driven through 400 ohm at vcm_lad's own common mode, resolve rose
+  to 39.2 ps at tt and 54.6 ps at ss (38 and 50 budgeted), and to 66.1 ps at ss with doubled
+  wires, over comparator_resolve_wire2's 60 ps (58.0 before). Cause: the latch nodes carry 0.5-1.2
+  fF more and ss's common mode is 0.205 V, not the fixed 0.25 V. Not fixed: a stronger latch tail
+  or a higher preamp output common mode is the candidate (signoff/pending, netlist_parasitics).
 
 ## 6 ADC transfer (design review F1)
 
@@ -375,6 +398,18 @@ channel, the logic, the model and the benches, with the newest entry last in eac
   Eight copies of ld_k a slice in the RTL were merged back into one by Yosys (opt_merge, `keep`
   on the register did not stop it) and were dropped. Fix: the estimate places the cells and
   buffers high-fanout nets as the flow will (tb/sta_rx_deser.py): +3.5 ps worst at SLVT SS.
+- **rx_data and rx_err unknown after power-on.** test_reset_outputs_resolvable, which checks
+  every output port of rx_core for X or Z on every half cycle from power-on, found rx_data and
+  rx_err unknown for the first cycles. Cause: dfe's d and err had no reset and loaded on every
+  cycle. Fix: both cleared by rst_n and loaded on valid words only.
+- **A register calibration in MISSION counted errors (design review H2).** With the hold tied off,
+  CMD cal_start in MISSION counted 595 errors and 85 relocks. Fix: while offset_cal is busy, and
+  16 cycles after, sslms freezes, prbs_chk skips the words (staying in phase) and, for a register
+  calibration, seq's counts stop: 0 errors, 0 relocks.
+- **The logic bench doubled in cost with seq's start-up wait.** The lane replay's runs each
+  simulate 100,000 clk_core cycles of WAIT (1,095 CPU s for 8 tests). Cause: the replay shifted a
+  168-bit trim history every UI. Fix: a ring written only while cal is high (435.8 CPU s); the
+  logic bench is still 1,077 CPU s against 580 before.
 
 ## 13 Logic: eye scan (rtl/eye_scan.sv)
 
@@ -439,6 +474,15 @@ channel, the logic, the model and the benches, with the newest entry last in eac
   first post-cursor is positive, as rx_core's test_bringup does); the time-outs reset to the
   architecture's budgets (TO_CAL 4096, TO_TRAIN 2048, TO_LOCK 256; they were 2^20, 2^16, 2^12).
   After it the three 16 dB cases pass; 20 dB at gain 0.8 keeps 3 errors in 33,056 bits.
+- **The ff operating point with the calibrated trims (design review H13).** The balance point and
+  the segments' operating point failed at ff (singular matrix, then timestep too small at ibias),
+  even with rshunt. Cause: a calibrated trim's open side is defined only by leakage. Fix: the
+  balance point uses trims at code 0 (trims switch only capacitors) and the ff segments raise their
+  set trim bits in their first 20 ps; checked on one short segment, no full ff lane since.
+- **Inner trip points cannot be measured from the transistor stream.** With training on the model,
+  the model's codes need each slice's trip points, and at tt no held value fell between -60 and
+  +45 mV, so comparators 3-5 had 86.7 mV wide bounds. Fix: each trip point is the point of its
+  measured bounds nearest its calibration level.
 
 ## 17 Link model
 
@@ -529,6 +573,15 @@ channel, the logic, the model and the benches, with the newest entry last in eac
   stream held 4 words; the checker takes one to lock and seq's LOCK needs LOCK_HOLD = 8 locked
   words before MISSION (the short stream, 256 + 256 symbols, had 8). Fix: every stream leaves
   >= 12 words after training (stream_rules): short 128 + 384, check 64 + 384.
+- **A one-transient offset bench (not in the tree).** Four failures while building it: d_cosim
+  passes on only value changes, so a controller state set at declaration never reached the deck
+  and the whole calibration ran in mission (fix: set it 1 ps in); Icarus took an edge of any bit
+  for `@(posedge ck[k])` with a variable k, so bisections read a slice period early (fix:
+  constant-select tasks); `stop when v(done)` on an unsaved node printed "no such node" every step
+  (fix: save it); and the operating point in cal is not the clocked steady state, so the level
+  moved 0.4-0.7 mV once the clocks started and failed the 0.1 mV settle check at every corner (fix:
+  an entry hold of 7 / 9 / 6 cycles at tt / ss / ff, sized from those runs' waveforms and not yet
+  run). It stays out of the tree until a run passes its settle checks and keeps the residual.
 
 ## 19 Benches
 
