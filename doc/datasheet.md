@@ -31,8 +31,11 @@ T&Hs open their inputs and hold cal_ref's level for threshold j while the ladder
 mission, so a comparator's trim absorbs its own offset, the gain mismatch of its pairs at the
 outer thresholds and the ladder's tap error. offset_cal searches the four comparators of one
 threshold (one a slice) at once, with a binary search of six trials on each signed trim, and
-flags any trim that saturates (cal_oor). The bring-up sequencer seq then trains sslms on live
-data, waits for the PRBS checker to hold its lock and enters mission.
+flags any trim that saturates (cal_oor). The bring-up sequencer seq first waits for the CTLE's
+offset loop to settle, then calibrates all seven thresholds, trains sslms on live data, waits for
+the PRBS checker to hold its lock and enters mission. A calibration started from the register
+(CMD cal_start) in mission freezes sslms and holds the checker and seq's counts while it runs,
+so it counts no error and no relock.
 
 This scheme first ran in the self-calibrating lane, the third step of the work, and its first
 sign-off run was made at commit 4df51ab. There the transistor lane calibrated its own
@@ -44,13 +47,17 @@ The bring-up steps and their limits, in clk_core cycles, are as follows.
 | Step | Leaves when | Limit (reset value) |
 |---|---|---|
 | RESET | start, or seq_auto = 1 | - |
-| CAL | offset_cal reports cal_done | TO_CAL 4096, then FAIL |
+| WAIT | TO_WAIT cycles have passed (the CTLE's offset loop settles) | TO_WAIT 100,000 (200 us) |
+| CAL | offset_cal reports cal_done (thresholds 1-7) | TO_CAL 4096, then FAIL |
 | TRAIN | TO_TRAIN cycles have passed (fast gear for the first half) | TO_TRAIN 2048 |
 | LOCK | the checker stays locked for 8 words in a row | TO_LOCK 256, then FAIL |
 | MISSION | the checker loses lock (back to LOCK) | - |
 
 A calibration of all seven thresholds takes 294 cycles (42 a threshold). Adaptation goes on in
-LOCK and MISSION at the finest gear.
+LOCK and MISSION at the finest gear. TO_WAIT's reset value covers the offset loop's start-up from
+an empty filter capacitor at ss on a die whose stage-1 tails sit 3 sigma apart: within 1 % of its
+settled offset after 157 us, 0.03 mV left at 200 us (benches/decks/ctle_startup.sp, standalone
+on 9b636d6).
 
 ### 1.3 Front end
 
@@ -85,7 +92,7 @@ latencies and the register map.
 | ffe | c0 = +16, c-1 and c+1 of 6 bits signed, 11-bit output |
 | dfe | one tap h1, level and offset, the decision loop as a prefix scan over the word |
 | sslms | sign-sign LMS of c-1, c+1, h1, level and offset with four gears and a freeze, its error slicer dithered by one ADC code while it adapts |
-| offset_cal | the per-comparator search at each threshold, range set by CAL_CTRL |
+| offset_cal | the per-comparator search at each threshold, thresholds 1-7 for seq's calibration and CAL_CTRL's range for the register's |
 | prbs_gen, prbs_chk | PRBS7/9/11/15/23/31, Nyquist clock and 64 ones + 64 zeros. The checker never locks on an all-zero register |
 | eye_scan | a second decision at an offset threshold, counting disagreements with the main decision |
 | regs | APB3 register block on pclk = rx_clk |
@@ -547,10 +554,14 @@ machines measured.
 | blocks | CTLE .ac and .noise, return loss, T&H t_s and bandwidth, comparator resolve alone and in the slice, trip points in the assembled slice, the R1 operating points, cal_ref's levels, then the link model | tt, ss, ff, and the three with doubled wires without the R1 and cal_ref decks | 1000 s a corner |
 | offset | offsets before and after trim of every comparator on named dies in mission, offset_cal closed loop through d_cosim, F6's trim range | tt (die-1, die-2) | 3000 s a die, 4500 at ff |
 | lane | the die's calibration, rx_core's bring-up on the model's samples of that corner, then the whole transistor deck with channel and aggressors for at least 2032 checked bits | tt | 6000 s at tt and ss, 9000 at ff, calibration 2000 at tt, 3 s a simulated UI |
-| logic | every unit's cocotb tests on Icarus, among them training from reset on codes the model makes | no corner | a time-out of 30 minutes |
+| logic | every unit's cocotb tests on Icarus, among them training from reset on codes the model makes | no corner | a time-out of 45 minutes |
 
 CI aims at 30 minutes and must stay within 90 minutes on the slower machine. Machines of this
-kind differ by about 2.3 times in CPU seconds, so the budgets hold on the slower one.
+kind differ by more than 2 times in CPU seconds, so the budgets are stated in the reference
+machine's seconds. benches/speed.py converts a bench's CPU seconds with a fixed probe (a 51-stage
+ring oscillator of kit devices) run at the bench's start and end, and the lane prints its CPU in
+reference seconds beside its budget. The probe's cost moves up to 1.7 times with the machine's
+load, so the budgets are printed and not yet gated (signoff/pending, cpu_budgets).
 
 The lane's checker counts errors after lock, and the run fails if the checker is not locked
 throughout, relocks, or disagrees with a direct comparison of the decisions with the sent PRBS7
@@ -600,8 +611,16 @@ the phase period, for check-stream lanes at commit c386da1.
 | ff | 2.5 ps | | | | stopped, "timestep too small" |
 
 A segment that ngspice cannot carry at its cap runs once more at 1 ps, and the lane prints how
-many did (lane_segments_rerun_at_1ps). The two-transient split has not been compared with one
-transient of channel and receiver together (design review H7).
+many did (lane_segments_rerun_at_1ps). The two-transient split was compared with one transient
+of channel and receiver together (design review H7) by `make lane-split`
+(benches/lane_split_check.py), a 64-UI window at each corner without mismatch and every
+transient at 1 ps, run once standalone at 5d9c4f8. The table below gives the worst differences.
+
+| Corner | Held values (mV) | CTLE output (mV) | Codes that differ |
+|---|---|---|---|
+| tt | 0.024 | 0.024 | 0 |
+| ss | 0.028 | 0.033 | 0 |
+| ff | 0.113 | 0.488 | 0 |
 
 ### 4.3 Logic
 
@@ -610,8 +629,10 @@ each results.xml, fails a skip and checks its totals against cocotb's own summar
 case that stays in is named in tb/listed_misses with its pending key and printed apart as a
 miss, and a listed case that passes or does not run is a failure (design review H12). The cases
 where calibration cannot succeed (q stuck at 0 or 1) are tb/test_offset_cal.py::test_dead_front_end
-and tb/test_rx_core.py::test_seq_timeouts. A reset test of rx_core that fails on any unknown
-output, as the specification asks, is not built as a test of its own. The logic's OpenROAD flow
+and tb/test_rx_core.py::test_seq_timeouts. tb/test_rx_core.py::test_reset_outputs_resolvable is the reset test. It
+starts from an all-unknown simulator and fails on any unknown or floating bit of any output port
+of rx_core, checked every half cycle for 440 cycles through reset, seq's start-up wait and into
+calibration. The logic's OpenROAD flow
 on asap7 is not built, so no routed timing exists. The pre-route timing estimates in
 rtl/README.md are placed but not routed.
 
