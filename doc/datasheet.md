@@ -171,13 +171,15 @@ section "Register block".
 ## 3 Results
 
 Every figure of sections 3.1 to 3.6 comes from one run, `signoff run signoff/topvane.toml` as
-.ci/run made it on a clean clone at commit c0d6418 (23 minutes on 8 cores, verdict SIGNOFF OPEN,
-`make pytest` 85 passed beside it). Its tables were written by `python3 doc/tables.py
-build/signoff/topvane` from the bench logs. In that run the lane and the offset bench ran at tt
-only, and a dash marks a figure the run did not print. "Schematic" is pre-layout transistor
-simulation in ngspice 45 with BSIM-CMG through OSDI, with the stated wire loads. "Model" is the
-link model (model/topvane/) on that run's block figures, and "RTL" is the logic in Icarus. Later
-sections name their own runs.
+.ci/run made it on a clean clone at commit 662943d (72 minutes on 8 cores, 03:54-05:07 UTC on
+2026-12-22, verdict SIGNOFF OPEN, `make pytest` 91 passed beside it with 546.5 CPU s). Its tables
+were written by `python3 doc/tables.py build/signoff/topvane` from the bench logs. In that run
+the lane and the offset bench ran at tt only, and a dash marks a figure the run did not print.
+The machine of that run was slower than those of earlier runs: the lane cost 2.484 CPU s a
+simulated UI, against 0.634 in the run at c0d6418 on the same front-end netlists. "Schematic" is
+pre-layout transistor simulation in ngspice 45 with BSIM-CMG through OSDI, with the stated wire
+loads. "Model" is the link model (model/topvane/) on that run's block figures, and "RTL" is the
+logic in Icarus. Later sections name their own runs.
 
 ### 3.1 Specification rows
 
@@ -223,7 +225,7 @@ model's eye width is at 1e-9 with the stated noise, jitter and offsets of sectio
 budget lines are at the best instant +-0.15 UI. The rows from "Link model" down are model
 figures and the rest are schematic figures.
 
-<!-- generated: python3 doc/tables.py build/signoff/topvane in the CI clone at c0d6418 -->
+<!-- generated: python3 doc/tables.py build/signoff/topvane in the CI clone at 662943d -->
 
 | Figure (blocks bench) | tt | ss | ff | tt_wire_2 | ss_wire_2 | ff_wire_2 |
 |---|---|---|---|---|---|---|
@@ -262,80 +264,96 @@ figures and the rest are schematic figures.
 |   settling to 0.25 mV after a cal_thr change (ns) | 1.075 | 1.2 | 0.95 | - | - | - |
 |   buffer output CM in cal against mission (mV) | 5.082 | 14.79 | 3.523 | - | - | - |
 |   cal_ref supply (uW) | 70 | 54.97 | 90.78 | - | - | - |
-| Link model: eye width at 1e-9, worst aggressor phase (UI) | 0.3479 | 0.263 | 0.3963 | 0.338 | 0.2471 | 0.389 |
+| Link model: eye width at 1e-9, worst aggressor phase (UI) | 0.3481 | 0.2616 | 0.3979 | 0.3383 | 0.2455 | 0.3907 |
 |   worst aggressor phase (UI) | 0 | 0 | 0 | 0 | 0 | 0 |
-|   without aggressors (UI) | 0.6779 | 0.6423 | 0.7025 | 0.6732 | 0.6355 | 0.6982 |
-|   without the quantiser (R6) (UI) | 0.5058 | 0.2369 | 0.5224 | 0.478 | 0.4276 | 0.5287 |
-|   FEXT -30 dB (UI) | 0.3593 | 0.2694 | 0.4168 | 0.3507 | 0.2516 | 0.4076 |
-|   FEXT -33 dB (UI) | 0.5053 | 0.4369 | 0.5626 | 0.4988 | 0.4262 | 0.5547 |
-|   FEXT -36 dB (UI) | 0.5891 | 0.5274 | 0.6165 | 0.5816 | 0.5198 | 0.6119 |
-|   FEXT -39 dB (UI) | 0.6188 | 0.5819 | 0.6629 | 0.6172 | 0.5727 | 0.6558 |
+|   without aggressors (UI) | 0.678 | 0.6419 | 0.7032 | 0.6733 | 0.632 | 0.6989 |
+|   without the quantiser (R6) (UI) | 0.4779 | 0.433 | 0.5537 | 0.4782 | 0.4267 | 0.5135 |
+|   FEXT -30 dB (UI) | 0.3595 | 0.2683 | 0.4184 | 0.3509 | 0.2504 | 0.4092 |
+|   FEXT -33 dB (UI) | 0.5055 | 0.4359 | 0.5637 | 0.499 | 0.4257 | 0.556 |
+|   FEXT -36 dB (UI) | 0.5892 | 0.5268 | 0.6173 | 0.5817 | 0.5199 | 0.6157 |
+|   FEXT -39 dB (UI) | 0.6217 | 0.5747 | 0.664 | 0.6124 | 0.5655 | 0.657 |
 |   20 dB channel (UI) | 0 | 0 | 0 | 0 | 0 | 0 |
-|   eye height lost to the aggressors (%) | 61.5 | 63.61 | 62.09 | 60.99 | 62.03 | 61.94 |
+|   eye height lost to the aggressors (%) | 61.49 | 63.67 | 62.02 | 60.98 | 62.08 | 61.88 |
 |   cursor h0 at the ADC input (mV) | 102.9 | 99.64 | 97.17 | 102.1 | 98.46 | 96.7 |
-| Budget at +-0.15 UI: h0 (mV) | 96.8 | 94.16 | 92.86 | 99.44 | 93.67 | 92.31 |
-|   residual ISI (mV) | 22.37 | 25.7 | 16.6 | 24.84 | 20.11 | 18.29 |
-|   clipping (mV) | 0 | -0.3524 | 0 | 0 | 0.5659 | 0 |
-|   quantisation (mV) | -0.5706 | -4.316 | 2.2 | 0.5406 | 5.489 | -0.04571 |
+| Budget at +-0.15 UI: h0 (mV) | 96.8 | 94.17 | 92.88 | 99.44 | 93.65 | 92.3 |
+|   residual ISI (mV) | 22.37 | 25.68 | 16.77 | 24.84 | 20.14 | 18.3 |
+|   clipping (mV) | 0 | -0.3523 | 0 | 0 | 0.5679 | 0 |
+|   quantisation (mV) | -0.5717 | -4.281 | 1.112 | 0.5433 | 5.447 | -0.05968 |
 |   crosstalk at 1e-9 (mV) | 46.55 | 45.35 | 46.95 | 46.05 | 45.15 | 46.25 |
 |   comparator offset, the row's 12 mV (mV) | 12 | 12 | 12 | 12 | 12 | 12 |
-|   CTLE offset, 3 sigma (mV) | 5.406 | 6.326 | 5.011 | 5.406 | 6.326 | 5.345 |
-|   noise, 6 sigma (mV) | 12.89 | 12.69 | 12.22 | 12.47 | 13.12 | 12.21 |
-|   margin (target >= 10) (mV) | -1.846 | -3.237 | -2.117 | -1.863 | -9.096 | -1.738 |
-| Blocks bench CPU (s) | 358.7 | 331.9 | 382.3 | 268.5 | 262.1 | 312.5 |
+|   CTLE offset, 3 sigma (mV) | 5.406 | 6.326 | 5.345 | 5.406 | 6.326 | 5.345 |
+|   noise, 6 sigma (mV) | 12.87 | 12.84 | 12 | 12.43 | 13.26 | 12 |
+|   margin (target >= 10) (mV) | -1.822 | -3.393 | -1.292 | -1.827 | -9.239 | -1.532 |
+| CTLE offset loop start-up to 1 %, 3-sigma die (us) | 45.85 | 156.5 | 21.18 | 45.85 | 156.5 | 21.18 |
+|   left after seq's 200 us wait (mV) | 0 | 0.03304 | 4e-06 | 0 | 0.03304 | 4e-06 |
+| Blocks bench CPU (s) | 1156 | 1254 | 1398 | 1020 | 964.6 | 1077 |
 
 ### 3.3 Lane
 
-The lane bench gave the figures below. At tt the lane ran the full stream on its own die
-(mismatch on 1858 devices), calibrated in seven transients, one threshold each. rx_core then
-came up from power-on through seq (RESET to cycle 18, CAL to 314, TRAIN to 2362, LOCK to 2407,
-then MISSION), trained through sslms on the replayed training window and checked 2112 bits.
-The rows of the model's best instant and the model's eye are model figures, the checker's counts
-are RTL on the schematic's decisions, and the rest are schematic figures.
+The lane bench gave the figures below. At tt the lane ran on its own die (mismatch on 1858
+devices), calibrated in seven transients, one threshold each, and replayed into rx_core's
+offset_cal. rx_core then came up from power-on through seq on the link model's codes of the same
+corner (RESET and WAIT to cycle 100,018, CAL to 100,314, TRAIN to 102,362, LOCK to 102,377, then
+MISSION), handed over to the transistors' codes at symbol 65,600 and checked 2048 bits of them.
+The transistor deck simulated 2,080 symbols in four segments. The rows of the model's best
+instant, kT/C, input capacitance and eye are model figures, the checker's counts are RTL on the
+schematic's decisions, and the rest are schematic figures. The lane's CPU in the reference
+machine's seconds (benches/speed.py) is over its budget, as is the calibration's share (2,639
+against 2,000), and neither is gated yet (signoff/pending, cpu_budgets).
 
 | Figure (lane bench) | tt | ss | ff | tt_wire_2 |
 |---|---|---|---|---|
-| Symbols simulated (training + checked) | 3168 | - | - | - |
-| Training symbols (never checked) | 1024 | - | - | - |
+| Transistor symbols simulated (lock word and checked) | 2080 | - | - | - |
+| Model symbols rx_core trained on | 6.563e+04 | - | - | - |
+|   hand-over to the transistors' codes (symbol) | 6.56e+04 | - | - | - |
 | Errors counted by prbs_chk | 0 | - | - | - |
-| Bits compared after lock | 2112 | - | - | - |
+| Bits compared after lock | 2048 | - | - | - |
 | Errors by direct comparison with the sent PRBS7 | 0 | - | - | - |
 | Checker relocks | 0 | - | - | - |
+| Decisions that move inside the valid window | 0 | - | - | - |
 | Devices with mismatch (the lane's seed) | 1858 | - | - | - |
-| Calibration transients' CPU, all seven (s) | 1164 | - | - | - |
-|   simulated UI of the longest of them | 218.7 | - | - | - |
-|   cal_oor flags (transient; rx_core prints the same name after) | 0 | - | - | - |
+| Calibration transients | 7 | - | - | - |
+|   comparator cycles a threshold | 52 | - | - | - |
+|   calibration level movement while counted (mV) | 0.0666 | - | - | - |
+|   cal_oor flags (transient) | 0 | - | - | - |
 |   largest trim magnitude (codes) | 14 | - | - | - |
-| rx_core's trims equal the calibration transient's | 1 | - | - | - |
 | CTLE offset on the die, loop settled (mV) | -2.203 | - | - | - |
-| Training passes of the replayed window | 65 | - | - | - |
-| Adapted c-1 at the end | 0 | - | - | - |
-| Adapted h1 at the end | -2 | - | - | - |
-| Adapted level at the end | 104 | - | - | - |
+| seq leaves TRAIN (clk_core cycle) | 1.024e+05 | - | - | - |
+| Adapted c-1 at the end | -1 | - | - | - |
+| Adapted h1 at the end | 0 | - | - | - |
+| Adapted level at the end | 107 | - | - | - |
 | Adapted slicer offset at the end | -1 | - | - | - |
 | T&H t_s in the run (ps) | 22.39 | - | - | - |
-| Model's best instant, bit start to ADC input (ps) | 288.2 | - | - | - |
-| Bench phase_ps (model best instant less t_s) | 90.76 | - | - | - |
-| Eye height at the ADC input, R12 (mV) | 74.59 | - | - | - |
-|   the lane's own best instant (ps) | 293.2 | - | - | - |
-|   the model's, same symbols (mV) | 73.55 | - | - | - |
-|   model against lane (%) | 1.4 | - | - | - |
-|   victim alone, aggressors' fitted parts removed (mV) | 151.9 | - | - | - |
-|   lost to crosstalk (mV) | 77.29 | - | - | - |
-| Fitted cursor h0 (mV) | 98.1 | - | - | - |
-| Fitted cursor h1 (mV) | -5.84 | - | - | - |
-| 1 ps reference window: CTLE output, worst (mV) | 1.574 | - | - | - |
-|   held values, worst (mV) | 0.864 | - | - | - |
+| Model's best instant, bit start to ADC input (ps) | 288 | - | - | - |
+| Bench phase_ps (model best instant less t_s) | 90.62 | - | - | - |
+| Model's kT/C, from th_bw (mV rms) | 0.799 | - | - | - |
+| Model's CTLE input capacitance, from return_loss (fF) | 9.664 | - | - | - |
+| Eye height at the ADC input, R12 (mV) | 74.99 | - | - | - |
+|   the lane's own best instant (ps) | 293 | - | - | - |
+|   the model's, same symbols (mV) | 73.68 | - | - | - |
+|   model against lane (%) | 1.74 | - | - | - |
+|   victim alone, aggressors' fitted parts removed (mV) | 152.5 | - | - | - |
+|   lost to crosstalk (mV) | 77.52 | - | - | - |
+| Fitted cursor h0 (mV) | 99.21 | - | - | - |
+| Fitted cursor h1 (mV) | -6.2 | - | - | - |
+| 1 ps reference window: CTLE output, worst (mV) | 1.665 | - | - | - |
+|   held values, worst (mV) | 0.93 | - | - | - |
 |   code mismatches outside the guard | 0 | - | - | - |
-|   decisions inside the guard (excluded) | 5 | - | - | - |
-| Seam between segments, worst (mV) | 1.38 | - | - | - |
+|   decisions inside the guard (excluded) | 9 | - | - | - |
+| Seam between segments, worst (mV) | 0.898 | - | - | - |
 | Segments rerun at a 1 ps cap | 0 | - | - | - |
-| CPU s a simulated UI (production step) | 0.634 | - | - | - |
+| CPU s a simulated UI (production step) | 2.484 | - | - | - |
 | Time points a UI | 25 | - | - | - |
 | Supply power, bench bias current included (mW) | 9.338 | - | - | - |
-| Clock drive, C V^2 f of the bench phases (mW) | 0.1211 | - | - | - |
-| Energy (pJ/bit) | 0.5912 | - | - | - |
-| Lane CPU (s) | 3702 | 0.4 | 0.3 | 0.4 |
+| Clock drive, C V^2 f of the bench phases (mW) | 0.1315 | - | - | - |
+| Energy (pJ/bit) | 0.5918 | - | - | - |
+| Lane CPU: calibration (s) | 3674 | - | - | - |
+|   segments (s) | 5609 | - | - | - |
+|   reference window (s) | 519.5 | - | - | - |
+|   logic (s) | 121.8 | - | - | - |
+| Lane CPU, all (s) | 1.002e+04 | 0.3 | 0.4 | 0.2 |
+|   in the reference machine's seconds | 7198 | - | - | - |
+|   budget (reference s) | 6000 | - | - | - |
 
 The eye at the ADC input of the tt lane is doc/plots/eye_tt.png, copied from the run's lane
 folder.
@@ -373,9 +391,9 @@ rtl/offset_cal.sv choosing the trims in Icarus through ngspice's d_cosim.
 | Calibration level movement while counted (mV) | 0.02145 | - | - |
 | Ladder movement while bisecting (mV) | 0.001626 | - | - |
 | Simulated UI, all transients | 5797 | - | - |
-| CPU s a simulated UI | 0.7097 | - | - |
-| ngspice CPU, all seeds (s) | 4114 | - | - |
-| Offset bench CPU (s) | 4126 | 0.4 | 0.4 |
+| CPU s a simulated UI | 2.449 | - | - |
+| ngspice CPU, all seeds (s) | 1.42e+04 | - | - |
+| Offset bench CPU (s) | 1.422e+04 | 0.4 | 0.2 |
 
 Six more dies were run once outside CI at tt, on the same cells (`python3
 benches/topvane_bench.py offset --corner tt --seeds die-3,die-4,die-5,die-6,die-7,die-8` at
@@ -427,10 +445,10 @@ section "Benches", and doc/training_trace.png shows the taps of two of them (16 
 
 | Figure (logic bench) | tt |
 |---|---|
-| Tests run | 104 |
+| Tests run | 113 |
 | Failures, listed misses apart | 0 |
 | Listed misses (failed, on signoff/pending) | 0 |
-| Logic bench CPU (s) | 607.7 |
+| Logic bench CPU (s) | 1647 |
 
 ### 3.6 Doubled wire loads
 
@@ -652,22 +670,24 @@ signoff/topvane.toml holds no fault entry (signoff/pending: faults).
 ### 4.5 Open rows and parts
 
 signoff/pending holds every row and part that is not met or not built, with its reason, and CI
-prints it. At commit c0d6418 it stands as follows.
+prints it. At commit 662943d it stands as follows.
 
 | Key | State |
 |---|---|
 | prbs7_errors, prbs7_bits, model_eye_agreement | the lane runs at tt only in the sign-off run |
 | offset_residual | met at tt on the CI dies, missed on three of eight dies at tt and at ss (17.75 mV, standalone), not run at ss and ff in CI |
-| eye_width | missed at ss (0.263 UI) after three recorded attempts, crosstalk the largest line of the budget |
+| eye_width | missed at ss (0.262 UI) after three recorded attempts, crosstalk the largest line of the budget |
 | ami_eye_agreement, ami | the IBIS-AMI model is not built |
 | flow_setup_slack, flow_hold_slack, flow_violations, flow | the OpenROAD flow is not built |
 | offset_cal, eye_scan, regs | built and tested, with fields still missing (eye_scan's mask, seq's flag_lol and mission, sslms's moved and upd_count) |
 | offset_bench | built, without the run with vcm_lad moved 20 mV |
-| offset_cpu | the offset bench is over its CPU budget |
+| offset_cpu, cpu_budgets | the offset bench and the lane are over their CPU budgets, which are printed and not gated |
 | f6_trim_range | F6's 5 sigma not met after five recorded attempts |
 | offset_before_trim | printed at tt only |
 | comparator_trim | the trim step leaves 2-4 mV at ss and ff |
 | th_comparator_load | the T&H decks load each comparator input with a fixed 1 fF |
+| netlist_parasitics | wire loads on every net, diffusion capacitance, next-stage loads in the block decks, H6's common modes and real clock drivers are not in the tree |
+| review_H4, review_H5, review_H11, review_H13 | the ladder and CM-loop resize, cal_ref on the CTLE's common mode, every corner in CI and the ss and ff lanes are open |
 | corners | the lane and the offset bench at tt only, the PDK's whole grid not built |
 | faults | no planted fault is built |
 | budget_margin | the vertical budget's 10 mV margin is not met at any corner |
