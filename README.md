@@ -85,8 +85,10 @@ signoff/pending. signoff/topvane.toml holds the cells and benches and includes
 signoff/topvane.limits.toml, the locked copy of the specification's rows and corners.
 
 A bench also runs alone, for example `.venv/bin/python benches/topvane_bench.py lane --corner ss
---wire 2 --stream check`, where `--stream` is check, short or full and `--jobs N` caps the
-parallel ngspice runs. Every ngspice run takes one of the machine's slots first (one a core,
+--wire 2 --stream check`, where `--stream` is full (2,080 transistor symbols, the default) or
+check (384, while designing) and `--jobs N` caps the parallel ngspice runs. Outside the sign-off
+run, `make lane-wire2` runs the lane with doubled wire loads at tt and `make lane-split` compares
+the lane's two-transient split with one transient at each corner. Every ngspice run takes one of the machine's slots first (one a core,
 benches/spice.py), and a waiting lane run goes before the offset bench, the blocks and the tests.
 
 CI runs .ci/run on a clean clone. It installs what is missing, checks the PDK and the simulators,
