@@ -462,7 +462,7 @@ margin being a miss. eye_width is a model figure and the others are schematic fi
 | comparator_resolve | 12.73 ps (ss) | 1.98 ps (ss) | -10.75 ps |
 | adc_thresholds | 1.75 mV (ff) | 1.25 mV (ss) | -0.50 mV |
 | return_loss | 2.13 dB (ss) | 1.48 dB (ss) | -0.65 dB |
-| eye_width | -0.037 UI (ss) | -0.053 UI (ss) | -0.016 UI |
+| eye_width | -0.038 UI (ss) | -0.054 UI (ss) | -0.016 UI |
 
 The comparator's resolve time carries most of the change. The lane with doubled wire loads was
 not run in this sign-off run. Its last run, a short stream at tt without mismatch in the CI run
