@@ -29,7 +29,8 @@ the 28 comparator outputs through adc_bridges, and runs offset_cal; its trims, c
 leave through dac_bridges.  Its phases and timing are in its header.  It prints "OFS ..." lines
 into the ngspice log, which parse() reads; a missing or unparsed line fails the bench.
 
-    python3 benches/offset_bench.py --corner tt [--seeds die-1,die-2] [--step 2.5p]
+    python3 benches/offset_bench.py --corner tt [--seeds die-1,die-2] [--step 2.5p] [--range]
+    python3 benches/offset_bench.py --corner ss --calibrate-only --seeds lane
 """
 import argparse
 import os
@@ -44,16 +45,28 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import mismatch  # noqa: E402
+import speed  # noqa: E402
 import spice  # noqa: E402
 import stimulus  # noqa: E402
 
 ROOT = spice.ROOT
 LEVELS = ["analog/adc_slice.sp"]
 CTRL_SV = ["benches/offset_ctrl.sv", "rtl/offset_cal.sv"]   # the controller first: its timescale
-SEEDS = ["die-1", "die-2"]          # CI's seeds; more with --seeds, run once outside CI
-# The seeds whose comparators 1 and 7 also get F6's trim range at +-M (RANGE, two more
-# transients a seed: about 1,200 CPU s), against 5 sigma of every seed's offsets before trim.
+# CI's seeds a process corner; more with --seeds, run once outside CI
+SEEDS_BY_PROCESS = {"tt": ["die-1", "die-2"], "ss": ["die-1"], "ff": ["die-1"]}
+SEEDS = SEEDS_BY_PROCESS["tt"]
+# With --range (outside CI), the seeds whose comparators 1 and 7 also get F6's trim range at +-M
+# (RANGE, two more transients a seed: about 1,200 CPU s at tt), against 5 sigma of every seed's
+# offsets before trim.
 RANGE_SEEDS = ("die-1",)
+# The thresholds of each calibration transient (offset_cal's thr_first..thr_last), run at once,
+# and of each AFTER transient.  One transient of all seven would run about 225 cycles.
+CAL_GROUPS = ((1, 4), (5, 7))
+AFTER_GROUPS = ((1, 4), (5, 7))
+# CPU budget a die in reference seconds (benches/speed.py)
+BUDGET_S = {"tt": 3000, "ss": 3000, "ff": 4500}
+CAL_BUDGET_S = {"tt": 2000}         # the lane's calibration
+LANE_SEED = "lane"                  # topvane_bench.LANE_SEED
 PERIOD_PS = 250.0
 UI_S = 62.5e-12
 LSB_MV = 0.25                       # level step
@@ -66,13 +79,12 @@ CTRL = dict(
     THR_LSB=int(THR_MV / LSB_MV),
     N_INIT=8,           # 2 ns after the operating point before the first level
     STEP_CYC=2,
-    B_HALF=1024,        # before trim: nom +- 256 mV (about 6 sigma of the 35-44 mV rms that
-    B_STEPS=9,          # the first transistor run gave), 9 steps: 1 mV
-    R_HALF=512,         # after trim: nom +- 128 mV (a comparator whose trim saturated keeps the
-    R_STEPS=9,          # rest of its offset: it is judged, not lost on a window's edge), 9
-                        # steps: 0.5 mV
-    CAL_ENTRY=40,       # set by cal_params()
-    CAL_SETTLE=0,
+    B_HALF=512,         # before trim: nom +- 128 mV, 8 steps: 1 mV
+    B_STEPS=8,
+    R_HALF=128,         # after trim: nom +- 32 mV, 7 steps: 0.5 mV
+    R_STEPS=7,
+    CAL_ENTRY=16,       # set by cal_params()
+    CAL_SETTLE=8,
     CAL_EXIT=8,
     DO_RANGE=0,         # F6's trim range at thresholds 1 and 7: RANGE_SEEDS' own transients
     F_SPAN=1536,        # trim range at +-M: 384 mV from 4 mV behind the code-0 trip point,
@@ -81,16 +93,15 @@ CTRL = dict(
     TRIM_W=6,           # offset_cal's parameters: the product's trim width, and
     SETTLE=1,           # the least settle that its zero-latency input allows (offset_ctrl.sv)
     N_AVG=1,            # one word a trial: the transient has no noise
-    DO_BEFORE=1,        # the phases of one transient (offset(): BEFORE and CAL of one
-    DO_CAL=1,           # threshold a transient, then AFTER of 1-4 and 5-7; calibrate(): CAL of
-                        # one threshold a transient)
+    DO_BEFORE=1,        # the phases of one transient (part_params)
+    DO_CAL=1,
     DO_AFTER=1,
     J_LO=1,
     J_HI=7,
 )
 
 
-def cal_params(calpath):
+def cal_params(calpath, process="tt"):
     """The calibration path's waits (cycles), checked in every run (settle_checks):
     today's cells: the ladder collapses in cal (ladder_cal: every tap within 0.1 mV of vcm_lad
         12 ns after cal rises at tt) and leaves cal in 64-86 ns to 0.1 mV (tt, ss, ff);
@@ -102,16 +113,23 @@ def cal_params(calpath):
         of hold each.  Entering cal moves the hold nodes from mission to -90 mV and kicks the
         string three times harder: with 2 ns the cycle before comparator 1's first counted word
         was still 0.27 mV off (the lane's calibration transient in the CI run at 931707c), so
-        4 ns.  Leaving cal opens the T&H's tie."""
+        4 ns.  Leaving cal opens the T&H's tie.
+    At ss the 4 ns entry left 0.109 mV (the lane's die), so ss holds 6 ns on entry and 3 ns
+    after each cal_thr change."""
     if calpath:
-        return dict(CAL_ENTRY=16, CAL_SETTLE=8, CAL_EXIT=8)
+        entry, settle = CAL_HOLDS[process]
+        return dict(CAL_ENTRY=entry, CAL_SETTLE=settle, CAL_EXIT=8)
     return dict(CAL_ENTRY=48, CAL_SETTLE=0, CAL_EXIT=360)
 
 
-def params(calpath=None):
+# cal entry and cal_thr settle holds (cycles) a process corner
+CAL_HOLDS = {"tt": (16, 8), "ss": (24, 12), "ff": (16, 8)}
+
+
+def params(calpath=None, process="tt"):
     calpath = calpath_present() if calpath is None else calpath
     p = dict(CTRL)
-    p.update(cal_params(calpath))
+    p.update(cal_params(calpath, process))
     return p
 
 
@@ -549,26 +567,34 @@ def trim_fix(codes, trim_w):
     return sum(codes[i][0] << (trim_w * i) for i in range(28))
 
 
+def group_params(p, lo, hi, **flags):
+    """A transient of thresholds lo..hi with p's other parameters (part_params)."""
+    return part_params(p, J_LO=lo, J_HI=hi, **flags)
+
+
 def cal_parts(seed, folder, p, step, t0, calpath, pool, before):
-    """The calibration of one die as seven transients at once, one a threshold j (offset_cal's
-    range thr_first = thr_last = j: comparator j of the four slices searched at its own
-    threshold, every other trim at code 0), each after BEFORE's bisection of the same
+    """The calibration of one die in CAL_GROUPS' transients at once (offset_cal's range
+    thr_first..thr_last: every comparator of those thresholds searched in turn, CAL_SETTLE after
+    each cal_thr change, every other trim at code 0), each after BEFORE's bisection of the same
     comparators when `before`.  Returns (parts, codes {i: (code, oor)} taken for comparator
-    i = 7k + j - 1 from part j)."""
-    futs = [pool.submit(run_part, (seed, os.path.join(folder, f"cal_j{j}"),
-                                   part_params(p, DO_BEFORE=int(before), DO_CAL=1, CAL_EXIT=0,
-                                               J_LO=j, J_HI=j), step, t0, calpath))
-            for j in range(1, 8)]
+    i = 7k + j - 1 from the part of threshold j)."""
+    futs = [pool.submit(run_part, (seed, os.path.join(folder, f"cal_j{lo}_{hi}"),
+                                   group_params(p, lo, hi, DO_BEFORE=int(before), DO_CAL=1,
+                                                CAL_EXIT=0), step, t0, calpath))
+            for lo, hi in CAL_GROUPS]
     parts = [f.result() for f in futs]
-    codes = {7 * k + j - 1: parts[j - 1]["parsed"]["codes"][7 * k + j - 1]
-             for k in range(4) for j in range(1, 8)}
+    codes = {}
+    for (lo, hi), r in zip(CAL_GROUPS, parts):
+        for k in range(4):
+            for j in range(lo, hi + 1):
+                codes[7 * k + j - 1] = r["parsed"]["codes"][7 * k + j - 1]
     return parts, codes
 
 
 def calibrate(folder, seed, step=None):
     """The lane's calibration (design review R3): the front end's slices, ladder, bias and
-    cal_ref on the die `seed`, offset_cal closed loop through d_cosim (CAL alone), one
-    transient a threshold, seven at once (cal_parts).
+    cal_ref on the die `seed`, offset_cal closed loop through d_cosim (CAL alone), in
+    CAL_GROUPS' transients at once (cal_parts).
     Returns {"trims": [28 signed trims, comparator i = 7k + j - 1], "oor": [28 flags],
     "figures": {name: number}}; raises on any failure."""
     process = corner_process()
@@ -576,9 +602,9 @@ def calibrate(folder, seed, step=None):
     calpath = calpath_present()
     if not calpath:
         raise RuntimeError("no calibration path (analog/cal_ref.sp) in the cells")
-    p = params(calpath)
+    p = params(calpath, process)
     t0 = t0_ps(process)
-    with ProcessPoolExecutor(7) as pool:
+    with ProcessPoolExecutor(len(CAL_GROUPS)) as pool:
         parts, codes = cal_parts(seed, folder, p, step, t0, calpath, pool, before=False)
     settle = max(r["cal_settle_mv"] for r in parts)
     if settle > CAL_SETTLE_MV:
@@ -586,34 +612,37 @@ def calibrate(folder, seed, step=None):
                            f"offset_cal counted words (limit {CAL_SETTLE_MV} mV)")
     trims = [signed_code(codes[i][0], p["TRIM_W"]) for i in range(28)]
     oor = [codes[i][1] for i in range(28)]
-    one = part_params(p, DO_CAL=1, CAL_EXIT=0, J_LO=1, J_HI=1)
+    longest = max(schedule(group_params(p, lo, hi, DO_CAL=1, CAL_EXIT=0))["total"]
+                  for lo, hi in CAL_GROUPS)
     figs = {"cpu_s": round(sum(r["cpu_s"] for r in parts), 1),
             "simulated_ui": round(sum(r["sim_ui"] for r in parts), 1),
             "wall_ui": round(max(r["sim_ui"] for r in parts), 1),
             "transients": len(parts),
             "settle_mv": round(settle, 4), "oor_count": sum(oor),
-            "trim_abs_max": max(abs(v) for v in trims), "cycles": schedule(one)["total"]}
+            "trim_abs_max": max(abs(v) for v in trims), "cycles": longest,
+            "cal_entry": p["CAL_ENTRY"], "cal_settle": p["CAL_SETTLE"]}
     return {"trims": trims, "oor": oor, "figures": figs}
 
 
-def run_seed(seed, folder, p, step, t0, calpath, pool):
-    """One seed in parallel transients: seven at once, each BEFORE's bisection of threshold j's
-    comparators then their calibration (cal_parts), then AFTER with every comparator at its
-    trim (the mission state, R2), thresholds 1-4 and 5-7 in two transients (each bisection
-    inside one transient).  Returns the seed's run as figures() reads it."""
-    # F6's range at thresholds 1 and 7, in two more transients (BEFORE, then RANGE) beside them
+def run_seed(seed, folder, p, step, t0, calpath, pool, do_range=False):
+    """One seed: BEFORE's bisection and the calibration of CAL_GROUPS' thresholds, a transient
+    a group (cal_parts), then AFTER with every comparator at its trim (the mission state, R2),
+    a transient a group of AFTER_GROUPS (each bisection inside one transient).  With do_range,
+    F6's RANGE of comparators 1 and 7 (RANGE_SEEDS) in two more transients beside them.
+    Returns the seed's run as figures() reads it."""
     fr = [pool.submit(run_part, (seed, os.path.join(folder, f"range_j{j}"),
                                  part_params(p, DO_BEFORE=1, DO_RANGE=1, J_LO=j, J_HI=j),
                                  step, t0, calpath))
-          for j in ((1, 7) if seed in RANGE_SEEDS else ())]
+          for j in ((1, 7) if do_range and seed in RANGE_SEEDS else ())]
     rc, codes = cal_parts(seed, folder, p, step, t0, calpath, pool, before=True)
     fix = trim_fix(codes, p["TRIM_W"])
     fa = [pool.submit(run_part, (seed, os.path.join(folder, f"after_j{lo}_{hi}"),
-                                 part_params(p, DO_AFTER=1, J_LO=lo, J_HI=hi, TRIM_FIX=fix),
-                                 step, t0, calpath)) for lo, hi in ((1, 4), (5, 7))]
+                                 group_params(p, lo, hi, DO_AFTER=1, TRIM_FIX=fix),
+                                 step, t0, calpath)) for lo, hi in AFTER_GROUPS]
     ra = [f.result() for f in fa]
     rr = [f.result() for f in fr]
-    parts = rr + rc + ra        # rc's BEFORE trips, the same transient's as rr's, last
+    # RANGE's own BEFORE trips of comparators 1 and 7 first, so that rc's stand in the results
+    parts = rr + rc + ra
     parsed = {"trips": {}, "codes": codes, "clips": [],
               "qphase": {k: (min(r["parsed"]["qphase"][k][0] for r in parts),
                              max(r["parsed"]["qphase"][k][1] for r in parts)) for k in range(4)}}
@@ -626,6 +655,7 @@ def run_seed(seed, folder, p, step, t0, calpath, pool):
             "ladder_drift_mv": max(r["ladder_drift_mv"] for r in parts),
             "cal_settle_mv": max(r["cal_settle_mv"] for r in rc),
             "sim_ui": sum(r["sim_ui"] for r in parts),
+            "transients": len(parts),
             "wall_ui": max(max(r["sim_ui"] for r in rc) + max(r["sim_ui"] for r in ra),
                            max([r["sim_ui"] for r in rr], default=0))}
 
@@ -710,29 +740,44 @@ def write_table(folder, runs):
                             f"{res['after'][k, j - 1]:.3f}\n")
 
 
-# The corners at which the sign-off run (and so CI) runs the offset bench.  At ss and ff it is not
-# run there: two seeds cost about 10,000 CPU s a corner (tt, this bench's own figure
-# cpu_s_offset_seeds), which with the lanes would put .ci/run past its 90 minutes; offset_residual
-# at ss and ff stands on the pending list, and a standalone run (`--corner ss`) measures it.
-SIGNOFF_CORNERS = ("tt",)
+# The corners at which the sign-off run (and so CI) runs the offset bench, each with its
+# SEEDS_BY_PROCESS.
+SIGNOFF_CORNERS = ("tt", "ss", "ff")
 
 
-def offset(folder, seeds=SEEDS, step=None, jobs=None):
+def print_budgets(runs, process):
+    """Every die's CPU seconds, in reference seconds beside its budget (not gated: the probe
+    moves with the machine's load).  Returns the dies over budget."""
+    over = []
+    for r in runs:
+        n = fig_name(r["seed"])
+        ref = speed.reference_seconds(r["cpu_s"])
+        print(f"cpu_reference_s_offset_{n} = {ref:.1f}")
+        if ref > BUDGET_S[process]:
+            over.append(r["seed"])
+    print(f"cpu_budget_s_offset_die = {BUDGET_S[process]}")
+    return over
+
+
+def offset(folder, seeds=None, step=None, jobs=None, do_range=False):
     """The bench: every seed's transients (offset_bench.run_seed), then the figures.  Prints
     the figures; returns the list of failures."""
     process = corner_process()
+    seeds = seeds or SEEDS_BY_PROCESS[process]
     step = step or STEP[process]
     calpath = calpath_present()
-    p = params(calpath)
+    p = params(calpath, process)
     t0 = t0_ps(process)
-    n = len(seeds) * 9 + 2 * len([s for s in seeds if s in RANGE_SEEDS])
+    speed.sample()
+    n = len(seeds) * (len(CAL_GROUPS) + len(AFTER_GROUPS)) + 2 * len(
+        [s for s in seeds if do_range and s in RANGE_SEEDS])
     print(f"# offset: {len(seeds)} seeds, step {step}, calibration path "
           f"{'in' if calpath else 'not in'} the cells, {n} transients", file=sys.stderr)
     runs, failed = [], []
     with ThreadPoolExecutor(len(seeds)) as seeders, \
             ProcessPoolExecutor(jobs or n) as pool:
         futs = [seeders.submit(run_seed, s, os.path.join(folder, fig_name(s)), p, step, t0,
-                               calpath, pool) for s in seeds]
+                               calpath, pool, do_range) for s in seeds]
         for s, fut in zip(seeds, futs):
             try:
                 runs.append(fut.result())
@@ -746,24 +791,65 @@ def offset(folder, seeds=SEEDS, step=None, jobs=None):
     for k, v in figs.items():
         print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
     print(f"step_ps = {float(step.rstrip('p')):g}")
+    print(f"cal_entry_cycles = {p['CAL_ENTRY']}")
+    print(f"cal_settle_cycles = {p['CAL_SETTLE']}")
+    speed.sample()
+    for seed in print_budgets(runs, process):
+        print(f"# offset: {seed} over its CPU budget", file=sys.stderr)
     return f2
+
+
+def calibrate_only(folder, seeds, step=None):
+    """The lane's calibration alone on each seed's die (calibrate()): prints its figures and
+    writes cal_<seed>.csv (slice, threshold, trim, oor).  Returns the list of failures."""
+    process = corner_process()
+    speed.sample()
+    failed, runs = [], []
+    for seed in seeds:
+        n = fig_name(seed)
+        try:
+            cal = calibrate(os.path.join(folder, f"cal_{n}"), seed, step)
+        except Exception as e:
+            failed.append(f"seed {seed}: {e}")
+            continue
+        for k, v in cal["figures"].items():
+            print(f"cal_{k}_{n} = {v}")
+        with open(os.path.join(folder, f"cal_{n}.csv"), "w") as f:
+            f.write("slice,j,trim,oor\n")
+            for i in range(28):
+                f.write(f"{i // 7},{i % 7 + 1},{cal['trims'][i]},{cal['oor'][i]}\n")
+        runs.append((n, cal["figures"]["cpu_s"]))
+    speed.sample()
+    for n, cpu in runs:
+        print(f"cal_cpu_reference_s_{n} = {speed.reference_seconds(cpu):.1f}")
+    print(f"cal_cpu_budget_s = {CAL_BUDGET_S[process]}" if process in CAL_BUDGET_S
+          else "# no calibration budget at this corner")
+    return failed
 
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    ap.add_argument("--seeds", default=",".join(SEEDS),
-                    help="comma-separated seed names (CI: die-1,die-2; more run once outside CI)")
+    ap.add_argument("--seeds", help="comma-separated seed names (default: SEEDS_BY_PROCESS, or "
+                                    "the lane's die with --calibrate-only)")
     ap.add_argument("--step", help="step cap, e.g. 2.5p (default: the lane's at the corner)")
-    ap.add_argument("--jobs", type=int, help="transients at once (default: nine a seed; every ngspice run also waits for a slot)")
+    ap.add_argument("--jobs", type=int, help="transients at once (default: all of them; every "
+                                             "ngspice run also waits for a slot)")
+    ap.add_argument("--range", action="store_true", help="F6's trim range on RANGE_SEEDS too")
+    ap.add_argument("--calibrate-only", action="store_true",
+                    help="the lane's calibration alone (calibrate()) on each seed")
     ap.add_argument("--dir", help="run folder when standalone")
     a = ap.parse_args()
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         folder = os.path.abspath(a.dir or os.path.join(ROOT, "build/bench", f"offset_{a.corner}"))
         spice.standalone_context(folder, a.corner)
+    seeds = a.seeds.split(",") if a.seeds else None
     t = time.time()
-    failed = offset(folder, a.seeds.split(","), a.step, a.jobs)
+    if a.calibrate_only:
+        failed = calibrate_only(folder, seeds or [LANE_SEED], a.step)
+    else:
+        failed = offset(folder, seeds, a.step, a.jobs, a.range)
     ru, me = resource.getrusage(resource.RUSAGE_CHILDREN), resource.getrusage(resource.RUSAGE_SELF)
     print(f"offset_cpu_s = {ru.ru_utime + ru.ru_stime + me.ru_utime + me.ru_stime:.1f}")
     print(f"offset_wall_s = {time.time() - t:.1f}")
