@@ -65,8 +65,6 @@ CAL_GROUPS = ((1, 4), (5, 7))
 AFTER_GROUPS = ((1, 4), (5, 7))
 # CPU budget a die in reference seconds (benches/speed.py)
 BUDGET_S = {"tt": 3000, "ss": 3000, "ff": 4500}
-CAL_BUDGET_S = {"tt": 2000}         # the lane's calibration
-LANE_SEED = "lane"                  # topvane_bench.LANE_SEED
 PERIOD_PS = 250.0
 UI_S = 62.5e-12
 LSB_MV = 0.25                       # level step
@@ -620,7 +618,7 @@ def calibrate(folder, seed, step=None):
             "transients": len(parts),
             "settle_mv": round(settle, 4), "oor_count": sum(oor),
             "trim_abs_max": max(abs(v) for v in trims), "cycles": longest,
-            "cal_entry": p["CAL_ENTRY"], "cal_settle": p["CAL_SETTLE"]}
+            "entry_cycles": p["CAL_ENTRY"], "settle_cycles": p["CAL_SETTLE"]}
     return {"trims": trims, "oor": oor, "figures": figs}
 
 
@@ -799,13 +797,15 @@ def offset(folder, seeds=None, step=None, jobs=None, do_range=False):
     return f2
 
 
-def calibrate_only(folder, seeds, step=None):
-    """The lane's calibration alone on each seed's die (calibrate()): prints its figures and
-    writes cal_<seed>.csv (slice, threshold, trim, oor).  Returns the list of failures."""
+def calibrate_only(folder, seeds=None, step=None):
+    """The lane's calibration alone on each seed's die (calibrate(); default the lane's die):
+    prints its figures and writes cal_<seed>.csv (slice, threshold, trim, oor).  Returns the
+    list of failures."""
+    import topvane_bench
     process = corner_process()
     speed.sample()
     failed, runs = [], []
-    for seed in seeds:
+    for seed in seeds or [topvane_bench.LANE_SEED]:
         n = fig_name(seed)
         try:
             cal = calibrate(os.path.join(folder, f"cal_{n}"), seed, step)
@@ -822,8 +822,8 @@ def calibrate_only(folder, seeds, step=None):
     speed.sample()
     for n, cpu in runs:
         print(f"cal_cpu_reference_s_{n} = {speed.reference_seconds(cpu):.1f}")
-    print(f"cal_cpu_budget_s = {CAL_BUDGET_S[process]}" if process in CAL_BUDGET_S
-          else "# no calibration budget at this corner")
+    budget = topvane_bench.LANE_CAL_BUDGET_S.get(process)
+    print(f"cal_cpu_budget_s = {budget}" if budget else "# no calibration budget at this corner")
     return failed
 
 
@@ -847,7 +847,7 @@ def main():
     seeds = a.seeds.split(",") if a.seeds else None
     t = time.time()
     if a.calibrate_only:
-        failed = calibrate_only(folder, seeds or [LANE_SEED], a.step)
+        failed = calibrate_only(folder, seeds, a.step)
     else:
         failed = offset(folder, seeds, a.step, a.jobs, a.range)
     ru, me = resource.getrusage(resource.RUSAGE_CHILDREN), resource.getrusage(resource.RUSAGE_SELF)

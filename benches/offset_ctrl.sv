@@ -4,9 +4,9 @@
 // It steps the bench levels at the four T&H inputs, reads the 28 comparator outputs, and runs
 // the product's rtl/offset_cal.sv, unchanged, on those decisions. Phases, in one transient
 // (DO_BEFORE, DO_CAL, DO_AFTER and J_LO..J_HI choose which this transient runs: the bench runs
-// a seed as seven transients of BEFORE and CAL of one threshold j (J_LO = J_HI = j, which
-// offset_cal takes as its thr_first..thr_last), then AFTER of thresholds 1-4 and 5-7 with the
-// seven calibrations' trims as TRIM_FIX; the lane runs CAL alone, one threshold a transient):
+// a seed as two transients of BEFORE and CAL of thresholds 1-4 and 5-7 (J_LO..J_HI, which
+// offset_cal takes as its thr_first..thr_last), then AFTER of the same groups with both
+// calibrations' trims as TRIM_FIX; the lane runs CAL alone in the same two groups):
 //   INIT    N_INIT cycles: mission, trims 0 (TRIM_FIX without BEFORE), the deck leaves its
 //           operating point
 //   BEFORE  mission (cal = 0, trims 0): for j = 1..7, comparator j of all four slices bisected
@@ -76,8 +76,8 @@ module offset_ctrl #(
   parameter int TRIM_W     = 6,
   parameter int SETTLE     = 1,
   parameter int N_AVG      = 1,
-  // the phases this transient runs (the bench splits a seed into parallel transients: BEFORE,
-  // CAL, and AFTER one threshold at a time with CAL's trims fixed), and the thresholds bisected
+  // the phases this transient runs (the bench splits a seed into parallel transients: BEFORE
+  // and CAL of a group of thresholds, then AFTER with CAL's trims fixed), and the thresholds
   parameter int DO_BEFORE  = 1,
   parameter int DO_CAL     = 1,
   parameter int DO_AFTER   = 1,

@@ -1125,8 +1125,9 @@ def main():
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     ap.add_argument("--wire", type=float)
     ap.add_argument("--dir", help="run folder when standalone (default build/bench/MODE_CORNER)")
-    ap.add_argument("--seeds", help="offset: comma-separated seed names (default: CI's dies at the "
-                                    "corner, offset_bench.SEEDS_BY_PROCESS; more run once outside CI)")
+    ap.add_argument("--seeds", help="offset: comma-separated seed names (default: CI's dies at "
+                                    "the corner, offset_bench.SEEDS_BY_PROCESS; more run once "
+                                    "outside CI)")
     ap.add_argument("--segments", type=int, help="lane: number of time segments")
     ap.add_argument("--stream", choices=list(STREAMS), default="full",
                     help="lane: the full stream (default) or the check stream (while designing "

@@ -288,3 +288,61 @@ def test_one_threshold_calibration_gives_the_whole_runs_trims(model_run, tmp_pat
             else:
                 assert part["codes"][i] == (0, 0)
         assert ob.schedule(c)["cal"] == ob.cal_cycles(c) < ob.cal_cycles(p)
+
+
+def test_merged_before_and_calibration_give_the_whole_runs_trims(model_run, tmp_path):
+    """The bench runs BEFORE and CAL of a group of thresholds in one transient (CAL_GROUPS):
+    offset_cal walks the group with the settle hold after each cal_thr change, and the codes,
+    flags and trips before trim equal the whole sequence's."""
+    p, off, text = model_run
+    whole = ob.parse(text, p)
+    t0 = ob.t0_ps("tt")
+    for lo, hi in ob.CAL_GROUPS:
+        c = ob.group_params(p, lo, hi, DO_BEFORE=1, DO_CAL=1, CAL_EXIT=0)
+        part = ob.parse(ob.run_model(str(tmp_path / f"cal{lo}"), c, t0, off, STEP_MV), c)
+        for i in range(28):
+            if lo <= i % 7 + 1 <= hi:
+                assert part["codes"][i] == whole["codes"][i]
+            else:
+                assert part["codes"][i] == (0, 0)
+        for k in range(4):
+            for j in range(lo, hi + 1):
+                assert part["trips"][("before", k, j)] == whole["trips"][("before", k, j)]
+        assert sorted(part["calwin"]) == list(range(lo, hi + 1))
+        for j in range(lo, hi):
+            gap = part["calwin"][j + 1][0] - part["calwin"][j][1]
+            assert gap >= c["CAL_SETTLE"] * ob.PERIOD_PS
+        assert part["end"] * 1e-12 < ob.tstop_s(c, t0)
+
+
+def test_calibration_holds_and_lengths_at_every_corner():
+    """The settle holds grow at ss, and no calibration transient of the lane runs much past
+    160 cycles."""
+    for process in ("tt", "ss", "ff"):
+        p = ob.params(True, process)
+        assert (p["CAL_ENTRY"], p["CAL_SETTLE"]) == ob.CAL_HOLDS[process]
+        for lo, hi in ob.CAL_GROUPS:
+            assert ob.schedule(ob.group_params(p, lo, hi, DO_CAL=1, CAL_EXIT=0))["total"] <= 160
+    assert ob.CAL_HOLDS["ss"][0] > ob.CAL_HOLDS["tt"][0]
+    groups = [j for lo, hi in ob.CAL_GROUPS for j in range(lo, hi + 1)]
+    assert groups == list(range(1, 8))
+    assert [j for lo, hi in ob.AFTER_GROUPS for j in range(lo, hi + 1)] == list(range(1, 8))
+
+
+def test_seeds_and_corners_of_the_signoff_run():
+    assert ob.SEEDS_BY_PROCESS == {"tt": ["die-1", "die-2"], "ss": ["die-1"], "ff": ["die-1"]}
+    assert ob.SIGNOFF_CORNERS == ("tt", "ss", "ff")
+
+
+def test_a_trip_outside_the_narrow_windows_fails_loudly(tmp_path):
+    """A comparator beyond BEFORE's window (+-128 mV) and one whose saturated trim leaves more
+    than AFTER's window (+-32 mV) are judged on the window's edge and fail the bench."""
+    p = ob.params(True)
+    off = offsets()
+    off[3], off[20] = 150.0, -130.0
+    parsed = ob.parse(ob.run_model(str(tmp_path), p, ob.t0_ps("tt"), off, STEP_MV), p)
+    res = ob.results(parsed, p)
+    assert ("before", 0, 4) in res["edges"] and ("before", 2, 7) in res["edges"]
+    assert ("after", 0, 4) in res["edges"] and ("after", 2, 7) in res["edges"]
+    _, failed = ob.figures([fake_run(parsed, p)], p, ob.t0_ps("tt"))
+    assert sum("window's edge" in f for f in failed) == len(res["edges"]) >= 4
