@@ -346,3 +346,26 @@ def test_a_trip_outside_the_narrow_windows_fails_loudly(tmp_path):
     assert ("after", 0, 4) in res["edges"] and ("after", 2, 7) in res["edges"]
     _, failed = ob.figures([fake_run(parsed, p)], p, ob.t0_ps("tt"))
     assert sum("window's edge" in f for f in failed) == len(res["edges"]) >= 4
+
+
+def test_a_seed_assembles_its_groups_like_the_whole_run(model_run, tmp_path, monkeypatch):
+    """run_seed's transients (BEFORE and CAL a group, then AFTER a group with every trim set),
+    each run on the model, give the whole sequence's trims and trips."""
+    from concurrent.futures import ThreadPoolExecutor
+    p, off, text = model_run
+    whole = ob.results(ob.parse(text, p), p)
+    t0 = ob.t0_ps("tt")
+
+    def model_part(args):
+        seed, folder, q, step, t0_, calpath = args
+        parsed = ob.parse(ob.run_model(folder, q, t0_, off, STEP_MV), q)
+        return {"parsed": parsed, "cpu_s": 1.0, "ladder_drift_mv": 0.0, "cal_settle_mv": 0.0,
+                "sim_ui": ob.tstop_s(q, t0_) / ob.UI_S}
+
+    monkeypatch.setattr(ob, "run_part", model_part)
+    with ThreadPoolExecutor(4) as pool:
+        run = ob.run_seed("die-1", str(tmp_path), ob.params(True), "2.5p", t0, True, pool)
+    assert run["transients"] == len(ob.CAL_GROUPS) + len(ob.AFTER_GROUPS)
+    for name in ("before", "after", "trim", "oor"):
+        assert (run["res"][name] == whole[name]).all(), name
+    assert not run["res"]["edges"] and not run["res"]["range"]
