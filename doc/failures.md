@@ -693,3 +693,21 @@ channel, the logic, the model and the benches, with the newest entry last in eac
   0.067 mV); a slot goes to the waiting run of the highest priority (lane 3, offset 2, blocks 1,
   tests 0); the sign-off run simulates the lane at tt only and the blocks at doubled wires without
   slice_r1 and cal_levels (signoff/pending); time-outs 85 minutes each.
+
+## 21 Calibration transients (benches/offset_bench.py)
+
+- **The lane's calibration at ss moved 0.109 mV while counted.** A standalone ss lane on
+  f5c70df's bench stopped on the 0.1 mV settle check. Cause: the entry hold (16 cycles, 4 ns)
+  was sized at tt, and the level still drifts slowly after cal rises, most at the outer thresholds.
+  Fix: holds a corner (ss 24 cycles on entry and 12 after each cal_thr change, tt and ff 16 and 8),
+  so the lane's die at ss settles to 0.043 mV (`benches/offset_bench.py --corner ss
+  --calibrate-only` at 02e86e9).
+- **The lane's calibration was over its budget.** Seven transients of one threshold each cost
+  3,674 CPU s at tt in the CI run at 662943d (2,639 reference s against 2,000), each paying its
+  own start, operating point and entry hold. Fix: offset_cal walks thresholds 1-4 and 5-7 in two
+  transients with the settle hold after each cal_thr change, 136 cycles the longer: 2,077 CPU s,
+  1,882 reference s at tt (`benches/offset_bench.py --corner tt --calibrate-only` at a7635b5).
+- **The offset bench per die is still over its budget.** Two BEFORE-and-CAL transients and two
+  AFTER transients (478 cycles at tt, 514 at ss) cost 4,819 CPU s at tt (3,167 reference s) and
+  4,521 at ss (3,151) for die-1 against 3,000 (02e86e9, `--seeds die-1`). Open: the entry and
+  settle holds and the bisections' 2-cycle steps are most of what remains.
