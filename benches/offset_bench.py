@@ -738,9 +738,10 @@ def write_table(folder, runs):
                             f"{res['after'][k, j - 1]:.3f}\n")
 
 
-# The corners at which the sign-off run (and so CI) runs the offset bench, each with its
-# SEEDS_BY_PROCESS.
-SIGNOFF_CORNERS = ("tt", "ss", "ff")
+# Corners of the sign-off run
+# ff is left out: one die there costs about 6,500 CPU s on the slower machine, and with the lanes
+# at tt and ss the sign-off run would pass CI's 120 minutes. `--corner ff` runs it standalone.
+SIGNOFF_CORNERS = ("tt", "ss")
 
 
 def print_budgets(runs, process):

@@ -1109,11 +1109,11 @@ def plot_eye(folder, kk, ctle, segs, t_best, vic):
 # the offset bench the next (calibration, then the bisections after trim); the block decks are
 # short and fill the cores around them.
 PRIORITY = {"lane": 3, "offset": 2, "blocks": 1}
-# The lanes that the sign-off run simulates, (corner, wire).  The full lane with its die costs
-# about 9,600 CPU s at tt on a machine 1.4x slower than the reference one, so the sign-off run
-# holds tt alone; ss and ff run standalone (--corner) and their rows stay pending.  The lane with
-# doubled wire loads runs once outside it (make lane-wire2).
-LANE_SIGNOFF = {("tt", 1.0)}
+# Lanes of the sign-off run, (corner, wire)
+# ff is left out: its full lane cost 12,425 CPU s standalone at 02e86e9, and with it the sign-off
+# run would pass CI's 120 minutes on the slower machine. `--corner ff` runs it standalone, and
+# make lane-wire2 runs tt with doubled wire loads.
+LANE_SIGNOFF = {("tt", 1.0), ("ss", 1.0)}
 # CPU budgets in the reference machine's seconds (benches/speed.py), calibration included
 LANE_BUDGET_S = {"tt": 6000, "ss": 6000, "ff": 9000}
 LANE_CAL_BUDGET_S = {"tt": 2000}
