@@ -284,7 +284,7 @@ The revised plan gave the five findings below.
      - 3 CPU s a UI or less, the offset bisection inside one transient, two dies a corner in CI,
        and every bench printing its CPU seconds.
      - lane.lane_cpu_s_per_ui, offset.offset_cpu_s, the CI minutes of each run
-     - open, the lane and the offset bench run at tt only (offset_cpu, corners)
+     - open, the lane and the offset bench run at tt and ss, not at ff (offset_cpu, corners)
    * - G2
      - The ADC step as planned held the ADC fix, a gain stage, a 2.8x speed-up, six logic
        blocks, the logic bench, the model and the self-training lane, which depended on all of
@@ -415,7 +415,7 @@ below.
      - low
      - The plot made from the run of the landing commit.
      - tb/plot_training_trace.py
-     - fixed, doc/training_trace.png from the CI run at c0d6418
+     - fixed, doc/training_trace.png from the CI run at 1b9909e
    * - H11
      - At tt the offset bench costs 10,780 CPU s and the lane 8,400, and ss and ff add about
        50,000, past CI's 120 minutes. Machines of this kind differ about 2.3x.
@@ -424,8 +424,10 @@ below.
        dies at tt and one at ss and ff, CPU budgets for each bench and corner, CI within 90
        minutes on the slower machine.
      - the CPU seconds that each bench prints, the CI minutes of each run
-     - open: the lane trains on the model's codes and simulates only its checked stream, but the
-       lane and the offset bench run at tt only (review_H11, cpu_budgets, offset_cpu)
+     - open: the lane trains on the model's codes and simulates only its checked stream, and
+       its calibration runs in two transients (1,882 reference s at tt against 2,000); the
+       offset bench, four transients a die, is still over its budget, and the lane and the
+       offset bench run at tt and ss in CI, not at ff (review_H11, cpu_budgets, offset_cpu)
    * - H12
      - The 20 dB, gain -20 % case left 3 errors in 33,056 bits, and counted in logic_failures it
        would hold that row open and hide a new failure.
@@ -439,6 +441,8 @@ below.
      - At ss the lane's calibration stops on its settle check (0.109 mV against 0.1 mV), and at
        ff the die's operating point fails on a singular matrix.
      - high
-     - The settle window sized for ss, the balance point solved as slice_resolve's is.
-     - ``benches/topvane_bench.py lane --corner ss --stream full --seed lane``, and the same at ff
-     - open: the ff balance point repaired, no full ss or ff lane run since (review_H13)
+     - Holds a corner (ss 24 cycles on entry and 12 after each cal_thr change), the balance
+       point solved with the trims at code 0 and the ff segments raising their trims after it.
+     - ``benches/topvane_bench.py lane --corner ss`` (in CI) and ``--corner ff`` (standalone)
+     - fixed, full lanes at 02e86e9: ss and ff each 0 errors in 2048 bits, calibration settled
+       to 0.043 and 0.038 mV

@@ -22,36 +22,36 @@ logic in SystemVerilog and a link model in Python.
 ## 1 Results
 
 The figures below come from `signoff run signoff/topvane.toml` as .ci/run made it on a clean clone
-at commit 662943d (72 minutes on 8 cores, verdict SIGNOFF OPEN). "Schematic" is pre-layout
+at commit 1b9909e (83 minutes on 8 cores, verdict SIGNOFF OPEN). "Schematic" is pre-layout
 transistor simulation in ngspice, "model" is the link model on that run's block figures, and
-"RTL" is the logic's simulation in Icarus. The lane and the offset bench ran at tt only, so a row
-that also names ss and ff reads "not measured". Every open row stands in signoff/pending with its
+"RTL" is the logic's simulation in Icarus. The lane and the offset bench ran at tt and ss, not at ff
+(cost), so a row that also names ff reads "not measured". Every open row stands in signoff/pending with its
 reason, and doc/datasheet.md gives the full tables.
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
-| prbs7_errors, every corner | 0 errors | 0 in 2048 bits at tt | tt | schematic | not measured |
+| prbs7_errors, every corner | 0 errors | 0 in 2048 bits at tt and ss | tt, ss | schematic | not measured at ff |
 | prbs7_errors_typical | 0 errors | 0 in 2048 bits | tt | schematic | met |
-| prbs7_bits | 2032 bits or more | 2048 at tt | tt | schematic | not measured |
+| prbs7_bits | 2032 bits or more | 2048 at tt and ss | tt, ss | schematic | not measured at ff |
 | ctle_peaking | 6 dB or more | 10.79 dB | ss | schematic | met |
 | comparator_resolve | 60 ps or less | 47.27 ps | ss | schematic | met |
 | adc_thresholds | 6 mV or less | 4.25 mV | ff | schematic | met |
-| offset_residual | 12 mV or less | 7.75 mV at tt | tt | schematic | not measured |
+| offset_residual | 12 mV or less | 14.75 mV | ss | schematic | missed |
 | return_loss | 10 dB or more | 12.13 dB | ss | schematic | met |
 | energy | 1.3 pJ/b or less | 0.592 pJ/b | tt | schematic | met |
 | eye_width | 0.30 UI or more | 0.262 UI | ss | model | missed |
-| model_eye_agreement | 20 % or less | 1.74 % at tt | tt | model and schematic | not measured |
+| model_eye_agreement | 20 % or less | 4.53 % | ss | model and schematic | not measured at ff |
 | ami_eye_agreement | 20 % or less | not built | | | not measured |
 | logic_failures | 0 tests | 0 | | RTL | met |
 | logic_tests | 8 tests or more | 113 | | RTL | met |
 | flow_setup_slack, flow_hold_slack, flow_violations | 0 or better | not built | | | not measured |
-| lane_cpu_per_ui (project gate) | 3 CPU s/UI or less | 2.484 | tt | schematic | met |
+| lane_cpu_per_ui (project gate) | 3 CPU s/UI or less | 2.224 | tt | schematic | met |
 
 The stretch rows are printed and gate nothing.
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
-| offset_before_trim | none | 75.5 mV at tt | tt | schematic | not measured |
+| offset_before_trim | none | 89.5 mV | ss | schematic | not measured at ff |
 | xtalk_eye_loss | 25 % or less | 63.67 % | ss | model | missed |
 | reach_20db | 0.30 UI or more | 0 UI | all | model | missed |
 | afe_area, logic_area | none | not built | | | not measured |
@@ -62,10 +62,12 @@ The stretch rows are printed and gate nothing.
 | eye_width_wire2 | 0.30 UI or more | 0.246 UI | ss | model | missed |
 | prbs7_errors_wire2, energy_wire2 | 0 errors, 1.3 pJ/b | not run | | | not measured |
 
-The eye at the ADC input of that run's tt lane is doc/plots/eye_tt.png. In that lane rx_core
+The eye at the ADC input of that run's tt lane is doc/plots/eye_tt.png. In each lane rx_core
 trained on the link model's codes of the corner and the transistors carried the 2,080 checked
-symbols. The lane cost 2.484 CPU s a simulated UI on that machine, against 0.634 in the run at
-c0d6418 on the same front-end netlists, so the CPU budgets are over (signoff/pending, cpu_budgets).
+symbols. The full lane at ff, outside CI for its cost, checked 2048 bits with 0 errors standalone
+at 02e86e9 (doc/datasheet.md, section 3.3). In reference seconds the lane cost 5,062 at tt and
+4,726 at ss against 6,000, and the offset bench 3,010 and 3,029 a die at tt against 3,000
+(signoff/pending, cpu_budgets and offset_cpu).
 
 ## 2 Running it
 

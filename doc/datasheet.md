@@ -171,12 +171,12 @@ section "Register block".
 ## 3 Results
 
 Every figure of sections 3.1 to 3.6 comes from one run, `signoff run signoff/topvane.toml` as
-.ci/run made it on a clean clone at commit 662943d (72 minutes on 8 cores, 03:54-05:07 UTC on
-2026-12-22, verdict SIGNOFF OPEN, `make pytest` 91 passed beside it with 546.5 CPU s). Its tables
+.ci/run made it on a clean clone at commit 1b9909e (83 minutes on 8 cores, 09:20-10:43 UTC on
+2026-12-22, verdict SIGNOFF OPEN, `make pytest` 96 passed beside it with 480.4 CPU s). Its tables
 were written by `python3 doc/tables.py build/signoff/topvane` from the bench logs. In that run
-the lane and the offset bench ran at tt only, and a dash marks a figure the run did not print.
-The machine of that run was slower than those of earlier runs: the lane cost 2.484 CPU s a
-simulated UI, against 0.634 in the run at c0d6418 on the same front-end netlists. "Schematic" is
+the lane and the offset bench ran at tt and ss, and a dash marks a figure the run did not print.
+The machine of that run was slower than those of earlier runs: the lane cost 2.224 CPU s a
+simulated UI at tt, against 0.634 in the run at c0d6418 on the same front-end netlists. "Schematic" is
 pre-layout transistor simulation in ngspice 45 with BSIM-CMG through OSDI, with the stated wire
 loads. "Model" is the link model (model/topvane/) on that run's block figures, and "RTL" is the
 logic in Icarus. Later sections name their own runs.
@@ -187,17 +187,17 @@ The rows of the specification, with the figure that judges each, stand as follow
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
-| prbs7_errors | 0 errors at every corner | lane.errors | schematic | met at tt, not run at ss and ff |
+| prbs7_errors | 0 errors at every corner | lane.errors | schematic | met at tt and ss, not run at ff (0 errors standalone) |
 | prbs7_errors_typical | 0 errors at tt | lane.errors | schematic | met |
-| prbs7_bits | 2032 bits or more | lane.bits_checked | schematic | met at tt, not run at ss and ff |
+| prbs7_bits | 2032 bits or more | lane.bits_checked | schematic | met at tt and ss, not run at ff |
 | ctle_peaking | 6 dB or more | blocks.ctle_peaking_db | schematic | met at every corner |
 | comparator_resolve | 60 ps or less | blocks.resolve_ps | schematic | met at every corner |
 | adc_thresholds | 6 mV or less | blocks.adc_threshold_error_mv | schematic | met at every corner |
-| offset_residual | 12 mV or less | offset.residual_mv | schematic | met at tt, not run at ss and ff |
+| offset_residual | 12 mV or less | offset.residual_mv | schematic | met at tt, missed at ss (14.75 mV), not run at ff |
 | return_loss | 10 dB or more | blocks.return_loss_db | schematic | met at every corner |
 | energy | 1.3 pJ/b or less at tt | lane.energy_pj_per_bit | schematic | met |
 | eye_width | 0.30 UI or more | blocks.eye_width_ui | model | missed at ss |
-| model_eye_agreement | 20 % or less | lane.model_eye_error_pct | model and schematic | met at tt, not run at ss and ff |
+| model_eye_agreement | 20 % or less | lane.model_eye_error_pct | model and schematic | met at tt and ss, not run at ff |
 | ami_eye_agreement | 20 % or less | lane.ami_eye_error_pct | AMI model | not built |
 | logic_failures | 0 tests | logic.failures | RTL | met |
 | logic_tests | 8 tests or more | logic.tests | RTL | met |
@@ -209,7 +209,7 @@ The stretch rows are printed and gate nothing.
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
-| offset_before_trim | none | offset.before_mv | schematic | printed at tt |
+| offset_before_trim | none | offset.before_mv | schematic | printed at tt and ss |
 | xtalk_eye_loss | 25 % or less | blocks.xtalk_eye_loss_pct | model | missed at every corner |
 | reach_20db | 0.30 UI or more | blocks.eye_width_20db_ui | model | missed at every corner |
 | afe_area, logic_area | none | blocks.afe_area_um2, flow.core_area_um2 | | not built |
@@ -225,7 +225,7 @@ model's eye width is at 1e-9 with the stated noise, jitter and offsets of sectio
 budget lines are at the best instant +-0.15 UI. The rows from "Link model" down are model
 figures and the rest are schematic figures.
 
-<!-- generated: python3 doc/tables.py build/signoff/topvane in the CI clone at 662943d -->
+<!-- generated: python3 doc/tables.py build/signoff/topvane in the CI clone at 1b9909e -->
 
 | Figure (blocks bench) | tt | ss | ff | tt_wire_2 | ss_wire_2 | ff_wire_2 |
 |---|---|---|---|---|---|---|
@@ -266,134 +266,163 @@ figures and the rest are schematic figures.
 |   cal_ref supply (uW) | 70 | 54.97 | 90.78 | - | - | - |
 | Link model: eye width at 1e-9, worst aggressor phase (UI) | 0.3481 | 0.2616 | 0.3979 | 0.3383 | 0.2455 | 0.3907 |
 |   worst aggressor phase (UI) | 0 | 0 | 0 | 0 | 0 | 0 |
-|   without aggressors (UI) | 0.678 | 0.6419 | 0.7032 | 0.6733 | 0.632 | 0.6989 |
-|   without the quantiser (R6) (UI) | 0.4779 | 0.433 | 0.5537 | 0.4782 | 0.4267 | 0.5135 |
+|   without aggressors (UI) | 0.678 | 0.6386 | 0.7032 | 0.6733 | 0.6321 | 0.6989 |
+|   without the quantiser (R6) (UI) | 0.4309 | 0.433 | 0.5537 | 0.4782 | 0.4291 | 0.5135 |
 |   FEXT -30 dB (UI) | 0.3595 | 0.2683 | 0.4184 | 0.3509 | 0.2504 | 0.4092 |
-|   FEXT -33 dB (UI) | 0.5055 | 0.4359 | 0.5637 | 0.499 | 0.4257 | 0.556 |
-|   FEXT -36 dB (UI) | 0.5892 | 0.5268 | 0.6173 | 0.5817 | 0.5199 | 0.6157 |
-|   FEXT -39 dB (UI) | 0.6217 | 0.5747 | 0.664 | 0.6124 | 0.5655 | 0.657 |
+|   FEXT -33 dB (UI) | 0.5055 | 0.436 | 0.5637 | 0.499 | 0.4256 | 0.556 |
+|   FEXT -36 dB (UI) | 0.5891 | 0.527 | 0.6175 | 0.5818 | 0.5199 | 0.6123 |
+|   FEXT -39 dB (UI) | 0.6187 | 0.5812 | 0.664 | 0.6143 | 0.5721 | 0.657 |
 |   20 dB channel (UI) | 0 | 0 | 0 | 0 | 0 | 0 |
-|   eye height lost to the aggressors (%) | 61.49 | 63.67 | 62.02 | 60.98 | 62.08 | 61.88 |
+|   eye height lost to the aggressors (%) | 61.49 | 63.67 | 62.02 | 60.98 | 62.51 | 61.88 |
 |   cursor h0 at the ADC input (mV) | 102.9 | 99.64 | 97.17 | 102.1 | 98.46 | 96.7 |
-| Budget at +-0.15 UI: h0 (mV) | 96.8 | 94.17 | 92.88 | 99.44 | 93.65 | 92.3 |
-|   residual ISI (mV) | 22.37 | 25.68 | 16.77 | 24.84 | 20.14 | 18.3 |
-|   clipping (mV) | 0 | -0.3523 | 0 | 0 | 0.5679 | 0 |
-|   quantisation (mV) | -0.5717 | -4.281 | 1.112 | 0.5433 | 5.447 | -0.05968 |
-|   crosstalk at 1e-9 (mV) | 46.55 | 45.35 | 46.95 | 46.05 | 45.15 | 46.25 |
+| Budget at +-0.15 UI: h0 (mV) | 96.8 | 94.17 | 92.88 | 99.44 | 93.58 | 92.3 |
+|   residual ISI (mV) | 22.37 | 25.68 | 16.77 | 24.84 | 26.56 | 18.3 |
+|   clipping (mV) | 0 | -0.3523 | 0 | 0 | 0 | 0 |
+|   quantisation (mV) | -0.5717 | -4.281 | 1.112 | 0.5433 | -7.975 | -0.05968 |
+|   crosstalk at 1e-9 (mV) | 46.55 | 45.35 | 46.95 | 46.05 | 43.05 | 46.25 |
 |   comparator offset, the row's 12 mV (mV) | 12 | 12 | 12 | 12 | 12 | 12 |
-|   CTLE offset, 3 sigma (mV) | 5.406 | 6.326 | 5.345 | 5.406 | 6.326 | 5.345 |
-|   noise, 6 sigma (mV) | 12.87 | 12.84 | 12 | 12.43 | 13.26 | 12 |
-|   margin (target >= 10) (mV) | -1.822 | -3.393 | -1.292 | -1.827 | -9.239 | -1.532 |
+|   CTLE offset, 3 sigma (mV) | 5.406 | 6.326 | 5.345 | 5.406 | 6.748 | 5.345 |
+|   noise, 6 sigma (mV) | 12.87 | 12.84 | 12 | 12.43 | 13.24 | 12 |
+|   margin (target >= 10) (mV) | -1.822 | -3.393 | -1.292 | -1.827 | -0.03444 | -1.532 |
 | CTLE offset loop start-up to 1 %, 3-sigma die (us) | 45.85 | 156.5 | 21.18 | 45.85 | 156.5 | 21.18 |
 |   left after seq's 200 us wait (mV) | 0 | 0.03304 | 4e-06 | 0 | 0.03304 | 4e-06 |
-| Blocks bench CPU (s) | 1156 | 1254 | 1398 | 1020 | 964.6 | 1077 |
+| Blocks bench CPU (s) | 1156 | 1099 | 1320 | 949.1 | 902.3 | 1114 |
 
 ### 3.3 Lane
 
-The lane bench gave the figures below. At tt the lane ran on its own die (mismatch on 1858
-devices), calibrated in seven transients, one threshold each, and replayed into rx_core's
-offset_cal. rx_core then came up from power-on through seq on the link model's codes of the same
+The lane bench gave the figures below. At tt and ss the lane ran on its own die (mismatch on
+1858 devices), calibrated in two transients (thresholds 1-4 and 5-7), and the trims were replayed
+into rx_core's offset_cal. rx_core then came up from power-on through seq on the link model's codes of the same
 corner (RESET and WAIT to cycle 100,018, CAL to 100,314, TRAIN to 102,362, LOCK to 102,377, then
 MISSION), handed over to the transistors' codes at symbol 65,600 and checked 2048 bits of them.
 The transistor deck simulated 2,080 symbols in four segments. The rows of the model's best
 instant, kT/C, input capacitance and eye are model figures, the checker's counts are RTL on the
-schematic's decisions, and the rest are schematic figures. The lane's CPU in the reference
-machine's seconds (benches/speed.py) is over its budget, as is the calibration's share (2,639
-against 2,000), and neither is gated yet (signoff/pending, cpu_budgets).
+schematic's decisions, and the rest are schematic figures. In the reference machine's seconds
+(benches/speed.py) the lane cost 5,062 at tt and 4,726 at ss against 6,000, and its calibration
+1,420 at tt against 2,000. The budgets are printed and not gated yet (signoff/pending,
+cpu_budgets).
 
 | Figure (lane bench) | tt | ss | ff | tt_wire_2 |
 |---|---|---|---|---|
-| Transistor symbols simulated (lock word and checked) | 2080 | - | - | - |
-| Model symbols rx_core trained on | 6.563e+04 | - | - | - |
-|   hand-over to the transistors' codes (symbol) | 6.56e+04 | - | - | - |
-| Errors counted by prbs_chk | 0 | - | - | - |
-| Bits compared after lock | 2048 | - | - | - |
-| Errors by direct comparison with the sent PRBS7 | 0 | - | - | - |
-| Checker relocks | 0 | - | - | - |
-| Decisions that move inside the valid window | 0 | - | - | - |
-| Devices with mismatch (the lane's seed) | 1858 | - | - | - |
-| Calibration transients | 7 | - | - | - |
-|   comparator cycles a threshold | 52 | - | - | - |
-|   calibration level movement while counted (mV) | 0.0666 | - | - | - |
-|   cal_oor flags (transient) | 0 | - | - | - |
-|   largest trim magnitude (codes) | 14 | - | - | - |
-| CTLE offset on the die, loop settled (mV) | -2.203 | - | - | - |
-| seq leaves TRAIN (clk_core cycle) | 1.024e+05 | - | - | - |
-| Adapted c-1 at the end | -1 | - | - | - |
-| Adapted h1 at the end | 0 | - | - | - |
-| Adapted level at the end | 107 | - | - | - |
-| Adapted slicer offset at the end | -1 | - | - | - |
-| T&H t_s in the run (ps) | 22.39 | - | - | - |
-| Model's best instant, bit start to ADC input (ps) | 288 | - | - | - |
-| Bench phase_ps (model best instant less t_s) | 90.62 | - | - | - |
-| Model's kT/C, from th_bw (mV rms) | 0.799 | - | - | - |
-| Model's CTLE input capacitance, from return_loss (fF) | 9.664 | - | - | - |
-| Eye height at the ADC input, R12 (mV) | 74.99 | - | - | - |
-|   the lane's own best instant (ps) | 293 | - | - | - |
-|   the model's, same symbols (mV) | 73.68 | - | - | - |
-|   model against lane (%) | 1.74 | - | - | - |
-|   victim alone, aggressors' fitted parts removed (mV) | 152.5 | - | - | - |
-|   lost to crosstalk (mV) | 77.52 | - | - | - |
-| Fitted cursor h0 (mV) | 99.21 | - | - | - |
-| Fitted cursor h1 (mV) | -6.2 | - | - | - |
-| 1 ps reference window: CTLE output, worst (mV) | 1.665 | - | - | - |
-|   held values, worst (mV) | 0.93 | - | - | - |
-|   code mismatches outside the guard | 0 | - | - | - |
-|   decisions inside the guard (excluded) | 9 | - | - | - |
-| Seam between segments, worst (mV) | 0.898 | - | - | - |
-| Segments rerun at a 1 ps cap | 0 | - | - | - |
-| CPU s a simulated UI (production step) | 2.484 | - | - | - |
-| Time points a UI | 25 | - | - | - |
-| Supply power, bench bias current included (mW) | 9.338 | - | - | - |
-| Clock drive, C V^2 f of the bench phases (mW) | 0.1315 | - | - | - |
-| Energy (pJ/bit) | 0.5918 | - | - | - |
-| Lane CPU: calibration (s) | 3674 | - | - | - |
-|   segments (s) | 5609 | - | - | - |
-|   reference window (s) | 519.5 | - | - | - |
-|   logic (s) | 121.8 | - | - | - |
-| Lane CPU, all (s) | 1.002e+04 | 0.3 | 0.4 | 0.2 |
-|   in the reference machine's seconds | 7198 | - | - | - |
-|   budget (reference s) | 6000 | - | - | - |
+| Transistor symbols simulated (lock word and checked) | 2080 | 2080 | - | - |
+| Model symbols rx_core trained on | 6.563e+04 | 6.563e+04 | - | - |
+|   hand-over to the transistors' codes (symbol) | 6.56e+04 | 6.56e+04 | - | - |
+| Errors counted by prbs_chk | 0 | 0 | - | - |
+| Bits compared after lock | 2048 | 2048 | - | - |
+| Errors by direct comparison with the sent PRBS7 | 0 | 0 | - | - |
+| Checker relocks | 0 | 0 | - | - |
+| Decisions that move inside the valid window | 0 | 0 | - | - |
+| Devices with mismatch (the lane's seed) | 1858 | 1858 | - | - |
+| Calibration transients | 2 | 2 | - | - |
+|   cycles of the longer transient | 136 | 156 | - | - |
+|   entry hold (cycles) | 16 | 24 | - | - |
+|   hold after each cal_thr change (cycles) | 8 | 12 | - | - |
+|   calibration level movement while counted (mV) | 0.0665 | 0.0432 | - | - |
+|   cal_oor flags (transient) | 0 | 0 | - | - |
+|   largest trim magnitude (codes) | 14 | 14 | - | - |
+| CTLE offset on the die, loop settled (mV) | -2.203 | -1.338 | - | - |
+| seq leaves TRAIN (clk_core cycle) | 1.024e+05 | 1.024e+05 | - | - |
+| Adapted c-1 at the end | -1 | -1 | - | - |
+| Adapted h1 at the end | 0 | 2 | - | - |
+| Adapted level at the end | 107 | 108 | - | - |
+| Adapted slicer offset at the end | -1 | 0 | - | - |
+| T&H t_s in the run (ps) | 22.39 | 29.21 | - | - |
+| Model's best instant, bit start to ADC input (ps) | 288 | 293.7 | - | - |
+| Bench phase_ps (model best instant less t_s) | 90.62 | 89.54 | - | - |
+| Model's kT/C, from th_bw (mV rms) | 0.799 | 0.876 | - | - |
+| Model's CTLE input capacitance, from return_loss (fF) | 9.664 | 8.85 | - | - |
+| Eye height at the ADC input, R12 (mV) | 74.98 | 71.65 | - | - |
+|   the lane's own best instant (ps) | 293 | 292.8 | - | - |
+|   the model's, same symbols (mV) | 73.68 | 74.89 | - | - |
+|   model against lane (%) | 1.73 | 4.53 | - | - |
+|   victim alone, aggressors' fitted parts removed (mV) | 152.5 | 136.9 | - | - |
+|   lost to crosstalk (mV) | 77.52 | 65.22 | - | - |
+| Fitted cursor h0 (mV) | 99.2 | 89.57 | - | - |
+| Fitted cursor h1 (mV) | -6.2 | 1.88 | - | - |
+| 1 ps reference window: CTLE output, worst (mV) | 1.665 | 0.812 | - | - |
+|   held values, worst (mV) | 0.93 | 0.517 | - | - |
+|   code mismatches outside the guard | 0 | 0 | - | - |
+|   decisions inside the guard (excluded) | 8 | 8 | - | - |
+| Seam between segments, worst (mV) | 0.898 | 0.329 | - | - |
+| Segments rerun at a 1 ps cap | 0 | 0 | - | - |
+| CPU s a simulated UI (production step) | 2.224 | 2.17 | - | - |
+| Time points a UI | 25 | 25 | - | - |
+| Supply power, bench bias current included (mW) | 9.338 | 7.814 | - | - |
+| Clock drive, C V^2 f of the bench phases (mW) | 0.1317 | 0.1216 | - | - |
+| Energy (pJ/bit) | 0.5918 | 0.496 | - | - |
+| Lane CPU: calibration (s) | 2246 | 2356 | - | - |
+|   calibration in the reference machine's seconds | 1420 | 1382 | - | - |
+|   segments (s) | 5023 | 4900 | - | - |
+|   reference window (s) | 501.7 | 419.9 | - | - |
+|   logic (s) | 144.9 | 134.4 | - | - |
+| Lane CPU, all (s) | 8003 | 7886 | 0.3 | 0.3 |
+|   in the reference machine's seconds | 5062 | 4726 | - | - |
+|   budget (reference s) | 6000 | 6000 | - | - |
 
 The eye at the ADC input of the tt lane is doc/plots/eye_tt.png, copied from the run's lane
 folder.
 
+The full lane at ff is not in CI because of its cost. It was run standalone at 02e86e9
+(`python3 benches/topvane_bench.py lane --corner ff`), on the same die with its own calibration in
+two transients, with the figures below. The checker's counts are RTL on the schematic's
+decisions, the model's eye is a model figure, and the rest are schematic figures.
+
+| Figure (lane, ff, standalone) | Value |
+|---|---|
+| Errors counted by prbs_chk, bits compared after lock | 0 in 2048 |
+| Locked throughout, relocks, errors by direct comparison | yes, 0, 0 |
+| Calibration CPU (s), level movement while counted (mV) | 3,316, 0.0379 |
+| 1 ps reference window: CTLE output, held values, worst (mV) | 1.099, 0.841 |
+| Seam between segments, worst (mV) | 1.073 |
+| Eye height at the ADC input, lane and model (mV) | 74.09, 73.07 (1.38 %) |
+| Energy (pJ/bit) | 0.7152 |
+| CPU s a simulated UI (1.5 ps cap) | 3.665 |
+| Lane CPU, all (s), in reference seconds (budget 9,000) | 12,425, 11,300 |
+
 ### 3.4 Offset
 
-The offset bench gave the figures below on dies die-1 and die-2. It runs every threshold's
-offset before trim and its calibration in a transient of its own, the offset after trim in two
-more, and the trim range (RANGE) on die-1's comparators 1 and 7. Every figure is schematic, with
+The offset bench gave the figures below on die-1 and die-2 at tt and on die-1 at ss. Each die
+runs in four transients. Two bisect the offsets before trim of thresholds 1-4 and 5-7 and then let
+offset_cal calibrate the same thresholds, and two bisect the offsets after trim with every trim
+set. The bisection windows are +-128 mV before trim and +-32 mV after it. The calibration's entry
+hold and its hold after each cal_thr change are 16 and 8 cycles at tt and ff and 24 and 12 at ss.
+The trim range (RANGE) runs only with `--range`, outside CI. Every figure is schematic, with
 rtl/offset_cal.sv choosing the trims in Icarus through ngspice's d_cosim.
 
 | Figure (offset bench) | tt | ss | ff |
 |---|---|---|---|
-| Mismatch seeds (die-1, die-2) | 2 | - | - |
-| Comparators judged | 56 | - | - |
-| Offset before trim, worst (mV) | 75.5 | - | - |
-|   rms (mV) | 29.34 | - | - |
-| Offset after trim, worst (mV) | 7.75 | - | - |
-|   rms (mV) | 3.1 | - | - |
-|   mean (mV) | -1.312 | - | - |
-|   worst at threshold 1 (mV) | 7.75 | - | - |
-|   worst at threshold 2 (mV) | 7.75 | - | - |
-|   worst at threshold 3 (mV) | 4.75 | - | - |
-|   worst at threshold 4 (mV) | 3.25 | - | - |
-|   worst at threshold 5 (mV) | 5.25 | - | - |
-|   worst at threshold 6 (mV) | 4.75 | - | - |
-|   worst at threshold 7 (mV) | 5.75 | - | - |
-| Bisection resolution before trim (mV) | 1 | - | - |
-|   after trim (mV) | 0.5 | - | - |
-| cal_oor flags (trims saturated) | 0 | - | - |
-| Largest trim magnitude (codes) | 23 | - | - |
-| F6: comparators whose trim range RANGE measured (1 and 7, die-1) | 8 | - | - |
-|   least trim range, either sign (mV) | 78 | - | - |
-|   least range over 5 sigma of the offset before trim | 0.5317 | - | - |
-| Calibration level movement while counted (mV) | 0.02145 | - | - |
-| Ladder movement while bisecting (mV) | 0.001626 | - | - |
-| Simulated UI, all transients | 5797 | - | - |
-| CPU s a simulated UI | 2.449 | - | - |
-| ngspice CPU, all seeds (s) | 1.42e+04 | - | - |
-| Offset bench CPU (s) | 1.422e+04 | 0.4 | 0.2 |
+| Mismatch seeds (die-1, die-2 at tt; die-1 at ss) | 2 | 1 | - |
+| Comparators judged | 56 | 28 | - |
+| Offset before trim, worst (mV) | 75.5 | 89.5 | - |
+|   rms (mV) | 29.41 | 42.43 | - |
+| Offset after trim, worst (mV) | 7.75 | 14.75 | - |
+|   rms (mV) | 2.966 | 6.162 | - |
+|   mean (mV) | -1.125 | -2.911 | - |
+|   worst at threshold 1 (mV) | 7.75 | 11.25 | - |
+|   worst at threshold 2 (mV) | 7.25 | 10.25 | - |
+|   worst at threshold 3 (mV) | 4.75 | 3.75 | - |
+|   worst at threshold 4 (mV) | 3.25 | 10.25 | - |
+|   worst at threshold 5 (mV) | 5.25 | 3.75 | - |
+|   worst at threshold 6 (mV) | 4.75 | 12.25 | - |
+|   worst at threshold 7 (mV) | 5.75 | 14.75 | - |
+| Bisection resolution before trim (mV) | 1 | 1 | - |
+|   after trim (mV) | 0.5 | 0.5 | - |
+| cal_oor flags (trims saturated) | 0 | 0 | - |
+| Largest trim magnitude (codes) | 23 | 13 | - |
+| F6: comparators whose trim range RANGE measured (1 and 7, die-1) | - | - | - |
+|   least trim range, either sign (mV) | - | - | - |
+|   least range over 5 sigma of the offset before trim | - | - | - |
+| Calibration level movement while counted (mV) | 0.06316 | 0.04258 | - |
+|   entry hold (cycles) | 16 | 24 | - |
+|   hold after each cal_thr change (cycles) | 8 | 12 | - |
+| Ladder movement while bisecting (mV) | 0.001076 | 0.0003336 | - |
+| Simulated UI, all transients | 3909 | 2101 | - |
+| CPU s a simulated UI | 2.347 | 2.162 | - |
+| ngspice CPU, all seeds (s) | 9176 | 4543 | - |
+| Offset bench CPU (s) | 9197 | 4563 | 0.3 |
+|   die-1 in the reference machine's seconds | 3010 | 2777 | - |
+|   die-2 in the reference machine's seconds | 3029 | - | - |
+|   budget a die (reference s) | 3000 | 3000 | - |
 
 Six more dies were run once outside CI at tt, on the same cells (`python3
 benches/topvane_bench.py offset --corner tt --seeds die-3,die-4,die-5,die-6,die-7,die-8` at
@@ -419,6 +448,24 @@ threshold 7), which is a gain error between calibration and mission. They come w
 gaps between vcm_in and cal_ref's 5/7 vdd (+35 mV on die-5, -35 and -47 mV on die-6 and die-7),
 as design review H5 predicts, because the calibration level does not follow the die's common
 mode.
+
+The standalone runs below were made at 02e86e9 on die-1 (`python3 benches/offset_bench.py
+--corner tt --seeds die-1` and the same at ss), with the lane's calibration alone on its own die
+(`--calibrate-only`) beside them. The ff offset run did not finish. All are schematic figures.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Offset before trim, worst / rms (mV) | 75.5 / 32.9 | 89.5 / 42.4 | - |
+| Offset after trim, worst / rms (mV) | 7.75 / 3.20 | 14.75 / 6.16 | - |
+| Calibration level movement while counted (mV) | 0.0632 | 0.0426 | - |
+| ngspice CPU, die-1 (s) | 4,819 | 4,521 | - |
+|   in the reference machine's seconds (budget 3,000) | 3,167 | 3,151 | - |
+| Lane's calibration alone: CPU (s) | 2,077 | 2,213 | 3,284 |
+|   in the reference machine's seconds (budget 2,000 at tt) | 1,882 | 1,983 | - |
+|   calibration level movement while counted (mV) | 0.0665 | 0.0432 | 0.0379 |
+
+The lane's die at tt was also calibrated in the earlier seven transients (3,016 CPU s in the same
+session). Of its 28 trims 26 agree with the two-transient calibration and two differ by one code.
 
 The same two CI dies were run standalone at ss and ff on the cells of 4df51ab (`python3
 benches/topvane_bench.py offset --corner ss` and `--corner ff`), with the schematic figures
@@ -448,7 +495,7 @@ section "Benches", and doc/training_trace.png shows the taps of two of them (16 
 | Tests run | 113 |
 | Failures, listed misses apart | 0 |
 | Listed misses (failed, on signoff/pending) | 0 |
-| Logic bench CPU (s) | 1647 |
+| Logic bench CPU (s) | 1542 |
 
 ### 3.6 Doubled wire loads
 
@@ -570,8 +617,8 @@ machines measured.
 | Bench | What it runs | Corners in CI | CPU budget |
 |---|---|---|---|
 | blocks | CTLE .ac and .noise, return loss, T&H t_s and bandwidth, comparator resolve alone and in the slice, trip points in the assembled slice, the R1 operating points, cal_ref's levels, then the link model | tt, ss, ff, and the three with doubled wires without the R1 and cal_ref decks | 1000 s a corner |
-| offset | offsets before and after trim of every comparator on named dies in mission, offset_cal closed loop through d_cosim, F6's trim range | tt (die-1, die-2) | 3000 s a die, 4500 at ff |
-| lane | the die's calibration, rx_core's bring-up on the model's samples of that corner, then the whole transistor deck with channel and aggressors for at least 2032 checked bits | tt | 6000 s at tt and ss, 9000 at ff, calibration 2000 at tt, 3 s a simulated UI |
+| offset | offsets before and after trim of every comparator on named dies in mission, offset_cal closed loop through d_cosim (F6's trim range with `--range`, outside CI) | tt (die-1, die-2), ss (die-1) | 3000 s a die, 4500 at ff |
+| lane | the die's calibration, rx_core's bring-up on the model's samples of that corner, then the whole transistor deck with channel and aggressors for at least 2032 checked bits | tt, ss | 6000 s at tt and ss, 9000 at ff, calibration 2000 at tt, 3 s a simulated UI |
 | logic | every unit's cocotb tests on Icarus, among them training from reset on codes the model makes | no corner | a time-out of 45 minutes |
 
 CI aims at 30 minutes and must stay within 90 minutes on the slower machine. Machines of this
@@ -670,25 +717,25 @@ signoff/topvane.toml holds no fault entry (signoff/pending: faults).
 ### 4.5 Open rows and parts
 
 signoff/pending holds every row and part that is not met or not built, with its reason, and CI
-prints it. At commit 662943d it stands as follows.
+prints it. At commit 1b9909e it stands as follows.
 
 | Key | State |
 |---|---|
-| prbs7_errors, prbs7_bits, model_eye_agreement | the lane runs at tt only in the sign-off run |
-| offset_residual | met at tt on the CI dies, missed on three of eight dies at tt and at ss (17.75 mV, standalone), not run at ss and ff in CI |
+| prbs7_errors, prbs7_bits, model_eye_agreement | the lane runs at tt and ss in the sign-off run, ff standalone (0 errors in 2048 bits) |
+| offset_residual | met at tt on the CI dies, missed on three of eight dies at tt and at ss (14.75 mV on die-1), not run at ff in CI |
 | eye_width | missed at ss (0.262 UI) after three recorded attempts, crosstalk the largest line of the budget |
 | ami_eye_agreement, ami | the IBIS-AMI model is not built |
 | flow_setup_slack, flow_hold_slack, flow_violations, flow | the OpenROAD flow is not built |
 | offset_cal, eye_scan, regs | built and tested, with fields still missing (eye_scan's mask, seq's flag_lol and mission, sslms's moved and upd_count) |
 | offset_bench | built, without the run with vcm_lad moved 20 mV |
-| offset_cpu, cpu_budgets | the offset bench and the lane are over their CPU budgets, which are printed and not gated |
+| offset_cpu, cpu_budgets | the offset bench and the lanes at ss and ff are over their CPU budgets, which are printed and not gated |
 | f6_trim_range | F6's 5 sigma not met after five recorded attempts |
-| offset_before_trim | printed at tt only |
+| offset_before_trim | printed at tt and ss |
 | comparator_trim | the trim step leaves 2-4 mV at ss and ff |
 | th_comparator_load | the T&H decks load each comparator input with a fixed 1 fF |
 | netlist_parasitics | wire loads on every net, diffusion capacitance, next-stage loads in the block decks, H6's common modes and real clock drivers are not in the tree |
-| review_H4, review_H5, review_H11, review_H13 | the ladder and CM-loop resize, cal_ref on the CTLE's common mode, every corner in CI and the ss and ff lanes are open |
-| corners | the lane and the offset bench at tt only, the PDK's whole grid not built |
+| review_H4, review_H5, review_H11 | the ladder and CM-loop resize, cal_ref on the CTLE's common mode and ff in CI are open |
+| corners | the lane and the offset bench at tt and ss, the lane with doubled wires stopped in its calibration, the PDK's whole grid not built |
 | faults | no planted fault is built |
 | budget_margin | the vertical budget's 10 mV margin is not met at any corner |
 | xtalk_eye_loss, reach_20db | stretch rows missed |

@@ -711,3 +711,13 @@ channel, the logic, the model and the benches, with the newest entry last in eac
   AFTER transients (478 cycles at tt, 514 at ss) cost 4,819 CPU s at tt (3,167 reference s) and
   4,521 at ss (3,151) for die-1 against 3,000 (02e86e9, `--seeds die-1`). Open: the entry and
   settle holds and the bisections' 2-cycle steps are most of what remains.
+- **The calibration's cost does not move with ngspice's tolerances.** In a 3 ns run of the
+  lane's ff calibration deck every accepted time point sat at the 1.5 ps cap, with about 4.1
+  Newton iterations each, and 92 % of the time was the devices' evaluation (537.6 of 587.1 s in
+  the full transient). abstol 1e-10, reltol 3e-3 and vntol 1e-5 changed the iterations by under
+  3 %. So the cost follows the simulated cycles, and the cut came from the transients' schedule.
+- **The lane at tt with doubled wires stopped in its calibration.** The transient of thresholds
+  1-4 ended with "time reversal (2.667e-09 -> 2.665867036e-09) in Icarus Shim VPI" from ngspice's
+  d_cosim (`benches/topvane_bench.py lane --corner tt --wire 2` at 02e86e9). The same deck at
+  wire x1 runs through. Open: the shim is handed a time point behind its last one after a
+  rejected step near 2.67 ns; prbs7_errors_wire2 and energy_wire2 stay unmeasured.
