@@ -739,8 +739,9 @@ def write_table(folder, runs):
 
 
 # Corners of the sign-off run
-# ff is left out: one die there costs about 6,500 CPU s on the slower machine, and with the lanes
-# at tt and ss the sign-off run would pass CI's 120 minutes. `--corner ff` runs it standalone.
+# ff is left out: one die there is estimated at about 6,500 CPU s on the slower machine (no ff run
+# of the four-transient bench has finished), and with the lanes at tt and ss the sign-off run
+# would pass CI's 120 minutes. `--corner ff` runs it standalone.
 SIGNOFF_CORNERS = ("tt", "ss")
 
 

@@ -425,7 +425,8 @@ below.
        minutes on the slower machine.
      - the CPU seconds that each bench prints, the CI minutes of each run
      - open: the lane trains on the model's codes and simulates only its checked stream, and
-       its calibration runs in two transients (1,882 reference s at tt against 2,000); the
+       its calibration runs in two transients (1,420 reference s at tt against 2,000 in the CI run
+       at 1b9909e); the
        offset bench, four transients a die, is still over its budget, and the lane and the
        offset bench run at tt and ss in CI, not at ff (review_H11, cpu_budgets, offset_cpu)
    * - H12
