@@ -5,7 +5,7 @@ PY      := .venv/bin/python
 CONFIG  := signoff/topvane.toml
 export TMPDIR ?= /tmp
 
-.PHONY: setup lane lane-wire2 lane-split test pytest logic signoff channel clean
+.PHONY: setup lane lane-ff lane-wire2 lane-split offset-dies test pytest logic signoff channel clean
 
 setup: .venv/.stamp
 .venv/.stamp: requirements.txt
@@ -21,13 +21,21 @@ lane: setup
 	$(PY) benches/topvane_bench.py lane --corner tt --dir build/lane_tt
 	@echo "eye plot: build/lane_tt/eye.png"
 
-# Outside the sign-off run: the lane with doubled wire loads at tt, and the lane's
-# two-transient split against one transient (64 UI at each corner).
+# Outside the sign-off run: the lane at ff, the lane with doubled wire loads at tt, the lane's
+# two-transient split against one transient (64 UI at each corner), and the offset bench on
+# eight dies at tt.
+lane-ff: setup
+	$(PY) benches/topvane_bench.py lane --corner ff --dir build/lane_ff
+
 lane-wire2: setup
 	$(PY) benches/topvane_bench.py lane --corner tt --wire 2 --dir build/lane_tt_wire2
 
 lane-split: setup
 	for c in tt ss ff; do $(PY) benches/lane_split_check.py --corner $$c --dir build/lane_split_$$c || exit 1; done
+
+offset-dies: setup
+	$(PY) benches/topvane_bench.py offset --corner tt --dir build/offset_tt_dies \
+	  --seeds $$($(PY) -c 'import sys; sys.path.insert(0, "benches"); import offset_bench; print(",".join(offset_bench.EXTRA_SEEDS))')
 
 # pytest_cpu_s: its CPU seconds, children included, printed beside the benches' own
 pytest: setup

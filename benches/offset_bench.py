@@ -52,9 +52,9 @@ import stimulus  # noqa: E402
 ROOT = spice.ROOT
 LEVELS = ["analog/adc_slice.sp"]
 CTRL_SV = ["benches/offset_ctrl.sv", "rtl/offset_cal.sv"]   # the controller first: its timescale
-# CI's seeds a process corner; more with --seeds, run once outside CI
-SEEDS_BY_PROCESS = {"tt": ["die-1", "die-2"], "ss": ["die-1"], "ff": ["die-1"]}
-SEEDS = SEEDS_BY_PROCESS["tt"]
+# CI's seed a process corner; the eight dies at tt run outside CI (make offset-dies)
+SEEDS_BY_PROCESS = {"tt": ["die-1"], "ss": ["die-1"], "ff": ["die-1"]}
+EXTRA_SEEDS = ["die-1", "die-2", "die-3", "die-4", "die-5", "die-6", "die-7", "die-8"]
 # With --range (outside CI), the seeds whose comparators 1 and 7 also get F6's trim range at +-M
 # (RANGE, two more transients a seed: about 1,200 CPU s at tt), against 5 sigma of every seed's
 # offsets before trim.
@@ -739,10 +739,7 @@ def write_table(folder, runs):
 
 
 # Corners of the sign-off run
-# ff is left out: one die there is estimated at about 6,500 CPU s on the slower machine (no ff run
-# of the four-transient bench has finished), and with the lanes at tt and ss the sign-off run
-# would pass CI's 120 minutes. `--corner ff` runs it standalone.
-SIGNOFF_CORNERS = ("tt", "ss")
+SIGNOFF_CORNERS = ("tt", "ss", "ff")
 
 
 def print_budgets(runs, process):
