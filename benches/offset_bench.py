@@ -31,6 +31,7 @@ into the ngspice log, which parse() reads; a missing or unparsed line fails the 
 
     python3 benches/offset_bench.py --corner tt [--seeds die-1,die-2] [--step 2.5p] [--range]
     python3 benches/offset_bench.py --corner ss --calibrate-only --seeds lane
+    python3 benches/offset_bench.py --corner tt --wire 2 --calibrate-only --seeds lane
 """
 import argparse
 import os
@@ -142,6 +143,12 @@ FALL0_PS = PHASE_PS + 125.0
 T_REL_PS = {"tt": 42, "ss": 78, "ff": 25}
 # The lane's step caps (topvane_bench.STEP), kept: the trip points are judged at the lane's step.
 STEP = {"tt": "2.5p", "ss": "2.5p", "ff": "1.5p"}
+# d_cosim's output delay, longer than every step cap.  An output of the controller then always
+# lands inside the step that SPICE has just accepted, and d_cosim never asks SPICE to go back to
+# it.  With 1 ps d_cosim set a breakpoint behind the accepted point at each output, and where the
+# step back to it was rejected (tt, doubled wires, 2.667 ns) SPICE went on from a point before
+# the controller's time and the Icarus shim stopped on a time reversal.
+COSIM_DELAY_S = 3e-12
 # KLU, and 1 Tohm from every node to ground: without it KLU's operating point found the matrix
 # singular at BSIM-CMG internal nodes and failed (doc/failures.md); 1 pA a volt moves a 10 fF
 # hold capacitor by 0.01 uV in 100 ps.
@@ -298,9 +305,10 @@ def deck(seed, vvp, p, step, tstop, calpath=None, options=OPTIONS, names=None):
         outs += [f"dl{k}_{i}" for i in range(lw - 1, -1, -1)]
     lines.append("Actl [" + " ".join(f"dq{i}" for i in range(27, -1, -1)) + "] ["
                  + " ".join(outs) + "] ctl")
-    lines.append(f'.model ctl d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1e-12')
+    lines.append(f'.model ctl d_cosim simulation="ivlng" sim_args=["{vvp}"] '
+                 f'delay={COSIM_DELAY_S:g}')
     # digital -> analog: the front end's controls at 0 / vdd, the level bits at 0 / 1; XSPICE
-    # bridges default to 1 ns of delay and ramp: here 1 ps (d_cosim) and 2 ps ramps
+    # bridges default to 1 ns of delay and ramp: here COSIM_DELAY_S (d_cosim) and 2 ps ramps
     ana = ["cal", "ct2", "ct1", "ct0"] + tn
     dig = ["dcal", "dct2", "dct1", "dct0"] + [f"dt_{n}" for n in tn]
     lines.append("Actlv [" + " ".join(dig) + "] [" + " ".join(ana) + "] ctlbridge")
@@ -538,6 +546,8 @@ def run_part(args):
     """One transient (a part of a seed: BEFORE, CAL or AFTER of thresholds J_LO..J_HI, as p's flags
     say): returns {"parsed", "cpu_s", "ladder_drift_mv", "cal_settle_mv", "sim_ui"}."""
     seed, folder, p, step, t0, calpath = args
+    if float(step.rstrip("p")) * 1e-12 >= COSIM_DELAY_S:
+        raise ValueError(f"step cap {step} is not under d_cosim's delay ({COSIM_DELAY_S:g} s)")
     os.makedirs(folder, exist_ok=True)
     vvp = build_controller(folder, p, t0)
     stats = {}
@@ -840,12 +850,15 @@ def main():
     ap.add_argument("--range", action="store_true", help="F6's trim range on RANGE_SEEDS too")
     ap.add_argument("--calibrate-only", action="store_true",
                     help="the lane's calibration alone (calibrate()) on each seed")
+    ap.add_argument("--wire", type=float, help="wire load multiplier when standalone (default: "
+                                               "the corner's)")
     ap.add_argument("--dir", help="run folder when standalone")
     a = ap.parse_args()
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
-        folder = os.path.abspath(a.dir or os.path.join(ROOT, "build/bench", f"offset_{a.corner}"))
-        spice.standalone_context(folder, a.corner)
+        folder = os.path.abspath(a.dir or os.path.join(
+            ROOT, "build/bench", f"offset_{a.corner}" + (f"_wire{a.wire:g}" if a.wire else "")))
+        spice.standalone_context(folder, a.corner, a.wire)
     seeds = a.seeds.split(",") if a.seeds else None
     t = time.time()
     if a.calibrate_only:

@@ -30,6 +30,9 @@ OSDI = os.path.join(PDK, "asap7/models/osdi/bsimcmg.osdi")
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 BAD = re.compile(r"(error|failed|aborted|timestep too small|singular matrix|"
                  r"no such vector|not available)", re.I)
+# d_cosim's own reports of a co-simulation out of step with SPICE, some printed as warnings
+COSIM_BAD = re.compile(r"(time reversal|time is behind vtime|output in the past|"
+                       r"event is in the past|impossible delay)", re.I)
 
 
 def corner_params(corner, wire=None):
@@ -193,8 +196,8 @@ def run(body, folder, name="run", extra_includes=(), params=None, stats=None):
         stats["cpu_s"] = ru.ru_utime + ru.ru_stime
     text = open(log, errors="replace").read()
     # a printed figure ("name = number") is never an error line, whatever its name says
-    bad = [l for l in text.splitlines() if BAD.search(l) and not FIGURE.match(l)
-           and "Warning" not in l and "warning" not in l]
+    bad = [l for l in text.splitlines() if not FIGURE.match(l) and (
+        COSIM_BAD.search(l) or (BAD.search(l) and "Warning" not in l and "warning" not in l))]
     if r.returncode != 0 or bad:
         raise RuntimeError(f"ngspice failed in {sp}:\n" + "\n".join(bad[:20]))
     figs = {}
