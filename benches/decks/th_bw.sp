@@ -1,6 +1,7 @@
-* th_bw: track bandwidth of th with the switch on (ck high, ckb low, cal low), .ac from an ideal
-* differential source through 400 ohm a side (the CTLE's output resistance) with 15 fF wire a side,
-* on a 0.50 V common mode.  Figures:
+* th_bw: track bandwidth of th with the switch on (ck high, ckb low, cal low), .ac from a
+* differential source through 400 ohm a side (the CTLE's output resistance) with 15 fF wire a side.
+* The input common mode is the corner's CTLE output common mode, bias.sp's replica vcm_in read by
+* a B source that draws nothing from it; the T&H in cal sits on cal_ref's level, 5/7 vdd.  Figures:
 *   th_bw_ghz       hold capacitors over the T&H input pins (the T&H's own track bandwidth)
 *   th_bw_src_ghz   hold capacitors over the ideal source (with the CTLE's 400 ohm and 15 fF)
 *   th_buf_bw_ghz   buffer outputs over the T&H input pins
@@ -19,7 +20,11 @@ Vckh ckh 0 0
 Vckbh ckbh 0 {vdd}
 Ib vdd nb 20u
 Nb nb nb 0 0 nmos_rvt nfin=2
-Vcm cm 0 0.5
+* the CTLE's output common mode: bias.sp's replica, on its own supply and bench current
+Vbias vddbias 0 {vdd}
+Ibias vddbias ibias 50u
+Xbias ibias nb_ctle nb_th nb_lad vcm_in vcm_lad vddbias 0 bias
+Bcm cm 0 V = v(vcm_in)
 Vsp sp cm dc 0 ac 0.5
 Vsn sn cm dc 0 ac 0.5 180
 Rsp sp pp 400
@@ -42,7 +47,8 @@ Choutn houtn 0 {(4f*wire+7f)*cscale}
 Vcp cinp cm 0.05
 Vcn cinn cm -0.05
 Vcal calh 0 {vdd}
-Vcvm cvm cm dc 0 ac 1
+Vcalcm calcm 0 {vdd*5/7}
+Vcvm cvm calcm dc 0 ac 1
 Xthc cinp cinn cvm cvm calh ck ckb coutp coutn nb vdd 0 th
 Ccoutp coutp 0 {(4f*wire+7f)*cscale}
 Ccoutn coutn 0 {(4f*wire+7f)*cscale}
@@ -51,6 +57,8 @@ Ccoutn coutn 0 {(4f*wire+7f)*cscale}
 op
 let cmo = (v(outp)+v(outn))/2
 echo "th_buf_out_cm = $&cmo"
+let cmi = v(vcm_in)
+echo "th_bw_in_cm = $&cmi"
 let ccm = (v(coutp)+v(coutn))/2
 let cdf = (v(coutp)-v(coutn))*1e3
 echo "th_cal_out_cm = $&ccm"

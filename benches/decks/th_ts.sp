@@ -1,9 +1,11 @@
 * th_ts: clkbuf + th of one slice from a bench phase; effective sampling instant t_s (R4),
 * slice clock timing, buffer common mode, settling, droop and power.
-* Input: a differential ramp (-100..+100 mV, 1 mV/ps differential) from an ideal source through
-* 400 ohm a side (the CTLE's output resistance) with 15 fF wire, on a 0.50 V common mode,
-* crossing zero at the third hold edge.  The buffer's gain and offset come from a DC sweep of a
-* second th with its switch on (ck high), the same loads.
+* Input: a differential ramp (-100..+100 mV, 1 mV/ps differential) through 400 ohm a side (the
+* CTLE's output resistance) with 15 fF wire, crossing zero at the third hold edge.  Its common
+* mode is the corner's CTLE output common mode, bias.sp's replica vcm_in, read by a B source that
+* draws nothing from it: the T&H's input CM moves 0.48..0.52 V over the corners, and t_s with it.
+* The buffer's gain and offset come from a DC sweep of a second th with its switch on (ck high),
+* the same loads.
 * t_s: the held output (settled, 100 ps after the bench edge), less offset, over gain, is the input
 * value it holds; the instant the pin waveform had that value, less the bench phase's falling
 * 50 % crossing, is t_s.  Near the zero crossing the hold path's own gain error does not move it.
@@ -19,8 +21,12 @@ Cwc cmpck 0 {(4f*wire+7*1.5f)*cscale}
 * bias unit: nmos_rvt nfin=2 diode at 20 uA
 Ib vdddc nb 20u
 Nb nb nb 0 0 nmos_rvt nfin=2
-* differential ramp source on 0.50 V, 400 ohm a side, 15 fF wire a side
-Vcm cm 0 0.5
+* the CTLE's output common mode: bias.sp's replica, on its own supply and bench current
+Vbias vddbias 0 {vdd}
+Ibias vddbias ibias 50u
+Xbias ibias nb_ctle nb_th nb_lad vcm_in vcm_lad vddbias 0 bias
+Bcm cm 0 V = v(vcm_in)
+* differential ramp source on vcm_in, 400 ohm a side, 15 fF wire a side
 Vsp sp cm pwl(0 -50m 700p -50m 900p 0 1100p 50m 2n 50m)
 Esn sn cm sp cm -1
 Rsp sp inp 400
@@ -107,6 +113,8 @@ echo "th_buf_gain = $&gain"
 echo "th_buf_offset_mv = $&offmv"
 echo "th_buf_out_cm = $&cmv"
 echo "th_buf_out_cm_track = $&cmtrv"
+meas tran thincm find v(vcm_in) at=$&tq
+echo "th_in_cm = $&thincm"
 echo "th_pedestal_cm_mv = $&ped"
 echo "th_power_mw = $&pth"
 echo "clkbuf_power_mw = $&pcb"
