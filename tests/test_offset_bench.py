@@ -248,6 +248,38 @@ def test_step_caps_are_the_lanes():
     assert ob.STEP == tb.STEP
 
 
+def test_dcosim_delay_is_over_every_step_cap(tmp_path):
+    cp = ob.calpath_present()
+    text = ob.deck(None, "/x.vvp", ob.params(cp), "2.5p", 1e-9, cp)
+    line = next(l for l in text.splitlines() if l.startswith(".model ctl d_cosim"))
+    assert re.search(r"delay=(\S+)", line).group(1) == f"{ob.COSIM_DELAY_S:g}"
+    assert all(float(s.rstrip("p")) * 1e-12 < ob.COSIM_DELAY_S for s in ob.STEP.values())
+    with pytest.raises(ValueError, match="d_cosim"):
+        ob.run_part((None, str(tmp_path), ob.params(cp), "3p", ob.t0_ps("tt"), cp))
+
+
+@pytest.mark.parametrize("report", [
+    "Error: time reversal (2.667e-09->2.665867036e-09) in Icarus Shim VPI!",
+    "Instance: actl   Message: XSPICE time is behind vtime:",
+    "Instance: actl   Message: Warning simulated event is in the past:",
+    "Instance: actl   Message: WARNING: output scheduled with impossible delay (-1e-13) at 1/1."])
+def test_a_dcosim_report_fails_the_run(tmp_path, monkeypatch, report):
+    """d_cosim reports a co-simulation out of step with SPICE and goes on; spice.run fails."""
+    import spice
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text(f"#!/bin/sh\necho '{report}'\necho 'x_mv = 1'\necho DONE\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake.parent}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setattr(ob.spice.tempfile, "tempdir", str(tmp_path))
+    monkeypatch.setenv("TOPVANE_SLOTS", "1")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        (tmp_path / name).write_text("* empty\n")
+        monkeypatch.setenv(name, str(tmp_path / name))
+    with pytest.raises(RuntimeError, match="ngspice failed"):
+        spice.run("* deck\n", str(tmp_path / "run"), "run")
+
+
 def test_schedule_adds_up():
     for calpath in (False, True):
         p = ob.params(calpath)
