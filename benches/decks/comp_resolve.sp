@@ -1,7 +1,13 @@
 * comp_resolve: comparator resolve time, decisions and energy (architecture R9).
-* Eleven comparators on ideal sources, common mode vcm_lad = 0.25 V, cmpck an ideal 4 GHz pulse
-* (10 ps edges, high 125 ps, 50 % rise at 30 ps + n x 250 ps), q and qb each on 4 fF of wire and
-* 1 fF of logic input (x wire x cscale for the wire).
+* Eleven comparators, cmpck an ideal 4 GHz pulse (10 ps edges, high 125 ps, 50 % rise at 30 ps +
+* n x 250 ps), q and qb each on 4 fF of wire and 1 fF of logic input (x wire x cscale for the
+* wire).  Inputs and references ride on the corner's vcm_lad, which bias.sp's replica gives in an
+* operating point of its own before the transients (the comparators unpowered there: their own
+* operating point fails at ff, so the transients start from uic).  Each input comes through 350
+* ohm (the T&H follower's 1/gm, 2.9 mS) with 4 fF of slice wire, each reference through 150 ohm
+* (one ladder segment) with 15 fF of front-end wire; the tap's 4 pF of decoupling is left out,
+* since a transient from uic could not charge it, so the references take more kickback than in
+* the ladder.
 *   k = 1..7   threshold j = k, refp - refn = (j-4) x 30 mV, trim 0;
 *   k = 8, 9   threshold 1 at the largest trim code, ts = 0 and ts = 1;
 *   k = 10, 11 threshold 7 at the largest trim code, ts = 0 and ts = 1.
@@ -12,19 +18,32 @@
 * next rise) makes the figure 1e6 ps.
 * Prints resolve_ps (worst of all), resolve_ps_t0 (trim 0 worst), resolve_ps_tmax (largest code
 * worst), energy_fj (supply energy a decision, trim 0, q toggling every cycle), energy_fj_tmax.
-.param vcm=0.25 od=0.02
+.param od=0.02
 Vdda vdda 0 {vdd}
 Vddb vddb 0 {vdd}
 Vck ck 0 pulse(0 {vdd} 25p 10p 10p 115p 250p)
-Vcm cm 0 {vcm}
+* vcm_lad of the corner: bias.sp's replica on its own supply; Vcm takes its value before the
+* transients, and the bias block is then switched off
+Vddbias vddbias 0 {vdd}
+Ibias vddbias ibias 50u
+Xbias ibias nb_ctle nb_th nb_lad vcm_in vcm_lad vddbias 0 bias
+Vcm cm 0 0
 Vhi hi 0 {vdd}
 Vlo lo 0 0
-* differential input of comparator k: vd_k (altered by the control block), split about vcm
+* differential input of comparator k: vd_k (altered by the control block), split about cm
 .subckt drv d inp inn refp refn cm thr=0
-Ep inp cm d 0 0.5
-En inn cm d 0 -0.5
-Vrp refp cm {thr/2}
-Vrn refn cm {-thr/2}
+Ep ip cm d 0 0.5
+En in cm d 0 -0.5
+Rp ip inp 350
+Rn in inn 350
+Cwp inp 0 {4f*wire*cscale}
+Cwn inn 0 {4f*wire*cscale}
+Vrp rp cm {thr/2}
+Vrn rn cm {-thr/2}
+Rrp rp refp 150
+Rrn rn refn 150
+Cwrp refp 0 {15f*wire*cscale}
+Cwrn refn 0 {15f*wire*cscale}
 .ends drv
 Vd1 d1 0 pulse(0 0 175p 1p 1p 249p 500p)
 Vd2 d2 0 pulse(0 0 175p 1p 1p 249p 500p)
@@ -82,6 +101,21 @@ Xl11 q11 qb11 qload
 .csparam vsup={vdd}
 .csparam odv={od}
 .control
+* the corner's vcm_lad, comparators unpowered
+alter vdda dc = 0
+alter vddb dc = 0
+alter vhi dc = 0
+op
+let vcml = v(vcm_lad)
+let vcmmv = vcml*1000
+echo "comp_cm_mv = $&vcmmv"
+alter vcm dc = $&vcml
+destroy all
+alter vdda dc = $&vsup
+alter vddb dc = $&vsup
+alter vhi dc = $&vsup
+alter vddbias dc = 0
+alter ibias dc = 0
 * thresholds of the eleven comparators (trim 0: nominal; largest code: bisected below)
 let thr = vector(11)
 let thr[0] = -0.09
