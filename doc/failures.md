@@ -118,6 +118,12 @@ channel, the logic, the model and the benches, with the newest entry last in eac
   evaluating in the operating point: gmin and source stepping failed. Fix: the phase starts high
   with the same edges from its first fall. th_bw at ff needed KLU and rshunt = 1e12, and
   cal_levels at ff rshunt, once the phases came through 50 ohm drivers.
+- **th_ts and th_bw drove the T&H at a fixed 0.50 V (design review H6).** The T&H's input sits
+  on the CTLE's output common mode (0.484 V at ss, 0.524 V at ff), so t_s and the track bandwidth
+  that the link model and the lane's phase take came from another operating point. Fix: the input
+  common mode from bias.sp's replica vcm_in through a B source, still 400 ohm and 15 fF a side:
+  t_s 29.21 -> 28.89 ps and bandwidth 31.39 -> 30.89 GHz at ss (17.83 -> 18.09 ps and 75.27 ->
+  75.69 GHz at ff, tt within 0.07), the model's eye width 0.2616 -> 0.2611 UI at ss.
 
 ## 5 Comparator
 
@@ -155,6 +161,11 @@ channel, the logic, the model and the benches, with the newest entry last in eac
   wires, over comparator_resolve_wire2's 60 ps (58.0 before). Cause: the latch nodes carry 0.5-1.2
   fF more and ss's common mode is 0.205 V, not the fixed 0.25 V. Not fixed: a stronger latch tail
   or a higher preamp output common mode is the candidate (signoff/pending, netlist_parasitics).
+- **comp_resolve drove the comparators at 0.25 V on ideal sources (design review H6).** vcm_lad
+  is 0.229 V at tt, 0.205 V at ss and 0.257 V at ff. Fix: vcm_lad from bias.sp's replica in an
+  operating point with the comparators unpowered, inputs through 350 ohm and 4 fF, references
+  through 150 ohm and 15 fF: resolve alone 46.29 -> 47.41 ps at ss (34.21 -> 34.62 at tt, 25.81 ->
+  25.71 at ff), now the worst of comp_resolve and slice_resolve (47.27) at ss.
 
 ## 6 ADC transfer (design review F1)
 
@@ -718,6 +729,14 @@ channel, the logic, the model and the benches, with the newest entry last in eac
   3 %. So the cost follows the simulated cycles, and the cut came from the transients' schedule.
 - **The lane at tt with doubled wires stopped in its calibration.** The transient of thresholds
   1-4 ended with "time reversal (2.667e-09 -> 2.665867036e-09) in Icarus Shim VPI" from ngspice's
-  d_cosim (`benches/topvane_bench.py lane --corner tt --wire 2` at 02e86e9). The same deck at
-  wire x1 runs through. Open: the shim is handed a time point behind its last one after a
-  rejected step near 2.67 ns; prbs7_errors_wire2 and energy_wire2 stay unmeasured.
+  d_cosim (`benches/topvane_bench.py lane --corner tt --wire 2` at 02e86e9; the calibration alone,
+  `benches/offset_bench.py --corner tt --wire 2 --calibrate-only --seeds lane`, stops at the same
+  instant). Cause: with d_cosim's output delay of 1 ps under the 2.5 ps step cap, each output of
+  the controller (here offset_cal's first one, at the posedge of 2.667 ns) lay in the past of the
+  step SPICE had just accepted, so d_cosim set a breakpoint behind it and SPICE stepped back; the
+  step to that breakpoint was rejected, SPICE accepted 2.6659 ns, behind the Verilog's time, and
+  the shim, which cannot go back, reported it and ran on. Fix: d_cosim's delay is 3 ps, over every
+  step cap (offset_bench.COSIM_DELAY_S), so an output always lands after the accepted point and
+  SPICE never steps back for it; every output now comes 3 ps after its posedge, not 1 ps.
+  benches/spice.py also fails a run on d_cosim's other reports of this kind, which it printed as
+  warnings.
