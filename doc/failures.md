@@ -739,4 +739,5 @@ channel, the logic, the model and the benches, with the newest entry last in eac
   step cap (offset_bench.COSIM_DELAY_S), so an output always lands after the accepted point and
   SPICE never steps back for it; every output now comes 3 ps after its posedge, not 1 ps.
   benches/spice.py also fails a run on d_cosim's other reports of this kind, which it printed as
-  warnings.
+  warnings. With it the doubled-wire lane at tt ran through: its calibration settled to 0.081 mV with
+  no trim out of range, and it checked 2048 bits with 0 errors at 0.615 pJ/b.
