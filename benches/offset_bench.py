@@ -75,7 +75,7 @@ THR_MV = 30.0
 CTRL = dict(
     LW=13,              # +-1024 mV of level code (the RANGE windows reach about +-550 mV)
     THR_LSB=int(THR_MV / LSB_MV),
-    N_INIT=8,           # 2 ns after the operating point before the first level
+    N_INIT=4,           # 1 ns after the operating point before the first level
     STEP_CYC=2,
     B_HALF=512,         # before trim: nom +- 128 mV, 8 steps: 1 mV
     B_STEPS=8,
@@ -192,13 +192,19 @@ def range_js(p):
 
 
 def cal_cycles(p):
-    """Cycles from the start of the cal phase to cal_done, at most (offset_ctrl.sv): the start
-    pulse, the entry hold, then per threshold (J_LO..J_HI: offset_cal's thr_first..thr_last)
-    TRIM_W trials of SETTLE + 1 + N_AVG valid words, the settle hold after each later cal_thr
-    change, and the hold logic's one-cycle lag."""
+    """Cycles from the start of the cal phase to the posedge that sees cal_done (offset_ctrl.sv):
+    the start pulse, the entry hold, then per threshold (J_LO..J_HI: offset_cal's
+    thr_first..thr_last) TRIM_W trials of SETTLE + 1 + N_AVG valid words and the hold logic's
+    one-cycle lag, and the settle hold after each later cal_thr change.  offset_cal's trials are
+    a fixed number of valid words, so the count does not depend on the decisions."""
     per_thr = p["TRIM_W"] * (p["SETTLE"] + 1 + p["N_AVG"])
     nj = p["J_HI"] - p["J_LO"] + 1
-    return 4 + p["CAL_ENTRY"] + (nj - 1) * p["CAL_SETTLE"] + nj * (per_thr + 2)
+    return 3 + p["CAL_ENTRY"] + (nj - 1) * p["CAL_SETTLE"] + nj * (per_thr + 1)
+
+
+# Cycles simulated after the controller's last posedge ("OFS end"), on top of the one that
+# N_INIT's count of posedges from T0_PS leaves
+TAIL_CYCLES = 1
 
 
 def schedule(p):
@@ -210,7 +216,7 @@ def schedule(p):
          "exit": p["CAL_EXIT"] if p["DO_CAL"] else 0,
          "after": nj * p["R_STEPS"] * p["STEP_CYC"] if p["DO_AFTER"] else 0,
          "range": 2 * len(range_js(p)) * p["F_STEPS"] * p["STEP_CYC"] if p["DO_RANGE"] else 0}
-    s["total"] = sum(s.values()) + 4
+    s["total"] = sum(s.values()) + TAIL_CYCLES
     return s
 
 

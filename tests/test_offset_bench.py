@@ -252,7 +252,7 @@ def test_schedule_adds_up():
     for calpath in (False, True):
         p = ob.params(calpath)
         s = ob.schedule(p)
-        assert s["total"] == sum(v for k, v in s.items() if k != "total") + 4
+        assert s["total"] == sum(v for k, v in s.items() if k != "total") + ob.TAIL_CYCLES
         assert s["before"] == 7 * p["B_STEPS"] * p["STEP_CYC"]
 
 
