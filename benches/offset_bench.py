@@ -75,7 +75,8 @@ THR_MV = 30.0
 CTRL = dict(
     LW=13,              # +-1024 mV of level code (the RANGE windows reach about +-550 mV)
     THR_LSB=int(THR_MV / LSB_MV),
-    N_INIT=4,           # 1 ns after the operating point before the first level
+    N_INIT=8,           # 2 ns after the operating point before the first level; 4 moved an
+                        # AFTER trip at tt by 3 mV ("Design failures and their fixes", 21)
     STEP_CYC=2,
     B_HALF=512,         # before trim: nom +- 128 mV, 8 steps: 1 mV
     B_STEPS=8,

@@ -721,3 +721,10 @@ channel, the logic, the model and the benches, with the newest entry last in eac
   d_cosim (`benches/topvane_bench.py lane --corner tt --wire 2` at 02e86e9). The same deck at
   wire x1 runs through. Open: the shim is handed a time point behind its last one after a
   rejected step near 2.67 ns; prbs7_errors_wire2 and energy_wire2 stay unmeasured.
+- **A shorter INIT moved a trip point after trim by 3 mV.** With N_INIT at 4 cycles instead of 8,
+  die-1 at tt kept all 28 trims, but slice 1's comparator 3 moved from -4.25 to -1.25 mV after
+  trim (six steps of the 0.5 mV bisection), two more moved 1 mV, and five before-trim trips moved
+  one 1 mV step (`benches/topvane_bench.py offset --corner tt --seeds die-1` at 094bc06 against
+  553e94e). The cause is not found: the same bisection run 1 ns earlier after the operating point
+  decides differently at -2 and -4 mV. Fix: N_INIT stays at 8. The bench's trips carry this
+  sensitivity to their timing on top of the stated resolution.
