@@ -19,16 +19,19 @@
 * In the rising run the cycle before comparator j's test holds comparator j-1's level, about
 * 30 mV lower, so comparator j's previous decision was 0 (approached from below, as on a rising
 * staircase; the T&H's track-start reset leaves < 1 % of a previous level); falling is the mirror.
-* The search window is the nominal threshold (j-4) x 30 mV +- 32 mV (five times the row's 6 mV);
-* 7 steps leave a 0.5 mV interval, whose centre is the trip point (resolution 0.5 mV: within
-* +-0.25 mV).
+* The search window is the nominal threshold (j-4) x 30 mV +- 16 mV (2.7 times the row's 6 mV,
+* 3.4 times the worst error seen, 4.75 mV at ss with doubled wires); 6 steps leave a 0.5 mV
+* interval, whose centre is the trip point (resolution 0.5 mV: within +-0.25 mV).  The grid is
+* that of the earlier +-32 mV window in 7 steps, whose second step only confirmed that every trip
+* lay within +-16 mV: with every trip inside, both searches run the same transients after the
+* first and end on the same intervals.
 * Prints adc_trip_1_mv .. adc_trip_7_mv (mean of rising and falling), adc_trip_j_rise_mv and
 * _fall_mv, adc_hyst_max_mv (worst |rise - fall|), adc_threshold_error_mv (worst |trip - (j-4) x
 * 30 mV| over j and both directions) and adc_kick_cm_mv: the largest common-mode rise of the
 * buffer outputs bp/bn within 40 ps of a cmpck rise over the last transient (the F1 kickback).
 * A trip on the window's edge means the search found none inside it: the error is then 1e3 mV.
-* Cost: 7 transients of 4.2 ns, one slice with its bias and ladder (537 CPU s at tt for 8 of
-* them, a +-64 mV window, in the blocks bench beside the other decks).
+* Cost: 6 transients of 4.2 ns, one slice with its bias and ladder (285 CPU s at tt for 7 of
+* them, a +-32 mV window, in the blocks bench beside the other decks).
 .param tper=250p
 Vdd vdd 0 {vdd}
 Ib vdd ibias 50u
@@ -73,14 +76,14 @@ let tstop = 155p + 15*250p + 250p
 * nominal thresholds and the search windows
 let nom = vector(7)
 let nom = (nom - 3)*0.03
-let rlo = nom - 0.032
-let rhi = nom + 0.032
-let flo = nom - 0.032
-let fhi = nom + 0.032
+let rlo = nom - 0.016
+let rhi = nom + 0.016
+let flo = nom - 0.016
+let fhi = nom + 0.016
 let lev = vector(16)
 let pw = vector(4*16)
 let kick = 0
-foreach s 1 2 3 4 5 6 7
+foreach s 1 2 3 4 5 6
   let mr = (rlo + rhi)/2
   let mf = (flo + fhi)/2
   let lev[0] = -0.25
@@ -126,7 +129,7 @@ foreach s 1 2 3 4 5 6 7
       let flo[i] = mf[i]
     end
   end
-  if $s = 7
+  if $s = 6
 * kickback seen by the comparators' inputs: buffer output CM rise within 40 ps of each cmpck rise
     let cmo = (v(xs.bp) + v(xs.bn))/2
     foreach c 2 3 4 5 6 7 10 11 12 13 14
@@ -169,10 +172,10 @@ foreach j 1 2 3 4 5 6 7
   if e2 > err
     let err = e2
   end
-  if e1 > 31.5
+  if e1 > 15.5
     let err = 1e3
   end
-  if e2 > 31.5
+  if e2 > 15.5
     let err = 1e3
   end
 end
