@@ -8,8 +8,12 @@
 * configurations: A (ts1 = 0, ts7 = 1: both trip points pushed outward) and B (ts1 = 1, ts7 = 0).
 * The others at trim 0.  For each configuration:
 *   1. a bisection finds the trip points in the slice (comparators 1, 7 and, in A, 4), one cycle a
-*      comparator a step: window nominal -+ 250 mV (at ss the largest code moves thresholds 1
-*      and 7 by about 160 mV), 8 steps (2 mV);
+*      comparator a step, 7 steps (1.95 mV): comparators 1 and 7 over the 250 mV beyond their
+*      nominal threshold on the side their trim code moves them to (at ss the largest code moves
+*      thresholds 1 and 7 by about 160 mV), comparator 4 over nominal -+ 125 mV.  These are the
+*      halves of the earlier nominal -+ 250 mV windows in 8 steps that their first step kept, on
+*      the same grid, so both searches end on the same intervals.  A trip on its window's edge
+*      (slice_edge_trips) makes the figures 1e6 ps;
 *   2. one transient of blocks of four cycles a comparator, d = trip - 20, + 20, - 20, + 20 mV,
 *      so the comparator's q toggles every cycle; resolve = cmpck 50 % rise to q crossing vdd/2,
 *      over the last three cycles of each block.  A wrong decision (q on the wrong side 235 ps
@@ -73,6 +77,7 @@ set noaskquit
 let worst0 = 0
 let worstm = 0
 let bad = 0
+let edge = 0
 * comparator index (1, 7, 4) -> q node index (0, 6, 3); nominal thresholds
 let qix = vector(3)
 let qix[0] = 0
@@ -90,10 +95,21 @@ foreach cf 1 2
     alter vts7 dc = 0
   end
 * comparator 1 and 7 outward in A, inward in B; 4 at trim 0
-  let blo = nom - 0.25
-  let bhi = nom + 0.25
+  let blo = nom
+  let bhi = nom
+  if $cf = 1
+    let blo[0] = nom[0] - 0.25
+    let bhi[1] = nom[1] + 0.25
+  else
+    let bhi[0] = nom[0] + 0.25
+    let blo[1] = nom[1] - 0.25
+  end
+  let blo[2] = nom[2] - 0.125
+  let bhi[2] = nom[2] + 0.125
+  let blo0 = blo
+  let bhi0 = bhi
   let tstop = 155p + 3*250p + 250p
-  foreach s 1 2 3 4 5 6 7 8
+  foreach s 1 2 3 4 5 6 7
     let m = (blo + bhi)/2
     let pw[0] = 0
     let pw[1] = -0.25
@@ -132,6 +148,14 @@ foreach cf 1 2
   let trip = (blo + bhi)/2
   foreach c 1 2 3
     let i = $c - 1
+    if blo[i] eq blo0[i]
+      let edge = edge + 1
+      echo "trip on the edge of its window: configuration $cf comparator $c"
+    end
+    if bhi[i] eq bhi0[i]
+      let edge = edge + 1
+      echo "trip on the edge of its window: configuration $cf comparator $c"
+    end
     let tm = trip[i]*1000
     echo "slice_trip_cfg{$cf}_{$c}_mv = $&tm"
   end
@@ -235,7 +259,7 @@ foreach cf 1 2
   end
   destroy tran1
 end
-if bad > 0
+if bad + edge > 0
   let worst0 = 1e-6
   let worstm = 1e-6
 end
@@ -246,6 +270,7 @@ if rm > r0
   let rr = rm
 end
 echo "slice_wrong_decisions = $&bad"
+echo "slice_edge_trips = $&edge"
 echo "slice_resolve_ps_c4 = $&r0"
 echo "slice_resolve_ps_tmax = $&rm"
 echo "slice_resolve_ps = $&rr"
