@@ -221,8 +221,14 @@ def schedule(p):
     return s
 
 
+# The stop sits between two edges of the controller's clock.  A stop on a posedge ended an ff
+# AFTER transient at its last time point with "timestep too small" (suspected: the clock's event
+# and the stop land a rounding error apart, two breakpoints the step cannot separate).
+STOP_OFFSET_PS = 62
+
+
 def tstop_s(p, t0):
-    return (t0 + schedule(p)["total"] * PERIOD_PS) * 1e-12
+    return (t0 + schedule(p)["total"] * PERIOD_PS + STOP_OFFSET_PS) * 1e-12
 
 
 def build_controller(folder, p, t0):
