@@ -728,3 +728,11 @@ channel, the logic, the model and the benches, with the newest entry last in eac
   553e94e). The cause is not found: the same bisection run 1 ns earlier after the operating point
   decides differently at -2 and -4 mV. Fix: N_INIT stays at 8. The bench's trips carry this
   sensitivity to their timing on top of the stated resolution.
+- **The offset bench at ff stopped at the last point of a transient.** Die-1 at ff on 094bc06's
+  schedule (transients stopped on a posedge of the controller's clock) ended its AFTER transient
+  of thresholds 1-4 at tstop = 15.9 ns with "Timestep too small ... trouble with node
+  bck180#branch", after the controller had printed its end, and the seed failed (6,110 CPU s).
+  Its calibration ran through: 2 of 28 trims saturated, 0.032 mV of level movement while counted.
+  Suspected cause: the clock's event and the stop land a rounding error apart. Fix: the stop
+  sits 62 ps after the posedge (STOP_OFFSET_PS). With it both AFTER transients of that die ran
+  through at ff (cd701dd, the calibration's trims): 8.25 mV worst after trim, 3.88 mV rms.
