@@ -741,3 +741,18 @@ channel, the logic, the model and the benches, with the newest entry last in eac
   benches/spice.py also fails a run on d_cosim's other reports of this kind, which it printed as
   warnings. With it the doubled-wire lane at tt ran through: its calibration settled to 0.081 mV with
   no trim out of range, and it checked 2048 bits with 0 errors at 0.615 pJ/b.
+- **A shorter INIT moved a trip point after trim by 3 mV.** With N_INIT at 4 cycles instead of 8,
+  die-1 at tt kept all 28 trims, but slice 1's comparator 3 moved from -4.25 to -1.25 mV after
+  trim (six steps of the 0.5 mV bisection), two more moved 1 mV, and five before-trim trips moved
+  one 1 mV step (`benches/topvane_bench.py offset --corner tt --seeds die-1` at 094bc06 against
+  553e94e). The cause is not found: the same bisection run 1 ns earlier after the operating point
+  decides differently at -2 and -4 mV. Fix: N_INIT stays at 8. The bench's trips carry this
+  sensitivity to their timing on top of the stated resolution.
+- **The offset bench at ff stopped at the last point of a transient.** Die-1 at ff on 094bc06's
+  schedule (transients stopped on a posedge of the controller's clock) ended its AFTER transient
+  of thresholds 1-4 at tstop = 15.9 ns with "Timestep too small ... trouble with node
+  bck180#branch", after the controller had printed its end, and the seed failed (6,110 CPU s).
+  Its calibration ran through: 2 of 28 trims saturated, 0.032 mV of level movement while counted.
+  Suspected cause: the clock's event and the stop land a rounding error apart. Fix: the stop
+  sits 62 ps after the posedge (STOP_OFFSET_PS). With it both AFTER transients of that die ran
+  through at ff (cd701dd, the calibration's trims): 8.25 mV worst after trim, 3.88 mV rms.
