@@ -46,24 +46,24 @@ Nfz z fb vdd vdd pmos_slvt nfin=4 nf=128    $ copy: 640 uA into the reference di
 Nz z z vss vss nmos_slvt nfin=4 nf=64       $ V_z: 256 fins at 2.5 uA a fin (the ladder's density), 1.9 mV sigma
 * --- V_z OTA, stage 1: pmos pair at 0.245 V, nmos mirror with degeneration ---
 Nta ta fb vdd vdd pmos_slvt nfin=4 nf=4     $ tail 20 uA, a copy of Nfd
-Npa a vr ta vdd pmos_slvt nfin=4 nf=200     $ feedback input, 800 fins: 1.06 mV sigma
-Npb b z ta vdd pmos_slvt nfin=4 nf=200      $ reference input
+Npa a vr ta vdd pmos_rvt nfin=4 nf=200      $ feedback input, 800 fins: 1.06 mV sigma; rvt lifts ta to ~0.5 V (slvt left the pair 25 mV of Vsd at ss)
+Npb b z ta vdd pmos_rvt nfin=4 nf=200       $ reference input
 Nla a a la vss nmos_slvt nfin=4 nf=64       $ mirror diode, 10 uA on 256 fins
 Nlb b a lb vss nmos_slvt nfin=4 nf=64       $ mirror output
-Rla la vss {10k*rscale}                     $ degeneration 0.1 V: the loads' mismatch counts about 1/3.8
-Rlb lb vss {10k*rscale}
+Rla la vss {5k*rscale}                      $ degeneration 0.05 V: the loads' mismatch counts about 1/2.4
+Rlb lb vss {5k*rscale}
 * --- V_z OTA, stage 2: density and degeneration as the loads, so b sits at the diode's voltage ---
-N2 g b s2 vss nmos_slvt nfin=4 nf=128       $ 20 uA on 512 fins, 0.1 V on its 5 kohm: no systematic offset
-R2 s2 vss {5k*rscale}
+N2 g b s2 vss nmos_slvt nfin=4 nf=128       $ 20 uA on 512 fins, 0.05 V on its 2.5 kohm: no systematic offset
+R2 s2 vss {2.5k*rscale}
 N2p g fb vdd vdd pmos_slvt nfin=4 nf=4      $ load, 20 uA
 Cc1 b g {2p*cscale}                         $ Miller: unity gain about 24 MHz, the output pole near 0.5 GHz
 * --- V -> I: Nvi's source holds V_z on R_ref ---
 Nvi cm3 g vr vss nmos_slvt nfin=4 nf=16     $ 100 uA; its drain is the string's bottom (0.40 V at ss, Vds >= 0.15 V)
-Rref vr vss {2410*rscale}                   $ R_ref: I = V_z / R_ref ~ 100 uA; 2.41 kohm puts j = 7 at 90 mV at tt (the OTA sits 4 mV under V_z)
+Rref vr vss {2440*rscale}                   $ R_ref: I = V_z / R_ref ~ 100 uA; 2.44 kohm centres j = 7 on 90 mV over tt, ss, ff (the OTA sits 1-3.5 mV under V_z)
 * --- centre servo: c0 on cms ---
 Nct ct nbias vss vss nmos_rvt nfin=2        $ tail 20 uA, one bias unit
-Nca d1 c0 ct vss nmos_slvt nfin=4 nf=200    $ input, the string's centre: 800 fins
-Ncb h cms ct vss nmos_slvt nfin=4 nf=200    $ input, the CTLE's common mode
+Nca d1 c0 ct vss nmos_rvt nfin=4 nf=200     $ input, the string's centre: 800 fins; rvt keeps ct ~0.25 V (slvt left the pair 50 mV of Vds at ss)
+Ncb h cms ct vss nmos_rvt nfin=4 nf=200     $ input, the CTLE's common mode
 Nma d1 d1 ma vdd pmos_slvt nfin=4 nf=64     $ mirror diode, 10 uA on 256 fins
 Nmb h d1 mb vdd pmos_slvt nfin=4 nf=64      $ mirror output, drives Nst
 Rma vdd ma {10k*rscale}                     $ degeneration 0.1 V
