@@ -11,24 +11,31 @@
 * Centre: cop and con are averaged by a matched resistor pair onto cms, which carries no DC (an
 *   OTA gate), so cms is the CTLE's output common mode exactly, whatever the die.  A servo (OTA
 *   plus the top source Nst, Miller to c0) holds the string's centre c0 on cms; the string's
-*   current is set at the bottom (below), so the servo takes no current from the sense.  Its
-*   error is the OTA's offset: pair 800 fins a device (1.06 mV each) and degenerated loads
-*   (0.5 mV each), 1.7 mV sigma of common mode, about 0.7 mV of threshold at j = 1, 7
-*   (0.44 mV a mV of common mode there, design review H5).  The old level sat on 5/7 vdd,
-*   up to 27 mV from the die's CTLE.
+*   current is set at the bottom (below), so the servo draws nothing from the sense.  Its error
+*   is the OTA's offset (pair 800 fins a device, loads degenerated): c0 - cms 0.1 / 0.25 mV
+*   without mismatch at tt / ss, and on the dies below up to -3.9 mV at tt, -6.8 mV at ss, about
+*   1.7 / 3.0 mV of threshold at j = 1, 7 (0.44 mV a mV of common mode there, design review H5),
+*   where the old level on 5/7 vdd sat up to 70 mV from the die's CTLE (die-6: 0.431 V at tt).
 * Steps: the ladder's kind.  V_z is the Vgs of an nmos_slvt diode at 2.5 uA a fin (the ladder's
-*   density, flat within 0.6 % over tt, ss and ff), fed from the bias unit; an OTA forces V_z
-*   across R_ref at the source of Nvi, whose drain is the string's bottom, so the string carries
-*   exactly I = V_z / R_ref and a tap step is V_z x R_seg / R_ref = 15 mV, rscale and vdd free.
-* Step error (sigma, of the level; x 90 mV at j = 1, 7):
-*     V_z diode, 256 fins                            1.9 mV of 245   0.77 %
-*     V_z OTA, pair 800 fins a device, loads degenerated  1.6 mV     0.65 %
-*     V_z feed (Nfs 64 fins, Nfd and Nfz 512 fins)   see below
-*     the bias unit's own diode (bias.sp Nm0, 5 fins, shared with the ladder's V_z)  see below
-*     resistors (ideal, one kind), Nvi (inside the loop): 0
-*   Supply: V_z and R_ref do not see vdd (cascode-free feed: the feed's Vds moves with vdd).
-*   Temperature: as the ladder's V_z, flat only at the locked pairings (slow and hot, fast and
-*   cold); typical at -40 / 105 C moves it +4.6 / -3.5 %.
+*   density, flat within 0.6 % over tt, ss and ff), fed from the bias unit as the ladder's; an OTA
+*   forces V_z across R_ref at the source of Nvi, whose drain is the string's bottom, so the
+*   string carries I = V_z / R_ref and a tap step is V_z x R_seg / R_ref = 15 mV, free of rscale
+*   and vdd.  The OTA's second stage is matched to its loads only roughly (the mirrors' Vds
+*   differ and ASAP7's output conductance is large): R_ref sits 1-3.5 mV under V_z, which
+*   R_ref = 2.44 kohm centres: j = 7 at 89.0 / 90.0 / 90.8 mV (ss / tt / ff).
+* Step error (sigma, share of the level; at j = 1, 7 times 90 mV):
+*     the bias unit's own diode (bias.sp Nm0, 5 fins, 13.4 mV): it sets V_z's feed, and
+*       1 sigma moves V_z by 2.4 % (the ladder's V_z, same feed: 245.1 -> 239.3 mV at tt)   2.4 %
+*     V_z diode, 256 fins (1.9 mV of 245)                                                  0.8 %
+*     V_z feed mirrors (Nfs 64 fins, Nfd and Nfz 512 fins)                                 0.6 %
+*     V_z OTA (pair 800 fins a device, loads 256 fins degenerated)                         0.6 %
+*     resistors (ideal, one kind), Nvi (inside the loop)                                   0
+*   about 2.7 % in all, 2.4 mV sigma at j = 1, 7, most of it the bias unit's, which the ladder
+*   shares (a die whose unit diode sits high has both steps low).  An .op of bias, rx_term, ctle
+*   and cal_ref on the seeds die-1, die-2, die-5, die-6, die-7 gave j = 7 at +3.3, -3.4, -0.1,
+*   +1.6, -2.6 mV from 90 at tt and +2.2, -4.4, -1.4, +0.8, -3.9 mV at ss.
+*   Supply: V_z, R_ref and the string do not see vdd.  Temperature: as the ladder's V_z, flat only
+*   at the locked pairings (slow and hot, fast and cold).
 * Mux: unchanged: decode + one-hot, seven select lines, select k closes calp's transmission gate
 *   on tap k and caln's on tap -k; pmos slvt 12 fins with nmos slvt 4 fins.
 * Decoupling: a cal_thr change moves about 1.2 fC onto one tap and off its mirror: 0.5 pF across
@@ -46,7 +53,7 @@ Nfz z fb vdd vdd pmos_slvt nfin=4 nf=128    $ copy: 640 uA into the reference di
 Nz z z vss vss nmos_slvt nfin=4 nf=64       $ V_z: 256 fins at 2.5 uA a fin (the ladder's density), 1.9 mV sigma
 * --- V_z OTA, stage 1: pmos pair at 0.245 V, nmos mirror with degeneration ---
 Nta ta fb vdd vdd pmos_slvt nfin=4 nf=4     $ tail 20 uA, a copy of Nfd
-Npa a vr ta vdd pmos_rvt nfin=4 nf=200      $ feedback input, 800 fins: 1.06 mV sigma; rvt lifts ta to ~0.5 V (slvt left the pair 25 mV of Vsd at ss)
+Npa a vr ta vdd pmos_rvt nfin=4 nf=200      $ feedback input, 800 fins: 1.06 mV sigma; rvt lifts ta to 0.37-0.49 V (slvt left the pair 25 mV of Vsd at ss)
 Npb b z ta vdd pmos_rvt nfin=4 nf=200       $ reference input
 Nla a a la vss nmos_slvt nfin=4 nf=64       $ mirror diode, 10 uA on 256 fins
 Nlb b a lb vss nmos_slvt nfin=4 nf=64       $ mirror output
@@ -56,20 +63,20 @@ Rlb lb vss {5k*rscale}
 N2 g b s2 vss nmos_slvt nfin=4 nf=128       $ 20 uA on 512 fins, 0.05 V on its 2.5 kohm: no systematic offset
 R2 s2 vss {2.5k*rscale}
 N2p g fb vdd vdd pmos_slvt nfin=4 nf=4      $ load, 20 uA
-Cc1 b g {2p*cscale}                         $ Miller: unity gain about 24 MHz, the output pole near 0.5 GHz
+Cc1 b g {2p*cscale}                         $ Miller: the loop's dominant pole (DC only: the string's current never changes)
 * --- V -> I: Nvi's source holds V_z on R_ref ---
 Nvi cm3 g vr vss nmos_slvt nfin=4 nf=16     $ 100 uA; its drain is the string's bottom (0.40 V at ss, Vds >= 0.15 V)
 Rref vr vss {2440*rscale}                   $ R_ref: I = V_z / R_ref ~ 100 uA; 2.44 kohm centres j = 7 on 90 mV over tt, ss, ff (the OTA sits 1-3.5 mV under V_z)
 * --- centre servo: c0 on cms ---
 Nct ct nbias vss vss nmos_rvt nfin=2        $ tail 20 uA, one bias unit
-Nca d1 c0 ct vss nmos_rvt nfin=4 nf=200     $ input, the string's centre: 800 fins; rvt keeps ct ~0.25 V (slvt left the pair 50 mV of Vds at ss)
+Nca d1 c0 ct vss nmos_rvt nfin=4 nf=200     $ input, the string's centre: 800 fins; rvt keeps ct near 0.3 V (slvt left the pair 50 mV of Vds at ss)
 Ncb h cms ct vss nmos_rvt nfin=4 nf=200     $ input, the CTLE's common mode
 Nma d1 d1 ma vdd pmos_slvt nfin=4 nf=64     $ mirror diode, 10 uA on 256 fins
 Nmb h d1 mb vdd pmos_slvt nfin=4 nf=64      $ mirror output, drives Nst
-Rma vdd ma {10k*rscale}                     $ degeneration 0.1 V
+Rma vdd ma {10k*rscale}                     $ degeneration 0.1 V: the loads' mismatch counts about 1/3.8
 Rmb vdd mb {10k*rscale}
 Nst cp3 h vdd vdd pmos_slvt nfin=4 nf=32    $ top source, 100 uA on 128 fins; cp3 up to 0.55 V at ss leaves it 0.12 V
-Cc2 h c0 {1p*cscale}                        $ Miller: unity gain about 50 MHz, the string's pole near 160 MHz
+Cc2 h c0 {1p*cscale}                        $ Miller to the centre (the string's high-impedance common mode), as the ladder's servo
 * --- the string: 6 R_seg of 150 ohm, 15 mV a tap at 100 uA ---
 Rsp3 cp3 cp2 {150*rscale}
 Rsp2 cp2 cp1 {150*rscale}
