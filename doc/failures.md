@@ -283,6 +283,23 @@ channel, the logic, the model and the benches, with the newest entry last in eac
   0.27 mV, in the cycle before comparator 1's first counted word (entering cal kicks the string
   three times harder than a cal_thr step, tail about 1.2 ns): the entry hold grows from 2 to
   4 ns (not yet rerun).
+- **The level sat on 5/7 vdd while mission sat on the die's CTLE (design review H5).** An .op of
+  bias, rx_term, ctle and cal_ref at tt put the CTLE's output common mode at 0.475, 0.502, 0.500,
+  0.431 and 0.482 V on die-1, die-2, die-5, die-6 and die-7 against the old level's 0.500 V, and
+  the level followed vdd (4.5 mV at j = 1, 7 at ss). Cause: a device-free string across the supply,
+  and decks that calibrated on vcm_in, a replica, so no bench saw the gap. Fix: the level centred
+  by a servo on the CTLE outputs' resistor average (c0 within 3.9 mV at tt, 6.8 mV at ss on those
+  dies), its steps from a V_z reference of the ladder's kind, and the CTLE in every deck that
+  calibrates or measures.
+- **The first V_z reference lost its loop at ss.** The same .op without mismatch gave j = 7 at
+  80.7 mV at ss (R_ref 2.41 kohm), R_ref's node 28 mV under V_z. Cause: at 105 C the slvt pmos
+  pair of the V_z OTA had 25 mV of Vsd (its tail node at 0.247 V) and the centre servo's slvt
+  pair 50 mV of Vds. Fix: rvt input pairs and lighter load degeneration (88.6 / 89.6 / 90.4 mV),
+  then R_ref 2.45 to 2.44 kohm (89.0 / 90.0 / 90.8 mV).
+- **Open: the level's spread is the bias unit's.** On those five dies j = 7 sits +3.3 to -3.4 mV
+  from 90 at tt. Cause: bias.sp's unit diode (Nm0, 5 fins, 13.4 mV sigma) sets V_z's feed current,
+  and 1 sigma there moves V_z by 2.4 %; the ladder's V_z moves with it. Fix: not made (the unit
+  diode sized for mismatch in bias.sp).
 
 ## 9 Integration of the new front end
 
