@@ -60,8 +60,8 @@ Nlb b a lb vss nmos_slvt nfin=4 nf=64       $ mirror output
 Rla la vss {5k*rscale}                      $ degeneration 0.05 V: the loads' mismatch counts about 1/2.4
 Rlb lb vss {5k*rscale}
 * --- V_z OTA, stage 2: density and degeneration as the loads, so b sits at the diode's voltage ---
-N2 g b s2 vss nmos_slvt nfin=4 nf=128       $ 20 uA on 512 fins, 0.05 V on its 2.5 kohm: no systematic offset
-R2 s2 vss {2.5k*rscale}
+N2 g b sv2 vss nmos_slvt nfin=4 nf=128       $ 20 uA on 512 fins, 0.05 V on its 2.5 kohm: no systematic offset
+R2 sv2 vss {2.5k*rscale}
 N2p g fb vdd vdd pmos_slvt nfin=4 nf=4      $ load, 20 uA
 Cc1 b g {2p*cscale}                         $ Miller: the loop's dominant pole (DC only: the string's current never changes)
 * --- V -> I: Nvi's source holds V_z on R_ref ---
@@ -240,7 +240,7 @@ Cw44 b vss {0.15f*wire*cscale}
 Cw45 la vss {0.15f*wire*cscale}
 Cw46 lb vss {0.15f*wire*cscale}
 Cw47 g vss {0.15f*wire*cscale}
-Cw48 s2 vss {0.15f*wire*cscale}
+Cw48 sv2 vss {0.15f*wire*cscale}
 Cw49 vr vss {0.15f*wire*cscale}
 Cw50 ct vss {0.15f*wire*cscale}
 Cw51 d1 vss {0.15f*wire*cscale}
