@@ -21,8 +21,9 @@
 *   forces V_z across R_ref at the source of Nvi, whose drain is the string's bottom, so the
 *   string carries I = V_z / R_ref and a tap step is V_z x R_seg / R_ref = 15 mV, free of rscale
 *   and vdd.  The OTA's second stage is matched to its loads only roughly (the mirrors' Vds
-*   differ and ASAP7's output conductance is large): R_ref sits 1-3.5 mV under V_z, which
-*   R_ref = 2.44 kohm centres: j = 7 at 89.0 / 90.0 / 90.8 mV (ss / tt / ff).
+*   differ and ASAP7's output conductance is large): R_ref's node sits under V_z, which
+*   R_ref = 2.44 kohm centres: j = 7 at 89.7 / 90.3 / 91.0 mV (ss / tt / ff).  Figures on this page
+*   are .op runs of bias, rx_term, ctle and cal_ref (ee39a18's cells).
 * Step error (sigma, share of the level; at j = 1, 7 times 90 mV):
 *     the bias unit's own diode (bias.sp Nm0, 5 fins, 13.4 mV): it sets V_z's feed, and
 *       1 sigma moves V_z by 2.4 % (the ladder's V_z, same feed: 245.1 -> 239.3 mV at tt)   2.4 %
@@ -32,8 +33,8 @@
 *     resistors (ideal, one kind), Nvi (inside the loop)                                   0
 *   about 2.7 % in all, 2.4 mV sigma at j = 1, 7, most of it the bias unit's, which the ladder
 *   shares (a die whose unit diode sits high has both steps low).  An .op of bias, rx_term, ctle
-*   and cal_ref on the seeds die-1, die-2, die-5, die-6, die-7 gave j = 7 at +3.3, -3.4, -0.1,
-*   +1.6, -2.6 mV from 90 at tt and +2.2, -4.4, -1.4, +0.8, -3.9 mV at ss.
+*   and cal_ref on the seeds die-1, die-2, die-5, die-6, die-7 gave j = 7 at +3.6, -3.2, +0.2,
+*   +2.0, -2.4 mV from 90 at tt and +3.0, -3.7, -0.6, +1.5, -3.0 mV at ss.
 *   Supply: V_z, R_ref and the string do not see vdd.  Temperature: as the ladder's V_z, flat only
 *   at the locked pairings (slow and hot, fast and cold).
 * Mux: unchanged: decode + one-hot, seven select lines, select k closes calp's transmission gate

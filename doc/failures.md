@@ -294,9 +294,13 @@ channel, the logic, the model and the benches, with the newest entry last in eac
 - **The first V_z reference lost its loop at ss.** The same .op without mismatch gave j = 7 at
   80.7 mV at ss (R_ref 2.41 kohm), R_ref's node 28 mV under V_z. Cause: at 105 C the slvt pmos
   pair of the V_z OTA had 25 mV of Vsd (its tail node at 0.247 V) and the centre servo's slvt
-  pair 50 mV of Vds. Fix: rvt input pairs and lighter load degeneration (88.6 / 89.6 / 90.4 mV),
-  then R_ref 2.45 to 2.44 kohm (89.0 / 90.0 / 90.8 mV).
-- **Open: the level's spread is the bias unit's.** On those five dies j = 7 sits +3.3 to -3.4 mV
+  pair 50 mV of Vds. Fix: rvt input pairs, lighter load degeneration and R_ref 2.44 kohm.
+- **Levels 6 and 7 wrong in cal_levels (82.2 and 80.5 mV at tt).** The .op at j = 1 and 7 had
+  passed. Cause: the V_z OTA's second-stage source was named s2, the decoder's select of j = 6, so
+  the select line drove that source. Fix: the net renamed (sv2); cal_ref alone on hold stand-ins
+  then steps -90.3 to +90.2 mV at tt, and the .op gives j = 7 at 89.7 / 90.3 / 91.0 mV (ss / tt /
+  ff).
+- **Open: the level's spread is the bias unit's.** On those five dies j = 7 sits +3.6 to -3.2 mV
   from 90 at tt. Cause: bias.sp's unit diode (Nm0, 5 fins, 13.4 mV sigma) sets V_z's feed current,
   and 1 sigma there moves V_z by 2.4 %; the ladder's V_z moves with it. Fix: not made (the unit
   diode sized for mismatch in bias.sp).
