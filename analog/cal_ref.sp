@@ -13,7 +13,7 @@
 *   plus the top source Nst, Miller to c0) holds the string's centre c0 on cms; the string's
 *   current is set at the bottom (below), so the servo draws nothing from the sense.  Its error
 *   is the OTA's offset (pair 800 fins a device, loads degenerated): c0 - cms 0.1 / 0.25 mV
-*   without mismatch at tt / ss, and on the dies below up to -3.9 mV at tt, -6.8 mV at ss, about
+*   without mismatch at tt / ss, and on the dies below up to -3.9 mV at tt, -6.9 mV at ss, about
 *   1.7 / 3.0 mV of threshold at j = 1, 7 (0.44 mV a mV of common mode there, design review H5),
 *   where the old level on 5/7 vdd sat up to 70 mV from the die's CTLE (die-6: 0.431 V at tt).
 * Steps: the ladder's kind.  V_z is the Vgs of an nmos_slvt diode at 2.5 uA a fin (the ladder's

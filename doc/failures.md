@@ -288,7 +288,7 @@ channel, the logic, the model and the benches, with the newest entry last in eac
   0.431 and 0.482 V on die-1, die-2, die-5, die-6 and die-7 against the old level's 0.500 V, and
   the level followed vdd (4.5 mV at j = 1, 7 at ss). Cause: a device-free string across the supply,
   and decks that calibrated on vcm_in, a replica, so no bench saw the gap. Fix: the level centred
-  by a servo on the CTLE outputs' resistor average (c0 within 3.9 mV at tt, 6.8 mV at ss on those
+  by a servo on the CTLE outputs' resistor average (c0 within 3.9 mV at tt, 6.9 mV at ss on those
   dies), its steps from a V_z reference of the ladder's kind, and the CTLE in every deck that
   calibrates or measures.
 - **The first V_z reference lost its loop at ss.** The same .op without mismatch gave j = 7 at
