@@ -294,6 +294,34 @@ channel, the logic, the model and the benches, with the newest entry last in eac
   0.27 mV, in the cycle before comparator 1's first counted word (entering cal kicks the string
   three times harder than a cal_thr step, tail about 1.2 ns): the entry hold grows from 2 to
   4 ns (not yet rerun).
+- **The level sat on 5/7 vdd while mission sat on the die's CTLE (design review H5).** An .op of
+  bias, rx_term, ctle and cal_ref at tt put the CTLE's output common mode at 0.475, 0.502, 0.500,
+  0.431 and 0.482 V on die-1, die-2, die-5, die-6 and die-7 against the old level's 0.500 V, and
+  the level followed vdd (4.5 mV at j = 1, 7 at ss). Cause: a device-free string across the supply,
+  and decks that calibrated on vcm_in, a replica, so no bench saw the gap. Fix: the level centred
+  by a servo on the CTLE outputs' resistor average (c0 within 3.9 mV at tt, 6.9 mV at ss on those
+  dies), its steps from a V_z reference of the ladder's kind, and the CTLE in every deck that
+  calibrates or measures. That cal_ref (commit d255675) is not in the cells yet, because of the
+  two open entries below; the cells keep the 5/7 vdd level.
+- **The first V_z reference lost its loop at ss.** The same .op without mismatch gave j = 7 at
+  80.7 mV at ss (R_ref 2.41 kohm), R_ref's node 28 mV under V_z. Cause: at 105 C the slvt pmos
+  pair of the V_z OTA had 25 mV of Vsd (its tail node at 0.247 V) and the centre servo's slvt
+  pair 50 mV of Vds. Fix: rvt input pairs, lighter load degeneration and R_ref 2.44 kohm.
+- **Levels 6 and 7 wrong in cal_levels (82.2 and 80.5 mV at tt).** The .op at j = 1 and 7 had
+  passed. Cause: the V_z OTA's second-stage source was named s2, the decoder's select of j = 6, so
+  the select line drove that source. Fix: the net renamed (sv2); cal_ref alone on hold stand-ins
+  then steps -90.3 to +90.2 mV at tt, and the .op gives j = 7 at 89.7 / 90.3 / 91.0 mV (ss / tt /
+  ff).
+- **Open: the V_z loop oscillates at ff.** cal_levels at ee39a18: tt and ss hold every level
+  within 0.25 / 0.55 mV, settle in 1.26 ns and keep the buffers' common mode 5.1 / 8.8 mV from
+  mission; ff reads 87.0 mV at j = 7 (cal_level_error_mv 11.1, never settled). cal_ref alone on
+  hold stand-ins at ff shows R_ref's node swinging about V_z with a growing amplitude (0.2 mV at
+  2 ns, 10.7 mV at 20 ns), the centre servo following. Cause: the V_z OTA's phase margin at ff
+  (its mirror pole on 256-fin loads beside 2 pF of Miller), not yet analysed. Fix: not made.
+- **Open: the level's spread is the bias unit's.** On those five dies j = 7 sits +3.6 to -3.2 mV
+  from 90 at tt. Cause: bias.sp's unit diode (Nm0, 5 fins, 13.4 mV sigma) sets V_z's feed current,
+  and 1 sigma there moves V_z by 2.4 %; the ladder's V_z moves with it. Fix: not made (the unit
+  diode sized for mismatch in bias.sp).
 
 ## 9 Integration of the new front end
 
