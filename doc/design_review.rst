@@ -379,14 +379,18 @@ below.
        the calibrating decks carrying the die's CTLE.
      - offset.residual_mv at every corner, blocks.r1_buf_cm_diff_mv with mismatch
      - open, offset_residual missed on three of eight dies at tt (review_H5, offset_residual,
-       cal_cm_ss)
+       cal_cm_ss); a cal_ref servoed on the CTLE outputs' average with a V_z-referenced string
+       (commit d255675) holds the levels within 0.25 / 0.55 mV at tt / ss in cal_levels but
+       oscillates at ff, so it is not in the cells
    * - H6
      - th_ts and th_bw drive the T&H at 0.5 V and comp_resolve at 0.25 V at every corner,
        while the T&H input sits at 0.475-0.525 V and vcm_lad at 0.17 V at ss.
      - medium
-     - Each deck drives its block at the corner's own common mode.
+     - Each deck drives its block at the corner's own common mode: th_ts and th_bw from the
+       replica vcm_in, comp_resolve from vcm_lad's operating point through 350 ohm and 4 fF.
      - blocks.t_s_ps, blocks.th_bw_ghz, blocks.resolve_ps
-     - open (netlist_parasitics)
+     - fixed: t_s 22.42 / 28.89 / 18.09 ps and resolve 34.62 / 47.41 / 25.71 ps at tt / ss / ff
+       (the decks standalone at ae94f55, the blocks bench at ss)
    * - H7
      - The lane's split into a channel transient and a receiver transient is never compared with
        one transient of both.
