@@ -312,12 +312,16 @@ channel, the logic, the model and the benches, with the newest entry last in eac
   the select line drove that source. Fix: the net renamed (sv2); cal_ref alone on hold stand-ins
   then steps -90.3 to +90.2 mV at tt, and the .op gives j = 7 at 89.7 / 90.3 / 91.0 mV (ss / tt /
   ff).
-- **Open: the V_z loop oscillates at ff.** cal_levels at ee39a18: tt and ss hold every level
-  within 0.25 / 0.55 mV, settle in 1.26 ns and keep the buffers' common mode 5.1 / 8.8 mV from
-  mission; ff reads 87.0 mV at j = 7 (cal_level_error_mv 11.1, never settled). cal_ref alone on
-  hold stand-ins at ff shows R_ref's node swinging about V_z with a growing amplitude (0.2 mV at
-  2 ns, 10.7 mV at 20 ns), the centre servo following. Cause: the V_z OTA's phase margin at ff
-  (its mirror pole on 256-fin loads beside 2 pF of Miller), not yet analysed. Fix: not made.
+- **The V_z loop oscillated at ff.** cal_levels at ee39a18: tt and ss held every level within
+  0.25 / 0.55 mV, settled in 1.26 ns and kept the buffers' common mode 5.1 / 8.8 mV from mission;
+  ff read 87.0 mV at j = 7 (cal_level_error_mv 11.1, never settled), and cal_ref alone on hold
+  stand-ins at ff showed R_ref's node swinging about V_z with a growing amplitude (0.2 mV at 2 ns,
+  10.7 mV at 20 ns). Cause: the Miller capacitor's right-half-plane zero, gm / Cc of the
+  degenerated second stage (about 0.3 mS on 2 pF, 24 MHz), sat at the loop's unity gain. Fix
+  (2b1ebb1): 4 kohm in series with the Miller capacitor, over 1/gm of that stage; cal_ref alone
+  then holds R_ref's node steady at -0.18 / -0.36 / -1.41 mV from V_z at ff / tt / ss, and
+  cal_levels at ff gives 0.95 mV of level error and 1.01 ns of settling once the deck carries
+  rshunt (without it the ff operating point stopped at ibias, as H13's did).
 - **Open: the level's spread is the bias unit's.** On those five dies j = 7 sits +3.6 to -3.2 mV
   from 90 at tt. Cause: bias.sp's unit diode (Nm0, 5 fins, 13.4 mV sigma) sets V_z's feed current,
   and 1 sigma there moves V_z by 2.4 %; the ladder's V_z moves with it. Fix: not made (the unit
