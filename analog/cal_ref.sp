@@ -64,7 +64,8 @@ Rlb lb vss {5k*rscale}
 N2 g b sv2 vss nmos_slvt nfin=4 nf=128       $ 20 uA on 512 fins, 0.05 V on its 2.5 kohm: no systematic offset
 R2 sv2 vss {2.5k*rscale}
 N2p g fb vdd vdd pmos_slvt nfin=4 nf=4      $ load, 20 uA
-Cc1 b g {2p*cscale}                         $ Miller: the loop's dominant pole (DC only: the string's current never changes)
+Cc1 b bz {2p*cscale}                        $ Miller: the loop's dominant pole
+Rz1 bz g {4k*rscale}                        $ nulling: over 1/gm of the degenerated N2 (about 3.3 kohm), so the Miller zero leaves the right half-plane
 * --- V -> I: Nvi's source holds V_z on R_ref ---
 Nvi cm3 g vr vss nmos_slvt nfin=4 nf=16     $ 100 uA; its drain is the string's bottom (0.40 V at ss, Vds >= 0.15 V)
 Rref vr vss {2440*rscale}                   $ R_ref: I = V_z / R_ref ~ 100 uA; 2.44 kohm centres j = 7 on 90 mV over tt, ss, ff (the OTA sits 1-3.5 mV under V_z)

@@ -110,7 +110,7 @@ Cbn3 bn3 0 {(4f*wire+7f)*cscale}
 Ctk3 thck3 0 {4f*wire*cscale}
 Ctb3 thckb3 0 {4f*wire*cscale}
 Cck3 cmpck3 0 {(4f*wire+10.5f)*cscale}
-.options klu
+.options klu rshunt=1e12
 .csparam vsup={vdd}
 .control
 set noaskquit
