@@ -380,8 +380,8 @@ below.
      - offset.residual_mv at every corner, blocks.r1_buf_cm_diff_mv with mismatch
      - open, offset_residual missed on three of eight dies at tt (review_H5, offset_residual,
        cal_cm_ss); a cal_ref servoed on the CTLE outputs' average with a V_z-referenced string
-       (commit d255675) holds the levels within 0.25 / 0.55 mV at tt / ss in cal_levels but
-       oscillates at ff, so it is not in the cells
+       (commit 2b1ebb1) holds the levels within 0.25 / 0.55 / 0.95 mV at tt / ss / ff in
+       cal_levels; it is not in the cells until the offset bench and the lanes have run on it
    * - H6
      - th_ts and th_bw drive the T&H at 0.5 V and comp_resolve at 0.25 V at every corner,
        while the T&H input sits at 0.475-0.525 V and vcm_lad at 0.17 V at ss.
