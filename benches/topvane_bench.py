@@ -1104,11 +1104,12 @@ def plot_eye(folder, kk, ctle, segs, t_best, vic):
     fig.savefig(os.path.join(folder, "eye.png"))
 
 
-# Slot priorities (spice.py, take_slot): the lane at the typical corner is the sign-off run's
-# longest chain (its phase decks and calibration, then its segments, then the logic's replay),
-# the offset bench the next (calibration, then the bisections after trim); the block decks are
-# short and fill the cores around them.
-PRIORITY = {"lane": 3, "offset": 2, "blocks": 1}
+# Slot priorities (spice.py, take_slot): the lanes (calibration, segments, the logic's replay)
+# and the offset bench (calibration, then the bisections after trim) are the sign-off run's long
+# chains; the block decks are short and fill the cores around them.  The offset bench shares the
+# lanes' priority because, one step below, its calibrations at tt and ss waited behind the lanes'
+# runs for about an hour of the CI run at aeca24b and ended it.
+PRIORITY = {"lane": 3, "offset": 3, "blocks": 1}
 # Lanes of the sign-off run, (corner, wire)
 # ff is left out: its full lane cost 12,425 CPU s standalone at 02e86e9, and with it the sign-off
 # run would pass CI's 120 minutes on the slower machine. `--corner ff` runs it standalone, and

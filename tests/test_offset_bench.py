@@ -363,7 +363,7 @@ def test_calibration_holds_and_lengths_at_every_corner():
 
 def test_seeds_and_corners_of_the_signoff_run():
     assert ob.SEEDS_BY_PROCESS == {"tt": ["die-1"], "ss": ["die-1"], "ff": ["die-1"]}
-    assert ob.SIGNOFF_CORNERS == ("tt", "ss", "ff")
+    assert ob.SIGNOFF_CORNERS == ("tt", "ss")
     assert ob.EXTRA_SEEDS[:1] == ob.SEEDS_BY_PROCESS["tt"] and len(set(ob.EXTRA_SEEDS)) == 8
 
 

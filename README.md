@@ -91,7 +91,7 @@ A bench also runs alone, for example `.venv/bin/python benches/topvane_bench.py 
 check (384, while designing) and `--jobs N` caps the parallel ngspice runs. Outside the sign-off
 run, `make lane-wire2` runs the lane with doubled wire loads at tt and `make lane-split` compares
 the lane's two-transient split with one transient at each corner. Every ngspice run takes one of the machine's slots first (one a core,
-benches/spice.py), and a waiting lane run goes before the offset bench, the blocks and the tests.
+benches/spice.py), and a waiting lane or offset run goes before the blocks and the tests.
 
 CI runs .ci/run on a clean clone. It installs what is missing, checks the PDK and the simulators,
 runs `make test`, prints signoff/pending and fails on a verdict of SIGNOFF FAIL or ERROR.
