@@ -788,3 +788,11 @@ channel, the logic, the model and the benches, with the newest entry last in eac
   Suspected cause: the clock's event and the stop land a rounding error apart. Fix: the stop
   sits 62 ps after the posedge (STOP_OFFSET_PS). With it both AFTER transients of that die ran
   through at ff (cd701dd, the calibration's trims): 8.25 mV worst after trim, 3.88 mV rms.
+- **The offset bench at ff stopped inside its calibration in CI.** In the CI run at aeca24b the
+  ff die's transient of thresholds 5-7 stopped at 23.65 ns, in the calibration phase and far from
+  its stop (37.96 ns), with "Timestep too small ... trouble with node bck270#branch" (4,079 CPU s
+  spent); the same die's calibration had run through at 094bc06, before d_cosim's output delay
+  went from 1 to 3 ps and with a shorter INIT. Cause: not found; the node is a bench phase's series
+  source, as in the stop above and in the lane's ff operating point (design review H13), so the
+  ff decks meet a time-step failure wherever a controller edge and a clock edge come close.
+  Fix: not made; the offset bench leaves the sign-off run at ff again and runs standalone.
