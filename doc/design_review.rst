@@ -429,10 +429,10 @@ below.
        minutes on the slower machine.
      - the CPU seconds that each bench prints, the CI minutes of each run
      - open: the lane trains on the model's codes and simulates only its checked stream, and
-       its calibration runs in two transients (1,420 reference s at tt against 2,000 in the CI run
-       at 1b9909e); the
-       offset bench, four transients a die, is still over its budget, and the lane and the
-       offset bench run at tt and ss in CI, not at ff (review_H11, cpu_budgets, offset_cpu)
+       its calibration runs in two transients (1,813 reference s at tt against 2,000 in the CI run
+       at aeca24b); the offset bench runs one die a corner in CI and eight at tt outside it, still
+       over its budget a die, and the lane and the offset bench run at tt and ss in CI, not at ff
+       (review_H11, cpu_budgets, offset_cpu)
    * - H12
      - The 20 dB, gain -20 % case left 3 errors in 33,056 bits, and counted in logic_failures it
        would hold that row open and hide a new failure.

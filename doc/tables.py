@@ -66,7 +66,7 @@ ROWS = {
         ("blocks_cpu_s", "Blocks bench CPU (s)"),
     ],
     "offset": [
-        ("seeds", "Mismatch seeds (die-1, die-2 at tt; die-1 at ss)"),
+        ("seeds", "Mismatch seeds (die-1 at each corner)"),
         ("comparators_judged", "Comparators judged"),
         ("before_mv", "Offset before trim, worst (mV)"),
         ("before_rms_mv", "  rms (mV)"),

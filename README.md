@@ -22,10 +22,12 @@ logic in SystemVerilog and a link model in Python.
 ## 1 Results
 
 The figures below come from `signoff run signoff/topvane.toml` as .ci/run made it on a clean clone
-at commit 1b9909e (83 minutes on 8 cores, verdict SIGNOFF OPEN). "Schematic" is pre-layout
+at commit aeca24b (108 minutes on 8 cores, verdict SIGNOFF OPEN). "Schematic" is pre-layout
 transistor simulation in ngspice, "model" is the link model on that run's block figures, and
-"RTL" is the logic's simulation in Icarus. The lane and the offset bench ran at tt and ss, not at ff
-(cost), so a row that also names ff reads "not measured". Every open row stands in signoff/pending with its
+"RTL" is the logic's simulation in Icarus. The lane ran at tt and ss, not at ff (cost). The
+offset bench ran at tt and ss on die-1, and at ff its calibration transient stopped on a time
+step, so the sign-off run no longer holds it there. A row that also names ff reads "not
+measured". Every open row stands in signoff/pending with its
 reason, and doc/datasheet.md gives the full tables.
 
 | Row | Limit | Worst | Corner | Source | Status |
@@ -34,39 +36,39 @@ reason, and doc/datasheet.md gives the full tables.
 | prbs7_errors_typical | 0 errors | 0 in 2048 bits | tt | schematic | met |
 | prbs7_bits | 2032 bits or more | 2048 at tt and ss | tt, ss | schematic | not measured at ff |
 | ctle_peaking | 6 dB or more | 10.79 dB | ss | schematic | met |
-| comparator_resolve | 60 ps or less | 47.27 ps | ss | schematic | met |
+| comparator_resolve | 60 ps or less | 47.41 ps | ss | schematic | met |
 | adc_thresholds | 6 mV or less | 4.25 mV | ff | schematic | met |
-| offset_residual | 12 mV or less | 14.75 mV | ss | schematic | missed |
+| offset_residual | 12 mV or less | 14.75 mV | ss | schematic | missed at ss, not measured at ff |
 | return_loss | 10 dB or more | 12.13 dB | ss | schematic | met |
 | energy | 1.3 pJ/b or less | 0.592 pJ/b | tt | schematic | met |
-| eye_width | 0.30 UI or more | 0.262 UI | ss | model | missed |
-| model_eye_agreement | 20 % or less | 4.53 % | ss | model and schematic | not measured at ff |
+| eye_width | 0.30 UI or more | 0.261 UI | ss | model | missed |
+| model_eye_agreement | 20 % or less | 4.54 % | ss | model and schematic | not measured at ff |
 | ami_eye_agreement | 20 % or less | not built | | | not measured |
 | logic_failures | 0 tests | 0 | | RTL | met |
 | logic_tests | 8 tests or more | 113 | | RTL | met |
 | flow_setup_slack, flow_hold_slack, flow_violations | 0 or better | not built | | | not measured |
-| lane_cpu_per_ui (project gate) | 3 CPU s/UI or less | 2.224 | tt | schematic | met |
+| lane_cpu_per_ui (project gate) | 3 CPU s/UI or less | 2.362 | tt | schematic | met |
 
 The stretch rows are printed and gate nothing.
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
 | offset_before_trim | none | 89.5 mV | ss | schematic | not measured at ff |
-| xtalk_eye_loss | 25 % or less | 63.67 % | ss | model | missed |
+| xtalk_eye_loss | 25 % or less | 63.63 % | ss | model | missed |
 | reach_20db | 0.30 UI or more | 0 UI | all | model | missed |
 | afe_area, logic_area | none | not built | | | not measured |
 | ctle_peaking_wire2 | 6 dB or more | 10.60 dB | ss | schematic | met |
-| comparator_resolve_wire2 | 60 ps or less | 58.02 ps | ss | schematic | met |
+| comparator_resolve_wire2 | 60 ps or less | 58.29 ps | ss | schematic | met |
 | adc_thresholds_wire2 | 6 mV or less | 4.75 mV | ss | schematic | met |
 | return_loss_wire2 | 10 dB or more | 11.48 dB | ss | schematic | met |
-| eye_width_wire2 | 0.30 UI or more | 0.246 UI | ss | model | missed |
-| prbs7_errors_wire2, energy_wire2 | 0 errors, 1.3 pJ/b | not run | | | not measured |
+| eye_width_wire2 | 0.30 UI or more | 0.245 UI | ss | model | missed |
+| prbs7_errors_wire2, energy_wire2 | 0 errors, 1.3 pJ/b | 0 in 2048 bits, 0.615 pJ/b | tt | schematic | met outside CI (`make lane-wire2` at b44fd6d) |
 
 The eye at the ADC input of that run's tt lane is doc/plots/eye_tt.png. In each lane rx_core
 trained on the link model's codes of the corner and the transistors carried the 2,080 checked
 symbols. The full lane at ff, outside CI for its cost, checked 2048 bits with 0 errors standalone
-at 02e86e9 (doc/datasheet.md, section 3.3). In reference seconds the lane cost 5,062 at tt and
-4,726 at ss against 6,000, and the offset bench 3,010 and 3,029 a die at tt against 3,000
+at 02e86e9 (doc/datasheet.md, section 3.3). In reference seconds the lane cost 6,114 at tt and
+4,679 at ss against 6,000, and the offset bench 3,334 and 3,097 a die at tt and ss against 3,000
 (signoff/pending, cpu_budgets and offset_cpu).
 
 ## 2 Running it
@@ -89,8 +91,9 @@ signoff/topvane.limits.toml, the locked copy of the specification's rows and cor
 A bench also runs alone, for example `.venv/bin/python benches/topvane_bench.py lane --corner ss
 --wire 2 --stream check`, where `--stream` is full (2,080 transistor symbols, the default) or
 check (384, while designing) and `--jobs N` caps the parallel ngspice runs. Outside the sign-off
-run, `make lane-wire2` runs the lane with doubled wire loads at tt and `make lane-split` compares
-the lane's two-transient split with one transient at each corner. Every ngspice run takes one of the machine's slots first (one a core,
+run, `make lane-ff` runs the lane at ff, `make lane-wire2` the lane with doubled wire loads at tt,
+`make offset-dies` the offset bench on eight dies at tt, and `make lane-split` compares the
+lane's two-transient split with one transient at each corner. Every ngspice run takes one of the machine's slots first (one a core,
 benches/spice.py), and a waiting lane or offset run goes before the blocks and the tests.
 
 CI runs .ci/run on a clean clone. It installs what is missing, checks the PDK and the simulators,

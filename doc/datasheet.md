@@ -130,7 +130,7 @@ count of bits, not a rate.
 Mismatch is BSIM-CMG's instance parameter DELVTRAND, set by `alter` before the first analysis
 (benches/mismatch.py). A device's draw comes from a generator seeded by the seed name and the
 device's path, so one seed is one die in every deck. The lane's die is "lane" and the offset
-bench's dies are "die-1" and "die-2". Passives carry their corner spread and no mismatch.
+bench's dies are "die-1" (in CI) to "die-8" (`make offset-dies`). Passives carry their corner spread and no mismatch.
 
 ## 2 Interface
 
@@ -171,15 +171,16 @@ section "Register block".
 ## 3 Results
 
 Every figure of sections 3.1 to 3.6 comes from one run, `signoff run signoff/topvane.toml` as
-.ci/run made it on a clean clone at commit 1b9909e (83 minutes on 8 cores, 09:20-10:43 UTC on
-2026-12-22, verdict SIGNOFF OPEN, `make pytest` 96 passed beside it with 480.4 CPU s). Its tables
+.ci/run made it on a clean clone at commit aeca24b (108 minutes on 8 cores, 20:34-22:22 UTC on
+2026-12-22, verdict SIGNOFF OPEN, `make pytest` 101 passed beside it with 551.0 CPU s). Its tables
 were written by `python3 doc/tables.py build/signoff/topvane` from the bench logs. In that run
-the lane and the offset bench ran at tt and ss, and a dash marks a figure the run did not print.
-The machine of that run was slower than those of earlier runs: the lane cost 2.224 CPU s a
-simulated UI at tt, against 0.634 in the run at c0d6418 on the same front-end netlists. "Schematic" is
-pre-layout transistor simulation in ngspice 45 with BSIM-CMG through OSDI, with the stated wire
-loads. "Model" is the link model (model/topvane/) on that run's block figures, and "RTL" is the
-logic in Icarus. Later sections name their own runs.
+the lane ran at tt and ss and the offset bench at tt and ss on die-1, and at ff, where its
+calibration transient stopped on a time step (section 3.4), so a dash marks a figure the run did
+not print. Other design runs shared the machine for the first hour of that run. The lane cost
+2.362 CPU s a simulated UI at tt. "Schematic" is pre-layout transistor simulation in ngspice 45
+with BSIM-CMG through OSDI, with the stated wire loads. "Model" is the link model
+(model/topvane/) on that run's block figures, and "RTL" is the logic in Icarus. Later sections
+name their own runs.
 
 ### 3.1 Specification rows
 
@@ -193,7 +194,7 @@ The rows of the specification, with the figure that judges each, stand as follow
 | ctle_peaking | 6 dB or more | blocks.ctle_peaking_db | schematic | met at every corner |
 | comparator_resolve | 60 ps or less | blocks.resolve_ps | schematic | met at every corner |
 | adc_thresholds | 6 mV or less | blocks.adc_threshold_error_mv | schematic | met at every corner |
-| offset_residual | 12 mV or less | offset.residual_mv | schematic | met at tt, missed at ss (14.75 mV), not run at ff |
+| offset_residual | 12 mV or less | offset.residual_mv | schematic | met at tt (7.75 mV), missed at ss (14.75 mV), not measured at ff (the bench stopped) |
 | return_loss | 10 dB or more | blocks.return_loss_db | schematic | met at every corner |
 | energy | 1.3 pJ/b or less at tt | lane.energy_pj_per_bit | schematic | met |
 | eye_width | 0.30 UI or more | blocks.eye_width_ui | model | missed at ss |
@@ -215,7 +216,7 @@ The stretch rows are printed and gate nothing.
 | afe_area, logic_area | none | blocks.afe_area_um2, flow.core_area_um2 | | not built |
 | ctle_peaking_wire2, comparator_resolve_wire2, adc_thresholds_wire2, return_loss_wire2 | as the rows above | the same, doubled wire loads | schematic | met |
 | eye_width_wire2 | 0.30 UI or more | blocks.eye_width_ui, doubled wire loads | model | missed at ss |
-| prbs7_errors_wire2, energy_wire2 | as the rows above | lane, doubled wire loads | schematic | not run |
+| prbs7_errors_wire2, energy_wire2 | as the rows above | lane, doubled wire loads | schematic | met outside CI: 0 errors in 2048 bits, 0.615 pJ/b (section 3.6) |
 
 ### 3.2 Blocks
 
@@ -225,7 +226,7 @@ model's eye width is at 1e-9 with the stated noise, jitter and offsets of sectio
 budget lines are at the best instant +-0.15 UI. The rows from "Link model" down are model
 figures and the rest are schematic figures.
 
-<!-- generated: python3 doc/tables.py build/signoff/topvane in the CI clone at 1b9909e -->
+<!-- generated: python3 doc/tables.py build/signoff/topvane in the CI clone at aeca24b -->
 
 | Figure (blocks bench) | tt | ss | ff | tt_wire_2 | ss_wire_2 | ff_wire_2 |
 |---|---|---|---|---|---|---|
@@ -237,8 +238,8 @@ figures and the rest are schematic figures.
 | CTLE noise at the ADC input, .noise (mV rms) | 0.7727 | 0.7709 | 0.7328 | 0.7594 | 0.753 | 0.7242 |
 | CTLE noise at the ADC input, summed from .op gm and .ac transfers (mV rms) | 0.8391 | 0.8422 | 0.7912 | 0.8247 | 0.8224 | 0.7821 |
 | Return loss at the pad, least 10 MHz..8 GHz (dB) | 13.38 | 12.13 | 14.27 | 12.69 | 11.48 | 13.64 |
-| Comparator resolve, 20 mV, worst of alone and in the slice (ps) | 34.42 | 47.27 | 25.81 | 41.38 | 58.02 | 30.43 |
-|   alone between ideal sources (ps) | 34.21 | 46.29 | 25.81 | 41.35 | 57.14 | 30.43 |
+| Comparator resolve, 20 mV, worst of alone and in the slice (ps) | 34.62 | 47.41 | 25.71 | 41.74 | 58.29 | 30.34 |
+|   alone between ideal sources (ps) | 34.62 | 47.41 | 25.71 | 41.74 | 58.29 | 30.34 |
 |   inside adc_slice behind its T&H (ps) | 34.42 | 47.27 | 25.37 | 41.38 | 58.02 | 29.92 |
 | ADC trip points, worst distance from (j-4) x 30 mV (mV) | 3.25 | 0.75 | 4.25 | 0.75 | 4.75 | 1.75 |
 |   trip point of comparator 1 (mV) | -86.75 | -90.75 | -86 | -89.25 | -94.75 | -88.25 |
@@ -250,8 +251,8 @@ figures and the rest are schematic figures.
 |   trip point of comparator 7 (mV) | 86.75 | 90.75 | 85.75 | 89.25 | 94.75 | 88.25 |
 |   worst hysteresis, rising against falling (mV) | 0 | 0.5 | 0.5 | 0 | 0 | 0 |
 |   kick on the buffer outputs' common mode (mV) | 10.51 | 9.328 | 10.42 | 5.472 | 5.074 | 4.789 |
-| T&H sampling instant t_s (ps) | 22.39 | 29.21 | 17.83 | 28.69 | 38.54 | 21.98 |
-| T&H track bandwidth (GHz) | 48.76 | 31.39 | 75.27 | 47.6 | 30.71 | 73.26 |
+| T&H sampling instant t_s (ps) | 22.42 | 28.89 | 18.09 | 28.72 | 38.15 | 22.23 |
+| T&H track bandwidth (GHz) | 48.83 | 30.89 | 75.69 | 47.66 | 30.23 | 73.73 |
 | R1: buffer output CM, cal minus mission (mV) | 1.715 | 7.275 | 0.771 | - | - | - |
 | Calibration level at the hold nodes, worst error (mV) | 0.1088 | 0.2408 | 0.08951 | - | - | - |
 |   at cal_thr = 1 (mV) | -89.93 | -85.32 | -94.43 | - | - | - |
@@ -264,29 +265,29 @@ figures and the rest are schematic figures.
 |   settling to 0.25 mV after a cal_thr change (ns) | 1.075 | 1.2 | 0.95 | - | - | - |
 |   buffer output CM in cal against mission (mV) | 5.082 | 14.79 | 3.523 | - | - | - |
 |   cal_ref supply (uW) | 70 | 54.97 | 90.78 | - | - | - |
-| Link model: eye width at 1e-9, worst aggressor phase (UI) | 0.3481 | 0.2616 | 0.3979 | 0.3383 | 0.2455 | 0.3907 |
+| Link model: eye width at 1e-9, worst aggressor phase (UI) | 0.3481 | 0.2611 | 0.3979 | 0.3383 | 0.2449 | 0.3907 |
 |   worst aggressor phase (UI) | 0 | 0 | 0 | 0 | 0 | 0 |
-|   without aggressors (UI) | 0.678 | 0.6386 | 0.7032 | 0.6733 | 0.6321 | 0.6989 |
-|   without the quantiser (R6) (UI) | 0.4309 | 0.433 | 0.5537 | 0.4782 | 0.4291 | 0.5135 |
-|   FEXT -30 dB (UI) | 0.3595 | 0.2683 | 0.4184 | 0.3509 | 0.2504 | 0.4092 |
-|   FEXT -33 dB (UI) | 0.5055 | 0.436 | 0.5637 | 0.499 | 0.4256 | 0.556 |
-|   FEXT -36 dB (UI) | 0.5891 | 0.527 | 0.6175 | 0.5818 | 0.5199 | 0.6123 |
-|   FEXT -39 dB (UI) | 0.6187 | 0.5812 | 0.664 | 0.6143 | 0.5721 | 0.657 |
+|   without aggressors (UI) | 0.678 | 0.6416 | 0.7032 | 0.6733 | 0.6317 | 0.699 |
+|   without the quantiser (R6) (UI) | 0.4848 | 0.4541 | 0.5537 | 0.4984 | 0.4332 | 0.5135 |
+|   FEXT -30 dB (UI) | 0.3595 | 0.2678 | 0.4184 | 0.3509 | 0.2498 | 0.4093 |
+|   FEXT -33 dB (UI) | 0.5055 | 0.4358 | 0.5638 | 0.499 | 0.4254 | 0.556 |
+|   FEXT -36 dB (UI) | 0.5892 | 0.5265 | 0.6173 | 0.5818 | 0.5196 | 0.6159 |
+|   FEXT -39 dB (UI) | 0.6187 | 0.581 | 0.664 | 0.6132 | 0.5655 | 0.657 |
 |   20 dB channel (UI) | 0 | 0 | 0 | 0 | 0 | 0 |
-|   eye height lost to the aggressors (%) | 61.49 | 63.67 | 62.02 | 60.98 | 62.51 | 61.88 |
-|   cursor h0 at the ADC input (mV) | 102.9 | 99.64 | 97.17 | 102.1 | 98.46 | 96.7 |
-| Budget at +-0.15 UI: h0 (mV) | 96.8 | 94.17 | 92.88 | 99.44 | 93.58 | 92.3 |
-|   residual ISI (mV) | 22.37 | 25.68 | 16.77 | 24.84 | 26.56 | 18.3 |
-|   clipping (mV) | 0 | -0.3523 | 0 | 0 | 0 | 0 |
-|   quantisation (mV) | -0.5717 | -4.281 | 1.112 | 0.5433 | -7.975 | -0.05968 |
-|   crosstalk at 1e-9 (mV) | 46.55 | 45.35 | 46.95 | 46.05 | 43.05 | 46.25 |
+|   eye height lost to the aggressors (%) | 61.49 | 63.63 | 62.02 | 60.98 | 62.47 | 61.88 |
+|   cursor h0 at the ADC input (mV) | 102.9 | 99.6 | 97.17 | 102.1 | 98.42 | 96.7 |
+| Budget at +-0.15 UI: h0 (mV) | 96.8 | 95.91 | 92.88 | 99.45 | 94.58 | 92.3 |
+|   residual ISI (mV) | 22.37 | 27.46 | 16.76 | 25.78 | 20.68 | 18.29 |
+|   clipping (mV) | 0 | 0 | 0 | 0 | 0.4559 | 0 |
+|   quantisation (mV) | -0.5687 | -6.55 | 1.118 | -1.33 | 5.009 | -0.05254 |
+|   crosstalk at 1e-9 (mV) | 46.55 | 43.75 | 46.95 | 46.05 | 44.55 | 46.25 |
 |   comparator offset, the row's 12 mV (mV) | 12 | 12 | 12 | 12 | 12 | 12 |
-|   CTLE offset, 3 sigma (mV) | 5.406 | 6.326 | 5.345 | 5.406 | 6.748 | 5.345 |
-|   noise, 6 sigma (mV) | 12.87 | 12.84 | 12 | 12.43 | 13.24 | 12 |
-|   margin (target >= 10) (mV) | -1.822 | -3.393 | -1.292 | -1.827 | -0.03444 | -1.532 |
+|   CTLE offset, 3 sigma (mV) | 5.406 | 7.17 | 5.345 | 5.406 | 6.748 | 5.345 |
+|   noise, 6 sigma (mV) | 12.87 | 13.27 | 12 | 12.43 | 13.29 | 12 |
+|   margin (target >= 10) (mV) | -1.821 | -1.188 | -1.295 | -0.8894 | -8.146 | -1.535 |
 | CTLE offset loop start-up to 1 %, 3-sigma die (us) | 45.85 | 156.5 | 21.18 | 45.85 | 156.5 | 21.18 |
 |   left after seq's 200 us wait (mV) | 0 | 0.03304 | 4e-06 | 0 | 0.03304 | 4e-06 |
-| Blocks bench CPU (s) | 1156 | 1099 | 1320 | 949.1 | 902.3 | 1114 |
+| Blocks bench CPU (s) | 1092 | 1155 | 1248 | 928.7 | 902.5 | 1140 |
 
 ### 3.3 Lane
 
@@ -314,49 +315,49 @@ cpu_budgets).
 | Decisions that move inside the valid window | 0 | 0 | - | - |
 | Devices with mismatch (the lane's seed) | 1858 | 1858 | - | - |
 | Calibration transients | 2 | 2 | - | - |
-|   cycles of the longer transient | 136 | 156 | - | - |
+|   cycles of the longer transient | 128 | 148 | - | - |
 |   entry hold (cycles) | 16 | 24 | - | - |
 |   hold after each cal_thr change (cycles) | 8 | 12 | - | - |
-|   calibration level movement while counted (mV) | 0.0665 | 0.0432 | - | - |
+|   calibration level movement while counted (mV) | 0.0665 | 0.0431 | - | - |
 |   cal_oor flags (transient) | 0 | 0 | - | - |
-|   largest trim magnitude (codes) | 14 | 14 | - | - |
+|   largest trim magnitude (codes) | 14 | 13 | - | - |
 | CTLE offset on the die, loop settled (mV) | -2.203 | -1.338 | - | - |
 | seq leaves TRAIN (clk_core cycle) | 1.024e+05 | 1.024e+05 | - | - |
 | Adapted c-1 at the end | -1 | -1 | - | - |
 | Adapted h1 at the end | 0 | 2 | - | - |
-| Adapted level at the end | 107 | 108 | - | - |
-| Adapted slicer offset at the end | -1 | 0 | - | - |
-| T&H t_s in the run (ps) | 22.39 | 29.21 | - | - |
+| Adapted level at the end | 106 | 108 | - | - |
+| Adapted slicer offset at the end | -1 | 1 | - | - |
+| T&H t_s in the run (ps) | 22.42 | 28.89 | - | - |
 | Model's best instant, bit start to ADC input (ps) | 288 | 293.7 | - | - |
-| Bench phase_ps (model best instant less t_s) | 90.62 | 89.54 | - | - |
-| Model's kT/C, from th_bw (mV rms) | 0.799 | 0.876 | - | - |
+| Bench phase_ps (model best instant less t_s) | 90.59 | 89.85 | - | - |
+| Model's kT/C, from th_bw (mV rms) | 0.799 | 0.874 | - | - |
 | Model's CTLE input capacitance, from return_loss (fF) | 9.664 | 8.85 | - | - |
-| Eye height at the ADC input, R12 (mV) | 74.98 | 71.65 | - | - |
-|   the lane's own best instant (ps) | 293 | 292.8 | - | - |
+| Eye height at the ADC input, R12 (mV) | 74.97 | 71.64 | - | - |
+|   the lane's own best instant (ps) | 293 | 292.7 | - | - |
 |   the model's, same symbols (mV) | 73.68 | 74.89 | - | - |
-|   model against lane (%) | 1.73 | 4.53 | - | - |
+|   model against lane (%) | 1.71 | 4.54 | - | - |
 |   victim alone, aggressors' fitted parts removed (mV) | 152.5 | 136.9 | - | - |
-|   lost to crosstalk (mV) | 77.52 | 65.22 | - | - |
-| Fitted cursor h0 (mV) | 99.2 | 89.57 | - | - |
+|   lost to crosstalk (mV) | 77.54 | 65.22 | - | - |
+| Fitted cursor h0 (mV) | 99.21 | 89.55 | - | - |
 | Fitted cursor h1 (mV) | -6.2 | 1.88 | - | - |
-| 1 ps reference window: CTLE output, worst (mV) | 1.665 | 0.812 | - | - |
-|   held values, worst (mV) | 0.93 | 0.517 | - | - |
+| 1 ps reference window: CTLE output, worst (mV) | 1.672 | 0.871 | - | - |
+|   held values, worst (mV) | 0.939 | 0.504 | - | - |
 |   code mismatches outside the guard | 0 | 0 | - | - |
-|   decisions inside the guard (excluded) | 8 | 8 | - | - |
-| Seam between segments, worst (mV) | 0.898 | 0.329 | - | - |
+|   decisions inside the guard (excluded) | 9 | 7 | - | - |
+| Seam between segments, worst (mV) | 0.969 | 0.329 | - | - |
 | Segments rerun at a 1 ps cap | 0 | 0 | - | - |
-| CPU s a simulated UI (production step) | 2.224 | 2.17 | - | - |
+| CPU s a simulated UI (production step) | 2.362 | 2.178 | - | - |
 | Time points a UI | 25 | 25 | - | - |
-| Supply power, bench bias current included (mW) | 9.338 | 7.814 | - | - |
-| Clock drive, C V^2 f of the bench phases (mW) | 0.1317 | 0.1216 | - | - |
-| Energy (pJ/bit) | 0.5918 | 0.496 | - | - |
-| Lane CPU: calibration (s) | 2246 | 2356 | - | - |
-|   calibration in the reference machine's seconds | 1420 | 1382 | - | - |
-|   segments (s) | 5023 | 4900 | - | - |
-|   reference window (s) | 501.7 | 419.9 | - | - |
-|   logic (s) | 144.9 | 134.4 | - | - |
-| Lane CPU, all (s) | 8003 | 7886 | 0.3 | 0.3 |
-|   in the reference machine's seconds | 5062 | 4726 | - | - |
+| Supply power, bench bias current included (mW) | 9.337 | 7.814 | - | - |
+| Clock drive, C V^2 f of the bench phases (mW) | 0.1278 | 0.1219 | - | - |
+| Energy (pJ/bit) | 0.5916 | 0.496 | - | - |
+| Lane CPU: calibration (s) | 2603 | 2737 | - | - |
+|   calibration in the reference machine's seconds | 1813 | 1600 | - | - |
+|   segments (s) | 5334 | 4919 | - | - |
+|   reference window (s) | 613.2 | 423.1 | - | - |
+|   logic (s) | 127.9 | 125.9 | - | - |
+| Lane CPU, all (s) | 8778 | 8289 | 0.3 | 0.2 |
+|   in the reference machine's seconds | 6114 | 4679 | - | - |
 |   budget (reference s) | 6000 | 6000 | - | - |
 
 The eye at the ADC input of the tt lane is doc/plots/eye_tt.png, copied from the run's lane
@@ -381,7 +382,9 @@ decisions, the model's eye is a model figure, and the rest are schematic figures
 
 ### 3.4 Offset
 
-The offset bench gave the figures below on die-1 and die-2 at tt and on die-1 at ss. Each die
+The offset bench gave the figures below on die-1 at tt and ss. At ff the same die's calibration
+transient of thresholds 5-7 stopped at 23.65 ns on "timestep too small" at a bench phase's series
+source, after 4,079 CPU s, so ff is out of the sign-off run again (doc/failures.md). Each die
 runs in four transients. Two bisect the offsets before trim of thresholds 1-4 and 5-7 and then let
 offset_cal calibrate the same thresholds, and two bisect the offsets after trim with every trim
 set. The bisection windows are +-128 mV before trim and +-32 mV after it. The calibration's entry
@@ -391,19 +394,19 @@ rtl/offset_cal.sv choosing the trims in Icarus through ngspice's d_cosim.
 
 | Figure (offset bench) | tt | ss | ff |
 |---|---|---|---|
-| Mismatch seeds (die-1, die-2 at tt; die-1 at ss) | 2 | 1 | - |
-| Comparators judged | 56 | 28 | - |
+| Mismatch seeds (die-1 at each corner) | 1 | 1 | - |
+| Comparators judged | 28 | 28 | - |
 | Offset before trim, worst (mV) | 75.5 | 89.5 | - |
-|   rms (mV) | 29.41 | 42.43 | - |
+|   rms (mV) | 32.86 | 42.63 | - |
 | Offset after trim, worst (mV) | 7.75 | 14.75 | - |
-|   rms (mV) | 2.966 | 6.162 | - |
-|   mean (mV) | -1.125 | -2.911 | - |
-|   worst at threshold 1 (mV) | 7.75 | 11.25 | - |
-|   worst at threshold 2 (mV) | 7.25 | 10.25 | - |
-|   worst at threshold 3 (mV) | 4.75 | 3.75 | - |
-|   worst at threshold 4 (mV) | 3.25 | 10.25 | - |
-|   worst at threshold 5 (mV) | 5.25 | 3.75 | - |
-|   worst at threshold 6 (mV) | 4.75 | 12.25 | - |
+|   rms (mV) | 3.377 | 6.452 | - |
+|   mean (mV) | -0.6964 | -2.696 | - |
+|   worst at threshold 1 (mV) | 7.75 | 11.75 | - |
+|   worst at threshold 2 (mV) | 7.75 | 10.75 | - |
+|   worst at threshold 3 (mV) | 3.75 | 4.25 | - |
+|   worst at threshold 4 (mV) | 1.25 | 10.25 | - |
+|   worst at threshold 5 (mV) | 2.25 | 4.25 | - |
+|   worst at threshold 6 (mV) | 3.25 | 12.25 | - |
 |   worst at threshold 7 (mV) | 5.75 | 14.75 | - |
 | Bisection resolution before trim (mV) | 1 | 1 | - |
 |   after trim (mV) | 0.5 | 0.5 | - |
@@ -412,16 +415,16 @@ rtl/offset_cal.sv choosing the trims in Icarus through ngspice's d_cosim.
 | F6: comparators whose trim range RANGE measured (1 and 7, die-1) | - | - | - |
 |   least trim range, either sign (mV) | - | - | - |
 |   least range over 5 sigma of the offset before trim | - | - | - |
-| Calibration level movement while counted (mV) | 0.06316 | 0.04258 | - |
+| Calibration level movement while counted (mV) | 0.0633 | 0.04265 | - |
 |   entry hold (cycles) | 16 | 24 | - |
 |   hold after each cal_thr change (cycles) | 8 | 12 | - |
-| Ladder movement while bisecting (mV) | 0.001076 | 0.0003336 | - |
-| Simulated UI, all transients | 3909 | 2101 | - |
-| CPU s a simulated UI | 2.347 | 2.162 | - |
-| ngspice CPU, all seeds (s) | 9176 | 4543 | - |
-| Offset bench CPU (s) | 9197 | 4563 | 0.3 |
-|   die-1 in the reference machine's seconds | 3010 | 2777 | - |
-|   die-2 in the reference machine's seconds | 3029 | - | - |
+| Ladder movement while bisecting (mV) | 0.0004976 | 0.0003411 | - |
+| Simulated UI, all transients | 1875 | 2021 | - |
+| CPU s a simulated UI | 2.509 | 2.343 | - |
+| ngspice CPU, all seeds (s) | 4703 | 4736 | - |
+| Offset bench CPU (s) | 4722 | 4755 | 4079 |
+|   die-1 in the reference machine's seconds | 3334 | 3097 | - |
+|   die-2 in the reference machine's seconds | - | - | - |
 |   budget a die (reference s) | 3000 | 3000 | - |
 
 Six more dies were run once outside CI at tt, on the same cells (`python3
@@ -495,7 +498,7 @@ section "Benches", and doc/training_trace.png shows the taps of two of them (16 
 | Tests run | 113 |
 | Failures, listed misses apart | 0 |
 | Listed misses (failed, on signoff/pending) | 0 |
-| Logic bench CPU (s) | 1542 |
+| Logic bench CPU (s) | 1641 |
 
 ### 3.6 Doubled wire loads
 
@@ -506,14 +509,18 @@ margin being a miss. eye_width is a model figure and the others are schematic fi
 | Row | Margin, stated wire loads | Margin, doubled wire loads | Change |
 |---|---|---|---|
 | ctle_peaking | 4.79 dB (ss) | 4.60 dB (ss) | -0.19 dB |
-| comparator_resolve | 12.73 ps (ss) | 1.98 ps (ss) | -10.75 ps |
+| comparator_resolve | 12.59 ps (ss) | 1.71 ps (ss) | -10.88 ps |
 | adc_thresholds | 1.75 mV (ff) | 1.25 mV (ss) | -0.50 mV |
 | return_loss | 2.13 dB (ss) | 1.48 dB (ss) | -0.65 dB |
-| eye_width | -0.038 UI (ss) | -0.054 UI (ss) | -0.016 UI |
+| eye_width | -0.039 UI (ss) | -0.055 UI (ss) | -0.016 UI |
 
-The comparator's resolve time carries most of the change. The lane with doubled wire loads was
-not run in this sign-off run. Its last run, a short stream at tt without mismatch in the CI run
-at 931707c, counted 0 errors in 352 bits at 0.671 pJ/b.
+The comparator's resolve time carries most of the change. The lane with doubled wire loads is
+not in the sign-off run. It ran once outside CI (`make lane-wire2`, tt, on the lane's die with its
+own calibration, the bench at b44fd6d) and checked 2048 bits with 0 errors, locked throughout with
+no relock and a direct comparison of 0. Its calibration settled to 0.081 mV with no trim out of
+range, its reference window gave 1.288 / 0.747 mV (CTLE output / held values) with 0 code
+mismatches, and it drew 0.615 pJ/b (9.598 mW of supply and 0.241 mW of clock drive) in 8,616
+CPU s.
 
 ### 3.7 Area
 
@@ -617,7 +624,7 @@ machines measured.
 | Bench | What it runs | Corners in CI | CPU budget |
 |---|---|---|---|
 | blocks | CTLE .ac and .noise, return loss, T&H t_s and bandwidth, comparator resolve alone and in the slice, trip points in the assembled slice, the R1 operating points, cal_ref's levels, then the link model | tt, ss, ff, and the three with doubled wires without the R1 and cal_ref decks | 1000 s a corner |
-| offset | offsets before and after trim of every comparator on named dies in mission, offset_cal closed loop through d_cosim (F6's trim range with `--range`, outside CI) | tt (die-1, die-2), ss (die-1) | 3000 s a die, 4500 at ff |
+| offset | offsets before and after trim of every comparator on named dies in mission, offset_cal closed loop through d_cosim (F6's trim range with `--range` and the eight dies at tt with `make offset-dies`, outside CI) | tt, ss (die-1) | 3000 s a die, 4500 at ff |
 | lane | the die's calibration, rx_core's bring-up on the model's samples of that corner, then the whole transistor deck with channel and aggressors for at least 2032 checked bits | tt, ss | 6000 s at tt and ss, 9000 at ff, calibration 2000 at tt, 3 s a simulated UI |
 | logic | every unit's cocotb tests on Icarus, among them training from reset on codes the model makes | no corner | a time-out of 45 minutes |
 
@@ -717,12 +724,12 @@ signoff/topvane.toml holds no fault entry (signoff/pending: faults).
 ### 4.5 Open rows and parts
 
 signoff/pending holds every row and part that is not met or not built, with its reason, and CI
-prints it. At commit 1b9909e it stands as follows.
+prints it. After the CI run at aeca24b it stands as follows.
 
 | Key | State |
 |---|---|
 | prbs7_errors, prbs7_bits, model_eye_agreement | the lane runs at tt and ss in the sign-off run, ff standalone (0 errors in 2048 bits) |
-| offset_residual | met at tt on the CI dies, missed on three of eight dies at tt and at ss (14.75 mV on die-1), not run at ff in CI |
+| offset_residual | met at tt on die-1, missed on three of eight dies at tt and at ss (14.75 mV on die-1), not measured at ff (its calibration transient stopped on a time step) |
 | eye_width | missed at ss (0.262 UI) after three recorded attempts, crosstalk the largest line of the budget |
 | ami_eye_agreement, ami | the IBIS-AMI model is not built |
 | flow_setup_slack, flow_hold_slack, flow_violations, flow | the OpenROAD flow is not built |
@@ -731,11 +738,12 @@ prints it. At commit 1b9909e it stands as follows.
 | offset_cpu, cpu_budgets | the offset bench and the lanes at ss and ff are over their CPU budgets, which are printed and not gated |
 | f6_trim_range | F6's 5 sigma not met after five recorded attempts |
 | offset_before_trim | printed at tt and ss |
+| prbs7_errors_wire2, energy_wire2 | the doubled-wire lane's figures, run once outside CI |
 | comparator_trim | the trim step leaves 2-4 mV at ss and ff |
 | th_comparator_load | the T&H decks load each comparator input with a fixed 1 fF |
-| netlist_parasitics | wire loads on every net, diffusion capacitance, next-stage loads in the block decks, H6's common modes and real clock drivers are not in the tree |
-| review_H4, review_H5, review_H11 | the ladder and CM-loop resize, cal_ref on the CTLE's common mode and ff in CI are open |
-| corners | the lane and the offset bench at tt and ss, the lane with doubled wires stopped in its calibration, the PDK's whole grid not built |
+| netlist_parasitics | wire loads on every net, diffusion capacitance, next-stage loads in the block decks and real clock drivers are not in the tree (H6's common modes are) |
+| review_H4, review_H5, review_H11 | the ladder and CM-loop resize, cal_ref on the CTLE's common mode (designed, not yet in the cells) and ff in CI are open |
+| corners | the lane and the offset bench at tt and ss in CI, ff outside it, the PDK's whole grid not built |
 | faults | no planted fault is built |
 | budget_margin | the vertical budget's 10 mV margin is not met at any corner |
 | xtalk_eye_loss, reach_20db | stretch rows missed |
