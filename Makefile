@@ -35,7 +35,7 @@ lane-split: setup
 
 offset-dies: setup
 	$(PY) benches/topvane_bench.py offset --corner tt --dir build/offset_tt_dies \
-	  --seeds $$($(PY) -c 'import sys; sys.path.insert(0, "benches"); import offset_bench; print(",".join(offset_bench.EXTRA_SEEDS))')
+	  --seeds $$($(PY) -c 'import sys; sys.path.insert(0, "benches"); import offset_bench; print(",".join(offset_bench.EIGHT_DIES))')
 
 # pytest_cpu_s: its CPU seconds, children included, printed beside the benches' own
 pytest: setup

@@ -55,7 +55,7 @@ LEVELS = ["analog/adc_slice.sp"]
 CTRL_SV = ["benches/offset_ctrl.sv", "rtl/offset_cal.sv"]   # the controller first: its timescale
 # CI's seed a process corner; the eight dies at tt run outside CI (make offset-dies)
 SEEDS_BY_PROCESS = {"tt": ["die-1"], "ss": ["die-1"], "ff": ["die-1"]}
-EXTRA_SEEDS = ["die-1", "die-2", "die-3", "die-4", "die-5", "die-6", "die-7", "die-8"]
+EIGHT_DIES = ["die-1", "die-2", "die-3", "die-4", "die-5", "die-6", "die-7", "die-8"]
 # With --range (outside CI), the seeds whose comparators 1 and 7 also get F6's trim range at +-M
 # (RANGE, two more transients a seed: about 1,200 CPU s at tt), against 5 sigma of every seed's
 # offsets before trim.

@@ -364,7 +364,7 @@ def test_calibration_holds_and_lengths_at_every_corner():
 def test_seeds_and_corners_of_the_signoff_run():
     assert ob.SEEDS_BY_PROCESS == {"tt": ["die-1"], "ss": ["die-1"], "ff": ["die-1"]}
     assert ob.SIGNOFF_CORNERS == ("tt", "ss")
-    assert ob.EXTRA_SEEDS[:1] == ob.SEEDS_BY_PROCESS["tt"] and len(set(ob.EXTRA_SEEDS)) == 8
+    assert ob.EIGHT_DIES[:1] == ob.SEEDS_BY_PROCESS["tt"] and len(set(ob.EIGHT_DIES)) == 8
 
 
 def test_a_trip_outside_the_narrow_windows_fails_loudly(tmp_path):
