@@ -390,7 +390,7 @@ below.
        replica vcm_in, comp_resolve from vcm_lad's operating point through 350 ohm and 4 fF.
      - blocks.t_s_ps, blocks.th_bw_ghz, blocks.resolve_ps
      - fixed: t_s 22.42 / 28.89 / 18.09 ps and resolve 34.62 / 47.41 / 25.71 ps at tt / ss / ff
-       (the decks standalone at ae94f55, the blocks bench at ss)
+       (the CI run at aeca24b)
    * - H7
      - The lane's split into a channel transient and a receiver transient is never compared with
        one transient of both.
