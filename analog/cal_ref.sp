@@ -1,70 +1,96 @@
-* cal_ref: the calibration level of the Topvane front end (ASAP7, 0.7 V; design review G3, R1).
-* Ports: cal        not used inside (cal opens and closes the T&H's tie; see No footer)
+* cal_ref: the calibration level of the Topvane front end (ASAP7, 0.7 V; design review G3, R1, H5).
+* Ports: cal        not used inside (cal opens and closes the T&H's tie)
 *        t2 t1 t0   cal_thr = j (binary, t2 the MSB), from offset_cal: 1..7 while it searches
 *                   comparator j's trim, 0 when idle
-*        calp caln  the level, to the T&Hs' cal ties (hp side on calp, hn side on caln): in cal
-*                       calp - caln = (j - 4) x 30 mV x vdd / 0.70   (j = 1..7; j = 0 gives 0 mV)
-*                       (calp + caln) / 2 = 5/7 vdd
-*                   each carries the 4 T&H hold sides (4 x 12.7 fF) and 15 fF of front-end wire
+*        calp caln  the level, to the T&Hs' cal ties (hp side on calp, hn side on caln):
+*                       calp - caln = (j - 4) x 30 mV   (j = 1..7; j = 0 gives 0 mV)
+*                       (calp + caln) / 2 = (cop + con) / 2, the CTLE's own output common mode
+*        cop con    the CTLE outputs (sensed through 50 kohm each, no DC drawn)
+*        nbias      the bias unit (rx_afe: nb_lad), gates only
 *
-* Levels: one resistor string across the supply, in units R_u = 50 ohm ({R*rscale}, the spread of
-*   every resistor other than the termination), 7 kohm in all:
-*       vdd -31 R_u- cp3 -3- cp2 -3- cp1 -3- c0 -3- cm1 -3- cm2 -3- cm3 -91 R_u- vss
-*   so tap k (k = -3..3) sits at vdd x (100 + 3k) / 140 = 5/7 vdd + k x 15 mV x vdd / 0.70.
-*   calp takes tap (j - 4), caln tap (4 - j); j = 0 and j = 4 both take c0 on both sides.
-*   Passives are ideal (no mismatch) and of one kind, so rscale cancels in every level: the levels
-*   carry no device mismatch and follow vdd.  5/7 vdd is the ratio of rx_term's vtt and of the
-*   CTLE's common-mode loop reference, so in cal the T&H's hold nodes, its buffer and the
-*   comparators' inputs sit near their mission common mode (R1; cal_levels measures the rest:
-*   the CTLE's own CM error and the hold edge's charge injection).
-*   Supply: the level is ratiometric, the ladder's thresholds are not (they come from V_z): at
-*   vdd +-5 % the level at j = 1, 7 is +-90 x 0.05 = +-4.5 mV off the ladder's +-90 mV, and the
-*   trims null comparators 1 and 7 that far from their ladder thresholds (j = 2, 6: +-3.0 mV;
-*   j = 3, 5: +-1.5 mV; j = 4: 0).  The figure cal_level_error_mv is against the ratiometric level.
-* No footer: the string carries its 100 uA in mission too, so its taps stand at their levels
-*   when cal rises and the calibration waits only for the mux and the T&H's tie (below).  A footer
-*   that cut the string in mission (an earlier cut of this block) let every tap float up to vdd;
-*   entering cal the level then came down through the string and its decoupling, to 0.25 mV of
-*   its value 38 / 49 / 62 ns (ff / tt / ss) after cal rose: about 200 comparator cycles of every
-*   calibration transient (offset bench, lane) for 70 uW saved in mission (0.004 pJ/b).
-*   cal is not used inside: cal_thr = 0 when idle parks calp and caln on c0, and cal opens and
-*   closes the T&H's tie; the port is kept so that the block names the control it serves.
-* Decoupling: a cal_thr change connects a line that holds the old level (C_L = 4 x 12.7 fF +
-*   15 fF of wire + the mux's junctions, about 80 fF) to the new tap: Q = C_L x 15 mV = 1.2 fC.
-*   calp's new tap gives Q and caln's new tap (its mirror) takes Q, so the disturbance is
-*   differential: a floating C_f = 0.5 pF across each mirror pair (cp1-cm1, cp2-cm2, cp3-cm3)
-*   and 0.25 pF from each tap to vss.  A pair moves Q / (C_g + 2 C_f) = 1 mV differential and
-*   comes back through the string: R between the pair's taps (287 ohm at k = 1 to 784 ohm at
-*   k = 3) times C_f + C_g/2 = 0.63 pF, 0.2 to 0.5 ns; the hold nodes are within 0.25 mV of the
-*   new level 1.1 ns (tt) and 1.2 ns (ss) after a change (cal_levels.sp run standalone on these
-*   cells, `python3 benches/spice.py benches/decks/cal_levels.sp --corner tt`).  The first cut's 6 pF moved the pair only 0.2 mV but
-*   took 1.8 to 4.8 ns to return it: the calibration's hold after each cal_thr change (offset
-*   bench, lane) is set by the tail, so the smaller C_f is 2.5x faster.
-* Mux: decode + one-hot: seven select lines, one for each tap pair; select k closes calp's
-*   transmission gate on tap k and caln's on tap -k.  A gate is pmos slvt 12 fins (8.9 kohm a fin
-*   at Vsg 0.5 V: 0.74 kohm, the side that conducts at the 0.45..0.55 V levels) with nmos slvt 4
-*   fins (39 kohm a fin at Vgs 0.2 V: it balances the pmos's switching charge, helps little);
-*   with the T&H's tie (2.6 kohm into 12.7 fF) the hold nodes are within 0.25 mV of the new level
-*   0.45 ns after a cal_thr change at tt, 0.70 ns at ss (cal_levels; 8 fins here and 2 in the tie:
-*   1.1 ns at ss).  The decoder is static CMOS on the 3-bit bus (it changes once a trial, every
-*   14 ns), single fins: speed and its power do not matter.
-* Power: 100 uA through the string in cal and in mission, 70 uW at tt (55 ss, 91 ff; the decoder
-*   is static).
-.subckt cal_ref cal t2 t1 t0 calp caln vdd vss
-* --- the string: 140 R_u = 7 kohm, tap k at vdd (100 + 3k) / 140 ---
-Rtop vdd cp3 {1550*rscale}                 $ 31 R_u: vdd - cp3 = 0.155 V at 0.70 V; 100 uA through the string
-Rsp3 cp3 cp2 {150*rscale}                  $ 3 R_u = 15 mV a tap (x vdd/0.70): 30 mV a threshold, calp and caln moving apart
+* Centre: cop and con are averaged by a matched resistor pair onto cms, which carries no DC (an
+*   OTA gate), so cms is the CTLE's output common mode exactly, whatever the die.  A servo (OTA
+*   plus the top source Nst, Miller to c0) holds the string's centre c0 on cms; the string's
+*   current is set at the bottom (below), so the servo draws nothing from the sense.  Its error
+*   is the OTA's offset (pair 800 fins a device, loads degenerated): c0 - cms 0.1 / 0.25 mV
+*   without mismatch at tt / ss, and on the dies below up to -3.9 mV at tt, -6.9 mV at ss, about
+*   1.7 / 3.0 mV of threshold at j = 1, 7 (0.44 mV a mV of common mode there, design review H5),
+*   where the old level on 5/7 vdd sat up to 70 mV from the die's CTLE (die-6: 0.431 V at tt).
+* Steps: the ladder's kind.  V_z is the Vgs of an nmos_slvt diode at 2.5 uA a fin (the ladder's
+*   density, flat within 0.6 % over tt, ss and ff), fed from the bias unit as the ladder's; an OTA
+*   forces V_z across R_ref at the source of Nvi, whose drain is the string's bottom, so the
+*   string carries I = V_z / R_ref and a tap step is V_z x R_seg / R_ref = 15 mV, free of rscale
+*   and vdd.  The OTA's second stage is matched to its loads only roughly (the mirrors' Vds
+*   differ and ASAP7's output conductance is large): R_ref's node sits under V_z, which
+*   R_ref = 2.44 kohm centres: j = 7 at 89.7 / 90.3 / 91.0 mV (ss / tt / ff).  Figures on this page
+*   are .op runs of bias, rx_term, ctle and cal_ref (ee39a18's cells).
+* Step error (sigma, share of the level; at j = 1, 7 times 90 mV):
+*     the bias unit's own diode (bias.sp Nm0, 5 fins, 13.4 mV): it sets V_z's feed, and
+*       1 sigma moves V_z by 2.4 % (the ladder's V_z, same feed: 245.1 -> 239.3 mV at tt)   2.4 %
+*     V_z diode, 256 fins (1.9 mV of 245)                                                  0.8 %
+*     V_z feed mirrors (Nfs 64 fins, Nfd and Nfz 512 fins)                                 0.6 %
+*     V_z OTA (pair 800 fins a device, loads 256 fins degenerated)                         0.6 %
+*     resistors (ideal, one kind), Nvi (inside the loop)                                   0
+*   about 2.7 % in all, 2.4 mV sigma at j = 1, 7, most of it the bias unit's, which the ladder
+*   shares (a die whose unit diode sits high has both steps low).  An .op of bias, rx_term, ctle
+*   and cal_ref on the seeds die-1, die-2, die-5, die-6, die-7 gave j = 7 at +3.6, -3.2, +0.2,
+*   +2.0, -2.4 mV from 90 at tt and +3.0, -3.7, -0.6, +1.5, -3.0 mV at ss.
+*   Supply: V_z, R_ref and the string do not see vdd.  Temperature: as the ladder's V_z, flat only
+*   at the locked pairings (slow and hot, fast and cold).
+* Mux: unchanged: decode + one-hot, seven select lines, select k closes calp's transmission gate
+*   on tap k and caln's on tap -k; pmos slvt 12 fins with nmos slvt 4 fins.
+* Decoupling: a cal_thr change moves about 1.2 fC onto one tap and off its mirror: 0.5 pF across
+*   each mirror pair, 0.25 pF from each tap to vss; the pair returns through the string between
+*   its taps (300 to 900 ohm), 0.2 to 0.6 ns.
+.subckt cal_ref cal t2 t1 t0 calp caln cop con nbias vdd vss
+* --- the CTLE's output common mode: a matched pair, no DC ---
+Rsp cop cms {50k*rscale}                    $ 100 kohm across the CTLE outputs: 0.15 % of its 150 ohm differential load
+Rsn con cms {50k*rscale}
+Cs cms vss {0.5p*cscale}                    $ 12.5 ns: keeps the data's common-mode ripple off the servo
+* --- V_z feed from the bias unit ---
+Nfs fb nbias vss vss nmos_rvt nfin=4 nf=16  $ 64 fins on the bias unit: 640 uA
+Nfd fb fb vdd vdd pmos_slvt nfin=4 nf=128   $ diode at 1.25 uA a fin (Vsg ~0.22 V, as the ladder's Npb)
+Nfz z fb vdd vdd pmos_slvt nfin=4 nf=128    $ copy: 640 uA into the reference diode
+Nz z z vss vss nmos_slvt nfin=4 nf=64       $ V_z: 256 fins at 2.5 uA a fin (the ladder's density), 1.9 mV sigma
+* --- V_z OTA, stage 1: pmos pair at 0.245 V, nmos mirror with degeneration ---
+Nta ta fb vdd vdd pmos_slvt nfin=4 nf=4     $ tail 20 uA, a copy of Nfd
+Npa a vr ta vdd pmos_rvt nfin=4 nf=200      $ feedback input, 800 fins: 1.06 mV sigma; rvt lifts ta to 0.37-0.49 V (slvt left the pair 25 mV of Vsd at ss)
+Npb b z ta vdd pmos_rvt nfin=4 nf=200       $ reference input
+Nla a a la vss nmos_slvt nfin=4 nf=64       $ mirror diode, 10 uA on 256 fins
+Nlb b a lb vss nmos_slvt nfin=4 nf=64       $ mirror output
+Rla la vss {5k*rscale}                      $ degeneration 0.05 V: the loads' mismatch counts about 1/2.4
+Rlb lb vss {5k*rscale}
+* --- V_z OTA, stage 2: density and degeneration as the loads, so b sits at the diode's voltage ---
+N2 g b sv2 vss nmos_slvt nfin=4 nf=128       $ 20 uA on 512 fins, 0.05 V on its 2.5 kohm: no systematic offset
+R2 sv2 vss {2.5k*rscale}
+N2p g fb vdd vdd pmos_slvt nfin=4 nf=4      $ load, 20 uA
+Cc1 b bz {2p*cscale}                        $ Miller: the loop's dominant pole
+Rz1 bz g {4k*rscale}                        $ nulling: over 1/gm of the degenerated N2 (about 3.3 kohm), so the Miller zero leaves the right half-plane
+* --- V -> I: Nvi's source holds V_z on R_ref ---
+Nvi cm3 g vr vss nmos_slvt nfin=4 nf=16     $ 100 uA; its drain is the string's bottom (0.40 V at ss, Vds >= 0.15 V)
+Rref vr vss {2440*rscale}                   $ R_ref: I = V_z / R_ref ~ 100 uA; 2.44 kohm centres j = 7 on 90 mV over tt, ss, ff (the OTA sits 1-3.5 mV under V_z)
+* --- centre servo: c0 on cms ---
+Nct ct nbias vss vss nmos_rvt nfin=2        $ tail 20 uA, one bias unit
+Nca d1 c0 ct vss nmos_rvt nfin=4 nf=200     $ input, the string's centre: 800 fins; rvt keeps ct near 0.3 V (slvt left the pair 50 mV of Vds at ss)
+Ncb h cms ct vss nmos_rvt nfin=4 nf=200     $ input, the CTLE's common mode
+Nma d1 d1 ma vdd pmos_slvt nfin=4 nf=64     $ mirror diode, 10 uA on 256 fins
+Nmb h d1 mb vdd pmos_slvt nfin=4 nf=64      $ mirror output, drives Nst
+Rma vdd ma {10k*rscale}                     $ degeneration 0.1 V: the loads' mismatch counts about 1/3.8
+Rmb vdd mb {10k*rscale}
+Nst cp3 h vdd vdd pmos_slvt nfin=4 nf=32    $ top source, 100 uA on 128 fins; cp3 up to 0.55 V at ss leaves it 0.12 V
+Cc2 h c0 {1p*cscale}                        $ Miller to the centre (the string's high-impedance common mode), as the ladder's servo
+* --- the string: 6 R_seg of 150 ohm, 15 mV a tap at 100 uA ---
+Rsp3 cp3 cp2 {150*rscale}
 Rsp2 cp2 cp1 {150*rscale}
 Rsp1 cp1 c0 {150*rscale}
 Rsm1 c0 cm1 {150*rscale}
 Rsm2 cm1 cm2 {150*rscale}
 Rsm3 cm2 cm3 {150*rscale}
-Rbot cm3 vss {4550*rscale}                 $ 91 R_u: cm3 = 0.455 V at 0.70 V
-* --- tap decoupling (see the header): differential across each mirror pair, common mode to vss ---
-Cf1 cp1 cm1 {0.5p*cscale}                  $ a cal_thr change's 1.2 fC moves the level 1 mV differential, back in ~0.5 ns (see the header)
+* --- tap decoupling: differential across each mirror pair, common mode to vss ---
+Cf1 cp1 cm1 {0.5p*cscale}
 Cf2 cp2 cm2 {0.5p*cscale}
 Cf3 cp3 cm3 {0.5p*cscale}
-Cgp3 cp3 vss {0.25p*cscale}                $ common mode: the line charges of calp and caln cancel, this holds the rest
+Cgp3 cp3 vss {0.25p*cscale}
 Cgp2 cp2 vss {0.25p*cscale}
 Cgp1 cp1 vss {0.25p*cscale}
 Cg0 c0 vss {0.25p*cscale}
@@ -207,4 +233,20 @@ Cw35 c0 vss {0.15f*wire*cscale}
 Cw36 cm1 vss {0.15f*wire*cscale}
 Cw37 cm2 vss {0.15f*wire*cscale}
 Cw38 cm3 vss {0.15f*wire*cscale}
+Cw39 cms vss {0.15f*wire*cscale}
+Cw40 fb vss {0.15f*wire*cscale}
+Cw41 z vss {0.15f*wire*cscale}
+Cw42 ta vss {0.15f*wire*cscale}
+Cw43 a vss {0.15f*wire*cscale}
+Cw44 b vss {0.15f*wire*cscale}
+Cw45 la vss {0.15f*wire*cscale}
+Cw46 lb vss {0.15f*wire*cscale}
+Cw47 g vss {0.15f*wire*cscale}
+Cw48 sv2 vss {0.15f*wire*cscale}
+Cw49 vr vss {0.15f*wire*cscale}
+Cw50 ct vss {0.15f*wire*cscale}
+Cw51 d1 vss {0.15f*wire*cscale}
+Cw52 h vss {0.15f*wire*cscale}
+Cw53 ma vss {0.15f*wire*cscale}
+Cw54 mb vss {0.15f*wire*cscale}
 .ends cal_ref

@@ -4,7 +4,8 @@
 * j = 1..7, each ts t4 t3 t2 t1 t0: s<k>c<j><bit>), q0..q27
 * (slice k's comparator j is q(7k+j-1)), vdd vss.
 * rx_term -> ctle -> 4 x adc_slice, one shared ladder, bias from the bench current; one cal_ref
-* whose level (calp, caln) the 4 T&Hs hold in cal while the ladder stays in mission (G3).
+* whose level (calp, caln) the 4 T&Hs hold in cal while the ladder stays in mission (G3); it sits
+* on the CTLE's own output common mode (cop, con sensed) and its bias on nb_lad (H5).
 * Front-end-spanning nets carry 15 fF of wire each (x wire x cscale): pad nets, CTLE outputs (to
 * the 4 T&Hs), ladder taps, calp and caln (to the 4 T&Hs), bench phases, and the bias and
 * common-mode nets that reach every slice.
@@ -44,7 +45,7 @@ Xterm padp padn vtt vdd vss rx_term
 Xctle padp padn cop con nb_ctle vdd vss ctle
 Xbias ibias nb_ctle nb_th nb_lad vcm_in vcm_lad vdd vss bias
 Xlad rp3 rp2 rp1 r0 rm1 rm2 rm3 vcm_lad nb_lad vdd vss ladder
-Xcref cal ct2 ct1 ct0 calp caln vdd vss cal_ref
+Xcref cal ct2 ct1 ct0 calp caln cop con nb_lad vdd vss cal_ref
 Xs0 cop con calp caln cal ck0 rp3 rp2 rp1 r0 rm1 rm2 rm3
 + s0c1ts s0c1t4 s0c1t3 s0c1t2 s0c1t1 s0c1t0
 + s0c2ts s0c2t4 s0c2t3 s0c2t2 s0c2t1 s0c2t0

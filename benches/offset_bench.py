@@ -12,17 +12,24 @@ at code 0) and after the trims that rtl/offset_cal.sv chooses from the same tran
 decisions in calibration.  The trip point is input-referred at the T&H input: the buffer's
 gain, the ladder's tap errors and the comparator's own offset are all in it.
 
-The deck (deck()): bias, ladder and the four adc_slices with their clkbufs (and cal_ref once the
-calibration path is in), each instance named as in analog/rx_afe.sp (tops(): xbias, xlad,
+The deck (deck()): rx_term, the CTLE, bias, ladder, cal_ref and the four adc_slices with their
+clkbufs, each instance named as in analog/rx_afe.sp (tops(): xterm, xctle, xbias, xlad, xcref,
 xs0..xs3), so that benches/mismatch.py gives every device the same draw as in the lane for the
 same seed name; the four bench phases as in the lane (breakpoint-free, stimulus.clock_lines).
+The CTLE's input is the idle line: the pads at rest on rx_term (no transmitter, 15 fF of wire
+a side), as the lane's calibration sees them.  Its outputs carry their 15 fF of wire and
+cal_ref's sense, so the die's own CTLE sets the common mode of calibration and of mission.
 One difference from the front end: each slice's T&H inputs carry their own bench level, so that
 four comparators, one a slice, are bisected at once, where in rx_afe the four T&Hs share the
-CTLE's output node; each level rides on vcm_in (bias.sp's replica of the CTLE's output common
-mode, read by B sources that draw nothing from it) through 400 ohm and 15 fF of wire a side,
-the source that benches/decks/adc_thresholds.sp uses for the CTLE's output.
+CTLE's output node; each level rides on the CTLE's output common mode ((cop + con) / 2, read by
+B sources that draw nothing from it) through 400 ohm and 15 fF of wire a side, the source that
+benches/decks/adc_thresholds.sp uses for the CTLE's output.
 
-    inp_k = vcm_in + d_k / 2,  inn_k = vcm_in - d_k / 2,   d_k = lev_k x LSB
+    inp_k = cm + d_k / 2,  inn_k = cm - d_k / 2,   cm = (v(cop) + v(con)) / 2,   d_k = lev_k x LSB
+
+The CTLE's offset loop starts from ctle.sp's operating-point hold, so its differential output
+carries the die's open-loop offset; the output common mode does not depend on it (resistor
+loads under the common-mode loop), and only the common mode reaches the T&Hs here.
 
 The controller (benches/offset_ctrl.sv, in Icarus through ngspice's d_cosim) sets lev_k, reads
 the 28 comparator outputs through adc_bridges, and runs offset_cal; its trims, cal and cal_thr
@@ -171,18 +178,19 @@ def calpath_present(root=ROOT):
     return os.path.exists(os.path.join(root, "analog", "cal_ref.sp"))
 
 
-DECK_CELLS = ("bias", "ladder", "cal_ref", "adc_slice")
+DECK_CELLS = ("rx_term", "ctle", "bias", "ladder", "cal_ref", "adc_slice")
 
 
 def tops(calpath=None):
-    """The deck's instances [(name, subckt)], named as in analog/rx_afe.sp (bias, ladder,
-    cal_ref with the calibration path, the four adc_slices in rx_afe's order), so that every
-    device draws as in the lane."""
+    """The deck's instances [(name, subckt)], named as in analog/rx_afe.sp (rx_term, ctle, bias,
+    ladder, cal_ref with the calibration path, the four adc_slices in rx_afe's order), so that
+    every device draws as in the lane."""
     calpath = calpath_present() if calpath is None else calpath
     t = [(name, sub) for kind, name, sub, _, _ in mismatch.read_subckts()["rx_afe"]
          if kind == "x" and sub in DECK_CELLS]
     subs = [sub for _, sub in t]
-    want = ["bias", "ladder"] + (["cal_ref"] if calpath else []) + ["adc_slice"] * 4
+    want = ["rx_term", "ctle", "bias", "ladder"] + (["cal_ref"] if calpath else []) + [
+        "adc_slice"] * 4
     if sorted(subs) != sorted(want):
         raise RuntimeError(f"rx_afe's instances {t} are not the deck's cells {want}")
     return t
@@ -267,26 +275,32 @@ def deck(seed, vvp, p, step, tstop, calpath=None, options=OPTIONS, names=None):
     calpath = calpath_present() if calpath is None else calpath
     names = names or tops(calpath)
     lw = p["LW"]
-    lines = [f"* offset bench, seed {seed}: bias, ladder{', cal_ref' if calpath else ''} and "
-             "four adc_slices; levels, trims and cal from offset_ctrl.sv through d_cosim",
+    lines = [f"* offset bench, seed {seed}: rx_term, ctle, bias, ladder"
+             f"{', cal_ref' if calpath else ''} and four adc_slices; levels, trims and cal from "
+             "offset_ctrl.sv through d_cosim",
              "Vdd vsup 0 {vdd}"]
     lines += stimulus.bias_lines("ibias", "vsup")
     lines += stimulus.clock_lines(PHASE_PS, smooth=True)
     taps = "rp3 rp2 rp1 r0 rm1 rm2 rm3"
+    # the die's CTLE on the idle line: the pads at rest on the termination
+    lines.append(f"{inst(names, 'rx_term')} padp padn vtt vsup 0 rx_term")
+    lines.append(f"{inst(names, 'ctle')} padp padn cop con nb_ctle vsup 0 ctle")
     lines.append(f"{inst(names, 'bias')} ibias nb_ctle nb_th nb_lad vcm_in vcm_lad vsup 0 bias")
     if calpath:
         lines.append(f"{inst(names, 'ladder')} {taps} vcm_lad nb_lad vsup 0 ladder")
-        lines.append(f"{inst(names, 'cal_ref')} cal ct2 ct1 ct0 calp caln vsup 0 cal_ref")
+        lines.append(f"{inst(names, 'cal_ref')} cal ct2 ct1 ct0 calp caln cop con nb_lad vsup 0 "
+                     "cal_ref")
     else:
         lines.append(f"{inst(names, 'ladder')} {taps} vcm_lad cal nb_lad vsup 0 ladder")
-    # the levels: d_k = LSB x (two's complement of lev_k's bits) rides on vcm_in, through 400 ohm
-    # and 15 fF of wire a side (benches/decks/adc_thresholds.sp); B sources, which draw nothing
-    # from vcm_in (a VCVS copy of vcm_in feeding VCVS levels stalled KLU at the first decisions)
+    # the levels: d_k = LSB x (two's complement of lev_k's bits) rides on the CTLE's output
+    # common mode, through 400 ohm and 15 fF of wire a side (benches/decks/adc_thresholds.sp); B
+    # sources, which draw nothing from the CTLE (a VCVS copy feeding VCVS levels stalled KLU at
+    # the first decisions)
     for k in range(4):
         terms = " + ".join(f"{1 << i}*v(l{k}_{i})" for i in range(lw - 1))
         lines.append(f"Bd{k} d{k} 0 V = {LSB_MV * 1e-3:g}*({terms} - {1 << (lw - 1)}*v(l{k}_{lw - 1}))")
-        lines += [f"Bp{k} inpx{k} 0 V = v(vcm_in) + 0.5*v(d{k})",
-                  f"Bn{k} innx{k} 0 V = v(vcm_in) - 0.5*v(d{k})",
+        lines += [f"Bp{k} inpx{k} 0 V = 0.5*(v(cop) + v(con)) + 0.5*v(d{k})",
+                  f"Bn{k} innx{k} 0 V = 0.5*(v(cop) + v(con)) - 0.5*v(d{k})",
                   f"Rsp{k} inpx{k} inp{k} 400", f"Rsn{k} innx{k} inn{k} 400",
                   f"Cwp{k} inp{k} 0 {{15f*wire*cscale}}", f"Cwn{k} inn{k} 0 {{15f*wire*cscale}}"]
     tn = trim_nets()
@@ -299,8 +313,9 @@ def deck(seed, vvp, p, step, tstop, calpath=None, options=OPTIONS, names=None):
         lines.append(f"{inst(names, 'adc_slice', k)} inp{k} inn{k} {cal_in} {ph[k]} {taps} "
                      f"{trims} {qs} nb_th vsup 0 adc_slice")
     # rx_afe's front-end-spanning wire loads on the nets this deck has
-    wires = ["rp3", "rp2", "rp1", "r0", "rm1", "rm2", "rm3", *ph, "nb_ctle", "nb_th", "nb_lad",
-             "vcm_lad", "cal", "ibias"] + (["calp", "caln"] if calpath else ["vcm_in"])
+    wires = ["padp", "padn", "cop", "con", "vtt", "rp3", "rp2", "rp1", "r0", "rm1", "rm2", "rm3",
+             *ph, "nb_ctle", "nb_th", "nb_lad", "vcm_lad", "cal", "ibias"] + (
+        ["calp", "caln"] if calpath else ["vcm_in"])
     lines += [f"Cw_{n} {n} 0 {{15f*wire*cscale}}" for n in wires]
     # q: 1 fF of logic input each (the slice carries the q wire), into the controller
     lines += [f"Cq{i} q{i} 0 {{1f*cscale}}" for i in range(28)]

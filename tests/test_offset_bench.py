@@ -177,8 +177,8 @@ def test_deck_instances_match_the_cells_ports():
     cp = ob.calpath_present()
     text = ob.deck("die-1", "/nonexistent/ctrl.vvp", ob.params(cp), "2.5p", 1e-9, cp)
     insts = {l.split()[0].lower(): l.split() for l in text.splitlines() if l[:1] in "Xx"}
-    assert {"xbias", "xlad", "xs0", "xs1", "xs2", "xs3"} <= set(insts)
-    assert len(insts) == 6 + cp
+    assert {"xterm", "xctle", "xbias", "xlad", "xs0", "xs1", "xs2", "xs3"} <= set(insts)
+    assert len(insts) == 8 + cp
     for name, sub in ob.tops(cp):
         assert insts[name][-1] == sub
         assert len(insts[name]) - 2 == len(subckt_ports(sub)), name
@@ -189,9 +189,7 @@ def test_deck_devices_draw_as_in_the_lane():
     cp = ob.calpath_present()
     lane = {mismatch.device_key(d[0]) for d in mismatch.flatten([("xafe", "rx_afe")])}
     deck = {mismatch.device_key(d[0]) for d in mismatch.flatten(ob.tops(cp))}
-    assert deck <= lane
-    missing = {k.split(".")[0] for k in lane - deck}
-    assert missing <= {"xterm", "xctle"}          # only the blocks the deck leaves out
+    assert deck == lane                           # the die's CTLE included
     text = ob.deck("die-1", "/x.vvp", ob.params(cp), "2.5p", 1e-9, cp)
     assert sum(1 for l in text.splitlines() if l.startswith("alter @n.")) == len(deck)
 
@@ -232,12 +230,14 @@ def test_dcosim_ports_match_the_controller():
 def test_calibration_path_deck_takes_the_new_ports():
     """The deck for the calibration path's ports (analog/cal_ref.sp; th, adc_slice and ladder
     as the plan gives them), named as the architecture names them until rx_afe has them."""
-    names = [("xbias", "bias"), ("xlad", "ladder"), ("xcal", "cal_ref")] + [
-        (f"xs{k}", "adc_slice") for k in range(4)]
+    names = [("xterm", "rx_term"), ("xctle", "ctle"), ("xbias", "bias"), ("xlad", "ladder"),
+             ("xcal", "cal_ref")] + [(f"xs{k}", "adc_slice") for k in range(4)]
     text = ob.deck(None, "/x.vvp", ob.params(True), "2.5p", 1e-9, True, names=names)
     lines = {l.split()[0]: l.split() for l in text.splitlines() if l[:1] == "x"}
-    assert lines["xcal"][1:] == ["cal", "ct2", "ct1", "ct0", "calp", "caln", "vsup", "0",
-                                 "cal_ref"]
+    assert lines["xcal"][1:] == ["cal", "ct2", "ct1", "ct0", "calp", "caln", "cop", "con",
+                                 "nb_lad", "vsup", "0", "cal_ref"]
+    assert lines["xctle"][1:] == ["padp", "padn", "cop", "con", "nb_ctle", "vsup", "0", "ctle"]
+    assert "v(vcm_in)" not in text and "0.5*(v(cop) + v(con))" in text
     assert lines["xlad"][1:10] == ["rp3", "rp2", "rp1", "r0", "rm1", "rm2", "rm3", "vcm_lad",
                                    "nb_lad"]
     assert lines["xs2"][1:7] == ["inp2", "inn2", "calp", "caln", "cal", "ck180"]

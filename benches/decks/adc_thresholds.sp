@@ -40,7 +40,7 @@ Vck ck 0 pulse({vdd} 0 150p 10p 10p 115p {tper})
 Xbias ibias nb_ctle nb_th nb_lad vcm_in vcm_lad vdd 0 bias
 Xlad rp3 rp2 rp1 r0 rm1 rm2 rm3 vcm_lad nb_lad vdd 0 ladder
 * cal_ref as in rx_afe (cal 0, cal_thr 0: its lines parked, the T&H's tie open), 15 fF a line
-Xcref cal 0 0 0 calp caln vdd 0 cal_ref
+Xcref cal 0 0 0 calp caln cmb cmb nb_lad vdd 0 cal_ref
 Cwcp calp 0 {15f*wire*cscale}
 Cwcn caln 0 {15f*wire*cscale}
 * the level: d (volts, differential) from a PWL the control block rewrites each step

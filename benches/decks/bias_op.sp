@@ -18,7 +18,7 @@ Xterm padp padn vtt vddt 0 rx_term
 Xctle padp padn cop con nb_ctle vdd 0 ctle
 Xth cop con calp caln cal ck ckb bp bn nb_th vdd 0 th
 Xlad rp3 rp2 rp1 r0 rm1 rm2 rm3 vcm_lad nb_lad vdd 0 ladder
-Xcref cal 0 0 0 calp caln vdd 0 cal_ref
+Xcref cal 0 0 0 calp caln cop con nb_lad vdd 0 cal_ref
 Cw1 vcm_in 0 {15f*wire*cscale}
 Cw2 vcm_lad 0 {15f*wire*cscale}
 Cw3 nb_ctle 0 {15f*wire*cscale}

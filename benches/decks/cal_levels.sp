@@ -1,11 +1,11 @@
 * cal_levels: the calibration level at the hold nodes, threshold by threshold (design review G3,
-* R1).  bias + ladder (in mission) + cal_ref + the four slices' T&Hs as in rx_afe: each slice's
-* clkbuf and th with adc_slice's 4 fF of wire on the buffer outputs and slice clocks, its seven
-* comparators as loads (7 fF of inputs on each buffer output, 7 x 1.5 fF of clock on cmpck: the
-* comparators' kicks are not in this deck; adc_thresholds has them); the T&H inputs on one CTLE
-* output stand-in (a buffered copy of vcm_in, the CTLE output CM replica, through 400 ohm, as in
-* adc_thresholds); calp / caln, the CTLE output, the ladder taps, the bench phases and the bias
-* nets on 15 fF each.
+* R1, H5).  rx_term + ctle + bias + ladder (in mission) + cal_ref + the four slices' T&Hs as in
+* rx_afe: each slice's clkbuf and th with adc_slice's 4 fF of wire on the buffer outputs and slice
+* clocks, its seven comparators as loads (7 fF of inputs on each buffer output, 7 x 1.5 fF of clock
+* on cmpck: the comparators' kicks are not in this deck; adc_thresholds has them).  The CTLE's
+* input is the idle line (the pads at rest on rx_term, as in the calibration), its outputs drive
+* the four T&Hs and cal_ref's sense as in rx_afe; calp / caln, the pads, the CTLE outputs, the
+* ladder taps, the bench phases and the bias nets on 15 fF each.
 * The four bench phases run at 4 GHz throughout (phase k falls at 155 + 62.5 k ps), as
 * breakpoint-free tanh-of-sine sources with 8 ps 10-90 % edges (the lane's), with KLU.
 * Two transients:
@@ -21,7 +21,7 @@
 * Figures:
 *   cal_level_j_mv        j = 1..7: held differential, mean over the four slices and the last 1 ns
 *                         of every dwell at j (both visits but j = 7's)
-*   cal_level_error_mv    worst |level - (j-4) x 30 x vdd/0.70| over slices, dwells and j
+*   cal_level_error_mv    worst |level - (j-4) x 30 mV| over slices, dwells and j
 *   cal_settle_ns         worst time after a cal_thr change until every later sample of every
 *                         slice in that dwell is within 0.25 mV of its slice's level of the dwell
 *                         (the last sample outside, plus one sample interval, 62.5 ps)
@@ -52,12 +52,14 @@ Bck3 ck3_s 0 V = time < 2.8e-10 ? {vdd} : {vdd} / 2 * (1 + tanh(10.9281 * sin(2.
 Vck3 ck3_s ck3 0
 Xbias ibias nb_ctle nb_th nb_lad vcm_in vcm_lad vdd 0 bias
 Xlad rp3 rp2 rp1 r0 rm1 rm2 rm3 vcm_lad nb_lad vdd 0 ladder
-Xcref cal t2 t1 t0 calp caln vddc 0 cal_ref
-* the CTLE output stand-in: vcm_in buffered, 400 ohm a side
-Ecm cmb 0 vcm_in 0 1
-Rsp cmb cop 400
-Rsn cmb con 400
+Xcref cal t2 t1 t0 calp caln cop con nb_lad vddc 0 cal_ref
+* the CTLE on the idle line
+Xterm padp padn vtt vdd 0 rx_term
+Xctle padp padn cop con nb_ctle vdd 0 ctle
 * front-end-spanning wire loads (as rx_afe)
+Cw_padp padp 0 {15f*wire*cscale}
+Cw_padn padn 0 {15f*wire*cscale}
+Cw_vtt vtt 0 {15f*wire*cscale}
 Cw_cop cop 0 {15f*wire*cscale}
 Cw_con con 0 {15f*wire*cscale}
 Cw_calp calp 0 {15f*wire*cscale}
@@ -108,7 +110,7 @@ Cbn3 bn3 0 {(4f*wire+7f)*cscale}
 Ctk3 thck3 0 {4f*wire*cscale}
 Ctb3 thckb3 0 {4f*wire*cscale}
 Cck3 cmpck3 0 {(4f*wire+10.5f)*cscale}
-.options klu
+.options klu rshunt=1e12
 .csparam vsup={vdd}
 .control
 set noaskquit
@@ -227,7 +229,7 @@ let cmerr = 0
 let m = 0
 while m < 13
   let te = 2n + 3n*m
-  let ideal = (jseq[m] - 4)*30*vsup/0.7
+  let ideal = (jseq[m] - 4)*30
   let jj = jseq[m] - 1
   foreach k 0 1 2 3
     let acc = 0

@@ -1,6 +1,7 @@
 * cal_ref_op: cal_ref alone (a design deck): its levels at every cal_thr, its power, and its entry
 * into cal from mission.  cal_ref has its own supply; each line carries 15 fF of front-end wire and
-* ideal stand-ins of the four T&H hold sides it ties in cal (6.5 kohm, the tie, into 12.7 fF).
+* ideal stand-ins of the four T&H hold sides it ties in cal (6.5 kohm, the tie, into 12.7 fF).  Its
+* sense inputs sit on an ideal CTLE output common mode at 5/7 vdd, its bias on the unit diode.
 *   .op in mission (cal = 0, j = 0): cal_ref_mission_uw, cal_ref_park_v (calp, parked)
 *   one transient from that operating point: cal and cal_thr = 1 at 0.1 ns (as offset_cal starts,
 *   cal and cal_thr at one edge), then j = 2, 3, 4, 5, 6, 7, 0 every 40 ns from 150 ns (at 150,
@@ -8,7 +9,7 @@
 *   small" at j = 4 -> 5).  Each level is the stand-ins' differential over the last 5 ns of its
 *   window (the slowest time constant of a change is about 5 ns):
 *     cal_ref_lvl_j_mv (hp - hn), cal_ref_cm_j (V), cal_ref_lvl_err_mv: worst |level - (j-4) x
-*     30 x vdd/0.70| (j = 0: 0), cal_ref_cm_err_mv: worst |CM - 5/7 vdd|, cal_ref_cal_uw
+*     30 mV| (j = 0: 0), cal_ref_cm_err_mv: worst |CM - 5/7 vdd|, cal_ref_cal_uw
 *     (supply at j = 0, the last window);
 *     cal_ref_entry_ns: from the cal edge until the differential stays within 0.25 mV of its
 *     level at j = 1 (the taps coming down from vdd through the string), and
@@ -20,7 +21,10 @@ Vcal cal 0 pwl(0 0 0.1n 0 0.12n {vdd})
 Vt2 t2 0 pwl(0 0 1n 0)
 Vt1 t1 0 pwl(0 0 1n 0)
 Vt0 t0 0 pwl(0 0 1n 0)
-Xc cal t2 t1 t0 calp caln vddc 0 cal_ref
+Vcmo cmo 0 {vdd*5/7}
+Ibu vddc nbu 20u
+Nbu nbu nbu 0 0 nmos_rvt nfin=2
+Xc cal t2 t1 t0 calp caln cmo cmo nbu vddc 0 cal_ref
 Cwp calp 0 {15f*wire*cscale}
 Cwn caln 0 {15f*wire*cscale}
 Rp0 calp hp0 6.5k
@@ -103,7 +107,7 @@ foreach j 1 2 3 4 5 6 7 0
   let lv = lv{$j}
   let cv = cv{$j}
   if $j gt 0
-    let ideal = ($j - 4)*30*vsup/0.7
+    let ideal = ($j - 4)*30
   else
     let ideal = 0
   end

@@ -14,7 +14,7 @@ Xterm padp padn vtt vdd 0 rx_term
 Xctle padp padn cop con nb_ctle vdd 0 ctle
 Xbias ibias nb_ctle nb_th nb_lad vcm_in vcm_lad vdd 0 bias
 Xlad rp3 rp2 rp1 r0 rm1 rm2 rm3 vcm_lad nb_lad vdd 0 ladder
-Xcref cal 0 0 0 calp caln vdd 0 cal_ref
+Xcref cal 0 0 0 calp caln cop con nb_lad vdd 0 cal_ref
 Cwcp calp 0 {15f*wire*cscale}
 Cwcn caln 0 {15f*wire*cscale}
 Xs cop con calp caln cal ck rp3 rp2 rp1 r0 rm1 rm2 rm3

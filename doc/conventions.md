@@ -26,7 +26,7 @@ ports" and "Budgets"), and this page adds what that leaves to the designers.
   on that gate carries about N x 10 uA. A block bench on its own makes its nbias with exactly that
   diode (nfin=2, 20 uA ideal source from vdd).
 - vcm_in replicates the CTLE output common mode; vcm_lad replicates the T&H buffer output common
-  mode (design review R1). Both come from bias.sp.
+  mode (design review R1). Both come from bias.sp. The calibration level does not use vcm_in.
 
 ## 3 Clocks
 
@@ -40,8 +40,9 @@ The clock rules follow "Topvane architecture", section "Signal, symbol and clock
   hold edge and falling about 150 ps after it.
 - th: ck high tracks, ck low holds; cal high opens the input switches, stops the track-start
   reset and ties the hold capacitors to cal_ref's calp (hp side) and caln (hn side).
-- cal_ref: cal_thr = t2 t1 t0 (binary); calp - caln = (cal_thr - 4) x 30 mV x vdd/0.70 on 5/7 vdd
-  (0 mV at cal_thr = 0).
+- cal_ref: cal_thr = t2 t1 t0 (binary); calp - caln = (cal_thr - 4) x 30 mV (0 mV at cal_thr = 0),
+  centred on the CTLE's own output common mode, which it senses on cop and con. Its steps come
+  from a V_z reference of the ladder's kind, and its bias from nb_lad.
 - comparator: ck high evaluates, ck low resets; its SR latch keeps q through the reset; q = 1 when
   inp - inn > refp - refn. ts is the trim's sign, t4..t0 its binary magnitude (t4 the MSB).
 - t_s, the effective sampling instant: the delay from a bench phase's falling 50 % crossing to the
