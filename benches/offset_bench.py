@@ -130,7 +130,7 @@ def cal_params(calpath, process="tt"):
 
 
 # cal entry and cal_thr settle holds (cycles) a process corner
-CAL_HOLDS = {"tt": (16, 8), "ss": (24, 12), "ff": (16, 8)}
+CAL_HOLDS = {"tt": (16, 10), "ss": (24, 12), "ff": (16, 8)}
 
 
 def params(calpath=None, process="tt"):
@@ -157,6 +157,9 @@ STEP = {"tt": "2.5p", "ss": "2.5p", "ff": "1.5p"}
 # step back to it was rejected (tt, doubled wires, 2.667 ns) SPICE went on from a point before
 # the controller's time and the Icarus shim stopped on a time reversal.
 COSIM_DELAY_S = 3e-12
+# The controller's outputs ramp in 10 ps, the bench phases' edge.  With 2 ps ramps the ff die's
+# calibration stopped on "timestep too small" where a word of trims switched (doc/failures.md).
+BRIDGE_EDGE_S = 10e-12
 # KLU, and 1 Tohm from every node to ground: without it KLU's operating point found the matrix
 # singular at BSIM-CMG internal nodes and failed (doc/failures.md); 1 pA a volt moves a 10 fF
 # hold capacitor by 0.01 uV in 100 ps.
@@ -336,16 +339,16 @@ def deck(seed, vvp, p, step, tstop, calpath=None, options=OPTIONS, names=None):
     lines.append(f'.model ctl d_cosim simulation="ivlng" sim_args=["{vvp}"] '
                  f'delay={COSIM_DELAY_S:g}')
     # digital -> analog: the front end's controls at 0 / vdd, the level bits at 0 / 1; XSPICE
-    # bridges default to 1 ns of delay and ramp: here COSIM_DELAY_S (d_cosim) and 2 ps ramps
+    # bridges default to 1 ns of delay and ramp: here COSIM_DELAY_S (d_cosim) and BRIDGE_EDGE_S
     ana = ["cal", "ct2", "ct1", "ct0"] + tn
     dig = ["dcal", "dct2", "dct1", "dct0"] + [f"dt_{n}" for n in tn]
     lines.append("Actlv [" + " ".join(dig) + "] [" + " ".join(ana) + "] ctlbridge")
     lines.append(".model ctlbridge dac_bridge out_low=0 out_high={vdd} out_undef=0 "
-                 "t_rise=2e-12 t_fall=2e-12")
+                 f"t_rise={BRIDGE_EDGE_S:g} t_fall={BRIDGE_EDGE_S:g}")
     lb = [f"l{k}_{i}" for k in range(4) for i in range(lw)]
     lines.append("Alev [" + " ".join("d" + n for n in lb) + "] [" + " ".join(lb) + "] levbridge")
     lines.append(".model levbridge dac_bridge out_low=0 out_high=1 out_undef=0 "
-                 "t_rise=2e-12 t_fall=2e-12")
+                 f"t_rise={BRIDGE_EDGE_S:g} t_fall={BRIDGE_EDGE_S:g}")
     if not calpath:         # cal_thr goes nowhere before the calibration path
         lines += [f"R{n} {n} 0 1meg" for n in ("ct2", "ct1", "ct0")]
     if options:
