@@ -301,8 +301,8 @@ channel, the logic, the model and the benches, with the newest entry last in eac
   and decks that calibrated on vcm_in, a replica, so no bench saw the gap. Fix: the level centred
   by a servo on the CTLE outputs' resistor average (c0 within 3.9 mV at tt, 6.9 mV at ss on those
   dies), its steps from a V_z reference of the ladder's kind, and the CTLE in every deck that
-  calibrates or measures. That cal_ref (commit d255675) is not in the cells yet, because of the
-  two open entries below; the cells keep the 5/7 vdd level.
+  calibrates or measures. That cal_ref (commit d255675) entered the cells with the nulling
+  resistor below, after the offset bench ran on it at tt, ss and ff.
 - **The first V_z reference lost its loop at ss.** The same .op without mismatch gave j = 7 at
   80.7 mV at ss (R_ref 2.41 kohm), R_ref's node 28 mV under V_z. Cause: at 105 C the slvt pmos
   pair of the V_z OTA had 25 mV of Vsd (its tail node at 0.247 V) and the centre servo's slvt
@@ -326,6 +326,11 @@ channel, the logic, the model and the benches, with the newest entry last in eac
   from 90 at tt. Cause: bias.sp's unit diode (Nm0, 5 fins, 13.4 mV sigma) sets V_z's feed current,
   and 1 sigma there moves V_z by 2.4 %; the ladder's V_z moves with it. Fix: not made (the unit
   diode sized for mismatch in bias.sp).
+- **The level still moved 0.096 mV while counted at tt.** On the cells with the new cal_ref the
+  offset bench's die-1 and die-6 at tt (wip-h5b at e598edd) both gave 0.0958 mV at threshold 7
+  against the check's 0.1 mV, falling 22 % a cycle from the first counted word (ss 0.069 mV with
+  its 12-cycle hold, ff 0.033 mV). Cause: the string's slow tail after the 30 mV step to j = 7.
+  Fix: the hold after each cal_thr change is 10 cycles at tt (8 before), about 0.06 mV left.
 
 ## 9 Integration of the new front end
 
@@ -796,3 +801,10 @@ channel, the logic, the model and the benches, with the newest entry last in eac
   source, as in the stop above and in the lane's ff operating point (design review H13), so the
   ff decks meet a time-step failure wherever a controller edge and a clock edge come close.
   Fix: not made; the offset bench leaves the sign-off run at ff again and runs standalone.
+- **The same stop came back on the same instant with the die's CTLE in the deck.** Die-1 at ff
+  on the new cal_ref (e598edd) stopped at 23.653 ns with the same message, so the stop is
+  deterministic: 3 ps after the controller's posedge at 23.650 ns, where offset_cal writes a
+  trial word of trims through dac_bridges with 2 ps ramps. Three reruns of that transient to
+  25 ns passed the instant: d_cosim's delay at 2 ps, the bridges' ramps at 10 ps, and gear
+  integration (which moved one trip point by 4 mV). Fix: the controller's outputs ramp in 10 ps,
+  the bench phases' own edge (offset_bench.BRIDGE_EDGE_S), at every corner.
