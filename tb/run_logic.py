@@ -61,8 +61,9 @@ UNITS = {
     "seq": ["seq"],
 }
 UNITS["rx_core_train"] = UNITS["rx_core"]       # rx_core on the link model's stated cases
+UNITS["rx_core_reset"] = UNITS["rx_core"]       # rx_core from an all-unknown simulator
 # a unit whose top module is not its name (its tests are test_<unit>.py, its build <unit>/)
-TOPS = {"rx_core_train": "rx_core"}
+TOPS = {"rx_core_train": "rx_core", "rx_core_reset": "rx_core"}
 PYTEST_UNITS = ("lane_replay",)
 LISTED = TB / "listed_misses"
 
