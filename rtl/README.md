@@ -46,6 +46,10 @@ The modules share these conventions.
 - Word alignment: word boundaries follow the divider, so por_n's release against ck_ph[0];
   a soft reset never moves them (see tb/drive.py for the drive timing that makes the first
   valid word symbols 0..31).
+- Known outputs: every output port of rx_core is resolvable (no X or Z) from the first
+  instant of reset on. The unit rx_core_reset (tb/test_rx_core_reset.py) checks every port
+  after every edge of the four phases, clk_core, por_n and rst_n for 3000 clk_core cycles of
+  reset, bring-up and mission, with the comparator inputs unknown outside their valid window.
 
 ## 3 seq: the bring-up sequencer
 
