@@ -573,15 +573,50 @@ def corner_process():
     return m.group(1).lower()
 
 
+# A transient that ngspice stops on "Timestep too small" runs once more at a smaller step cap.
+# At ff such stops land on the instant a controller output is due (posedge + COSIM_DELAY_S)
+# and move from one transient to another with any change of timing; a smaller cap is also the
+# more accurate run.  The run counts and prints every retry; a second stop fails the seed.
+RETRY_STEP_FACTOR = 0.8
+
+
 def run_part(args):
     """One transient (a part of a seed: BEFORE, CAL or AFTER of thresholds J_LO..J_HI, as p's flags
-    say): returns {"parsed", "cpu_s", "ladder_drift_mv", "cal_settle_mv", "sim_ui"}."""
+    say), retried once at RETRY_STEP_FACTOR x the step cap after a time-step stop: returns
+    {"parsed", "cpu_s", "ladder_drift_mv", "cal_settle_mv", "sim_ui", "retries"}, cpu_s and
+    sim_ui of every attempt."""
+    seed, folder, p, step, t0, calpath = args
+    stats = {}
+    try:
+        r = run_attempt(args, stats)
+        r["retries"] = 0
+        return r
+    except RuntimeError as e:
+        if "timestep too small" not in str(e).lower():
+            raise
+        print(f"# offset: {folder}: time-step stop at {step}; rerun at "
+              f"{RETRY_STEP_FACTOR:g} x the step cap", file=sys.stderr)
+    smaller = f"{float(step.rstrip('p')) * RETRY_STEP_FACTOR:.4g}p"
+    r = run_attempt((seed, folder + "_retry", p, smaller, t0, calpath), {})
+    r["cpu_s"] += stats.get("cpu_s", 0.0)
+    r["sim_ui"] += stopped_ui(folder)
+    r["retries"] = 1
+    return r
+
+
+def stopped_ui(folder):
+    """UI that a transient stopped on a time step had simulated."""
+    text = open(os.path.join(folder, "offset.log"), errors="replace").read()
+    m = re.findall(r"time = ([0-9.eE+-]+), timestep", text)
+    return float(m[-1]) / UI_S if m else 0.0
+
+
+def run_attempt(args, stats):
     seed, folder, p, step, t0, calpath = args
     if float(step.rstrip("p")) * 1e-12 >= COSIM_DELAY_S:
         raise ValueError(f"step cap {step} is not under d_cosim's delay ({COSIM_DELAY_S:g} s)")
     os.makedirs(folder, exist_ok=True)
     vvp = build_controller(folder, p, t0)
-    stats = {}
     tstop = tstop_s(p, t0)
     body = deck(seed, vvp, p, step, tstop, calpath)
     spice.run(body, folder, "offset", LEVELS, stats=stats)      # cal_ref is a leaf cell
@@ -656,7 +691,7 @@ def calibrate(folder, seed, step=None):
     figs = {"cpu_s": round(sum(r["cpu_s"] for r in parts), 1),
             "simulated_ui": round(sum(r["sim_ui"] for r in parts), 1),
             "wall_ui": round(max(r["sim_ui"] for r in parts), 1),
-            "transients": len(parts),
+            "transients": len(parts), "step_retries": sum(r["retries"] for r in parts),
             "settle_mv": round(settle, 4), "oor_count": sum(oor),
             "trim_abs_max": max(abs(v) for v in trims), "cycles": longest,
             "entry_cycles": p["CAL_ENTRY"], "settle_cycles": p["CAL_SETTLE"]}
@@ -695,6 +730,7 @@ def run_seed(seed, folder, p, step, t0, calpath, pool, do_range=False):
             "cal_settle_mv": max(r["cal_settle_mv"] for r in rc),
             "sim_ui": sum(r["sim_ui"] for r in parts),
             "transients": len(parts),
+            "retries": sum(r["retries"] for r in parts),
             "wall_ui": max(max(r["sim_ui"] for r in rc) + max(r["sim_ui"] for r in ra),
                            max([r["sim_ui"] for r in rr], default=0))}
 
@@ -746,6 +782,7 @@ def figures(runs, p, t0):
     figs["q_margin_after_ps"] = min(r["parsed"]["qphase"][0][0] for r in runs)
     figs["ladder_drift_mv"] = max(r["ladder_drift_mv"] for r in runs)
     figs["cal_settle_mv"] = max(r["cal_settle_mv"] for r in runs)
+    figs["step_retries"] = sum(r["retries"] for r in runs)
     figs["cpu_s_offset_seeds"] = sum(r["cpu_s"] for r in runs)
     figs["simulated_ui"] = sum(r["sim_ui"] for r in runs)
     figs["cpu_s_per_ui"] = figs["cpu_s_offset_seeds"] / figs["simulated_ui"]

@@ -117,7 +117,7 @@ def test_parse_fails_without_the_end(model_run):
 
 def fake_run(parsed, p, seed="die-1"):
     return {"seed": seed, "parsed": parsed, "res": ob.results(parsed, p), "cpu_s": 1.0,
-            "ladder_drift_mv": 0.0, "cal_settle_mv": 0.0, "sim_ui": 100.0}
+            "ladder_drift_mv": 0.0, "cal_settle_mv": 0.0, "sim_ui": 100.0, "retries": 0}
 
 
 def test_a_trip_on_the_window_edge_fails_the_bench(model_run):
@@ -393,7 +393,7 @@ def test_a_seed_assembles_its_groups_like_the_whole_run(model_run, tmp_path, mon
         seed, folder, q, step, t0_, calpath = args
         parsed = ob.parse(ob.run_model(folder, q, t0_, off, STEP_MV), q)
         return {"parsed": parsed, "cpu_s": 1.0, "ladder_drift_mv": 0.0, "cal_settle_mv": 0.0,
-                "sim_ui": ob.tstop_s(q, t0_) / ob.UI_S}
+                "sim_ui": ob.tstop_s(q, t0_) / ob.UI_S, "retries": 0}
 
     monkeypatch.setattr(ob, "run_part", model_part)
     with ThreadPoolExecutor(4) as pool:
@@ -402,3 +402,46 @@ def test_a_seed_assembles_its_groups_like_the_whole_run(model_run, tmp_path, mon
     for name in ("before", "after", "trim", "oor"):
         assert (run["res"][name] == whole[name]).all(), name
     assert not run["res"]["edges"] and not run["res"]["range"]
+
+
+# ---- time-step retry ----
+def test_a_time_step_stop_reruns_once_at_a_smaller_cap(monkeypatch, tmp_path):
+    calls = []
+
+    def attempt(args, stats):
+        seed, folder, p, step, t0, calpath = args
+        calls.append((folder, step))
+        if len(calls) == 1:
+            os.makedirs(folder, exist_ok=True)
+            with open(os.path.join(folder, "offset.log"), "w") as f:
+                f.write("doAnalyses: TRAN:  Timestep too small; time = 1.5903e-08, "
+                        "timestep = 1.875e-24: trouble with node \"bck0#branch\"\n")
+            stats["cpu_s"] = 700.0
+            raise RuntimeError("ngspice failed in x.sp:\ndoAnalyses: TRAN:  Timestep too small")
+        return {"parsed": {}, "cpu_s": 1000.0, "ladder_drift_mv": 0.0, "cal_settle_mv": 0.0,
+                "sim_ui": 600.0}
+
+    monkeypatch.setattr(ob, "run_attempt", attempt)
+    folder = str(tmp_path / "cal_j1_4")
+    r = ob.run_part(("die-1", folder, {}, "1.5p", 650, True))
+    assert calls == [(folder, "1.5p"), (folder + "_retry", "1.2p")]
+    assert r["retries"] == 1 and r["cpu_s"] == 1700.0
+    assert abs(r["sim_ui"] - (600.0 + 15.903e-9 / ob.UI_S)) < 1e-6
+
+
+def test_a_second_time_step_stop_or_another_failure_fails(monkeypatch, tmp_path):
+    def always(args, stats):
+        os.makedirs(args[1], exist_ok=True)
+        open(os.path.join(args[1], "offset.log"), "w").close()
+        raise RuntimeError("Timestep too small")
+
+    monkeypatch.setattr(ob, "run_attempt", always)
+    with pytest.raises(RuntimeError, match="Timestep too small"):
+        ob.run_part(("die-1", str(tmp_path / "a"), {}, "1.5p", 650, True))
+
+    def other(args, stats):
+        raise RuntimeError("singular matrix")
+
+    monkeypatch.setattr(ob, "run_attempt", other)
+    with pytest.raises(RuntimeError, match="singular"):
+        ob.run_part(("die-1", str(tmp_path / "b"), {}, "1.5p", 650, True))
