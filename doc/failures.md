@@ -808,3 +808,10 @@ channel, the logic, the model and the benches, with the newest entry last in eac
   25 ns passed the instant: d_cosim's delay at 2 ps, the bridges' ramps at 10 ps, and gear
   integration (which moved one trip point by 4 mV). Fix: the controller's outputs ramp in 10 ps,
   the bench phases' own edge (offset_bench.BRIDGE_EDGE_S), at every corner.
+- **With 10 ps ramps the stop moved to the other transient.** The same die at ff then stopped in
+  its transient of thresholds 1-4 at 15.903 ns (bck0#branch), again 3 ps after a controller
+  posedge, while thresholds 5-7 ran through. Cause: not found in the deck; ngspice cuts the step
+  by 8 until it gives up at the instant an event is due, and which instant meets it changes with
+  any timing change. Fix: a transient stopped on "timestep too small" runs once more at 0.8 x the
+  step cap (offset_bench.RETRY_STEP_FACTOR; both attempts' CPU counted, step_retries printed),
+  and a second stop fails the seed.
