@@ -817,9 +817,9 @@ def write_table(folder, runs):
 
 
 # Corners of the sign-off run
-# ff is left out: in the CI run at aeca24b its calibration transient of thresholds 5-7 stopped at
-# 23.65 ns on "timestep too small" at the bench phase bck270 (4,079 CPU s spent), as the ff
-# operating point did in the lane before its trims were ramped in.  `--corner ff` runs it.
+# ff is left out: its transients stop on time steps that the retry at a smaller cap repairs
+# (RETRY_STEP_FACTOR), but die-1 at ff then needed two retries and over an hour of wall time
+# standalone, past the sign-off run's span.  `--corner ff` runs it.
 SIGNOFF_CORNERS = ("tt", "ss")
 
 
