@@ -370,7 +370,9 @@ below.
      - high
      - Servo and bias devices sized for mismatch, one servo tail.
      - the ladder's step and centre under the stated mismatch in the blocks bench
-     - open (review_H4, f6_trim_range)
+     - open (review_H4, f6_trim_range); the resize on branch wip-h4 brings the ladder's step
+       error under mismatch from 40-43 % to 5-6 % and its centre within 3.5 mV on nine seeds, but
+       th_bw's operating point then fails at ff, so it is not in the cells
    * - H5
      - On a mismatched die the CTLE's output common mode sits up to 27 mV from cal_ref's 5/7
        vdd, about 12 mV at the outer thresholds, and no calibrating deck carries the die's CTLE.
@@ -378,10 +380,9 @@ below.
      - cal_ref centred on the CTLE's own output common mode, the CM loops sized for mismatch,
        the calibrating decks carrying the die's CTLE.
      - offset.residual_mv at every corner, blocks.r1_buf_cm_diff_mv with mismatch
-     - open, offset_residual missed on three of eight dies at tt (review_H5, offset_residual,
-       cal_cm_ss); a cal_ref servoed on the CTLE outputs' average with a V_z-referenced string
-       (commit 2b1ebb1) holds the levels within 0.25 / 0.55 / 0.95 mV at tt / ss / ff in
-       cal_levels; it is not in the cells until the offset bench and the lanes have run on it
+     - fixed for cal_ref and the decks (the CI run at 0913272 below); open for the CM loops
+       (review_H4, review_H5). On the new cal_ref, standalone at e598edd, die-1 reads 8.25 mV
+       after trim at tt and 11.75 mV at ss (14.75 before), die-6 12.75 mV at tt (26.75 before)
    * - H6
      - th_ts and th_bw drive the T&H at 0.5 V and comp_resolve at 0.25 V at every corner,
        while the T&H input sits at 0.475-0.525 V and vcm_lad at 0.17 V at ss.

@@ -815,3 +815,7 @@ channel, the logic, the model and the benches, with the newest entry last in eac
   any timing change. Fix: a transient stopped on "timestep too small" runs once more at 0.8 x the
   step cap (offset_bench.RETRY_STEP_FACTOR; both attempts' CPU counted, step_retries printed),
   and a second stop fails the seed.
+  With it die-1 at ff ran through (`benches/topvane_bench.py offset --corner ff --seeds die-1` at
+  f6a835d): two retries (thresholds 1-4 in calibration at 15.903 ns and after trim at 15.403
+  ns), 5.25 mV worst after trim, 7,802 CPU s and 95 minutes of wall time, so the ff die stays
+  outside the sign-off run.
