@@ -35,7 +35,8 @@ The thirteen findings on the plan are listed below.
      - Two references, vcm_in for the cal tie and vcm_lad for the ladder. Since G3 the T&Hs hold
        cal_ref's level.
      - blocks.r1_buf_cm_diff_mv (slice_r1.sp), blocks.cal_cm_vs_mission_mv (cal_levels.sp)
-     - open at ss, 14.79 mV against 10 mV in the CI run at c0d6418 (cal_cm_ss)
+     - fixed with H5's cal_ref: cal_cm_vs_mission 5.07 / 8.82 / 5.69 mV at tt / ss / ff in the
+       CI run at 0913272
    * - R2
      - The offset bench measured with the T&H in cal, input open and ladder collapsed, so every
        comparator was seen at threshold 0 and outer errors of 9-18 mV went unseen.
@@ -380,9 +381,10 @@ below.
      - cal_ref centred on the CTLE's own output common mode, the CM loops sized for mismatch,
        the calibrating decks carrying the die's CTLE.
      - offset.residual_mv at every corner, blocks.r1_buf_cm_diff_mv with mismatch
-     - fixed for cal_ref and the decks (the CI run at 0913272 below); open for the CM loops
-       (review_H4, review_H5). On the new cal_ref, standalone at e598edd, die-1 reads 8.25 mV
-       after trim at tt and 11.75 mV at ss (14.75 before), die-6 12.75 mV at tt (26.75 before)
+     - fixed for cal_ref and the decks: offset_residual 5.75 / 11.75 mV at tt / ss on die-1 in
+       the CI run at 0913272 (14.75 mV at ss before), 5.25 mV at ff standalone at f6a835d, die-6
+       12.75 mV at tt standalone at e598edd (26.75 before); open for the CM loops (review_H4,
+       review_H5)
    * - H6
      - th_ts and th_bw drive the T&H at 0.5 V and comp_resolve at 0.25 V at every corner,
        while the T&H input sits at 0.475-0.525 V and vcm_lad at 0.17 V at ss.
@@ -420,7 +422,7 @@ below.
      - low
      - The plot made from the run of the landing commit.
      - tb/plot_training_trace.py
-     - fixed, doc/training_trace.png from the CI run at 1b9909e
+     - fixed, doc/training_trace.png from the CI run at 0913272
    * - H11
      - At tt the offset bench costs 10,780 CPU s and the lane 8,400, and ss and ff add about
        50,000, past CI's 120 minutes. Machines of this kind differ about 2.3x.
@@ -430,10 +432,10 @@ below.
        minutes on the slower machine.
      - the CPU seconds that each bench prints, the CI minutes of each run
      - open: the lane trains on the model's codes and simulates only its checked stream, and
-       its calibration runs in two transients (1,813 reference s at tt against 2,000 in the CI run
-       at aeca24b); the offset bench runs one die a corner in CI and eight at tt outside it, still
-       over its budget a die, and the lane and the offset bench run at tt and ss in CI, not at ff
-       (review_H11, cpu_budgets, offset_cpu)
+       its calibration runs in two transients (1,433 reference s at tt against 2,000 in the CI run
+       at 0913272, 82 minutes); the offset bench runs one die a corner in CI and eight at tt
+       outside it, over its budget at tt, and the lane and the offset bench run at tt and ss in
+       CI, not at ff (review_H11, cpu_budgets, offset_cpu)
    * - H12
      - The 20 dB, gain -20 % case left 3 errors in 33,056 bits, and counted in logic_failures it
        would hold that row open and hide a new failure.

@@ -22,12 +22,11 @@ logic in SystemVerilog and a link model in Python.
 ## 1 Results
 
 The figures below come from `signoff run signoff/topvane.toml` as .ci/run made it on a clean clone
-at commit aeca24b (108 minutes on 8 cores, verdict SIGNOFF OPEN). "Schematic" is pre-layout
+at commit 0913272 (82 minutes on 8 cores, verdict SIGNOFF OPEN). "Schematic" is pre-layout
 transistor simulation in ngspice, "model" is the link model on that run's block figures, and
-"RTL" is the logic's simulation in Icarus. The lane ran at tt and ss, not at ff (cost). The
-offset bench ran at tt and ss on die-1, and at ff its calibration transient stopped on a time
-step, so the sign-off run no longer holds it there. A row that also names ff reads "not
-measured". Every open row stands in signoff/pending with its
+"RTL" is the logic's simulation in Icarus. The lane and the offset bench ran at tt and ss, not at
+ff: the lane for its cost, the offset bench for the wall time of its time-step retries. A row that
+also names ff reads "not measured". Every open row stands in signoff/pending with its
 reason, and doc/datasheet.md gives the full tables.
 
 | Row | Limit | Worst | Corner | Source | Status |
@@ -38,16 +37,16 @@ reason, and doc/datasheet.md gives the full tables.
 | ctle_peaking | 6 dB or more | 10.79 dB | ss | schematic | met |
 | comparator_resolve | 60 ps or less | 47.41 ps | ss | schematic | met |
 | adc_thresholds | 6 mV or less | 4.25 mV | ff | schematic | met |
-| offset_residual | 12 mV or less | 14.75 mV | ss | schematic | missed at ss, not measured at ff |
+| offset_residual | 12 mV or less | 11.75 mV | ss | schematic | met at tt and ss, not measured at ff in CI (5.25 mV standalone) |
 | return_loss | 10 dB or more | 12.13 dB | ss | schematic | met |
-| energy | 1.3 pJ/b or less | 0.592 pJ/b | tt | schematic | met |
+| energy | 1.3 pJ/b or less | 0.647 pJ/b | tt | schematic | met |
 | eye_width | 0.30 UI or more | 0.261 UI | ss | model | missed |
-| model_eye_agreement | 20 % or less | 4.54 % | ss | model and schematic | not measured at ff |
+| model_eye_agreement | 20 % or less | 4.68 % | ss | model and schematic | not measured at ff |
 | ami_eye_agreement | 20 % or less | not built | | | not measured |
 | logic_failures | 0 tests | 0 | | RTL | met |
-| logic_tests | 8 tests or more | 113 | | RTL | met |
+| logic_tests | 8 tests or more | 114 | | RTL | met |
 | flow_setup_slack, flow_hold_slack, flow_violations | 0 or better | not built | | | not measured |
-| lane_cpu_per_ui (project gate) | 3 CPU s/UI or less | 2.362 | tt | schematic | met |
+| lane_cpu_per_ui (project gate) | 3 CPU s/UI or less | 2.459 | tt | schematic | met |
 
 The stretch rows are printed and gate nothing.
 

@@ -171,16 +171,14 @@ section "Register block".
 ## 3 Results
 
 Every figure of sections 3.1 to 3.6 comes from one run, `signoff run signoff/topvane.toml` as
-.ci/run made it on a clean clone at commit aeca24b (108 minutes on 8 cores, 20:34-22:22 UTC on
-2026-12-22, verdict SIGNOFF OPEN, `make pytest` 101 passed beside it with 551.0 CPU s). Its tables
+.ci/run made it on a clean clone at commit 0913272 (82 minutes on 8 cores, 02:57-04:20 UTC on
+2026-12-23, verdict SIGNOFF OPEN, `make pytest` 103 passed beside it with 447.8 CPU s). Its tables
 were written by `python3 doc/tables.py build/signoff/topvane` from the bench logs. In that run
-the lane ran at tt and ss and the offset bench at tt and ss on die-1, and at ff, where its
-calibration transient stopped on a time step (section 3.4), so a dash marks a figure the run did
-not print. Other design runs shared the machine for the first hour of that run. The lane cost
-2.362 CPU s a simulated UI at tt. "Schematic" is pre-layout transistor simulation in ngspice 45
-with BSIM-CMG through OSDI, with the stated wire loads. "Model" is the link model
-(model/topvane/) on that run's block figures, and "RTL" is the logic in Icarus. Later sections
-name their own runs.
+the lane and the offset bench ran at tt and ss (die-1), so a dash marks a figure the run did not
+print. The lane cost 2.459 CPU s a simulated UI at tt. "Schematic" is pre-layout transistor
+simulation in ngspice 45 with BSIM-CMG through OSDI, with the stated wire loads. "Model" is the
+link model (model/topvane/) on that run's block figures, and "RTL" is the logic in Icarus. Later
+sections name their own runs.
 
 ### 3.1 Specification rows
 
@@ -194,7 +192,7 @@ The rows of the specification, with the figure that judges each, stand as follow
 | ctle_peaking | 6 dB or more | blocks.ctle_peaking_db | schematic | met at every corner |
 | comparator_resolve | 60 ps or less | blocks.resolve_ps | schematic | met at every corner |
 | adc_thresholds | 6 mV or less | blocks.adc_threshold_error_mv | schematic | met at every corner |
-| offset_residual | 12 mV or less | offset.residual_mv | schematic | met at tt (7.75 mV), missed at ss (14.75 mV), not measured at ff (the bench stopped) |
+| offset_residual | 12 mV or less | offset.residual_mv | schematic | met at tt (5.75 mV) and ss (11.75 mV), not run at ff (5.25 mV standalone, section 3.4) |
 | return_loss | 10 dB or more | blocks.return_loss_db | schematic | met at every corner |
 | energy | 1.3 pJ/b or less at tt | lane.energy_pj_per_bit | schematic | met |
 | eye_width | 0.30 UI or more | blocks.eye_width_ui | model | missed at ss |
@@ -210,7 +208,7 @@ The stretch rows are printed and gate nothing.
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
-| offset_before_trim | none | offset.before_mv | schematic | printed at tt and ss |
+| offset_before_trim | none | offset.before_mv | schematic | printed at tt and ss (69.5 mV at ff standalone) |
 | xtalk_eye_loss | 25 % or less | blocks.xtalk_eye_loss_pct | model | missed at every corner |
 | reach_20db | 0.30 UI or more | blocks.eye_width_20db_ui | model | missed at every corner |
 | afe_area, logic_area | none | blocks.afe_area_um2, flow.core_area_um2 | | not built |
@@ -226,7 +224,7 @@ model's eye width is at 1e-9 with the stated noise, jitter and offsets of sectio
 budget lines are at the best instant +-0.15 UI. The rows from "Link model" down are model
 figures and the rest are schematic figures.
 
-<!-- generated: python3 doc/tables.py build/signoff/topvane in the CI clone at aeca24b -->
+<!-- generated: python3 doc/tables.py build/signoff/topvane in the CI clone at 0913272 -->
 
 | Figure (blocks bench) | tt | ss | ff | tt_wire_2 | ss_wire_2 | ff_wire_2 |
 |---|---|---|---|---|---|---|
@@ -253,18 +251,18 @@ figures and the rest are schematic figures.
 |   kick on the buffer outputs' common mode (mV) | 10.51 | 9.328 | 10.42 | 5.472 | 5.074 | 4.789 |
 | T&H sampling instant t_s (ps) | 22.42 | 28.89 | 18.09 | 28.72 | 38.15 | 22.23 |
 | T&H track bandwidth (GHz) | 48.83 | 30.89 | 75.69 | 47.66 | 30.23 | 73.73 |
-| R1: buffer output CM, cal minus mission (mV) | 1.715 | 7.275 | 0.771 | - | - | - |
-| Calibration level at the hold nodes, worst error (mV) | 0.1088 | 0.2408 | 0.08951 | - | - | - |
-|   at cal_thr = 1 (mV) | -89.93 | -85.32 | -94.43 | - | - | - |
-|   at cal_thr = 2 (mV) | -59.98 | -56.93 | -62.96 | - | - | - |
-|   at cal_thr = 3 (mV) | -29.99 | -28.47 | -31.48 | - | - | - |
-|   at cal_thr = 4 (mV) | -3.885e-07 | 2.729e-06 | 7.617e-08 | - | - | - |
-|   at cal_thr = 5 (mV) | 29.99 | 28.47 | 31.48 | - | - | - |
-|   at cal_thr = 6 (mV) | 59.97 | 56.93 | 62.96 | - | - | - |
-|   at cal_thr = 7 (mV) | 89.9 | 85.27 | 94.41 | - | - | - |
-|   settling to 0.25 mV after a cal_thr change (ns) | 1.075 | 1.2 | 0.95 | - | - | - |
-|   buffer output CM in cal against mission (mV) | 5.082 | 14.79 | 3.523 | - | - | - |
-|   cal_ref supply (uW) | 70 | 54.97 | 90.78 | - | - | - |
+| R1: buffer output CM, cal minus mission (mV) | 0.09981 | 0.2576 | 0.04984 | - | - | - |
+| Calibration level at the hold nodes, worst error (mV) | 0.2495 | 0.5552 | 0.9504 | - | - | - |
+|   at cal_thr = 1 (mV) | -90.2 | -89.53 | -90.93 | - | - | - |
+|   at cal_thr = 2 (mV) | -60.17 | -59.76 | -60.63 | - | - | - |
+|   at cal_thr = 3 (mV) | -30.08 | -29.89 | -30.32 | - | - | - |
+|   at cal_thr = 4 (mV) | 3.174e-07 | 3.353e-06 | -7.07e-08 | - | - | - |
+|   at cal_thr = 5 (mV) | 30.08 | 29.89 | 30.32 | - | - | - |
+|   at cal_thr = 6 (mV) | 60.16 | 59.75 | 60.63 | - | - | - |
+|   at cal_thr = 7 (mV) | 90.15 | 89.46 | 90.9 | - | - | - |
+|   settling to 0.25 mV after a cal_thr change (ns) | 1.2 | 1.262 | 1.012 | - | - | - |
+|   buffer output CM in cal against mission (mV) | 5.067 | 8.816 | 5.687 | - | - | - |
+|   cal_ref supply (uW) | 1084 | 1006 | 1193 | - | - | - |
 | Link model: eye width at 1e-9, worst aggressor phase (UI) | 0.3481 | 0.2611 | 0.3979 | 0.3383 | 0.2449 | 0.3907 |
 |   worst aggressor phase (UI) | 0 | 0 | 0 | 0 | 0 | 0 |
 |   without aggressors (UI) | 0.678 | 0.6416 | 0.7032 | 0.6733 | 0.6317 | 0.699 |
@@ -287,20 +285,20 @@ figures and the rest are schematic figures.
 |   margin (target >= 10) (mV) | -1.821 | -1.188 | -1.295 | -0.8894 | -8.146 | -1.535 |
 | CTLE offset loop start-up to 1 %, 3-sigma die (us) | 45.85 | 156.5 | 21.18 | 45.85 | 156.5 | 21.18 |
 |   left after seq's 200 us wait (mV) | 0 | 0.03304 | 4e-06 | 0 | 0.03304 | 4e-06 |
-| Blocks bench CPU (s) | 1092 | 1155 | 1248 | 928.7 | 902.5 | 1140 |
+| Blocks bench CPU (s) | 1206 | 1246 | 1162 | 1035 | 962.5 | 870 |
 
 ### 3.3 Lane
 
 The lane bench gave the figures below. At tt and ss the lane ran on its own die (mismatch on
-1858 devices), calibrated in two transients (thresholds 1-4 and 5-7), and the trims were replayed
+1876 devices), calibrated in two transients (thresholds 1-4 and 5-7), and the trims were replayed
 into rx_core's offset_cal. rx_core then came up from power-on through seq on the link model's codes of the same
 corner (RESET and WAIT to cycle 100,018, CAL to 100,314, TRAIN to 102,362, LOCK to 102,377, then
 MISSION), handed over to the transistors' codes at symbol 65,600 and checked 2048 bits of them.
 The transistor deck simulated 2,080 symbols in four segments. The rows of the model's best
 instant, kT/C, input capacitance and eye are model figures, the checker's counts are RTL on the
 schematic's decisions, and the rest are schematic figures. In the reference machine's seconds
-(benches/speed.py) the lane cost 5,062 at tt and 4,726 at ss against 6,000, and its calibration
-1,420 at tt against 2,000. The budgets are printed and not gated yet (signoff/pending,
+(benches/speed.py) the lane cost 5,223 at tt and 5,048 at ss against 6,000, and its calibration
+1,433 at tt against 2,000. The budgets are printed and not gated yet (signoff/pending,
 cpu_budgets).
 
 | Figure (lane bench) | tt | ss | ff | tt_wire_2 |
@@ -313,51 +311,51 @@ cpu_budgets).
 | Errors by direct comparison with the sent PRBS7 | 0 | 0 | - | - |
 | Checker relocks | 0 | 0 | - | - |
 | Decisions that move inside the valid window | 0 | 0 | - | - |
-| Devices with mismatch (the lane's seed) | 1858 | 1858 | - | - |
+| Devices with mismatch (the lane's seed) | 1876 | 1876 | - | - |
 | Calibration transients | 2 | 2 | - | - |
-|   cycles of the longer transient | 128 | 148 | - | - |
+|   cycles of the longer transient | 134 | 148 | - | - |
 |   entry hold (cycles) | 16 | 24 | - | - |
-|   hold after each cal_thr change (cycles) | 8 | 12 | - | - |
-|   calibration level movement while counted (mV) | 0.0665 | 0.0431 | - | - |
+|   hold after each cal_thr change (cycles) | 10 | 12 | - | - |
+|   calibration level movement while counted (mV) | 0.0573 | 0.0667 | - | - |
 |   cal_oor flags (transient) | 0 | 0 | - | - |
-|   largest trim magnitude (codes) | 14 | 13 | - | - |
-| CTLE offset on the die, loop settled (mV) | -2.203 | -1.338 | - | - |
+|   largest trim magnitude (codes) | 15 | 13 | - | - |
+| CTLE offset on the die, loop settled (mV) | -2.202 | -1.337 | - | - |
 | seq leaves TRAIN (clk_core cycle) | 1.024e+05 | 1.024e+05 | - | - |
 | Adapted c-1 at the end | -1 | -1 | - | - |
-| Adapted h1 at the end | 0 | 2 | - | - |
-| Adapted level at the end | 106 | 108 | - | - |
-| Adapted slicer offset at the end | -1 | 1 | - | - |
+| Adapted h1 at the end | 0 | 4 | - | - |
+| Adapted level at the end | 107 | 105 | - | - |
+| Adapted slicer offset at the end | -1 | 0 | - | - |
 | T&H t_s in the run (ps) | 22.42 | 28.89 | - | - |
 | Model's best instant, bit start to ADC input (ps) | 288 | 293.7 | - | - |
 | Bench phase_ps (model best instant less t_s) | 90.59 | 89.85 | - | - |
 | Model's kT/C, from th_bw (mV rms) | 0.799 | 0.874 | - | - |
 | Model's CTLE input capacitance, from return_loss (fF) | 9.664 | 8.85 | - | - |
-| Eye height at the ADC input, R12 (mV) | 74.97 | 71.64 | - | - |
+| Eye height at the ADC input, R12 (mV) | 74.75 | 71.54 | - | - |
 |   the lane's own best instant (ps) | 293 | 292.7 | - | - |
 |   the model's, same symbols (mV) | 73.68 | 74.89 | - | - |
-|   model against lane (%) | 1.71 | 4.54 | - | - |
-|   victim alone, aggressors' fitted parts removed (mV) | 152.5 | 136.9 | - | - |
-|   lost to crosstalk (mV) | 77.54 | 65.22 | - | - |
-| Fitted cursor h0 (mV) | 99.21 | 89.55 | - | - |
-| Fitted cursor h1 (mV) | -6.2 | 1.88 | - | - |
-| 1 ps reference window: CTLE output, worst (mV) | 1.672 | 0.871 | - | - |
-|   held values, worst (mV) | 0.939 | 0.504 | - | - |
+|   model against lane (%) | 1.44 | 4.68 | - | - |
+|   victim alone, aggressors' fitted parts removed (mV) | 152 | 136.7 | - | - |
+|   lost to crosstalk (mV) | 77.24 | 65.14 | - | - |
+| Fitted cursor h0 (mV) | 98.93 | 89.43 | - | - |
+| Fitted cursor h1 (mV) | -6.18 | 1.88 | - | - |
+| 1 ps reference window: CTLE output, worst (mV) | 1.668 | 0.87 | - | - |
+|   held values, worst (mV) | 0.938 | 0.504 | - | - |
 |   code mismatches outside the guard | 0 | 0 | - | - |
-|   decisions inside the guard (excluded) | 9 | 7 | - | - |
-| Seam between segments, worst (mV) | 0.969 | 0.329 | - | - |
+|   decisions inside the guard (excluded) | 6 | 6 | - | - |
+| Seam between segments, worst (mV) | 0.985 | 0.329 | - | - |
 | Segments rerun at a 1 ps cap | 0 | 0 | - | - |
-| CPU s a simulated UI (production step) | 2.362 | 2.178 | - | - |
+| CPU s a simulated UI (production step) | 2.459 | 2.148 | - | - |
 | Time points a UI | 25 | 25 | - | - |
-| Supply power, bench bias current included (mW) | 9.337 | 7.814 | - | - |
-| Clock drive, C V^2 f of the bench phases (mW) | 0.1278 | 0.1219 | - | - |
-| Energy (pJ/bit) | 0.5916 | 0.496 | - | - |
-| Lane CPU: calibration (s) | 2603 | 2737 | - | - |
-|   calibration in the reference machine's seconds | 1813 | 1600 | - | - |
-|   segments (s) | 5334 | 4919 | - | - |
-|   reference window (s) | 613.2 | 423.1 | - | - |
-|   logic (s) | 127.9 | 125.9 | - | - |
-| Lane CPU, all (s) | 8778 | 8289 | 0.3 | 0.2 |
-|   in the reference machine's seconds | 6114 | 4679 | - | - |
+| Supply power, bench bias current included (mW) | 10.24 | 8.677 | - | - |
+| Clock drive, C V^2 f of the bench phases (mW) | 0.1225 | 0.1219 | - | - |
+| Energy (pJ/bit) | 0.6474 | 0.55 | - | - |
+| Lane CPU: calibration (s) | 2402 | 2489 | - | - |
+|   calibration in the reference machine's seconds | 1433 | 1587 | - | - |
+|   segments (s) | 5554 | 4851 | - | - |
+|   reference window (s) | 545.6 | 463.2 | - | - |
+|   logic (s) | 155.6 | 162.6 | - | - |
+| Lane CPU, all (s) | 8754 | 8044 | 0.3 | 0.2 |
+|   in the reference machine's seconds | 5223 | 5048 | - | - |
 |   budget (reference s) | 6000 | 6000 | - | - |
 
 The eye at the ADC input of the tt lane is doc/plots/eye_tt.png, copied from the run's lane
@@ -382,14 +380,13 @@ decisions, the model's eye is a model figure, and the rest are schematic figures
 
 ### 3.4 Offset
 
-The offset bench gave the figures below on die-1 at tt and ss. At ff the same die's calibration
-transient of thresholds 5-7 stopped at 23.65 ns on "timestep too small" at a bench phase's series
-source, after 4,079 CPU s, so ff is out of the sign-off run again (doc/failures.md). Each die
-runs in four transients. Two bisect the offsets before trim of thresholds 1-4 and 5-7 and then let
-offset_cal calibrate the same thresholds, and two bisect the offsets after trim with every trim
-set. The bisection windows are +-128 mV before trim and +-32 mV after it. The calibration's entry
-hold and its hold after each cal_thr change are 16 and 8 cycles at tt and ff and 24 and 12 at ss.
-The trim range (RANGE) runs only with `--range`, outside CI. Every figure is schematic, with
+The offset bench gave the figures below on die-1 at tt and ss. Each die runs in four transients.
+Two bisect the offsets before trim of thresholds 1-4 and 5-7 and then let offset_cal calibrate
+the same thresholds, and two bisect the offsets after trim with every trim set. The bisection
+windows are +-128 mV before trim and +-32 mV after it. The calibration's entry hold and its hold
+after each cal_thr change are 16 and 10 cycles at tt, 24 and 12 at ss and 16 and 8 at ff. The deck
+carries the die's own CTLE on the idle line, and cal_ref's level sits on that CTLE's output common
+mode. The trim range (RANGE) runs only with `--range`, outside CI. Every figure is schematic, with
 rtl/offset_cal.sv choosing the trims in Icarus through ngspice's d_cosim.
 
 | Figure (offset bench) | tt | ss | ff |
@@ -397,35 +394,59 @@ rtl/offset_cal.sv choosing the trims in Icarus through ngspice's d_cosim.
 | Mismatch seeds (die-1 at each corner) | 1 | 1 | - |
 | Comparators judged | 28 | 28 | - |
 | Offset before trim, worst (mV) | 75.5 | 89.5 | - |
-|   rms (mV) | 32.86 | 42.63 | - |
-| Offset after trim, worst (mV) | 7.75 | 14.75 | - |
-|   rms (mV) | 3.377 | 6.452 | - |
-|   mean (mV) | -0.6964 | -2.696 | - |
-|   worst at threshold 1 (mV) | 7.75 | 11.75 | - |
-|   worst at threshold 2 (mV) | 7.75 | 10.75 | - |
-|   worst at threshold 3 (mV) | 3.75 | 4.25 | - |
-|   worst at threshold 4 (mV) | 1.25 | 10.25 | - |
-|   worst at threshold 5 (mV) | 2.25 | 4.25 | - |
-|   worst at threshold 6 (mV) | 3.25 | 12.25 | - |
-|   worst at threshold 7 (mV) | 5.75 | 14.75 | - |
+|   rms (mV) | 33.11 | 43.06 | - |
+| Offset after trim, worst (mV) | 5.75 | 11.75 | - |
+|   rms (mV) | 2.644 | 5.414 | - |
+|   mean (mV) | -1.393 | -3.607 | - |
+|   worst at threshold 1 (mV) | 4.75 | 9.25 | - |
+|   worst at threshold 2 (mV) | 4.25 | 3.25 | - |
+|   worst at threshold 3 (mV) | 2.75 | 5.25 | - |
+|   worst at threshold 4 (mV) | 5.75 | 10.25 | - |
+|   worst at threshold 5 (mV) | 3.75 | 3.25 | - |
+|   worst at threshold 6 (mV) | 4.25 | 11.25 | - |
+|   worst at threshold 7 (mV) | 3.75 | 11.75 | - |
 | Bisection resolution before trim (mV) | 1 | 1 | - |
 |   after trim (mV) | 0.5 | 0.5 | - |
 | cal_oor flags (trims saturated) | 0 | 0 | - |
-| Largest trim magnitude (codes) | 23 | 13 | - |
+| Largest trim magnitude (codes) | 21 | 13 | - |
 | F6: comparators whose trim range RANGE measured (1 and 7, die-1) | - | - | - |
 |   least trim range, either sign (mV) | - | - | - |
 |   least range over 5 sigma of the offset before trim | - | - | - |
-| Calibration level movement while counted (mV) | 0.0633 | 0.04265 | - |
+| Calibration level movement while counted (mV) | 0.06332 | 0.06917 | - |
 |   entry hold (cycles) | 16 | 24 | - |
-|   hold after each cal_thr change (cycles) | 8 | 12 | - |
-| Ladder movement while bisecting (mV) | 0.0004976 | 0.0003411 | - |
-| Simulated UI, all transients | 1875 | 2021 | - |
-| CPU s a simulated UI | 2.509 | 2.343 | - |
-| ngspice CPU, all seeds (s) | 4703 | 4736 | - |
-| Offset bench CPU (s) | 4722 | 4755 | 4079 |
-|   die-1 in the reference machine's seconds | 3334 | 3097 | - |
+|   hold after each cal_thr change (cycles) | 10 | 12 | - |
+| Ladder movement while bisecting (mV) | 0.0004548 | 0.000323 | - |
+| Simulated UI, all transients | 1915 | 2021 | - |
+| CPU s a simulated UI | 2.521 | 2.367 | - |
+| ngspice CPU, all seeds (s) | 4827 | 4784 | - |
+| Offset bench CPU (s) | 4843 | 4804 | 0.3 |
+|   die-1 in the reference machine's seconds | 3584 | 2741 | - |
 |   die-2 in the reference machine's seconds | - | - | - |
 |   budget a die (reference s) | 3000 | 3000 | - |
+
+The ff die is not in the sign-off run. Its transients stop on "timestep too small" at the
+instant a controller output is due, and a stopped transient runs once more at 0.8 times the step
+cap (doc/failures.md). Die-1 at ff needed two such retries in a standalone run at f6a835d
+(`python3 benches/topvane_bench.py offset --corner ff --seeds die-1`), which took 95 minutes of
+wall time. The standalone runs below were made on the same cells, the tt and ss dies at e598edd
+before the 10 ps ramps and the tt hold of 10 cycles. All are schematic figures.
+
+| Figure (offset, standalone) | tt, die-1 | tt, die-6 | ss, die-1 | ff, die-1 |
+|---|---|---|---|---|
+| Offset before trim, worst (mV) | 75.5 | 99.5 | 89.5 | 69.5 |
+| Offset after trim, worst (mV) | 8.25 | 12.75 | 11.75 | 5.25 |
+| Offset after trim, rms over the run's dies (mV) | 3.89 (both tt dies) | | 5.37 | 2.01 |
+| cal_oor flags (trims saturated) | 0 | 0 | 0 | 1 |
+| Calibration level movement while counted (mV) | 0.0958 | 0.0958 | 0.0689 | 0.0497 |
+| Time-step retries | - | - | - | 2 |
+| ngspice CPU (s) | 3,706 | 3,672 | 3,776 | 7,802 |
+|   in the reference machine's seconds (budget 3,000, 4,500 at ff) | - | - | 3,124 | 6,271 |
+
+Die-6 had missed by the most on the older cells (26.75 mV), and its residual is now systematic by
+slice rather than by threshold (slice 2 reads +0.75 to +8.25 mV at every threshold).
+
+The figures that follow were made on the cells before cal_ref followed the CTLE's common mode,
+when its level sat on 5/7 vdd. They are kept for the comparison.
 
 Six more dies were run once outside CI at tt, on the same cells (`python3
 benches/topvane_bench.py offset --corner tt --seeds die-3,die-4,die-5,die-6,die-7,die-8` at
@@ -495,10 +516,10 @@ section "Benches", and doc/training_trace.png shows the taps of two of them (16 
 
 | Figure (logic bench) | tt |
 |---|---|
-| Tests run | 113 |
+| Tests run | 114 |
 | Failures, listed misses apart | 0 |
 | Listed misses (failed, on signoff/pending) | 0 |
-| Logic bench CPU (s) | 1641 |
+| Logic bench CPU (s) | 1806 |
 
 ### 3.6 Doubled wire loads
 
@@ -701,10 +722,12 @@ each results.xml, fails a skip and checks its totals against cocotb's own summar
 case that stays in is named in tb/listed_misses with its pending key and printed apart as a
 miss, and a listed case that passes or does not run is a failure (design review H12). The cases
 where calibration cannot succeed (q stuck at 0 or 1) are tb/test_offset_cal.py::test_dead_front_end
-and tb/test_rx_core.py::test_seq_timeouts. tb/test_rx_core.py::test_reset_outputs_resolvable is the reset test. It
-starts from an all-unknown simulator and fails on any unknown or floating bit of any output port
+and tb/test_rx_core.py::test_seq_timeouts. tb/test_rx_core.py::test_reset_outputs_resolvable and tb/test_rx_core_reset.py are the reset
+tests. The first from an all-unknown simulator and fails on any unknown or floating bit of any output port
 of rx_core, checked every half cycle for 440 cycles through reset, seq's start-up wait and into
-calibration. The logic's OpenROAD flow
+calibration. The second, a unit of its own so that it starts all-unknown, checks every port
+after every edge of the four phases, clk_core, por_n and rst_n for 3000 clk_core cycles through
+bring-up and mission. The logic's OpenROAD flow
 on asap7 is not built, so no routed timing exists. The pre-route timing estimates in
 rtl/README.md are placed but not routed.
 
@@ -724,25 +747,25 @@ signoff/topvane.toml holds no fault entry (signoff/pending: faults).
 ### 4.5 Open rows and parts
 
 signoff/pending holds every row and part that is not met or not built, with its reason, and CI
-prints it. After the CI run at aeca24b it stands as follows.
+prints it. After the CI run at 0913272 it stands as follows.
 
 | Key | State |
 |---|---|
 | prbs7_errors, prbs7_bits, model_eye_agreement | the lane runs at tt and ss in the sign-off run, ff standalone (0 errors in 2048 bits) |
-| offset_residual | met at tt on die-1, missed on three of eight dies at tt and at ss (14.75 mV on die-1), not measured at ff (its calibration transient stopped on a time step) |
+| offset_residual | met at tt and ss on die-1 in CI, not run at ff in CI (5.25 mV standalone, its transients retried on time steps), the eight dies at tt not rerun on the new cal_ref (die-6 12.75 mV standalone) |
 | eye_width | missed at ss (0.262 UI) after three recorded attempts, crosstalk the largest line of the budget |
 | ami_eye_agreement, ami | the IBIS-AMI model is not built |
 | flow_setup_slack, flow_hold_slack, flow_violations, flow | the OpenROAD flow is not built |
 | offset_cal, eye_scan, regs | built and tested, with fields still missing (eye_scan's mask, seq's flag_lol and mission, sslms's moved and upd_count) |
 | offset_bench | built, without the run with vcm_lad moved 20 mV |
-| offset_cpu, cpu_budgets | the offset bench and the lanes at ss and ff are over their CPU budgets, which are printed and not gated |
+| offset_cpu, cpu_budgets | the offset bench at tt and ff and the ff lane are over their CPU budgets, which are printed and not gated |
 | f6_trim_range | F6's 5 sigma not met after five recorded attempts |
 | offset_before_trim | printed at tt and ss |
 | prbs7_errors_wire2, energy_wire2 | the doubled-wire lane's figures, run once outside CI |
 | comparator_trim | the trim step leaves 2-4 mV at ss and ff |
 | th_comparator_load | the T&H decks load each comparator input with a fixed 1 fF |
-| netlist_parasitics | wire loads on every net, diffusion capacitance, next-stage loads in the block decks and real clock drivers are not in the tree (H6's common modes are) |
-| review_H4, review_H5, review_H11 | the ladder and CM-loop resize, cal_ref on the CTLE's common mode (designed, not yet in the cells) and ff in CI are open |
+| netlist_parasitics | wire loads on every net, diffusion capacitance, next-stage loads in the block decks and real clock drivers are built on a branch, not merged (resolve at ss with doubled wires 65.6 ps) |
+| review_H4, review_H5, review_H11 | the ladder and CM-loop resize (on a branch, th_bw fails at ff), the CM loops under cal_ref's level and ff in CI are open |
 | corners | the lane and the offset bench at tt and ss in CI, ff outside it, the PDK's whole grid not built |
 | faults | no planted fault is built |
 | budget_margin | the vertical budget's 10 mV margin is not met at any corner |
@@ -750,5 +773,4 @@ prints it. After the CI run at aeca24b it stands as follows.
 | afe_area, logic_area | not built |
 | review_R6, review_R10, review_R13 | the peaking sweep, the model's 1e6-UI adaptation run and the model's phase scan are not built |
 | case1_ctle_offset, calibration_ctle | the CTLE's offset is held by its own loop, outside the comparators' calibration, and the 3-sigma lane is not in CI |
-| cal_cm_ss | R1's 10 mV missed at ss (14.79 mV) |
 | comp_cm_deck | comp_cm.sp's 526 ps resolve figure is not explained |
