@@ -218,9 +218,9 @@ channel, the logic, the model and the benches, with the newest entry last in eac
   sit by threshold (about -10 mV at 6 and 7, +4 mV at 1). Cause: the calibration level rides on
   cal_ref's 5/7 vdd, mission on the CTLE's output common mode, 14.8 mV apart at ss (cal_levels,
   R1), and the comparator's threshold moves about 8 mV for 10 mV of common mode (comp_cm); the
-  level is also ratiometric (5 % low at ss) against the ladder's fixed steps. Fix: not made yet
-  (centre cal_ref's level on vcm_in; signoff/pending: offset_residual, cal_cm_ss). At ff: 8.25 mV,
-  three trims saturated (F6).
+  level is also ratiometric (5 % low at ss) against the ladder's fixed steps. Fix: cal_ref's level
+  on the CTLE's own output common mode with V_z-referenced steps (section 8): 11.75 mV at ss in
+  the CI run at 0913272. At ff on the older cells: 8.25 mV, three trims saturated (F6).
 - **A seventh trim bit missed F6 at ff and broke resolve at ss** (a comparator-level study at
   19b9383's cells, decks comp_trim, comp_resolve, comp_mc and comp_cin copied for 7 bits, seed
   comp_mc_a, 32 draws; nothing committed). Candidate A: sign + 6 bits (MSB 34 cu, 8-fin switch),
