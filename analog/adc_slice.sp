@@ -37,4 +37,12 @@ Cw_q3 q3 vss {4f*wire*cscale}
 Cw_q4 q4 vss {4f*wire*cscale}
 Cw_q5 q5 vss {4f*wire*cscale}
 Cw_q6 q6 vss {4f*wire*cscale}
+* local wire loads: each qb stays inside its comparator's cell (0.15 fF)
+Cw_qb0 qb0 vss {0.15f*wire*cscale}
+Cw_qb1 qb1 vss {0.15f*wire*cscale}
+Cw_qb2 qb2 vss {0.15f*wire*cscale}
+Cw_qb3 qb3 vss {0.15f*wire*cscale}
+Cw_qb4 qb4 vss {0.15f*wire*cscale}
+Cw_qb5 qb5 vss {0.15f*wire*cscale}
+Cw_qb6 qb6 vss {0.15f*wire*cscale}
 .ends adc_slice

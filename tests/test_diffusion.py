@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------------------
-# test_diffusion.py: the generated diffusion sections
+# test_diffusion.py: generated diffusion sections and wire loads
 # ------------------------------------------------------------------------------------------
 import os
 import sys
@@ -11,6 +11,43 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import diffusion  # noqa: E402
 
 KIT = all(os.path.exists(p) for p in diffusion.LIBRARIES)
+
+
+def cells():
+    """{cell: (ports, body)} over analog/*.sp."""
+    out = {}
+    for path in diffusion.cell_files():
+        out.update(diffusion.subcircuits(open(path).read()))
+    return out
+
+
+def nets(tokens):
+    kind = tokens[0][0].upper()
+    if kind == "N":
+        return tokens[1:5]
+    if kind in "RCVIL":
+        return tokens[1:3]
+    if kind == "X":
+        return [t for t in tokens[1:-1] if "=" not in t]
+    raise AssertionError(f"no rule for {tokens[0]}")
+
+
+def wire_loaded(body):
+    return {t[1] for t in body if t[0][0].upper() == "C" and "wire" in t[3] and t[2] == "vss"}
+
+
+def unloaded(ports, body, found, top):
+    """Nets of a cell without a wire load.  A net on a port that the instantiated cell loads
+    itself counts as loaded, and in a cell that nothing instantiates the ports count too."""
+    loaded = wire_loaded(body)
+    for t in body:
+        if t[0][0].upper() == "X":
+            inner_ports, inner_body = found[t[-1]]
+            inner_loaded = wire_loaded(inner_body)
+            loaded |= {n for p, n in zip(inner_ports, nets(t)) if p in inner_loaded}
+    every = {n for t in body for n in nets(t)}
+    skip = diffusion.SUPPLIES | (set() if top else set(ports))
+    return sorted(every - skip - loaded)
 
 
 # ---- the generated sections --------------------------------------------------------------
@@ -46,3 +83,15 @@ def test_a_small_cell_sums_its_fins():
     assert caps == {"y": "0.12f", "m": "0.1f"}      # y: 4 + 6 + 2 x 1, m: 6 + 4
     assert diffusion.rewrite(out, 0.01) == out
 
+
+# ---- wire loads --------------------------------------------------------------------------
+
+def test_every_net_carries_a_wire_load():
+    found = cells()
+    used = {t[-1] for _, body in found.values() for t in body if t[0][0].upper() == "X"}
+    missing = {}
+    for name, (ports, body) in found.items():
+        left = unloaded(ports, body, found, top=name not in used)
+        if left:
+            missing[name] = left
+    assert not missing
