@@ -36,7 +36,9 @@ bit 1 drives p high.  A time segment of a lane run that starts at bit i0 keeps s
 
 Sampling phases (clock_lines): ck0 rises (50 %) at phase_ps, falls at phase_ps + 125 ps, period
 250 ps (4 GHz), 0..vdd, 10 ps 0-100 % edges; ck90, ck180, ck270 lag ck0 by 62.5, 125, 187.5 ps.
-Before its first falling edge a phase is high.
+Before its first falling edge a phase is high.  The edges are those of the source's EMF (node
+<name>_emf), which drives the phase's node through the stated driver impedance, DRIVER_OHM in
+series (R<name>): at the clock buffer the edge is slower by the RC of that and its load.
 
 Breakpoint-free forms (smooth=True in tx_lines and clock_lines), for the lane's long transients:
 ngspice cuts its step to a tenth and drops to first order at every corner of a PWL or PULSE source
@@ -48,8 +50,8 @@ ngspice cuts its step to a tenth and drops to first order at every corner of a P
     2 atanh(0.8) / (A w): A = 10.93 gives 8 ps (SMOOTH_EDGE).  Until the middle of the high half
     before its first falling edge the phase is held at vdd (the operating point sees every T&H
     tracking, as with the PULSE form); there the two expressions differ by vdd x 1e-9.  A series
-    0 V source (V<name>, between the node <name> and the B source's node <name>_s) carries each
-    phase's current, so the clock drive stays measurable.
+    0 V source (V<name>, between the node <name> and the driver resistor's node <name>_s) carries
+    each phase's current, so the clock drive stays measurable.
 """
 import numpy as np
 
@@ -57,6 +59,7 @@ UI = 62.5e-12               # 16 GBd
 TAPS = {7: 6, 9: 5, 11: 9, 15: 14, 23: 18, 31: 28}    # order n -> m of x^n + x^m + 1
 CK_PERIOD = 250e-12
 CK_EDGE = 10e-12
+DRIVER_OHM = 50             # the bench phases' source impedance
 SMOOTH_EDGE = 8e-12         # 10-90 % of a breakpoint-free phase
 PHASES = ("ck0", "ck90", "ck180", "ck270")
 
@@ -203,8 +206,9 @@ def clock_lines(phase_ps=0.0, vdd="{vdd}", ref="0", names=PHASES, edge=CK_EDGE, 
         td = fall - edge / 2
         if td < 0:
             td += CK_PERIOD
-        out.append(f"V{nm} {nm} {ref} PULSE({vdd} 0 {td:.6g} {edge:.6g} {edge:.6g} "
+        out.append(f"V{nm} {nm}_emf {ref} PULSE({vdd} 0 {td:.6g} {edge:.6g} {edge:.6g} "
                    f"{CK_PERIOD / 2 - edge:.6g} {CK_PERIOD:.6g})")
+        out.append(f"R{nm} {nm}_emf {nm} {DRIVER_OHM}")
     return out
 
 
@@ -219,8 +223,9 @@ def _smooth_clock_lines(phase_ps, vdd, ref, names, edge=SMOOTH_EDGE):
         if fall < CK_PERIOD / 4 + edge:            # no full half-plateau before it: the next one
             fall += CK_PERIOD
         hold = fall - CK_PERIOD / 4                 # middle of the high half before the first fall
-        out.append(f"B{nm} {nm}_s {ref} V = time < {hold:.6g} ? {vd} : "
+        out.append(f"B{nm} {nm}_emf {ref} V = time < {hold:.6g} ? {vd} : "
                    f"{vd} / 2 * (1 + tanh({a:.6g} * sin({w:.10g} * (time - {rise:.6g}))))")
+        out.append(f"R{nm} {nm}_emf {nm}_s {DRIVER_OHM}")
         out.append(f"V{nm} {nm} {nm}_s 0")
     return out
 

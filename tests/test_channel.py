@@ -220,8 +220,11 @@ def test_clocks():
 
     for phase in (0.0, 93.0):
         lines = st.clock_lines(phase_ps=phase)
-        assert len(lines) == 4
-        for k, line in enumerate(lines):
+        assert len(lines) == 8
+        for k, nm in enumerate(st.PHASES):
+            line, driver = lines[2 * k], lines[2 * k + 1]
+            assert line.startswith(f"V{nm} {nm}_emf 0 PULSE(")
+            assert driver == f"R{nm} {nm}_emf {nm} 50"
             rise = (phase * 1e-12 + k * st.UI) % st.CK_PERIOD
             fall = (rise + st.CK_PERIOD / 2) % st.CK_PERIOD
             for n in range(1, 4):      # after the first period, the 50 % crossings

@@ -112,9 +112,11 @@ def smooth_phase(t, rise, vdd=0.7):
 
 def test_breakpoint_free_phases_keep_the_crossings_and_the_edge():
     lines = stimulus.clock_lines(37.0, vdd=0.7, smooth=True)
-    assert [x.split()[0] for x in lines] == ["Bck0", "Vck0", "Bck90", "Vck90", "Bck180",
-                                             "Vck180", "Bck270", "Vck270"]
-    assert lines[1] == "Vck0 ck0 ck0_s 0"       # the 0 V source that measures the current
+    assert [x.split()[0] for x in lines] == ["Bck0", "Rck0", "Vck0", "Bck90", "Rck90", "Vck90",
+                                             "Bck180", "Rck180", "Vck180", "Bck270", "Rck270",
+                                             "Vck270"]
+    assert lines[1] == "Rck0 ck0_emf ck0_s 50"  # the driver impedance
+    assert lines[2] == "Vck0 ck0 ck0_s 0"       # the 0 V source that measures the current
     t = np.arange(0, 1e-9, 0.01e-12)
     for k in range(4):
         rise = (37e-12 + k * stimulus.UI) % stimulus.CK_PERIOD
@@ -124,7 +126,7 @@ def test_breakpoint_free_phases_keep_the_crossings_and_the_edge():
         t10 = t[1:][(v[:-1] < 0.07) & (v[1:] >= 0.07)][0]
         t90 = t[1:][(v[:-1] < 0.63) & (v[1:] >= 0.63)][0]
         assert abs((t90 - t10) - stimulus.SMOOTH_EDGE) < 0.05e-12
-        hold = float(lines[2 * k].split("time <")[1].split("?")[0])
+        hold = float(lines[3 * k].split("time <")[1].split("?")[0])
         fall = hold + stimulus.CK_PERIOD / 4
         # held high until the middle of a high half, where the expression is at vdd
         assert abs(smooth_phase(np.array([hold]), rise)[0] - 0.7) < 1e-6

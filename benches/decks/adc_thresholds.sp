@@ -36,7 +36,10 @@
 Vdd vdd 0 {vdd}
 Ib vdd ibias 50u
 Vcal cal 0 0
-Vck ck 0 pulse({vdd} 0 150p 10p 10p 115p {tper})
+* the bench phase: 10 ps edges at the source, 50 ohm of driver, 15 fF of front-end wire
+Vck ck_emf 0 pulse({vdd} 0 150p 10p 10p 115p {tper})
+Rck ck_emf ck 50
+Cwck ck 0 {15f*wire*cscale}
 Xbias ibias nb_ctle nb_th nb_lad vcm_in vcm_lad vdd 0 bias
 Xlad rp3 rp2 rp1 r0 rm1 rm2 rm3 vcm_lad nb_lad vdd 0 ladder
 * cal_ref as in rx_afe (cal 0, cal_thr 0: its lines parked, the T&H's tie open), 15 fF a line

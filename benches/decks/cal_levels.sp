@@ -41,14 +41,18 @@ Vt1 t1 0 pwl(0 0 1n 0)
 Vt0 t0 0 pwl(0 0 1n 0)
 * bench phases: vdd/2 (1 + tanh(a sin(w (t - rise)))), rise = 30 + 62.5 k ps (fall 125 ps later);
 * held at vdd until the middle of the first high half, so the operating point has every T&H
-* tracking (benches/stimulus.py, breakpoint-free phases)
-Bck0 ck0_s 0 V = time < 9.25e-11 ? {vdd} : {vdd} / 2 * (1 + tanh(10.9281 * sin(2.513274123e+10 * (time - 3e-11))))
+* tracking (benches/stimulus.py, breakpoint-free phases); 50 ohm of driver each
+Bck0 ck0_emf 0 V = time < 9.25e-11 ? {vdd} : {vdd} / 2 * (1 + tanh(10.9281 * sin(2.513274123e+10 * (time - 3e-11))))
+Rck0 ck0_emf ck0_s 50
 Vck0 ck0_s ck0 0
-Bck1 ck1_s 0 V = time < 1.55e-10 ? {vdd} : {vdd} / 2 * (1 + tanh(10.9281 * sin(2.513274123e+10 * (time - 9.25e-11))))
+Bck1 ck1_emf 0 V = time < 1.55e-10 ? {vdd} : {vdd} / 2 * (1 + tanh(10.9281 * sin(2.513274123e+10 * (time - 9.25e-11))))
+Rck1 ck1_emf ck1_s 50
 Vck1 ck1_s ck1 0
-Bck2 ck2_s 0 V = time < 2.175e-10 ? {vdd} : {vdd} / 2 * (1 + tanh(10.9281 * sin(2.513274123e+10 * (time - 1.55e-10))))
+Bck2 ck2_emf 0 V = time < 2.175e-10 ? {vdd} : {vdd} / 2 * (1 + tanh(10.9281 * sin(2.513274123e+10 * (time - 1.55e-10))))
+Rck2 ck2_emf ck2_s 50
 Vck2 ck2_s ck2 0
-Bck3 ck3_s 0 V = time < 2.8e-10 ? {vdd} : {vdd} / 2 * (1 + tanh(10.9281 * sin(2.513274123e+10 * (time - 2.175e-10))))
+Bck3 ck3_emf 0 V = time < 2.8e-10 ? {vdd} : {vdd} / 2 * (1 + tanh(10.9281 * sin(2.513274123e+10 * (time - 2.175e-10))))
+Rck3 ck3_emf ck3_s 50
 Vck3 ck3_s ck3 0
 Xbias ibias nb_ctle nb_th nb_lad vcm_in vcm_lad vdd 0 bias
 Xlad rp3 rp2 rp1 r0 rm1 rm2 rm3 vcm_lad nb_lad vdd 0 ladder

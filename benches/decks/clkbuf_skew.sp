@@ -15,10 +15,15 @@ Rp cm lp 400
 Rn cm ln 400
 Clp lp 0 {15f*wire*cscale}
 Cln ln 0 {15f*wire*cscale}
-V0 ck0 0 pulse(0 {vdd} 20p 10p 10p 115p 250p)
-V1 ck1 0 pulse(0 {vdd} 82.5p 10p 10p 115p 250p)
-V2 ck2 0 pulse(0 {vdd} 145p 10p 10p 115p 250p)
-V3 ck3 0 pulse(0 {vdd} 207.5p 10p 10p 115p 250p)
+* bench phases: 10 ps edges at the source, 50 ohm of driver
+V0 ck0_emf 0 pulse(0 {vdd} 20p 10p 10p 115p 250p)
+R0 ck0_emf ck0 50
+V1 ck1_emf 0 pulse(0 {vdd} 82.5p 10p 10p 115p 250p)
+R1 ck1_emf ck1 50
+V2 ck2_emf 0 pulse(0 {vdd} 145p 10p 10p 115p 250p)
+R2 ck2_emf ck2 50
+V3 ck3_emf 0 pulse(0 {vdd} 207.5p 10p 10p 115p 250p)
+R3 ck3_emf ck3 50
 Cw0 ck0 0 {15f*wire*cscale}
 Cw1 ck1 0 {15f*wire*cscale}
 Cw2 ck2 0 {15f*wire*cscale}
@@ -57,10 +62,10 @@ Ce3 on3 0 {(4f*wire+7f)*cscale}
 tran 0.2p 1000p
 let hd = vector(4)
 let cd = vector(4)
-meas tran f0 when v(ck0)=$&vmid fall=3
-meas tran f1 when v(ck1)=$&vmid fall=3
-meas tran f2 when v(ck2)=$&vmid fall=3
-meas tran f3 when v(ck3)=$&vmid fall=3
+meas tran f0 when v(ck0_emf)=$&vmid fall=3
+meas tran f1 when v(ck1_emf)=$&vmid fall=3
+meas tran f2 when v(ck2_emf)=$&vmid fall=3
+meas tran f3 when v(ck3_emf)=$&vmid fall=3
 meas tran h0 when v(t0)=$&vmid fall=3
 meas tran h1 when v(t1)=$&vmid fall=3
 meas tran h2 when v(t2)=$&vmid fall=3

@@ -10,7 +10,9 @@
 * after the bench edge.  Prints the worst |err| and the rms in mV, and the largest input slope at
 * a sampling instant (mV/ps).
 Vth vddth 0 {vdd}
-Vck ck 0 pulse(0 {vdd} 20p 10p 10p 115p 250p)
+* the bench phase: 10 ps edges at the source, 50 ohm of driver
+Vck ck_emf 0 pulse(0 {vdd} 20p 10p 10p 115p 250p)
+Rck ck_emf ck 50
 Cwck ck 0 {15f*wire*cscale}
 Ib vddth nb 20u
 Nb nb nb 0 0 nmos_rvt nfin=2
@@ -59,7 +61,7 @@ EdoB doB 0 outpB outnB 1
 .control
 tran 0.2p 4400p
 * gain and offset at DC (switch on), then t_s from slice A (as th_ts)
-meas tran tfall when v(ck)=$&vmid fall=4
+meas tran tfall when v(ck_emf)=$&vmid fall=4
 dc Vdc -0.1 0.1 0.2
 let gdc = (v(dcop)[1]-v(dcon)[1]-v(dcop)[0]+v(dcon)[0])/0.2
 let odc = (v(dcop)[1]-v(dcon)[1]+v(dcop)[0]-v(dcon)[0])/2

@@ -28,8 +28,11 @@ Vbump bump 0 pulse(0 50m {tfk+21p-125p-31.25p-7.5p} 15p 15p 47.5p 250p)
 EspC spC cm value={v(sp)-v(cm)+v(bump)}
 EsnC snC cm spC cm -1
 * bench phases: k and k+2; the dead copy's k+2 phase stays low
-Vk ck 0 pulse(0 {vdd} 20p 10p 10p {duty*250p-10p} 250p)
-Vk2 ck2 0 pulse(0 {vdd} 145p 10p 10p {duty*250p-10p} 250p)
+* bench phases: 10 ps edges at the source, 50 ohm of driver
+Vk ck_emf 0 pulse(0 {vdd} 20p 10p 10p {duty*250p-10p} 250p)
+Rk ck_emf ck 50
+Vk2 ck2_emf 0 pulse(0 {vdd} 145p 10p 10p {duty*250p-10p} 250p)
+Rk2 ck2_emf ck2 50
 Vk2d ck2d 0 0
 Cwk ck 0 {15f*wire*cscale}
 Cwk2 ck2 0 {15f*wire*cscale}
