@@ -1,6 +1,10 @@
 * ctle_ac: small-signal response of the CTLE with its load, at the corner.
 * Input common mode from rx_term's vtt (the pads sit on it); nbias from the bias unit (nfin=2, 20 uA).
-* Load on each output: 15 fF front-end wire (x wire x cscale) + 50 fF of two tracking T&Hs (x cscale).
+* Load on each output: 15 fF front-end wire (x wire x cscale) and the four T&Hs of rx_afe (analog/th.sp)
+* on their own bias unit, two tracking and two holding, as at any instant of the interleave; each
+* buffer output carries 4 fF of slice wire and seven comparator inputs of 0.35 fF (the pin's
+* capacitance, analog/comparator.sp), not the comparators themselves, which would multiply the
+* cost of the deck's twenty operating points.
 * The CTLE is the whole two-stage block (analog/ctle.sp), pad to ADC input.
 * Prints ctle_peaking_db (gain at 8 GHz over DC), ctle_dc_gain_db, ctle_gain_8g_db, ctle_peak_ghz,
 * ctle_out_cm (V), ctle_power_mw; writes ctle_ac_table.txt (f in Hz, gain in dB, phase in degrees)
@@ -25,8 +29,24 @@ Ein  inn vtt vd 0 -0.5
 X1   inp inn outp outn nb vddc 0 ctle
 Cwp  outp 0 {15f*wire*cscale}
 Cwn  outn 0 {15f*wire*cscale}
-Cthp outp 0 {50f*cscale}
-Cthn outn 0 {50f*cscale}
+* the four T&Hs
+Ibt vdd nbt 20u
+Nbt nbt nbt 0 0 nmos_rvt nfin=2
+Vtrack track 0 {vdd}
+Vhold hold 0 0
+Xth0 outp outn cmcal cmcal 0 track hold bp0 bn0 nbt vdd 0 th
+Xth1 outp outn cmcal cmcal 0 track hold bp1 bn1 nbt vdd 0 th
+Xth2 outp outn cmcal cmcal 0 hold track bp2 bn2 nbt vdd 0 th
+Xth3 outp outn cmcal cmcal 0 hold track bp3 bn3 nbt vdd 0 th
+Vcmcal cmcal 0 {vdd*5/7}
+Cbp0 bp0 0 {(4f*wire+7*0.35f)*cscale}
+Cbn0 bn0 0 {(4f*wire+7*0.35f)*cscale}
+Cbp1 bp1 0 {(4f*wire+7*0.35f)*cscale}
+Cbn1 bn1 0 {(4f*wire+7*0.35f)*cscale}
+Cbp2 bp2 0 {(4f*wire+7*0.35f)*cscale}
+Cbn2 bn2 0 {(4f*wire+7*0.35f)*cscale}
+Cbp3 bp3 0 {(4f*wire+7*0.35f)*cscale}
+Cbn3 bn3 0 {(4f*wire+7*0.35f)*cscale}
 .control
 op
 let ocm = (v(outp)+v(outn))/2

@@ -12,12 +12,14 @@
 Vth vddth 0 {vdd}
 Vthdc vdddc 0 {vdd}
 Vcb vddcb 0 {vdd}
-Vck ck 0 pulse(0 {vdd} 20p 10p 10p 115p 250p)
+* the bench phase: 10 ps edges at the source, 50 ohm of driver
+Vck ck_emf 0 pulse(0 {vdd} 20p 10p 10p 115p 250p)
+Rck ck_emf ck 50
 Cwck ck 0 {15f*wire*cscale}
 Xcb ck thck thckb cmpck vddcb 0 clkbuf
 Cwt thck 0 {4f*wire*cscale}
 Cwtb thckb 0 {4f*wire*cscale}
-Cwc cmpck 0 {(4f*wire+7*1.5f)*cscale}
+Cwc cmpck 0 {4f*wire*cscale}
 * bias unit: nmos_rvt nfin=2 diode at 20 uA
 Ib vdddc nb 20u
 Nb nb nb 0 0 nmos_rvt nfin=2
@@ -34,16 +36,51 @@ Rsn sn inn 400
 Cip inp 0 {15f*wire*cscale}
 Cin inn 0 {15f*wire*cscale}
 Xth inp inn cm cm 0 thck thckb outp outn nb vddth 0 th
-* buffer loads: 4 fF slice wire + 7 comparator inputs of 1.0 fF a side (also on the DC copy)
-Cop outp 0 {(4f*wire+7f)*cscale}
-Con outn 0 {(4f*wire+7f)*cscale}
-* DC copy: switch on, input = cm +- vdc/2 (the track/DC gain and offset of the buffer)
+* buffer loads: 4 fF of slice wire and the slice's seven comparators, as in adc_slice: comparator
+* j on taps j-4 and 4-j of the real ladder (15 fF a tap), trims at 0, clocked by cmpck, q on 4 fF
+* of wire and 1 fF of logic; comparators and ladder on their own supply
+Cop outp 0 {4f*wire*cscale}
+Con outn 0 {4f*wire*cscale}
+Vcmp vddcmp 0 {vdd}
+Xlad rp3 rp2 rp1 r0 rm1 rm2 rm3 vcm_lad nb_lad vddcmp 0 ladder
+Cwrp3 rp3 0 {15f*wire*cscale}
+Cwrp2 rp2 0 {15f*wire*cscale}
+Cwrp1 rp1 0 {15f*wire*cscale}
+Cwr0 r0 0 {15f*wire*cscale}
+Cwrm1 rm1 0 {15f*wire*cscale}
+Cwrm2 rm2 0 {15f*wire*cscale}
+Cwrm3 rm3 0 {15f*wire*cscale}
+Xc1 outp outn rm3 rp3 cmpck 0 0 0 0 0 0 q1 qb1 vddcmp 0 comparator
+Xc2 outp outn rm2 rp2 cmpck 0 0 0 0 0 0 q2 qb2 vddcmp 0 comparator
+Xc3 outp outn rm1 rp1 cmpck 0 0 0 0 0 0 q3 qb3 vddcmp 0 comparator
+Xc4 outp outn r0 r0 cmpck 0 0 0 0 0 0 q4 qb4 vddcmp 0 comparator
+Xc5 outp outn rp1 rm1 cmpck 0 0 0 0 0 0 q5 qb5 vddcmp 0 comparator
+Xc6 outp outn rp2 rm2 cmpck 0 0 0 0 0 0 q6 qb6 vddcmp 0 comparator
+Xc7 outp outn rp3 rm3 cmpck 0 0 0 0 0 0 q7 qb7 vddcmp 0 comparator
+Cq1 q1 0 {(4f*wire+1f)*cscale}
+Cqb1 qb1 0 {0.15f*wire*cscale}
+Cq2 q2 0 {(4f*wire+1f)*cscale}
+Cqb2 qb2 0 {0.15f*wire*cscale}
+Cq3 q3 0 {(4f*wire+1f)*cscale}
+Cqb3 qb3 0 {0.15f*wire*cscale}
+Cq4 q4 0 {(4f*wire+1f)*cscale}
+Cqb4 qb4 0 {0.15f*wire*cscale}
+Cq5 q5 0 {(4f*wire+1f)*cscale}
+Cqb5 qb5 0 {0.15f*wire*cscale}
+Cq6 q6 0 {(4f*wire+1f)*cscale}
+Cqb6 qb6 0 {0.15f*wire*cscale}
+Cq7 q7 0 {(4f*wire+1f)*cscale}
+Cqb7 qb7 0 {0.15f*wire*cscale}
+* the SR latches are bistable: their operating point is named, q low
+.nodeset v(q1)=0 v(qb1)={vdd} v(q2)=0 v(qb2)={vdd} v(q3)=0 v(qb3)={vdd} v(q4)=0 v(qb4)={vdd} v(q5)=0 v(qb5)={vdd} v(q6)=0 v(qb6)={vdd} v(q7)=0 v(qb7)={vdd}
+* DC copy: switch on, input = cm +- vdc/2 (the track/DC gain and offset of the buffer); the
+* comparators' gates draw no DC current, so it carries the wire alone
 Vdc dcd 0 0
 Edcp dcp cm dcd 0 0.5
 Edcn dcn cm dcd 0 -0.5
 Xthdc dcp dcn cm cm 0 vdddc 0 dcop dcon nb vdddc 0 th
-Cdcp dcop 0 {(4f*wire+7f)*cscale}
-Cdcn dcon 0 {(4f*wire+7f)*cscale}
+Cdcp dcop 0 {4f*wire*cscale}
+Cdcn dcon 0 {4f*wire*cscale}
 Edi di 0 inp inn 1
 Edo do 0 outp outn 1
 Eco co 0 value={(v(outp)+v(outn))/2}
@@ -51,8 +88,9 @@ Eco co 0 value={(v(outp)+v(outn))/2}
 .csparam vddc={vdd}
 .control
 tran 0.2p 1500p
-* bench phase fall of the third period (hold k) and slice clock edges around it
-meas tran tfall when v(ck)=$&vmid fall=4
+* bench phase fall of the third period (hold k), at the source: the lane places its sources'
+* edges by t_s, so the driver's RC belongs inside t_s; slice clock edges around it
+meas tran tfall when v(ck_emf)=$&vmid fall=4
 meas tran thfall when v(thck)=$&vmid fall=4
 meas tran threc when v(thck)=$&vmid rise=5
 meas tran thfall2 when v(thck)=$&vmid fall=5
