@@ -47,6 +47,10 @@ Cbp2 bp2 0 {(4f*wire+7*0.35f)*cscale}
 Cbn2 bn2 0 {(4f*wire+7*0.35f)*cscale}
 Cbp3 bp3 0 {(4f*wire+7*0.35f)*cscale}
 Cbn3 bn3 0 {(4f*wire+7*0.35f)*cscale}
+* A holding T&H's hold nodes hang on off switches and dummies: the ff operating point was singular
+* there (gmin and source stepping failed). KLU and 1 pS a node to ground define them, as in
+* slice_r1 and cal_levels.
+.options klu rshunt=1e12
 .control
 op
 let ocm = (v(outp)+v(outn))/2

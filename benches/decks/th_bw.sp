@@ -130,6 +130,10 @@ Cqc7 qc7 0 {(4f*wire+1f)*cscale}
 Cqbc7 qbc7 0 {0.15f*wire*cscale}
 * the SR latches are bistable: their operating point is named, q low
 .nodeset v(qt1)=0 v(qbt1)={vdd} v(qt2)=0 v(qbt2)={vdd} v(qt3)=0 v(qbt3)={vdd} v(qt4)=0 v(qbt4)={vdd} v(qt5)=0 v(qbt5)={vdd} v(qt6)=0 v(qbt6)={vdd} v(qt7)=0 v(qbt7)={vdd} v(qh1)=0 v(qbh1)={vdd} v(qh2)=0 v(qbh2)={vdd} v(qh3)=0 v(qbh3)={vdd} v(qh4)=0 v(qbh4)={vdd} v(qh5)=0 v(qbh5)={vdd} v(qh6)=0 v(qbh6)={vdd} v(qh7)=0 v(qbh7)={vdd} v(qc1)=0 v(qbc1)={vdd} v(qc2)=0 v(qbc2)={vdd} v(qc3)=0 v(qbc3)={vdd} v(qc4)=0 v(qbc4)={vdd} v(qc5)=0 v(qbc5)={vdd} v(qc6)=0 v(qbc6)={vdd} v(qc7)=0 v(qbc7)={vdd}
+* Nodes that only leakage defines (the off side of each comparator's trim) and the latches left
+* the ff operating point singular with the default solver: KLU and 1 pS a node to ground, as in
+* slice_r1 and cal_levels
+.options klu rshunt=1e12
 .csparam vddv={vdd}
 .control
 op

@@ -84,6 +84,8 @@ Cdcn dcon 0 {4f*wire*cscale}
 Edi di 0 inp inn 1
 Edo do 0 outp outn 1
 Eco co 0 value={(v(outp)+v(outn))/2}
+* 1 pS a node to ground for the comparators' leakage-only trim nodes, as in slice_resolve
+.options rshunt=1e12
 .csparam vmid={vdd/2}
 .csparam vddc={vdd}
 .control
