@@ -34,70 +34,19 @@ Cin pn 0 {15f*wire*cscale}
 Vmp pp inp 0
 Vmn pn inn 0
 Xth inp inn cm cm 0 ck ckb outp outn nb vdd 0 th
-* buffer loads (each of the three T&Hs): 4 fF of slice wire and the slice's seven comparators,
-* in reset (ck low) as while the slice tracks, on taps j-4 and 4-j of one real ladder (15 fF a
-* tap), trims at 0, q on 4 fF of wire and 1 fF of logic
-Cop outp 0 {4f*wire*cscale}
-Con outn 0 {4f*wire*cscale}
-Vcmp vddcmp 0 {vdd}
-Vcmpck cmpck 0 0
-Xlad rp3 rp2 rp1 r0 rm1 rm2 rm3 vcm_lad nb_lad vddcmp 0 ladder
-Cwrp3 rp3 0 {15f*wire*cscale}
-Cwrp2 rp2 0 {15f*wire*cscale}
-Cwrp1 rp1 0 {15f*wire*cscale}
-Cwr0 r0 0 {15f*wire*cscale}
-Cwrm1 rm1 0 {15f*wire*cscale}
-Cwrm2 rm2 0 {15f*wire*cscale}
-Cwrm3 rm3 0 {15f*wire*cscale}
-Xct1 outp outn rm3 rp3 cmpck 0 0 0 0 0 0 qt1 qbt1 vddcmp 0 comparator
-Xct2 outp outn rm2 rp2 cmpck 0 0 0 0 0 0 qt2 qbt2 vddcmp 0 comparator
-Xct3 outp outn rm1 rp1 cmpck 0 0 0 0 0 0 qt3 qbt3 vddcmp 0 comparator
-Xct4 outp outn r0 r0 cmpck 0 0 0 0 0 0 qt4 qbt4 vddcmp 0 comparator
-Xct5 outp outn rp1 rm1 cmpck 0 0 0 0 0 0 qt5 qbt5 vddcmp 0 comparator
-Xct6 outp outn rp2 rm2 cmpck 0 0 0 0 0 0 qt6 qbt6 vddcmp 0 comparator
-Xct7 outp outn rp3 rm3 cmpck 0 0 0 0 0 0 qt7 qbt7 vddcmp 0 comparator
-Cqt1 qt1 0 {(4f*wire+1f)*cscale}
-Cqbt1 qbt1 0 {0.15f*wire*cscale}
-Cqt2 qt2 0 {(4f*wire+1f)*cscale}
-Cqbt2 qbt2 0 {0.15f*wire*cscale}
-Cqt3 qt3 0 {(4f*wire+1f)*cscale}
-Cqbt3 qbt3 0 {0.15f*wire*cscale}
-Cqt4 qt4 0 {(4f*wire+1f)*cscale}
-Cqbt4 qbt4 0 {0.15f*wire*cscale}
-Cqt5 qt5 0 {(4f*wire+1f)*cscale}
-Cqbt5 qbt5 0 {0.15f*wire*cscale}
-Cqt6 qt6 0 {(4f*wire+1f)*cscale}
-Cqbt6 qbt6 0 {0.15f*wire*cscale}
-Cqt7 qt7 0 {(4f*wire+1f)*cscale}
-Cqbt7 qbt7 0 {0.15f*wire*cscale}
+* buffer loads (each of the three T&Hs): 4 fF of slice wire and seven comparator inputs of 0.35 fF,
+* the pin's capacitance (analog/comparator.sp).  With the seven comparators themselves on each
+* T&H the ff operating point failed (gmin and source stepping, then a transient operating point
+* that ran for minutes, with KLU and rshunt too): th_ts carries the real comparators.
+Cop outp 0 {(4f*wire+7*0.35f)*cscale}
+Con outn 0 {(4f*wire+7*0.35f)*cscale}
 * a second T&H held (switch off) on its own source, for the input capacitance in hold
 Vhp hp cm dc 0 ac 0.5
 Vmh hp hinp 0
 Vhn hinn cm 0
 Xthh hinp hinn cm cm 0 ckh ckbh houtp houtn nb vdd 0 th
-Choutp houtp 0 {4f*wire*cscale}
-Choutn houtn 0 {4f*wire*cscale}
-Xch1 houtp houtn rm3 rp3 cmpck 0 0 0 0 0 0 qh1 qbh1 vddcmp 0 comparator
-Xch2 houtp houtn rm2 rp2 cmpck 0 0 0 0 0 0 qh2 qbh2 vddcmp 0 comparator
-Xch3 houtp houtn rm1 rp1 cmpck 0 0 0 0 0 0 qh3 qbh3 vddcmp 0 comparator
-Xch4 houtp houtn r0 r0 cmpck 0 0 0 0 0 0 qh4 qbh4 vddcmp 0 comparator
-Xch5 houtp houtn rp1 rm1 cmpck 0 0 0 0 0 0 qh5 qbh5 vddcmp 0 comparator
-Xch6 houtp houtn rp2 rm2 cmpck 0 0 0 0 0 0 qh6 qbh6 vddcmp 0 comparator
-Xch7 houtp houtn rp3 rm3 cmpck 0 0 0 0 0 0 qh7 qbh7 vddcmp 0 comparator
-Cqh1 qh1 0 {(4f*wire+1f)*cscale}
-Cqbh1 qbh1 0 {0.15f*wire*cscale}
-Cqh2 qh2 0 {(4f*wire+1f)*cscale}
-Cqbh2 qbh2 0 {0.15f*wire*cscale}
-Cqh3 qh3 0 {(4f*wire+1f)*cscale}
-Cqbh3 qbh3 0 {0.15f*wire*cscale}
-Cqh4 qh4 0 {(4f*wire+1f)*cscale}
-Cqbh4 qbh4 0 {0.15f*wire*cscale}
-Cqh5 qh5 0 {(4f*wire+1f)*cscale}
-Cqbh5 qbh5 0 {0.15f*wire*cscale}
-Cqh6 qh6 0 {(4f*wire+1f)*cscale}
-Cqbh6 qbh6 0 {0.15f*wire*cscale}
-Cqh7 qh7 0 {(4f*wire+1f)*cscale}
-Cqbh7 qbh7 0 {0.15f*wire*cscale}
+Choutp houtp 0 {(4f*wire+7*0.35f)*cscale}
+Choutn houtn 0 {(4f*wire+7*0.35f)*cscale}
 * a third T&H in cal with a differential input that it must ignore
 Vcp cinp cm 0.05
 Vcn cinn cm -0.05
@@ -105,35 +54,8 @@ Vcal calh 0 {vdd}
 Vcalcm calcm 0 {vdd*5/7}
 Vcvm cvm calcm dc 0 ac 1
 Xthc cinp cinn cvm cvm calh ck ckb coutp coutn nb vdd 0 th
-Ccoutp coutp 0 {4f*wire*cscale}
-Ccoutn coutn 0 {4f*wire*cscale}
-Xcc1 coutp coutn rm3 rp3 cmpck 0 0 0 0 0 0 qc1 qbc1 vddcmp 0 comparator
-Xcc2 coutp coutn rm2 rp2 cmpck 0 0 0 0 0 0 qc2 qbc2 vddcmp 0 comparator
-Xcc3 coutp coutn rm1 rp1 cmpck 0 0 0 0 0 0 qc3 qbc3 vddcmp 0 comparator
-Xcc4 coutp coutn r0 r0 cmpck 0 0 0 0 0 0 qc4 qbc4 vddcmp 0 comparator
-Xcc5 coutp coutn rp1 rm1 cmpck 0 0 0 0 0 0 qc5 qbc5 vddcmp 0 comparator
-Xcc6 coutp coutn rp2 rm2 cmpck 0 0 0 0 0 0 qc6 qbc6 vddcmp 0 comparator
-Xcc7 coutp coutn rp3 rm3 cmpck 0 0 0 0 0 0 qc7 qbc7 vddcmp 0 comparator
-Cqc1 qc1 0 {(4f*wire+1f)*cscale}
-Cqbc1 qbc1 0 {0.15f*wire*cscale}
-Cqc2 qc2 0 {(4f*wire+1f)*cscale}
-Cqbc2 qbc2 0 {0.15f*wire*cscale}
-Cqc3 qc3 0 {(4f*wire+1f)*cscale}
-Cqbc3 qbc3 0 {0.15f*wire*cscale}
-Cqc4 qc4 0 {(4f*wire+1f)*cscale}
-Cqbc4 qbc4 0 {0.15f*wire*cscale}
-Cqc5 qc5 0 {(4f*wire+1f)*cscale}
-Cqbc5 qbc5 0 {0.15f*wire*cscale}
-Cqc6 qc6 0 {(4f*wire+1f)*cscale}
-Cqbc6 qbc6 0 {0.15f*wire*cscale}
-Cqc7 qc7 0 {(4f*wire+1f)*cscale}
-Cqbc7 qbc7 0 {0.15f*wire*cscale}
-* the SR latches are bistable: their operating point is named, q low
-.nodeset v(qt1)=0 v(qbt1)={vdd} v(qt2)=0 v(qbt2)={vdd} v(qt3)=0 v(qbt3)={vdd} v(qt4)=0 v(qbt4)={vdd} v(qt5)=0 v(qbt5)={vdd} v(qt6)=0 v(qbt6)={vdd} v(qt7)=0 v(qbt7)={vdd} v(qh1)=0 v(qbh1)={vdd} v(qh2)=0 v(qbh2)={vdd} v(qh3)=0 v(qbh3)={vdd} v(qh4)=0 v(qbh4)={vdd} v(qh5)=0 v(qbh5)={vdd} v(qh6)=0 v(qbh6)={vdd} v(qh7)=0 v(qbh7)={vdd} v(qc1)=0 v(qbc1)={vdd} v(qc2)=0 v(qbc2)={vdd} v(qc3)=0 v(qbc3)={vdd} v(qc4)=0 v(qbc4)={vdd} v(qc5)=0 v(qbc5)={vdd} v(qc6)=0 v(qbc6)={vdd} v(qc7)=0 v(qbc7)={vdd}
-* Nodes that only leakage defines (the off side of each comparator's trim) and the latches left
-* the ff operating point singular with the default solver: KLU and 1 pS a node to ground, as in
-* slice_r1 and cal_levels
-.options klu rshunt=1e12
+Ccoutp coutp 0 {(4f*wire+7*0.35f)*cscale}
+Ccoutn coutn 0 {(4f*wire+7*0.35f)*cscale}
 .csparam vddv={vdd}
 .control
 op
