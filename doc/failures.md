@@ -671,6 +671,18 @@ channel, the logic, the model and the benches, with the newest entry last in eac
   runs' figure. Fix: the row left the pending list, and every ngspice run now takes one of the
   machine's slots first (benches/spice.py, one run a core).
 
+- **The T&H decks on real comparators did not find their ff operating point.** With the slice's
+  seven comparators on each of its three T&Hs, th_bw's ff operating point failed (singular matrix
+  at the comparators' q drivers and the T&H dummies, gmin and source stepping failed) and its
+  transient operating point ran for more than nine CPU minutes; KLU with 1 pS a node did not help.
+  Cause: nodes that only leakage defines at -40 C (a holding T&H's hold nodes, each comparator's
+  off trim side) and the bistable latches. Fix: th_bw loads each T&H with the comparators' 0.35 fF
+  pin capacitance, and th_ts, a transient whose phase starts low, carries the real comparators.
+- **ctle_ac's operating point failed at ff with four T&Hs.** The two holding T&Hs on the CTLE
+  outputs left the ff operating points singular at their dummies ("Transient op failed, timestep
+  too small"), so the offset sensitivities printed nothing. Fix: KLU and 1 pS a node to ground in
+  the deck, as in slice_r1 and cal_levels.
+
 ## 20 CI at 931707c (SIGNOFF FAIL, 82 minutes)
 
 - **The lane at tt never reached its segments**: its calibration transient failed the settle
