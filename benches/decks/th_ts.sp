@@ -12,8 +12,9 @@
 Vth vddth 0 {vdd}
 Vthdc vdddc 0 {vdd}
 Vcb vddcb 0 {vdd}
-* the bench phase: 10 ps edges at the source, 50 ohm of driver
-Vck ck_emf 0 pulse(0 {vdd} 20p 10p 10p 115p 250p)
+* the bench phase: 10 ps edges at the source, 50 ohm of driver; written as its low pulse, high
+* before its first fall, so the T&H tracks and the comparators reset in the operating point
+Vck ck_emf 0 pulse({vdd} 0 145p 10p 10p 115p 250p)
 Rck ck_emf ck 50
 Cwck ck 0 {15f*wire*cscale}
 Xcb ck thck thckb cmpck vddcb 0 clkbuf
@@ -94,10 +95,10 @@ tran 0.2p 1500p
 * edges by t_s, so the driver's RC belongs inside t_s; slice clock edges around it
 meas tran tfall when v(ck_emf)=$&vmid fall=4
 meas tran thfall when v(thck)=$&vmid fall=4
-meas tran threc when v(thck)=$&vmid rise=5
+meas tran threc when v(thck)=$&vmid rise=4
 meas tran thfall2 when v(thck)=$&vmid fall=5
 meas tran cmprise when v(cmpck)=$&vmid rise=4
-meas tran cmpfall when v(cmpck)=$&vmid fall=5
+meas tran cmpfall when v(cmpck)=$&vmid fall=4
 * buffer gain and offset in track at DC: sweep the DC copy over +-100 mV
 dc Vdc -0.1 0.1 0.2
 let gdc = (v(dcop)[1]-v(dcon)[1]-v(dcop)[0]+v(dcon)[0])/0.2

@@ -683,6 +683,18 @@ channel, the logic, the model and the benches, with the newest entry last in eac
   too small"), so the offset sensitivities printed nothing. Fix: KLU and 1 pS a node to ground in
   the deck, as in slice_r1 and cal_levels.
 
+- **th_ts and slice_resolve lost their operating point at ff.** With the diffusion and wire
+  capacitance in the cells, th_ts failed at tt and ff and slice_resolve printed 1e6 ps at ff
+  ("Transient op failed, timestep too small"). Cause: th_ts's phase started low, so the T&H held
+  floating nodes in the operating point, which gmin and source stepping never solved; ngspice's
+  transient operating point had rescued it before and no longer did with the new capacitance.
+  Fix: th_ts writes its phase as a low pulse (T&H tracking at t = 0): t_s 20.07 ps at ff. Open:
+  slice_resolve converges at ff only on the ideal phase (28.5 ps), so it keeps that and no 50 ohm.
+- **Doubled wires at ss still over 60 ps after one repair.** With the diffusion capacitance,
+  comp_resolve at ss with doubled wires rose from 58.3 to 64.6 ps (slice_resolve 58.0 to 65.6).
+  Tried once: the latch tail at 40 fins (from 30) and the clock inverter's nmos at 13 fins (from
+  10) gave 62.2 and 62.4 ps, still over the row. Not kept. Open (a stretch row).
+
 ## 20 CI at 931707c (SIGNOFF FAIL, 82 minutes)
 
 - **The lane at tt never reached its segments**: its calibration transient failed the settle
