@@ -695,6 +695,11 @@ channel, the logic, the model and the benches, with the newest entry last in eac
   Tried once: the latch tail at 40 fins (from 30) and the clock inverter's nmos at 13 fins (from
   10) gave 62.2 and 62.4 ps, still over the row. Not kept. Open (a stretch row).
 
+- **ADC thresholds with doubled wires at ss over 6 mV.** With the diffusion capacitance and the
+  missing wire loads in the cells, adc_threshold_error_mv at ss with doubled wires rose from 4.75
+  to 7.25 mV (stretch row adc_thresholds_wire2); the stated wires gave 2.25, 2.75 mV at tt, ss.
+  Cause not found yet (the slice's comparators resolve 7.6 ps slower there, 65.6 ps). Open.
+
 ## 20 CI at 931707c (SIGNOFF FAIL, 82 minutes)
 
 - **The lane at tt never reached its segments**: its calibration transient failed the settle
