@@ -25,8 +25,9 @@
 *                        (with the loop: Rs1 850 ohm, Cs1 178 fF at ff: DC -0.12 dB, 8 GHz -0.17 dB).
 *   Offset:              Na1, Na2, Na4, Na5 fins (the OTA's own offset is what is left: sigma
 *                        0.75 mV a device at 1600 fins; 0.65 mV each of the 1.80 mV at tt).
-* Fit at tt (ctle_ac.sp, 65 fF a side): K = 0.685 (-3.29 dB), fz 1.40 GHz, fp 8.84, 25.7 (output),
-*   52.0 GHz (stage 1's output); peaking at 8 GHz over DC 12.2 dB tt, 10.8 ss, 11.9 ff.
+* Fit at tt (ctle_ac.sp, then on 65 fF a side): K = 0.685 (-3.29 dB), fz 1.40 GHz, fp 8.84, 25.7
+*   (output), 52.0 GHz (stage 1's output).  Peaking at 8 GHz over DC on four T&Hs, with the
+*   diffusion capacitance: 12.1 dB tt, 10.6 ss, 11.9 ff (12.2, 10.8, 11.9 before).
 * Offset loop (below): output offset sigma 1.8 mV tt, 2.2 ss, 1.8 ff under the stated mismatch
 *   (ctle_ac.sp: ctle_offset_sigma_mv; without the loop 9.6 / 6.7 / 12.5 mV), its shares now the
 *   loop OTA's four devices (0.5..0.7 mV each) and stage 1's tails (0.7..1.2 mV each, cut by 1 + T).
