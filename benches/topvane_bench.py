@@ -24,6 +24,7 @@ Under `signoff` the corner comes from $SIGNOFF_HEADER / $SIGNOFF_NETLIST / $SIGN
 """
 import argparse
 import os
+import re
 import resource
 import sys
 import time
@@ -53,6 +54,10 @@ BLOCK_DECKS = [
      + [f"cal_level_{j}_mv" for j in range(1, 8)]),
     # the CTLE offset loop's start-up from an empty Cx against seq's start-up wait (H3)
     ("ctle_startup", False, ["ofs_t1_big_us", "ofs_left_wait_big_mv"]),
+    # the ladder and the common modes on the CI dies (H4), and the ladder's loops' step responses
+    ("ladder_mis", False, ["ladder_step_err_mis_pct", "ladder_centre_mis_mv"]),
+    ("slice_r1_mis", True, ["r1_buf_cm_diff_mis_mv", "r1_ladder_vs_buf_mis_mv"]),
+    ("ladder_step", False, ["ladder_vz_overshoot_pct", "ladder_servo_overshoot_pct"]),
 ]
 
 
@@ -60,9 +65,100 @@ def workers():
     return max(1, min(len(os.sched_getaffinity(0)), 8))
 
 
+# ---- decks on mismatch seeds ---------------------------------------------------------------
+# A deck here runs once a seed, with benches/mismatch.py's draws for the devices under its
+# instances (named as in rx_afe, so a device draws as in the lane), and prints each figure's
+# worst magnitude over the seeds as NAME_mis (units kept at the end of the name) beside the
+# seeds' own values.  The dies are the CI seeds: the lane's die and the offset bench's at the
+# corner, and for the cheap ladder deck the eight offset dies as well.
+def mismatch_seeds(deck):
+    import offset_bench
+    ci = [LANE_SEED] + offset_bench.SEEDS_BY_PROCESS[corner_info()["process"]]
+    extra = offset_bench.EIGHT_DIES if deck == "ladder_mis" else []
+    return ci + [s for s in extra if s not in ci]
+
+
+# deck: (deck file, .options line or None for the corner's OPTIONS, {figure: its worst's name})
+# The ladder's figures come from slice_r1's front end: bias and ladder alone (a deck of their own)
+# left the operating point unsolved on some dies, KLU and sparse alike, where the whole front end
+# solves.
+MISMATCH_DECKS = {
+    "ladder_mis": ("slice_r1", None, {
+        "ladder_step_err_pct": "ladder_step_err_mis_pct",
+        "ladder_thr7_err_mv": "ladder_thr7_err_mis_mv",
+        "ladder_centre_mv": "ladder_centre_mis_mv"}),
+    "slice_r1_mis": ("slice_r1", None, {
+        "r1_buf_cm_diff_mv": "r1_buf_cm_diff_mis_mv",
+        "r1_ladder_vs_buf_mv": "r1_ladder_vs_buf_mis_mv",
+        "r1_vcm_in_vs_ctle_mv": "r1_vcm_in_vs_ctle_mis_mv",
+        "r1_ctle_cm_err_mv": "r1_ctle_cm_err_mis_mv"}),
+}
+
+
+def deck_tops(body):
+    """[(instance, subckt)] of a deck body's top-level X lines."""
+    out = []
+    for line in mismatch._logical_lines(body):
+        tok = line.split()
+        if tok[0].startswith("x"):
+            words = [w for w in tok[1:] if "=" not in w]
+            out.append((tok[0], words[-1]))
+    return out
+
+
+def seed_tag(seed):
+    return seed.replace("-", "")
+
+
+def seeded_body(body, seeds, options=None):
+    """The deck with its control block once a seed, each after that seed's alter lines, and its
+    figures renamed NAME_TAG (the seed's name without dashes).  At ff the deck also carries
+    rshunt, as the lane's operating points do (OPTIONS)."""
+    devices = mismatch.flatten(deck_tops(body))
+    head, sep, tail = body.partition("\n.control\n")
+    if not sep:
+        raise ValueError("the deck has no .control block")
+    control = "\n".join(l for l in tail.split("\n.endc")[0].splitlines()
+                        if l.strip().lower() != "echo done")
+    lines = [head, options or OPTIONS[corner_info()["process"]], ".control"]
+    for seed in seeds:
+        lines += mismatch.alter_lines(mismatch.draw(seed, devices))
+        lines.append(re.sub(r'echo "(\w+) = ', rf'echo "\1_{seed_tag(seed)} = ', control))
+    return "\n".join(lines + ["echo DONE", ".endc"])
+
+
+def run_mismatch_deck(deck, folder):
+    """(figures, CPU seconds) of a MISMATCH_DECKS deck over its seeds, one ngspice run a seed."""
+    src, options, worst = MISMATCH_DECKS[deck]
+    with open(os.path.join(ROOT, "benches/decks", src + ".sp")) as f:
+        body = f.read()
+    seeds = mismatch_seeds(deck)
+
+    def one(seed):
+        stats = {}
+        tag = seed_tag(seed)
+        got = spice.run(seeded_body(body, [seed], options), os.path.join(folder, deck, tag),
+                        f"{deck}_{tag}", LEVELS, stats=stats)
+        return seed, got, stats["cpu_s"]
+
+    figs, cpu = {}, 0.0
+    with ThreadPoolExecutor(len(seeds)) as pool:
+        for seed, got, c in pool.map(one, seeds):
+            cpu += c
+            for k, name in worst.items():
+                v = got.get(f"{k}_{seed_tag(seed)}")
+                if v is not None:
+                    figs[f"{k}_{seed_tag(seed)}"] = v
+                    figs[name] = max(figs.get(name, 0.0), abs(v))
+    return figs, cpu
+
+
 def run_deck(args):
     """One deck in its own folder: (deck, figures, the ngspice run's own CPU seconds)."""
     deck, levels, folder = args
+    if deck in MISMATCH_DECKS:
+        figs, cpu = run_mismatch_deck(deck, folder)
+        return deck, figs, cpu
     stats = {}
     figs = spice.run(f"benches/decks/{deck}.sp", os.path.join(folder, deck), deck,
                      LEVELS if levels else (), stats=stats)
@@ -92,7 +188,7 @@ def corner_info():
 # Decks that feed no row at doubled wire loads (the *_wire2 rows take the CTLE's peaking,
 # return loss, resolve, ADC thresholds and the link model's eye): R1's common mode and the
 # calibration levels are judged with the stated wire loads only.
-WIRE1_ONLY = {"slice_r1", "cal_levels"}
+WIRE1_ONLY = {"slice_r1", "cal_levels", "ladder_mis", "slice_r1_mis", "ladder_step"}
 
 
 def blocks(folder):
