@@ -46,12 +46,14 @@ Cv1 vcm1 vss {200f*cscale}                 $ quiet gate for the stage-2 replica
 Rr2 vdd vcm_in {1500*rscale}               $ stage 2: 75 ohm x 20, the CTLE load scaled
 Nr2 vcm_in vcm1 sr2 vss nmos_slvt nfin=16  $ 320 / 20 fins on stage 1's replica output, as the CTLE's pair on stage 1's outputs
 Nt2 sr2 cmr vss vss nmos_rvt nfin=15       $ 300 / 20 fins of tail on the replica CM loop's gate
-N9r cdr vcm_in ctr vss nmos_slvt nfin=2    $ the CTLE's CM-loop OTA, device for device (its sense side on the replica output)
-N10r cmr vtr ctr vss nmos_slvt nfin=2      $ reference side on 5/7 vdd
+N9r cdr vcm_in ctr vss nmos_rvt nfin=4 nf=200  $ the CTLE's CM-loop OTA, device for device (its sense side on the replica output)
+N10r cmr vtr ctr vss nmos_rvt nfin=4 nf=200    $ reference side on 5/7 vdd
 N11r ctr nb_ctle vss vss nmos_rvt nfin=2   $ OTA tail, one bias unit
-N12r cdr cdr vdd vdd pmos_slvt nfin=4      $ mirror diode
-N13r cmr cdr vdd vdd pmos_slvt nfin=4      $ mirror output
-Ccr cmr vss {2p*cscale}                    $ the loop's dominant pole: 2 pF (not the CTLE's 400 fF) puts it well under the 2 pF output's pole (about 50 MHz)
+N12r cdr cdr mdr vdd pmos_slvt nfin=4 nf=32  $ mirror diode
+N13r cmr cdr mgr vdd pmos_slvt nfin=4 nf=32  $ mirror output
+Rmdr vdd mdr {5k*rscale}                   $ degeneration, as the CTLE's
+Rmgr vdd mgr {5k*rscale}
+Ccr cmr vss {4p*cscale}                    $ the loop's dominant pole: 4 pF puts it well under the 2 pF output's pole (about 50 MHz) at the larger pair's gm
 Cvi vcm_in vss {2p*cscale}                 $ decoupling: a quiet gate for the vcm_lad replica
 * --- vcm_lad: 1/2 replica of a T&H buffer side ---
 Nfr vdd vcm_in vcm_lad vss nmos_slvt nfin=20  $ 40 / 2 fins: the follower at its own density
@@ -65,4 +67,6 @@ Cw4 cmr vss {0.15f*wire*cscale}
 Cw5 cdr vss {0.15f*wire*cscale}
 Cw6 ctr vss {0.15f*wire*cscale}
 Cw7 vcm1 vss {0.15f*wire*cscale}
+Cw8 mdr vss {0.15f*wire*cscale}
+Cw9 mgr vss {0.15f*wire*cscale}
 .ends bias

@@ -61,12 +61,14 @@ Rcn  outn cms {8k*rscale}    $ CM sense, as Rcp
 Rr1  vdd cref {20k*rscale}   $ reference 5/7 vdd (ratio as rx_term's vtt), 10 uA
 Rr2  cref vss {50k*rscale}   $ reference, bottom
 Ccr  cref vss {50f*cscale}   $ quiet reference
-N9   cd cms ct vss nmos_slvt nfin=2           $ OTA pair, sense side, 10 uA at the pair's density
-N10  cmg cref ct vss nmos_slvt nfin=2         $ OTA pair, reference side
+N9   cd cms ct vss nmos_rvt nfin=4 nf=200     $ OTA pair, sense side, 800 fins: 1.06 mV sigma (2 fins gave 21 mV of output CM); rvt keeps ct near 0.25 V for the tail
+N10  cmg cref ct vss nmos_rvt nfin=4 nf=200   $ OTA pair, reference side
 N11  ct nbias vss vss nmos_rvt nfin=2         $ OTA tail: one bias unit, 20 uA
-N12  cd cd vdd vdd pmos_slvt nfin=4           $ mirror diode (slvt, 4 fins: Vsg about 0.28 V leaves the pair 0.15 V of Vds) on the sense side: cms up -> cmg up -> more I2 -> outputs down
-N13  cmg cd vdd vdd pmos_slvt nfin=4          $ mirror output
-Ccm  cmg vss {400f*cscale}   $ dominant pole of the CM loop (with the tails' gates), far below the sense node's
+N12  cd cd md vdd pmos_slvt nfin=4 nf=32      $ mirror diode, 128 fins on 5k, on the sense side: cms up -> cmg up -> more I2 -> outputs down
+N13  cmg cd mg vdd pmos_slvt nfin=4 nf=32     $ mirror output
+Rmd  vdd md {5k*rscale}      $ degeneration 0.05 V: the mirror's mismatch counts about 0.4 (0.8 mV)
+Rmg  vdd mg {5k*rscale}
+Ccm  cmg vss {800f*cscale}   $ dominant pole of the CM loop (with the tails' gates), far below the sense node's; doubled with the pair's gm
 * --- offset loop: the outputs' difference, low-passed, steers stage 1's two sources ---
 * Without it the offset at the output was 9.6 mV sigma at tt (12.5 ff), 6.2 mV of it from each
 * stage-1 tail: tail mismatch dI is a differential current through Rs, dI x RL1 x A2 at the
@@ -116,4 +118,6 @@ Cwcs cms vss {0.15f*wire*cscale}
 Cwxo xo vss {0.15f*wire*cscale}
 Cwca cda vss {0.15f*wire*cscale}
 Cwct cta vss {0.15f*wire*cscale}
+Cwmd md vss {0.15f*wire*cscale}
+Cwmg mg vss {0.15f*wire*cscale}
 .ends
