@@ -796,3 +796,24 @@ channel, the logic, the model and the benches, with the newest entry last in eac
   source, as in the stop above and in the lane's ff operating point (design review H13), so the
   ff decks meet a time-step failure wherever a controller edge and a clock edge come close.
   Fix: not made; the offset bench leaves the sign-off run at ff again and runs standalone.
+- **The ladder's V_z sat 9 % high with a slvt feed mirror.** In the H4 resize the V_z feed mirror
+  (Npb, Npz) went to 1024 slvt fins at 10 uA: ladder_op at tt gave V_z 264.7 mV and a 32.8 mV step.
+  Cause: at 0.01 uA a fin the slvt diode Npb had 66 mV of Vsg, under 3 Vt, so it was out of
+  saturation while its copy Npz, at 0.45 V, carried more. Fix: the feed mirror and the tails it
+  sets are rvt (about 0.2 V of Vsg at that density).
+- **The ladder's one-stage OTA could not reach its output at ss.** With degenerated loads and the
+  source mirror's gate pg at 0.43 V, ladder_op at ss held the R_ref node g 17 mV under V_z (step
+  +2.3 % off its tt value). Cause: the input pair's source sat at 0.43 V, so the pair ran out of Vsd
+  where pg had to be. Fix: a second stage (Nso, Npg) drives pg, with its density and degeneration
+  matched to the loads so b sits at a1, and a Miller capacitor with a nulling resistor.
+- **Slvt mirror loads left the ladder servo 13.6 mV off centre at ss.** The servo's loads (256 fins
+  at 2 uA) and sink were slvt: at 105 C the load diodes had 39 mV of Vgs, under 1.2 Vt, out of
+  saturation (ladder_centre_mv -13.6 at ss, -0.8 tt). Fix: loads, sink and the OTA's loads are
+  lvt, and the load degeneration (12 kohm) matches the sink's extra Vgs; centre -2.1 mV at ss.
+- **Bias and ladder alone found no operating point on some dies.** A deck of bias.sp and the resized
+  ladder with a seed's draws stopped ("singular matrix" at internal drain nodes of the thousand-fin
+  devices, gmin and source stepping failed) on three to four of nine dies at each corner, under
+  KLU or the sparse solver, with rshunt at 1 nS or a nodeset; old cells failed one die too. Cause:
+  not found. Fix: the ladder's mismatch figures come from slice_r1's whole front end, which solves
+  on all nine dies at tt, ss and ff.
+
