@@ -817,3 +817,8 @@ channel, the logic, the model and the benches, with the newest entry last in eac
   not found. Fix: the ladder's mismatch figures come from slice_r1's whole front end, which solves
   on all nine dies at tt, ss and ff.
 
+- **th_bw found no operating point at ff after the CM-loop resize.** The blocks bench at ff on
+  871b361 stopped th_bw's .ac ("Timestep too small ... trouble with node nb", AC operating point
+  failed); the deck holds bias.sp and three T&Hs, no ladder, and passed on e598edd. Cause: not
+  found; the new suspect is bias.sp's replica OTA (800-fin pair, degenerated mirror, 4 pF).
+  Fix: not made. The ff blocks bench fails on this deck and the link model's figures at ff.
