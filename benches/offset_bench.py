@@ -592,7 +592,7 @@ def run_part(args):
         r["retries"] = 0
         return r
     except RuntimeError as e:
-        if "timestep too small" not in str(e).lower():
+        if not spice.time_step_stop(e):
             raise
         print(f"# offset: {folder}: time-step stop at {step}; rerun at "
               f"{RETRY_STEP_FACTOR:g} x the step cap", file=sys.stderr)

@@ -35,6 +35,11 @@ COSIM_BAD = re.compile(r"(time reversal|time is behind vtime|output in the past|
                        r"event is in the past|impossible delay)", re.I)
 
 
+def time_step_stop(error):
+    """True when a run failed because ngspice gave up on its time step."""
+    return "timestep too small" in str(error).lower()
+
+
 def corner_params(corner, wire=None):
     """The locked corner: process, vdd, temp and the passive spread."""
     with open(os.path.join(ROOT, "signoff/topvane.limits.toml"), "rb") as f:

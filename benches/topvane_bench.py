@@ -513,7 +513,7 @@ def run_segment(args):
         stats = run_body((deck(step), folder, name), first_try)
         stats["rerun"] = 0
     except RuntimeError as e:
-        if "timestep too small" not in str(e).lower():
+        if not spice.time_step_stop(e):
             raise
         stats = run_body((deck(REF_STEP), folder, name))
         stats["cpu_s"] += first_try.get("cpu_s", 0.0)     # the failed try costs too
