@@ -819,3 +819,24 @@ channel, the logic, the model and the benches, with the newest entry last in eac
   f6a835d): two retries (thresholds 1-4 in calibration at 15.903 ns and after trim at 15.403
   ns), 5.25 mV worst after trim, 7,802 CPU s and 95 minutes of wall time, so the ff die stays
   outside the sign-off run.
+
+## 22 Work on branches, not in the cells
+
+- **Resolve with doubled wires at ss over 60 ps with the parasitics (branch wip-j2).** With
+  0.0153 fF a fin of drain and source capacitance and a wire load on every net, comp_resolve at
+  ss with doubled wires rose from 58.3 to 64.6 ps (slice_resolve 58.0 to 65.6). Cause: the latch
+  nodes carry the new diffusion capacitance. Tried once: a 40-fin latch tail and a 13-fin clock
+  inverter nmos gave 62.2 ps. Not kept; the branch stays out of the cells.
+- **ADC thresholds with doubled wires at ss at 7.25 mV on that branch** (4.75 before, limit 6).
+  Cause not found.
+- **T&H decks on real comparators lost their ff operating point on that branch.** th_bw with
+  seven comparators a T&H failed (singular matrix, nodes that only leakage defines at -40 C), so it
+  keeps their 0.35 fF pin capacitance. slice_resolve converges at ff only on an ideal phase, not
+  through the 50 ohm driver. Fix: not made.
+- **The mismatch resize of the ladder and CM loops broke th_bw at ff (branch wip-h4).** The blocks
+  bench at ff on 871b361 stopped th_bw's operating point ("Timestep too small ... node nb"); the
+  deck holds bias.sp and three T&Hs and passed on e598edd. Suspected cause: bias.sp's resized
+  replica OTA. Fix: not made, so the resize stays out of the cells. Its other failures (a slvt V_z
+  feed mirror out of saturation, a one-stage OTA short of range at ss, slvt servo loads out of
+  saturation at 105 C) were fixed on the branch and are written in its copy of this file.
+
