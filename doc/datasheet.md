@@ -18,9 +18,12 @@ maps it to x = 2c - 7, and equalises it with a 3-tap FFE and a 1-tap DFE:
     y_k = 16 x_k + c-1 x_{k+1} + c+1 x_{k-1}
     z_k = y_k - offset - h1 (2 d_{k-1} - 1),   d_k = (z_k >= 0)
 
-The main tap c0 is fixed at +16, and c-1, c+1, h1, the data level and a slicer offset are
-adapted by sign-sign LMS on the error e_k = z_k - level (2 d_k - 1). Decisions leave as a
-32-symbol word at 500 MHz on rx_clk, which is ck0 divided by 8.
+The main tap c0 is fixed at +16, and c-1, h1, the data level and a slicer offset are adapted
+by sign-sign LMS on the error e_k = z_k - level (2 d_k - 1). c+1 stays at its initial value
+unless LMS_CTRL's en_cp1 is set. That suits only a channel whose first post-cursor is positive
+at the sampling instant. With it set on the 16 dB channel, c+1 and h1 run to their rails and
+the lane makes errors. Decisions leave as a 32-symbol word at 500 MHz on rx_clk, which is ck0
+divided by 8.
 
 ### 1.2 Calibration and training
 
@@ -91,7 +94,7 @@ latencies and the register map.
 | thermo_decode | bubble-tolerant count of ones, 7 bits to 3 |
 | ffe | c0 = +16, c-1 and c+1 of 6 bits signed, 11-bit output |
 | dfe | one tap h1, level and offset, the decision loop as a prefix scan over the word |
-| sslms | sign-sign LMS of c-1, c+1, h1, level and offset with four gears and a freeze, its error slicer dithered by one ADC code while it adapts |
+| sslms | sign-sign LMS of c-1, h1, level and offset, and of c+1 when LMS_CTRL enables it, with four gears and a freeze, its error slicer dithered by one ADC code while it adapts |
 | offset_cal | the per-comparator search at each threshold, thresholds 1-7 for seq's calibration and CAL_CTRL's range for the register's |
 | prbs_gen, prbs_chk | PRBS7/9/11/15/23/31, Nyquist clock and 64 ones + 64 zeros. The checker never locks on an all-zero register |
 | eye_scan | a second decision at an offset threshold, counting disagreements with the main decision |
@@ -148,6 +151,11 @@ The front end (analog/rx_afe.sp) has the pins below.
 | trim (168) | in | 6 bits a comparator (ts sign, t4..t0 magnitude) from offset_cal |
 | q0..q27 | out | comparator decisions, slice k comparator j at q(7k+j-1), valid 90..300 ps after the slice's hold edge |
 | vdd, vss | | supply, 0.7 V +-5 % |
+
+In an ngspice deck that instantiates rx_afe, the supply node must be named otherwise than vdd
+(the lane and offset benches use vsup). The cells read the corner parameter vdd, and on
+rx_afe's instance line ngspice takes a node of that name for the parameter, which leaves the
+front end unpowered without an error.
 
 ### 2.2 Logic pins
 

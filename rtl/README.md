@@ -273,7 +273,7 @@ the field, not sign-extended on a read). Access: RW read/write, RO read-only, WP
 | 0x18 | TO_LOCK | RW | 0x00000100 | [23:0] to_lock (lock time-out, clk_core cycles) |
 | 0x1C | TAP_INIT0 | RW | 0x00000000 | [5:0] cm1_init s, [13:8] cp1_init s, [23:16] h1_init s |
 | 0x20 | TAP_INIT1 | RW | 0x00000040 | [9:0] level_init (unsigned, reset 64), [23:16] offset_init s |
-| 0x24 | LMS_CTRL | RW | 0x00001D01 | [0] lms_en (adaptation allowed), [1] lms_freeze (hold every tap), [5:4] lms_gear, [8] en_cm1, [9] en_cp1, [10] en_h1, [11] en_level, [12] en_offset |
+| 0x24 | LMS_CTRL | RW | 0x00001D01 | [0] lms_en (adaptation allowed), [1] lms_freeze (hold every tap), [5:4] lms_gear, [8] en_cm1, [9] en_cp1 (resets to 0: c+1 held at cp1_init), [10] en_h1, [11] en_level, [12] en_offset |
 | 0x28 | PRBS_CTRL | RW | 0x00000001 | [0] chk_en, [6:4] chk_sel, [8] gen_en, [14:12] gen_sel, [16] lpbk_en (near-end loopback: prbs_gen into the decoder input) |
 | 0x2C | SCAN_CTRL | RW | 0x00000000 | [11:0] scan_voff s (threshold offset, z units), [16] scan_side (0 ones' rail, 1 zeros' rail) |
 | 0x30 | SCAN_NBITS | RW | 0x00100000 | [31:0] scan_n_bits (symbols to compare) |
