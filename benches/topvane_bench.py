@@ -189,6 +189,7 @@ REF_STEP = "1p"
 REF_UI = 64
 REF_CTLE_MV = 2.0       # CTLE output, production against reference (G5)
 REF_HELD_MV = 1.0       # held values at the comparators' decision, and the code guard band (G5)
+REF_EXCLUDED_MAX = REF_UI // 4      # symbols the guard bands may take out of the code check (J1)
 # The cost gate, <= 3 CPU s a simulated UI at tt (F3, G1), is the row lane_cpu_per_ui of
 # signoff/topvane.toml, on lane_cpu_s_per_ui: a miss stands on the pending list with its figure.
 # Trip points of comparator j = 1..7 (mV, differential at the hold capacitor): nominal
@@ -632,8 +633,10 @@ def measured_trips(held, codes):
 def slice_brackets(held, codes, k):
     """Per slice and comparator, the interval (mV) that holds its trip point in a run: from the
     largest held value it called 0 to the smallest it called 1 ({(slice, j): (lo, hi)}; only where
-    both sides have decisions)."""
-    out = {}
+    both sides have decisions), and how far those ends cross ({(slice, j): mV}, 0 where they
+    don't).  Built from symbols outside the reference window: a wrong decision inside it would
+    otherwise be an end of its own bracket and excuse itself (J1)."""
+    out, cross = {}, {}
     for s_ in range(4):
         m = (k % 4) == s_
         for c in range(7):
@@ -641,7 +644,8 @@ def slice_brackets(held, codes, k):
             if len(z) and len(o):
                 a, b = z.max() * 1e3, o.min() * 1e3
                 out[(s_, c + 1)] = (min(a, b), max(a, b))
-    return out
+                cross[(s_, c + 1)] = max(0.0, a - b)
+    return out, cross
 
 
 def reference_check(prod, ref, i0, s_lo, t_best, t_s, vdd, trips_mv=None, brackets=None):
@@ -680,6 +684,9 @@ def reference_check(prod, ref, i0, s_lo, t_best, t_s, vdd, trips_mv=None, bracke
         failed.append(f"reference window: held values {held_err * 1e3:.2f} mV off 1 ps (G5)")
     if mism:
         failed.append(f"reference window: {mism} comparator decisions differ from 1 ps (G5)")
+    if excluded > REF_EXCLUDED_MAX:
+        failed.append(f"reference window: {excluded} of {REF_UI} symbols excluded from the code "
+                      f"comparison, over {REF_EXCLUDED_MAX} (J1)")
     return figs, failed
 
 
@@ -863,10 +870,16 @@ def lane(folder, segments=None, stream="full", corner="tt", jobs=None, step=None
         print(f"lane_trip_j{j}_mv = {mid:.2f}")
         print(f"lane_trip_j{j}_bracket_mv = {width:.2f}")
     k_all = np.arange(n_total)
-    run_brackets = slice_brackets(held_all, codes, k_all)
+    outside = (k_all < r_lo) | (k_all >= r_lo + REF_UI)
     brackets = None
     if trips_mv == "run":
-        brackets = run_brackets
+        brackets, crossed = slice_brackets(held_all[outside], codes[outside], k_all[outside])
+        worst = max(crossed.values(), default=0.0)
+        print(f"ref_bracket_cross_max_mv = {worst:.3f}")
+        if worst > REF_HELD_MV:
+            (s_, j), _ = max(crossed.items(), key=lambda kv: kv[1])
+            failed.append(f"slice {s_} comparator {j}: decisions {worst:.2f} mV apart on the "
+                          f"wrong side of each other outside the reference window (J1)")
         trips_mv = None
     print(f"ref_trip_points_measured = {len(trips_mv or brackets or {})}")
     rfigs, rfailed = reference_check(waves[rseg], ref, r_i0, r_lo, t_best, t_s, vdd, trips_mv,
@@ -1045,9 +1058,6 @@ def logic_on_codes(folder, model, codes, vic, cal_record_path, trips, offset_mv,
         return [f"the lane's bring-up failed: {str(e).splitlines()[0]}"]
     sent = np.asarray(vic[:n], dtype=int)
     failed = lane_replay.verdict(r, sent)
-    direct = direct_errors(r["bits"], sent, 0, lane_replay.LOCK_WORD)
-    if direct != r["errors_direct"]:
-        failed.append(f"two direct comparisons disagree: {direct} and {r['errors_direct']}")
     print(f"# lane seq: {r['seq_trace']} (state:first-last clk_core cycle)", file=sys.stderr)
     print(f"lane_handover_symbol = {h}")
     print(f"lane_model_symbols = {h + lane_replay.PRE}")
@@ -1067,22 +1077,10 @@ def logic_on_codes(folder, model, codes, vic, cal_record_path, trips, offset_mv,
     print(f"lane_locked_throughout = {r['locked_throughout']}")
     print(f"lane_relocks = {r['relocks']}")
     print(f"lane_latency_symbols = {r['latency_symbols']}")
-    print(f"lane_errors_direct = {direct}")
+    print(f"lane_errors_direct = {r['errors_direct']}")
     for f_ in failed:
         print(f"# lane logic: {f_}", file=sys.stderr)
     return failed
-
-
-def direct_errors(decisions, sent, latency, first):
-    """Errors of the decision stream against the sent symbols over the checked symbols.
-
-    decisions[i] is the decision on symbol i - latency; symbols before `first` are training.
-    A stream that is stuck, dead or out of step disagrees everywhere it should not.
-    """
-    d = np.asarray(decisions, dtype=int)
-    idx = np.arange(first + latency, len(d))
-    idx = idx[idx - latency < len(sent)]
-    return int((d[idx] != sent[idx - latency]).sum())
 
 
 def plot_eye(folder, kk, ctle, segs, t_best, vic):

@@ -300,10 +300,12 @@ def _run(image, run, stream, rec, h, sel, to_train, lms_ctrl, decisions):
 
 
 # ---- the verdict --------------------------------------------------------------------------------
-def direct_errors(r, sent):
+def direct_errors(decisions, sent, first=LOCK_WORD):
     """Errors of the decisions against the sent bits (sent[i] the bit of the transistors'
-    codes[i]) after the checker's lock word."""
-    return sum(int(d != int(sent[i])) for i, d in enumerate(r["bits"]) if i >= LOCK_WORD)
+    codes[i]) from symbol `first` on, the checker's lock word by default.  A stream that is
+    stuck, dead or out of step disagrees everywhere it should not."""
+    n = min(len(decisions), len(sent))
+    return sum(int(decisions[i]) != int(sent[i]) for i in range(first, n))
 
 
 def verdict(r, sent=None):
@@ -328,7 +330,7 @@ def verdict(r, sent=None):
     if sent is None:
         fails.append("no sent bits: the direct comparison (R5) did not run")
     else:
-        direct = direct_errors(r, sent)
+        direct = direct_errors(r["bits"], sent)
         r["errors_direct"] = direct
         if direct != r["errors"]:
             fails.append(f"the checker's {r['errors']} errors disagree with the direct "

@@ -13,6 +13,9 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import stimulus  # noqa: E402
 import topvane_bench as tb  # noqa: E402
 
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tb"))
+import lane_replay  # noqa: E402
+
 
 def sent(n=3200):
     return stimulus.prbs(7, n).astype(int)
@@ -20,12 +23,12 @@ def sent(n=3200):
 
 def test_direct_comparison_clean_stream_has_no_errors():
     s = sent()
-    assert tb.direct_errors(s.copy(), s, 0, 1024) == 0
+    assert lane_replay.direct_errors(s.copy(), s, 1024) == 0
 
 
 def test_direct_comparison_catches_a_stream_stuck_at_zero():
     s = sent()
-    errors = tb.direct_errors(np.zeros_like(s), s, 0, 1024)
+    errors = lane_replay.direct_errors(np.zeros_like(s), s, 1024)
     # PRBS7 is balanced: about half of the checked symbols are ones
     assert errors > 0.45 * (len(s) - 1024)
 
@@ -33,7 +36,7 @@ def test_direct_comparison_catches_a_stream_stuck_at_zero():
 def test_direct_comparison_catches_a_stream_one_symbol_late():
     s = sent()
     late = np.concatenate([[0], s[:-1]])
-    assert tb.direct_errors(late, s, 0, 1024) > 0.3 * (len(s) - 1024)
+    assert lane_replay.direct_errors(late, s, 1024) > 0.3 * (len(s) - 1024)
 
 
 def test_logic_without_a_calibration_record_fails(tmp_path):
@@ -223,8 +226,50 @@ def test_slice_brackets_guard_a_slice_whose_trip_point_is_off_nominal():
     figs, failed = tb.reference_check(prod, ref, i0, s_lo, t_best, t_s, 0.7,
                                       brackets={(1, 3): (-77.6, -72.3)})
     assert figs["ref_code_mismatches"] == 1
-    got = tb.slice_brackets(held, codes, k)
+    got, cross = tb.slice_brackets(held, codes, k)
     assert all(lo <= hi for lo, hi in got.values())
+    assert set(cross) == set(got)
+
+
+def test_a_wrong_decision_in_the_window_does_not_excuse_itself():
+    i0, s_lo, t_best, t_s = 0, 64, 290e-12, 22e-12
+    k_all = np.arange(512)
+    held = np.random.default_rng(7).uniform(-0.13, 0.13, len(k_all))
+    wrong = s_lo + 5
+    held[wrong] = -0.020            # 20 mV under comparator 4's trip point
+    trips = tb.trip_points_mv() * 1e-3
+    codes = (held[:, None] > trips[None, :]).astype(int)
+    prod_codes = codes.copy()
+    prod_codes[wrong, 3] = 1
+    win = (k_all >= s_lo) & (k_all < s_lo + tb.REF_UI)
+    ref = fake_wave(held[win], codes[win], k_all[win], i0, t_best, t_s)
+    prod = fake_wave(held[win], prod_codes[win], k_all[win], i0, t_best, t_s)
+
+    # brackets from every symbol: the wrong decision is an end of its own bracket
+    every, cross = tb.slice_brackets(held, prod_codes, k_all)
+    assert cross[(wrong % 4, 4)] > 15
+    figs, _ = tb.reference_check(prod, ref, i0, s_lo, t_best, t_s, 0.7, brackets=every)
+    assert figs["ref_code_mismatches"] == 0
+
+    # brackets from the symbols outside the window see it
+    out = ~win
+    outside, cross = tb.slice_brackets(held[out], prod_codes[out], k_all[out])
+    assert max(cross.values()) == 0
+    figs, failed = tb.reference_check(prod, ref, i0, s_lo, t_best, t_s, 0.7, brackets=outside)
+    assert figs["ref_code_mismatches"] == 1 and failed
+
+
+def test_guard_bands_that_exclude_most_of_the_window_fail():
+    i0, s_lo, t_best, t_s = 0, 64, 290e-12, 22e-12
+    k = np.arange(s_lo, s_lo + tb.REF_UI)
+    held = np.linspace(-0.1, 0.1, len(k))
+    trips = tb.trip_points_mv() * 1e-3
+    codes = (held[:, None] > trips[None, :]).astype(int)
+    wave = fake_wave(held, codes, k, i0, t_best, t_s)
+    wide = {(s_, j): (-200.0, 200.0) for s_ in range(4) for j in range(1, 8)}
+    figs, failed = tb.reference_check(wave, wave, i0, s_lo, t_best, t_s, 0.7, brackets=wide)
+    assert figs["ref_excluded_decisions"] == tb.REF_UI
+    assert any("excluded" in f for f in failed)
 
 
 def test_model_stream_runs_into_the_lanes_symbol_zero_at_the_handover():
