@@ -95,9 +95,21 @@ def corner_info():
 WIRE1_ONLY = {"slice_r1", "cal_levels"}
 
 
-def blocks(folder):
+# The decks the link model reads (model/topvane/bench.py, FrontEnd), and the decks behind the
+# other figures that a row of the blocks bench judges
+MODEL_DECKS = {"ctle_ac", "return_loss", "th_ts", "th_bw", "ctle_noise", "adc_thresholds"}
+FIGURE_DECKS = {"ctle_peaking_db": {"ctle_ac"}, "return_loss_db": {"return_loss"},
+                "resolve_ps": {"comp_resolve", "slice_resolve"},
+                "adc_threshold_error_mv": {"adc_thresholds"}}
+
+
+def blocks(folder, only=None):
+    """Every block deck, then the link model; only: the names of a subset of decks (the model
+    runs when they hold all of MODEL_DECKS).  Returns (failed, {figure: value})."""
     wire = corner_info()["wire"]
     decks = [(d, lv, need) for d, lv, need in BLOCK_DECKS if wire == 1 or d not in WIRE1_ONLY]
+    if only is not None:
+        decks = [x for x in decks if x[0] in only]
     if wire != 1:
         print(f"# blocks: wire = {wire:g}: decks {', '.join(sorted(WIRE1_ONLY))} not run "
               "(no *_wire2 row reads them)", file=sys.stderr)
@@ -118,13 +130,15 @@ def blocks(folder):
         if "resolve_ps" in comp and "slice_resolve_ps" in results["slice_resolve"]:
             comp["comp_resolve_ps"] = comp["resolve_ps"]
             comp["resolve_ps"] = max(comp["resolve_ps"], results["slice_resolve"]["slice_resolve_ps"])
-    seen = set()
+    seen, printed = set(), {}
     for d, _, need in decks:
         if d not in results:
             continue
         for k, v in results[d].items():
             # a name another deck printed already keeps its first meaning; this one is prefixed
-            print(f"{k if k not in seen else d + '_' + k} = {v:.6g}")
+            name = k if k not in seen else d + '_' + k
+            print(f"{name} = {v:.6g}")
+            printed[name] = v
             seen.add(k)
         for k in need:
             if k not in results[d]:
@@ -133,13 +147,49 @@ def blocks(folder):
     for d, c in cpu.items():      # each deck's ngspice CPU seconds (the bench's cost, by deck)
         print(f"cpu_s_{d} = {c:.1f}")
     # the link model on this run's block figures (model/topvane/bench.py); a failure fails the bench
+    if only is not None and not MODEL_DECKS <= set(only):
+        return failed, printed
     try:
         for k, v in model_bench().blocks_figures(results, folder, corner_info()).items():
             print(f"{k} = {v:.6g}")
+            printed[k] = v
     except Exception as e:
         failed.append("link model")
         print(f"# link model failed: {e!r}", file=sys.stderr)
-    return failed
+    return failed, printed
+
+
+def limits_row(name):
+    """A row of the blocks bench in the locked limits, by name."""
+    import tomllib
+    with open(os.path.join(ROOT, "signoff/topvane.limits.toml"), "rb") as f:
+        rows = [r for r in tomllib.load(f).get("spec", []) if r["name"] == name]
+    if not rows or not rows[0]["figure"].startswith("blocks."):
+        raise SystemExit(f"no row {name} of the blocks bench in signoff/topvane.limits.toml")
+    row = rows[0]
+    if set(row.get("at", {})) - {"wire"} or isinstance(row.get("at", {}).get("wire"), list):
+        raise SystemExit(f"row {name}: only one wire load is run here (at = {row['at']})")
+    return row
+
+
+def row_decks(row):
+    """The decks behind a row's figure: its own deck, or the link model's."""
+    return FIGURE_DECKS.get(row["figure"].split(".", 1)[1], MODEL_DECKS)
+
+
+def judge_row(row, figs):
+    """The row's bound on this run's figure; prints the verdict and returns True when it holds."""
+    figure = row["figure"].split(".", 1)[1]
+    value = figs.get(figure)
+    if value is None:
+        print(f"row {row['name']} missed: {figure} was not printed")
+        return False
+    lo, hi = row.get("min"), row.get("max")
+    held = value == value and (lo is None or value >= lo) and (hi is None or value <= hi)
+    bound = " and ".join(f"{w} {b:g}" for w, b in (("min", lo), ("max", hi)) if b is not None)
+    print(f"row {row['name']} {'held' if held else 'missed'}: {figure} = {value:.4g} "
+          f"{row.get('unit', '')}, {bound} (signoff/topvane.limits.toml)")
+    return held
 
 
 # ---- lane ---------------------------------------------------------------------------------
@@ -1126,6 +1176,9 @@ def main():
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     ap.add_argument("--wire", type=float)
     ap.add_argument("--dir", help="run folder when standalone (default build/bench/MODE_CORNER)")
+    ap.add_argument("--row", help="blocks: only the decks behind this row of the locked limits "
+                                  "(and the link model for its figures), then the row's bound on "
+                                  "its figure at the corner; a miss exits non-zero")
     ap.add_argument("--seeds", help="offset: comma-separated seed names (default: CI's dies at "
                                     "the corner, offset_bench.SEEDS_BY_PROCESS; more run once "
                                     "outside CI)")
@@ -1151,10 +1204,18 @@ def main():
                     help="lane: the CTLE's input pair and its offset loop's OTA pair each at "
                          "+3 sigma of their pair offset, on top of the die (second review, case 1)")
     a = ap.parse_args()
+    row = None
+    if a.row:
+        if a.mode != "blocks":
+            ap.error("--row is a blocks option")
+        row = limits_row(a.row)
+        if a.wire is None:
+            a.wire = row.get("at", {}).get("wire")
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         folder = os.path.abspath(a.dir or os.path.join(
-            ROOT, "build/bench", f"{a.mode}_{a.corner}" + (f"_wire{a.wire:g}" if a.wire else "")))
+            ROOT, "build/bench", f"{a.mode}_" + (f"{a.row}_" if a.row else "") + a.corner
+            + (f"_wire{a.wire:g}" if a.wire else "")))
         spice.standalone_context(folder, a.corner, a.wire)
     os.makedirs(folder, exist_ok=True)
     t0 = time.time()
@@ -1169,7 +1230,9 @@ def main():
               "--corner and --wire run it", file=sys.stderr)
         failed = []
     elif a.mode == "blocks":
-        failed = blocks(folder)
+        failed, figs = blocks(folder, row_decks(row) if row else None)
+        if row and not failed and not judge_row(row, figs):
+            failed = [f"row {row['name']}"]
     elif a.mode == "offset":
         import offset_bench
         if os.environ.get("SIGNOFF_DIR") and a.corner not in offset_bench.SIGNOFF_CORNERS:

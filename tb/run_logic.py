@@ -21,7 +21,7 @@ Builds go to build/logic/<unit>/ in the tree, or under $TOPVANE_BUILD when it is
 replay's own builds follow it too); never to a shared folder.
 
 Usage: tb/run_logic.py [--tests DIR] [--build DIR] [--listed FILE] [--bench] [unit ...]
-       (default: every unit)
+       (default: every unit; unit.test runs that one test case of the unit alone)
   --tests DIR  take the test modules test_<unit>.py from DIR instead of tb/ (the helpers
                drive.py, models.py and lane_replay.py still come from tb/)
   --listed FILE  the listed misses (default tb/listed_misses)
@@ -191,10 +191,20 @@ def all_failed(names, why):
     return [(n, False, why) for n in names] or [("(module)", False, why)]
 
 
-def run_cocotb(unit, tests_dir, build_root):
+def one_case(names, case, module):
+    """The declared tests to judge: all of them, or the one case asked for (which must be
+    declared)."""
+    if case is None:
+        return names, None
+    if case not in names:
+        return [], [(case, False, f"no test {case} declared in {module}")]
+    return [case], None
+
+
+def run_cocotb(unit, tests_dir, build_root, case=None):
     """Build and run one unit's cocotb tests (test_<unit>.py on the top module TOPS[unit], or
-    the module of its name); returns [(name, ok, note)]. The tests find their build folder in
-    $TOPVANE_UNIT_BUILD (for files they write)."""
+    the module of its name), or its one test case; returns [(name, ok, note)]. The tests find
+    their build folder in $TOPVANE_UNIT_BUILD (for files they write)."""
     from cocotb_tools.runner import get_runner
 
     top = TOPS.get(unit, unit)
@@ -205,13 +215,16 @@ def run_cocotb(unit, tests_dir, build_root):
     log = bdir / "run.log"
     results = bdir / "results.xml"
     names = fresh_build(module, "cocotb", bdir, (results, log))
+    names, missing = one_case(names, case, module)
+    if missing:
+        return missing
     path = tests_pythonpath(tests_dir, os.environ.get("PYTHONPATH"))
     try:
         r = get_runner("icarus")
         r.build(sources=[RTL / f"{m}.sv" for m in UNITS[unit]], hdl_toplevel=top, build_dir=bdir,
                 timescale=("1ps", "1fs"), always=True, log_file=bdir / "build.log")
         r.test(hdl_toplevel=top, test_module=f"test_{unit}", test_dir=tests_dir, build_dir=bdir,
-               results_xml=str(results), seed=12345, log_file=log,
+               results_xml=str(results), seed=12345, log_file=log, testcase=case,
                extra_env={"PYTHONPATH": path, "TOPVANE_UNIT_BUILD": str(bdir)})
     except (Exception, SystemExit) as e:  # cocotb's runner exits on a simulator failure
         # a build or simulator failure: every declared test is a failure
@@ -228,19 +241,24 @@ def run_cocotb(unit, tests_dir, build_root):
     return rows
 
 
-def run_pytest(unit, tests_dir, build_root):
-    """A plain pytest module (the lane replay tests), counted from its --junitxml file."""
+def run_pytest(unit, tests_dir, build_root, case=None):
+    """A plain pytest module (the lane replay tests), or its one test case, counted from its
+    --junitxml file."""
     module = tests_dir / f"test_{unit}.py"
     if not module.exists():
         return [("(module)", False, f"no test module {module}")]
     bdir = build_root / f"{unit}_tests"
     results = bdir / "results.xml"
     names = fresh_build(module, "pytest", bdir, (results,))
+    names, missing = one_case(names, case, module)
+    if missing:
+        return missing
     env = dict(os.environ)
     env["PYTHONPATH"] = tests_pythonpath(tests_dir, env.get("PYTHONPATH"))
     env["TOPVANE_BUILD"] = str(build_root)       # lane_replay builds under the same root
     cmd = [sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "-o", "addopts=",
-           f"--rootdir={tests_dir}", f"--junitxml={results}", str(module)]
+           f"--rootdir={tests_dir}", f"--junitxml={results}",
+           str(module) + (f"::{case}" if case else "")]
     p = subprocess.run(cmd, capture_output=True, text=True, env=env, cwd=str(bdir))
     (bdir / "run.log").write_text(p.stdout + p.stderr)
     if not results.exists():
@@ -266,9 +284,10 @@ def read_listed(path):
     return listed
 
 
-def apply_listed(unit, rows, listed):
+def apply_listed(unit, rows, listed, case=None):
     """Rows [(name, status, note)] with status PASS, FAIL or MISS: a listed failure is a MISS;
-    a listed case that passed, or that has no row, is a FAIL."""
+    a listed case that passed, or that has no row, is a FAIL (of a run of one case, only that
+    case)."""
     out = []
     for name, ok, note in rows:
         key = f"{unit}.{name}"
@@ -281,14 +300,15 @@ def apply_listed(unit, rows, listed):
     names = {n for n, _, _ in rows}
     for key, pending in listed.items():
         u, name = key.split(".")
-        if u == unit and name not in names:
+        if u == unit and name not in names and case in (None, name):
             out.append((name, "FAIL", f"listed as a miss ({pending}) but did not run"))
     return out
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
-    ap.add_argument("units", nargs="*", help=f"any of {', '.join(list(UNITS) + list(PYTEST_UNITS))}")
+    ap.add_argument("units", nargs="*", help=f"any of {', '.join(list(UNITS) + list(PYTEST_UNITS))}"
+                                             ", or unit.test for one test case")
     ap.add_argument("--tests", type=Path, default=TB, help="folder of the test modules")
     ap.add_argument("--build", type=Path, default=None, help="build root (default build/logic)")
     ap.add_argument("--listed", type=Path, default=LISTED, help="the listed misses")
@@ -310,17 +330,19 @@ def main(argv=None):
     results = []
     # Under pytest (tests/test_run_logic.py) cocotb's runner would judge and exit by itself.
     os.environ.pop("PYTEST_CURRENT_TEST", None)
-    for unit in want:
+    for item in want:
+        unit, _, case = item.partition(".")
+        case = case or None
         try:
             if unit in UNITS:
-                rows = run_cocotb(unit, tests_dir, build_root)
+                rows = run_cocotb(unit, tests_dir, build_root, case)
             elif unit in PYTEST_UNITS:
-                rows = run_pytest(unit, tests_dir, build_root)
+                rows = run_pytest(unit, tests_dir, build_root, case)
             else:
                 rows = [("(unit)", False, f"no such unit {unit!r}")]
         except (Exception, SystemExit) as e:
             rows = [("(runner)", False, f"{type(e).__name__}: {e}")]
-        rows = apply_listed(unit, rows, listed)
+        rows = apply_listed(unit, rows, listed, case)
         for name, status, note in rows:
             if status != "MISS":
                 print(f"{status}  {unit}.{name}" + (f"  {note}" if note else ""), flush=True)

@@ -257,3 +257,20 @@ def test_every_listed_miss_stands_on_the_pending_list():
     for case, key in run_logic.read_listed(run_logic.LISTED).items():
         assert key in keys, f"{case}: no row {key} in signoff/pending"
         assert ":" not in key
+
+
+def test_one_case_runs_alone(planted):
+    """unit.test runs that case alone: the other declared tests are not judged, a failing case
+    fails the run, and a case that is not declared is a failure."""
+    _, _, tests = planted
+    d = scratch()
+    for case, ok in (("test_zeros_never_lock", True), ("test_planted_failure", False),
+                     ("test_not_declared", False)):
+        r = subprocess.run([sys.executable, str(ROOT / "tb" / "run_logic.py"), "--tests", str(tests),
+                            "--build", str(d / case), f"prbs_chk.{case}"],
+                           capture_output=True, text=True, cwd=str(ROOT))
+        lines = r.stdout.strip().splitlines()
+        assert "tests = 1" in lines, r.stdout
+        assert lines[-1] == ("1 passed, 0 failed" if ok else "0 passed, 1 failed"), r.stdout
+        assert re.search(rf"^{'PASS' if ok else 'FAIL'}  prbs_chk\.{case}\b", r.stdout, re.M)
+        assert (r.returncode == 0) == ok
