@@ -741,16 +741,32 @@ rtl/README.md are placed but not routed.
 
 ### 4.4 Planted faults
 
-Four planted faults are planned, each a slip that a designer could make, applied as a patch to
-a copy whose first lines say that it is a deliberate test bug. None is built yet, and
-signoff/topvane.toml holds no fault entry (signoff/pending: faults).
+Three of the four planned faults are built. Each is a slip that a designer could make, held as a
+patch under tests/faults/ whose first lines say that it is a deliberate test bug, and the sign-off
+run plants it in a copy of the project. Each is caught by a short command of its own at tt,
+because a fault that names a row would rerun that row's whole bench at every corner.
+`benches/topvane_bench.py blocks --row ROW` runs only the decks behind the row (for eye_width the
+six decks that the link model reads, then the model) and judges the row's bound as the locked
+limits give it. `tb/run_logic.py unit.test` runs one cocotb test case.
 
-| Fault | Where | Caught by |
-|---|---|---|
-| 1 | a circuit: vcm_lad moved in mission | adc_thresholds, with comparators 1 and 7 shifted (design review R2) |
-| 2 | a circuit whose slip reaches the link model through the block figures it reads, so that a model row moves and not only a transistor row | eye_width |
-| 3 | the logic | logic_failures, and the lane's direct comparison for a patch that forces q low (design review R5) |
-| 4 | the layout, which on this kit is the routed logic's, for example a flow script that skips hold repair | flow_hold_slack |
+The table below lists the faults. The figures and CPU seconds come from standalone runs of each
+command on the tree of c78c530, with the patch applied to a copy and on the clean tree.
+
+| Fault | What it plants | Command | What catches it | CPU s, fault / clean |
+|---|---|---|---|---|
+| ctle_cs_tenfold | the CTLE's stage-1 degeneration capacitor at 1850 fF for 185 fF (fitted zero 0.142 GHz for 1.40) | `blocks --row eye_width --corner tt` | eye_width_ui = 0 UI against its minimum of 0.30 (clean 0.348) | 192 / 217 |
+| vcm_lad_low | the vcm_lad replica's follower at 15 fins for 20, so vcm_lad sits 20.0 mV low in mission (208.7 mV for 228.7 mV) | `blocks --row adc_thresholds --corner tt` | adc_threshold_error_mv = 7.25 mV against its maximum of 6 (clean 3.25), thresholds 1 and 7 moved 4 mV inward | 167 / 175 |
+| prbs_chk_zero_lock | the checker locking on an all-zero word (design review R5) | `tb/run_logic.py prbs_chk.test_zeros_never_lock` | the test fails on the first zero word, which locks | 1.7 / 1.8 |
+| layout | the flow script skipping every hold repair | comes with the flow | flow_hold_slack | |
+
+The direction of the vcm_lad move matters. With the replica's sink at 8 fins for 11, vcm_lad sits
+19.3 mV high and adc_threshold_error_mv falls to 1.25 mV (thresholds 1 and 7 at -88.75 and
+88.75 mV), so the row holds and that move would not be caught. With the sink at 15 fins, 21.7 mV
+low, the error is 7.75 mV. The planted fault is therefore the downward move of 20 mV.
+
+`signoff run signoff/topvane.toml --only faults -j 2` at c78c530 planted the three faults in
+copies of the project and ran each command with and without its fault. All three were caught in
+481 s of wall time (902 CPU s, the copies included), with the same figures as the table.
 
 ### 4.5 Open rows and parts
 
@@ -775,7 +791,7 @@ prints it. After the CI run at 0913272 it stands as follows.
 | netlist_parasitics | wire loads on every net, diffusion capacitance, next-stage loads in the block decks and real clock drivers are built on a branch, not merged (resolve at ss with doubled wires 65.6 ps) |
 | review_H4, review_H5, review_H11 | the ladder and CM-loop resize (on a branch, th_bw fails at ff), the CM loops under cal_ref's level and ff in CI are open |
 | corners | the lane and the offset bench at tt and ss in CI, ff outside it, the PDK's whole grid not built |
-| faults | no planted fault is built |
+| faults | three planted faults are built and caught at tt by their own commands, the layout fault comes with the flow |
 | budget_margin | the vertical budget's 10 mV margin is not met at any corner |
 | xtalk_eye_loss, reach_20db | stretch rows missed |
 | afe_area, logic_area | not built |
