@@ -145,6 +145,7 @@ def blocks(folder):
 # ---- lane ---------------------------------------------------------------------------------
 import numpy as np  # noqa: E402
 import stimulus  # noqa: E402
+import ami_eye  # noqa: E402
 
 UI = stimulus.UI
 # The transistors' stream: the checker's lock word and 2048 checked bits (16 periods of PRBS7
@@ -709,6 +710,33 @@ def eye_r12(v, vic, kk):
     return min(eyes)
 
 
+def ami_lane_eye(folder, model, bits, trips, symbols):
+    """The ADC-input eye (R12) through the IBIS-AMI model: the library built into folder, a
+    .ami file with this run's front end and thresholds, the T&H pole off (K3), the returned
+    impulse matrix convolved with the lane's three streams (aggressors in phase, as the lane's
+    transmitters), at the best of 63 instants 1 ps apart."""
+    lib = ami_eye.build(folder)
+    ami = ami_eye.write_ami(os.path.join(folder, "lane.ami"),
+                            ami_eye.run_values(model.fe, model.best_s, trips, th_pole=False))
+    cols, dt = ami_eye.columns(model.fe)
+    out, msg = ami_eye.init(lib, ami, cols, dt, UI)
+    print(f"# lane: {msg}", file=sys.stderr)
+    p = ami_eye.pulses(out, dt, UI, model_tx().VPPD_V)
+    kk = np.arange(*symbols)
+    vic = bits[0][LEAD:].astype(int)
+    taus = model.best_s + np.arange(-31, 32, 1.0) * 1e-12
+    v = ami_eye.samples(p, dt, UI, bits, taus, LEAD + kk)
+    eyes = [eye_r12(v[i], vic, kk) for i in range(len(taus))]
+    i = int(np.argmax(eyes))
+    return {"eye_height_mv": eyes[i] * 1e3, "eye_best_instant_ps": taus[i] * 1e12}
+
+
+def model_tx():
+    model_bench()
+    from topvane import tx
+    return tx
+
+
 def crosstalk_split(v, kk, symbols):
     """Least squares of the ADC-input samples v (at symbols kk) on the victim's and both
     aggressors' symbols (+-1) at the offsets VICTIM_TAPS / AGGRESSOR_TAPS, and a constant:
@@ -927,6 +955,18 @@ def lane(folder, segments=None, stream="full", corner="tt", jobs=None, step=None
         print(f"{name} = {meye[k_]:.2f}")
     model_err = 100 * abs(meye["eye_height_mv"] - eye * 1e3) / (eye * 1e3)
     print(f"model_eye_error_pct = {model_err:.2f}")
+    t0 = time.process_time()
+    try:
+        trips = model_trip_points(held_all, codes, k_all)
+        aeye = ami_lane_eye(os.path.join(folder, "ami"), model, bits, trips, (LOCK_WORD, n_total))
+        ami_err = ami_eye.error_pct(aeye["eye_height_mv"], eye * 1e3)
+        print(f"ami_eye_height_mv = {aeye['eye_height_mv']:.2f}")
+        print(f"ami_eye_best_instant_ps = {aeye['eye_best_instant_ps']:.2f}")
+        print(f"ami_eye_error_pct = {ami_err:.2f}")
+    except Exception as e:
+        print(f"# lane: the IBIS-AMI model's eye failed: {e}", file=sys.stderr)
+        failed.append(f"IBIS-AMI model: {str(e).splitlines()[0]}")
+    cpu["ami"] = time.process_time() - t0
     v_alone, h_agg = crosstalk_split(vbest, kk, (bits[0][LEAD:], bits[1][LEAD:], bits[2][LEAD:]))
     eye_alone = eye_r12(v_alone, vic, kk)
     print(f"eye_victim_alone_mv = {eye_alone * 1e3:.2f}")
