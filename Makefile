@@ -5,7 +5,7 @@ PY      := .venv/bin/python
 CONFIG  := signoff/topvane.toml
 export TMPDIR ?= /tmp
 
-.PHONY: setup lane lane-ff lane-wire2 lane-split offset-dies test pytest logic signoff channel clean
+.PHONY: setup ami lane lane-ff lane-wire2 lane-split offset-dies test pytest logic signoff channel clean
 
 setup: .venv/.stamp
 .venv/.stamp: requirements.txt
@@ -16,6 +16,11 @@ setup: .venv/.stamp
 # The SPICE ladders are generated from the channel's RLGC description (committed, with it).
 channel: setup
 	$(PY) channel/gen_ladder.py
+
+# The IBIS-AMI kit for board and package users: topvane.ibs, topvane_rx.ami and the library in
+# ami/build.
+ami:
+	$(MAKE) -C ami
 
 lane: setup
 	$(PY) benches/topvane_bench.py lane --corner tt --dir build/lane_tt
