@@ -11,22 +11,22 @@
             (Description "one bit a symbol"))
     )
     (Model_Specific
-        (ctle_dc_gain (Usage In) (Type Float) (Value 0.6851)
-            (Description "CTLE DC gain, V/V, from the corner's pole-zero fit"))
-        (ctle_zeros_ghz (Usage In) (Type String) (Value "1.397")
+        (ctle_dc_gain (Usage In) (Type Float) (Corner 0.685061 0.681952 0.721617)
+            (Description "CTLE DC gain, V/V, of the corner's pole-zero fit (typ tt, slow ss, fast ff)"))
+        (ctle_zeros_ghz (Usage In) (Type String) (Corner "1.39741" "1.36129" "1.65603")
             (Description "CTLE zeros, GHz, space separated"))
-        (ctle_poles_ghz (Usage In) (Type String) (Value "8.953 23.86 62.77")
+        (ctle_poles_ghz (Usage In) (Type String) (Corner "8.95261 23.8641 62.7736" "6.50607 20.6759 52.6033" "12.5567 27.9554 78.208")
             (Description "CTLE poles, GHz, space separated"))
-        (ctle_delay_ps (Usage In) (Type Float) (Value 0.213)
+        (ctle_delay_ps (Usage In) (Type Float) (Corner 0.213264 0.153565 0.253453)
             (Description "excess delay of the fit, ps"))
         (th_pole (Usage In) (Type Boolean) (Value True)
             (Description "the T&H's track pole: True gives the hold node, False the ADC input"))
-        (th_bw_ghz (Usage In) (Type Float) (Value 48.93)
+        (th_bw_ghz (Usage In) (Type Float) (Corner 48.8251 30.8946 75.6911)
             (Description "T&H track bandwidth, GHz"))
-        (t_s_ps (Usage In) (Type Float) (Value 22.42)
+        (t_s_ps (Usage In) (Type Float) (Corner 22.4204 28.8893 18.0868)
             (Description "T&H sampling instant after the phase's falling edge, ps"))
-        (sample_instant_ps (Usage In) (Type Float) (Value 0.0)
-            (Description "sampling instant from a bit's start, ps, taken modulo one UI"))
+        (sample_instant_ps (Usage In) (Type Float) (Corner 288.01 293.739 283.806)
+            (Description "sampling instant at the ADC input from a bit's start, ps, taken modulo one UI"))
         (thresholds_mv (Usage In) (Type String) (Value "-90 -60 -30 0 30 60 90")
             (Description "trip points of comparators 1 to 7, mV, or 28 of them slice by slice"))
         (cm1_init (Usage In) (Type Integer) (Range 0 -32 31)

@@ -52,14 +52,15 @@ def run_values(fe, best_s, trips_mv, th_pole=False):
 
 
 def write_ami(path, values, template=AMI_FILE):
-    """A copy of the .ami file with the Value of each named In parameter replaced."""
+    """A copy of the .ami file with each named In parameter set to one Value (a Corner
+    parameter's three values give way to this run's)."""
     text = open(template).read()
     for name, value in values.items():
-        pat = re.compile(r"(\(" + re.escape(name) + r"\s+\(Usage In\)\s+\(Type \w+\)\s+\(Value )"
-                         r"(\"[^\"]*\"|[^)\s]+)(\))")
-        text, n = pat.subn(lambda m: m.group(1) + value + m.group(3), text)
+        pat = re.compile(r"(\(" + re.escape(name) + r"\s+\(Usage In\)\s+\(Type \w+\)\s+)"
+                         r"\((?:Value|Corner)(?:\s+(?:\"[^\"]*\"|[^()\s\"]+))+\)")
+        text, n = pat.subn(lambda m: m.group(1) + f"(Value {value})", text)
         if n != 1:
-            raise AmiError(f"{template}: no Value-format In parameter {name}")
+            raise AmiError(f"{template}: no In parameter {name} of format Value or Corner")
     with open(path, "w") as f:
         f.write(text)
     return path

@@ -303,3 +303,22 @@ def test_ibs_c_comp_and_library():
     assert model.c_comp[0] == pytest.approx(pad + bench.STATED_CTLE_CIN_FF * 1e-15, abs=0.1e-15)
     assert model._zin == pytest.approx(50.0)
     assert (ibs.dll_file, ibs.ami_file) == ("topvane_rx.so", "topvane_rx.ami")
+
+
+def test_corners_and_run_values(tmp_path):
+    conf = AMIParamConfigurator(open(ami_eye.AMI_FILE).read())
+    gains = {}
+    for corner in ("typ", "min", "max"):
+        conf.sim_corner = corner
+        gains[corner] = conf.input_ami_params["ctle_dc_gain"]
+    assert len(set(gains.values())) == 3
+    fe = bench.stated_front_end()
+    trips = np.tile((np.arange(1, 8) - 4) * 30.0, (4, 1))
+    path = ami_eye.write_ami(tmp_path / "run.ami", ami_eye.run_values(fe, 290e-12, trips))
+    run = AMIParamConfigurator(open(path).read())
+    for corner in ("typ", "min", "max"):
+        run.sim_corner = corner
+        p = run.input_ami_params
+        assert p["ctle_dc_gain"] == pytest.approx(fe.ctle.k, rel=1e-5)
+        assert p["sample_instant_ps"] == pytest.approx(290.0)
+        assert p["th_pole"] is False

@@ -176,6 +176,77 @@ section "Register block".
 | trim[167:0], cal, cal_thr[2:0] | out | to the front end, comparator i = 7k + j - 1 at trim[6i+5:6i] |
 | chk_locked, chk_errors, chk_bits, chk_relocks | out | the PRBS checker's lock and counts |
 
+### 2.3 IBIS-AMI model
+
+Board and package teams see the receiver as an IBIS 7.0 model with an AMI library in ami/.
+`make ami` builds the library with g++ -O2 -fPIC -shared and places it in ami/build beside
+copies of the two text files, so that a host can load the three from one folder. The files are
+listed below.
+
+| File | Contents |
+|---|---|
+| topvane.ibs | component topvane, pins rxp and rxn as one differential pin, [Model] topvane_rx (Model_type Input) with C_comp, the termination and an [Algorithmic Model] naming the two files below |
+| topvane_rx.ami | reserved parameters (AMI_Version 7.0, Init_Returns_Impulse True, GetWave_Exists True, Modulation NRZ) and the parameters of the table below |
+| topvane_rx.so | AMI_Init, AMI_GetWave and AMI_Close, built from topvane_rx.cpp |
+
+C_comp is what each pad carries in the lane: pad and ESD (150 fF) and the pad net's wire (15 fF),
+both scaled by the corner's cscale, and the CTLE's input from the return_loss deck. The
+termination, 50 ohm x rterm to vtt = 5/7 vdd, is written as clamp tables of 70 ohm to ground and
+175 ohm to the supply (77 / 192.5 ohm at ss, 63 / 157.5 ohm at ff). The user's channel must carry
+the package and everything up to the pads, and the library adds nothing analog there.
+
+AMI_Init applies the front end's linear response to every column of the impulse matrix, the
+aggressors' columns included. That response is the CTLE's pole-zero fit with its excess delay
+and, when th_pole is True, the T&H's track pole with the pole's own delay removed, since t_s is
+measured on a ramp (model/topvane/th.py). th_pole True returns the hold node and is the default
+for users. The lane compares at the ADC input, so its row is judged with th_pole False (design
+review K3). AMI_GetWave runs the same front end as a state-space recursion carried across calls,
+exact for an input that is linear between samples. It samples the result once a UI at
+sample_instant_ps modulo one UI, quantises each sample on the trip points (seven, or 28 taken
+slice by slice from the first symbol), and runs rx_core's FFE, DFE and sign-sign LMS, error
+slicer dither included, word by word with rx_core's pipeline. Each symbol's equalised sample
+z_k x 0.9375 mV is held in the output wave for one UI, starting 72 UI after its sampling
+instant, and clock_times hold those starts. The adapted taps return in AMI_parameters_out as
+cm1, cp1, h1, level and offset.
+
+The model has no CDR, so the sampling phase is a parameter. It models no noise (CTLE, kT/C,
+comparators, clock jitter), no comparator metastability or offset beyond the trip points given,
+no supply or bias variation, no offset loop and no large-signal compression of the CTLE.
+
+The parameters are listed below. The front-end values are in Corner form, so the host's typ,
+slow and fast corners select tt, ss and ff. They were printed by `python3 ami/corner_values.py
+tt ss ff` at commit COMMIT (the lane's phase decks and its link model at each corner, about
+20 CPU s a corner). A lane run writes its own values into a copy of the file (section 4.2).
+
+| Parameter | Typ (tt) | Slow (ss) | Fast (ff) | Meaning |
+|---|---|---|---|---|
+| ctle_dc_gain | 0.685061 | 0.681952 | 0.721617 | CTLE DC gain (V/V) |
+| ctle_zeros_ghz | 1.39741 | 1.36129 | 1.65603 | CTLE zeros |
+| ctle_poles_ghz | 8.95261 23.8641 62.7736 | 6.50607 20.6759 52.6033 | 12.5567 27.9554 78.208 | CTLE poles |
+| ctle_delay_ps | 0.213264 | 0.153565 | 0.253453 | the fit's excess delay |
+| th_bw_ghz | 48.8251 | 30.8946 | 75.6911 | T&H track bandwidth |
+| t_s_ps | 22.4204 | 28.8893 | 18.0868 | T&H sampling instant after the phase's falling edge |
+| sample_instant_ps | 288.01 | 293.739 | 283.806 | the link model's best held instant from a bit's start, through the 16 dB channel |
+| C_comp (topvane.ibs) | 174.7 fF | 190.4 fF | 159.4 fF | pad, ESD, wire and CTLE input |
+| th_pole | True | | | the T&H's track pole |
+| thresholds_mv | -90 -60 -30 0 30 60 90 | | | trip points of comparators 1 to 7 at the ADC input |
+| cm1_init, cp1_init, h1_init, level_init, offset_init | 0, 0, 0, 64, 0 | | | initial taps, as TAP_INIT0 and TAP_INIT1 after reset |
+| adapt | True | | | sign-sign LMS on |
+| adapt_taps | 29 | | | taps that adapt, bit 0 cm1 to bit 4 offset (29 is LMS_CTRL's reset: all but cp1) |
+| gear | 0 | | | LMS step of 2^-(6 + 2 gear) of a tap's LSB (rx_core trains at 0, then 2, and runs at 3) |
+
+AMI_Init takes a parameter string and never a file. A string that lacks a parameter, names an
+unknown one, gives one twice or cannot be read makes AMI_Init return 0 with a message that starts
+"topvane_rx: AMI_Init refused" and leaves the impulse matrix as it was. No parameter has a
+default inside the library. PyIBIS-AMI 10.1.0 drops AMI_Init's return value, so a caller through
+it reads the message.
+
+The model was loaded through PyIBIS-AMI here (the lane bench and tests/test_ami.py) and was not
+run in PyBERT. In PyBERT the receiver would be chosen from ami/build/topvane.ibs with its AMI
+model enabled, PyBERT's own receiver CTLE and DFE turned off so that nothing is applied twice,
+its corner set to typ, slow or fast, and sample_instant_ps set for the channel at hand, because
+the values above hold for the 16 dB channel only.
+
 ## 3 Results
 
 Every figure of sections 3.1 to 3.6 comes from one run, `signoff run signoff/topvane.toml` as
