@@ -215,7 +215,7 @@ no supply or bias variation, no offset loop and no large-signal compression of t
 
 The parameters are listed below. The front-end values are in Corner form, so the host's typ,
 slow and fast corners select tt, ss and ff. They were printed by `python3 ami/corner_values.py
-tt ss ff` at commit COMMIT (the lane's phase decks and its link model at each corner, about
+tt ss ff` at commit cb9a06a (the lane's phase decks and its link model at each corner, about
 20 CPU s a corner). A lane run writes its own values into a copy of the file (section 4.2).
 
 | Parameter | Typ (tt) | Slow (ss) | Fast (ff) | Meaning |
@@ -781,6 +781,22 @@ the phase period, for check-stream lanes at commit c386da1.
 | ff | 2 ps | 3.31 | 31.3 | 1.78 | 1.31 |
 | ff | 2.25 ps | 3.22 | 27.8 | 2.46 | 1.76 |
 | ff | 2.5 ps | | | | stopped, "timestep too small" |
+
+Every lane run also builds the IBIS-AMI library into its own folder, writes a .ami file with
+its own CTLE fit, t_s, best instant and trip points, and loads both through PyIBIS-AMI. The
+returned impulse matrix (th_pole False) is convolved with the lane's PRBS7 victim and both
+aggressors in phase, as the lane's transmitters send them, and its R12 eye at its best of 63
+instants 1 ps apart is printed beside the model's (ami_eye_error_pct). A refused AMI_Init fails
+the run. The lane at tt, run standalone at 71caa78 (`python3 benches/topvane_bench.py lane
+--corner tt --dir build/lane_tt --jobs 3`, 5,190 CPU s), gave the figures below.
+
+| Eye height at the ADC input, R12 | mV | Best instant (ps) | Against the lane |
+|---|---|---|---|
+| transistor lane | 74.75 | 293.01 | |
+| link model | 73.68 | 293.01 | 1.44 % |
+| IBIS-AMI model | 73.69 | 293.01 | 1.43 % |
+
+The AMI eye cost 0.3 CPU s of that run, with the library's build beside it.
 
 A segment that ngspice cannot carry at its cap runs once more at 1 ps, and the lane prints how
 many did (lane_segments_rerun_at_1ps). The two-transient split was compared with one transient
