@@ -15,6 +15,9 @@
 //            errors counted in that window stop at 7 (the 8th and later start the relock), and
 //            relock_count counts each loss of lock.
 //   Counts   bit_count adds 32 for every locked (checked) word; all counts saturate.
+//            The word's error count is registered (add_q) and added to the total (err_acc)
+//            one cycle later; err_count is that sum, so it still shows the word one cycle
+//            after it, and the population count and the 32-bit add sit in separate stages.
 //   en = 0   clears lock, window and all counts.
 //   sel      a change of sel while en is high clears lock and window in the cycle that sees it
 //            (sel differs from its value one cycle earlier); that cycle's word is neither
@@ -34,7 +37,7 @@ module prbs_chk (
   input  logic        hold,              // skip this word (locked: step over it)
   input  logic [31:0] din,
   output logic        locked,
-  output logic [31:0] err_count,
+  output logic [31:0] err_count,        // err_acc + add_q, saturated
   output logic [31:0] bit_count,
   output logic [15:0] relock_count
 );
@@ -75,8 +78,18 @@ module prbs_chk (
     expect_w = (sel <= 3'd5) ? pexp[32*sel +: 32] : 32'd0;
     can_lock = (sel <= 3'd5) ? pnz[sel] : 1'b0;
     diff     = expect_w ^ din;
-    nerr     = 6'd0;
-    for (int i = 0; i < 32; i++) nerr = nerr + {5'd0, diff[i]};
+  end
+
+  // Population count as a tree
+  logic [2:0] ones4  [8];
+  logic [3:0] ones8  [4];
+  logic [4:0] ones16 [2];
+  always_comb begin
+    for (int i = 0; i < 8; i++)
+      ones4[i] = {2'd0, diff[4*i]} + {2'd0, diff[4*i+1]} + {2'd0, diff[4*i+2]} + {2'd0, diff[4*i+3]};
+    for (int i = 0; i < 4; i++) ones8[i]  = {1'b0, ones4[2*i]} + {1'b0, ones4[2*i+1]};
+    for (int i = 0; i < 2; i++) ones16[i] = {1'b0, ones8[2*i]} + {1'b0, ones8[2*i+1]};
+    nerr = {1'b0, ones16[0]} + {1'b0, ones16[1]};
   end
 
   logic [6:0]  tot;
@@ -84,14 +97,17 @@ module prbs_chk (
   logic [5:0]  add_err;
   logic [32:0] err_sum, bit_sum;
   logic [16:0] rel_sum;
+  logic [31:0] err_acc;                  // errors of every word before the one in add_q
+  logic [5:0]  add_q;                    // errors of the last checked word
   always_comb begin
     tot     = {4'd0, win_err} + {1'b0, nerr};
     lose    = (tot >= 7'd8);
     add_err = lose ? (6'd7 - {3'd0, win_err}) : nerr;
-    err_sum = {1'b0, err_count} + {27'd0, add_err};
+    err_sum = {1'b0, err_acc} + {27'd0, add_q};
     bit_sum = {1'b0, bit_count} + 33'd32;
     rel_sum = {1'b0, relock_count} + 17'd1;
   end
+  assign err_count = err_sum[32] ? 32'hffff_ffff : err_sum[31:0];
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) sel_q <= 3'd0;
@@ -100,10 +116,10 @@ module prbs_chk (
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       locked <= 1'b0; win_half <= 1'b0; win_err <= 3'd0; hist <= 32'd0;
-      err_count <= 32'd0; bit_count <= 32'd0; relock_count <= 16'd0;
+      bit_count <= 32'd0; relock_count <= 16'd0;
     end else if (!en) begin
       locked <= 1'b0; win_half <= 1'b0; win_err <= 3'd0;
-      err_count <= 32'd0; bit_count <= 32'd0; relock_count <= 16'd0;
+      bit_count <= 32'd0; relock_count <= 16'd0;
     end else if (sel != sel_q) begin
       locked <= 1'b0; win_half <= 1'b0; win_err <= 3'd0;
     end else if (in_valid && hold) begin
@@ -118,7 +134,6 @@ module prbs_chk (
         end
       end else begin
         hist      <= expect_w;
-        err_count <= err_sum[32] ? 32'hffff_ffff : err_sum[31:0];
         bit_count <= bit_sum[32] ? 32'hffff_ffff : bit_sum[31:0];
         if (lose) begin
           locked       <= 1'b0;
@@ -128,5 +143,16 @@ module prbs_chk (
           win_half <= ~win_half;
         end
       end
+    end
+
+  // Error count, second stage
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      err_acc <= 32'd0; add_q <= 6'd0;
+    end else if (!en) begin
+      err_acc <= 32'd0; add_q <= 6'd0;
+    end else begin
+      err_acc <= err_count;
+      add_q   <= (in_valid && !hold && locked && sel == sel_q) ? add_err : 6'd0;
     end
 endmodule

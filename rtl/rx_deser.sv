@@ -10,16 +10,22 @@
 //      c_k = ck_ph[(k+1) mod 4], 3 slots (187.5 ps) after its hold edge: 97.5 ps after the
 //      valid window opens, 112.5 ps before it closes.
 //   2. Per-slice 1:8 demux, on c_k alone. sh_k shifts qa_k in at every c_k edge (7 symbols);
-//      every 8th c_k edge (strobe ld_k) hold_k <= {qa_k, sh_k}: slice k's 8 symbols of one
-//      word, still for 2 ns. Every data hop of stages 1 and 2 is c_k to c_k: 250 ps.
+//      every 8th c_k edge hold_k <= {qa_k, sh_k}: slice k's 8 symbols of one word, still for
+//      2 ns. Two strobe flops load it, ld_k[0] symbols 0..3 and ld_k[1] symbols 4..7, so each
+//      drives 28 enables. Every data hop of stages 1 and 2 is c_k to c_k: 250 ps.
 //   3. Hand-off. clk_core (ck_ph[0] / 8) captures the four hold_k in sym. hold_k is loaded
 //      15 - k slots before that clk_core edge and next changes 17 + k slots after it.
-//   Strobes. The divider cnt (ck_ph[0]) is the one time reference. Each ld_k is a flop of c_k
-//   fed from a flop of another phase that changed at least 125 ps earlier:
-//      s6 (ck_ph[0], "cnt is 6") -> a2 (ck_ph[2], 125 ps) -> ld_0 (ck_ph[1], 187.5 ps)
-//                                                          -> ld_1 (ck_ph[2], 250 ps)
-//      s6 -> s7 (ck_ph[0], 250 ps)                         -> ld_2 (ck_ph[3], 187.5 ps)
-//                                                          -> ld_3 (ck_ph[0], 250 ps)
+//   Strobes. The divider cnt (ck_ph[0]) is the one time reference. Each ld_k half is a flop of
+//   c_k fed from a flop that changed at least 125 ps earlier. The two halves of a slice come
+//   from different flops, so synthesis cannot merge them back into one:
+//      s6 (ck_ph[0], "cnt was 5") -> a2 (ck_ph[2], 125 ps)   -> ld_0[0] (ck_ph[1], 187.5 ps)
+//                                                             -> ld_1[0] (ck_ph[2], 250 ps)
+//      s6 -> b3 (ck_ph[3], 187.5 ps)                          -> ld_0[1] (ck_ph[1], 125 ps)
+//      s6 -> s7 (ck_ph[0], 250 ps)                            -> ld_2[0] (ck_ph[3], 187.5 ps)
+//                                                             -> ld_3[0] (ck_ph[0], 250 ps)
+//      t7 (ck_ph[0], "cnt was 6", high with s7)               -> ld_1[1] (ck_ph[2], 125 ps)
+//                                                             -> ld_2[1] (ck_ph[3], 187.5 ps)
+//                                                             -> ld_3[1] (ck_ph[0], 250 ps)
 //
 // Every flop-to-flop path and its hop (launch edge to the capture edge that uses the data),
 // for the flow's SDC (four 4 GHz clocks ck_ph[k] with k x 62.5 ps of latency; clk_core a
@@ -27,22 +33,31 @@
 //   q -> qa_k                  input, sampled 187.5 ps after slice k's hold edge
 //   qa_k -> sh_k, qa_k -> hold_k, sh_k -> sh_k, sh_k -> hold_k, hold_k -> hold_k (enabled)
 //                              c_k to c_k, 250 ps (single cycle)
-//   cnt -> cnt, cnt -> s6, s6 -> s7, s7 -> ld_3, pr1 -> pr2 -> cnt     ck_ph[0], 250 ps
-//   s6 -> a2                   ck_ph[0] -> ck_ph[2], 125 ps (single cycle)
-//   a2 -> ld_0                 ck_ph[2] -> ck_ph[1], 187.5 ps (single cycle)
-//   a2 -> ld_1                 ck_ph[2], 250 ps
-//   s7 -> ld_2                 ck_ph[0] -> ck_ph[3], 187.5 ps (single cycle)
+//   cnt -> cnt, cnt -> s6, cnt -> t7, s6 -> s7, s7 -> ld_3[0], t7 -> ld_3[1],
+//   pr1 -> pr2 -> cnt          ck_ph[0], 250 ps
+//   s6 -> a2, t7 -> ld_1[1]    ck_ph[0] -> ck_ph[2], 125 ps (single cycle)
+//   s6 -> b3, s7 -> ld_2[0], t7 -> ld_2[1]
+//                              ck_ph[0] -> ck_ph[3], 187.5 ps (single cycle)
+//   a2 -> ld_0[0]              ck_ph[2] -> ck_ph[1], 187.5 ps (single cycle)
+//   b3 -> ld_0[1]              ck_ph[3] -> ck_ph[1], 125 ps (single cycle)
+//   a2 -> ld_1[0]              ck_ph[2], 250 ps
 //   hold_k -> sym              MULTICYCLE: hold_k changes once every 8 c_k cycles. Setup hop
 //                              (15 - k) slots: 937.5 / 875 / 812.5 / 750 ps for k = 0..3; the next
-//                              change lands (17 + k) slots after the capture (>= 1062.5 ps).
-//                              SDC, from hold_k to sym: k = 0..2  -setup -start 4, -hold -start 3;
-//                              k = 3 (launch on ck_ph[0])  -setup -start 3, -hold -start 2.
+//                              change lands (17 + k) slots after the capture (>= 1062.5 ps), the
+//                              5th c_k edge after it for k = 0..2 and the 6th for k = 3.
+//                              SDC, from hold_k to sym: k = 0..2  -setup -start 4, -hold -start 7;
+//                              k = 3 (launch on ck_ph[0])  -setup -start 3, -hold -start 7. The
+//                              hold check thus sits on the edge that really changes hold_k, so a
+//                              clk_core tree up to about 1 ns later than the phases needs no
+//                              hold buffers at the hand-off.
 //   clk_core domain (sym, sym_valid, vs0, vs1)  2 ns.
 // No other path crosses between the 4 GHz phases. The shortest 4 GHz hop is 125 ps (s6 -> a2).
-// Flops: SLVT in every 4 GHz stage (design review F7). tb/sta_rx_deser.py (placed, buffered,
-// ideal clocks, no routing) gives s6 -> a2 +45.8 ps (RVT TT), +6.1 (RVT SS), +54.7 (SLVT SS);
-// the least margin is on the same-phase enables (ld_k drives 56 hold flops): -15.5 ps RVT SS,
-// +3.5 ps SLVT SS, so ld_k's buffer tree is the flow's to watch.
+// Flops: SLVT in every 4 GHz stage (design review F7). Each ld_k flop drives its own slice's 56
+// hold enables and nothing else; its buffer tree inside the 250 ps of its phase is the flow's
+// to watch (rtl/README.md, section 10, gives tb/sta_rx_deser.py's figures).
+//
+// clk_core leaves the divider through the gate after cnt[2]'s register (rx_clk's driver), which
+// the flow sizes up as the clock tree's root and where the SDC creates the generated clock.
 //
 // Clock and resets (design review F8): the divider runs free of the soft reset rst_n. It is
 // cleared only by por_n (power-on, asynchronous assert, released through two ck_ph[0] flops),
@@ -79,19 +94,24 @@ module rx_deser (
 
   // Strobes: ld_k is high for the one c_k edge that loads hold_k. With P the ck_ph[0] edge
   // at which cnt becomes 4 (a clk_core rising edge), hold_k loads at slot P + 17 + k.
-  logic s6, s7, a2;                // s6 high in [P+8, P+12), s7 [P+12, P+16), a2 [P+10, P+14)
-  logic ld0, ld1, ld2, ld3;        // ld_k high in [P+13+k, P+17+k)
+  logic s6, s7, t7, a2, b3;        // s6 [P+8, P+12), s7 and t7 [P+12, P+16), a2 [P+10, P+14),
+                                   // b3 [P+11, P+15)
+  logic [1:0] ld0, ld1, ld2, ld3;  // ld_k high in [P+13+k, P+17+k)
   always_ff @(posedge ck_ph[0]) begin
     s6  <= (cnt == 3'd5);
     s7  <= s6;
-    ld3 <= s7;
+    t7  <= (cnt == 3'd6);
+    ld3 <= {t7, s7};
   end
   always_ff @(posedge ck_ph[2]) begin
     a2  <= s6;
-    ld1 <= a2;
+    ld1 <= {t7, a2};
   end
-  always_ff @(posedge ck_ph[1]) ld0 <= a2;
-  always_ff @(posedge ck_ph[3]) ld2 <= s7;
+  always_ff @(posedge ck_ph[3]) begin
+    b3  <= s6;
+    ld2 <= {t7, s7};
+  end
+  always_ff @(posedge ck_ph[1]) ld0 <= {b3, a2};
 
   // Stages 1 and 2, one slice at a time on its own capture clock.
   logic [55:0] hold0, hold1, hold2, hold3;

@@ -5,8 +5,9 @@ Yosys maps rtl/rx_deser*.sv onto the asap7sc7p5t cells (RVT; the SLVT runs renam
 OpenROAD places it (global and detailed placement, no routing), buffers high-fanout nets
 (repair_design, fanout 16, ORFS's dont-use list), repairs setup (repair_timing) and reports, for
 each pair of clocks, the worst setup (max) and hold (min) slack with placement-estimated
-parasitics and ideal clocks. The clocks and multicycle paths are those of rx_deser's header.
-This is not the flow's sign-off (no CTS, no routing): it checks the hop plan before the flow.
+parasitics and ideal clocks. The clocks, multicycle paths and the 5 % derate (early and late)
+are those of flow/constraint.sdc. This is not the flow's sign-off (no CTS, no routing): it
+checks the hop plan before the flow.
 
 Prints `sta_<vt>_<corner>_<max|min>_<from>_<to> = slack_ps` lines, then for each run the worst
 setup and hold slack. Exits non-zero if a tool fails or a run reports nothing, or if any slack
@@ -43,10 +44,12 @@ set drv [get_pins -of_objects [get_nets {cnt[2]}] -filter "direction==output"]
 create_generated_clock -name clk_core -source [get_ports {ck_ph[0]}] -divide_by 8 $drv
 foreach k {1 2 3} {
   set_multicycle_path -setup -start 4 -from [get_clocks ck$k] -to [get_clocks clk_core]
-  set_multicycle_path -hold -start 3 -from [get_clocks ck$k] -to [get_clocks clk_core]
+  set_multicycle_path -hold -start 7 -from [get_clocks ck$k] -to [get_clocks clk_core]
 }
 set_multicycle_path -setup -start 3 -from [get_clocks ck0] -to [get_clocks clk_core]
-set_multicycle_path -hold -start 2 -from [get_clocks ck0] -to [get_clocks clk_core]
+set_multicycle_path -hold -start 7 -from [get_clocks ck0] -to [get_clocks clk_core]
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
 """
 
 FLOW = """set P {platform}

@@ -77,7 +77,7 @@ async def test_deser_hop_lengths(dut):
     codes = [(37 * s + 11) % 128 for s in range(nsym)]
     t0 = get_sim_time("fs")                             # slot 0 of this test's drive
     cocotb.start_soon(drive_phases(dut, codes, slots_needed(nsym)))
-    names = ["s6", "s7", "a2", "ld0", "ld1", "ld2", "ld3"]
+    names = ["s6", "s7", "t7", "a2", "b3", "ld0", "ld1", "ld2", "ld3"]
     ch = {n: [] for n in names}
     for n in names:
         cocotb.start_soon(record_changes(getattr(dut, n), ch[n], t0))
@@ -91,7 +91,9 @@ async def test_deser_hop_lengths(dut):
 
     # (source, destination, destination phase, shortest hop allowed in ps)
     paths = [("s6", "a2", 2, 125.0), ("a2", "ld0", 1, 187.5), ("a2", "ld1", 2, 250.0),
-             ("s6", "s7", 0, 250.0), ("s7", "ld2", 3, 187.5), ("s7", "ld3", 0, 250.0)]
+             ("s6", "b3", 3, 187.5), ("b3", "ld0", 1, 125.0),
+             ("s6", "s7", 0, 250.0), ("s7", "ld2", 3, 187.5), ("s7", "ld3", 0, 250.0),
+             ("t7", "ld1", 2, 125.0), ("t7", "ld2", 3, 187.5), ("t7", "ld3", 0, 250.0)]
     hops = []
     for src, dst, ph, least in paths:
         t_src = [t for t in ch[src] if t > 20 * SLOT]   # after the divider has started

@@ -16,7 +16,7 @@ Every module below is built, wired into rx_core and tested.
 | dfe | clk, rst_n, in_valid, y[351:0], h1[7:0] s, level[9:0] u, offset[7:0] s (0 if unconnected) -> d[31:0], err[31:0] (1 = negative), z[383:0] (32 x 12 b signed), out_valid | 1 clk_core cycle; h1, level, offset apply one cycle after they change |
 | sslms | clk, rst_n, load, cm1_init, cp1_init, h1_init, level_init, offset_init, en, freeze, en_cm1, en_cp1, en_h1, en_level, en_offset, gear[1:0], in_valid, d[31:0], err[31:0] -> cm1[5:0] s, cp1[5:0] s, h1[7:0] s, level[9:0] u, offset[7:0] s, err_level[9:0] u (the dfe's level: level + dither while adapting), moved[4:0], upd_count[15:0] | taps change at the edge that takes the word; err_level combinational from them, en and freeze |
 | prbs_gen | clk, rst_n, en, load, sel[2:0], inj_err -> word[31:0], word_valid | 1 cycle |
-| prbs_chk | clk, rst_n, en (0 clears), sel[2:0] (a change while en clears the lock, no error counted), in_valid, hold (the word is skipped; locked, the register steps over it), din[31:0] -> locked, err_count[31:0], bit_count[31:0], relock_count[15:0] | counts 1 cycle after the word |
+| prbs_chk | clk, rst_n, en (0 clears), sel[2:0] (a change while en clears the lock, no error counted), in_valid, hold (the word is skipped; locked, the register steps over it), din[31:0] -> locked, err_count[31:0], bit_count[31:0], relock_count[15:0] | counts 1 cycle after the word; err_count is the sum of two registers (the total so far and the last word's errors), so the population count and the 32-bit add are in separate stages |
 | regs | APB3 slave pclk (= rx_clk), presetn, psel, penable, pwrite, paddr[7:0], pwdata[31:0] -> prdata[31:0], pready (= 1), pslverr; controls out, status in (map below) | zero wait states; a write acts on its access edge (a pulse is high the next cycle); prdata sampled on the setup edge |
 | seq | clk, rst_n, start, auto, to_wait[23:0], to_cal[23:0], to_train[23:0], to_lock[23:0], cal_done, cal_oor_any, chk_locked, hold -> cal_start, adapt_en, gear[1:0], freeze, load_taps, chk_en, mission, state[2:0], flag_to_cal, flag_cal_oor, flag_to_train (always 0), flag_to_lock, flag_lol, flag_done | outputs registered: an input in cycle t acts at the edge ending t |
 | offset_cal | clk, rst_n, start, thr_first[2:0], thr_last[2:0], sym[223:0], sym_valid -> cal, cal_thr[2:0], trim[167:0], cal_busy, cal_done, cal_oor[27:0] | TRIM_W (SETTLE + 1 + N_AVG) = 42 cycles a threshold from start to cal_done (sym_valid always 1): 294 for the whole range 1..7 |
@@ -436,17 +436,21 @@ compared with the sent PRBS7. doc/training_trace.png shows the taps of the 16 dB
 
 ## 10 rx_deser's timing estimate
 
-Timing estimate of rx_deser (design review F7), `.venv/bin/python tb/sta_rx_deser.py`: Yosys
+Timing estimate of rx_deser (design review F7, K5), `.venv/bin/python tb/sta_rx_deser.py`: Yosys
 onto the ORFS asap7 cells, OpenROAD global and detailed placement, fanout buffering
 (repair_design, fanout 16) and repair_timing, placement-estimated parasitics, ideal clocks, no
-CTS or routing; worst slack in ps:
+CTS or routing, with flow/constraint.sdc's multicycle paths and its 5 % derate (early and late).
+Worst slack in ps:
 
-| Run | shortest hop (s6 -> a2, 125 ps) | hand-off to clk_core (setup / hold) | worst setup | worst hold |
+| Run | ck_ph[0] -> ck_ph[2] (125 ps hops) | hand-off to clk_core (setup / hold) | worst setup | worst hold |
 |---|---|---|---|---|
-| RVT TT | +45.8 | +669.6 / +46.2 | +5.9 | +46.2 |
-| RVT SS | +6.1 | +629.6 / +67.9 | -15.5 (ck_ph[2] to ck_ph[2]: ld_1's 112 loads through a 3-buffer chain) | +67.9 |
-| SLVT TT | +78.9 | +703.4 / +27.3 | +65.8 | +18.8 |
-| SLVT SS | +54.7 | +679.0 / +39.6 | +3.5 (same path) | +34.3 |
+| RVT TT | +37.9 | +666.4 / +1105.7 | +30.7 | +44.1 |
+| RVT SS | -2.8 | +624.6 / +1125.9 | -19.4 (ck_ph[0] to ck_ph[0]) | +64.7 |
+| SLVT TT | +67.8 | +701.3 / +1087.8 | +67.8 | +18.0 |
+| SLVT SS | +46.9 | +676.1 / +1099.4 | +46.9 (ck_ph[0] to ck_ph[2]) | +32.9 |
 
-The remaining RVT SS failure is a same-phase 250 ps path (each strobe enables 56 hold
-flops): the 4 GHz stages take SLVT flops, and the flow's buffer tree on ld_k decides the margin.
+Each slice's hold register is loaded by two strobe flops of 28 enables each. With one strobe of
+56 enables the same script gave +3.5 ps at SLVT SS (ld_1 through a three-buffer chain) and
+-28.0 ps at RVT SS. The hand-off's hold check sits on the edge that next changes hold_k (rx_deser's
+header), so its hold slack is about 1.1 ns and a late clk_core tree costs no hold buffers there.
+The 4 GHz stages take SLVT cells (flow/config.mk sets ASAP7_USE_VT).
