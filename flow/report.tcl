@@ -1,0 +1,41 @@
+# ==============================================================================
+# report.tcl  slack by corner and power at line rate
+# ==============================================================================
+
+source $::env(SCRIPTS_DIR)/load.tcl
+
+# ---- Design and corners ------------------------------------------------------
+# The typical corner is read for the power figure alone.
+set stage $::env(TOPVANE_STAGE)
+set ::env(CORNERS) [concat $::env(CORNERS) typical]
+set ::env(TYPICAL_LIB_FILES) $::env(TC_NLDM_LIB_FILES)
+load_design $stage.odb $stage.sdc
+set_propagated_clock [all_clocks]
+
+set spef $::env(RESULTS_DIR)/6_final.spef
+if {$stage eq "6_final" && [file exists $spef]} {
+  read_spef $spef
+} else {
+  estimate_parasitics -placement
+}
+
+# ---- Slack -------------------------------------------------------------------
+set out [open $::env(REPORTS_DIR)/topvane_$stage.rpt w]
+puts $out "stage $stage"
+foreach {corner path} {slow max fast min slow min fast max} {
+  set slack none
+  foreach p [find_timing_paths -path_delay $path -corner $corner -group_path_count 1] {
+    set s [expr {[$p slack] * 1e12}]
+    if {$slack eq "none" || $s < $slack} { set slack $s }
+  }
+  puts $out "worst_slack_${path}_${corner}_ps $slack"
+}
+
+# ---- Power at 16 Gb/s --------------------------------------------------------
+# Random data toggles each comparator output on half of its slice's 4 GHz symbols; the APB
+# and the resets are idle.
+set_power_activity -input -activity 0.0
+set_power_activity -input_ports [get_ports {q[*]}] -activity 0.5 -clock [get_clocks ck0]
+set power [sta::design_power [sta::find_scene typical]]
+puts $out "power_typical_w [lindex $power 3]"
+close $out
