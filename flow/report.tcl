@@ -12,8 +12,22 @@ set ::env(TYPICAL_LIB_FILES) $::env(TC_NLDM_LIB_FILES)
 load_design $stage.odb $stage.sdc
 set_propagated_clock [all_clocks]
 
-set spef $::env(RESULTS_DIR)/6_final.spef
-if {$stage eq "6_final" && [file exists $spef]} {
+# ---- Parasitics --------------------------------------------------------------
+# Extracted again here: the tree builder names the phase trees' buffers and nets after
+# ck_ph[k], and read_spef cannot find those escaped names in the flow's own SPEF, which left
+# 334 clock nets without wire RC. Renaming them first keeps every net's parasitics.
+if {$stage eq "6_final"} {
+  set block [ord::get_db_block]
+  foreach object [concat [$block getNets] [$block getInsts]] {
+    set name [$object getName]
+    if {[string first {ck_ph[} $name] >= 0 && ![string equal -length 6 $name {ck_ph[}]} {
+      $object rename [string map {[ _ ] _} $name]
+    }
+  }
+  define_process_corner -ext_model_index 0 X
+  extract_parasitics -ext_model_file $::env(RCX_RULES)
+  set spef $::env(RESULTS_DIR)/topvane_6_final.spef
+  write_spef $spef
   read_spef $spef
 } else {
   estimate_parasitics -placement
