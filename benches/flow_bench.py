@@ -4,10 +4,13 @@
 # ==============================================================================
 """Runs flow/run.sh on rx_core and prints the routed logic's figures from the flow's reports.
 
-With --stage finish (the default): the whole flow, KLayout's DRC and flow/report.tcl on the
-final database with its extracted parasitics, then setup_slack_ns (slow corner), hold_slack_ns
-(fast corner), drc_violations (the router's last iteration plus the final DRC), core_area_um2
-and power_mw (typical corner, comparator outputs toggling at 16 Gb/s).
+With --stage finish (the default): the whole flow, then flow/report.tcl on the final database
+once for each corner (slow, fast, typical), each with its own extraction. It prints
+setup_slack_ns (slow corner), hold_slack_ns (fast corner), drc_violations (the router's count
+after its last iteration), core_area_um2, cell_area_um2 and power_mw (typical corner,
+comparator outputs toggling at 16 Gb/s). --klayout-drc adds the platform's KLayout DRC
+(make drc) and its count to drc_violations; it is left out by default because its full deck
+had not got through a third of its rules after 19 minutes on this block.
 
 With --stage grt: the flow up to global routing and its metrics there, then
 grt_hold_slack_ns (the worst hold slack over both corners). A negative figure is a miss, printed
@@ -16,7 +19,8 @@ with the line `flow: hold slack negative after global route` and exit 1.
 Every figure is read from a report; a missing report or an unread line exits 1, never 0.
 Prints flow_cpu_s (CPU seconds of the flow's processes) and flow_wall_min.
 
-Usage: benches/flow_bench.py [--work DIR] [--stage finish|grt]   (default build/flow; $FLOW_HOME)
+Usage: benches/flow_bench.py [--work DIR] [--stage finish|grt] [--klayout-drc]
+       (default build/flow; needs $FLOW_HOME)
 """
 import argparse
 import json
@@ -64,18 +68,18 @@ def make_in_flow(work, *args):
 
 
 # ---- Figures -----------------------------------------------------------------
-def final_figures(work):
+def final_figures(work, klayout_drc):
     reports = work / "reports" / DESIGN
     logs = work / "logs" / DESIGN
     fig = {}
 
-    path = reports / "topvane_6_final.rpt"
-    text = read(path)
-    fig["setup_slack_ns"] = field(text, r"^worst_slack_max_slow_ps (\S+)$", path) / 1000.0
-    fig["hold_slack_ns"] = field(text, r"^worst_slack_min_fast_ps (\S+)$", path) / 1000.0
-    fig["setup_slack_fast_ns"] = field(text, r"^worst_slack_max_fast_ps (\S+)$", path) / 1000.0
-    fig["hold_slack_slow_ns"] = field(text, r"^worst_slack_min_slow_ps (\S+)$", path) / 1000.0
-    fig["power_mw"] = field(text, r"^power_typical_w (\S+)$", path) * 1000.0
+    for corner, key, name in (("slow", "max", "setup_slack_ns"), ("fast", "min", "hold_slack_ns"),
+                              ("fast", "max", "setup_slack_fast_ns"),
+                              ("slow", "min", "hold_slack_slow_ns")):
+        path = reports / f"topvane_6_final_{corner}.rpt"
+        fig[name] = field(read(path), rf"^worst_slack_{key}_ps (\S+)$", path) / 1000.0
+    path = reports / "topvane_6_final_typical.rpt"
+    fig["power_mw"] = field(read(path), r"^power_w (\S+)$", path) * 1000.0
 
     # the router's count after its last iteration
     path = logs / "5_2_route.log"
@@ -84,12 +88,14 @@ def final_figures(work):
         raise ReportError(f"no violation count in {path}")
     fig["router_violations"] = int(counts[-1])
 
-    path = reports / "6_drc_count.rpt"
-    text = read(path).strip()
-    if not re.fullmatch(r"\d+", text):
-        raise ReportError(f"unreadable DRC count '{text[:40]}' in {path}")
-    fig["drc_final_violations"] = int(text)
-    fig["drc_violations"] = fig["router_violations"] + fig["drc_final_violations"]
+    fig["drc_violations"] = fig["router_violations"]
+    if klayout_drc:
+        path = reports / "6_drc_count.rpt"
+        text = read(path).strip()
+        if not re.fullmatch(r"\d+", text):
+            raise ReportError(f"unreadable DRC count '{text[:40]}' in {path}")
+        fig["drc_final_violations"] = int(text)
+        fig["drc_violations"] += fig["drc_final_violations"]
 
     path = logs / "6_report.json"
     try:
@@ -117,6 +123,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     ap.add_argument("--work", type=Path, default=ROOT / "build" / "flow")
     ap.add_argument("--stage", choices=("finish", "grt"), default="finish")
+    ap.add_argument("--klayout-drc", action="store_true", help="also run the platform's DRC deck")
     a = ap.parse_args(argv)
     if not os.environ.get("FLOW_HOME"):
         print("flow: $FLOW_HOME is not set (OpenROAD-flow-scripts)", file=sys.stderr)
@@ -127,9 +134,12 @@ def main(argv=None):
 
     steps = [(["bash", str(ROOT / "flow" / "run.sh"), str(work), a.stage], "run.log")]
     if a.stage == "finish":
-        steps += [(make_in_flow(work, "drc"), "drc.log"),
-                  (make_in_flow(work, "run", f"RUN_SCRIPT={ROOT / 'flow' / 'report.tcl'}",
-                                "TOPVANE_STAGE=6_final"), "report.log")]
+        if a.klayout_drc:
+            steps.append((make_in_flow(work, "drc"), "drc.log"))
+        for corner in ("slow", "fast", "typical"):
+            steps.append((make_in_flow(work, "run", f"RUN_SCRIPT={ROOT / 'flow' / 'report.tcl'}",
+                                       "TOPVANE_STAGE=6_final", f"TOPVANE_CORNER={corner}"),
+                          f"report_{corner}.log"))
     for cmd, log in steps:
         rc = run(cmd, work / log)
         if rc != 0:
@@ -139,7 +149,7 @@ def main(argv=None):
 
     ru = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        fig = final_figures(work) if a.stage == "finish" else grt_figures(work)
+        fig = final_figures(work, a.klayout_drc) if a.stage == "finish" else grt_figures(work)
     except ReportError as e:
         print(f"flow: {e}", file=sys.stderr)
         return 1

@@ -38,7 +38,7 @@ export DONT_BUFFER_PORTS = 1
 
 # ---- Clock tree and repair ---------------------------------------------------
 export PRE_CTS_TCL     = $(FLOW_SRC)/pre_cts.tcl
-export HOLD_SLACK_MARGIN ?= 20
+export HOLD_SLACK_MARGIN ?= 5
 export SETUP_SLACK_MARGIN = 0
 
 # ---- Run ---------------------------------------------------------------------

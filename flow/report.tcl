@@ -1,13 +1,16 @@
 # ==============================================================================
-# report.tcl  slack by corner and power at line rate
+# report.tcl  slack of one corner and power at line rate
 # ==============================================================================
 
 source $::env(SCRIPTS_DIR)/load.tcl
 
-# ---- Design and corners ------------------------------------------------------
-# The typical corner is read for the power figure alone.
-set stage $::env(TOPVANE_STAGE)
-set ::env(CORNERS) [concat $::env(CORNERS) typical]
+# ---- Design and corner -------------------------------------------------------
+# One corner a session. With slow and fast loaded together, clk_core's latency up to the
+# divider takes the slow corner's delays at the fast one too, and the hand-off and I/O hold
+# checks read tens of ps short.
+set stage  $::env(TOPVANE_STAGE)
+set corner $::env(TOPVANE_CORNER)
+set ::env(CORNERS) $corner
 set ::env(TYPICAL_LIB_FILES) $::env(TC_NLDM_LIB_FILES)
 load_design $stage.odb $stage.sdc
 set_propagated_clock [all_clocks]
@@ -26,7 +29,7 @@ if {$stage eq "6_final"} {
   }
   define_process_corner -ext_model_index 0 X
   extract_parasitics -ext_model_file $::env(RCX_RULES)
-  set spef $::env(RESULTS_DIR)/topvane_6_final.spef
+  set spef $::env(RESULTS_DIR)/topvane_${stage}_$corner.spef
   write_spef $spef
   read_spef $spef
 } else {
@@ -34,22 +37,27 @@ if {$stage eq "6_final"} {
 }
 
 # ---- Slack -------------------------------------------------------------------
-set out [open $::env(REPORTS_DIR)/topvane_$stage.rpt w]
-puts $out "stage $stage"
-foreach {corner path} {slow max fast min slow min fast max} {
+set prefix $::env(REPORTS_DIR)/topvane_${stage}_$corner
+set out [open $prefix.rpt w]
+puts $out "stage $stage corner $corner"
+foreach path {max min} {
   set slack none
-  foreach p [find_timing_paths -path_delay $path -corner $corner -group_path_count 1] {
+  foreach p [find_timing_paths -path_delay $path -group_path_count 1] {
     set s [expr {[$p slack] * 1e12}]
     if {$slack eq "none" || $s < $slack} { set slack $s }
   }
-  puts $out "worst_slack_${path}_${corner}_ps $slack"
+  puts $out "worst_slack_${path}_ps $slack"
 }
+report_checks -path_delay max -format full_clock_expanded > ${prefix}_setup.rpt
+report_checks -path_delay min -format full_clock_expanded > ${prefix}_hold.rpt
 
 # ---- Power at 16 Gb/s --------------------------------------------------------
 # Random data toggles each comparator output on half of its slice's 4 GHz symbols; the APB
 # and the resets are idle.
-set_power_activity -input -activity 0.0
-set_power_activity -input_ports [get_ports {q[*]}] -activity 0.5 -clock [get_clocks ck0]
-set power [sta::design_power [sta::find_scene typical]]
-puts $out "power_typical_w [lindex $power 3]"
+if {$corner eq "typical"} {
+  set_power_activity -input -activity 0.0
+  set_power_activity -input_ports [get_ports {q[*]}] -activity 0.5 -clock [get_clocks ck0]
+  set power [sta::design_power [sta::find_scene typical]]
+  puts $out "power_w [lindex $power 3]"
+}
 close $out

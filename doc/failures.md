@@ -820,7 +820,42 @@ channel, the logic, the model and the benches, with the newest entry last in eac
   ns), 5.25 mV worst after trim, 7,802 CPU s and 95 minutes of wall time, so the ff die stays
   outside the sign-off run.
 
-## 22 Work on branches, not in the cells
+## 22 Routed logic (flow/)
+
+- **rx_deser's strobe path with the 5 % derate.** tb/sta_rx_deser.py with flow/constraint.sdc's
+  derate on 188e939's rx_deser: ld_1 to its slice's 56 hold enables through three buffers read
+  +3.5 ps at SLVT SS and -28.0 ps at RVT SS. Cause: one strobe flop a slice fanned out to 112
+  pins inside one 250 ps phase. Fix: two strobe flops a slice (28 enables each) fed from
+  different flops, every hop >= 125 ps: +46.9 ps at SLVT SS, -19.4 ps at RVT SS.
+- **Hold repair against the wrong edge of the hand-off.** The header's -hold -start 3 (2 for
+  ck_ph[0]) checked hold_k against the phase edge right after the clk_core capture, although
+  hold_k changes only (17 + k) slots later; the review's cost run added 3,713 hold buffers there.
+  Fix: -hold -start 7 from every phase, so the hand-off's hold slack is about 1.1 ns (tb/
+  sta_rx_deser.py) and the first flow run added 769 hold buffers in all (4_1_cts.log), none of
+  them at the hand-off.
+- **The flow's SPEF lost the phase trees' wire RC.** The first run's final report read a hold slack
+  of +9.9 ps at the fast corner, with 334 warnings STA-1650 (net clkbuf_*_ck_ph\[k\] not found).
+  Cause: the tree builder names buffers and nets after ck_ph[k], and read_spef cannot find those
+  escaped names. With the names unbracketed and the parasitics extracted again (flow/report.tcl) the
+  same layout read -2.3 ps. Fix: the figures come from flow/report.tcl.
+- **A hold miss that only two corners in one session show.** The second run (flow/run.sh at 2fa3ead
+  on 65d0e05, build/flow2) read -12.2 ps of hold at the fast corner with slow and fast loaded
+  together, on paddr[3] to pslverr: the output's required time took clk_core's latency up to the
+  divider from the slow corner (cnt[2] clock to output 119 ps against 52 ps on the launch side).
+  Fix: flow/report.tcl loads one corner a session, which gives +7.6 ps on the same layout.
+- **The flow's cost.** The first run (flow/run.sh as at 2fa3ead with a 5 ps hold margin, on
+  65d0e05's prbs_chk and 188e939's rx_deser) took 42.8 minutes and 7,434 CPU s on 4 threads, 28.8
+  minutes and 5,848 CPU s of it in detailed routing (pin access 3.5 minutes, then three passes over
+  the whole block of about 30 CPU minutes each before the violations fell from 7,008 to 10). Cause:
+  about 29,000 cells at 35 % utilization; cutting the hold buffers from 3,713 to 769 did not change
+  the router's passes. Fix: not found.
+- **KLayout's DRC does not fit CI.** `make drc` on the first run's GDS had reached line 186 of the
+  561-line asap7 deck after 19 minutes (about one core, 5.6 GB), and a run-time copy without the
+  front-end rules had reached line 144 of 441 after 7 minutes; both were stopped. Cause: not found
+  (the deck runs deep with tiles, and the block holds about 30,000 cells). Fix: not made.
+  benches/flow_bench.py counts the router's violations and runs the deck only with --klayout-drc.
+
+## 23 Work on branches, not in the cells
 
 - **Resolve with doubled wires at ss over 60 ps with the parasitics (branch wip-j2).** With
   0.0153 fF a fin of drain and source capacitance and a wire load on every net, comp_resolve at
