@@ -553,8 +553,8 @@ CPU s.
 
 ### 3.7 Area
 
-No area figure is built yet. The front end's estimate from device and passive counts
-(afe_area) and the routed logic's core area (logic_area) stand in signoff/pending.
+The routed logic's core area (logic_area) is 9,990.8 um2 (section 3.11). The front end's
+estimate from device and passive counts (afe_area) stands in signoff/pending.
 
 ### 3.8 Front end gain (design runs)
 
@@ -626,6 +626,48 @@ the slice's seven comparators at tt and ss, with stated and doubled wire loads, 
 bench runs (`signoff sim signoff/topvane.toml blocks --corner tt` and `--corner ss`) at the
 revision that added the comparator's preamplifier, before the tail change of 829d95a. Section
 3.2 gives the trip points of the present cells.
+
+### 3.11 Routed logic
+
+rx_core is placed and routed by OpenROAD-flow-scripts' asap7 platform through flow/run.sh, with
+flow/config.mk and flow/constraint.sdc. The flow synthesises at the slow corner and repairs
+setup and hold at the slow and fast corners together. The settings are listed below.
+
+| Setting | Value |
+|---|---|
+| clk_core | 500 MHz, ck_ph[0] divided by 8, generated on the gate after the divider's register |
+| Bench phases | four 4 GHz clocks, 62.5 ps apart |
+| Synthesis | Yosys with read_slang, slow corner libraries, ABC at 2,000 ps |
+| Timing corners | slow (SS, 0.63 V, 100 C) and fast (FF, 0.77 V, 25 C) |
+| Derate | 5 %, early and late |
+| Cells | SLVT throughout (ASAP7_USE_VT) |
+| Utilization and placement density | 35 %, 0.50 |
+| Hold margin | 5 ps |
+| Seed | OR_SEED 7 |
+
+The results below come from one run, build/flow2: the flow as at 2fa3ead on the RTL of 65d0e05
+(`.venv/bin/python benches/flow_bench.py --work build/flow2`), with its final database timed
+again by flow/report.tcl at b96872b. The slack is read one corner a session after a fresh RC
+extraction.
+
+| Figure | Value | Row |
+|---|---|---|
+| Setup slack, slow corner | +19.5 ps (s6 to a2, the 125 ps hop from ck_ph[0] to ck_ph[2]) | flow_setup_slack |
+| Hold slack, fast corner | +7.6 ps (s7 to ld_3[0] on ck_ph[0]) | flow_hold_slack |
+| Worst clk_core setup slack, slow corner | +133.1 ps | |
+| Router violations after its last iteration | 0 | flow_violations |
+| Core area | 9,990.8 um2 | logic_area |
+| Cell area | 3,695.4 um2 (29,814 cells) | |
+| Power, typical corner, comparator outputs at 16 Gb/s | 12.28 mW (0.77 pJ/b) | |
+| Flow cost | 6,816 CPU s (5,200 in detailed routing) and 47.0 minutes on 4 threads of a loaded machine | |
+
+The power assumes that every comparator output toggles on half of its slice's symbols, with the
+APB idle. The platform's KLayout DRC deck is not part of the figure: on this block it had not
+finished a third of its rules after 19 minutes, and `benches/flow_bench.py --klayout-drc` runs it
+when wanted. doc/plots/layout.png shows metals M3 to M7 of that run's GDS
+(`$PYTHON_EXE doc/plots/plot_layout.py build/flow2/results/asap7/rx_core/base/6_final.gds`).
+
+![Routed logic, M3 to M7](plots/layout.png)
 
 ## 4 Verification
 
@@ -742,15 +784,16 @@ rtl/README.md are placed but not routed.
 ### 4.4 Planted faults
 
 Four planted faults are planned, each a slip that a designer could make, applied as a patch to
-a copy whose first lines say that it is a deliberate test bug. None is built yet, and
-signoff/topvane.toml holds no fault entry (signoff/pending: faults).
+a copy whose first lines say that it is a deliberate test bug. Fault 4 is built and has its
+entry in signoff/topvane.toml (flow_skips_hold_repair); the others stand in signoff/pending
+(faults).
 
 | Fault | Where | Caught by |
 |---|---|---|
 | 1 | a circuit: vcm_lad moved in mission | adc_thresholds, with comparators 1 and 7 shifted (design review R2) |
 | 2 | a circuit whose slip reaches the link model through the block figures it reads, so that a model row moves and not only a transistor row | eye_width |
 | 3 | the logic | logic_failures, and the lane's direct comparison for a patch that forces q low (design review R5) |
-| 4 | the layout, which on this kit is the routed logic's, for example a flow script that skips hold repair | flow_hold_slack |
+| 4 | the layout, which on this kit is the routed logic's: flow/run.sh skips every hold repair, after the clock tree and after global route (tests/faults/flow_skip_hold_repair.patch, built) | its own command, the flow to global route and its hold slack there |
 
 ### 4.5 Open rows and parts
 
