@@ -355,7 +355,7 @@ seq, offset_cal, sslms, eye_scan, prbs_gen and prbs_chk around it; its header gi
   before sslms's dither; 31,963 and 2,867 before offset_cal's range and CAL_CTRL, same command). `verilator
   --lint-only -Wall -Wno-DECLFILENAME` over the same files: rx_core.sv clean (its unused seq
   and sslms outputs and rst_q under lint pragmas); the 7 warnings left are sslms.sv's unused
-  bits. No timing estimate of the whole core was run.
+  bits. The routed core's timing is in the datasheet, section "Routed logic".
 - Tests (`.venv/bin/python tb/run_logic.py rx_core lane_replay`: 14 + 8 testcases):
   test_reset_outputs_resolvable (first in the module, so from an all-unknown simulator: por_n and
   rst_n low at time 0, phases running, q X outside its valid windows; every output port 0 or 1
