@@ -52,9 +52,9 @@
 //                              hold buffers at the hand-off.
 //   clk_core domain (sym, sym_valid, vs0, vs1)  2 ns.
 // No other path crosses between the 4 GHz phases. The shortest 4 GHz hop is 125 ps (s6 -> a2).
-// Flops: SLVT in every 4 GHz stage (design review F7). Each ld_k flop drives its own slice's 56
-// hold enables and nothing else; its buffer tree inside the 250 ps of its phase is the flow's
-// to watch (tb/sta_rx_deser.py gives its pre-route slack).
+// Flops: SLVT in every 4 GHz stage (design review F7). Each ld_k half drives 28 of its own
+// slice's hold enables and nothing else; its buffer tree inside the 250 ps of its phase is the
+// flow's to watch (tb/sta_rx_deser.py gives its pre-route slack).
 //
 // clk_core leaves the divider through the gate after cnt[2]'s register (rx_clk's driver), which
 // the flow sizes up as the clock tree's root and where the SDC creates the generated clock.

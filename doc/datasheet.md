@@ -553,8 +553,8 @@ CPU s.
 
 ### 3.7 Area
 
-The routed logic's core area (logic_area) is 9,990.8 um2 (section "Routed logic"). The front end's
-estimate from device and passive counts (afe_area) stands in signoff/pending.
+The routed logic's core area (logic_area) is 9,990.8 um2 (section "Routed logic"). The front
+end's estimate from device and passive counts (afe_area) stands in signoff/pending.
 
 ### 3.8 Front end gain (design runs)
 
