@@ -669,6 +669,12 @@ when wanted. doc/plots/layout.png shows metals M3 to M7 of that run's GDS
 
 ![Routed logic, M3 to M7](plots/layout.png)
 
+The layout fault (flow_skips_hold_repair) stops the flow after global routing and reads the hold
+slack there, over both corners. Run at e3dd70c with NUM_CORES = 2
+(`.venv/bin/python benches/flow_bench.py --work build/flow_fault --stage grt`), the clean tree gave
++8.4 ps and exit 0, and the patched copy -166.1 ps, exit 1 and the line `flow: hold slack negative
+after global route`, each in about 1,500 CPU s and 16 to 18 minutes.
+
 ## 4 Verification
 
 ### 4.1 Sign-off run
