@@ -624,8 +624,8 @@ CPU s.
 
 ### 3.7 Area
 
-No area figure is built yet. The front end's estimate from device and passive counts
-(afe_area) and the routed logic's core area (logic_area) stand in signoff/pending.
+The routed logic's core area (logic_area) is 9,990.8 um2 (section "Routed logic"). The front
+end's estimate from device and passive counts (afe_area) stands in signoff/pending.
 
 ### 3.8 Front end gain (design runs)
 
@@ -697,6 +697,54 @@ the slice's seven comparators at tt and ss, with stated and doubled wire loads, 
 bench runs (`signoff sim signoff/topvane.toml blocks --corner tt` and `--corner ss`) at the
 revision that added the comparator's preamplifier, before the tail change of 829d95a. Section
 3.2 gives the trip points of the present cells.
+
+### 3.11 Routed logic
+
+rx_core is placed and routed by OpenROAD-flow-scripts' asap7 platform through flow/run.sh, with
+flow/config.mk and flow/constraint.sdc. The flow synthesises at the slow corner and repairs
+setup and hold at the slow and fast corners together. The settings are listed below.
+
+| Setting | Value |
+|---|---|
+| clk_core | 500 MHz, ck_ph[0] divided by 8, generated on the gate after the divider's register |
+| Bench phases | four 4 GHz clocks, 62.5 ps apart |
+| Synthesis | Yosys with read_slang, slow corner libraries, ABC at 2,000 ps |
+| Timing corners | slow (SS, 0.63 V, 100 C) and fast (FF, 0.77 V, 25 C) |
+| Derate | 5 %, early and late |
+| Cells | SLVT throughout (ASAP7_USE_VT) |
+| Utilization and placement density | 35 %, 0.50 |
+| Hold margin | 5 ps |
+| Seed | OR_SEED 7 |
+
+The results below come from one run, build/flow2: the flow as at 2fa3ead on the RTL of 65d0e05
+(`.venv/bin/python benches/flow_bench.py --work build/flow2`), with its final database timed
+again by flow/report.tcl at b96872b. The slack is read one corner a session after a fresh RC
+extraction.
+
+| Figure | Value | Row |
+|---|---|---|
+| Setup slack, slow corner | +19.5 ps (s6 to a2, the 125 ps hop from ck_ph[0] to ck_ph[2]) | flow_setup_slack |
+| Hold slack, fast corner | +7.6 ps (s7 to ld_3[0] on ck_ph[0]) | flow_hold_slack |
+| Worst clk_core setup slack, slow corner | +133.1 ps | |
+| Router violations after its last iteration | 0 | flow_violations |
+| Core area | 9,990.8 um2 | logic_area |
+| Cell area | 3,695.4 um2 (29,814 cells) | |
+| Power, typical corner, comparator outputs at 16 Gb/s | 12.28 mW (0.77 pJ/b) | |
+| Flow cost | 6,816 CPU s (5,200 in detailed routing) and 47.0 minutes on 4 threads of a loaded machine | |
+
+The power assumes that every comparator output toggles on half of its slice's symbols, with the
+APB idle. The platform's KLayout DRC deck is not part of the figure: on this block it had not
+finished a third of its rules after 19 minutes, and `benches/flow_bench.py --klayout-drc` runs it
+when wanted. doc/plots/layout.png shows metals M3 to M7 of that run's GDS
+(`$PYTHON_EXE doc/plots/plot_layout.py build/flow2/results/asap7/rx_core/base/6_final.gds`).
+
+![Routed logic, M3 to M7](plots/layout.png)
+
+The layout fault (flow_skips_hold_repair) stops the flow after global routing and reads the hold
+slack there, over both corners. Run at e3dd70c with NUM_CORES = 2
+(`.venv/bin/python benches/flow_bench.py --work build/flow_fault --stage grt`), the clean tree gave
++8.4 ps and exit 0, and the patched copy -166.1 ps, exit 1 and the line `flow: hold slack negative
+after global route`, each in about 1,500 CPU s and 16 to 18 minutes.
 
 ## 4 Verification
 
@@ -822,29 +870,28 @@ tests. The first from an all-unknown simulator and fails on any unknown or float
 of rx_core, checked every half cycle for 440 cycles through reset, seq's start-up wait and into
 calibration. The second, a unit of its own so that it starts all-unknown, checks every port
 after every edge of the four phases, clk_core, por_n and rst_n for 3000 clk_core cycles through
-bring-up and mission. The logic's OpenROAD flow
-on asap7 is not built, so no routed timing exists. The pre-route timing estimates in
-rtl/README.md are placed but not routed.
+bring-up and mission. The routed logic's timing is given in section 3.11.
 
 ### 4.4 Planted faults
 
-Three of the four planned faults are built. Each is a slip that a designer could make, held as a
+The four planned faults are built. Each is a slip that a designer could make, held as a
 patch under tests/faults/ whose first lines say that it is a deliberate test bug, and the sign-off
-run plants it in a copy of the project. Each is caught by a short command of its own at tt,
-because a fault that names a row would rerun that row's whole bench at every corner.
+run plants it in a copy of the project. Each is caught by a short command of its own (at tt
+where a corner applies), because a fault that names a row would rerun that row's whole bench at every corner.
 `benches/topvane_bench.py blocks --row ROW` runs only the decks behind the row (for eye_width the
 six decks that the link model reads, then the model) and judges the row's bound as the locked
 limits give it. `tb/run_logic.py unit.test` runs one cocotb test case.
 
 The table below lists the faults. The figures and CPU seconds come from standalone runs of each
-command on the tree of c78c530, with the patch applied to a copy and on the clean tree.
+command with the patch applied to a copy and on the clean tree: the first three on the tree of
+c78c530, the layout fault on the flow of 2fa3ead on 2 threads (16 to 18 minutes a run).
 
 | Fault | What it plants | Command | What catches it | CPU s, fault / clean |
 |---|---|---|---|---|
 | ctle_cs_tenfold | the CTLE's stage-1 degeneration capacitor at 1850 fF for 185 fF (fitted zero 0.142 GHz for 1.40) | `blocks --row eye_width --corner tt` | eye_width_ui = 0 UI against its minimum of 0.30 (clean 0.348) | 192 / 217 |
 | vcm_lad_low | the vcm_lad replica's follower at 15 fins for 20, so vcm_lad sits 20.0 mV low in mission (208.7 mV for 228.7 mV) | `blocks --row adc_thresholds --corner tt` | adc_threshold_error_mv = 7.25 mV against its maximum of 6 (clean 3.25), thresholds 1 and 7 moved 4 mV inward | 167 / 175 |
 | prbs_chk_zero_lock | the checker locking on an all-zero word (design review R5) | `tb/run_logic.py prbs_chk.test_zeros_never_lock` | the test fails on the first zero word, which locks | 1.7 / 1.8 |
-| layout | the flow script skipping every hold repair | comes with the flow | flow_hold_slack | |
+| flow_skips_hold_repair | flow/run.sh skipping every hold repair, after the clock tree and after global route (a hold margin of -1 us) | `benches/flow_bench.py --work build/flow_fault --stage grt` | the hold slack after global route, -166.1 ps (clean +8.4 ps) | about 1,500 / 1,500 |
 
 The direction of the vcm_lad move matters. With the replica's sink at 8 fins for 11, vcm_lad sits
 19.3 mV high and adc_threshold_error_mv falls to 1.25 mV (thresholds 1 and 7 at -88.75 and
