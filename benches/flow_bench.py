@@ -6,11 +6,11 @@
 
 With --stage finish (the default): the whole flow, then flow/report.tcl on the final database
 once for each corner (slow, fast, typical), each with its own extraction. It prints
-setup_slack_ns (slow corner), hold_slack_ns (fast corner), drc_violations (the router's count
+setup_slack_ns (slow corner), hold_slack_ns (fast corner), router_violations (the router's count
 after its last iteration), core_area_um2, cell_area_um2 and power_mw (typical corner,
-comparator outputs toggling at 16 Gb/s). --klayout-drc adds the platform's KLayout DRC
-(make drc) and its count to drc_violations; it is left out by default because its full deck
-had not got through a third of its rules after 19 minutes on this block.
+comparator outputs toggling at 16 Gb/s). drc_violations, the router's count plus the platform's
+KLayout DRC (make drc), is printed only with --klayout-drc; that deck is left out by default
+because it had not got through a third of its rules after 19 minutes on this block.
 
 With --stage grt: the flow up to global routing and its metrics there, then
 grt_hold_slack_ns (the worst hold slack over both corners). A negative figure is a miss, printed
@@ -88,14 +88,17 @@ def final_figures(work, klayout_drc):
         raise ReportError(f"no violation count in {path}")
     fig["router_violations"] = int(counts[-1])
 
-    fig["drc_violations"] = fig["router_violations"]
+    # drc_violations only with the final DRC: the router's count alone is half the row
     if klayout_drc:
         path = reports / "6_drc_count.rpt"
         text = read(path).strip()
         if not re.fullmatch(r"\d+", text):
             raise ReportError(f"unreadable DRC count '{text[:40]}' in {path}")
         fig["drc_final_violations"] = int(text)
-        fig["drc_violations"] += fig["drc_final_violations"]
+        fig["drc_violations"] = fig["router_violations"] + fig["drc_final_violations"]
+    else:
+        print("# flow: drc_violations not printed, the final DRC did not run (--klayout-drc)",
+              file=sys.stderr)
 
     path = logs / "6_report.json"
     try:

@@ -454,3 +454,145 @@ below.
      - ``benches/topvane_bench.py lane --corner ss`` (in CI) and ``--corner ff`` (standalone)
      - fixed, full lanes at 02e86e9: ss and ff each 0 errors in 2048 bits, calibration settled
        to 0.043 and 0.038 mV
+
+6 Review of the corners lane (J1 to J5)
+=======================================
+
+The corners lane (commit 553e94e, with a fresh clone's sign-off run beside it) gave the five
+findings below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 26 20 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - J1
+     - Comparator 4 of slice 1 flipped at symbol 529, 146 mV from its trip point: the bracket
+       built from the production run's own decisions widens to hold it, 15 symbols are excluded
+       and the reference window reports 0 mismatches.
+     - high
+     - Brackets from the production symbols outside the reference window, a bracket whose ends
+       cross by more than the 1 mV guard fails, at most a quarter of the window excluded.
+     - tests/test_lane_rules.py::test_a_wrong_decision_in_the_window_does_not_excuse_itself,
+       test_guard_bands_that_exclude_most_of_the_window_fail; lane.ref_bracket_cross_max_mv
+     - fixed at 4414b0d: 0.708 mV of crossing at tt (the check at 4414b0d replayed on the
+       standalone lane run at 71caa78) and 0.341 mV at ss (standalone lane at 4414b0d), 6 symbols
+       excluded and 0 mismatches at both; open for the offset bench's q_margin_before_ps and q_margin_after_ps, which are
+       measured modulo the period and cannot go negative
+   * - J2
+     - A version with a wire load on every net, diffusion capacitance, next-stage loads and
+       the bench phases through 50 ohm holds every binding row, and is kept out of the tree for
+       a stretch row (comparator_resolve_wire2 66.1 ps at ss).
+     - high
+     - Merge it, the stretch row's miss printed.
+     - the blocks bench at every corner on the branch wip-j2
+     - open (netlist_parasitics): on wip-j2 th_bw's and slice_resolve's ff operating points
+       fail with the real comparators and the 50 ohm phases
+   * - J3
+     - Calibration misses offset_residual on die-5, die-6 and die-7 (14.25, 26.75 and
+       24.25 mV) because cal_ref rides on 5/7 vdd while mission rides on the CTLE's output
+       common mode.
+     - high
+     - H5 first: calibration levels on the CTLE's own output common mode with steps that track
+       the ladder's.
+     - offset.residual_mv on the CI dies at every corner, ``make offset-dies`` at tt
+     - fixed for cal_ref (H5): die-6 12.75 mV standalone at e598edd; the eight dies were not
+       rerun on it (offset_residual)
+   * - J4
+     - The ff lane (6,846 CPU s, 0 errors in 2048 bits) and an ff offset die stay out of CI,
+       so four rows are never measured at ff in CI.
+     - high
+     - The ff lane's cost cut and both benches run at ff within CI's budget (K1).
+     - prbs7_errors, prbs7_bits, offset_residual, model_eye_agreement at ff
+     - open (prbs7_errors, offset_residual, corners)
+   * - J5
+     - Cursors fitted to the ss lane's own CTLE output give about 10 % less main cursor than
+       the model's pulse, and less ISI and crosstalk, so eye_width is judged on a pulse the
+       transistors do not produce.
+     - high
+     - The model's front end from the corner's transistor pulse, the lane's fitted cursors
+       printed beside the model's, the eye width from both.
+     - lane.lane_h0_mv beside lane.model_h0_mv (printed); the eye width from the transistor
+       pulse is not built
+     - open (review_J5)
+
+7 Review of the plan for the AMI model, the flow, the faults and CI (K1 to K6)
+==============================================================================
+
+The plan as revised for J1-J5, with the IBIS-AMI model, the routed logic, the planted faults and
+CI's budget still to build, gave the six findings below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 26 20 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - K1
+     - With the ff lane, an ff offset die, the flow and four faults the sign-off run comes to
+       about 34,000 CPU s, about 135 minutes on the landing machine, past CI's 120.
+     - high
+     - A budget table, CI within 100 minutes on the landing machine, faults as short own
+       commands at one corner, cuts measured before ff, the flow and the faults go in.
+     - the CPU seconds that each bench and fault prints, the CI minutes of each run
+     - open: the faults run as own commands (the three circuit and logic faults in 481 s of
+       wall time together), the ff lane and offset die are still outside CI, and the flow costs
+       about 6,800 CPU s (flow_cpu, corners, cpu_budgets)
+   * - K2
+     - offset_residual reads a figure that only the offset bench prints, and benches share no
+       results, so the lane's calibration cannot serve the offset bench.
+     - medium
+     - Each bench calibrates its own die, both calibrations budgeted, the extra tt die and the
+       eight dies as make targets.
+     - lane.lane_cpu_calibration_s, offset.offset_cpu_s, ``make offset-dies``
+     - fixed
+   * - K3
+     - An AMI_Init that applies the T&H's track pole returns the hold node, one pole after the
+       ADC input where the lane takes its eye (1-6 % of h0), and C_comp leaves out the CTLE's
+       input and the pad net's wire.
+     - medium
+     - The row's eye from AMI_Init with the T&H pole off (a Model_Specific switch, on for
+       users), C_comp = pad and ESD + CTLE input + wire.
+     - tests/test_ami.py::test_known_pulse (pole off and on), test_ibs_c_comp_and_library;
+       lane.ami_eye_error_pct
+     - fixed: 1.43 % at tt in the standalone lane at 71caa78, C_comp 174.7 fF at tt
+   * - K4
+     - A library that falls back to default poles and zeros passes the planned tests, and
+       GetWave was to match model.dsp, which has no sign-sign adaptation and no offset term.
+     - high
+     - Tests at the library's boundary (a parameter string without the CTLE fit or malformed
+       makes AMI_Init return 0 with its message), GetWave bit-exact with tb/models.py on a stream
+       with a nonzero offset.
+     - tests/test_ami.py::test_missing_key_is_refused, test_malformed_is_refused,
+       test_malformed_syntax_is_refused, test_given_twice_and_unknown_are_refused,
+       test_getwave_bit_exact
+     - fixed
+   * - K5
+     - rx_deser's worst strobe path (ld_1 to 112 hold flops through three buffers) has +3.5 ps
+       with SLVT and -15.5 ps with RVT at SS before a 5 % derate of 11.9 ps.
+     - high
+     - Strobes split so that no ld flop drives more than one slice's hold bits, ASAP7_USE_VT in
+       config.mk, tb/sta_rx_deser.py with the derate.
+     - tb/sta_rx_deser.py (+46.9 ps at SLVT SS with the derate), flow.setup_slack_ns
+     - fixed: two strobe flops a slice of 28 enables each; flow setup slack +19.5 ps at the
+       slow corner (build flow2 at 2fa3ead)
+   * - K6
+     - The stock flow closed setup at -823 ps (clk_core at 354 MHz) on prbs_chk's error count,
+       added 3,713 hold buffers at a late clk_core, and cost 8,226 CPU s.
+     - high
+     - The error count pipelined, SLVT for the 4 GHz stage, a strong driver after the divider,
+       the hand-off's hold multicycle from its margin, the synthesis period for clk_core, the
+       flow's cost within CI's budget.
+     - flow.setup_slack_ns, flow.hold_slack_ns, flow.router_violations
+     - fixed for timing: clk_core's worst setup slack +133.1 ps, hold +7.6 ps, 769 hold
+       buffers, 0 router violations (build flow2); open for the cost, about 6,800 CPU s
+       (flow_cpu)

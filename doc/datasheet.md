@@ -726,16 +726,17 @@ extraction.
 | Setup slack, slow corner | +19.5 ps (s6 to a2, the 125 ps hop from ck_ph[0] to ck_ph[2]) | flow_setup_slack |
 | Hold slack, fast corner | +7.6 ps (s7 to ld_3[0] on ck_ph[0]) | flow_hold_slack |
 | Worst clk_core setup slack, slow corner | +133.1 ps | |
-| Router violations after its last iteration | 0 | flow_violations |
+| Router violations after its last iteration | 0 | flow_violations, the router's part |
 | Core area | 9,990.8 um2 | logic_area |
 | Cell area | 3,695.4 um2 (29,814 cells) | |
 | Power, typical corner, comparator outputs at 16 Gb/s | 12.28 mW (0.77 pJ/b) | |
 | Flow cost | 6,816 CPU s (5,200 in detailed routing) and 47.0 minutes on 4 threads of a loaded machine | |
 
 The power assumes that every comparator output toggles on half of its slice's symbols, with the
-APB idle. The platform's KLayout DRC deck is not part of the figure: on this block it had not
-finished a third of its rules after 19 minutes, and `benches/flow_bench.py --klayout-drc` runs it
-when wanted. doc/plots/layout.png shows metals M3 to M7 of that run's GDS
+APB idle. The platform's KLayout DRC deck is not run by the bench, because on this block it had
+not finished a third of its rules after 19 minutes. The bench therefore prints the router's count
+as router_violations and leaves flow.drc_violations unprinted, so the row flow_violations stays
+open until the final DRC runs (`benches/flow_bench.py --klayout-drc` adds it). doc/plots/layout.png shows metals M3 to M7 of that run's GDS
 (`$PYTHON_EXE doc/plots/plot_layout.py build/flow2/results/asap7/rx_core/base/6_final.gds`).
 
 ![Routed logic, M3 to M7](plots/layout.png)
