@@ -57,8 +57,11 @@ def field(text, pattern, path):
 
 
 def run(cmd, log):
+    # A parent make's -j and jobserver (make test runs the sign-off run under make -j2) would
+    # reach the flow's make, whose floorplan steps race under -j.
+    env = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
     with open(log, "w") as f:
-        return subprocess.run(cmd, stdout=f, stderr=subprocess.STDOUT, cwd=ROOT).returncode
+        return subprocess.run(cmd, stdout=f, stderr=subprocess.STDOUT, cwd=ROOT, env=env).returncode
 
 
 def make_in_flow(work, *args):

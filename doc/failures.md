@@ -854,6 +854,11 @@ channel, the logic, the model and the benches, with the newest entry last in eac
   front-end rules had reached line 144 of 441 after 7 minutes; both were stopped. Cause: not found
   (the deck runs deep with tiles, and the block holds about 30,000 cells). Fix: not made.
   benches/flow_bench.py counts the router's violations and runs the deck only with --klayout-drc.
+- **The flow raced under the sign-off run's make.** The first CI run with the flow (clean clone of
+  544e1f7) stopped flow/run.sh at once: "No rule to make target .../2_1_floorplan.sdc", beside
+  "Waiting for unfinished jobs". Cause: `make test` runs the sign-off run under `make -j2`, whose
+  MAKEFLAGS and jobserver reached the flow's make, and ORFS's floorplan steps are not safe in
+  parallel. Fix: benches/flow_bench.py runs every flow step without MAKEFLAGS, MFLAGS and MAKELEVEL.
 
 ## 23 Work on branches, not in the cells
 
