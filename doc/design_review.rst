@@ -544,9 +544,9 @@ CI's budget still to build, gave the six findings below.
      - A budget table, CI within 100 minutes on the landing machine, faults as short own
        commands at one corner, cuts measured before ff, the flow and the faults go in.
      - the CPU seconds that each bench and fault prints, the CI minutes of each run
-     - open: the faults run as own commands (the three circuit and logic faults in 481 s of
-       wall time together), the ff lane and offset die are still outside CI, and the flow costs
-       about 6,800 CPU s (flow_cpu, corners, cpu_budgets)
+     - open: the CI run at 9ad48c7 took 89 minutes on 8 cores with the flow and the four
+       faults (the faults 1,322 s of wall time as own commands), the ff lane and offset die are still outside CI, and the flow costs
+       7,222 CPU s in the CI run at 9ad48c7 (flow_cpu, corners, cpu_budgets)
    * - K2
      - offset_residual reads a figure that only the offset bench prints, and benches share no
        results, so the lane's calibration cannot serve the offset bench.

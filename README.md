@@ -27,7 +27,11 @@ transistor simulation in ngspice, "model" is the link model on that run's block 
 "RTL" is the logic's simulation in Icarus. The lane and the offset bench ran at tt and ss, not at
 ff: the lane for its cost, the offset bench for the wall time of its time-step retries. A row that
 also names ff reads "not measured". Every open row stands in signoff/pending with its
-reason, and doc/datasheet.md gives the full tables.
+reason, and doc/datasheet.md gives the full tables. The AMI and routed-logic rows come from the
+later CI run at 9ad48c7 (89 minutes on 8 cores, SIGNOFF OPEN with spec 11 of 18 items passed, the
+four planted faults caught, `make pytest` 148 passed). In that run the lane's errors and bits,
+eye_width, offset_residual, energy and the model's agreement equal the figures below, while CPU
+figures differ (lane_cpu_per_ui 1.415 at tt).
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
@@ -42,10 +46,12 @@ reason, and doc/datasheet.md gives the full tables.
 | energy | 1.3 pJ/b or less | 0.647 pJ/b | tt | schematic | met |
 | eye_width | 0.30 UI or more | 0.261 UI | ss | model | missed |
 | model_eye_agreement | 20 % or less | 4.68 % | ss | model and schematic | not measured at ff |
-| ami_eye_agreement | 20 % or less | not built | | | not measured |
+| ami_eye_agreement | 20 % or less | 4.70 % (CI run at 9ad48c7) | ss | AMI model and schematic | not measured at ff |
 | logic_failures | 0 tests | 0 | | RTL | met |
 | logic_tests | 8 tests or more | 114 | | RTL | met |
-| flow_setup_slack, flow_hold_slack, flow_violations | 0 or better | not built | | | not measured |
+| flow_setup_slack | 0 ns or more | +0.0195 ns (CI run at 9ad48c7) | flow's slow corner | routed logic | met |
+| flow_hold_slack | 0 ns or more | +0.0076 ns (CI run at 9ad48c7) | flow's fast corner | routed logic | met |
+| flow_violations | 0 | router 0, final DRC not run | | routed logic | open (the final DRC) |
 | lane_cpu_per_ui (project gate) | 3 CPU s/UI or less | 2.459 | tt | schematic | met |
 
 The stretch rows are printed and gate nothing.
@@ -55,7 +61,8 @@ The stretch rows are printed and gate nothing.
 | offset_before_trim | none | 89.5 mV | ss | schematic | not measured at ff |
 | xtalk_eye_loss | 25 % or less | 63.63 % | ss | model | missed |
 | reach_20db | 0.30 UI or more | 0 UI | all | model | missed |
-| afe_area, logic_area | none | not built | | | not measured |
+| afe_area | none | not built | | | not measured |
+| logic_area | none | 9,990.8 um2 core (CI run at 9ad48c7) | | routed logic | printed |
 | ctle_peaking_wire2 | 6 dB or more | 10.60 dB | ss | schematic | met |
 | comparator_resolve_wire2 | 60 ps or less | 58.29 ps | ss | schematic | met |
 | adc_thresholds_wire2 | 6 mV or less | 4.75 mV | ss | schematic | met |

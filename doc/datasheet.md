@@ -276,11 +276,11 @@ The rows of the specification, with the figure that judges each, stand as follow
 | energy | 1.3 pJ/b or less at tt | lane.energy_pj_per_bit | schematic | met |
 | eye_width | 0.30 UI or more | blocks.eye_width_ui | model | missed at ss |
 | model_eye_agreement | 20 % or less | lane.model_eye_error_pct | model and schematic | met at tt and ss, not run at ff |
-| ami_eye_agreement | 20 % or less | lane.ami_eye_error_pct | AMI model | not built |
+| ami_eye_agreement | 20 % or less | lane.ami_eye_error_pct | AMI model | met at tt (1.43 %) and ss (4.70 %) in the CI run at 9ad48c7, not run at ff |
 | logic_failures | 0 tests | logic.failures | RTL | met |
 | logic_tests | 8 tests or more | logic.tests | RTL | met |
-| flow_setup_slack, flow_hold_slack | 0 ns or more | flow.setup_slack_ns, flow.hold_slack_ns | routed logic | not built |
-| flow_violations | 0 | flow.drc_violations | routed logic | not built |
+| flow_setup_slack, flow_hold_slack | 0 ns or more | flow.setup_slack_ns, flow.hold_slack_ns | routed logic | met, +19.5 ps and +7.6 ps in the CI run at 9ad48c7 (section 3.11) |
+| flow_violations | 0 | flow.drc_violations | routed logic | open: the router's count is 0, the final DRC is not run (section 3.11) |
 | lane_cpu_per_ui (project gate) | 3 CPU s/UI or less at tt | lane.lane_cpu_s_per_ui | schematic | met |
 
 The stretch rows are printed and gate nothing.
@@ -290,7 +290,8 @@ The stretch rows are printed and gate nothing.
 | offset_before_trim | none | offset.before_mv | schematic | printed at tt and ss (69.5 mV at ff standalone) |
 | xtalk_eye_loss | 25 % or less | blocks.xtalk_eye_loss_pct | model | missed at every corner |
 | reach_20db | 0.30 UI or more | blocks.eye_width_20db_ui | model | missed at every corner |
-| afe_area, logic_area | none | blocks.afe_area_um2, flow.core_area_um2 | | not built |
+| afe_area | none | blocks.afe_area_um2 | | not built |
+| logic_area | none | flow.core_area_um2 | routed logic | printed |
 | ctle_peaking_wire2, comparator_resolve_wire2, adc_thresholds_wire2, return_loss_wire2 | as the rows above | the same, doubled wire loads | schematic | met |
 | eye_width_wire2 | 0.30 UI or more | blocks.eye_width_ui, doubled wire loads | model | missed at ss |
 | prbs7_errors_wire2, energy_wire2 | as the rows above | lane, doubled wire loads | schematic | met outside CI: 0 errors in 2048 bits, 0.615 pJ/b (section 3.6) |
@@ -718,7 +719,8 @@ setup and hold at the slow and fast corners together. The settings are listed be
 
 The results below come from one run, build/flow2: the flow as at 2fa3ead on the RTL of 65d0e05
 (`.venv/bin/python benches/flow_bench.py --work build/flow2`), with its final database timed
-again by flow/report.tcl at b96872b. The slack is read one corner a session after a fresh RC
+again by flow/report.tcl at b96872b. The bench `flow` of the CI run at 9ad48c7 gave the same
+slack, violations, area and power, in 7,222 CPU s and 50.6 minutes beside the other benches. The slack is read one corner a session after a fresh RC
 extraction.
 
 | Figure | Value | Row |
@@ -906,17 +908,18 @@ copies of the project and ran each command with and without its fault. All three
 ### 4.5 Open rows and parts
 
 signoff/pending holds every row and part that is not met or not built, with its reason, and CI
-prints it. After the CI run at 0913272 it stands as follows.
+prints it. After the CI run at 9ad48c7 it stands as follows.
 
 | Key | State |
 |---|---|
 | prbs7_errors, prbs7_bits, model_eye_agreement | the lane runs at tt and ss in the sign-off run, ff standalone (0 errors in 2048 bits) |
 | offset_residual | met at tt and ss on die-1 in CI, not run at ff in CI (5.25 mV standalone, its transients retried on time steps), the eight dies at tt not rerun on the new cal_ref (die-6 12.75 mV standalone) |
 | eye_width | missed at ss (0.262 UI) after three recorded attempts, crosstalk the largest line of the budget |
-| ami_eye_agreement, ami | the IBIS-AMI model is not built |
-| flow_setup_slack, flow_hold_slack, flow_violations, flow | the OpenROAD flow is not built |
+| ami_eye_agreement | met at tt and ss, not run at ff (the lane's cost) |
+| flow_violations | the bench does not run the final DRC (KLayout's asap7 deck is too slow on this block), so drc_violations is not printed; the router's count is 0 |
+| flow_cpu | the flow costs about 6,800 CPU s, against an aim of about 20 minutes |
 | offset_cal, eye_scan, regs | built and tested, with fields still missing (eye_scan's mask, seq's flag_lol and mission, sslms's moved and upd_count) |
-| offset_bench | built, without the run with vcm_lad moved 20 mV |
+| offset_bench | built, without its own run with vcm_lad moved 20 mV (the planted fault vcm_lad_low is caught by adc_thresholds) |
 | offset_cpu, cpu_budgets | the offset bench at tt and ff and the ff lane are over their CPU budgets, which are printed and not gated |
 | f6_trim_range | F6's 5 sigma not met after five recorded attempts |
 | offset_before_trim | printed at tt and ss |
@@ -926,10 +929,10 @@ prints it. After the CI run at 0913272 it stands as follows.
 | netlist_parasitics | wire loads on every net, diffusion capacitance, next-stage loads in the block decks and real clock drivers are built on a branch, not merged (resolve at ss with doubled wires 65.6 ps) |
 | review_H4, review_H5, review_H11 | the ladder and CM-loop resize (on a branch, th_bw fails at ff), the CM loops under cal_ref's level and ff in CI are open |
 | corners | the lane and the offset bench at tt and ss in CI, ff outside it, the PDK's whole grid not built |
-| faults | three planted faults are built and caught at tt by their own commands, the layout fault comes with the flow |
 | budget_margin | the vertical budget's 10 mV margin is not met at any corner |
 | xtalk_eye_loss, reach_20db | stretch rows missed |
-| afe_area, logic_area | not built |
+| afe_area | not built |
+| review_J1, review_J5 | the offset bench's q margins cannot go negative, and the model's front end from the transistor pulse is not built |
 | review_R6, review_R10, review_R13 | the peaking sweep, the model's 1e6-UI adaptation run and the model's phase scan are not built |
 | case1_ctle_offset, calibration_ctle | the CTLE's offset is held by its own loop, outside the comparators' calibration, and the 3-sigma lane is not in CI |
 | comp_cm_deck | comp_cm.sp's 526 ps resolve figure is not explained |
