@@ -302,6 +302,10 @@ def test_ibs_c_comp_and_library():
     pad = channel.C_PAD_F + channel.C_WIRE_PAD_F
     assert model.c_comp[0] == pytest.approx(pad + bench.STATED_CTLE_CIN_FF * 1e-15, abs=0.1e-15)
     assert model._zin == pytest.approx(50.0)
+    gnd, power = (model.iv_data.curves[k] for k in ("gnd_clamp", "power_clamp"))
+    r_gnd = gnd.v[-1] / gnd.i_typ[-1]
+    r_power = -power.v[-1] / power.i_typ[-1]
+    assert model.vrange[0] * r_gnd / (r_gnd + r_power) == pytest.approx(5 / 7 * model.vrange[0])
     assert (ibs.dll_file, ibs.ami_file) == ("topvane_rx.so", "topvane_rx.ami")
 
 

@@ -191,8 +191,8 @@ listed below.
 
 C_comp is what each pad carries in the lane: pad and ESD (150 fF) and the pad net's wire (15 fF),
 both scaled by the corner's cscale, and the CTLE's input from the return_loss deck. The
-termination, 50 ohm x rterm to vtt = 5/7 vdd, is written as clamp tables of 70 ohm to ground and
-175 ohm to the supply (77 / 192.5 ohm at ss, 63 / 157.5 ohm at ff). The user's channel must carry
+termination, 50 ohm x rterm to vtt = 5/7 vdd, is written as clamp tables of 175 ohm to ground and
+70 ohm to the supply (192.5 / 77 ohm at ss, 157.5 / 63 ohm at ff). The user's channel must carry
 the package and everything up to the pads, and the library adds nothing analog there.
 
 AMI_Init applies the front end's linear response to every column of the impulse matrix, the
